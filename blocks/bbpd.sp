@@ -1,0 +1,104 @@
+* bang-bang phase detector
+.subckt bbpd vdd vss ib ref fb early
+
+* bias
+* 8 units of 12.5 uA: the ib node sits near 0.5 V
+xbd ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
+
+* complements
+* each input pair gets a rail-to-rail complement, so that no tail runs short of headroom with its input at 0 V
+xrbp refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrbn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfbp fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* reference input buffer
+xri ckn ref tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrv ckp refb tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 150 uA tail: the clock edge sets how long the master keeps tracking
+xrt tr ib vss vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+* 0.55 V swing at 150 uA: the clock pairs must cut off fully at 125 C
+xrlp vdd ckp vss rppd w=1u l=13.8u
+xrln vdd ckn vss rppd w=1u l=13.8u
+* dummy gates: delay the clock by the master's setup time, so that the decision falls at zero skew
+xrdp vss ckp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrdn vss ckn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* feedback input buffer, a copy of the reference one but for the dummies
+xfi fbn fb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfv fbp fbb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xft tf ib vss vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+xflp vdd fbp vss rppd w=1u l=13.8u
+xfln vdd fbn vss rppd w=1u l=13.8u
+
+* master latch, transparent while ref is low
+* 125 uA tail
+xmt mt ib vss vss sg13_lv_nmos w=10u l=0.5u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+xmct md ckn mt vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmcl ml ckp mt vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdp mqn fbp md vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdn mqp fbn md vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* twice the data pair: the decision must build before the slave's kick arrives
+xmlp mqn mqp ml vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmln mqp mqn ml vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 0.4 V swing at 125 uA
+xmrp vdd mqp vss rppd w=1u l=12u
+xmrn vdd mqn vss rppd w=1u l=12u
+
+* slave latch, transparent while ref is high
+xst st ib vss vss sg13_lv_nmos w=10u l=0.5u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+xsct sd ckp st vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xscl sl ckn st vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* half the master's data pair: a small kick back into the master
+xsdp sqn mqp sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsdn sqp mqn sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xslp sqn sqp sl vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsln sqp sqn sl vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsrp vdd sqp vss rppd w=1u l=12u
+xsrn vdd sqn vss rppd w=1u l=12u
+
+* level shift
+* followers drop the CML levels by a VGS so that the converter pair can pull its output low
+xfop vdd sqp lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfon vdd sqn ln vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 12.5 uA each
+xftp lp ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xftn ln ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* CML to CMOS
+* 50 uA tail
+xct cm ib vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xcn co ln cm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcp cd lp cm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmd cd cd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmo co cd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* output
+xo1p cob co vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xo1n cob co vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xo2p early cob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xo2n early cob vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire loads
+xw1 ckp vss cparasitic c=2f
+xw2 ckn vss cparasitic c=2f
+xw3 fbp vss cparasitic c=2f
+xw4 fbn vss cparasitic c=2f
+xw5 mqp vss cparasitic c=2f
+xw6 mqn vss cparasitic c=2f
+xw7 sqp vss cparasitic c=2f
+xw8 sqn vss cparasitic c=2f
+xw9 md vss cparasitic c=2f
+xw10 ml vss cparasitic c=2f
+xw11 sd vss cparasitic c=2f
+xw12 sl vss cparasitic c=2f
+xw13 tr vss cparasitic c=2f
+xw14 tf vss cparasitic c=2f
+xw15 lp vss cparasitic c=2f
+xw16 ln vss cparasitic c=2f
+xw17 co vss cparasitic c=2f
+xw18 cd vss cparasitic c=2f
+xw19 cob vss cparasitic c=2f
+xw20 refb vss cparasitic c=2f
+xw21 fbb vss cparasitic c=2f
+.ends bbpd

@@ -1,0 +1,65 @@
+* LC oscillator core
+
+.subckt dco_core vcc vdd vss p n ib band en
+
+* tank coil, centre tap at vcc
+* 0.72 nH inner segment, set with the switch's off capacitance across it, so both bands
+* centre on the same tank capacitance and the same mid code
+xcoil p n ca cb vcc vss coil lout=1.0n lin=0.72n
+
+* band switch across the inner segment
+* 1.4 mm: about 1.15 ohm on (1.6 ohm at 1 mm), so the 4G tank Q stays near 7 with the coil's 11
+xsw ca swg cb vcc sg13_lv_pmos w=1400u l=0.13u ng=280 ad=266p as=267.5p pd=1506u ps=1517u
+xcsw swg vss cparasitic c=20f
+
+* band level shifter, vdd to vcc
+xbinvp bandb band vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbinvn bandb band vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xlsn1 lsb band vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlsn2 lso bandb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* weak cross-coupled loads so the pull-downs win
+xlsp1 lsb lso vcc vcc sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xlsp2 lso lsb vcc vcc sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcls1 lsb vss cparasitic c=2f
+xcls2 lso vss cparasitic c=2f
+xcbb bandb vss cparasitic c=2f
+
+* switch gate driver, vcc domain: gate low in 4G
+xswp swg lso vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xswn swg lso vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* cross-coupled pair
+* Nx=4: knee current 9 mA, above the 4 mA each device switches
+xq1 p b1 tail vss npn13G2 Nx=4
+xq2 n b2 tail vss npn13G2 Nx=4
+xctail tail vss cparasitic c=5f
+
+* base coupling, bases biased below vcc to keep the collector-base junction off at the peaks
+* 250 fF: about 0.8 of the swing reaches the base
+xcb1 n b1 cap_cmim w=12.8u l=12.8u
+xcb2 p b2 cap_cmim w=12.8u l=12.8u
+* 1.6 kohm: a low-impedance base for breakdown, about 3% of the tank loss
+xrb1 b1 vbb vss rppd w=2u l=12u
+xrb2 b2 vbb vss rppd w=2u l=12u
+xcbv1 b1 vss cparasitic c=2f
+xcbv2 b2 vss cparasitic c=2f
+
+* base bias at 0.82 vcc, about 50 uA
+xrbt vcc vbb vss rppd w=1u l=15u
+xrbb vbb vss vss rppd w=1u l=75u
+xcbbyp vbb vss cap_cmim w=20u l=20u
+
+* tail mirror, 40x the 100 uA reference
+xdiode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xtail tail ntail vss vss sg13_lv_nmos w=160u l=1u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+xcib ib vss cparasitic c=2f
+
+* enable: pass the mirror gate, else pull it down
+xenp ib en ntail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xenoff ntail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xeninvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcenb enb vss cparasitic c=2f
+* mirror gate filter against the tail ripple at twice the oscillation
+xcnt ntail vss cap_cmim w=20u l=20u
+.ends dco_core

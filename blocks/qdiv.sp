@@ -1,0 +1,121 @@
+* qdiv: CML quadrature divide-by-2 with output buffers
+.subckt qdiv vdd vss ib_div ib_buf ckp ckn ip in qp qn div2
+
+* bias mirrors
+* 100 uA reference diodes, 4u fingers as in every tail
+xnrefdiv ib_div ib_div vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnrefbuf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* master latch, transparent while ckp is high
+* 11x the reference: 1.1 mA tail
+xnmtail mtail ib_div vss vss sg13_lv_nmos w=44u l=0.5u ng=11 ad=8.96p as=8.96p pd=52.5u ps=52.5u
+* clock pair: wide, so the tail keeps 0.2 V at the clock crossing
+xnmck mtrack ckp mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnmckb mhold ckn mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+* track pair, fed inverted from the slave: 8u at 0.55 mA did not regenerate at 4 GHz
+xnmdp mn sn mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnmdn mp sp mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+* hold pair, 3/4 of the track pair
+xnmhp mn mp mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+xnmhn mp mn mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+* about 500 Ohm: 0.45 V swing at 1.1 mA
+xrmp vdd mp vss rppd w=2u l=3.6u
+xrmn vdd mn vss rppd w=2u l=3.6u
+
+* slave latch, transparent while ckn is high
+* 11x the reference: 1.1 mA tail
+xnstail stail ib_div vss vss sg13_lv_nmos w=44u l=0.5u ng=11 ad=8.96p as=8.96p pd=52.5u ps=52.5u
+* same as the master
+xnsck strack ckn stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnsckb shold ckp stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnsdp sn mp strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnsdn sp mn strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnshp sn sp shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+xnshn sp sn shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+xrsp vdd sp vss rppd w=2u l=3.6u
+xrsn vdd sn vss rppd w=2u l=3.6u
+
+* I buffer from the master
+* 20x the reference: 2 mA tail
+xnitail itail ib_buf vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+* 24u: switches almost fully on the 0.45 V latch swing
+xnip in mp itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xnin ip mn itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+* about 200 Ohm: 0.4 V swing into the lane input and 200 fF of wire
+xrip vdd ip vss rppd w=3u l=2.04u
+xrin vdd in vss rppd w=3u l=2.04u
+
+* Q buffer from the slave
+* same as the I buffer
+xnqtail qtail ib_buf vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+xnqp qn sp qtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xnqn qp sn qtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xrqp vdd qp vss rppd w=3u l=2.04u
+xrqn vdd qn vss rppd w=3u l=2.04u
+
+* div2 tap on I
+* 50 fF coupling into a self-biased inverter
+xctip ip tip0 cap_cmim w=5.77u l=5.77u
+* about 50 kOhm: biases the inverter at its threshold
+xrtip tip1 tip0 vss rhigh w=0.5u l=15u
+xntip0 tip1 tip0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptip0 tip1 tip0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntip1 tip2 tip1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptip1 tip2 tip1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* drives the 30 fF divider clock input and 100 um of wire
+xntip2 div2 tip2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptip2 div2 tip2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+* same input stages on in, so that ip and in see equal loads
+xctin in tin0 cap_cmim w=5.77u l=5.77u
+xrtin tin1 tin0 vss rhigh w=0.5u l=15u
+xntin0 tin1 tin0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptin0 tin1 tin0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntin1 tin2 tin1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptin1 tin2 tin1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* dummy tap on Q, equal to the div2 tap
+xctqp qp tqp0 cap_cmim w=5.77u l=5.77u
+xrtqp tqp1 tqp0 vss rhigh w=0.5u l=15u
+xntqp0 tqp1 tqp0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptqp0 tqp1 tqp0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntqp1 tqp2 tqp1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptqp1 tqp2 tqp1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntqp2 tqp3 tqp2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqp2 tqp3 tqp2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+* dummy load equal to the divider clock input
+xntqpl tqp4 tqp3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xptqpl tqp4 tqp3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+xctqn qn tqn0 cap_cmim w=5.77u l=5.77u
+xrtqn tqn1 tqn0 vss rhigh w=0.5u l=15u
+xntqn0 tqn1 tqn0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptqn0 tqn1 tqn0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntqn1 tqn2 tqn1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xptqn1 tqn2 tqn1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* wire loads
+xwmp mp vss cparasitic c=2f
+xwmn mn vss cparasitic c=2f
+xwsp sp vss cparasitic c=2f
+xwsn sn vss cparasitic c=2f
+xwmtrack mtrack vss cparasitic c=2f
+xwmhold mhold vss cparasitic c=2f
+xwstrack strack vss cparasitic c=2f
+xwshold shold vss cparasitic c=2f
+xwmtail mtail vss cparasitic c=2f
+xwstail stail vss cparasitic c=2f
+xwitail itail vss cparasitic c=2f
+xwqtail qtail vss cparasitic c=2f
+xwtip0 tip0 vss cparasitic c=2f
+xwtip1 tip1 vss cparasitic c=2f
+xwtip2 tip2 vss cparasitic c=2f
+xwtin0 tin0 vss cparasitic c=2f
+xwtin1 tin1 vss cparasitic c=2f
+xwtin2 tin2 vss cparasitic c=2f
+xwtqp0 tqp0 vss cparasitic c=2f
+xwtqp1 tqp1 vss cparasitic c=2f
+xwtqp2 tqp2 vss cparasitic c=2f
+xwtqp3 tqp3 vss cparasitic c=10f
+xwtqn0 tqn0 vss cparasitic c=2f
+xwtqn1 tqn1 vss cparasitic c=2f
+xwtqn2 tqn2 vss cparasitic c=2f
+.ends qdiv

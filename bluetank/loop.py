@@ -1,0 +1,295 @@
+"""Closed-loop decks with the logic in d_cosim"""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bluetank import spice
+from bluetank.loopmeasure import lock_index, mean_power, phase_errors, phase_lock, summary
+from bluetank.measure import crossings
+
+ROOT = spice.ROOT
+REFERENCE_PERIOD = 8e-9
+FINE_LINES = [f"f{k}" for k in range(64)]
+COARSE_LINES = [f"c{k}" for k in range(7)]
+STATE_LINES = [f"st{k}" for k in range(8)]
+
+
+@dataclass
+class LoopSetup:
+    corner: str = "tt"
+    ndiv: int = 32
+    oscillator: str = "transistor"     # or "behavioural"
+    dividers: str = "transistor"       # or "behavioural" (only with a behavioural oscillator)
+    detector: str = "transistor"       # or "behavioural"
+    coarse: int = 64
+    fine_integer: int = 32
+    fine_fraction: int = 0
+    gear: int = 1
+    dwell: int = 0                     # 0: 16 cycles, 1: 32, 2: 64
+    lock_window: int = 0
+    reference_delay: float = 2e-9
+    reference_jitter: float = 0.0      # rms of white edge jitter, seconds
+    seed: int = 1
+    stop: float = 200e-9
+    behaviour: dict = field(default_factory=dict)
+
+    @property
+    def band_high(self):
+        return self.ndiv == 32
+
+    @property
+    def oscillator_period(self):
+        return 1.0 / (self.ndiv * 125e6)
+
+
+def compile_logic(setup, workdir):
+    """Build the logic and its bench top into one Icarus image."""
+    if shutil.which("iverilog") is None:
+        raise spice.SimulationError("iverilog is not on PATH")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise spice.SimulationError("no logic sources in rtl/")
+    image = Path(workdir) / "loop.vvp"
+    parameters = {
+        "COARSE": setup.coarse, "FINE_INT": setup.fine_integer, "FINE_FRAC": setup.fine_fraction,
+        "GEAR": setup.gear, "DWELL": setup.dwell, "LOCK_WINDOW": setup.lock_window,
+        "MODE": 0 if setup.band_high else 1,
+    }
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "loop_top"]
+    command += [f"-Ploop_top.{name}={value}" for name, value in parameters.items()]
+    command += sources + [str(ROOT / "benches" / "loop_top.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
+    return image
+
+
+def _logic(image):
+    digital_in = ["clk_d", "early_d"] + [f"{name}_d" for name in reversed(STATE_LINES)]
+    outputs = (["en_bias", "en_dco", "band", "sel16", "div_rst_n"]
+               + list(reversed(COARSE_LINES)) + list(reversed(FINE_LINES)) + ["lock", "gear1", "gear0"])
+    lines = [
+        "* Logic in Icarus; port vectors run MSB first",
+        f"aclock [ref] [clk_d] threshold",
+        f"astate [{' '.join(STATE_LINES)}] [{' '.join(name + '_d' for name in STATE_LINES)}] threshold",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(name + '_d' for name in outputs)}] null control",
+        f".model control d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1e-12",
+        f"adrive [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] drive",
+        ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
+        ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+    ]
+    return lines
+
+
+def reference_source(setup, vdd_expression="{vdd}"):
+    """The reference generator: a plain pulse, or a seeded PWL whose edges carry white jitter."""
+    half = REFERENCE_PERIOD / 2
+    edge = 100e-12
+    if setup.reference_jitter <= 0:
+        return (f"vreference refsource 0 pulse(0 {vdd_expression} {setup.reference_delay:.6e} 100p 100p "
+                f"{half - edge:.6e} {REFERENCE_PERIOD:.6e})")
+    generator = np.random.default_rng(setup.seed)
+    cycles = int(np.ceil(setup.stop / REFERENCE_PERIOD)) + 1
+    points = [(0.0, "0")]
+    for cycle in range(cycles):
+        rise = setup.reference_delay + cycle * REFERENCE_PERIOD + generator.normal(0, setup.reference_jitter)
+        fall = rise + half + generator.normal(0, setup.reference_jitter)
+        points += [(rise, "0"), (rise + edge, vdd_expression), (fall, vdd_expression), (fall + edge, "0")]
+    body = " ".join(f"{time:.9e} {value}" for time, value in points)
+    return f"vreference refsource 0 pwl({body})"
+
+
+def _reference(setup):
+    # Feed the reference through two kit inverters behind a kit resistor: real edges
+    return [
+        "* Reference source and its driver",
+        "vrefsupply refsupply 0 {vdd}",
+        reference_source(setup),
+        "xrefr refsource refin 0 rppd w=0.5u l=1u",
+        "xrefp1 refmid refin refsupply refsupply sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "xrefn1 refmid refin 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+        "xrefp2 refbar refmid refsupply refsupply sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+        "xrefn2 refbar refmid 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "xrefp3 ref refbar refsupply refsupply sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+        "xrefn3 ref refbar 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "xrefwire ref 0 cparasitic c=20f",
+    ]
+
+
+def _lane_loads():
+    # One lane's CML input on each of I and Q, biased from its own diode
+    lines = ["* Lane CML inputs and output wires",
+             "xlaner vdd lanebias 0 rppd w=0.5u l=6u",
+             "xlaned lanebias lanebias 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u"]
+    for side, (plus, minus) in {"i": ("ip", "in"), "q": ("qp", "qn")}.items():
+        lines += [
+            f"xlane{side}t lane{side}tail lanebias 0 0 sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u",
+            f"xlane{side}p lane{side}outn {plus} lane{side}tail 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+            f"xlane{side}n lane{side}outp {minus} lane{side}tail 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+            f"xlane{side}rp vdd lane{side}outp 0 rppd w=1u l=2u",
+            f"xlane{side}rn vdd lane{side}outn 0 rppd w=1u l=2u",
+            f"xwire{plus} {plus} 0 cparasitic c=200f",
+            f"xwire{minus} {minus} 0 cparasitic c=200f",
+        ]
+    return lines
+
+
+def _behaviour_parameters(setup):
+    values = {"vlogic": "{vdd}"}
+    values.update(setup.behaviour)
+    return " ".join(f"{key}={value}" for key, value in values.items())
+
+
+def analog(setup):
+    """The analog part: transistor blocks, or behavioural stand-ins while the loop is brought up."""
+    fine = " ".join(FINE_LINES)
+    coarse = " ".join(COARSE_LINES)
+    lines = ["* Analog blocks, started warm: bias and oscillator enabled from the preset voltages"]
+    needs_bias = "transistor" in (setup.oscillator, setup.dividers, setup.detector)
+    if needs_bias:
+        lines.append("xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias")
+    if setup.oscillator == "transistor":
+        if setup.dividers != "transistor":
+            raise ValueError("a transistor oscillator needs transistor dividers")
+        lines.append(f"xdco vcc vdd 0 p n ib_dco band vdd {coarse} {fine} dco")
+        lines.append(".ic v(p)={vcc+0.05} v(n)={vcc-0.05}")
+    elif setup.dividers == "transistor":
+        lines.append(f"xdco vcc 0 p n band {coarse} {fine} dco_beh {_behaviour_parameters(setup)}")
+    else:
+        lines.append(f"xdco vdd 0 fb band sel16 div_rst_n {coarse} {fine} dco_div_beh {_behaviour_parameters(setup)}")
+        lines += [f"v{name} {name} 0 0" for name in STATE_LINES]
+    if setup.dividers == "transistor":
+        lines += [
+            "xbuf vcc 0 p n ib_buf ckp ckn dco_buf",
+            "xqdiv vdd 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv",
+            f"xtspc vdd 0 div2 sel16 div_rst_n fb {' '.join(STATE_LINES)} tspc_div",
+            "xwireckp ckp 0 cparasitic c=10f",
+            "xwireckn ckn 0 cparasitic c=10f",
+            "xwirediv2 div2 0 cparasitic c=10f",
+        ]
+        lines += [f"xwire{name} {name} 0 cparasitic c=5f" for name in STATE_LINES]
+        lines += _lane_loads()
+    lines.append("xwirefb fb 0 cparasitic c=10f")
+    if setup.detector == "transistor":
+        lines += ["xpd vdd 0 ib_pd ref fb early bbpd",
+                  "xwireearly early 0 cparasitic c=5f",
+                  "aearly [early] [early_d] threshold"]
+    else:
+        lines += ["* Behavioural detector: a flip-flop on the bridged edges",
+                  "asample [fb] [fb_d] threshold",
+                  "adetect fb_d clk_d zero zero early_d early_bar_d sampler",
+                  ".model sampler d_dff clk_delay=100p set_delay=100p reset_delay=100p",
+                  "azero zero low",
+                  ".model low d_pulldown",
+                  "aobserve [early_d] [early] drive"]
+    return lines
+
+
+def needed_blocks(setup):
+    names = []
+    if "transistor" in (setup.oscillator, setup.dividers, setup.detector):
+        names.append("bias")
+    if setup.oscillator == "transistor":
+        names += ["dco_core", "coarse_bank", "fine_bank"]
+    if setup.dividers == "transistor":
+        names += ["dco_buf", "qdiv", "tspc_div"]
+    if setup.detector == "transistor":
+        names.append("bbpd")
+    return names
+
+
+SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(early)", "i(vdd)", "i(vcc)", "v(gear1)", "v(gear0)"]
+
+
+def deck(setup, image, header, netlist, saved=SAVED):
+    step = setup.oscillator_period / 50 if setup.dividers == "transistor" else 20e-12
+    lines = [f"blue-tank loop at {setup.corner}, ndiv {setup.ndiv}",
+             f".include {header}",
+             f".include {netlist}"]
+    for extra in ("models/coil.sp", "blocks/dco.sp"):
+        path = ROOT / extra
+        if setup.oscillator == "transistor" and path.is_file():
+            lines.append(f".include {path}")
+    if setup.oscillator != "transistor":
+        lines.append(f".include {ROOT / 'models' / 'behavioural' / 'dco_models.sp'}")
+    lines += ["vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}"]
+    lines += _reference(setup)
+    lines += _logic(image)
+    lines += analog(setup)
+    lines += [".options method=trap", f".save {' '.join(saved)}", ".control",
+              "set wr_singlescale", "set wr_vecnames"]
+    lines.append(f"tran {step:.4e} {setup.stop:.4e} 0 {step:.4e}")
+    lines += ["rusage all", f"wrdata waves.txt {' '.join(saved)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise spice.SimulationError(f"waveform file {path} does not match its header")
+
+    # Drop repeated time points that ngspice writes at breakpoints
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cpu_figures(log):
+    figures = {}
+    for key, pattern in {"cpu_s": r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)",
+                         "points": r"Transient timepoints\s*=\s*(\d+)",
+                         "iterations": r"Transient iterations\s*=\s*(\d+)"}.items():
+        match = re.search(pattern, log)
+        if match:
+            figures[key] = float(match.group(1))
+    return figures
+
+
+def simulate(setup, workdir, extra_saved=()):
+    """Run the loop deck once; return waveforms and CPU figures."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = compile_logic(setup, workdir)
+    header, netlist = spice.context(workdir, setup.corner, needed_blocks(setup))
+    text = deck(setup, image, header, netlist, SAVED + list(extra_saved))
+    spice.run(text, workdir, "loop")
+    log = (workdir / "loop.log").read_text()
+    return read_waves(workdir / "waves.txt"), cpu_figures(log)
+
+
+def analyse(waves, setup, vdd, band=10e-12):
+    """Per-cycle phase error at the detector, the lock flag and the phase lock."""
+    time = waves["time"]
+    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    errors = phase_errors(reference, feedback, REFERENCE_PERIOD)
+    lock_rises = crossings(time, waves["v(lock)"], vdd / 2, "rise")
+    lock_falls = crossings(time, waves["v(lock)"], vdd / 2, "fall")
+    lock_at = lock_index(reference, lock_rises[0]) if len(lock_rises) else None
+    figures = summary(errors, lock_at, bool(len(lock_falls)))
+    figures["errors"] = errors
+    figures["reference_edges"] = reference
+    started = np.flatnonzero(np.isfinite(errors))
+    if started.size >= 32:
+        figures["phase"] = phase_lock(errors[started[0]:], band)
+        settled = figures["phase"]["settled_cycle"] + started[0]
+        if figures["phase"]["held"]:
+            figures["power_w"] = mean_power(
+                time, [(waves["i(vdd)"], vdd), (waves["i(vcc)"], setup_vcc(setup))],
+                reference[settled], time[-1])
+    return figures
+
+
+def setup_vcc(setup):
+    return float(spice.corner(setup.corner)["params"]["vcc"])

@@ -1,0 +1,31 @@
+"""Plots for the datasheet"""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def lock_transient(figures, path, source):
+    """Phase error at the detector against reference cycle, with the lock cycle marked."""
+    errors = np.asarray(figures["errors"]) * 1e12
+    cycles = np.arange(errors.size)
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=110)
+    axes.plot(cycles, errors, ".-", markersize=3, linewidth=0.8)
+    started = np.flatnonzero(np.isfinite(errors))
+    phase = figures.get("phase")
+    if phase and phase["settled_cycle"] >= 0 and started.size:
+        axes.axvline(started[0] + phase["settled_cycle"], color="tab:green", linestyle="--",
+                     label="settled within the lock band")
+    if figures["lock_cycle"] >= 0:
+        axes.axvline(figures["lock_cycle"], color="tab:red", linestyle=":", label="lock flag")
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(loc="upper right")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("feedback minus reference (ps)")
+    axes.set_title(source, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

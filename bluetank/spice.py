@@ -1,0 +1,170 @@
+"""ngspice runs on the IHP SG13G2 kit"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+KIT = "ihp-sg13g2"
+
+LEAF_BLOCKS = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf",
+               "qdiv", "tspc_div", "bbpd"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / KIT
+    if not (kit / "libs.tech" / "ngspice" / "models").is_dir():
+        raise SimulationError(f"the kit {KIT} is not under {pdk_root}")
+    return kit
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name}; known: {', '.join(table)}")
+    return table[name]
+
+
+def header(name):
+    """Model and corner lines, as the sign-off header gives them."""
+    spec = corner(name)
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    process = spec["process"]
+    passive = {"tt": "typ"}.get(process, None)
+    res = spec.get("res", passive or "typ")
+    cap = spec.get("cap", passive or "typ")
+    hbt = spec.get("hbt", passive or "typ")
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {spec['temp']}",
+        f".param vdd={spec['vdd']}",
+    ]
+    for key, value in spec.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def block_netlist(names=None):
+    """Subcircuits of the leaf blocks, read from blocks/, after the coil model."""
+    parts = []
+    coil = ROOT / "models" / "coil.sp"
+    if coil.is_file():
+        parts.append(coil.read_text())
+    for name in LEAF_BLOCKS if names is None else names:
+        path = ROOT / "blocks" / f"{name}.sp"
+        if not path.is_file():
+            raise SimulationError(f"missing block {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def context(workdir, corner_name=None, names=None):
+    """Header and netlist paths: the sign-off ones when it runs us, else our own."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
+    head = workdir / "header.spice"
+    head.write_text(header(name))
+    cells = workdir / "cells.spice"
+    cells.write_text(block_netlist(names))
+    return head, cells
+
+
+def write_spiceinit(workdir):
+    kit = kit_root()
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath {kit / 'libs.tech' / 'ngspice' / 'models'} )")
+    (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, workdir, name="run"):
+    """Run one deck in batch mode in its own folder and return its printed figures."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    path = workdir / f"{name}.cir"
+    path.write_text(deck)
+    env = dict(os.environ, PDK=KIT)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*Error|failed!|doAnalyses: (?!pause)|singular matrix|Timestep too small", line)]
+    if result.returncode != 0 or problems:
+        detail = "\n".join(problems[:10]) or log[-2000:]
+        raise SimulationError(f"ngspice failed in {workdir / name}.cir:\n{detail}")
+    return parse_figures(log)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run_deck(path, corner_name, workdir, names=None, extra=""):
+    """Run a plain bench deck with the corner header and the blocks put in after its title."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"empty deck {path}")
+    body = "\n".join(lines[1:]) + "\n"
+    deck = lines[0] + "\n" + header(corner_name) + block_netlist(names) + "\n" + extra + body
+    return run(deck, workdir, path.stem)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir")
+    parser.add_argument("--blocks", help="comma-separated leaf blocks to include")
+    args = parser.parse_args()
+    names = args.blocks.split(",") if args.blocks else None
+    workdir = args.workdir or ROOT / "build" / "decks" / f"{Path(args.deck).stem}.{args.corner}"
+    print(f"running {args.deck} at {args.corner} in {workdir}", flush=True)
+    figures = run_deck(args.deck, args.corner, workdir, names)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+`timescale 1ps/1ps
+// Gear-shifting loop filter
+
+module loop_filter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        running,
+    input  logic        early,
+    input  logic [18:0] preset,
+    input  logic [1:0]  start_gear,
+    input  logic [3:0]  kp_shift,
+    input  logic [3:0]  ki_shift,
+    input  logic [6:0]  dwell_length,
+    output logic [18:0] integrator,
+    output logic [1:0]  gear,
+    output logic [63:0] fine
+);
+
+    // Full scale of 64.0 with 12 fractional bits
+    localparam logic [18:0] FULL_SCALE = 19'd262144;
+    localparam logic [18:0] UNIT = 19'd4096;
+    localparam logic [1:0] TRACKING = 2'd3;
+
+    logic [18:0] kp, ki, tracking_kp, tracking_ki, hand_on_limit;
+    logic [18:0] preset_limited, integrator_next, proportional;
+    logic [18:0] window_start, motion;
+    logic [12:0] modulator_sum;
+    logic [11:0] accumulator;
+    logic [7:0]  code_sum;
+    logic [6:0]  code;
+    logic [6:0]  dwell_count, changes, changes_next;
+    logic        previous_early, have_previous, dwell_end, hand_on;
+
+    function automatic logic [18:0] saturated_step(input logic [18:0] value, input logic [18:0] step,
+                                                   input logic down);
+        logic [19:0] sum;
+        if (down)
+            return value >= step ? value - step : 19'd0;
+        sum = {1'b0, value} + {1'b0, step};
+        return sum > {1'b0, FULL_SCALE} ? FULL_SCALE : sum[18:0];
+    endfunction
+
+    function automatic logic [63:0] thermometer(input logic [6:0] level);
+        logic [63:0] bits;
+        for (int k = 0; k < 64; k++)
+            bits[k] = k < level;
+        return bits;
+    endfunction
+
+    // Select the gains of the gear
+    assign tracking_kp = UNIT >> kp_shift;
+    assign tracking_ki = UNIT >> ki_shift;
+
+    always_comb begin
+        case (gear)
+            2'd0: begin kp = 19'd65536; ki = 19'd2048; hand_on_limit = 19'd4096; end
+            2'd1: begin kp = 19'd8192; ki = 19'd256; hand_on_limit = 19'd512; end
+            2'd2: begin kp = 19'd1024; ki = 19'd16; hand_on_limit = tracking_kp >> 1; end
+            default: begin kp = tracking_kp; ki = tracking_ki; hand_on_limit = 19'd0; end
+        endcase
+    end
+
+    // Integrate and add the proportional step
+    assign preset_limited = preset > FULL_SCALE ? FULL_SCALE : preset;
+    assign integrator_next = saturated_step(integrator, ki, early);
+    assign proportional = saturated_step(integrator_next, kp, early);
+
+    // Modulate the fraction into the integer code
+    assign modulator_sum = {1'b0, accumulator} + {1'b0, proportional[11:0]};
+    assign code_sum = {1'b0, proportional[18:12]} + {7'd0, modulator_sum[12]};
+    assign code = code_sum > 8'd64 ? 7'd64 : code_sum[6:0];
+
+    // Count sign changes and integrator motion over the dwell window
+    assign changes_next = changes + {6'd0, have_previous && early != previous_early};
+    assign motion = integrator_next >= window_start ? integrator_next - window_start
+                                                    : window_start - integrator_next;
+    assign dwell_end = dwell_count >= dwell_length - 7'd1;
+    assign hand_on = gear != TRACKING && changes_next >= (dwell_length >> 2) && motion < hand_on_limit;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrator <= 19'd0;
+            accumulator <= 12'd0;
+            fine <= 64'd0;
+            gear <= 2'd0;
+            window_start <= 19'd0;
+            dwell_count <= 7'd0;
+            changes <= 7'd0;
+            previous_early <= 1'b0;
+            have_previous <= 1'b0;
+        end else if (start) begin
+            integrator <= preset_limited;
+            accumulator <= 12'd0;
+            fine <= thermometer(preset_limited[18:12]);
+            gear <= start_gear;
+            window_start <= preset_limited;
+            dwell_count <= 7'd0;
+            changes <= 7'd0;
+            have_previous <= 1'b0;
+        end else if (running) begin
+            integrator <= integrator_next;
+            accumulator <= modulator_sum[11:0];
+            fine <= thermometer(code);
+            previous_early <= early;
+            have_previous <= 1'b1;
+
+            if (dwell_end) begin
+                dwell_count <= 7'd0;
+                changes <= 7'd0;
+                window_start <= integrator_next;
+                if (hand_on)
+                    gear <= gear + 2'd1;
+            end else begin
+                dwell_count <= dwell_count + 7'd1;
+                changes <= changes_next;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,62 @@
+`timescale 1ps/1ps
+// Gear hand-on testbench
+
+module tb_hand_on;
+
+    harness h();
+
+    initial begin
+        int sum, decisions;
+
+        h.reset();
+
+        $display("hand-on: 8 sign changes, no net motion");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("+++----++++----++++----++++---", sum);
+        h.feed("-", sum);
+        h.check(h.gear === 2'd0, "no hand-on before the window ends");
+        h.feed("+", sum);
+        h.check(h.gear === 2'd1, "acquisition hands on to settling at the end of the window");
+
+        // The previous run ended on +, so the first - here must not count as a change
+        $display("hand-on: 7 sign changes, no net motion");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("----++++----++++----++++----++++", sum);
+        h.check(sum == 0 && h.gear === 2'd0, "7 changes in 32 do not hand on");
+
+        $display("hand-on: 8 sign changes, motion of exactly half the next Kp");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++----++++----++++----++++---+", sum);
+        h.check(sum == 2 && h.gear === 2'd0, "a motion of 2 LSB does not hand on to settling");
+
+        $display("hand-on: settling to narrowing and narrowing to tracking");
+        h.start_loop(2'd1, 32, 0);
+        h.feed("+++----++++----++++----++++----+", sum);
+        h.check(h.gear === 2'd2, "settling hands on to narrowing");
+        h.feed("----++++----++++----++++----++++", sum);
+        h.check(h.gear === 2'd3, "narrowing hands on to tracking");
+        h.feed("++++----++++----++++----++++----", sum);
+        h.check(h.gear === 2'd3, "tracking is the last gear");
+
+        for (int phase = 0; phase < 6; phase++) begin
+            $display("hand-on: period-six pattern + + + - - - from phase %0d", phase);
+            h.start_loop(2'd0, 32, 0);
+            for (decisions = 0; decisions < 320 && h.gear === 2'd0; decisions++)
+                h.decide((decisions + phase) % 6 < 3);
+            $display("  gear %0d after %0d decisions", h.gear, decisions);
+            h.check(h.gear === 2'd1, "the period-six limit cycle hands on to settling");
+            h.check(decisions <= 96 && decisions % 32 == 0, "hand-on at the end of one of the first three windows");
+        end
+
+        $display("hand-on: period-six pattern with a 16-cycle dwell");
+        h.write_register(3'd6, 16'b0100);
+        h.start_loop(2'd0, 32, 0);
+        for (decisions = 0; decisions < 160 && h.gear === 2'd0; decisions++)
+            h.decide(decisions % 6 < 3);
+        $display("  gear %0d after %0d decisions", h.gear, decisions);
+        h.check(h.gear === 2'd1 && decisions <= 48 && decisions % 16 == 0, "hand-on within three 16-cycle windows");
+
+        h.finish("tb_hand_on");
+    end
+
+endmodule

@@ -1,0 +1,65 @@
+`timescale 1ps/1ps
+// Lock detector testbench
+
+module tb_lock;
+
+    harness h();
+
+    initial begin
+        int sum;
+
+        h.reset();
+
+        $display("lock: alternating signs from a tracking start");
+        h.start_loop(2'd3, 32, 0);
+        h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+", sum);
+        h.check(h.lock === 1'b0, "no lock before the window ends");
+        h.feed("-", sum);
+        h.check(h.lock === 1'b1, "lock after one 32-cycle window");
+        h.feed("++++++++++++++++++++++++++++++++++++++++++++++++++++++++++++++++", sum);
+        h.check(h.lock === 1'b1, "lock stays asserted");
+
+        $display("lock: equal signs");
+        h.start_loop(2'd3, 32, 0);
+        h.check(h.lock === 1'b0, "a restart drops lock");
+        for (int window = 0; window < 4; window++)
+            h.feed("++++++++++++++++++++++++++++++++", sum);
+        h.check(h.lock === 1'b0, "no lock in four windows of equal signs");
+
+        $display("lock: sign sum at the limit");
+        h.start_loop(2'd3, 32, 0);
+        h.feed("++++++++++++++++++++------------", sum);
+        h.check(sum == 8 && h.lock === 1'b1, "a sum of 8 in 32 locks");
+        h.start_loop(2'd3, 32, 0);
+        h.feed("+++++++++++++++++++++-----------", sum);
+        h.check(sum == 10 && h.lock === 1'b0, "a sum of 10 in 32 does not lock");
+        h.start_loop(2'd3, 32, 0);
+        h.feed("--------------------++++++++++++", sum);
+        h.check(sum == -8 && h.lock === 1'b1, "a sum of -8 in 32 locks");
+
+        $display("lock: only in tracking gear");
+        h.start_loop(2'd2, 32, 0);
+        h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-", sum);
+        h.check(h.gear === 2'd3 && h.lock === 1'b0, "the narrowing window does not count toward lock");
+        h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+", sum);
+        h.check(h.lock === 1'b0, "no lock before a whole tracking window");
+        h.feed("-", sum);
+        h.check(h.lock === 1'b1, "lock after one tracking window");
+
+        $display("lock: 16-cycle lock window");
+        h.write_register(3'd6, 16'b0001);
+        h.start_loop(2'd3, 32, 0);
+        h.feed("+-+-+-+-+-+-+-+", sum);
+        h.check(h.lock === 1'b0, "no lock before the 16-cycle window ends");
+        h.feed("-", sum);
+        h.check(h.lock === 1'b1, "lock after one 16-cycle window");
+
+        $display("lock: disable");
+        h.write_register(3'd0, 16'd0);
+        h.cycle();
+        h.check(h.lock === 1'b0 && h.div_rst_n === 1'b0, "a disable drops lock and resets the divider");
+
+        h.finish("tb_lock");
+    end
+
+endmodule

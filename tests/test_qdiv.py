@@ -1,0 +1,183 @@
+"""Quadrature divider bench tests"""
+
+import numpy as np
+import pytest
+
+from bluetank import qdiv
+
+FREQ = 2.0e9
+PERIOD = 1 / FREQ
+
+
+def sampled(cycles=12.25, points_per_cycle=400):
+    return np.linspace(0, cycles * PERIOD, int(cycles * points_per_cycle) + 1)
+
+
+def square(time, duty, delay=0.0, edge=0.02):
+    """Trapezoid of +-1 with the given high fraction, starting high at delay."""
+    phase = ((time - delay) / PERIOD) % 1.0
+    points = [0.0, edge, duty, duty + edge, 1.0]
+    levels = [-1.0, 1.0, 1.0, -1.0, -1.0]
+    return np.interp(phase, points, levels)
+
+
+def sine(time, lag_deg=0.0):
+    return np.sin(2 * np.pi * FREQ * time - np.radians(lag_deg))
+
+
+def test_duty_cycle_of_a_known_square():
+    print("checking a 30 percent square")
+    time = sampled()
+    wave = square(time, 0.30)
+    assert qdiv.duty_cycle(time, wave, 0.0, 2 * PERIOD) == pytest.approx(30.0, abs=0.05)
+    assert qdiv.duty_cycle(time, -wave, 0.0, 2 * PERIOD) == pytest.approx(70.0, abs=0.05)
+
+
+def test_duty_cycle_level_matters():
+    print("checking a 0 to 1.2 V clock at half the supply")
+    time = sampled()
+    wave = 0.6 + 0.6 * square(time, 0.55)
+    assert qdiv.duty_cycle(time, wave, 0.6, 2 * PERIOD) == pytest.approx(55.0, abs=0.05)
+
+
+def test_frequency_tells_a_factor_of_two():
+    print("checking 2 GHz against 1 GHz")
+    time = sampled()
+    fast = qdiv.frequency_after(time, sine(time), 0.0, 2 * PERIOD)
+    slow = qdiv.frequency_after(time, np.sin(np.pi * FREQ * time), 0.0, 2 * PERIOD)
+    assert fast == pytest.approx(FREQ, rel=1e-4)
+    assert slow == pytest.approx(FREQ / 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("lag, error", [(95.0, 5.0), (85.0, -5.0), (90.0, 0.0)])
+def test_quadrature_error_sign(lag, error):
+    print(f"checking Q lagging I by {lag} degrees")
+    time = sampled()
+    result = qdiv.quadrature_error(time, sine(time), sine(time, lag), 2 * PERIOD)
+    assert result == pytest.approx(error, abs=0.02)
+
+
+def test_quadrature_error_of_q_leading_is_large():
+    print("checking Q leading I by 90 degrees")
+    time = sampled()
+    result = qdiv.quadrature_error(time, sine(time), sine(time, -90.0), 2 * PERIOD)
+    assert result == pytest.approx(180.0, abs=0.05)
+
+
+def test_quadrature_error_ignores_duty():
+    print("checking I at 60 percent duty against Q a quarter later")
+    time = sampled()
+    in_phase = square(time, 0.60, delay=0.0)
+    # Q edges a quarter period after each I edge, so only the duty differs from ideal
+    quadrature = square(time, 0.60, delay=PERIOD / 4)
+    assert qdiv.quadrature_error(time, in_phase, quadrature, 2 * PERIOD) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("duties, worst", [
+    ([49.0, 52.5], 52.5),
+    ([52.5, 49.0], 52.5),
+    ([51.0, 47.0, 50.0], 47.0),
+    ([47.0, 51.0, 50.0], 47.0),
+])
+def test_worst_duty_in_either_order(duties, worst):
+    print(f"checking the worst of {duties}")
+    assert qdiv.worst_duty(duties) == worst
+
+
+def test_worst_duty_of_nothing_raises():
+    print("checking an empty duty list")
+    with pytest.raises(ValueError):
+        qdiv.worst_duty([])
+
+
+def test_mean_over_a_ramp():
+    print("checking the mean of a ramp over part of it")
+    time = np.linspace(0.0, 10.0, 11)
+    assert qdiv.mean_over(time, 2 * time, 2.5, 7.5) == pytest.approx(10.0)
+    assert qdiv.mean_over(time, -3 * time, 0.0, 4.0) == pytest.approx(-6.0)
+
+
+def test_mean_over_outside_the_waveform_raises():
+    print("checking a window past the end")
+    time = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(ValueError):
+        qdiv.mean_over(time, time, 5.0, 12.0)
+
+
+def test_too_few_cycles_raise():
+    print("checking a waveform of one and a half cycles after the start")
+    time = sampled(cycles=3.5)
+    with pytest.raises(ValueError):
+        qdiv.duty_cycle(time, sine(time), 0.0, 2 * PERIOD)
+
+
+@pytest.mark.parametrize("phase, level", [(4.7, 1.0), (4.2, -1.0)])
+def test_glitch_inside_a_cycle_raises(phase, level):
+    print(f"checking a glitch to {level} at {phase} periods")
+    time = sampled()
+    wave = square(time, 0.5)
+    glitch = (time > phase * PERIOD) & (time < (phase + 0.02) * PERIOD)
+    wave[glitch] = level
+    with pytest.raises(ValueError):
+        qdiv.duty_cycle(time, wave, 0.0, 2 * PERIOD)
+
+
+def test_missing_q_raises():
+    print("checking a Q that never crosses")
+    time = sampled()
+    with pytest.raises(ValueError):
+        qdiv.quadrature_error(time, sine(time), np.full_like(time, 0.3), 2 * PERIOD)
+
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_read_table(tmp_path):
+    print("checking a small wrdata table")
+    path = tmp_path / "table.txt"
+    write_table(path, ["time", "v(ip)", "v(in)"], [["0", "1.0", "0.8"], ["1e-12", "1.1", "0.7"]])
+    table = qdiv.read_table(path, ["v(in)", "v(ip)"])
+    assert list(table["time"]) == [0.0, 1e-12]
+    assert list(table["v(ip)"]) == [1.0, 1.1]
+    assert list(table["v(in)"]) == [0.8, 0.7]
+
+
+@pytest.mark.parametrize("header, rows", [
+    (["time", "v(ip)"], [["0", "1.0"]]),
+    (["time", "v(ip)", "v(in)"], []),
+    (["time", "v(ip)", "v(in)"], [["0", "1.0"]]),
+    (["time", "v(ip)", "v(in)"], [["0", "1.0", "abc"]]),
+    (["v(ip)", "time", "v(in)"], [["0", "1.0", "0.8"]]),
+])
+def test_garbled_table_raises(tmp_path, header, rows):
+    print(f"checking a garbled table with columns {header}")
+    path = tmp_path / "table.txt"
+    write_table(path, header, rows)
+    with pytest.raises(ValueError):
+        qdiv.read_table(path, ["v(ip)", "v(in)"])
+
+
+def test_missing_table_raises(tmp_path):
+    print("checking a table that was never written")
+    with pytest.raises(ValueError):
+        qdiv.read_table(tmp_path / "none.txt", ["v(ip)"])
+
+
+def test_modes():
+    print("checking the tank frequency of each mode")
+    assert qdiv.tank_frequency(32) == 4.0e9
+    assert qdiv.tank_frequency(24) == 3.0e9
+    with pytest.raises(ValueError):
+        qdiv.tank_frequency(16)
+
+
+def test_deck_steps_and_length():
+    print("checking the time step and length of the 3 GHz deck")
+    deck = qdiv.bench_deck("head.spice", "cells.spice", 24)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    step, stop, _, maxstep = (float(word) for word in tran.split()[1:])
+    assert maxstep == pytest.approx(5e-12)
+    cycles = stop * 1.5e9
+    assert cycles >= qdiv.SETTLE_CYCLES + qdiv.MEASURE_CYCLES
+    assert "sin({vcc} 0.5 3e+09" in deck

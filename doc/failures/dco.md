@@ -1,0 +1,22 @@
+# Oscillator design failures
+
+## Coil parameters did not evaluate
+The coil's series resistances were written with `pi` in their expressions, which ngspice does not define inside a subcircuit parameter, so the deck stopped while reading the netlist. The constant is now written out as 6.2832.
+
+## Singular matrix at the first operating point
+The first operating-point solve reported a singular matrix at an internal node of a base resistor, and gmin stepping then recovered. The shared runner rightly treats that warning as a failure. The bench now gives node sets for the base bias, the bases, the tail and the reference diode, and the solve converges directly.
+
+## Tail current 20% low
+The first run drew 3.25 mA in the tail instead of 4 mA. The mirror used 0.5 um devices with the tail at 0.39 V against 0.66 V on the diode, so channel-length modulation cost about 7%, and the bench's reference resistor gave 87 uA instead of 100 uA. The mirror now uses 1 um devices and the bench resistor is sized for 100 uA at tt, which gives about 4.05 mA.
+
+## Band centred at 4.77 GHz
+With a 0.6 pF fixed cmim the mid code ran at 4.77 GHz, because the tank held less capacitance than estimated. The fixed cmim was raised to about 1.09 pF.
+
+## Fine unit step depended on the code
+With a 150 fF coupling cmim on each side, the unit step ran from 0.18 to 0.30 fF over the code, and the bank's Q fell to 5 with every unit on. The coupling capacitor was small against the side's MOS capacitance, and the 0.5 um driver pull-up sat in series with each inverted channel. An 870 fF coupling cmim and a 1 um pull-up give a step within about 7% over the code and a bank Q near 9.
+
+## Band short of its range at the low end
+With a 5.1 fF coarse LSB the 4G band ran from -8.8% to +11.9% around the target, because frequency falls more slowly than capacitance rises. The LSB was raised to about 5.4 fF and the fixed cmim lowered to match, which puts the mid code about 1.4% below the target and both ends near 10%.
+
+## Corner runs followed the bench's reference resistor
+The bench feeds the 100 uA reference through a kit resistor from vdd, so at ff the tail ran at 5.4 mA and at ss at 2.9 mA. In the 3G band at ff the peak collector-emitter voltage reached 1.39 V and the collector-base junction was forward-biased by 0.84 V. Fed from the bias block at ff, the same code draws 4.0 mA with a peak of 1.26 V. Corner figures therefore need the bias block's reference, not the resistor.

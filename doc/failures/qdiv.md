@@ -1,0 +1,16 @@
+# Quadrature divider and clock buffer failures
+
+## Clock common mode from a DC-coupled follower
+An npn13G2 follower on the tank sits one Vbe (0.88 V at 1 mA, simulated at tt) below vcc, which puts the clock at about 0.62 V. The divider's NMOS clock pairs need about 0.6 V of gate-source voltage at half the tail current, so the tail would have had almost no headroom at the clock crossing. The follower output is therefore coupled to the clock lines through 250 fF and biased at 0.6 vcc by an rhigh divider. The follower base is fed through a 60 fF over 20 fF capacitive divider, because by estimate the full 0.5 V tank swing would have pulled the emitter to about 0.1 V, starved the current sink and taken Vce above 1.4 V at ff. With the divider, the simulated peak Vce is 1.27 V at ff.
+
+## Latch that did not regenerate
+The first latches had 8u track pairs and 6u hold pairs at 0.55 mA a side with 410 Ohm loads. At 4 GHz the outputs shrank within a few clock cycles and settled at the balanced point, so the divider stopped. The thin-oxide NMOS runs at about 0.3 V of overdrive at that current, and the gain was too low to regenerate in half a clock period. Widening the track, hold and clock pairs to 16u, 12u and 16u and raising the loads to 500 Ohm restored full division at every corner.
+
+## Output buffer short of its swing
+With a 2u-finger mirror and a 16u input pair, the output buffers swung 0.33 V a side instead of 0.4 V. The tail sat at 0.29 V, at the edge of saturation, and the pair did not switch fully on the 0.45 V latch swing. Reference diodes and tails now use 4u fingers and the input pair is 24u, which gives 0.71 V peak-to-peak differential at tt.
+
+## Reference diode above its window at ss
+The dco_buf reference diode of 2u by 0.5u sat at 0.76 to 0.79 V at ss, above the 0.75 V that the bias interface allows. A 4u diode, with the follower sinks scaled to match, brings it to 0.61 V at ss and 0.50 V at ff.
+
+## Larger div2 inverters with a weak first stage
+Enlarging only the second and third tap inverters, to drive div2 fully to the rails at ss, loaded the 1u/2u self-biased first stage and moved the div2 duty cycle to 56.6% at ss. Scaling the first stage with them (1.5u/3u, 1.5u/3u, 3u/6u) gives rail-to-rail levels and 51.1% duty at ss.
