@@ -1,5 +1,5 @@
 bbpd decision at one fb-to-ref skew
-* five reference cycles: fb leads by 0.5 ns, lags by 0.5 ns, then {skew}, leads again, then {skew}
+* skew is given by the sweep in bluetank.bbpd; five reference cycles: fb leads by 0.5 ns, lags by 0.5 ns, then skew, leads again, then skew
 * so that the test edge meets early low once and high once
 
 .param tedge=50p

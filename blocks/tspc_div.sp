@@ -30,11 +30,11 @@ Xcc12 c12 vss cparasitic c=2f
 * Every flip-flop below is an inverting TSPC stage (input gate, precharged node y, output s),
 * so the odd stages hold the complement of their state bit (s1 is not st1).
 
-* Stage 0, feedback select
+* Stage 0, count length select
 * x0 = not((c16 or st7) and (c12 or st5)). rst_n low drives c16 and c12 high, which clears
 * st0 on the next edge; the other stages then clear within 11 edges, so rst_n must stay low
-* for at least 11 clk rising edges with the clock running. After release, st0 and fb rise on
-* the first clk rising edge that comes 150 ps or more after rst_n rises (both at the pins, tt),
+* for at least 11 clk rising edges with the clock running. After release, st0 rises on the
+* first clk rising edge that comes 150 ps or more after rst_n rises (both at the pins, tt),
 * and on the second edge when rst_n rises later than that.
 * 2 um PMOS: three in series must charge x0 within the low half of a 2 GHz clock
 Xp0a u0 c16 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -51,7 +51,7 @@ Xn0d w0 st5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 Xp0pre y0 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xn0ev y0 x0 e0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn0ec e0 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 1/2 um output: s0 drives the fb buffer and the stage 1 gate
+* 1/2 um output: s0 drives the stage 1 gate
 Xp0up s0 y0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn0dn s0 y0 o0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xn0oc o0 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -174,18 +174,31 @@ Xcy7 y7 vss cparasitic c=2f
 Xcs7 s7 vss cparasitic c=2f
 
 * Feedback output
-* 1/2 um then 2/4 um: 5 fF detector input and 100 um of wire at fan-out 4
-Xpf1 nf s0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xnf1 nf s0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xpf2 fb nf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xnf2 fb nf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcnf nf vss cparasitic c=2f
+* fb = not st7 and (sel16 or not st5), which is not st7 in /16 and not st5 in /12 because stage 7
+* is held low there. Selecting with sel16 alone keeps fb free of a hazard when sel16 changes.
+* fb is high in reset and rises on the 16th (/16) or 12th (/12) clk edge after release.
+* 3 um PMOS on s5 and 4 um on s7 even out the two stage loads, so clk to fb is equal in both modes
+Xpfa ufb sel16 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xpfb nfb s5 ufb vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xpfc nfb s7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 2 um NMOS: two in series pull down as a 1 um inverter. s7 sits at vss, so in /12 the
+* inner node stays discharged and s5 switches nfb alone.
+Xnfa nfb sel16 wfb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnfb nfb s5 wfb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnfc wfb s7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2/4 um: 5 fF detector input and 100 um of wire at fan-out 4
+Xpf2 fb nfb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xnf2 fb nfb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xcnfb nfb vss cparasitic c=2f
+Xcwfb wfb vss cparasitic c=2f
 
 * State outputs
 * 0.5/1 um: 2 fF logic input and 50 um of wire each. Odd stages need one inversion, even
 * stages two, and nb4 also feeds the stage 1 gate.
-Xpt0 st0 nf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xnt0 st0 nf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xpb0 nb0 s0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xnb0 nb0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xpt0 st0 nb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xnt0 st0 nb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpt1 st1 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xnt1 st1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpb2 nb2 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -206,6 +219,7 @@ Xpt6 st6 nb6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 Xnt6 st6 nb6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpt7 st7 s7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xnt7 st7 s7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xcnb0 nb0 vss cparasitic c=2f
 Xcnb2 nb2 vss cparasitic c=2f
 Xcnb4 nb4 vss cparasitic c=2f
 Xcnb6 nb6 vss cparasitic c=2f

@@ -147,34 +147,43 @@ def _behaviour_parameters(setup):
 
 
 def analog(setup):
-    """The analog part: transistor blocks, or behavioural stand-ins while the loop is brought up."""
+    """The analog part: the transistor top, or behavioural stand-ins while the loop is brought up."""
     fine = " ".join(FINE_LINES)
     coarse = " ".join(COARSE_LINES)
+    states = " ".join(STATE_LINES)
     lines = ["* Analog blocks, started warm: bias and oscillator enabled from the preset voltages"]
-    needs_bias = "transistor" in (setup.oscillator, setup.dividers, setup.detector)
-    if needs_bias:
-        lines.append("xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias")
     if setup.oscillator == "transistor":
-        if setup.dividers != "transistor":
-            raise ValueError("a transistor oscillator needs transistor dividers")
-        lines.append(f"xdco vcc vdd 0 p n ib_dco band vdd {coarse} {fine} dco")
-        lines.append(".ic v(p)={vcc+0.05} v(n)={vcc-0.05}")
-    elif setup.dividers == "transistor":
-        lines.append(f"xdco vcc 0 p n band {coarse} {fine} dco_beh {_behaviour_parameters(setup)}")
-    else:
-        lines.append(f"xdco vdd 0 fb band sel16 div_rst_n {coarse} {fine} dco_div_beh {_behaviour_parameters(setup)}")
-        lines += [f"v{name} {name} 0 0" for name in STATE_LINES]
+        if setup.dividers != "transistor" or setup.detector != "transistor":
+            raise ValueError("a transistor oscillator runs with every other block on transistors")
+        lines += [
+            f"xpll vcc vdd 0 ref vdd vdd band sel16 div_rst_n {coarse} {fine} ip in qp qn early fb {states} pll_analog",
+            "* Start the tank off balance, and unbalance the divider's master latch,",
+            "* which a symmetric netlist leaves at its balance point",
+            ".ic v(xpll.p)={vcc+0.05} v(xpll.n)={vcc-0.05}",
+            ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
+            "aearly [early] [early_d] threshold",
+        ]
+        return lines + _lane_loads()
+
+    if "transistor" in (setup.dividers, setup.detector):
+        lines.append("xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias")
     if setup.dividers == "transistor":
         lines += [
+            f"xdco vcc 0 p n band {coarse} {fine} dco_beh {_behaviour_parameters(setup)}",
             "xbuf vcc 0 p n ib_buf ckp ckn dco_buf",
             "xqdiv vdd 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv",
-            f"xtspc vdd 0 div2 sel16 div_rst_n fb {' '.join(STATE_LINES)} tspc_div",
+            f"xtspc vdd 0 div2 sel16 div_rst_n fb {states} tspc_div",
+            "* Unbalance the divider's master latch, which a symmetric netlist leaves at its balance point",
+            ".ic v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}",
             "xwireckp ckp 0 cparasitic c=10f",
             "xwireckn ckn 0 cparasitic c=10f",
             "xwirediv2 div2 0 cparasitic c=10f",
         ]
         lines += [f"xwire{name} {name} 0 cparasitic c=5f" for name in STATE_LINES]
         lines += _lane_loads()
+    else:
+        lines.append(f"xdco vdd 0 fb band sel16 div_rst_n {coarse} {fine} dco_div_beh {_behaviour_parameters(setup)}")
+        lines += [f"v{name} {name} 0 0" for name in STATE_LINES]
     lines.append("xwirefb fb 0 cparasitic c=10f")
     if setup.detector == "transistor":
         lines += ["xpd vdd 0 ib_pd ref fb early bbpd",
@@ -204,7 +213,7 @@ def needed_blocks(setup):
     return names
 
 
-SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(early)", "i(vdd)", "i(vcc)", "v(gear1)", "v(gear0)"]
+SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(early)", "v(div_rst_n)", "i(vdd)", "i(vcc)", "v(gear1)", "v(gear0)"]
 
 
 def deck(setup, image, header, netlist, saved=SAVED):
@@ -212,7 +221,7 @@ def deck(setup, image, header, netlist, saved=SAVED):
     lines = [f"blue-tank loop at {setup.corner}, ndiv {setup.ndiv}",
              f".include {header}",
              f".include {netlist}"]
-    for extra in ("models/coil.sp", "blocks/dco.sp"):
+    for extra in ("blocks/dco.sp", "blocks/pll_analog.sp"):
         path = ROOT / extra
         if setup.oscillator == "transistor" and path.is_file():
             lines.append(f".include {path}")
@@ -238,6 +247,9 @@ def read_waves(path):
         data = np.loadtxt(handle)
     if data.ndim != 2 or data.shape[1] != len(names):
         raise spice.SimulationError(f"waveform file {path} does not match its header")
+
+    # Name the analog top's inner nets as the block-by-block decks do
+    names = [name.replace("v(xpll.", "v(") for name in names]
 
     # Drop repeated time points that ngspice writes at breakpoints
     keep = np.append(np.diff(data[:, 0]) > 0, True)
@@ -280,7 +292,12 @@ def analyse(waves, setup, vdd, band=10e-12):
     figures = summary(errors, lock_at, bool(len(lock_falls)))
     figures["errors"] = errors
     figures["reference_edges"] = reference
-    started = np.flatnonzero(np.isfinite(errors))
+    # Judge the loop from the divider's release on; fb can move while the divider clears in reset
+    releases = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
+    if not len(releases):
+        raise ValueError("the divider's reset was never released")
+    started = np.flatnonzero(np.isfinite(errors) & (reference > releases[0]))
+    figures["release_index"] = int(started[0]) if started.size else -1
     if started.size >= 32:
         figures["phase"] = phase_lock(errors[started[0]:], band)
         settled = figures["phase"]["settled_cycle"] + started[0]

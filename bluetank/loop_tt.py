@@ -43,7 +43,6 @@ def fit_deck(setup, header, netlist, coarse, fine):
         f"blue-tank oscillator fit at {setup.corner}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'models' / 'coil.sp'}",
         f".include {ROOT / 'blocks' / 'dco.sp'}",
         "vdd vdd 0 {vdd}",
         "vcc vcc 0 {vcc}",
@@ -187,7 +186,7 @@ def main(argv=None):
 
     # Calibrate the start phase and the CPU time a step on a short run of the same deck
     calibration = replace(setup, stop=setup.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
-    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(div_rst_n)", "v(div2)"])
+    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(div2)"])
     per_step = cpu["cpu_s"] / cpu["points"]
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")

@@ -13,10 +13,9 @@ def lock_transient(figures, path, source):
     cycles = np.arange(errors.size)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=110)
     axes.plot(cycles, errors, ".-", markersize=3, linewidth=0.8)
-    started = np.flatnonzero(np.isfinite(errors))
     phase = figures.get("phase")
-    if phase and phase["settled_cycle"] >= 0 and started.size:
-        axes.axvline(started[0] + phase["settled_cycle"], color="tab:green", linestyle="--",
+    if phase and phase["settled_cycle"] >= 0:
+        axes.axvline(figures["release_index"] + phase["settled_cycle"], color="tab:green", linestyle="--",
                      label="settled within the lock band")
     if figures["lock_cycle"] >= 0:
         axes.axvline(figures["lock_cycle"], color="tab:red", linestyle=":", label="lock flag")

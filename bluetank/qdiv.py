@@ -12,9 +12,14 @@ from bluetank.measure import crossings
 
 TANK_FREQUENCY = {32: 4.0e9, 24: 3.0e9}
 TANK_AMPLITUDE = 0.5
+START_STATE = """* start the latches from a defined state
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4}
+"""
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 12
+# A quarter of the 0.7 V differential output swing counts as dividing
+START_LEVEL = 0.175
 SIGNALS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(div2)", "v(ckp)", "v(ckn)", "v(xbuf.bp)", "v(xbuf.bn)",
            "v(xbuf.ep)", "v(xbuf.en)", "v(vddq)", "v(vccb)", "i(vddq)", "i(vccb)"]
 
@@ -27,7 +32,7 @@ vddq vddq 0 {{vdd}}
 vccb vccb 0 {{vcc}}
 vdda vdda 0 {{vdd}}
 
-* tank, 0.5 V peak per side behind about 200 Ohm
+* tank, {amplitude} V peak per side behind about 200 Ohm
 vtankp tankp 0 dc {{vcc}} sin({{vcc}} {amplitude} {tank} 0 0 0)
 vtankn tankn 0 dc {{vcc}} sin({{vcc}} {amplitude} {tank} 0 0 180)
 xrtankp tankp p 0 rppd w=2u l=1.28u
@@ -69,9 +74,7 @@ xwdiv2 div2 0 cparasitic c=10f
 xnclk clkb div2 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xpclk clkb div2 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
 
-* start the latches from a defined state
-.ic v(xdiv.mp)={{vdd}} v(xdiv.mn)={{vdd-0.4}}
-
+{initial}
 .options method=trap
 .control
 save {signals}
@@ -91,15 +94,23 @@ def tank_frequency(ndiv):
     return TANK_FREQUENCY[ndiv]
 
 
-def bench_deck(header, cells, ndiv, table="qdiv.txt"):
+def tank_amplitude(amplitude):
+    amplitude = float(amplitude)
+    if not 0 < amplitude <= 1.0:
+        raise ValueError(f"tank amplitude must be above 0 and at most 1 V peak per side, not {amplitude}")
+    return amplitude
+
+
+def bench_deck(header, cells, ndiv, amplitude=TANK_AMPLITUDE, balanced=False, table="qdiv.txt"):
     tank = tank_frequency(ndiv)
+    amplitude = tank_amplitude(amplitude)
     output = tank / 2
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) / output
     # One fiftieth of the 4 GHz period in both modes
     step = 1 / (STEPS_PER_CYCLE * TANK_FREQUENCY[32])
-    return DECK.format(header=header, cells=cells, amplitude=TANK_AMPLITUDE, tank=f"{tank:.6g}",
+    return DECK.format(header=header, cells=cells, amplitude=f"{amplitude:.6g}", tank=f"{tank:.6g}",
                        step=f"{step:.6g}", stop=f"{stop:.6g}", table=table,
-                       signals=" ".join(SIGNALS))
+                       initial="" if balanced else START_STATE, signals=" ".join(SIGNALS))
 
 
 def read_table(path, names):
@@ -174,6 +185,28 @@ def quadrature_error(time, i_diff, q_diff, start):
     return 360 * np.mean(spacings) / period - 90
 
 
+def division_start(time, value, period, level):
+    """Rising zero crossing that begins the final run of cycles of the given period swinging past +-level."""
+    rises = crossings(time, value, 0.0, "rise")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    steady = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = (time > first) & (time < second)
+        steady.append(abs(second - first - period) <= 0.1 * period and inside.any()
+                      and value[inside].max() > level and value[inside].min() < -level)
+
+    # Walk back from the end over the unbroken run of good cycles
+    count = 0
+    for good in reversed(steady):
+        if not good:
+            break
+        count += 1
+    if count < 2:
+        raise ValueError(f"the last {count} cycles swing past {level:.3g} V at the divided period, fewer than two")
+    return rises[len(steady) - count]
+
+
 def worst_duty(duties):
     """The duty cycle furthest from 50 percent."""
     values = list(duties)
@@ -227,6 +260,7 @@ def figures(table, ndiv):
         "div2_low_v": np.min(div2[window]),
         "div2_duty_pct": duty_cycle(time, div2, np.mean(table["v(vddq)"]) / 2, start),
         "clock_swing_vpp": np.ptp(clock[window]),
+        "clock_peak_v": np.ptp(table["v(ckp)"][window]) / 2,
         "clock_cm_v": mean_over(time, (table["v(ckp)"] + table["v(ckn)"]) / 2, start, stop),
         "buf_vce_max_v": np.max(np.maximum(vcc - table["v(xbuf.ep)"], vcc - table["v(xbuf.en)"])[window]),
         "buf_vbc_max_v": np.max(np.maximum(table["v(xbuf.bp)"], table["v(xbuf.bn)"])[window] - vcc[window]),
@@ -236,27 +270,41 @@ def figures(table, ndiv):
     return result
 
 
-def run(corner_name, ndiv, workdir):
+def run(corner_name, ndiv, workdir, amplitude=TANK_AMPLITUDE, balanced=False):
     workdir = Path(workdir)
     header, cells = spice.context(workdir, corner_name, ["dco_buf", "qdiv"])
-    deck = bench_deck(header.resolve(), cells.resolve(), ndiv)
+    deck = bench_deck(header.resolve(), cells.resolve(), ndiv, amplitude, balanced)
     spice.run(deck, workdir, "qdiv")
 
     # Read the waveforms back and measure them
     table = read_table(workdir / "qdiv.txt", SIGNALS)
-    return figures(table, ndiv)
+    result = figures(table, ndiv)
+
+    # Count the clock cycles before steady division
+    tank_period = 1 / tank_frequency(ndiv)
+    i_diff = table["v(ip)"] - table["v(in)"]
+    start = division_start(table["time"], i_diff, 2 * tank_period, START_LEVEL)
+    result["start_clock_cycles"] = start / tank_period
+    return result
 
 
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "32")))
+    parser.add_argument("--amplitude", type=float, default=TANK_AMPLITUDE,
+                        help="tank amplitude, V peak per side")
+    parser.add_argument("--balanced", action="store_true",
+                        help="start the latches from their balanced operating point")
     parser.add_argument("--workdir")
     args = parser.parse_args()
-    workdir = args.workdir or spice.ROOT / "build" / "qdiv" / f"{args.corner}.{args.ndiv}"
-    print(f"running the qdiv bench at {args.corner}, ndiv {args.ndiv}, in {workdir}", flush=True)
+    start = "balanced" if args.balanced else "set"
+    workdir = args.workdir or (spice.ROOT / "build" / "qdiv"
+                               / f"{args.corner}.{args.ndiv}.{args.amplitude:g}.{start}")
+    print(f"running the qdiv bench at {args.corner}, ndiv {args.ndiv}, {args.amplitude:g} V per side, "
+          f"latches {start}, in {workdir}", flush=True)
     try:
-        result = run(args.corner, args.ndiv, workdir)
+        result = run(args.corner, args.ndiv, workdir, args.amplitude, args.balanced)
     except (spice.SimulationError, ValueError) as error:
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1

@@ -71,16 +71,15 @@ def header(name):
 
 
 def block_netlist(names=None):
-    """Subcircuits of the leaf blocks, read from blocks/, after the coil model."""
+    """Subcircuits of the leaf blocks, read from blocks/; the core brings the coil's model."""
     parts = []
-    coil = ROOT / "models" / "coil.sp"
-    if coil.is_file():
-        parts.append(coil.read_text())
     for name in LEAF_BLOCKS if names is None else names:
         path = ROOT / "blocks" / f"{name}.sp"
         if not path.is_file():
             raise SimulationError(f"missing block {path}")
         parts.append(path.read_text())
+        if name == "dco_core":
+            parts.append((ROOT / "models" / "coil.sp").read_text())
     return "\n".join(parts)
 
 

@@ -36,6 +36,11 @@ def next_state(state, sel16, rst_n=True):
     return (d0, d1, q[1], q[2], q[3], q[4], d6, q[6])
 
 
+def fb_level(state, sel16):
+    """fb = not st7 and (sel16 or not st5): not st7 in /16, not st5 in /12."""
+    return int(not state[7] and (sel16 or not state[5]))
+
+
 def legal_states(sel16):
     """The Johnson sequence from the all-zero state, one entry per clk edge."""
     n = stages(sel16)
@@ -194,10 +199,11 @@ def read_wrdata(path, names):
 def switching_plan(reset_edges=14):
     """Edges at which sel16 changes so that every phase of both counts is left once.
 
-    sel16 changes between edge e - 1 and edge e. After each change the plan waits for the
-    legal cycle of the new mode and one fb rise from it, then for the next phase to leave.
-    Returns the changes as (e, sel16), the edge count of the run, and the modelled state
-    after every edge.
+    sel16 changes between edge e - 1 and edge e. After each change, and after reset release
+    at edge reset_edges, the plan runs one feedback cycle of the new mode, then two fb rises
+    and one edge more, so that one whole fb period ends ahead of the edge before the next
+    change. It then waits for the next phase to leave. Returns the changes as (e, sel16), the
+    edge count of the run, and the modelled state after every edge.
     """
     targets = []
     for index in range(16):
@@ -206,27 +212,31 @@ def switching_plan(reset_edges=14):
     states = [(0,) * STAGES] * reset_edges
     sel16 = 1
 
-    def settle():
-        legal = set(legal_states(sel16))
-        while states[-1] not in legal:
+    def run_one_period(change):
+        first = change + 2 * stages(sel16) - 1
+        rises = 0
+        while rises < 2:
             states.append(next_state(states[-1], sel16))
-        while True:
-            states.append(next_state(states[-1], sel16))
-            if states[-1][0] and not states[-2][0]:
-                return
+            rose = fb_level(states[-1], sel16) and not fb_level(states[-2], sel16)
+            if rose and len(states) - 1 >= first:
+                rises += 1
+        states.append(next_state(states[-1], sel16))
 
     switches = []
+    change = reset_edges
     for leaving, phase in targets:
         if leaving != sel16:
             raise MeasureError("plan lost track of the mode")
-        settle()
+        run_one_period(change)
         sequence = legal_states(sel16)
+        if states[-1] not in sequence:
+            raise MeasureError(f"plan left the legal cycle at edge {len(states) - 1}")
         while sequence.index(states[-1]) != phase:
             states.append(next_state(states[-1], sel16))
         sel16 = 1 - sel16
-        switches.append((len(states), sel16))
-    settle()
-    states.append(next_state(states[-1], sel16))
+        change = len(states)
+        switches.append((change, sel16))
+    run_one_period(change)
     return switches, len(states), states
 
 
@@ -354,6 +364,7 @@ def run_modes(corner, workdir):
         if rises_after.size < MODE_PERIODS + 1:
             raise MeasureError(f"only {rises_after.size} fb rising edges after release in the {tag} run")
         first = rises_after[0]
+        first_edge = clock[clock < first][-1]
         steady = rises_after[1:]
         counts = edges_per_period(clock, steady)
         period, duty = period_and_duty(steady, falls)
@@ -366,6 +377,8 @@ def run_modes(corner, workdir):
             f"div{division}_clk_to_fb_rise_ps": float(delay_after(clock, steady).mean() * 1e12),
             f"div{division}_clk_to_fb_fall_ps": float(delay_after(clock, falls[falls > steady[0]]).mean() * 1e12),
             f"div{division}_release_edges": int(np.count_nonzero((clock > release[0]) & (clock <= first))),
+            f"div{division}_release_to_fb_ns": (first - release[0]) * 1e9,
+            f"div{division}_first_clk_to_fb_ps": (first - first_edge) * 1e12,
             f"div{division}_current_ma": current * 1e3,
         })
     return figures
@@ -432,36 +445,111 @@ def model_rows(start, first_edge, schedule, end_edge):
     return rows
 
 
-def st0_rise_edges(rows, first_edge):
-    return [first_edge + j for j in range(1, len(rows)) if rows[j][0] and not rows[j - 1][0]]
+def fb_rise_edges(rows, first_edge, schedule):
+    """Clk edges after which the model's fb rises before the next edge, and those after which it may.
+
+    In the interval after an edge, fb first follows the new state and then the mode chosen by a
+    sel16 change before the next edge. When the second step undoes the first, the pulse between
+    them is a few tens of ps wide and may or may not reach fb, so that edge is only optional.
+    """
+    if not schedule:
+        raise MeasureError("empty schedule")
+    modes = dict(schedule)
+    sel16 = modes.get(first_edge + 1, schedule[0][1])
+    level = fb_level(rows[0], sel16)
+    rises, optional = [], []
+    for j in range(1, len(rows)):
+        edge = first_edge + j
+        middle = fb_level(rows[j], sel16)
+        sel16 = modes.get(edge + 1, sel16)
+        after = fb_level(rows[j], sel16)
+        if after and not level:
+            rises.append(edge)
+        elif after == level != middle:
+            optional.append(edge)
+        level = after
+    return rises, optional
 
 
-def fb_follows_st0(clock_rises, fb_rises, rows, first_edge):
-    """The edge that launched each fb rise must be an edge at which st0 rose."""
+def fb_follows_model(clock_rises, fb_rises, rows, first_edge, schedule):
+    """Each fb rise must follow a clk edge after which the model's fb rises, once, or may."""
     launched = []
     for rise in fb_rises:
         earlier = np.nonzero(np.asarray(clock_rises) < rise)[0]
         if earlier.size:
             launched.append(int(earlier[-1]))
-    expected = st0_rise_edges(rows, first_edge)
+    rises, optional = fb_rise_edges(rows, first_edge, schedule)
     launched = [edge for edge in launched if first_edge < edge < first_edge + len(rows)]
-    return launched == expected, launched, expected
+    follows = (len(set(launched)) == len(launched) and set(rises) <= set(launched)
+               and set(launched) <= set(rises) | set(optional))
+    return follows, launched, rises
 
 
 def settled_periods(clock_rises, fb_rises, report):
     """Clk edges in each fb period that starts and ends inside a settled segment."""
     clock_rises = np.asarray(clock_rises)
     periods = []
-    for segment in report:
+    for index, segment in enumerate(report):
         stop_edge = segment["stop"]
         # A rise launched by the edge that reached the legal cycle still closes an irregular period.
         start_time = clock_rises[segment["settled_edge"]]
+        # A sel16 change before the next segment can move fb after the edge ahead of it.
+        if index + 1 < len(report):
+            stop_edge -= 1
         stop_time = clock_rises[stop_edge] if stop_edge < clock_rises.size else math.inf
         inside = [rise for rise in fb_rises if start_time < rise < stop_time]
         for first, second in zip(inside[:-1], inside[1:]):
             count = int(np.count_nonzero((clock_rises > first) & (clock_rises <= second)))
             periods.append((segment["sel16"], count))
     return periods
+
+
+def periods_after_changes(clock_rises, fb_rises, schedule, end_edge):
+    """Clk edges in each whole fb period once one feedback cycle has passed after each change.
+
+    schedule lists (edge, sel16) as in settling. For a change at edge e into a count of n, a
+    period counts when its first fb rise comes after edge e + n - 1 and its second before the
+    edge ahead of the next change (or of end_edge). Returns one record a change, and a change
+    without a whole period gets an empty list of counts.
+    """
+    if not schedule:
+        raise MeasureError("empty schedule")
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if clock_rises.ndim != 1 or fb_rises.ndim != 1:
+        raise MeasureError("clk and fb edges must be 1-D lists")
+    if clock_rises.size < end_edge:
+        raise MeasureError(f"{clock_rises.size} clk edges, expected at least {end_edge}")
+    records = []
+    for index, (edge, sel16) in enumerate(schedule):
+        stop = schedule[index + 1][0] if index + 1 < len(schedule) else end_edge
+        if edge < 0 or stop <= edge or stop > end_edge:
+            raise MeasureError(f"change at edge {edge} lies outside edges 0 to {end_edge - 1}")
+        division = 2 * stages(sel16)
+        first = edge + division - 1
+        counts = []
+        if first < stop - 1:
+            inside = fb_rises[(fb_rises > clock_rises[first]) & (fb_rises < clock_rises[stop - 1])]
+            if inside.size >= 2:
+                counts = edges_per_period(clock_rises, inside)
+        records.append({"edge": edge, "sel16": sel16, "counts": counts})
+    return records
+
+
+def period_faults(records):
+    """Changes followed by no whole fb period, and fb periods of the wrong length."""
+    if not records:
+        raise MeasureError("no changes to judge")
+    faults = []
+    for record in records:
+        division = 2 * stages(record["sel16"])
+        if not record["counts"]:
+            faults.append(f"no whole fb period after the change to /{division} at edge {record['edge']}")
+        for count in record["counts"]:
+            if count != division:
+                faults.append(f"{count} clk edges in an fb period after the change to /{division} "
+                              f"at edge {record['edge']}")
+    return faults
 
 
 # Mode-change and illegal-state benches
@@ -490,13 +578,17 @@ def judge(waves, tag, vdd, period, first_edge, end_edge, schedule, start_state):
     differ = [first_edge + j for j, (row, model) in enumerate(zip(rows, expected)) if row != model]
     report = settling(rows, first_edge, schedule, end_edge)
 
-    # Check fb against st0 and count whole settled periods
+    # Check fb against the model and count whole settled periods
     fb_rises = crossings(waves["time"], waves[f"v({tag}fb)"], level, "rise")
-    follows, _, _ = fb_follows_st0(clock, fb_rises, rows, first_edge)
+    follows, _, _ = fb_follows_model(clock, fb_rises, rows, first_edge, schedule)
     periods = settled_periods(clock, fb_rises, report)
     wrong = [count for sel16, count in periods if count != 2 * stages(sel16)]
-    return {"report": report, "model_mismatches": differ, "fb_follows_st0": follows,
-            "periods": periods, "wrong_periods": wrong}
+
+    # Count whole periods one feedback cycle after each change
+    change_periods = periods_after_changes(clock, fb_rises, schedule, end_edge)
+    return {"report": report, "model_mismatches": differ, "fb_follows_model": follows,
+            "periods": periods, "wrong_periods": wrong, "change_periods": change_periods,
+            "change_faults": period_faults(change_periods)}
 
 
 def run_switching(corner, workdir):
@@ -538,7 +630,7 @@ def illegal_run_edges(state, sel16):
     rises = 0
     while rises < 3 or len(rows) - 1 < settle:
         rows.append(next_state(rows[-1], sel16))
-        if rows[-1][0] and not rows[-2][0] and len(rows) - 1 > settle:
+        if fb_level(rows[-1], sel16) and not fb_level(rows[-2], sel16) and len(rows) - 1 > settle:
             rises += 1
     return len(rows) - 1
 
@@ -580,7 +672,7 @@ def summarize(result, label):
         if segments:
             figures[f"{label}_settle{division}_edges_max"] = worst(s["settle"] for s in segments)
     figures[f"{label}_model_mismatches"] = len(result["model_mismatches"])
-    figures[f"{label}_fb_follows_st0"] = int(result["fb_follows_st0"])
+    figures[f"{label}_fb_follows_model"] = int(result["fb_follows_model"])
     figures[f"{label}_periods_checked"] = len(result["periods"])
     figures[f"{label}_periods_wrong"] = len(result["wrong_periods"])
     return figures
@@ -611,6 +703,8 @@ def main():
         figures = summarize(result, "switching")
         for division, phases in phases_left(result["report"]).items():
             figures[f"switching_phases_left{division}"] = len(phases)
+        figures["switching_change_periods"] = sum(len(r["counts"]) for r in result["change_periods"])
+        figures["switching_change_faults"] = len(result["change_faults"])
     else:
         result = run_illegal(args.corner, workdir, parse_state(args.state), args.sel16)
         figures = summarize(result, "illegal")

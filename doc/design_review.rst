@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and worked only from the
 requirements and the plan. They worked concrete cases through it by hand and reported only faults that they
-could show. A second reading of the plan added R10 and R11. The table keeps each failing case, its severity,
+could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
+found R12. The table keeps each failing case, its severity,
 the fix that the plan now carries, and the test or run that covers it. "Not built yet" means that the part or
 its test does not exist yet, and the case stands on signoff/pending.
 
@@ -93,3 +94,14 @@ its test does not exist yet, and the case stands on signoff/pending.
      - Restart from the band search after loss of lock, not from acquisition, and add a logic case in which the
        target leaves the fine bank while locked.
      - Not built yet (loss of lock and band search).
+   * - R12
+     - A dwell window whose signs balance can still hide a frequency error of about Kp times the allowed sign
+       imbalance. Narrowing can so hand on about 0.05 LSB, more than the tracking gear's proportional step of
+       1/32 LSB a cycle holds, and the phase walks until the tracking integrator absorbs it. With 0.45 ps rms
+       of reference jitter the behavioural loop raised the lock flag between cycle 72 and 250, and in two of
+       twelve starts not within 300 cycles.
+     - major
+     - Not fixed yet. The hand-on rule needs a bound on the phase drift over the window as well as on the
+       integrator's motion. Until then the whole-transistor run judges phase lock from the detector-input error.
+     - The behavioural runs of the bring-up (doc/bring-up.md). The lock flag in loop_tt is printed as
+       lock_flag_cycle. The fix stands on signoff/pending as tracking_hand_on.

@@ -22,6 +22,9 @@ module loop_filter (
     localparam logic [18:0] UNIT = 19'd4096;
     localparam logic [1:0] TRACKING = 2'd3;
 
+    // Mid-bank code out of reset, so a warm start changes the oscillator little
+    localparam logic [18:0] MIDDLE = 19'd131072;
+
     logic [18:0] kp, ki, tracking_kp, tracking_ki, hand_on_limit;
     logic [18:0] preset_limited, integrator_next, proportional;
     logic [18:0] window_start, motion;
@@ -80,11 +83,11 @@ module loop_filter (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrator <= 19'd0;
+            integrator <= MIDDLE;
             accumulator <= 12'd0;
-            fine <= 64'd0;
+            fine <= thermometer(MIDDLE[18:12]);
             gear <= 2'd0;
-            window_start <= 19'd0;
+            window_start <= MIDDLE;
             dwell_count <= 7'd0;
             changes <= 7'd0;
             previous_early <= 1'b0;

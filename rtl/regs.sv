@@ -64,8 +64,8 @@ module regs (
             manual <= 1'b0;
             warm <= 1'b0;
             start_gear <= 2'd0;
-            coarse_override <= 7'd0;
-            fine_preset <= 19'd0;
+            coarse_override <= 7'd64;
+            fine_preset <= 19'd131072;
             kp_shift <= 4'd5;
             ki_shift <= 4'd11;
             dwell_code <= 2'd1;

@@ -64,10 +64,12 @@ module sequencer (
             count <= 7'd0;
             en_bias <= 1'b0;
             en_dco <= 1'b0;
-            band <= 1'b0;
-            sel16 <= 1'b0;
+            // Reset to the default mode (4G) and the mid coarse code, so that the oscillator
+            // needs no band change at a warm start in 4G
+            band <= 1'b1;
+            sel16 <= 1'b1;
             div_rst_n <= 1'b0;
-            coarse <= 7'd0;
+            coarse <= 7'd64;
         end else begin
             state <= next_state;
             count <= (next_state != state || restart) ? 7'd0 : count + 7'd1;

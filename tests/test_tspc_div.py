@@ -164,6 +164,43 @@ def test_parse_state_refuses_garbled():
         tspc.next_state((0, 1, 2, 0, 0, 0, 0, 0), 1)
 
 
+def test_fb_is_the_complement_of_the_last_stage():
+    assert [tspc.fb_level(state, 1) for state in tspc.legal_states(1)] == [1] * 8 + [0] * 8
+    assert [tspc.fb_level(state, 0) for state in tspc.legal_states(0)] == [1] * 6 + [0] * 6
+    assert tspc.fb_level(tspc.parse_state("00000001"), 0) == 0
+    assert tspc.fb_level(tspc.parse_state("00000100"), 1) == 1
+
+
+@pytest.mark.parametrize("sel16, first", [(1, 15), (0, 11)])
+def test_fb_first_rises_one_period_after_release(sel16, first):
+    division = 2 * tspc.stages(sel16)
+    rows = tspc.model_rows((0,) * 8, -1, [(0, sel16)], 4 * division)
+    assert tspc.fb_rise_edges(rows, -1, [(0, sel16)]) == ([first + k * division for k in range(4)], [])
+
+
+def test_fb_rise_edges_count_a_sel16_change():
+    start = tspc.legal_states(1)[6]
+    rows = tspc.model_rows(start, -1, [(0, 0), (3, 1)], 6)
+    # /12 holds fb low from st5; going to /16 between edges 2 and 3 raises it after edge 2
+    assert tspc.fb_rise_edges(rows, -1, [(0, 0), (3, 1)]) == ([2], [])
+    assert tspc.fb_rise_edges(rows, -1, [(0, 1)]) == ([], [])
+
+
+def test_fb_rise_edges_mark_a_cancelled_pulse_optional():
+    # st5 rises on edge 0 and sel16 goes high before edge 1: fb dips low for a moment only
+    start = tspc.legal_states(0)[5]
+    rows = tspc.model_rows(start, -1, [(0, 0), (1, 1)], 4)
+    assert tspc.fb_rise_edges(rows, -1, [(0, 0), (1, 1)]) == ([], [0])
+    clock = np.arange(5) * 0.5e-9
+    for fb_rises in ([], [0.3e-9]):
+        follows, _, _ = tspc.fb_follows_model(clock, fb_rises, rows, -1, [(0, 0), (1, 1)])
+        assert follows
+    follows, _, _ = tspc.fb_follows_model(clock, [0.3e-9, 0.4e-9], rows, -1, [(0, 0), (1, 1)])
+    assert not follows
+    with pytest.raises(tspc.MeasureError):
+        tspc.fb_rise_edges(rows, -1, [])
+
+
 def test_switching_plan_leaves_every_phase():
     switches, edges, states = tspc.switching_plan()
     assert len(switches) == 32 and len(states) == edges
@@ -171,6 +208,60 @@ def test_switching_plan_leaves_every_phase():
     report = tspc.settling(states[13:], 13, schedule, edges)
     left = tspc.phases_left(report)
     assert left[16] == set(range(16)) and left[12] == set(range(12))
+
+
+def test_switching_plan_counts_a_whole_period_after_every_change():
+    switches, edges, states = tspc.switching_plan()
+    schedule = [(14, 1)] + switches
+    rises, optional = tspc.fb_rise_edges(states[13:], 13, schedule)
+    clock = np.arange(edges + 1) * 0.5e-9
+    fb_rises = clock[sorted(rises + optional)] + 0.3e-9
+    records = tspc.periods_after_changes(clock, fb_rises, schedule, edges)
+    assert len(records) == 33 and all(record["counts"] for record in records)
+    assert tspc.period_faults(records) == []
+
+
+# Whole fb periods after each change
+
+CHANGES = [(0, 1), (60, 0), (110, 1)]
+CHANGE_CLOCK = np.arange(200) * 0.5e-9
+
+
+def fb_from_edges(edges):
+    return CHANGE_CLOCK[edges] + 0.3e-9
+
+
+def test_periods_after_changes_catch_one_wrong_period():
+    # Rises from edges 3 and 63 fall in the first feedback cycle, and those from 59 and 188 in
+    # the edge ahead of a change or of the end, so none of them opens or closes a counted period.
+    launched = [3, 15, 31, 47, 59, 63, 71, 83, 94, 125, 141, 157, 173, 188]
+    records = tspc.periods_after_changes(CHANGE_CLOCK, fb_from_edges(launched), CHANGES, 189)
+    assert [record["counts"] for record in records] == [[16, 16], [12, 11], [16, 16, 16]]
+    faults = tspc.period_faults(records)
+    assert len(faults) == 1 and "11 clk edges" in faults[0] and "edge 60" in faults[0]
+    launched[launched.index(94)] = 95
+    records = tspc.periods_after_changes(CHANGE_CLOCK, fb_from_edges(launched), CHANGES, 189)
+    assert [record["counts"] for record in records] == [[16, 16], [12, 12], [16, 16, 16]]
+    assert tspc.period_faults(records) == []
+
+
+def test_periods_after_changes_fail_without_fb():
+    records = tspc.periods_after_changes(CHANGE_CLOCK, [], CHANGES, 189)
+    assert len(tspc.period_faults(records)) == 3
+    records = tspc.periods_after_changes(CHANGE_CLOCK, fb_from_edges([15, 31, 71]), CHANGES, 189)
+    faults = tspc.period_faults(records)
+    assert len(faults) == 2 and all("no whole fb period" in fault for fault in faults)
+
+
+def test_periods_after_changes_refuse_garbled():
+    with pytest.raises(tspc.MeasureError):
+        tspc.periods_after_changes(CHANGE_CLOCK, [], [], 189)
+    with pytest.raises(tspc.MeasureError):
+        tspc.periods_after_changes(CHANGE_CLOCK[:100], [], CHANGES, 189)
+    with pytest.raises(tspc.MeasureError):
+        tspc.periods_after_changes(CHANGE_CLOCK, [], [(0, 1), (190, 0)], 189)
+    with pytest.raises(tspc.MeasureError):
+        tspc.period_faults([])
 
 
 # Settling judged from sampled states
@@ -195,14 +286,24 @@ def test_settled_periods_and_fb_edges():
     rows = tspc.model_rows(tspc.parse_state("11011000"), -1, [(0, 1)], 60)
     report = tspc.settling(rows, -1, [(0, 1)], 60)
     clock = np.arange(61) * 0.5e-9
-    launched = tspc.st0_rise_edges(rows, -1)
+    launched, _ = tspc.fb_rise_edges(rows, -1, [(0, 1)])
     fb_rises = clock[launched] + 0.3e-9
-    follows, _, _ = tspc.fb_follows_st0(clock, fb_rises, rows, -1)
+    follows, _, _ = tspc.fb_follows_model(clock, fb_rises, rows, -1, [(0, 1)])
     assert follows
     periods = tspc.settled_periods(clock, fb_rises, report)
     assert periods and all(count == 16 for _, count in periods)
-    follows, _, _ = tspc.fb_follows_st0(clock, fb_rises[1:], rows, -1)
+    follows, _, _ = tspc.fb_follows_model(clock, fb_rises[1:], rows, -1, [(0, 1)])
     assert not follows
+    follows, _, _ = tspc.fb_follows_model(clock, fb_rises + 0.5e-9, rows, -1, [(0, 1)])
+    assert not follows
+
+
+def test_settled_periods_stop_an_edge_before_a_sel16_change():
+    clock = np.arange(61) * 0.5e-9
+    report = [{"sel16": 1, "settled_edge": 0, "stop": 33}, {"sel16": 1, "settled_edge": 33, "stop": 60}]
+    fb_rises = clock[[0, 16, 32]] + 0.3e-9
+    assert tspc.settled_periods(clock, fb_rises, report) == [(1, 16)]
+    assert tspc.settled_periods(clock, fb_rises, report[:1]) == [(1, 16), (1, 16)]
 
 
 # Transistor runs at tt
@@ -221,8 +322,19 @@ def test_transistors_settle_from_illegal_state(text, sel16):
           flush=True)
     assert result["model_mismatches"] == []
     assert settle == tspc.clocks_to_legal(tspc.parse_state(text), sel16) <= division
-    assert result["fb_follows_st0"]
+    assert result["fb_follows_model"]
     assert len(result["periods"]) >= 2 and result["wrong_periods"] == []
+
+
+def test_transistors_raise_fb_one_period_after_release():
+    print("\nreleasing reset in both modes", flush=True)
+    figures = tspc.run_modes("tt", WORKDIR / "modes")
+    for division in (16, 12):
+        print(f"/{division}: first fb rise on clk edge {figures[f'div{division}_release_edges']}, "
+              f"{figures[f'div{division}_release_to_fb_ns']:.3f} ns after release", flush=True)
+        assert figures[f"div{division}_release_edges"] == division
+        assert figures[f"div{division}_edges_min"] == figures[f"div{division}_edges_max"] == division
+    assert abs(figures["div16_clk_to_fb_rise_ps"] - figures["div12_clk_to_fb_rise_ps"]) < 20
 
 
 def test_transistors_follow_sel16_at_every_phase():
@@ -234,8 +346,16 @@ def test_transistors_follow_sel16_at_every_phase():
         print(f"edge {segment['edge']}: to /{division} from phase {segment['phase']}, "
               f"settled after {segment['settle']} edges", flush=True)
         assert segment["settle"] <= division
+    for record in result["change_periods"]:
+        print(f"edge {record['edge']}: fb periods {record['counts']} after one feedback cycle",
+              flush=True)
+    for fault in result["change_faults"]:
+        print(f"fault: {fault}", flush=True)
+    assert len(result["change_periods"]) == len(result["switches"]) + 1
+    assert all(record["counts"] for record in result["change_periods"])
+    assert result["change_faults"] == []
     assert result["model_mismatches"] == []
-    assert result["fb_follows_st0"]
+    assert result["fb_follows_model"]
     assert result["wrong_periods"] == []
     left = tspc.phases_left(report)
     assert left[16] == set(range(16)) and left[12] == set(range(12))

@@ -13,9 +13,11 @@ xcode code vss band c0 c1 c2 c3 c4 c5 c6
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 frequency_code
 + params: f4g={f4g} f3g={f3g} cref={cref} kc4={kc4} kc3={kc3} kf4={kf4} kf3={kf3} vlogic={vlogic}
 
-* Integrate the frequency: one volt a cycle
-bphase vss cycles i = {1e-12} * v(code)
+* Integrate the frequency from the first time step on: one volt a cycle
+* The leak only gives the operating point a reference; its time constant is 1000 s.
+bphase vss cycles i = time > 0 ? {1e-12} * v(code) : 0
 cphase cycles vss 1e-12
+rleak cycles vss 1e15
 
 * Drive the tank nodes through the tank's own resistance
 bp pi vss v = v(vcc) + {amp} * sin(2 * pi * v(cycles))

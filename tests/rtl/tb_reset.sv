@@ -36,8 +36,9 @@ module tb_reset;
             sweep_outputs($sformatf("%0d cycles after reset", n));
             h.cycle();
         end
-        h.check(h.fine === 64'd0 && h.coarse === 7'd0 && h.gear === 2'd0 && h.band === 1'b0 && h.sel16 === 1'b0,
-                "codes, gear, band and sel16 reset to zero");
+        h.check(h.fine === 64'h0000_0000_ffff_ffff && h.coarse === 7'd64 && h.gear === 2'd0
+                && h.band === 1'b1 && h.sel16 === 1'b1,
+                "codes reset to mid-bank, gear to acquisition, band and sel16 to 4G");
         h.read_register(3'd5, value);
         h.check(value === 16'h00b5, "gains reset to kp_shift 5 and ki_shift 11");
         h.read_register(3'd6, value);
@@ -55,7 +56,7 @@ module tb_reset;
         h.rst_n = 1'b0;
         #10;
         sweep_outputs("after an asynchronous reset");
-        h.check(h.en_bias === 1'b0 && h.div_rst_n === 1'b0 && h.fine === 64'd0 && h.gear === 2'd0,
+        h.check(h.en_bias === 1'b0 && h.div_rst_n === 1'b0 && h.fine === 64'h0000_0000_ffff_ffff && h.gear === 2'd0,
                 "an asynchronous reset clears the outputs without a clock edge");
         h.reset();
         sweep_outputs("after the second reset");

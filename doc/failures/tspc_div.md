@@ -23,3 +23,11 @@ With a 1/2 um clock buffer driving a 3/6 um one, and a 0.5/1 um inverter in fron
 ## Settled-period check counted a settling period
 
 The first version of the bench check started counting fb periods at the fb rise launched by the edge that reached the legal cycle. That rise ends an irregular period, so the check reported a 12-edge period in /16 after a mode change that the counter handled correctly. Counting now starts with the first fb rise launched from a legal state.
+
+## First feedback edge came one clk edge after release
+
+fb was first buffered from stage 0, which rises on the first clk edge after rst_n is released. The loop releases the divider on a reference edge, so each loop start began with the first feedback edge 0.35 to 0.85 ns behind that reference edge, far more than the loop's settling gear absorbs quickly. fb is now the complement of the last active stage (not st7 in /16, not st5 in /12), formed by one OAI21 gate on sel16, s5 and s7 ahead of the fb driver. fb is high in reset, falls half a count after release and rises on the 16th (or 12th) clk edge after release, one whole feedback period later. The gate selects with sel16 alone and relies on stage 7 being held low in /12, so a sel16 change can't glitch fb through a skewed select.
+
+## Switching check counted no period after a change
+
+The first sel16 switching plan waited for only one fb rise after each change before moving on to the next phase to leave. No whole fb period therefore fell after the first feedback cycle of any change, and the check on wrong periods passed with nothing to judge. The plan now runs one feedback cycle of the new count, then two fb rises and one edge more, and the check fails when a change is followed by no whole period. The run grew from 572 to 1384 clk edges.

@@ -1,0 +1,100 @@
+# blue-tank datasheet
+
+blue-tank makes a four-phase receive clock at 2.0 GHz or 1.5 GHz from a 125 MHz reference. An npn13G2
+cross-coupled LC oscillator runs at 4.0 GHz or 3.0 GHz. Its coil is split into two segments, and an
+sg13_lv_pmos switch across the inner segment selects the band, following the inductor-switching technique
+of "A review of multimode switching techniques for microwave LC oscillators" (section on inductor
+switching). A 7-bit binary cap_cmim bank sets the coarse frequency and a 64-unit MOS-capacitor bank the
+fine frequency. A CML master-slave divider makes I, Q, Ib and Qb, a TSPC Johnson counter divides I by 16
+or 12 to the feedback clock, and a CML bang-bang detector samples the feedback clock on the reference
+edge. The control logic, pll_ctrl, runs on the reference clock and steers the fine bank with a
+gear-shifting proportional-integral filter and a first-order delta-sigma modulator.
+
+Every figure below is from the schematic (no block is drawn yet), and each names the run that made it.
+
+## Frequency plan
+
+| mode | total division | oscillator | outputs | feedback divider | band switch |
+|---|---|---|---|---|---|
+| 4G (mode 0) | 32 | 4.0 GHz | 2.0 GHz | ÷16 | on, inner segment shorted |
+| 3G (mode 1) | 24 | 3.0 GHz | 1.5 GHz | ÷12 | off, both segments |
+
+## Supplies and corners
+
+| corner | process | vdd (CMOS, logic) | vcc (HBT) | temperature | passives and HBT |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 1.5 V | 27 °C | typical |
+| ss | ss | 1.14 V | 1.425 V | 125 °C | wcs |
+| ff | ff | 1.26 V | 1.575 V | −40 °C | bcs |
+
+## Analog ports (pll_analog)
+
+| port | direction | function |
+|---|---|---|
+| vcc, vdd, vss | supply | 1.5 V HBT supply, 1.2 V CMOS supply, ground |
+| ref | input | 125 MHz reference, rail-to-rail CMOS |
+| en_bias, en_dco | input | bias and oscillator enables |
+| band | input | high for 4G: band switch on |
+| sel16 | input | high for ÷16, low for ÷12 |
+| div_rst_n | input | low holds the feedback divider in its all-zero state, with fb high |
+| c0 to c6 | input | coarse code, c0 the LSB; a higher code raises the frequency |
+| f0 to f63 | input | fine code, thermometer; each high line raises the frequency |
+| ip, in, qp, qn | output | I, Ib, Q and Qb, each driving a lane's CML input and 200 fF of wire |
+| fb | output | feedback clock, 125 MHz; its first rising edge comes one feedback period after div_rst_n rises |
+| early | output | detector decision: high when the fb edge led the reference edge |
+| st0 to st7 | output | feedback divider state, for the band search; st6 and st7 hold low in ÷12 |
+
+## Logic (pll_ctrl)
+
+pll_ctrl samples early on the falling reference edge and updates the fine code on the next rising edge,
+so a decision first moves the phase two edges later. The integrator holds 7 integer and 12 fractional
+bits and saturates at 0 and 64.0, the proportional step is added and the sum saturates again, and the
+modulator's carry is added to the integer part.
+
+| gear | Kp (fine LSB) | Ki (fine LSB a cycle) |
+|---|---|---|
+| acquisition | 16 | 1/2 |
+| settling | 2 | 1/16 |
+| narrowing | 1/4 | 1/256 |
+| tracking | 1/32 (register 5) | 1/2048 (register 5) |
+
+A gear hands on at the end of a dwell window (16, 32 or 64 cycles) when a quarter of the window or more
+were sign changes and the integrator moved less than half the next gear's Kp. In tracking gear the lock
+flag is asserted at the end of a lock window whose sign sum lies within a quarter of the window.
+
+| address | register | write | read |
+|---|---|---|---|
+| 0 | control | [0] enable, [1] mode, [2] restart, [3] manual start, [4] warm start | the same; restart reads 0 |
+| 1 | status | [1:0] start gear of a manual start | [0] lock, [1] search_fail, [3:2] gear, [6:4] sequencer state |
+| 2 | coarse | [6:0] override for a manual start | coarse code in use |
+| 3 | fine integer | [6:0] integrator preset | integer part of the integrator |
+| 4 | fine fraction | [11:0] integrator preset | fraction of the integrator |
+| 5 | gains | [3:0] tracking Kp shift (5), [7:4] tracking Ki shift (11) | the same |
+| 6 | windows | [1:0] dwell, [3:2] lock window (0: 16, 1: 32, 2: 64 cycles) | the same |
+
+After enable the sequencer turns the bias on, waits 1 us, turns the oscillator on with band and sel16
+from the mode, waits 16 cycles, and releases the feedback divider on a reference edge. A warm start skips
+both waits. Only the manual start, from the coarse and fine presets, is built. Band search, loss of lock,
+recentring and mode switching are not built yet.
+
+## Blocks
+
+| block | supply | function | figures at tt (schematic) | run |
+|---|---|---|---|---|
+| bias | vdd | self-biased loop around a 4 kΩ rppd, start-up, five 100 µA outputs | 102.6 to 103.9 µA out, +7% at ss and −6% at ff, 0.08 mW in its core, settles in 0.36 µs after en | benches/bias_start.sp at tt, ss, ff |
+| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.22 mA from vcc | python3 -m bluetank.dco |
+| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit | 4G: 3.576, 3.945 and 4.442 GHz at codes 0, 64 and 127 (fine 32). 3G: 2.694, 2.957 and 3.310 GHz | python3 -m bluetank.dco |
+| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim, a driver each | 538 kHz a unit in 4G and 359 kHz in 3G, a span of 5.7 and 5.3 coarse steps | python3 -m bluetank.dco |
+| dco_buf | vcc | npn13G2 emitter followers behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.09 mA, 1.12 V differential clock swing | python3 -m bluetank.qdiv |
+| qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.21 mA, 0.71 V differential swing, duty 50.00%, quadrature error 0.043° (no mismatch) | python3 -m bluetank.qdiv --ndiv 32 |
+| tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
+| bbpd | vdd | CML master-slave flip-flop behind matched CML input buffers, CMOS output | decision offset −0.45 ps, decision history 3.1 ps, 0.72 ns from ref to early, 0.59 mA | python3 -m bluetank.bbpd |
+
+
+## Whole loop on transistors
+
+WHOLE_LOOP
+
+## Rows of the specification
+
+ROWS_TABLE

@@ -1,0 +1,17 @@
+# Whole-loop failures
+
+## Fine code reached the oscillator in the wrong order
+
+The first closed loop on behavioural blocks did not respond to its fine code. d_cosim hands a port wider than 32 bits over word by word, low word first and most significant bit first within each word, so fine[63:0] arrived as bits 31 to 0 followed by 63 to 32. The loop bench top now splits the code into two 32-bit ports.
+
+## Quadrature divider stayed at its balance point
+
+In the first whole-transistor run the tank oscillated and dco_buf drove the clock pairs, but ip and in both sat at 1.016 V and div2 never toggled. A netlist that is exactly symmetric has the balanced state as a valid solution, and the clock alone never breaks it in simulation. The loop deck now starts the master latch unbalanced with an initial condition on its two outputs, as the divider's own bench does.
+
+## Start phase could not reach 50 ps
+
+With fb taken from the first Johnson stage, fb rose on the first clock edge after the divider's reset was released, 0.35 to 0.85 ns after the reference edge that released it. No shift of the reference could then start the settling gear near 50 ps, and a start of 0.5 ns needs well over 100 cycles at 2 ps a cycle. fb is now the complement of the last active stage, so its first rising edge comes one feedback period after the release, and a shift of the reference within one divider-clock period places the start between about −50 and +250 ps.
+
+## Lock flag is slow on silent devices
+
+Without noise the tracking gear walked slowly and deterministically, and the sign-sum rule of the lock detector rarely accepted a window. With 0.45 ps rms of reference jitter the behavioural loop raised the lock flag between cycle 72 and cycle 250, and in two of twelve starts not within 300 cycles. The cause is in the hand-on rule from narrowing to tracking: a window whose signs balance can still hide a frequency error of up to about Kp times the allowed sign imbalance (about 0.05 LSB), which is more than the tracking gear's proportional step of 1/32 LSB a cycle can hold. The phase then walks until the tracking integrator (1/2048 LSB a cycle) has absorbed the error. At 30 s of CPU time a reference cycle the whole-transistor run cannot wait for the flag, so it judges phase lock from the detector-input error (see the datasheet), and the hand-on rule stays open on signoff/pending.
