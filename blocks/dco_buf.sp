@@ -4,29 +4,37 @@
 * bias mirror
 * 100 uA reference diode, 4u wide to stay under 0.75 V at ss
 xnref ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 10x the reference: 1 mA follower sinks
-xnsinkp ep ib vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-xnsinkn en ib vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+* 20x the reference: 2 mA tail
+xntail et ib vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
 
 * input attenuators
-* 60 fF over 20 fF plus the base: about 0.7 of the tank swing, keeps Vce under BVCEO
-xcinp p bp cap_cmim w=6.3u l=6.3u
-xcinn n bn cap_cmim w=6.3u l=6.3u
-xcgndp bp vss cap_cmim w=3.65u l=3.65u
-xcgndn bn vss cap_cmim w=3.65u l=3.65u
-* about 20 kOhm: holds the base at vcc, 100 MHz corner
-xrbasep vcc bp vss rhigh w=0.5u l=6u
-xrbasen vcc bn vss rhigh w=0.5u l=6u
+* 45 fF over 10 fF and about 20 fF of base: 0.6 of the tank swing, and the same 18 fF tank load as the former followers
+xcinp p bp cap_cmim w=5.45u l=5.45u
+xcinn n bn cap_cmim w=5.45u l=5.45u
+xcgndp bp vss cap_cmim w=2.58u l=2.58u
+xcgndn bn vss cap_cmim w=2.58u l=2.58u
+* 10 kOhm to the base bias: 200 MHz corner, about 40 mV of base current drop at ss
+xrbasep vb bp vss rhigh w=0.5u l=3u
+xrbasen vb bn vss rhigh w=0.5u l=3u
 
-* emitter followers
-* 1 mA at Nx=1, a third of the model's current limit
-xqp vcc bp ep vss npn13G2 Nx=1
-xqn vcc bn en vss npn13G2 Nx=1
+* base bias at 6/7 of vcc, about 30 uA, so the tail keeps 0.35 V at ss
+* legs of equal length scaled in width, so the ratio holds over the corners
+xrbt vcc vb vss rhigh w=3u l=13u
+xrbb vb vss vss rhigh w=0.5u l=13u
+xcvb vb vss cap_cmim w=10u l=10u
+
+* limiting pair, each collector in phase with the tank side of the same name
+* Nx=1: 2 mA peak, under the knee of about 3 mA
+xqp cn bp et vss npn13G2 Nx=1
+xqn cp bn et vss npn13G2 Nx=1
+* about 300 Ohm: 0.6 V peak-to-peak a side when the pair switches
+xrlp vcc cp vss rppd w=2u l=2.04u
+xrln vcc cn vss rppd w=2u l=2.04u
 
 * output coupling
 * 250 fF: about 4x the divider clock load
-xcoutp ep outp cap_cmim w=13u l=13u
-xcoutn en outn cap_cmim w=13u l=13u
+xcoutp cp outp cap_cmim w=13u l=13u
+xcoutn cn outn cap_cmim w=13u l=13u
 * 13k over 20k from vcc: 0.6 vcc common mode for the clock pairs, 45 uA a side
 xrtopp vcc outp vss rhigh w=0.5u l=4u
 xrtopn vcc outn vss rhigh w=0.5u l=4u
@@ -36,8 +44,9 @@ xrbotn outn vss vss rhigh w=0.5u l=6.08u
 * wire loads
 xwbp bp vss cparasitic c=2f
 xwbn bn vss cparasitic c=2f
-xwep ep vss cparasitic c=2f
-xwen en vss cparasitic c=2f
+xwet et vss cparasitic c=2f
+xwcp cp vss cparasitic c=2f
+xwcn cn vss cparasitic c=2f
 xwoutp outp vss cparasitic c=2f
 xwoutn outn vss cparasitic c=2f
 .ends dco_buf

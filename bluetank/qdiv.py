@@ -17,11 +17,13 @@ START_STATE = """* start the latches from a defined state
 """
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 8
+# From the balanced point the latches first grow out of a few microvolts of solver residue
+BALANCED_SETTLE_CYCLES = 24
 MEASURE_CYCLES = 12
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
 SIGNALS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(div2)", "v(ckp)", "v(ckn)", "v(xbuf.bp)", "v(xbuf.bn)",
-           "v(xbuf.ep)", "v(xbuf.en)", "v(vddq)", "v(vccb)", "i(vddq)", "i(vccb)"]
+           "v(xbuf.cp)", "v(xbuf.cn)", "v(xbuf.et)", "v(vddq)", "v(vccb)", "i(vddq)", "i(vccb)"]
 
 DECK = """qdiv bench: dco_buf driven as the tank would, qdiv loaded by the lanes and the feedback divider
 .include {header}
@@ -101,11 +103,15 @@ def tank_amplitude(amplitude):
     return amplitude
 
 
+def settle_cycles(balanced):
+    return BALANCED_SETTLE_CYCLES if balanced else SETTLE_CYCLES
+
+
 def bench_deck(header, cells, ndiv, amplitude=TANK_AMPLITUDE, balanced=False, table="qdiv.txt"):
     tank = tank_frequency(ndiv)
     amplitude = tank_amplitude(amplitude)
     output = tank / 2
-    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) / output
+    stop = (settle_cycles(balanced) + MEASURE_CYCLES + 0.5) / output
     # One fiftieth of the 4 GHz period in both modes
     step = 1 / (STEPS_PER_CYCLE * TANK_FREQUENCY[32])
     return DECK.format(header=header, cells=cells, amplitude=f"{amplitude:.6g}", tank=f"{tank:.6g}",
@@ -227,21 +233,50 @@ def mean_over(time, value, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
-def figures(table, ndiv):
+def buffer_figures(table, start, stop):
+    """Clock, pair stress and supply currents between start and stop."""
+    time = table["time"]
+    window = (time >= start) & (time <= stop)
+    clock = table["v(ckp)"] - table["v(ckn)"]
+    # The pair's p-side device drives cn and its n-side device drives cp
+    collector_emitter = np.maximum(table["v(xbuf.cp)"], table["v(xbuf.cn)"]) - table["v(xbuf.et)"]
+    base_collector = np.concatenate((table["v(xbuf.bp)"][window] - table["v(xbuf.cn)"][window],
+                                     table["v(xbuf.bn)"][window] - table["v(xbuf.cp)"][window]))
+    return {
+        "clock_swing_vpp": np.ptp(clock[window]),
+        "clock_peak_v": np.ptp(table["v(ckp)"][window]) / 2,
+        "clock_cm_v": mean_over(time, (table["v(ckp)"] + table["v(ckn)"]) / 2, start, stop),
+        "buf_vce_max_v": np.max(collector_emitter[window]),
+        "buf_vbc_max_v": np.max(base_collector),
+        "buf_vbc_min_v": np.min(base_collector),
+        "idd_ma": -1e3 * mean_over(time, table["i(vddq)"], start, stop),
+        "icc_ma": -1e3 * mean_over(time, table["i(vccb)"], start, stop),
+    }
+
+
+def figures(table, ndiv, settle=SETTLE_CYCLES):
     time = table["time"]
     i_diff = table["v(ip)"] - table["v(in)"]
     q_diff = table["v(qp)"] - table["v(qn)"]
     div2 = table["v(div2)"]
-    clock = table["v(ckp)"] - table["v(ckn)"]
-    vcc = table["v(vccb)"]
-    # Skip the start-up and keep whole cycles of I
     output = tank_frequency(ndiv) / 2
-    start = SETTLE_CYCLES / output
+    start = settle / output
+
+    # Report the buffer alone when I does not divide
+    try:
+        division_start(time, i_diff, 1 / output, START_LEVEL)
+    except ValueError as error:
+        print(f"no division: {error}", flush=True)
+        return {"divides": 0, "swing_i_vpp": np.ptp(i_diff[time >= start]),
+                **buffer_figures(table, start, start + MEASURE_CYCLES / output)}
+
+    # Skip the start-up and keep whole cycles of I
     rises, _ = whole_cycles(time, i_diff, 0.0, start)
     if rises.size - 1 < MEASURE_CYCLES - 1:
         raise ValueError(f"only {rises.size - 1} whole output cycles after settling")
     stop = rises[-1]
     window = (time >= start) & (time <= stop)
+
     # Take every duty cycle from the differential zero crossings
     duties = {
         "duty_i_pct": duty_cycle(time, i_diff, 0.0, start),
@@ -249,7 +284,8 @@ def figures(table, ndiv):
         "duty_ib_pct": duty_cycle(time, -i_diff, 0.0, start),
         "duty_qb_pct": duty_cycle(time, -q_diff, 0.0, start),
     }
-    result = {
+    return {
+        "divides": 1,
         "freq_ghz": frequency_after(time, i_diff, 0.0, start) / 1e9,
         "swing_i_vpp": np.ptp(i_diff[window]),
         "swing_q_vpp": np.ptp(q_diff[window]),
@@ -259,15 +295,8 @@ def figures(table, ndiv):
         "div2_high_v": np.max(div2[window]),
         "div2_low_v": np.min(div2[window]),
         "div2_duty_pct": duty_cycle(time, div2, np.mean(table["v(vddq)"]) / 2, start),
-        "clock_swing_vpp": np.ptp(clock[window]),
-        "clock_peak_v": np.ptp(table["v(ckp)"][window]) / 2,
-        "clock_cm_v": mean_over(time, (table["v(ckp)"] + table["v(ckn)"]) / 2, start, stop),
-        "buf_vce_max_v": np.max(np.maximum(vcc - table["v(xbuf.ep)"], vcc - table["v(xbuf.en)"])[window]),
-        "buf_vbc_max_v": np.max(np.maximum(table["v(xbuf.bp)"], table["v(xbuf.bn)"])[window] - vcc[window]),
-        "idd_ma": -1e3 * mean_over(time, table["i(vddq)"], start, stop),
-        "icc_ma": -1e3 * mean_over(time, table["i(vccb)"], start, stop),
+        **buffer_figures(table, start, stop),
     }
-    return result
 
 
 def run(corner_name, ndiv, workdir, amplitude=TANK_AMPLITUDE, balanced=False):
@@ -278,13 +307,14 @@ def run(corner_name, ndiv, workdir, amplitude=TANK_AMPLITUDE, balanced=False):
 
     # Read the waveforms back and measure them
     table = read_table(workdir / "qdiv.txt", SIGNALS)
-    result = figures(table, ndiv)
+    result = figures(table, ndiv, settle_cycles(balanced))
 
     # Count the clock cycles before steady division
-    tank_period = 1 / tank_frequency(ndiv)
-    i_diff = table["v(ip)"] - table["v(in)"]
-    start = division_start(table["time"], i_diff, 2 * tank_period, START_LEVEL)
-    result["start_clock_cycles"] = start / tank_period
+    if result["divides"]:
+        tank_period = 1 / tank_frequency(ndiv)
+        i_diff = table["v(ip)"] - table["v(in)"]
+        start = division_start(table["time"], i_diff, 2 * tank_period, START_LEVEL)
+        result["start_clock_cycles"] = start / tank_period
     return result
 
 
@@ -310,7 +340,7 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if result["divides"] else 1
 
 
 if __name__ == "__main__":

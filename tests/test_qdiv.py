@@ -181,3 +181,148 @@ def test_deck_steps_and_length():
     cycles = stop * 1.5e9
     assert cycles >= qdiv.SETTLE_CYCLES + qdiv.MEASURE_CYCLES
     assert "sin({vcc} 0.5 3e+09" in deck
+
+
+def test_deck_amplitude():
+    print("checking a 0.15 V tank at 4 GHz")
+    deck = qdiv.bench_deck("head.spice", "cells.spice", 32, amplitude=0.15)
+    assert "sin({vcc} 0.15 4e+09 0 0 0)" in deck
+    assert "sin({vcc} 0.15 4e+09 0 0 180)" in deck
+    assert "0.5 V" not in deck
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.15, 1.5, "abc"])
+def test_bad_amplitude_raises(amplitude):
+    print(f"checking a tank amplitude of {amplitude!r}")
+    with pytest.raises(ValueError):
+        qdiv.bench_deck("head.spice", "cells.spice", 32, amplitude=amplitude)
+
+
+def test_balanced_deck_has_no_initial_state_and_runs_longer():
+    print("checking the balanced start deck against the set one")
+
+    def stop(deck):
+        tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+        return float(tran.split()[2])
+
+    set_deck = qdiv.bench_deck("head.spice", "cells.spice", 32)
+    balanced = qdiv.bench_deck("head.spice", "cells.spice", 32, balanced=True)
+    assert ".ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4}" in set_deck
+    assert ".ic" not in balanced
+    extra = (qdiv.BALANCED_SETTLE_CYCLES - qdiv.SETTLE_CYCLES) / 2.0e9
+    assert stop(balanced) - stop(set_deck) == pytest.approx(extra, rel=1e-4)
+
+
+def growing(time, start, amplitude=0.35):
+    """Microvolts at the clock rate until start, then a cosine at the divided rate."""
+    before = 1e-6 * np.sin(4 * np.pi * FREQ * time)
+    after = amplitude * np.cos(2 * np.pi * FREQ * (time - start))
+    return np.where(time < start, before, after)
+
+
+@pytest.mark.parametrize("start", [3.0 * PERIOD, 5.0 * PERIOD])
+def test_division_start_of_a_known_wave(start):
+    print(f"checking a divider that starts at {start * 1e9:.2f} ns")
+    time = sampled(cycles=12.25)
+    found = qdiv.division_start(time, growing(time, start), PERIOD, 0.175)
+    assert found == pytest.approx(start + 0.75 * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_division_start_refuses_the_clock_rate():
+    print("checking a wave at twice the divided rate")
+    time = sampled()
+    with pytest.raises(ValueError):
+        qdiv.division_start(time, 0.35 * sine(time), PERIOD / 2, 0.175)
+    with pytest.raises(ValueError):
+        qdiv.division_start(time, 0.35 * np.sin(4 * np.pi * FREQ * time), PERIOD, 0.175)
+
+
+def test_division_start_refuses_a_small_or_fading_wave():
+    print("checking a wave under the level and one that dies out")
+    time = sampled()
+    with pytest.raises(ValueError):
+        qdiv.division_start(time, 0.15 * sine(time), PERIOD, 0.175)
+    fading = 0.35 * sine(time) * np.exp(-time / (2 * PERIOD))
+    with pytest.raises(ValueError):
+        qdiv.division_start(time, fading, PERIOD, 0.175)
+
+
+def test_division_start_of_nothing_raises():
+    print("checking an empty wave")
+    with pytest.raises(ValueError):
+        qdiv.division_start(np.array([]), np.array([]), PERIOD, 0.175)
+
+
+def bench_table(time, cp_amplitude=0.3, cn_amplitude=0.3, ip_amplitude=0.35):
+    """Every bench signal, with the pair's collectors in and out of phase with the bases."""
+    wave = np.sin(4 * np.pi * FREQ * time)
+    divided = np.sin(2 * np.pi * FREQ * time)
+    lagging = np.sin(2 * np.pi * FREQ * time - np.pi / 2)
+    constant = np.ones_like(time)
+    table = {name: 0.5 * constant for name in qdiv.SIGNALS}
+    table.update({
+        "time": time,
+        "v(ip)": 0.9 + ip_amplitude / 2 * divided,
+        "v(in)": 0.9 - ip_amplitude / 2 * divided,
+        "v(qp)": 0.9 + ip_amplitude / 2 * lagging,
+        "v(qn)": 0.9 - ip_amplitude / 2 * lagging,
+        "v(div2)": 0.6 + 0.6 * square(time, 0.5),
+        "v(ckp)": 0.9 + 0.2 * wave,
+        "v(ckn)": 0.9 - 0.2 * wave,
+        "v(xbuf.bp)": 1.3 + 0.2 * wave,
+        "v(xbuf.bn)": 1.3 - 0.2 * wave,
+        "v(xbuf.cp)": 1.2 + cp_amplitude * wave,
+        "v(xbuf.cn)": 1.2 - cn_amplitude * wave,
+        "v(xbuf.et)": 0.4 * constant,
+        "v(vddq)": 1.2 * constant,
+        "v(vccb)": 1.5 * constant,
+        "i(vddq)": -6e-3 * constant,
+        "i(vccb)": -2e-3 * constant,
+    })
+    return table
+
+
+def test_buffer_figures_of_a_known_pair():
+    print("checking clock, pair stress and currents")
+    time = sampled()
+    result = qdiv.buffer_figures(bench_table(time), 2 * PERIOD, 10 * PERIOD)
+    assert result["clock_peak_v"] == pytest.approx(0.2, abs=1e-3)
+    assert result["clock_swing_vpp"] == pytest.approx(0.8, abs=2e-3)
+    assert result["clock_cm_v"] == pytest.approx(0.9, abs=1e-6)
+    assert result["buf_vce_max_v"] == pytest.approx(1.1, abs=1e-3)
+    # Each base against the collector of its own device, never the other one
+    assert result["buf_vbc_max_v"] == pytest.approx(0.6, abs=1e-3)
+    assert result["buf_vbc_min_v"] == pytest.approx(-0.4, abs=1e-3)
+    assert result["idd_ma"] == pytest.approx(6.0)
+    assert result["icc_ma"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("cp_amplitude, cn_amplitude", [(0.4, 0.3), (0.3, 0.4)])
+def test_buffer_figures_take_the_worse_side(cp_amplitude, cn_amplitude):
+    print(f"checking collectors swinging {cp_amplitude} and {cn_amplitude} V")
+    time = sampled()
+    result = qdiv.buffer_figures(bench_table(time, cp_amplitude, cn_amplitude), 2 * PERIOD, 10 * PERIOD)
+    assert result["buf_vce_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert result["buf_vbc_max_v"] == pytest.approx(0.7, abs=1e-3)
+    assert result["buf_vbc_min_v"] == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_figures_without_division():
+    print("checking a divider whose outputs sit at the balanced point")
+    time = np.linspace(0, 12.5e-9, 6001)
+    result = qdiv.figures(bench_table(time, ip_amplitude=0.0), 32)
+    assert result["divides"] == 0
+    assert result["swing_i_vpp"] == 0.0
+    assert result["clock_peak_v"] == pytest.approx(0.2, abs=1e-3)
+    assert "duty_pct" not in result
+
+
+def test_figures_with_division():
+    print("checking a divider at 2 GHz")
+    time = np.linspace(0, 12.5e-9, 6001)
+    result = qdiv.figures(bench_table(time), 32)
+    assert result["divides"] == 1
+    assert result["freq_ghz"] == pytest.approx(2.0, rel=1e-4)
+    assert result["swing_i_vpp"] == pytest.approx(0.7, abs=1e-3)
+    assert result["duty_pct"] == pytest.approx(50.0, abs=0.05)
+    assert result["quad_error_deg"] == pytest.approx(0.0, abs=0.05)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from bluetank.logic_bench import bench_result, unknown_outputs
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH_FOLDER = ROOT / "tests" / "rtl"
@@ -15,7 +17,6 @@ BUILD = ROOT / "build" / "logic"
 BENCHES = ["tb_hand_on", "tb_tracking_step", "tb_saturation", "tb_reset",
            "tb_modulator", "tb_lock", "tb_sequencer"]
 
-SUMMARY = re.compile(r"^(\w+): PASS (\d+) FAIL (\d+)\s*$", re.MULTILINE)
 CELLS = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
 
@@ -25,17 +26,6 @@ def tool(name):
     if path is None:
         pytest.fail(f"{name} is not on the PATH")
     return path
-
-
-def bench_result(text, bench):
-    """Return (passed, failed) from the one summary line of a bench."""
-    found = [match for match in SUMMARY.finditer(text) if match.group(1) == bench]
-    if len(found) != 1:
-        raise ValueError(f"{bench}: expected one summary line, found {len(found)}")
-    passed, failed = int(found[0].group(2)), int(found[0].group(3))
-    if passed + failed == 0:
-        raise ValueError(f"{bench}: the bench ran no check")
-    return passed, failed
 
 
 def cell_count(statistics, module="pll_ctrl"):
@@ -132,3 +122,15 @@ def test_cell_count_reads_the_module():
 def test_cell_count_rejects_missing_or_garbled(text):
     with pytest.raises(ValueError):
         cell_count(text)
+
+
+def test_unknown_outputs_reads_one_line():
+    assert unknown_outputs("tb_reset: PASS 3 FAIL 0\nreset_unknown_outputs = 4\n") == 4
+    assert unknown_outputs("reset_unknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = x\n",
+                                  "reset_unknown_outputs = 1\nreset_unknown_outputs = 0\n"])
+def test_unknown_outputs_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        unknown_outputs(text)

@@ -1,15 +1,20 @@
 # Loop bring-up
 
 The loop was first closed on behavioural stand-ins in ngspice, with pll_ctrl running in Icarus through
-d_cosim, and the stand-ins were then replaced by transistor blocks. The stand-ins are in
+d_cosim, and the stand-ins were then replaced by transistor blocks one at a time. The stand-ins are in
 models/behavioural/dco_models.sp: dco_div_beh is the oscillator and both dividers as one phase integrator
 that gives fb directly, and dco_beh is the oscillator alone with tank-level outputs. The behavioural
 detector is an XSPICE flip-flop on the bridged edges. Every run below is at tt in 4G (ndiv 32), started
 in settling gear with 16-cycle windows. Unless the line says otherwise, the reference carries 0.45 ps rms
-of seeded white edge jitter (see the datasheet's section on the whole-loop run).
+of seeded white edge jitter (see the datasheet's section on the whole loop). "Phase lock" is the
+judgement of the whole-loop bench: the detector-input error pulled in from its start and stayed within
+10 ps of its final mean for 32 cycles or more, with one feedback edge in every reference cycle.
 
-| step | what was swapped to transistors | locked | what broke and how it was mended |
+| step | on transistors | result | what broke and how it was mended |
 |---|---|---|---|
-| 1 | nothing (all behavioural), no reference jitter | no, in 200 cycles | The fine lines reached the oscillator in the wrong order. d_cosim orders the 32-bit words of a port wider than 32 bits low word first, so fine[63:0] came out as bits 31 to 0 and then 63 to 32. The bench top now splits the code into two 32-bit ports. |
-| 2 | nothing, no reference jitter | yes, at cycle 296 (2 of 4 starts locked within 300 cycles) | Without noise the tracking gear walks slowly and deterministically, and the sign sum rarely falls within a quarter of the window. This is an artefact of silent devices, so the reference jitter was added. |
-| 3 | nothing, with reference jitter | 5 of 6 starts, at cycles 136 to 248; one start had not locked after 300 cycles | The run now ends on the lock flag plus 32 held cycles, under a cap on the count of cycles, because the lock cycle varies too much to size the run in advance. |
+| 1 | nothing, no reference jitter | no response to the fine code | d_cosim orders the 32-bit words of a port wider than 32 bits low word first, so fine[63:0] reached the oscillator as bits 31 to 0 and then 63 to 32. The bench top now splits the code into two 32-bit ports. |
+| 2 | nothing, no reference jitter | lock flag at cycle 296 in 2 of 4 starts, not within 300 cycles in the others | Without noise the tracking gear walks slowly and deterministically, and the sign-sum rule rarely accepts a window. The reference jitter was added. |
+| 3 | nothing, with reference jitter | lock flag at cycles 136 to 248 in 5 of 6 starts; one start not within 300 cycles | The lock flag is slow even with jitter (design review R12). The whole-loop bench judges phase lock and prints the flag's cycle. |
+| 4 | bbpd and bias | phase lock from +59 ps at cycle 21, mean error −4.6 ps over the last 16 cycles | The first detector's decision depended on its previous output over about 20 ps, so the loop sat near −22 ps in a limit cycle of period 9 to 10. Faster input buffers, wider latch pairs and a smaller slave data pair brought the history to about 3 ps (doc/failures/bbpd.md). |
+| 5 | bbpd, bias, dco_buf, qdiv, tspc_div | phase lock from +7 ps (the shift aimed at −50 ps), settled from the 8th cycle, mean error +3.7 ps, 14.1 mW in these blocks | The divider first stayed at its balance point in a symmetric netlist, and it now starts from an unbalanced master latch. fb first rose on the first clock edge after the release, and it now rises one feedback period later. The start missed its aim by 57 ps because the oscillator ran at the reset codes (3G, coarse 0) until the register writes, so the reset values now follow the default mode (4G, coarse 64, fine 32). |
+| 6 | everything (the whole-loop bench loop_tt) | see the datasheet | When the band switched to 4G at coarse 0 the tank swing fell, the divider lost its clock and settled at its balance point for good. The buffer was resized for the tank's real swing, and the reset values avoid the band change at a warm start. |

@@ -85,7 +85,7 @@ recentring and mode switching are not built yet.
 | dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.22 mA from vcc | python3 -m bluetank.dco |
 | coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit | 4G: 3.576, 3.945 and 4.442 GHz at codes 0, 64 and 127 (fine 32). 3G: 2.694, 2.957 and 3.310 GHz | python3 -m bluetank.dco |
 | fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim, a driver each | 538 kHz a unit in 4G and 359 kHz in 3G, a span of 5.7 and 5.3 coarse steps | python3 -m bluetank.dco |
-| dco_buf | vcc | npn13G2 emitter followers behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.09 mA, 1.12 V differential clock swing | python3 -m bluetank.qdiv |
+| dco_buf | vcc | limiting npn13G2 pair with a 2 mA tail and 300 Ω rppd loads, bases at 6/7 vcc behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.04 mA, 0.22 V peak a side on the clock from a 0.15 V tank; the divider divides from 0.10 V of tank swing at ss | python3 -m bluetank.qdiv --amplitude 0.15, at tt and ss |
 | qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.21 mA, 0.71 V differential swing, duty 50.00%, quadrature error 0.043° (no mismatch) | python3 -m bluetank.qdiv --ndiv 32 |
 | tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
 | bbpd | vdd | CML master-slave flip-flop behind matched CML input buffers, CMOS output | decision offset −0.45 ps, decision history 3.1 ps, 0.72 ns from ref to early, 0.59 mA | python3 -m bluetank.bbpd |
@@ -93,7 +93,34 @@ recentring and mode switching are not built yet.
 
 ## Whole loop on transistors
 
-WHOLE_LOOP
+The bench loop_tt (python3 -m bluetank.loop_tt, run by `make main` and by sign-off at tt in 4G) runs
+every analog block as transistors through blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim.
+Each of I and Q drives a lane's CML input pair and 200 fF of wire. The reference comes from a seeded PWL
+source through a kit resistor and three kit inverters. The run goes in four steps:
+
+1. Fit. Four oscillator runs (loaded by dco_buf and qdiv) give the coarse code nearest 4.0 GHz, the fine
+   gain and the fine preset for the target, with integer and fraction.
+2. Calibration. The first ten reference cycles of the whole deck give the CPU time a step and the time
+   from the divider's release to its first feedback edge. The oscillator runs free of the reference, so
+   a shift of the reference within one divider-clock period places the start near ±50 ps.
+3. Main run. The bench top writes the presets, 16-cycle windows and the settling gear through the
+   register port, then starts warm and manual. The bias and the oscillator are enabled from the start
+   (warm), because a transient cannot afford the 1 µs bias wait. The run lasts 8 cycles of set-up, 48 of
+   settling and 32 held.
+4. Judgement. The phase error is the feedback edge minus the reference edge at the detector's pins, at
+   vdd/2, for every reference cycle after the divider's release. The loop locked and held when the error
+   pulled in from its start and stayed within 10 ps of its final mean for at least the last 32 cycles,
+   with exactly one feedback edge in every reference cycle. The mean error is taken over the last 16
+   cycles, and the power of both analog supplies over the settled cycles.
+
+The reference edges carry 0.45 ps rms of white jitter, the −150 dBc/Hz floor of a typical reference over
+62.5 MHz, from a fixed seed. ngspice's devices are silent in transient, so this jitter is the only noise in
+the run, and no figure of this run is a random-jitter figure. The logic's lock flag needs the tracking
+gear and a sign sum within a quarter of a window, which took 72 to 250 cycles on the behavioural loop
+(design review R12). A transistor cycle costs about 30 s of CPU time, so the bench does not wait for the
+flag. It prints the flag's cycle as lock_flag_cycle, or −1 when the flag did not rise within the run.
+
+WHOLE_LOOP_RESULTS
 
 ## Rows of the specification
 

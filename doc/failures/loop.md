@@ -6,7 +6,7 @@ The first closed loop on behavioural blocks did not respond to its fine code. d_
 
 ## Quadrature divider stayed at its balance point
 
-In the first whole-transistor run the tank oscillated and dco_buf drove the clock pairs, but ip and in both sat at 1.016 V and div2 never toggled. A netlist that is exactly symmetric has the balanced state as a valid solution, and the clock alone never breaks it in simulation. The loop deck now starts the master latch unbalanced with an initial condition on its two outputs, as the divider's own bench does.
+In the first whole-transistor runs the tank oscillated, but ip and in both sat at 1.016 V and div2 never toggled. The first time the deck had no initial condition on the divider. The second time the divider divided until the band switched to 4G at the reset code 0, where the tank's swing, and with it the clock at the divider, fell to 0.17 V a side. With that clock the balanced state attracted, so the divider settled there and a noiseless simulation never left it. The buffer was sized for 0.5 V a side, while the tank gives 0.17 to 0.44 V. dco_buf is now a limiting pair, with which the balance point is unstable and the divider starts on its own (doc/failures/qdiv.md). The reset values now also follow the default mode, so a warm start in 4G changes no band. The loop deck still starts the master latch unbalanced, as the divider's own bench does, which saves a few clock cycles.
 
 ## Start phase could not reach 50 ps
 

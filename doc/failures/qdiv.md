@@ -14,3 +14,9 @@ The dco_buf reference diode of 2u by 0.5u sat at 0.76 to 0.79 V at ss, above the
 
 ## Larger div2 inverters with a weak first stage
 Enlarging only the second and third tap inverters, to drive div2 fully to the rails at ss, loaded the 1u/2u self-biased first stage and moved the div2 duty cycle to 56.6% at ss. Scaling the first stage with them (1.5u/3u, 1.5u/3u, 3u/6u) gives rail-to-rail levels and 51.1% duty at ss.
+
+## Divider stopped on the oscillator's real swing
+The buffer was sized for a tank of 0.5 V peak per side, but the oscillator gives 0.17 to 0.44 V per side over its codes and bands (simulated at tt). The followers passed only about 0.55 of the tank swing to the clock lines, so in the whole-loop run the clock at ckp swung only about 0.17 to 0.23 V on each side, the latches did not regenerate and their outputs settled at the balanced point. The divider bench reproduces this: a 0.15 V tank at 4 GHz gives 0.082 V at ckp at tt and no division. A follower cannot be fixed by removing its attenuator, because its gain stays below one and the divider needs 0.13 to 0.14 V peak per side at ss. dco_buf is now a limiting npn13G2 pair with a 2 mA tail and 300 Ohm loads, its bases at 6/7 vcc behind a 45 fF over 10 fF divider (0.6 of the tank swing, with the same 18 fF tank load as before), and its collectors AC-coupled to the clock lines at 0.6 vcc as before. From 0.15 to 0.45 V of tank the clock is now 0.21 to 0.27 V peak per side at every corner, the divider still divides at 0.10 V of tank at ss, and qdiv itself is unchanged. Started from the balanced point without an initial condition, the divider now leaves it on its own at 0.15 V of tank, growing out of a few microvolts of solver residue within 5 to 14 clock cycles (ff to ss).
+
+## Pair tail without headroom at ss
+With the bases at 0.8 vcc behind 20 kOhm, the bases sat at 1.01 V at ss: about 3.5 uA of base current dropped 70 mV in each base resistor, and Vbe is 0.80 V at 125 C in the slow HBT corner. The tail sink was left with 0.21 V, and the buffer drew 1.69 mA from vcc instead of about 2 mA. The bases now sit at 6/7 vcc behind 10 kOhm, which leaves the tail 0.35 V at ss. The bias divider is two rhigh legs of equal length, one six times as wide, so that its ratio holds over the corners. A divider of four segments in series was tried first and stopped the ss run with a singular matrix at an internal resistor node.
