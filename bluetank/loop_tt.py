@@ -16,7 +16,9 @@ from bluetank.measure import crossings, frequency
 ROOT = spice.ROOT
 FIT_CODES_SPAN = 8
 PHASE_TARGET = 50e-12
-SAFE_WAIT = (100e-12, 400e-12)
+# Release at least this far ahead of the clock edge that the divider must count, and no more
+SAFE_WAIT = (200e-12, 450e-12)
+MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 HELD_CYCLES = 32
 SETTLING_CYCLES = 48
 CALIBRATION_CYCLES = 10
@@ -121,30 +123,37 @@ def presets(setup, fitted):
     return replace(setup, coarse=fitted["coarse"], fine_integer=integer, fine_fraction=fraction)
 
 
-def reference_shift(waves, vdd, target=PHASE_TARGET):
+def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
     """Shift of the reference that puts the first feedback edge near the target phase error.
 
     The oscillator runs free of the reference, so moving the reference (and with it the divider's
-    reset release) by a shift moves the release along the divider clock. The first feedback edge
-    follows the first divider-clock edge after the release by a fixed delay.
+    reset release) by a shift moves the release along the divider clock. The divider counts from
+    the first clock edge that its setup time allows, which is found back from the edge that
+    launched the first feedback edge, and fb follows that counted edge by a fixed delay. Shifts are
+    kept to those that leave the release well clear of a clock edge.
     """
     time = waves["time"]
     release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
     clock = crossings(time, waves["v(div2)"], vdd / 2, "rise")
     reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
     feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    if not len(release) or not len(feedback):
+    if not len(release) or not len(feedback[feedback > release[0]]):
         raise spice.SimulationError("the calibration run shows no divider release or no feedback edge")
     release = release[0]
     feedback = feedback[feedback > release][0]
-    after = clock[clock > release]
-    first = after[0]
+    launching = np.flatnonzero(clock < feedback - MINIMUM_CLOCK_TO_FEEDBACK)
+    if launching.size < edges_per_feedback:
+        raise spice.SimulationError("the calibration run has too few divider-clock edges")
+    first = clock[launching[-1] - (edges_per_feedback - 1)]
+    if first < release:
+        raise spice.SimulationError("the divider counted a clock edge before its release")
     delay = feedback - first
     ahead = reference[np.argmin(np.abs(reference - feedback))]
     period = float(np.mean(np.diff(clock[-8:])))
     error = feedback - ahead
     log(f"calibration: feedback edge {error * 1e12:.1f} ps from its reference edge, "
-        f"{(first - release) * 1e12:.0f} ps from release to the divider clock, clock period {period * 1e12:.2f} ps")
+        f"{(first - release) * 1e12:.0f} ps from release to the first counted clock edge, "
+        f"clock period {period * 1e12:.2f} ps")
     best = None
     for shift in np.arange(0.0, period, 1e-12):
         wait = (first - release - shift) % period
@@ -186,11 +195,11 @@ def main(argv=None):
 
     # Calibrate the start phase and the CPU time a step on a short run of the same deck
     calibration = replace(setup, stop=setup.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
-    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(div2)"])
+    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(xpll.div2)"])
     per_step = cpu["cpu_s"] / cpu["points"]
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
-    shift, start_error = reference_shift(waves, vdd)
+    shift, start_error = reference_shift(waves, vdd, args.ndiv // 2)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
 
     # Run a fixed count of cycles: settling, then the held cycles

@@ -57,13 +57,18 @@ its test does not exist yet, and the case stands on signoff/pending.
      - major
      - Acquisition Kp of 16 and saturation of the integrator and of the sum at the bank's ends.
      - tests/rtl saturation case (the code stays a thermometer in 0 to 64 and never wraps), run by
-       tests/test_rtl.py. The model cases are not built yet.
+       tests/test_rtl.py. The planted fault integrator_without_top_saturation must fail it. The model
+       cases are not built yet.
    * - R7
      - A whole-transistor run of 0.6 us is shorter than any lock sequence, and 3 us would take over an hour.
      - critical
      - Start loop_tt in settling gear from fitted codes with a phase error near 50 ps and 16-cycle windows, run
        to the lock cycle plus 32, and measure the CPU time a step on a short run first.
-     - Bench loop_tt prints its fit, its calibration run's CPU time a step, the lock cycle and the held cycles.
+     - Bench loop_tt prints its fit, its calibration run's CPU time a step, the start error, the cycle from
+       which the phase held and the held cycles. The calibration showed about 30 s of CPU time a reference
+       cycle, so the run is 8 cycles of set-up, 48 of settling and 32 held, and it judges phase lock from
+       the detector-input error rather than waiting for the lock flag (see R12). To reach a start near
+       50 ps the divider's fb now rises one feedback period after its release.
    * - R8
      - One set of banks does not serve both bands with a real switch, and the capacitor corners are ±10%.
      - major
@@ -77,8 +82,9 @@ its test does not exist yet, and the case stands on signoff/pending.
      - major
      - The mode write holds the divider in reset while band and sel16 change, and the counter corrects any
        illegal state within one feedback cycle.
-     - tests/test_tspc_div.py switches sel16 at every phase in both directions and starts from illegal states.
-       The mode write in the logic is not built yet.
+     - tests/test_tspc_div.py switches sel16 at every phase in both directions, counts a whole feedback
+       period after every change, and starts from illegal states. The planted fault
+       correction_without_inversion must fail it. The mode write in the logic is not built yet.
    * - R10
      - A band-search window that ends just as fb rises can see the Johnson state wrap without the edge counter's
        new edge, so the count is 16 low (2.4 coarse steps). The model steps once a cycle and cannot show it.

@@ -82,9 +82,9 @@ recentring and mode switching are not built yet.
 | block | supply | function | figures at tt (schematic) | run |
 |---|---|---|---|---|
 | bias | vdd | self-biased loop around a 4 kΩ rppd, start-up, five 100 µA outputs | 102.6 to 103.9 µA out, +7% at ss and −6% at ff, 0.08 mW in its core, settles in 0.36 µs after en | benches/bias_start.sp at tt, ss, ff |
-| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.22 mA from vcc | python3 -m bluetank.dco |
-| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit | 4G: 3.576, 3.945 and 4.442 GHz at codes 0, 64 and 127 (fine 32). 3G: 2.694, 2.957 and 3.310 GHz | python3 -m bluetank.dco |
-| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim, a driver each | 538 kHz a unit in 4G and 359 kHz in 3G, a span of 5.7 and 5.3 coarse steps | python3 -m bluetank.dco |
+| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.23 mA from vcc, 0.34 to 0.56 V differential peak in 4G and 0.56 to 0.88 V in 3G, Vce at most 1.22 V | python3 -m bluetank.dco --corner tt, both bands |
+| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit | 4G: 3.576, 3.946 and 4.444 GHz at codes 0, 64 and 127 (fine 32), 6.06 MHz from code 63 to 64. 3G: 2.694, 2.958 and 3.311 GHz, 4.36 MHz | python3 -m bluetank.dco --corner tt, both bands |
+| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim, a driver each | 537 kHz a unit in 4G and 359 kHz in 3G, a span of 5.7 and 5.3 coarse steps | python3 -m bluetank.dco --corner tt, both bands |
 | dco_buf | vcc | limiting npn13G2 pair with a 2 mA tail and 300 Ω rppd loads, bases at 6/7 vcc behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.04 mA, 0.22 V peak a side on the clock from a 0.15 V tank; the divider divides from 0.10 V of tank swing at ss | python3 -m bluetank.qdiv --amplitude 0.15, at tt and ss |
 | qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.21 mA, 0.71 V differential swing, duty 50.00%, quadrature error 0.043° (no mismatch) | python3 -m bluetank.qdiv --ndiv 32 |
 | tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
@@ -124,4 +124,24 @@ WHOLE_LOOP_RESULTS
 
 ## Rows of the specification
 
-ROWS_TABLE
+Each row's limit is the specification's. "Open" means the row stands on signoff/pending with its reason.
+
+| row | limit | status | figure | source and run |
+|---|---|---|---|---|
+| lock_transistors_tt | locks and holds | LOCK_STATUS | LOCK_FIGURE | schematic, loop_tt at tt in 4G |
+| lock_transistors_tt_error | within ±5 ps | ERROR_STATUS | ERROR_FIGURE | schematic, loop_tt at tt in 4G |
+| power | 35 mW or less | POWER_STATUS | POWER_FIGURE | schematic, loop_tt at tt in 4G, analog supplies only |
+| reset_unknowns | 0 | met | 0 unknown output bits | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
+| model_agreement_tt | 20% or less | open | not measured | the loop model is not built yet |
+| band_below, band_above, fine_span | 1%, 1%, 2 steps | open | at tt only: 4G band −10.6% to +11.1%, fine span 5.7 steps; 3G −10.2% to +10.4%, 5.3 steps | schematic, python3 -m bluetank.dco at tt; the corner bench is not built yet |
+| switch_inductance, switch_q | 5%, 20% | open | not measured | the tank bench is not built yet |
+| duty_cycle, quadrature | 48 to 52%, ±1.5° at 3σ | open | at tt without mismatch: duty 50.00%, quadrature 0.04° | schematic, python3 -m bluetank.qdiv; the corner and mismatch bench and the drawn divider are not built yet |
+| lock_time, lock_error, random_jitter, limit_cycle, bandwidth, lock_hold, cold_start | as specified | open | not measured | the loop model is not built yet |
+| reference_spur | −40 dBc or lower | open | not measured | the spur bench is not built yet |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | open | not measured | the corner loop bench is not built yet |
+| logic_failures, logic_cases | 0, 10 or more | open | not measured | the cocotb bench is not built yet |
+| route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
+
+Two planted faults stand in the configuration: integrator_without_top_saturation (the logic) must fail
+the saturation test, and correction_without_inversion (the feedback divider) must fail the illegal-state
+test. The fault that moves a model row and the layout fault come with the model and the drawn divider.
