@@ -5,15 +5,20 @@
 * Each bit is a cmim pair around an NMOS switch. A high code bit turns the switch off
 * through the bit's inverter, so a higher code gives a higher frequency. The switch
 * nodes are pulled to the code bit through rhigh: to vss when on, and to vdd when off
-* to reverse-bias the junctions. Switch width doubles with the bit (ng doubles),
-* and the cmim sides were set so that every bit is within 3% of its binary weight.
+* to reverse-bias the junctions. Switch width doubles with the bit (ng doubles).
+* The cmim sides were set for binary weights with a uniform 110 kohm bias; the lower bias
+* resistors of the upper bits moved their weights, so the MSB carry step is 4.7 MHz at tt
+* in 4G against a mean of 6.9 MHz. The fine bank spans over seven such steps.
 
 * bit 0, 5.4 fF differential
 xca0 p xa0 cap_cmim w=3.18u l=3.18u
 xcb0 n xb0 cap_cmim w=3.18u l=3.18u
 * 3.6 um a unit: the MSB at 230 um has Q near 90 at 4 GHz
 xsw0 xa0 g0 xb0 vss sg13_lv_nmos w=3.60u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
-* about 110 kohm: negligible loss on the smallest bit
+* about 118 kohm on bits 0 and 1, falling to 80, 40, 30, 20 and 10 kohm on bits 2 to 6, so that
+* each node charges through cmim and switch within about 9 ns. A switched-off node follows most of
+* the tank swing, so lower values cost Q: these add about 2% of loss with every bit off. A uniform
+* 110 kohm left a 3 MHz tail of 80 ns after a step of bit 3.
 xra0 xa0 c0 vss rhigh w=0.5u l=40u
 xrb0 xb0 c0 vss rhigh w=0.5u l=40u
 * static driver, minimum size
@@ -39,8 +44,8 @@ xwg1 g1 vss cparasitic c=2f
 xca2 p xa2 cap_cmim w=5.91u l=5.91u
 xcb2 n xb2 cap_cmim w=5.91u l=5.91u
 xsw2 xa2 g2 xb2 vss sg13_lv_nmos w=14.40u l=0.13u ng=4 ad=2.736p as=3.816p pd=15.92u ps=23.72u
-xra2 xa2 c2 vss rhigh w=0.5u l=40u
-xrb2 xb2 c2 vss rhigh w=0.5u l=40u
+xra2 xa2 c2 vss rhigh w=0.5u l=27u
+xrb2 xb2 c2 vss rhigh w=0.5u l=27u
 xip2 g2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin2 g2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwa2 xa2 vss cparasitic c=2f
@@ -51,8 +56,8 @@ xwg2 g2 vss cparasitic c=2f
 xca3 p xa3 cap_cmim w=8.23u l=8.23u
 xcb3 n xb3 cap_cmim w=8.23u l=8.23u
 xsw3 xa3 g3 xb3 vss sg13_lv_nmos w=28.80u l=0.13u ng=8 ad=5.472p as=6.552p pd=31.84u ps=39.64u
-xra3 xa3 c3 vss rhigh w=0.5u l=40u
-xrb3 xb3 c3 vss rhigh w=0.5u l=40u
+xra3 xa3 c3 vss rhigh w=0.5u l=13u
+xrb3 xb3 c3 vss rhigh w=0.5u l=13u
 xip3 g3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin3 g3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwa3 xa3 vss cparasitic c=2f
@@ -63,8 +68,8 @@ xwg3 g3 vss cparasitic c=2f
 xca4 p xa4 cap_cmim w=11.54u l=11.54u
 xcb4 n xb4 cap_cmim w=11.54u l=11.54u
 xsw4 xa4 g4 xb4 vss sg13_lv_nmos w=57.60u l=0.13u ng=16 ad=10.94p as=12.02p pd=63.68u ps=71.48u
-xra4 xa4 c4 vss rhigh w=0.5u l=40u
-xrb4 xb4 c4 vss rhigh w=0.5u l=40u
+xra4 xa4 c4 vss rhigh w=0.5u l=10u
+xrb4 xb4 c4 vss rhigh w=0.5u l=10u
 xip4 g4 c4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin4 g4 c4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwa4 xa4 vss cparasitic c=2f
@@ -75,8 +80,8 @@ xwg4 g4 vss cparasitic c=2f
 xca5 p xa5 cap_cmim w=16.26u l=16.26u
 xcb5 n xb5 cap_cmim w=16.26u l=16.26u
 xsw5 xa5 g5 xb5 vss sg13_lv_nmos w=115.20u l=0.13u ng=32 ad=21.89p as=22.97p pd=127.4u ps=135.2u
-xra5 xa5 c5 vss rhigh w=0.5u l=40u
-xrb5 xb5 c5 vss rhigh w=0.5u l=40u
+xra5 xa5 c5 vss rhigh w=0.5u l=6.5u
+xrb5 xb5 c5 vss rhigh w=0.5u l=6.5u
 xip5 g5 c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin5 g5 c5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwa5 xa5 vss cparasitic c=2f
@@ -87,8 +92,8 @@ xwg5 g5 vss cparasitic c=2f
 xca6 p xa6 cap_cmim w=22.96u l=22.96u
 xcb6 n xb6 cap_cmim w=22.96u l=22.96u
 xsw6 xa6 g6 xb6 vss sg13_lv_nmos w=230.40u l=0.13u ng=64 ad=43.78p as=44.86p pd=254.7u ps=262.5u
-xra6 xa6 c6 vss rhigh w=0.5u l=40u
-xrb6 xb6 c6 vss rhigh w=0.5u l=40u
+xra6 xa6 c6 vss rhigh w=0.5u l=3.2u
+xrb6 xb6 c6 vss rhigh w=0.5u l=3.2u
 xip6 g6 c6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin6 g6 c6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwa6 xa6 vss cparasitic c=2f

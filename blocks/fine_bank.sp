@@ -15,9 +15,10 @@
 * 870 fF, well above a side's MOS capacitance, so the unit step changes little with the code
 xccp p xp cap_cmim w=24.0u l=24.0u
 xccn n xn cap_cmim w=24.0u l=24.0u
-* channel bias at vss, about 110 kohm
-xrbp xp vss vss rhigh w=0.5u l=40u
-xrbn xn vss vss rhigh w=0.5u l=40u
+* channel bias at vss, about 6 kohm: the node settles in a few ns after a code step, and
+* loads the tank far less than the units themselves
+xrbp xp vss vss rhigh w=0.5u l=2u
+xrbn xn vss vss rhigh w=0.5u l=2u
 xwxp xp vss cparasitic c=6f
 xwxn xn vss cparasitic c=6f
 

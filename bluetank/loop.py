@@ -1,6 +1,5 @@
 """Closed-loop decks with the logic in d_cosim"""
 
-import os
 import re
 import shutil
 import subprocess
@@ -106,7 +105,7 @@ def reference_source(setup, vdd_expression="{vdd}"):
 
 
 def _reference(setup):
-    # Feed the reference through two kit inverters behind a kit resistor: real edges
+    # Feed the reference through a kit resistor and three kit inverters, for real edges
     return [
         "* Reference source and its driver",
         "vrefsupply refsupply 0 {vdd}",

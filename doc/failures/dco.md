@@ -20,3 +20,9 @@ With a 5.1 fF coarse LSB the 4G band ran from -8.8% to +11.9% around the target,
 
 ## Corner runs followed the bench's reference resistor
 The bench feeds the 100 uA reference through a kit resistor from vdd, so at ff the tail ran at 5.4 mA and at ss at 2.9 mA. In the 3G band at ff the peak collector-emitter voltage reached 1.39 V and the collector-base junction was forward-biased by 0.84 V. Fed from the bias block at ff, the same code draws 4.0 mA with a peak of 1.26 V. Corner figures therefore need the bias block's reference, not the resistor.
+
+## Code steps settled over 80 ns
+The first whole-loop run on transistors did not pull in. Its phase error ran from +54 ps to +138 ps and then on past zero to −120 ps, with every decision pushing the right way, because the oscillator's frequency kept creeping upward after the loop started. Both banks biased their switch and coupling nodes through about 110 kohm of rhigh. A coarse bit that turned off charged its nodes over tens of ns, and with the oscillator alone a step of c3 left a 3 MHz tail that took 80 ns to settle. The fine bank's coupling nodes had the same time constant. Both banks now use about 6 kohm, and the same step settles within 5 ns.
+
+## Uniform 6 kohm bias cost the upper bits their weight
+The first cure for the slow settling used about 6 kohm on every bias resistor. With the oscillator alone at tt the MSB carry step fell from 6.1 to 3.6 MHz and the amplitude at code 127 fell by 8%. A switched-off node follows most of the tank swing through its cmim, so a low resistor there loads the tank and adds to the bit's off capacitance. The fine bank's coupling nodes took 6 kohm without harm, because their cmim is far larger than the units behind it. The coarse bank now keeps about 118 kohm on bits 0 and 1 and falls to 10 kohm on bit 6, so each node settles within about 9 ns for 2.4% less amplitude at code 127 and a 4.7 MHz carry step.

@@ -15,3 +15,6 @@ With fb taken from the first Johnson stage, fb rose on the first clock edge afte
 ## Lock flag is slow on silent devices
 
 Without noise the tracking gear walked slowly and deterministically, and the sign-sum rule of the lock detector rarely accepted a window. With 0.45 ps rms of reference jitter the behavioural loop raised the lock flag between cycle 72 and cycle 250, and in two of twelve starts not within 300 cycles. The cause is in the hand-on rule from narrowing to tracking: a window whose signs balance can still hide a frequency error of up to about Kp times the allowed sign imbalance (about 0.05 LSB), which is more than the tracking gear's proportional step of 1/32 LSB a cycle can hold. The phase then walks until the tracking integrator (1/2048 LSB a cycle) has absorbed the error. At 30 s of CPU time a reference cycle the whole-transistor run cannot wait for the flag, so it judges phase lock from the detector-input error (see the datasheet), and the hand-on rule stays open on signoff/pending.
+
+## First whole-transistor run did not pull in
+The loop started 54 ps late and the detector asked for a higher frequency on every cycle, but the error grew to 138 ps before it turned, and then ran on through zero to −120 ps. With the codes held fixed the oscillator ran at a steady 3.9992 GHz for 150 ns, so the loop was not at fault. The presets step the coarse code from its reset value 64 to 72 about 8 ns before the divider's release, and both banks settled such a step over about 80 ns (doc/failures/dco.md). The settling gear's integrator cannot follow a frequency that moves by several MHz over tens of cycles. The banks' bias resistors were cut to about 6 kohm.
