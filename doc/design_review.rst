@@ -66,7 +66,7 @@ its test does not exist yet, and the case stands on signoff/pending.
        to the lock cycle plus 32, and measure the CPU time a step on a short run first.
      - Bench loop_tt prints its fit, its calibration run's CPU time a step, the start error, the cycle from
        which the phase held and the held cycles. The calibration showed about 30 s of CPU time a reference
-       cycle, so the run is 8 cycles of set-up, 48 of settling and 32 held, and it judges phase lock from
+       cycle, so the run is 8 cycles of set-up, 80 of settling and 32 held, and it judges phase lock from
        the detector-input error rather than waiting for the lock flag (see R12). To reach a start near
        50 ps the divider's fb now rises one feedback period after its release.
    * - R8

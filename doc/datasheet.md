@@ -82,9 +82,9 @@ recentring and mode switching are not built yet.
 | block | supply | function | figures at tt (schematic) | run |
 |---|---|---|---|---|
 | bias | vdd | self-biased loop around a 4 kΩ rppd, start-up, five 100 µA outputs | 102.6 to 103.9 µA out, +7% at ss and −6% at ff, 0.08 mW in its core, settles in 0.36 µs after en | benches/bias_start.sp at tt, ss, ff |
-| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.23 mA from vcc, 0.34 to 0.56 V differential peak in 4G and 0.56 to 0.88 V in 3G, Vce at most 1.22 V | python3 -m bluetank.dco --corner tt, both bands |
-| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit | 4G: 3.576, 3.946 and 4.444 GHz at codes 0, 64 and 127 (fine 32), 6.06 MHz from code 63 to 64. 3G: 2.694, 2.958 and 3.311 GHz, 4.36 MHz | python3 -m bluetank.dco --corner tt, both bands |
-| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim, a driver each | 537 kHz a unit in 4G and 359 kHz in 3G, a span of 5.7 and 5.3 coarse steps | python3 -m bluetank.dco --corner tt, both bands |
+| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.22 mA from vcc, 0.33 to 0.54 V differential peak in 4G and 0.55 to 0.85 V in 3G, Vce at most 1.22 V | python3 -m bluetank.dco --corner tt, both bands |
+| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit, switch nodes biased through 118 kohm (bit 0) to 10 kohm (bit 6) | 4G: 3.577, 3.948 and 4.451 GHz at codes 0, 64 and 127 (fine 32), 4.72 MHz from code 63 to 64. 3G: 2.695, 2.960 and 3.315 GHz, 3.39 MHz | python3 -m bluetank.dco --corner tt, both bands |
+| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim biased through 6 kohm, a driver each | 537 kHz a unit in 4G and 363 kHz in 3G, a span of 7.3 and 6.9 coarse steps at the MSB carry | python3 -m bluetank.dco --corner tt, both bands |
 | dco_buf | vcc | limiting npn13G2 pair with a 2 mA tail and 300 Ω rppd loads, bases at 6/7 vcc behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.04 mA, 0.22 V peak a side on the clock from a 0.15 V tank; the divider divides from 0.10 V of tank swing at ss | python3 -m bluetank.qdiv --amplitude 0.15, at tt and ss |
 | qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.21 mA, 0.71 V differential swing, duty 50.00%, quadrature error 0.043° (no mismatch) | python3 -m bluetank.qdiv --ndiv 32 |
 | tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
@@ -105,7 +105,7 @@ source through a kit resistor and three kit inverters. The run goes in four step
    a shift of the reference within one divider-clock period places the start near ±50 ps.
 3. Main run. The bench top writes the presets, 16-cycle windows and the settling gear through the
    register port, then starts warm and manual. The bias and the oscillator are enabled from the start
-   (warm), because a transient cannot afford the 1 µs bias wait. The run lasts 8 cycles of set-up, 48 of
+   (warm), because a transient cannot afford the 1 µs bias wait. The run lasts 8 cycles of set-up, 80 of
    settling and 32 held.
 4. Judgement. The phase error is the feedback edge minus the reference edge at the detector's pins, at
    vdd/2, for every reference cycle after the divider's release. The loop locked and held when the error
@@ -133,7 +133,7 @@ Each row's limit is the specification's. "Open" means the row stands on signoff/
 | power | 35 mW or less | POWER_STATUS | POWER_FIGURE | schematic, loop_tt at tt in 4G, analog supplies only |
 | reset_unknowns | 0 | met | 0 unknown output bits | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
 | model_agreement_tt | 20% or less | open | not measured | the loop model is not built yet |
-| band_below, band_above, fine_span | 1%, 1%, 2 steps | open | at tt only: 4G band −10.6% to +11.1%, fine span 5.7 steps; 3G −10.2% to +10.4%, 5.3 steps | schematic, python3 -m bluetank.dco at tt; the corner bench is not built yet |
+| band_below, band_above, fine_span | 1%, 1%, 2 steps | open | at tt only: 4G band −10.6% to +11.3%, fine span 7.3 steps; 3G −10.2% to +10.5%, 6.9 steps | schematic, python3 -m bluetank.dco at tt; the corner bench is not built yet |
 | switch_inductance, switch_q | 5%, 20% | open | not measured | the tank bench is not built yet |
 | duty_cycle, quadrature | 48 to 52%, ±1.5° at 3σ | open | at tt without mismatch: duty 50.00%, quadrature 0.04° | schematic, python3 -m bluetank.qdiv; the corner and mismatch bench and the drawn divider are not built yet |
 | lock_time, lock_error, random_jitter, limit_cycle, bandwidth, lock_hold, cold_start | as specified | open | not measured | the loop model is not built yet |
