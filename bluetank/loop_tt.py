@@ -178,7 +178,10 @@ def main(argv=None):
     parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "32")))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--replot", help="draw the plot from the main run in this run folder, and run nothing")
     args = parser.parse_args(argv)
+    if args.replot:
+        return replot(Path(args.replot), args)
     workdir = Path(args.workdir or ROOT / "build" / "loop_tt" / f"{args.corner}_{args.ndiv}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(spice.corner(args.corner)["vdd"])
@@ -227,6 +230,21 @@ def main(argv=None):
         from bluetank.plots import lock_transient
         lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
         log(f"plot in {args.plot}")
+    return 0
+
+
+def replot(folder, args):
+    """Judge and plot a finished main run again, from its waveform file."""
+    from bluetank.loop import read_waves
+    from bluetank.plots import lock_transient
+    if not args.plot:
+        raise ValueError("--replot needs --plot")
+    vdd = float(spice.corner(args.corner)["vdd"])
+    setup = LoopSetup(corner=args.corner, ndiv=args.ndiv)
+    figures = analyse(read_waves(folder / "main" / "waves.txt"), setup, vdd, LOCK_BAND)
+    phase = figures["phase"]
+    log(f"replotted {folder}: locked {phase['held']}, settled from cycle {phase['settled_cycle']}")
+    lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
     return 0
 
 

@@ -21,7 +21,23 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet) at the typical corner (tt: 27 °C, vdd 1.2 V,
+vcc 1.5 V) unless the row says otherwise, and names the run that made it. The specification's rows, with
+their status, are in doc/datasheet.md.
+
+| figure | value | source and run |
+|---|---|---|
+| whole loop on transistors, 4G | locks from a +50 ps start in settling gear and holds 44 cycles within 10 ps | schematic, loop_tt |
+| mean phase error at the detector, last 16 cycles | +3.5 ps | schematic, loop_tt |
+| power of the analog supplies while locked | 20.2 mW (limit 35 mW) | schematic, loop_tt |
+| CPU time of the whole-loop run | 53 minutes for the main run, 10.9 ms a time step | loop_tt on this machine, one ngspice thread |
+| oscillator range, 4G band (coarse 0 to 127, fine 32) | 3.577 to 4.451 GHz (−10.6% to +11.3%) | schematic, python3 -m bluetank.dco --band 1 |
+| oscillator range, 3G band | 2.695 to 3.315 GHz (−10.2% to +10.5%) | schematic, python3 -m bluetank.dco --band 0 |
+| fine unit, 4G / 3G | 537 kHz / 363 kHz, 7.3 / 6.9 coarse steps over the bank | schematic, python3 -m bluetank.dco |
+| I and Q at 2.0 GHz from a 0.15 V tank | duty 50.00%, quadrature error 0.01°, no mismatch | schematic, python3 -m bluetank.qdiv --amplitude 0.15 |
+| feedback divider at 2 GHz | 16 clock edges a period, 296 ps clock to fb | schematic, python3 -m bluetank.tspc modes |
+| detector decision offset | −0.45 ps, with a 3.1 ps dependence on the previous decision | schematic, python3 -m bluetank.bbpd |
+| logic outputs unknown after reset | 0 | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
 
 ## Commands
 
@@ -29,6 +45,10 @@ Set up and run the main job, the whole loop on transistors at the typical corner
 plotted to doc/plots/lock_tt.png:
 
     make main
+
+The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
+RUNFOLDER --plot doc/plots/lock_tt.png` from the folder of the sign-off run whose figures are in the table
+above.
 
 Run the tests (this is what CI runs):
 

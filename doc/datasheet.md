@@ -86,7 +86,7 @@ recentring and mode switching are not built yet.
 | coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit, switch nodes biased through 118 kohm (bit 0) to 10 kohm (bit 6) | 4G: 3.577, 3.948 and 4.451 GHz at codes 0, 64 and 127 (fine 32), 4.72 MHz from code 63 to 64. 3G: 2.695, 2.960 and 3.315 GHz, 3.39 MHz | python3 -m bluetank.dco --corner tt, both bands |
 | fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim biased through 6 kohm, a driver each | 537 kHz a unit in 4G and 363 kHz in 3G, a span of 7.3 and 6.9 coarse steps at the MSB carry | python3 -m bluetank.dco --corner tt, both bands |
 | dco_buf | vcc | limiting npn13G2 pair with a 2 mA tail and 300 Ω rppd loads, bases at 6/7 vcc behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.04 mA, 0.22 V peak a side on the clock from a 0.15 V tank; the divider divides from 0.10 V of tank swing at ss | python3 -m bluetank.qdiv --amplitude 0.15, at tt and ss |
-| qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.21 mA, 0.71 V differential swing, duty 50.00%, quadrature error 0.043° (no mismatch) | python3 -m bluetank.qdiv --ndiv 32 |
+| qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.20 mA, 0.70 V differential swing on I from a 0.15 V tank, duty 50.00%, quadrature error 0.01° (no mismatch); divides from a 0.10 V tank at ss | python3 -m bluetank.qdiv --ndiv 32 --amplitude 0.15, at tt and ss |
 | tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
 | bbpd | vdd | CML master-slave flip-flop behind matched CML input buffers, CMOS output | decision offset −0.45 ps, decision history 3.1 ps, 0.72 ns from ref to early, 0.59 mA | python3 -m bluetank.bbpd |
 
@@ -120,7 +120,7 @@ gear and a sign sum within a quarter of a window, which took 72 to 250 cycles on
 (design review R12). A transistor cycle costs about 30 s of CPU time, so the bench does not wait for the
 flag. It prints the flag's cycle as lock_flag_cycle, or −1 when the flag did not rise within the run.
 
-WHOLE_LOOP_RESULTS
+In the run that CI made (sign-off bench loop_tt at tt in 4G, schematic), the fit chose coarse code 71 and a fine preset of 37.34 at 560 kHz a fine unit. The calibration run took 10.9 ms of CPU time a step, and the start error was +49.6 ps. The error pulled in, overshot and settled within 10 ps of its final mean from the 68th cycle after the release, and held there for the 44 cycles to the end of the run, each with one feedback edge. The mean error over the last 16 cycles was +3.49 ps, and the analog supplies drew 20.2 mW over the settled cycles. The main run took 53 minutes of CPU time. The lock flag did not rise within the run, as design review R12 leads one to expect.
 
 ## Rows of the specification
 
@@ -128,14 +128,14 @@ Each row's limit is the specification's. "Open" means the row stands on signoff/
 
 | row | limit | status | figure | source and run |
 |---|---|---|---|---|
-| lock_transistors_tt | locks and holds | LOCK_STATUS | LOCK_FIGURE | schematic, loop_tt at tt in 4G |
-| lock_transistors_tt_error | within ±5 ps | ERROR_STATUS | ERROR_FIGURE | schematic, loop_tt at tt in 4G |
-| power | 35 mW or less | POWER_STATUS | POWER_FIGURE | schematic, loop_tt at tt in 4G, analog supplies only |
+| lock_transistors_tt | locks and holds | met | locked from +50 ps, held 44 cycles | schematic, loop_tt at tt in 4G |
+| lock_transistors_tt_error | within ±5 ps | met | +3.49 ps | schematic, loop_tt at tt in 4G |
+| power | 35 mW or less | met | 20.2 mW | schematic, loop_tt at tt in 4G, analog supplies only |
 | reset_unknowns | 0 | met | 0 unknown output bits | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
 | model_agreement_tt | 20% or less | open | not measured | the loop model is not built yet |
 | band_below, band_above, fine_span | 1%, 1%, 2 steps | open | at tt only: 4G band −10.6% to +11.3%, fine span 7.3 steps; 3G −10.2% to +10.5%, 6.9 steps | schematic, python3 -m bluetank.dco at tt; the corner bench is not built yet |
 | switch_inductance, switch_q | 5%, 20% | open | not measured | the tank bench is not built yet |
-| duty_cycle, quadrature | 48 to 52%, ±1.5° at 3σ | open | at tt without mismatch: duty 50.00%, quadrature 0.04° | schematic, python3 -m bluetank.qdiv; the corner and mismatch bench and the drawn divider are not built yet |
+| duty_cycle, quadrature | 48 to 52%, ±1.5° at 3σ | open | at tt without mismatch: duty 50.00%, quadrature 0.01° | schematic, python3 -m bluetank.qdiv; the corner and mismatch bench and the drawn divider are not built yet |
 | lock_time, lock_error, random_jitter, limit_cycle, bandwidth, lock_hold, cold_start | as specified | open | not measured | the loop model is not built yet |
 | reference_spur | −40 dBc or lower | open | not measured | the spur bench is not built yet |
 | settling, transistor_count, transistor_sign, model_agreement | as specified | open | not measured | the corner loop bench is not built yet |
