@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all setup tools main test unit signoff pending rtl-test clean
+.PHONY: all setup tools main test unit signoff pending cpu rtl-test crossings clean
 
 all: main
 
@@ -23,8 +23,15 @@ main: setup tools
 unit: tools
 	$(PYTHON) -m pytest -q tests
 
+# Sign-off, then the CPU time of every bench run whatever the verdict
 signoff: tools
-	signoff run $(CONFIG)
+	@echo "cores: $$(nproc)"
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  $(PYTHON) -m bluetank.cpu_report build/signoff/pll || status=1; \
+	  exit $$status
+
+cpu:
+	$(PYTHON) -m bluetank.cpu_report build/signoff/pll
 
 pending:
 	@echo "signoff/pending:"
@@ -34,6 +41,10 @@ pending:
 test: setup unit
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
+
+# Each block's shortest bench at the crossing corners, outside CI; results go to doc/crossings.md
+crossings: setup tools
+	$(PYTHON) -m bluetank.crossings
 
 rtl-test: tools
 	$(PYTHON) -m pytest -q tests/test_rtl.py

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 KIT = "ihp-sg13g2"
 
 LEAF_BLOCKS = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf",
@@ -31,10 +32,13 @@ def kit_root():
     return kit
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+def corners(crossings=True):
+    """The locked corners, and the crossing corners that are run outside CI."""
+    table = {}
+    for path in [LIMITS] + ([CROSSINGS] if crossings else []):
+        with open(path, "rb") as handle:
+            table.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    return table
 
 
 def corner(name):

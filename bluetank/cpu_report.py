@@ -1,0 +1,79 @@
+"""CPU time of the sign-off benches"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+class ReportError(ValueError):
+    pass
+
+
+def bench_cpu(text, name):
+    """CPU seconds that one bench run printed as its last cpu_s line."""
+    values = CPU_LINE.findall(text)
+    if not values:
+        raise ReportError(f"{name}: no cpu_s line")
+    try:
+        seconds = float(values[-1])
+    except ValueError:
+        raise ReportError(f"{name}: cpu_s is not a number ({values[-1]!r})") from None
+    if not seconds >= 0:
+        raise ReportError(f"{name}: cpu_s is negative ({seconds})")
+    return seconds
+
+
+def collect(folder):
+    """One row a bench run under a sign-off output folder: (bench, run, seconds or None)."""
+    folder = Path(folder)
+    logs = sorted((folder / "spec").glob("*/**/command.log"))
+    if not logs:
+        raise ReportError(f"no bench logs under {folder / 'spec'}")
+    rows = []
+    for log in logs:
+        relative = log.parent.relative_to(folder / "spec")
+        bench, run = relative.parts[0], "/".join(relative.parts[1:]) or "-"
+        try:
+            rows.append((bench, run, bench_cpu(log.read_text(errors="replace"), f"{bench} {run}")))
+        except ReportError:
+            rows.append((bench, run, None))
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m bluetank.cpu_report build/signoff/NAME", file=sys.stderr)
+        return 2
+    try:
+        rows = collect(argv[0])
+    except ReportError as error:
+        print(f"cpu_report: {error}", file=sys.stderr)
+        return 1
+
+    # Print each run, then the sums
+    print(f"cores on this machine: {os.cpu_count()}")
+    print(f"{'bench':<12} {'run':<24} {'CPU min':>8}")
+    sums = {}
+    for bench, run, seconds in rows:
+        shown = "missing" if seconds is None else f"{seconds / 60:8.1f}"
+        print(f"{bench:<12} {run:<24} {shown:>8}")
+        if seconds is not None:
+            sums[bench] = sums.get(bench, 0.0) + seconds
+    for bench, seconds in sums.items():
+        print(f"{bench:<12} {'all runs':<24} {seconds / 60:8.1f}")
+    total = sum(sums.values())
+    print(f"{'total':<12} {'':<24} {total / 60:8.1f}")
+    print(f"on 2 cores at least {total / 120:.0f} minutes of bench time")
+    missing = [f"{bench} {run}" for bench, run, seconds in rows if seconds is None]
+    if missing:
+        print(f"cpu_report: no cpu_s figure from {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
