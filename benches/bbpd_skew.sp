@@ -1,6 +1,7 @@
-bbpd decision at one fb-to-ref skew
-* skew is given by the sweep in bluetank.bbpd; five reference cycles: fb leads by 0.5 ns, lags by 0.5 ns, then skew, leads again, then skew
-* so that the test edge meets early low once and high once
+bbpd decisions after a late and after an early decision
+* Five reference cycles: fb leads by 0.5 ns, lags by 0.5 ns, then lags by lag_late, leads by 0.5 ns,
+* then lags by lag_early, so that one test edge follows a late decision and the other an early one.
+* bluetank.bbpd sets lag_late and lag_early (fb minus ref, in seconds).
 
 .param tedge=50p
 .param lead=0.5n
@@ -22,9 +23,9 @@ vrs rs 0 pwl(0 0
 vfs fs 0 pwl(0 0
 + {t1-lead} 0 {t1-lead+tedge} {vdd} {t1-lead+4n} {vdd} {t1-lead+4n+tedge} 0
 + {t2+lead} 0 {t2+lead+tedge} {vdd} {t2+lead+4n} {vdd} {t2+lead+4n+tedge} 0
-+ {t3-skew} 0 {t3-skew+tedge} {vdd} {t3-skew+4n} {vdd} {t3-skew+4n+tedge} 0
++ {t3+lag_late} 0 {t3+lag_late+tedge} {vdd} {t3+lag_late+4n} {vdd} {t3+lag_late+4n+tedge} 0
 + {t4-lead} 0 {t4-lead+tedge} {vdd} {t4-lead+4n} {vdd} {t4-lead+4n+tedge} 0
-+ {t5-skew} 0 {t5-skew+tedge} {vdd} {t5-skew+4n} {vdd} {t5-skew+4n+tedge} 0)
++ {t5+lag_early} 0 {t5+lag_early+tedge} {vdd} {t5+lag_early+4n} {vdd} {t5+lag_early+4n+tedge} 0)
 xr1p r1 rs drv drv sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xr1n r1 rs 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xr2p ref r1 drv drv sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -55,7 +56,7 @@ xwe early 0 cparasitic c=5f
 .control
 set num_threads=1
 option reltol=1e-4
-tran 1p 43.5n 0 5p
+tran 1p 44.2n 0 5p
 wrdata wave.txt v(ref) v(fb) v(early) i(vpd) i(vgpd)
 .endc
 .end

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from bluetank.bbpd import COLUMNS, cycles, decision_offset, read_wave, regeneration, window
+from bluetank import bbpd
+from bluetank.bbpd import COLUMNS, cycles, read_wave, regeneration, summarize, threshold, window
 
 PERIOD = 8e-9
 LEVEL = 0.6
@@ -24,42 +25,77 @@ def early_wave(time, ref_edges, decisions, delays):
     return value
 
 
-def bench_wave(fb_lead, decisions, delays):
+def bench_wave(fb_lag, decisions, delays):
     time = np.arange(0, 5.6 * PERIOD, 1e-12)
     ref_edges = [PERIOD * (k + 1) for k in range(5)]
-    fb_edges = [edge - lead for edge, lead in zip(ref_edges, fb_lead)]
+    fb_edges = [edge + lag for edge, lag in zip(ref_edges, fb_lag)]
     early = early_wave(time, ref_edges, decisions, delays)
     return time, square(time, ref_edges), square(time, fb_edges), early
 
 
-def test_cycles_reads_skew_sign_and_delay():
-    print("checking skew, decision and delay on a made-up detector wave")
-    time, ref, fb, early = bench_wave([500e-12, -500e-12, 20e-12, 500e-12, -7e-12],
-                                      [1, 0, 1, 1, 0], [300e-12, 400e-12, 250e-12, 0, 600e-12])
+def detector(lag, prior, offset, history, tau=20e-12, base=700e-12):
+    """A model detector: early below its threshold, which the previous decision moves by the history."""
+    limit = offset + (0.5 if prior == "early" else -0.5) * history
+    after = lag < limit
+    distance = max(abs(lag - limit), 1e-18)
+    delay = base - tau * np.log(distance / 1e-12)
+    changed = after != (prior == "early")
+    return {"lag": lag, "after": bool(after), "delay": float(delay) if changed else None}
+
+
+def bisected(offset, history):
+    """Bench points as measure() would collect them from the model detector."""
+    points = []
+    brackets = {"late": [-bbpd.SPAN, bbpd.SPAN], "early": [-bbpd.SPAN, bbpd.SPAN]}
+    for lag in (-bbpd.SPAN, bbpd.SPAN):
+        points.append({prior: detector(lag, prior, offset, history) for prior in brackets})
+    for _ in range(bbpd.BISECTIONS):
+        middle = {prior: 0.5 * sum(brackets[prior]) for prior in brackets}
+        point = {prior: detector(middle[prior], prior, offset, history) for prior in brackets}
+        points.append(point)
+        for prior in brackets:
+            brackets[prior][0 if point[prior]["after"] else 1] = middle[prior]
+    return points
+
+
+def test_cycles_reads_lag_sign_and_delay():
+    print("checking lag, decision and delay on a made-up detector wave")
+    lags = [-500e-12, 500e-12, 20e-12, -500e-12, -7e-12]
+    time, ref, fb, early = bench_wave(lags, [1, 0, 0, 1, 1], [300e-12, 400e-12, 250e-12, 600e-12, 0])
     records = cycles(time, ref, fb, early, LEVEL)
-    assert [r["skew"] for r in records] == pytest.approx([500e-12, -500e-12, 20e-12, 500e-12, -7e-12], abs=0.05e-12)
-    assert [r["after"] for r in records] == [True, False, True, True, False]
+    assert [r["lag"] for r in records] == pytest.approx(lags, abs=0.05e-12)
+    assert [r["after"] for r in records] == [True, False, False, True, True]
     # delays count from the ref crossing, half the 50 ps edge after its start
     assert records[1]["delay"] == pytest.approx(375e-12, abs=2e-12)
-    assert records[2]["delay"] == pytest.approx(225e-12, abs=2e-12)
-    assert records[4]["delay"] == pytest.approx(575e-12, abs=2e-12)
-    assert records[3]["delay"] is None
+    assert records[3]["delay"] == pytest.approx(575e-12, abs=2e-12)
+    assert records[2]["delay"] is None and records[4]["delay"] is None
     assert all(r["held"] for r in records)
+
+
+def test_swapped_inputs_read_the_opposite_lag():
+    print("checking that fb and ref swapped read with the opposite sign")
+    lags = [-500e-12, 500e-12, 3e-12, -500e-12, -4e-12]
+    time, ref, fb, early = bench_wave(lags, [1, 0, 0, 1, 1], [300e-12] * 5)
+    straight = cycles(time, ref, fb, early, LEVEL)
+    swapped = cycles(time, fb, ref, early, LEVEL)
+    assert straight[2]["lag"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert straight[4]["lag"] == pytest.approx(-4e-12, abs=0.05e-12)
+    assert [r["lag"] for r in swapped] == pytest.approx([-r["lag"] for r in straight], abs=0.1e-12)
 
 
 def test_cycles_flags_a_glitch():
     print("checking that a glitch within a cycle is caught")
-    time, ref, fb, early = bench_wave([500e-12] * 5, [1, 1, 1, 1, 1], [300e-12] * 5)
+    time, ref, fb, early = bench_wave([-500e-12] * 5, [1] * 5, [300e-12] * 5)
     early[(time > 20e-9) & (time < 20.2e-9)] = 0.0
     records = cycles(time, ref, fb, early, LEVEL)
     assert not records[1]["held"]
     assert records[0]["held"] and records[2]["held"]
 
 
-def test_cycles_needs_the_settle_time():
-    print("checking that a run cut short raises")
-    time, ref, fb, early = bench_wave([500e-12] * 5, [1] * 5, [300e-12] * 5)
-    keep = time < 41e-9
+def test_cycles_needs_the_capture_time():
+    print("checking that a run cut short of the last capture raises")
+    time, ref, fb, early = bench_wave([-500e-12] * 5, [1] * 5, [300e-12] * 5)
+    keep = time < 43e-9
     with pytest.raises(ValueError):
         cycles(time[keep], ref[keep], fb[keep], early[keep], LEVEL)
 
@@ -71,28 +107,84 @@ def test_cycles_needs_edges():
         cycles(time, np.zeros_like(time), square(time, [8e-9]), np.zeros_like(time), LEVEL)
 
 
-def test_offset_in_any_order():
-    print("checking the offset bracket with the sweep sorted and reversed")
-    skews = [-20, -5, -1, 0, 1, 2, 20]
-    decisions = [0, 0, 0, 0, 1, 1, 1]
-    assert decision_offset(skews, decisions) == (0.0, 1.0)
-    assert decision_offset(skews[::-1], decisions[::-1]) == (0.0, 1.0)
+def test_threshold_in_any_order():
+    print("checking the threshold bracket with the sweep sorted and reversed")
+    lags = [-20, -5, -1, 0, 1, 2, 20]
+    decisions = [1, 1, 1, 1, 0, 0, 0]
+    assert threshold(lags, decisions) == (0.0, 1.0)
+    assert threshold(lags[::-1], decisions[::-1]) == (0.0, 1.0)
 
 
-def test_offset_sign_is_not_swapped():
-    print("checking that a detector with its output inverted is refused")
+def test_threshold_refuses_an_inverted_detector():
+    print("checking that early high for a late fb is refused")
     with pytest.raises(ValueError):
-        decision_offset([-5, 0, 5], [1, 1, 0])
+        threshold([-5, 0, 5], [0, 0, 1])
 
 
-def test_offset_needs_one_step():
+def test_threshold_needs_one_step():
     print("checking sweeps with no step and with two steps")
     with pytest.raises(ValueError):
-        decision_offset([-5, 0, 5], [1, 1, 1])
+        threshold([-5, 0, 5], [1, 1, 1])
     with pytest.raises(ValueError):
-        decision_offset([-5, -1, 0, 5], [0, 1, 0, 1])
+        threshold([-5, -1, 0, 5], [1, 0, 1, 0])
     with pytest.raises(ValueError):
-        decision_offset([0], [1])
+        threshold([0], [1])
+
+
+@pytest.mark.parametrize("offset, history", [(2.5e-12, 0.4e-12), (-1.5e-12, 3.0e-12), (4.2e-12, -0.7e-12)])
+def test_summary_returns_known_offset_and_history(offset, history):
+    print(f"checking a model detector with {offset * 1e12:+.1f} ps offset and {history * 1e12:+.1f} ps history")
+    figures = summarize(bisected(offset, history))
+    resolution = 2 * bbpd.SPAN / 2 ** bbpd.BISECTIONS
+    assert figures["offset_s"] == pytest.approx(offset, abs=resolution)
+    assert figures["history_s"] == pytest.approx(history, abs=2 * resolution)
+    assert figures["threshold_after_early_s"] == pytest.approx(offset + history / 2, abs=resolution)
+    assert figures["threshold_after_late_s"] == pytest.approx(offset - history / 2, abs=resolution)
+
+
+def test_summary_reads_mirrored_detector_with_opposite_offset():
+    print("checking that the mirrored detector reads the negated offset and the same history")
+    ahead = summarize(bisected(3e-12, 1e-12))
+    behind = summarize(bisected(-3e-12, 1e-12))
+    assert ahead["offset_s"] == pytest.approx(-behind["offset_s"], abs=0.1e-12)
+    assert ahead["offset_s"] > 2.9e-12
+    assert ahead["history_s"] == pytest.approx(behind["history_s"], abs=0.1e-12)
+
+
+def test_summary_takes_the_slower_delay_in_both_orders():
+    print("checking that the slower of rise and fall is taken whichever it is")
+    points = bisected(0.0, 0.0)
+    slow_rise = [{prior: dict(record) for prior, record in point.items()} for point in points]
+    for point in slow_rise:
+        for record in point.values():
+            if record["delay"] is not None and record["after"] and abs(record["lag"]) >= 0.5 * bbpd.SPAN:
+                record["delay"] += 100e-12
+    slow_fall = [{prior: dict(record) for prior, record in point.items()} for point in points]
+    for point in slow_fall:
+        for record in point.values():
+            if record["delay"] is not None and not record["after"] and abs(record["lag"]) >= 0.5 * bbpd.SPAN:
+                record["delay"] += 100e-12
+    plain = summarize(points)["clock_to_early_s"]
+    assert summarize(slow_rise)["clock_to_early_s"] == pytest.approx(plain + 100e-12, abs=1e-15)
+    assert summarize(slow_fall)["clock_to_early_s"] == pytest.approx(plain + 100e-12, abs=1e-15)
+
+
+def test_summary_fits_the_regeneration_constant():
+    print("checking that a 20 ps and a 40 ps latch are told apart")
+    assert summarize(bisected(1e-12, 0.2e-12))["tau_s"] == pytest.approx(20e-12, rel=0.02)
+    slow = [{prior: detector(r["lag"], prior, 1e-12, 0.2e-12, tau=40e-12) for prior, r in point.items()}
+            for point in bisected(1e-12, 0.2e-12)]
+    assert summarize(slow)["tau_s"] == pytest.approx(40e-12, rel=0.02)
+
+
+def test_summary_refuses_a_sweep_without_a_step():
+    print("checking that a detector stuck at early is refused")
+    points = bisected(0.0, 0.0)
+    for point in points:
+        for record in point.values():
+            record["after"] = True
+    with pytest.raises(ValueError):
+        summarize(points)
 
 
 def test_regeneration_recovers_tau():
@@ -124,7 +216,7 @@ def test_window_width():
 
 
 def test_read_wave(tmp_path):
-    print("checking the wrdata reader on a good, a short and a missing file")
+    print("checking the wrdata reader on a good, a short, a garbled and a missing file")
     data = np.zeros((4, 2 * len(COLUMNS)))
     data[:, 0::2] = np.arange(4)[:, None]
     data[:, 5] = [0, 0, 1.2, 1.2]
@@ -133,6 +225,9 @@ def test_read_wave(tmp_path):
     wave = read_wave(path)
     assert list(wave["early"]) == [0, 0, 1.2, 1.2]
     np.savetxt(path, data[:, :4])
+    with pytest.raises(ValueError):
+        read_wave(path)
+    path.write_text("0 0 0 0 0 0 0 0 0 0\n1 0 1 nan x 0 1 0 1 0\n")
     with pytest.raises(ValueError):
         read_wave(path)
     with pytest.raises(FileNotFoundError):
