@@ -38,20 +38,31 @@ xmct md ckn mt vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 xmcl ml ckp mt vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdp mqn fbp md vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdn mqp fbn md vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* twice the data pair: the decision must build before the slave's kick arrives
+* twice the data pair, for fast regeneration
 xmlp mqn mqp ml vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmln mqp mqn ml vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 0.4 V swing at 125 uA
 xmrp vdd mqp vss rppd w=1u l=12u
 xmrn vdd mqn vss rppd w=1u l=12u
 
+* isolation buffer
+* The slave's data pair kicks its inputs when its tail switches on, by an amount that depends on the
+* state it held. Feed it from this untimed stage, so that the kick never reaches the master's nodes.
+* 50 uA tail
+xbt bt ib vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xbp bqn mqp bt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn bqp mqn bt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.4 V swing at 50 uA, the same levels as the master's
+xbrp vdd bqp vss rppd w=0.5u l=13.5u
+xbrn vdd bqn vss rppd w=0.5u l=13.5u
+
 * slave latch, transparent while ref is high
 xst st ib vss vss sg13_lv_nmos w=10u l=0.5u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
 xsct sd ckp st vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xscl sl ckn st vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* half the master's data pair: a small kick back into the master
-xsdp sqn mqp sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsdn sqp mqn sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1u: a light load on the isolation buffer
+xsdp sqn bqp sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsdn sqp bqn sd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xslp sqn sqp sl vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsln sqp sqn sl vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsrp vdd sqp vss rppd w=1u l=12u
@@ -101,4 +112,7 @@ xw18 cd vss cparasitic c=2f
 xw19 cob vss cparasitic c=2f
 xw20 refb vss cparasitic c=2f
 xw21 fbb vss cparasitic c=2f
+xw22 bqp vss cparasitic c=2f
+xw23 bqn vss cparasitic c=2f
+xw24 bt vss cparasitic c=2f
 .ends bbpd
