@@ -4,7 +4,14 @@ FRACTION_BITS = 12
 UNIT = 1 << FRACTION_BITS
 FULL_SCALE = 64 * UNIT
 MIDDLE = 32 * UNIT
+SETTLING = 1
 TRACKING = 3
+HAND_ON_CHANGES = 2
+RUN_LIMIT = 12
+LOCK_CHANGES = 2
+BANK_END_CYCLES = 256
+RECENTRE_LOW = 8 * UNIT
+RECENTRE_HIGH = 56 * UNIT
 
 # Acquisition, settling and narrowing gains in integrator units (2^-12 LSB)
 GEAR_KP = (16 * UNIT, 2 * UNIT, UNIT // 4)
@@ -33,6 +40,8 @@ class LoopFilter:
     decision that the logic sampled on the falling edge before it. Fields after each call:
     integrator (7.12 fixed point, units of 2^-12 LSB), accumulator (modulator state),
     code (thermometer level 0 to 64 that drives f0 to f63), gear (0 acquisition to 3 tracking).
+    A gear hands on at the end of its dwell when the window held at least two sign changes,
+    no run of more than 12 equal signs, and an integrator motion under half the next gear's Kp.
     """
 
     def __init__(self, kp_shift=5, ki_shift=11, dwell=32):
@@ -40,6 +49,7 @@ class LoopFilter:
         self.ki_shift = ki_shift
         self.dwell = dwell
         self.start(MIDDLE, 0)
+        self.previous_early = False
 
     def gains(self, gear=None):
         """(Kp, Ki, hand-on limit) of a gear in integrator units."""
@@ -51,19 +61,30 @@ class LoopFilter:
         limits = (GEAR_KP[1] // 2, GEAR_KP[2] // 2, tracking_kp >> 1)
         return GEAR_KP[gear], GEAR_KI[gear], limits[gear]
 
+    def _clear_window(self, value):
+        self.window_start = value
+        self.dwell_count = 0
+        self.changes = 0
+        self.run = 0
+        self.longest = 0
+        self.have_previous = False
+
     def start(self, preset, gear):
         """Load a preset integrator value (limited to 64.0) and a starting gear."""
-        preset = min(int(preset), (1 << 19) - 1)
-        preset = min(preset, FULL_SCALE)
+        preset = min(int(preset) & ((1 << 19) - 1), FULL_SCALE)
         self.integrator = preset
         self.accumulator = 0
         self.code = preset >> FRACTION_BITS
         self.gear = gear
-        self.window_start = preset
-        self.dwell_count = 0
-        self.changes = 0
-        self.have_previous = False
-        self.previous_early = False
+        self._clear_window(preset)
+
+    def recentre(self, step, up):
+        """Move the integrator by a coarse step (down when the coarse code goes up) into settling gear."""
+        self.integrator = saturated_step(self.integrator, step, up)
+        self.code = self.integrator >> FRACTION_BITS
+        self.gear = SETTLING
+        self._clear_window(self.integrator)
+        return self.code
 
     def step(self, early):
         """One loop cycle; returns the new thermometer level."""
@@ -78,19 +99,26 @@ class LoopFilter:
         self.accumulator = total & (UNIT - 1)
         self.code = min((proportional >> FRACTION_BITS) + carry, 64)
 
-        # Count sign changes and motion over the dwell window
-        changes = self.changes + int(self.have_previous and early != self.previous_early)
+        # Count sign changes, the longest run and motion over the dwell window
+        same = self.have_previous and early == self.previous_early
+        changes = self.changes + int(self.have_previous and not same)
+        run = min(self.run + 1, 127) if same else 1
+        longest = max(self.longest, run)
         motion = abs(integrator - self.window_start)
-        hand_on = self.gear != TRACKING and changes >= (self.dwell >> 2) and motion < limit
+        hand_on = (self.gear != TRACKING and changes >= HAND_ON_CHANGES and longest <= RUN_LIMIT
+                   and motion < limit)
+        self.run = run
         if self.dwell_count >= self.dwell - 1:
             self.dwell_count = 0
             self.changes = 0
+            self.longest = 0
             self.window_start = integrator
             if hand_on:
                 self.gear += 1
         else:
             self.dwell_count += 1
             self.changes = changes
+            self.longest = longest
 
         self.integrator = integrator
         self.previous_early = early
@@ -99,41 +127,68 @@ class LoopFilter:
 
 
 class LockDetect:
-    """Lock flag from the sign sum over a lock window in tracking gear."""
+    """Lock from sign changes in tracking gear, loss of lock by frequency.
+
+    Lock rises at the end of a lock window in tracking gear with at least two sign changes,
+    and stays until the loop stops or loses lock. Loss of lock is a feedback edge difference
+    of two since lock (slip is the per-cycle difference from the divider state) or a fine
+    code held at 0 or 64 for 256 cycles. hold (a recentre) suspends both and the lock count.
+    """
 
     def __init__(self, window=32):
         self.window = window
         self.clear()
+        self.previous_early = False
 
     def clear(self):
         self.lock = False
         self.count = 0
-        self.sum = 0
+        self.changes = 0
+        self.have_previous = False
+        self.bank_end_count = 0
+        self.difference = 0
 
-    def step(self, early, tracking):
-        """One loop cycle with the gear before the edge; returns the lock flag."""
-        if not tracking:
+    def lost(self, bank_end, slip, hold=False):
+        """Whether this cycle drops lock, from the state before the edge."""
+        if hold:
+            return False
+        difference = self.difference + slip
+        return (self.lock and abs(difference) >= 2) or (bank_end and self.bank_end_count >= BANK_END_CYCLES - 1)
+
+    def step(self, early, tracking, bank_end=False, slip=0, hold=False):
+        """One loop cycle with the gear before the edge; returns whether lock was lost."""
+        early = bool(early)
+        if self.lost(bank_end, slip, hold):
+            self.clear()
+            return True
+        changes = self.changes + int(self.have_previous and early != self.previous_early)
+        self.previous_early = early
+        self.have_previous = True
+        self.bank_end_count = self.bank_end_count + 1 if bank_end and not hold else 0
+        if self.lock:
+            self.difference = max(-2, min(2, self.difference + slip))
+        else:
+            self.difference = 0
+        if not tracking or hold:
             self.count = 0
-            self.sum = 0
-            return self.lock
-        total = self.sum + (1 if early else -1)
-        if self.count >= self.window - 1:
+            self.changes = 0
+        elif self.count >= self.window - 1:
             self.count = 0
-            self.sum = 0
-            if abs(total) <= self.window >> 2:
+            self.changes = 0
+            if changes >= LOCK_CHANGES:
                 self.lock = True
         else:
             self.count += 1
-            self.sum = total
-        return self.lock
+            self.changes = changes
+        return False
 
 
 class Logic:
     """The running loop of pll_ctrl after a warm start: filter and lock detector together.
 
     start(preset, gear) is the edge at which the sequencer starts the loop. step(early) is each
-    rising edge after it and returns the thermometer level. Read filter.integrator, filter.gear,
-    code and lock after each step.
+    rising edge after it and returns the thermometer level. Read code, lock, gear and integrator
+    after each step. Loss of lock is not modelled here (see Controller).
     """
 
     def __init__(self, kp_shift=5, ki_shift=11, dwell=32, lock_window=32):
@@ -164,3 +219,333 @@ class Logic:
     @property
     def integrator(self):
         return self.filter.integrator
+
+
+# Start-up sequence states, as the status register shows them
+OFF, BIAS, OSCILLATOR, SEARCH, LOOP, ALIGN, FAILED = range(7)
+BIAS_LAST = 124
+OSCILLATOR_LAST = 15
+SETTLE = 8
+SUCCESSIVE, NEIGHBOURS, STEP, FINISHED = range(4)
+
+
+def johnson_position(state, sel16):
+    """Position 0 to N-1 of a Johnson state (st0 first) in the feedback period."""
+    stages = 8 if sel16 else 6
+    bits = [int(bit) for bit in state[:stages]]
+    ones = sum(bits)
+    if bits[0]:
+        return ones
+    return 0 if ones == 0 else 2 * stages - ones
+
+
+def johnson_state(position, sel16):
+    """The eight stage outputs (st0 first) at a position of the feedback period."""
+    stages = 8 if sel16 else 6
+    position %= 2 * stages
+    if position <= stages:
+        bits = [1] * position + [0] * (stages - position)
+    else:
+        bits = [0] * (position - stages) + [1] * (2 * stages - position)
+    return tuple(bits + [0] * (8 - stages))
+
+
+def bits_of(value):
+    """An eight-bit state word (st0 the LSB) as a tuple, st0 first."""
+    return tuple((int(value) >> k) & 1 for k in range(8))
+
+
+class JohnsonPhase:
+    """Two-flip-flop synchroniser of the divider state and its signed change each cycle."""
+
+    def __init__(self):
+        self.first = (0,) * 8
+        self.second = (0,) * 8
+        self.previous = 0
+
+    def outputs(self, sel16):
+        """(change, slip) from the registers before the edge."""
+        period = 16 if sel16 else 12
+        position = johnson_position(self.second, sel16)
+        raw = position - self.previous
+        if raw >= period // 2:
+            raw -= period
+        elif raw < -(period // 2):
+            raw += period
+        advanced = self.previous + raw
+        slip = 1 if advanced >= period else (-1 if advanced < 0 else 0)
+        return raw, slip, position
+
+    def clock(self, state, sel16):
+        _, _, position = self.outputs(sel16)
+        self.previous = position
+        self.second = self.first
+        self.first = tuple(state)
+
+
+class BandSearch:
+    """Successive approximation of the coarse code, a check of its neighbours and the step count."""
+
+    def __init__(self):
+        self.phase = FINISHED
+        self.index = 0
+        self.count = 0
+        self.sum = 0
+        self.first_count = 0
+        self.decided = 0
+        self.best = 64
+        self.best_magnitude = 0
+        self.coarse = 64
+        self.done = False
+        self.fail = False
+        self.step_count = 0
+
+    def trial(self):
+        if self.phase == SUCCESSIVE:
+            return self.decided | (1 << self.index)
+        if self.phase == NEIGHBOURS:
+            return (max(self.decided - 1, 0), self.decided, min(self.decided + 1, 127))[min(self.index, 2)]
+        if self.index == 0:
+            return self.best
+        return 126 if self.best == 127 else self.best + 1
+
+    def clock(self, begin, active, change, load, override, step_up, step_down):
+        if begin:
+            self.phase, self.index, self.count, self.sum, self.decided = SUCCESSIVE, 6, 0, 0, 0
+            self.coarse, self.done, self.fail = 64, False, False
+            return
+        if load:
+            self.coarse, self.done, self.fail = override, False, False
+            return
+        if not (active and self.phase != FINISHED):
+            self.done = False
+            if step_up and self.coarse != 127:
+                self.coarse += 1
+            elif step_down and self.coarse != 0:
+                self.coarse -= 1
+            return
+
+        trial = self.trial()
+        last = SETTLE + (1023 if self.phase == STEP else 255)
+        window_end = self.count == last
+        total = self.sum + change
+        magnitude = abs(total)
+        settling = self.count < SETTLE
+        self.coarse = trial
+        self.count = 0 if window_end else self.count + 1
+        self.sum = 0 if settling or window_end else total
+        if not window_end:
+            return
+        if self.phase == SUCCESSIVE:
+            if total <= 0:
+                self.decided = trial
+            if self.index == 0:
+                self.phase, self.index = NEIGHBOURS, 0
+            else:
+                self.index -= 1
+        elif self.phase == NEIGHBOURS:
+            if self.index == 0 or magnitude < self.best_magnitude:
+                self.best, self.best_magnitude = trial, magnitude
+            if self.index == 2:
+                self.phase, self.index = STEP, 0
+            else:
+                self.index += 1
+        elif self.index == 0:
+            self.first_count, self.best_magnitude, self.index = total, magnitude, 1
+        else:
+            step = abs(total - self.first_count)
+            self.phase = FINISHED
+            self.coarse = self.best
+            self.step_count = min(step, 255)
+            self.done = True
+            self.fail = self.best_magnitude > 2 * step
+
+
+class Controller:
+    """Every register of pll_ctrl, stepped once a rising reference edge.
+
+    step(early, state, write) is one rising edge. early is the decision that the logic sampled
+    on the falling edge before it, state the divider's eight stage outputs (st0 first, or an
+    integer with st0 as LSB) at the rising edge, and write an optional (address, value)
+    register write that the edge takes. Outputs after the edge: en_bias, en_dco, band, sel16,
+    div_rst_n, coarse, code (thermometer level of fine), lock, gear, sequence_state, and
+    read(address) gives the register read data. The fields filter, detector and search hold
+    the parts, whose own fields (filter.integrator and so on) can be read as well.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.enable = self.mode = self.restart = self.mode_change = self.manual = self.warm = False
+        self.start_gear = 0
+        self.coarse_override = 64
+        self.fine_preset = MIDDLE
+        self.kp_shift, self.ki_shift = 5, 11
+        self.dwell_code = self.lock_code = 1
+        self.sequence_state = OFF
+        self.count = 0
+        self.en_bias = self.en_dco = False
+        self.band = self.sel16 = True
+        self.div_rst_n = False
+        self.recentring = False
+        self.filter = LoopFilter(self.kp_shift, self.ki_shift, window_length(self.dwell_code))
+        self.detector = LockDetect(window_length(self.lock_code))
+        self.search = BandSearch()
+        self.phase = JohnsonPhase()
+
+    # Outputs
+    @property
+    def coarse(self):
+        return self.search.coarse
+
+    @property
+    def code(self):
+        return self.filter.code
+
+    @property
+    def gear(self):
+        return self.filter.gear
+
+    @property
+    def lock(self):
+        return self.detector.lock
+
+    @property
+    def integrator(self):
+        return self.filter.integrator
+
+    @property
+    def search_fail(self):
+        return self.search.fail
+
+    def read(self, address):
+        """Register read data at an address 0 to 7."""
+        if address == 0:
+            return self.warm << 4 | self.manual << 3 | self.mode << 1 | self.enable
+        if address == 1:
+            return self.sequence_state << 4 | self.gear << 2 | self.search_fail << 1 | self.lock
+        if address == 2:
+            return self.coarse
+        if address == 3:
+            return self.integrator >> FRACTION_BITS
+        if address == 4:
+            return self.integrator & (UNIT - 1)
+        if address == 5:
+            return self.ki_shift << 4 | self.kp_shift
+        if address == 6:
+            return self.lock_code << 2 | self.dwell_code
+        if address == 7:
+            return self.search.step_count
+        raise ValueError(f"register address {address!r} is not 0 to 7")
+
+    def recentre_step(self):
+        """The measured coarse step in integrator units, taking a fine unit as 1 ps a cycle."""
+        return (self.search.step_count * (2000 if self.sel16 else 2667)) & ((1 << 19) - 1)
+
+    def _next_state(self, lost):
+        state = self.sequence_state
+        band_ready = self.band == (not self.mode) and self.sel16 == (not self.mode)
+        if not self.enable:
+            return OFF
+        if self.restart or state == OFF:
+            return OSCILLATOR if self.warm else BIAS
+        if self.mode_change and state != BIAS:
+            return OSCILLATOR
+        if state == BIAS and (self.warm or self.count >= BIAS_LAST):
+            return OSCILLATOR
+        if state == OSCILLATOR and band_ready and (self.warm or self.count >= OSCILLATOR_LAST):
+            return LOOP if self.manual else SEARCH
+        if state == SEARCH and self.search.done:
+            return FAILED if self.search.fail else ALIGN
+        if state == ALIGN and self.count >= 1:
+            return LOOP
+        if state == LOOP and lost:
+            return LOOP if self.manual else SEARCH
+        return state
+
+    def step(self, early=False, state=(0,) * 8, write=None):
+        """One rising reference edge; returns the thermometer level after it."""
+        if isinstance(state, int):
+            state = bits_of(state)
+        early = bool(early)
+
+        # Combinational values from the registers before the edge
+        running = self.sequence_state == LOOP and self.enable and not self.restart and not self.mode_change
+        change, slip, _ = self.phase.outputs(self.sel16)
+        tracking = self.filter.gear == TRACKING
+        active_recentre = running and not self.manual and tracking
+        up = active_recentre and self.integrator > RECENTRE_HIGH and self.coarse != 127
+        down = active_recentre and self.integrator < RECENTRE_LOW and self.coarse != 0
+        hold = self.recentring or up or down
+        bank_end = self.code in (0, 64)
+        lost = running and self.detector.lost(bank_end, slip, hold)
+        next_state = self._next_state(lost)
+        begin_search = next_state == SEARCH and self.sequence_state != SEARCH
+        start = next_state == LOOP and (self.sequence_state != LOOP or lost)
+        change_band = self.sequence_state == OSCILLATOR or (next_state == OSCILLATOR and not self.div_rst_n)
+        preset = MIDDLE if begin_search or not self.manual else self.fine_preset
+        step = self.recentre_step()
+
+        # Filter and lock detector
+        if start or begin_search:
+            self.filter.start(min(preset, FULL_SCALE), self.start_gear)
+        elif running and (up or down):
+            self.filter.recentre(step, up)
+        elif running:
+            self.filter.step(early)
+        if running:
+            self.detector.step(early, tracking, bank_end, slip, hold)
+        else:
+            self.detector.clear()
+
+        # Band search and divider phase
+        self.search.clock(begin_search, self.sequence_state == SEARCH, change, start and self.manual,
+                          self.coarse_override, up, down)
+        self.phase.clock(state, self.sel16)
+
+        # Recentre flag
+        if not running or (tracking and not (up or down)):
+            self.recentring = False
+        elif up or down:
+            self.recentring = True
+
+        # Sequencer
+        self.count = 0 if (next_state != self.sequence_state or self.restart or self.mode_change) \
+            else min(self.count + 1, 127)
+        self.sequence_state = next_state
+        self.en_bias = next_state != OFF
+        self.en_dco = next_state not in (OFF, BIAS)
+        self.div_rst_n = next_state in (LOOP, SEARCH)
+        if change_band:
+            self.band = self.sel16 = not self.mode
+
+        # Registers
+        self.restart = write is not None and write[0] == 0 and bool(write[1] & 4)
+        self.mode_change = write is not None and write[0] == 0 and bool(write[1] & 2) != self.mode
+        if write is not None:
+            self._write(*write)
+        return self.code
+
+    def _write(self, address, value):
+        value = int(value) & 0xFFFF
+        if address == 0:
+            self.enable, self.mode = bool(value & 1), bool(value & 2)
+            self.manual, self.warm = bool(value & 8), bool(value & 16)
+        elif address == 1:
+            self.start_gear = value & 3
+        elif address == 2:
+            self.coarse_override = value & 127
+        elif address == 3:
+            self.fine_preset = (value & 127) << FRACTION_BITS | (self.fine_preset & (UNIT - 1))
+        elif address == 4:
+            self.fine_preset = (self.fine_preset & ~(UNIT - 1)) | (value & (UNIT - 1))
+        elif address == 5:
+            self.kp_shift, self.ki_shift = value & 15, value >> 4 & 15
+            self.filter.kp_shift, self.filter.ki_shift = self.kp_shift, self.ki_shift
+        elif address == 6:
+            self.dwell_code, self.lock_code = value & 3, value >> 2 & 3
+            self.filter.dwell = window_length(self.dwell_code)
+            self.detector.window = window_length(self.lock_code)
+        elif address != 7:
+            raise ValueError(f"register address {address!r} is not 0 to 7")

@@ -1,47 +1,81 @@
 `timescale 1ps/1ps
-// Lock detector
+// Lock and loss-of-lock detector
 
 module lock_detect (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       running,
-    input  logic       tracking,
-    input  logic       early,
-    input  logic [6:0] window_length,
-    output logic       lock
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              running,
+    input  logic              tracking,
+    input  logic              hold,
+    input  logic              early,
+    input  logic [6:0]        window_length,
+    input  logic              bank_end,
+    input  logic signed [1:0] slip,
+    output logic              lock,
+    output logic              lost
 );
 
-    logic [6:0]        count;
-    logic signed [7:0] sum, sum_next;
-    logic [7:0]        magnitude;
-    logic              window_end;
+    // Two sign changes in a window show that the phase crossed the detector both ways
+    localparam logic [6:0] LOCK_CHANGES = 7'd2;
+    localparam logic [8:0] BANK_END_LAST = 9'd255;
 
-    // Sum the signs over the lock window
-    assign sum_next = sum + (early ? 8'sd1 : -8'sd1);
-    assign magnitude = sum_next < 0 ? 8'(-sum_next) : 8'(sum_next);
+    logic [6:0]        count, changes, changes_next;
+    logic [8:0]        bank_end_count;
+    logic signed [3:0] difference, difference_next;
+    logic              previous_early, have_previous, window_end;
+
+    assign changes_next = changes + {6'd0, have_previous && early != previous_early};
     assign window_end = count >= window_length - 7'd1;
+    assign difference_next = difference + 4'(slip);
 
-    // Lock stays asserted until the loop stops
+    // Drop lock on a feedback edge difference of two or a fine code held at a bank end
+    assign lost = running && !hold
+                  && ((lock && (difference_next >= 4'sd2 || difference_next <= -4'sd2))
+                      || (bank_end && bank_end_count >= BANK_END_LAST));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock <= 1'b0;
             count <= 7'd0;
-            sum <= 8'sd0;
-        end else if (!running) begin
+            changes <= 7'd0;
+            previous_early <= 1'b0;
+            have_previous <= 1'b0;
+            bank_end_count <= 9'd0;
+            difference <= 4'sd0;
+        end else if (!running || lost) begin
             lock <= 1'b0;
             count <= 7'd0;
-            sum <= 8'sd0;
-        end else if (!tracking) begin
-            count <= 7'd0;
-            sum <= 8'sd0;
-        end else if (window_end) begin
-            count <= 7'd0;
-            sum <= 8'sd0;
-            if (magnitude <= {1'b0, window_length >> 2})
-                lock <= 1'b1;
+            changes <= 7'd0;
+            have_previous <= 1'b0;
+            bank_end_count <= 9'd0;
+            difference <= 4'sd0;
         end else begin
-            count <= count + 7'd1;
-            sum <= sum_next;
+            previous_early <= early;
+            have_previous <= 1'b1;
+            bank_end_count <= bank_end && !hold ? bank_end_count + 9'd1 : 9'd0;
+
+            // Count edges from the cycle that raises lock, limited to two while a recentre holds it off
+            if (!lock)
+                difference <= 4'sd0;
+            else if (difference_next > 4'sd2)
+                difference <= 4'sd2;
+            else if (difference_next < -4'sd2)
+                difference <= -4'sd2;
+            else
+                difference <= difference_next;
+
+            if (!tracking || hold) begin
+                count <= 7'd0;
+                changes <= 7'd0;
+            end else if (window_end) begin
+                count <= 7'd0;
+                changes <= 7'd0;
+                if (changes_next >= LOCK_CHANGES)
+                    lock <= 1'b1;
+            end else begin
+                count <= count + 7'd1;
+                changes <= changes_next;
+            end
         end
     end
 

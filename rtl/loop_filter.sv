@@ -12,6 +12,9 @@ module loop_filter (
     input  logic [3:0]  kp_shift,
     input  logic [3:0]  ki_shift,
     input  logic [6:0]  dwell_length,
+    input  logic        recentre_up,
+    input  logic        recentre_down,
+    input  logic [18:0] recentre_step,
     output logic [18:0] integrator,
     output logic [1:0]  gear,
     output logic [63:0] fine
@@ -20,7 +23,12 @@ module loop_filter (
     // Full scale of 64.0 with 12 fractional bits
     localparam logic [18:0] FULL_SCALE = 19'd262144;
     localparam logic [18:0] UNIT = 19'd4096;
+    localparam logic [1:0] SETTLING = 2'd1;
     localparam logic [1:0] TRACKING = 2'd3;
+
+    // A limit cycle shows sign changes and no long run, also with detector hysteresis
+    localparam logic [6:0] HAND_ON_CHANGES = 7'd2;
+    localparam logic [6:0] RUN_LIMIT = 7'd12;
 
     // Mid-bank code out of reset, so a warm start changes the oscillator little
     localparam logic [18:0] MIDDLE = 19'd131072;
@@ -32,7 +40,8 @@ module loop_filter (
     logic [11:0] accumulator;
     logic [7:0]  code_sum;
     logic [6:0]  code;
-    logic [6:0]  dwell_count, changes, changes_next;
+    logic [18:0] recentred;
+    logic [6:0]  dwell_count, changes, changes_next, run, run_next, longest, longest_next;
     logic        previous_early, have_previous, dwell_end, hand_on;
 
     function automatic logic [18:0] saturated_step(input logic [18:0] value, input logic [18:0] step,
@@ -74,12 +83,19 @@ module loop_filter (
     assign code_sum = {1'b0, proportional[18:12]} + {7'd0, modulator_sum[12]};
     assign code = code_sum > 8'd64 ? 7'd64 : code_sum[6:0];
 
-    // Count sign changes and integrator motion over the dwell window
+    // Count sign changes, the longest run and integrator motion over the dwell window
     assign changes_next = changes + {6'd0, have_previous && early != previous_early};
+    assign run_next = have_previous && early == previous_early ? (run == 7'd127 ? run : run + 7'd1) : 7'd1;
+    assign longest_next = run_next > longest ? run_next : longest;
     assign motion = integrator_next >= window_start ? integrator_next - window_start
                                                     : window_start - integrator_next;
     assign dwell_end = dwell_count >= dwell_length - 7'd1;
-    assign hand_on = gear != TRACKING && changes_next >= (dwell_length >> 2) && motion < hand_on_limit;
+    assign hand_on = gear != TRACKING && changes_next >= HAND_ON_CHANGES && longest_next <= RUN_LIMIT
+                     && motion < hand_on_limit;
+
+    // Move the integrator by the coarse step on a recentre
+    assign recentred = recentre_up ? saturated_step(integrator, recentre_step, 1'b1)
+                                   : saturated_step(integrator, recentre_step, 1'b0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -90,6 +106,8 @@ module loop_filter (
             window_start <= MIDDLE;
             dwell_count <= 7'd0;
             changes <= 7'd0;
+            run <= 7'd0;
+            longest <= 7'd0;
             previous_early <= 1'b0;
             have_previous <= 1'b0;
         end else if (start) begin
@@ -100,6 +118,18 @@ module loop_filter (
             window_start <= preset_limited;
             dwell_count <= 7'd0;
             changes <= 7'd0;
+            run <= 7'd0;
+            longest <= 7'd0;
+            have_previous <= 1'b0;
+        end else if (running && (recentre_up || recentre_down)) begin
+            integrator <= recentred;
+            fine <= thermometer(recentred[18:12]);
+            gear <= SETTLING;
+            window_start <= recentred;
+            dwell_count <= 7'd0;
+            changes <= 7'd0;
+            run <= 7'd0;
+            longest <= 7'd0;
             have_previous <= 1'b0;
         end else if (running) begin
             integrator <= integrator_next;
@@ -107,16 +137,19 @@ module loop_filter (
             fine <= thermometer(code);
             previous_early <= early;
             have_previous <= 1'b1;
+            run <= run_next;
 
             if (dwell_end) begin
                 dwell_count <= 7'd0;
                 changes <= 7'd0;
+                longest <= 7'd0;
                 window_start <= integrator_next;
                 if (hand_on)
                     gear <= gear + 2'd1;
             end else begin
                 dwell_count <= dwell_count + 7'd1;
                 changes <= changes_next;
+                longest <= longest_next;
             end
         end
     end

@@ -15,15 +15,23 @@ module pll_ctrl (
     output logic [1:0]  gear
 );
 
-    logic        enable, mode, restart, manual, warm;
+    localparam logic [18:0] MIDDLE = 19'd131072;
+    localparam logic [18:0] RECENTRE_LOW = 19'd32768;
+    localparam logic [18:0] RECENTRE_HIGH = 19'd229376;
+
+    logic        enable, mode, restart, mode_change, manual, warm;
     logic [1:0]  start_gear;
     logic [6:0]  coarse_override;
-    logic [18:0] fine_preset, integrator;
+    logic [18:0] fine_preset, preset, integrator, recentre_step;
     logic [3:0]  kp_shift, ki_shift;
     logic [6:0]  dwell_length, lock_length;
     logic [2:0]  sequence_state;
-    logic        start, running;
+    logic [7:0]  step_count;
+    logic        begin_search, search_done, search_fail, start, running, lost;
+    logic        recentre_up, recentre_down, recentring;
     logic        early_sampled;
+    logic signed [4:0] change;
+    logic signed [1:0] slip;
 
     // Sample the detector on the falling edge, so its clock-to-output never races the rising edge
     always_ff @(negedge clk or negedge rst_n) begin
@@ -36,26 +44,58 @@ module pll_ctrl (
     regs registers (
         .clk, .rst_n,
         .write(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
-        .enable, .mode, .restart, .manual, .warm, .start_gear, .coarse_override, .fine_preset,
+        .enable, .mode, .restart, .mode_change, .manual, .warm, .start_gear, .coarse_override, .fine_preset,
         .kp_shift, .ki_shift, .dwell_length, .lock_length,
-        .lock, .search_fail(1'b0), .gear, .sequence_state, .coarse, .integrator
+        .lock, .search_fail, .gear, .sequence_state, .coarse, .integrator, .step_count
     );
 
     sequencer startup (
-        .clk, .rst_n, .enable, .mode, .restart, .manual, .warm, .coarse_override,
-        .state(sequence_state), .start, .running,
-        .en_bias, .en_dco, .band, .sel16, .div_rst_n, .coarse
+        .clk, .rst_n, .enable, .mode, .restart, .mode_change, .manual, .warm,
+        .search_done, .search_fail, .lost,
+        .state(sequence_state), .begin_search, .start, .running,
+        .en_bias, .en_dco, .band, .sel16, .div_rst_n
     );
 
+    johnson_phase divider_phase (
+        .clk, .rst_n, .sel16, .state, .change, .slip
+    );
+
+    band_search search (
+        .clk, .rst_n, .begin_search, .active(sequence_state == 3'd3), .change,
+        .load(start && manual), .override(coarse_override),
+        .step_up(recentre_up), .step_down(recentre_down),
+        .coarse, .done(search_done), .fail(search_fail), .step_count
+    );
+
+    // Convert the 1024-cycle step count into fine units of 2^-12, taking 1 ps a cycle for a fine unit
+    assign recentre_step = sel16 ? 19'(step_count * 11'd2000) : 19'(step_count * 12'd2667);
+
+    // Recentre in tracking when the integrator passes 8 or 56
+    assign recentre_up = running && !manual && gear == 2'd3 && integrator > RECENTRE_HIGH && coarse != 7'd127;
+    assign recentre_down = running && !manual && gear == 2'd3 && integrator < RECENTRE_LOW && coarse != 7'd0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            recentring <= 1'b0;
+        else if (!running || gear == 2'd3 && !(recentre_up || recentre_down))
+            recentring <= 1'b0;
+        else if (recentre_up || recentre_down)
+            recentring <= 1'b1;
+    end
+
+    // Start from the presets in manual mode and from mid-bank after a search
+    assign preset = manual ? fine_preset : MIDDLE;
+
     loop_filter filter (
-        .clk, .rst_n, .start, .running, .early(early_sampled),
-        .preset(fine_preset), .start_gear, .kp_shift, .ki_shift, .dwell_length,
+        .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled),
+        .preset(begin_search ? MIDDLE : preset), .start_gear, .kp_shift, .ki_shift, .dwell_length,
+        .recentre_up, .recentre_down, .recentre_step,
         .integrator, .gear, .fine
     );
 
     lock_detect detector (
-        .clk, .rst_n, .running, .tracking(gear == 2'd3), .early(early_sampled),
-        .window_length(lock_length), .lock
+        .clk, .rst_n, .running, .tracking(gear == 2'd3), .hold(recentring || recentre_up || recentre_down),
+        .early(early_sampled), .window_length(lock_length), .bank_end(fine == 64'd0 || &fine), .slip, .lock, .lost
     );
 
 endmodule

@@ -12,6 +12,7 @@ module regs (
     output logic        enable,
     output logic        mode,
     output logic        restart,
+    output logic        mode_change,
     output logic        manual,
     output logic        warm,
     output logic [1:0]  start_gear,
@@ -27,7 +28,8 @@ module regs (
     input  logic [1:0]  gear,
     input  logic [2:0]  sequence_state,
     input  logic [6:0]  coarse,
-    input  logic [18:0] integrator
+    input  logic [18:0] integrator,
+    input  logic [7:0]  step_count
 );
 
     localparam logic [2:0] CONTROL = 3'd0;
@@ -37,6 +39,7 @@ module regs (
     localparam logic [2:0] FINE_FRACTION = 3'd4;
     localparam logic [2:0] GAINS = 3'd5;
     localparam logic [2:0] WINDOWS = 3'd6;
+    localparam logic [2:0] STEP = 3'd7;
 
     logic [1:0] dwell_code;
     logic [1:0] lock_code;
@@ -61,6 +64,7 @@ module regs (
             enable <= 1'b0;
             mode <= 1'b0;
             restart <= 1'b0;
+            mode_change <= 1'b0;
             manual <= 1'b0;
             warm <= 1'b0;
             start_gear <= 2'd0;
@@ -72,6 +76,7 @@ module regs (
             lock_code <= 2'd1;
         end else begin
             restart <= write && address == CONTROL && write_data[2];
+            mode_change <= write && address == CONTROL && write_data[1] != mode;
             if (write) begin
                 case (address)
                     CONTROL: begin
@@ -111,6 +116,7 @@ module regs (
             FINE_FRACTION: read_data = {4'd0, fraction};
             GAINS: read_data = {8'd0, ki_shift, kp_shift};
             WINDOWS: read_data = {12'd0, lock_code, dwell_code};
+            STEP: read_data = {8'd0, step_count};
             default: read_data = 16'd0;
         endcase
     end

@@ -7,18 +7,21 @@ module sequencer (
     input  logic       enable,
     input  logic       mode,
     input  logic       restart,
+    input  logic       mode_change,
     input  logic       manual,
     input  logic       warm,
-    input  logic [6:0] coarse_override,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       lost,
     output logic [2:0] state,
+    output logic       begin_search,
     output logic       start,
     output logic       running,
     output logic       en_bias,
     output logic       en_dco,
     output logic       band,
     output logic       sel16,
-    output logic       div_rst_n,
-    output logic [6:0] coarse
+    output logic       div_rst_n
 );
 
     localparam logic [2:0] OFF = 3'd0;
@@ -26,6 +29,8 @@ module sequencer (
     localparam logic [2:0] OSCILLATOR = 3'd2;
     localparam logic [2:0] SEARCH = 3'd3;
     localparam logic [2:0] LOOP = 3'd4;
+    localparam logic [2:0] ALIGN = 3'd5;
+    localparam logic [2:0] FAILED = 3'd6;
 
     // 1 us of bias settling at 125 MHz
     localparam logic [6:0] BIAS_LAST = 7'd124;
@@ -33,9 +38,12 @@ module sequencer (
 
     logic [2:0] next_state;
     logic [6:0] count;
-    logic       wait_done;
+    logic       bias_done, oscillator_done, band_ready, change_band;
 
-    assign wait_done = warm || count >= (state == BIAS ? BIAS_LAST : OSCILLATOR_LAST);
+    // A warm start waits only until band and sel16 match the mode
+    assign band_ready = band == !mode && sel16 == !mode;
+    assign bias_done = warm || count >= BIAS_LAST;
+    assign oscillator_done = band_ready && (warm || count >= OSCILLATOR_LAST);
 
     // Choose the next state
     always_comb begin
@@ -44,18 +52,29 @@ module sequencer (
             next_state = OFF;
         else if (restart || state == OFF)
             next_state = warm ? OSCILLATOR : BIAS;
+        else if (mode_change && state != BIAS)
+            next_state = OSCILLATOR;
         else begin
             case (state)
-                BIAS: if (wait_done) next_state = OSCILLATOR;
-                OSCILLATOR: if (wait_done) next_state = manual ? LOOP : SEARCH;
-                // No band search is built, so SEARCH holds until a restart or a disable
+                BIAS: if (bias_done) next_state = OSCILLATOR;
+                OSCILLATOR: if (oscillator_done) next_state = manual ? LOOP : SEARCH;
+                SEARCH:
+                    if (search_done)
+                        next_state = search_fail ? FAILED : ALIGN;
+                ALIGN: if (count >= 7'd1) next_state = LOOP;
+                LOOP: if (lost) next_state = manual ? LOOP : SEARCH;
                 default: ;
             endcase
         end
     end
 
-    assign start = next_state == LOOP && state != LOOP;
-    assign running = next_state == LOOP && state == LOOP;
+    assign begin_search = next_state == SEARCH && state != SEARCH;
+    assign start = next_state == LOOP && (state != LOOP || lost);
+    // Running leaves out loss of lock, which the loop's own start or a new search overrides
+    assign running = state == LOOP && enable && !restart && !mode_change;
+
+    // Change band and sel16 only while the divider is already held in reset
+    assign change_band = state == OSCILLATOR || (next_state == OSCILLATOR && !div_rst_n);
 
     // Step the state and its outputs
     always_ff @(posedge clk or negedge rst_n) begin
@@ -64,27 +83,21 @@ module sequencer (
             count <= 7'd0;
             en_bias <= 1'b0;
             en_dco <= 1'b0;
-            // Reset to the default mode (4G) and the mid coarse code, so that the oscillator
-            // needs no band change at a warm start in 4G
+            // Reset to the default mode (4G), so that a warm start in 4G needs no band change
             band <= 1'b1;
             sel16 <= 1'b1;
             div_rst_n <= 1'b0;
-            coarse <= 7'd64;
         end else begin
             state <= next_state;
-            count <= (next_state != state || restart) ? 7'd0 : count + 7'd1;
+            count <= (next_state != state || restart || mode_change) ? 7'd0 : (count == 7'd127 ? count : count + 7'd1);
             en_bias <= next_state != OFF;
-            en_dco <= next_state == OSCILLATOR || next_state == SEARCH || next_state == LOOP;
-            div_rst_n <= next_state == LOOP;
+            en_dco <= next_state != OFF && next_state != BIAS;
+            div_rst_n <= next_state == LOOP || next_state == SEARCH;
 
-            // Band and divider ratio change only while the divider is held in reset
-            if (next_state == OSCILLATOR) begin
+            if (change_band) begin
                 band <= !mode;
                 sel16 <= !mode;
             end
-
-            if (start)
-                coarse <= coarse_override;
         end
     end
 

@@ -18,11 +18,23 @@ module tb_hand_on;
         h.feed("+", sum);
         h.check(h.gear === 2'd1, "acquisition hands on to settling at the end of the window");
 
-        // The previous run ended on +, so the first - here must not count as a change
-        $display("hand-on: 7 sign changes, no net motion");
+        $display("hand-on: a run of 13 equal signs, no net motion");
         h.start_loop(2'd0, 32, 0);
-        h.feed("----++++----++++----++++----++++", sum);
-        h.check(sum == 0 && h.gear === 2'd0, "7 changes in 32 do not hand on");
+        h.feed("+++++++++++++-------------+-+-+-", sum);
+        h.check(sum == 0 && h.gear === 2'd0, "a run of 13 in the window does not hand on");
+
+        $display("hand-on: runs of 12 equal signs, no net motion");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++++++++++------------+-+-+-+-", sum);
+        h.check(sum == 0 && h.gear === 2'd1, "runs of 12 hand on");
+
+        // The previous run ended on -, so the first + here must not count as a change
+        $display("hand-on: one sign change in a 16-cycle dwell, no net motion");
+        h.write_register(3'd6, 16'b0100);
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++++++--------", sum);
+        h.check(sum == 0 && h.gear === 2'd0, "one change in the window does not hand on");
+        h.write_register(3'd6, 16'b0101);
 
         $display("hand-on: 8 sign changes, motion of exactly half the next Kp");
         h.start_loop(2'd0, 32, 0);

@@ -26,16 +26,16 @@ module tb_lock;
             h.feed("++++++++++++++++++++++++++++++++", sum);
         h.check(h.lock === 1'b0, "no lock in four windows of equal signs");
 
-        $display("lock: sign sum at the limit");
+        $display("lock: sign changes at the limit");
         h.start_loop(2'd3, 32, 0);
         h.feed("++++++++++++++++++++------------", sum);
-        h.check(sum == 8 && h.lock === 1'b1, "a sum of 8 in 32 locks");
+        h.check(h.lock === 1'b0, "one sign change in 32 does not lock");
         h.start_loop(2'd3, 32, 0);
-        h.feed("+++++++++++++++++++++-----------", sum);
-        h.check(sum == 10 && h.lock === 1'b0, "a sum of 10 in 32 does not lock");
+        h.feed("++++++++++++++++++++--------++++", sum);
+        h.check(sum == 16 && h.lock === 1'b1, "two sign changes in 32 lock, with a sum of 16");
         h.start_loop(2'd3, 32, 0);
-        h.feed("--------------------++++++++++++", sum);
-        h.check(sum == -8 && h.lock === 1'b1, "a sum of -8 in 32 locks");
+        h.feed("--------------------++++++++----", sum);
+        h.check(sum == -16 && h.lock === 1'b1, "two sign changes lock with a sum of -16");
 
         $display("lock: only in tracking gear");
         h.start_loop(2'd2, 32, 0);

@@ -70,7 +70,7 @@ module tb_sequencer;
         cycles_until(200, cycles, 0);
         h.check(cycles == 125 && h.band === 1'b0 && h.sel16 === 1'b0, "3G clears band and sel16 after the bias wait");
 
-        $display("sequencer: enable without manual waits in the search state");
+        $display("sequencer: enable without manual starts the band search");
         h.write_register(3'd0, 16'd0);
         h.cycle();
         read_state(state);
@@ -79,8 +79,8 @@ module tb_sequencer;
         h.write_register(3'd0, 16'b00001);
         repeat (400) h.cycle();
         read_state(state);
-        h.check(state === SEARCH && h.en_dco === 1'b1 && h.div_rst_n === 1'b0,
-                "the search state holds with the oscillator on and the divider in reset");
+        h.check(state === SEARCH && h.en_dco === 1'b1 && h.div_rst_n === 1'b1,
+                "the search counts with the oscillator on and the divider running");
         h.read_register(3'd1, value);
         h.check(value[1] === 1'b0, "search_fail reads 0");
 
