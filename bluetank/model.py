@@ -1,0 +1,537 @@
+"""Sampled loop model"""
+
+import argparse
+import dataclasses
+import math
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from bluetank import logic_model
+from bluetank.noise import time_error_sequence
+
+REFERENCE_PERIOD = 8e-9
+FINE_UNITS = 64
+UNIT = logic_model.UNIT
+TRACKING = logic_model.TRACKING
+JITTER_BAND = (10e3, 62.5e6)
+
+LOCK_LIMIT_CYCLES = 2048
+LOCK_ERROR_CYCLES = 256
+PHASE_STARTS = (-1e-9, -0.1e-9, 0.1e-9, 1e-9)
+FREQUENCY_STARTS = (-0.5, 0.5)
+LIMIT_CYCLE_SETTLE = 4096
+LIMIT_CYCLE_CYCLES = 4096
+HOLD_CYCLES = 10 ** 6
+HOLD_SEGMENT = 2 ** 16
+TRANSFER_CYCLES = 2 ** 17
+TRANSFER_SETTLE = 4096
+TRANSFER_TONES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 6.0e6)
+TRANSFER_AMPLITUDE = 0.05e-12
+EDGE_SLIP_LIMIT = 2
+BANK_END_CYCLES = 256
+AGREEMENT_LIMIT_PCT = 20.0
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Everything the model takes from the corner benches, in SI units.
+
+    The oscillator runs at frequency_hz + fine_gain_hz * code, where code is the thermometer
+    level 0 to 64 at the preset coarse code. Its free-running time error has the two-sided
+    spectrum oscillator_white / (2 w^2) + oscillator_flicker / (w^2 f).
+    """
+
+    ndiv: int
+    coarse: int
+    frequency_hz: float
+    fine_gain_hz: float
+    coarse_step_hz: float
+    detector_offset_s: float
+    detector_history_s: float
+    detector_window_s: float
+    detector_noise_s: float
+    oscillator_white: float
+    oscillator_flicker: float
+    divider_noise_s: float
+    reference_floor_dbc: float = -math.inf
+    kp_shift: int = 5
+    ki_shift: int = 11
+    dwell: int = 32
+    lock_window: int = 32
+    seed: int = 1
+
+    @property
+    def oscillator_hz(self):
+        return self.ndiv / REFERENCE_PERIOD
+
+    @property
+    def needed_code(self):
+        """Fine code, in LSB, at which the oscillator sits on its target."""
+        return (self.oscillator_hz - self.frequency_hz) / self.fine_gain_hz
+
+    @property
+    def unit_slew_s(self):
+        """Phase that one fine unit moves a reference cycle."""
+        return self.ndiv * self.fine_gain_hz / self.oscillator_hz ** 2
+
+
+INTEGERS = {"ndiv", "coarse", "kp_shift", "ki_shift", "dwell", "lock_window", "seed"}
+NON_NEGATIVE = {"detector_window_s", "detector_noise_s", "oscillator_white", "oscillator_flicker",
+                "divider_noise_s"}
+
+
+def check(parameters):
+    """Fault any value the loop can't run with, naming the parameter."""
+    p = parameters
+    if p.ndiv not in (32, 24):
+        raise ParameterError(f"ndiv: must be 32 or 24, not {p.ndiv}")
+    if not 0 <= p.coarse < 128:
+        raise ParameterError(f"coarse: code {p.coarse} is outside 0 to 127")
+    if not p.fine_gain_hz > 0:
+        raise ParameterError(f"fine_gain_hz: must be positive, not {p.fine_gain_hz}")
+    if not p.coarse_step_hz > 0:
+        raise ParameterError(f"coarse_step_hz: must be positive, not {p.coarse_step_hz}")
+    if not p.frequency_hz > 0:
+        raise ParameterError(f"frequency_hz: must be positive, not {p.frequency_hz}")
+    for name in NON_NEGATIVE:
+        if getattr(p, name) < 0:
+            raise ParameterError(f"{name}: must not be negative, not {getattr(p, name)}")
+    if not 0 <= p.kp_shift <= 12 or not 0 <= p.ki_shift <= 12:
+        raise ParameterError("kp_shift, ki_shift: must be 0 to 12")
+    if p.dwell not in logic_model.WINDOW_LENGTHS:
+        raise ParameterError(f"dwell: must be one of {sorted(set(logic_model.WINDOW_LENGTHS))}")
+    if p.lock_window not in logic_model.WINDOW_LENGTHS:
+        raise ParameterError(f"lock_window: must be one of {sorted(set(logic_model.WINDOW_LENGTHS))}")
+    margin = 0.5 * p.coarse_step_hz / p.fine_gain_hz
+    if not margin <= p.needed_code <= FINE_UNITS - margin:
+        raise ParameterError(f"frequency_hz: the target needs fine code {p.needed_code:.1f}, which leaves no "
+                             f"room for half a coarse step ({margin:.1f} units) inside 0 to {FINE_UNITS}")
+    return parameters
+
+
+def load(path):
+    """Read a parameter file: name = value figures, every one of Parameters' fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such parameter file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: not a TOML file ({error})") from None
+    known = {field.name: field for field in fields(Parameters)}
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise ParameterError(f"{path}: unknown parameter {unknown[0]}")
+    values = {}
+    for name, field in known.items():
+        if name not in table:
+            if field.default is dataclasses.MISSING:
+                raise ParameterError(f"{path}: missing parameter {name}")
+            continue
+        value = table[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParameterError(f"{path}: parameter {name} is not a number")
+        if name in INTEGERS:
+            if not float(value).is_integer():
+                raise ParameterError(f"{path}: parameter {name} must be a whole number, not {value}")
+            value = int(value)
+        elif not math.isfinite(value) and name != "reference_floor_dbc":
+            raise ParameterError(f"{path}: parameter {name} is not finite")
+        values[name] = value
+    try:
+        return check(Parameters(**values))
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def dump(parameters, path, comments=None):
+    """Write a parameter file that load() reads back."""
+    comments = comments or {}
+    lines = []
+    for field in fields(Parameters):
+        value = getattr(parameters, field.name)
+        if field.name == "reference_floor_dbc" and not math.isfinite(value):
+            continue
+        text = str(value) if field.name in INTEGERS else repr(float(value))
+        note = f"  # {comments[field.name]}" if field.name in comments else ""
+        lines.append(f"{field.name} = {text}{note}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+@dataclass(frozen=True)
+class Start:
+    """A start of the running loop: gear, integrator preset (LSB) and phase error (s)."""
+
+    gear: int
+    preset: float
+    phase_error: float
+
+
+@dataclass
+class Noise:
+    """Per-cycle noise sequences, in seconds, one sample a reference edge."""
+
+    oscillator: np.ndarray
+    detector: np.ndarray
+    divider: np.ndarray
+    output: np.ndarray
+    reference: np.ndarray
+    coin: np.ndarray
+
+    @classmethod
+    def quiet(cls, cycles):
+        zero = np.zeros(cycles)
+        return cls(zero, zero, zero, zero, zero, np.full(cycles, 0.5))
+
+
+SOURCES = ("oscillator", "detector", "divider", "reference")
+
+
+def noise_sequences(parameters, cycles, seed, sources=SOURCES):
+    """Seeded noise of every chosen source: the oscillator's free-running time error at each
+    feedback edge, white detector and divider time errors, and the reference floor."""
+    rng = np.random.default_rng(seed)
+    noise = Noise.quiet(cycles)
+    noise.coin = rng.random(cycles)
+    if "oscillator" in sources:
+        omega = 2 * math.pi
+
+        def spectrum(frequency):
+            return (parameters.oscillator_white / 2 / (omega * frequency) ** 2
+                    + parameters.oscillator_flicker / (omega * frequency) ** 2 / frequency)
+
+        noise.oscillator = time_error_sequence(spectrum, cycles, REFERENCE_PERIOD, rng)
+    if "detector" in sources:
+        noise.detector = rng.normal(0.0, parameters.detector_noise_s, cycles)
+    if "divider" in sources:
+        noise.divider = rng.normal(0.0, parameters.divider_noise_s, cycles)
+        noise.output = rng.normal(0.0, parameters.divider_noise_s, cycles)
+    if "reference" in sources and math.isfinite(parameters.reference_floor_dbc):
+        # white phase at 125 MHz: two-sided time-error spectrum L / w^2, sampled once a cycle
+        omega = 2 * math.pi / REFERENCE_PERIOD
+        sigma = math.sqrt(10 ** (parameters.reference_floor_dbc / 10) / omega ** 2 / REFERENCE_PERIOD)
+        noise.reference = rng.normal(0.0, sigma, cycles)
+    return noise
+
+
+def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_lock=None):
+    """Run the loop from a start, one step a reference edge.
+
+    The phase error e is feedback minus reference edge at the detector's pins. Between edges
+    k and k+1 the oscillator runs at f(c_k) = frequency_hz + fine_gain_hz c_k, so
+
+        e[k+1] = e[k] + ndiv / f(c_k) - T + (o[k+1] - o[k]) - (r[k+1] - r[k])
+
+    with o the oscillator's free-running time error and r the reference's (noise plus any
+    applied modulation). The detector sees x = e + d + n (divider and detector noise) and
+    calls early when x lies below its threshold, offset + history/2 after an early decision
+    and offset - history/2 after a late one. Within window/2 of the threshold the decision
+    is a coin toss. The logic captures early[k] on the falling edge and moves the code on
+    edge k+1, so c[k+1] follows early[k] and e[k+2] is the first error it moves.
+
+    Returns per-cycle arrays: error (e), output (absolute time error of the outputs,
+    e + r + output noise), early, code (the level set on the edge after the decision), gear,
+    lock and lost (the loss-of-lock rule).
+    """
+    p = parameters
+    noise = noise or Noise.quiet(cycles)
+    for name in ("oscillator", "detector", "divider", "output", "reference", "coin"):
+        if getattr(noise, name).size < cycles:
+            raise ValueError(f"noise {name} holds fewer than {cycles} cycles")
+    applied = np.zeros(cycles) if reference is None else np.asarray(reference, dtype=float)
+    if applied.size < cycles:
+        raise ValueError(f"reference modulation holds fewer than {cycles} cycles")
+    reference_error = noise.reference[:cycles] + applied[:cycles]
+
+    logic = logic_model.Logic(p.kp_shift, p.ki_shift, p.dwell, p.lock_window)
+    logic.start(int(round(start.preset * UNIT)), start.gear)
+    periods = p.ndiv / (p.frequency_hz + p.fine_gain_hz * np.arange(FINE_UNITS + 1)) - REFERENCE_PERIOD
+    half_history = 0.5 * p.detector_history_s
+    half_window = 0.5 * p.detector_window_s
+    step_noise = np.diff(noise.oscillator[:cycles], prepend=noise.oscillator[0])
+    step_noise -= np.diff(reference_error, prepend=reference_error[0])
+    seen = noise.divider[:cycles] + noise.detector[:cycles]
+    coin = noise.coin[:cycles]
+
+    error = np.zeros(cycles)
+    early_out = np.zeros(cycles, dtype=bool)
+    code_out = np.zeros(cycles, dtype=np.int16)
+    gear_out = np.zeros(cycles, dtype=np.int8)
+    lock_out = np.zeros(cycles, dtype=bool)
+    lost_out = np.zeros(cycles, dtype=bool)
+
+    phase = start.phase_error
+    code = logic.code
+    code_before = code
+    previous = False
+    slips = 0
+    at_end = 0
+    locked_at = None
+    last = cycles
+    for k in range(cycles):
+        if k:
+            phase += periods[code_before] + step_noise[k]
+        error[k] = phase
+
+        # detector with history and a metastable window
+        seen_k = phase + seen[k]
+        threshold = p.detector_offset_s + (half_history if previous else -half_history)
+        if abs(seen_k - threshold) < half_window:
+            early = coin[k] < 0.5
+        else:
+            early = seen_k < threshold
+        previous = early
+
+        # logic on the next rising edge
+        gear_out[k] = logic.gear
+        code_before = code
+        code = logic.step(early)
+        early_out[k] = early
+        code_out[k] = code
+        lock_out[k] = logic.lock
+
+        # Loss of lock by frequency: the feedback and reference edge counts part by two, or the
+        # integer code rests at a bank end for 256 cycles.
+        slips = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
+        at_end = at_end + 1 if code in (0, FINE_UNITS) else 0
+        lost_out[k] = abs(slips) >= EDGE_SLIP_LIMIT or at_end >= BANK_END_CYCLES
+
+        if locked_at is None and logic.lock:
+            locked_at = k
+            if stop_after_lock is not None:
+                last = min(cycles, k + 1 + stop_after_lock)
+        if k + 1 >= last:
+            break
+    count = k + 1
+    output = error[:count] + reference_error[:count] + noise.output[:count]
+    return {"error": error[:count], "output": output, "early": early_out[:count], "code": code_out[:count],
+            "gear": gear_out[:count], "lock": lock_out[:count], "lost": lost_out[:count],
+            "lock_cycle": -1 if locked_at is None else locked_at}
+
+
+def response(start, parameters, cycles, noise=None):
+    """Per-cycle phase error (s) from a start, for comparison with a transistor run."""
+    return simulate(parameters, start, cycles, noise)["error"]
+
+
+def worst(values, key=abs):
+    """The value whose key is largest, whatever the order of the values."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick a worst from")
+    return max(values, key=key)
+
+
+def lock_starts(parameters):
+    """The grid of starts: acquisition gear, each phase error and frequency error."""
+    starts = []
+    for offset in FREQUENCY_STARTS:
+        preset = parameters.needed_code + offset * parameters.coarse_step_hz / parameters.fine_gain_hz
+        for phase in PHASE_STARTS:
+            starts.append(Start(0, preset, phase))
+    return starts
+
+
+def lock_figures(parameters, noisy=True, report=print):
+    """Worst lock time (s) and worst mean error after the flag (s) over the grid of starts."""
+    times, errors = [], []
+    cycles = LOCK_LIMIT_CYCLES + LOCK_ERROR_CYCLES
+    for index, start in enumerate(lock_starts(parameters)):
+        noise = noise_sequences(parameters, cycles, parameters.seed + index) if noisy else None
+        run = simulate(parameters, start, cycles, noise, stop_after_lock=LOCK_ERROR_CYCLES)
+        cycle = run["lock_cycle"]
+        if cycle < 0 or cycle + LOCK_ERROR_CYCLES >= run["error"].size:
+            report(f"start {start.phase_error * 1e9:+.1f} ns, {start.preset:.2f} LSB: no lock flag "
+                   f"within {LOCK_LIMIT_CYCLES} cycles")
+            times.append(math.inf)
+            continue
+        mean = float(np.mean(run["error"][cycle + 1:cycle + 1 + LOCK_ERROR_CYCLES]))
+        report(f"start {start.phase_error * 1e9:+.1f} ns, {start.preset:.2f} LSB: lock at cycle {cycle} "
+               f"({cycle * REFERENCE_PERIOD * 1e6:.2f} us), mean error {mean * 1e12:+.2f} ps")
+        times.append(cycle * REFERENCE_PERIOD)
+        errors.append(mean)
+    return worst(times), (worst(errors) if errors else math.nan)
+
+
+def tracking_start(parameters, phase_error=0.0):
+    return Start(TRACKING, parameters.needed_code, phase_error)
+
+
+def limit_cycle(parameters):
+    """Peak-to-peak output time error of the noiseless loop in tracking gear, after it settles."""
+    cycles = LIMIT_CYCLE_SETTLE + LIMIT_CYCLE_CYCLES
+    run = simulate(parameters, tracking_start(parameters, parameters.detector_offset_s), cycles)
+    tail = run["output"][LIMIT_CYCLE_SETTLE:]
+    return float(np.ptp(tail))
+
+
+def spectrum(samples, period, segment=HOLD_SEGMENT):
+    """One-sided PSD (s^2/Hz) of a sampled time error, Welch with a Hann window and half overlap."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < segment:
+        raise ValueError(f"{samples.size} samples, fewer than one segment of {segment}")
+    window = np.hanning(segment)
+    scale = 1.0 / (np.sum(window ** 2) / period)
+    total = np.zeros(segment // 2 + 1)
+    count = 0
+    for first in range(0, samples.size - segment + 1, segment // 2):
+        chunk = samples[first:first + segment]
+        chunk = (chunk - chunk.mean()) * window
+        total += np.abs(np.fft.rfft(chunk)) ** 2
+        count += 1
+    psd = 2 * scale * total / count
+    psd[0] /= 2
+    psd[-1] /= 2
+    return np.fft.rfftfreq(segment, period), psd
+
+
+def band_rms(frequency, psd, low=JITTER_BAND[0], high=JITTER_BAND[1]):
+    """rms (s) of a one-sided PSD over a band, summing the bins inside it."""
+    frequency = np.asarray(frequency, dtype=float)
+    if low < frequency[1] or high > frequency[-1] * 1.0000001:
+        raise ValueError("the band lies outside the spectrum")
+    inside = (frequency >= low) & (frequency <= high * 1.0000001)
+    return math.sqrt(float(np.sum(np.asarray(psd)[inside])) * (frequency[1] - frequency[0]))
+
+
+def hold(parameters, sources=SOURCES, cycles=HOLD_CYCLES, seed_offset=100, report=print):
+    """Tracking run with noise: losses of lock after the flag and the output's random jitter.
+
+    A run whose lock flag never rises counts as one loss. The jitter is taken from the
+    cycles after the first settling stretch, whether or not the flag rose.
+    """
+    noise = noise_sequences(parameters, cycles, parameters.seed + seed_offset, sources)
+    run = simulate(parameters, tracking_start(parameters, parameters.detector_offset_s), cycles, noise)
+    cycle = run["lock_cycle"]
+    if cycle < 0:
+        report(f"the lock flag never rose in {cycles} tracking cycles, which counts as one loss")
+        events = 1
+    else:
+        lost = run["lost"][cycle:]
+        events = int(np.count_nonzero(lost[1:] & ~lost[:-1]) + int(lost[0]))
+    frequency, psd = spectrum(run["output"][TRANSFER_SETTLE:], REFERENCE_PERIOD)
+    return {"false_unlocks": events, "frequency": frequency, "psd": psd, "rms": band_rms(frequency, psd),
+            "lock_cycle": cycle, "run": run}
+
+
+def transfer(parameters, tones=TRANSFER_TONES, cycles=TRANSFER_CYCLES, amplitude=TRANSFER_AMPLITUDE):
+    """Jitter transfer |output / reference| at each tone, all tones applied at once with noise."""
+    k = np.arange(cycles)
+    modulation = np.zeros(cycles)
+    phases = np.linspace(0, 2 * math.pi, len(tones), endpoint=False)
+    for tone, phase in zip(tones, phases):
+        modulation += amplitude * np.sin(2 * math.pi * tone * k * REFERENCE_PERIOD + phase)
+    noise = noise_sequences(parameters, cycles, parameters.seed + 200)
+    run = simulate(parameters, tracking_start(parameters, parameters.detector_offset_s), cycles, noise,
+                   reference=modulation)
+    kept = slice(TRANSFER_SETTLE, cycles)
+    gains = []
+    for tone, phase in zip(tones, phases):
+        carrier = np.exp(-1j * (2 * math.pi * tone * k[kept] * REFERENCE_PERIOD + phase))
+        out = np.mean((run["output"][kept] - run["output"][kept].mean()) * carrier)
+        gains.append(abs(out) / (amplitude / 2))
+    return np.asarray(tones, dtype=float), np.asarray(gains)
+
+
+def bandwidth(tones, gains):
+    """Lowest tone above the transfer's peak at which |H| falls to -3 dB, by log interpolation."""
+    tones = np.asarray(tones, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    order = np.argsort(tones)
+    tones, gains = tones[order], gains[order]
+    level = 1 / math.sqrt(2)
+    peak = int(np.argmax(gains))
+    for index in range(peak, tones.size - 1):
+        if gains[index] >= level > gains[index + 1]:
+            fraction = (gains[index] - level) / (gains[index] - gains[index + 1])
+            return float(np.exp(np.log(tones[index]) + fraction * np.log(tones[index + 1] / tones[index])))
+    if gains[peak] < level:
+        raise ValueError("the jitter transfer lies below -3 dB at every tone")
+    raise ValueError(f"the jitter transfer stays above -3 dB up to {tones[-1] / 1e6:g} MHz")
+
+
+def first_crossing(error):
+    """Index of the first cycle whose error has the other sign from the first cycle's."""
+    error = np.asarray(error, dtype=float)
+    if error.size < 2 or error[0] == 0:
+        raise ValueError("need a non-zero starting error and two or more cycles")
+    flipped = np.nonzero(np.sign(error) != np.sign(error[0]))[0]
+    if flipped.size == 0:
+        raise ValueError("the error never crosses zero")
+    return int(flipped[0])
+
+
+def step_features(error):
+    """Cycles from the step to the first zero crossing, and the mean slew (s a cycle) until then."""
+    cycle = first_crossing(error)
+    return cycle, abs(float(error[0]) - float(error[cycle])) / cycle
+
+
+def agreement_pct(model_error, transistor_error):
+    """Larger relative error of the model's crossing time and mean slew against a transistor run."""
+    model_cycle, model_slew = step_features(model_error)
+    run_cycle, run_slew = step_features(transistor_error)
+    return 100 * max(abs(model_cycle - run_cycle) / run_cycle, abs(model_slew - run_slew) / run_slew)
+
+
+def rows(parameters, report=print):
+    """Every figure of the model rows, in the units the rows use."""
+    started = time.process_time()
+    report(f"model: ndiv {parameters.ndiv}, fine code {parameters.needed_code:.2f} on target, "
+           f"{parameters.unit_slew_s * 1e12:.3f} ps a cycle a fine unit")
+    lock_time, lock_error = lock_figures(parameters, report=report)
+    report("model: noiseless limit cycle in tracking gear")
+    dj = limit_cycle(parameters)
+    report(f"model: {HOLD_CYCLES} tracking cycles with every noise source")
+    held = hold(parameters, report=report)
+    report(f"model: jitter transfer at {len(TRANSFER_TONES)} tones")
+    tones, gains = transfer(parameters)
+    for tone, gain in zip(tones, gains):
+        report(f"  {tone / 1e6:5.2f} MHz: {20 * math.log10(gain):+6.2f} dB")
+    figures = {
+        "lock_us": lock_time * 1e6,
+        "lock_error_ps": lock_error * 1e12,
+        "rj_ps": held["rms"] * 1e12,
+        "dj_pp_ps": dj * 1e12,
+        "bandwidth_mhz": bandwidth(tones, gains) / 1e6,
+        "false_unlocks": held["false_unlocks"],
+    }
+    report(f"model: {time.process_time() - started:.1f} s of CPU time")
+    return figures
+
+
+def print_rows(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        elif math.isinf(value):
+            # A start that never locks reads as the whole run, so the row fails on its length
+            print(f"{name} = {LOCK_LIMIT_CYCLES * REFERENCE_PERIOD * 1e6:.6g}")
+        elif math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the loop model on a parameter file and print its rows")
+    parser.add_argument("parameters", help="TOML file of name = value figures")
+    args = parser.parse_args(argv)
+    try:
+        parameters = load(args.parameters)
+    except ParameterError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    print_rows(rows(parameters, report=lambda line: print(line, flush=True)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+# A parameter file whose second line is not TOML
+ndiv = 32
+coarse 71

@@ -1,0 +1,12 @@
+# The nominal 4.0 GHz figures without the fine gain
+ndiv = 32
+coarse = 71
+frequency_hz = 3.984e9
+coarse_step_hz = 6.4e6
+detector_offset_s = 0.45e-12
+detector_history_s = 3.1e-12
+detector_window_s = 1e-15
+detector_noise_s = 0.1e-12
+oscillator_white = 1.25e-18
+oscillator_flicker = 6e-14
+divider_noise_s = 0.05e-12

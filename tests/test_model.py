@@ -1,0 +1,181 @@
+"""Loop model tests"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from bluetank import model
+
+CASES = model.Path(__file__).resolve().parent / "cases"
+QUIET = CASES / "model_quiet_3g.toml"
+NOMINAL = CASES / "model_nominal_4g.toml"
+STEP = 200e-12
+
+
+def quiet():
+    return model.load(QUIET)
+
+
+def step_run(parameters, cycles=40):
+    start = model.Start(0, parameters.needed_code, STEP)
+    return model.simulate(parameters, start, cycles)
+
+
+def test_quiet_case_sits_on_target_with_one_picosecond_units():
+    print("quiet 3.0 GHz case")
+    parameters = quiet()
+    assert parameters.needed_code == pytest.approx(32.0)
+    assert parameters.unit_slew_s == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_phase_step_waits_two_edges_then_slews_at_the_acquisition_gain():
+    print("phase step of +200 ps in acquisition gear")
+    run = step_run(quiet())
+    error = run["error"]
+
+    # the first decision moves the error two edges later
+    assert error[1] == pytest.approx(error[0], abs=1e-15)
+    assert not run["early"][0]
+
+    # Kp 16 LSB plus Ki 1/2 LSB, at 1 ps a cycle a unit
+    expected = 24 / (2.988e9 + 3.75e5 * 48) - 8e-9
+    assert error[2] - error[1] == pytest.approx(expected, abs=0.1e-12)
+    assert expected == pytest.approx(-15.97e-12, abs=0.01e-12)
+
+    # slew grows by Ki each cycle, so the sum passes 200 ps after 11 steps
+    assert model.first_crossing(error) in (11, 12, 13)
+
+
+def test_doubled_oscillator_gain_is_caught():
+    print("phase step with twice the fine gain")
+    parameters = quiet()
+    doubled = dataclasses.replace(parameters, fine_gain_hz=2 * parameters.fine_gain_hz,
+                                  frequency_hz=parameters.frequency_hz - 32 * parameters.fine_gain_hz)
+    assert doubled.needed_code == pytest.approx(32.0)
+    error = step_run(doubled)["error"]
+    assert error[2] - error[1] == pytest.approx(-32e-12, abs=0.2e-12)
+    assert model.agreement_pct(error, step_run(parameters)["error"]) > 40
+
+
+def test_swapped_detector_sign_is_caught():
+    print("phase step of -200 ps turns the code down")
+    parameters = quiet()
+    run = model.simulate(parameters, model.Start(0, parameters.needed_code, -STEP), 40)
+    assert run["early"][0]
+    assert run["code"][0] < parameters.needed_code
+    # the modulator truncates the fraction, so the step down is one unit larger
+    expected = 24 / (2.988e9 + 3.75e5 * 15) - 8e-9
+    assert run["error"][2] - run["error"][1] == pytest.approx(expected, abs=0.1e-12)
+    assert expected == pytest.approx(17.03e-12, abs=0.01e-12)
+    assert model.first_crossing(run["error"]) in (11, 12, 13)
+
+
+def test_detector_history_moves_the_threshold_with_the_last_decision():
+    print("threshold after a late decision")
+    start = model.Start(model.TRACKING, 32.0, -1.5e-12)
+    assert model.simulate(quiet(), start, 1)["early"][0]
+    held = dataclasses.replace(quiet(), detector_history_s=4e-12)
+    assert not model.simulate(held, start, 1)["early"][0]
+    shifted = dataclasses.replace(quiet(), detector_offset_s=-2e-12)
+    assert not model.simulate(shifted, start, 1)["early"][0]
+
+
+def test_response_matches_simulate():
+    parameters = quiet()
+    start = model.Start(1, 30.0, 50e-12)
+    assert np.array_equal(model.response(start, parameters, 64), model.simulate(parameters, start, 64)["error"])
+
+
+def test_agreement_of_a_response_twice_as_fast():
+    print("agreement figure of a response twice as fast")
+    cycles = np.arange(30)
+    slow = 100e-12 - 10e-12 * cycles
+    fast = 100e-12 - 20e-12 * cycles
+    assert model.agreement_pct(slow, slow) == 0
+    assert model.agreement_pct(fast, slow) > 40
+    assert model.agreement_pct(slow, fast) > 40
+
+
+def test_agreement_needs_a_crossing():
+    with pytest.raises(ValueError, match="never crosses"):
+        model.agreement_pct(np.full(10, 1e-12), np.linspace(1e-12, -1e-12, 10))
+
+
+def test_worst_in_both_orders():
+    print("worst value whatever the order")
+    assert model.worst([1.0, -3.0, 2.0]) == -3.0
+    assert model.worst([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert model.worst([2.9e-6, 3.1e-6], key=lambda value: value) == 3.1e-6
+    assert model.worst([3.1e-6, 2.9e-6], key=lambda value: value) == 3.1e-6
+    assert model.worst([2.0, math.inf]) == math.inf
+
+
+def test_bandwidth_of_a_first_order_transfer_in_both_orders():
+    print("bandwidth of a 1.5 MHz first-order transfer")
+    tones = np.array(model.TRANSFER_TONES)
+    gains = 1 / np.sqrt(1 + (tones / 1.5e6) ** 2)
+    assert model.bandwidth(tones, gains) == pytest.approx(1.5e6, rel=0.05)
+    assert model.bandwidth(tones[::-1], gains[::-1]) == pytest.approx(1.5e6, rel=0.05)
+    with pytest.raises(ValueError, match="stays above"):
+        model.bandwidth(tones, np.ones_like(tones))
+
+
+def test_white_time_error_integrates_to_its_rms():
+    print("rms of white time error over the jitter band")
+    samples = np.random.default_rng(5).normal(0, 1e-12, 2 ** 18)
+    frequency, psd = model.spectrum(samples, model.REFERENCE_PERIOD)
+    assert model.band_rms(frequency, psd) == pytest.approx(1e-12, rel=0.03)
+    assert model.band_rms(frequency, 4 * psd) == pytest.approx(2e-12, rel=0.03)
+
+
+def test_slip_of_two_edges_drops_lock():
+    print("loss of lock once the feedback slips two edges")
+    parameters = dataclasses.replace(quiet(), frequency_hz=quiet().frequency_hz + 6 * quiet().coarse_step_hz)
+    start = model.Start(model.TRACKING, 32.0, 0.0)
+    run = model.simulate(parameters, start, 20000)
+    assert run["lost"].any()
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("nothing.toml", "no such parameter file"),
+    ("model_garbled.toml", "not a TOML file"),
+    ("model_missing_gain.toml", "missing parameter fine_gain_hz"),
+])
+def test_bad_parameter_files_fail(name, fault):
+    with pytest.raises(model.ParameterError, match=fault):
+        model.load(CASES / name)
+
+
+def test_bad_values_fail(tmp_path):
+    print("parameter values the loop can't run with")
+    text = NOMINAL.read_text()
+    for old, new, fault in [("ndiv = 32", "ndiv = 30", "ndiv"), ("ndiv = 32", "ndiv = \"32\"", "not a number"),
+                            ("fine_gain_hz = 5.0e5", "fine_gain_hz = -5.0e5", "fine_gain_hz"),
+                            ("coarse = 71", "coarse = 71\ncolour = 3", "unknown parameter colour"),
+                            ("frequency_hz = 3.984e9", "frequency_hz = 3.95e9", "frequency_hz")]:
+        path = tmp_path / "case.toml"
+        path.write_text(text.replace(old, new))
+        with pytest.raises(model.ParameterError, match=fault):
+            model.load(path)
+
+
+def test_dump_reads_back(tmp_path):
+    parameters = model.load(NOMINAL)
+    model.dump(parameters, tmp_path / "back.toml", {"ndiv": "mode"})
+    assert model.load(tmp_path / "back.toml") == parameters
+
+
+def test_command_line_names_a_bad_input_in_one_line(capsys):
+    assert model.main([str(CASES / "model_garbled.toml")]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "model_garbled.toml" in lines[0]
+
+
+def test_command_line_prints_every_row(capsys):
+    print("every row of the nominal case")
+    assert model.main([str(NOMINAL)]) == 0
+    out = capsys.readouterr().out
+    for name in ("lock_us", "rj_ps", "dj_pp_ps", "bandwidth_mhz", "false_unlocks"):
+        assert f"\n{name} = " in out
