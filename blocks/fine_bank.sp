@@ -7,18 +7,22 @@
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 
 * Units alternate between the p and n sides. Each is an NMOS capacitor whose channel
-* sits on a coupling node held at vss, below the tank, and whose gate is driven by
-* the unit's own inverter. f_k high puts the gate at vss, the channel is depleted
-* and the capacitance falls, so a higher code gives a higher frequency.
+* sits on a coupling node held about 0.3 V above vss, and whose gate is driven by the
+* unit's own inverter. f_k high puts the gate at vss, the channel is depleted and the
+* capacitance falls, so a higher code gives a higher frequency.
 
 * coupling capacitors
 * 870 fF, well above a side's MOS capacitance, so the unit step changes little with the code
 xccp p xp cap_cmim w=24.0u l=24.0u
 xccn n xn cap_cmim w=24.0u l=24.0u
-* channel bias at vss, about 6 kohm: the node settles in a few ns after a code step, and
-* loads the tank far less than the units themselves
-xrbp xp vss vss rhigh w=0.5u l=2u
-xrbn xn vss vss rhigh w=0.5u l=2u
+* Hold the channel nodes at vdd/4 from a 3:1 divider of about 6 kohm. At vss an inverted
+* unit saw vdd plus 0.9 of the tank swing from gate to channel (1.71 V at ff in 3G), and
+* 6 kohm still settles the node within a few ns after a code step. Legs of equal length
+* scaled in width keep the ratio over the corners.
+xrtp vdd xp vss rhigh w=0.5u l=9u
+xrbp xp vss vss rhigh w=1.5u l=9u
+xrtn vdd xn vss rhigh w=0.5u l=9u
+xrbn xn vss vss rhigh w=1.5u l=9u
 xwxp xp vss cparasitic c=6f
 xwxn xn vss cparasitic c=6f
 

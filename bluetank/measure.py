@@ -41,3 +41,14 @@ def frequency(time, value, level):
     if edges.size < 3:
         raise ValueError(f"{edges.size} rising crossings, fewer than two whole periods")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(time, value):
+    """Half the peak-to-peak of value over the whole periods between its first and last rising mean crossing."""
+    time, value = _checked(time, value)
+    level = value.mean()
+    edges = crossings(time, value, level, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings, fewer than one whole period")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    return (value[inside].max() - value[inside].min()) / 2
