@@ -22,13 +22,13 @@ DIVIDER_NOISE_S = 0.05e-12
 COMMENTS = {
     "frequency_hz": "oscillator at the preset coarse code, fine 0 (dco bench runs)",
     "fine_gain_hz": "a fine unit at the preset coarse code",
-    "coarse_step_hz": "preset coarse code to the next",
+    "coarse_step_hz": "mean coarse step of codes 64 to 96, taken at the preset code",
     "detector_offset_s": "detector bench",
     "detector_history_s": "detector bench",
     "detector_window_s": "detector bench",
     "detector_noise_s": "estimate, not simulated",
     "oscillator_white": "kick sensitivity and .noise, s^2/s",
-    "oscillator_flicker": "kick sensitivity and .noise, s^2, upper bound",
+    "oscillator_flicker": "kick sensitivity and .noise, s^2",
     "divider_noise_s": "estimate, not simulated",
 }
 
@@ -61,14 +61,13 @@ def fit_oscillator(corner, band, workdir):
     for _ in range(FIT_RETRIES + 1):
         if not 0 <= coarse <= 126:
             raise spice.SimulationError(f"the target {target / 1e9:g} GHz needs coarse code {coarse}")
-        codes = [(coarse, 0), (coarse, dco.FINE_UNITS), (coarse + 1, 0)]
+        codes = [(coarse, 0), (coarse, dco.FINE_UNITS)]
         found.update(dco.measure(corner, band, [code for code in codes if code not in found], workdir))
         bottom = found[(coarse, 0)]["frequency"]
         gain = (found[(coarse, dco.FINE_UNITS)]["frequency"] - bottom) / dco.FINE_UNITS
-        step = found[(coarse + 1, 0)]["frequency"] - bottom
-        if not gain > 0 or not step > 0:
-            raise spice.SimulationError(f"fine gain {gain:.4g} Hz or coarse step {step:.4g} Hz at coarse "
-                                        f"{coarse} is not positive")
+        step = 1.0 / math.sqrt(inverse_square(bottom) + slope) - bottom
+        if not gain > 0:
+            raise spice.SimulationError(f"fine gain {gain:.4g} Hz at coarse {coarse} is not positive")
         needed = (target - bottom) / gain
         log(f"coarse {coarse}: {bottom / 1e9:.5f} GHz at fine 0, {gain / 1e3:.1f} kHz a unit, "
             f"{step / 1e6:.3f} MHz a coarse step, target at fine {needed:.2f}")

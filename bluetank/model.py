@@ -34,7 +34,8 @@ TRANSFER_TONES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 6.0e
 TRANSFER_AMPLITUDE = 0.05e-12
 EDGE_SLIP_LIMIT = 2
 BANK_END_CYCLES = 256
-AGREEMENT_LIMIT_PCT = 20.0
+REFERENCE_FLOOR_DBC = -150.0
+FLOOR_CYCLES = 2 ** 18
 
 
 class ParameterError(ValueError):
@@ -355,8 +356,9 @@ def lock_figures(parameters, noisy=True, report=print):
             times.append(math.inf)
             continue
         mean = float(np.mean(run["error"][cycle + 1:cycle + 1 + LOCK_ERROR_CYCLES]))
-        report(f"start {start.phase_error * 1e9:+.1f} ns, {start.preset:.2f} LSB: lock at cycle {cycle} "
-               f"({cycle * REFERENCE_PERIOD * 1e6:.2f} us), mean error {mean * 1e12:+.2f} ps")
+        hand_ons = (np.nonzero(np.diff(run["gear"]))[0] + 1).tolist()
+        report(f"start {start.phase_error * 1e9:+.1f} ns, {start.preset:.2f} LSB: hand-ons at {hand_ons}, "
+               f"lock at cycle {cycle} ({cycle * REFERENCE_PERIOD * 1e6:.2f} us), mean error {mean * 1e12:+.2f} ps")
         times.append(cycle * REFERENCE_PERIOD)
         errors.append(mean)
     return worst(times), (worst(errors) if errors else math.nan)
@@ -493,6 +495,9 @@ def rows(parameters, report=print):
     dj = limit_cycle(parameters)
     report(f"model: {HOLD_CYCLES} tracking cycles with every noise source")
     held = hold(parameters, report=report)
+    report(f"model: {FLOOR_CYCLES} tracking cycles with a reference floor of {REFERENCE_FLOOR_DBC:g} dBc/Hz")
+    floor = dataclasses.replace(parameters, reference_floor_dbc=REFERENCE_FLOOR_DBC)
+    floored = hold(floor, cycles=FLOOR_CYCLES, report=report)
     report(f"model: jitter transfer at {len(TRANSFER_TONES)} tones")
     tones, gains = transfer(parameters)
     for tone, gain in zip(tones, gains):
@@ -504,6 +509,7 @@ def rows(parameters, report=print):
         "dj_pp_ps": dj * 1e12,
         "bandwidth_mhz": bandwidth(tones, gains) / 1e6,
         "false_unlocks": held["false_unlocks"],
+        "rj_reference_floor_ps": floored["rms"] * 1e12,
     }
     report(f"model: {time.process_time() - started:.1f} s of CPU time")
     return figures

@@ -1,0 +1,93 @@
+# Loop model
+
+The loop model is a sampled z-domain loop in Python that takes one step a reference cycle (T = 8 ns). It holds the oscillator as a frequency table with a noisy phase, the detector as a sign with an offset, a history and a metastable window, and the logic through the bit-exact twin in `bluetank.logic_model`, so its gears, integrator, modulator, thermometer level and lock flag are those of the RTL. Every parameter comes from block benches that the model bench runs at the same corner and mode.
+
+## Loop equations
+
+The phase error e is the feedback edge minus the reference edge at the detector's pins, in seconds. Between reference edges k and k+1 the oscillator runs at f(c_k) = f0 + Kf·c_k, where c_k is the thermometer level (0 to 64) that the logic set on edge k, f0 is the oscillator at the preset coarse code with the fine bank at 0, and Kf is the fine gain. The error then moves as
+
+    e[k+1] = e[k] + N / f(c_k) − T + (o[k+1] − o[k]) − (r[k+1] − r[k])
+
+with N the total division (32 or 24), o the oscillator's free-running time error and r the reference's time error, which includes any modulation applied to it. One fine unit moves the phase N·Kf/f² a cycle, which is 1.0 ps in both modes.
+
+The detector sees x = e + d + n, where d is the divider and buffer time error on the feedback edge and n the detector's own input noise. It calls early when x lies below its threshold, which is the offset plus half the history after an early decision and the offset less half the history after a late one. Within half the metastable window of the threshold the decision is a seeded coin toss. The logic captures the decision on the falling reference edge and moves the code on the next rising edge, so c[k+1] follows early[k], and e[k+2] is the first error that a decision moves.
+
+The outputs' absolute time error is e + r + d_out, where d_out is the divider and buffer time error at the outputs. The outputs run at half the oscillator, and their time error equals the oscillator's.
+
+Loss of lock is evaluated on the model's own signals with the architecture's rule: the feedback and reference edge counts part by two (|e| reaches 1.5 T), or the integer fine code rests at a bank end for 256 cycles. The logic twin has no loss-of-lock detector yet, and the model will call it once it has one.
+
+## Parameter file
+
+The model reads a TOML file of `name = value` figures in SI units. The model bench writes one for its corner and mode into its run folder, and `tests/cases/` holds hand-made ones.
+
+| name | meaning | source in the model bench |
+|---|---|---|
+| ndiv | total division, 32 (4G) or 24 (3G) | mode |
+| coarse | preset coarse code | oscillator runs |
+| frequency_hz | oscillator at the preset coarse code and fine code 0 | oscillator runs |
+| fine_gain_hz | one fine unit at the preset coarse code | oscillator runs |
+| coarse_step_hz | preset coarse code to the next | oscillator runs |
+| detector_offset_s | lag (feedback minus reference) at which the decision flips | detector bench |
+| detector_history_s | threshold after an early decision less the threshold after a late one | detector bench |
+| detector_window_s | full lag range in which the decision misses the logic's capture edge | detector bench |
+| detector_noise_s | rms of the detector's input noise | estimate, 0.1 ps, not simulated |
+| oscillator_white | white term of the oscillator time error (s²/s) | kick sensitivity and .noise |
+| oscillator_flicker | flicker term of the oscillator time error (s²) | kick sensitivity and .noise |
+| divider_noise_s | rms white time error that the buffer and dividers add at each edge | estimate, 0.05 ps, not simulated |
+| reference_floor_dbc | white reference phase noise (dBc/Hz at 125 MHz) | absent: ideal reference |
+| kp_shift, ki_shift | tracking Kp = 2^−kp_shift and Ki = 2^−ki_shift LSB (defaults 5 and 11) | register defaults |
+| dwell, lock_window | gear dwell and lock window in cycles (default 32) | register defaults |
+| seed | seed of every noise sequence (default 1) | fixed |
+
+To try a loop setting, copy a parameter file, change it and run
+
+    python3 -m bluetank.model tests/cases/model_nominal_4g.toml
+
+which prints the rows in a few seconds. A missing file, a line that is not TOML, a missing or unknown name or a value the loop can't run with ends the run with one line that names the input and the fault.
+
+## Oscillator noise
+
+The oscillator's phase noise is an estimate from device noise and simulated sensitivities, because ngspice's devices are silent in transient and it has no periodic noise analysis. Two runs give it, both at the lock code of the corner and mode, with the oscillator loaded by its buffer, the quadrature divider and the feedback divider's clock input and biased from the bias block.
+
+The kick run (`benches/isf_dco.sp`) is one transient at 200 steps an oscillator cycle. After 12 cycles of settling, 20 charge kicks of 5 fC from n into p, each 5 cycles apart, walk through the cycle. The delay each kick leaves is the mean shift of three rising crossings, two cycles after the kick, from a line fitted to the three crossings before it. The delay divided by the charge is the sensitivity h(x) (s/C) at the kick's phase x. The same run gives the node voltages of the tank and the bases at 16 phases of a quiet cycle.
+
+The noise run (`benches/noise_dco.sp`) holds the tank and the bases at each of those 16 points through 1 H chokes, which are shorts for the operating point and open at every noise frequency, and runs `.noise` with the sparse solver from a test current source across the tank. The input-referred density is the noise current S(x, f) across the tank at that point of the cycle.
+
+The terms are
+
+    white   = mean over x of h(x)² · S(x, f_osc)
+    flicker = (mean over x of h(x) · sqrt(S_lf(x)))² / 2
+
+where S_lf(x) is the excess of the density at the lowest swept frequency over that at 100 MHz, scaled to 1 Hz. The free-running time error then has the two-sided spectrum white / (2ω²) + flicker / (ω² f), and the single-sideband phase noise is L(f) = ω_osc² times that spectrum. The flicker term uses the signed sensitivity, which the symmetric tank makes small, and the tail current's amplitude-to-phase path is not in it. The loop suppresses the oscillator's noise below its bandwidth, so this term moves the integrated jitter little.
+
+The detector's input noise (0.1 ps rms) and the white time error of the buffer and dividers (0.05 ps rms an edge) are estimates and were not simulated. The modulator needs no noise term, because the twin runs it bit for bit.
+
+## Rows
+
+The model bench prints these figures. Each comes from the model.
+
+| figure | definition |
+|---|---|
+| lock_us | worst lock time over the grid of starts, from the start to the cycle on which the lock flag rises. The starts are in acquisition gear with phase errors of ±0.1 and ±1 ns and the integrator preset half a coarse step above or below the code on target, with every noise source. A start that never locks reads as the run's length (16.384 us). |
+| lock_error_ps | mean phase error e over the 256 cycles after the flag rises, the largest magnitude over the grid |
+| rj_ps | rms of the outputs' time error from 10 kHz to 62.5 MHz, over 10^6 tracking cycles with every noise source and an ideal reference (Welch, Hann window, 2^16-cycle segments). It includes the limit cycle and the modulator under noise. |
+| dj_pp_ps | peak-to-peak time error of the outputs with no noise source, in tracking gear, over 4096 cycles after 4096 cycles of settling |
+| bandwidth_mhz | −3 dB frequency of the jitter transfer, the lowest tone above the transfer's peak at which \|H\| falls to 0.707, with \|H\| measured by nine reference phase tones of 0.05 ps from 0.25 to 6 MHz applied together with every noise source over 2^17 tracking cycles |
+| false_unlocks | losses of lock after the flag rises in the same 10^6 tracking cycles. A run whose flag never rises counts as one. |
+
+Cold start is not in the model yet, because the twin has no band search.
+
+## Agreement with the transistors
+
+The model is compared with a transistor run on a phase step. `model.response(start, parameters, cycles)` returns the model's per-cycle phase error from a start (gear, integrator preset and phase error) with the fitted parameters. From each error sequence two features are taken: the number of cycles from the step to the first cycle whose error has the other sign, and the mean slew until then (the change of the error divided by that number of cycles). The agreement figure is the larger relative error of the two features against the transistor run, in percent, and the specification's limit is 20%. A response twice as fast reads over 40%.
+
+## Model bench
+
+`python3 -m bluetank.corner model` runs at the corner and mode of `SIGNOFF_CORNER` and `SIGNOFF_NDIV` in `SIGNOFF_DIR`, one ngspice run after another:
+
+1. five oscillator runs at 50 steps a cycle: coarse 64 and 96 at fine 32 to place the coarse code, then the chosen code at fine 0 and 64 and the next code at fine 0,
+2. the detector bench,
+3. the kick run and the noise run at the chosen code and the fine code nearest the target,
+4. the parameter file `model_<corner>_<ndiv>.toml`, and the model on it.
+
+It prints the rows and `cpu_s`, the CPU seconds of its ngspice runs.
