@@ -32,8 +32,6 @@ TRANSFER_CYCLES = 2 ** 17
 TRANSFER_SETTLE = 4096
 TRANSFER_TONES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 6.0e6)
 TRANSFER_AMPLITUDE = 0.05e-12
-EDGE_SLIP_LIMIT = 2
-BANK_END_CYCLES = 256
 REFERENCE_FLOOR_DBC = -150.0
 FLOOR_CYCLES = 2 ** 18
 
@@ -239,9 +237,13 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
     is a coin toss. The logic captures early[k] on the falling edge and moves the code on
     edge k+1, so c[k+1] follows early[k] and e[k+2] is the first error it moves.
 
+    The lock detector gets the slip of the feedback edge count (a whole period of e) and the
+    bank-end flag as pll_ctrl gives them, so it drops lock as the logic does. Nothing restarts
+    the band search after a loss: the run counts it and goes on.
+
     Returns per-cycle arrays: error (e), output (absolute time error of the outputs,
     e + r + output noise), early, code (the level set on the edge after the decision), gear,
-    lock and lost (the loss-of-lock rule).
+    lock, and lost (the lock detector dropped lock on that edge).
     """
     p = parameters
     noise = noise or Noise.quiet(cycles)
@@ -274,8 +276,7 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
     code = logic.code
     code_before = code
     previous = False
-    slips = 0
-    at_end = 0
+    edges_before = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
     locked_at = None
     last = cycles
     for k in range(cycles):
@@ -292,19 +293,20 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
             early = seen_k < threshold
         previous = early
 
-        # logic on the next rising edge
+        # A feedback edge gained or lost since the last cycle is a slip of the divider's state
+        edges = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
+        slip = edges_before - edges
+        edges_before = edges
+
+        # logic on the next rising edge, with the lock detector fed as pll_ctrl feeds it
         gear_out[k] = logic.gear
+        tracking = logic.gear == TRACKING
+        lost_out[k] = logic.detector.step(early, tracking, code in (0, FINE_UNITS), slip)
         code_before = code
-        code = logic.step(early)
+        code = logic.filter.step(early)
         early_out[k] = early
         code_out[k] = code
         lock_out[k] = logic.lock
-
-        # Loss of lock by frequency: the feedback and reference edge counts part by two, or the
-        # integer code rests at a bank end for 256 cycles.
-        slips = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
-        at_end = at_end + 1 if code in (0, FINE_UNITS) else 0
-        lost_out[k] = abs(slips) >= EDGE_SLIP_LIMIT or at_end >= BANK_END_CYCLES
 
         if locked_at is None and logic.lock:
             locked_at = k
@@ -418,8 +420,7 @@ def hold(parameters, sources=SOURCES, cycles=HOLD_CYCLES, seed_offset=100, repor
         report(f"the lock flag never rose in {cycles} tracking cycles, which counts as one loss")
         events = 1
     else:
-        lost = run["lost"][cycle:]
-        events = int(np.count_nonzero(lost[1:] & ~lost[:-1]) + int(lost[0]))
+        events = int(np.count_nonzero(run["lost"][cycle:]))
     frequency, psd = spectrum(run["output"][TRANSFER_SETTLE:], REFERENCE_PERIOD)
     return {"false_unlocks": events, "frequency": frequency, "psd": psd, "rms": band_rms(frequency, psd),
             "lock_cycle": cycle, "run": run}

@@ -131,11 +131,22 @@ def test_white_time_error_integrates_to_its_rms():
 
 
 def test_slip_of_two_edges_drops_lock():
-    print("loss of lock once the feedback slips two edges")
-    parameters = dataclasses.replace(quiet(), frequency_hz=quiet().frequency_hz + 6 * quiet().coarse_step_hz)
-    start = model.Start(model.TRACKING, 32.0, 0.0)
-    run = model.simulate(parameters, start, 20000)
-    assert run["lost"].any()
+    print("loss of lock once the reference runs two periods away")
+    parameters = quiet()
+    cycles = 2000
+    drift = np.clip(np.arange(cycles) - 500, 0, None) * 20e-12
+    run = model.simulate(parameters, model.Start(model.TRACKING, 32.0, 0.0), cycles, reference=drift)
+    assert 0 <= run["lock_cycle"] < 500
+    lost = np.nonzero(run["lost"])[0]
+    assert lost.size and 500 + 1.5 * 8e-9 / 20e-12 <= lost[0] <= 500 + 2.5 * 8e-9 / 20e-12
+
+
+def test_code_held_at_the_bank_end_drops_lock():
+    print("loss of lock with the fine code held at 64")
+    parameters = dataclasses.replace(quiet(), frequency_hz=quiet().frequency_hz - 40 * 3.75e5)
+    run = model.simulate(parameters, model.Start(model.TRACKING, 64.0, 0.0), 600)
+    lost = np.nonzero(run["lost"])[0]
+    assert lost.size and 250 <= lost[0] <= 260
 
 
 @pytest.mark.parametrize("name, fault", [
@@ -179,3 +190,15 @@ def test_command_line_prints_every_row(capsys):
     out = capsys.readouterr().out
     for name in ("lock_us", "rj_ps", "dj_pp_ps", "bandwidth_mhz", "false_unlocks"):
         assert f"\n{name} = " in out
+
+
+def test_history_beyond_the_tracking_step_stops_the_lock_flag():
+    print("lock grid with the detector's former 3.1 ps history and with none")
+    parameters = model.load(NOMINAL)
+    assert parameters.detector_history_s == pytest.approx(3.1e-12)
+    slow, _ = model.lock_figures(parameters, report=lambda line: None)
+    assert slow == math.inf
+    fast, error = model.lock_figures(dataclasses.replace(parameters, detector_history_s=0.0),
+                                     report=lambda line: None)
+    assert fast < 5e-6
+    assert error == pytest.approx(parameters.detector_offset_s, abs=1e-12)

@@ -1,4 +1,4 @@
-# Round figures near the plan's for the 4.0 GHz mode, for trying loop settings by hand
+# Round figures near the plan for the 4.0 GHz mode, with the 3.1 ps detector history that the first landed loop had
 ndiv = 32
 coarse = 71
 frequency_hz = 3.984e9

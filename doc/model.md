@@ -14,7 +14,7 @@ The detector sees x = e + d + n, where d is the divider and buffer time error on
 
 The outputs' absolute time error is e + r + d_out, where d_out is the divider and buffer time error at the outputs. The outputs run at half the oscillator, and their time error equals the oscillator's.
 
-Loss of lock is evaluated on the model's own signals with the architecture's rule: the feedback and reference edge counts part by two (|e| reaches 1.5 T), or the integer fine code rests at a bank end for 256 cycles. The logic twin has no loss-of-lock detector yet, and the model will call it once it has one.
+The lock detector of the twin gets the slip of the feedback edge count (each whole period that e gains or loses) and the bank-end flag as pll_ctrl gives them, so it drops lock by the logic's own rule: an edge difference of two since lock, or the fine code held at 0 or 64 for 256 cycles. A loss is counted and the run goes on, because nothing in the warm-start loop restarts the band search.
 
 ## Parameter file
 
