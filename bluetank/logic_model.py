@@ -132,7 +132,8 @@ class LockDetect:
     Lock rises at the end of a lock window in tracking gear with at least two sign changes,
     and stays until the loop stops or loses lock. Loss of lock is a feedback edge difference
     of two since lock (slip is the per-cycle difference from the divider state) or a fine
-    code held at 0 or 64 for 256 cycles. hold (a recentre) suspends both and the lock count.
+    code held at 0 or 64 for 256 cycles. hold (a recentre) suspends both and the lock count,
+    and stalled (a recentre that has not reached tracking gear in 1024 cycles) drops lock.
     """
 
     def __init__(self, window=32):
@@ -148,17 +149,19 @@ class LockDetect:
         self.bank_end_count = 0
         self.difference = 0
 
-    def lost(self, bank_end, slip, hold=False):
+    def lost(self, bank_end, slip, hold=False, stalled=False):
         """Whether this cycle drops lock, from the state before the edge."""
+        if stalled:
+            return True
         if hold:
             return False
         difference = self.difference + slip
         return (self.lock and abs(difference) >= 2) or (bank_end and self.bank_end_count >= BANK_END_CYCLES - 1)
 
-    def step(self, early, tracking, bank_end=False, slip=0, hold=False):
+    def step(self, early, tracking, bank_end=False, slip=0, hold=False, stalled=False):
         """One loop cycle with the gear before the edge; returns whether lock was lost."""
         early = bool(early)
-        if self.lost(bank_end, slip, hold):
+        if self.lost(bank_end, slip, hold, stalled):
             self.clear()
             return True
         changes = self.changes + int(self.have_previous and early != self.previous_early)
@@ -389,6 +392,7 @@ class Controller:
         self.band = self.sel16 = True
         self.div_rst_n = False
         self.recentring = False
+        self.recentre_count = 0
         self.filter = LoopFilter(self.kp_shift, self.ki_shift, window_length(self.dwell_code))
         self.detector = LockDetect(window_length(self.lock_code))
         self.search = BandSearch()
@@ -478,8 +482,9 @@ class Controller:
         up = active_recentre and self.integrator > RECENTRE_HIGH and self.coarse != 127
         down = active_recentre and self.integrator < RECENTRE_LOW and self.coarse != 0
         hold = self.recentring or up or down
+        stalled = self.recentring and self.recentre_count == 1023
         bank_end = self.code in (0, 64)
-        lost = running and self.detector.lost(bank_end, slip, hold)
+        lost = running and self.detector.lost(bank_end, slip, hold, stalled)
         next_state = self._next_state(lost)
         begin_search = next_state == SEARCH and self.sequence_state != SEARCH
         start = next_state == LOOP and (self.sequence_state != LOOP or lost)
@@ -495,7 +500,7 @@ class Controller:
         elif running:
             self.filter.step(early)
         if running:
-            self.detector.step(early, tracking, bank_end, slip, hold)
+            self.detector.step(early, tracking, bank_end, slip, hold, stalled)
         else:
             self.detector.clear()
 
@@ -504,11 +509,13 @@ class Controller:
                           self.coarse_override, up, down)
         self.phase.clock(state, self.sel16)
 
-        # Recentre flag
-        if not running or (tracking and not (up or down)):
-            self.recentring = False
+        # Recentre flag and its time-out
+        if not running or stalled or (tracking and not (up or down)):
+            self.recentring, self.recentre_count = False, 0
         elif up or down:
-            self.recentring = True
+            self.recentring, self.recentre_count = True, 0
+        elif self.recentring:
+            self.recentre_count += 1
 
         # Sequencer
         self.count = 0 if (next_state != self.sequence_state or self.restart or self.mode_change) \

@@ -7,6 +7,7 @@ module lock_detect (
     input  logic              running,
     input  logic              tracking,
     input  logic              hold,
+    input  logic              stalled,
     input  logic              early,
     input  logic [6:0]        window_length,
     input  logic              bank_end,
@@ -28,10 +29,10 @@ module lock_detect (
     assign window_end = count >= window_length - 7'd1;
     assign difference_next = difference + 4'(slip);
 
-    // Drop lock on a feedback edge difference of two or a fine code held at a bank end
-    assign lost = running && !hold
+    // Drop lock on a feedback edge difference of two, a fine code held at a bank end or a stalled recentre
+    assign lost = running && (stalled || !hold
                   && ((lock && (difference_next >= 4'sd2 || difference_next <= -4'sd2))
-                      || (bank_end && bank_end_count >= BANK_END_LAST));
+                      || (bank_end && bank_end_count >= BANK_END_LAST)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -28,7 +28,8 @@ module pll_ctrl (
     logic [2:0]  sequence_state;
     logic [7:0]  step_count;
     logic        begin_search, search_done, search_fail, start, running, lost;
-    logic        recentre_up, recentre_down, recentring;
+    logic        recentre_up, recentre_down, recentring, stalled;
+    logic [9:0]  recentre_count;
     logic        early_sampled;
     logic signed [4:0] change;
     logic signed [1:0] slip;
@@ -74,13 +75,22 @@ module pll_ctrl (
     assign recentre_up = running && !manual && gear == 2'd3 && integrator > RECENTRE_HIGH && coarse != 7'd127;
     assign recentre_down = running && !manual && gear == 2'd3 && integrator < RECENTRE_LOW && coarse != 7'd0;
 
+    // Give up a recentre that has not reached tracking gear in 1024 cycles, because it holds off loss of lock
+    assign stalled = recentring && recentre_count == 10'd1023;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             recentring <= 1'b0;
-        else if (!running || gear == 2'd3 && !(recentre_up || recentre_down))
+            recentre_count <= 10'd0;
+        end else if (!running || stalled || gear == 2'd3 && !(recentre_up || recentre_down)) begin
             recentring <= 1'b0;
-        else if (recentre_up || recentre_down)
+            recentre_count <= 10'd0;
+        end else if (recentre_up || recentre_down) begin
             recentring <= 1'b1;
+            recentre_count <= 10'd0;
+        end else if (recentring) begin
+            recentre_count <= recentre_count + 10'd1;
+        end
     end
 
     // Start from the presets in manual mode and from mid-bank after a search
@@ -95,6 +105,7 @@ module pll_ctrl (
 
     lock_detect detector (
         .clk, .rst_n, .running, .tracking(gear == 2'd3), .hold(recentring || recentre_up || recentre_down),
+        .stalled,
         .early(early_sampled), .window_length(lock_length), .bank_end(fine == 64'd0 || &fine), .slip, .lock, .lost
     );
 

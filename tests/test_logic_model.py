@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from bluetank.logic_model import FULL_SCALE, UNIT, Logic, LoopFilter, saturated_step, window_length
+from bluetank.logic_model import (FULL_SCALE, LOOP, UNIT, Controller, JohnsonPhase, Logic, LoopFilter,
+                                  johnson_position, johnson_state, saturated_step, window_length)
 from sampled_loop import SampledLoop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,3 +105,97 @@ def test_sampled_loop_slews_toward_the_reference():
     loop = SampledLoop(logic, target=20.0, lead=50.0, jitter=0.0)
     loop.run(20)
     assert 0 < loop.lead < 50.0
+
+
+# Hand-on and lock rules with detector hysteresis
+
+def lock_cycle(hysteresis, seed, lead, dwell, limit=400):
+    """Cycles from a settling-gear start to the lock flag in the sampled loop, or None."""
+    logic = Logic(dwell=dwell, lock_window=dwell)
+    target = 27.3 + 0.1 * seed
+    logic.start(27 * UNIT, 1)
+    loop = SampledLoop(logic, target=target, lead=lead, jitter=0.45, hysteresis=hysteresis, seed=seed)
+    for cycle in range(limit):
+        loop.step()
+        if logic.lock:
+            return cycle
+    return None
+
+
+@pytest.mark.parametrize("dwell", [16, 32])
+@pytest.mark.parametrize("hysteresis", [0.0, 0.5, 1.0])
+def test_lock_within_3us_with_hysteresis(hysteresis, dwell):
+    cycles = [lock_cycle(hysteresis, seed, lead, dwell) for seed in range(12) for lead in (50.0, -50.0)]
+    locked = [cycle for cycle in cycles if cycle is not None]
+    print(f"hysteresis {hysteresis} ps, {dwell}-cycle windows: {len(locked)} of {len(cycles)} locked, "
+          f"latest at cycle {max(locked) if locked else None}")
+    assert len(locked) == len(cycles), "a start did not lock within 400 cycles (3.2 us)"
+
+
+def test_equal_signs_never_drop_lock():
+    logic = Controller()
+    for address, value in ((1, 3), (0, 0b11101)):
+        logic.step(write=(address, value))
+    for cycle in range(40):
+        logic.step(cycle % 2, johnson_state(0, True))
+    assert logic.lock
+    for _ in range(2000):
+        logic.step(True, johnson_state(0, True))
+    assert logic.lock and logic.sequence_state == LOOP
+
+
+@pytest.mark.parametrize("direction, expected", [(1, 34), (-1, -19)])
+def test_lock_drops_on_two_feedback_edges(direction, expected):
+    # Locked with the state at position 0, two more feedback edges take 32 states and one fewer
+    # takes 17, and the synchroniser adds two cycles
+    logic = Controller()
+    for address, value in ((1, 3), (0, 0b11101)):
+        logic.step(write=(address, value))
+    for cycle in range(40):
+        logic.step(cycle % 2, johnson_state(0, True))
+    assert logic.lock
+    position, dropped = 0, None
+    for cycle in range(60):
+        position += direction
+        logic.step(cycle % 2, johnson_state(position, True))
+        if not logic.lock:
+            dropped = position
+            break
+    print(f"lock dropped after the divider ran {dropped} states off")
+    assert dropped == expected
+
+
+# Divider state
+
+@pytest.mark.parametrize("sel16", [True, False])
+def test_johnson_positions_round_trip(sel16):
+    period = 16 if sel16 else 12
+    states = [johnson_state(position, sel16) for position in range(period)]
+    assert len(set(states)) == period
+    assert [johnson_position(state, sel16) for state in states] == list(range(period))
+    for left, right in zip(states, states[1:] + states[:1]):
+        assert sum(a != b for a, b in zip(left, right)) == 1
+
+
+def test_johnson_states_match_the_counter():
+    from bluetank.tspc import legal_states
+    for sel16 in (True, False):
+        assert [johnson_state(k, sel16) for k in range(16 if sel16 else 12)] == legal_states(sel16)
+
+
+def test_phase_change_and_slip():
+    phase = JohnsonPhase()
+    position, changes, slips = 0, [], []
+    for _ in range(40):
+        change, slip, _ = phase.outputs(True)
+        changes.append(change)
+        slips.append(slip)
+        position += 17
+        phase.clock(johnson_state(position, True), True)
+    assert changes[3:] == [1] * 37
+    assert sum(slips[3:]) in (2, 3)
+
+
+def test_register_address_out_of_range():
+    with pytest.raises(ValueError):
+        Controller().read(8)

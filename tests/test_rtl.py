@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bluetank.logic_bench import bench_result, unknown_outputs
+from bluetank.logic_bench import bench_result, case_results, run_cocotb, unknown_outputs
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -134,3 +134,32 @@ def test_unknown_outputs_reads_one_line():
 def test_unknown_outputs_rejects_missing_or_garbled(text):
     with pytest.raises(ValueError):
         unknown_outputs(text)
+
+
+# cocotb bench
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="register_access" classname="test_pll_ctrl"/>
+<testcase name="search_fails_outside_bank" classname="test_pll_ctrl"><failure message="x"/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_case_results_reads_passes_and_failures():
+    assert case_results(RESULTS) == [("register_access", True), ("search_fails_outside_bank", False)]
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites></testsuites>", "<testsuites><testcase/></testsuites>",
+                                  "<testsuites><testcase name='a'><skipped/></testcase></testsuites>",
+                                  "not xml"])
+def test_case_results_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        case_results(text)
+
+
+def test_cocotb_bench_runs_two_cases():
+    tool("iverilog")
+    print("running two cocotb cases")
+    cases = run_cocotb(BUILD / "cocotb_short", cases=["register_access", "gear_shift_patterns"])
+    print(cases)
+    assert cases == [("register_access", True), ("gear_shift_patterns", True)] or \
+        sorted(cases) == [("gear_shift_patterns", True), ("register_access", True)]

@@ -1,0 +1,388 @@
+"""Closed-loop cases of pll_ctrl around the plant and the logic model"""
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from bluetank.logic_model import FAILED, LOOP, OFF, SEARCH, TRACKING, UNIT, Controller, johnson_position
+from plant import Plant
+
+OUTPUTS = ("en_bias", "en_dco", "band", "sel16", "div_rst_n", "coarse", "code", "lock", "gear")
+CONTROL_ON = 0b00001
+MANUAL_WARM = 0b11101
+
+
+class Bench:
+    """pll_ctrl, its model and the plant stepped together, compared after every rising edge."""
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.model = Controller()
+        self.pending = None
+        self.sampled = 0
+        self.decision = 0
+        self.presented = 0
+        self.address = 0
+        self.bus = 0
+        self.cycles = 0
+        self.codes = []
+        self.pattern = None
+
+    async def begin(self):
+        dut = self.dut
+        cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
+        dut.rst_n.value = 0
+        dut.early.value = 0
+        dut.state.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        for _ in range(3):
+            await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 1
+        self.sampled = 0
+
+    async def reset(self):
+        """Assert reset between edges, hold it for three edges and release it."""
+        self.dut.rst_n.value = 0
+        self.dut.reg_we.value = 0
+        self.model.reset()
+        self.pending = None
+        for _ in range(3):
+            await RisingEdge(self.dut.clk)
+        await Timer(1, unit="ns")
+        self.dut.rst_n.value = 1
+        self.sampled = 0
+
+    def outputs(self):
+        dut = self.dut
+        values = {}
+        for name in ("en_bias", "en_dco", "band", "sel16", "div_rst_n", "coarse", "fine", "lock", "gear",
+                     "reg_rdata"):
+            value = getattr(dut, name).value
+            if not value.is_resolvable:
+                raise AssertionError(f"{name} is unknown at cycle {self.cycles}: {value}")
+            values[name] = int(value)
+        fine = values.pop("fine")
+        code = bin(fine).count("1")
+        if fine != (1 << code) - 1:
+            raise AssertionError(f"fine {fine:#x} is not a thermometer code at cycle {self.cycles}")
+        values["code"] = code
+        return values
+
+    def compare(self, values):
+        model = self.model
+        expected = {name: int(getattr(model, name)) for name in OUTPUTS}
+        expected["reg_rdata"] = model.read(self.bus)
+        for name, value in expected.items():
+            if values[name] != value:
+                raise AssertionError(f"cycle {self.cycles}: {name} is {values[name]} in the RTL and {value} "
+                                     f"in the model (state {model.sequence_state}, gear {model.gear})")
+
+    async def cycle(self, write=None, address=None):
+        """One reference cycle: model edge, comparison, plant step and the next inputs."""
+        self.model.step(self.sampled, self.presented, self.pending)
+        values = self.outputs()
+        self.compare(values)
+        self.codes.append(values["code"])
+
+        # Drive the decision of this edge for the falling-edge sample
+        self.dut.early.value = self.decision
+        self.sampled = self.decision
+
+        # Move the plant to the next edge
+        self.plant.advance(values)
+        self.presented = self.plant.state()
+        self.dut.state.value = self.presented
+        self.decision = self.plant.decide()
+        if self.pattern is not None:
+            self.decision = self.pattern(self.cycles)
+
+        # Register write taken by the next edge
+        self.pending = write
+        if address is not None:
+            self.address = address
+        self.bus = write[0] if write is not None else self.address
+        self.dut.reg_we.value = int(write is not None)
+        self.dut.reg_addr.value = self.bus
+        if write is not None:
+            self.dut.reg_wdata.value = write[1]
+        self.cycles += 1
+        await RisingEdge(self.dut.clk)
+        await Timer(1, unit="ns")
+        return values
+
+    async def write(self, address, value):
+        await self.cycle((address, value))
+
+    async def run(self, cycles, until=None):
+        """Run up to a count of cycles, stopping early once until(model) holds; return cycles run."""
+        for count in range(cycles):
+            if until is not None and until(self.model):
+                return count
+            await self.cycle()
+        return cycles
+
+    def check_plant(self):
+        assert not self.plant.violations, self.plant.violations[0]
+
+
+async def cold_start(bench, mode=0, limit=12000):
+    """Enable from reset in a mode and run until lock; return the cycle count."""
+    await bench.write(0, CONTROL_ON | mode << 1)
+    return await bench.run(limit, until=lambda model: model.lock)
+
+
+async def manual_start(bench, integer, fraction=0, gear=0, coarse=64, windows=0b0101, mode=0):
+    for address, value in ((2, coarse), (3, integer), (4, fraction), (1, gear), (6, windows),
+                           (0, MANUAL_WARM | mode << 1)):
+        await bench.write(address, value)
+    await bench.run(3)
+
+
+def log(dut, text):
+    dut._log.info(text)
+
+
+@cocotb.test()
+async def filter_matches_model(dut):
+    """10,000 closed-loop cycles from a manual start, compared with the model at every edge."""
+    bench = Bench(dut, Plant(target_coarse=64.3, hysteresis=0.5, seed=3))
+    await bench.begin()
+    await manual_start(bench, 32, gear=1)
+    await bench.run(10000)
+    log(dut, f"10000 cycles equal, lock {bench.model.lock}, gear {bench.model.gear}")
+    assert bench.model.lock and bench.model.gear == TRACKING
+
+
+@cocotb.test()
+async def gear_shift_patterns(dut):
+    """The period-six limit cycle and the longer-latency patterns hand on from acquisition."""
+    bench = Bench(dut, Plant(target_coarse=64.0, seed=4))
+    await bench.begin()
+    for half in (3, 4, 5, 6):
+        await manual_start(bench, 32, gear=0)
+        start = bench.cycles
+        bench.pattern = lambda cycle, half=half, start=start: int((cycle - start) % (2 * half) < half)
+        cycles = await bench.run(200, until=lambda model: model.gear > 0)
+        bench.pattern = None
+        log(dut, f"pattern of period {2 * half}: settling gear after {cycles} cycles")
+        assert bench.model.gear == 1, f"period {2 * half} never hands on"
+        assert cycles <= 5 * 32 + 3
+
+
+@cocotb.test()
+async def mode_change_every_phase(dut):
+    """Both mode changes at every divider phase hold the divider while band and sel16 change."""
+    bench = Bench(dut, Plant(target_coarse=64.0, seed=5))
+    await bench.begin()
+    await manual_start(bench, 32, gear=1)
+    checked = 0
+    for mode in (1, 0):
+        period = 16 if mode else 12
+        for phase in range(period):
+            # Reach the phase, then write the other mode
+            await bench.run(40, until=lambda model, phase=phase: johnson_position(
+                model.phase.first, model.sel16) == phase)
+            previous = await bench.cycle((0, MANUAL_WARM | mode << 1))
+            held = False
+            for _ in range(8):
+                values = await bench.cycle()
+                held |= values["div_rst_n"] == 0
+                if values["sel16"] != previous["sel16"] or values["band"] != previous["band"]:
+                    assert values["div_rst_n"] == 0 and previous["div_rst_n"] == 0, \
+                        "band or sel16 changed with the divider released"
+                previous = values
+            assert held and values["div_rst_n"] == 1 and values["sel16"] == (not mode), \
+                f"mode {mode} at phase {phase} did not restart the divider"
+            bench.check_plant()
+            checked += 1
+    log(dut, f"{checked} mode changes, the divider held in reset at every band change")
+
+
+@cocotb.test()
+async def search_fails_outside_bank(dut):
+    """A target 12 coarse steps above the bank sets search_fail and never locks."""
+    bench = Bench(dut, Plant(target_coarse=139.0, seed=6))
+    await bench.begin()
+    await bench.write(0, CONTROL_ON | 1 << 1)
+    cycles = await bench.run(6000, until=lambda model: model.sequence_state == FAILED)
+    await bench.run(300)
+    status = bench.model.read(1)
+    log(dut, f"search ended after {cycles} cycles at code {bench.model.coarse}, status {status:#x}")
+    assert bench.model.search_fail and not bench.model.lock
+    assert bench.model.sequence_state == FAILED and bench.model.coarse == 127
+
+
+@cocotb.test()
+async def search_window_on_feedback_edge(dut):
+    """Reference edges on feedback edges through every count (R10): the search still lands exactly."""
+    plant = Plant(target_coarse=71.0, seed=7, metastable_ps=4.0, release_ps=0.0, jitter=0.0)
+    bench = Bench(dut, plant)
+    await bench.begin()
+    await bench.write(0, CONTROL_ON)
+    cycles = await bench.run(6000, until=lambda model: model.sequence_state not in (OFF, 1, 2, SEARCH))
+    step = bench.model.read(7)
+    log(dut, f"search ended after {cycles} cycles at code {bench.model.coarse}, step count {step}")
+    assert bench.model.coarse == 71 and not bench.model.search_fail
+    assert abs(step - 12.8 * 16 * 1024 / 8000) <= 1
+
+
+@cocotb.test()
+async def cold_start_both_modes(dut):
+    """From reset the search finds the band and the loop locks, in 4G and in 3G."""
+    for mode, target in ((0, 40.4), (1, 88.7)):
+        if mode == 0:
+            bench = Bench(dut, Plant(target_coarse=target, hysteresis=0.5, seed=8))
+            await bench.begin()
+        else:
+            bench.plant = Plant(target_coarse=target, hysteresis=0.5, seed=9)
+            await bench.reset()
+        cycles = await cold_start(bench, mode)
+        log(dut, f"mode {mode}: lock {cycles} cycles ({cycles * 8e-3:.1f} us) after enable at code "
+                 f"{bench.model.coarse}")
+        assert bench.model.lock and abs(bench.model.coarse - target) <= 1
+        assert cycles * 8e-3 < 50.0
+
+
+@cocotb.test()
+async def relock_after_leaving_bank(dut):
+    """A target that jumps 6 coarse steps while locked drops lock and relocks through the search (R11)."""
+    bench = Bench(dut, Plant(target_coarse=50.2, hysteresis=0.5, seed=10))
+    await bench.begin()
+    await cold_start(bench)
+    assert bench.model.lock
+    bench.plant.set_target(56.2)
+    cycles = await bench.run(2000, until=lambda model: not model.lock)
+    log(dut, f"lock dropped {cycles} cycles after the jump, state {bench.model.sequence_state}")
+    assert not bench.model.lock and bench.model.sequence_state == SEARCH
+    cycles = await bench.run(12000, until=lambda model: model.lock)
+    log(dut, f"relocked after {cycles} cycles at code {bench.model.coarse}")
+    assert bench.model.lock and abs(bench.model.coarse - 56) <= 1
+
+
+@cocotb.test()
+async def recentre_under_ramp(dut):
+    """A temperature-like ramp of the target drives two recentres each way, and lock holds.
+
+    The case runs 16-cycle windows and the tracking integrator at ki_shift 8, so that a ramp of
+    6e-4 fine units a cycle passes the recentring thresholds within about 150,000 cycles. The
+    ramp stays under the narrowing gear's motion limit (1/64 in a window), which a recentre
+    must pass to return to tracking.
+    """
+    bench = Bench(dut, Plant(target_coarse=60.0, hysteresis=0.5, seed=11))
+    await bench.begin()
+    await bench.write(5, 0x85)
+    await bench.write(6, 0b0000)
+    await cold_start(bench)
+    assert bench.model.lock
+    start = previous = bench.model.coarse
+    moves, excursion = [], 0.0
+    for direction in (1, -1):
+        for _ in range(100000):
+            bench.plant.needed += direction * 6e-4
+            await bench.cycle()
+            assert bench.model.lock, f"lock dropped during the ramp at cycle {bench.cycles}"
+            excursion = max(excursion, abs(bench.plant.lead()))
+            if bench.model.coarse != previous:
+                moves.append(bench.model.coarse - previous)
+                previous = bench.model.coarse
+            if moves.count(direction) >= 2:
+                break
+    log(dut, f"coarse moves {moves} from code {start}, largest phase error {excursion:.1f} ps")
+    assert moves.count(1) >= 2 and moves.count(-1) >= 2
+
+
+@cocotb.test()
+async def no_wrap_at_bank_ends(dut):
+    """The fine code rests at 0 and 64 without wrapping, and a code held at an end restarts the loop."""
+    bench = Bench(dut, Plant(seed=12))
+    await bench.begin()
+    await manual_start(bench, 60, gear=0)
+    first = len(bench.codes)
+    for sign in (0, 1, 0):
+        bench.pattern = lambda cycle, sign=sign: sign
+        await bench.run(700)
+    bench.pattern = None
+    codes = bench.codes[first:]
+    runs, length = [], 0
+    for left, right in zip(codes, codes[1:]):
+        assert not (left == 64 and right == 0) and not (left == 0 and right == 64), "the fine code wrapped"
+        length = length + 1 if right in (0, 64) and right == left else 0
+        if length == 0 and left in (0, 64):
+            runs.append(left)
+    held = max((sum(1 for _ in group) for key, group in __import__("itertools").groupby(codes) if key in (0, 64)),
+               default=0)
+    log(dut, f"codes from {min(codes)} to {max(codes)}, longest rest at an end {held} cycles")
+    assert max(codes) == 64 and min(codes) == 0
+    assert 250 <= held <= 257, "a code held at a bank end must restart the loop after 256 cycles"
+
+
+@cocotb.test()
+async def reset_during_lock(dut):
+    """An asynchronous reset in lock clears every output at once, and the loop locks again."""
+    bench = Bench(dut, Plant(target_coarse=64.25, hysteresis=0.5, seed=13))
+    await bench.begin()
+    await manual_start(bench, 32, gear=1)
+    await bench.run(2000, until=lambda model: model.lock)
+    assert bench.model.lock
+    await Timer(2, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    values = bench.outputs()
+    assert values["lock"] == 0 and values["en_bias"] == 0 and values["div_rst_n"] == 0
+    assert values["code"] == 32 and values["gear"] == 0 and values["coarse"] == 64
+    bench.model.reset()
+    await bench.reset()
+    await manual_start(bench, 32, gear=1)
+    cycles = await bench.run(2000, until=lambda model: model.lock)
+    log(dut, f"relocked {cycles} cycles after the reset")
+    assert bench.model.lock
+
+
+@cocotb.test()
+async def register_access(dut):
+    """Every register reads back what was written, and the read-only fields follow the logic."""
+    bench = Bench(dut, Plant(target_coarse=64.0, seed=14))
+    await bench.begin()
+    expected = {}
+    for address, value, mask in ((1, 0x2, 0x3), (2, 0x55, 0x7f), (5, 0x97, 0xff), (6, 0xe, 0xf)):
+        await bench.write(address, value)
+        expected[address] = (value, mask)
+    for address, (value, mask) in expected.items():
+        await bench.cycle(address=address)
+        read = int(dut.reg_rdata.value)
+        if address in (1, 2):
+            continue
+        assert read & mask == value & mask, f"address {address} reads {read:#x}"
+    await bench.write(0, 0b11011)
+    await bench.cycle(address=0)
+    assert int(dut.reg_rdata.value) == 0b11011, "control reads enable, mode, manual and warm, never restart"
+    for address in range(8):
+        await bench.cycle(address=address)
+    await bench.write(3, 45)
+    await bench.write(4, 123)
+    await bench.write(0, 0b11001)
+    await bench.run(4)
+    await bench.cycle(address=3)
+    await bench.cycle(address=4)
+    log(dut, f"integrator after a manual start reads {bench.model.integrator / UNIT:.4f}")
+    assert bench.model.sequence_state == LOOP
+
+
+@cocotb.test()
+async def hysteresis_lock_time(dut):
+    """From settling gear with a 50 ps phase error and 1 ps of detector history, lock within 3 us."""
+    worst = 0
+    bench = Bench(dut, Plant())
+    await bench.begin()
+    for seed in range(4):
+        bench.plant = Plant(target_coarse=64.0 + 0.07 * seed, hysteresis=1.0, release_ps=50.0, seed=20 + seed)
+        await manual_start(bench, 32, gear=1, windows=0b0000)
+        cycles = await bench.run(600, until=lambda model: model.lock)
+        log(dut, f"seed {seed}: lock {cycles} cycles after the start")
+        worst = max(worst, cycles)
+        assert bench.model.lock
+    assert worst * 8e-3 <= 3.2
