@@ -33,6 +33,7 @@ TRANSFER_SETTLE = 4096
 TRANSFER_TONES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 6.0e6)
 TRANSFER_AMPLITUDE = 0.05e-12
 REFERENCE_FLOOR_DBC = -150.0
+COLD_START_CYCLES = 12500
 FLOOR_CYCLES = 2 ** 18
 
 
@@ -486,6 +487,78 @@ def agreement_pct(model_error, transistor_error):
     return 100 * max(abs(model_cycle - run_cycle) / run_cycle, abs(model_slew - run_slew) / run_slew)
 
 
+def bank_frequency(parameters, coarse, code):
+    """Oscillator at any coarse and fine code: 1/f^2 falls by equal steps for each coarse and
+    fine unit (an ideal binary bank), anchored at the preset code."""
+    anchor = 1.0 / parameters.frequency_hz ** 2
+    coarse_unit = 1.0 / (parameters.frequency_hz + parameters.coarse_step_hz) ** 2 - anchor
+    fine_unit = 1.0 / (parameters.frequency_hz + parameters.fine_gain_hz) ** 2 - anchor
+    return 1.0 / math.sqrt(anchor + (coarse - parameters.coarse) * coarse_unit + code * fine_unit)
+
+
+def cold_start(parameters, cycles=COLD_START_CYCLES, noisy=True):
+    """From reset, the whole controller of the twin: bias, oscillator, band search and loop.
+
+    The oscillator phase (in oscillator cycles) moves f(coarse, code) T a reference cycle. The
+    feedback divider counts oscillator cycles in pairs from the edge that releases its reset, and
+    its Johnson state at each reference edge goes to the controller. The phase error is the
+    feedback edge nearest the reference edge, which the detector decides on as in simulate().
+    Returns the lock cycle (-1 if none), search_fail and the per-cycle error and coarse code.
+    """
+    p = parameters
+    controller = logic_model.Controller()
+    noise = noise_sequences(p, cycles, p.seed + 300) if noisy else Noise.quiet(cycles)
+    sel16 = p.ndiv == 32
+    stages = 16 if sel16 else 12
+    period_positions = 2 * stages
+    half_history = 0.5 * p.detector_history_s
+    half_window = 0.5 * p.detector_window_s
+    mode = 0 if sel16 else 1
+
+    phase = 0.0
+    released = 0.0
+    early = previous = False
+    error = np.zeros(cycles)
+    coarse = np.zeros(cycles, dtype=np.int16)
+    lock_cycle = -1
+    for k in range(cycles):
+        # divider state at the edge, held at zero in reset
+        if controller.div_rst_n:
+            counted = phase - released
+            state = logic_model.johnson_state(int(math.floor(counted / 2)) % stages, sel16)
+            wrapped = counted - period_positions * round(counted / period_positions)
+            error[k] = -wrapped / p.oscillator_hz + noise.oscillator[k]
+        else:
+            state = (0,) * 8
+            released = phase
+            error[k] = 0.0
+        coarse[k] = controller.coarse
+
+        # edge: the controller takes the decision of the falling edge before it
+        write = (0, 1 | mode << 1) if k == 0 else None
+        running = controller.en_dco
+        code = controller.code
+        controller.step(early, state, write)
+        if controller.lock and lock_cycle < 0:
+            lock_cycle = k
+            break
+
+        # detector decision for the next edge
+        seen = error[k] + noise.divider[k] + noise.detector[k]
+        threshold = p.detector_offset_s + (half_history if previous else -half_history)
+        if abs(seen - threshold) < half_window:
+            early = noise.coin[k] < 0.5
+        else:
+            early = seen < threshold
+        previous = early
+
+        # oscillator over the cycle
+        if running:
+            phase += bank_frequency(p, coarse[k], code) * REFERENCE_PERIOD
+    return {"lock_cycle": lock_cycle, "search_fail": controller.search_fail, "error": error[:k + 1],
+            "coarse": coarse[:k + 1], "state": controller.sequence_state}
+
+
 def rows(parameters, report=print):
     """Every figure of the model rows, in the units the rows use."""
     started = time.process_time()
@@ -512,6 +585,14 @@ def rows(parameters, report=print):
         "false_unlocks": held["false_unlocks"],
         "rj_reference_floor_ps": floored["rms"] * 1e12,
     }
+    report("model: cold start from reset")
+    started_cold = cold_start(parameters)
+    cycle = started_cold["lock_cycle"]
+    report(f"  final coarse code {int(started_cold['coarse'][-1])} (preset {parameters.coarse}), search_fail "
+           f"{int(started_cold['search_fail'])}, lock flag at cycle {cycle}")
+    figures["cold_start_ok"] = int(cycle >= 0 and not started_cold["search_fail"])
+    if cycle >= 0:
+        figures["cold_start_us"] = cycle * REFERENCE_PERIOD * 1e6
     report(f"model: {time.process_time() - started:.1f} s of CPU time")
     return figures
 

@@ -202,3 +202,22 @@ def test_history_beyond_the_tracking_step_stops_the_lock_flag():
                                      report=lambda line: None)
     assert fast < 5e-6
     assert error == pytest.approx(parameters.detector_offset_s, abs=1e-12)
+
+
+def test_cold_start_finds_the_band_and_locks():
+    print("cold start of the quiet 3.0 GHz case")
+    parameters = quiet()
+    started = model.cold_start(parameters, noisy=False)
+    assert not started["search_fail"]
+    assert abs(int(started["coarse"][-1]) - parameters.coarse) <= 1
+    assert 0 < started["lock_cycle"] * model.REFERENCE_PERIOD < 50e-6
+
+
+def test_cold_start_with_the_target_outside_the_bank_fails_the_search():
+    print("cold start with the target 70 coarse steps below the bank")
+    parameters = quiet()
+    outside = model.Parameters(**{**dataclasses.asdict(parameters),
+                                  "frequency_hz": parameters.frequency_hz + 70 * parameters.coarse_step_hz})
+    started = model.cold_start(outside, noisy=False)
+    assert started["search_fail"]
+    assert started["lock_cycle"] < 0

@@ -75,7 +75,10 @@ The model bench prints these figures. Each comes from the model.
 | bandwidth_mhz | −3 dB frequency of the jitter transfer, the lowest tone above the transfer's peak at which \|H\| falls to 0.707, with \|H\| measured by nine reference phase tones of 0.05 ps from 0.25 to 6 MHz applied together with every noise source over 2^17 tracking cycles |
 | false_unlocks | losses of lock after the flag rises in the same 10^6 tracking cycles. A run whose flag never rises counts as one. |
 
-Cold start is not in the model yet, because the twin has no band search.
+| cold_start_ok | 1 when, from reset with every noise source, the twin's controller runs the bias and oscillator waits, finds the band without search_fail and raises the lock flag within 12500 cycles (100 us), else 0 |
+| cold_start_us | time from reset to the lock flag in the same run |
+
+The cold start drives `logic_model.Controller` with a control write (enable and mode) on the first edge and the feedback divider's Johnson state at every edge. The divider counts oscillator cycles in pairs from the edge that releases its reset, so the first error after the release is the search's frequency residual alone. Across coarse codes the oscillator is an ideal binary bank: 1/f² falls by one mean coarse step (codes 64 to 96) a code, anchored at the preset code. The model does not hold the bank's bit weights, so a cold start at a badly weighted carry is not covered.
 
 ## Agreement with the transistors
 
