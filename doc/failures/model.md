@@ -1,0 +1,17 @@
+# Loop model
+
+## Decision applied one cycle early
+
+The first model moved the fine code on the same edge that the decision was made, so a phase step changed the error on the next cycle instead of two cycles later. The known-answer test of a 200 ps step caught it, because the error at cycle 1 must equal the starting error. The model now keeps the code in force over each cycle apart from the code that the logic sets on the edge, and the test holds both the latency and the slew of the first step (−15.97 ps at 3.0 GHz with Kp of 16 LSB).
+
+## Kick run with floating code pins
+
+The first kick runs tied the code pins to a node named vss that the deck never defined, so every pin meant to sit low floated and the oscillator ran at 4.455 GHz at coarse 64 where the oscillator bench reads 3.94 GHz. The kick and noise decks now define vss and copy the oscillator bench's loads and bias lines.
+
+## Kicks bunched in one part of the cycle
+
+The kicks were placed from the band's target period, and at a code far from the target they bunched into three phases of the cycle. The model bench now runs the kick deck at the lock code, where the oscillator sits within a fraction of a percent of its target, and the phase of each kick is read from the run's own crossings.
+
+## Flicker term from the sensitivity's magnitude
+
+Weighting the low-frequency noise with the magnitude of the sensitivity gave −27 dBc/Hz at 10 kHz, because the low-frequency current across the tank mostly flows in the coil and never reaches the tank's capacitance. The term now uses the signed sensitivity, which the symmetric tank makes small. It still leaves out the tail current's amplitude-to-phase path, and the model guide says so.
