@@ -8,18 +8,18 @@ xnref ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 xntail et ib vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
 
 * input attenuators
-* 45 fF over 10 fF and about 20 fF of base: 0.6 of the tank swing, and the same 18 fF tank load as the former followers
-xcinp p bp cap_cmim w=5.45u l=5.45u
-xcinn n bn cap_cmim w=5.45u l=5.45u
-xcgndp bp vss cap_cmim w=2.58u l=2.58u
-xcgndn bn vss cap_cmim w=2.58u l=2.58u
+* 40 fF over 13 fF and about 20 fF of base: 0.55 of the tank swing, and the same 18 fF tank load as before
+xcinp p bp cap_cmim w=5.14u l=5.14u
+xcinn n bn cap_cmim w=5.14u l=5.14u
+xcgndp bp vss cap_cmim w=2.9u l=2.9u
+xcgndn bn vss cap_cmim w=2.9u l=2.9u
 * 10 kOhm to the base bias: 200 MHz corner, about 40 mV of base current drop at ss
 xrbasep vb bp vss rhigh w=0.5u l=3u
 xrbasen vb bn vss rhigh w=0.5u l=3u
 
-* base bias at 6/7 of vcc, about 30 uA, so the tail keeps 0.35 V at ss
+* base bias at 0.76 vcc, about 30 uA: low enough for the 3G swing at ff, while the tail keeps about 0.2 V at ss
 * legs of equal length scaled in width, so the ratio holds over the corners
-xrbt vcc vb vss rhigh w=3u l=13u
+xrbt vcc vb vss rhigh w=1.6u l=13u
 xrbb vb vss vss rhigh w=0.5u l=13u
 xcvb vb vss cap_cmim w=10u l=10u
 
@@ -27,9 +27,10 @@ xcvb vb vss cap_cmim w=10u l=10u
 * Nx=1: 2 mA peak, under the knee of about 3 mA
 xqp cn bp et vss npn13G2 Nx=1
 xqn cp bn et vss npn13G2 Nx=1
-* about 300 Ohm: 0.6 V peak-to-peak a side when the pair switches
-xrlp vcc cp vss rppd w=2u l=2.04u
-xrln vcc cn vss rppd w=2u l=2.04u
+* about 220 Ohm: 0.44 V peak-to-peak a side, which keeps base-collector under 0.4 V in 3G at ff
+* and still clocks the divider in 4G at ss
+xrlp vcc cp vss rppd w=2u l=1.5u
+xrln vcc cn vss rppd w=2u l=1.5u
 
 * output coupling
 * 250 fF: about 4x the divider clock load

@@ -2,121 +2,84 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from bluetank import spice
-from bluetank.measure import crossings
+from bluetank.measure import crossings, frequency
 
-TANK_FREQUENCY = {32: 4.0e9, 24: 3.0e9}
-TANK_AMPLITUDE = 0.5
-START_STATE = """* start the latches from a defined state
-.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4}
-"""
+DECK = spice.ROOT / "benches" / "qdiv.sp"
+BLOCKS = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf", "qdiv", "tspc_div", "bbpd"]
+TARGET = {32: 4.0e9, 24: 3.0e9}
+# Design coarse steps, used to move from one code towards the lock code
+COARSE_STEP = {32: 6.4e6, 24: 4.8e6}
+MID_COARSE = 64
+MID_FINE = 32
+COARSE_CODES = 128
+# Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
+FIRST_CODE = {("tt", 32): 73, ("ss", 32): 103, ("ff", 32): 37,
+              ("tt", 24): 72, ("ss", 24): 101, ("ff", 24): 37}
+LOCK_RUNS = 3
+# The operating point of this deck fails at some corners and samples and not at others, so each
+# run tries these settings in turn
+OPERATING_POINT_OPTIONS = ["", "gmin=1e-11", "gminsteps=0"]
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 8
-# From the balanced point the latches first grow out of a few microvolts of solver residue
-BALANCED_SETTLE_CYCLES = 24
-MEASURE_CYCLES = 12
+# The tank and the clock settle from the start kick within about 1 ns
+TANK_SETTLE = 1.2e-9
+MEASURE_CYCLES = 3
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
-SIGNALS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(div2)", "v(ckp)", "v(ckn)", "v(xbuf.bp)", "v(xbuf.bn)",
-           "v(xbuf.cp)", "v(xbuf.cn)", "v(xbuf.et)", "v(vddq)", "v(vccb)", "i(vddq)", "i(vccb)"]
-
-DECK = """qdiv bench: dco_buf driven as the tank would, qdiv loaded by the lanes and the feedback divider
-.include {header}
-.include {cells}
-
-* supplies: qdiv and dco_buf on their own sources
-vddq vddq 0 {{vdd}}
-vccb vccb 0 {{vcc}}
-vdda vdda 0 {{vdd}}
-
-* tank, {amplitude} V peak per side behind about 200 Ohm
-vtankp tankp 0 dc {{vcc}} sin({{vcc}} {amplitude} {tank} 0 0 0)
-vtankn tankn 0 dc {{vcc}} sin({{vcc}} {amplitude} {tank} 0 0 180)
-xrtankp tankp p 0 rppd w=2u l=1.28u
-xrtankn tankn n 0 rppd w=2u l=1.28u
-
-* bias block outputs
-ibuf vdda ibdco 100u
-idiv vdda ibdiv 100u
-iobuf vdda ibobuf 100u
-
-* blocks, with 50 um of clock wire between them
-xbuf vccb 0 p n ibdco ckp ckn dco_buf
-xwckp ckp 0 cparasitic c=5f
-xwckn ckn 0 cparasitic c=5f
-xdiv vddq 0 ibdiv ibobuf ckp ckn ip in qp qn div2 qdiv
-
-* output wire
-xwip ip 0 cparasitic c=200f
-xwin in 0 cparasitic c=200f
-xwqp qp 0 cparasitic c=200f
-xwqn qn 0 cparasitic c=200f
-
-* lane inputs, 1 mA pairs
-ilane vdda lanebias 100u
-xnlaneref lanebias lanebias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnlaneit laneit lanebias 0 0 sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
-xnlaneip laneid1 ip laneit 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xnlanein laneid2 in laneit 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xrlaneip vdda laneid1 0 rppd w=2u l=2.9u
-xrlanein vdda laneid2 0 rppd w=2u l=2.9u
-xnlaneqt laneqt lanebias 0 0 sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
-xnlaneqp laneqd1 qp laneqt 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xnlaneqn laneqd2 qn laneqt 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xrlaneqp vdda laneqd1 0 rppd w=2u l=2.9u
-xrlaneqn vdda laneqd2 0 rppd w=2u l=2.9u
-
-* feedback divider clock input, about 30 fF, and 100 um of wire
-xwdiv2 div2 0 cparasitic c=10f
-xnclk clkb div2 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xpclk clkb div2 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
-
-{initial}
-.options method=trap
-.control
-save {signals}
-tran {step} {stop} 0 {step}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {table} {signals}
-.endc
-.end
-"""
+# The base-collector junction of the buffer pair must stay this far from forward bias
+VBC_LIMIT = 0.4
+SIGNALS = ["v(p)", "v(n)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(div2)", "v(fb)", "v(ckp)", "v(ckn)",
+           "v(xbuf.bp)", "v(xbuf.bn)", "v(xbuf.cp)", "v(xbuf.cn)", "v(xbuf.et)",
+           "i(vvddq)", "i(vvccb)", "i(vvcc)"]
 
 
 def tank_frequency(ndiv):
-    if ndiv not in TANK_FREQUENCY:
-        raise ValueError(f"ndiv must be one of {sorted(TANK_FREQUENCY)}, not {ndiv}")
-    return TANK_FREQUENCY[ndiv]
+    if ndiv not in TARGET:
+        raise ValueError(f"ndiv must be one of {sorted(TARGET)}, not {ndiv}")
+    return TARGET[ndiv]
 
 
-def tank_amplitude(amplitude):
-    amplitude = float(amplitude)
-    if not 0 < amplitude <= 1.0:
-        raise ValueError(f"tank amplitude must be above 0 and at most 1 V peak per side, not {amplitude}")
-    return amplitude
-
-
-def settle_cycles(balanced):
-    return BALANCED_SETTLE_CYCLES if balanced else SETTLE_CYCLES
-
-
-def bench_deck(header, cells, ndiv, amplitude=TANK_AMPLITUDE, balanced=False, table="qdiv.txt"):
-    tank = tank_frequency(ndiv)
-    amplitude = tank_amplitude(amplitude)
-    output = tank / 2
-    stop = (settle_cycles(balanced) + MEASURE_CYCLES + 0.5) / output
+def time_step():
     # One fiftieth of the 4 GHz period in both modes
-    step = 1 / (STEPS_PER_CYCLE * TANK_FREQUENCY[32])
-    return DECK.format(header=header, cells=cells, amplitude=f"{amplitude:.6g}", tank=f"{tank:.6g}",
-                       step=f"{step:.6g}", stop=f"{stop:.6g}", table=table,
-                       initial="" if balanced else START_STATE, signals=" ".join(SIGNALS))
+    return 1 / (STEPS_PER_CYCLE * TARGET[32])
+
+
+def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
+    """The plain deck with the corner, the blocks, the codes, the run length and any solver options put in."""
+    tank_frequency(ndiv)
+    if not (isinstance(coarse, int) and 0 <= coarse < COARSE_CODES):
+        raise ValueError(f"coarse code {coarse!r} is outside 0 to {COARSE_CODES - 1}")
+    if not (isinstance(fine, int) and 0 <= fine <= 64):
+        raise ValueError(f"fine code {fine!r} is outside 0 to 64")
+    if not stop > 0:
+        raise ValueError(f"run length {stop!r} is not positive")
+    lines = DECK.read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ValueError(f"{DECK} does not end with .end")
+    overrides = (f".param ndiv={ndiv} coarse={coarse} fine={fine} "
+                 f"tstep={time_step():.6g} tstop={stop:.6g} tstart=0")
+    return "\n".join([f"{lines[0]} (ndiv {ndiv}, coarse {coarse}, fine {fine})",
+                      f".include {header}", f".include {cells}",
+                      f".include {spice.ROOT / 'blocks' / 'dco.sp'}",
+                      *lines[1:-1], overrides, *([f".options {options}"] if options else []),
+                      ".end"]) + "\n"
+
+
+def lock_code(measured, ndiv, coarse=MID_COARSE):
+    """Coarse code nearest the target, from the frequency at a known code and the design step."""
+    target = tank_frequency(ndiv)
+    if not np.isfinite(measured) or not 0.5 * target < measured < 1.5 * target:
+        raise ValueError(f"tank frequency {measured!r} Hz is not near the {target / 1e9:g} GHz target")
+    code = coarse + int(round((target - measured) / COARSE_STEP[ndiv]))
+    if not 0 <= code < COARSE_CODES:
+        raise ValueError(f"the target needs coarse code {code}, outside the bank")
+    return code
 
 
 def read_table(path, names):
@@ -155,6 +118,7 @@ def whole_cycles(time, value, level, start):
     if np.any(np.abs(lengths - typical) > 0.1 * typical):
         raise ValueError(f"cycles after {start:.4g} s differ in length by more than 10 percent")
     inside = []
+
     # Pair each cycle with its one falling crossing
     for first, second in zip(rises[:-1], rises[1:]):
         cycle_falls = falls[(falls > first) & (falls < second)]
@@ -175,20 +139,39 @@ def frequency_after(time, value, level, start):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def quadrature_error(time, i_diff, q_diff, start):
-    """Degrees by which Q lags I beyond 90, the mean of the rising and the falling spacing."""
+def worst_signed(values):
+    """The value furthest from zero, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
+def edge_spacings(time, i_diff, q_diff, start):
+    """Degrees beyond 90 by which each Q edge follows its I edge, rising and falling apart.
+
+    A rising I edge is paired with the next rising Q edge, and a falling one with the next
+    falling Q edge, so a duty error in either output shows up in one of the two lists.
+    """
     i_rises, i_falls = whole_cycles(time, i_diff, 0.0, start)
     q_rises = crossings(time, q_diff, 0.0, "rise")
     q_falls = crossings(time, q_diff, 0.0, "fall")
     period = (i_rises[-1] - i_rises[0]) / (i_rises.size - 1)
-    spacings = []
+    rising, falling = [], []
     for i_rise, i_fall in zip(i_rises[:-1], i_falls):
         q_rise = q_rises[(q_rises > i_rise) & (q_rises < i_rise + period)]
         q_fall = q_falls[(q_falls > i_fall) & (q_falls < i_fall + period)]
         if q_rise.size != 1 or q_fall.size != 1:
             raise ValueError(f"Q does not cross exactly once a cycle after I at {i_rise:.4g} s")
-        spacings.append((q_rise[0] - i_rise + q_fall[0] - i_fall) / 2)
-    return 360 * np.mean(spacings) / period - 90
+        rising.append(360 * (q_rise[0] - i_rise) / period - 90)
+        falling.append(360 * (q_fall[0] - i_fall) / period - 90)
+    return np.array(rising), np.array(falling)
+
+
+def quadrature_error(time, i_diff, q_diff, start):
+    """Signed spacing error of I to Q in degrees at the worst single edge."""
+    rising, falling = edge_spacings(time, i_diff, q_diff, start)
+    return worst_signed(np.concatenate((rising, falling)))
 
 
 def division_start(time, value, period, level):
@@ -233,6 +216,15 @@ def mean_over(time, value, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
+def tank_figures(table, start):
+    """Frequency and differential peak swing of the tank after start."""
+    time = table["time"]
+    swing = table["v(p)"] - table["v(n)"]
+    after = time >= start
+    return {"tank_freq_hz": frequency(time[after], swing[after], 0.0),
+            "tank_swing_v": np.ptp(swing[after]) / 2}
+
+
 def buffer_figures(table, start, stop):
     """Clock, pair stress and supply currents between start and stop."""
     time = table["time"]
@@ -249,18 +241,17 @@ def buffer_figures(table, start, stop):
         "buf_vce_max_v": np.max(collector_emitter[window]),
         "buf_vbc_max_v": np.max(base_collector),
         "buf_vbc_min_v": np.min(base_collector),
-        "idd_ma": -1e3 * mean_over(time, table["i(vddq)"], start, stop),
-        "icc_ma": -1e3 * mean_over(time, table["i(vccb)"], start, stop),
+        "idd_ma": -1e3 * mean_over(time, table["i(vvddq)"], start, stop),
+        "icc_ma": -1e3 * mean_over(time, table["i(vvccb)"], start, stop),
     }
 
 
-def figures(table, ndiv, settle=SETTLE_CYCLES):
+def figures(table, ndiv, start):
+    """Duty cycles, quadrature and buffer figures over the whole output cycles after start."""
     time = table["time"]
     i_diff = table["v(ip)"] - table["v(in)"]
     q_diff = table["v(qp)"] - table["v(qn)"]
-    div2 = table["v(div2)"]
     output = tank_frequency(ndiv) / 2
-    start = settle / output
 
     # Report the buffer alone when I does not divide
     try:
@@ -268,9 +259,9 @@ def figures(table, ndiv, settle=SETTLE_CYCLES):
     except ValueError as error:
         print(f"no division: {error}", flush=True)
         return {"divides": 0, "swing_i_vpp": np.ptp(i_diff[time >= start]),
-                **buffer_figures(table, start, start + MEASURE_CYCLES / output)}
+                **buffer_figures(table, start, time[-1])}
 
-    # Skip the start-up and keep whole cycles of I
+    # Keep whole cycles of I
     rises, _ = whole_cycles(time, i_diff, 0.0, start)
     if rises.size - 1 < MEASURE_CYCLES - 1:
         raise ValueError(f"only {rises.size - 1} whole output cycles after settling")
@@ -284,6 +275,7 @@ def figures(table, ndiv, settle=SETTLE_CYCLES):
         "duty_ib_pct": duty_cycle(time, -i_diff, 0.0, start),
         "duty_qb_pct": duty_cycle(time, -q_diff, 0.0, start),
     }
+    rising, falling = edge_spacings(time, i_diff, q_diff, start)
     return {
         "divides": 1,
         "freq_ghz": frequency_after(time, i_diff, 0.0, start) / 1e9,
@@ -291,55 +283,95 @@ def figures(table, ndiv, settle=SETTLE_CYCLES):
         "swing_q_vpp": np.ptp(q_diff[window]),
         **duties,
         "duty_pct": worst_duty(duties.values()),
-        "quad_error_deg": quadrature_error(time, i_diff, q_diff, start),
-        "div2_high_v": np.max(div2[window]),
-        "div2_low_v": np.min(div2[window]),
-        "div2_duty_pct": duty_cycle(time, div2, np.mean(table["v(vddq)"]) / 2, start),
+        "quad_rise_deg": worst_signed(rising),
+        "quad_fall_deg": worst_signed(falling),
+        "quad_error_deg": worst_signed(np.concatenate((rising, falling))),
+        **tank_figures(table, start),
         **buffer_figures(table, start, stop),
     }
 
 
-def run(corner_name, ndiv, workdir, amplitude=TANK_AMPLITUDE, balanced=False):
+def simulate(header, cells, ndiv, coarse, stop, workdir):
+    """One run, with the next operating-point settings whenever the operating point fails."""
     workdir = Path(workdir)
-    header, cells = spice.context(workdir, corner_name, ["dco_buf", "qdiv"])
-    deck = bench_deck(header.resolve(), cells.resolve(), ndiv, amplitude, balanced)
-    spice.run(deck, workdir, "qdiv")
+    table = workdir / "qdiv.txt"
+    failures = []
+    for options in OPERATING_POINT_OPTIONS:
+        if table.exists():
+            table.unlink()
+        try:
+            spice.run(bench_deck(header, cells, ndiv, coarse, MID_FINE, stop, options), workdir, "qdiv")
+        except spice.SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            failures.append(options or "default")
+            print(f"  operating point failed with {options or 'default'} settings", flush=True)
+            continue
+        return read_table(table, SIGNALS)
+    raise spice.SimulationError(f"the operating point failed with every setting: {', '.join(failures)}")
 
-    # Read the waveforms back and measure them
-    table = read_table(workdir / "qdiv.txt", SIGNALS)
-    result = figures(table, ndiv, settle_cycles(balanced))
 
-    # Count the clock cycles before steady division
-    if result["divides"]:
-        tank_period = 1 / tank_frequency(ndiv)
-        i_diff = table["v(ip)"] - table["v(in)"]
-        start = division_start(table["time"], i_diff, 2 * tank_period, START_LEVEL)
-        result["start_clock_cycles"] = start / tank_period
+def run(corner_name, ndiv, workdir):
+    """Run the divider on the tank, moving the coarse code until the tank sits at its lock code."""
+    workdir = Path(workdir)
+    header, cells = spice.context(workdir, corner_name, BLOCKS)
+    output_period = 2 / tank_frequency(ndiv)
+    stop = TANK_SETTLE + (MEASURE_CYCLES + 0.5) * output_period
+    coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
+
+    # Stop once the design step puts the target nearest the code that ran
+    for attempt in range(1, LOCK_RUNS + 1):
+        print(f"run {attempt}: coarse {coarse}", flush=True)
+        table = simulate(header.resolve(), cells.resolve(), ndiv, coarse, stop, workdir / f"run{attempt}")
+        measured = tank_figures(table, TANK_SETTLE)["tank_freq_hz"]
+        nearest = lock_code(measured, ndiv, coarse)
+        print(f"  tank at {measured / 1e9:.5f} GHz, nearest code {nearest}", flush=True)
+        if nearest == coarse:
+            break
+        coarse = nearest
+    else:
+        raise ValueError(f"the tank did not settle on a lock code in {LOCK_RUNS} runs")
+
+    result = figures(table, ndiv, TANK_SETTLE)
+    result["lock_coarse"] = coarse
+    result["lock_runs"] = attempt
+    if "tank_freq_hz" in result:
+        result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
     return result
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "32")))
-    parser.add_argument("--amplitude", type=float, default=TANK_AMPLITUDE,
-                        help="tank amplitude, V peak per side")
-    parser.add_argument("--balanced", action="store_true",
-                        help="start the latches from their balanced operating point")
-    parser.add_argument("--workdir")
+    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
-    start = "balanced" if args.balanced else "set"
-    workdir = args.workdir or (spice.ROOT / "build" / "qdiv"
-                               / f"{args.corner}.{args.ndiv}.{args.amplitude:g}.{start}")
-    print(f"running the qdiv bench at {args.corner}, ndiv {args.ndiv}, {args.amplitude:g} V per side, "
-          f"latches {start}, in {workdir}", flush=True)
     try:
-        result = run(args.corner, args.ndiv, workdir, args.amplitude, args.balanced)
+        ndiv = int(args.ndiv)
+        tank_frequency(ndiv)
+        spice.corner(args.corner)
+    except (ValueError, spice.SimulationError) as error:
+        print(f"qdiv bench: bad input: {error}", file=sys.stderr)
+        return 2
+    workdir = Path(args.workdir or spice.ROOT / "build" / "qdiv" / f"{args.corner}.{ndiv}")
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    print(f"running the qdiv bench at {args.corner}, ndiv {ndiv}, seed {seed}, in {workdir}", flush=True)
+    try:
+        result = run(args.corner, ndiv, workdir)
     except (spice.SimulationError, ValueError) as error:
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1
+    result["cpu_s"] = child_cpu()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if result["divides"] and result["buf_vbc_max_v"] >= VBC_LIMIT:
+        print(f"warning: buffer base-collector at {result['buf_vbc_max_v']:.3f} V, "
+              f"at or above {VBC_LIMIT} V", flush=True)
     return 0 if result["divides"] else 1
 
 

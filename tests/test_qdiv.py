@@ -64,13 +64,64 @@ def test_quadrature_error_of_q_leading_is_large():
     assert result == pytest.approx(180.0, abs=0.05)
 
 
-def test_quadrature_error_ignores_duty():
-    print("checking I at 60 percent duty against Q a quarter later")
+def test_quadrature_error_ignores_a_shared_duty():
+    print("checking I and Q at 60 percent duty, Q a quarter later")
     time = sampled()
     in_phase = square(time, 0.60, delay=0.0)
     # Q edges a quarter period after each I edge, so only the duty differs from ideal
     quadrature = square(time, 0.60, delay=PERIOD / 4)
     assert qdiv.quadrature_error(time, in_phase, quadrature, 2 * PERIOD) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("rise_deg, fall_deg", [(-2.0, 1.0), (1.0, -2.0), (3.0, -3.5)])
+def test_quadrature_error_takes_the_worst_edge(rise_deg, fall_deg):
+    print(f"checking Q rising {rise_deg} and falling {fall_deg} degrees off a quarter period")
+    time = sampled()
+    in_phase = square(time, 0.50)
+    # Q's duty differs from I's, so its rising and falling spacings differ
+    rise = 0.25 + rise_deg / 360
+    fall = 0.75 + fall_deg / 360
+    quadrature = square(time, fall - rise, delay=rise * PERIOD)
+    rising, falling = qdiv.edge_spacings(time, in_phase, quadrature, 2 * PERIOD)
+    assert rising == pytest.approx(np.full(rising.size, rise_deg), abs=0.05)
+    assert falling == pytest.approx(np.full(falling.size, fall_deg), abs=0.05)
+    worst = rise_deg if abs(rise_deg) > abs(fall_deg) else fall_deg
+    assert qdiv.quadrature_error(time, in_phase, quadrature, 2 * PERIOD) == pytest.approx(worst, abs=0.05)
+    # Averaging the two edges would have read this much less
+    assert abs(worst) > abs((rise_deg + fall_deg) / 2) + 0.2
+
+
+def test_quadrature_error_sees_a_duty_error_that_averaging_hides():
+    print("checking Q one degree early on its rise and one degree late on its fall")
+    time = sampled()
+    quadrature = square(time, 0.5 + 2 / 360, delay=(0.25 - 1 / 360) * PERIOD)
+    rising, falling = qdiv.edge_spacings(time, square(time, 0.50), quadrature, 2 * PERIOD)
+    assert np.mean(rising) + np.mean(falling) == pytest.approx(0.0, abs=0.05)
+    assert abs(qdiv.quadrature_error(time, square(time, 0.50), quadrature, 2 * PERIOD)) == pytest.approx(1.0, abs=0.05)
+
+
+def test_quadrature_error_takes_the_worst_cycle():
+    print("checking one late Q edge among on-time ones")
+    time = sampled()
+    quadrature = square(time, 0.5, delay=PERIOD / 4)
+    late = np.interp(time - 3 / 360 * PERIOD, time, quadrature)
+    cycle = (time > 6.0 * PERIOD) & (time < 7.0 * PERIOD)
+    quadrature[cycle] = late[cycle]
+    assert qdiv.quadrature_error(time, square(time, 0.5), quadrature, 2 * PERIOD) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("values, worst", [([0.5, -1.5, 1.0], -1.5), ([-1.5, 0.5, 1.0], -1.5),
+                                           ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0)])
+def test_worst_signed_in_either_order(values, worst):
+    print(f"checking the worst of {values}")
+    assert qdiv.worst_signed(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_signed_refuses_nothing_or_nan(values):
+    print(f"checking the worst of {values}")
+    with pytest.raises(ValueError):
+        qdiv.worst_signed(values)
 
 
 @pytest.mark.parametrize("duties, worst", [
@@ -172,45 +223,49 @@ def test_modes():
         qdiv.tank_frequency(16)
 
 
-def test_deck_steps_and_length():
-    print("checking the time step and length of the 3 GHz deck")
-    deck = qdiv.bench_deck("head.spice", "cells.spice", 24)
-    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    step, stop, _, maxstep = (float(word) for word in tran.split()[1:])
-    assert maxstep == pytest.approx(5e-12)
-    cycles = stop * 1.5e9
-    assert cycles >= qdiv.SETTLE_CYCLES + qdiv.MEASURE_CYCLES
-    assert "sin({vcc} 0.5 3e+09" in deck
+def test_deck_steps_codes_and_length():
+    print("checking the time step, codes and length of the 3 GHz deck")
+    deck = qdiv.bench_deck("head.spice", "cells.spice", 24, 101, 32, 4.5e-9)
+    assert ".include head.spice" in deck and ".include cells.spice" in deck
+    assert deck.splitlines()[-1] == ".end"
+    override = deck.splitlines()[-2]
+    assert override == ".param ndiv=24 coarse=101 fine=32 tstep=5e-12 tstop=4.5e-09 tstart=0"
+    assert "xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias" in deck
+    assert "xbuf vccb 0 p n ib_buf ckp ckn dco_buf" in deck
+    assert "xqdiv vddq 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv" in deck
 
 
-def test_deck_amplitude():
-    print("checking a 0.15 V tank at 4 GHz")
-    deck = qdiv.bench_deck("head.spice", "cells.spice", 32, amplitude=0.15)
-    assert "sin({vcc} 0.15 4e+09 0 0 0)" in deck
-    assert "sin({vcc} 0.15 4e+09 0 0 180)" in deck
-    assert "0.5 V" not in deck
-
-
-@pytest.mark.parametrize("amplitude", [0.0, -0.15, 1.5, "abc"])
-def test_bad_amplitude_raises(amplitude):
-    print(f"checking a tank amplitude of {amplitude!r}")
+@pytest.mark.parametrize("ndiv, coarse, fine, stop", [(16, 64, 32, 1e-9), (32, 128, 32, 1e-9),
+                                                       (32, -1, 32, 1e-9), (32, 64, 65, 1e-9),
+                                                       (32, 64, 32, 0.0), (32, 64.0, 32, 1e-9)])
+def test_bad_deck_inputs_raise(ndiv, coarse, fine, stop):
+    print(f"checking a deck with ndiv {ndiv}, coarse {coarse!r}, fine {fine}, stop {stop}")
     with pytest.raises(ValueError):
-        qdiv.bench_deck("head.spice", "cells.spice", 32, amplitude=amplitude)
+        qdiv.bench_deck("head.spice", "cells.spice", ndiv, coarse, fine, stop)
 
 
-def test_balanced_deck_has_no_initial_state_and_runs_longer():
-    print("checking the balanced start deck against the set one")
+def test_bench_deck_has_no_ideal_bias():
+    print("checking that no current source biases a block")
+    deck = qdiv.bench_deck("head.spice", "cells.spice", 32, 64, 32, 1e-9)
+    sources = [line for line in deck.splitlines() if line[:1].lower() == "i"]
+    # Only the start kick, a single pulse, is a current source
+    assert sources == ["ikick n p pulse(0 4m 0 20p 20p 40p 1)"]
 
-    def stop(deck):
-        tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-        return float(tran.split()[2])
 
-    set_deck = qdiv.bench_deck("head.spice", "cells.spice", 32)
-    balanced = qdiv.bench_deck("head.spice", "cells.spice", 32, balanced=True)
-    assert ".ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4}" in set_deck
-    assert ".ic" not in balanced
-    extra = (qdiv.BALANCED_SETTLE_CYCLES - qdiv.SETTLE_CYCLES) / 2.0e9
-    assert stop(balanced) - stop(set_deck) == pytest.approx(extra, rel=1e-4)
+@pytest.mark.parametrize("measured, ndiv, code", [(3.94124e9, 32, 73), (4.06e9, 32, 55),
+                                                  (4.0e9, 32, 64), (2.81663e9, 24, 102),
+                                                  (3.0e9, 24, 64)])
+def test_lock_code_from_one_frequency(measured, ndiv, code):
+    print(f"checking the lock code for {measured / 1e9:.5f} GHz in ndiv {ndiv}")
+    assert qdiv.lock_code(measured, ndiv) == code
+
+
+@pytest.mark.parametrize("measured, ndiv", [(2.0e9, 32), (3.0e9, 32), (4.0e9, 24), (3.5e9, 32),
+                                            (float("nan"), 32), (4.0e9, 16)])
+def test_lock_code_refuses_a_wrong_or_unreachable_frequency(measured, ndiv):
+    print(f"checking a tank at {measured} Hz in ndiv {ndiv}")
+    with pytest.raises(ValueError):
+        qdiv.lock_code(measured, ndiv)
 
 
 def growing(time, start, amplitude=0.35):
@@ -267,6 +322,8 @@ def bench_table(time, cp_amplitude=0.3, cn_amplitude=0.3, ip_amplitude=0.35):
         "v(qp)": 0.9 + ip_amplitude / 2 * lagging,
         "v(qn)": 0.9 - ip_amplitude / 2 * lagging,
         "v(div2)": 0.6 + 0.6 * square(time, 0.5),
+        "v(p)": 1.5 + 0.2 * wave,
+        "v(n)": 1.5 - 0.2 * wave,
         "v(ckp)": 0.9 + 0.2 * wave,
         "v(ckn)": 0.9 - 0.2 * wave,
         "v(xbuf.bp)": 1.3 + 0.2 * wave,
@@ -274,10 +331,8 @@ def bench_table(time, cp_amplitude=0.3, cn_amplitude=0.3, ip_amplitude=0.35):
         "v(xbuf.cp)": 1.2 + cp_amplitude * wave,
         "v(xbuf.cn)": 1.2 - cn_amplitude * wave,
         "v(xbuf.et)": 0.4 * constant,
-        "v(vddq)": 1.2 * constant,
-        "v(vccb)": 1.5 * constant,
-        "i(vddq)": -6e-3 * constant,
-        "i(vccb)": -2e-3 * constant,
+        "i(vvddq)": -6e-3 * constant,
+        "i(vvccb)": -2e-3 * constant,
     })
     return table
 
@@ -310,7 +365,7 @@ def test_buffer_figures_take_the_worse_side(cp_amplitude, cn_amplitude):
 def test_figures_without_division():
     print("checking a divider whose outputs sit at the balanced point")
     time = np.linspace(0, 12.5e-9, 6001)
-    result = qdiv.figures(bench_table(time, ip_amplitude=0.0), 32)
+    result = qdiv.figures(bench_table(time, ip_amplitude=0.0), 32, 4e-9)
     assert result["divides"] == 0
     assert result["swing_i_vpp"] == 0.0
     assert result["clock_peak_v"] == pytest.approx(0.2, abs=1e-3)
@@ -320,9 +375,11 @@ def test_figures_without_division():
 def test_figures_with_division():
     print("checking a divider at 2 GHz")
     time = np.linspace(0, 12.5e-9, 6001)
-    result = qdiv.figures(bench_table(time), 32)
+    result = qdiv.figures(bench_table(time), 32, 4e-9)
     assert result["divides"] == 1
     assert result["freq_ghz"] == pytest.approx(2.0, rel=1e-4)
     assert result["swing_i_vpp"] == pytest.approx(0.7, abs=1e-3)
     assert result["duty_pct"] == pytest.approx(50.0, abs=0.05)
     assert result["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["tank_freq_hz"] == pytest.approx(4.0e9, rel=1e-4)
+    assert result["tank_swing_v"] == pytest.approx(0.4, abs=1e-3)

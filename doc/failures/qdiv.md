@@ -20,3 +20,12 @@ The buffer was sized for a tank of 0.5 V peak per side, but the oscillator gives
 
 ## Pair tail without headroom at ss
 With the bases at 0.8 vcc behind 20 kOhm, the bases sat at 1.01 V at ss: about 3.5 uA of base current dropped 70 mV in each base resistor, and Vbe is 0.80 V at 125 C in the slow HBT corner. The tail sink was left with 0.21 V, and the buffer drew 1.69 mA from vcc instead of about 2 mA. The bases now sit at 6/7 vcc behind 10 kOhm, which leaves the tail 0.35 V at ss. The bias divider is two rhigh legs of equal length, one six times as wide, so that its ratio holds over the corners. A divider of four segments in series was tried first and stopped the ss run with a singular matrix at an internal resistor node.
+
+## Clock buffer pair in saturation
+With the bases at 6/7 vcc, 0.6 of the tank swing at the bases and 300 Ohm loads, the buffer pair's base-collector junction reached 0.52 V forward at tt and 0.56 V at ff in 4G (divider bench clocked by the oscillator), so the buffer's delay followed the tank swing. Lowering the loads alone to 220 Ohm and the attenuator to half the swing took the ss clock in 4G to 0.144 V a side, and the divider stopped there. The bases now sit at 0.76 vcc behind a 40 fF over 13 fF divider (0.55 of the swing, the same 18 fF tank load) and the loads are 220 Ohm. The 3G band at ff is the worst case, because its tank swings 0.83 V differential, and it gives 0.37 V forward. At ss in 4G the clock is 0.19 V a side and the divider divides.
+
+## Divider bench that lost its latch state at start-up
+Kicking the oscillator through its bases with .ic started the tank from a few millivolts, and for about 2 ns the clock was too small to hold the latches. The divider fell to its balance point and restarted from solver residue, which gave a quadrature error of -17 degrees at ss in 3G. The tank is now kicked by a 0.24 pC current pulse in the first 80 ps, so the clock is full within 1 ns and the latches keep the state that .ic sets.
+
+## Operating point of the oscillator-clocked bench
+An .ic across p and n drives the coil's DC path in the operating point, and the solve then failed at ss in 4G and took up to 15 s elsewhere. Without it the operating point still fails for some corners with the default settings and for others with gmin=1e-11 or with gmin stepping off, in no pattern that a nodeset fixed. Each run therefore tries the default settings, then gmin=1e-11, then no gmin stepping, and fails only when all three do.
