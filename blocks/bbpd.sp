@@ -5,28 +5,46 @@
 * 8 units of 12.5 uA: the ib node sits near 0.5 V
 xbd ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 
-* complements
-* each input pair gets a rail-to-rail complement, so that no tail runs short of headroom with its input at 0 V
-xrbp refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrbn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xfbp fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfbn fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* input inverters
+* Each pair compares the second and third inverters' outputs, so a pin's edge rate only moves the
+* first inverter's delay. It still moves it by about 0.3 ps per ps of rise time, so both pins must
+* see the same edge.
+* 0.4/2u: a threshold near 0.5 V fires early on a slow rising edge, which cuts the delay's dependence on it by a third
+xr1p refa ref vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xr1n refa ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 0.75/0.5u: a light load keeps the first inverter fast
+xrbp refb refa vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xrbn refb refa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xr2p refd refb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xr2n refd refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the same chain on fb
+xf1p fba fb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xf1n fba fb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfbp fbb fba vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xfbn fbb fba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xf2p fbd fbb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xf2n fbd fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* fb load dummies
+* The divider drives fb over 100 um of wire and the reference driver drives ref over 200 um. These
+* gates make up the missing 10 fF, so that both pins rise in the same time at tt.
+xfcn vss fb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfcp vdd fb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * reference input buffer
-xri ckn ref tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrv ckp refb tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xri ckn refb tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrv ckp refd tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 150 uA tail: the clock edge sets how long the master keeps tracking
 xrt tr ib vss vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 * 0.55 V swing at 150 uA: the clock pairs must cut off fully at 125 C
 xrlp vdd ckp vss rppd w=1u l=13.8u
 xrln vdd ckn vss rppd w=1u l=13.8u
 * dummy gates: delay the clock by the master's setup time, so that the decision falls at zero skew
-xrdp vss ckp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrdn vss ckn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrdp vss ckp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xrdn vss ckn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * feedback input buffer, a copy of the reference one but for the dummies
-xfi fbn fb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfv fbp fbb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfi fbn fbb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfv fbp fbd tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xft tf ib vss vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 xflp vdd fbp vss rppd w=1u l=13.8u
 xfln vdd fbn vss rppd w=1u l=13.8u
@@ -112,6 +130,10 @@ xw18 cd vss cparasitic c=2f
 xw19 cob vss cparasitic c=2f
 xw20 refb vss cparasitic c=2f
 xw21 fbb vss cparasitic c=2f
+xw25 refd vss cparasitic c=2f
+xw26 fbd vss cparasitic c=2f
+xw27 refa vss cparasitic c=2f
+xw28 fba vss cparasitic c=2f
 xw22 bqp vss cparasitic c=2f
 xw23 bqn vss cparasitic c=2f
 xw24 bt vss cparasitic c=2f

@@ -12,7 +12,8 @@ from bluetank import spice
 from bluetank.measure import crossings
 
 ROOT = spice.ROOT
-DECK = ROOT / "benches" / "bbpd_skew.sp"
+DECK = ROOT / "benches" / "bbpd_loop.sp"
+SKEW_DECK = ROOT / "benches" / "bbpd_skew.sp"
 BLOCKS = ["bias", "bbpd"]
 COLUMNS = ("ref", "fb", "early", "supply", "ground")
 
@@ -21,10 +22,11 @@ REFERENCE_PERIOD = 8e-9
 SETUP = 0.2e-9
 BUDGET = REFERENCE_PERIOD / 2 - SETUP
 SPAN = 50e-12
-BISECTIONS = 11
+BISECTIONS = 10
 FIT_RANGE = (0.1e-12, 5e-12)
 NUDGE = 1e-16
 TEST_CYCLES = {"late": 2, "early": 4}
+SET_CYCLES = {0: -0.5e-9, 1: 0.5e-9, 3: -0.5e-9}
 
 
 def read_wave(path):
@@ -154,14 +156,17 @@ def summarize(points):
 
 
 class Bench:
-    def __init__(self, corner, workdir):
+    def __init__(self, corner, workdir, deck=DECK):
         self.corner = corner
         self.workdir = Path(workdir)
+        self.path = Path(deck)
+        if not self.path.is_file():
+            raise FileNotFoundError(f"no bench deck {self.path}")
         self.header, self.netlist = spice.context(self.workdir, corner, BLOCKS)
         self.runs = 0
 
     def deck(self, lag_late, lag_early):
-        lines = DECK.read_text().splitlines()
+        lines = self.path.read_text().splitlines()
         return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}",
                           f".param lag_late={lag_late:.9e} lag_early={lag_early:.9e}", *lines[1:]]) + "\n"
 
@@ -170,7 +175,7 @@ class Bench:
         self.runs += 1
         folder = self.workdir / f"run{self.runs:02d}"
         try:
-            spice.run(self.deck(lag_late, lag_early), folder, DECK.stem)
+            spice.run(self.deck(lag_late, lag_early), folder, self.path.stem)
         except spice.SimulationError as error:
             # Retry once 0.1 fs off, because ngspice can stall on a breakpoint of the fb source at some lags.
             if "Timestep too small" not in str(error):
@@ -179,7 +184,7 @@ class Bench:
                   flush=True)
             lag_late += NUDGE
             lag_early += NUDGE
-            spice.run(self.deck(lag_late, lag_early), folder, DECK.stem)
+            spice.run(self.deck(lag_late, lag_early), folder, self.path.stem)
         wave = read_wave(folder / "wave.txt")
         level = 0.5 * float(np.max(wave["ref"]))
         records = cycles(wave["time"], wave["ref"], wave["fb"], wave["early"], level)
@@ -192,9 +197,10 @@ class Bench:
                 raise ValueError(f"early did not hold through the cycle at {record['ref'] * 1e9:.2f} ns in {folder}")
         time = wave["time"]
         span = (time >= records[3]["ref"]) & (time < records[4]["ref"])
-        supply = -np.trapezoid(wave["supply"][span], time[span]) / np.ptp(time[span])
+        supply = abs(np.trapezoid(wave["supply"][span], time[span])) / np.ptp(time[span])
         point = {prior: records[index] for prior, index in TEST_CYCLES.items()}
         point["source"] = (lag_late, lag_early)
+        point["drivers"] = float(np.mean([records[index]["lag"] - lag for index, lag in SET_CYCLES.items()]))
         point["supply"] = float(supply)
         point["vdd"] = float(np.max(wave["ref"]))
         return point
@@ -209,21 +215,31 @@ def show(label, point):
     print(f"{label}: " + ", ".join(parts), flush=True)
 
 
-def measure(corner, workdir, bisections=BISECTIONS):
+def measure(corner, workdir, bisections=BISECTIONS, deck=DECK):
     """Bracket and bisect the threshold after a late and after an early decision, both in each run."""
-    bench = Bench(corner, workdir)
+    bench = Bench(corner, workdir, deck)
     points = []
-    for lag in (-SPAN, SPAN):
-        point = bench.point(lag, lag)
-        show(f"span {lag * 1e12:+.0f} ps", point)
-        points.append(point)
+
+    # span the threshold, with the second source lag corrected for the drivers' own skew
+    point = bench.point(-SPAN, -SPAN)
+    show(f"span {-SPAN * 1e12:+.0f} ps", point)
+    low = -SPAN
+    if abs(point["drivers"]) > 0.5 * SPAN:
+        low = -SPAN - point["drivers"]
+        point = bench.point(low, low)
+        show(f"span {-SPAN * 1e12:+.0f} ps again, drivers' skew corrected", point)
+    points.append(point)
+    high = SPAN - point["drivers"]
+    point = bench.point(high, high)
+    show(f"span {SPAN * 1e12:+.0f} ps", point)
+    points.append(point)
     for prior in ("late", "early"):
         if not points[0][prior]["after"] or points[1][prior]["after"]:
             raise ValueError(f"after a {prior} decision early does not follow the sign of fb - ref "
-                             f"at {SPAN * 1e12:.0f} ps either side")
+                             f"{SPAN * 1e12:.0f} ps either side of the drivers' skew")
 
     # bisect both priors at once on the source lags
-    brackets = {prior: [-SPAN, SPAN] for prior in ("late", "early")}
+    brackets = {prior: [low, high] for prior in ("late", "early")}
     for step in range(bisections):
         middle = {prior: 0.5 * sum(brackets[prior]) for prior in brackets}
         point = bench.point(middle["late"], middle["early"])
@@ -238,7 +254,7 @@ def measure(corner, workdir, bisections=BISECTIONS):
     return figures
 
 
-def detector_parameters(corner, workdir):
+def detector_parameters(corner, workdir, deck=DECK):
     """Detector figures at one corner, in seconds and watts.
 
     Lags are fb minus ref at the detector's pins (mid-supply crossings of the rising edges): a positive lag
@@ -253,7 +269,7 @@ def detector_parameters(corner, workdir):
     counts the CPU seconds of this call's ngspice runs.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = measure(corner, workdir)
+    figures = measure(corner, workdir, deck=deck)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures
@@ -270,12 +286,14 @@ def main():
     parser = argparse.ArgumentParser(description="Detector threshold, history and delay at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir")
+    parser.add_argument("--drivers", choices=("loop", "equal"), default="loop",
+                        help="the loop's own input drivers, or two equal inverter pairs")
     args = parser.parse_args()
     try:
         spice.corner(args.corner)
         workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bbpd" / args.corner)
         print(f"bbpd bench at {args.corner} in {workdir}", flush=True)
-        figures = detector_parameters(args.corner, workdir)
+        figures = detector_parameters(args.corner, workdir, DECK if args.drivers == "loop" else SKEW_DECK)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"bbpd: {error}", file=sys.stderr)
         return 1
