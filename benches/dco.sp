@@ -43,7 +43,7 @@ xpclk clkb div2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.
 .ic v(p)={vcc+0.02} v(n)={vcc-0.02}
 * Give the base bias and the mirrors a start: without these the first solve hits a singular matrix.
 .nodeset v(xdco.xcore.vbb)={0.82*vcc} v(xdco.xcore.b1)={0.82*vcc} v(xdco.xcore.b2)={0.82*vcc}
-.nodeset v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65
+.nodeset v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65 v(xbuf.vb)={6*vcc/7}
 .options method=trap
 
 .tran {tstep} {tstop} {tstart} {tstep}

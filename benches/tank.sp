@@ -6,8 +6,9 @@ vvss vss 0 0
 vgon gon 0 0
 
 * Each case drives 1 A of AC between its two ports, so a port voltage difference reads as ohms.
-* The switch alone has its drain and source held at vcc through 1 Gohm of jig bias, far above
-* any impedance it measures.
+* The switch alone has its drain and source held at vcc through 1 H jig chokes, open at these
+* frequencies. A 1 Gohm bias read the on switch as 19.6 ohm, about 17 times its value in the
+* tank, because leakage through so large a resistor moves the switch's bias.
 .subckt tank_case vcc vss gon k=1
 xcoilon pon non aon bon vcc vss coil lout={lout} lin={lin}
 xswon aon gon bon vcc sg13_lv_pmos w={k*wsw} l={lsw} ng={k*ngsw} ad={k*adsw} as={k*assw} pd={k*pdsw} ps={k*pssw}
@@ -18,13 +19,13 @@ xswoff aoff vcc boff vcc sg13_lv_pmos w={k*wsw} l={lsw} ng={k*ngsw} ad={k*adsw} 
 ioff noff poff ac 1
 
 xaloneon don gon son vcc sg13_lv_pmos w={k*wsw} l={lsw} ng={k*ngsw} ad={k*adsw} as={k*assw} pd={k*pdsw} ps={k*pssw}
-rjdon don vcc 1g
-rjson son vcc 1g
+ljdon don vcc 1
+ljson son vcc 1
 idon son don ac 1
 
 xaloneoff doff vcc soff vcc sg13_lv_pmos w={k*wsw} l={lsw} ng={k*ngsw} ad={k*adsw} as={k*assw} pd={k*pdsw} ps={k*pssw}
-rjdoff doff vcc 1g
-rjsoff soff vcc 1g
+ljdoff doff vcc 1
+ljsoff soff vcc 1
 idoff soff doff ac 1
 .ends tank_case
 

@@ -54,6 +54,15 @@ xdiode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 xtail tail ntail vss vss sg13_lv_nmos w=160u l=1u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
 xcib ib vss cparasitic c=2f
 
+* 4G tail fingers, 20x more in the 4G band only
+* The 4G tank has about 0.6 of the 3G band's parallel resistance, and with 4 mA it swung
+* 0.18 V differential at ss at code 0. 6 mA there keeps the swing up without raising the
+* 3G swing, which already sets the oxide and collector-base peaks at ff.
+xtail4 tail ntail4 vss vss sg13_lv_nmos w=80u l=1u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+xpass4 ntail band ntail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xoff4 ntail4 bandb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcnt4 ntail4 vss cparasitic c=2f
+
 * enable: pass the mirror gate, else pull it down
 xenp ib en ntail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xenoff ntail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

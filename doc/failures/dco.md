@@ -28,7 +28,13 @@ The first whole-loop run on transistors did not pull in. Its phase error ran fro
 The first cure for the slow settling used about 6 kohm on every bias resistor. With the oscillator alone at tt the MSB carry step fell from 6.1 to 3.6 MHz and the amplitude at code 127 fell by 8%. A switched-off node follows most of the tank swing through its cmim, so a low resistor there loads the tank and adds to the bit's off capacitance. The fine bank's coupling nodes took 6 kohm without harm, because their cmim is far larger than the units behind it. The coarse bank now keeps about 118 kohm on bits 0 and 1 and falls to 10 kohm on bit 6, so each node settles within about 9 ns for 2.4% less amplitude at code 127 and a 4.7 MHz carry step.
 
 ## Bank devices over the oxide limit at ff
-With the bias block feeding the tail and the divider loading the buffer, the 3G band at ff swung up to 1.11 V differential at code 127. A coarse bank's off switch had its nodes at vdd, following about 0.9 of the tank swing, with its gate at vss, so its gate-to-drain voltage reached 1.77 V. An inverted fine unit had its gate at vdd and its channel at vss, and reached 1.71 V. Both exceed the kit's 1.65 V. The fine bank's channel nodes now sit at about vdd/4 from a 3:1 divider, and the coarse bank's gate drivers pull an off gate down to vmid (about vdd/2) instead of vss.
+With the bias block feeding the tail and the divider loading the buffer, the 3G band at ff swung up to 1.11 V differential at code 127. A coarse bank's off switch had its nodes at vdd, following about 0.9 of the tank swing, with its gate at vss, so its gate-to-drain voltage reached 1.77 V. An inverted fine unit had its gate at vdd and its channel at vss, and reached 1.71 V. Both exceed the kit's 1.65 V. The fine bank's channel nodes now sit at about vdd/4 from a 3:1 divider, and the coarse bank's gate drivers pull an off gate down to vmid (about vdd/4) instead of vss.
 
 ## Divider on every coarse switch node cost the small bits their weight
 The first cure for the coarse bank put each switch node on an equal divider, so that an off node sat at vdd/2. Each node then carried two rhigh legs of twice the length, and the kit's rhigh model carries about 90 aF/um² of area and 25 aF/um of edge capacitance. On bits 0 and 1 that was several fF against a few fF of off capacitance, so the small bits lost weight, the carry into code 16 at tt in 4G grew to 14 MHz against a 6.6 MHz mean, and the fine span fell to 3.0 steps. Moving the low level of the off gate instead left the switch nodes and their weights as they were.
+
+## Off gate at vdd/2 turned the MSB off too slowly
+With vmid at vdd/2 the drivers' pull-down devices had their sources at 0.63 V and their gates at 1.26 V at ff, which is about their threshold with the body effect. After a step from code 63 to 127 in 3G at ff, the frequency did not start to move until 13 ns after the step. vmid now sits at vdd/4 and the pull-downs are 1 um wide. The same step then comes within 6.6 MHz (about one coarse step) of its final frequency 7.7 ns after the step and within 1 MHz after 17 ns, where the remaining tail is the switch nodes charging through their bias resistors.
+
+## 4G swing under the bench's minimum at ss
+With the tail at 4 mA in both bands, the 4G band at ss swung 0.18 V differential at code 0, under the 0.2 V that the bench requires before it counts a frequency, so the bench stopped there. The 4G tank has about 0.6 of the 3G band's parallel resistance, and the coil loses Q at 125 C. The core now adds 20 tail fingers (2 mA) in the 4G band only, so the 3G swing, which sets the oxide and collector-base peaks at ff, is unchanged.
