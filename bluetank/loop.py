@@ -1,5 +1,6 @@
 """Closed-loop decks with the logic in d_cosim"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import spice
-from bluetank.loopmeasure import lock_index, mean_power, phase_errors, phase_lock, summary
+from bluetank.loopmeasure import flag_cycle, lock_verdict, mean_power, phase_errors, phase_lock
 from bluetank.measure import crossings
 
 ROOT = spice.ROOT
@@ -34,7 +35,12 @@ class LoopSetup:
     lock_window: int = 0
     reference_delay: float = 2e-9
     reference_jitter: float = 0.0      # rms of white edge jitter, seconds
+    reference_step: float = 0.0        # phase step of the reference, seconds (positive: later)
+    reference_step_cycle: int = 0      # first reference edge that carries the step
     seed: int = 1
+    logic: str = "cosim"               # or "held" and "toggling": codes held, no pll_ctrl
+    hold_after: int = 0                # if set, end the run this many cycles after the trigger rises
+    trigger: str = "v(lock)"
     stop: float = 200e-9
     behaviour: dict = field(default_factory=dict)
 
@@ -45,6 +51,19 @@ class LoopSetup:
     @property
     def oscillator_period(self):
         return 1.0 / (self.ndiv * 125e6)
+
+
+def freeze_netlist(workdir, corner):
+    """Write the corner's header and every block once, and point every later run of this process at them.
+
+    Blocks can change in the working tree while a bench runs, and its runs must share one netlist.
+    Under sign-off the header and netlist are given already.
+    """
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        return
+    header, netlist = spice.context(Path(workdir) / "netlist", corner)
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
 
 def compile_logic(setup, workdir):
@@ -69,7 +88,9 @@ def compile_logic(setup, workdir):
     return image
 
 
-def _logic(image):
+def _logic(setup, image):
+    if setup.logic != "cosim":
+        return _held_codes(setup)
     digital_in = ["clk_d", "early_d"] + [f"{name}_d" for name in reversed(STATE_LINES)]
     outputs = (["en_bias", "en_dco", "band", "sel16", "div_rst_n"]
                + list(reversed(COARSE_LINES)) + list(reversed(FINE_LINES)) + ["lock", "gear1", "gear0"])
@@ -86,11 +107,59 @@ def _logic(image):
     return lines
 
 
+def _held_codes(setup):
+    """Code lines held at the setup's codes; in toggling, two fine units swap on every reference edge."""
+    if setup.logic not in ("held", "toggling"):
+        raise ValueError(f"unknown logic {setup.logic!r}")
+    high = "{vdd}"
+    fine = setup.fine_integer
+    if not 0 <= fine <= 64 or not 0 <= setup.coarse <= 127:
+        raise ValueError(f"held codes coarse {setup.coarse}, fine {fine} lie outside the banks")
+    if setup.logic == "toggling" and not 1 <= fine <= 63:
+        raise ValueError(f"held fine code {fine} leaves no unit to swap")
+    release = setup.reference_delay + 50e-12
+    lines = ["* Codes held, the divider released on the first reference edge",
+             f"vband band 0 {high if setup.band_high else '0'}",
+             f"vsel16 sel16 0 {high if setup.band_high else '0'}",
+             f"vrelease div_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {high})"]
+    lines += [f"vc{k} c{k} 0 {high if setup.coarse >> k & 1 else '0'}" for k in range(7)]
+    swapped = (fine - 1, fine) if setup.logic == "toggling" else ()
+    lines += [f"v{name} {name} 0 {high if k < fine else '0'}" for k, name in enumerate(FINE_LINES)
+              if k not in swapped]
+    lines += ["aclock [ref] [clk_d] threshold",
+              f"astate [{' '.join(STATE_LINES)}] [{' '.join(name + '_d' for name in STATE_LINES)}] threshold",
+              ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12"]
+    if swapped:
+        # Swap one unit for its neighbour on every reference edge, with the logic's 50 ps edges,
+        # so the lines toggle as the modulator's do while the count of units on stays the same
+        width = REFERENCE_PERIOD - 50e-12
+        timing = f"{release:.6e} 50p 50p {width:.6e} {2 * REFERENCE_PERIOD:.6e}"
+        lines += [f"v{FINE_LINES[swapped[0]]} {FINE_LINES[swapped[0]]} 0 pulse({high} 0 {timing})",
+                  f"v{FINE_LINES[swapped[1]]} {FINE_LINES[swapped[1]]} 0 pulse(0 {high} {timing})"]
+    return lines
+
+
+def reference_offsets(setup):
+    """Time error of each rising edge at the detector's ref pin against its ideal edge.
+
+    The three driver inverters turn the source's falling edges into the rising edges that the
+    detector and the logic use, so each offset is the rising edge's draw plus the falling edge's.
+    """
+    generator = np.random.default_rng(setup.seed)
+    cycles = int(np.ceil(setup.stop / REFERENCE_PERIOD)) + 1
+    offsets = np.zeros(cycles)
+    for cycle in range(cycles):
+        offsets[cycle] = generator.normal(0, setup.reference_jitter) + generator.normal(0, setup.reference_jitter)
+        if setup.reference_step and cycle >= setup.reference_step_cycle:
+            offsets[cycle] += setup.reference_step
+    return offsets
+
+
 def reference_source(setup, vdd_expression="{vdd}"):
-    """The reference generator: a plain pulse, or a seeded PWL whose edges carry white jitter."""
+    """The reference generator: a plain pulse, or a seeded PWL whose edges carry white jitter and a phase step."""
     half = REFERENCE_PERIOD / 2
     edge = 100e-12
-    if setup.reference_jitter <= 0:
+    if setup.reference_jitter <= 0 and setup.reference_step == 0:
         return (f"vreference refsource 0 pulse(0 {vdd_expression} {setup.reference_delay:.6e} 100p 100p "
                 f"{half - edge:.6e} {REFERENCE_PERIOD:.6e})")
     generator = np.random.default_rng(setup.seed)
@@ -98,6 +167,8 @@ def reference_source(setup, vdd_expression="{vdd}"):
     points = [(0.0, "0")]
     for cycle in range(cycles):
         rise = setup.reference_delay + cycle * REFERENCE_PERIOD + generator.normal(0, setup.reference_jitter)
+        if setup.reference_step and cycle >= setup.reference_step_cycle:
+            rise += setup.reference_step
         fall = rise + half + generator.normal(0, setup.reference_jitter)
         points += [(rise, "0"), (rise + edge, vdd_expression), (fall, vdd_expression), (fall + edge, "0")]
     body = " ".join(f"{time:.9e} {value}" for time, value in points)
@@ -215,7 +286,7 @@ def needed_blocks(setup):
 SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(early)", "v(div_rst_n)", "i(vdd)", "i(vcc)", "v(gear1)", "v(gear0)"]
 
 
-def deck(setup, image, header, netlist, saved=SAVED):
+def deck(setup, image, header, netlist, saved=SAVED, threshold=0.6):
     step = setup.oscillator_period / 50 if setup.dividers == "transistor" else 20e-12
     lines = [f"blue-tank loop at {setup.corner}, ndiv {setup.ndiv}",
              f".include {header}",
@@ -228,12 +299,33 @@ def deck(setup, image, header, netlist, saved=SAVED):
         lines.append(f".include {ROOT / 'models' / 'behavioural' / 'dco_models.sp'}")
     lines += ["vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}"]
     lines += _reference(setup)
-    lines += _logic(image)
+    lines += _logic(setup, image)
     lines += analog(setup)
+    written = list(saved)
+    if "fine_code" in written:
+        saved = [name for name in saved if name != "fine_code"] + [f"v({name})" for name in FINE_LINES]
     lines += [".options method=trap", f".save {' '.join(saved)}", ".control",
-              "set wr_singlescale", "set wr_vecnames"]
-    lines.append(f"tran {step:.4e} {setup.stop:.4e} 0 {step:.4e}")
-    lines += ["rusage all", f"wrdata waves.txt {' '.join(saved)}", "quit", ".endc", ".end"]
+              "set wr_singlescale", "set wr_vecnames",
+              "* Keep trtol at 7 as in the block decks. With XSPICE devices present ngspice drops it to 1,",
+              "* which cuts the oscillator's steps to 3 to 4 ps and moves its trap warping off the fit's.",
+              "set xtrtol=7"]
+    if setup.hold_after:
+        # End the run a count of cycles after the trigger first rises, or at the stop time
+        hold = setup.hold_after * REFERENCE_PERIOD
+        lines += [f"stop when {setup.trigger} > {threshold:.4f}",
+                  f"tran {step:.4e} {setup.stop:.4e} 0 {step:.4e}",
+                  "let last = time[length(time) - 1]",
+                  f"if last < {setup.stop - step:.6e}",
+                  f"  let finish = last + {hold:.6e}",
+                  "  delete all",
+                  "  stop when time > $&finish",
+                  "  resume",
+                  "end"]
+    else:
+        lines.append(f"tran {step:.4e} {setup.stop:.4e} 0 {step:.4e}")
+    if "fine_code" in written:
+        lines.append("let fine_code = " + " + ".join(f"v({name})" for name in FINE_LINES))
+    lines += ["rusage all", f"wrdata waves.txt {' '.join(written)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -267,39 +359,94 @@ def cpu_figures(log):
     return figures
 
 
+def pause_artefacts(log):
+    """Whether every analysis fault in the log is the one ngspice reports when a stop condition pauses it.
+
+    When a stop on a bridged digital line fires, ngspice 45 reports the pause as an iteration limit and
+    then resumes cleanly. Such a line counts only when a met condition comes just before it, the
+    interruption just after, and the run later met its closing time condition.
+    """
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    faults = [index for index, line in enumerate(lines)
+              if line.startswith("doAnalyses:") and "pause requested" not in line]
+    if not faults:
+        return False
+    for index in faults:
+        if not (0 < index < len(lines) - 1 and "condition met" in lines[index - 1]
+                and lines[index + 1] == "tran simulation interrupted"
+                and "Too many iterations without convergence" in lines[index]):
+            return False
+    closing = [line for line in lines[faults[-1]:] if re.search(r"condition met: stop\s+when time >", line)]
+    other = [line for line in lines if re.search(r"^Error|failed!|singular matrix|Timestep too small", line)]
+    return bool(closing) and not other
+
+
+def run_paused(text, workdir, paused):
+    """Run the loop deck, accepting the pause report of a run that ends on a stop condition."""
+    try:
+        spice.run(text, workdir, "loop")
+    except spice.SimulationError:
+        log = Path(workdir) / "loop.log"
+        if not (paused and log.is_file() and pause_artefacts(log.read_text())
+                and (Path(workdir) / "waves.txt").is_file()):
+            raise
+
+
+HELD_SAVED = ["v(ref)", "v(fb)", "v(early)", "v(div_rst_n)", "i(vdd)", "i(vcc)"]
+
+
 def simulate(setup, workdir, extra_saved=()):
     """Run the loop deck once; return waveforms and CPU figures."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    image = compile_logic(setup, workdir)
+    image = compile_logic(setup, workdir) if setup.logic == "cosim" else None
     header, netlist = spice.context(workdir, setup.corner, needed_blocks(setup))
-    text = deck(setup, image, header, netlist, SAVED + list(extra_saved))
-    spice.run(text, workdir, "loop")
+    saved = SAVED if setup.logic == "cosim" else HELD_SAVED
+    threshold = float(spice.corner(setup.corner)["vdd"]) / 2
+    text = deck(setup, image, header, netlist, saved + list(extra_saved), threshold)
+    run_paused(text, workdir, setup.hold_after > 0)
     log = (workdir / "loop.log").read_text()
     return read_waves(workdir / "waves.txt"), cpu_figures(log)
 
 
-def analyse(waves, setup, vdd, band=10e-12):
-    """Per-cycle phase error at the detector, the lock flag and the phase lock."""
+def sampled(time, value, instants):
+    """A waveform read at the given instants, by linear interpolation."""
+    return np.interp(instants, time, value)
+
+
+def analyse(waves, setup, vdd, band=10e-12, held_cycles=32):
+    """Per-cycle phase error at the detector, the lock flag and the lock verdict."""
     time = waves["time"]
     reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
     feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
     errors = phase_errors(reference, feedback, REFERENCE_PERIOD)
-    lock_rises = crossings(time, waves["v(lock)"], vdd / 2, "rise")
-    lock_falls = crossings(time, waves["v(lock)"], vdd / 2, "fall")
-    lock_at = lock_index(reference, lock_rises[0]) if len(lock_rises) else None
-    figures = summary(errors, lock_at, bool(len(lock_falls)))
-    figures["errors"] = errors
-    figures["reference_edges"] = reference
+    figures = {"errors": errors, "reference_edges": reference}
+
+    # Read the logic's outputs half a cycle after each reference edge, once they have settled
+    middle = np.minimum(reference + REFERENCE_PERIOD / 2, time[-1])
+    if "v(gear1)" in waves:
+        figures["gears"] = (2 * (sampled(time, waves["v(gear1)"], middle) > vdd / 2)
+                            + (sampled(time, waves["v(gear0)"], middle) > vdd / 2)).astype(int)
+    if "fine_code" in waves:
+        figures["fine_codes"] = np.round(sampled(time, waves["fine_code"], middle) / vdd, 2)
+
     # Judge the loop from the divider's release on; fb can move while the divider clears in reset
     releases = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
     if not len(releases):
         raise ValueError("the divider's reset was never released")
     started = np.flatnonzero(np.isfinite(errors) & (reference > releases[0]))
     figures["release_index"] = int(started[0]) if started.size else -1
-    if started.size >= 32:
-        figures["phase"] = phase_lock(errors[started[0]:], band)
-        settled = figures["phase"]["settled_cycle"] + started[0]
+    flag_at = None
+    if "v(lock)" in waves:
+        flag_at = flag_cycle(reference, crossings(time, waves["v(lock)"], vdd / 2, "rise"),
+                             crossings(time, waves["v(lock)"], vdd / 2, "fall"))
+    figures["lock_cycle"] = -1 if flag_at is None else int(flag_at)
+    if started.size >= held_cycles:
+        first = int(started[0])
+        figures["phase"] = phase_lock(errors[first:], band, held_cycles)
+        relative = None if flag_at is None else max(flag_at - first, 0)
+        figures["verdict"] = lock_verdict(figures["phase"], relative, errors.size - first, held_cycles)
+        settled = figures["phase"]["settled_cycle"] + first
         if figures["phase"]["held"]:
             figures["power_w"] = mean_power(
                 time, [(waves["i(vdd)"], vdd), (waves["i(vcc)"], setup_vcc(setup))],

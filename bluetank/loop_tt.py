@@ -3,28 +3,36 @@
 import argparse
 import math
 import os
+import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from bluetank import spice
-from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, simulate
+from bluetank import bbpd, spice
+from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, reference_offsets, simulate
+from bluetank.loopmeasure import agreement_pct, cycle_frequencies, step_pattern, step_response
 from bluetank.measure import crossings, frequency
 
 ROOT = spice.ROOT
 FIT_CODES_SPAN = 8
+FIT_STOP = 12e-9
+FIT_SETTLE = 4e-9
 PHASE_TARGET = 50e-12
 # Release at least this far ahead of the clock edge that the divider must count, and no more
 SAFE_WAIT = (200e-12, 450e-12)
 MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 HELD_CYCLES = 32
-SETTLING_CYCLES = 80
+START_GEAR = 0
+PRESET_OFFSET = 1.5
+LOCK_MARGIN = 32
+LOCK_LIMIT = 200
 CALIBRATION_CYCLES = 10
-SETUP_CYCLES = 8
 LOCK_BAND = 10e-12
 SEED = 1
+FLOOR_CYCLES = 5
+FLOOR_SKIP = 10e-9
 
 # White edge jitter of the reference: the datasheet's -150 dBc/Hz floor over 62.5 MHz.
 # ngspice's devices are silent in transient, so without it the tracking gear walks slowly
@@ -36,58 +44,18 @@ def log(message):
     print(f"loop_tt: {message}", flush=True)
 
 
-def fit_deck(setup, header, netlist, coarse, fine):
-    """The oscillator loaded by its buffer and the divider, at one code, for 30 cycles after start-up."""
-    period = setup.oscillator_period
-    step = period / 50
-    stop = 12e-9
-    deck = [
-        f"blue-tank oscillator fit at {setup.corner}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'blocks' / 'dco.sp'}",
-        "vdd vdd 0 {vdd}",
-        "vcc vcc 0 {vcc}",
-        f"vband band 0 {'{vdd}' if setup.band_high else '0'}",
-        "xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias",
-    ]
-    codes = [f"vc{k} c{k} 0 {'{vdd}' if coarse >> k & 1 else '0'}" for k in range(7)]
-    codes += [f"vf{k} f{k} 0 {'{vdd}' if k < fine else '0'}" for k in range(64)]
-    deck += codes
-    deck += [
-        f"xdco vcc vdd 0 p n ib_dco band vdd {' '.join(f'c{k}' for k in range(7))} "
-        f"{' '.join(f'f{k}' for k in range(64))} dco",
-        "xbuf vcc 0 p n ib_buf ckp ckn dco_buf",
-        "xqdiv vdd 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv",
-        "xwireip ip 0 cparasitic c=200f",
-        "xwirein in 0 cparasitic c=200f",
-        "xwireqp qp 0 cparasitic c=200f",
-        "xwireqn qn 0 cparasitic c=200f",
-        "xpd vdd 0 ib_pd 0 0 early bbpd",
-        ".ic v(p)={vcc+0.05} v(n)={vcc-0.05}",
-        ".options method=trap",
-        ".save v(p) v(n)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        "let vd = v(p) - v(n)",
-        "wrdata tank.txt vd",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(deck) + "\n"
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def oscillator_frequency(setup, workdir, coarse, fine):
-    workdir = Path(workdir)
-    header, netlist = spice.context(workdir, setup.corner)
-    spice.run(fit_deck(setup, header, netlist, coarse, fine), workdir, "fit")
-    data = np.loadtxt(workdir / "tank.txt", skiprows=1)
-    time, value = data[:, 0], data[:, 1]
-    settled = time > 4e-9
-    return frequency(time[settled], value[settled], 0.0)
+    """Oscillator frequency in the loop deck itself with the codes held, so the fit shares the run's steps."""
+    run = replace(setup, logic="held", coarse=coarse, fine_integer=fine, fine_fraction=0, stop=FIT_STOP)
+    waves, _ = simulate(run, workdir, extra_saved=["v(xpll.p)", "v(xpll.n)"])
+    time = waves["time"]
+    settled = time > FIT_SETTLE
+    return frequency(time[settled], waves["v(p)"][settled] - waves["v(n)"][settled], 0.0)
 
 
 def fit(setup, workdir):
@@ -117,10 +85,39 @@ def fit(setup, workdir):
             "frequency_low": low, "frequency_high": high}
 
 
-def presets(setup, fitted):
-    integer = int(math.floor(fitted["fine"]))
-    fraction = int(round((fitted["fine"] - integer) * 4096)) % 4096
+def presets(setup, fitted, offset=0.0):
+    fine = fitted["fine"] + offset
+    integer = int(math.floor(fine))
+    fraction = int(round((fine - integer) * 4096)) % 4096
     return replace(setup, coarse=fitted["coarse"], fine_integer=integer, fine_fraction=fraction)
+
+
+def model_parameters(ndiv, oscillator, detector):
+    """The loop model at this corner, with the run's own 16-cycle windows and no device noise."""
+    from bluetank import corner, model
+    parameters = corner.parameters_of(ndiv, oscillator, detector, {"white": 0.0, "flicker": 0.0})
+    return replace(parameters, dwell=16, lock_window=16)
+
+
+def model_run(parameters, setup, first, cycles, start_error):
+    """The model from the run's start, driven by the run's own reference edges from its first cycle on."""
+    from bluetank import model
+    offsets = reference_offsets(replace(setup, stop=setup.reference_delay + (first + cycles + 1) * REFERENCE_PERIOD))
+    offsets = offsets[first:first + cycles]
+    preset = setup.fine_integer + setup.fine_fraction / 4096
+    return model.simulate(parameters, model.Start(setup.gear, preset, start_error), cycles,
+                          reference=offsets - offsets[0])
+
+
+def first_cycle(waves, vdd):
+    """Index of the reference edge that pairs with the first feedback edge after the divider's release."""
+    time = waves["time"]
+    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
+    if not len(release) or not len(feedback[feedback > release[0]]):
+        raise spice.SimulationError("the calibration run shows no divider release or no feedback edge")
+    return int(np.argmin(np.abs(reference - feedback[feedback > release[0]][0])))
 
 
 def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
@@ -172,6 +169,38 @@ def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
     return best[1], best[2]
 
 
+def floor(setup, fitted, workdir):
+    """Cycle-to-cycle frequency of the oscillator in the loop deck with its codes held, quiet and toggling."""
+    vdd = float(spice.corner(setup.corner)["vdd"])
+    fine = int(round(fitted["fine"]))
+    expected = fitted["frequency_low"] + fitted["fine_gain_hz"] * fine
+    figures = {}
+    for mode in ("held", "toggling"):
+        run = replace(setup, logic=mode, fine_integer=fine, fine_fraction=0,
+                      stop=setup.reference_delay + (FLOOR_CYCLES + 0.5) * REFERENCE_PERIOD + FLOOR_SKIP)
+        log(f"floor: codes held at coarse {run.coarse}, fine {fine}, {mode}")
+        waves, cpu = simulate(run, Path(workdir) / mode, extra_saved=["v(xpll.p)", "v(xpll.n)"])
+        time = waves["time"]
+        steps = step_pattern(time[time > 1e-9], setup.oscillator_period / 50)
+        tank = crossings(time, waves["v(p)"] - waves["v(n)"], 0.0, "rise")
+        reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+        reference = reference[reference > FLOOR_SKIP]
+        units = (cycle_frequencies(tank, reference) - expected) / fitted["fine_gain_hz"]
+        jumps = np.diff(units)
+        name = "quiet" if mode == "held" else "toggling"
+        figures.update({
+            f"floor_{name}_mean_step_ps": steps["mean_step"] * 1e12,
+            f"floor_{name}_full_step_share": steps["full_share"],
+            f"floor_{name}_offset_units": float(np.mean(units)),
+            f"floor_{name}_rms_units": float(np.sqrt(np.mean(jumps ** 2))),
+            f"floor_{name}_peak_units": float(np.max(np.abs(jumps))),
+            f"floor_{name}_cpu_s": cpu["cpu_s"],
+        })
+        log(f"floor: {name}: per-cycle frequency {' '.join(f'{value:+.3f}' for value in units)} fine units "
+            f"from the fit, mean step {steps['mean_step'] * 1e12:.3f} ps")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Whole loop on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -179,15 +208,18 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--replot", help="draw the plot from the main run in this run folder, and run nothing")
+    parser.add_argument("--floor", action="store_true",
+                        help="fit, then measure the oscillator's numerical frequency floor in the loop deck, and stop")
     args = parser.parse_args(argv)
     if args.replot:
         return replot(Path(args.replot), args)
     workdir = Path(args.workdir or ROOT / "build" / "loop_tt" / f"{args.corner}_{args.ndiv}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(spice.corner(args.corner)["vdd"])
-    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=1, dwell=0, lock_window=0,
+    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=0, lock_window=0,
                      reference_jitter=REFERENCE_JITTER, seed=SEED)
     log(f"corner {args.corner}, ndiv {args.ndiv}, run folder {workdir}")
+    freeze_netlist(workdir, args.corner)
 
     # Fit the codes at this corner
     fitted = fit(base, workdir / "fit")
@@ -195,6 +227,10 @@ def main(argv=None):
     print(f"fit_coarse = {fitted['coarse']}")
     print(f"fit_fine = {fitted['fine']:.4f}")
     print(f"fine_gain_khz = {fitted['fine_gain_hz'] / 1e3:.2f}")
+    if args.floor:
+        for key, value in floor(setup, fitted, workdir / "floor").items():
+            print(f"{key} = {value:.4f}")
+        return 0
 
     # Calibrate the start phase and the CPU time a step on a short run of the same deck
     calibration = replace(setup, stop=setup.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
@@ -203,29 +239,61 @@ def main(argv=None):
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
     shift, start_error = reference_shift(waves, vdd, args.ndiv // 2)
+    first = first_cycle(waves, vdd)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
 
-    # Run a fixed count of cycles: settling, then the held cycles
+    # Preset the integrator short of the fit by what the acquisition gear adds while it pulls in.
+    # The oscillator runs at the reset codes until the release, so the calibration still holds.
+    offset = -math.copysign(PRESET_OFFSET, start_error)
     delay = setup.reference_delay + shift
-    cycles = SETUP_CYCLES + SETTLING_CYCLES + HELD_CYCLES
-    run = replace(setup, reference_delay=delay, stop=delay + cycles * REFERENCE_PERIOD)
-    log(f"main run: {cycles} reference cycles, about {cycles / CALIBRATION_CYCLES * cpu['cpu_s'] / 60:.0f} minutes")
+    setup = replace(presets(base, fitted, offset), reference_delay=delay)
+    log(f"start: gear {START_GEAR}, integrator {offset:+.1f} units from the fit, 16-cycle windows")
+
+    # Size the run from the model's lock cycle for the same start and reference edges
+    detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
+    log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
+    oscillator = {"coarse": fitted["coarse"], "frequency_hz": fitted["frequency_low"],
+                  "fine_gain_hz": fitted["fine_gain_hz"], "coarse_step_hz": fitted["coarse_gain_hz"]}
+    parameters = model_parameters(args.ndiv, oscillator, detector)
+    predicted = model_run(parameters, setup, first, LOCK_LIMIT, start_error)["lock_cycle"]
+    print(f"model_lock_cycle = {predicted}")
+    allowed = LOCK_LIMIT if predicted < 0 else min(predicted + LOCK_MARGIN, LOCK_LIMIT)
+
+    # Run until the lock flag has been up for the held cycles, or to the count the model allows
+    cycles = first + allowed + HELD_CYCLES
+    run = replace(setup, stop=delay + cycles * REFERENCE_PERIOD, hold_after=HELD_CYCLES, trigger="v(lock)")
+    log(f"main run: up to {cycles} reference cycles, about {cycles / CALIBRATION_CYCLES * cpu['cpu_s'] / 60:.0f} "
+        f"minutes, ending {HELD_CYCLES} cycles after the lock flag rises")
     waves, cpu = simulate(run, workdir / "main")
-    print(f"cpu_s = {cpu['cpu_s']:.0f}")
-    figures = analyse(waves, run, vdd, LOCK_BAND)
+    print(f"main_cpu_s = {cpu['cpu_s']:.0f}")
+    figures = analyse(waves, run, vdd, LOCK_BAND, HELD_CYCLES)
     if "phase" not in figures:
         raise spice.SimulationError("the main run has fewer than 32 cycles with a feedback edge")
-    phase = figures["phase"]
+    phase, verdict = figures["phase"], figures["verdict"]
     log(f"phase error {phase['start_error'] * 1e12:.1f} ps at the start, within {LOCK_BAND * 1e12:.0f} ps of "
         f"{phase['mean_error'] * 1e12:.1f} ps from cycle {phase['settled_cycle']} on, for {phase['settled_cycles']} cycles")
-    log(f"lock flag at cycle {figures['lock_cycle']} (-1: not within the run)")
-    print(f"lock_cycle = {phase['settled_cycle']}")
-    print(f"held_cycles = {phase['settled_cycles']}")
-    print(f"lock_flag_cycle = {figures['lock_cycle']}")
-    print(f"locked = {phase['held']}")
+    if verdict["flag_cycle"] < 0:
+        log("lock flag not up at the end of the run")
+    else:
+        log(f"lock flag up from cycle {verdict['flag_cycle']} to the end, {verdict['flag_cycles']} cycles")
+    print(f"lock_cycle = {verdict['flag_cycle']}")
+    print(f"held_cycles = {verdict['flag_cycles']}")
+    print(f"settled_cycle = {phase['settled_cycle']}")
+    print(f"settled_cycles = {phase['settled_cycles']}")
+    print(f"locked = {verdict['locked']}")
     if phase["held"]:
         print(f"mean_error_ps = {phase['mean_error'] * 1e12:.3f}")
         print(f"power_mw = {figures['power_w'] * 1e3:.3f}")
+
+    # Compare the model with the run on its phase step
+    errors = figures["errors"][figures["release_index"]:]
+    modelled = model_run(parameters, run, first, errors.size, float(errors[0]))["error"]
+    measured, predicted_step = step_response(errors), step_response(modelled)
+    log(f"model: crossing after {predicted_step['crossing_cycles']:.2f} cycles against "
+        f"{measured['crossing_cycles']:.2f}, slew {predicted_step['slew'] * 1e12:+.3f} against "
+        f"{measured['slew'] * 1e12:+.3f} ps a cycle")
+    print(f"model_error_pct = {agreement_pct(measured, predicted_step):.2f}")
+    print(f"cpu_s = {child_cpu():.0f}")
     if args.plot:
         from bluetank.plots import lock_transient
         lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
@@ -241,9 +309,10 @@ def replot(folder, args):
         raise ValueError("--replot needs --plot")
     vdd = float(spice.corner(args.corner)["vdd"])
     setup = LoopSetup(corner=args.corner, ndiv=args.ndiv)
-    figures = analyse(read_waves(folder / "main" / "waves.txt"), setup, vdd, LOCK_BAND)
-    phase = figures["phase"]
-    log(f"replotted {folder}: locked {phase['held']}, settled from cycle {phase['settled_cycle']}")
+    figures = analyse(read_waves(folder / "main" / "waves.txt"), setup, vdd, LOCK_BAND, HELD_CYCLES)
+    phase, verdict = figures["phase"], figures["verdict"]
+    log(f"replotted {folder}: locked {verdict['locked']}, settled from cycle {phase['settled_cycle']}, "
+        f"lock flag from cycle {verdict['flag_cycle']}")
     lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
     return 0
 

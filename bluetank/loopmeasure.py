@@ -45,27 +45,6 @@ def lock_index(reference_edges, lock_rise_time):
     return int(later[0]) if later.size else None
 
 
-def summary(errors, lock_at, lock_fell, held_cycles=32, mean_cycles=16, bound=25e-12):
-    """Lock cycle, held cycles, the mean of the last cycles and whether the loop held.
-
-    The loop holds when the lock flag rose and never fell, at least held_cycles reference
-    cycles followed it, each of them paired with exactly one feedback edge, and the error
-    stayed within the bound.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size == 0:
-        raise ValueError("no phase error")
-    if lock_at is None:
-        return {"lock_cycle": -1, "held_cycles": 0, "mean_error": float("nan"), "held": 0}
-    after = errors[lock_at:]
-    held_count = after.size
-    clean = bool(np.all(np.isfinite(after))) and bool(np.all(np.abs(after) <= bound))
-    held = int(held_count >= held_cycles and clean and not lock_fell)
-    tail = errors[-mean_cycles:]
-    mean = float(np.mean(tail)) if np.all(np.isfinite(tail)) and errors.size >= mean_cycles else float("nan")
-    return {"lock_cycle": int(lock_at), "held_cycles": int(held_count), "mean_error": mean, "held": held}
-
-
 def phase_lock(errors, band=10e-12, held_cycles=32, mean_cycles=16):
     """Phase lock from the detector-input error alone.
 
@@ -114,3 +93,133 @@ def mean_power(time, currents_and_volts, start, stop):
         drawn = -current[inside] * volts
         total += np.trapezoid(drawn, time[inside]) / (time[inside][-1] - time[inside][0])
     return total
+
+
+def flag_cycle(reference_edges, rises, falls):
+    """First reference edge from which the lock flag stayed up to the end of the run, or None."""
+    reference = _checked(reference_edges, "reference edges")
+    rises = _checked(rises, "lock flag rises")
+    falls = _checked(falls, "lock flag falls")
+    if rises.size == 0:
+        return None
+    if falls.size and falls[-1] > rises[-1]:
+        return None
+    return lock_index(reference, float(rises[-1]))
+
+
+def lock_verdict(phase, flag_at, cycles, held_cycles=32):
+    """Locked when the phase settled and held, and the lock flag stayed up for the held cycles to the end."""
+    if flag_at is not None and not 0 <= flag_at <= cycles:
+        raise ValueError(f"lock flag cycle {flag_at} lies outside the {cycles} cycles of the run")
+    flag_cycles = cycles - flag_at if flag_at is not None else 0
+    locked = int(bool(phase["held"]) and flag_at is not None and flag_cycles >= held_cycles)
+    return {"locked": locked, "flag_cycle": -1 if flag_at is None else int(flag_at), "flag_cycles": int(flag_cycles)}
+
+
+def cycle_frequencies(tank_edges, reference_edges):
+    """Mean oscillator frequency over each reference cycle, from the interpolated count of tank cycles."""
+    tank = _checked(tank_edges, "tank edges")
+    reference = _checked(reference_edges, "reference edges")
+    if reference.size < 2:
+        raise ValueError("fewer than two reference edges")
+    if tank.size < 2 or reference[0] < tank[0] or reference[-1] > tank[-1]:
+        raise ValueError("the tank edges do not cover the reference cycles")
+    phase = np.interp(reference, tank, np.arange(tank.size, dtype=float))
+    return np.diff(phase) / np.diff(reference)
+
+
+def count_check(reference_edges, feedback_edges, tank_edges, ndiv):
+    """Whether the oscillator made exactly ndiv cycles in every reference cycle of the window.
+
+    Every reference edge must pair with exactly one feedback edge, and every feedback period
+    must hold exactly ndiv tank cycles. Together they give ndiv tank cycles a reference cycle.
+    """
+    if ndiv not in (24, 32):
+        raise ValueError(f"ndiv must be 32 or 24, not {ndiv!r}")
+    reference = _checked(reference_edges, "reference edges")
+    feedback = _checked(feedback_edges, "feedback edges")
+    tank = _checked(tank_edges, "tank edges")
+    if reference.size < 2:
+        raise ValueError("fewer than two reference edges")
+    period = float(np.median(np.diff(reference)))
+    errors = phase_errors(reference, feedback, period)
+    paired = bool(np.all(np.isfinite(errors)))
+    inside = feedback[(feedback >= reference[0] - period / 2) & (feedback < reference[-1] + period / 2)]
+    counts = [int(np.count_nonzero((tank >= start) & (tank < stop))) for start, stop in zip(inside[:-1], inside[1:])]
+    ok = paired and inside.size == reference.size and len(counts) > 0 and all(count == ndiv for count in counts)
+    return {"ok": int(ok), "errors": errors, "tank_counts": counts,
+            "feedback_edges": int(inside.size), "reference_edges": int(reference.size)}
+
+
+def sign_check(errors, fine_codes, fine_gain, smallest=5e-12):
+    """Whether the fine code moved to reduce the phase error that the window started with.
+
+    errors and fine_codes hold one value a reference cycle from the start of the window. A late
+    feedback edge (positive error) needs a higher frequency, so the fine code must move in the
+    direction of the fine gain's sign, and the error must end smaller than it started.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(fine_codes, dtype=float)
+    if errors.ndim != 1 or codes.shape != errors.shape or errors.size < 3:
+        raise ValueError("the sign check needs at least three cycles of errors and fine codes")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("the sign check holds a cycle with no feedback edge or no fine code")
+    if fine_gain == 0 or not math.isfinite(fine_gain):
+        raise ValueError("the fine gain must be finite and not zero")
+    start = float(errors[0])
+    if abs(start) < smallest:
+        raise ValueError(f"start error {start * 1e12:.1f} ps is too small to show a sign")
+    motion = float(codes[-1] - codes[0])
+    wanted = math.copysign(1.0, start) * math.copysign(1.0, fine_gain)
+    reduced = abs(float(errors[-1])) < abs(start)
+    ok = motion != 0 and math.copysign(1.0, motion) == wanted and reduced
+    return {"ok": int(ok), "start_error": start, "end_error": float(errors[-1]), "fine_motion": motion}
+
+
+def step_response(errors):
+    """Cycles from the phase step to the first zero crossing of the error, and the mean slew before it.
+
+    errors starts at the first cycle after the step. The crossing is interpolated between the last
+    cycle on the starting side and the first on the other, and the slew is the mean change a cycle
+    over the cycles before the crossing.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3:
+        raise ValueError("the step response needs at least three cycles")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the step response holds a cycle with no feedback edge")
+    start = errors[0]
+    if start == 0:
+        raise ValueError("the step starts at zero error")
+    other = np.flatnonzero(np.sign(errors) != np.sign(start))
+    if other.size == 0:
+        raise ValueError("the error never crosses zero")
+    after = int(other[0])
+    before = after - 1
+    crossing = before + errors[before] / (errors[before] - errors[after])
+    slew = (errors[before] - start) / before if before > 0 else (errors[after] - start)
+    return {"crossing_cycles": float(crossing), "slew": float(slew)}
+
+
+def agreement_pct(measured, modelled):
+    """The larger relative error of the model's crossing time and slew against the measured ones, in percent."""
+    worst = 0.0
+    for key in ("crossing_cycles", "slew"):
+        reference = measured[key]
+        if reference == 0 or not math.isfinite(reference) or not math.isfinite(modelled[key]):
+            raise ValueError(f"{key} cannot be compared")
+        worst = max(worst, abs(modelled[key] - reference) / abs(reference))
+    return 100.0 * worst
+
+
+def step_pattern(time, largest):
+    """Mean time step and the share of steps within 1% of the largest allowed step."""
+    time = _checked(time, "time")
+    if time.size < 2:
+        raise ValueError("fewer than two time points")
+    if not largest > 0:
+        raise ValueError("the largest step must be positive")
+    steps = np.diff(time)
+    if np.any(steps > largest * 1.01):
+        raise ValueError(f"a step of {steps.max() * 1e12:.2f} ps exceeds the largest allowed step")
+    return {"mean_step": float(steps.mean()), "full_share": float(np.mean(steps >= largest * 0.99))}

@@ -1,8 +1,11 @@
 """Start-phase calibration of the whole-loop run"""
 
+import re
+
 import numpy as np
 import pytest
 
+from bluetank.loop import HELD_SAVED, LoopSetup, analyse, deck, pause_artefacts
 from bluetank.loop_tt import reference_shift
 
 PERIOD = 8e-9
@@ -73,3 +76,110 @@ def test_edge_inside_the_setup_time_is_not_taken_as_counted():
     wait = (first - release - shift) % CLOCK
     assert wait >= 200e-12 - 1e-15
     assert abs(abs(error) - 50e-12) < 5e-12
+
+
+def held_deck(logic, fine=37):
+    setup = LoopSetup(logic=logic, coarse=71, fine_integer=fine, stop=50e-9)
+    return deck(setup, None, "header.spice", "cells.spice", HELD_SAVED)
+
+
+def test_loop_deck_keeps_the_block_decks_truncation_tolerance():
+    # ngspice drops trtol to 1 with XSPICE devices present; the deck must set it back before tran
+    text = deck(LoopSetup(), "loop.vvp", "header.spice", "cells.spice")
+    lines = text.splitlines()
+    assert lines.index("set xtrtol=7") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in held_deck("held")
+
+
+def test_held_deck_holds_the_codes_without_the_logic():
+    text = held_deck("held")
+    assert "d_cosim" not in text
+    highs = [line for line in text.splitlines() if line.startswith("vf") and line.endswith("{vdd}")]
+    assert len(highs) == 37
+    coarse = {line.split()[0]: line.split()[3] for line in text.splitlines() if re.match(r"vc\d ", line)}
+    assert [coarse[f"vc{bit}"] != "0" for bit in range(7)] == [bool(71 >> bit & 1) for bit in range(7)]
+
+
+def test_toggling_deck_swaps_two_units_in_antiphase():
+    text = held_deck("toggling")
+    pulses = {line.split()[1]: line for line in text.splitlines() if "pulse(" in line and line.startswith("vf")}
+    assert set(pulses) == {"f36", "f37"}
+    assert "pulse({vdd} 0" in pulses["f36"] and "pulse(0 {vdd}" in pulses["f37"]
+    statics = [line for line in text.splitlines() if re.match(r"vf\d+ f\d+ 0 \{vdd\}$", line)]
+    assert len(statics) == 36
+
+
+def test_toggling_needs_a_unit_on_each_side():
+    with pytest.raises(ValueError):
+        held_deck("toggling", fine=0)
+    with pytest.raises(ValueError):
+        held_deck("held", fine=65)
+
+
+def test_run_ends_a_count_of_cycles_after_the_trigger():
+    setup = LoopSetup(stop=1e-6, hold_after=32, trigger="v(lock)")
+    text = deck(setup, "loop.vvp", "header.spice", "cells.spice", threshold=0.6)
+    assert "stop when v(lock) > 0.6000" in text
+    assert f"let finish = last + {32 * 8e-9:.6e}" in text
+    assert "resume" in text
+    assert "resume" not in deck(LoopSetup(), "loop.vvp", "header.spice", "cells.spice")
+
+
+PAUSED_LOG = """
+10: condition met: stop  when v(lock) > 0.6
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+11: condition met: stop  when time > 2.23822e-06
+doAnalyses: pause requested
+"""
+
+
+def test_pause_report_is_told_from_a_real_fault():
+    assert pause_artefacts(PAUSED_LOG)
+    # a fault with no stop before it, or a run that never met its closing time, is a fault
+    assert not pause_artefacts(PAUSED_LOG.replace("10: condition met: stop  when v(lock) > 0.6\n", ""))
+    assert not pause_artefacts(PAUSED_LOG.split("11:")[0])
+    assert not pause_artefacts(PAUSED_LOG + "Error: timestep too small\n")
+    assert not pause_artefacts("doAnalyses: pause requested\n")
+
+
+def lock_waves(flag_rise, flag_fall=None, cycles=80, start=50e-12, settle=30):
+    """A run whose phase error ramps from its start to +2 ps and whose lock flag rises at a given cycle."""
+    step = 10e-12
+    time = np.arange(0, (cycles + 1.5) * PERIOD, step)
+    reference = 2e-9 + np.arange(cycles + 1) * PERIOD
+    errors = np.concatenate([np.linspace(start, 2e-12, settle), np.full(cycles + 1 - settle, 2e-12)])
+    half = PERIOD / 2
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for edge, error in zip(reference, errors):
+        ref[(time >= edge) & (time < edge + half)] = 1.2
+        fb[(time >= edge + error) & (time < edge + error + half)] = 1.2
+    lock = np.zeros_like(time)
+    if flag_rise is not None:
+        lock[time >= reference[flag_rise] + 1e-9] = 1.2
+        if flag_fall is not None:
+            lock[time >= reference[flag_fall] + 1e-9] = 0.0
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(lock)": lock,
+            "v(div_rst_n)": np.where(time > 1e-9, 1.2, 0.0), "v(gear1)": np.zeros_like(time),
+            "v(gear0)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -10e-3),
+            "i(vcc)": np.full_like(time, -4e-3)}
+
+
+def test_locked_needs_the_flag_up_to_the_end():
+    setup = LoopSetup()
+    figures = analyse(lock_waves(40), setup, 1.2, 10e-12, 32)
+    assert figures["phase"]["held"] == 1
+    assert figures["verdict"] == {"locked": 1, "flag_cycle": 41, "flag_cycles": 40}
+    assert set(figures["gears"]) == {1}
+    print("the same run with the flag falling again, rising too late or never rising")
+    assert analyse(lock_waves(40, flag_fall=70), setup, 1.2, 10e-12, 32)["verdict"]["locked"] == 0
+    assert analyse(lock_waves(60), setup, 1.2, 10e-12, 32)["verdict"]["locked"] == 0
+    assert analyse(lock_waves(None), setup, 1.2, 10e-12, 32)["verdict"]["locked"] == 0
+
+
+def test_locked_needs_the_phase_pulled_in():
+    # the flag is up, but the error started inside the lock band, so nothing shows the loop at work
+    figures = analyse(lock_waves(20, start=4e-12), LoopSetup(), 1.2, 10e-12, 32)
+    assert figures["verdict"]["locked"] == 0

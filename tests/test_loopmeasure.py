@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from bluetank.loop import LoopSetup, reference_source
-from bluetank.loopmeasure import lock_index, mean_power, phase_errors, phase_lock, summary
+from bluetank.loopmeasure import (agreement_pct, count_check, cycle_frequencies, flag_cycle, lock_index,
+                                  lock_verdict, mean_power, phase_errors, phase_lock, sign_check, step_pattern,
+                                  step_response)
 
 PERIOD = 8e-9
 
@@ -52,31 +54,6 @@ def test_lock_index_picks_first_edge_after_flag():
     assert lock_index(edges(10), 3 * PERIOD) == 3
     assert lock_index(edges(10), 20 * PERIOD) is None
     assert lock_index(edges(10), None) is None
-
-
-def test_summary_held_and_mean():
-    errors = np.concatenate([np.linspace(50e-12, 0, 20), np.full(40, 2e-12)])
-    result = summary(errors, 20, False)
-    assert result["held"] == 1
-    assert result["held_cycles"] == 40
-    assert result["mean_error"] == pytest.approx(2e-12)
-
-
-def test_summary_not_held_when_short_fallen_or_slipped():
-    errors = np.full(50, 1e-12)
-    assert summary(errors, 30, False)["held"] == 0
-    assert summary(errors, 10, True)["held"] == 0
-    slipped = errors.copy()
-    slipped[40] = np.nan
-    assert summary(slipped, 10, False)["held"] == 0
-    wide = errors.copy()
-    wide[45] = 40e-12
-    assert summary(wide, 10, False)["held"] == 0
-
-
-def test_summary_without_lock():
-    result = summary(np.zeros(10), None, False)
-    assert result["held"] == 0 and result["lock_cycle"] == -1
 
 
 def test_mean_power_known_answer():
@@ -154,3 +131,186 @@ def test_phase_lock_sign_of_mean():
 def test_phase_lock_garbled_input_fails(bad):
     with pytest.raises(ValueError):
         phase_lock(bad)
+
+
+def test_flag_cycle_from_the_last_rise_that_holds():
+    reference = edges(20)
+    print("flag rises at 3.5 periods and stays up")
+    assert flag_cycle(reference, [3.5 * PERIOD], []) == 4
+    assert flag_cycle(reference, [], []) is None
+    assert flag_cycle(reference, [3.5 * PERIOD], [6.2 * PERIOD]) is None
+    assert flag_cycle(reference, [3.5 * PERIOD, 9.1 * PERIOD], [6.2 * PERIOD]) == 10
+
+
+def test_flag_cycle_garbled_fails():
+    with pytest.raises(ValueError):
+        flag_cycle(edges(20), [5 * PERIOD, 2 * PERIOD], [])
+    with pytest.raises(ValueError):
+        flag_cycle(edges(20), [np.nan], [])
+
+
+def test_lock_verdict_needs_phase_and_flag():
+    held = {"held": 1}
+    assert lock_verdict(held, 60, 100) == {"locked": 1, "flag_cycle": 60, "flag_cycles": 40}
+    assert lock_verdict(held, 80, 100)["locked"] == 0
+    assert lock_verdict({"held": 0}, 10, 100)["locked"] == 0
+    assert lock_verdict(held, None, 100) == {"locked": 0, "flag_cycle": -1, "flag_cycles": 0}
+    with pytest.raises(ValueError):
+        lock_verdict(held, 120, 100)
+
+
+def tank(frequency, stop=100e-9, start=0.1e-9):
+    return np.arange(start, stop, 1 / frequency)
+
+
+def test_cycle_frequencies_known_answer():
+    values = cycle_frequencies(tank(4.0e9), edges(10, 1e-9))
+    assert np.allclose(values, 4.0e9, rtol=1e-9)
+    halved = cycle_frequencies(tank(2.0e9), edges(10, 1e-9))
+    assert np.allclose(halved, 2.0e9, rtol=1e-9)
+
+
+def test_cycle_frequencies_sees_a_step_in_its_own_cycle():
+    slow = np.arange(0.1e-9, 33e-9, 1 / 4.0e9)
+    fast = np.arange(slow[-1], 100e-9, 1 / 4.002e9)[1:]
+    values = cycle_frequencies(np.concatenate([slow, fast]), edges(10, 1e-9))
+    assert values[0] == pytest.approx(4.0e9, rel=1e-9)
+    assert values[-1] == pytest.approx(4.002e9, rel=1e-9)
+
+
+def test_cycle_frequencies_refuses_uncovered_cycles():
+    with pytest.raises(ValueError):
+        cycle_frequencies(tank(4.0e9, stop=40e-9), edges(10, 1e-9))
+    with pytest.raises(ValueError):
+        cycle_frequencies(tank(4.0e9), [1e-9])
+
+
+def locked_edges(ndiv, cycles=10, lag=3e-12, extra=None):
+    """Tank edges at ndiv times 125 MHz and feedback edges on every ndiv-th tank edge."""
+    period = PERIOD / ndiv
+    tank_edges = 0.2e-9 + np.arange(ndiv * (cycles + 2)) * period
+    feedback = tank_edges[::ndiv] + lag
+    if extra is not None:
+        tank_edges = np.sort(np.append(tank_edges, extra))
+    reference = feedback[1:cycles + 1] - lag - 5e-12
+    return reference, feedback, tank_edges
+
+
+@pytest.mark.parametrize("ndiv", [32, 24])
+def test_count_check_known_answer(ndiv):
+    reference, feedback, tank_edges = locked_edges(ndiv)
+    result = count_check(reference, feedback, tank_edges, ndiv)
+    assert result["ok"] == 1
+    assert set(result["tank_counts"]) == {ndiv}
+
+
+def test_count_check_refuses_the_other_ratio_and_an_extra_cycle():
+    reference, feedback, tank_edges = locked_edges(32)
+    assert count_check(reference, feedback, tank_edges, 24)["ok"] == 0
+    reference, feedback, tank_edges = locked_edges(32, extra=[3 * PERIOD + 1e-9])
+    assert count_check(reference, feedback, tank_edges, 32)["ok"] == 0
+
+
+def test_count_check_refuses_a_missing_feedback_edge():
+    reference, feedback, tank_edges = locked_edges(32)
+    assert count_check(reference, np.delete(feedback, 5), tank_edges, 32)["ok"] == 0
+
+
+def test_count_check_garbled_fails():
+    reference, feedback, tank_edges = locked_edges(32)
+    with pytest.raises(ValueError):
+        count_check(reference, feedback, tank_edges, 16)
+    with pytest.raises(ValueError):
+        count_check(reference, feedback[::-1], tank_edges, 32)
+
+
+def test_sign_check_known_answers():
+    falling = np.array([20, 18, 16, 14, 12]) * 1e-12
+    print("late start, code rising with a positive gain")
+    assert sign_check(falling, [30, 32, 34, 35, 36], 5e5)["ok"] == 1
+    assert sign_check(falling, [30, 28, 26, 25, 24], 5e5)["ok"] == 0
+    assert sign_check(falling, [30, 28, 26, 25, 24], -5e5)["ok"] == 1
+    assert sign_check(-falling, [30, 28, 26, 25, 24], 5e5)["ok"] == 1
+    assert sign_check(-falling, [30, 32, 34, 35, 36], 5e5)["ok"] == 0
+
+
+def test_sign_check_needs_motion_and_a_smaller_error():
+    falling = np.array([20, 18, 16, 14, 12]) * 1e-12
+    assert sign_check(falling, [30, 30, 30, 30, 30], 5e5)["ok"] == 0
+    assert sign_check(falling[::-1], [30, 32, 34, 35, 36], 5e5)["ok"] == 0
+
+
+def test_sign_check_garbled_fails():
+    with pytest.raises(ValueError):
+        sign_check([20e-12, np.nan, 10e-12], [30, 31, 32], 5e5)
+    with pytest.raises(ValueError):
+        sign_check([20e-12, 18e-12], [30, 31], 5e5)
+    with pytest.raises(ValueError):
+        sign_check([1e-12, 0.5e-12, 0.2e-12], [30, 31, 32], 5e5)
+    with pytest.raises(ValueError):
+        sign_check([20e-12, 18e-12, 16e-12], [30, 31, 32], 0.0)
+
+
+def test_step_response_known_answer():
+    ramp = 50e-12 - 2e-12 * np.arange(40)
+    result = step_response(ramp)
+    assert result["crossing_cycles"] == pytest.approx(25.0)
+    assert result["slew"] == pytest.approx(-2e-12)
+    fast = step_response(50e-12 - 4e-12 * np.arange(40))
+    assert fast["crossing_cycles"] == pytest.approx(12.5)
+    assert fast["slew"] == pytest.approx(-4e-12)
+
+
+def test_step_response_from_below():
+    result = step_response(-30e-12 + 3e-12 * np.arange(20))
+    assert result["crossing_cycles"] == pytest.approx(10.0)
+    assert result["slew"] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("bad", [np.full(20, 10e-12), np.array([5e-12, np.nan, -5e-12]), np.zeros(20), [1e-12]])
+def test_step_response_garbled_fails(bad):
+    with pytest.raises(ValueError):
+        step_response(bad)
+
+
+def test_agreement_takes_the_larger_error_in_both_orders():
+    measured = {"crossing_cycles": 20.0, "slew": -2e-12}
+    assert agreement_pct(measured, {"crossing_cycles": 22.0, "slew": -2.1e-12}) == pytest.approx(10.0)
+    assert agreement_pct(measured, {"crossing_cycles": 21.0, "slew": -2.5e-12}) == pytest.approx(25.0)
+    assert agreement_pct(measured, {"crossing_cycles": 10.0, "slew": -2e-12}) == pytest.approx(50.0)
+
+
+def test_agreement_garbled_fails():
+    with pytest.raises(ValueError):
+        agreement_pct({"crossing_cycles": 0.0, "slew": -2e-12}, {"crossing_cycles": 1.0, "slew": -2e-12})
+    with pytest.raises(ValueError):
+        agreement_pct({"crossing_cycles": 20.0, "slew": -2e-12}, {"crossing_cycles": np.nan, "slew": -2e-12})
+
+
+def test_step_pattern_known_answer():
+    uniform = np.arange(0, 1e-9, 5e-12)
+    assert step_pattern(uniform, 5e-12)["full_share"] == pytest.approx(1.0)
+    assert step_pattern(uniform, 5e-12)["mean_step"] == pytest.approx(5e-12)
+    cut = np.concatenate([np.arange(0, 0.5e-9, 5e-12), 0.5e-9 + np.arange(1, 101) * 2.5e-12])
+    result = step_pattern(cut, 5e-12)
+    assert result["full_share"] == pytest.approx(100 / 200, abs=0.01)
+
+
+def test_step_pattern_refuses_a_step_over_the_limit():
+    with pytest.raises(ValueError):
+        step_pattern(np.arange(0, 1e-9, 10e-12), 5e-12)
+    with pytest.raises(ValueError):
+        step_pattern([0.0], 5e-12)
+
+
+def test_reference_offsets_follow_the_edges_that_reach_the_detector():
+    # The driver's three inverters turn the source's falling edges into the detector's rising edges
+    from bluetank.loop import reference_offsets
+    setup = LoopSetup(reference_jitter=0.45e-12, seed=3, stop=100 * PERIOD, reference_step=20e-12,
+                      reference_step_cycle=40)
+    values = reference_source(setup, "1.2").split("pwl(")[1].rstrip(")").split()
+    falls = np.array([float(value) for value in values[0::2]])[3::4]
+    ideal = setup.reference_delay + PERIOD / 2 + np.arange(falls.size) * PERIOD
+    offsets = reference_offsets(setup)[:falls.size]
+    assert np.allclose(falls - ideal, offsets, rtol=0, atol=2e-16)
+    assert np.mean(offsets[40:]) - np.mean(offsets[:40]) == pytest.approx(20e-12, abs=0.5e-12)

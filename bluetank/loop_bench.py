@@ -1,0 +1,192 @@
+"""Corner loop bench"""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+
+from bluetank import bbpd, corner, dco, spice
+from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate
+from bluetank.loop_tt import REFERENCE_JITTER, SEED, first_cycle, model_parameters, model_run, reference_shift
+from bluetank.loopmeasure import agreement_pct, count_check, sign_check, step_response
+from bluetank.measure import crossings
+
+ROOT = spice.ROOT
+SETTLING_LIMIT = 375
+HELD_CYCLES = 32
+SETUP_CYCLES = 9
+SETTLING_START = 50e-12
+LOCK_BAND = 10e-12
+TRANSISTOR_CYCLES = 10
+CALIBRATION_CYCLES = 10
+SIGN_OFFSET = 20e-12
+SIGN_STEP_CYCLE = 5
+
+# The divider model leaves reset when div_rst_n passes mid-supply: 1 ps in each bridge and half
+# of the 50 ps ramp after the reference edge that the logic acts on.
+RELEASE_DELAY = 27e-12
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def preset_codes(setup, fitted):
+    integer = int(math.floor(fitted["needed"]))
+    fraction = int(round((fitted["needed"] - integer) * 4096)) % 4096
+    return replace(setup, coarse=fitted["coarse"], fine_integer=integer, fine_fraction=fraction)
+
+
+def behaviour(fitted, ndiv):
+    """Parameters of the behavioural oscillator and dividers from the fit, at the preset coarse code."""
+    middle = fitted["frequency_hz"] + 32 * fitted["fine_gain_hz"]
+    if ndiv == 32:
+        return {"f4g": f"{middle:.6e}", "kf4": f"{fitted['fine_gain_hz']:.6e}", "cref": fitted["coarse"]}
+    return {"f3g": f"{middle:.6e}", "kf3": f"{fitted['fine_gain_hz']:.6e}", "cref": fitted["coarse"]}
+
+
+def settling(base, fitted, workdir, vdd):
+    """Transistor detector and logic on the fitted behavioural oscillator, from a 50 ps start, to lock."""
+    # Hold the divider model's phase so its first edge after release lands near the start error
+    start = -0.5 - (SETTLING_START - RELEASE_DELAY) / REFERENCE_PERIOD
+    parameters = behaviour(fitted, base.ndiv)
+    parameters["start"] = f"{start:.6f}"
+    cycles = SETUP_CYCLES + SETTLING_LIMIT + HELD_CYCLES
+    setup = replace(base, oscillator="behavioural", dividers="behavioural", detector="transistor",
+                    behaviour=parameters, stop=base.reference_delay + cycles * REFERENCE_PERIOD,
+                    hold_after=HELD_CYCLES, trigger="v(lock)")
+    log(f"settling run: behavioural oscillator and dividers, transistor detector, up to {cycles} cycles")
+    waves, cpu = simulate(setup, Path(workdir) / "settling")
+    figures = analyse(waves, setup, vdd, LOCK_BAND, HELD_CYCLES)
+    if "phase" not in figures:
+        raise spice.SimulationError("the settling run has fewer than 32 cycles with a feedback edge")
+    verdict, phase = figures["verdict"], figures["phase"]
+    settled = int(verdict["locked"] and 0 <= verdict["flag_cycle"] <= SETTLING_LIMIT)
+    log(f"settling run: start {phase['start_error'] * 1e12:+.1f} ps, lock flag from cycle {verdict['flag_cycle']} "
+        f"for {verdict['flag_cycles']} cycles, phase within {LOCK_BAND * 1e12:.0f} ps from cycle "
+        f"{phase['settled_cycle']}, {cpu['cpu_s']:.0f} s")
+    return setup, figures, {"settled": settled, "settling_lock_cycle": verdict["flag_cycle"],
+                            "settling_held_cycles": verdict["flag_cycles"],
+                            "settling_start_ps": phase["start_error"] * 1e12,
+                            "settling_mean_error_ps": phase["mean_error"] * 1e12}
+
+
+def transistor_runs(base, fitted, workdir, vdd):
+    """Ten reference cycles on transistors from the fitted codes, with a start and a step of small phase error."""
+    workdir = Path(workdir)
+    calibration = replace(base, stop=base.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
+    log(f"transistor calibration: {CALIBRATION_CYCLES} cycles")
+    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(xpll.div2)"])
+    log(f"transistor calibration: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
+    shift, aimed = reference_shift(waves, vdd, base.ndiv // 2, SIGN_OFFSET)
+    first = first_cycle(waves, vdd)
+
+    # Step the reference by twice the start error, so the error changes sign halfway through
+    delay = base.reference_delay + shift
+    run = replace(base, reference_delay=delay, stop=delay + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
+                  reference_step=2 * aimed, reference_step_cycle=first + SIGN_STEP_CYCLE)
+    log(f"transistor run: start aimed at {aimed * 1e12:+.1f} ps, reference step of {2 * aimed * 1e12:+.1f} ps "
+        f"at cycle {SIGN_STEP_CYCLE}")
+    waves, cpu = simulate(run, workdir / "main", extra_saved=["v(xpll.p)", "v(xpll.n)", "fine_code"])
+    figures = analyse(waves, run, vdd, LOCK_BAND, TRANSISTOR_CYCLES)
+    start = figures["release_index"]
+    if start < 0 or figures["errors"].size < start + TRANSISTOR_CYCLES:
+        raise spice.SimulationError("the transistor run has fewer than ten cycles after the divider's release")
+    window = slice(start, start + TRANSISTOR_CYCLES)
+    errors = figures["errors"][window]
+    codes = figures["fine_codes"][window]
+    log("transistor run: errors " + " ".join(f"{value * 1e12:+.1f}" for value in errors) + " ps")
+    log("transistor run: fine codes " + " ".join(f"{value:.0f}" for value in codes))
+
+    # Count the tank's cycles in every feedback period and the feedback edges against the reference
+    time = waves["time"]
+    tank = crossings(time, waves["v(p)"] - waves["v(n)"], 0.0, "rise")
+    count = count_check(figures["reference_edges"][window], crossings(time, waves["v(fb)"], vdd / 2, "rise"),
+                        tank, base.ndiv)
+    log(f"transistor run: tank cycles in each feedback period {count['tank_counts']}, "
+        f"{count['feedback_edges']} feedback edges on {count['reference_edges']} reference edges")
+
+    # Judge the correction before and after the step
+    halves = [sign_check(errors[:SIGN_STEP_CYCLE], codes[:SIGN_STEP_CYCLE], fitted["fine_gain_hz"]),
+              sign_check(errors[SIGN_STEP_CYCLE:], codes[SIGN_STEP_CYCLE:], fitted["fine_gain_hz"])]
+    for label, half in zip(("start", "step"), halves):
+        log(f"transistor run: {label} at {half['start_error'] * 1e12:+.1f} ps, fine code moved "
+            f"{half['fine_motion']:+.0f}, error ended at {half['end_error'] * 1e12:+.1f} ps")
+    return {"count_ok": count["ok"], "sign_ok": int(all(half["ok"] for half in halves)),
+            "transistor_start_ps": errors[0] * 1e12, "transistor_cpu_s": cpu["cpu_s"]}
+
+
+def model_error(setup, figures, fitted, detector):
+    """The model on the settling run's start and reference edges, against the run's phase step response."""
+    start = figures["release_index"]
+    errors = figures["errors"][start:]
+    parameters = model_parameters(setup.ndiv, fitted, detector)
+    modelled = model_run(parameters, setup, start, errors.size, float(errors[0]))["error"]
+    measured, predicted = step_response(errors), step_response(modelled)
+    log(f"model: crossing after {predicted['crossing_cycles']:.2f} cycles against {measured['crossing_cycles']:.2f}, "
+        f"slew {predicted['slew'] * 1e12:+.3f} against {measured['slew'] * 1e12:+.3f} ps a cycle")
+    return agreement_pct(measured, predicted)
+
+
+def bench(corner_name, ndiv, workdir):
+    band = dco.band_of_ndiv(ndiv)
+    vdd = float(spice.corner(corner_name)["vdd"])
+    workdir = Path(workdir)
+    log(f"loop bench at {corner_name}, ndiv {ndiv}, in {workdir}")
+    freeze_netlist(workdir, corner_name)
+
+    # Fit the oscillator at this corner and mode
+    fitted = corner.fit_oscillator(corner_name, band, workdir / "dco")
+    base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
+                                  reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
+    figures = {"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
+               "fine_gain_khz": fitted["fine_gain_hz"] / 1e3}
+
+    # Settle on the behavioural oscillator, then run the transistors
+    setup, settled_figures, found = settling(base, fitted, workdir, vdd)
+    figures.update(found)
+    figures.update(transistor_runs(base, fitted, workdir / "transistor", vdd))
+
+    # Compare the model with the settling run
+    detector = bbpd.detector_parameters(corner_name, workdir / "bbpd")
+    log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
+    figures["model_error_pct"] = model_error(setup, settled_figures, fitted, detector)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Corner loop bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    try:
+        ndiv = int(args.ndiv)
+        dco.band_of_ndiv(ndiv)
+        spice.corner(args.corner)
+    except (ValueError, spice.SimulationError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 2
+    workdir = Path(args.workdir or ROOT / "build" / "loop_bench" / f"{args.corner}_{ndiv}").resolve()
+    try:
+        figures = bench(args.corner, ndiv, workdir)
+    except (spice.SimulationError, ValueError, FileNotFoundError, RuntimeError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_s = {child_cpu():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
