@@ -125,16 +125,32 @@ def period_and_duty(fb_rises, fb_falls):
     return float(periods.mean()), float(np.sum(highs) / np.sum(periods))
 
 
-def delay_after(clock_rises, events):
-    """Delay from the last clk rising edge before each event."""
+def counted_delays(clock_rises, release, events, counted):
+    """Delay of each event from the clk edge that the counter counted for it.
+
+    counted[k] numbers that edge for events[k] from 0 at the first clk edge after release, so a
+    delay longer than a clock period reads long instead of short by a period.
+    """
     clock_rises = np.asarray(clock_rises, dtype=float)
+    after = clock_rises[clock_rises > release]
+    events = np.asarray(events, dtype=float)
+    if events.size == 0 or events.size != len(counted):
+        raise MeasureError(f"{events.size} events for {len(counted)} counted edges")
     delays = []
-    for event in events:
-        earlier = clock_rises[clock_rises < event]
-        if earlier.size == 0:
-            raise MeasureError(f"no clk edge before {event:.4g} s")
-        delays.append(event - earlier[-1])
+    for event, index in zip(events, counted):
+        if not 0 <= index < after.size:
+            raise MeasureError(f"counted clk edge {index} lies outside the {after.size} edges after release")
+        delay = event - after[index]
+        if delay <= 0:
+            raise MeasureError(f"the event at {event:.4g} s comes before its counted clk edge")
+        delays.append(delay)
     return np.asarray(delays)
+
+
+def fb_fall_edges(rows, first_edge, sel16):
+    """Clk edges after which the model's fb falls, in one mode."""
+    levels = [fb_level(row, sel16) for row in rows]
+    return [first_edge + j for j in range(1, len(rows)) if levels[j - 1] and not levels[j]]
 
 
 def sample_states(time, columns, clock_rises, level, lead):
@@ -369,13 +385,23 @@ def run_modes(corner, workdir):
         counts = edges_per_period(clock, steady)
         period, duty = period_and_duty(steady, falls)
         current = -mean_over(time, waves[f"i(v{tag}dd)"], steady[0], steady[-1])
+
+        # Pair every fb edge with the clk edge that the model counts for it
+        sel16 = int(division == 16)
+        falls_after = falls[(falls > steady[0]) & (falls < steady[-1])]
+        rows = model_rows((0,) * STAGES, -1, [(0, sel16)], (rises_after.size + 1) * division)
+        model_rises, _ = fb_rise_edges(rows, -1, [(0, sel16)])
+        model_falls = fb_fall_edges(rows, -1, sel16)
+        model_falls = [edge for edge in model_falls if edge > model_rises[1]]
+        rise_delays = counted_delays(clock, release[0], steady, model_rises[1:1 + steady.size])
+        fall_delays = counted_delays(clock, release[0], falls_after, model_falls[:falls_after.size])
         figures.update({
             f"div{division}_fb_period_ns": period * 1e9,
             f"div{division}_fb_duty_pct": duty * 100,
             f"div{division}_edges_min": min(counts),
             f"div{division}_edges_max": max(counts),
-            f"div{division}_clk_to_fb_rise_ps": float(delay_after(clock, steady).mean() * 1e12),
-            f"div{division}_clk_to_fb_fall_ps": float(delay_after(clock, falls[falls > steady[0]]).mean() * 1e12),
+            f"div{division}_clk_to_fb_rise_ps": float(rise_delays.max() * 1e12),
+            f"div{division}_clk_to_fb_fall_ps": float(fall_delays.max() * 1e12),
             f"div{division}_release_edges": int(np.count_nonzero((clock > release[0]) & (clock <= first))),
             f"div{division}_release_to_fb_ns": (first - release[0]) * 1e9,
             f"div{division}_first_clk_to_fb_ps": (first - first_edge) * 1e12,

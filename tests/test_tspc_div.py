@@ -63,11 +63,34 @@ def test_period_and_duty_of_a_quarter_high_wave():
         tspc.period_and_duty(tspc.crossings(time, fb, 0.6, "rise"), np.array([]))
 
 
-def test_delay_after_takes_the_last_clock_edge():
-    delays = tspc.delay_after([0.0, 1.0, 2.0], [1.3, 2.25])
-    assert delays == pytest.approx([0.3, 0.25])
+def test_counted_delay_of_a_late_edge_reads_long():
+    print("checking fb edges 0.3 and 1.2 clock periods after their counted edges", flush=True)
+    clock = np.arange(20) * 1.0 + 0.5
+    # Edge 15 after release at 0 is counted for the first event, edge 16 for the second
+    delays = tspc.counted_delays(clock, 0.0, [15.8, 17.7], [15, 16])
+    assert delays == pytest.approx([0.3, 1.2])
+    # The last edge before the second event would have read 0.2
+    assert delays[1] > 1.0
+
+
+def test_counted_delay_refuses_bad_pairs():
+    print("checking an event before its edge, an edge past the end and a count mismatch", flush=True)
+    clock = np.arange(20) * 1.0 + 0.5
     with pytest.raises(tspc.MeasureError):
-        tspc.delay_after([1.0], [0.5])
+        tspc.counted_delays(clock, 0.0, [15.2], [15])
+    with pytest.raises(tspc.MeasureError):
+        tspc.counted_delays(clock, 0.0, [30.0], [25])
+    with pytest.raises(tspc.MeasureError):
+        tspc.counted_delays(clock, 0.0, [15.8, 17.7], [15])
+    with pytest.raises(tspc.MeasureError):
+        tspc.counted_delays(clock, 0.0, [], [])
+
+
+@pytest.mark.parametrize("sel16, first", [(1, 7), (0, 5)])
+def test_fb_first_falls_half_a_period_after_release(sel16, first):
+    division = 2 * tspc.stages(sel16)
+    rows = tspc.model_rows((0,) * 8, -1, [(0, sel16)], 3 * division)
+    assert tspc.fb_fall_edges(rows, -1, sel16) == [first + k * division for k in range(3)]
 
 
 def test_worst_in_both_orders():
