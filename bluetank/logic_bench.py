@@ -69,7 +69,7 @@ def run_bench(bench, workdir):
     sources = sorted(str(path) for path in RTL.glob("*.sv"))
     if not sources:
         raise BenchError("no RTL sources")
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / f"{bench}.vvp"
     compiled = subprocess.run(
@@ -95,7 +95,7 @@ def run_cocotb(workdir, cases=None):
     sources = sorted(RTL.glob("*.sv"))
     if not sources:
         raise BenchError("no RTL sources")
-    workdir = Path(workdir) / "cocotb"
+    workdir = Path(workdir).resolve() / "cocotb"
     workdir.mkdir(parents=True, exist_ok=True)
     results = workdir / "results.xml"
     results.unlink(missing_ok=True)
@@ -137,7 +137,7 @@ def main():
     print(f"logic: tb_reset passed {passed} checks and failed {failed}", flush=True)
     unknown = unknown_outputs(text)
 
-    print("logic: running the cocotb cases around the plant", flush=True)
+    print("logic: running the cocotb cases around the plant, about a minute", flush=True)
     cases = run_cocotb(workdir)
     for note in case_notes(workdir):
         print(f"logic:   {note}")

@@ -15,6 +15,7 @@ module pll_ctrl (
     output logic [1:0]  gear
 );
 
+    localparam logic [2:0]  SEARCH = 3'd3;
     localparam logic [18:0] MIDDLE = 19'd131072;
     localparam logic [18:0] RECENTRE_LOW = 19'd32768;
     localparam logic [18:0] RECENTRE_HIGH = 19'd229376;
@@ -62,7 +63,7 @@ module pll_ctrl (
     );
 
     band_search search (
-        .clk, .rst_n, .begin_search, .active(sequence_state == 3'd3), .change,
+        .clk, .rst_n, .begin_search, .active(sequence_state == SEARCH), .change,
         .load(start && manual), .override(coarse_override),
         .step_up(recentre_up), .step_down(recentre_down),
         .coarse, .done(search_done), .fail(search_fail), .step_count

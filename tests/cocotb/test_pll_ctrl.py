@@ -1,5 +1,7 @@
 """Closed-loop cases of pll_ctrl around the plant and the logic model"""
 
+import itertools
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
@@ -307,14 +309,9 @@ async def no_wrap_at_bank_ends(dut):
         await bench.run(700)
     bench.pattern = None
     codes = bench.codes[first:]
-    runs, length = [], 0
     for left, right in zip(codes, codes[1:]):
         assert not (left == 64 and right == 0) and not (left == 0 and right == 64), "the fine code wrapped"
-        length = length + 1 if right in (0, 64) and right == left else 0
-        if length == 0 and left in (0, 64):
-            runs.append(left)
-    held = max((sum(1 for _ in group) for key, group in __import__("itertools").groupby(codes) if key in (0, 64)),
-               default=0)
+    held = max((len(list(group)) for key, group in itertools.groupby(codes) if key in (0, 64)), default=0)
     log(dut, f"codes from {min(codes)} to {max(codes)}, longest rest at an end {held} cycles")
     assert max(codes) == 64 and min(codes) == 0
     assert 250 <= held <= 257, "a code held at a bank end must restart the loop after 256 cycles"
@@ -334,7 +331,6 @@ async def reset_during_lock(dut):
     values = bench.outputs()
     assert values["lock"] == 0 and values["en_bias"] == 0 and values["div_rst_n"] == 0
     assert values["code"] == 32 and values["gear"] == 0 and values["coarse"] == 64
-    bench.model.reset()
     await bench.reset()
     await manual_start(bench, 32, gear=1)
     cycles = await bench.run(2000, until=lambda model: model.lock)

@@ -15,3 +15,29 @@ The period-six pattern was first read from a string localparam. Icarus 13 return
 ## Sign change across a restart
 
 A mutation that counted a sign change against the last decision of the previous run went unnoticed, because every case happened to start with the same sign that the previous case ended on. The 7-change hand-on case now starts with the opposite sign, so the first decision of a run must never count as a change.
+
+## Hand-on and lock rules against detector hysteresis
+
+The first rules handed a gear on after at least a quarter of the dwell in sign changes, and declared lock when the sign sum of a tracking window stayed within a quarter of the window. They were run on the logic model in a sampled phase loop (tests/sampled_loop.py: fine gain 1 ps a cycle, 0.45 ps rms of white reference jitter, a sign detector with hysteresis h, two edges of latency), from settling gear with a phase error of 50 ps and 12 targets, both signs of the error. With 32-cycle windows every start locked for h up to 1 ps, but 2 of 24 took longer than 375 cycles (3 us, latest 415). With h = 2 ps only 3 of 24 locked within 3000 cycles, and with h = 3 ps none did. With 16-cycle windows h = 2 ps gave 8 of 24 within 375 cycles and h = 3 ps none within 3000. The hysteresis stretches the limit cycle, so a 32-cycle window in narrowing gear holds fewer than 8 sign changes. In tracking the signs stay lopsided for hundreds of cycles while the integrator absorbs the error that narrowing handed on, although the phase is already within about 1 ps, so the sign-sum rule held the lock flag back.
+
+The hand-on now needs two sign changes in the dwell window, no run of more than 12 equal signs and the integrator motion under half the next gear's Kp, which is unchanged. Lock rises at the end of a tracking window with two sign changes, which show that the phase crossed the detector threshold both ways. On the same grid every start locks within 400 cycles for h up to 1 ps (latest 399 with 16-cycle windows, 319 with 32-cycle windows), and with h = 2 ps every start locks within 700 cycles. With h = 3 ps every start still reaches tracking gear within about 600 cycles, but the tracking limit cycle then has runs of about 100 equal signs, so a window seldom holds two sign changes: 2 of 24 starts raised the lock flag within 3000 cycles with 16-cycle windows and 13 of 24 with 32-cycle windows, none within 3 us. The detector's history must therefore come down to 1 ps or less for the lock time.
+
+## Hand-on in the middle of a transient
+
+With only the two-change rule, settling gear handed on at the end of its first window in 2 of 24 starts, while the phase was still turning from the 50 ps step. The window happened to hold as many early as late signs, so the integrator had not moved, and narrowing took over an error of 1.2 LSB. The longest run of equal signs is now limited to 12 in the window. A slew produces a long run, and the limit cycle with 1 ps of hysteresis does not.
+
+## Recentre that never returned to tracking
+
+Under a fast ramp of the target (1.5e-3 fine units a cycle with the tracking integrator at ki_shift 8) a recentre left the loop in narrowing gear, because the integrator moved more than the narrowing limit in every window. Loss of lock was held off for the whole recentre, so the lock flag stayed up while the phase slipped through whole reference periods. A recentre that has not reached tracking gear in 1024 cycles now drops lock and restarts the band search. Note that the narrowing limit (1/64 LSB in a window) also bounds the ramp that a recentre can follow: 4.9e-4 fine units a cycle with 32-cycle windows and 9.8e-4 with 16-cycle windows.
+
+## Band change on the divider reset edge
+
+The first mode-change sequence set band and sel16 on the same edge that pulled div_rst_n low, so the divider saw its length change while it might still be counting. band and sel16 now change only when the reset was already held at the edge before, and a warm start waits until they match the mode before the divider is released. A warm start from reset still releases the divider on its second edge.
+
+## Edge difference after lock
+
+Loss of lock counts the feedback edges less the reference edges from the cycle that raises lock, from the synchronised divider state. At lock the reference edge falls on a feedback edge, so the count starts at either side of a state boundary and a difference of two needs between one and two feedback periods of phase slip (17 to 32 divider states in 4G, plus the two cycles of the synchroniser). The logic model's tests pin both ends.
+
+## Register address in the cocotb bench
+
+The cocotb bench first set the read address back just after the rising edge that took a write, and compared the read data at once. cocotb applies a write to a signal only after the current time step, so the RTL still showed the data of the write address. The bench now drives the bus address once a cycle and compares against the address that was on the bus.
