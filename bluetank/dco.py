@@ -48,6 +48,18 @@ def band_of_ndiv(ndiv):
     return BAND_OF_NDIV[ndiv]
 
 
+def parse_ndiv(text):
+    """The mode as signoff passes it, "24" or "24.0"."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"ndiv {text!r} is not a number") from None
+    if not value.is_integer():
+        raise ValueError(f"ndiv {text!r} is not a whole number")
+    band_of_ndiv(int(value))
+    return int(value)
+
+
 def code_lines(band, coarse, fine):
     """Tie every control pin high or low through its own kit resistor."""
     pins = [("band", band)]
@@ -326,7 +338,7 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
     try:
-        ndiv = int(args.ndiv)
+        ndiv = parse_ndiv(args.ndiv)
         workdir = Path(args.workdir or spice.ROOT / "build" / "dco" / f"{args.corner}_{ndiv}")
         print(f"dco bench at {args.corner}, ndiv {ndiv}, in {workdir}", flush=True)
         result = bench(args.corner, ndiv, workdir)

@@ -40,6 +40,19 @@ def test_bad_mode_raises(ndiv):
         dco.band_of_ndiv(ndiv)
 
 
+@pytest.mark.parametrize("text, ndiv", [("32", 32), ("24.0", 24), (24, 24)])
+def test_parse_ndiv(text, ndiv):
+    print(f"checking ndiv given as {text!r}")
+    assert dco.parse_ndiv(text) == ndiv
+
+
+@pytest.mark.parametrize("text", ["24.5", "x", "", "16", None])
+def test_parse_ndiv_rejects_bad_modes(text):
+    print(f"checking ndiv given as {text!r}")
+    with pytest.raises(ValueError):
+        dco.parse_ndiv(text)
+
+
 def test_modes_map_to_bands():
     print("checking ndiv 32 and 24")
     assert dco.band_of_ndiv(32) == 1 and dco.band_of_ndiv(24) == 0
