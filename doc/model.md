@@ -70,7 +70,7 @@ The model bench prints these figures. Each comes from the model.
 |---|---|
 | lock_us | worst lock time over the grid of starts, from the start to the cycle on which the lock flag rises. The starts are in acquisition gear with phase errors of ±0.1 and ±1 ns and the integrator preset half a coarse step above or below the code on target, with every noise source. A start that never locks reads as the run's length (16.384 us). |
 | lock_error_ps | mean phase error e over the 256 cycles after the flag rises, the largest magnitude over the grid |
-| rj_ps | rms of the outputs' time error from 10 kHz to 62.5 MHz, over 10^6 tracking cycles with every noise source and an ideal reference (Welch, Hann window, 2^16-cycle segments). It includes the limit cycle and the modulator under noise. |
+| rj_ps | an estimate from device noise and simulated sensitivities: rms of the outputs' time error from 10 kHz to 62.5 MHz, over 10^6 tracking cycles with every noise source and an ideal reference (Welch, Hann window, 2^16-cycle segments). It includes the limit cycle and the modulator under noise. |
 | dj_pp_ps | peak-to-peak time error of the outputs with no noise source, in tracking gear, over 4096 cycles after 4096 cycles of settling |
 | bandwidth_mhz | −3 dB frequency of the jitter transfer, the lowest tone above the transfer's peak at which \|H\| falls to 0.707, with \|H\| measured by nine reference phase tones of 0.05 ps from 0.25 to 6 MHz applied together with every noise source over 2^17 tracking cycles |
 | false_unlocks | losses of lock after the flag rises in the same 10^6 tracking cycles. A run whose flag never rises counts as one. |
@@ -88,9 +88,9 @@ The model is compared with a transistor run on a phase step. `model.response(sta
 
 `python3 -m bluetank.corner model` runs at the corner and mode of `SIGNOFF_CORNER` and `SIGNOFF_NDIV` in `SIGNOFF_DIR`, one ngspice run after another:
 
-1. five oscillator runs at 50 steps a cycle: coarse 64 and 96 at fine 32 to place the coarse code, then the chosen code at fine 0 and 64 and the next code at fine 0,
+1. four oscillator runs at 50 steps a cycle: coarse 64 and 96 at fine 32, which place the coarse code and give the mean coarse step, then the chosen code at fine 0 and 64 (two more if the target lands within half a coarse step of a bank end),
 2. the detector bench,
 3. the kick run and the noise run at the chosen code and the fine code nearest the target,
 4. the parameter file `model_<corner>_<ndiv>.toml`, and the model on it.
 
-It prints the rows and `cpu_s`, the CPU seconds of its ngspice runs.
+It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of its ngspice runs. The model itself takes about 6 s of CPU time, most of it in the 10^6 tracking cycles.
