@@ -70,6 +70,7 @@ module sequencer (
 
     assign begin_search = next_state == SEARCH && state != SEARCH;
     assign start = next_state == LOOP && (state != LOOP || lost);
+
     // Running leaves out loss of lock, which the loop's own start or a new search overrides
     assign running = state == LOOP && enable && !restart && !mode_change;
 

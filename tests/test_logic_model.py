@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from bluetank.logic_model import (ALIGN, FAILED, FULL_SCALE, LOOP, UNIT, Controller, JohnsonPhase, Logic, LoopFilter,
+from bluetank.logic_model import (FULL_SCALE, LOOP, UNIT, Controller, JohnsonPhase, Logic, LoopFilter,
                                   johnson_position, johnson_state, saturated_step, window_length)
+from logic_sweeps import search
 from sampled_loop import SampledLoop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -203,36 +204,13 @@ def test_register_address_out_of_range():
 
 # Band search on the model
 
-def model_search(target, mode, release_ps, seed):
-    """Enable the model from reset around the plant and run to the end of the search."""
-    import sys
-    sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
-    from plant import Plant
-
-    plant = Plant(target_coarse=target, seed=seed, release_ps=release_ps)
-    logic = Controller()
-    sampled = decision = presented = 0
-    write = (0, 1 | mode << 1)
-    for _ in range(6000):
-        logic.step(sampled, presented, write)
-        write = None
-        if logic.sequence_state in (ALIGN, FAILED):
-            break
-        sampled = decision
-        plant.advance({name: getattr(logic, name) for name in ("band", "sel16", "div_rst_n", "en_dco",
-                                                               "coarse", "code")})
-        presented = plant.state()
-        decision = plant.decide()
-    return logic
-
-
 @pytest.mark.parametrize("mode", [0, 1])
 def test_band_search_keeps_the_nearest_code(mode):
     misses = []
     for number, (centre, offset, phase) in enumerate(
             (centre, offset, phase) for centre in (8, 16, 32, 64, 96) for offset in (-4.0, -0.45, 0.3, 3.6)
             for phase in (0.0, 4000.0)):
-        logic = model_search(centre + offset, mode, phase, seed=number)
+        logic = search(centre + offset, mode, phase, seed=number)
         if logic.search_fail or abs(logic.coarse - (centre + offset)) > 0.65:
             misses.append((centre + offset, phase, logic.coarse, logic.search_fail))
     print(f"mode {mode}: {len(misses)} searches off the nearest code: {misses}")
@@ -241,7 +219,7 @@ def test_band_search_keeps_the_nearest_code(mode):
 
 @pytest.mark.parametrize("target, expected_fail", [(-3.0, True), (130.5, True), (0.4, False), (127.3, False)])
 def test_band_search_fails_only_outside_the_bank(target, expected_fail):
-    logic = model_search(target, 0, 0.0, seed=3)
+    logic = search(target, 0, 0.0, seed=3)
     print(f"target {target}: code {logic.coarse}, search_fail {logic.search_fail}, step {logic.read(7)}")
     assert logic.search_fail == expected_fail
     assert logic.read(7) in (25, 26, 27)
