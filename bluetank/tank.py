@@ -107,7 +107,14 @@ def compare(outer, inner, switch_on, switch_off, tank_on, tank_off):
     ratio_related = inductance(related_on, ON_FREQUENCY) / inductance(related_off, OFF_FREQUENCY)
     ratio_ac = inductance(tank_on[0], ON_FREQUENCY) / inductance(tank_off[1], OFF_FREQUENCY)
     q_related, q_ac = quality(related_on), quality(tank_on[0])
+
+    # relations (3) and (4): the on switch as its resistance alone in series, the off switch open
+    simple_on = outer[0] + complex(switch_on[0].real, 0)
+    simple_off = outer[1] + inner[1]
+    ratio_simple = inductance(simple_on, ON_FREQUENCY) / inductance(simple_off, OFF_FREQUENCY)
     return {
+        "l_ratio_simple_error_pct": abs(ratio_simple - ratio_ac) / ratio_ac * 100,
+        "q_simple_error_pct": abs(quality(simple_on) - q_ac) / q_ac * 100,
         "l_ratio_relation": ratio_related,
         "l_ratio_ac": ratio_ac,
         "l_ratio_error_pct": abs(ratio_related - ratio_ac) / ratio_ac * 100,
@@ -152,6 +159,8 @@ def bench(corner, workdir):
     return {
         "l_ratio_error_pct": max(case["l_ratio_error_pct"] for case in cases),
         "q_error_pct": max(case["q_error_pct"] for case in cases),
+        "l_ratio_simple_error_pct": max(case["l_ratio_simple_error_pct"] for case in cases),
+        "q_simple_error_pct": max(case["q_simple_error_pct"] for case in cases),
         "l_ratio": chosen["l_ratio_ac"],
         "q_on": chosen["q_ac"],
         "q_off": chosen["q_off_ac"],

@@ -53,6 +53,15 @@ def test_relation_matches_an_exact_tank():
     assert 6 < result["q_ac"] < 12
 
 
+def test_simplified_relations_miss_the_switch_reactance():
+    print("checking relations (3) and (4) against a tank with a reactive switch")
+    outer, inner, switch_on, switch_off, tank_on, tank_off = known_tank()
+    exact = tank.compare(outer, inner, switch_on, switch_off, tank_on, tank_off)
+    assert exact["l_ratio_simple_error_pct"] > 1.0
+    ideal = known_tank(coff=1e-18)
+    assert tank.compare(*ideal)["l_ratio_simple_error_pct"] < 0.5
+
+
 def test_a_factor_of_two_is_caught():
     print("checking a tank whose inductance and resistance are off by a factor of 2")
     outer, inner, switch_on, switch_off, tank_on, tank_off = known_tank()
