@@ -137,7 +137,11 @@ def main(argv=None):
         print(f"corner: unknown bench {args.bench!r}; known: {', '.join(SUBCOMMANDS)}", file=sys.stderr)
         return 2
     try:
-        ndiv = int(args.ndiv)
+        # signoff may pass the mode as 24.0
+        ndiv = float(args.ndiv)
+        if not ndiv.is_integer():
+            raise ValueError(f"ndiv {args.ndiv} is not a whole number")
+        ndiv = int(ndiv)
         dco.band_of_ndiv(ndiv)
         spice.corner(args.corner)
     except (ValueError, spice.SimulationError) as error:

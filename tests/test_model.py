@@ -221,3 +221,27 @@ def test_cold_start_with_the_target_outside_the_bank_fails_the_search():
     started = model.cold_start(outside, noisy=False)
     assert started["search_fail"]
     assert started["lock_cycle"] < 0
+
+
+@pytest.mark.parametrize("argv, fault", [
+    (["loop"], "unknown bench"),
+    (["model", "--ndiv", "30"], "ndiv must be 32 or 24"),
+    (["model", "--ndiv", "24.5"], "not a whole number"),
+    (["model", "--corner", "nokit"], "unknown corner nokit"),
+])
+def test_corner_bench_names_a_bad_input_in_one_line(argv, fault, capsys):
+    from bluetank import corner
+    assert corner.main(argv) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and fault in lines[0]
+
+
+def test_corner_bench_parameters_from_block_figures():
+    from bluetank import corner
+    oscillator = {"coarse": 73, "frequency_hz": 3.984e9, "fine_gain_hz": 5e5, "coarse_step_hz": 6.4e6}
+    detector = {"offset_s": 1e-12, "history_s": 1e-14, "window_s": 0.0}
+    parameters = corner.parameters_of(32, oscillator, detector, {"white": 1e-18, "flicker": 1e-15})
+    assert parameters.needed_code == pytest.approx(32.0)
+    assert parameters.detector_offset_s == 1e-12
+    with pytest.raises(model.ParameterError, match="frequency_hz"):
+        corner.parameters_of(32, {**oscillator, "frequency_hz": 3.9e9}, detector, {"white": 0, "flicker": 0})

@@ -8,7 +8,7 @@ The phase error e is the feedback edge minus the reference edge at the detector'
 
     e[k+1] = e[k] + N / f(c_k) − T + (o[k+1] − o[k]) − (r[k+1] − r[k])
 
-with N the total division (32 or 24), o the oscillator's free-running time error and r the reference's time error, which includes any modulation applied to it. One fine unit moves the phase N·Kf/f² a cycle, which is 1.0 ps in both modes.
+with N the total division (32 or 24), o the oscillator's free-running time error and r the reference's time error, which includes any modulation applied to it. One fine unit moves the phase N·Kf/f² a cycle, which is about 1 ps in both modes.
 
 The detector sees x = e + d + n, where d is the divider and buffer time error on the feedback edge and n the detector's own input noise. It calls early when x lies below its threshold, which is the offset plus half the history after an early decision and the offset less half the history after a late one. Within half the metastable window of the threshold the decision is a seeded coin toss. The logic captures the decision on the falling reference edge and moves the code on the next rising edge, so c[k+1] follows early[k], and e[k+2] is the first error that a decision moves.
 
@@ -18,7 +18,7 @@ The lock detector of the twin gets the slip of the feedback edge count (each who
 
 ## Parameter file
 
-The model reads a TOML file of `name = value` figures in SI units. The model bench writes one for its corner and mode into its run folder, and `tests/cases/` holds hand-made ones.
+The model reads a TOML file of `name = value` figures in SI units. The model bench writes one for its corner and mode into its run folder, and `tests/cases/` holds hand-made ones and the one written at ss in 4G for the plots.
 
 | name | meaning | source in the model bench |
 |---|---|---|
@@ -26,7 +26,7 @@ The model reads a TOML file of `name = value` figures in SI units. The model ben
 | coarse | preset coarse code | oscillator runs |
 | frequency_hz | oscillator at the preset coarse code and fine code 0 | oscillator runs |
 | fine_gain_hz | one fine unit at the preset coarse code | oscillator runs |
-| coarse_step_hz | preset coarse code to the next | oscillator runs |
+| coarse_step_hz | one coarse code at the preset code, from the mean step of codes 64 to 96 in 1/f² | oscillator runs |
 | detector_offset_s | lag (feedback minus reference) at which the decision flips | detector bench |
 | detector_history_s | threshold after an early decision less the threshold after a late one | detector bench |
 | detector_window_s | full lag range in which the decision misses the logic's capture edge | detector bench |
