@@ -219,14 +219,14 @@ xlaneqrn vdd laneqoutn 0 rppd w=1u l=2u
 xwireqp qp 0 cparasitic c=200f
 xwireqn qn 0 cparasitic c=200f
 
-* Set the master latch, which a symmetric netlist leaves at its balance point.
-.ic v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
 * Help the operating point of the core, which otherwise meets a singular matrix.
 .nodeset v(xdco.xcore.vbb)={0.82*vcc} v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65
 
-* Kick the tank with 0.24 pC in its first 80 ps, then leave the source open. An .ic across p and n
-* would drive the coil's DC path in the operating point, which then fails to converge at tt.
+* Kick the tank with 0.24 pC and the master latch with 6 fC in the first 80 ps, then leave the
+* sources open. A symmetric netlist leaves the latch at its balance point, and an .ic across
+* p and n, or across the latch, stops the operating point from converging.
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
+ilatch xqdiv.mn xqdiv.mp pulse(0 100u 0 20p 20p 40p 1)
 
 .options method=trap
 .tran {tstep} {tstop} {tstart} {tstep}

@@ -20,15 +20,15 @@ MID_COARSE = 64
 MID_FINE = 32
 COARSE_CODES = 128
 # Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
-FIRST_CODE = {("tt", 32): 73, ("ss", 32): 103, ("ff", 32): 37,
+FIRST_CODE = {("tt", 32): 73, ("ss", 32): 103, ("ff", 32): 36,
               ("tt", 24): 72, ("ss", 24): 101, ("ff", 24): 37}
 LOCK_RUNS = 3
 # The operating point of this deck fails at some corners and samples and not at others, so each
 # run tries these settings in turn
 OPERATING_POINT_OPTIONS = ["", "gmin=1e-11", "gminsteps=0"]
 STEPS_PER_CYCLE = 50
-# The tank and the clock settle from the start kick within about 1 ns
-TANK_SETTLE = 1.2e-9
+# The tank and the clock settle within 1 ns of the start kick, and the latches within 1.7 ns
+TANK_SETTLE = 1.75e-9
 MEASURE_CYCLES = 3
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
@@ -319,14 +319,19 @@ def run(corner_name, ndiv, workdir):
     stop = TANK_SETTLE + (MEASURE_CYCLES + 0.5) * output_period
     coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
 
-    # Stop once the design step puts the target nearest the code that ran
+    # Stop once the design step puts the target nearest a code that ran, and keep the closer one
+    # of two codes that point at each other
+    runs = {}
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
         table = simulate(header.resolve(), cells.resolve(), ndiv, coarse, stop, workdir / f"run{attempt}")
         measured = tank_figures(table, TANK_SETTLE)["tank_freq_hz"]
+        runs[coarse] = (abs(measured - tank_frequency(ndiv)), table)
         nearest = lock_code(measured, ndiv, coarse)
         print(f"  tank at {measured / 1e9:.5f} GHz, nearest code {nearest}", flush=True)
-        if nearest == coarse:
+        if nearest in runs:
+            coarse = min(runs, key=lambda code: runs[code][0])
+            table = runs[coarse][1]
             break
         coarse = nearest
     else:
