@@ -233,6 +233,25 @@ async def search_window_on_feedback_edge(dut):
 
 
 @cocotb.test()
+async def band_search_sweep(dut):
+    """Targets near codes 8, 16, 32, 64 and 96 in both modes end on the nearest code (R3)."""
+    bench = Bench(dut, Plant())
+    await bench.begin()
+    misses = []
+    for number, (mode, centre) in enumerate((mode, centre) for mode in (0, 1) for centre in (8, 16, 32, 64, 96)):
+        target = centre + (-3.6, 0.45, 3.3, -0.3, 1.5)[(number + mode) % 5]
+        bench.plant = Plant(target_coarse=target, seed=40 + number, release_ps=800.0 * number)
+        await bench.write(0, 0)
+        await bench.write(0, CONTROL_ON | mode << 1)
+        await bench.run(200, until=lambda model: model.sequence_state == SEARCH)
+        await bench.run(6000, until=lambda model: model.sequence_state != SEARCH)
+        if bench.model.search_fail or abs(bench.model.coarse - target) > 0.65:
+            misses.append((mode, target, bench.model.coarse))
+    log(dut, f"10 searches, {len(misses)} off the nearest code {misses}")
+    assert not misses
+
+
+@cocotb.test()
 async def cold_start_both_modes(dut):
     """From reset the search finds the band and the loop locks, in 4G and in 3G."""
     for mode, target in ((0, 40.4), (1, 88.7)):

@@ -41,3 +41,7 @@ Loss of lock counts the feedback edges less the reference edges from the cycle t
 ## Register address in the cocotb bench
 
 The cocotb bench first set the read address back just after the rising edge that took a write, and compared the read data at once. cocotb applies a write to a signal only after the current time step, so the RTL still showed the data of the write address. The bench now drives the bus address once a cycle and compares against the address that was on the bus.
+
+## Search case that ended before it began
+
+The first cocotb sweep of band searches disabled and re-enabled the logic and then ran until the sequencer left the search. The register write reaches the sequencer one edge later, so the state still read the previous run's loop state and the wait ended at once, and five of ten searches reported the previous target's code. The case now waits for the search state first.
