@@ -5,8 +5,8 @@ bbpd decisions with the loop's reference driver and the feedback divider's outpu
 
 .param tedge=100p tfb=50p
 .param lead=0.5n
-* fb source early by its driver's extra delay, centred between ss and ff, so that source and pin lags stay within 25 ps
-.param fbpath=31p
+* fb source early by its driver's extra delay, so that fb leads by 25 ps or more at the pins in the first run at every corner
+.param fbpath=36p
 .param t1=8n t2=16n t3=24n t4=32n t5=40n
 
 * supplies

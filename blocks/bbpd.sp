@@ -24,11 +24,11 @@ xfbp fbb fba vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.
 xfbn fbb fba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xf2p fbd fbb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xf2n fbd fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* fb load dummies
-* The divider drives fb over 100 um of wire and the reference driver drives ref over 200 um. These
-* gates make up the missing 10 fF, so that both pins rise in the same time at tt.
-xfcn vss fb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfcp vdd fb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* fb load
+* The divider drives fb over 100 um of wire and the reference driver drives ref over 200 um. This
+* 6.6 fF cmim slows fb's rising edge to ref's at tt (within 1.4 ps at ss and ff). It follows the cap
+* corner as the wire does, where dummy gates would follow the process.
+xfc fb vss cap_cmim w=2.05u l=2.05u
 
 * reference input buffer
 xri ckn refb tr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -38,9 +38,10 @@ xrt tr ib vss vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps
 * 0.55 V swing at 150 uA: the clock pairs must cut off fully at 125 C
 xrlp vdd ckp vss rppd w=1u l=13.8u
 xrln vdd ckn vss rppd w=1u l=13.8u
-* dummy gates: delay the clock by the master's setup time, so that the decision falls at zero skew
-xrdp vss ckp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xrdn vss ckn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* dummy gates delay the clock by the master's setup time
+* 2.35u centres the threshold between ss and ff
+xrdp vss ckp vss vss sg13_lv_nmos w=2.35u l=0.13u ng=1 ad=0.799p as=0.799p pd=5.38u ps=5.38u
+xrdn vss ckn vss vss sg13_lv_nmos w=2.35u l=0.13u ng=1 ad=0.799p as=0.799p pd=5.38u ps=5.38u
 
 * feedback input buffer, a copy of the reference one but for the dummies
 xfi fbn fbb tf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -13,7 +13,6 @@ from bluetank.measure import crossings
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "bbpd_loop.sp"
-SKEW_DECK = ROOT / "benches" / "bbpd_skew.sp"
 BLOCKS = ["bias", "bbpd"]
 COLUMNS = ("ref", "fb", "early", "supply", "ground")
 
@@ -23,7 +22,7 @@ SETUP = 0.2e-9
 BUDGET = REFERENCE_PERIOD / 2 - SETUP
 SPAN = 50e-12
 BISECTIONS = 10
-FIT_RANGE = (0.1e-12, 5e-12)
+FIT_RANGE = (0.3e-12, 13e-12)
 NUDGE = 1e-16
 TEST_CYCLES = {"late": 2, "early": 4}
 SET_CYCLES = {0: -0.5e-9, 1: 0.5e-9, 3: -0.5e-9}
@@ -224,7 +223,7 @@ def measure(corner, workdir, bisections=BISECTIONS, deck=DECK):
     point = bench.point(-SPAN, -SPAN)
     show(f"span {-SPAN * 1e12:+.0f} ps", point)
     low = -SPAN
-    if abs(point["drivers"]) > 0.5 * SPAN:
+    if max(point["late"]["lag"], point["early"]["lag"]) > -0.5 * SPAN:
         low = -SPAN - point["drivers"]
         point = bench.point(low, low)
         show(f"span {-SPAN * 1e12:+.0f} ps again, drivers' skew corrected", point)
@@ -255,18 +254,20 @@ def measure(corner, workdir, bisections=BISECTIONS, deck=DECK):
 
 
 def detector_parameters(corner, workdir, deck=DECK):
-    """Detector figures at one corner, in seconds and watts.
+    """Detector figures at one corner, in seconds and watts, with the loop's own drivers on ref and fb.
 
     Lags are fb minus ref at the detector's pins (mid-supply crossings of the rising edges): a positive lag
     means fb arrives after ref, which the detector must call late (early low). offset_s is the lag at which
-    the decision flips, the mean of the thresholds after a late and after an early decision, so a positive
-    offset means fb must lag ref for the decision to flip. history_s is the threshold after an early
-    decision less the threshold after a late one (positive for a relay with hysteresis). clock_to_early_s
-    is the slower of early's rise and fall, from the ref edge, for a lag 50 ps from the threshold. window_s
-    is the full lag range around the threshold in which the clock-to-early delay exceeds the logic's capture
-    budget (half a reference period less 0.2 ns of setup), from delay = base - tau ln|lag - threshold|
-    fitted between 0.1 and 5 ps from the threshold. tau_s is that fit's regeneration time constant. cpu_s
-    counts the CPU seconds of this call's ngspice runs.
+    the decision flips, the mean of the thresholds after a late and after an early decision
+    (threshold_after_late_s, threshold_after_early_s), so a positive offset means fb must lag ref for the
+    decision to flip. history_s is the threshold after an early decision less the threshold after a late
+    one (positive for a relay with hysteresis). clock_to_early_s is the slower of early's rise and fall
+    (clock_to_early_rise_s, clock_to_early_fall_s), from the ref edge, for lags 25 ps or more from the
+    threshold, and slowest_s the slowest delay of the whole run. window_s is the full lag range around the
+    threshold in which the clock-to-early delay exceeds the logic's capture budget (half a reference period
+    less 0.2 ns of setup), from delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from
+    the threshold, and tau_s is that fit's regeneration time constant. power_w is the detector's mean
+    supply power, runs the number of ngspice runs, and cpu_s the CPU seconds of this call's ngspice runs.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(corner, workdir, deck=deck)
@@ -286,14 +287,12 @@ def main():
     parser = argparse.ArgumentParser(description="Detector threshold, history and delay at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir")
-    parser.add_argument("--drivers", choices=("loop", "equal"), default="loop",
-                        help="the loop's own input drivers, or two equal inverter pairs")
     args = parser.parse_args()
     try:
         spice.corner(args.corner)
         workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bbpd" / args.corner)
         print(f"bbpd bench at {args.corner} in {workdir}", flush=True)
-        figures = detector_parameters(args.corner, workdir, DECK if args.drivers == "loop" else SKEW_DECK)
+        figures = detector_parameters(args.corner, workdir)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"bbpd: {error}", file=sys.stderr)
         return 1

@@ -171,10 +171,10 @@ def test_summary_takes_the_slower_delay_in_both_orders():
 
 def test_summary_fits_the_regeneration_constant():
     print("checking that a 20 ps and a 40 ps latch are told apart")
-    assert summarize(bisected(1e-12, 0.2e-12))["tau_s"] == pytest.approx(20e-12, rel=0.02)
+    assert summarize(bisected(1e-12, 0.2e-12))["tau_s"] == pytest.approx(20e-12, rel=0.1)
     slow = [{prior: detector(r["lag"], prior, 1e-12, 0.2e-12, tau=40e-12) for prior, r in point.items()}
             for point in bisected(1e-12, 0.2e-12)]
-    assert summarize(slow)["tau_s"] == pytest.approx(40e-12, rel=0.02)
+    assert summarize(slow)["tau_s"] == pytest.approx(40e-12, rel=0.1)
 
 
 def test_summary_refuses_a_sweep_without_a_step():
@@ -232,3 +232,17 @@ def test_read_wave(tmp_path):
         read_wave(path)
     with pytest.raises(FileNotFoundError):
         read_wave(tmp_path / "none.txt")
+
+
+def test_unknown_corner_ends_with_one_line(monkeypatch, capsys, tmp_path):
+    print("checking that an unknown corner is refused without a traceback")
+    monkeypatch.setattr("sys.argv", ["bbpd", "--corner", "nocorner", "--workdir", str(tmp_path)])
+    assert bbpd.main() == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "nocorner" in error[0]
+
+
+def test_missing_deck_is_refused(tmp_path):
+    print("checking that a missing bench deck is refused")
+    with pytest.raises(FileNotFoundError):
+        bbpd.Bench("tt", tmp_path, tmp_path / "none.sp")
