@@ -26,9 +26,9 @@ CALIBRATION_CYCLES = 10
 SIGN_OFFSET = 20e-12
 SIGN_STEP_CYCLE = 5
 
-# The divider model leaves reset when div_rst_n passes mid-supply: 1 ps in each bridge and half
-# of the 50 ps ramp after the reference edge that the logic acts on.
-RELEASE_DELAY = 27e-12
+# The divider model starts to count this long after the reference edge that releases it, from the
+# bridges, the release ramp and the edge's own shaping (found at tt in 4G).
+RELEASE_DELAY = 43e-12
 
 
 def log(message):
@@ -144,8 +144,15 @@ def bench(corner_name, ndiv, workdir):
     log(f"loop bench at {corner_name}, ndiv {ndiv}, in {workdir}")
     freeze_netlist(workdir, corner_name)
 
-    # Fit the oscillator at this corner and mode
+    # Fit the oscillator at this corner and mode, and correct the preset at the nearest whole code
     fitted = corner.fit_oscillator(corner_name, band, workdir / "dco")
+    nearest = int(round(fitted["needed"]))
+    measured = dco.measure(corner_name, band, [(fitted["coarse"], nearest)], workdir / "dco")
+    measured = measured[(fitted["coarse"], nearest)]["frequency"]
+    departure = (measured - fitted["frequency_hz"] - nearest * fitted["fine_gain_hz"]) / fitted["fine_gain_hz"]
+    fitted = dict(fitted, needed=nearest + (dco.TARGET[band] - measured) / fitted["fine_gain_hz"],
+                  frequency_hz=measured - nearest * fitted["fine_gain_hz"])
+    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}")
     base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
                                   reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
     figures = {"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],

@@ -27,7 +27,7 @@ HELD_CYCLES = 32
 START_GEAR = 0
 PRESET_OFFSET = 1.5
 LOCK_MARGIN = 32
-LOCK_LIMIT = 200
+LOCK_LIMIT = 160
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 SEED = 1
@@ -59,7 +59,7 @@ def oscillator_frequency(setup, workdir, coarse, fine):
 
 
 def fit(setup, workdir):
-    """Coarse and fine presets for the target frequency from four oscillator runs."""
+    """Coarse and fine presets for the target frequency from five oscillator runs."""
     target = setup.ndiv * 125e6
     workdir = Path(workdir)
     middle = oscillator_frequency(setup, workdir / "c64_f32", 64, 32)
@@ -81,8 +81,16 @@ def fit(setup, workdir):
         f"{fine_gain / 1e3:.1f} kHz a fine unit, fine preset {fine:.3f}")
     if not 4 <= fine <= 60:
         raise spice.SimulationError(f"fine preset {fine:.2f} lies too near the bank's end")
+
+    # Correct the preset at the nearest whole code, where the bank departs from its chord by about a unit
+    nearest = int(round(fine))
+    measured = oscillator_frequency(setup, workdir / f"c{coarse}_f{nearest}", coarse, nearest)
+    departure = (measured - (low + fine_gain * nearest)) / fine_gain
+    fine = nearest + (target - measured) / fine_gain
+    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, corrected preset {fine:.3f}")
     return {"coarse": coarse, "fine": fine, "fine_gain_hz": fine_gain, "coarse_gain_hz": coarse_gain,
-            "frequency_low": low, "frequency_high": high}
+            "frequency_low": low, "frequency_high": high, "nearest": nearest, "frequency_nearest": measured,
+            "chord_units": departure}
 
 
 def presets(setup, fitted, offset=0.0):
@@ -172,8 +180,8 @@ def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
 def floor(setup, fitted, workdir):
     """Cycle-to-cycle frequency of the oscillator in the loop deck with its codes held, quiet and toggling."""
     vdd = float(spice.corner(setup.corner)["vdd"])
-    fine = int(round(fitted["fine"]))
-    expected = fitted["frequency_low"] + fitted["fine_gain_hz"] * fine
+    fine = fitted["nearest"]
+    expected = fitted["frequency_nearest"]
     figures = {}
     for mode in ("held", "toggling"):
         run = replace(setup, logic=mode, fine_integer=fine, fine_fraction=0,
@@ -227,6 +235,7 @@ def main(argv=None):
     print(f"fit_coarse = {fitted['coarse']}")
     print(f"fit_fine = {fitted['fine']:.4f}")
     print(f"fine_gain_khz = {fitted['fine_gain_hz'] / 1e3:.2f}")
+    print(f"fit_chord_units = {fitted['chord_units']:.3f}")
     if args.floor:
         for key, value in floor(setup, fitted, workdir / "floor").items():
             print(f"{key} = {value:.4f}")
@@ -252,7 +261,8 @@ def main(argv=None):
     # Size the run from the model's lock cycle for the same start and reference edges
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
-    oscillator = {"coarse": fitted["coarse"], "frequency_hz": fitted["frequency_low"],
+    local = fitted["frequency_nearest"] - fitted["nearest"] * fitted["fine_gain_hz"]
+    oscillator = {"coarse": fitted["coarse"], "frequency_hz": local,
                   "fine_gain_hz": fitted["fine_gain_hz"], "coarse_step_hz": fitted["coarse_gain_hz"]}
     parameters = model_parameters(args.ndiv, oscillator, detector)
     predicted = model_run(parameters, setup, first, LOCK_LIMIT, start_error)["lock_cycle"]
@@ -285,14 +295,18 @@ def main(argv=None):
         print(f"mean_error_ps = {phase['mean_error'] * 1e12:.3f}")
         print(f"power_mw = {figures['power_w'] * 1e3:.3f}")
 
-    # Compare the model with the run on its phase step
+    # Compare the model with the run on its phase step; a step that can't be read prints no figure
     errors = figures["errors"][figures["release_index"]:]
-    modelled = model_run(parameters, run, first, errors.size, float(errors[0]))["error"]
-    measured, predicted_step = step_response(errors), step_response(modelled)
-    log(f"model: crossing after {predicted_step['crossing_cycles']:.2f} cycles against "
-        f"{measured['crossing_cycles']:.2f}, slew {predicted_step['slew'] * 1e12:+.3f} against "
-        f"{measured['slew'] * 1e12:+.3f} ps a cycle")
-    print(f"model_error_pct = {agreement_pct(measured, predicted_step):.2f}")
+    try:
+        modelled = model_run(parameters, run, first, errors.size, float(errors[0]))["error"]
+        measured, predicted_step = step_response(errors), step_response(modelled)
+    except ValueError as error:
+        log(f"model: no comparison, {error}")
+    else:
+        log(f"model: crossing after {predicted_step['crossing_cycles']:.2f} cycles against "
+            f"{measured['crossing_cycles']:.2f}, slew {predicted_step['slew'] * 1e12:+.3f} against "
+            f"{measured['slew'] * 1e12:+.3f} ps a cycle")
+        print(f"model_error_pct = {agreement_pct(measured, predicted_step):.2f}")
     print(f"cpu_s = {child_cpu():.0f}")
     if args.plot:
         from bluetank.plots import lock_transient

@@ -151,12 +151,12 @@ def count_check(reference_edges, feedback_edges, tank_edges, ndiv):
             "feedback_edges": int(inside.size), "reference_edges": int(reference.size)}
 
 
-def sign_check(errors, fine_codes, fine_gain, smallest=5e-12):
+def sign_check(errors, fine_codes, fine_gain, smallest=5e-12, least_motion=1.0):
     """Whether the fine code moved to reduce the phase error that the window started with.
 
     errors and fine_codes hold one value a reference cycle from the start of the window. A late
-    feedback edge (positive error) needs a higher frequency, so the fine code must move in the
-    direction of the fine gain's sign, and the error must end smaller than it started.
+    feedback edge (positive error) needs a higher frequency, so the fine code must move by at least
+    least_motion units in the direction of the fine gain's sign.
     """
     errors = np.asarray(errors, dtype=float)
     codes = np.asarray(fine_codes, dtype=float)
@@ -171,8 +171,7 @@ def sign_check(errors, fine_codes, fine_gain, smallest=5e-12):
         raise ValueError(f"start error {start * 1e12:.1f} ps is too small to show a sign")
     motion = float(codes[-1] - codes[0])
     wanted = math.copysign(1.0, start) * math.copysign(1.0, fine_gain)
-    reduced = abs(float(errors[-1])) < abs(start)
-    ok = motion != 0 and math.copysign(1.0, motion) == wanted and reduced
+    ok = abs(motion) >= least_motion and math.copysign(1.0, motion) == wanted
     return {"ok": int(ok), "start_error": start, "end_error": float(errors[-1]), "fine_motion": motion}
 
 

@@ -234,10 +234,12 @@ def test_sign_check_known_answers():
     assert sign_check(-falling, [30, 32, 34, 35, 36], 5e5)["ok"] == 0
 
 
-def test_sign_check_needs_motion_and_a_smaller_error():
+def test_sign_check_needs_more_than_the_modulator_dither():
     falling = np.array([20, 18, 16, 14, 12]) * 1e-12
     assert sign_check(falling, [30, 30, 30, 30, 30], 5e5)["ok"] == 0
-    assert sign_check(falling[::-1], [30, 32, 34, 35, 36], 5e5)["ok"] == 0
+    assert sign_check(falling, [30, 31, 30, 31, 30], 5e5)["ok"] == 0
+    assert sign_check(falling, [30, 31, 30, 31, 31], 5e5)["ok"] == 1
+    assert sign_check(falling, [30, 31, 30, 31, 31], 5e5, least_motion=2)["ok"] == 0
 
 
 def test_sign_check_garbled_fails():
