@@ -26,7 +26,6 @@ KICK_STEPS = 3
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 2 10k 10g"
 WHITE_REFERENCE_HZ = 100e6
-BOLTZMANN = 1.380649e-23
 
 
 def kick_times(period, step, kicks=KICKS):
