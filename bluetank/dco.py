@@ -62,7 +62,7 @@ def parse_ndiv(text):
 
 def code_lines(band, coarse, fine):
     """Tie every control pin high or low through its own kit resistor."""
-    pins = [("band", band)]
+    pins = [("band", band), ("en", 1)]
     pins += [(f"c{bit}", (coarse >> bit) & 1) for bit in range(COARSE_BITS)]
     pins += [(f"f{unit}", int(unit < fine)) for unit in range(FINE_UNITS)]
     return "\n".join(f"xr{pin} {pin} {'vdd' if high else 'vss'} vss rppd w=1u l=3u"

@@ -12,8 +12,8 @@ def test_code_lines_drive_binary_and_thermometer():
     tie = {line.split()[1]: line.split()[2] for line in lines}
     assert [tie[f"c{bit}"] for bit in range(7)] == ["vdd", "vss", "vdd", "vss", "vss", "vss", "vss"]
     assert [tie[f"f{unit}"] for unit in range(5)] == ["vdd", "vdd", "vdd", "vss", "vss"]
-    assert tie["band"] == "vdd"
-    assert len(lines) == 1 + 7 + 64
+    assert tie["band"] == "vdd" and tie["en"] == "vdd"
+    assert len(lines) == 2 + 7 + 64
 
 
 def test_code_lines_band_low():
@@ -65,7 +65,7 @@ def test_deck_step_follows_the_band():
     assert "tstep=5.0000e-12" in fast
     assert "tstep=6.6667e-12" in slow
     assert "tstop=1.0000e-08" in fast
-    assert " bias\n" in fast and "ib_dco band vdd" in fast
+    assert " bias\n" in fast and "ib_dco band en c0" in fast
     assert " dco_buf\n" in fast and " qdiv\n" in fast
 
 
