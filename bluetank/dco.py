@@ -208,10 +208,12 @@ def band_summary(results, band):
     missing = sorted(need - set(results))
     if missing:
         raise ValueError(f"results lack codes {missing}")
+    # convert to u = 1/f^2
     target = TARGET[band]
     freq = {code: results[code]["frequency"] for code in need}
     u = {code: 1.0 / value ** 2 for code, value in freq.items()}
 
+    # weigh the bits and take every carry
     weights = [u[(0, 0)] - u[(2 ** bit, 0)] for bit in range(COARSE_BITS)]
     steps = carry_steps(weights)
     msb = 2 ** (COARSE_BITS - 1)
@@ -221,12 +223,14 @@ def band_summary(results, band):
         raise ValueError(f"coarse code {carry + 1} does not raise the frequency above code {carry}")
     worst = float(steps.max())
     worst_code = int(np.argmax(steps)) + 1
+
+    # span the smaller fine range over the worst carry
     fine_u = min(u[(0, 0)] - u[(0, FINE_UNITS)], u[(top, 0)] - u[(top, FINE_UNITS)])
 
-    # coarse steps in Hz along the bank from the fitted u
+    # convert the steps to Hz along the bank
     fitted = u[(0, 0)] - np.concatenate([[0.0], np.cumsum(steps)])
     coarse_hz = np.diff(1.0 / np.sqrt(fitted))
-    predicted_top = fitted[-1]
+    predicted_top = u[(0, 0)] - sum(weights)
     return {
         "below_target_pct": (target - freq[(0, 0)]) / target * 100,
         "above_target_pct": (freq[(top, FINE_UNITS)] - target) / target * 100,
