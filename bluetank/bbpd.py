@@ -21,6 +21,7 @@ REFERENCE_PERIOD = 8e-9
 SETUP = 0.2e-9
 BUDGET = REFERENCE_PERIOD / 2 - SETUP
 SPAN = 50e-12
+FAR = 15e-12
 BISECTIONS = 10
 FIT_RANGE = (0.3e-12, 13e-12)
 NUDGE = 1e-16
@@ -133,13 +134,13 @@ def summarize(points):
                 delays.append(record["delay"])
     base, tau = regeneration(distances, delays)
 
-    # take the nominal delay a span away from the threshold
+    # take the nominal delay well away from the threshold
     far = [p[prior] for p in points for prior in ("late", "early")
-           if abs(p[prior]["lag"] - thresholds[prior]) >= 0.5 * SPAN and p[prior]["delay"] is not None]
+           if abs(p[prior]["lag"] - thresholds[prior]) >= FAR and p[prior]["delay"] is not None]
     rise = [r["delay"] for r in far if r["after"]]
     fall = [r["delay"] for r in far if not r["after"]]
     if not rise or not fall:
-        raise ValueError("no clear rise and fall of early a span from the threshold")
+        raise ValueError(f"no rise and fall of early {FAR * 1e12:.0f} ps or more from the threshold")
     return {
         "offset_s": 0.5 * (thresholds["late"] + thresholds["early"]),
         "history_s": thresholds["early"] - thresholds["late"],
@@ -262,7 +263,7 @@ def detector_parameters(corner, workdir, deck=DECK):
     (threshold_after_late_s, threshold_after_early_s), so a positive offset means fb must lag ref for the
     decision to flip. history_s is the threshold after an early decision less the threshold after a late
     one (positive for a relay with hysteresis). clock_to_early_s is the slower of early's rise and fall
-    (clock_to_early_rise_s, clock_to_early_fall_s), from the ref edge, for lags 25 ps or more from the
+    (clock_to_early_rise_s, clock_to_early_fall_s), from the ref edge, for lags 15 ps or more from the
     threshold, and slowest_s the slowest delay of the whole run. window_s is the full lag range around the
     threshold in which the clock-to-early delay exceeds the logic's capture budget (half a reference period
     less 0.2 ns of setup), from delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from

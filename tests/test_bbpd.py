@@ -151,22 +151,25 @@ def test_summary_reads_mirrored_detector_with_opposite_offset():
     assert ahead["history_s"] == pytest.approx(behind["history_s"], abs=0.1e-12)
 
 
+def with_far_delays(points, rise, fall):
+    changed = [{prior: dict(record) for prior, record in point.items()} for point in points]
+    for point in changed:
+        for record in point.values():
+            if record["delay"] is not None and abs(record["lag"]) >= bbpd.FAR:
+                record["delay"] = rise if record["after"] else fall
+    return changed
+
+
 def test_summary_takes_the_slower_delay_in_both_orders():
     print("checking that the slower of rise and fall is taken whichever it is")
     points = bisected(0.0, 0.0)
-    slow_rise = [{prior: dict(record) for prior, record in point.items()} for point in points]
-    for point in slow_rise:
-        for record in point.values():
-            if record["delay"] is not None and record["after"] and abs(record["lag"]) >= 0.5 * bbpd.SPAN:
-                record["delay"] += 100e-12
-    slow_fall = [{prior: dict(record) for prior, record in point.items()} for point in points]
-    for point in slow_fall:
-        for record in point.values():
-            if record["delay"] is not None and not record["after"] and abs(record["lag"]) >= 0.5 * bbpd.SPAN:
-                record["delay"] += 100e-12
-    plain = summarize(points)["clock_to_early_s"]
-    assert summarize(slow_rise)["clock_to_early_s"] == pytest.approx(plain + 100e-12, abs=1e-15)
-    assert summarize(slow_fall)["clock_to_early_s"] == pytest.approx(plain + 100e-12, abs=1e-15)
+    slow_rise = summarize(with_far_delays(points, 800e-12, 650e-12))
+    slow_fall = summarize(with_far_delays(points, 650e-12, 800e-12))
+    assert slow_rise["clock_to_early_s"] == pytest.approx(800e-12, abs=1e-15)
+    assert slow_fall["clock_to_early_s"] == pytest.approx(800e-12, abs=1e-15)
+    assert slow_rise["clock_to_early_rise_s"] == pytest.approx(800e-12, abs=1e-15)
+    assert slow_rise["clock_to_early_fall_s"] == pytest.approx(650e-12, abs=1e-15)
+    assert slow_fall["clock_to_early_fall_s"] == pytest.approx(800e-12, abs=1e-15)
 
 
 def test_summary_fits_the_regeneration_constant():

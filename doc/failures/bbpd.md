@@ -22,11 +22,11 @@ ngspice stopped with "Timestep too small" on the feedback source's breakpoint at
 
 ## History in the decision
 
-Near the offset the decision depended on the previous value of early over 3.1 ps at tt (2.9 to 3.7 ps over the corners), more than the loop's narrowing step of 0.28 ps a cycle, so the loop acted as a relay with hysteresis. The slave's data pair took its gates straight from the master's outputs, and when its tail switched on at the rising ref edge it kicked the master's nodes by an amount that depended on the state the slave held. An untimed isolation buffer (50 uA) now sits between the master and the slave. The master always starts a decision from the same state, because fb is low through the whole transparent phase, so the buffer's outputs start from the same state too and the slave's kick never reaches the master. The history is now under 0.1 ps at every corner, which is the bench's resolution.
+Near the offset the decision depended on the previous value of early over 3.1 ps at tt (2.9 to 3.7 ps over the corners), more than the loop's narrowing step of 0.28 ps a cycle, so the loop acted as a relay with hysteresis. The slave's data pair took its gates straight from the master's outputs, and when its tail switched on at the rising ref edge it kicked the master's nodes by an amount that depended on the state the slave held. An untimed isolation buffer (50 uA) now sits between the master and the slave. The master always starts a decision from the same state, because fb is low through the whole transparent phase, so the buffer's outputs start from the same state too and the slave's kick never reaches the master. The history is now within 0.12 ps at every corner, about the bench's resolution of 0.1 ps.
 
 ## Offset that followed the pins' edge rates
 
-In the whole-loop run the threshold sat near +4.2 ps where the detector bench gave +0.45 ps. The bench drove both inputs from equal inverters, while in the loop ref rises in 41 ps (three kit inverters and 200 um of wire) and fb in 34 ps (the divider's output stage and 100 um). Each input's first CMOS stage is slower than its input edge, so its delay grows with the input's rise time, by 0.44 ps per ps for a plain 1.5/1 um inverter chain. The supplies are ideal in both benches, and the bias line made no difference (20 against 50 fF moved the threshold by 0.07 ps).
+In the whole-loop run the threshold sat near +4.2 ps where the detector bench gave +0.45 ps. The bench drove both inputs from equal inverters, while in the loop ref rises in 41 ps (three kit inverters and 200 um of wire) and fb in 34 ps (the divider's output stage and 100 um). Each input's first CMOS stage is slower than its input edge, so its delay grows with the input's rise time, by 0.44 ps per ps for a plain 1.5/1 um inverter chain. With the isolation buffer in place and the old input stage, the loop's drivers moved the threshold from -2.2 to +1.3 ps at tt. The supplies are ideal in both benches, and the bias line made no difference (20 against 50 fF moved the threshold by 0.07 ps).
 
 Three changes remove it. The detector bench now drives ref through the loop's reference driver and fb through a copy of the divider's output stage, on one vdd with the detector. Each input goes through three inverters, and the first one (0.4/2 um) switches near 0.5 V, which cuts the dependence to 0.29 ps per ps. A 6.6 fF cmim on fb makes up the wire that ref carries, so both pins rise in the same time. The reference buffer's dummy gates were then narrowed from 2.5 to 2.35 um, which centres the threshold between ss and ff.
 
