@@ -38,3 +38,12 @@ With vmid at vdd/2 the drivers' pull-down devices had their sources at 0.63 V an
 
 ## 4G swing under the bench's minimum at ss
 With the tail at 4 mA in both bands, the 4G band at ss swung 0.18 V differential at code 0, under the 0.2 V that the bench requires before it counts a frequency, so the bench stopped there. The 4G tank has about 0.6 of the 3G band's parallel resistance, and the coil loses Q at 125 C. The core now adds 20 tail fingers (2 mA) in the 4G band only, so the 3G swing, which sets the oxide and collector-base peaks at ff, is unchanged.
+
+## Singular matrix in the buffer's base bias at ff
+With dco_buf and qdiv on the tank, the first operating point at ff in 4G reported a singular matrix at the buffer's base bias node and recovered by gmin stepping, which the runner counts as a failure. The bench now gives that node a node set at 6/7 of vcc, its design value.
+
+## Tank bench read the on switch 17 times too high
+The first tank deck held the lone switch's drain and source at vcc through 1 Gohm, and AC read the on switch as 19.6 ohm, where the same switch in the tank acted as about 1.2 ohm. Leakage through so large a resistor moved the switch's bias. The jig now holds both terminals with 1 H chokes, and relation (2) then agrees with AC of the tank within 0.15% in inductance ratio and 0.31% in Q.
+
+## Mode read as a whole number only
+Under signoff the mode arrives as "24.0", and the bench stopped on it. It now accepts any whole number written as a float and refuses anything else.
