@@ -15,7 +15,7 @@ xwibpd ib_pd vss cparasitic c=20f
 xnpd ib_pd ib_pd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * oscillator at the loop's codes
-xdco vcc vdd vss p n ib_dco band vdd c0 c1 c2 c3 c4 c5 c6
+xdco vcc vdd vss p n ib_dco band en c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
@@ -49,7 +49,7 @@ lholdb1 holdb1 xdco.xcore.b1 1
 lholdb2 holdb2 xdco.xcore.b2 1
 
 * Give the base bias and the mirrors a start: without these the first solve hits a singular matrix.
-.nodeset v(xdco.xcore.vbb)={0.82*vcc} v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65
+.nodeset v(xdco.xcore.vbb)={0.82*vcc} v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65 v(xbuf.vb)={6*vcc/7}
 
 * test port across the tank, from n into p
 itest n p dc 0 ac 1

@@ -63,7 +63,7 @@ def build_deck(head, cells, bench, title, lines):
 
 
 def code_ties(band, coarse, fine):
-    # Tie the enable like every code pin
+    # code pins and the enable, each through its own kit resistor
     return dco.code_lines(band, coarse, fine).splitlines()
 
 
