@@ -26,7 +26,7 @@ xf2p fbd fbb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 xf2n fbd fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * fb load
 * The divider drives fb over 100 um of wire and the reference driver drives ref over 200 um. This
-* 6.6 fF cmim slows fb's rising edge to ref's at tt (within 1.4 ps at ss and ff). It follows the cap
+* 6.6 fF cmim brings fb's rise time within 0.4 ps of ref's at tt and ss, 1.4 ps at ff. It follows the cap
 * corner as the wire does, where dummy gates would follow the process.
 xfc fb vss cap_cmim w=2.05u l=2.05u
 

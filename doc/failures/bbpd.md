@@ -26,8 +26,8 @@ Near the offset the decision depended on the previous value of early over 3.1 ps
 
 ## Offset that followed the pins' edge rates
 
-In the whole-loop run the threshold sat near +4.2 ps where the detector bench gave +0.45 ps. The bench drove both inputs from equal inverters, while in the loop ref rises in 41 ps (three kit inverters and 200 um of wire) and fb in 34 ps (the divider's output stage and 100 um). Each input's first CMOS stage is slower than its input edge, so its delay grows with the input's rise time, by 0.44 ps per ps for a plain 1.5/1 um inverter chain. With the isolation buffer in place and the old input stage, the loop's drivers moved the threshold from -2.2 to +1.3 ps at tt. The supplies are ideal in both benches, and the bias line made no difference (20 against 50 fF moved the threshold by 0.07 ps).
+In the whole-loop run the threshold sat near +4.2 ps where the detector bench gave +0.45 ps. The bench drove both inputs from equal inverters, while in the loop ref rises in 37.5 ps (three kit inverters and 200 um of wire) and fb in 30.8 ps (the divider's output stage and 100 um), both 20 to 80% of vdd at tt. Each input's first CMOS stage is slower than its input edge, so its delay grows with the input's rise time, by 0.47 ps per ps for a plain 1.5/1 um inverter chain. With the isolation buffer in place and the old input stage, the loop's drivers moved the threshold from -2.2 to +1.3 ps at tt. The supplies are ideal in both benches, and the bias line made no difference (20 against 50 fF moved the threshold by 0.07 ps).
 
-Three changes remove it. The detector bench now drives ref through the loop's reference driver and fb through a copy of the divider's output stage, on one vdd with the detector. Each input goes through three inverters, and the first one (0.4/2 um) switches near 0.5 V, which cuts the dependence to 0.29 ps per ps. A 6.6 fF cmim on fb makes up the wire that ref carries, so both pins rise in the same time. The reference buffer's dummy gates were then narrowed from 2.5 to 2.35 um, which centres the threshold between ss and ff.
+Three changes remove it. The detector bench now drives ref through the loop's reference driver and fb through a copy of the divider's output stage, on one vdd with the detector. Each input goes through three inverters, and the first one (0.4/2 um) switches near 0.5 V, which cuts the dependence to 0.31 ps per ps. A 6.6 fF cmim on fb makes up the wire that ref carries, so both pins rise in the same time (38.3 and 38.7 ps at tt, 56.8 and 56.6 ps at ss, 25.5 and 26.9 ps at ff). The copy of the divider's output stage gives fb within 0.4 ps of the rise time that the real divider gives, clocked at 2 GHz, at every corner. The reference buffer's dummy gates were then narrowed from 2.5 to 2.35 um, which centres the threshold between ss and ff.
 
 Note that the offset still moves by about 0.3 ps for each ps of difference between the rise times at ref and fb, so a change to either driver or to either wire must be followed by a run of the detector bench.
