@@ -221,6 +221,9 @@ xwireqn qn 0 cparasitic c=200f
 
 * Help the operating point of the core, which otherwise meets a singular matrix.
 .nodeset v(xdco.xcore.vbb)={0.82*vcc} v(xdco.xcore.tail)=0.4 v(xdco.xcore.ntail)=0.65 v(ib_dco)=0.65
+* Start every HBT's thermal node at no self-heating: source stepping then converges on mismatch samples
+* where it otherwise fails.
+.nodeset v(xdco.xcore.xq1.t)=0 v(xdco.xcore.xq2.t)=0 v(xbuf.xqp.t)=0 v(xbuf.xqn.t)=0
 
 * Kick the tank with 0.24 pC and the master latch with 6 fC in the first 80 ps, then leave the
 * sources open. A symmetric netlist leaves the latch at its balance point, and an .ic across

@@ -217,6 +217,9 @@ xlaneqrn vddl laneqoutn 0 rppd w=1u l=2u
 xwireqp qp 0 cparasitic c=200f
 xwireqn qn 0 cparasitic c=200f
 
+* Start the buffer HBTs' thermal nodes at no self-heating, which helps the operating point.
+.nodeset v(xbuf.xqp.t)=0 v(xbuf.xqn.t)=0
+
 * Kick the tank with 0.24 pC and the master latch with 6 fC in the first 80 ps, then leave the
 * sources open. A symmetric netlist leaves the latch at its balance point, and an .ic across it
 * stops the operating point from converging.

@@ -36,11 +36,14 @@ xrln vcc cn vss rppd w=2u l=1.5u
 * 250 fF: about 4x the divider clock load
 xcoutp cp outp cap_cmim w=13u l=13u
 xcoutn cn outn cap_cmim w=13u l=13u
-* 13k over 20k from vcc: 0.6 vcc common mode for the clock pairs, 45 uA a side
-xrtopp vcc outp vss rhigh w=0.5u l=4u
-xrtopn vcc outn vss rhigh w=0.5u l=4u
-xrbotp outp vss vss rhigh w=0.5u l=6.08u
-xrbotn outn vss vss rhigh w=0.5u l=6.08u
+* one 0.6 vcc divider for both clock lines, about 45 uA, fed to each line through its own 20k
+* The gates draw no current, so the lines sit at exactly the same voltage whatever the two
+* series resistors' mismatch. A divider on each line set a clock offset of several mV at ss.
+xrtop vcc vcm vss rhigh w=0.5u l=4u
+xrbot vcm vss vss rhigh w=0.5u l=6.08u
+xccm vcm vss cap_cmim w=10u l=10u
+xrcmp vcm outp vss rhigh w=0.5u l=6.08u
+xrcmn vcm outn vss rhigh w=0.5u l=6.08u
 
 * wire loads
 xwbp bp vss cparasitic c=2f

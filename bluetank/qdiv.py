@@ -25,7 +25,7 @@ FIRST_CODE = {("tt", 32): 73, ("ss", 32): 103, ("ff", 32): 36,
 LOCK_RUNS = 3
 # The operating point of this deck fails at some corners and samples and not at others, so each
 # run tries these settings in turn
-OPERATING_POINT_OPTIONS = ["", "gmin=1e-11", "gminsteps=0"]
+OPERATING_POINT_OPTIONS = ["", "itl1=1000", "gmin=1e-11", "gminsteps=0", "itl1=1000 gmin=1e-11"]
 STEPS_PER_CYCLE = 50
 # The tank and the clock settle within 1 ns of the start kick, and the latches within 1.7 ns
 TANK_SETTLE = 1.75e-9

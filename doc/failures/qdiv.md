@@ -28,4 +28,10 @@ With the bases at 6/7 vcc, 0.6 of the tank swing at the bases and 300 Ohm loads,
 Kicking the oscillator through its bases with .ic started the tank from a few millivolts, and for about 2 ns the clock was too small to hold the latches. The divider fell to its balance point and restarted from solver residue, which gave a quadrature error of -17 degrees at ss in 3G. The tank is now kicked by a 0.24 pC current pulse in the first 80 ps, so the clock is full within 1 ns and the latches keep the state that .ic sets.
 
 ## Operating point of the oscillator-clocked bench
-An .ic across p and n drives the coil's DC path in the operating point, and the solve then failed at ss in 4G and took up to 15 s elsewhere. Without it the operating point still fails for some corners with the default settings and for others with gmin=1e-11 or with gmin stepping off, in no pattern that a nodeset fixed. Each run therefore tries the default settings, then gmin=1e-11, then no gmin stepping, and fails only when all three do.
+An .ic across p and n drives the coil's DC path in the operating point, and the solve then failed at ss in 4G and took up to 15 s elsewhere. The .ic that set the master latch had the same effect on some mismatch samples at ss, where every solver setting failed. Both are now replaced by current kicks in the first 80 ps (0.24 pC into the tank, 6 fC into the latch), after which the sources are open. With them the operating point converges by gmin stepping in about 4 s. Each run still falls back to gmin=1e-11 and then to no gmin stepping if it fails, and the bench fails only when all three settings do.
+
+## Quadrature error from the clock lines' bias
+In the first mismatch run at ss in 4G, eight samples gave quadrature errors from -8.9 to +3.3 degrees and duty errors up to 1.2%, with the rising and falling spacings of one sample 5 degrees apart. Each clock line was biased at 0.6 vcc by its own pair of small rhigh resistors, so their ratio mismatch put a DC offset of several mV between ckp and ckn. That offset moves the clock crossing and with it the I to Q spacing, which is the clock's high time. Both lines now hang from one divider through their own 20 kOhm, and because the gates draw no current the lines sit at the same voltage whatever those resistors' mismatch. The sample that gave -8.9 degrees gives 1.2 degrees with the shared divider.
+
+## Operating points that failed on mismatch samples
+With mismatch, some samples failed the operating point at every one of the three settings above. A larger iteration limit for the first solve (itl1=1000) let the sample that failed converge, so it is now the second setting tried, and the ladder ends with it combined with gmin=1e-11.
