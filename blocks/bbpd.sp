@@ -9,7 +9,8 @@ xbd ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=1
 * Each pair compares the second and third inverters' outputs, so a pin's edge rate only moves the
 * first inverter's delay. It still moves it by about 0.3 ps per ps of rise time, so both pins must
 * see the same edge.
-* 0.4/2u: a threshold near 0.5 V fires early on a slow rising edge, which cuts the delay's dependence on it by a third
+* 0.4/2u: a threshold near 0.5 V fires early on a slow rising edge, which cuts the delay's
+* dependence on the rise time by a third
 xr1p refa ref vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xr1n refa ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 0.75/0.5u: a light load keeps the first inverter fast
@@ -26,8 +27,8 @@ xf2p fbd fbb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 xf2n fbd fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * fb load
 * The divider drives fb over 100 um of wire and the reference driver drives ref over 200 um. This
-* 6.6 fF cmim brings fb's rise time within 0.4 ps of ref's at tt and ss, 1.4 ps at ff. It follows the cap
-* corner as the wire does, where dummy gates would follow the process.
+* 6.6 fF cmim brings fb's rise time within 0.4 ps of ref's at tt and ss, 1.4 ps at ff. It follows
+* the cap corner as the wire does, where dummy gates would follow the process.
 xfc fb vss cap_cmim w=2.05u l=2.05u
 
 * reference input buffer

@@ -31,3 +31,9 @@ In the whole-loop run the threshold sat near +4.2 ps where the detector bench ga
 Three changes remove it. The detector bench now drives ref through the loop's reference driver and fb through a copy of the divider's output stage, on one vdd with the detector. Each input goes through three inverters, and the first one (0.4/2 um) switches near 0.5 V, which cuts the dependence to 0.31 ps per ps. A 6.6 fF cmim on fb makes up the wire that ref carries, so both pins rise in the same time (38.3 and 38.7 ps at tt, 56.8 and 56.6 ps at ss, 25.5 and 26.9 ps at ff). The copy of the divider's output stage gives fb within 0.4 ps of the rise time that the real divider gives, clocked at 2 GHz, at every corner. The reference buffer's dummy gates were then narrowed from 2.5 to 2.35 um, which centres the threshold between ss and ff.
 
 Note that the offset still moves by about 0.3 ps for each ps of difference between the rise times at ref and fb, so a change to either driver or to either wire must be followed by a run of the detector bench.
+
+## Open: the crossing corners ss_cold and ff_hot_low
+
+At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench's set cycles, in the first-landed detector and in this one. Two causes add up. The bias block gives 61 uA on ib_pd there (103 uA at tt), so the clock lines swing 0.33 V and the clock pairs no longer cut off. With an ideal 103 uA in its place, used only to find the cause, the latches hold, but the level-shift followers drop the slave's levels to 0.17 and 0.5 V, which starves the CML-to-CMOS pair (its tail node sits at 2 mV) and early settles more than 3 ns after the edge. The fix needs a bias current that holds at cold and a converter that works from the CML levels without a VGS of drop, for example NMOS inputs on the slave's outputs with cross-coupled PMOS loads.
+
+At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. The cause has not been isolated. A run with the bias current held at its tt value would tell the bias apart from the devices.
