@@ -2,8 +2,13 @@ tank bench: coil segments and band switch in AC, against the series-impedance re
 
 * supplies
 vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
 vvss vss 0 0
-vgon gon 0 0
+
+* on gate at the core's low level, with its divider and bypass
+xrgont vdd gon vss rhigh w={wlowtop} l={llowtop}
+xrgonb gon vss vss rhigh w={wlowbottom} l={llowbottom}
+xcgon gon vss cap_cmim w={wlowbypass} l={llowbypass}
 
 * Each case drives 1 A of AC between its two ports, so a port voltage difference reads as ohms.
 * The switch alone has its drain and source held at vcc through 1 H jig chokes, open at these

@@ -25,8 +25,19 @@ xcls2 lso vss cparasitic c=2f
 xcbb bandb vss cparasitic c=2f
 
 * switch gate driver, vcc domain: gate low in 4G
+* The gate is pulled down to swlow, about vdd/6, and not to vss. The switch's channel sits at
+* vcc, so with the gate at vss it saw 1.595 V at ff, 55 mV under the limit. The 0.2 V costs
+* about a fifth more Ron at ss.
 xswp swg lso vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xswn swg lso vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xswn swg lso swlow vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* switch gate low level
+* 5:1 divider from vdd, 33 kohm in all. Legs of equal length scaled in width keep the ratio
+* over the corners. The band only changes with the divider held in reset, so the rail may take
+* tens of ns to recover from the gate's charge.
+xrslt vdd swlow vss rhigh w=0.5u l=10u
+xrslb swlow vss vss rhigh w=2.5u l=10u
+xcsl swlow vss cap_cmim w=26u l=26u
 
 * cross-coupled pair
 * Nx=4: knee current 9 mA, above the 4 mA each device switches

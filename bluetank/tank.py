@@ -18,6 +18,11 @@ SCALES = [0.25, 0.5, 1.0, 2.0, 4.0]
 ON_FREQUENCY = 4.0e9
 OFF_FREQUENCY = 3.0e9
 SWITCH_KEYS = ["w", "l", "ng", "ad", "as", "pd", "ps"]
+LOW_LEVEL = {
+    "lowtop": r"^xrslt\s+vdd\s+swlow\s+vss\s+rhigh\s+(.*)$",
+    "lowbottom": r"^xrslb\s+swlow\s+vss\s+vss\s+rhigh\s+(.*)$",
+    "lowbypass": r"^xcsl\s+swlow\s+vss\s+cap_cmim\s+(.*)$",
+}
 
 
 def core_sizes(text):
@@ -30,14 +35,25 @@ def core_sizes(text):
     switch_values = dict(re.findall(r"(\w+)=(\S+)", switch.group(1)))
     missing = [key for key in ["lout", "lin"] if key not in coil_values]
     missing += [key for key in SWITCH_KEYS if key not in switch_values]
+
+    # take the gate's low level divider and bypass as drawn
+    for name, pattern in LOW_LEVEL.items():
+        match = re.search(pattern, text, re.M)
+        if not match:
+            missing.append(name)
+            continue
+        for key, value in re.findall(r"(\w+)=(\S+)", match.group(1)):
+            if key in ("w", "l"):
+                switch_values[f"{key}{name}"] = value
     if missing:
-        raise ValueError(f"the core's coil or switch line lacks {', '.join(missing)}")
+        raise ValueError(f"the core's coil, switch or gate bias lines lack {', '.join(missing)}")
     return coil_values, switch_values
 
 
 def parameter_line(coil, switch):
     values = {"lout": coil["lout"], "lin": coil["lin"]}
     values.update({f"{key}sw": switch[key] for key in SWITCH_KEYS})
+    values.update({key: value for key, value in switch.items() if key[1:].startswith("low")})
     return ".param " + " ".join(f"{key}={value}" for key, value in values.items())
 
 

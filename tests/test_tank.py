@@ -136,6 +136,7 @@ def test_core_sizes_read_the_core():
     assert set(tank.SWITCH_KEYS) <= set(switch)
     line = tank.parameter_line(coil, switch)
     assert line.startswith(".param lout=") and "ngsw=" in line
+    assert "wlowtop=" in line and "llowbottom=" in line and "wlowbypass=" in line
 
 
 def test_core_sizes_reject_a_core_without_a_switch():
@@ -145,6 +146,9 @@ def test_core_sizes_reject_a_core_without_a_switch():
     with pytest.raises(ValueError):
         tank.core_sizes("xcoil p n ca cb vcc vss coil lout=1n\n"
                         "xsw ca swg cb vcc sg13_lv_pmos w=1u l=0.13u ng=1 ad=1p as=1p pd=1u ps=1u\n")
+    core = (spice.ROOT / "blocks" / "dco_core.sp").read_text()
+    with pytest.raises(ValueError, match="lowbypass"):
+        tank.core_sizes("\n".join(line for line in core.splitlines() if not line.startswith("xcsl")))
 
 
 def test_the_table_sweep_is_long_enough():

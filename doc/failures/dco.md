@@ -47,3 +47,6 @@ The first tank deck held the lone switch's drain and source at vcc through 1 Goh
 
 ## Mode read as a whole number only
 Under signoff the mode arrives as "24.0", and the bench stopped on it. It now accepts any whole number written as a float and refuses anything else.
+
+## Band switch close to the oxide limit in 4G
+The band switch's channel sits at vcc, and with its gate pulled to vss in 4G it saw 1.595 V gate to channel at ff, 55 mV under the kit's 1.65 V. The driver now pulls the gate to swlow, about vdd/6, from a divider with a cmim bypass. The switch's Ron rises, and the 4G tank Q at 1.4 mm falls from 7.32 to 7.04 at tt and from 5.41 to 5.19 at ss (tank bench).
