@@ -34,6 +34,8 @@ Note that the offset still moves by about 0.3 ps for each ps of difference betwe
 
 ## Open: the crossing corners ss_cold and ff_hot_low
 
-At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench's set cycles, in the first-landed detector and in this one. Two causes add up. The bias block gives 61 uA on ib_pd there (103 uA at tt), so the clock lines swing 0.33 V and the clock pairs no longer cut off. With an ideal 103 uA in its place, used only to find the cause, the latches hold, but the level-shift followers drop the slave's levels to 0.17 and 0.5 V, which starves the CML-to-CMOS pair (its tail node sits at 2 mV) and early settles more than 3 ns after the edge. The fix needs a bias current that holds at cold and a converter that works from the CML levels without a VGS of drop, for example NMOS inputs on the slave's outputs with cross-coupled PMOS loads.
+At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench's set cycles, in the first-landed detector and in this one. Two causes add up. The bias block gives 61 uA on ib_pd there (103 uA at tt), so the clock lines swing 0.33 V and the clock pairs no longer cut off. With an ideal 103 uA in its place, used only to find the cause, the latches hold, but the level-shift followers drop the slave's levels to 0.17 and 0.5 V, which starves the CML-to-CMOS pair (its tail node sits at 2 mV) and early settles more than 3 ns after the edge.
 
-At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. The cause has not been isolated. A run with the bias current held at its tt value would tell the bias apart from the devices.
+A converter with NMOS inputs on the slave's outputs and cross-coupled PMOS loads (0.5/0.26 um and 0.5/0.13 um) needs no level shift and worked at ss_cold with the ideal current. It was not kept, because its own positive feedback made early glitch (a fall and a rise 200 ps apart) on a decision 1 ps from the threshold at tt, and it raised the power at ff to 0.95 mW. The fix still needs a bias current that holds at cold and a converter without a VGS of drop that settles once.
+
+At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. With an ideal 103 uA in place of the bias block the threshold reads +2.6 ps (history 0.04 ps), so most of the move comes from the bias current.
