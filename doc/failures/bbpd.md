@@ -38,4 +38,4 @@ At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench
 
 A converter with NMOS inputs on the slave's outputs and cross-coupled PMOS loads (0.5/0.26 um and 0.5/0.13 um) needs no level shift and worked at ss_cold with the ideal current. It was not kept, because its own positive feedback made early glitch (a fall and a rise 200 ps apart) on a decision 1 ps from the threshold at tt, and it raised the power at ff to 0.95 mW. The fix still needs a bias current that holds at cold and a converter without a VGS of drop that settles once.
 
-At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. With an ideal 103 uA in place of the bias block the threshold reads +2.6 ps (history 0.04 ps), so most of the move comes from the bias current.
+At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. With an ideal 103 uA in place of the bias block the threshold reads +2.5 ps (history 0.11 ps), so most of the move comes from the bias current.
