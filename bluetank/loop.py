@@ -35,8 +35,7 @@ class LoopSetup:
     lock_window: int = 0
     reference_delay: float = 2e-9
     reference_jitter: float = 0.0      # rms of white edge jitter, seconds
-    reference_step: float = 0.0        # phase step of the reference, seconds (positive: later)
-    reference_step_cycle: int = 0      # first reference edge that carries the step
+    reference_steps: tuple = ()        # (first cycle, seconds) phase steps of the reference, later if positive
     seed: int = 1
     logic: str = "cosim"               # or "held" and "toggling": codes held, no pll_ctrl
     hold_after: int = 0                # if set, end the run this many cycles after the trigger rises
@@ -139,6 +138,11 @@ def _held_codes(setup):
     return lines
 
 
+def step_at(setup, cycle):
+    """The reference's phase at a cycle from every step that began at or before it."""
+    return sum(step for first, step in setup.reference_steps if cycle >= first)
+
+
 def reference_offsets(setup):
     """Time error of each rising edge at the detector's ref pin against its ideal edge.
 
@@ -150,8 +154,7 @@ def reference_offsets(setup):
     offsets = np.zeros(cycles)
     for cycle in range(cycles):
         offsets[cycle] = generator.normal(0, setup.reference_jitter) + generator.normal(0, setup.reference_jitter)
-        if setup.reference_step and cycle >= setup.reference_step_cycle:
-            offsets[cycle] += setup.reference_step
+        offsets[cycle] += step_at(setup, cycle)
     return offsets
 
 
@@ -159,7 +162,7 @@ def reference_source(setup, vdd_expression="{vdd}"):
     """The reference generator: a plain pulse, or a seeded PWL whose edges carry white jitter and a phase step."""
     half = REFERENCE_PERIOD / 2
     edge = 100e-12
-    if setup.reference_jitter <= 0 and setup.reference_step == 0:
+    if setup.reference_jitter <= 0 and not setup.reference_steps:
         return (f"vreference refsource 0 pulse(0 {vdd_expression} {setup.reference_delay:.6e} 100p 100p "
                 f"{half - edge:.6e} {REFERENCE_PERIOD:.6e})")
     generator = np.random.default_rng(setup.seed)
@@ -167,8 +170,7 @@ def reference_source(setup, vdd_expression="{vdd}"):
     points = [(0.0, "0")]
     for cycle in range(cycles):
         rise = setup.reference_delay + cycle * REFERENCE_PERIOD + generator.normal(0, setup.reference_jitter)
-        if setup.reference_step and cycle >= setup.reference_step_cycle:
-            rise += setup.reference_step
+        rise += step_at(setup, cycle)
         fall = rise + half + generator.normal(0, setup.reference_jitter)
         points += [(rise, "0"), (rise + edge, vdd_expression), (fall, vdd_expression), (fall + edge, "0")]
     body = " ".join(f"{time:.9e} {value}" for time, value in points)

@@ -87,15 +87,18 @@ def transistor_runs(base, fitted, workdir, vdd):
     log(f"transistor calibration: {CALIBRATION_CYCLES} cycles")
     waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(xpll.div2)"])
     log(f"transistor calibration: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
-    shift, aimed = reference_shift(waves, vdd, base.ndiv // 2, SIGN_OFFSET)
+    shift, reached = reference_shift(waves, vdd, base.ndiv // 2, SIGN_OFFSET, tolerance=math.inf)
     first = first_cycle(waves, vdd)
 
-    # Step the reference by twice the start error, so the error changes sign halfway through
+    # Step the reference at the first cycle onto the aimed start, because a shift that keeps the
+    # release clear of the divider clock may not reach it. Step it again by twice the start halfway
+    # through, so the error changes sign.
     delay = base.reference_delay + shift
+    steps = ((first, reached - SIGN_OFFSET), (first + SIGN_STEP_CYCLE, 2 * SIGN_OFFSET))
     run = replace(base, reference_delay=delay, stop=delay + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
-                  reference_step=2 * aimed, reference_step_cycle=first + SIGN_STEP_CYCLE)
-    log(f"transistor run: start aimed at {aimed * 1e12:+.1f} ps, reference step of {2 * aimed * 1e12:+.1f} ps "
-        f"at cycle {SIGN_STEP_CYCLE}")
+                  reference_steps=steps)
+    log(f"transistor run: shift reaches {reached * 1e12:+.1f} ps, start aimed at {SIGN_OFFSET * 1e12:+.1f} ps, "
+        f"reference step of {2 * SIGN_OFFSET * 1e12:+.1f} ps at cycle {SIGN_STEP_CYCLE}")
     waves, cpu = simulate(run, workdir / "main", extra_saved=["v(xpll.p)", "v(xpll.n)", "fine_code"])
     figures = analyse(waves, run, vdd, LOCK_BAND, TRANSISTOR_CYCLES)
     start = figures["release_index"]
@@ -137,7 +140,9 @@ def model_error(setup, figures, fitted, detector):
     return agreement_pct(measured, predicted)
 
 
-def bench(corner_name, ndiv, workdir):
+def bench(corner_name, ndiv, workdir, figures=None):
+    """Every figure of the bench at one corner and mode, gathered into figures as each is found."""
+    figures = {} if figures is None else figures
     band = dco.band_of_ndiv(ndiv)
     vdd = float(spice.corner(corner_name)["vdd"])
     workdir = Path(workdir)
@@ -155,8 +160,8 @@ def bench(corner_name, ndiv, workdir):
     log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}")
     base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
                                   reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
-    figures = {"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
-               "fine_gain_khz": fitted["fine_gain_hz"] / 1e3}
+    figures.update({"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
+                    "fine_gain_khz": fitted["fine_gain_hz"] / 1e3})
 
     # Settle on the behavioural oscillator, then run the transistors
     setup, settled_figures, found = settling(base, fitted, workdir, vdd)
@@ -184,14 +189,21 @@ def main(argv=None):
         print(f"loop: {error}", file=sys.stderr)
         return 2
     workdir = Path(args.workdir or ROOT / "build" / "loop_bench" / f"{args.corner}_{ndiv}").resolve()
+    figures = {}
     try:
-        figures = bench(args.corner, ndiv, workdir)
+        bench(args.corner, ndiv, workdir, figures)
     except (spice.SimulationError, ValueError, FileNotFoundError, RuntimeError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+        failure = error
+    else:
+        failure = None
+
+    # Print what was found even when a later run failed, then fail
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"cpu_s = {child_cpu():.1f}")
+    if failure is not None:
+        print(f"loop: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

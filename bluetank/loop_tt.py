@@ -128,7 +128,7 @@ def first_cycle(waves, vdd):
     return int(np.argmin(np.abs(reference - feedback[feedback > release[0]][0])))
 
 
-def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
+def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET, tolerance=None):
     """Shift of the reference that puts the first feedback edge near the target phase error.
 
     The oscillator runs free of the reference, so moving the reference (and with it the divider's
@@ -172,7 +172,7 @@ def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET):
                 best = (distance, shift, new_error)
     if best is None:
         raise spice.SimulationError("no reference shift keeps the release clear of the divider clock")
-    if best[0] > 2 * target:
+    if best[0] > (2 * target if tolerance is None else tolerance):
         raise spice.SimulationError(f"the nearest start error that a shift reaches is {best[2] * 1e12:.0f} ps")
     return best[1], best[2]
 

@@ -308,11 +308,12 @@ def test_step_pattern_refuses_a_step_over_the_limit():
 def test_reference_offsets_follow_the_edges_that_reach_the_detector():
     # The driver's three inverters turn the source's falling edges into the detector's rising edges
     from bluetank.loop import reference_offsets
-    setup = LoopSetup(reference_jitter=0.45e-12, seed=3, stop=100 * PERIOD, reference_step=20e-12,
-                      reference_step_cycle=40)
+    setup = LoopSetup(reference_jitter=0.45e-12, seed=3, stop=100 * PERIOD,
+                      reference_steps=((40, 20e-12), (70, -50e-12)))
     values = reference_source(setup, "1.2").split("pwl(")[1].rstrip(")").split()
     falls = np.array([float(value) for value in values[0::2]])[3::4]
     ideal = setup.reference_delay + PERIOD / 2 + np.arange(falls.size) * PERIOD
     offsets = reference_offsets(setup)[:falls.size]
     assert np.allclose(falls - ideal, offsets, rtol=0, atol=2e-16)
-    assert np.mean(offsets[40:]) - np.mean(offsets[:40]) == pytest.approx(20e-12, abs=0.5e-12)
+    assert np.mean(offsets[40:70]) - np.mean(offsets[:40]) == pytest.approx(20e-12, abs=0.5e-12)
+    assert np.mean(offsets[70:]) - np.mean(offsets[:40]) == pytest.approx(-30e-12, abs=0.5e-12)
