@@ -163,6 +163,7 @@ class Bench:
         if not self.path.is_file():
             raise FileNotFoundError(f"no bench deck {self.path}")
         self.header, self.netlist = spice.context(self.workdir, corner, BLOCKS)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
         self.runs = 0
 
     def deck(self, lag_late, lag_early):
@@ -186,7 +187,7 @@ class Bench:
             lag_early += NUDGE
             spice.run(self.deck(lag_late, lag_early), folder, self.path.stem)
         wave = read_wave(folder / "wave.txt")
-        level = 0.5 * float(np.max(wave["ref"]))
+        level = 0.5 * self.vdd
         records = cycles(wave["time"], wave["ref"], wave["fb"], wave["early"], level)
         if len(records) != 5:
             raise ValueError(f"{len(records)} ref edges in {folder}, expected 5")
@@ -202,7 +203,7 @@ class Bench:
         point["source"] = (lag_late, lag_early)
         point["drivers"] = float(np.mean([records[index]["lag"] - lag for index, lag in SET_CYCLES.items()]))
         point["supply"] = float(supply)
-        point["vdd"] = float(np.max(wave["ref"]))
+        point["vdd"] = self.vdd
         return point
 
 
