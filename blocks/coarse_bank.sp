@@ -12,6 +12,7 @@
 * reached 1.77 V at ff in 3G. The gate drivers pull down to vmid, which keeps the switch
 * off (VGS near -0.9 V) and the oxide about 0.3 V further from its limit. A vmid of vdd/2
 * left the pull-downs at threshold, and the MSB took over 20 ns to turn off at ff.
+
 * The cmim sides were set for binary weights with a uniform 110 kohm bias, and the lower bias
 * resistors of the upper bits moved their weights. At tt in 4G the largest carry step (into
 * bit 2, near the top of the band) is 9.6 MHz against a mean of 6.8 MHz, and the fine bank

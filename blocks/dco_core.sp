@@ -26,8 +26,8 @@ xcbb bandb vss cparasitic c=2f
 
 * switch gate driver, vcc domain: gate low in 4G
 * The gate is pulled down to swlow, about vdd/6, and not to vss. The switch's channel sits at
-* vcc, so with the gate at vss it saw 1.595 V at ff, 55 mV under the limit. The 0.2 V costs
-* about a fifth more Ron at ss.
+* vcc, so with the gate at vss it saw 1.595 V at ff, 55 mV under the limit. The higher Ron
+* lowers the 4G tank Q at ss from 5.4 to 5.2.
 xswp swg lso vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xswn swg lso swlow vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -40,7 +40,7 @@ xrslb swlow vss vss rhigh w=2.5u l=10u
 xcsl swlow vss cap_cmim w=26u l=26u
 
 * cross-coupled pair
-* Nx=4: knee current 9 mA, above the 4 mA each device switches
+* Nx=4: knee current 9 mA, above the 6 mA each device switches in 4G
 xq1 p b1 tail vss npn13G2 Nx=4
 xq2 n b2 tail vss npn13G2 Nx=4
 xctail tail vss cparasitic c=5f
