@@ -28,9 +28,9 @@ LIMIT_CYCLE_SETTLE = 4096
 LIMIT_CYCLE_CYCLES = 4096
 HOLD_CYCLES = 10 ** 6
 HOLD_SEGMENT = 2 ** 16
-TRANSFER_CYCLES = 2 ** 17
+TRANSFER_CYCLES = 2 ** 18
 TRANSFER_SETTLE = 4096
-TRANSFER_TONES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 6.0e6)
+TRANSFER_TONES = (0.25e6, 0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 6.0e6)
 TRANSFER_AMPLITUDE = 0.05e-12
 REFERENCE_FLOOR_DBC = -150.0
 COLD_START_CYCLES = 12500
@@ -428,21 +428,21 @@ def hold(parameters, sources=SOURCES, cycles=HOLD_CYCLES, seed_offset=100, repor
 
 
 def transfer(parameters, tones=TRANSFER_TONES, cycles=TRANSFER_CYCLES, amplitude=TRANSFER_AMPLITUDE):
-    """Jitter transfer |output / reference| at each tone, all tones applied at once with noise."""
+    """Jitter transfer |output / reference| at each tone, one tone a run with every noise source.
+
+    Each tone has its own run, so the probe adds little to the detector's input jitter, which
+    sets the bang-bang gain.
+    """
     k = np.arange(cycles)
-    modulation = np.zeros(cycles)
-    phases = np.linspace(0, 2 * math.pi, len(tones), endpoint=False)
-    for tone, phase in zip(tones, phases):
-        modulation += amplitude * np.sin(2 * math.pi * tone * k * REFERENCE_PERIOD + phase)
-    noise = noise_sequences(parameters, cycles, parameters.seed + 200)
-    run = simulate(parameters, tracking_start(parameters, parameters.detector_offset_s), cycles, noise,
-                   reference=modulation)
     kept = slice(TRANSFER_SETTLE, cycles)
     gains = []
-    for tone, phase in zip(tones, phases):
-        carrier = np.exp(-1j * (2 * math.pi * tone * k[kept] * REFERENCE_PERIOD + phase))
-        out = np.mean((run["output"][kept] - run["output"][kept].mean()) * carrier)
-        gains.append(abs(out) / (amplitude / 2))
+    for index, tone in enumerate(tones):
+        angle = 2 * math.pi * tone * k * REFERENCE_PERIOD
+        noise = noise_sequences(parameters, cycles, parameters.seed + 200 + index)
+        run = simulate(parameters, tracking_start(parameters, parameters.detector_offset_s), cycles, noise,
+                       reference=amplitude * np.sin(angle))
+        output = run["output"][kept] - run["output"][kept].mean()
+        gains.append(abs(np.mean(output * np.exp(-1j * angle[kept]))) / (amplitude / 2))
     return np.asarray(tones, dtype=float), np.asarray(gains)
 
 

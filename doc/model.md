@@ -72,7 +72,7 @@ The model bench prints these figures. Each comes from the model.
 | lock_error_ps | mean phase error e over the 256 cycles after the flag rises, the largest magnitude over the grid |
 | rj_ps | an estimate from device noise and simulated sensitivities: rms of the outputs' time error from 10 kHz to 62.5 MHz, over 10^6 tracking cycles with every noise source and an ideal reference (Welch, Hann window, 2^16-cycle segments). It includes the limit cycle and the modulator under noise. |
 | dj_pp_ps | peak-to-peak time error of the outputs with no noise source, in tracking gear, over 4096 cycles after 4096 cycles of settling |
-| bandwidth_mhz | −3 dB frequency of the jitter transfer, the lowest tone above the transfer's peak at which \|H\| falls to 0.707, with \|H\| measured by nine reference phase tones of 0.05 ps from 0.25 to 6 MHz applied together with every noise source over 2^17 tracking cycles |
+| bandwidth_mhz | −3 dB frequency of the jitter transfer from the reference's phase to the outputs' time error: the lowest tone above the transfer's peak at which \|H\| falls to 0.707, by log interpolation between tones. \|H\| is measured with one reference phase tone of 0.05 ps a run (0.25, 0.5, 1, 1.5, 2, 2.5, 3, 4 and 6 MHz), each over 2^18 tracking cycles with every noise source, so that the probe adds little to the detector's input jitter, which sets the bang-bang gain. |
 | false_unlocks | losses of lock after the flag rises in the same 10^6 tracking cycles. A run whose flag never rises counts as one. |
 
 | cold_start_ok | 1 when, from reset with every noise source, the twin's controller runs the bias and oscillator waits, finds the band without search_fail and raises the lock flag within 12500 cycles (100 us), else 0 |
@@ -93,4 +93,4 @@ The model is compared with a transistor run on a phase step. `model.response(sta
 3. the kick run and the noise run at the chosen code and the fine code nearest the target,
 4. the parameter file `model_<corner>_<ndiv>.toml`, and the model on it.
 
-It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of its ngspice runs. The model itself takes about 6 s of CPU time, most of it in the 10^6 tracking cycles.
+It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of its ngspice runs. The model itself takes about 15 s of CPU time, most of it in the 10^6 tracking cycles and the nine transfer runs.
