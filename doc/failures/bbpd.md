@@ -22,7 +22,7 @@ ngspice stopped with "Timestep too small" on the feedback source's breakpoint at
 
 ## History in the decision
 
-Near the offset the decision depended on the previous value of early over 3.1 ps at tt (2.9 to 3.7 ps over the corners), more than the loop's narrowing step of 0.28 ps a cycle, so the loop acted as a relay with hysteresis. The slave's data pair took its gates straight from the master's outputs, and when its tail switched on at the rising ref edge it kicked the master's nodes by an amount that depended on the state the slave held. An untimed isolation buffer (50 uA) now sits between the master and the slave. The master always starts a decision from the same state, because fb is low through the whole transparent phase, so the buffer's outputs start from the same state too and the slave's kick never reaches the master. The history is now within 0.12 ps at every corner, about the bench's resolution of 0.1 ps.
+Near the offset the decision depended on the previous value of early over 3.1 ps at tt (2.9 to 3.7 ps over the corners), more than the loop's narrowing step of 0.28 ps a cycle, so the loop acted as a relay with hysteresis. The slave's data pair took its gates straight from the master's outputs, and when its tail switched on at the rising ref edge it kicked the master's nodes by an amount that depended on the state the slave held. An untimed isolation buffer (50 uA) now sits between the master and the slave. The master always starts a decision from the same state, because fb is low through the whole transparent phase, so the buffer's outputs start from the same state too and the slave's kick never reaches the master. The history is now within 0.1 ps at every corner, the bench's resolution.
 
 ## Offset that followed the pins' edge rates
 
