@@ -225,11 +225,12 @@ xwireqn qn 0 cparasitic c=200f
 * where it otherwise fails.
 .nodeset v(xdco.xcore.xq1.t)=0 v(xdco.xcore.xq2.t)=0 v(xbuf.xqp.t)=0 v(xbuf.xqn.t)=0
 
-* Kick the tank with 0.24 pC and the master latch with 6 fC in the first 80 ps, then leave the
-* sources open. A symmetric netlist leaves the latch at its balance point, and an .ic across
-* p and n, or across the latch, stops the operating point from converging.
+* Kick the tank with 0.24 pC in the first 80 ps and the master latch with 8 fC at 0.5 ns, once the
+* clock runs, then leave the sources open. A symmetric netlist leaves the latch at its balance
+* point, and an .ic across p and n, or across the latch, stops the operating point from converging.
+* A latch kicked at 0 lost its state again in 3G at ss while the clock was still small.
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
-ilatch xqdiv.mn xqdiv.mp pulse(0 100u 0 20p 20p 40p 1)
+ilatch xqdiv.mn xqdiv.mp pulse(0 200u 500p 20p 20p 40p 1)
 
 .options method=trap
 .tran {tstep} {tstop} {tstart} {tstep}

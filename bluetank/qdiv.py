@@ -20,8 +20,8 @@ MID_COARSE = 64
 MID_FINE = 32
 COARSE_CODES = 128
 # Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
-FIRST_CODE = {("tt", 32): 73, ("ss", 32): 103, ("ff", 32): 36,
-              ("tt", 24): 72, ("ss", 24): 101, ("ff", 24): 37}
+FIRST_CODE = {("tt", 32): 71, ("ss", 32): 103, ("ff", 32): 36,
+              ("tt", 24): 71, ("ss", 24): 98, ("ff", 24): 37}
 LOCK_RUNS = 3
 # The operating point of this deck fails at some corners and samples and not at others, so each
 # run tries these settings in turn

@@ -250,7 +250,7 @@ def test_bench_deck_has_no_ideal_bias():
     sources = [line for line in deck.splitlines() if line[:1].lower() == "i"]
     # Only the start kicks, single pulses, are current sources
     assert sources == ["ikick n p pulse(0 4m 0 20p 20p 40p 1)",
-                       "ilatch xqdiv.mn xqdiv.mp pulse(0 100u 0 20p 20p 40p 1)"]
+                       "ilatch xqdiv.mn xqdiv.mp pulse(0 200u 500p 20p 20p 40p 1)"]
 
 
 @pytest.mark.parametrize("measured, ndiv, code", [(3.94124e9, 32, 73), (4.06e9, 32, 55),

@@ -25,10 +25,10 @@ With the bases at 0.8 vcc behind 20 kOhm, the bases sat at 1.01 V at ss: about 3
 With the bases at 6/7 vcc, 0.6 of the tank swing at the bases and 300 Ohm loads, the buffer pair's base-collector junction reached 0.52 V forward at tt and 0.56 V at ff in 4G (divider bench clocked by the oscillator), so the buffer's delay followed the tank swing. Lowering the loads alone to 220 Ohm and the attenuator to half the swing took the ss clock in 4G to 0.144 V a side, and the divider stopped there. The bases now sit at 0.76 vcc behind a 40 fF over 13 fF divider (0.55 of the swing, the same 18 fF tank load) and the loads are 220 Ohm. The 3G band at ff is the worst case, because its tank swings 0.83 V differential, and it gives 0.37 V forward. At ss in 4G the clock is 0.19 V a side and the divider divides.
 
 ## Divider bench that lost its latch state at start-up
-Kicking the oscillator through its bases with .ic started the tank from a few millivolts, and for about 2 ns the clock was too small to hold the latches. The divider fell to its balance point and restarted from solver residue, which gave a quadrature error of -17 degrees at ss in 3G. The tank is now kicked by a 0.24 pC current pulse in the first 80 ps, so the clock is full within 1 ns and the latches keep the state that .ic sets.
+Kicking the oscillator through its bases with .ic started the tank from a few millivolts, and for about 2 ns the clock was too small to hold the latches. The divider fell to its balance point and restarted from solver residue, which gave a quadrature error of -17 degrees at ss in 3G. The tank is now kicked by a 0.24 pC current pulse in the first 80 ps, so the clock is full within 1 ns. A latch kicked at the same instant still lost its state in 3G at ss in 13 of 30 mismatch samples, where the divider then regrew from the balance point about 2.5 ns later and the bench found no steady division. The latch is therefore kicked with 8 fC at 0.5 ns, once the clock runs.
 
 ## Operating point of the oscillator-clocked bench
-An .ic across p and n drives the coil's DC path in the operating point, and the solve then failed at ss in 4G and took up to 15 s elsewhere. The .ic that set the master latch had the same effect on some mismatch samples at ss, where every solver setting failed. Both are now replaced by current kicks in the first 80 ps (0.24 pC into the tank, 6 fC into the latch), after which the sources are open. With them the operating point converges by gmin stepping in about 4 s. Each run still falls back to gmin=1e-11 and then to no gmin stepping if it fails, and the bench fails only when all three settings do.
+An .ic across p and n drives the coil's DC path in the operating point, and the solve then failed at ss in 4G and took up to 15 s elsewhere. The .ic that set the master latch had the same effect on some mismatch samples at ss, where every solver setting failed. Both are now replaced by current kicks (0.24 pC into the tank at the start, 8 fC into the latch at 0.5 ns), after which the sources are open. With them the operating point converges by gmin stepping in about 4 s. Each run still falls back to gmin=1e-11 and then to no gmin stepping if it fails, and the bench fails only when all three settings do.
 
 ## Quadrature error from the clock lines' bias
 In the first mismatch run at ss in 4G, eight samples gave quadrature errors from -8.9 to +3.3 degrees and duty errors up to 1.2%, with the rising and falling spacings of one sample 5 degrees apart. Each clock line was biased at 0.6 vcc by its own pair of small rhigh resistors, so their ratio mismatch put a DC offset of several mV between ckp and ckn. That offset moves the clock crossing and with it the I to Q spacing, which is the clock's high time. Both lines now hang from one divider through their own 20 kOhm, and because the gates draw no current the lines sit at the same voltage whatever those resistors' mismatch. The sample that gave -8.9 degrees gives 1.2 degrees with the shared divider.
