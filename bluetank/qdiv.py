@@ -45,6 +45,14 @@ def tank_frequency(ndiv):
     return TARGET[ndiv]
 
 
+def parse_ndiv(text):
+    """The mode as signoff passes it, which may be written as a float (24.0)."""
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"ndiv must be a whole number, not {text!r}")
+    return int(value)
+
+
 def time_step():
     # One fiftieth of the 4 GHz period in both modes
     return 1 / (STEPS_PER_CYCLE * TARGET[32])
@@ -357,7 +365,7 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
     try:
-        ndiv = int(args.ndiv)
+        ndiv = parse_ndiv(args.ndiv)
         tank_frequency(ndiv)
         spice.corner(args.corner)
     except (ValueError, spice.SimulationError) as error:

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import dco, qdiv, spice
+from bluetank.qdiv import parse_ndiv
 from bluetank.measure import crossings
 
 DECK = spice.ROOT / "benches" / "spur.sp"
@@ -283,7 +284,7 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
     try:
-        ndiv = int(args.ndiv)
+        ndiv = parse_ndiv(args.ndiv)
         if ndiv not in TARGET:
             raise ValueError(f"ndiv must be one of {sorted(TARGET)}, not {ndiv}")
         spice.corner(args.corner)
