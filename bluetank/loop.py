@@ -38,6 +38,7 @@ class LoopSetup:
     reference_steps: tuple = ()        # (first cycle, seconds) phase steps of the reference, later if positive
     seed: int = 1
     logic: str = "cosim"               # or "held" and "toggling": codes held, no pll_ctrl
+    truncation: int = 1                # trtol under XSPICE; 7 gives the block decks' uniform steps
     hold_after: int = 0                # if set, end the run this many cycles after the trigger rises
     trigger: str = "v(lock)"
     stop: float = 200e-9
@@ -308,9 +309,9 @@ def deck(setup, image, header, netlist, saved=SAVED, threshold=0.6):
         saved = [name for name in saved if name != "fine_code"] + [f"v({name})" for name in FINE_LINES]
     lines += [".options method=trap", f".save {' '.join(saved)}", ".control",
               "set wr_singlescale", "set wr_vecnames",
-              "* Keep trtol at 7 as in the block decks. With XSPICE devices present ngspice drops it to 1,",
-              "* which cuts the oscillator's steps to 3 to 4 ps and moves its trap warping off the fit's.",
-              "set xtrtol=7"]
+              "* ngspice drops trtol to 1 with XSPICE devices present. At 7 the steps stay at 5 ps as in the",
+              "* block decks, but the 3G warm start and a long 4G run then stop on unconverged steps.",
+              f"set xtrtol={setup.truncation}"]
     if setup.hold_after:
         # End the run a count of cycles after the trigger first rises, or at the stop time
         hold = setup.hold_after * REFERENCE_PERIOD

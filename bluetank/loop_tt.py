@@ -216,6 +216,8 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--replot", help="draw the plot from the main run in this run folder, and run nothing")
+    parser.add_argument("--truncation", type=int, default=1,
+                        help="trtol of the loop deck under XSPICE (7 holds the block decks' 5 ps steps)")
     parser.add_argument("--floor", action="store_true",
                         help="fit, then measure the oscillator's numerical frequency floor in the loop deck, and stop")
     args = parser.parse_args(argv)
@@ -224,8 +226,10 @@ def main(argv=None):
     workdir = Path(args.workdir or ROOT / "build" / "loop_tt" / f"{args.corner}_{args.ndiv}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(spice.corner(args.corner)["vdd"])
+    if not 1 <= args.truncation <= 7:
+        raise ValueError(f"truncation {args.truncation} is outside 1 to 7")
     base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=0, lock_window=0,
-                     reference_jitter=REFERENCE_JITTER, seed=SEED)
+                     reference_jitter=REFERENCE_JITTER, seed=SEED, truncation=args.truncation)
     log(f"corner {args.corner}, ndiv {args.ndiv}, run folder {workdir}")
     freeze_netlist(workdir, args.corner)
 

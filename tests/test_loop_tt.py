@@ -83,12 +83,13 @@ def held_deck(logic, fine=37):
     return deck(setup, None, "header.spice", "cells.spice", HELD_SAVED)
 
 
-def test_loop_deck_keeps_the_block_decks_truncation_tolerance():
-    # ngspice drops trtol to 1 with XSPICE devices present; the deck must set it back before tran
+def test_loop_deck_sets_its_truncation_tolerance_before_the_run():
+    # ngspice drops trtol to 1 with XSPICE devices present; the deck states its own before tran
     text = deck(LoopSetup(), "loop.vvp", "header.spice", "cells.spice")
     lines = text.splitlines()
-    assert lines.index("set xtrtol=7") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
-    assert "set xtrtol=7" in held_deck("held")
+    assert lines.index("set xtrtol=1") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in deck(LoopSetup(truncation=7), "loop.vvp", "header.spice", "cells.spice")
+    assert "set xtrtol=1" in held_deck("held")
 
 
 def test_held_deck_holds_the_codes_without_the_logic():
