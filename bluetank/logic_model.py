@@ -12,6 +12,8 @@ LOCK_CHANGES = 2
 BANK_END_CYCLES = 256
 RECENTRE_LOW = 8 * UNIT
 RECENTRE_HIGH = 56 * UNIT
+KP_SHIFT_RESET = 5
+KI_SHIFT_RESET = 11
 
 # Acquisition, settling and narrowing gains in integrator units (2^-12 LSB)
 GEAR_KP = (16 * UNIT, 2 * UNIT, UNIT // 4)
@@ -41,20 +43,24 @@ class LoopFilter:
     integrator (7.12 fixed point, units of 2^-12 LSB), accumulator (modulator state),
     code (thermometer level 0 to 64 that drives f0 to f63), gear (0 acquisition to 3 tracking).
     A gear hands on at the end of its dwell when the window held at least two sign changes,
-    no run of more than 12 equal signs, and an integrator motion under half the next gear's Kp.
+    no run of more than 12 equal signs, and an integrator motion of at most half the next
+    gear's Kp (under half with a 16-cycle dwell). In acquisition gear the integrator holds
+    while the run of equal signs is longer than 12, so a phase slew does not wind it up. In 3G
+    (sel16 low) the tracking Kp is half the register's.
     """
 
-    def __init__(self, kp_shift=5, ki_shift=11, dwell=32):
+    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=32, sel16=True):
         self.kp_shift = kp_shift
         self.ki_shift = ki_shift
         self.dwell = dwell
+        self.sel16 = sel16
         self.start(MIDDLE, 0)
         self.previous_early = False
 
     def gains(self, gear=None):
         """(Kp, Ki, hand-on limit) of a gear in integrator units."""
         gear = self.gear if gear is None else gear
-        tracking_kp = UNIT >> self.kp_shift
+        tracking_kp = UNIT >> (self.kp_shift + (0 if self.sel16 else 1))
         tracking_ki = UNIT >> self.ki_shift
         if gear == TRACKING:
             return tracking_kp, tracking_ki, 0
@@ -90,7 +96,14 @@ class LoopFilter:
         """One loop cycle; returns the new thermometer level."""
         early = bool(early)
         kp, ki, limit = self.gains()
-        integrator = saturated_step(self.integrator, ki, early)
+        same = self.have_previous and early == self.previous_early
+        run = min(self.run + 1, 127) if same else 1
+
+        # Hold the acquisition integrator through a slew
+        if self.gear == 0 and run > RUN_LIMIT:
+            integrator = self.integrator
+        else:
+            integrator = saturated_step(self.integrator, ki, early)
         proportional = saturated_step(integrator, kp, early)
 
         # Modulate the fraction into the integer code
@@ -100,13 +113,11 @@ class LoopFilter:
         self.code = min((proportional >> FRACTION_BITS) + carry, 64)
 
         # Count sign changes, the longest run and motion over the dwell window
-        same = self.have_previous and early == self.previous_early
         changes = self.changes + int(self.have_previous and not same)
-        run = min(self.run + 1, 127) if same else 1
         longest = max(self.longest, run)
         motion = abs(integrator - self.window_start)
         hand_on = (self.gear != TRACKING and changes >= HAND_ON_CHANGES and longest <= RUN_LIMIT
-                   and motion < limit)
+                   and (motion <= limit if self.dwell > 16 else motion < limit))
         self.run = run
         if self.dwell_count >= self.dwell - 1:
             self.dwell_count = 0
@@ -194,8 +205,8 @@ class Logic:
     after each step. Loss of lock is not modelled here (see Controller).
     """
 
-    def __init__(self, kp_shift=5, ki_shift=11, dwell=32, lock_window=32):
-        self.filter = LoopFilter(kp_shift, ki_shift, dwell)
+    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=32, lock_window=32, sel16=True):
+        self.filter = LoopFilter(kp_shift, ki_shift, dwell, sel16)
         self.detector = LockDetect(lock_window)
 
     def start(self, preset, gear):
@@ -384,7 +395,7 @@ class Controller:
         self.start_gear = 0
         self.coarse_override = 64
         self.fine_preset = MIDDLE
-        self.kp_shift, self.ki_shift = 5, 11
+        self.kp_shift, self.ki_shift = KP_SHIFT_RESET, KI_SHIFT_RESET
         self.dwell_code = self.lock_code = 1
         self.sequence_state = OFF
         self.count = 0
@@ -493,6 +504,7 @@ class Controller:
         step = self.recentre_step()
 
         # Filter and lock detector
+        self.filter.sel16 = self.sel16
         if start or begin_search:
             self.filter.start(min(preset, FULL_SCALE), self.start_gear)
         elif running and (up or down):

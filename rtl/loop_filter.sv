@@ -7,6 +7,7 @@ module loop_filter (
     input  logic        start,
     input  logic        running,
     input  logic        early,
+    input  logic        sel16,
     input  logic [18:0] preset,
     input  logic [1:0]  start_gear,
     input  logic [3:0]  kp_shift,
@@ -42,7 +43,7 @@ module loop_filter (
     logic [6:0]  code;
     logic [18:0] recentred;
     logic [6:0]  dwell_count, changes, changes_next, run, run_next, longest, longest_next;
-    logic        previous_early, have_previous, dwell_end, hand_on;
+    logic        previous_early, have_previous, dwell_end, hand_on, slewing;
 
     function automatic logic [18:0] saturated_step(input logic [18:0] value, input logic [18:0] step,
                                                    input logic down);
@@ -61,7 +62,8 @@ module loop_filter (
     endfunction
 
     // Select the gains of the gear
-    assign tracking_kp = UNIT >> kp_shift;
+    // Halve the tracking Kp in 3G, where the loop runs faster on the same register setting
+    assign tracking_kp = UNIT >> ({1'b0, kp_shift} + {4'd0, !sel16});
     assign tracking_ki = UNIT >> ki_shift;
 
     always_comb begin
@@ -73,9 +75,12 @@ module loop_filter (
         endcase
     end
 
+    // Hold the acquisition integrator while a run of equal signs says the phase is still slewing
+    assign slewing = gear == 2'd0 && run_next > RUN_LIMIT;
+
     // Integrate and add the proportional step
     assign preset_limited = preset > FULL_SCALE ? FULL_SCALE : preset;
-    assign integrator_next = saturated_step(integrator, ki, early);
+    assign integrator_next = slewing ? integrator : saturated_step(integrator, ki, early);
     assign proportional = saturated_step(integrator_next, kp, early);
 
     // Modulate the fraction into the integer code
@@ -90,8 +95,9 @@ module loop_filter (
     assign motion = integrator_next >= window_start ? integrator_next - window_start
                                                     : window_start - integrator_next;
     assign dwell_end = dwell_count >= dwell_length - 7'd1;
+    // Keep the motion limit strict in a 16-cycle dwell, where the same motion is twice the frequency error
     assign hand_on = gear != TRACKING && changes_next >= HAND_ON_CHANGES && longest_next <= RUN_LIMIT
-                     && motion < hand_on_limit;
+                     && (dwell_length > 7'd16 ? motion <= hand_on_limit : motion < hand_on_limit);
 
     // Move the integrator by the coarse step on a recentre
     assign recentred = recentre_up ? saturated_step(integrator, recentre_step, 1'b1)

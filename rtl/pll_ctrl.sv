@@ -98,7 +98,7 @@ module pll_ctrl (
     assign preset = manual ? fine_preset : MIDDLE;
 
     loop_filter filter (
-        .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled),
+        .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled), .sel16,
         .preset(begin_search ? MIDDLE : preset), .start_gear, .kp_shift, .ki_shift, .dwell_length,
         .recentre_up, .recentre_down, .recentre_step,
         .integrator, .gear, .fine

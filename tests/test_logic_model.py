@@ -94,6 +94,39 @@ def test_tracking_decision_moves_by_two():
     assert loop.integrator == 30 * UNIT + 1000
 
 
+def test_acquisition_integrator_holds_through_a_long_run():
+    loop = LoopFilter()
+    loop.start(32 * UNIT, 0)
+    for _ in range(20):
+        loop.step(True)
+    assert loop.integrator == 32 * UNIT - 12 * (UNIT // 2)
+    loop.step(False)
+    assert loop.integrator == 32 * UNIT - 11 * (UNIT // 2)
+
+    # Check that settling keeps integrating
+    loop.start(32 * UNIT, 1)
+    for _ in range(20):
+        loop.step(True)
+    assert loop.integrator == 32 * UNIT - 20 * (UNIT // 16)
+
+
+@pytest.mark.parametrize("dwell, handed_on", [(32, True), (16, False)])
+def test_motion_limit_inclusive_only_beyond_16_cycles(dwell, handed_on):
+    signs = "++++----++++----++++----++++---+" if dwell == 32 else "++++----++++---+"
+    loop = LoopFilter(dwell=dwell)
+    loop.start(32 * UNIT, 0)
+    for sign in signs:
+        loop.step(sign == "+")
+    assert loop.integrator == 32 * UNIT - 2 * (UNIT // 2)
+    assert loop.gear == (1 if handed_on else 0)
+
+
+def test_tracking_kp_halves_in_3g():
+    assert LoopFilter(kp_shift=5).gains(3)[0] == UNIT >> 5
+    assert LoopFilter(kp_shift=5, sel16=False).gains(3)[0] == UNIT >> 6
+    assert LoopFilter(kp_shift=5, sel16=False).gains(2)[0] == UNIT // 4
+
+
 def test_window_codes():
     assert [window_length(code) for code in range(4)] == [16, 32, 64, 64]
     with pytest.raises(ValueError):

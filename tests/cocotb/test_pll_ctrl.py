@@ -323,8 +323,11 @@ async def no_wrap_at_bank_ends(dut):
     await bench.begin()
     await manual_start(bench, 60, gear=0)
     first = len(bench.codes)
+    # Walk to each end with runs of 12, because the acquisition integrator holds through longer runs
     for sign in (0, 1, 0):
-        bench.pattern = lambda cycle, sign=sign: sign
+        begin = bench.cycles
+        bench.pattern = lambda cycle, sign=sign, begin=begin: \
+            sign if cycle - begin >= 300 or (cycle - begin) % 13 else 1 - sign
         await bench.run(700)
     bench.pattern = None
     codes = bench.codes[first:]

@@ -7,6 +7,7 @@ module tb_hand_on;
 
     initial begin
         int sum, decisions;
+        logic [18:0] integrator;
 
         h.reset();
 
@@ -39,7 +40,32 @@ module tb_hand_on;
         $display("hand-on: 8 sign changes, motion of exactly half the next Kp");
         h.start_loop(2'd0, 32, 0);
         h.feed("++++----++++----++++----++++---+", sum);
-        h.check(sum == 2 && h.gear === 2'd0, "a motion of 2 LSB does not hand on to settling");
+        h.check(sum == 2 && h.gear === 2'd1, "a motion of 1 LSB hands on to settling");
+
+        $display("hand-on: 8 sign changes, motion of twice half the next Kp");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++----++++----++++----++++--++", sum);
+        h.check(sum == 4 && h.gear === 2'd0, "a motion of 2 LSB does not hand on to settling");
+
+        $display("hand-on: motion of exactly half the next Kp in a 16-cycle dwell");
+        h.write_register(3'd6, 16'b0100);
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++----++++---+", sum);
+        h.check(sum == 2 && h.gear === 2'd0, "a motion of 1 LSB in 16 cycles does not hand on");
+        h.write_register(3'd6, 16'b0101);
+
+        $display("hand-on: the acquisition integrator holds through a run over 12");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("++++++++++++++++++++", sum);
+        h.read_integrator(integrator);
+        h.check(integrator === 19'(26 * 4096), "20 equal signs move the integrator by 12 Ki only");
+        h.feed("-", sum);
+        h.read_integrator(integrator);
+        h.check(integrator === 19'(26 * 4096 + 2048), "the next sign change integrates again");
+        h.start_loop(2'd1, 32, 0);
+        h.feed("++++++++++++++++++++", sum);
+        h.read_integrator(integrator);
+        h.check(integrator === 19'(32 * 4096 - 20 * 256), "settling integrates through a long run");
 
         $display("hand-on: settling to narrowing and narrowing to tracking");
         h.start_loop(2'd1, 32, 0);

@@ -45,10 +45,12 @@ module tb_saturation;
         h.check(integrator === 19'(64 * 4096) && code == 64, "the integrator and code rest at 64.0");
         h.check(h.fine === {64{1'b1}}, "every fine bit is set at 64");
 
-        $display("saturation: sign reversal at each end");
-        hold_sign(1'b1, 300, code);
+        // Walk the ends in settling gear, because the acquisition integrator holds through a long run
+        $display("saturation: sign reversal at each end in settling gear");
+        h.start_loop(2'd1, 64, 0);
+        hold_sign(1'b1, 1100, code);
         h.check(code == 0, "the code falls from 64 to 0 without wrapping");
-        hold_sign(1'b0, 300, code);
+        hold_sign(1'b0, 1100, code);
         h.check(code == 64, "the code rises from 0 to 64 without wrapping");
 
         $display("saturation: presets above 64.0");

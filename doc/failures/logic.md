@@ -45,3 +45,11 @@ The cocotb bench first set the read address back just after the rising edge that
 ## Search case that ended before it began
 
 The first cocotb sweep of band searches disabled and re-enabled the logic and then ran until the sequencer left the search. The register write reaches the sequencer one edge later, so the state still read the previous run's loop state and the wait ended at once, and five of ten searches reported the previous target's code. The case now waits for the search state first.
+
+## Late acquisition hand-on
+
+In the loop model with the fitted corners the worst start of the lock grid locked in 3.06 to 4.60 us. From a ±1 ns start the acquisition integrator followed the whole slew at 1/2 LSB a cycle and wound up by 22 to 30 LSB, to the bank's end at ss in 4G, and the loop took about 100 cycles to remove that. The hand-on then waited for a window with an exactly balanced sign sum, because a motion under 1 LSB at Ki 1/2 allows less than two Ki steps, and settling had the same ratio. Acquisition handed on at cycle 160 to 256. The acquisition integrator now holds while a run of equal signs is longer than 12, and the motion limit is inclusive with 32- and 64-cycle dwells. Every corner file then locks within 2.81 us.
+
+## Bandwidth in 3G
+
+At ff in 3G the model gave a tracking bandwidth of 5.44 MHz with the register's tracking Kp of 1/32 LSB, and the 4G files gave 1.7 to 2.0 MHz. The tracking Kp is now halved in 3G, which gives 1.24 to 1.42 MHz at every 3G file. A reset of kp_shift 6 in both modes met the row as well, but it slowed lock with 16-cycle windows and 1 ps of detector history past 400 cycles.
