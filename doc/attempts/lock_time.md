@@ -29,14 +29,16 @@ In acquisition gear the integrator now holds while the current run of equal sign
 
 With the inclusive limit and the hold, on the tracking Kp that each mode now uses (see the bandwidth attempts), every file locks within 2.81 us.
 
-| parameter file | lock_us before | lock_us after | hand-ons of the worst start (cycles) |
-|---|---|---|---|
-| tt 4G | 3.064 | 2.552 | |
-| ss 4G | 4.600 | 2.808 | 128, 224, 320, lock at 351 |
-| ff 4G | 4.344 | 2.552 | |
-| tt 3G | 3.064 | 2.808 | |
-| ss 3G | 3.576 | 2.552 | |
-| ff 3G | 4.600 | 2.808 | |
+| parameter file | lock_us before | lock_us after |
+|---|---|---|
+| tt 4G | 3.064 | 2.552 |
+| ss 4G | 4.600 | 2.808 |
+| ff 4G | 4.344 | 2.552 |
+| tt 3G | 3.064 | 2.808 |
+| ss 3G | 3.576 | 2.552 |
+| ff 3G | 4.600 | 2.808 |
+
+The worst start at ss in 4G (−1 ns, half a step low) now hands on at cycles 128, 224 and 320 and locks at cycle 351. The 3G rows were run on copies of the 3G files with kp_shift 6, which give the 3G tracking Kp. lock_error, dj_pp, false_unlocks (10^6 cycles) and cold_start moved little at every file, and the attempt changed none of them from met to missed.
 
 The margin at ss in 4G and in 3G is 0.19 us, one 32-cycle window. The lock window and the three gear windows are each a whole number of 32-cycle windows, so the lock time moves in steps of 0.256 us, and a start that misses one window takes the next.
 
