@@ -46,7 +46,8 @@ class LoopFilter:
     no run of more than 12 equal signs, and an integrator motion of at most half the next
     gear's Kp (under half with a 16-cycle dwell). In acquisition gear the integrator holds
     while the run of equal signs is longer than 12, so a phase slew does not wind it up. In 3G
-    (sel16 low) the tracking Kp is half the register's.
+    (sel16 low) the tracking Kp is half the register's and the tracking Ki twice. Narrowing
+    hands on against half the register's Kp in both modes.
     """
 
     def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=32, sel16=True):
@@ -60,11 +61,12 @@ class LoopFilter:
     def gains(self, gear=None):
         """(Kp, Ki, hand-on limit) of a gear in integrator units."""
         gear = self.gear if gear is None else gear
-        tracking_kp = UNIT >> (self.kp_shift + (0 if self.sel16 else 1))
-        tracking_ki = UNIT >> self.ki_shift
+        register_kp = UNIT >> self.kp_shift
+        tracking_kp = register_kp >> (0 if self.sel16 else 1)
+        tracking_ki = (UNIT if self.sel16 else UNIT << 1) >> self.ki_shift
         if gear == TRACKING:
             return tracking_kp, tracking_ki, 0
-        limits = (GEAR_KP[1] // 2, GEAR_KP[2] // 2, tracking_kp >> 1)
+        limits = (GEAR_KP[1] // 2, GEAR_KP[2] // 2, register_kp >> 1)
         return GEAR_KP[gear], GEAR_KI[gear], limits[gear]
 
     def _clear_window(self, value):

@@ -34,7 +34,7 @@ module loop_filter (
     // Mid-bank code out of reset, so a warm start changes the oscillator little
     localparam logic [18:0] MIDDLE = 19'd131072;
 
-    logic [18:0] kp, ki, tracking_kp, tracking_ki, hand_on_limit;
+    logic [18:0] kp, ki, register_kp, tracking_kp, tracking_ki, hand_on_limit;
     logic [18:0] preset_limited, integrator_next, proportional;
     logic [18:0] window_start, motion;
     logic [12:0] modulator_sum;
@@ -62,15 +62,17 @@ module loop_filter (
     endfunction
 
     // Select the gains of the gear
-    // Halve the tracking Kp in 3G, where the loop runs faster on the same register setting
-    assign tracking_kp = UNIT >> ({1'b0, kp_shift} + {4'd0, !sel16});
-    assign tracking_ki = UNIT >> ki_shift;
+    // Halve the tracking Kp and double its Ki in 3G, where the loop runs faster on the same
+    // register setting. Narrowing keeps its hand-on limit at half the register's Kp in both modes.
+    assign register_kp = UNIT >> kp_shift;
+    assign tracking_kp = register_kp >> !sel16;
+    assign tracking_ki = sel16 ? UNIT >> ki_shift : (UNIT << 1) >> ki_shift;
 
     always_comb begin
         case (gear)
             2'd0: begin kp = 19'd65536; ki = 19'd2048; hand_on_limit = 19'd4096; end
             2'd1: begin kp = 19'd8192; ki = 19'd256; hand_on_limit = 19'd512; end
-            2'd2: begin kp = 19'd1024; ki = 19'd16; hand_on_limit = tracking_kp >> 1; end
+            2'd2: begin kp = 19'd1024; ki = 19'd16; hand_on_limit = register_kp >> 1; end
             default: begin kp = tracking_kp; ki = tracking_ki; hand_on_limit = 19'd0; end
         endcase
     end

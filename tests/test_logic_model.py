@@ -127,6 +127,18 @@ def test_tracking_kp_halves_in_3g():
     assert LoopFilter(kp_shift=5, sel16=False).gains(2)[0] == UNIT // 4
 
 
+def test_tracking_ki_doubles_in_3g():
+    assert LoopFilter(ki_shift=11).gains(3)[1] == UNIT >> 11
+    assert LoopFilter(ki_shift=11, sel16=False).gains(3)[1] == UNIT >> 10
+    assert LoopFilter(ki_shift=0, sel16=False).gains(3)[1] == 2 * UNIT
+
+
+def test_narrowing_limit_follows_the_register_kp():
+    for sel16 in (True, False):
+        assert LoopFilter(kp_shift=5, sel16=sel16).gains(2)[2] == (UNIT >> 5) // 2
+        assert LoopFilter(kp_shift=3, sel16=sel16).gains(2)[2] == (UNIT >> 3) // 2
+
+
 def test_window_codes():
     assert [window_length(code) for code in range(4)] == [16, 32, 64, 64]
     with pytest.raises(ValueError):

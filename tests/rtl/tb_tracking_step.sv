@@ -48,6 +48,15 @@ module tb_tracking_step;
         h.decide(1'b0);
         h.check(h.code_of(h.fine) == 30 && h.is_thermometer(h.fine), "30 + 130/4096 gives code 30 on the first cycle");
 
+        $display("tracking step: 3G doubles the default Ki to 2^-10 LSB");
+        h.start_loop(2'd3, 30, 1000, 1'b1);
+        h.check(h.sel16 === 1'b0, "the loop runs in 3G");
+        h.read_integrator(previous);
+        h.decide(1'b1);
+        h.read_integrator(present);
+        $display("  early = 1 moves the integrator from %0d to %0d", previous, present);
+        h.check(present === previous - 19'd4, "early = 1 lowers the integrator by 2^-10 LSB in 3G");
+
         h.finish("tb_tracking_step");
     end
 

@@ -43,3 +43,31 @@ The worst start at ss in 4G (−1 ns, half a step low) now hands on at cycles 12
 The margin at ss in 4G and in 3G is 0.19 us, one 32-cycle window. The lock window and the three gear windows are each a whole number of 32-cycle windows, so the lock time moves in steps of 0.256 us, and a start that misses one window takes the next.
 
 The inclusive limit applies to 32- and 64-cycle dwells only. With a 16-cycle dwell the same motion is twice the frequency error, and in the sampled loop (settling-gear starts, 1 ps of detector history) the inclusive limit took lock to 511 cycles against 399 with the strict one. The 16-cycle dwell therefore keeps the strict limit.
+
+## Attempt 4: narrowing limit from the register and a faster 3G tracking integrator
+
+The parameter files that the model bench wrote through sign-off give 2.30 to 2.81 us in 4G, but 3.06 us at tt and at ff in 3G. The model now builds the loop with the mode, so the 3G runs use the halved tracking Kp without copied files. Two starts set the 3G worst case, and both lose time at the end of the sequence.
+
+At tt in 3G (+1 ns, half a step low) narrowing took four windows, from cycle 192 to 320. Its motion limit was half the tracking Kp, which in 3G is 32 integrator units, or two narrowing Ki steps. A window therefore needed a sign sum within ±2, where 4G allows ±4. The lock window then needed a second window as well.
+
+At ff in 3G (+1 ns, half a step low) narrowing handed on at cycle 192, after which the detector saw 160 equal late signs while the phase error stayed 0.3 to 2 ps above the threshold, and lock rose at cycle 383. In that file a fine unit moves the phase by 1.04 ps a cycle, so the 3G tracking Kp of 1/64 LSB moves it by only 0.016 ps a cycle. The error that narrowing leaves in the integrator is of the same size as that Kp, and a Ki of 2^-11 LSB took more than 100 cycles to remove it. The lock window waits until then for its two sign changes.
+
+Two changes were made, in the RTL and in the logic model alike:
+
+1. Narrowing hands on against half the register's Kp (2^-(kp_shift+1) LSB) in both modes, so 3G keeps the 4G limit.
+2. In 3G the tracking Ki is 2^-(ki_shift-1) LSB, twice the register's value, to match the halved Kp.
+
+Each change alone was not enough. With the limit alone ff in 3G stayed at 3.58 us, and with the doubled Ki alone tt in 3G stayed at 3.06 us. Three other trials were worse at some 3G file and were dropped: halving the narrowing Kp in 3G (4.34 us at tt), halving the settling and narrowing Kp in 3G (7.42 us at ss), and adding the window's mean proportional offset to the integrator at the hand-on to tracking (3.58 us at ff). In 4G both rules give exactly the values they gave before, so the 4G figures do not change.
+
+The figures below come from `python3 -m bluetank.model` on copies of the sign-off parameter files (build/tune2/signoff_model_{tt,ss,ff}_{32,24}.toml). They are model figures. The before runs used the logic model of the previous commit. Every 4G figure is the same before and after.
+
+| parameter file | lock_us before | lock_us after | bandwidth_mhz before | bandwidth_mhz after | dj_pp_ps after | lock_error_ps after |
+|---|---|---|---|---|---|---|
+| tt 4G | 2.552 | 2.552 | 1.997 | 1.997 | 1.197 | −0.87 |
+| ss 4G | 2.808 | 2.808 | 1.716 | 1.716 | 0.926 | +0.80 |
+| ff 4G | 2.296 | 2.296 | 1.632 | 1.632 | 1.217 | −0.61 |
+| tt 3G | 3.064 | 2.552 | 1.298 | 1.496 | 1.050 | −0.82 |
+| ss 3G | 2.552 | 2.552 | 1.243 | 1.495 | 1.036 | +0.81 |
+| ff 3G | 3.064 | 2.808 | 1.509 | 1.736 | 1.642 | −0.60 |
+
+false_unlocks is 0 in the 10^6-cycle hold run and cold_start_ok is 1 at every file. The doubled Ki raises the 3G bandwidth by about 0.2 MHz and peaks the jitter transfer at +4.9 dB near 1 MHz at ff in 3G, which leaves 1.26 MHz of margin to the row. The worst starts now lock at cycle 351 (2.81 us) at ss in 4G and at ff in 3G, one 32-cycle window inside the limit.

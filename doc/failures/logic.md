@@ -53,3 +53,7 @@ In the loop model with the fitted corners the worst start of the lock grid locke
 ## Bandwidth in 3G
 
 At ff in 3G the model gave a tracking bandwidth of 5.44 MHz with the register's tracking Kp of 1/32 LSB, and the 4G files gave 1.7 to 2.0 MHz. The tracking Kp is now halved in 3G, which gives 1.24 to 1.42 MHz at every 3G file. A reset of kp_shift 6 in both modes met the row as well, but it slowed lock with 16-cycle windows and 1 ps of detector history past 400 cycles.
+
+## Late lock in 3G after the tracking Kp was halved
+
+With the halved 3G tracking Kp the model locked in 3.06 us at tt and at ff in 3G. The narrowing limit had been halved with the tracking Kp, so narrowing needed a sign sum within ±2 and took up to four windows. After the hand-on, the 3G tracking Kp of 1/64 LSB moved the phase by only 0.016 ps a cycle, and the Ki of 2^-11 LSB took more than 100 cycles to remove the error that narrowing left. The lock window waited that long for two sign changes. Narrowing now hands on against half the register's Kp in both modes, and the 3G tracking Ki is twice the register's. Every 3G file then locks within 2.81 us.
