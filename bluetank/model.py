@@ -256,7 +256,7 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
         raise ValueError(f"reference modulation holds fewer than {cycles} cycles")
     reference_error = noise.reference[:cycles] + applied[:cycles]
 
-    logic = logic_model.Logic(p.kp_shift, p.ki_shift, p.dwell, p.lock_window)
+    logic = logic_model.Logic(p.kp_shift, p.ki_shift, p.dwell, p.lock_window, sel16=p.ndiv == 32)
     logic.start(int(round(start.preset * UNIT)), start.gear)
     periods = p.ndiv / (p.frequency_hz + p.fine_gain_hz * np.arange(FINE_UNITS + 1)) - REFERENCE_PERIOD
     half_history = 0.5 * p.detector_history_s
