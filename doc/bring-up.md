@@ -23,6 +23,7 @@ risen and stayed up for at least the last 32 cycles of the run.
 | 7 | everything | no pull-in: the error ran from +54 ps to +138 ps and on through zero to −120 ps | A coarse step left a 3 MHz tail of 80 ns in the oscillator, because both banks biased their nodes through about 110 kohm. The banks now settle within about 15 ns (doc/failures/dco.md). |
 | 8 | everything, with a uniform 6 kohm coarse bias | pulled in from +51 ps by cycle 17, overshot to −26 ps and settled near +4 ps by cycle 68, which a run of 48 settling cycles did not reach | The settling gear's integrator overshoots a 50 ps start, so the run now settles for 80 cycles before its 32 held cycles. The uniform 6 kohm also cost the upper coarse bits their weight, so the coarse bias is now graded by bit. |
 | 9 | everything, final | phase lock from +50 ps, settled from cycle 68 after the release and held 44 cycles, mean error +3.49 ps, 20.2 mW | |
+| 10 | everything, with the new detector and logic, trtol held at 7, fit in the loop deck, started in acquisition gear 1.5 units short of the fit | pulled in from +53 ps; the acquisition gear's limit cycle of about ±30 ps handed on to settling at cycle 47, and the error then stayed within ±7 ps (mean +0.1 ps over the last 16 cycles, 23.2 mW); the transient stopped at cycle 70 (622 ns) with "timestep too small" at the fine bank's coupling capacitor, before the lock flag rose, so the run is not locked | not mended (doc/failures/loop.md) |
 
 ## Time steps and the numerical floor
 
@@ -30,35 +31,87 @@ Trapezoidal integration lowers an oscillator's simulated frequency by about (ωh
 50 steps a cycle. A fit is therefore only as good as the match between its step pattern and that of the
 run that uses it. ngspice lowers trtol from 7 to 1 as soon as a deck holds an XSPICE device. The loop
 deck holds the bridges and d_cosim, so its oscillator ran on steps of 2.8 to 4.6 ps (3.4 ps on average)
-while every block deck ran at the full 5 ps, and the loop ran 0.06% (2.5 MHz, about 4 fine units) faster
-than its fit. The loop deck now sets `xtrtol=7`, which gives it the block decks' truncation control.
-
-| deck at tt, 4G, codes 71/28 held | mean step | steps at 5 ps | CPU time |
-|---|---|---|---|
-| loop deck, trtol lowered to 1 by XSPICE | 3.42 ps | 0.1% | 26.5 s a reference cycle |
-| loop deck with `xtrtol=7` | 4.95 ps | 98% | 19.7 s a reference cycle |
-| oscillator deck of the dco bench | 5.00 ps | 100% | |
+while the block decks ran at the full 5 ps, and the loop ran 0.06% (2.5 MHz, about 4 fine units) faster
+than its fit.
 
 loop_tt now fits its codes in the loop deck itself with the codes held (the same reference, detector,
 dividers, lanes and bridges, with pll_ctrl replaced by fixed code sources), so that the fit shares both
-the steps and the loads of the run. The fit also measures the nearest whole fine code, because the fine
-bank departs from the straight line between its ends by about −1.1 units in the middle of the bank
-(schematic, tt, 4G).
+the step control and the loads of the run. The fit also measures the nearest whole fine code, because the
+fine bank departs from the straight line between its ends by about a unit in the middle of the bank
+(−1.13 and +1.37 units in two fits at tt in 4G on two versions of the bank, schematic).
+
+| deck at tt, 4G, codes held | mean step | steps at 5 ps | CPU time |
+|---|---|---|---|
+| loop deck, trtol 1 (the default under XSPICE) | 3.42 ps | 0.1% | 26.5 s a reference cycle |
+| loop deck, `xtrtol=7` | 4.95 ps | 98% | 19.7 s a reference cycle |
+| oscillator deck of the dco bench | 5.00 ps | 100% | |
+
+With `xtrtol=7` the steps are uniform, but the 3G warm start and the long 4G run of loop_tt stopped on
+unconverged steps (doc/failures/loop.md). The loop decks therefore keep trtol at 1, and
+`python3 -m bluetank.loop_tt --truncation 7` selects the uniform steps.
 
 The numerical floor is the oscillator's change of frequency from one reference cycle to the next in the
 loop deck with the codes held. It was measured with `python3 -m bluetank.loop_tt --floor` at tt in 4G
-(schematic, codes 71/28), over reference cycles from 10 ns to 46 ns. "Quiet" holds every code line
-still. "Toggling" swaps two fine units on every reference edge, with the logic's 50 ps edges, so that
-the lines and breakpoints move as the modulator's do while the count of units stays the same. A fine
-unit moves the phase by 1 ps a reference cycle.
+(schematic, coarse 71, fine 28), over the reference cycles from 10 ns to 46 ns. "Quiet" holds every code
+line still. "Toggling" swaps two fine units on every reference edge, with the logic's 50 ps edges, so that
+the lines and breakpoints move as the modulator's do while the count of units stays the same. A fine unit
+moves the phase by 1 ps a reference cycle.
 
-| case | mean step | cycle-to-cycle change, rms | largest change |
-|---|---|---|---|
-| quiet | 4.95 ps | 0.026 unit | 0.033 unit |
-| toggling | 4.87 ps | 0.081 unit | 0.099 unit |
+| trtol | case | mean step | cycle-to-cycle change, rms | largest change |
+|---|---|---|---|---|
+| 7 | quiet | 4.95 ps | 0.026 unit | 0.033 unit |
+| 7 | toggling | 4.87 ps | 0.081 unit | 0.099 unit |
+| 1 | quiet | 2.62 ps | 0.006 unit | 0.007 unit |
+| 1 | toggling | 2.58 ps | 0.100 unit | 0.107 unit |
+
+The two settings were measured on two versions of the fine bank (coarse 71, fine 28 at trtol 7 and fine
+33 at trtol 1). At trtol 1 the held deck's frequency lay within 0.01 unit (quiet) and 0.03 unit
+(toggling) of its own fit. With trtol 1 the toggling case alternates by about 0.1 unit from cycle to
+cycle, because the steps follow the events.
 
 The toggling case includes the units' own switching, so it bounds the numerical part from above. The
 floor lies two decades below the settling gear's proportional step (2 units) and a decade below the
 narrowing gear's (0.25 unit), but it is as large as the tracking gear's proportional step (1/32 unit) and
 far larger than its integral step. Any figure that a transistor run gives for the tracking gear (the
-lock flag's cycle, a limit cycle in tracking) rests on this floor of up to 0.1 ps a reference cycle.
+lock flag's cycle, a limit cycle in tracking) rests on this floor.
+
+## Loop at the corners
+
+The corner loop bench (`python3 -m bluetank.loop_bench --corner C --ndiv N`, the sign-off bench loop)
+covers the corners where a whole-transistor lock would take too long. It makes its own runs, one after
+another:
+
+1. Fit. The oscillator bench's runs (dco_core with its banks, dco_buf and qdiv on the bias block) give
+   the coarse code, the fine gain and the fine code for the target, and one more run measures the
+   nearest whole fine code.
+2. Settling run. The transistor detector (blocks/bbpd.sp) and the bias block close the loop with
+   pll_ctrl in d_cosim around dco_div_beh (models/behavioural/dco_models.sp), fitted at the corner and
+   mode. It starts in settling gear from the fitted codes with 16-cycle windows and a phase error near
+   +50 ps, and ends 32 cycles after the lock flag rises. settled is 1 when the flag rose within 375
+   cycles (3 µs) of the release and stayed up, and the phase settled as in loop_tt.
+3. Ten cycles on transistors. The loop_tt deck runs from the fitted codes in settling gear. A
+   calibration run finds the start phase, and the reference is then stepped at the first cycle so the
+   error starts at +20 ps, and by a further 40 ps at the fifth cycle so it continues at −20 ps.
+   count_ok is 1 when every reference edge pairs with one feedback edge and every feedback period holds
+   exactly ndiv tank cycles. sign_ok is 1 when the logic's fine code moves up by at least one unit over
+   the first five cycles and down over the last five.
+4. Model. The loop model runs from the settling run's start with the fitted oscillator, the detector
+   bench's offset and history, no device noise and the run's own reference edges. model_error_pct is the
+   larger relative error of the time to the first zero crossing and of the mean slew before it.
+
+The runs below were made with the loop decks' trtol held at 7 (schematic, 0.45 ps rms of reference
+jitter, 16-cycle windows). The bench stopped in its ten transistor cycles at tt in 3G and at ss in 4G, so
+those cells have a settling figure only, taken from the log.
+
+| corner, mode | settled (lock flag cycle) | count_ok | sign_ok (code motion) | model error | CPU |
+|---|---|---|---|---|---|
+| tt, 4G | 1 (224) | 1 | 1 (+4 from +25 ps, −4 from −19 ps) | 7.2% | 20.9 min |
+| ff, 4G | 1 (208) | 1 | 1 (+5 from +7 ps, −4 from −39 ps) | 5.9% | 19.1 min |
+| tt, 3G | 1 (176) | not measured, the transient stopped after the band switch | not measured | not measured | |
+| ss, 4G | 1 (176) | not measured, the divider gave too few clock edges to calibrate | not measured | not measured | |
+| ss, 3G | 1 (176) | not run, stopped during its calibration | not run | not run | |
+| ff, 3G | not run | | | | |
+
+Every feedback period of the ten transistor cycles held exactly 32 tank cycles, and every reference edge
+paired with one feedback edge. The settling run's lock cycle comes from a behavioural oscillator, so it is
+not a transistor figure.

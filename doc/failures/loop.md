@@ -20,10 +20,13 @@ Without noise the tracking gear walked slowly and deterministically, and the sig
 The loop started 54 ps late and the detector asked for a higher frequency on every cycle, but the error grew to 138 ps before it turned, and then ran on through zero to −120 ps. With the codes held fixed the oscillator ran at a steady 3.9992 GHz for 150 ns, so the loop was not at fault. The presets step the coarse code from its reset value 64 to 72 about 8 ns before the divider's release, and both banks settled such a step over about 80 ns (doc/failures/dco.md). The settling gear's integrator cannot follow a frequency that moves by several MHz over tens of cycles. The banks' bias resistors were cut to about 6 kohm.
 
 ## Loop deck ran on finer steps than its fit
-The fitted presets of the first whole-transistor run landed about 3 fine units fast. ngspice lowers trtol from 7 to 1 as soon as a deck holds an XSPICE device, and the loop deck holds the bridges and d_cosim. Its truncation control then cut the oscillator's steps to 2.8 to 4.6 ps (3.4 ps on average, against the 5 ps maximum), while the fit deck, which has no XSPICE device, ran every step at 5 ps. Trapezoidal integration lowers an oscillator's frequency by about (ωh)²/12, so the loop's oscillator ran 0.06% (2.5 MHz) faster than the fit said. The loop deck now sets `xtrtol=7` before its transient, which brings back the block decks' tolerance: 98% of its steps are then 5 ps, and the run needs about a quarter less CPU time. The fit now also runs in the loop deck itself with the codes held, so the fit shares the run's loads as well as its steps.
+The fitted presets of the first whole-transistor run landed about 3 fine units fast. ngspice lowers trtol from 7 to 1 as soon as a deck holds an XSPICE device, and the loop deck holds the bridges and d_cosim. Its truncation control then cut the oscillator's steps to 2.8 to 4.6 ps (3.4 ps on average, against the 5 ps maximum), while the fit deck, which has no XSPICE device, ran every step at 5 ps. Trapezoidal integration lowers an oscillator's frequency by about (ωh)²/12, so the loop's oscillator ran 0.06% (2.5 MHz) faster than the fit said. The fit now runs in the loop deck itself with the codes held, so it shares the run's step control and loads. Setting `xtrtol=7` before the transient brings back the block decks' uniform 5 ps steps and cuts the CPU time by a quarter, but with it the 3G warm start stopped 4.3 ns after the band switch and the 4G loop_tt run stopped at 622 ns (see below). The loop decks therefore keep trtol at 1 by default, and `--truncation 7` of loop_tt gives the uniform steps where a run allows them.
 
 ## Unknown flip-flop state held two fine lines at mid-supply
 A first held-code deck swapped two fine units with an XSPICE toggle flip-flop. Its output never left the unknown state, because its data input was its own inverted output, so the bridge drove both lines at vdd/2 and the oscillator ran 12 fine units fast from the first cycle. The swap is now made with two antiphase pulse sources with the logic's 50 ps edges.
 
 ## Stop on the lock flag reads as an iteration limit
 The whole-loop runs end a fixed count of cycles after the lock flag rises, through ngspice's `stop when` and `resume`. When the stop fires on the bridged lock line, ngspice 45 reports "Too many iterations without convergence" and "tran simulation interrupted", and then resumes cleanly to the closing stop. The loop's runner accepts that report only directly after a met stop condition and when the run later meets its closing time condition. Any other analysis fault still fails the run.
+
+## Transients stop with "timestep too small"
+Two whole-transistor runs with trtol held at 7 stopped on a time step that ngspice could not converge. The loop_tt run at tt in 4G stopped at 622 ns (cycle 70 after the release, settled in settling gear) at the fine bank's coupling capacitor (xdco.xfine.xccp). The ten-cycle calibration of the loop bench at tt in 3G stopped at 62.3 ns in the core's HBT (xdco.xcore.xq1), 4.3 ns after the logic switched the band from its reset value (4G) to 3G in the warm start. The 3G failure repeats at the same instant with `.options itl4=100`. The same deck with ngspice's trtol of 1 ran past 75 ns, so the loop decks keep trtol at 1. At ss in 4G the ten-cycle run did not fail, but its quadrature divider gave only 14 clock edges in the first 82 ns, so the start phase could not be calibrated. That case is not mended yet.
