@@ -1,10 +1,11 @@
 """Block benches at the crossing corners"""
 
 import argparse
-import resource
+import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bluetank import spice
@@ -31,11 +32,15 @@ def run_one(block, corner, folder):
     """Run one block bench at one corner; return its exit code, figures and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     command = block["command"].format(corner=corner, workdir=folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, shell=True, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "bench.log").write_text(result.stdout + result.stderr)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Wait on the child directly, so that its CPU time is its own while other runs go on beside it
+    with open(folder / "bench.out", "w") as out, open(folder / "bench.err", "w") as err:
+        child = subprocess.Popen(command, shell=True, cwd=ROOT, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    result = subprocess.CompletedProcess(command, code, (folder / "bench.out").read_text(),
+                                         (folder / "bench.err").read_text())
     figures = spice.parse_figures(result.stdout)
     failure = ""
     if result.returncode:
@@ -67,19 +72,29 @@ def main(argv=None):
     parser.add_argument("--record", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--only", help="one block name")
+    parser.add_argument("--jobs", type=int, default=1, help="bench runs side by side, each one ngspice thread")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise ValueError(f"--jobs must be 1 or more, not {args.jobs}")
     corners, blocks = plan()
     if args.only:
         blocks = [block for block in blocks if block["name"] == args.only]
         if not blocks:
             raise ValueError(f"no block bench named {args.only}")
-    records = []
-    total = len(corners) * len(blocks)
-    for index, (block, corner) in enumerate([(b, c) for b in blocks for c in corners], start=1):
-        print(f"crossings: {index} of {total}: {block['name']} at {corner}", flush=True)
-        code, figures, cpu, failure = run_one(block, corner, Path(args.workdir) / f"{block['name']}.{corner}")
-        print(f"crossings:   {'ran' if code == 0 else 'failed: ' + failure} in {cpu:.0f} CPU s", flush=True)
-        records.append((block, corner, code, figures, cpu, failure))
+    runs = [(block, corner) for block in blocks for corner in corners]
+
+    # Run the benches, each in its own folder
+    def one(indexed):
+        index, (block, corner) = indexed
+        print(f"crossings: {index} of {len(runs)}: {block['name']} at {corner}", flush=True)
+        folder = Path(args.workdir) / f"{block['name'].replace(' ', '_')}.{corner}"
+        code, figures, cpu, failure = run_one(block, corner, folder)
+        print(f"crossings: {block['name']} at {corner} {'ran' if code == 0 else 'failed: ' + failure} "
+              f"in {cpu:.0f} CPU s", flush=True)
+        return block, corner, code, figures, cpu, failure
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        records = list(pool.map(one, enumerate(runs, start=1)))
     Path(args.record).write_text(document(records, corners))
     print(f"crossings: recorded in {args.record}")
     return 0
