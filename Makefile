@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all setup tools main test unit signoff pending cpu rtl-test crossings clean
+.PHONY: all setup tools main test unit signoff pending cpu rtl-test crossings loop-corners floor clean
 
 all: main
 
@@ -45,6 +45,20 @@ test: setup unit
 # Each block's shortest bench at the crossing corners, outside CI; results go to doc/crossings.md
 crossings: setup tools
 	$(PYTHON) -m bluetank.crossings
+
+# The corner loop bench at every corner and mode, outside CI; logs go to build/loop_corners
+loop-corners: setup tools
+	@mkdir -p build/loop_corners
+	@for corner in tt ss ff; do for ndiv in 32 24; do \
+	  echo "loop bench at $$corner, ndiv $$ndiv"; \
+	  $(PYTHON) -m bluetank.corner loop --corner $$corner --ndiv $$ndiv \
+	    --workdir build/loop_corners/$${corner}_$$ndiv > build/loop_corners/$${corner}_$$ndiv.log 2>&1 \
+	    && echo "  done" || echo "  failed, see build/loop_corners/$${corner}_$$ndiv.log"; \
+	done; done
+
+# Numerical frequency floor of the loop deck with the codes held
+floor: tools
+	$(PYTHON) -m bluetank.loop_tt --floor
 
 rtl-test: tools
 	$(PYTHON) -m pytest -q tests/test_rtl.py

@@ -123,7 +123,14 @@ def bench_model(corner, ndiv, workdir):
     return figures
 
 
-SUBCOMMANDS = {"model": bench_model}
+def bench_loop(corner, ndiv, workdir):
+    """Settling run, ten transistor cycles and the model comparison at the corner and mode."""
+    # loop_bench imports this module, so it is imported here
+    from bluetank import loop_bench
+    return loop_bench.bench(corner, ndiv, workdir)
+
+
+SUBCOMMANDS = {"model": bench_model, "loop": bench_loop}
 
 
 def main(argv=None):
