@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and worked only from the
 requirements and the plan. They worked concrete cases through it by hand and reported only faults that they
 could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
-found R12. The table keeps each failing case, its severity,
-the fix that the plan now carries, and the test or run that covers it. "Not built yet" means that the part or
-its test does not exist yet, and the case stands on signoff/pending.
+found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
+runs at one corner at a time, found R13 to R23. The table keeps each failing case, its severity, the fix,
+and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,96 +18,176 @@ its test does not exist yet, and the case stands on signoff/pending.
      - fix
      - test or run
    * - R1
-     - With one cycle of latency a large proportional step settles into the period-six limit cycle
-       + + + − − −, which gives 10 or 11 sign changes in 32 cycles, so a rule of 16 changes in 32 never
-       hands on and the loop never locks.
+     - With one cycle of latency a large proportional step settles into the period-six limit cycle + + + − − −,
+       which gives 10 or 11 sign changes in 32 cycles, so a rule of 16 changes in 32 never hands on and the
+       loop never locks.
      - critical
-     - Gears hand on after a dwell with at least a quarter of the dwell in sign changes and an integrator that
-       moved less than half the next gear's Kp. A narrowing gear keeps each handed-on error below the next Kp.
-       Lock comes from the sign sum in tracking gear.
-     - tests/rtl gear case (the period-six pattern advances the gear), run by tests/test_rtl.py. The whole
-       transistor loop (loop_tt) hands on from settling to tracking. The model and cocotb grid are not built yet.
+     - Four gears. A gear hands on at the end of its dwell when the window held at least two sign changes, no
+       run of more than 12 equal signs and an integrator motion of at most half the next gear's Kp (under half
+       with a 16-cycle dwell).
+     - tests/rtl tb_hand_on; cocotb case gear_shift_patterns (periods 6, 8, 10 and 12 hand on within five
+       windows); rows lock_time and cold_start (model) at every corner and mode.
    * - R2
      - Loss of lock after 24 equal signs fires hundreds of times a second on noise in tracking.
      - critical
-     - Loss of lock by frequency: the feedback and reference edge difference leaves ±1, or the fine code sits
-       at a bank end for 256 cycles.
-     - Not built yet (loss of lock and row lock_hold).
+     - Loss of lock by frequency only: feedback less reference edges of ±2 since lock, counted from the Johnson
+       state, or the fine code at a bank end for 256 cycles.
+     - cocotb cases relock_after_leaving_bank and no_wrap_at_bank_ends; tests/test_logic_model.py (2000 equal
+       signs in lock keep it); row lock_hold (model, 10^6 tracking cycles at every corner and mode).
    * - R3
      - A band search that counts feedback edges over 256 cycles resolves only 3 coarse steps, so 4 to 12% of
        cold starts end on a code the fine bank cannot reach, without search_fail.
      - major
-     - Count the divider's Johnson state as well (0.15 step in 256 cycles), check the codes either side, and
-       set search_fail when the residual exceeds two steps.
-     - Not built yet (band search and row cold_start).
+     - Count the signed change of the synchronised Johnson state each cycle (0.15 step in 256 cycles), check
+       the codes either side, measure the step from two 1024-cycle counts, and set search_fail when the
+       residual exceeds two steps.
+     - cocotb cases search_fails_outside_bank and cold_start_both_modes; a sweep of 2720 searches on the logic
+       model (tests/logic_sweeps.py grid, outside CI): every one within 0.60 code; row cold_start (model).
    * - R4
      - A recentre that misplaces the fine code by 2 to 8 LSB drops lock at every recentre.
      - major
-     - Measure the coarse step from two 1024-cycle counts, move coarse and fine on one edge, and run settling and
-       narrowing gear with loss of lock held off.
-     - Not built yet (recentring).
+     - Recentre at 8 and 56 with the measured step on one edge, then settling and narrowing gear with loss of
+       lock held off; a recentre that has not returned to tracking in 1024 cycles drops lock.
+     - cocotb case recentre_under_ramp (two recentres each way, lock held, largest phase error 5.1 ps).
    * - R5
-     - Ki of 1/1024 LSB does not fit a fine code with 6 fractional bits, and the bandwidth was over 3 MHz at ff.
+     - Ki of 1/1024 LSB does not fit a fine code with 6 fractional bits, and the bandwidth was over 3 MHz at
+       ff.
      - critical
-     - Integrator of 7 integer and 12 fractional bits with a modulator on all 12, tracking Kp 1/32 and Ki 1/2048.
-     - tests/rtl tracking-step case (one decision moves the integrator by exactly 2^-11), run by
-       tests/test_rtl.py. Row bandwidth is not built yet.
+     - Integrator of 7 integer and 12 fractional bits with a modulator on all 12, tracking Kp 1/32 (1/64 in 3G)
+       and Ki 1/2048.
+     - tests/rtl tb_tracking_step and tb_modulator; row bandwidth (model) at every corner and mode.
    * - R6
      - Kp of 32 on a 64-unit bank clips, and a 6-bit field wraps from 64 to 0.
      - major
      - Acquisition Kp of 16 and saturation of the integrator and of the sum at the bank's ends.
-     - tests/rtl saturation case (the code stays a thermometer in 0 to 64 and never wraps), run by
-       tests/test_rtl.py. The planted fault integrator_without_top_saturation must fail it. The model
-       cases are not built yet.
+     - tests/rtl tb_saturation, which the planted fault integrator_without_top_saturation fails; cocotb case
+       no_wrap_at_bank_ends.
    * - R7
      - A whole-transistor run of 0.6 us is shorter than any lock sequence, and 3 us would take over an hour.
      - critical
      - Start loop_tt in settling gear from fitted codes with a phase error near 50 ps and 16-cycle windows, run
-       to the lock cycle plus 32, and measure the CPU time a step on a short run first.
-     - Bench loop_tt prints its fit, its calibration run's CPU time a step, the start error, the cycle from
-       which the phase held and the held cycles. The calibration showed about 30 s of CPU time a reference
-       cycle, so the run is 8 cycles of set-up, 80 of settling and 32 held, and it judges phase lock from
-       the detector-input error rather than waiting for the lock flag (see R12). To reach a start near
-       50 ps the divider's fb now rises one feedback period after its release.
+       to the lock flag plus 32 cycles, and measure the CPU time a step on a short run first.
+     - Bench loop_tt prints its fit, the CPU time a step, the start error, the lock flag's cycle and the held
+       cycles.
    * - R8
      - One set of banks does not serve both bands with a real switch, and the capacitor corners are ±10%.
      - major
      - Size the switch for the 4G tank Q first, then the inner segment with its off capacitance, and cover ±10%
        of each target at tt.
-     - The switch and inner coil are sized so in blocks/dco_core.sp. Rows band_below, band_above, fine_span,
-       switch_inductance and switch_q are not built yet.
+     - Rows band_below, band_above and fine_span (dco bench) and switch_inductance and switch_q (tank bench) at
+       every corner and mode.
    * - R9
      - A 3G-to-4G mode write at two of twelve divider phases leaves the eight-stage Johnson counter in an
        illegal state, the count reads triple and the search fails.
      - major
-     - The mode write holds the divider in reset while band and sel16 change, and the counter corrects any
-       illegal state within one feedback cycle.
-     - tests/test_tspc_div.py switches sel16 at every phase in both directions, counts a whole feedback
-       period after every change, and starts from illegal states. The planted fault
-       correction_without_inversion must fail it. The mode write in the logic is not built yet.
+     - The mode write holds the divider in reset while band and sel16 change and releases it on a reference
+       edge, and the counter corrects any illegal state within one feedback cycle.
+     - tests/test_tspc_div.py (sel16 switched at every phase, illegal starts), which the planted fault
+       correction_without_inversion fails; cocotb case mode_change_every_phase (both directions at all 28
+       phases).
    * - R10
-     - A band-search window that ends just as fb rises can see the Johnson state wrap without the edge counter's
-       new edge, so the count is 16 low (2.4 coarse steps). The model steps once a cycle and cannot show it.
+     - A band-search window that ends just as fb rises can see the Johnson state wrap without the edge
+       counter's new edge, so the count is 16 low.
      - major
-     - Drop the separate edge counter. Accumulate the signed modulo-16 (or 12) change of the synchronised
-       Johnson state each reference cycle, and derive both the search count and the lock edge difference from
-       that sum.
-     - Not built yet (band search and loss of lock). The rule is part of their description.
+     - No separate edge counter: the search count and the lock edge difference both come from the per-cycle
+       change of the synchronised Johnson state.
+     - cocotb case search_window_on_feedback_edge (every reference edge on a feedback edge, metastable samples:
+       the code is found exactly).
    * - R11
      - After a supply step in tracking moves the needed fine code past the bank's end, loss of lock restarts
-       acquisition on the same coarse code, which can no longer reach the target, and the loop never recovers.
+       acquisition on a coarse code that can no longer reach the target.
      - major
-     - Restart from the band search after loss of lock, not from acquisition, and add a logic case in which the
-       target leaves the fine bank while locked.
-     - Not built yet (loss of lock and band search).
+     - Restart from the band search after loss of lock.
+     - cocotb case relock_after_leaving_bank (a jump of six steps drops lock after 212 cycles and relocks at
+       the new code).
    * - R12
-     - A dwell window whose signs balance can still hide a frequency error of about Kp times the allowed sign
-       imbalance. Narrowing can so hand on about 0.05 LSB, more than the tracking gear's proportional step of
-       1/32 LSB a cycle holds, and the phase walks until the tracking integrator absorbs it. With 0.45 ps rms
-       of reference jitter the behavioural loop raised the lock flag between cycle 72 and 250, and in two of
-       twelve starts not within 300 cycles.
+     - A dwell window whose signs balance can still hide a frequency error larger than the tracking gear holds,
+       so the lock flag rose between cycle 72 and 250 on the behavioural loop.
      - major
-     - Not fixed yet. The hand-on rule needs a bound on the phase drift over the window as well as on the
-       integrator's motion. Until then the whole-transistor run judges phase lock from the detector-input error.
-     - The behavioural runs of the bring-up (doc/bring-up.md). The lock flag in loop_tt is printed as
-       lock_flag_cycle. The fix stands on signoff/pending as tracking_hand_on.
+     - Lock rises at the end of a tracking-gear window with at least two sign changes, so it does not wait for
+       the tracking integrator. loop_tt counts as locked only with the logic's own flag up to the end of the
+       run.
+     - tests/test_logic_model.py test_lock_within_3us_with_hysteresis; cocotb case hysteresis_lock_time;
+       loop_tt and the settling run of the loop bench.
+   * - R13
+     - The detector's decision depended on its previous decision by 3.1 ps, more than the narrowing and
+       tracking steps, so the loop acted as a relay with hysteresis and the hand-on and lock rules never fired
+       on transistors.
+     - critical
+     - An untimed 50 uA isolation buffer between the detector's master and slave removes the slave's kick
+       (history −0.00, +0.04 and −0.07 ps at tt, ss and ff). The rules were designed on the model with
+       hysteresis: every start locks within 400 cycles up to 1 ps of history.
+     - Own row bbpd_history (bbpd bench, every corner); the model runs with the fitted history at every corner
+       and mode; tests/test_model.py shows that 3.1 ps of history stops the lock flag; loop_tt.
+   * - R14
+     - Oxide stress at ff in 3G: coarse off switches reached 1.77 V gate to drain and fine units 1.71 V gate to
+       channel, against 1.65 V.
+     - major
+     - Coarse off gates at vdd/4, fine channel nodes at vdd/4, band switch gate near vdd/6 in 4G.
+     - Own row oxide_stress (dco bench, every corner and mode; largest 1.507 V, fine bank at ff in 4G).
+   * - R15
+     - The coil's series resistances had no temperature coefficient.
+     - major
+     - TC1 of 3800 ppm/K of TopMetal2 (the kit's process specification, section 2.13) on every series
+       resistance, applied in full with no skin-effect reduction, which errs toward low swing at ss and high
+       stress at ff. Q at 27 C unchanged.
+     - Tank bench at every corner (4G Q 7.04 at tt, 5.19 at ss, 9.59 at ff); dco bench at ss and ff.
+   * - R16
+     - The oscillator bench fed the tail from a resistor, so swing and stress were wrong at the corners.
+     - major
+     - Every bench biases its blocks from the bias block: the dco, divider, spur, detector and model benches.
+     - dco, qdiv, spur, bbpd and model benches at every corner.
+   * - R17
+     - The divider bench drove dco_buf 1.5 times larger than the tank does, from ideal bias currents.
+     - major
+     - The divider bench clocks dco_buf from the transistor oscillator at its lock code, found in its own runs,
+       with every block biased from the bias block.
+     - qdiv bench at every corner and mode, with 30 mismatch samples at ss (rows duty_cycle and quadrature).
+   * - R18
+     - The 4G swing is small by design: 0.18 V differential at ss at code 0 once the bench used the bias block
+       and R15.
+     - risk
+     - The core adds 2 mA of tail in the 4G band only (6 mA), so the ss swing is 0.29 V at its lowest. The
+       model's jitter estimate at ss is 0.34 ps against 1.5 ps, so the tail and Q are kept for jitter.
+     - dco bench swing at every corner and mode; row random_jitter (model) at ss.
+   * - R19
+     - fine_span divided by the MSB carry, which was the smallest step.
+     - major
+     - fine_span takes the largest of all 127 carries from the seven measured bit weights, and counts the
+       measured MSB carry when it is larger.
+     - tests/test_dco.py (unequal carries in both orders); row fine_span (worst carry into bit 2 at every
+       corner).
+   * - R20
+     - A frequency was reported without checking the swing, the divider delay could read short by a period, the
+       quadrature error averaged both edges, and the clock buffer's HBTs saturated.
+     - minor
+     - A frequency counts only when the swing is at least 0.2 V and steady; the delay is taken from the counted
+       edge; quadrature from each edge; dco_buf rebiased, base-collector 0.17 to 0.39 V.
+     - tests/test_dco.py, tests/test_tspc_div.py and tests/test_qdiv.py (known answers, a duty error that
+       averaging hides, garbled input); qdiv bench prints buf_vbc_max_v.
+   * - R21
+     - The CI took 65 minutes on 8 cores, 53 of them in loop_tt, and a later machine may have only 2 cores.
+     - major
+     - Every bench prints its CPU time and the CI log prints each run's and their sum (bluetank.cpu_report).
+     - The CI log prints the core count, each bench run's CPU time and their sum. loop_tt still needs 45 CPU
+       minutes or more, because the lock flag comes at cycle 127 or later for its start, and the corner loop
+       bench takes 16 to 21 CPU minutes a corner and mode, so that bench runs outside CI (make loop-corners).
+   * - R22
+     - In the whole loop the detector decided at fb − ref of +4.2 ps where its bench gave +0.45 ps, because ref
+       and fb rose at different rates and the bench drove both pins alike.
+     - major
+     - The detector bench drives ref through the loop's reference driver and fb through a copy of the divider's
+       output stage, on one vdd, biased from the bias block; three-inverter inputs with a 0.4/2 um first stage
+       and 6.6 fF on fb. Offset −0.78, +0.81 and −0.49 ps at tt, ss and ff.
+     - Own row bbpd_offset (bbpd bench, every corner); row lock_error (model); the planted fault
+       reference_buffer_without_dummies moves the offset to −12 ps and fails lock_error.
+   * - R23
+     - Trapezoidal integration lowers the oscillator's simulated frequency by 0.13% at 50 steps a cycle, and
+       the loop deck's step varies with its events, so loop_tt's preset landed about 3 fine units fast.
+     - major
+     - ngspice lowers trtol from 7 to 1 whenever XSPICE devices are in a deck, so the loop deck stepped at 3.4
+       ps on average where the fit stepped at 5 ps. loop_tt now fits the oscillator in the loop deck itself
+       with the codes held, at the nearest whole fine code.
+     - loop_tt's fit; make floor (loop_tt --floor): with the codes held the cycle-to-cycle frequency moves by
+       0.006 fine unit rms when quiet and 0.100 unit rms when the code toggles, at trtol 1, which is as large
+       as the tracking gear's step (doc/bring-up.md).

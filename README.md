@@ -21,23 +21,27 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) at the typical corner (tt: 27 °C, vdd 1.2 V,
-vcc 1.5 V) unless the row says otherwise, and names the run that made it. The specification's rows, with
-their status, are in doc/datasheet.md.
+No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
+loop model with parameters from schematic block runs at the same corner. Each figure names the run that
+made it. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
+1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
 
 | figure | value | source and run |
 |---|---|---|
-| whole loop on transistors, 4G | locks from a +50 ps start in settling gear and holds 44 cycles within 10 ps | schematic, loop_tt |
-| mean phase error at the detector, last 16 cycles | +3.5 ps | schematic, loop_tt |
-| power of the analog supplies while locked | 20.2 mW (limit 35 mW) | schematic, loop_tt |
-| CPU time of the whole-loop run | 53 minutes for the main run, 10.9 ms a time step | loop_tt on this machine, one ngspice thread |
-| oscillator range, 4G band (coarse 0 to 127, fine 32) | 3.577 to 4.451 GHz (−10.6% to +11.3%) | schematic, python3 -m bluetank.dco --band 1 |
-| oscillator range, 3G band | 2.695 to 3.315 GHz (−10.2% to +10.5%) | schematic, python3 -m bluetank.dco --band 0 |
-| fine unit, 4G / 3G | 537 kHz / 363 kHz, 7.3 / 6.9 coarse steps over the bank | schematic, python3 -m bluetank.dco |
-| I and Q at 2.0 GHz from a 0.15 V tank | duty 50.00%, quadrature error 0.01°, no mismatch | schematic, python3 -m bluetank.qdiv --amplitude 0.15 |
-| feedback divider at 2 GHz | 16 clock edges a period, 296 ps clock to fb | schematic, python3 -m bluetank.tspc modes |
-| detector decision offset | −0.45 ps, with a 3.1 ps dependence on the previous decision | schematic, python3 -m bluetank.bbpd |
-| logic outputs unknown after reset | 0 | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
+| band coverage, both modes, every corner | at least 5.3% below and above each target (limit 1%) | schematic, dco bench |
+| fine span over the largest coarse carry | 3.11 steps or more (limit 2) | schematic, dco bench |
+| inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
+| largest thin-oxide gate-to-channel voltage | 1.507 V at ff in 4G (limit 1.65 V) | schematic, dco bench |
+| detector offset and decision history | −0.78 to +0.81 ps and 0.07 ps at most | schematic, bbpd bench |
+| lock time from the worst start of the grid | 2.30 to 2.81 us (limit 3 us) | model, on the model bench's parameter files |
+| mean phase error once locked | −0.87 to +0.81 ps (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.34 ps rms in 4G, 0.33 ps in 3G (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| tracking bandwidth | 1.50 to 2.00 MHz (limit 3 MHz) | model |
+| duty cycle | 49.997 to 50.009% (limit 48 to 52%) | schematic, qdiv bench |
+| quadrature error at ss, 30 mismatch samples | 7.0° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
+| reference spur | −67.8 dBc or lower where measured (limit −40 dBc); ff in 3G not measured | schematic on a behavioural tank, spur bench |
+| logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
+| whole loop on transistors, tt, 4G | settled within ±7 ps from +50 ps, then stopped at cycle 70 on a time step failure before the lock flag rose; not locked | schematic, loop_tt |
 
 ## Commands
 
@@ -47,15 +51,18 @@ plotted to doc/plots/lock_tt.png:
     make main
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
-RUNFOLDER --plot doc/plots/lock_tt.png` from the folder of the sign-off run whose figures are in the table
-above.
+RUNFOLDER --plot doc/plots/lock_tt.png` from the sign-off run of the first landed design (commit 418f82c),
+which locked by phase under the former lock rule. The current design has not locked on transistors yet, so
+the plot shows that earlier run. The other plots in doc/plots are drawn by bluetank.tuning_plot and
+bluetank.model_plots from the runs that their titles name.
 
 Run the tests (this is what CI runs):
 
     make test
 
 `make test` installs the Python packages in requirements.txt, runs the unit tests with pytest, prints
-signoff/pending, and then runs `signoff run signoff/pll.toml` whole.
+signoff/pending, runs `signoff run signoff/pll.toml` whole, and then prints the core count, each bench
+run's CPU time and their sum.
 
 ## Tools
 
@@ -67,13 +74,23 @@ The project needs these tools on the machine:
 | ngspice 45, with XSPICE and d_cosim for Icarus | every circuit simulation, and the logic in the loop |
 | Icarus Verilog 13 | the logic's unit tests, and the logic inside ngspice |
 | the IHP SG13G2 kit under `$PDK_ROOT` | device models and corners |
-| Python 3.11 with numpy, pytest and matplotlib | benches, measurements and plots |
+| Python 3.11 with numpy, pytest, matplotlib and cocotb | benches, measurements, plots and the logic's cocotb bench |
 
 A command that is missing one of them stops with a message that names it.
+
+## Outside CI
+
+| command | what it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
+| `make loop-corners` | the corner loop bench at every corner and mode, which takes 16 to 21 CPU minutes each |
+| `make floor` | the numerical frequency floor of the loop deck with the codes held |
 
 ## Status
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
-signoff/pending with its reason, and CI prints that list. The first whole loop locks on transistors at
-the typical corner; the corner benches, the loop model, band search, loss of lock, the logic's flow and
-the drawn divider are still to come.
+signoff/pending with its reason, and CI prints that list. The block corner benches, the loop model and the
+complete logic with its cocotb bench are built. Open are the whole loop on transistors (it stops on a
+time step failure before its lock flag rises), the corner loop bench, the quadrature error with mismatch,
+the reference spur at ff in 3G, the logic's flow, the drawn divider and the crossing corners of the
+detector.

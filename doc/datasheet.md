@@ -10,7 +10,7 @@ or 12 to the feedback clock, and a CML bang-bang detector samples the feedback c
 edge. The control logic, pll_ctrl, runs on the reference clock and steers the fine bank with a
 gear-shifting proportional-integral filter and a first-order delta-sigma modulator.
 
-Every figure below is from the schematic (no block is drawn yet), and each names the run that made it.
+No block is drawn yet, so every transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in the last section.
 
 ## Frequency plan
 
@@ -46,102 +46,269 @@ Every figure below is from the schematic (no block is drawn yet), and each names
 
 ## Logic (pll_ctrl)
 
-pll_ctrl samples early on the falling reference edge and updates the fine code on the next rising edge,
-so a decision first moves the phase two edges later. The integrator holds 7 integer and 12 fractional
-bits and saturates at 0 and 64.0, the proportional step is added and the sum saturates again, and the
-modulator's carry is added to the integer part.
+pll_ctrl runs on the reference clock. It samples early on the falling reference edge and updates the
+fine code on the next rising edge, so a decision first moves the phase two edges later. The integrator
+holds 7 integer and 12 fractional bits and saturates at 0 and 64.0, the proportional step is added and
+the sum saturates again, and a first-order modulator on the 12 fractional bits adds its carry to the
+integer part, which the thermometer decoder drives onto f0 to f63.
 
 | gear | Kp (fine LSB) | Ki (fine LSB a cycle) |
 |---|---|---|
 | acquisition | 16 | 1/2 |
 | settling | 2 | 1/16 |
 | narrowing | 1/4 | 1/256 |
-| tracking | 1/32 (register 5) | 1/2048 (register 5) |
+| tracking, 4G | 2^−kp_shift (1/32) | 2^−ki_shift (1/2048) |
+| tracking, 3G | 2^−(kp_shift+1) (1/64) | 2^−(ki_shift−1) (1/1024) |
 
-A gear hands on at the end of a dwell window (16, 32 or 64 cycles) when a quarter of the window or more
-were sign changes and the integrator moved less than half the next gear's Kp. In tracking gear the lock
-flag is asserted at the end of a lock window whose sign sum lies within a quarter of the window.
+A gear hands on at the end of its dwell when the window held at least two sign changes, no run of more
+than 12 equal signs, and an integrator motion of at most half the next gear's Kp (under half with a
+16-cycle dwell; narrowing compares with half the register's tracking Kp in both modes). In acquisition
+gear the integrator holds while a run of equal signs is longer than 12, so that a phase slew does not
+wind it up. The lock flag rises at the end of a tracking-gear lock window with at least two sign changes.
+Lock is lost, and the band search starts again, when the feedback edges less the reference edges counted
+since lock reach ±2, when the fine code sits at 0 or 64 for 256 cycles, or when a recentre has not
+returned to tracking gear in 1024 cycles. Loss of lock never follows from a run of equal signs.
+
+When the integrator passes 56.0 (or falls under 8.0) in tracking gear, the coarse code steps by one and
+the integrator moves by the measured coarse step on the same edge. The loop then runs settling and
+narrowing gear with loss of lock held off, and returns to tracking. A write that changes the mode drops
+lock, holds the feedback divider in reset while band and sel16 change, and runs the band search again.
+
+### Start-up sequence
+
+From reset every output is low except band and sel16 (4G), the coarse code reads 64 and the fine code 32.
+Writing enable with manual and warm clear starts this sequence (cycles of the 125 MHz reference).
+
+| state (status bits 6:4) | what happens | cycles |
+|---|---|---|
+| 1 bias | en_bias is set | 125 (1 us) |
+| 2 oscillator | en_dco is set, band and sel16 take the mode, div_rst_n is held low | 16 |
+| 3 search | the band search sets the coarse code with the fine code at 32 | 4848 (38.8 us) |
+| 5 align | div_rst_n is held low for two cycles and released on a reference edge | 2 |
+| 4 loop | the filter starts at fine 32.0 in acquisition gear, hands on to tracking, and lock rises | about 300 |
+| 6 failed | search_fail is set, the divider is held in reset and the loop does not start | |
+
+The band search is a successive approximation of the coarse code from bit 6 down. Each step waits 8
+cycles for the banks to settle, then counts over 256 reference cycles the signed change of the
+synchronised Johnson state of the feedback divider, which equals 16 (or 12) times the feedback edges plus
+the change of the state, less the nominal count. A bit is kept when the count is not above zero. The codes
+either side of the result are counted again and the nearest is kept. Two 1024-cycle counts at that code
+and the next give the coarse step (register 7). If the 1024-cycle count at the kept code exceeds two
+steps, the target lies outside the bank and search_fail is set.
+
+A manual start (manual set) skips the search and starts the loop from the coarse, fine and gear presets.
+A warm start (warm set) also skips the bias and oscillator waits.
+
+### Registers
 
 | address | register | write | read |
 |---|---|---|---|
-| 0 | control | [0] enable, [1] mode, [2] restart, [3] manual start, [4] warm start | the same; restart reads 0 |
-| 1 | status | [1:0] start gear of a manual start | [0] lock, [1] search_fail, [3:2] gear, [6:4] sequencer state |
-| 2 | coarse | [6:0] override for a manual start | coarse code in use |
-| 3 | fine integer | [6:0] integrator preset | integer part of the integrator |
-| 4 | fine fraction | [11:0] integrator preset | fraction of the integrator |
-| 5 | gains | [3:0] tracking Kp shift (5), [7:4] tracking Ki shift (11) | the same |
-| 6 | windows | [1:0] dwell, [3:2] lock window (0: 16, 1: 32, 2: 64 cycles) | the same |
+| 0 | control | bit 0 enable, bit 1 mode (0 4G, 1 3G), bit 2 restart, bit 3 manual, bit 4 warm | the same bits, restart reads 0 |
+| 1 | status | bits 1:0 start gear of a manual start | bit 0 lock, bit 1 search_fail, bits 3:2 gear, bits 6:4 sequence state |
+| 2 | coarse | override for a manual start | coarse code in use |
+| 3 | fine integer | preset integer part | integrator integer part |
+| 4 | fine fraction | preset fraction (12 bits) | integrator fraction |
+| 5 | gains | bits 3:0 kp_shift, bits 7:4 ki_shift (reset 5 and 11) | the same |
+| 6 | windows | bits 1:0 dwell, bits 3:2 lock window, each 0 for 16, 1 for 32, 2 or 3 for 64 cycles (reset 1 and 1) | the same |
+| 7 | step | | measured coarse step, 1024-cycle count in divider states |
 
-After enable the sequencer turns the bias on, waits 1 us, turns the oscillator on with band and sel16
-from the mode, waits 16 cycles, and releases the feedback divider on a reference edge. A warm start skips
-both waits. Only the manual start, from the coarse and fine presets, is built. Band search, loss of lock,
-recentring and mode switching are not built yet.
+Yosys (read_slang, synth) maps pll_ctrl to 4383 cells (tests/test_rtl.py). The stock OpenROAD flow is not
+run on it yet.
 
-## Blocks
+## Oscillator and tank
 
-| block | supply | function | figures at tt (schematic) | run |
-|---|---|---|---|---|
-| bias | vdd | self-biased loop around a 4 kΩ rppd, start-up, five 100 µA outputs | 102.6 to 103.9 µA out, +7% at ss and −6% at ff, 0.08 mW in its core, settles in 0.36 µs after en | benches/bias_start.sp at tt, ss, ff |
-| dco_core | vcc, vdd | npn13G2 pair (Nx 4) with a 4 mA tail, 1.0 + 0.72 nH coil, 1.4 mm band switch with a vcc-domain driver | 4.07 to 4.22 mA from vcc, 0.33 to 0.54 V differential peak in 4G and 0.55 to 0.85 V in 3G, Vce at most 1.22 V | python3 -m bluetank.dco --corner tt, both bands |
-| coarse_bank | vdd | 7 binary bits of about 5.4 fF differential, three devices a bit, switch nodes biased through 118 kohm (bit 0) to 10 kohm (bit 6) | 4G: 3.577, 3.948 and 4.451 GHz at codes 0, 64 and 127 (fine 32), 4.72 MHz from code 63 to 64. 3G: 2.695, 2.960 and 3.315 GHz, 3.39 MHz | python3 -m bluetank.dco --corner tt, both bands |
-| fine_bank | vdd | 64 MOS-capacitor units behind 870 fF coupling cmim biased through 6 kohm, a driver each | 537 kHz a unit in 4G and 363 kHz in 3G, a span of 7.3 and 6.9 coarse steps at the MSB carry | python3 -m bluetank.dco --corner tt, both bands |
-| dco_buf | vcc | limiting npn13G2 pair with a 2 mA tail and 300 Ω rppd loads, bases at 6/7 vcc behind a cmim divider, AC-coupled to the divider clock at 0.6 vcc | 2.04 mA, 0.22 V peak a side on the clock from a 0.15 V tank; the divider divides from 0.10 V of tank swing at ss | python3 -m bluetank.qdiv --amplitude 0.15, at tt and ss |
-| qdiv | vdd | MOS CML master-slave ÷2 with 500 Ω rppd loads, two CML output buffers, CML-to-CMOS tap on I and a dummy tap on Q | 6.20 mA, 0.70 V differential swing on I from a 0.15 V tank, duty 50.00%, quadrature error 0.01° (no mismatch); divides from a 0.10 V tank at ss | python3 -m bluetank.qdiv --ndiv 32 --amplitude 0.15, at tt and ss |
-| tspc_div | vdd | TSPC Johnson counter of eight stages (÷16) or six (÷12) with a self-correcting stage 1, fb from the complement of the last stage | 8.000 ns period, 50.1% duty, 296 ps from clk to fb, 0.50 mA at 2 GHz; any illegal state settles within 13 clk edges | python3 -m bluetank.tspc modes; tests/test_tspc_div.py |
-| bbpd | vdd | CML master-slave flip-flop behind matched CML input buffers, CMOS output | decision offset −0.45 ps, decision history 3.1 ps, 0.72 ns from ref to early, 0.59 mA | python3 -m bluetank.bbpd |
+The core is an npn13G2 cross-coupled pair with a 4 mA tail in 3G and 6 mA in 4G, where 2 mA of extra
+tail fingers switch in with the band so that the 4G swing at ss stays above 0.29 V differential. The coil
+is a pi model of a 1.0 nH outer and a 0.72 nH inner segment with Q of 11 at 27 C and TopMetal2's
+temperature coefficient of 3800 ppm/K on every series resistance (the kit's process specification,
+section 2.13), applied in full with no skin-effect reduction. The band switch is a 1.4 mm sg13_lv_pmos
+across the inner segment. The coarse off gates and the fine channel nodes sit at vdd/4, so no thin-oxide
+device sees more than 1.65 V at ff.
 
+All figures in this section are from the schematic, from the dco bench (python3 -m bluetank.dco --corner C
+--ndiv N: 13 transients of 10 ns at 50 steps a cycle, tank loaded by dco_buf and qdiv, every block biased
+from the bias block) and the tank bench (python3 -m bluetank.tank --corner C), run one corner at a time on
+the final blocks.
+
+| corner | mode | lowest (GHz) | below target | highest (GHz) | above target | largest coarse step (MHz) | fine span (largest steps) |
+|---|---|---|---|---|---|---|---|
+| tt | 4G | 3.567 | 10.8% | 4.472 | 11.8% | 9.63 | 4.65 |
+| ss | 4G | 3.352 | 16.2% | 4.210 | 5.3% | 9.18 | 3.11 |
+| ff | 4G | 3.782 | 5.4% | 4.714 | 17.9% | 9.83 | 4.80 |
+| tt | 3G | 2.692 | 10.3% | 3.341 | 11.4% | 6.69 | 4.60 |
+| ss | 3G | 2.558 | 14.7% | 3.187 | 6.2% | 6.62 | 3.91 |
+| ff | 3G | 2.838 | 5.4% | 3.506 | 16.9% | 6.83 | 5.29 |
+
+The fine span is taken in 1/f², which is linear in the tank capacitance, as the smaller of the spans at
+codes 0 and 127 over the largest of all 127 carry steps, which come from the seven measured bit weights
+(the largest carry is into bit 2 at every corner). A frequency counts only when the tank swings at least
+0.2 V differential and its swing moves by under 5% across the window.
+
+| corner | mode | tank swing (V, differential peak) | core current (mA) | largest gate-to-channel (V) | npn Vce peak (V) | npn Vbc peak (V) |
+|---|---|---|---|---|---|---|
+| tt | 4G | 0.49 to 0.84 | 6.26 | 1.344 | 1.260 | 0.513 |
+| ss | 4G | 0.29 to 0.54 | 5.95 | 1.274 | 1.271 | 0.147 |
+| ff | 4G | 0.71 to 1.17 | 6.16 | 1.507 | 1.359 | 0.803 |
+| tt | 3G | 0.54 to 0.87 | 4.20 | 1.322 | 1.217 | 0.551 |
+| ss | 3G | 0.36 to 0.62 | 4.23 | 1.163 | 1.192 | 0.265 |
+| ff | 3G | 0.74 to 1.13 | 4.24 | 1.486 | 1.290 | 0.798 |
+
+Note that at ff the collector-base junctions are forward-biased by up to 0.8 V at the peaks and Vce
+reaches 1.36 V against a BVCEO of 1.4 V with an open base. The bases sit behind 1.6 kohm, so the open-base
+figure is a bound, but no amplitude control limits it yet.
+
+The tank bench compares relation (2) of "A review of multimode switching techniques for microwave LC
+oscillators" (section on inductor switching) with AC of the whole tank at 4.0 GHz (switch on) and 3.0 GHz
+(switch off), with each segment's and the switch's impedance measured alone, across switch widths of a
+quarter to four times the 1.4 mm one.
+
+| corner | inductance ratio error, largest | switched-band Q error, largest | ratio at 1.4 mm | 4G Q | 3G Q |
+|---|---|---|---|---|---|
+| tt | 0.145% | 0.314% | 0.556 | 7.04 | 8.86 |
+| ss | 0.144% | 0.302% | 0.556 | 5.19 | 6.44 |
+| ff | 0.146% | 0.316% | 0.555 | 9.59 | 11.90 |
+
+The simplified relations, which take the on switch as its resistance alone and the off switch as open,
+miss the ratio by about 30% at the widest switch. doc/plots/tuning_tt.png shows the tuning curves of both
+bands at tt (schematic, drawn by bluetank.tuning_plot from the dco bench's runs at tt).
+
+## Detector
+
+The detector is a CML master-slave flip-flop behind three-inverter input stages, with an untimed 50 uA
+isolation buffer between master and slave that removes the decision's dependence on the previous
+decision. The figures are from the schematic, from the detector bench (python3 -m bluetank.bbpd --corner C),
+which drives ref through the loop's reference driver and fb through a copy of the feedback divider's
+output stage, on one vdd, biased from the bias block. The offset is the lag of fb behind ref at which the
+decision flips (positive when fb must lag), and the history is the threshold after an early decision less
+the threshold after a late one.
+
+| corner | offset (ps) | history (ps) | regeneration tau (ps) | ref to early (ps) | power (mW) |
+|---|---|---|---|---|---|
+| tt | −0.78 | −0.00 | 57 | 783 | 0.77 |
+| ss | +0.81 | +0.04 | 61 | 1198 | 0.71 |
+| ff | −0.49 | −0.07 | 53 | 583 | 0.82 |
+
+Thresholds are resolved to 0.1 ps. The metastable window, the lag range in which early misses the logic's
+capture 3.8 ns after the edge, is below 1e−17 ps at every corner.
+
+## Quadrature divider and reference spur
+
+The divider bench (python3 -m bluetank.qdiv --corner C --ndiv N) clocks dco_buf from the transistor
+oscillator at the coarse code nearest the band's target, which it finds in its own runs, with every block
+biased from the bias block. Each output drives a lane's CML input and 200 fF of wire, and div2 drives the
+feedback divider with the detector on fb. Duty cycle is the phase among I, Q, Ib and Qb farthest from
+50%, and the quadrature error is the signed spacing of Q after I beyond 90°, at the worst single rising
+or falling edge. The figures are from the schematic, through `signoff sim` of the qdiv bench.
+
+| corner | mode | tank swing (V, differential peak) | clock (V peak a side) | worst duty | quadrature, no mismatch | buffer base-collector (V) |
+|---|---|---|---|---|---|---|
+| tt | 4G | 0.664 | 0.194 | 50.003% | −0.02° | 0.333 |
+| tt | 3G | 0.676 | 0.193 | 50.003% | −0.02° | 0.336 |
+| ss | 4G | 0.495 | 0.187 | 50.004% | +0.02° | 0.173 |
+| ss | 3G | 0.526 | 0.198 | 50.009% | −0.03° | 0.226 |
+| ff | 4G | 0.841 | 0.180 | 49.998% | −0.03° | 0.392 |
+| ff | 3G | 0.819 | 0.177 | 49.997% | −0.03° | 0.378 |
+
+With 30 mismatch samples at ss the quadrature error is +0.44° ± 2.20° (1 σ) in 4G and −0.51° ± 1.17° in 3G,
+where the specification allows 1.5° at 3 σ. One 3G sample finds no operating point. The row is missed on
+the schematic, and the latch and buffer devices are still to be sized for matching (doc/failures/qdiv.md).
+
+The spur bench (python3 -m bluetank.spur) fits the fine gain on the transistor oscillator at the corner,
+sizes a behavioural LC tank to that gain, and runs the transistor fine bank with one unit stepping on every
+reference edge, with dco_buf, qdiv, tspc_div and the detector on it. The spur is 20·log10(β/2) from the
+125 MHz component β of the tank's edge phase, less 6.02 dB at the outputs.
+
+| corner | mode | spur at the outputs | 62.5 MHz line at the outputs |
+|---|---|---|---|
+| tt | 4G | −73.5 dBc | −53.3 dBc |
+| tt | 3G | −69.0 dBc | −60.7 dBc |
+| ss | 4G | −82.8 dBc | −63.3 dBc |
+| ss | 3G | −85.4 dBc | −63.7 dBc |
+| ff | 4G | −67.8 dBc | −55.9 dBc |
+| ff | 3G | not measured: the transient stops on a time step too small | |
+
+These are schematic figures on a behavioural tank (`signoff sim` of the spur bench). The 62.5 MHz line
+comes from the code alternating on every edge in the bench, and it is printed for information only.
+
+## Loop model
+
+The loop model (doc/model.md) is a sampled loop, one step a reference cycle, that runs the logic's
+bit-exact twin with the oscillator and detector fitted at the corner and mode by the model bench
+(python3 -m bluetank.corner model). Random jitter is an estimate from device noise and simulated
+sensitivities: ngspice's devices are silent in transient, so the oscillator's noise comes from 20 charge
+kicks in one transient and .noise at 16 points of the cycle. The detector's input noise (0.1 ps rms) and
+the dividers' (0.05 ps rms an edge) are estimates that were not simulated. The limit cycle is given
+separately as deterministic jitter. Bandwidth is the −3 dB frequency of the jitter transfer, measured in the
+model by one small reference phase tone a run in tracking gear.
+
+The table gives the model on the parameter files that the model bench wrote through `signoff sim` at each
+corner and mode, with the final logic (model figures).
+
+| corner | mode | lock time (us) | lock error (ps) | limit cycle (ps pp) | bandwidth (MHz) |
+|---|---|---|---|---|---|
+| tt | 4G | 2.55 | −0.87 | 1.20 | 2.00 |
+| ss | 4G | 2.81 | +0.80 | 0.93 | 1.72 |
+| ff | 4G | 2.30 | −0.61 | 1.22 | 1.63 |
+| tt | 3G | 2.55 | −0.82 | 1.05 | 1.50 |
+| ss | 3G | 2.55 | +0.81 | 1.04 | 1.50 |
+| ff | 3G | 2.81 | −0.60 | 1.64 | 1.74 |
+
+At every file no loss of lock occurs in 10^6 tracking cycles and the cold start from reset finds the band
+and locks in 41 to 45 us. The random jitter at ss is 0.34 ps rms in 4G and 0.33 ps in 3G, of which the
+oscillator gives about 0.22 ps (free-running −109.9 dBc/Hz at 1 MHz from 4 GHz at ss), and 0.36 to 0.40
+ps with a −150 dBc/Hz reference floor. doc/plots/phase_noise_ss.png shows the phase noise by source with
+the integrated jitter at ss in 4G, and doc/plots/model_lock_ss_32.png the slowest lock transient, both
+drawn by bluetank.model_plots from the parameter file in tests/cases/model_ss_32.toml.
 
 ## Whole loop on transistors
 
-The bench loop_tt (python3 -m bluetank.loop_tt, run by `make main` and by sign-off at tt in 4G) runs
-every analog block as transistors through blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim.
-Each of I and Q drives a lane's CML input pair and 200 fF of wire. The reference comes from a seeded PWL
-source through a kit resistor and three kit inverters. The run goes in four steps:
+The bench loop_tt (python3 -m bluetank.loop_tt) runs every analog block as transistors through
+blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim, at tt in 4G. Each of I and Q drives a
+lane's CML input pair and 200 fF of wire, and the reference comes from a seeded PWL source through a kit
+resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes in five steps:
 
-1. Fit. Four oscillator runs (loaded by dco_buf and qdiv) give the coarse code nearest 4.0 GHz, the fine
-   gain and the fine preset for the target, with integer and fraction.
-2. Calibration. The first ten reference cycles of the whole deck give the CPU time a step and the time
-   from the divider's release to its first feedback edge. The oscillator runs free of the reference, so
-   a shift of the reference within one divider-clock period places the start near ±50 ps.
-3. Main run. The bench top writes the presets, 16-cycle windows and the settling gear through the
-   register port, then starts warm and manual. The bias and the oscillator are enabled from the start
-   (warm), because a transient cannot afford the 1 µs bias wait. The run lasts 8 cycles of set-up, 80 of
-   settling and 32 held.
-4. Judgement. The phase error is the feedback edge minus the reference edge at the detector's pins, at
-   vdd/2, for every reference cycle after the divider's release. The loop locked and held when the error
-   pulled in from its start and stayed within 10 ps of its final mean for at least the last 32 cycles,
-   with exactly one feedback edge in every reference cycle. The mean error is taken over the last 16
-   cycles, and the power of both analog supplies over the settled cycles.
+1. Fit. Runs of the loop deck itself, with pll_ctrl replaced by fixed code sources, give the coarse code
+   nearest 4.0 GHz, the fine gain and the frequency at the nearest whole fine code, so that the fit shares
+   the run's step control and loads (design review R23).
+2. Calibration. The first ten reference cycles give the CPU time a step and the start phase, and a shift of
+   the reference places the start near ±50 ps.
+3. Start. The logic starts in acquisition gear with 16-cycle windows, its integrator 1.5 units short of the
+   fit.
+4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
+   same start. The run ends 32 cycles after the lock flag rises, and at most at the model's lock cycle
+   plus 64 cycles.
+5. Judgement. The loop locked when the phase error pulled in and stayed within 10 ps of its final mean for
+   the last 32 cycles or more, with one feedback edge in every reference cycle, and the logic's own lock
+   flag rose and stayed up for at least the last 32 cycles.
 
-The reference edges carry 0.45 ps rms of white jitter, the −150 dBc/Hz floor of a typical reference over
-62.5 MHz, from a fixed seed. ngspice's devices are silent in transient, so this jitter is the only noise in
-the run, and no figure of this run is a random-jitter figure. The logic's lock flag needs the tracking
-gear and a sign sum within a quarter of a window, which took 72 to 250 cycles on the behavioural loop
-(design review R12). A transistor cycle costs about 30 s of CPU time, so the bench does not wait for the
-flag. It prints the flag's cycle as lock_flag_cycle, or −1 when the flag did not rise within the run.
+ngspice's devices are silent in transient, so the reference jitter is the only noise in the run and no
+figure of it is a random-jitter figure. In the run made with the final detector and logic (loop_tt at tt
+in 4G, schematic, trtol held at 7), the fit chose coarse code 71, the error pulled in from +49.7 ps, the
+acquisition gear handed on to settling at cycle 47, and the error stayed within ±7 ps (mean +0.1 ps,
+23.2 mW from the analog supplies). The transient then stopped at cycle 70 with a time step too small at
+the fine bank's coupling capacitor, before the lock flag rose, so the run did not lock. The first landed
+design locked by phase in the same bench (+3.49 ps, 20.2 mW) without the lock flag, under the former rule.
+The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
+0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
 
-In the run that CI made (sign-off bench loop_tt at tt in 4G, schematic), the fit chose coarse code 71 and a fine preset of 37.34 at 560 kHz a fine unit. The calibration run took 10.9 ms of CPU time a step, and the start error was +49.6 ps. The error pulled in, overshot and settled within 10 ps of its final mean from the 68th cycle after the release, and held there for the 44 cycles to the end of the run, each with one feedback edge. The mean error over the last 16 cycles was +3.49 ps, and the analog supplies drew 20.2 mW over the settled cycles. The main run took 53 minutes of CPU time. The lock flag did not rise within the run, as design review R12 leads one to expect.
+The corner loop bench (python3 -m bluetank.corner loop, make loop-corners) runs the settling run with the
+transistor detector around a behavioural oscillator and dividers fitted at the corner, then ten
+reference cycles on transistors alone. It settled with the lock flag up at tt and ff in 4G (cycles 224
+and 208), where the ten transistor cycles counted ndiv oscillator cycles a reference cycle and the fine
+code moved to reduce a +20 ps offset, and the model agreed within 7.2% and 5.9%. Its transistor runs stop
+at 3G and cannot calibrate their start at ss, and the bench takes 16 to 21 CPU minutes a corner and mode,
+so it runs outside CI.
 
 ## Rows of the specification
 
-Each row's limit is the specification's. "Open" means the row stands on signoff/pending with its reason.
+ROWS_TABLE
 
-| row | limit | status | figure | source and run |
-|---|---|---|---|---|
-| lock_transistors_tt | locks and holds | met | locked from +50 ps, held 44 cycles | schematic, loop_tt at tt in 4G |
-| lock_transistors_tt_error | within ±5 ps | met | +3.49 ps | schematic, loop_tt at tt in 4G |
-| power | 35 mW or less | met | 20.2 mW | schematic, loop_tt at tt in 4G, analog supplies only |
-| reset_unknowns | 0 | met | 0 unknown output bits | RTL, Icarus reset test (python3 -m bluetank.logic_bench) |
-| model_agreement_tt | 20% or less | open | not measured | the loop model is not built yet |
-| band_below, band_above, fine_span | 1%, 1%, 2 steps | open | at tt only: 4G band −10.6% to +11.3%, fine span 7.3 steps; 3G −10.2% to +10.5%, 6.9 steps | schematic, python3 -m bluetank.dco at tt; the corner bench is not built yet |
-| switch_inductance, switch_q | 5%, 20% | open | not measured | the tank bench is not built yet |
-| duty_cycle, quadrature | 48 to 52%, ±1.5° at 3σ | open | at tt without mismatch: duty 50.00%, quadrature 0.01° | schematic, python3 -m bluetank.qdiv; the corner and mismatch bench and the drawn divider are not built yet |
-| lock_time, lock_error, random_jitter, limit_cycle, bandwidth, lock_hold, cold_start | as specified | open | not measured | the loop model is not built yet |
-| reference_spur | −40 dBc or lower | open | not measured | the spur bench is not built yet |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | open | not measured | the corner loop bench is not built yet |
-| logic_failures, logic_cases | 0, 10 or more | open | not measured | the cocotb bench is not built yet |
-| route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
+## Planted faults
 
-Two planted faults stand in the configuration: integrator_without_top_saturation (the logic) must fail
-the saturation test, and correction_without_inversion (the feedback divider) must fail the illegal-state
-test. The fault that moves a model row and the layout fault come with the model and the drawn divider.
+| fault | slip | caught by |
+|---|---|---|
+| integrator_without_top_saturation | the logic's integrator loses its top saturation | tests/rtl tb_saturation |
+| correction_without_inversion | the feedback divider's illegal-state correction loses an inversion | tests/test_tspc_div.py illegal-state cases |
+| reference_buffer_without_dummies | the detector's reference buffer is drawn without its dummy gates, so the offset moves to about −12 ps | row lock_error of the model bench |
+
+The layout fault waits for the drawn divider.

@@ -35,7 +35,7 @@ The model reads a TOML file of `name = value` figures in SI units. The model ben
 | oscillator_flicker | flicker term of the oscillator time error (s²) | kick sensitivity and .noise |
 | divider_noise_s | rms white time error that the buffer and dividers add at each edge | estimate, 0.05 ps, not simulated |
 | reference_floor_dbc | white reference phase noise (dBc/Hz at 125 MHz) | absent: ideal reference |
-| kp_shift, ki_shift | tracking Kp = 2^−kp_shift and Ki = 2^−ki_shift LSB (defaults 5 and 11) | register defaults |
+| kp_shift, ki_shift | tracking Kp = 2^−kp_shift and Ki = 2^−ki_shift LSB in 4G, 2^−(kp_shift+1) and 2^−(ki_shift−1) LSB in 3G (defaults 5 and 11) | register defaults |
 | dwell, lock_window | gear dwell and lock window in cycles (default 32) | register defaults |
 | seed | seed of every noise sequence (default 1) | fixed |
 
