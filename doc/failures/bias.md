@@ -11,3 +11,12 @@ With a device ratio of 4 and a low overdrive, the core behaved like a mobility-r
 ## Slow restart after enable
 
 The five 120u/2u output gates put about 10 pF on the mirror gate, and a 1u/0.5u start-up device barely pulled it down, so the outputs took 1.9 us to settle within 1% after en rose, against the 1 us that the sequencer allows. The output and core PMOS devices were shortened to L = 1u, which cut the gate load to about 3 pF, and the start-up device was made 4u/0.13u with a stronger pull-up. The restart now takes 0.28 to 0.38 us.
+
+## Output current at the crossing corners
+
+The self-biased core sets its current from the rppd resistor and the NMOS overdrive, which move together
+over the three signed-off corners (+7% at ss, −6% at ff). At the crossings they do not: each output gives
+61 uA at ss and −40 °C, and 150 uA at ff and 125 °C with the low supplies (doc/crossings.md, against about
+103 uA at tt). The detector loses its clock-pair cut-off at 61 uA and moves its threshold to −7.8 ps at
+150 uA, and the divider and feedback divider find no operating point at ss and −40 °C. Not mended yet: the
+bias needs a reference that holds its current over temperature at both process extremes.
