@@ -224,7 +224,7 @@ def test_cold_start_with_the_target_outside_the_bank_fails_the_search():
 
 
 @pytest.mark.parametrize("argv, fault", [
-    (["loop"], "unknown bench"),
+    (["nokit"], "unknown bench"),
     (["model", "--ndiv", "30"], "ndiv must be 32 or 24"),
     (["model", "--ndiv", "24.5"], "not a whole number"),
     (["model", "--corner", "nokit"], "unknown corner nokit"),
