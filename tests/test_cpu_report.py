@@ -34,11 +34,18 @@ def test_sums_by_bench(tmp_path, capsys):
     assert "total" in text and "56.0" in text
 
 
-def test_run_without_cpu_figure_fails(tmp_path, capsys):
+def test_run_without_cpu_figure_is_named_and_left_out(tmp_path, capsys):
     write_log(tmp_path, "dco", "tt", "cpu_s = 60\n")
     write_log(tmp_path, "qdiv", "tt", "duty_pct = 50\n")
-    assert main([str(tmp_path)]) == 1
-    assert "qdiv tt" in capsys.readouterr().err
+    assert main([str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert "not printed" in text and "not in the sums: qdiv tt" in text
+    assert "total" in text and "1.0" in text
+
+
+def test_garbled_folder_argument_fails(tmp_path):
+    assert main([]) == 2
+    assert main([str(tmp_path / "nokit")]) == 1
 
 
 def test_empty_folder_fails(tmp_path):
