@@ -23,7 +23,8 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
-made it. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
+made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
+cdc1d24, worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
 1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
 
 | figure | value | source and run |
@@ -33,13 +34,13 @@ made it. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V,
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
 | largest thin-oxide gate-to-channel voltage | 1.507 V at ff in 4G (limit 1.65 V) | schematic, dco bench |
 | detector offset and decision history | −0.78 to +0.81 ps and 0.07 ps at most | schematic, bbpd bench |
-| lock time from the worst start of the grid | 2.30 to 2.81 us (limit 3 us) | model, on the model bench's parameter files |
-| mean phase error once locked | −0.87 to +0.81 ps (limit ±5 ps) | model |
-| random jitter at ss, 10 kHz to 62.5 MHz | 0.34 ps rms in 4G, 0.33 ps in 3G (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| lock time from the worst start of the grid | 2.30 to 2.81 us (limit 3 us) | model |
+| mean phase error once locked | −0.87 to +0.88 ps (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.34 ps rms in 4G, 0.38 ps in 3G (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
 | tracking bandwidth | 1.50 to 2.00 MHz (limit 3 MHz) | model |
 | duty cycle | 49.997 to 50.009% (limit 48 to 52%) | schematic, qdiv bench |
-| quadrature error at ss, 30 mismatch samples | 7.0° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
-| reference spur | −67.8 dBc or lower where measured (limit −40 dBc); ff in 3G not measured | schematic on a behavioural tank, spur bench |
+| quadrature error at ss, 30 mismatch samples | −5.0° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
+| reference spur | −66.3 dBc or lower where measured (limit −40 dBc); ff in 3G not measured | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
 | whole loop on transistors, tt, 4G | settled within ±7 ps from +50 ps, then stopped at cycle 70 on a time step failure before the lock flag rose; not locked | schematic, loop_tt |
 

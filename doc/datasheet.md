@@ -209,8 +209,10 @@ or falling edge. The figures are from the schematic, through `signoff sim` of th
 | ff | 4G | 0.841 | 0.180 | 49.998% | −0.03° | 0.392 |
 | ff | 3G | 0.819 | 0.177 | 49.997% | −0.03° | 0.378 |
 
-With 30 mismatch samples at ss the quadrature error is +0.44° ± 2.20° (1 σ) in 4G and −0.51° ± 1.17° in 3G,
-where the specification allows 1.5° at 3 σ. One 3G sample finds no operating point. The row is missed on
+With 30 mismatch samples at ss (the sign-off run of the CI check on commit cdc1d24) the quadrature error is −0.54° ± 1.50° (1 σ) in 4G and
+−0.51° ± 1.15° in 3G over the 29 samples of each mode that ran, so mean ± 3 σ reaches −5.0° and −3.9°,
+where the specification allows 1.5°. One sample in each mode finds no operating point. The duty cycle of
+every sample lies within 49.9 and 51.2%. The row is missed on
 the schematic, and the latch and buffer devices are still to be sized for matching (doc/failures/qdiv.md).
 
 The spur bench (python3 -m bluetank.spur) fits the fine gain on the transistor oscillator at the corner,
@@ -221,14 +223,15 @@ reference edge, with dco_buf, qdiv, tspc_div and the detector on it. The spur is
 | corner | mode | spur at the outputs | 62.5 MHz line at the outputs |
 |---|---|---|---|
 | tt | 4G | −73.5 dBc | −53.3 dBc |
-| tt | 3G | −69.0 dBc | −60.7 dBc |
+| tt | 3G | −66.3 dBc | |
 | ss | 4G | −82.8 dBc | −63.3 dBc |
 | ss | 3G | −85.4 dBc | −63.7 dBc |
 | ff | 4G | −67.8 dBc | −55.9 dBc |
 | ff | 3G | not measured: the transient stops on a time step too small | |
 
-These are schematic figures on a behavioural tank (`signoff sim` of the spur bench). The 62.5 MHz line
-comes from the code alternating on every edge in the bench, and it is printed for information only.
+These are schematic figures on a behavioural tank, from the spur bench of the sign-off run of the CI check on commit cdc1d24, but for the 62.5 MHz
+lines, which are from `signoff sim` of the same bench (the tt 3G line was not read again). The 62.5 MHz
+line comes from the code alternating on every edge in the bench, and it is printed for information only.
 
 ## Loop model
 
@@ -241,22 +244,22 @@ the dividers' (0.05 ps rms an edge) are estimates that were not simulated. The l
 separately as deterministic jitter. Bandwidth is the −3 dB frequency of the jitter transfer, measured in the
 model by one small reference phase tone a run in tracking gear.
 
-The table gives the model on the parameter files that the model bench wrote through `signoff sim` at each
-corner and mode, with the final logic (model figures).
+The table gives the model bench of the sign-off run of the CI check on commit cdc1d24, at each corner and mode (model figures).
 
-| corner | mode | lock time (us) | lock error (ps) | limit cycle (ps pp) | bandwidth (MHz) |
-|---|---|---|---|---|---|
-| tt | 4G | 2.55 | −0.87 | 1.20 | 2.00 |
-| ss | 4G | 2.81 | +0.80 | 0.93 | 1.72 |
-| ff | 4G | 2.30 | −0.61 | 1.22 | 1.63 |
-| tt | 3G | 2.55 | −0.82 | 1.05 | 1.50 |
-| ss | 3G | 2.55 | +0.81 | 1.04 | 1.50 |
-| ff | 3G | 2.81 | −0.60 | 1.64 | 1.74 |
+| corner | mode | lock time (us) | lock error (ps) | random jitter (ps rms) | limit cycle (ps pp) | bandwidth (MHz) | cold start (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 4G | 2.55 | −0.87 | 0.36 | 1.20 | 2.00 | 41.1 |
+| ss | 4G | 2.81 | +0.84 | 0.34 | 0.93 | 1.71 | 40.8 |
+| ff | 4G | 2.30 | −0.64 | 0.36 | 1.22 | 1.63 | 40.6 |
+| tt | 3G | 2.55 | −0.82 | 0.37 | 1.05 | 1.50 | 40.3 |
+| ss | 3G | 2.81 | +0.88 | 0.38 | 1.04 | 1.50 | 41.1 |
+| ff | 3G | 2.81 | −0.60 | 0.45 | 1.64 | 1.74 | 40.8 |
 
-At every file no loss of lock occurs in 10^6 tracking cycles and the cold start from reset finds the band
-and locks in 41 to 45 us. The random jitter at ss is 0.34 ps rms in 4G and 0.33 ps in 3G, of which the
-oscillator gives about 0.22 ps (free-running −109.9 dBc/Hz at 1 MHz from 4 GHz at ss), and 0.36 to 0.40
-ps with a −150 dBc/Hz reference floor. doc/plots/phase_noise_ss.png shows the phase noise by source with
+At every corner and mode no loss of lock occurs in 10^6 tracking cycles, and the cold start from reset
+finds the band and locks. The random jitter is an estimate; the row is stated at ss, where it is 0.34 ps
+rms in 4G and 0.38 ps in 3G. The oscillator gives about 0.22 ps of it (free-running −109.9 dBc/Hz at 1 MHz
+from 4 GHz at ss, from the model bench's kick run), and a −150 dBc/Hz reference floor raises the figures
+to 0.37 to 0.44 ps. doc/plots/phase_noise_ss.png shows the phase noise by source with
 the integrated jitter at ss in 4G, and doc/plots/model_lock_ss_32.png the slowest lock transient, both
 drawn by bluetank.model_plots from the parameter file in tests/cases/model_ss_32.toml.
 
@@ -301,7 +304,35 @@ so it runs outside CI.
 
 ## Rows of the specification
 
-ROWS_TABLE
+Each row's limit is the specification's. The figures are from the sign-off run of the CI check on commit cdc1d24 (source as the row says); "open"
+means the row stands on signoff/pending with its reason.
+
+| row | limit | status | figure, worst over the corners and modes | source |
+|---|---|---|---|---|
+| band_below, band_above | 1% or more | met | 5.39% (ff 3G), 5.26% (ss 4G) | schematic, dco |
+| fine_span | 2 steps or more | met | 3.11 steps (ss 4G) | schematic, dco |
+| switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% (ff) | schematic, tank |
+| oxide_stress (own row) | 1.65 V or less | met | 1.507 V (ff 4G) | schematic, dco |
+| bbpd_offset, bbpd_history (own rows) | ±1 ps, ±0.5 ps | met | +0.81 ps (ss), −0.07 ps (ff) | schematic, bbpd |
+| lock_time | 3 us or less | met | 2.81 us | model |
+| lock_error | within ±5 ps | met | +0.88 ps (ss 3G) | model |
+| random_jitter | 1.5 ps rms or less at ss | met | 0.38 ps (3G); an estimate | model |
+| random_jitter_stretch | 1.2 ps (stretch) | met | 0.38 ps | model |
+| limit_cycle | 4 ps pp or less | met | 1.64 ps (ff 3G) | model |
+| bandwidth | 3 MHz or less | met | 2.00 MHz (tt 4G) | model |
+| lock_hold | 0 losses | met | 0 | model |
+| cold_start | 1 | met | 1 | model |
+| cold_start_time | 50 us (stretch) | met | 41.1 us | model |
+| reference_spur | −40 dBc or lower | open | −66.3 dBc where measured; ff 3G gives no value | schematic, behavioural tank, spur |
+| reference_spur_stretch | −45 dBc (stretch) | not met at ff 3G | as above | schematic, spur |
+| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
+| quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
+| logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | LOOP_TT_FIGURE | schematic, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | open | met at tt and ff in 4G only, outside CI | schematic and model, make loop-corners |
+| route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
+
+The CPU time of every bench run and their sum are printed at the end of the CI log.
 
 ## Planted faults
 
