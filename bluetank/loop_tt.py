@@ -27,7 +27,9 @@ HELD_CYCLES = 32
 START_GEAR = 0
 PRESET_OFFSET = 1.5
 LOCK_MARGIN = 32
-LOCK_LIMIT = 160
+# Cycles after the release that the run allows for the lock flag, by count, so that the run ends
+# well inside CI's time even when the model gives no lock for its start
+LOCK_LIMIT = 80
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 SEED = 1
@@ -297,6 +299,9 @@ def main(argv=None):
     print(f"locked = {verdict['locked']}")
     if phase["held"]:
         print(f"mean_error_ps = {phase['mean_error'] * 1e12:.3f}")
+
+    # Power is that of the locked loop, so a run whose lock flag did not hold prints none
+    if phase["held"] and verdict["locked"]:
         print(f"power_mw = {figures['power_w'] * 1e3:.3f}")
 
     # Compare the model with the run on its phase step; a step that can't be read prints no figure
