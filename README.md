@@ -42,7 +42,8 @@ cdc1d24, worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V
 | quadrature error at ss, 30 mismatch samples | −5.0° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −66.3 dBc or lower where measured (limit −40 dBc); ff in 3G not measured | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | settled within ±7 ps from +50 ps, then stopped at cycle 70 on a time step failure before the lock flag rose; not locked | schematic, loop_tt |
+| whole loop on transistors, tt, 4G | settled within ±7 ps from +50 ps, then stopped at cycle 70 on a time step failure before the lock flag rose; not locked | schematic, loop_tt run made before the CI check |
+| CPU time of the CI check's bench runs | 125.5 minutes without loop_tt, which the check stopped by hand; loop_tt adds about 75 | the CI check's log, bluetank.cpu_report |
 
 ## Commands
 

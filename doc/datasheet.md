@@ -278,8 +278,10 @@ resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes
 3. Start. The logic starts in acquisition gear with 16-cycle windows, its integrator 1.5 units short of the
    fit.
 4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
-   same start. The run ends 32 cycles after the lock flag rises, and at most at the model's lock cycle
-   plus 64 cycles.
+   same start. The run ends 32 cycles after the lock flag rises, at the model's lock cycle plus 32, or 80
+   cycles plus 32 after the release, whichever comes first. For the final logic the model gives no lock
+   flag within 160 cycles of this start (sign-off run of the CI check on commit cdc1d24), so the run is
+   not expected to lock yet.
 5. Judgement. The loop locked when the phase error pulled in and stayed within 10 ps of its final mean for
    the last 32 cycles or more, with one feedback edge in every reference cycle, and the logic's own lock
    flag rose and stayed up for at least the last 32 cycles.
@@ -328,7 +330,7 @@ means the row stands on signoff/pending with its reason.
 | duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
 | quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | LOOP_TT_FIGURE | schematic, loop_tt |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | no value: the CI check stopped this run by hand after 15 CPU minutes of its main run, to finish the check in time; the run made before it settled within ±7 ps with no lock flag and stopped at cycle 70 on a time step failure | schematic, loop_tt |
 | settling, transistor_count, transistor_sign, model_agreement | as specified | open | met at tt and ff in 4G only, outside CI | schematic and model, make loop-corners |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
