@@ -96,3 +96,8 @@ complete logic with its cocotb bench are built. Open are the whole loop on trans
 time step failure before its lock flag rises), the corner loop bench, the quadrature error with mismatch,
 the reference spur at ff in 3G, the logic's flow, the drawn divider and the crossing corners of the
 detector.
+
+The CI's bench runs add up to about 200 CPU minutes (125.5 without loop_tt in the CI check), and the
+planted faults rerun the model bench six times (about 35 more). On 8 cores the whole CI takes about
+105 minutes, most of it in loop_tt. On a 2-core machine it does not yet fit the 120 minutes that a
+landing allows.
