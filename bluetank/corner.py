@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -35,11 +34,6 @@ COMMENTS = {
 
 def log(message):
     print(f"corner: {message}", flush=True)
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def inverse_square(frequency):
@@ -161,7 +155,7 @@ def main(argv=None):
         print(f"corner: {error}", file=sys.stderr)
         return 1
     model.print_rows(figures)
-    print(f"cpu_s = {child_cpu():.1f}")
+    print(f"cpu_s = {spice.child_cpu():.1f}")
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -320,11 +319,6 @@ def read_codes(path):
     return results
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def bench(corner, ndiv, workdir):
     band = band_of_ndiv(ndiv)
     spice.corner(corner)
@@ -352,7 +346,7 @@ def main():
         sys.exit(1)
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
-    print(f"cpu_s = {child_cpu():.1f}")
+    print(f"cpu_s = {spice.child_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -33,11 +32,6 @@ RELEASE_DELAY = 43e-12
 
 def log(message):
     print(f"loop: {message}", flush=True)
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def preset_codes(setup, fitted):
@@ -200,7 +194,7 @@ def main(argv=None):
     # Print what was found even when a later run failed, then fail
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"cpu_s = {child_cpu():.1f}")
+    print(f"cpu_s = {spice.child_cpu():.1f}")
     if failure is not None:
         print(f"loop: {failure}", file=sys.stderr)
         return 1

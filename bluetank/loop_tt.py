@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -44,11 +43,6 @@ REFERENCE_JITTER = 0.45e-12
 
 def log(message):
     print(f"loop_tt: {message}", flush=True)
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def oscillator_frequency(setup, workdir, coarse, fine):
@@ -316,7 +310,7 @@ def main(argv=None):
             f"{measured['crossing_cycles']:.2f}, slew {predicted_step['slew'] * 1e12:+.3f} against "
             f"{measured['slew'] * 1e12:+.3f} ps a cycle")
         print(f"model_error_pct = {agreement_pct(measured, predicted_step):.2f}")
-    print(f"cpu_s = {child_cpu():.0f}")
+    print(f"cpu_s = {spice.child_cpu():.0f}")
     if args.plot:
         from bluetank.plots import lock_transient
         lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -353,11 +352,6 @@ def run(corner_name, ndiv, workdir):
     return result
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -379,7 +373,7 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1
-    result["cpu_s"] = child_cpu()
+    result["cpu_s"] = spice.child_cpu()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     if result["divides"] and result["buf_vbc_max_v"] >= VBC_LIMIT:

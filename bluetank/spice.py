@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -20,6 +21,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def child_cpu():
+    """CPU seconds of the finished ngspice and other child processes of this bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def kit_root():

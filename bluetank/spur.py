@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -272,11 +271,6 @@ def measure(corner, ndiv, workdir):
     }
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="Reference spur bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -298,7 +292,7 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1
-    result["cpu_s"] = child_cpu()
+    result["cpu_s"] = spice.child_cpu()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
