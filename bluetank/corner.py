@@ -13,6 +13,11 @@ TARGET_CODE = 32
 FIT_SPAN = 32
 FIT_RETRIES = 2
 
+# The model's lock error and limit cycle need the detector threshold to 0.2 ps, not the detector
+# bench's 0.1 ps, and a 20 ps bracket still leaves the far delays the bench's summary needs.
+DETECTOR_SPAN = 20e-12
+DETECTOR_RESOLUTION = 0.2e-12
+
 # Estimates, not simulated: the detector's own input noise, and the white time error that the
 # buffer, the quadrature divider and the feedback divider add at each edge.
 DETECTOR_NOISE_S = 0.1e-12
@@ -41,10 +46,14 @@ def inverse_square(frequency):
     return 1.0 / frequency ** 2
 
 
+def measure(corner, band, codes, workdir):
+    return dco.measure(corner, band, codes, workdir, dco.SHORT_RUN_TIME, dco.SHORT_MEASURE_TIME)
+
+
 def fit_oscillator(corner, band, workdir):
     """Preset coarse code, frequency at fine 0, fine gain and coarse step from a handful of runs."""
     target = dco.TARGET[band]
-    found = dco.measure(corner, band, [(64, TARGET_CODE), (64 + FIT_SPAN, TARGET_CODE)], workdir)
+    found = measure(corner, band, [(64, TARGET_CODE), (64 + FIT_SPAN, TARGET_CODE)], workdir)
     low, high = found[(64, TARGET_CODE)]["frequency"], found[(64 + FIT_SPAN, TARGET_CODE)]["frequency"]
     slope = (inverse_square(high) - inverse_square(low)) / FIT_SPAN
     if not slope < 0:
@@ -56,7 +65,7 @@ def fit_oscillator(corner, band, workdir):
         if not 0 <= coarse <= 126:
             raise spice.SimulationError(f"the target {target / 1e9:g} GHz needs coarse code {coarse}")
         codes = [(coarse, 0), (coarse, dco.FINE_UNITS)]
-        found.update(dco.measure(corner, band, [code for code in codes if code not in found], workdir))
+        found.update(measure(corner, band, [code for code in codes if code not in found], workdir))
         bottom = found[(coarse, 0)]["frequency"]
         gain = (found[(coarse, dco.FINE_UNITS)]["frequency"] - bottom) / dco.FINE_UNITS
         step = 1.0 / math.sqrt(inverse_square(bottom) + slope) - bottom
@@ -98,7 +107,8 @@ def bench_model(corner, ndiv, workdir):
 
     # measure the oscillator, the detector and the noise
     oscillator = fit_oscillator(corner, band, workdir / "dco")
-    detector = bbpd.detector_parameters(corner, workdir / "bbpd")
+    detector = bbpd.detector_parameters(corner, workdir / "bbpd", span=DETECTOR_SPAN,
+                                        resolution=DETECTOR_RESOLUTION)
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps, "
         f"window {detector['window_s'] * 1e15:.2f} fs")
     measured = noise.measure(corner, band, oscillator["coarse"], int(round(oscillator["needed"])),

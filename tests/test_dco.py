@@ -69,6 +69,14 @@ def test_deck_step_follows_the_band():
     assert " dco_buf\n" in fast and " qdiv\n" in fast
 
 
+def test_deck_takes_a_short_run():
+    print("checking the run length and window of a short run, and a window too long for its run")
+    short = dco.deck("h", "c", 1, 64, 32, dco.SHORT_RUN_TIME, dco.SHORT_MEASURE_TIME)
+    assert "tstop=5.0000e-09 tstart=3.0000e-09" in short
+    with pytest.raises(ValueError):
+        dco.deck("h", "c", 1, 64, 32, 2e-9, 3e-9)
+
+
 def synthetic_wave(freq=4.0e9, amplitude=0.2, cycles=16, points=4000, growth=0.0):
     time = np.linspace(0, cycles / freq, points)
     envelope = amplitude * (1 + growth * time / time[-1])
