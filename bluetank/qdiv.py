@@ -19,16 +19,19 @@ MID_COARSE = 64
 MID_FINE = 32
 COARSE_CODES = 128
 # Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
-FIRST_CODE = {("tt", 32): 71, ("ss", 32): 103, ("ff", 32): 36,
+FIRST_CODE = {("tt", 32): 71, ("ss", 32): 104, ("ff", 32): 36,
               ("tt", 24): 71, ("ss", 24): 98, ("ff", 24): 37}
 LOCK_RUNS = 3
-# The operating point of this deck fails at some corners and samples and not at others, so each
-# run tries these settings in turn
-OPERATING_POINT_OPTIONS = ["", "itl1=1000", "gmin=1e-11", "gminsteps=0", "itl1=1000 gmin=1e-11"]
+# Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
+# source stepping both failed on some mismatch samples. Gmin stepping from the start converges on
+# them and costs a third of the plain solve. The other settings stay as fallbacks.
+OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11"]
+# A tank within this many coarse steps of the target is close enough for duty and spacing
+LOCK_TOLERANCE = 1
 STEPS_PER_CYCLE = 50
 # The tank and the clock settle within 1 ns of the start kick, and the latches within 1.7 ns
 TANK_SETTLE = 1.75e-9
-MEASURE_CYCLES = 3
+MEASURE_CYCLES = 2
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
 # The base-collector junction of the buffer pair must stay this far from forward bias
@@ -52,9 +55,8 @@ def parse_ndiv(text):
     return int(value)
 
 
-def time_step():
-    # One fiftieth of the 4 GHz period in both modes
-    return 1 / (STEPS_PER_CYCLE * TARGET[32])
+def time_step(ndiv):
+    return 1 / (STEPS_PER_CYCLE * tank_frequency(ndiv))
 
 
 def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
@@ -70,7 +72,7 @@ def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
     if not lines or lines[-1].strip().lower() != ".end":
         raise ValueError(f"{DECK} does not end with .end")
     overrides = (f".param ndiv={ndiv} coarse={coarse} fine={fine} "
-                 f"tstep={time_step():.6g} tstop={stop:.6g} tstart=0")
+                 f"tstep={time_step(ndiv):.6g} tstop={stop:.6g} tstart=0")
     return "\n".join([f"{lines[0]} (ndiv {ndiv}, coarse {coarse}, fine {fine})",
                       f".include {header}", f".include {cells}",
                       f".include {spice.ROOT / 'blocks' / 'dco.sp'}",
@@ -270,7 +272,7 @@ def figures(table, ndiv, start):
 
     # Keep whole cycles of I
     rises, _ = whole_cycles(time, i_diff, 0.0, start)
-    if rises.size - 1 < MEASURE_CYCLES - 1:
+    if rises.size - 1 < MEASURE_CYCLES:
         raise ValueError(f"only {rises.size - 1} whole output cycles after settling")
     stop = rises[-1]
     window = (time >= start) & (time <= stop)
@@ -323,11 +325,12 @@ def run(corner_name, ndiv, workdir):
     workdir = Path(workdir)
     header, cells = spice.context(workdir, corner_name, BLOCKS)
     output_period = 2 / tank_frequency(ndiv)
-    stop = TANK_SETTLE + (MEASURE_CYCLES + 0.5) * output_period
+    # Leave room for the first rising edge after settling plus the whole cycles
+    stop = TANK_SETTLE + (MEASURE_CYCLES + 1.1) * output_period
     coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
 
-    # Stop once the design step puts the target nearest a code that ran, and keep the closer one
-    # of two codes that point at each other
+    # Stop once the target lies within the tolerance of a code that ran, or nearest a code that ran,
+    # and keep the closer one of two codes that point at each other
     runs = {}
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
@@ -336,7 +339,7 @@ def run(corner_name, ndiv, workdir):
         runs[coarse] = (abs(measured - tank_frequency(ndiv)), table)
         nearest = lock_code(measured, ndiv, coarse)
         print(f"  tank at {measured / 1e9:.5f} GHz, nearest code {nearest}", flush=True)
-        if nearest in runs:
+        if abs(nearest - coarse) <= LOCK_TOLERANCE or nearest in runs:
             coarse = min(runs, key=lambda code: runs[code][0])
             table = runs[coarse][1]
             break

@@ -229,7 +229,10 @@ def test_deck_steps_codes_and_length():
     assert ".include head.spice" in deck and ".include cells.spice" in deck
     assert deck.splitlines()[-1] == ".end"
     override = deck.splitlines()[-2]
-    assert override == ".param ndiv=24 coarse=101 fine=32 tstep=5e-12 tstop=4.5e-09 tstart=0"
+    # Fifty steps of the 3 GHz cycle, not of the 4 GHz one
+    assert override == ".param ndiv=24 coarse=101 fine=32 tstep=6.66667e-12 tstop=4.5e-09 tstart=0"
+    assert qdiv.bench_deck("head.spice", "cells.spice", 32, 101, 32, 4.5e-9).splitlines()[-2] == \
+        ".param ndiv=32 coarse=101 fine=32 tstep=5e-12 tstop=4.5e-09 tstart=0"
     assert "xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias" in deck
     assert "xbuf vccb 0 p n ib_buf ckp ckn dco_buf" in deck
     assert "xqdiv vddq 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv" in deck
