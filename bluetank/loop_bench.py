@@ -7,6 +7,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 
 from bluetank import bbpd, corner, dco, spice
 from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate
@@ -21,9 +22,15 @@ SETUP_CYCLES = 9
 SETTLING_START = 50e-12
 LOCK_BAND = 10e-12
 TRANSISTOR_CYCLES = 10
-CALIBRATION_CYCLES = 10
+# The divider's first feedback edge after its release comes 8.4 ns after the release edge, cycle 7
+CALIBRATION_CYCLES = 9
 SIGN_OFFSET = 20e-12
 SIGN_STEP_CYCLE = 5
+
+# The warm start lets the tank collapse in its first 5 ns. At ss its swing then regrows to only 0.2 V
+# by 30 ns, and the divider stays at its balance point until about 72 ns, after the release at 62 ns,
+# so the reference there starts this much later.
+LATE_START = {"ss": 40e-9}
 
 # The divider model starts to count this long after the reference edge that releases it, from the
 # bridges, the release ramp and the edge's own shaping (found at tt in 4G).
@@ -74,6 +81,16 @@ def settling(base, fitted, workdir, vdd):
                             "settling_mean_error_ps": phase["mean_error"] * 1e12}
 
 
+def release_cycle(waves, vdd):
+    """Index of the reference edge that released the divider."""
+    time = waves["time"]
+    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
+    if not len(release) or not np.any(reference < release[0]):
+        raise spice.SimulationError("the calibration run shows no reference edge ahead of the divider's release")
+    return int(np.flatnonzero(reference < release[0])[-1])
+
+
 def transistor_runs(base, fitted, workdir, vdd):
     """Ten reference cycles on transistors from the fitted codes, with a start and a step of small phase error."""
     workdir = Path(workdir)
@@ -83,13 +100,16 @@ def transistor_runs(base, fitted, workdir, vdd):
     log(f"transistor calibration: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
     shift, reached = reference_shift(waves, vdd, base.ndiv // 2, SIGN_OFFSET, tolerance=math.inf)
     first = first_cycle(waves, vdd)
+    released = release_cycle(waves, vdd)
 
-    # Step the reference at the first cycle onto the aimed start, because a shift that keeps the
-    # release clear of the divider clock may not reach it. Step it again by twice the start halfway
-    # through, so the error changes sign.
-    delay = base.reference_delay + shift
-    steps = ((first, reached - SIGN_OFFSET), (first + SIGN_STEP_CYCLE, 2 * SIGN_OFFSET))
-    run = replace(base, reference_delay=delay, stop=delay + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
+    # Move the reference from the releasing edge on, not from the start, so the run repeats the
+    # calibration's steps and oscillator phase up to the release. A shifted start moved the step
+    # pattern and with it the free-running tank's phase by up to 28 ps at the first feedback edge.
+    # Step it at the first cycle onto the aimed start, because a shift that keeps the release clear
+    # of the divider clock may not reach it, and again by twice the start halfway through, so the
+    # error changes sign.
+    steps = ((released, shift), (first, reached - SIGN_OFFSET), (first + SIGN_STEP_CYCLE, 2 * SIGN_OFFSET))
+    run = replace(base, stop=base.reference_delay + shift + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
                   reference_steps=steps)
     log(f"transistor run: shift reaches {reached * 1e12:+.1f} ps, start aimed at {SIGN_OFFSET * 1e12:+.1f} ps, "
         f"reference step of {2 * SIGN_OFFSET * 1e12:+.1f} ps at cycle {SIGN_STEP_CYCLE}")
@@ -154,13 +174,14 @@ def bench(corner_name, ndiv, workdir, figures=None):
     log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}")
     base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
                                   reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
+    transistor_base = replace(base, reference_delay=base.reference_delay + LATE_START.get(corner_name, 0.0))
     figures.update({"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
                     "fine_gain_khz": fitted["fine_gain_hz"] / 1e3})
 
     # Settle on the behavioural oscillator, then run the transistors
     setup, settled_figures, found = settling(base, fitted, workdir, vdd)
     figures.update(found)
-    figures.update(transistor_runs(base, fitted, workdir / "transistor", vdd))
+    figures.update(transistor_runs(transistor_base, fitted, workdir / "transistor", vdd))
 
     # Compare the model with the settling run
     detector = bbpd.detector_parameters(corner_name, workdir / "bbpd")

@@ -6,7 +6,10 @@ import sys
 import pytest
 
 from bluetank.loop import LoopSetup
-from bluetank.loop_bench import behaviour, main, preset_codes
+import numpy as np
+
+from bluetank.loop_bench import behaviour, main, preset_codes, release_cycle
+from bluetank.spice import SimulationError
 
 FITTED = {"coarse": 71, "frequency_hz": 3.9832e9, "fine_gain_hz": 572.5e3, "coarse_step_hz": 6.8e6,
           "needed": 29.34}
@@ -41,3 +44,25 @@ def test_command_line_refuses_an_unknown_corner():
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "Traceback" not in result.stderr and "nokit" in result.stderr
+
+
+def square_waves(release):
+    time = np.linspace(0, 5e-9, 5001)
+    reference = np.where((time % 1e-9) >= 0.5e-9, 0.0, 1.2)
+    reference[time < 0.9e-9] = 0.0
+    return {"time": time, "v(ref)": reference, "v(div_rst_n)": np.where(time > release, 1.2, 0.0)}
+
+
+@pytest.mark.parametrize("release, edge", [(2.3e-9, 1), (3.3e-9, 2)])
+def test_release_cycle_names_the_edge_ahead_of_the_release(release, edge):
+    print(f"release at {release * 1e9:.1f} ns")
+    assert release_cycle(square_waves(release), 1.2) == edge
+
+
+def test_release_cycle_fails_without_a_release():
+    waves = square_waves(9e-9)
+    with pytest.raises(SimulationError):
+        release_cycle(waves, 1.2)
+    waves = square_waves(0.5e-9)
+    with pytest.raises(SimulationError):
+        release_cycle(waves, 1.2)
