@@ -15,8 +15,11 @@ BAND_OF_NDIV = {32: 1, 24: 0}
 STEPS_PER_PERIOD = 50
 RUN_TIME = 10e-9
 MEASURE_TIME = 4e-9
-# In 10 ns runs at tt and ss the swing was within 0.5 percent and the frequency within 0.01 percent of
-# its final value by 3 ns, so the bench and the model's fit read the 2 ns after that.
+# In 10 ns runs at tt and ss the swing was within 3 percent and the frequency within 0.01 percent of
+# its final value by 2.5 ns. The bench reads the 1.5 ns after that, and the model's fit, which sets
+# the preset fine code, reads 2 ns from 3 ns.
+BENCH_RUN_TIME = 4e-9
+BENCH_MEASURE_TIME = 1.5e-9
 SHORT_RUN_TIME = 5e-9
 SHORT_MEASURE_TIME = 2e-9
 COARSE_BITS = 7
@@ -328,7 +331,7 @@ def read_codes(path):
 def bench(corner, ndiv, workdir):
     band = band_of_ndiv(ndiv)
     spice.corner(corner)
-    results = measure(corner, band, BENCH_CODES, workdir, SHORT_RUN_TIME, SHORT_MEASURE_TIME)
+    results = measure(corner, band, BENCH_CODES, workdir, BENCH_RUN_TIME, BENCH_MEASURE_TIME)
     write_codes(workdir / f"codes_band{band}.csv", results)
     figures_out = band_summary(results, band)
     figures_out.update(device_summary(results))
