@@ -17,8 +17,23 @@ The latch loads went from 2u by 3.6u to 4u by 7.2u and the buffer loads from 3u 
 ## Attempt 2: output buffer pairs of twice the width
 On top of attempt 1, the buffer input pairs went from 24u to 48u (0.13u long). With no mismatch at ss in 4G, the spacing error rose from 0.02 to 1.60 degrees, because the latches slow down under the larger load at 4 GHz. On four samples the rms error rose from 1.72 to 2.73 degrees in 4G and stayed at 1.65 to 1.68 degrees in 3G. The change was not kept.
 
-## Contribution of each group
-Sample 7 in 4G was run again with mismatch switched off (mm_ok=0) in one group of devices at a time. With the div2 tap and its dummy matched, the result did not move (Q duty 50.67%, falling spacing 2.45 degrees). With the output buffers matched Q duty moved to 49.72%, with the latches matched to 49.48%, and with dco_buf matched to 49.58%. That every group but the tap moves Q duty by about the same amount suggests that switching a group off also changes the random draws of the devices after it, so these runs do not rank the groups.
+## Mismatch switched off by group
+Sample 7 in 4G was also run with mismatch switched off (mm_ok=0) in one group of devices at a time. Matching the div2 tap and its dummy left the result unchanged (Q duty 50.67%). Matching the buffers, the latches or dco_buf moved Q duty to 49.5 to 49.7% alike, which suggests that switching a group off also changes the random draws of the devices after it. These runs therefore do not rank the groups, and the offsets below were put in by hand instead.
+
+## Sensitivity of each offset source
+To rank the sources, one offset at a time was put into the ss run in 4G without mismatch: 3 mV in series with one gate of a pair, or a 1% longer load resistor. The offsets are placed in the master latch and the I buffer, and the Q side is the mirror image.
+
+| source | offset | duty of I | rising spacing | falling spacing | estimated 1 sigma of the pair |
+|---|---|---|---|---|---|
+| none | | 50.005% | 0.02 deg | -0.02 deg | |
+| I buffer pair (24u by 0.13u) | 3 mV | 50.224% | 0.42 deg | -0.41 deg | 3.1 mV, 0.43 deg |
+| master clock pair (16u by 0.13u) | 3 mV | 50.005% | 0.31 deg | 0.27 deg | 3.8 mV, 0.37 deg |
+| I buffer load | 1% | 49.886% | -0.32 deg | 0.12 deg | 1.2%, 0.3 deg |
+| master hold pair (12u by 0.13u) | 3 mV | 50.154% | 0.12 deg | -0.22 deg | 4.4 mV, 0.25 deg |
+| master load | 1% | 49.826% | -0.29 deg | 0.05 deg | 1.1%, 0.25 deg |
+| master track pair (16u by 0.13u) | 3 mV | 50.103% | 0.12 deg | -0.04 deg | 3.8 mV, 0.1 deg |
+
+The 1 sigma of each pair is taken from the kit's mismatch model (3.9 mV um for the NMOS threshold, 1.5% um for the rppd sheet plus 0.01 um of width and length). No single source dominates. Together, on both latches and both buffers, they give about 1.05 degrees at 1 sigma, and the tails, dco_buf and the worst of four edges make up the rest of the 1.67 degrees measured. Meeting 1.5 degrees at 3 sigma needs about 0.5 degrees at 1 sigma, so every one of these offsets must fall about 3.3 times, which takes about eleven times the area of each pair and load. Attempt 2 shows that twice the buffer pair already slows the latches at 4 GHz at ss, and the divider's current of 7 mA leaves almost no room for faster latches. With no trim allowed, the row is out of reach for this divider at its present current.
 
 ## Open
-A third sizing attempt has not been made. The next step is a ranking of the offset sources by their own sensitivity (a known offset put into one pair at a time, without mismatch), and then an area and current budget for the group that dominates within the divider's 7 mA.
+A third sizing attempt (all pairs and loads larger together, with latch currents raised to the 7 mA limit) has not been run. A quadrature row met without trim would need a different divider or a larger current budget.
