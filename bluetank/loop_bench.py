@@ -27,11 +27,6 @@ CALIBRATION_CYCLES = 9
 SIGN_OFFSET = 20e-12
 SIGN_STEP_CYCLE = 5
 
-# The warm start lets the tank collapse in its first 5 ns. At ss its swing then regrows to only 0.2 V
-# by 30 ns, and the divider stays at its balance point until about 72 ns, after the release at 62 ns,
-# so the reference there starts this much later.
-LATE_START = {"ss": 40e-9}
-
 # The divider model starts to count this long after the reference edge that releases it, from the
 # bridges, the release ramp and the edge's own shaping (found at tt in 4G).
 RELEASE_DELAY = 43e-12
@@ -174,19 +169,16 @@ def bench(corner_name, ndiv, workdir, figures=None):
     log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}")
     base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
                                   reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
-    transistor_base = replace(base, reference_delay=base.reference_delay + LATE_START.get(corner_name, 0.0))
     figures.update({"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
                     "fine_gain_khz": fitted["fine_gain_hz"] / 1e3})
 
-    # Settle on the behavioural oscillator, then run the transistors
+    # Settle on the behavioural oscillator and compare the model with it, then run the transistors
     setup, settled_figures, found = settling(base, fitted, workdir, vdd)
     figures.update(found)
-    figures.update(transistor_runs(transistor_base, fitted, workdir / "transistor", vdd))
-
-    # Compare the model with the settling run
     detector = bbpd.detector_parameters(corner_name, workdir / "bbpd")
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
     figures["model_error_pct"] = model_error(setup, settled_figures, fitted, detector)
+    figures.update(transistor_runs(base, fitted, workdir / "transistor", vdd))
     return figures
 
 
