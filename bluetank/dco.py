@@ -16,10 +16,11 @@ STEPS_PER_PERIOD = 50
 RUN_TIME = 10e-9
 MEASURE_TIME = 4e-9
 # In 10 ns runs at tt and ss the swing was within 3 percent and the frequency within 0.01 percent of
-# its final value by 2.5 ns. The bench reads the 1.5 ns after that, and the model's fit, which sets
-# the preset fine code, reads 2 ns from 3 ns.
-BENCH_RUN_TIME = 4e-9
-BENCH_MEASURE_TIME = 1.5e-9
+# its final value by 2.5 ns. The bench reads the 1.7 ns after that, so each half of the window holds two
+# whole periods down to 2.4 GHz for the swing check. The model's fit, which sets the preset fine code,
+# reads 2 ns from 3 ns.
+BENCH_RUN_TIME = 4.2e-9
+BENCH_MEASURE_TIME = 1.7e-9
 SHORT_RUN_TIME = 5e-9
 SHORT_MEASURE_TIME = 2e-9
 COARSE_BITS = 7

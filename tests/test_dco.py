@@ -74,7 +74,7 @@ def test_deck_takes_a_short_run():
     short = dco.deck("h", "c", 1, 64, 32, dco.SHORT_RUN_TIME, dco.SHORT_MEASURE_TIME)
     assert "tstop=5.0000e-09 tstart=3.0000e-09" in short
     bench = dco.deck("h", "c", 1, 64, 32, dco.BENCH_RUN_TIME, dco.BENCH_MEASURE_TIME)
-    assert "tstop=4.0000e-09 tstart=2.5000e-09" in bench
+    assert "tstop=4.2000e-09 tstart=2.5000e-09" in bench
     with pytest.raises(ValueError):
         dco.deck("h", "c", 1, 64, 32, 2e-9, 3e-9)
 
