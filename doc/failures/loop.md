@@ -30,3 +30,9 @@ The whole-loop runs end a fixed count of cycles after the lock flag rises, throu
 
 ## Transients stop with "timestep too small"
 Two whole-transistor runs with trtol held at 7 stopped on a time step that ngspice could not converge. The loop_tt run at tt in 4G stopped at 622 ns (cycle 70 after the release, settled in settling gear) at the fine bank's coupling capacitor (xdco.xfine.xccp). The ten-cycle calibration of the loop bench at tt in 3G stopped at 62.3 ns in the core's HBT (xdco.xcore.xq1), 4.3 ns after the logic switched the band from its reset value (4G) to 3G in the warm start. The 3G failure repeats at the same instant with `.options itl4=100`. The same deck with ngspice's trtol of 1 ran past 75 ns, so the loop decks keep trtol at 1. At ss in 4G the ten-cycle run did not fail, but its quadrature divider gave only 14 clock edges in the first 82 ns, so the start phase could not be calibrated. That case is not mended yet.
+
+## Loop bench at ss could not calibrate its start
+The ten-cycle calibration of the corner loop bench at ss in 4G ended on "the calibration run has too few divider-clock edges". In the transistor loop deck the tank collapses in the first 5 ns of the warm start (from 0.5 V to 3 mV differential at ss in 4G) and regrows to only 0.2 V by 30 ns, and the quadrature divider's latches lose their state with it. At ss that clock is too small to move the divider off its balance point. A probe run of the deck gave no div2 edge from 2.1 ns to 36 ns, and an 8 fC kick of the master latch at 24 ns had decayed within 1 ns. In the failed run the divider began to divide at 76 ns, 14 ns after the release at 62 ns, so the calibration found fewer than 16 clock edges ahead of the first feedback edge. A bench run with the reference started 40 ns later showed no div2 edge up to 114 ns, 12 ns past the later release, so the divider waits for the preset codes, which reach the tank only at the release, and not for time. That late start was therefore dropped again. The failure is not mended. It needs a warm start in the loop deck that keeps the tank's swing, or presets that reach the tank before the release. The bench now compares the model with the settling run before its transistor runs, so a transistor failure no longer hides the model agreement.
+
+## Loop bench started the 3G sign check on the wrong side
+With trtol at 1 and xmu at 0.45 the transistor runs at tt in 3G no longer stop on a time step, and the oscillator made 24 cycles in every feedback period. The sign check still failed, because the run started at -8.0 ps where the calibration aimed at +20.3 ps, and the fine code then had no reason to move. The calibration and the run differed by 28 ps at the first feedback edge. The reference shift was applied from the first edge, which moved every breakpoint of the run and with it the step pattern and the phase of the free-running tank. The shift is now a reference step at the edge that releases the divider, so the run repeats the calibration's steps up to the release.
