@@ -9,7 +9,7 @@ The quadrature row asks for a spacing error of at most 1.5 degrees at 3 sigma of
 | 4G (ndiv 32) | 1 to 14 | -0.61 deg | 1.67 deg | 5.0 deg | -3.10 deg |
 | 3G (ndiv 24) | 1 to 15 | -0.50 deg | 1.29 deg | 3.9 deg | -2.15 deg |
 
-The last full sign-off run of 30 samples gave 5.0 and 3.9 degrees at 3 sigma, the same. Most of the error is a duty error of one output, not a shift of both Q edges. In sample 7 of 4G, for example, I is at 50.01% and Q at 50.67%, and the falling spacing is 2.5 degrees while the rising one is 0.2 degrees. The row is missed by a factor of about 3.3 in 4G, so the offsets that set it would need about ten times the device area where they arise.
+The last full sign-off run of 30 samples gave 5.0 and 3.9 degrees at 3 sigma, the same. Most of the error is a duty error of one output, not a shift of both Q edges. In sample 7 of 4G, for example, I is at 50.01% and Q at 50.67%, and the falling spacing is 2.5 degrees while the rising one is 0.2 degrees. The row is missed by a factor of about 3.3 in 4G.
 
 ## Attempt 1: load resistors at four times the area
 The latch loads went from 2u by 3.6u to 4u by 7.2u and the buffer loads from 3u by 2.04u to 6u by 4.08u, at the same resistance. The kit scales the rppd sheet mismatch with area and adds 0.01 um of width and length spread, so each load's mismatch should have halved. On the same seeds the rms spacing error moved from 1.64 to 1.59 degrees in 4G (8 samples) and from 1.30 to 1.27 in 3G (10 samples), and the I swing at ss in 4G fell from 0.643 to 0.605 V. The loads are not what sets the error, and the change was not kept.
@@ -33,7 +33,10 @@ To rank the sources, one offset at a time was put into the ss run in 4G without 
 | master load | 1% | 49.826% | -0.29 deg | 0.05 deg | 1.1%, 0.25 deg |
 | master track pair (16u by 0.13u) | 3 mV | 50.103% | 0.12 deg | -0.04 deg | 3.8 mV, 0.1 deg |
 
-The 1 sigma of each pair is taken from the kit's mismatch model (3.9 mV um for the NMOS threshold, 1.5% um for the rppd sheet plus 0.01 um of width and length). No single source dominates. Together, on both latches and both buffers, they give about 1.05 degrees at 1 sigma, and the tails, dco_buf and the worst of four edges make up the rest of the 1.67 degrees measured. Meeting 1.5 degrees at 3 sigma needs about 0.5 degrees at 1 sigma, so every one of these offsets must fall about 3.3 times, which takes about eleven times the area of each pair and load. Attempt 2 shows that twice the buffer pair already slows the latches at 4 GHz at ss, and the divider's current of 7 mA leaves almost no room for faster latches. With no trim allowed, the row is out of reach for this divider at its present current.
+The 1 sigma of each pair is taken from the kit's mismatch model (3.9 mV um for the NMOS threshold, 1.5% um for the rppd sheet plus 0.01 um of width and length). No single source among them dominates. Summed over both latches and both buffers by root sum of squares, they give about 1.05 degrees at 1 sigma against the 1.67 degrees measured, and attempt 3 below shows that doubling them all changes little. Meeting 1.5 degrees at 3 sigma needs about 0.5 degrees at 1 sigma. Attempt 2 shows that twice the buffer pair already slows the latches at 4 GHz at ss, and the divider's 7 mA budget leaves little room for faster latches.
+
+## Attempt 3: every pair and load of the divider larger, at more current
+All pairs went to twice their width (clock and track pairs 32u, hold pairs 24u, buffer pairs 48u, all 0.13u long), the latch tails from 1.1 to 1.4 mA, and the latch loads to 4u by 4.6u (about 320 Ohm, 0.45 V swing). Without mismatch at ss the divider divides in both modes with spacing errors of -0.02 degrees (4G) and 0.08 degrees (3G). The divider draws 6.79 mA at ss against 5.75 mA before, close to its 7 mA budget, and the larger clock pairs lower the clock from dco_buf from 0.184 to 0.159 V peak a side at ss in 4G. On six samples in each mode the rms error fell from 2.00 to 1.92 degrees in 4G and from 1.60 to 1.37 degrees in 3G, far less than the factor of 1.4 that doubled areas should give. The errors of each sample barely move between the designs (sample 8 in 4G gives -2.80 and -2.69 degrees), so a source outside the sized pairs and loads still sets most of the error. The change was not kept, because it costs clock swing and current for a gain that six samples can't separate from noise.
 
 ## Open
-A third sizing attempt (all pairs and loads larger together, with latch currents raised to the 7 mA limit) has not been run. A quadrature row met without trim would need a different divider or a larger current budget.
+The present design is the one of the table at the top. The source that sets most of the error has not been found. Candidates not yet probed are the tail mirrors, dco_buf's pair, loads and coupling capacitors, and the mismatch of the 200 fF output wire capacitors, which changes the edges of ip against in. The next step is to put a known offset or a 1% capacitance step into each of those, as in the table above.
