@@ -34,6 +34,6 @@ An .ic across p and n drives the coil's DC path in the operating point, and the 
 In the first mismatch run at ss in 4G, eight samples gave quadrature errors from -8.9 to +3.3 degrees and duty errors up to 1.2%, with the rising and falling spacings of one sample 5 degrees apart. Each clock line was biased at 0.6 vcc by its own pair of small rhigh resistors, so their ratio mismatch put a DC offset of several mV between ckp and ckn. That offset moves the clock crossing and with it the I to Q spacing, which is the clock's high time. Both lines now hang from one divider through their own 20 kOhm, and because the gates draw no current the lines sit at the same voltage whatever those resistors' mismatch. The sample that gave -8.9 degrees gives 1.2 degrees with the shared divider.
 
 ## Operating points that failed on mismatch samples
-With mismatch, some samples at ss failed the operating point at every setting tried (default, itl1=1000, gmin=1e-11, no gmin stepping). Sample 27 in 4G is one: it converged at coarse code 103 and failed at 104 and 105. The log of every run, good or bad, shows that the first plain Newton solve from zero drives the temperature node of an HBT to NaN. On the failing samples the gmin and source stepping that follow do not recover, and the run stops at the core's HBT (xdco.xcore.xq1). Skipping the plain solve (.options noopiter) starts gmin stepping from a clean state, and sample 27 at code 104 then converges. The plain solve was also the costly part of the operating point, so gmin stepping alone is now the first setting, source stepping alone the second, and the old settings stay behind them as fallbacks.
+With mismatch, some samples at ss failed the operating point at every setting tried (default, itl1=1000, gmin=1e-11, no gmin stepping). Sample 27 in 4G is one: it converged at coarse code 103, needed a fallback at 105 and failed at every setting at 104. The log of every run, good or bad, shows that the first plain Newton solve from zero drives the temperature node of an HBT to NaN. On the failing samples the gmin and source stepping that follow do not recover, and the run stops at the core's HBT (xdco.xcore.xq1). Skipping the plain solve (.options noopiter) starts gmin stepping from a clean state, and sample 27 at code 104 then converges. The plain solve was also the costly part of the operating point, so gmin stepping alone is now the first setting, source stepping alone the second, and the old settings stay behind them as fallbacks.
 
 A start from a ramped core supply (vcc from 0 in 200 ps, with the kicks moved after the ramp) was tried first. Its operating point converged on sample 27, but the core's base bias sits behind an rppd divider and a 0.6 pF bypass capacitor (about 2 ns), so the tank died out after the kick and the divider never ran. That start would need a longer run or a change in the core's bias, and it was dropped.
