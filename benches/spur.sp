@@ -226,7 +226,9 @@ xwireqn qn 0 cparasitic c=200f
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
 ilatch xqdiv.mn xqdiv.mp pulse(0 100u 0 20p 20p 40p 1)
 
-.options method=trap
+* Trapezoidal integration rings undamped at the 55 mOhm series node inside the kit's cap_cmim
+* (the fine bank's coupling capacitors) until a step fails as too small; xmu 0.45 damps it.
+.options method=trap xmu=0.45
 .tran {tstep} {tstop} 0 {tstep}
 .save v(p) v(n) v(fb) v(ref) v(f32) v(early)
 .control

@@ -307,10 +307,12 @@ def deck(setup, image, header, netlist, saved=SAVED, threshold=0.6):
     written = list(saved)
     if "fine_code" in written:
         saved = [name for name in saved if name != "fine_code"] + [f"v({name})" for name in FINE_LINES]
-    lines += [".options method=trap", f".save {' '.join(saved)}", ".control",
+    # Trapezoidal integration rings undamped at the 55 mOhm series node inside the kit's cap_cmim
+    # (the fine bank's coupling capacitors), until a step fails as too small; xmu 0.45 damps it
+    lines += [".options method=trap xmu=0.45", f".save {' '.join(saved)}", ".control",
               "set wr_singlescale", "set wr_vecnames",
               "* ngspice drops trtol to 1 with XSPICE devices present. At 7 the steps stay at 5 ps as in the",
-              "* block decks, but the 3G warm start and a long 4G run then stop on unconverged steps.",
+              "* block decks; without xmu the 3G warm start and a long 4G run then stopped on too small a step.",
               f"set xtrtol={setup.truncation}"]
     if setup.hold_after:
         # End the run a count of cycles after the trigger first rises, or at the stop time

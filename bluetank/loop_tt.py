@@ -18,13 +18,16 @@ ROOT = spice.ROOT
 FIT_CODES_SPAN = 8
 FIT_STOP = 12e-9
 FIT_SETTLE = 4e-9
-PHASE_TARGET = 50e-12
-# Release at least this far ahead of the clock edge that the divider must count, and no more
-SAFE_WAIT = (200e-12, 450e-12)
+# The model gives lock within 31 to 63 cycles from narrowing gear with the fb edge 3 ps early and
+# the preset within 0.1 unit of the target, against 111 cycles and more from 10 ps or from 0.3 unit
+START_ERROR = -3e-12
+# Release at least this far ahead of the clock edge that the divider must count, and no more.
+# At tt the divider skipped an edge 71 ps after the release; below 200 ps the start errors near
+# zero that the narrowing start needs become reachable.
+SAFE_WAIT = (150e-12, 450e-12)
 MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 HELD_CYCLES = 32
-START_GEAR = 0
-PRESET_OFFSET = 1.5
+START_GEAR = 2
 LOCK_MARGIN = 32
 # Cycles after the release that the run allows for the lock flag, by count, so that the run ends
 # well inside CI's time even when the model gives no lock for its start
@@ -124,11 +127,12 @@ def first_cycle(waves, vdd):
     return int(np.argmin(np.abs(reference - feedback[feedback > release[0]][0])))
 
 
-def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET, tolerance=None):
+def reference_shift(waves, vdd, edges_per_feedback, target, tolerance=None, signs=(1, -1)):
     """Shift of the reference that puts the first feedback edge near the target phase error.
 
     The oscillator runs free of the reference, so moving the reference (and with it the divider's
-    reset release) by a shift moves the release along the divider clock. The divider counts from
+    reset release) by a shift moves the release along the divider clock. The aim is the target
+    times each of signs. The divider counts from
     the first clock edge that its setup time allows, which is found back from the edge that
     launched the first feedback edge, and fb follows that counted edge by a fixed delay. Shifts are
     kept to those that leave the release well clear of a clock edge.
@@ -162,13 +166,13 @@ def reference_shift(waves, vdd, edges_per_feedback, target=PHASE_TARGET, toleran
         new_error = edge + delay - (ahead + shift)
         if not SAFE_WAIT[0] <= wait <= SAFE_WAIT[1]:
             continue
-        for aim in (target, -target):
+        for aim in (sign * target for sign in signs):
             distance = abs(new_error - aim)
             if best is None or distance < best[0]:
                 best = (distance, shift, new_error)
     if best is None:
         raise spice.SimulationError("no reference shift keeps the release clear of the divider clock")
-    if best[0] > (2 * target if tolerance is None else tolerance):
+    if best[0] > (2 * abs(target) if tolerance is None else tolerance):
         raise spice.SimulationError(f"the nearest start error that a shift reaches is {best[2] * 1e12:.0f} ps")
     return best[1], best[2]
 
@@ -212,7 +216,7 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--replot", help="draw the plot from the main run in this run folder, and run nothing")
-    parser.add_argument("--truncation", type=int, default=1,
+    parser.add_argument("--truncation", type=int, default=7,
                         help="trtol of the loop deck under XSPICE (7 holds the block decks' 5 ps steps)")
     parser.add_argument("--floor", action="store_true",
                         help="fit, then measure the oscillator's numerical frequency floor in the loop deck, and stop")
@@ -247,16 +251,15 @@ def main(argv=None):
     per_step = cpu["cpu_s"] / cpu["points"]
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
-    shift, start_error = reference_shift(waves, vdd, args.ndiv // 2)
+    shift, start_error = reference_shift(waves, vdd, args.ndiv // 2, START_ERROR, signs=(1,))
     first = first_cycle(waves, vdd)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
 
-    # Preset the integrator short of the fit by what the acquisition gear adds while it pulls in.
-    # The oscillator runs at the reset codes until the release, so the calibration still holds.
-    offset = -math.copysign(PRESET_OFFSET, start_error)
+    # Start at the fitted preset; the oscillator runs at the reset codes until the release, so the
+    # calibration still holds
     delay = setup.reference_delay + shift
-    setup = replace(presets(base, fitted, offset), reference_delay=delay)
-    log(f"start: gear {START_GEAR}, integrator {offset:+.1f} units from the fit, 16-cycle windows")
+    setup = replace(setup, reference_delay=delay)
+    log(f"start: gear {START_GEAR}, integrator at the fit, 16-cycle windows")
 
     # Size the run from the model's lock cycle for the same start and reference edges
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bluetank.loop import HELD_SAVED, LoopSetup, analyse, deck, pause_artefacts
-from bluetank.loop_tt import reference_shift
+from bluetank.loop_tt import SAFE_WAIT, reference_shift
 
 PERIOD = 8e-9
 CLOCK = 0.5e-9
@@ -45,36 +45,43 @@ def predicted_error(shift, release, clock_phase, delay, reference_phase):
 @pytest.mark.parametrize("clock_phase", [0.05e-9, 0.21e-9, 0.30e-9, 0.44e-9])
 def test_shift_lands_near_the_target(clock_phase):
     data, _, _ = waves(clock_phase=clock_phase)
-    shift, error = reference_shift(data, 1.2, 16)
+    shift, error = reference_shift(data, 1.2, 16, 50e-12)
     assert 0 <= shift < CLOCK
     assert abs(abs(error) - 50e-12) < 5e-12
     assert predicted_error(shift, 58.04e-9, clock_phase, 7.7e-9, 2.0e-9) == pytest.approx(error, abs=3e-12)
+
+
+def test_signed_aim_lands_on_its_own_side():
+    data, _, _ = waves(clock_phase=0.21e-9)
+    for target in (-3e-12, 3e-12):
+        _, error = reference_shift(data, 1.2, 16, target, signs=(1,))
+        assert error == pytest.approx(target, abs=1.5e-12)
 
 
 def test_missing_feedback_edge_fails():
     data, _, _ = waves()
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(Exception):
-        reference_shift(data, 1.2, 16)
+        reference_shift(data, 1.2, 16, 50e-12)
 
 
 def test_unreachable_start_fails():
     # A release far from any reference edge cannot give a start near 50 ps
     data, _, _ = waves(release=62.03e-9)
     with pytest.raises(Exception):
-        reference_shift(data, 1.2, 16)
+        reference_shift(data, 1.2, 16, 50e-12)
 
 
 def test_edge_inside_the_setup_time_is_not_taken_as_counted():
     # The first clock edge comes 34 ps after the release and the divider counts the next one;
-    # the shift must still land the start near 50 ps and keep the release 200 ps clear
+    # the shift must still land the start near 50 ps and keep the release clear of the clock
     release = 58.04e-9
     clock_phase = (release + 34e-12) % CLOCK
     data, first, _ = waves(release=release, clock_phase=clock_phase, setup=120e-12)
     assert first - release == pytest.approx(534e-12, abs=2e-12)
-    shift, error = reference_shift(data, 1.2, 16)
+    shift, error = reference_shift(data, 1.2, 16, 50e-12)
     wait = (first - release - shift) % CLOCK
-    assert wait >= 200e-12 - 1e-15
+    assert wait >= SAFE_WAIT[0] - 1e-15
     assert abs(abs(error) - 50e-12) < 5e-12
 
 
