@@ -13,11 +13,6 @@ TARGET_CODE = 32
 FIT_SPAN = 32
 FIT_RETRIES = 2
 
-# The model's lock error and limit cycle need the detector threshold to 0.2 ps, not the detector
-# bench's 0.1 ps, and a 20 ps bracket still leaves the far delays the bench's summary needs.
-DETECTOR_SPAN = 20e-12
-DETECTOR_RESOLUTION = 0.2e-12
-
 # Estimates, not simulated: the detector's own input noise, and the white time error that the
 # buffer, the quadrature divider and the feedback divider add at each edge.
 DETECTOR_NOISE_S = 0.1e-12
@@ -107,8 +102,7 @@ def bench_model(corner, ndiv, workdir):
 
     # measure the oscillator, the detector and the noise
     oscillator = fit_oscillator(corner, band, workdir / "dco")
-    detector = bbpd.detector_parameters(corner, workdir / "bbpd", span=DETECTOR_SPAN,
-                                        resolution=DETECTOR_RESOLUTION)
+    detector = bbpd.detector_parameters(corner, workdir / "bbpd")
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps, "
         f"window {detector['window_s'] * 1e15:.2f} fs")
     measured = noise.measure(corner, band, oscillator["coarse"], int(round(oscillator["needed"])),

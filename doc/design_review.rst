@@ -191,3 +191,28 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - loop_tt's fit; make floor (loop_tt --floor): with the codes held the cycle-to-cycle frequency moves by
        0.006 fine unit rms when quiet and 0.100 unit rms when the code toggles, at trtol 1, which is as large
        as the tracking gear's step (doc/bring-up.md).
+   * - R24
+     - The spur run at ff in 3G and the whole-loop run stopped on a time step too small at node xfine.xccp.1,
+       the node between the 55 mΩ series resistor and the capacitor inside the kit's cap_cmim.
+     - major
+     - Trapezoidal integration leaves that stiff node's mode undamped. The spur deck and the loop deck set
+       xmu 0.45, which damps it, and the loop deck runs at trtol 7 again (5 ps steps, about 17 CPU seconds a
+       reference cycle in place of 28 at trtol 1).
+     - spur bench at ff, ndiv 24 (−77.0 dBc, schematic, run ended normally); loop_tt at tt ran its 111
+       cycles at trtol 7 without a failed step.
+   * - R25
+     - Mismatch samples of the divider bench at ss found no operating point with any solver setting.
+     - major
+     - The plain Newton solve from zero drove an HBT's temperature node to NaN. The divider bench starts with
+       gmin stepping (noopiter), then source stepping, then the former settings.
+     - qdiv bench at ss in 4G, sample 27 (doc/failures/qdiv.md).
+   * - R26
+     - From the acquisition start at 50 ps, the model gives the lock flag after 111 cycles or more, which the
+       whole-loop run cannot reach within its CPU time.
+     - major
+     - loop_tt starts in narrowing gear at the fitted preset with fb 3 ps early, where the model gives the flag
+       within 31 to 63 cycles for a preset within 0.1 unit. The release may come 150 ps ahead of the counted
+       divider clock edge (200 ps before), so that start is reachable.
+     - Model scan of start gear, error and preset offset (three seeds). In the CI check's loop_tt at tt the
+       hand-on came at cycle 95 and the flag had not risen when the run ended at cycle 111, so the row stays
+       open.

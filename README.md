@@ -24,26 +24,26 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-cdc1d24, worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
+574b20d (whose model bench, but for the detector's bisection, is the final one), worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
 1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
 
 | figure | value | source and run |
 |---|---|---|
 | band coverage, both modes, every corner | at least 5.3% below and above each target (limit 1%) | schematic, dco bench |
-| fine span over the largest coarse carry | 3.11 steps or more (limit 2) | schematic, dco bench |
+| fine span over the largest coarse carry | 3.13 steps or more (limit 2) | schematic, dco bench |
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
-| largest thin-oxide gate-to-channel voltage | 1.507 V at ff in 4G (limit 1.65 V) | schematic, dco bench |
-| detector offset and decision history | −0.78 to +0.81 ps and 0.07 ps at most | schematic, bbpd bench |
-| lock time from the worst start of the grid | 2.30 to 2.81 us (limit 3 us) | model |
-| mean phase error once locked | −0.87 to +0.88 ps (limit ±5 ps) | model |
-| random jitter at ss, 10 kHz to 62.5 MHz | 0.34 ps rms in 4G, 0.38 ps in 3G (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.50 to 2.00 MHz (limit 3 MHz) | model |
-| duty cycle | 49.997 to 50.009% (limit 48 to 52%) | schematic, qdiv bench |
-| quadrature error at ss, 30 mismatch samples | −5.0° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
-| reference spur | −66.3 dBc or lower where measured (limit −40 dBc); ff in 3G not measured | schematic on a behavioural tank, spur bench |
+| largest thin-oxide gate-to-channel voltage | 1.515 V at worst (limit 1.65 V) | schematic, dco bench |
+| detector offset and decision history | +0.81 ps at worst and 0.07 ps at most | schematic, bbpd bench |
+| lock time from the worst start of the grid | 2.81 us at worst (limit 3 us) | model |
+| mean phase error once locked | −0.98 ps at worst (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| tracking bandwidth | 1.70 MHz at worst (limit 3 MHz) | model |
+| duty cycle | 50.013% at worst (limit 48 to 52%) | schematic, qdiv bench |
+| quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
+| reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | settled within ±7 ps from +50 ps, then stopped at cycle 70 on a time step failure before the lock flag rose; not locked | schematic, loop_tt run made before the CI check |
-| CPU time of the CI check's bench runs | 125.5 minutes without loop_tt, which the check stopped by hand; loop_tt adds about 75 | the CI check's log, bluetank.cpu_report |
+| whole loop on transistors, tt, 4G | phase within 10 ps of −1.0 ps for all 111 cycles from a narrowing start, but the lock flag had not risen when the run ended by count; not locked | schematic, loop_tt |
+| CPU time of the CI check's bench runs | 116.1 minutes, 48.0 of them in loop_tt | the CI check's log, bluetank.cpu_report |
 
 ## Commands
 
@@ -85,19 +85,19 @@ A command that is missing one of them stops with a message that names it.
 | command | what it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
-| `make loop-corners` | the corner loop bench at every corner and mode, which takes 16 to 21 CPU minutes each |
+| `make loop-corners` | the corner loop bench at every corner and mode, which takes 16 to 19 CPU minutes each |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 
 ## Status
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The block corner benches, the loop model and the
-complete logic with its cocotb bench are built. Open are the whole loop on transistors (it stops on a
-time step failure before its lock flag rises), the corner loop bench, the quadrature error with mismatch,
-the reference spur at ff in 3G, the logic's flow, the drawn divider and the crossing corners of the
+complete logic with its cocotb bench are built. Open are the whole loop on transistors (its lock flag does not
+rise within the run's cycle count), the corner loop bench, the quadrature error with mismatch,
+the logic's flow, the drawn divider and the crossing corners of the
 detector.
 
-The CI's bench runs add up to about 200 CPU minutes (125.5 without loop_tt in the CI check), and the
-planted faults rerun the model bench six times (about 35 more). On 8 cores the whole CI takes about
-105 minutes, most of it in loop_tt. On a 2-core machine it does not yet fit the 120 minutes that a
-landing allows.
+The CI check's bench runs added up to 116.1 CPU minutes (48.0 in loop_tt), and the planted faults rerun
+the model bench at six corner-modes (about 27 more). On 8 cores the whole CI took 71 minutes. On a 2-core
+machine the estimate is about 58 minutes of benches plus the faults, the unit tests and the set-up, near
+90 minutes, which has not been run.

@@ -211,7 +211,8 @@ or falling edge. The figures are from the schematic, through `signoff sim` of th
 
 With 30 mismatch samples at ss (the sign-off run of the CI check on commit cdc1d24) the quadrature error is −0.54° ± 1.50° (1 σ) in 4G and
 −0.51° ± 1.15° in 3G over the 29 samples of each mode that ran, so mean ± 3 σ reaches −5.0° and −3.9°,
-where the specification allows 1.5°. One sample in each mode finds no operating point. The duty cycle of
+where the specification allows 1.5°. Every sample now finds its operating point, because the bench starts
+with gmin stepping (design review R25); three sizing attempts are recorded in doc/attempts/quadrature.md. The duty cycle of
 every sample lies within 49.9 and 51.2%. The row is missed on
 the schematic, and the latch and buffer devices are still to be sized for matching (doc/failures/qdiv.md).
 
@@ -227,7 +228,7 @@ reference edge, with dco_buf, qdiv, tspc_div and the detector on it. The spur is
 | ss | 4G | −82.8 dBc | −63.3 dBc |
 | ss | 3G | −85.4 dBc | −63.7 dBc |
 | ff | 4G | −67.8 dBc | −55.9 dBc |
-| ff | 3G | not measured: the transient stops on a time step too small | |
+| ff | 3G | −77.0 dBc (`signoff sim` of the spur bench with xmu 0.45, design review R24) | |
 
 These are schematic figures on a behavioural tank, from the spur bench of the sign-off run of the CI check on commit cdc1d24, but for the 62.5 MHz
 lines, which are from `signoff sim` of the same bench (the tt 3G line was not read again). The 62.5 MHz
@@ -274,35 +275,36 @@ resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes
    nearest 4.0 GHz, the fine gain and the frequency at the nearest whole fine code, so that the fit shares
    the run's step control and loads (design review R23).
 2. Calibration. The first ten reference cycles give the CPU time a step and the start phase, and a shift of
-   the reference places the start near ±50 ps.
-3. Start. The logic starts in acquisition gear with 16-cycle windows, its integrator 1.5 units short of the
-   fit.
+   the reference places the first feedback edge 3 ps ahead of its reference edge. The divider's release may
+   come 150 to 450 ps ahead of the clock edge that it counts.
+3. Start. The logic starts in narrowing gear with 16-cycle windows, its integrator at the fitted preset.
+   In the model this start gives the lock flag within 31 to 63 cycles for a preset within 0.1 fine unit of
+   the target, where a 50 ps start in acquisition gear needs 111 cycles or more (design review R26).
 4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
    same start. The run ends 32 cycles after the lock flag rises, at the model's lock cycle plus 32, or 80
-   cycles plus 32 after the release, whichever comes first. For the final logic the model gives no lock
-   flag within 160 cycles of this start (sign-off run of the CI check on commit cdc1d24), so the run is
-   not expected to lock yet.
+   cycles plus 32 after the release, whichever comes first. The deck runs trapezoidal integration with
+   xmu 0.45 at trtol 7 (design review R24).
 5. Judgement. The loop locked when the phase error pulled in and stayed within 10 ps of its final mean for
    the last 32 cycles or more, with one feedback edge in every reference cycle, and the logic's own lock
    flag rose and stayed up for at least the last 32 cycles.
 
 ngspice's devices are silent in transient, so the reference jitter is the only noise in the run and no
-figure of it is a random-jitter figure. In the run made with the final detector and logic (loop_tt at tt
-in 4G, schematic, trtol held at 7), the fit chose coarse code 71, the error pulled in from +49.7 ps, the
-acquisition gear handed on to settling at cycle 47, and the error stayed within ±7 ps (mean +0.1 ps,
-23.2 mW from the analog supplies). The transient then stopped at cycle 70 with a time step too small at
-the fine bank's coupling capacitor, before the lock flag rose, so the run did not lock. The first landed
-design locked by phase in the same bench (+3.49 ps, 20.2 mW) without the lock flag, under the former rule.
+figure of it is a random-jitter figure. In the sign-off run of the CI check on commit 574b20d (loop_tt at tt
+in 4G, schematic), the fit chose coarse code 72 and preset 30.50, the first feedback edge came 0.5 ps late
+where the calibration aimed 2.9 ps early, and the error stayed within 10 ps of −1.0 ps for all 111 cycles
+after the release. The narrowing gear handed on to tracking only at cycle 95, where the model gave the lock
+flag at cycle 47, so the flag was not up when the run ended by count at cycle 111, and the run did not lock.
+The sign pattern in narrowing leaned early by a few decisions a window, enough to exceed the hand-on's
+integrator motion limit, which the model's quiet oscillator does not show. The run took 48.0 CPU minutes.
 The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
 0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
 
-The corner loop bench (python3 -m bluetank.corner loop, make loop-corners) runs the settling run with the
+The corner loop bench (python3 -m bluetank.loop_bench, make loop-corners) runs the settling run with the
 transistor detector around a behavioural oscillator and dividers fitted at the corner, then ten
-reference cycles on transistors alone. It settled with the lock flag up at tt and ff in 4G (cycles 224
-and 208), where the ten transistor cycles counted ndiv oscillator cycles a reference cycle and the fine
-code moved to reduce a +20 ps offset, and the model agreed within 7.2% and 5.9%. Its transistor runs stop
-at 3G and cannot calibrate their start at ss, and the bench takes 16 to 21 CPU minutes a corner and mode,
-so it runs outside CI.
+reference cycles on transistors alone. Its results, failures included, are in doc/loop_corners.md. It
+settled at tt in both modes, ff in 3G and ss in 4G, the transistor checks passed at tt in both modes, and
+the model agreed within 5.25% to 5.53% at tt and 4.80% at ff in 3G. It takes 16 to 19 CPU minutes a corner
+and mode, so it runs outside CI.
 
 ## Rows of the specification
 
