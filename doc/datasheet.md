@@ -327,13 +327,13 @@ means the row stands on signoff/pending with its reason.
 | lock_hold | 0 losses | met | 0 | model |
 | cold_start | 1 | met | 1 | model |
 | cold_start_time | 50 us (stretch) | met | 41.1 us | model |
-| reference_spur | −40 dBc or lower | open | −66.3 dBc where measured; ff 3G gives no value | schematic, behavioural tank, spur |
-| reference_spur_stretch | −45 dBc (stretch) | not met at ff 3G | as above | schematic, spur |
+| reference_spur | −40 dBc or lower | met | −60.4 dBc at worst (tt 3G), sign-off run of the CI check on commit 574b20d | schematic, behavioural tank, spur |
+| reference_spur_stretch | −45 dBc (stretch) | met | as above | schematic, spur |
 | duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
 | quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | no value: the CI check stopped this run by hand after 15 CPU minutes of its main run, to finish the check in time; the run made before it settled within ±7 ps with no lock flag and stopped at cycle 70 on a time step failure | schematic, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | open | met at tt and ff in 4G only, outside CI | schematic and model, make loop-corners |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag had not risen when the run ended by count at cycle 111, so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; sign-off run of the CI check on commit 574b20d | schematic, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at tt in both modes, ff 3G and ss 4G; transistor checks met at tt in both modes; agreement 4.80 to 5.53%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
 The CPU time of every bench run and their sum are printed at the end of the CI log.
