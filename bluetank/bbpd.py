@@ -1,7 +1,6 @@
 """Bang-bang detector bench"""
 
 import argparse
-import math
 import os
 import resource
 import sys
@@ -217,41 +216,31 @@ def show(label, point):
     print(f"{label}: " + ", ".join(parts), flush=True)
 
 
-def measure(corner, workdir, bisections=BISECTIONS, deck=DECK, span=SPAN, resolution=None):
-    """Bracket and bisect the threshold after a late and after an early decision, both in each run.
-
-    With a resolution (s) the bisection stops at the first step whose bracket is that narrow or
-    narrower, in place of the given number of steps.
-    """
-    if not span > FAR:
-        raise ValueError(f"span {span * 1e12:g} ps must exceed the {FAR * 1e12:g} ps of the far delays")
+def measure(corner, workdir, bisections=BISECTIONS, deck=DECK):
+    """Bracket and bisect the threshold after a late and after an early decision, both in each run."""
     bench = Bench(corner, workdir, deck)
     points = []
 
     # span the threshold, with the second source lag corrected for the drivers' own skew
-    point = bench.point(-span, -span)
-    show(f"span {-span * 1e12:+.0f} ps", point)
-    low = -span
-    if max(point["late"]["lag"], point["early"]["lag"]) > -0.5 * span:
-        low = -span - point["drivers"]
+    point = bench.point(-SPAN, -SPAN)
+    show(f"span {-SPAN * 1e12:+.0f} ps", point)
+    low = -SPAN
+    if max(point["late"]["lag"], point["early"]["lag"]) > -0.5 * SPAN:
+        low = -SPAN - point["drivers"]
         point = bench.point(low, low)
-        show(f"span {-span * 1e12:+.0f} ps again, drivers' skew corrected", point)
+        show(f"span {-SPAN * 1e12:+.0f} ps again, drivers' skew corrected", point)
     points.append(point)
-    high = span - point["drivers"]
+    high = SPAN - point["drivers"]
     point = bench.point(high, high)
-    show(f"span {span * 1e12:+.0f} ps", point)
+    show(f"span {SPAN * 1e12:+.0f} ps", point)
     points.append(point)
     for prior in ("late", "early"):
         if not points[0][prior]["after"] or points[1][prior]["after"]:
             raise ValueError(f"after a {prior} decision early does not follow the sign of fb - ref "
-                             f"{span * 1e12:.0f} ps either side of the drivers' skew")
+                             f"{SPAN * 1e12:.0f} ps either side of the drivers' skew")
 
     # bisect both priors at once on the source lags
     brackets = {prior: [low, high] for prior in ("late", "early")}
-    if resolution is not None:
-        if not resolution > 0:
-            raise ValueError(f"resolution {resolution!r} is not positive")
-        bisections = max(1, math.ceil(math.log2((high - low) / resolution)))
     for step in range(bisections):
         middle = {prior: 0.5 * sum(brackets[prior]) for prior in brackets}
         point = bench.point(middle["late"], middle["early"])
@@ -266,7 +255,7 @@ def measure(corner, workdir, bisections=BISECTIONS, deck=DECK, span=SPAN, resolu
     return figures
 
 
-def detector_parameters(corner, workdir, deck=DECK, span=SPAN, resolution=None):
+def detector_parameters(corner, workdir, deck=DECK):
     """Detector figures at one corner, in seconds and watts, with the loop's own drivers on ref and fb.
 
     Lags are fb minus ref at the detector's pins (mid-supply crossings of the rising edges): a positive lag
@@ -281,11 +270,9 @@ def detector_parameters(corner, workdir, deck=DECK, span=SPAN, resolution=None):
     less 0.2 ns of setup), from delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from
     the threshold, and tau_s is that fit's regeneration time constant. power_w is the detector's mean
     supply power, runs the number of ngspice runs, and cpu_s the CPU seconds of this call's ngspice runs.
-    span and resolution set the first bracket either side of the drivers' skew and the width at which
-    the bisection stops; by default the bracket is 50 ps either side and the bisection takes 10 steps.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = measure(corner, workdir, deck=deck, span=span, resolution=resolution)
+    figures = measure(corner, workdir, deck=deck)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures

@@ -249,36 +249,3 @@ def test_missing_deck_is_refused(tmp_path):
     print("checking that a missing bench deck is refused")
     with pytest.raises(FileNotFoundError):
         bbpd.Bench("tt", tmp_path, tmp_path / "none.sp")
-
-
-class ModelBench:
-    """Bench stand-in: the model detector behind drivers that add a fixed skew."""
-
-    def __init__(self, offset, history, skew=-11e-12):
-        self.offset, self.history, self.skew, self.runs = offset, history, skew, 0
-
-    def point(self, lag_late, lag_early):
-        self.runs += 1
-        point = {"late": detector(lag_late + self.skew, "late", self.offset, self.history),
-                 "early": detector(lag_early + self.skew, "early", self.offset, self.history)}
-        point.update(drivers=self.skew, supply=1e-3, vdd=1.2, source=(lag_late, lag_early))
-        return point
-
-
-@pytest.mark.parametrize("span, resolution, runs", [(20e-12, 0.2e-12, 10), (50e-12, 0.2e-12, 12)])
-def test_measure_stops_at_the_resolution(monkeypatch, tmp_path, span, resolution, runs):
-    print(f"bisecting a {span * 1e12:g} ps span down to {resolution * 1e12:g} ps")
-    stand_in = ModelBench(-0.77e-12, 0.3e-12)
-    monkeypatch.setattr(bbpd, "Bench", lambda corner, workdir, deck: stand_in)
-    figures = bbpd.measure("tt", tmp_path, span=span, resolution=resolution)
-    assert figures["runs"] == stand_in.runs == runs
-    assert figures["offset_s"] == pytest.approx(-0.77e-12, abs=0.5 * resolution)
-    assert figures["history_s"] == pytest.approx(0.3e-12, abs=resolution)
-
-
-def test_measure_refuses_a_span_inside_the_far_delays(tmp_path):
-    print("refusing a span of 10 ps and a resolution of zero")
-    with pytest.raises(ValueError):
-        bbpd.measure("tt", tmp_path, span=10e-12, resolution=0.2e-12)
-    with pytest.raises(ValueError):
-        bbpd.measure("tt", tmp_path, span=20e-12, resolution=0.0)

@@ -278,8 +278,10 @@ resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes
    the reference places the first feedback edge 3 ps ahead of its reference edge. The divider's release may
    come 150 to 450 ps ahead of the clock edge that it counts.
 3. Start. The logic starts in narrowing gear with 16-cycle windows, its integrator at the fitted preset.
-   In the model this start gives the lock flag within 31 to 63 cycles for a preset within 0.1 fine unit of
-   the target, where a 50 ps start in acquisition gear needs 111 cycles or more (design review R26).
+   In the model (its parameter file from the model bench at tt in 4G of the CI check on commit cdc1d24,
+   three reference seeds) this start gives the lock flag within 31 to 63 cycles for a preset within 0.1
+   fine unit of the target, where a 50 ps start in acquisition gear needs 111 cycles or more (design
+   review R26).
 4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
    same start. The run ends 32 cycles after the lock flag rises, at the model's lock cycle plus 32, or 80
    cycles plus 32 after the release, whichever comes first. The deck runs trapezoidal integration with
