@@ -29,6 +29,11 @@ MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 HELD_CYCLES = 32
 START_GEAR = 2
 LOCK_MARGIN = 32
+# Gear windows of 32 cycles (the register default) and a 16-cycle lock window. With the reference's
+# 0.64 ps of edge jitter a 16-cycle sign sum can't tell a frequency error of 0.1 unit from none, so
+# narrowing then hands on early and tracking slews for some 200 cycles (model scan, 16 seeds).
+DWELL = (1, 32)
+LOCK_WINDOW = (0, 16)
 # Cycles after the release that the run allows for the lock flag, by count, so that the run ends
 # well inside CI's time even when the model gives no lock for its start
 LOCK_LIMIT = 80
@@ -99,11 +104,11 @@ def presets(setup, fitted, offset=0.0):
     return replace(setup, coarse=fitted["coarse"], fine_integer=integer, fine_fraction=fraction)
 
 
-def model_parameters(ndiv, oscillator, detector):
-    """The loop model at this corner, with the run's own 16-cycle windows and no device noise."""
+def model_parameters(ndiv, oscillator, detector, dwell=16, lock_window=16):
+    """The loop model at this corner, with the run's own windows and no device noise."""
     from bluetank import corner, model
     parameters = corner.parameters_of(ndiv, oscillator, detector, {"white": 0.0, "flicker": 0.0})
-    return replace(parameters, dwell=16, lock_window=16)
+    return replace(parameters, dwell=dwell, lock_window=lock_window)
 
 
 def model_run(parameters, setup, first, cycles, start_error):
@@ -228,7 +233,8 @@ def main(argv=None):
     vdd = float(spice.corner(args.corner)["vdd"])
     if not 1 <= args.truncation <= 7:
         raise ValueError(f"truncation {args.truncation} is outside 1 to 7")
-    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=0, lock_window=0,
+    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=DWELL[0],
+                     lock_window=LOCK_WINDOW[0],
                      reference_jitter=REFERENCE_JITTER, seed=SEED, truncation=args.truncation)
     log(f"corner {args.corner}, ndiv {args.ndiv}, run folder {workdir}")
     freeze_netlist(workdir, args.corner)
@@ -259,7 +265,8 @@ def main(argv=None):
     # calibration still holds
     delay = setup.reference_delay + shift
     setup = replace(setup, reference_delay=delay)
-    log(f"start: gear {START_GEAR}, integrator at the fit, 16-cycle windows")
+    log(f"start: gear {START_GEAR}, integrator at the fit, {DWELL[1]}-cycle gear windows, "
+        f"{LOCK_WINDOW[1]}-cycle lock window")
 
     # Size the run from the model's lock cycle for the same start and reference edges
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
@@ -267,7 +274,7 @@ def main(argv=None):
     local = fitted["frequency_nearest"] - fitted["nearest"] * fitted["fine_gain_hz"]
     oscillator = {"coarse": fitted["coarse"], "frequency_hz": local,
                   "fine_gain_hz": fitted["fine_gain_hz"], "coarse_step_hz": fitted["coarse_gain_hz"]}
-    parameters = model_parameters(args.ndiv, oscillator, detector)
+    parameters = model_parameters(args.ndiv, oscillator, detector, DWELL[1], LOCK_WINDOW[1])
     predicted = model_run(parameters, setup, first, LOCK_LIMIT, start_error)["lock_cycle"]
     print(f"model_lock_cycle = {predicted}")
     allowed = LOCK_LIMIT if predicted < 0 else min(predicted + LOCK_MARGIN, LOCK_LIMIT)
