@@ -46,15 +46,18 @@ test: setup unit
 crossings: setup tools
 	$(PYTHON) -m bluetank.crossings
 
-# The corner loop bench at every corner and mode, outside CI; logs go to build/loop_corners
+# The corner loop bench at every corner and mode, outside CI; logs go to build/loop_corners.
+# Every corner and mode runs, and the target fails at the end if any of them failed.
 loop-corners: setup tools
 	@mkdir -p build/loop_corners
-	@for corner in tt ss ff; do for ndiv in 32 24; do \
+	@failed=""; for corner in tt ss ff; do for ndiv in 32 24; do \
 	  echo "loop bench at $$corner, ndiv $$ndiv"; \
-	  $(PYTHON) -m bluetank.corner loop --corner $$corner --ndiv $$ndiv \
-	    --workdir build/loop_corners/$${corner}_$$ndiv > build/loop_corners/$${corner}_$$ndiv.log 2>&1 \
-	    && echo "  done" || echo "  failed, see build/loop_corners/$${corner}_$$ndiv.log"; \
-	done; done
+	  if $(PYTHON) -m bluetank.corner loop --corner $$corner --ndiv $$ndiv \
+	    --workdir build/loop_corners/$${corner}_$$ndiv > build/loop_corners/$${corner}_$$ndiv.log 2>&1; \
+	  then echo "  done"; else echo "  failed, see build/loop_corners/$${corner}_$$ndiv.log"; \
+	    failed="$$failed $${corner}_$$ndiv"; fi; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "loop bench failed at$$failed"; exit 1; fi
 
 # Numerical frequency floor of the loop deck with the codes held
 floor: tools

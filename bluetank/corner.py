@@ -125,7 +125,14 @@ def bench_loop(corner, ndiv, workdir):
     """Settling run, ten transistor cycles and the model comparison at the corner and mode."""
     # loop_bench imports this module, so it is imported here
     from bluetank import loop_bench
-    return loop_bench.bench(corner, ndiv, workdir)
+    figures = {}
+    try:
+        return loop_bench.bench(corner, ndiv, workdir, figures)
+    except (spice.SimulationError, ValueError, FileNotFoundError, RuntimeError):
+        # Print what the earlier runs found before the failure ends the bench
+        model.print_rows(figures)
+        print(f"cpu_s = {spice.child_cpu():.1f}")
+        raise
 
 
 SUBCOMMANDS = {"model": bench_model, "loop": bench_loop}

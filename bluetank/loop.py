@@ -42,6 +42,8 @@ class LoopSetup:
     hold_after: int = 0                # if set, end the run this many cycles after the trigger rises
     trigger: str = "v(lock)"
     stop: float = 200e-9
+    reset_high: tuple = ()             # logic outputs that reset to one, held there through the operating point
+    tank_start: float = 0.05           # initial imbalance of each tank node, volts
     behaviour: dict = field(default_factory=dict)
 
     @property
@@ -104,6 +106,32 @@ def _logic(setup, image):
         ".model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
     ]
+    if setup.reset_high:
+        lines = _reset_levels(lines, outputs, setup.reset_high)
+    return lines
+
+
+def _reset_levels(lines, outputs, high):
+    """The logic's outputs through OR gates with a reset pulse, so the operating point sees their reset levels.
+
+    d_cosim holds every output at zero until its first time step, so the operating point otherwise
+    sees band 3G and every code at zero, and all the lines that reset to one step within 50 ps at
+    the start of the transient.
+    """
+    unknown = sorted(set(high) - set(outputs))
+    if unknown:
+        raise ValueError(f"no logic outputs named {', '.join(unknown)}")
+    logic = next(index for index, line in enumerate(lines) if line.startswith("alogic "))
+    lines[logic] = lines[logic].replace(
+        f"[{' '.join(name + '_d' for name in outputs)}]", f"[{' '.join(name + '_l' for name in outputs)}]")
+    lines += ["* Hold the lines that reset to one there until the logic has stepped once",
+              "vresetpulse resetpulse 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
+              "aresetpulse [resetpulse] [reset_d] threshold",
+              "aresetlow resetlow_d low_reset",
+              ".model low_reset d_pulldown",
+              ".model reset_or d_or rise_delay=1e-12 fall_delay=1e-12"]
+    lines += [f"areset{name} [{name}_l {'reset_d' if name in high else 'resetlow_d'}] {name}_d reset_or"
+              for name in outputs]
     return lines
 
 
@@ -232,7 +260,7 @@ def analog(setup):
             f"xpll vcc vdd 0 ref vdd vdd band sel16 div_rst_n {coarse} {fine} ip in qp qn early fb {states} pll_analog",
             "* Start the tank off balance, and unbalance the divider's master latch,",
             "* which a symmetric netlist leaves at its balance point",
-            ".ic v(xpll.p)={vcc+0.05} v(xpll.n)={vcc-0.05}",
+            f".ic v(xpll.p)={{vcc+{setup.tank_start:g}}} v(xpll.n)={{vcc-{setup.tank_start:g}}}",
             ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
             "aearly [early] [early_d] threshold",
         ]

@@ -11,7 +11,7 @@ import numpy as np
 
 from bluetank import bbpd, corner, dco, spice
 from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate
-from bluetank.loop_tt import REFERENCE_JITTER, SEED, first_cycle, model_parameters, model_run, reference_shift
+from bluetank.loop_tt import REFERENCE_JITTER, SEED, model_parameters, model_run
 from bluetank.loopmeasure import agreement_pct, count_check, sign_check, step_response
 from bluetank.measure import crossings
 
@@ -27,6 +27,17 @@ CALIBRATION_CYCLES = 9
 SIGN_OFFSET = 20e-12
 SIGN_STEP_CYCLE = 5
 
+# Logic outputs that reset to one (band and sel16 in 4G, coarse 64, fine 32), which the operating
+# point must see at that level
+RESET_HIGH = ("band", "sel16", "c6") + tuple(f"f{k}" for k in range(32))
+START_LINES = ["v(band)", "v(sel16)"] + [f"v(c{k})" for k in range(7)] + ["fine_code"]
+START_SETTLED = 0.6e-9
+
+# Kick the tank as the oscillator's own bench does. The loop deck's 50 mV a side drove about 25 mA
+# through the coil at the operating point, and at ss that operating point found no solution without
+# a singular matrix.
+TANK_START = 0.02
+
 # The divider model starts to count this long after the reference edge that releases it, from the
 # bridges, the release ramp and the edge's own shaping (found at tt in 4G).
 RELEASE_DELAY = 43e-12
@@ -34,6 +45,35 @@ RELEASE_DELAY = 43e-12
 
 def log(message):
     print(f"loop: {message}", flush=True)
+
+
+class CpuClock:
+    """CPU seconds of this bench's child processes since the last reading."""
+
+    def __init__(self):
+        self.mark = spice.child_cpu()
+
+    def lap(self):
+        now = spice.child_cpu()
+        spent, self.mark = now - self.mark, now
+        return spent
+
+
+def start_steps(waves, names, vdd, settled=START_SETTLED):
+    """Logic lines whose level at the start differs from their level once the logic has stepped."""
+    time = waves.get("time")
+    if time is None or len(time) < 2 or time[0] > 0 or time[-1] < settled:
+        raise spice.SimulationError(f"the run does not cover the first {settled * 1e9:.1f} ns")
+    stepped = []
+    for name in names:
+        if name not in waves:
+            raise spice.SimulationError(f"the run did not save {name}")
+        level = np.interp([0.0, settled], time, waves[name])
+        if not np.all(np.isfinite(level)):
+            raise spice.SimulationError(f"{name} is not a number at the start")
+        if abs(level[1] - level[0]) > vdd / 2:
+            stepped.append(name)
+    return stepped
 
 
 def preset_codes(setup, fitted):
@@ -73,59 +113,76 @@ def settling(base, fitted, workdir, vdd):
     return setup, figures, {"settled": settled, "settling_lock_cycle": verdict["flag_cycle"],
                             "settling_held_cycles": verdict["flag_cycles"],
                             "settling_start_ps": phase["start_error"] * 1e12,
-                            "settling_mean_error_ps": phase["mean_error"] * 1e12}
+                            "settling_mean_error_ps": phase["mean_error"] * 1e12,
+                            "settling_cpu_s": cpu["cpu_s"]}
 
 
-def release_cycle(waves, vdd):
-    """Index of the reference edge that released the divider."""
+def start_error(waves, vdd):
+    """The reference edge that pairs with the first feedback edge after the divider's release, and their error."""
     time = waves["time"]
     reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
     release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
-    if not len(release) or not np.any(reference < release[0]):
-        raise spice.SimulationError("the calibration run shows no reference edge ahead of the divider's release")
-    return int(np.flatnonzero(reference < release[0])[-1])
+    if not len(release) or not len(reference):
+        raise spice.SimulationError("the calibration run shows no divider release or no reference edge")
+    feedback = feedback[feedback > release[0]]
+    if not len(feedback):
+        raise spice.SimulationError("the calibration run shows no feedback edge after the divider's release")
+    first = int(np.argmin(np.abs(reference - feedback[0])))
+    error = float(feedback[0] - reference[first])
+    if abs(error) > REFERENCE_PERIOD / 2:
+        raise spice.SimulationError(f"the first feedback edge lies {error * 1e9:.2f} ns from every reference edge")
+    return first, error
 
 
-def transistor_runs(base, fitted, workdir, vdd):
+def transistor_runs(base, fitted, workdir, vdd, figures):
     """Ten reference cycles on transistors from the fitted codes, with a start and a step of small phase error."""
     workdir = Path(workdir)
     calibration = replace(base, stop=base.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
     log(f"transistor calibration: {CALIBRATION_CYCLES} cycles")
-    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=["v(xpll.div2)"])
+    waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=START_LINES)
     log(f"transistor calibration: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
-    shift, reached = reference_shift(waves, vdd, base.ndiv // 2, SIGN_OFFSET, tolerance=math.inf)
-    first = first_cycle(waves, vdd)
-    released = release_cycle(waves, vdd)
+    figures["calibration_cpu_s"] = cpu["cpu_s"]
 
-    # Move the reference from the releasing edge on, not from the start, so the run repeats the
-    # calibration's steps and oscillator phase up to the release. A shifted start moved the step
-    # pattern and with it the free-running tank's phase by up to 28 ps at the first feedback edge.
-    # Step it at the first cycle onto the aimed start, because a shift that keeps the release clear
-    # of the divider clock may not reach it, and again by twice the start halfway through, so the
-    # error changes sign.
-    steps = ((released, shift), (first, reached - SIGN_OFFSET), (first + SIGN_STEP_CYCLE, 2 * SIGN_OFFSET))
-    run = replace(base, stop=base.reference_delay + shift + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
+    # Check that the operating point saw the logic's reset levels
+    stepped = start_steps(waves, START_LINES, vdd)
+    if stepped:
+        raise spice.SimulationError("the logic stepped " + ", ".join(stepped) + " at the start of the transient")
+    first, natural = start_error(waves, vdd)
+
+    # Step the reference only at the first feedback edge onto the aimed start, and again by twice
+    # the start halfway through, so the error changes sign. Up to that edge the run repeats the
+    # calibration exactly. A shift at the releasing edge, chosen to keep the release clear of the
+    # divider clock, started the run at ss in 4G one divider-clock period (506 ps) off its aim.
+    steps = ((first, natural - SIGN_OFFSET), (first + SIGN_STEP_CYCLE, 2 * SIGN_OFFSET))
+    late = max(natural - SIGN_OFFSET, 0.0)
+    run = replace(base, stop=base.reference_delay + late + (first + 0.6 + TRANSISTOR_CYCLES) * REFERENCE_PERIOD,
                   reference_steps=steps)
-    log(f"transistor run: shift reaches {reached * 1e12:+.1f} ps, start aimed at {SIGN_OFFSET * 1e12:+.1f} ps, "
+    log(f"transistor run: calibration starts at {natural * 1e12:+.1f} ps in cycle {first}, "
+        f"start aimed at {SIGN_OFFSET * 1e12:+.1f} ps, "
         f"reference step of {2 * SIGN_OFFSET * 1e12:+.1f} ps at cycle {SIGN_STEP_CYCLE}")
     waves, cpu = simulate(run, workdir / "main", extra_saved=["v(xpll.p)", "v(xpll.n)", "fine_code"])
-    figures = analyse(waves, run, vdd, LOCK_BAND, TRANSISTOR_CYCLES)
-    start = figures["release_index"]
-    if start < 0 or figures["errors"].size < start + TRANSISTOR_CYCLES:
+    log(f"transistor run: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
+    figures["transistor_cpu_s"] = cpu["cpu_s"]
+    found = analyse(waves, run, vdd, LOCK_BAND, TRANSISTOR_CYCLES)
+    start = found["release_index"]
+    if start < 0 or found["errors"].size < start + TRANSISTOR_CYCLES:
         raise spice.SimulationError("the transistor run has fewer than ten cycles after the divider's release")
     window = slice(start, start + TRANSISTOR_CYCLES)
-    errors = figures["errors"][window]
-    codes = figures["fine_codes"][window]
+    errors = found["errors"][window]
+    codes = found["fine_codes"][window]
+    figures["transistor_start_ps"] = errors[0] * 1e12
     log("transistor run: errors " + " ".join(f"{value * 1e12:+.1f}" for value in errors) + " ps")
     log("transistor run: fine codes " + " ".join(f"{value:.0f}" for value in codes))
 
     # Count the tank's cycles in every feedback period and the feedback edges against the reference
     time = waves["time"]
     tank = crossings(time, waves["v(p)"] - waves["v(n)"], 0.0, "rise")
-    count = count_check(figures["reference_edges"][window], crossings(time, waves["v(fb)"], vdd / 2, "rise"),
+    count = count_check(found["reference_edges"][window], crossings(time, waves["v(fb)"], vdd / 2, "rise"),
                         tank, base.ndiv)
     log(f"transistor run: tank cycles in each feedback period {count['tank_counts']}, "
         f"{count['feedback_edges']} feedback edges on {count['reference_edges']} reference edges")
+    figures["count_ok"] = count["ok"]
 
     # Judge the correction before and after the step
     halves = [sign_check(errors[:SIGN_STEP_CYCLE], codes[:SIGN_STEP_CYCLE], fitted["fine_gain_hz"]),
@@ -133,8 +190,8 @@ def transistor_runs(base, fitted, workdir, vdd):
     for label, half in zip(("start", "step"), halves):
         log(f"transistor run: {label} at {half['start_error'] * 1e12:+.1f} ps, fine code moved "
             f"{half['fine_motion']:+.0f}, error ended at {half['end_error'] * 1e12:+.1f} ps")
-    return {"count_ok": count["ok"], "sign_ok": int(all(half["ok"] for half in halves)),
-            "transistor_start_ps": errors[0] * 1e12, "transistor_cpu_s": cpu["cpu_s"]}
+    figures["sign_ok"] = int(all(half["ok"] for half in halves))
+    return figures
 
 
 def model_error(setup, figures, fitted, detector):
@@ -156,6 +213,7 @@ def bench(corner_name, ndiv, workdir, figures=None):
     vdd = float(spice.corner(corner_name)["vdd"])
     workdir = Path(workdir)
     log(f"loop bench at {corner_name}, ndiv {ndiv}, in {workdir}")
+    clock = CpuClock()
     freeze_netlist(workdir, corner_name)
 
     # Fit the oscillator at this corner and mode, and correct the preset at the nearest whole code
@@ -166,19 +224,25 @@ def bench(corner_name, ndiv, workdir, figures=None):
     departure = (measured - fitted["frequency_hz"] - nearest * fitted["fine_gain_hz"]) / fitted["fine_gain_hz"]
     fitted = dict(fitted, needed=nearest + (dco.TARGET[band] - measured) / fitted["fine_gain_hz"],
                   frequency_hz=measured - nearest * fitted["fine_gain_hz"])
-    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}")
+    figures["fit_cpu_s"] = clock.lap()
+    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, preset {fitted['needed']:.3f}, "
+        f"{figures['fit_cpu_s']:.0f} s")
     base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=0, lock_window=0,
-                                  reference_jitter=REFERENCE_JITTER, seed=SEED), fitted)
+                                  reference_jitter=REFERENCE_JITTER, seed=SEED, reset_high=RESET_HIGH,
+                                  tank_start=TANK_START), fitted)
     figures.update({"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
                     "fine_gain_khz": fitted["fine_gain_hz"] / 1e3})
 
     # Settle on the behavioural oscillator and compare the model with it, then run the transistors
     setup, settled_figures, found = settling(base, fitted, workdir, vdd)
     figures.update(found)
+    clock.lap()
     detector = bbpd.detector_parameters(corner_name, workdir / "bbpd")
-    log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
+    figures["detector_cpu_s"] = clock.lap()
+    log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps, "
+        f"{figures['detector_cpu_s']:.0f} s")
     figures["model_error_pct"] = model_error(setup, settled_figures, fitted, detector)
-    figures.update(transistor_runs(base, fitted, workdir / "transistor", vdd))
+    transistor_runs(base, fitted, workdir / "transistor", vdd, figures)
     return figures
 
 

@@ -5,10 +5,11 @@ import sys
 
 import pytest
 
+from bluetank import loop
 from bluetank.loop import LoopSetup
 import numpy as np
 
-from bluetank.loop_bench import behaviour, main, preset_codes, release_cycle
+from bluetank.loop_bench import RESET_HIGH, behaviour, main, preset_codes, start_error, start_steps
 from bluetank.spice import SimulationError
 
 FITTED = {"coarse": 71, "frequency_hz": 3.9832e9, "fine_gain_hz": 572.5e3, "coarse_step_hz": 6.8e6,
@@ -46,23 +47,101 @@ def test_command_line_refuses_an_unknown_corner():
     assert "Traceback" not in result.stderr and "nokit" in result.stderr
 
 
-def square_waves(release):
-    time = np.linspace(0, 5e-9, 5001)
-    reference = np.where((time % 1e-9) >= 0.5e-9, 0.0, 1.2)
-    reference[time < 0.9e-9] = 0.0
-    return {"time": time, "v(ref)": reference, "v(div_rst_n)": np.where(time > release, 1.2, 0.0)}
+def edge_waves(release, feedback):
+    time = np.linspace(0, 40e-9, 40001)
+    reference = np.where((time - 2e-9) % 8e-9 < 4e-9, 1.2, 0.0)
+    reference[time < 2e-9] = 0.0
+    waves = {"time": time, "v(ref)": reference, "v(div_rst_n)": np.where(time > release, 1.2, 0.0)}
+    waves["v(fb)"] = np.where((time > feedback) & (time < feedback + 2e-9), 1.2, 0.0)
+    return waves
 
 
-@pytest.mark.parametrize("release, edge", [(2.3e-9, 1), (3.3e-9, 2)])
-def test_release_cycle_names_the_edge_ahead_of_the_release(release, edge):
-    print(f"release at {release * 1e9:.1f} ns")
-    assert release_cycle(square_waves(release), 1.2) == edge
+@pytest.mark.parametrize("feedback, first, error", [(26.25e-9, 3, 0.25e-9), (25.6e-9, 3, -0.4e-9),
+                                                    (33.9e-9, 4, -0.1e-9)])
+def test_start_error_pairs_the_first_feedback_edge_with_its_reference_edge(feedback, first, error):
+    print(f"feedback edge at {feedback * 1e9:.2f} ns")
+    found = start_error(edge_waves(19e-9, feedback), 1.2)
+    assert found[0] == first
+    assert found[1] == pytest.approx(error, abs=2e-12)
 
 
-def test_release_cycle_fails_without_a_release():
-    waves = square_waves(9e-9)
+def test_start_error_skips_feedback_edges_ahead_of_the_release():
+    waves = edge_waves(19e-9, 26.25e-9)
+    waves["v(fb)"] = waves["v(fb)"] + np.where((waves["time"] > 10e-9) & (waves["time"] < 12e-9), 1.2, 0.0)
+    assert start_error(waves, 1.2)[0] == 3
+
+
+@pytest.mark.parametrize("garble", ["no release", "no feedback", "feedback far from the reference", "no reference"])
+def test_start_error_fails_on_garbled_runs(garble):
+    print(f"garbled run: {garble}")
+    waves = edge_waves(19e-9, 26.25e-9)
+    if garble == "no release":
+        waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
+    elif garble == "no feedback":
+        waves = edge_waves(19e-9, 60e-9)
+    elif garble == "feedback far from the reference":
+        waves["v(ref)"] = np.where(waves["time"] < 2.5e-9, 1.2, 0.0) * (waves["time"] > 2e-9)
+    else:
+        waves["v(ref)"] = np.zeros_like(waves["time"])
     with pytest.raises(SimulationError):
-        release_cycle(waves, 1.2)
-    waves = square_waves(0.5e-9)
+        start_error(waves, 1.2)
+
+
+def start_waves(steps):
+    time = np.linspace(0, 2e-9, 401)
+    waves = {"time": time, "v(band)": np.full(time.size, 1.2), "v(c0)": np.zeros(time.size),
+             "fine_code": np.full(time.size, 32 * 1.2)}
+    for name, (before, after) in steps.items():
+        waves[name] = np.where(time < 50e-12, before, after)
+    return waves
+
+
+@pytest.mark.parametrize("steps, stepped", [
+    ({}, []),
+    ({"v(band)": (0.0, 1.2)}, ["v(band)"]),
+    ({"v(band)": (1.2, 0.0)}, ["v(band)"]),
+    ({"v(c0)": (1.2, 0.0), "v(band)": (0.0, 1.2)}, ["v(band)", "v(c0)"]),
+    ({"fine_code": (0.0, 32 * 1.2)}, ["fine_code"]),
+    ({"fine_code": (32 * 1.2, 31 * 1.2)}, ["fine_code"]),
+    ({"v(band)": (0.55, 0.65)}, []),
+])
+def test_start_steps_names_every_line_that_moved(steps, stepped):
+    print(f"steps {steps}")
+    assert start_steps(start_waves(steps), ["v(band)", "v(c0)", "fine_code"], 1.2) == stepped
+
+
+def test_start_steps_keeps_the_order_of_the_names():
+    waves = start_waves({"v(c0)": (1.2, 0.0), "v(band)": (0.0, 1.2)})
+    assert start_steps(waves, ["v(c0)", "v(band)"], 1.2) == ["v(c0)", "v(band)"]
+
+
+@pytest.mark.parametrize("garble", ["no time", "short", "late start", "missing line", "not a number"])
+def test_start_steps_fails_on_garbled_runs(garble):
+    print(f"garbled run: {garble}")
+    waves = start_waves({})
+    if garble == "no time":
+        del waves["time"]
+    elif garble == "short":
+        waves = {name: value[:20] for name, value in waves.items()}
+    elif garble == "late start":
+        waves["time"] = waves["time"] + 1e-9
+    elif garble == "missing line":
+        del waves["v(c0)"]
+    else:
+        waves["v(band)"][0] = np.nan
     with pytest.raises(SimulationError):
-        release_cycle(waves, 1.2)
+        start_steps(waves, ["v(band)", "v(c0)", "fine_code"], 1.2)
+
+
+def test_deck_holds_the_reset_levels_through_the_operating_point():
+    paths = ("/run/loop.vvp", "/run/h.spice", "/run/n.spice")
+    text = loop.deck(LoopSetup(reset_high=RESET_HIGH, tank_start=0.02), *paths)
+    print("deck with reset levels written")
+    assert "aresetband [band_l reset_d] band_d reset_or" in text
+    assert "aresetf31 [f31_l reset_d] f31_d reset_or" in text
+    assert "aresetf32 [f32_l resetlow_d] f32_d reset_or" in text
+    assert ".ic v(xpll.p)={vcc+0.02} v(xpll.n)={vcc-0.02}" in text
+    plain = loop.deck(LoopSetup(), *paths)
+    assert "reset_or" not in plain and "{vcc+0.05}" in plain
+    with pytest.raises(ValueError):
+        loop.deck(LoopSetup(reset_high=("bands",)), *paths)

@@ -2,11 +2,66 @@
 
 The corner loop bench judges the loop at one corner and mode in three parts. The detector and the logic run on transistors and the oscillator and dividers on behavioural models fitted at the corner, from a start about 40 ps late, until the lock flag has held for 32 cycles (settling). The model runs from the same start on the same reference edges and is compared on the phase step (model agreement). Then the whole loop runs on transistors for ten reference cycles from the fitted codes, started 20 ps late and stepped to about 20 ps early after five cycles, and the bench checks that the oscillator made ndiv cycles in every reference cycle (transistor count) and that the fine code moved against the error in both halves (transistor sign).
 
-You run one corner and mode with `python3 -m bluetank.loop_bench --corner tt --ndiv 24`, or every one with `make loop-corners`. The bench runs outside CI because one corner and mode takes 16 to 19 CPU minutes.
+You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, calibration_cpu_s, transistor_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. It runs outside CI because one corner and mode takes about 30 CPU minutes in 4G and more than 50 in 3G.
+
+## Transistor runs
+
+Each transistor run starts warm. The bench top writes the presets over seven reference cycles, and the divider is released about 58 ns after the first reference edge. The operating point of these runs sees every logic output at its reset level (4G, coarse 64, fine 32), because the lines that reset to one reach the bridges through an OR gate with a 0.5 ns reset pulse. The tank starts 20 mV a side off balance, as in the oscillator's own bench. The calibration run checks that no code line moves when the logic takes its first step.
+
+The calibration run gives the phase error of the first feedback edge after the release. The main run repeats it exactly up to that edge, where the reference steps onto a start 20 ps late, and five cycles later it steps by 40 ps. The transistor runs use ngspice's trtol of 1, which it sets with XSPICE devices present.
 
 ## Results
 
-Every figure is schematic. The runs used the loop deck of the working tree with `.options method=trap xmu=0.45`, which was not yet committed. Commands are given with their run folder under build/loop_corners.
+Every figure is schematic. The runs were made in the working tree on top of commit efd5435, in the run folders under build/loop_corners_h named in the last column, with the command `python3 -m bluetank.corner loop --corner C --ndiv N --workdir build/loop_corners_h/FOLDER`. The bench changed between runs, so the column State names the bench that made each row.
+
+| State | Bench |
+|---|---|
+| final | reset levels in the operating point, 20 mV tank start, start placed by one reference step at the first feedback edge, trtol 1 |
+| shift | as final, but the reference was also shifted at the releasing edge to keep the release clear of the divider clock |
+| trtol 7 | as shift, with trtol 7 in the transistor runs |
+| trtol 7, step | as final, with trtol 7 in the transistor runs |
+
+| Corner | Mode | State | Settled | Lock cycle | Transistor count | Transistor sign | Model agreement | CPU minutes | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | trtol 7, step | 1 | 208 | 1 | 0 | 5.71% | 30.6 | tt_32 |
+| tt | 3G | not run | | | | | | | |
+| ss | 4G | shift | 1 | 160 | 1 | 0 | 7.75% | 33.1 | ss_32_shift |
+| ss | 4G | final | 1 | 160 | 1 | 1 | 7.75% | 33.4 | ss_32 |
+| ss | 3G | not run | | | | | | | |
+| ff | 4G | final | 1 | 192 | stopped | stopped | 7.8% | not printed | ff_32 |
+| ff | 3G | shift | 1 | 160 | stopped | stopped | 7.04% | not printed | ff_24_trtol1 |
+| ff | 3G | trtol 7 | 1 | 160 | failed | failed | 7.04% | 20.5 | ff_24_trtol7 |
+
+The ff runs at trtol 1 were stopped by hand after their calibration had passed (829 s in 3G, 973 s in 4G), because their main runs would not have finished in the time left, so they printed no figures. Their figures are read from their logs, and the ff 4G model agreement is worked out from the logged crossing (14.30 against 15.27 cycles) and slew (-2.612 against -2.424 ps a cycle). The ff 3G settling and model figures equal those of the trtol 7 run. Rows marked not run were not run with this bench.
+
+## Failures
+
+At ss in 4G with the reference shifted at the releasing edge, the transistor run started at +526.1 ps where +20 ps was aimed, and the fine code therefore moved the same way in both halves (sign 0). The miss is one divider-clock period (500 ps at 4 GHz), so the shifted release was counted from a different clock edge than the calibration predicted. The final bench places the start by a single reference step at the first feedback edge, so the run and its calibration share every step up to that edge. With it the same corner started at +19.9 ps, the fine code moved +5 and then -4, and the error ended at -2.1 ps.
+
+At tt in 4G (trtol 7, step) the run started at +20.1 ps as aimed and the oscillator made 32 cycles in every feedback period. The fine code rose by 4 in the first half, but the error still grew by 4 to 8 ps a cycle, to +47.1 ps. The 40 ps step then left it at +10.5 ps, still late, and the fine code did not move in the second half (sign 0). The oscillator ran about 5 ps a cycle (0.06%, about 4 fine units) slower than its fitted preset, and the first fine code read after the start was 34 against a preset of 36.5. The step of twice the start reaches an early error only if the first half ends near its start, so the sign check needs a preset within about a fine unit, or a second step that is sized from the error at the end of the first half.
+
+At ff in 3G with trtol 7 the main run stopped at 62.38 ns on "timestep too small" at the fine bank's coupling capacitor (xdco.xfine.xccn), just after the presets reached the tank. Its calibration at trtol 7 had run through the same instant. The transistor runs keep trtol at 1.
+
+The causes and fixes of the earlier failures (the ff 3G stop at 51.6 ps and the collapse of the tank at ss in 4G) are in doc/failures/loop.md, under the warm start's operating point.
+
+## CPU time
+
+Times are CPU seconds of one ngspice thread, read from the runs above while other simulations shared the machine.
+
+| Part | ss 4G (final) | ss 4G (shift) | tt 4G (trtol 7, step) | ff 3G (shift) |
+|---|---|---|---|---|
+| Oscillator fit | 126 | 137 | 126 | 132 |
+| Settling run | 228 | 217 | 247 | 231 |
+| Detector bisection | 218 | 222 | 216 | 219 |
+| Transistor calibration | 450 | 442 | 459 | 829 |
+| Transistor main run | 1005 | 980 | 806 | not finished |
+| Whole bench | 2003 | 1985 | 1838 | |
+
+The fixed parts (oscillator fit, settling run and detector bisection) take 9 to 10 CPU minutes at every corner and mode, which is already more than the target of about 8 CPU minutes. The two transistor runs add about 24 minutes in 4G and more than 40 in 3G, so the target is not met. trtol 7 shortened the 3G calibration from 829 s to 369 s, but in 4G it was no faster (30.7 ms a step against 24.7 ms at trtol 1), and it stopped the ff 3G main run. The 58 ns of warm start in each transistor run remains. Removing one of them needs a single transistor run that ngspice pauses before the first feedback edge, with the reference altered for the rest of the run, and that was not tried.
+
+## Earlier runs
+
+These runs used the loop deck of earlier commits, whose operating point saw every logic output at zero. Their commands ran in build/loop_corners.
 
 | Corner | Mode | Settled | Lock cycle | Transistor count | Transistor sign | Model agreement | CPU minutes | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -17,15 +72,3 @@ Every figure is schematic. The runs used the loop deck of the working tree with 
 | ss | 4G | 1 | 208 | failed | failed | not reached | not printed | a0501df, `python3 -m bluetank.corner loop --corner ss --ndiv 32` (ss_32) |
 | ff | 4G | not run | | | | | | |
 | ss | 3G | not run | | | | | | |
-
-The tt 4G run was started at ab4b64b. The tt 3G run at 227d30b started its transistor run at -8.0 ps where +20.3 ps was aimed, so the fine code had no reason to move in the first half (doc/failures/loop.md). At a0501df the shift is a reference step at the releasing edge, and the same corner started at +20.9 ps and moved the fine code +4 and then -4.
-
-## Failures
-
-At ff in 3G the calibration run stopped at 51.6 ps on "timestep too small" in the core's HBT (xdco.xcore.xq1), in the first steps of the warm start, so xmu does not reach it. The model comparison, which now runs ahead of the transistor runs, gave 4.80% (crossing after 15.86 cycles against 16.66, slew -2.295 against -2.277 ps a cycle).
-
-At ss in 4G the divider does not divide on the reset codes in the loop deck, because the warm start collapses the tank and its swing regrows to only 0.2 V. It starts about 10 ns after the release, when the preset codes reach the tank, so the calibration finds no clock edges ahead of the first feedback edge. The run listed used a 40 ns later start, which did not help and was dropped. The corner loop command prints no figure after a failure, so its settling figures are read from its log.
-
-## CPU time
-
-At tt the oscillator fit and the detector's bisection take about 3 CPU minutes, the settling run 1.5, the nine-cycle calibration 4.4 and the transistor run 8 to 9.5. The calibration was cut from ten cycles to nine. Fitting the bench into 5 CPU minutes needs the transistor run's 62 ns of warm start before the release to go, which the logic's register writes set.

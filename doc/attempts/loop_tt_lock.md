@@ -15,3 +15,38 @@ is quiet, where the loop deck's oscillator moves by about 0.1 fine unit rms from
 code toggles (the numerical floor in doc/bring-up.md), which the model does not carry. A run allowed
 112 cycles after the release would reach the end of the first tracking window, at about 60 CPU minutes
 in all, against the 45 that CI's time allows. The row stays open.
+
+## What held the hand-on back
+
+The run of attempt 3 was repeated outside CI at efd5435 with the fine code saved (the same deck and
+seed, so the same run: first edge +0.5 ps, narrowing handed on at cycle 95, no flag by cycle 111; 5025
+CPU seconds for the main run on this machine). Read cycle by cycle, it shows:
+
+| window after the release (cycles) | early decisions of 16 | mean fine code |
+|---|---|---|
+| 16 to 31 | 12 | 30.38 |
+| 32 to 47 | 9 | 30.50 |
+| 48 to 63 | 10 | 30.44 |
+| 64 to 79 | 10 | 30.44 |
+| 80 to 95 | 10 | 30.38 |
+
+The preset was 30.497. Held-code runs of the loop deck at coarse 72 put the target at 30.485 (fine 30
+and 31 held, 8 to 16 ns) and at 30.449 (the same codes toggling), so the fit was within 0.05 unit. The
+decisions still leaned early by about four a window for 80 cycles, and the integrator moved down by about a
+sixty-fourth of a unit every window without the lean shrinking. The loop was following a slow rise of the
+oscillator's frequency of about 0.07 kHz/ns rather than removing a fixed error. The held-code deck shows a
+settling of 14 kHz within 20 ns of its start (4 ns windows at 6 to 26 ns: −302, −294, −290, −288 and
+−287.5 kHz from 4 GHz) with a tail of the same 0.07 kHz/ns at 22 to 26 ns. Its cause (bank bias through
+the long rhigh resistors, the bias block's filter or the HBTs' self-heating) is not found yet. The model's
+oscillator does not drift, so it gave the flag at cycle 47.
+
+The model also showed that a 16-cycle gear window hands on too early under the reference's 0.64 ps of edge
+jitter: with the preset 0.1 to 0.2 unit off, narrowing handed on after one window in several of 16 seeds,
+and tracking then slewed for 200 cycles without the flag (model.simulate with this run's fitted oscillator
+and its detector, offset −0.776 ps, from −3 ps in narrowing, reference jitter seeds 1 to 16). With 32-cycle
+gear windows, the register default, every seed gave the flag within 111 cycles for a preset within 0.05
+unit, and 14 of 16 at cycle 47 for the exact preset.
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 4 | as attempt 3, with 32-cycle gear windows and a 16-cycle lock window | recorded below once run | CI check on commit b4683c7 |

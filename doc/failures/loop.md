@@ -29,10 +29,24 @@ A first held-code deck swapped two fine units with an XSPICE toggle flip-flop. I
 The whole-loop runs end a fixed count of cycles after the lock flag rises, through ngspice's `stop when` and `resume`. When the stop fires on the bridged lock line, ngspice 45 reports "Too many iterations without convergence" and "tran simulation interrupted", and then resumes cleanly to the closing stop. The loop's runner accepts that report only directly after a met stop condition and when the run later meets its closing time condition. Any other analysis fault still fails the run.
 
 ## Transients stop with "timestep too small"
-Two whole-transistor runs with trtol held at 7 stopped on a time step that ngspice could not converge. The loop_tt run at tt in 4G stopped at 622 ns (cycle 70 after the release, settled in settling gear) at the fine bank's coupling capacitor (xdco.xfine.xccp). The ten-cycle calibration of the loop bench at tt in 3G stopped at 62.3 ns in the core's HBT (xdco.xcore.xq1), 4.3 ns after the logic switched the band from its reset value (4G) to 3G in the warm start. The 3G failure repeats at the same instant with `.options itl4=100`. The same deck with ngspice's trtol of 1 ran past 75 ns, so the loop decks keep trtol at 1. At ss in 4G the ten-cycle run did not fail, but its quadrature divider gave only 14 clock edges in the first 82 ns, so the start phase could not be calibrated. That case is not mended yet.
+Two whole-transistor runs with trtol held at 7 stopped on a time step that ngspice could not converge. The loop_tt run at tt in 4G stopped at 622 ns (cycle 70 after the release, settled in settling gear) at the fine bank's coupling capacitor (xdco.xfine.xccp). The ten-cycle calibration of the loop bench at tt in 3G stopped at 62.3 ns in the core's HBT (xdco.xcore.xq1), 4.3 ns after the logic switched the band from its reset value (4G) to 3G in the warm start. The 3G failure repeats at the same instant with `.options itl4=100`. The same deck with ngspice's trtol of 1 ran past 75 ns, so the loop decks keep trtol at 1. At ss in 4G the ten-cycle run did not fail, but its quadrature divider gave only 14 clock edges in the first 82 ns, so the start phase could not be calibrated (see the next two sections).
 
 ## Loop bench at ss could not calibrate its start
-The ten-cycle calibration of the corner loop bench at ss in 4G ended on "the calibration run has too few divider-clock edges". In the transistor loop deck the tank collapses in the first 5 ns of the warm start (from 0.5 V to 3 mV differential at ss in 4G) and regrows to only 0.2 V by 30 ns, and the quadrature divider's latches lose their state with it. At ss that clock is too small to move the divider off its balance point. A probe run of the deck gave no div2 edge from 2.1 ns to 36 ns, and an 8 fC kick of the master latch at 24 ns had decayed within 1 ns. In the failed run the divider began to divide at 76 ns, 14 ns after the release at 62 ns, so the calibration found fewer than 16 clock edges ahead of the first feedback edge. A bench run with the reference started 40 ns later showed no div2 edge up to 114 ns, 12 ns past the later release, so the divider waits for the preset codes, which reach the tank only at the release, and not for time. That late start was therefore dropped again. The failure is not mended. It needs a warm start in the loop deck that keeps the tank's swing, or presets that reach the tank before the release. The bench now compares the model with the settling run before its transistor runs, so a transistor failure no longer hides the model agreement.
+The ten-cycle calibration of the corner loop bench at ss in 4G ended on "the calibration run has too few divider-clock edges". In the transistor loop deck the tank collapses in the first 5 ns of the warm start (from 0.5 V to 3 mV differential at ss in 4G) and regrows to only 0.2 V by 30 ns, and the quadrature divider's latches lose their state with it. At ss that clock is too small to move the divider off its balance point. A probe run of the deck gave no div2 edge from 2.1 ns to 36 ns, and an 8 fC kick of the master latch at 24 ns had decayed within 1 ns. In the failed run the divider began to divide at 76 ns, 14 ns after the release at 62 ns, so the calibration found fewer than 16 clock edges ahead of the first feedback edge. A bench run with the reference started 40 ns later showed no div2 edge up to 114 ns, 12 ns past the later release, so the divider waits for the preset codes, which reach the tank only at the release, and not for time. That late start was therefore dropped again. The bench now compares the model with the settling run before its transistor runs, so a transistor failure no longer hides the model agreement. The cause of the collapse was the warm start's operating point (next section), and with that mended the tank keeps its swing.
+
+## Warm start began from an operating point with every code at zero
+d_cosim holds each of its outputs at zero until its first time step, so the operating point of the loop deck saw the band and sel16 in 3G, coarse 0 and fine 0. The logic's reset values (4G, coarse 64, fine 32) then reached 35 lines together within the first 51 ps of the transient, on top of the tank's start kick. The banks and the band switch were pulled through a full code change at once, and the tank went from that step into a collapse. At ff in 3G the calibration run stopped on "timestep too small" in the core's HBT (xdco.xcore.xq1) at 51.6 ps, which is the end of that 50 ps ramp. At ss in 4G the tank collapsed to a few millivolts and the divider stayed at its balance point until the presets arrived. A probe of the deck at ss in 4G with the reset levels in the operating point kept 0.71 V of differential swing from the first nanosecond to 40 ns, with div2 toggling throughout. The ff stop could not be repeated on the present blocks with other preset codes, so its cause is taken from its timing.
+
+The corner loop bench now passes the lines that reset to one through an OR gate with a digital reset pulse that stays high for 0.5 ns, so the operating point sees every logic output at its reset level and nothing moves when the logic takes its first step. The calibration run checks that band, sel16, the coarse lines and the fine code are at the same level at 0 and at 0.6 ns, and fails if not. With the reset levels in place, the tank's start of 50 mV a side found the operating point at ss only through a singular matrix at the core's base bias (xdco.xcore.vbb), because it drove about 25 mA through the coil. The bench therefore starts the tank at 20 mV a side, as the oscillator's own bench does. Both changes are options of the loop deck, so the whole-loop deck is unchanged.
 
 ## Loop bench started the 3G sign check on the wrong side
 With trtol at 1 and xmu at 0.45 the transistor runs at tt in 3G no longer stop on a time step, and the oscillator made 24 cycles in every feedback period. The sign check still failed, because the run started at -8.0 ps where the calibration aimed at +20.3 ps, and the fine code then had no reason to move. The calibration and the run differed by 28 ps at the first feedback edge. The reference shift was applied from the first edge, which moved every breakpoint of the run and with it the step pattern and the phase of the free-running tank. The shift is now a reference step at the edge that releases the divider, so the run repeats the calibration's steps up to the release.
+
+## Shifted release missed the sign check's start by one clock period
+At ss in 4G the corner loop bench shifted the reference at the releasing edge, by a shift chosen to keep the release clear of the divider clock, and stepped it again at the first feedback edge by the error that the calibration predicted. The run started at +526.1 ps where +20 ps was aimed, one divider-clock period (500 ps) off, so the shifted release was counted from another clock edge than the prediction assumed, and the sign check failed. The bench now leaves the release where the calibration had it and steps the reference only at the first feedback edge, by the error measured there, so the run repeats the calibration up to that edge. The same corner then started at +19.9 ps and passed.
+
+## trtol 7 stopped the ff 3G transistor run
+With trtol 7 the main transistor run at ff in 3G stopped at 62.38 ns on "timestep too small" at the fine bank's coupling capacitor (xdco.xfine.xccn), just after the presets reached the tank, although its calibration had run through the same instant. The transistor runs of the corner loop bench keep ngspice's trtol of 1.
+
+## Sign check missed at tt in 4G
+At tt in 4G with trtol 7 the transistor run started at +20.1 ps, but the oscillator ran about 5 ps a cycle slower than its fitted preset, so the error grew to +47.1 ps in the first half. The 40 ps step left it at +10.5 ps, still late, and the fine code did not move in the second half. This is not mended. The sign check needs a preset within about a fine unit of the run's oscillator, or a second step sized from the error at the end of the first half. The corner was not rerun at trtol 1.
