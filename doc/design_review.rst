@@ -216,3 +216,24 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - Model scan of start gear, error and preset offset (three seeds). In the CI check's loop_tt at tt the
        hand-on came at cycle 95 and the flag had not risen when the run ended at cycle 111, so the row stays
        open.
+   * - R27
+     - d_cosim holds its outputs at zero until its first time step, so the loop deck's operating point saw
+       band 3G with every code at zero, and 35 code lines stepped to their reset levels within 51 ps. At ss
+       in 4G the tank then collapsed and the divider stood still until the release; at ff in 3G a step
+       failed at 51.6 ps.
+     - major
+     - The loop deck can pass the lines that reset to one through OR gates with a 0.5 ns reset pulse, so the
+       operating point sees the reset levels, and start the tank 20 mV a side off balance. The corner loop
+       bench uses both and checks that no code line moves at the logic's first step. The whole-loop run at
+       tt does not use them yet.
+     - Corner loop bench at ss in 4G (count and sign met) and the ff calibrations (doc/loop_corners.md).
+   * - R28
+     - With the reference's 0.64 ps of edge jitter, a 16-cycle gear window cannot tell a frequency error of
+       0.1 unit from none, so narrowing can hand on after one window and leave tracking to slew for some 200
+       cycles. In the whole-loop run at tt the decisions also leaned early by about four a window for 80
+       cycles while the fit was within 0.05 unit, which the model's quiet oscillator does not show.
+     - major
+     - loop_tt runs 32-cycle gear windows, the register default, and a 16-cycle lock window; the datasheet
+       advises against the 16-cycle gear window. The lean's cause is open.
+     - Model scan over preset offset and 16 reference seeds; the repeat of the whole-loop run with its fine
+       code saved (doc/attempts/loop_tt_lock.md).
