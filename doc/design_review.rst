@@ -235,5 +235,5 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - major
      - loop_tt runs 32-cycle gear windows, the register default, and a 16-cycle lock window; the datasheet
        advises against the 16-cycle gear window. The lean's cause is open.
-     - Model scan over preset offset and 16 reference seeds; the repeat of the whole-loop run with its fine
+     - Model scan over preset offset and 16 reference seeds (python3 -m bluetank.window_scan); the repeat of the whole-loop run with its fine
        code saved (doc/attempts/loop_tt_lock.md).

@@ -1,0 +1,58 @@
+"""Lock cycle of the model against preset offset and gear window"""
+
+import argparse
+import sys
+from dataclasses import replace
+
+import numpy as np
+
+from bluetank import corner, model
+
+# Oscillator and detector of the whole-loop run at tt in 4G (loop_tt fit at coarse 72, fine 29 held,
+# and its detector bisection), typed in so that the scan runs in seconds
+OSCILLATOR = {"coarse": 72, "frequency_hz": 3999146908.5 - 29 * 567910.0, "fine_gain_hz": 567910.0,
+              "coarse_step_hz": 6.849e6}
+DETECTOR = {"offset_s": -0.776e-12, "history_s": 0.0, "window_s": 10e-15}
+REFERENCE_JITTER = 0.45e-12
+OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
+
+
+def scan(dwell, lock_window, start_error, seeds, cycles):
+    """Lock cycle and hand-on cycle to tracking for every preset offset and reference seed."""
+    parameters = corner.parameters_of(32, OSCILLATOR, DETECTOR, {"white": 0.0, "flicker": 0.0})
+    parameters = replace(parameters, dwell=dwell, lock_window=lock_window)
+    table = {}
+    for offset in OFFSETS:
+        results = []
+        for seed in range(1, seeds + 1):
+            # Two draws an edge, as the loop deck's reference driver adds its rising and falling edges
+            generator = np.random.default_rng(seed)
+            reference = generator.normal(0, REFERENCE_JITTER, cycles) + generator.normal(0, REFERENCE_JITTER, cycles)
+            run = model.simulate(parameters, model.Start(2, parameters.needed_code + offset, start_error), cycles,
+                                 reference=reference - reference[0])
+            tracking = np.flatnonzero(run["gear"] == 3)
+            results.append((int(run["lock_cycle"]), int(tracking[0]) if tracking.size else -1))
+        table[offset] = results
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dwell", type=int, default=32, choices=(16, 32, 64))
+    parser.add_argument("--lock-window", type=int, default=16, choices=(16, 32, 64))
+    parser.add_argument("--start-ps", type=float, default=-3.0)
+    parser.add_argument("--seeds", type=int, default=16)
+    parser.add_argument("--cycles", type=int, default=200)
+    args = parser.parse_args(argv)
+    if not 1 <= args.seeds <= 1000 or not 50 <= args.cycles <= 10000:
+        print("window_scan: seeds must be 1 to 1000 and cycles 50 to 10000", file=sys.stderr)
+        return 1
+    print(f"dwell {args.dwell}, lock window {args.lock_window}, start {args.start_ps:+.1f} ps in narrowing; "
+          f"lock cycle/hand-on cycle per seed, -1 for none within {args.cycles}")
+    for offset, results in scan(args.dwell, args.lock_window, args.start_ps * 1e-12, args.seeds, args.cycles).items():
+        print(f"{offset:+.2f} unit: " + " ".join(f"{lock}/{hand_on}" for lock, hand_on in results), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -67,7 +67,7 @@ gear the integrator holds while a run of equal signs is longer than 12, so that 
 wind it up. The lock flag rises at the end of a tracking-gear lock window with at least two sign changes.
 Keep the dwell at 32 cycles or more. With a reference of 0.64 ps edge jitter a 16-cycle window cannot tell
 a frequency error of 0.1 fine unit from none, and the model then shows narrowing handing on early and
-tracking slewing for some 200 cycles before the flag (model scan, design review R28).
+tracking slewing for some 200 cycles before the flag (`python3 -m bluetank.window_scan`, design review R28).
 Lock is lost, and the band search starts again, when the feedback edges less the reference edges counted
 since lock reach ±2, when the fine code sits at 0 or 64 for 256 cycles, or when a recentre has not
 returned to tracking gear in 1024 cycles. Loss of lock never follows from a run of equal signs.

@@ -42,8 +42,9 @@ oscillator does not drift, so it gave the flag at cycle 47.
 
 The model also showed that a 16-cycle gear window hands on too early under the reference's 0.64 ps of edge
 jitter: with the preset 0.1 to 0.2 unit off, narrowing handed on after one window in several of 16 seeds,
-and tracking then slewed for 200 cycles without the flag (model.simulate with this run's fitted oscillator
-and its detector, offset −0.776 ps, from −3 ps in narrowing, reference jitter seeds 1 to 16). With 32-cycle
+and tracking then slewed for 200 cycles without the flag (`python3 -m bluetank.window_scan --dwell 16` and
+`--dwell 32`: the model with this run's fitted oscillator and its detector offset of −0.776 ps, from −3 ps in
+narrowing, reference jitter seeds 1 to 16). With 32-cycle
 gear windows, the register default, every seed gave the flag within 111 cycles for a preset within 0.05
 unit, and 14 of 16 at cycle 47 for the exact preset.
 
