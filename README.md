@@ -85,7 +85,7 @@ A command that is missing one of them stops with a message that names it.
 | command | what it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
-| `make loop-corners` | the corner loop bench at every corner and mode, about 30 CPU minutes each in 4G and more than 50 in 3G |
+| `make loop-corners` | the corner loop bench at every corner and mode, about 30 CPU minutes each in 4G and 44 or more in 3G |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 | `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G against preset offset and gear window, 16 reference seeds, in about a second |
 

@@ -2,7 +2,7 @@
 
 The corner loop bench judges the loop at one corner and mode in three parts. The detector and the logic run on transistors and the oscillator and dividers on behavioural models fitted at the corner, from a start about 40 ps late, until the lock flag has held for 32 cycles (settling). The model runs from the same start on the same reference edges and is compared on the phase step (model agreement). Then the whole loop runs on transistors for ten reference cycles from the fitted codes, started 20 ps late and stepped to about 20 ps early after five cycles, and the bench checks that the oscillator made ndiv cycles in every reference cycle (transistor count) and that the fine code moved against the error in both halves (transistor sign).
 
-You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, calibration_cpu_s, transistor_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. It runs outside CI because one corner and mode takes about 30 CPU minutes in 4G and more than 50 in 3G.
+You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, calibration_cpu_s, transistor_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. It runs outside CI because one corner and mode takes about 30 CPU minutes in 4G and 44 or more in 3G (tt 3G took 43.8).
 
 ## Transistor runs
 
@@ -24,10 +24,10 @@ Every figure is schematic. The runs were made in the working tree on top of comm
 | Corner | Mode | State | Settled | Lock cycle | Transistor count | Transistor sign | Model agreement | CPU minutes | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 4G | trtol 7, step | 1 | 208 | 1 | 0 | 5.71% | 30.6 | tt_32 |
-| tt | 3G | not run | | | | | | | |
+| tt | 3G | final | 1 | 256 | 1 | 1 | 5.69% | 43.8 | tt_24 (commit 8fc7eef, run folder build/loop_corners/tt_24) |
 | ss | 4G | shift | 1 | 160 | 1 | 0 | 7.75% | 33.1 | ss_32_shift |
 | ss | 4G | final | 1 | 160 | 1 | 1 | 7.75% | 33.4 | ss_32 |
-| ss | 3G | not run | | | | | | | |
+| ss | 3G | final | 1 | 176 | failed | failed | 6.95% | 17.2 to the failure | ss_24 (commit 8fc7eef, run folder build/loop_corners/ss_24) |
 | ff | 4G | final | 1 | 192 | stopped | stopped | 7.8% | not printed | ff_32 |
 | ff | 3G | shift | 1 | 160 | stopped | stopped | 7.04% | not printed | ff_24_trtol1 |
 | ff | 3G | trtol 7 | 1 | 160 | failed | failed | 7.04% | 20.5 | ff_24_trtol7 |
@@ -43,6 +43,8 @@ At tt in 4G (trtol 7, step) the run started at +20.1 ps as aimed and the oscilla
 At ff in 3G with trtol 7 the main run stopped at 62.38 ns on "timestep too small" at the fine bank's coupling capacitor (xdco.xfine.xccn), just after the presets reached the tank. Its calibration at trtol 7 had run through the same instant. The transistor runs keep trtol at 1.
 
 The causes and fixes of the earlier failures (the ff 3G stop at 51.6 ps and the collapse of the tank at ss in 4G) are in doc/failures/loop.md, under the warm start's operating point.
+
+At ss in 3G (commit 8fc7eef) the settling run locked at cycle 176 and the model agreed within 6.95%, but the nine-cycle transistor calibration ended on "the calibration run shows no feedback edge after the divider's release". The first feedback edge after the release did not come within the nine cycles, so the calibration needs more cycles in 3G at ss. It was not rerun.
 
 ## CPU time
 
