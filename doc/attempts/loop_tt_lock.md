@@ -50,4 +50,13 @@ unit, and 14 of 16 at cycle 47 for the exact preset.
 
 | attempt | start | result | run |
 |---|---|---|---|
-| 4 | as attempt 3, with 32-cycle gear windows and a 16-cycle lock window | recorded below once run | CI check on commit b4683c7 |
+| 4 | as attempt 3, with 32-cycle gear windows and a 16-cycle lock window | no figure: the run was stopped by sign-off's 95-minute time-out during its main run (the fit alone took 30 minutes on a machine shared with other runs, about 2.4 times slower a step than the machine of attempt 3) | CI check on commit b4683c7 |
+| 5 | as attempt 4, with the operating point at the logic's reset levels and the tank started 20 mV a side (the corner loop bench's start) | first edge +2.5 ps, error within 10 ps of −1.4 ps for all 111 cycles, still in narrowing at the end, no lock flag; early decisions 11, 10, 10, 11 and 9 of 16 in the windows from cycle 16 on; model agreement 25.0%; 4968 CPU seconds for the main run | outside CI, working tree on 494cf6f with the two loop-deck options set by a wrapper script, run folder build/exp/loop_reset |
+
+Attempt 5 shows that the zero operating point of the loop deck is not what drives the lean. Its cause is
+still open. In a 150 ns held-code run of the loop deck the core's bias current line (ib_dco) fell by
+0.75 mV and the core's base bias (vbb) rose by 0.37 mV, both settling over about 100 ns, and the
+oscillator's frequency in 8 ns windows wandered by ±10 kHz, which hides a drift of the size that the lean
+needs (about 0.07 kHz/ns). Whether a slower tail of the bias block or the toggling code itself moves the
+oscillator was not measured. A held-code run of several hundred nanoseconds with the slow nodes saved, and
+a loop deck started from their settled values, are the next steps.
