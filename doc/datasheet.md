@@ -301,6 +301,8 @@ after the release. The narrowing gear handed on to tracking only at cycle 95, wh
 flag at cycle 47, so the flag was not up when the run ended by count at cycle 111, and the run did not lock.
 The sign pattern in narrowing leaned early by a few decisions a window, enough to exceed the hand-on's
 integrator motion limit, which the model's quiet oscillator does not show. The run took 48.0 CPU minutes.
+Two later attempts, with 32-cycle gear windows and then also with the operating point at the logic's
+reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md).
 The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
 0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
 
