@@ -2,11 +2,10 @@
 
 import argparse
 import sys
-from dataclasses import replace
-
 import numpy as np
 
-from bluetank import corner, model
+from bluetank import model
+from bluetank.loop_tt import model_parameters
 
 # Oscillator and detector of the whole-loop run at tt in 4G (loop_tt fit at coarse 72, fine 29 held,
 # and its detector bisection), typed in so that the scan runs in seconds
@@ -19,8 +18,7 @@ OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
 
 def scan(dwell, lock_window, start_error, seeds, cycles):
     """Lock cycle and hand-on cycle to tracking for every preset offset and reference seed."""
-    parameters = corner.parameters_of(32, OSCILLATOR, DETECTOR, {"white": 0.0, "flicker": 0.0})
-    parameters = replace(parameters, dwell=dwell, lock_window=lock_window)
+    parameters = model_parameters(32, OSCILLATOR, DETECTOR, dwell, lock_window)
     table = {}
     for offset in OFFSETS:
         results = []
