@@ -442,6 +442,24 @@ def simulate(setup, workdir, extra_saved=()):
     return read_waves(workdir / "waves.txt"), cpu_figures(log)
 
 
+def first_feedback_edge(waves, vdd):
+    """The reference edge that pairs with the first feedback edge after the divider's release, and their error."""
+    time = waves["time"]
+    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
+    if not len(release) or not len(reference):
+        raise spice.SimulationError("the calibration run shows no divider release or no reference edge")
+    feedback = feedback[feedback > release[0]]
+    if not len(feedback):
+        raise spice.SimulationError("the calibration run shows no feedback edge after the divider's release")
+    first = int(np.argmin(np.abs(reference - feedback[0])))
+    error = float(feedback[0] - reference[first])
+    if abs(error) > REFERENCE_PERIOD / 2:
+        raise spice.SimulationError(f"the first feedback edge lies {error * 1e9:.2f} ns from every reference edge")
+    return first, error
+
+
 def sampled(time, value, instants):
     """A waveform read at the given instants, by linear interpolation."""
     return np.interp(instants, time, value)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import bbpd, corner, dco, spice
-from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate
+from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate, first_feedback_edge
 from bluetank.loop_tt import REFERENCE_JITTER, SEED, model_parameters, model_run
 from bluetank.loopmeasure import agreement_pct, count_check, sign_check, step_response
 from bluetank.measure import crossings
@@ -117,24 +117,6 @@ def settling(base, fitted, workdir, vdd):
                             "settling_cpu_s": cpu["cpu_s"]}
 
 
-def start_error(waves, vdd):
-    """The reference edge that pairs with the first feedback edge after the divider's release, and their error."""
-    time = waves["time"]
-    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
-    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
-    if not len(release) or not len(reference):
-        raise spice.SimulationError("the calibration run shows no divider release or no reference edge")
-    feedback = feedback[feedback > release[0]]
-    if not len(feedback):
-        raise spice.SimulationError("the calibration run shows no feedback edge after the divider's release")
-    first = int(np.argmin(np.abs(reference - feedback[0])))
-    error = float(feedback[0] - reference[first])
-    if abs(error) > REFERENCE_PERIOD / 2:
-        raise spice.SimulationError(f"the first feedback edge lies {error * 1e9:.2f} ns from every reference edge")
-    return first, error
-
-
 def transistor_runs(base, fitted, workdir, vdd, figures):
     """Ten reference cycles on transistors from the fitted codes, with a start and a step of small phase error."""
     workdir = Path(workdir)
@@ -148,7 +130,7 @@ def transistor_runs(base, fitted, workdir, vdd, figures):
     stepped = start_steps(waves, START_LINES, vdd)
     if stepped:
         raise spice.SimulationError("the logic stepped " + ", ".join(stepped) + " at the start of the transient")
-    first, natural = start_error(waves, vdd)
+    first, natural = first_feedback_edge(waves, vdd)
 
     # Step the reference only at the first feedback edge onto the aimed start, and again by twice
     # the start halfway through, so the error changes sign. Up to that edge the run repeats the

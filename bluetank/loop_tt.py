@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import bbpd, spice
-from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, reference_offsets, simulate
+from bluetank.loop import (LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, reference_offsets, simulate,
+                           first_feedback_edge)
 from bluetank.loopmeasure import agreement_pct, cycle_frequencies, step_pattern, step_response
 from bluetank.measure import crossings, frequency
 
@@ -119,17 +120,6 @@ def model_run(parameters, setup, first, cycles, start_error):
     preset = setup.fine_integer + setup.fine_fraction / 4096
     return model.simulate(parameters, model.Start(setup.gear, preset, start_error), cycles,
                           reference=offsets - offsets[0])
-
-
-def first_cycle(waves, vdd):
-    """Index of the reference edge that pairs with the first feedback edge after the divider's release."""
-    time = waves["time"]
-    reference = crossings(time, waves["v(ref)"], vdd / 2, "rise")
-    feedback = crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    release = crossings(time, waves["v(div_rst_n)"], vdd / 2, "rise")
-    if not len(release) or not len(feedback[feedback > release[0]]):
-        raise spice.SimulationError("the calibration run shows no divider release or no feedback edge")
-    return int(np.argmin(np.abs(reference - feedback[feedback > release[0]][0])))
 
 
 def reference_shift(waves, vdd, edges_per_feedback, target, tolerance=None, signs=(1, -1)):
@@ -258,7 +248,7 @@ def main(argv=None):
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
     shift, start_error = reference_shift(waves, vdd, args.ndiv // 2, START_ERROR, signs=(1,))
-    first = first_cycle(waves, vdd)
+    first, _ = first_feedback_edge(waves, vdd)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
 
     # Start at the fitted preset; the oscillator runs at the reset codes until the release, so the

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it by hand and reported only faults that they
 could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
-runs at one corner at a time, found R13 to R23. The table keeps each failing case, its severity, the fix,
+runs at one corner at a time, found R13 to R23, and later runs found R24 to R29. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -237,3 +237,15 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        advises against the 16-cycle gear window. The lean's cause is open.
      - Model scan over preset offset and 16 reference seeds (python3 -m bluetank.window_scan); the repeat of the whole-loop run with its fine
        code saved (doc/attempts/loop_tt_lock.md).
+   * - R29
+     - On 2.0 GHz cores a step of the whole-loop deck takes about 25 ms, so the whole-transistor run needs
+       about 100 CPU minutes (five fit runs, a ten-cycle calibration of 7 minutes, and 84 minutes for the
+       main run's 119 cycles). It is one run that cannot be shared out over cores, and CI ran out of its 120
+       minutes with it.
+     - major
+     - The whole-transistor run leaves CI and stays the main job (make main); its rows stand on
+       signoff/pending with its last result. The lean of its narrowing decisions, first read as a drift of
+       the oscillator, is what the model shows with the preset 0.1 to 0.2 unit fast, for which the model
+       hands on only at cycle 64 to 160.
+     - CI on 9d477ea, which ran out of its time, and the check of b4683c7 on a clean clone; python3 -m bluetank.window_scan --dwell 32
+       --early (doc/attempts/loop_tt_lock.md).

@@ -9,7 +9,8 @@ from bluetank import loop
 from bluetank.loop import LoopSetup
 import numpy as np
 
-from bluetank.loop_bench import RESET_HIGH, behaviour, main, preset_codes, start_error, start_steps
+from bluetank.loop import first_feedback_edge as start_error
+from bluetank.loop_bench import RESET_HIGH, behaviour, main, preset_codes, start_steps
 from bluetank.spice import SimulationError
 
 FITTED = {"coarse": 71, "frequency_hz": 3.9832e9, "fine_gain_hz": 572.5e3, "coarse_step_hz": 6.8e6,

@@ -22,3 +22,19 @@ def test_sixteen_cycle_window_hands_on_early_where_thirty_two_waits():
 def test_command_line_refuses_a_bad_count(capsys):
     assert window_scan.main(["--seeds", "0"]) == 1
     assert "seeds" in capsys.readouterr().err
+
+
+def test_fast_preset_leans_early_and_slow_preset_late():
+    # A preset above the target runs the oscillator fast, so the feedback edge comes early
+    fast = window_scan.early_counts(32, 16, -3e-12, 0.2, 1, 4)
+    slow = window_scan.early_counts(32, 16, -3e-12, -0.2, 1, 4)
+    exact = window_scan.early_counts(32, 16, -3e-12, 0.0, 1, 4)
+    assert len(fast) == len(slow) == 4
+    assert sum(fast[:2]) >= 22 and sum(slow[:2]) <= 10
+    assert abs(sum(exact) - 32) < abs(sum(fast) - 32)
+
+
+def test_early_counts_sum_the_decisions_of_each_window():
+    counts = window_scan.early_counts(32, 16, -3e-12, 0.1, 2, 3)
+    assert all(0 <= count <= 16 for count in counts)
+    assert counts == window_scan.early_counts(32, 16, -3e-12, 0.1, 2, 3)

@@ -269,7 +269,7 @@ drawn by bluetank.model_plots from the parameter file in tests/cases/model_ss_32
 
 ## Whole loop on transistors
 
-The bench loop_tt (python3 -m bluetank.loop_tt) runs every analog block as transistors through
+The bench loop_tt (python3 -m bluetank.loop_tt, the main job: make main) runs every analog block as transistors through
 blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim, at tt in 4G. Each of I and Q drives a
 lane's CML input pair and 200 fF of wire, and the reference comes from a seeded PWL source through a kit
 resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes in five steps:
@@ -302,7 +302,13 @@ flag at cycle 47, so the flag was not up when the run ended by count at cycle 11
 The sign pattern in narrowing leaned early by a few decisions a window, enough to exceed the hand-on's
 integrator motion limit, which the model's quiet oscillator does not show. The run took 48.0 CPU minutes.
 Two later attempts, with 32-cycle gear windows and then also with the operating point at the logic's
-reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md).
+reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md). The early lean is what the model
+shows with the preset 0.1 to 0.2 unit fast (`python3 -m bluetank.window_scan --dwell 32 --early`), for which
+it hands on at cycle 64 to 160, past the run's count.
+
+On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run about 100 CPU minutes in one
+process (84 of them for the main run's 119 cycles, on the check of commit b4683c7), so loop_tt runs outside
+CI and its rows stand on signoff/pending (design review R29).
 The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
 0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
 
@@ -341,7 +347,7 @@ means the row stands on signoff/pending with its reason.
 | duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
 | quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag had not risen when the run ended by count at cycle 111, so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; sign-off run of the CI check on commit 574b20d | schematic, loop_tt |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag had not risen when the run ended by count at cycle 111, so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; sign-off run of the CI check on commit 574b20d; the run is now outside CI (make main) | schematic, loop_tt |
 | settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at every corner and mode; transistor checks met at ss 4G and tt 3G, sign missed at tt 4G, ss 3G calibration failed, ff stopped for time; agreement 5.69 to 7.8%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 

@@ -60,3 +60,31 @@ oscillator's frequency in 8 ns windows wandered by ±10 kHz, which hides a drift
 needs (about 0.07 kHz/ns). Whether a slower tail of the bias block or the toggling code itself moves the
 oscillator was not measured. A held-code run of several hundred nanoseconds with the slow nodes saved, and
 a loop deck started from their settled values, are the next steps.
+
+## The lean read against the model
+
+The model, started in narrowing as the whole-loop run is (fb 3 ps early, 32-cycle gear windows, 16-cycle
+lock window, this run's fitted oscillator and detector), was given presets off the target and its early
+decisions counted in 16-cycle windows (`python3 -m bluetank.window_scan --dwell 32 --early --cycles 160`,
+seed 1):
+
+| preset against the target | early decisions of 16, windows 2 to 6 |
+|---|---|
+| exact | 7, 8, 8, 6, 10 |
+| 0.05 unit fast | 9, 9, 7, 14, 13 |
+| 0.1 unit fast | 10, 10, 8, 16, 14 |
+| 0.2 unit fast | 13, 11, 11, 10, 10 |
+| whole-loop run, attempt 5 (transistors) | 11, 10, 10, 11, 9 |
+
+With the preset 0.1 to 0.2 unit fast the model leans early as the transistors did, and over eight seeds it
+hands on at cycle 64 to 160 and gives the flag at 79 to 175 (`--dwell 32 --seeds 8`), past the 111 cycles
+the run allows. So the lean needs no drift of the oscillator: it is what the narrowing gear does with a
+preset about 0.15 unit (85 kHz, 21 ppm) fast, which its integrator step of a 256th of a unit removes only
+over some hundred cycles. So in the loop the oscillator ran as if 0.1 to 0.2 unit above its fit. Held codes
+with the lines quiet and the same codes with two lines toggling differed by 0.036 unit in the loop deck;
+what makes up the rest (the modulator's pattern, the proportional kicks) was not measured. Started in the settling gear instead, the model gives
+the flag at cycle 79 to 175 for presets within 0.2 unit (mostly 111), and from acquisition at 111 to 239
+(`python3 -m bluetank.window_scan --dwell 32 --seeds 8 --cycles 400 --gear 1`, and `--gear 0`). With the 32
+held cycles and the eight before the release, no start reaches and holds the flag in fewer than about 120
+cycles unless the preset is within 0.05 unit of the loop's own target, and 120 cycles take about 85 CPU
+minutes on a 2.0 GHz core.
