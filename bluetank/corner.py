@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -141,9 +140,7 @@ SUBCOMMANDS = {"model": bench_model, "loop": bench_loop}
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Corner benches of the loop")
     parser.add_argument("bench", help=", ".join(SUBCOMMANDS))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    spice.bench_arguments(parser)
     args = parser.parse_args(argv)
     if args.bench not in SUBCOMMANDS:
         print(f"corner: unknown bench {args.bench!r}; known: {', '.join(SUBCOMMANDS)}", file=sys.stderr)

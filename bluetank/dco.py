@@ -1,7 +1,6 @@
 """Oscillator corner bench"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -341,9 +340,7 @@ def bench(corner, ndiv, workdir):
 
 def main():
     parser = argparse.ArgumentParser(description="Oscillator band, steps, swing and stress at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    spice.bench_arguments(parser)
     args = parser.parse_args()
     try:
         ndiv = parse_ndiv(args.ndiv)

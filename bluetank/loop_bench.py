@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -230,9 +229,7 @@ def bench(corner_name, ndiv, workdir, figures=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Corner loop bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    spice.bench_arguments(parser)
     args = parser.parse_args(argv)
     try:
         ndiv = int(args.ndiv)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import spice
+from bluetank.dco import parse_ndiv
 from bluetank.measure import crossings, frequency
 
 DECK = spice.ROOT / "benches" / "qdiv.sp"
@@ -45,14 +46,6 @@ def tank_frequency(ndiv):
     if ndiv not in TARGET:
         raise ValueError(f"ndiv must be one of {sorted(TARGET)}, not {ndiv}")
     return TARGET[ndiv]
-
-
-def parse_ndiv(text):
-    """The mode as signoff passes it, which may be written as a float (24.0)."""
-    value = float(text)
-    if not value.is_integer():
-        raise ValueError(f"ndiv must be a whole number, not {text!r}")
-    return int(value)
 
 
 def time_step(ndiv):
@@ -357,9 +350,7 @@ def run(corner_name, ndiv, workdir):
 
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    spice.bench_arguments(parser)
     args = parser.parse_args()
     try:
         ndiv = parse_ndiv(args.ndiv)

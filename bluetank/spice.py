@@ -23,6 +23,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+def bench_arguments(parser):
+    """The corner, the mode (ndiv) and the run folder of a corner bench, by default as signoff sets them."""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+
+
 def child_cpu():
     """CPU seconds of the finished ngspice and other child processes of this bench."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from bluetank import dco, qdiv, spice
-from bluetank.qdiv import parse_ndiv
+from bluetank.dco import parse_ndiv
 from bluetank.measure import crossings
 
 DECK = spice.ROOT / "benches" / "spur.sp"
@@ -273,9 +272,7 @@ def measure(corner, ndiv, workdir):
 
 def main():
     parser = argparse.ArgumentParser(description="Reference spur bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--ndiv", default=os.environ.get("SIGNOFF_NDIV", "32"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    spice.bench_arguments(parser)
     args = parser.parse_args()
     try:
         ndiv = parse_ndiv(args.ndiv)

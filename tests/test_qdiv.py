@@ -387,16 +387,3 @@ def test_figures_with_division():
     assert result["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert result["tank_freq_hz"] == pytest.approx(4.0e9, rel=1e-4)
     assert result["tank_swing_v"] == pytest.approx(0.4, abs=1e-3)
-
-
-@pytest.mark.parametrize("text, ndiv", [("32", 32), ("24.0", 24)])
-def test_parse_ndiv(text, ndiv):
-    print(f"checking the mode {text!r}")
-    assert qdiv.parse_ndiv(text) == ndiv
-
-
-@pytest.mark.parametrize("text", ["24.5", "abc", ""])
-def test_parse_ndiv_refuses_garbage(text):
-    print(f"checking the mode {text!r}")
-    with pytest.raises(ValueError):
-        qdiv.parse_ndiv(text)
