@@ -29,15 +29,16 @@ SAFE_WAIT = (150e-12, 450e-12)
 MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 HELD_CYCLES = 32
 START_GEAR = 2
-LOCK_MARGIN = 32
 # Gear windows of 32 cycles (the register default) and a 16-cycle lock window. With the reference's
 # 0.64 ps of edge jitter a 16-cycle sign sum can't tell a frequency error of 0.1 unit from none, so
 # narrowing then hands on early and tracking slews for some 200 cycles (model scan, 16 seeds).
 DWELL = (1, 32)
 LOCK_WINDOW = (0, 16)
-# Cycles after the release that the run allows for the lock flag, by count, so that the run ends
-# well inside CI's time even when the model gives no lock for its start
-LOCK_LIMIT = 80
+# Cycles after the release that the run allows for the lock flag, by count. The model gives the flag
+# within 175 cycles from this start for a preset up to 0.2 unit off the loop's own target
+# (python3 -m bluetank.window_scan --dwell 32 --seeds 8), and the run ends 32 cycles after the flag
+# rises, so a run that locks stops well before the count
+LOCK_LIMIT = 200
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 SEED = 1
@@ -258,7 +259,7 @@ def main(argv=None):
     log(f"start: gear {START_GEAR}, integrator at the fit, {DWELL[1]}-cycle gear windows, "
         f"{LOCK_WINDOW[1]}-cycle lock window")
 
-    # Size the run from the model's lock cycle for the same start and reference edges
+    # The model's lock cycle for the same start and reference edges, printed beside the run's
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
     local = fitted["frequency_nearest"] - fitted["nearest"] * fitted["fine_gain_hz"]
@@ -267,10 +268,9 @@ def main(argv=None):
     parameters = model_parameters(args.ndiv, oscillator, detector, DWELL[1], LOCK_WINDOW[1])
     predicted = model_run(parameters, setup, first, LOCK_LIMIT, start_error)["lock_cycle"]
     print(f"model_lock_cycle = {predicted}")
-    allowed = LOCK_LIMIT if predicted < 0 else min(predicted + LOCK_MARGIN, LOCK_LIMIT)
 
-    # Run until the lock flag has been up for the held cycles, or to the count the model allows
-    cycles = first + allowed + HELD_CYCLES
+    # Run until the lock flag has been up for the held cycles, or to the count
+    cycles = first + LOCK_LIMIT + HELD_CYCLES
     run = replace(setup, stop=delay + cycles * REFERENCE_PERIOD, hold_after=HELD_CYCLES, trigger="v(lock)")
     log(f"main run: up to {cycles} reference cycles, about {cycles / CALIBRATION_CYCLES * cpu['cpu_s'] / 60:.0f} "
         f"minutes, ending {HELD_CYCLES} cycles after the lock flag rises")
