@@ -84,7 +84,7 @@ A command that is missing one of them stops with a message that names it.
 
 | command | what it runs |
 |---|---|
-| `make main` | the whole loop on transistors at tt in 4G (loop_tt), about 100 CPU minutes on a 2.0 GHz core; its rows stand on signoff/pending |
+| `make main` | the whole loop on transistors at tt in 4G (loop_tt), up to about 170 CPU minutes on a 2.0 GHz core; its rows stand on signoff/pending |
 | `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
 | `make loop-corners` | the corner loop bench at every corner and mode, about 30 CPU minutes each in 4G and 44 or more in 3G |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |

@@ -286,8 +286,8 @@ resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes
    fine unit of the target, where a 50 ps start in acquisition gear needs 111 cycles or more (design
    review R26).
 4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
-   same start. The run ends 32 cycles after the lock flag rises, at the model's lock cycle plus 32, or 80
-   cycles plus 32 after the release, whichever comes first. The deck runs trapezoidal integration with
+   same start, printed beside the run's. The run ends 32 cycles after the lock flag rises, or 200 cycles
+   plus 32 after the release, whichever comes first. The deck runs trapezoidal integration with
    xmu 0.45 at trtol 7 (design review R24).
 5. Judgement. The loop locked when the phase error pulled in and stayed within 10 ps of its final mean for
    the last 32 cycles or more, with one feedback edge in every reference cycle, and the logic's own lock
@@ -306,9 +306,10 @@ reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md). The 
 shows with the preset 0.1 to 0.2 unit fast (`python3 -m bluetank.window_scan --dwell 32 --early`), for which
 it hands on at cycle 64 to 160, past the run's count.
 
-On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run about 100 CPU minutes in one
-process (84 of them for the main run's 119 cycles, on the check of commit b4683c7), so loop_tt runs outside
-CI and its rows stand on signoff/pending (design review R29).
+On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run with 111 cycles allowed took
+about 100 CPU minutes in one process (84 of them for the main run's 119 cycles, on the check of commit
+b4683c7), so loop_tt runs outside CI and its rows stand on signoff/pending (design review R29). Outside CI
+it allows 200 cycles, up to about 170 CPU minutes on such a core.
 The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
 0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
 
