@@ -24,7 +24,7 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-574b20d (whose model bench, but for the detector's bisection, is the final one), worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
+90156ed, worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
 1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
 
 | figure | value | source and run |
@@ -35,15 +35,15 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | largest thin-oxide gate-to-channel voltage | 1.515 V at worst (limit 1.65 V) | schematic, dco bench |
 | detector offset and decision history | +0.81 ps at worst and 0.07 ps at most | schematic, bbpd bench |
 | lock time from the worst start of the grid | 2.81 us at worst (limit 3 us) | model |
-| mean phase error once locked | −0.98 ps at worst (limit ±5 ps) | model |
-| random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.70 MHz at worst (limit 3 MHz) | model |
+| mean phase error once locked | +0.89 ps at worst (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.38 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| tracking bandwidth | 1.89 MHz at worst (limit 3 MHz) | model |
 | duty cycle | 50.013% at worst (limit 48 to 52%) | schematic, qdiv bench |
 | quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | phase within 10 ps of −1.0 ps for all 111 cycles from a narrowing start, but the lock flag had not risen when the run ended by count; not locked | schematic, loop_tt |
-| CPU time of the CI check's bench runs | 116.1 minutes, 48.0 of them in loop_tt | the CI check's log, bluetank.cpu_report |
+| whole loop on transistors, tt, 4G | phase within 10 ps of −1.0 ps for all 111 cycles from a narrowing start, but the lock flag had not risen when the run ended by count; not locked | schematic, loop_tt in the CI check on commit 574b20d |
+| CPU time of the CI check's bench runs | 163.7 minutes on 2.0 GHz cores, and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
 
 ## Commands
 
@@ -99,7 +99,10 @@ rise within the run's cycle count), the corner loop bench, the quadrature error 
 the logic's flow, the drawn divider and the crossing corners of the
 detector.
 
-The CI check's bench runs added up to 116.1 CPU minutes (48.0 in loop_tt), and the planted faults rerun
-the model bench at six corner-modes (about 27 more). On 8 cores the whole CI took 71 minutes. On a 2-core
-machine the estimate is about 58 minutes of benches plus the faults, the unit tests and the set-up, near
-90 minutes, which has not been run.
+The CI check on commit 90156ed ran on 8 cores of 2.0 GHz, with up to five simulations of the whole loop and
+the oscillator outside it sharing the machine: the unit tests took 9 minutes, the sign-off's benches 28
+(163.7 CPU minutes in all: model 61.0, spur 34.4, qdiv 31.1, dco 22.1, bbpd 12.7, logic 2.5), the planted
+faults 34 (the model bench again at six corner-modes, two at a time), and the whole CI 71 minutes. On a
+2-core machine of the same speed the estimate is 9 minutes of unit tests, at least 82 of benches and 34 of
+faults, about 125 minutes in all: over the 120 minutes that CI allows, so CI does not yet fit two such
+cores. It has not been run on two cores.
