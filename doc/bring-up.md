@@ -75,6 +75,18 @@ narrowing gear's (0.25 unit), but it is as large as the tracking gear's proporti
 far larger than its integral step. Any figure that a transistor run gives for the tracking gear (the
 lock flag's cycle, a limit cycle in tracking) rests on this floor.
 
+One fine unit dithered on and off on alternate reference cycles (mean code 30.5) ran the oscillator 17.5
+kHz (0.03 unit) faster than the mean of the two held codes, 30 and 31, over six cycles of the loop deck at
+trtol 7 (tt in 4G, coarse 72, schematic; held 30 at −278.9 kHz and held 31 at +306.4 kHz from 4 GHz, dithered
++31.2 kHz; a wrapper of the held-code deck outside the repository, with the same deck text but for the one
+line's pulse source). So the modulator's dither moves the loop's target code by about 0.03 unit.
+
+The impulse-sensitivity run of the model bench keeps 200 steps a cycle: at tt in 4G (coarse 71, fine 35) its
+flicker term was 2.3e-20 s² at 200 steps and 1.5e-13 s² at 100, while the white term moved by 3%. The
+flicker term is the square of the sensitivity's cycle mean, which is near zero for the symmetric tank, so at
+100 steps the numerical error sets it (`python3 -m bluetank.noise` with the step count changed outside the
+repository).
+
 ## Loop at the corners
 
 The corner loop bench (`python3 -m bluetank.loop_bench --corner C --ndiv N`, the sign-off bench loop)
