@@ -21,8 +21,11 @@ SETUP_CYCLES = 9
 SETTLING_START = 50e-12
 LOCK_BAND = 10e-12
 TRANSISTOR_CYCLES = 10
-# The divider's first feedback edge after its release comes 8.4 ns after the release edge, cycle 7
-CALIBRATION_CYCLES = 9
+# Reference cycles of the transistor calibration, by mode. In 4G the divider's first feedback edge
+# comes 8.4 ns after its release at cycle 7. In 3G the mode write moves band and sel16 at cycle 7 and
+# releases the divider a cycle later, so at ss the first falling fb edge came at 71.8 ns and the rising
+# one after the ninth cycle; two more cycles hold it
+CALIBRATION_CYCLES = {32: 9, 24: 11}
 SIGN_OFFSET = 20e-12
 SIGN_STEP_CYCLE = 5
 
@@ -119,8 +122,9 @@ def settling(base, fitted, workdir, vdd):
 def transistor_runs(base, fitted, workdir, vdd, figures):
     """Ten reference cycles on transistors from the fitted codes, with a start and a step of small phase error."""
     workdir = Path(workdir)
-    calibration = replace(base, stop=base.reference_delay + CALIBRATION_CYCLES * REFERENCE_PERIOD)
-    log(f"transistor calibration: {CALIBRATION_CYCLES} cycles")
+    count = CALIBRATION_CYCLES[base.ndiv]
+    calibration = replace(base, stop=base.reference_delay + count * REFERENCE_PERIOD)
+    log(f"transistor calibration: {count} cycles")
     waves, cpu = simulate(calibration, workdir / "calibrate", extra_saved=START_LINES)
     log(f"transistor calibration: {cpu['cpu_s']:.0f} s, {cpu['cpu_s'] / cpu['points'] * 1e3:.2f} ms a step")
     figures["calibration_cpu_s"] = cpu["cpu_s"]
