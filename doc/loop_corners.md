@@ -28,6 +28,7 @@ Every figure is schematic. The runs were made in the working tree on top of comm
 | ss | 4G | shift | 1 | 160 | 1 | 0 | 7.75% | 33.1 | ss_32_shift |
 | ss | 4G | final | 1 | 160 | 1 | 1 | 7.75% | 33.4 | ss_32 |
 | ss | 3G | final | 1 | 176 | failed | failed | 6.95% | 17.2 to the failure | ss_24 (commit 8fc7eef, run folder build/loop_corners/ss_24) |
+| ss | 3G | final, 11-cycle calibration in 3G | 1 | 176 | 1 | 1 | 6.95% | 34.8 | ss_24b (commit d947a01, run folder build/loop_corners/ss_24b) |
 | ff | 4G | final | 1 | 192 | stopped | stopped | 7.8% | not printed | ff_32 |
 | ff | 3G | shift | 1 | 160 | stopped | stopped | 7.04% | not printed | ff_24_trtol1 |
 | ff | 3G | trtol 7 | 1 | 160 | failed | failed | 7.04% | 20.5 | ff_24_trtol7 |
@@ -44,7 +45,7 @@ At ff in 3G with trtol 7 the main run stopped at 62.38 ns on "timestep too small
 
 The causes and fixes of the earlier failures (the ff 3G stop at 51.6 ps and the collapse of the tank at ss in 4G) are in doc/failures/loop.md, under the warm start's operating point.
 
-At ss in 3G (commit 8fc7eef) the settling run locked at cycle 176 and the model agreed within 6.95%, but the nine-cycle transistor calibration ended on "the calibration run shows no feedback edge after the divider's release". The first feedback edge after the release did not come within the nine cycles, so the calibration needs more cycles in 3G at ss. It was not rerun.
+At ss in 3G (commit 8fc7eef) the settling run locked at cycle 176 and the model agreed within 6.95%, but the nine-cycle transistor calibration ended on "the calibration run shows no feedback edge after the divider's release". The first feedback edge after the release did not come within the nine cycles, so the calibration needs more cycles in 3G at ss. In 3G the mode write moves band and sel16 at cycle 7 and releases the divider a cycle later (62.2 ns), and the first feedback edge after it rose only past the ninth cycle. From commit d947a01 the bench calibrates over eleven cycles in 3G and nine in 4G; the rerun at ss in 3G started at +20.0 ps, the fine code moved +4 and then -4 after the step to -32.1 ps, and the oscillator made 24 cycles in every feedback period, so count and sign are met there.
 
 ## CPU time
 

@@ -52,4 +52,4 @@ With trtol 7 the main transistor run at ff in 3G stopped at 62.38 ns on "timeste
 At tt in 4G with trtol 7 the transistor run started at +20.1 ps, but the oscillator ran about 5 ps a cycle slower than its fitted preset, so the error grew to +47.1 ps in the first half. The 40 ps step left it at +10.5 ps, still late, and the fine code did not move in the second half. This is not mended. The sign check needs a preset within about a fine unit of the run's oscillator, or a second step sized from the error at the end of the first half. The corner was not rerun at trtol 1.
 
 ## Calibration at ss in 3G ended before the first feedback edge
-The corner loop bench at ss in 3G ran its settling run and model comparison, but its nine-cycle transistor calibration saw no feedback edge after the divider's release, and the bench stopped there. The calibration length was set from the 4G case, where the first edge comes 8.4 ns after the release. This is not mended. The calibration must run until a feedback edge has followed the release, within a cycle count set for each mode.
+The corner loop bench at ss in 3G ran its settling run and model comparison, but its nine-cycle transistor calibration saw no feedback edge after the divider's release, and the bench stopped there. The calibration length was set from the 4G case, where the first edge comes 8.4 ns after the release. In 3G the mode write moves band and sel16 at cycle 7 and releases the divider a cycle later, so the first rising feedback edge came after the ninth cycle. Mended in commit d947a01: the calibration runs eleven cycles in 3G and nine in 4G, and the rerun at ss in 3G met count and sign (doc/loop_corners.md).
