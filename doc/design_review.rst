@@ -249,3 +249,12 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        hands on only at cycle 64 to 160.
      - CI on 9d477ea, which ran out of its time, and the check of b4683c7 on a clean clone; python3 -m bluetank.window_scan --dwell 32
        --early (doc/attempts/loop_tt_lock.md).
+   * - R30
+     - The whole-loop run judges a lock only when its start lay more than twice the 10 ps band from the final
+       mean, and the narrowing start of R26 aims 3 ps early, so the run can never read locked. With the
+       preset 0.15 unit below its fit the lock flag rose at cycle 80 and held to the end, and the run still
+       read locked 0.
+     - major
+     - Open: the start must lie outside 20 ps (the model gives the flag at cycle 79 to 271 from 25 ps), and
+       the fit must find the loop's own target, which lies about 0.15 unit below the held-code fit.
+     - Attempt 7 outside CI (doc/attempts/loop_tt_lock.md); python3 -m bluetank.window_scan --start-ps -25.

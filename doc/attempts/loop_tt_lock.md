@@ -88,3 +88,29 @@ the flag at cycle 79 to 175 for presets within 0.2 unit (mostly 111), and from a
 held cycles and the eight before the release, no start reaches and holds the flag in fewer than about 120
 cycles unless the preset is within 0.05 unit of the loop's own target, and 120 cycles take about 85 CPU
 minutes on a 2.0 GHz core.
+
+## Attempt 7: the preset lowered by 0.15 unit
+
+To test that reading, the run of attempt 5's bench (32-cycle gear windows, 16-cycle lock window, narrowing
+start aimed 3 ps early, 111 cycles allowed) was repeated with the preset 0.15 unit below its fit (30.347
+against 30.497), outside CI (commit 90156ed with a wrapper script that lowers the preset, run folder
+build/exp/attempt7; 5891 CPU seconds for the main run, schematic). It is a test of the cause, not a setting
+of the product: the offset was taken from the model's reading of the earlier runs.
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 7 | as attempt 5 but without the reset-level start, preset 0.15 unit below the fit | first edge +0.5 ps; early decisions 5, 8, 8, 6 and 7 of 16 in the windows from cycle 16 on; narrowing handed on between cycles 48 and 64; the lock flag rose at cycle 80 and stayed up for the 32 cycles to the end; error within 10 ps of −0.9 ps for all 112 cycles; judged not locked (below) | outside CI, build/exp/attempt7 |
+
+With the preset where the model put the loop's own target the decisions balanced and the logic's lock flag
+rose and held on transistors, 16 cycles after the model's 64 for that start. So the lean of attempts 3 to 5
+was the preset, and the fit misses the loop's own target by about 0.15 unit; 0.03 of that is the
+modulator's dither (doc/bring-up.md), and the rest is not found.
+
+The run still reads locked 0, and no start of this kind can read 1: the judgement counts a lock only when
+the start lay more than twice the 10 ps band from the final mean, so that the loop and not the start
+brought the error in, and the narrowing start aims 3 ps early. The start of design review R26 and the
+judgement contradict each other. A start 25 ps off meets the judgement, but the model then gives the flag
+at cycle 79 to 239 from the settling gear and 207 to 271 from narrowing, for presets within 0.2 unit
+(`python3 -m bluetank.window_scan --dwell 32 --seeds 8 --cycles 400 --gear 1 --start-ps -25`, and `--gear
+2`, and `+25`), up to some 240 cycles and 170 CPU minutes on a 2.0 GHz core. That start, and a fit that
+finds the loop's own target, are the next steps; neither was run.
