@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it by hand and reported only faults that they
 could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
-runs at one corner at a time, found R13 to R23, and later runs found R24 to R29. The table keeps each failing case, its severity, the fix,
+runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::

@@ -94,8 +94,8 @@ A command that is missing one of them stops with a message that names it.
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The block corner benches, the loop model and the
-complete logic with its cocotb bench are built. Open are the whole loop on transistors (its lock flag does not
-rise within the run's cycle count), the corner loop bench, the quadrature error with mismatch,
+complete logic with its cocotb bench are built. Open are the whole loop on transistors (from its fitted preset its lock flag does not
+rise within the run's cycle count, and its start lies inside the judgement's pull-in band), the corner loop bench, the quadrature error with mismatch,
 the logic's flow, the drawn divider and the crossing corners of the
 detector.
 

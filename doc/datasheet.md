@@ -304,7 +304,10 @@ integrator motion limit, which the model's quiet oscillator does not show. The r
 Two later attempts, with 32-cycle gear windows and then also with the operating point at the logic's
 reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md). The early lean is what the model
 shows with the preset 0.1 to 0.2 unit fast (`python3 -m bluetank.window_scan --dwell 32 --early`), for which
-it hands on at cycle 64 to 160, past the run's count.
+it hands on at cycle 64 to 160, past the run's count. With the preset 0.15 unit below its fit (attempt 7,
+outside CI) the decisions balanced and the lock flag rose at cycle 80 and held to the end, but the run
+still reads not locked, because the judgement of step 5 needs a start more than 20 ps from the final mean
+and the narrowing start aims 3 ps early (design review R30).
 
 On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run with 111 cycles allowed took
 about 100 CPU minutes in one process (84 of them for the main run's 119 cycles, on the check of commit
