@@ -43,7 +43,7 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
 | whole loop on transistors, tt, 4G | phase within 10 ps of −1.0 ps for all 111 cycles from a narrowing start, but the lock flag had not risen when the run ended by count; not locked | schematic, loop_tt in the CI check on commit 574b20d |
-| CPU time of the CI check's bench runs | 163.7 minutes on 2.0 GHz cores, and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
+| CPU time of the CI check's bench runs | 171.4 minutes on 2.0 GHz cores (check on commit d947a01), and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
 
 ## Commands
 
@@ -99,10 +99,11 @@ rise within the run's cycle count, and its start lies inside the judgement's pul
 the logic's flow, the drawn divider and the crossing corners of the
 detector.
 
-The CI check on commit 90156ed ran on 8 cores of 2.0 GHz, with up to five simulations of the whole loop and
-the oscillator outside it sharing the machine: the unit tests took 9 minutes, the sign-off's benches 28
-(163.7 CPU minutes in all: model 61.0, spur 34.4, qdiv 31.1, dco 22.1, bbpd 12.7, logic 2.5), the planted
-faults 34 (the model bench again at six corner-modes, two at a time), and the whole CI 71 minutes. On a
-2-core machine of the same speed the estimate is 9 minutes of unit tests, at least 82 of benches and 34 of
-faults, about 125 minutes in all: over the 120 minutes that CI allows, so CI does not yet fit two such
-cores. It has not been run on two cores.
+The CI check on commit d947a01 (a clean clone beside a copy of the shared folder, empty HOME) ran on 8 cores
+of 2.0 GHz, with up to three simulations of the whole loop outside it sharing the machine, and ended SIGNOFF
+OPEN: the unit tests took 9.5 minutes, the sign-off's benches 31 (171.4 CPU minutes in all: model 65.8, spur
+37.4, qdiv 31.8, dco 21.2, bbpd 12.7, logic 2.5), the planted faults 31 (the model bench again at six
+corner-modes, two at a time), and the whole CI 72 minutes. The check on commit 90156ed gave 71 minutes and
+163.7 CPU minutes. On a 2-core machine of the same speed the estimate is 9.5 minutes of unit tests, at least
+86 of benches and 31 of faults, about 127 minutes in all: over the 120 minutes that CI allows, so CI does not
+yet fit two such cores. It has not been run on two cores.
