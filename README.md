@@ -42,7 +42,7 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | phase within 10 ps of −1.0 ps for all 111 cycles from a narrowing start, but the lock flag had not risen when the run ended by count; not locked | schematic, loop_tt in the CI check on commit 574b20d |
+| whole loop on transistors, tt, 4G | phase within 10 ps of −1.6 ps for all 176 cycles from a narrowing start, and the logic's lock flag up from cycle 144 to the end; judged not locked, because the 3 ps start lies inside the judgement's pull-in band (design review R30) | schematic, loop_tt at commit 3dddb96 outside CI, 145 CPU minutes |
 | CPU time of the CI check's bench runs | 171.4 minutes on 2.0 GHz cores (check on commit d947a01), and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
 
 ## Commands
@@ -94,8 +94,8 @@ A command that is missing one of them stops with a message that names it.
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The block corner benches, the loop model and the
-complete logic with its cocotb bench are built. Open are the whole loop on transistors (from its fitted preset its lock flag does not
-rise within the run's cycle count, and its start lies inside the judgement's pull-in band), the corner loop bench, the quadrature error with mismatch,
+complete logic with its cocotb bench are built. Open are the whole loop on transistors (its lock flag rises at cycle 144 and holds, but its start lies
+inside the judgement's pull-in band), the corner loop bench, the quadrature error with mismatch,
 the logic's flow, the drawn divider and the crossing corners of the
 detector.
 

@@ -307,7 +307,9 @@ shows with the preset 0.1 to 0.2 unit fast (`python3 -m bluetank.window_scan --d
 it hands on at cycle 64 to 160, past the run's count. With the preset 0.15 unit below its fit (attempt 7,
 outside CI) the decisions balanced and the lock flag rose at cycle 80 and held to the end, but the run
 still reads not locked, because the judgement of step 5 needs a start more than 20 ps from the final mean
-and the narrowing start aims 3 ps early (design review R30).
+and the narrowing start aims 3 ps early (design review R30). The committed run with 200 cycles allowed
+(commit 3dddb96, outside CI) raised the lock flag at cycle 144 and held it to the end, with the error
+within 10 ps of −1.6 ps for all 176 cycles, and reads not locked for the same reason.
 
 On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run with 111 cycles allowed took
 about 100 CPU minutes in one process (84 of them for the main run's 119 cycles, on the check of commit

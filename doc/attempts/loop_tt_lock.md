@@ -114,3 +114,16 @@ at cycle 79 to 239 from the settling gear and 207 to 271 from narrowing, for pre
 (`python3 -m bluetank.window_scan --dwell 32 --seeds 8 --cycles 400 --gear 1 --start-ps -25`, and `--gear
 2`, and `+25`), up to some 240 cycles and 170 CPU minutes on a 2.0 GHz core. That start, and a fit that
 finds the loop's own target, are the next steps; neither was run.
+
+## Attempt 8: the committed run with 200 cycles allowed
+
+The committed whole-loop run (commit 3dddb96, `python3 -m bluetank.loop_tt --workdir build/exp/main200`,
+outside CI, schematic), from its own fit (preset 30.497) with 200 cycles allowed:
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 8 | as attempt 4 (narrowing, fb aimed 3 ps early, integrator at the fit), 200 cycles allowed | first edge +0.5 ps; early decisions 10, 11, 10, 10, 8, 8, 10, 11 and 10 of 16 in the windows from cycle 16 on; narrowing handed on between cycles 112 and 128; the lock flag rose at cycle 144 and stayed up for the 32 cycles to the end; error within 10 ps of −1.6 ps for all 176 cycles; judged not locked, as attempt 7 was, because the start lay inside the pull-in band | outside CI, build/exp/main200; 8351 CPU seconds for the main run, 8669 in all |
+
+So the logic's lock flag rises and holds on transistors from the committed start too, at cycle 144, inside
+the model's 79 to 175 for a preset 0.1 to 0.2 unit fast. The run reads locked 0 only through the start of
+design review R30.
