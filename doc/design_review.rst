@@ -252,8 +252,8 @@ and the test or run that covers it. A case whose fix is not complete stands on s
    * - R30
      - The whole-loop run judges a lock only when its start lay more than twice the 10 ps band from the final
        mean, and the narrowing start of R26 aims 3 ps early, so the run can never read locked. With the
-       preset 0.15 unit below its fit the lock flag rose at cycle 80 and held to the end, and the run still
-       read locked 0.
+       preset 0.15 unit below its fit the lock flag rose at cycle 80 and held to the end, and from the fit
+       itself at cycle 144 with 200 cycles allowed, and both runs still read locked 0.
      - major
      - Open: the start must lie outside 20 ps (the model gives the flag at cycle 79 to 271 from 25 ps), and
        the fit must find the loop's own target, which lies about 0.15 unit below the held-code fit.

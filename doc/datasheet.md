@@ -353,7 +353,7 @@ means the row stands on signoff/pending with its reason.
 | duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
 | quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag had not risen when the run ended by count at cycle 111, so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; sign-off run of the CI check on commit 574b20d; the run is now outside CI (make main) | schematic, loop_tt |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag rose at cycle 144 and held to the end, but the 3 ps start lies inside the judgement's pull-in band (design review R30), so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; loop_tt at commit 3dddb96, outside CI (make main) | schematic, loop_tt |
 | settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at every corner and mode; transistor checks met at ss in both modes and tt 3G, sign missed at tt 4G, ff stopped for time; agreement 5.69 to 7.8%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
