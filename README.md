@@ -86,7 +86,7 @@ A command that is missing one of them stops with a message that names it.
 |---|---|
 | `make main` | the whole loop on transistors at tt in 4G (loop_tt), up to about 170 CPU minutes on a 2.0 GHz core; its rows stand on signoff/pending |
 | `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
-| `make loop-corners` | the corner loop bench at every corner and mode, about 30 CPU minutes each in 4G and 44 or more in 3G |
+| `make loop-corners` | the corner loop bench at every corner and mode, 30 to 52 CPU minutes each |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 | `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G against preset offset and gear window, 16 reference seeds, in about a second |
 

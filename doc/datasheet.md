@@ -322,10 +322,9 @@ The corner loop bench (python3 -m bluetank.corner loop, make loop-corners) runs 
 transistor detector around a behavioural oscillator and dividers fitted at the corner, then ten
 reference cycles on transistors alone, started from an operating point that sees the logic's reset levels.
 Its results, failures included, are in doc/loop_corners.md. With the present bench it settled at every
-corner and mode, the transistor checks passed at ss in both modes and tt in 3G (ss in 3G after its
-calibration was lengthened to eleven cycles in 3G, commit d947a01), the sign check missed at tt in 4G, and
-the model agreed within 5.69% (tt 3G) to 7.8% (ff 4G). The ff transistor runs were stopped for time. It takes about 30 CPU minutes a corner
-in 4G and 44 or more in 3G, so it runs outside CI.
+corner and mode, the transistor checks passed at ss and ff in both modes and at tt in 3G (ss in 3G after its
+calibration was lengthened to eleven cycles in 3G, commit d947a01; ff at commit 01118ca), the sign check
+missed at tt in 4G, and the model agreed within 5.69% (tt 3G) to 7.8% (ff 4G). It takes 30 to 52 CPU minutes a corner and mode, so it runs outside CI.
 
 ## Rows of the specification
 
@@ -354,7 +353,7 @@ means the row stands on signoff/pending with its reason.
 | quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
 | lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag rose at cycle 144 and held to the end, but the 3 ps start lies inside the judgement's pull-in band (design review R30), so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; loop_tt at commit 3dddb96, outside CI (make main) | schematic, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at every corner and mode; transistor checks met at ss in both modes and tt 3G, sign missed at tt 4G, ff stopped for time; agreement 5.69 to 7.8%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at every corner and mode; transistor checks met at ss and ff in both modes and tt 3G, sign missed at tt 4G; agreement 5.69 to 7.8%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
 The CPU time of every bench run and their sum are printed at the end of the CI log.

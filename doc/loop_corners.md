@@ -2,7 +2,7 @@
 
 The corner loop bench judges the loop at one corner and mode in three parts. The detector and the logic run on transistors and the oscillator and dividers on behavioural models fitted at the corner, from a start about 40 ps late, until the lock flag has held for 32 cycles (settling). The model runs from the same start on the same reference edges and is compared on the phase step (model agreement). Then the whole loop runs on transistors for ten reference cycles from the fitted codes, started 20 ps late and stepped to about 20 ps early after five cycles, and the bench checks that the oscillator made ndiv cycles in every reference cycle (transistor count) and that the fine code moved against the error in both halves (transistor sign).
 
-You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, calibration_cpu_s, transistor_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. It runs outside CI because one corner and mode takes about 30 CPU minutes in 4G and 44 or more in 3G (tt 3G took 43.8).
+You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, calibration_cpu_s, transistor_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. It runs outside CI because one corner and mode takes 30 to 52 CPU minutes (tt 3G took 43.8, ff 4G 51.7).
 
 ## Transistor runs
 
@@ -32,8 +32,10 @@ Every figure is schematic. The runs were made in the working tree on top of comm
 | ff | 4G | final | 1 | 192 | stopped | stopped | 7.8% | not printed | ff_32 |
 | ff | 3G | shift | 1 | 160 | stopped | stopped | 7.04% | not printed | ff_24_trtol1 |
 | ff | 3G | trtol 7 | 1 | 160 | failed | failed | 7.04% | 20.5 | ff_24_trtol7 |
+| ff | 4G | final | 1 | 192 | 1 | 1 | 7.78% | 51.7 | ff_32c (commit 01118ca, run folder build/loop_corners/ff_32c) |
+| ff | 3G | final, 11-cycle calibration in 3G | 1 | 160 | 1 | 1 | 7.04% | 49.2 | ff_24c (commit 01118ca, run folder build/loop_corners/ff_24c) |
 
-The ff runs at trtol 1 were stopped by hand after their calibration had passed (829 s in 3G, 973 s in 4G), because their main runs would not have finished in the time left, so they printed no figures. Their figures are read from their logs, and the ff 4G model agreement is worked out from the logged crossing (14.30 against 15.27 cycles) and slew (-2.612 against -2.424 ps a cycle). The ff 3G settling and model figures equal those of the trtol 7 run. Rows marked not run were not run with this bench.
+The ff runs of commit 01118ca ran to the end: in 4G the start came at +19.9 ps, the fine code moved +5 and then -4 after the step to -39.0 ps; in 3G at +20.0 ps, +5 and then -5 after the step to -48.3 ps; the oscillator made ndiv cycles in every feedback period in both. The earlier ff runs at trtol 1 were stopped by hand after their calibration had passed (829 s in 3G, 973 s in 4G), because their main runs would not have finished in the time left, so they printed no figures. Their figures are read from their logs, and the ff 4G model agreement is worked out from the logged crossing (14.30 against 15.27 cycles) and slew (-2.612 against -2.424 ps a cycle). The ff 3G settling and model figures equal those of the trtol 7 run. Rows marked not run were not run with this bench.
 
 ## Failures
 
