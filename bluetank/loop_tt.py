@@ -35,9 +35,9 @@ START_GEAR = 2
 DWELL = (1, 32)
 LOCK_WINDOW = (0, 16)
 # Cycles after the release that the run allows for the lock flag, by count. The model gives the flag
-# within 175 cycles from this start for a preset up to 0.2 unit off the loop's own target
-# (python3 -m bluetank.window_scan --dwell 32 --seeds 8), and the run ends 32 cycles after the flag
-# rises, so a run that locks stops well before the count
+# within 175 cycles from this start for a preset up to 0.2 unit fast or 0.1 unit slow of the loop's
+# own target, but not always within 200 for 0.2 unit slow (python3 -m bluetank.window_scan --dwell 32
+# --seeds 8); the run ends 32 cycles after the flag rises, so a run that locks stops before the count
 LOCK_LIMIT = 200
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12

@@ -276,8 +276,6 @@ def main():
     args = parser.parse_args()
     try:
         ndiv = parse_ndiv(args.ndiv)
-        if ndiv not in TARGET:
-            raise ValueError(f"ndiv must be one of {sorted(TARGET)}, not {ndiv}")
         spice.corner(args.corner)
     except (ValueError, spice.SimulationError) as error:
         print(f"spur bench: bad input: {error}", file=sys.stderr)

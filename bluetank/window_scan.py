@@ -16,7 +16,7 @@ REFERENCE_JITTER = 0.45e-12
 OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
 
 
-def narrowing_run(parameters, offset, start_error, seed, cycles, gear=2):
+def start_run(parameters, offset, start_error, seed, cycles, gear=2):
     """The model from a gear (narrowing unless told) with the preset this far off its target, on one reference seed."""
     # Two draws an edge, as the loop deck's reference driver adds its rising and falling edges
     generator = np.random.default_rng(seed)
@@ -32,17 +32,17 @@ def scan(dwell, lock_window, start_error, seeds, cycles, gear=2):
     for offset in OFFSETS:
         results = []
         for seed in range(1, seeds + 1):
-            run = narrowing_run(parameters, offset, start_error, seed, cycles, gear)
+            run = start_run(parameters, offset, start_error, seed, cycles, gear)
             tracking = np.flatnonzero(run["gear"] == 3)
             results.append((int(run["lock_cycle"]), int(tracking[0]) if tracking.size else -1))
         table[offset] = results
     return table
 
 
-def early_counts(dwell, lock_window, start_error, offset, seed, windows):
+def early_counts(dwell, lock_window, start_error, offset, seed, windows, gear=2):
     """Early decisions in each 16-cycle window from the start, as the whole-loop run's are counted."""
     parameters = model_parameters(32, OSCILLATOR, DETECTOR, dwell, lock_window)
-    run = narrowing_run(parameters, offset, start_error, seed, 16 * windows)
+    run = start_run(parameters, offset, start_error, seed, 16 * windows, gear)
     return [int(count) for count in np.asarray(run["early"], dtype=int).reshape(windows, 16).sum(axis=1)]
 
 
@@ -63,10 +63,10 @@ def main(argv=None):
         return 1
     if args.early:
         windows = args.cycles // 16
-        print(f"dwell {args.dwell}, lock window {args.lock_window}, start {args.start_ps:+.1f} ps in narrowing; "
+        print(f"dwell {args.dwell}, lock window {args.lock_window}, start {args.start_ps:+.1f} ps in gear {args.gear}; "
               f"early decisions of 16 in each window, seed 1")
         for offset in OFFSETS:
-            counts = early_counts(args.dwell, args.lock_window, args.start_ps * 1e-12, offset, 1, windows)
+            counts = early_counts(args.dwell, args.lock_window, args.start_ps * 1e-12, offset, 1, windows, args.gear)
             print(f"{offset:+.2f} unit: " + " ".join(str(count) for count in counts), flush=True)
         return 0
     print(f"dwell {args.dwell}, lock window {args.lock_window}, start {args.start_ps:+.1f} ps in gear {args.gear}; "

@@ -9,7 +9,7 @@ from bluetank import loop
 from bluetank.loop import LoopSetup
 import numpy as np
 
-from bluetank.loop import first_feedback_edge as start_error
+from bluetank.loop import first_feedback_edge
 from bluetank.loop_bench import RESET_HIGH, behaviour, main, preset_codes, start_steps
 from bluetank.spice import SimulationError
 
@@ -61,7 +61,7 @@ def edge_waves(release, feedback):
                                                     (33.9e-9, 4, -0.1e-9)])
 def test_start_error_pairs_the_first_feedback_edge_with_its_reference_edge(feedback, first, error):
     print(f"feedback edge at {feedback * 1e9:.2f} ns")
-    found = start_error(edge_waves(19e-9, feedback), 1.2)
+    found = first_feedback_edge(edge_waves(19e-9, feedback), 1.2)
     assert found[0] == first
     assert found[1] == pytest.approx(error, abs=2e-12)
 
@@ -69,7 +69,7 @@ def test_start_error_pairs_the_first_feedback_edge_with_its_reference_edge(feedb
 def test_start_error_skips_feedback_edges_ahead_of_the_release():
     waves = edge_waves(19e-9, 26.25e-9)
     waves["v(fb)"] = waves["v(fb)"] + np.where((waves["time"] > 10e-9) & (waves["time"] < 12e-9), 1.2, 0.0)
-    assert start_error(waves, 1.2)[0] == 3
+    assert first_feedback_edge(waves, 1.2)[0] == 3
 
 
 @pytest.mark.parametrize("garble", ["no release", "no feedback", "feedback far from the reference", "no reference"])
@@ -85,7 +85,7 @@ def test_start_error_fails_on_garbled_runs(garble):
     else:
         waves["v(ref)"] = np.zeros_like(waves["time"])
     with pytest.raises(SimulationError):
-        start_error(waves, 1.2)
+        first_feedback_edge(waves, 1.2)
 
 
 def start_waves(steps):
