@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bluetank import bbpd, corner, dco, spice
+from bluetank import bbpd, dco, spice
 from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate, first_feedback_edge
-from bluetank.loop_tt import REFERENCE_JITTER, SEED, model_parameters, model_run
+from bluetank.loop_parameters import REFERENCE_JITTER, SEED, fit_oscillator, model_parameters, model_run
 from bluetank.loopmeasure import agreement_pct, count_check, sign_check, step_response
 from bluetank.measure import crossings
 
@@ -202,7 +202,7 @@ def bench(corner_name, ndiv, workdir, figures=None):
     freeze_netlist(workdir, corner_name)
 
     # Fit the oscillator at this corner and mode, and correct the preset at the nearest whole code
-    fitted = corner.fit_oscillator(corner_name, band, workdir / "dco")
+    fitted = fit_oscillator(corner_name, band, workdir / "dco")
     nearest = int(round(fitted["needed"]))
     measured = dco.measure(corner_name, band, [(fitted["coarse"], nearest)], workdir / "dco")
     measured = measured[(fitted["coarse"], nearest)]["frequency"]

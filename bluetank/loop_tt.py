@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from bluetank import bbpd, spice
-from bluetank.loop import (LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, reference_offsets, simulate,
+from bluetank.loop import (LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate,
                            first_feedback_edge)
+from bluetank.loop_parameters import REFERENCE_JITTER, SEED, model_parameters, model_run
 from bluetank.loopmeasure import agreement_pct, cycle_frequencies, step_pattern, step_response
 from bluetank.measure import crossings, frequency
 
@@ -41,14 +42,8 @@ LOCK_WINDOW = (0, 16)
 LOCK_LIMIT = 200
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
-SEED = 1
 FLOOR_CYCLES = 5
 FLOOR_SKIP = 10e-9
-
-# White edge jitter of the reference: the datasheet's -150 dBc/Hz floor over 62.5 MHz.
-# ngspice's devices are silent in transient, so without it the tracking gear walks slowly
-# and deterministically, and the sign-sum lock rule is judged on an artefact.
-REFERENCE_JITTER = 0.45e-12
 
 
 def log(message):
@@ -104,23 +99,6 @@ def presets(setup, fitted, offset=0.0):
     integer = int(math.floor(fine))
     fraction = int(round((fine - integer) * 4096)) % 4096
     return replace(setup, coarse=fitted["coarse"], fine_integer=integer, fine_fraction=fraction)
-
-
-def model_parameters(ndiv, oscillator, detector, dwell=16, lock_window=16):
-    """The loop model at this corner, with the run's own windows and no device noise."""
-    from bluetank import corner, model
-    parameters = corner.parameters_of(ndiv, oscillator, detector, {"white": 0.0, "flicker": 0.0})
-    return replace(parameters, dwell=dwell, lock_window=lock_window)
-
-
-def model_run(parameters, setup, first, cycles, start_error):
-    """The model from the run's start, driven by the run's own reference edges from its first cycle on."""
-    from bluetank import model
-    offsets = reference_offsets(replace(setup, stop=setup.reference_delay + (first + cycles + 1) * REFERENCE_PERIOD))
-    offsets = offsets[first:first + cycles]
-    preset = setup.fine_integer + setup.fine_fraction / 4096
-    return model.simulate(parameters, model.Start(setup.gear, preset, start_error), cycles,
-                          reference=offsets - offsets[0])
 
 
 def reference_shift(waves, vdd, edges_per_feedback, target, tolerance=None, signs=(1, -1)):

@@ -5,14 +5,13 @@ import sys
 import numpy as np
 
 from bluetank import model
-from bluetank.loop_tt import model_parameters
+from bluetank.loop_parameters import REFERENCE_JITTER, model_parameters
 
 # Oscillator and detector of the whole-loop run at tt in 4G (loop_tt fit at coarse 72, fine 29 held,
 # and its detector bisection), typed in so that the scan runs in seconds
 OSCILLATOR = {"coarse": 72, "frequency_hz": 3999146908.5 - 29 * 567910.0, "fine_gain_hz": 567910.0,
               "coarse_step_hz": 6.849e6}
 DETECTOR = {"offset_s": -0.776e-12, "history_s": 0.0, "window_s": 10e-15}
-REFERENCE_JITTER = 0.45e-12
 OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
 
 

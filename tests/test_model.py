@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from bluetank import model
+from bluetank import loop_parameters, model
 
 CASES = model.Path(__file__).resolve().parent / "cases"
 QUIET = CASES / "model_quiet_3g.toml"
@@ -237,11 +237,10 @@ def test_corner_bench_names_a_bad_input_in_one_line(argv, fault, capsys):
 
 
 def test_corner_bench_parameters_from_block_figures():
-    from bluetank import corner
     oscillator = {"coarse": 73, "frequency_hz": 3.984e9, "fine_gain_hz": 5e5, "coarse_step_hz": 6.4e6}
     detector = {"offset_s": 1e-12, "history_s": 1e-14, "window_s": 0.0}
-    parameters = corner.parameters_of(32, oscillator, detector, {"white": 1e-18, "flicker": 1e-15})
+    parameters = loop_parameters.parameters_of(32, oscillator, detector, {"white": 1e-18, "flicker": 1e-15})
     assert parameters.needed_code == pytest.approx(32.0)
     assert parameters.detector_offset_s == 1e-12
     with pytest.raises(model.ParameterError, match="frequency_hz"):
-        corner.parameters_of(32, {**oscillator, "frequency_hz": 3.9e9}, detector, {"white": 0, "flicker": 0})
+        loop_parameters.parameters_of(32, {**oscillator, "frequency_hz": 3.9e9}, detector, {"white": 0, "flicker": 0})
