@@ -45,6 +45,8 @@ class LoopSetup:
     reset_high: tuple = ()             # logic outputs that reset to one, held there through the operating point
     tank_start: float = 0.05           # initial imbalance of each tank node, volts
     behaviour: dict = field(default_factory=dict)
+    klu: bool = False                  # KLU in place of Sparse 1.3
+    settled: dict = field(default_factory=dict)   # start voltages of slow nodes, by node name
 
     @property
     def band_high(self):
@@ -332,12 +334,18 @@ def deck(setup, image, header, netlist, saved=SAVED, threshold=0.6):
     lines += _reference(setup)
     lines += _logic(setup, image)
     lines += analog(setup)
+    if setup.settled:
+        lines.append("* Start the slow nodes where a long run with the codes held left them")
+        lines += [f".ic v({node})={volts:.6f}" for node, volts in sorted(setup.settled.items())]
     written = list(saved)
     if "fine_code" in written:
         saved = [name for name in saved if name != "fine_code"] + [f"v({name})" for name in FINE_LINES]
     # Trapezoidal integration rings undamped at the 55 mOhm series node inside the kit's cap_cmim
     # (the fine bank's coupling capacitors), until a step fails as too small; xmu 0.45 damps it
-    lines += [".options method=trap xmu=0.45", f".save {' '.join(saved)}", ".control",
+    lines.append(".options method=trap xmu=0.45")
+    if setup.klu:
+        lines.append(".options klu")
+    lines += [f".save {' '.join(saved)}", ".control",
               "set wr_singlescale", "set wr_vecnames",
               "* ngspice drops trtol to 1 with XSPICE devices present. At 7 the steps stay at 5 ps as in the",
               "* block decks; without xmu the 3G warm start and a long 4G run then stopped on too small a step.",
@@ -410,7 +418,8 @@ def pause_artefacts(log):
                 and "Too many iterations without convergence" in lines[index]):
             return False
     closing = [line for line in lines[faults[-1]:] if re.search(r"condition met: stop\s+when time >", line)]
-    other = [line for line in lines if re.search(r"^Error|failed!|singular matrix|Timestep too small", line)]
+    other = [line for line in lines if re.search(r"^Error|failed!|singular matrix|Timestep too small", line)
+             and not spice.SOLVER_WARNING.match(line)]
     return bool(closing) and not other
 
 

@@ -125,6 +125,23 @@ def write_spiceinit(workdir):
     (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+FAILURE = re.compile(r"^\s*Error|failed!|doAnalyses: (?!pause)|singular matrix|[Tt]imestep too small"
+                     r"|simulation\(s\) aborted|without convergence|solution failed")
+# KLU reports a structurally singular first factorization and then solves the operating point
+SOLVER_WARNING = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$")
+
+
+def log_problems(log):
+    """Lines of an ngspice log that mean a failed run.
+
+    A bare "Warning: singular matrix" is what KLU prints before an operating point that it then
+    finds, so it fails a run only together with another failure line.
+    """
+    problems = [line for line in log.splitlines() if FAILURE.search(line)]
+    real = [line for line in problems if not SOLVER_WARNING.match(line)]
+    return problems if real else []
+
+
 def run(deck, workdir, name="run"):
     """Run one deck in batch mode in its own folder and return its printed figures."""
     if shutil.which("ngspice") is None:
@@ -139,8 +156,7 @@ def run(deck, workdir, name="run"):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*Error|failed!|doAnalyses: (?!pause)|singular matrix|Timestep too small", line)]
+    problems = log_problems(log)
     if result.returncode != 0 or problems:
         detail = "\n".join(problems[:10]) or log[-2000:]
         raise SimulationError(f"ngspice failed in {workdir / name}.cir:\n{detail}")

@@ -1,5 +1,7 @@
 """Runner failures that must stop a bench"""
 
+from pathlib import Path
+
 import pytest
 
 from bluetank import spice
@@ -55,3 +57,28 @@ def test_ngspice_error_fails(tmp_path):
 def test_figures_are_parsed_and_garble_is_skipped():
     figures = spice.parse_figures("gain_db = 41.5\nnoise = abc\nf = -3e9\nnot a figure\n")
     assert figures == {"gain_db": 41.5, "f": -3e9}
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_klu_warning_alone_passes():
+    log = (CASES / "spice_klu_warning.log").read_text()
+    assert "Warning: singular matrix" in log
+    assert spice.log_problems(log) == []
+
+
+@pytest.mark.parametrize("name", ["spice_klu_singular_failure.log", "spice_timestep_failure.log",
+                                  "spice_no_convergence.log"])
+def test_real_failures_still_fail(name):
+    log = (CASES / name).read_text()
+    problems = spice.log_problems(log)
+    print(f"{name}: {len(problems)} failure lines, first {problems[:1]}")
+    assert problems
+
+
+def test_singular_matrix_that_is_not_the_warning_fails():
+    assert spice.log_problems("Error: singular matrix\n")
+    assert spice.log_problems("doAnalyses: singular matrix\n")
+    warning = (CASES / "spice_klu_warning.log").read_text()
+    assert spice.log_problems(warning + "\ntran simulation(s) aborted\n")
