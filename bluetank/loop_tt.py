@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -17,29 +18,25 @@ from bluetank.loopmeasure import agreement_pct, cycle_frequencies, step_pattern,
 from bluetank.measure import crossings, frequency
 
 ROOT = spice.ROOT
+REGISTERS = ROOT / "rtl" / "regs.sv"
 FIT_CODES_SPAN = 8
 FIT_STOP = 12e-9
 FIT_SETTLE = 4e-9
-# The model gives lock within 31 to 63 cycles from narrowing gear with the fb edge 3 ps early and
-# the preset within 0.1 unit of the target, against 111 cycles and more from 10 ps or from 0.3 unit
-START_ERROR = -3e-12
+# Start late rather than early: the loop's own mean error sits 1 to 2 ps early of the reference
+# (attempts 5 to 8), so a late start lies farther outside the judgement's 20 ps pull-in band
+START_ERROR = 25e-12
 # Release at least this far ahead of the clock edge that the divider must count, and no more.
-# At tt the divider skipped an edge 71 ps after the release; below 200 ps the start errors near
-# zero that the narrowing start needs become reachable.
+# At tt the divider skipped an edge 71 ps after the release.
 SAFE_WAIT = (150e-12, 450e-12)
 MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
-HELD_CYCLES = 32
-START_GEAR = 2
-# Gear windows of 32 cycles (the register default) and a 16-cycle lock window. With the reference's
-# 0.64 ps of edge jitter a 16-cycle sign sum can't tell a frequency error of 0.1 unit from none, so
-# narrowing then hands on early and tracking slews for some 200 cycles (model scan, 16 seeds).
-DWELL = (1, 32)
-LOCK_WINDOW = (0, 16)
-# Cycles after the release that the run allows for the lock flag, by count. The model gives the flag
-# within 175 cycles from this start for a preset up to 0.2 unit fast or 0.1 unit slow of the loop's
-# own target, but not always within 200 for 0.2 unit slow (python3 -m bluetank.window_scan --dwell 32
-# --seeds 8); the run ends 32 cycles after the flag rises, so a run that locks stops before the count
-LOCK_LIMIT = 200
+START_TOLERANCE = 2e-12
+HELD_CYCLES = 16
+START_GEAR = 1
+# Cycles after the release that the run allows for the lock flag. The model gives the flag at cycle
+# 127 to 255 from this start with the register's 32-cycle gear and lock windows, for presets within
+# 0.2 unit of the target (python3 -m bluetank.window_scan --dwell 32 --lock-window 32 --start-ps 25
+# --gear 1 --seeds 16 --cycles 400). A run that locks ends HELD_CYCLES after the flag rises.
+LOCK_LIMIT = 256
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 FLOOR_CYCLES = 5
@@ -48,6 +45,27 @@ FLOOR_SKIP = 10e-9
 
 def log(message):
     print(f"loop_tt: {message}", flush=True)
+
+
+def register_windows(path=REGISTERS):
+    """Reset codes and lengths in cycles of the gear window and the lock window, read from the register file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no register file {path}")
+    text = path.read_text()
+    lengths = {int(code): int(cycles) for code, cycles in
+               re.findall(r"2'd(\d)\s*:\s*return\s+7'd(\d+)\s*;", text)}
+    fallback = re.findall(r"default\s*:\s*return\s+7'd(\d+)\s*;", text)
+    if not lengths or len(fallback) != 1:
+        raise ValueError(f"{path} gives no window lengths")
+    windows = {"lengths": lambda code: lengths.get(code, int(fallback[0]))}
+    for name in ("dwell", "lock"):
+        resets = re.findall(rf"\b{name}_code\s*<=\s*2'd(\d)\s*;", text)
+        if len(resets) != 1:
+            raise ValueError(f"{path} gives {len(resets)} reset values of {name}_code, not one")
+        code = int(resets[0])
+        windows[name] = (code, windows["lengths"](code))
+    return windows
 
 
 def oscillator_frequency(setup, workdir, coarse, fine):
@@ -192,6 +210,7 @@ def main(argv=None):
     parser.add_argument("--replot", help="draw the plot from the main run in this run folder, and run nothing")
     parser.add_argument("--truncation", type=int, default=7,
                         help="trtol of the loop deck under XSPICE (7 holds the block decks' 5 ps steps)")
+    parser.add_argument("--sparse", action="store_true", help="solve with Sparse 1.3 in place of KLU")
     parser.add_argument("--floor", action="store_true",
                         help="fit, then measure the oscillator's numerical frequency floor in the loop deck, and stop")
     args = parser.parse_args(argv)
@@ -202,9 +221,12 @@ def main(argv=None):
     vdd = float(spice.corner(args.corner)["vdd"])
     if not 1 <= args.truncation <= 7:
         raise ValueError(f"truncation {args.truncation} is outside 1 to 7")
-    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=DWELL[0],
-                     lock_window=LOCK_WINDOW[0],
-                     reference_jitter=REFERENCE_JITTER, seed=SEED, truncation=args.truncation)
+    windows = register_windows()
+    dwell_code, dwell_cycles = windows["dwell"]
+    lock_code, lock_cycles = windows["lock"]
+    base = LoopSetup(corner=args.corner, ndiv=args.ndiv, gear=START_GEAR, dwell=dwell_code,
+                     lock_window=lock_code, reference_jitter=REFERENCE_JITTER, seed=SEED,
+                     truncation=args.truncation, klu=not args.sparse)
     log(f"corner {args.corner}, ndiv {args.ndiv}, run folder {workdir}")
     freeze_netlist(workdir, args.corner)
 
@@ -226,7 +248,7 @@ def main(argv=None):
     per_step = cpu["cpu_s"] / cpu["points"]
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
-    shift, start_error = reference_shift(waves, vdd, args.ndiv // 2, START_ERROR, signs=(1,))
+    shift, start_error = reference_shift(waves, vdd, args.ndiv // 2, START_ERROR, START_TOLERANCE, signs=(1,))
     first, _ = first_feedback_edge(waves, vdd)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
 
@@ -234,8 +256,8 @@ def main(argv=None):
     # calibration still holds
     delay = setup.reference_delay + shift
     setup = replace(setup, reference_delay=delay)
-    log(f"start: gear {START_GEAR}, integrator at the fit, {DWELL[1]}-cycle gear windows, "
-        f"{LOCK_WINDOW[1]}-cycle lock window")
+    log(f"start: gear {START_GEAR}, integrator at the fit, {dwell_cycles}-cycle gear windows, "
+        f"{lock_cycles}-cycle lock window")
 
     # The model's lock cycle for the same start and reference edges, printed beside the run's
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
@@ -243,7 +265,7 @@ def main(argv=None):
     local = fitted["frequency_nearest"] - fitted["nearest"] * fitted["fine_gain_hz"]
     oscillator = {"coarse": fitted["coarse"], "frequency_hz": local,
                   "fine_gain_hz": fitted["fine_gain_hz"], "coarse_step_hz": fitted["coarse_gain_hz"]}
-    parameters = model_parameters(args.ndiv, oscillator, detector, DWELL[1], LOCK_WINDOW[1])
+    parameters = model_parameters(args.ndiv, oscillator, detector, dwell_cycles, lock_cycles)
     predicted = model_run(parameters, setup, first, LOCK_LIMIT, start_error)["lock_cycle"]
     print(f"model_lock_cycle = {predicted}")
 
@@ -256,7 +278,7 @@ def main(argv=None):
     print(f"main_cpu_s = {cpu['cpu_s']:.0f}")
     figures = analyse(waves, run, vdd, LOCK_BAND, HELD_CYCLES)
     if "phase" not in figures:
-        raise spice.SimulationError("the main run has fewer than 32 cycles with a feedback edge")
+        raise spice.SimulationError(f"the main run has fewer than {HELD_CYCLES} cycles with a feedback edge")
     phase, verdict = figures["phase"], figures["verdict"]
     log(f"phase error {phase['start_error'] * 1e12:.1f} ps at the start, within {LOCK_BAND * 1e12:.0f} ps of "
         f"{phase['mean_error'] * 1e12:.1f} ps from cycle {phase['settled_cycle']} on, for {phase['settled_cycles']} cycles")

@@ -1,12 +1,15 @@
 """Start-phase calibration of the whole-loop run"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bluetank.loop import HELD_SAVED, LoopSetup, analyse, deck, pause_artefacts
-from bluetank.loop_tt import SAFE_WAIT, reference_shift
+from bluetank.loop_tt import SAFE_WAIT, reference_shift, register_windows
+
+CASES = Path(__file__).parent / "cases"
 
 PERIOD = 8e-9
 CLOCK = 0.5e-9
@@ -191,3 +194,39 @@ def test_locked_needs_the_phase_pulled_in():
     # the flag is up, but the error started inside the lock band, so nothing shows the loop at work
     figures = analyse(lock_waves(20, start=4e-12), LoopSetup(), 1.2, 10e-12, 32)
     assert figures["verdict"]["locked"] == 0
+
+
+def test_windows_follow_the_register_defaults():
+    windows = register_windows(CASES / "loop_regs_default.sv")
+    assert windows["dwell"] == (1, 32) and windows["lock"] == (1, 32)
+    print("dwell and lock reset to unequal codes of another length table, the lock one past the table")
+    windows = register_windows(CASES / "loop_regs_swapped.sv")
+    assert windows["dwell"] == (0, 24) and windows["lock"] == (2, 96)
+    assert windows["lengths"](1) == 48 and windows["lengths"](3) == 96
+
+
+def test_register_file_in_the_logic_parses():
+    windows = register_windows()
+    for name in ("dwell", "lock"):
+        code, cycles = windows[name]
+        assert 0 <= code <= 3 and cycles == windows["lengths"](code) and 1 <= cycles <= 127
+
+
+def test_register_file_without_a_reset_value_fails():
+    with pytest.raises(ValueError, match="dwell_code"):
+        register_windows(CASES / "loop_regs_garbled.sv")
+    with pytest.raises(ValueError, match="no register file"):
+        register_windows(CASES / "nokit_regs.sv")
+    print("two reset values of one code fail too")
+    with pytest.raises(ValueError, match="2 reset values of lock_code"):
+        register_windows(CASES / "loop_regs_twice.sv")
+
+
+def test_deck_solver_and_settled_nodes():
+    plain = deck(LoopSetup(), "loop.vvp", "header.spice", "cells.spice")
+    assert ".options klu" not in plain and ".ic v(xpll.xdco.xcore.vbb)" not in plain
+    setup = LoopSetup(klu=True, settled={"xpll.xdco.xcore.vbb": 1.0512, "xpll.ib_dco": 0.6125})
+    text = deck(setup, "loop.vvp", "header.spice", "cells.spice")
+    assert ".options klu" in text
+    assert ".ic v(xpll.xdco.xcore.vbb)=1.051200" in text and ".ic v(xpll.ib_dco)=0.612500" in text
+    assert text.index(".options klu") < text.index(".control")
