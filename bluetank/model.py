@@ -42,6 +42,13 @@ class ParameterError(ValueError):
 
 
 @dataclass(frozen=True)
+class Unmeasured:
+    """A figure that the model could not measure, with the reason."""
+
+    reason: str
+
+
+@dataclass(frozen=True)
 class Parameters:
     """Everything the model takes from the corner benches, in SI units.
 
@@ -223,7 +230,7 @@ def noise_sequences(parameters, cycles, seed, sources=SOURCES):
     return noise
 
 
-def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_lock=None):
+def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_lock=None, lock_within=None):
     """Run the loop from a start, one step a reference edge.
 
     The phase error e is feedback minus reference edge at the detector's pins. Between edges
@@ -244,7 +251,9 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
 
     Returns per-cycle arrays: error (e), output (absolute time error of the outputs,
     e + r + output noise), early, code (the level set on the edge after the decision), gear,
-    lock, and lost (the lock detector dropped lock on that edge).
+    lock, and lost (the lock detector dropped lock on that edge). With stop_after_lock the run
+    ends that many cycles after the lock flag rises, and with lock_within it ends once that many
+    cycles have passed with no flag.
     """
     p = parameters
     noise = noise or Noise.quiet(cycles)
@@ -258,36 +267,38 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
 
     logic = logic_model.Logic(p.kp_shift, p.ki_shift, p.dwell, p.lock_window, sel16=p.ndiv == 32)
     logic.start(int(round(start.preset * UNIT)), start.gear)
-    periods = p.ndiv / (p.frequency_hz + p.fine_gain_hz * np.arange(FINE_UNITS + 1)) - REFERENCE_PERIOD
+    loop_filter, lock_detector = logic.filter, logic.detector
+    periods = (p.ndiv / (p.frequency_hz + p.fine_gain_hz * np.arange(FINE_UNITS + 1)) - REFERENCE_PERIOD).tolist()
     half_history = 0.5 * p.detector_history_s
     half_window = 0.5 * p.detector_window_s
     step_noise = np.diff(noise.oscillator[:cycles], prepend=noise.oscillator[0])
     step_noise -= np.diff(reference_error, prepend=reference_error[0])
-    seen = noise.divider[:cycles] + noise.detector[:cycles]
-    coin = noise.coin[:cycles]
+    seen = (noise.divider[:cycles] + noise.detector[:cycles]).tolist()
+    coin = noise.coin[:cycles].tolist()
+    step_noise = step_noise.tolist()
+    threshold_after = (p.detector_offset_s - half_history, p.detector_offset_s + half_history)
 
-    error = np.zeros(cycles)
-    early_out = np.zeros(cycles, dtype=bool)
-    code_out = np.zeros(cycles, dtype=np.int16)
-    gear_out = np.zeros(cycles, dtype=np.int8)
-    lock_out = np.zeros(cycles, dtype=bool)
-    lost_out = np.zeros(cycles, dtype=bool)
+    # Python lists and bound methods keep the per-cycle cost down; the arrays are built at the end
+    error, early_out, code_out, gear_out, lock_out, lost_out = [], [], [], [], [], []
+    floor = math.floor
+    detector_step, filter_step = lock_detector.step, loop_filter.step
 
     phase = start.phase_error
     code = logic.code
     code_before = code
     previous = False
-    edges_before = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
+    edges_before = int(floor(phase / REFERENCE_PERIOD + 0.5))
     locked_at = None
     last = cycles
+    give_up = cycles if lock_within is None else lock_within
     for k in range(cycles):
         if k:
             phase += periods[code_before] + step_noise[k]
-        error[k] = phase
+        error.append(phase)
 
         # detector with history and a metastable window
         seen_k = phase + seen[k]
-        threshold = p.detector_offset_s + (half_history if previous else -half_history)
+        threshold = threshold_after[previous]
         if abs(seen_k - threshold) < half_window:
             early = coin[k] < 0.5
         else:
@@ -295,30 +306,33 @@ def simulate(parameters, start, cycles, noise=None, reference=None, stop_after_l
         previous = early
 
         # A feedback edge gained or lost since the last cycle is a slip of the divider's state
-        edges = int(math.floor(phase / REFERENCE_PERIOD + 0.5))
+        edges = int(floor(phase / REFERENCE_PERIOD + 0.5))
         slip = edges_before - edges
         edges_before = edges
 
         # logic on the next rising edge, with the lock detector fed as pll_ctrl feeds it
-        gear_out[k] = logic.gear
-        tracking = logic.gear == TRACKING
-        lost_out[k] = logic.detector.step(early, tracking, code in (0, FINE_UNITS), slip)
+        gear = loop_filter.gear
+        gear_out.append(gear)
+        lost_out.append(detector_step(early, gear == TRACKING, code == 0 or code == FINE_UNITS, slip))
         code_before = code
-        code = logic.filter.step(early)
-        early_out[k] = early
-        code_out[k] = code
-        lock_out[k] = logic.lock
+        code = filter_step(early)
+        early_out.append(early)
+        code_out.append(code)
+        locked = lock_detector.lock
+        lock_out.append(locked)
 
-        if locked_at is None and logic.lock:
+        if locked_at is None and locked:
             locked_at = k
             if stop_after_lock is not None:
                 last = min(cycles, k + 1 + stop_after_lock)
-        if k + 1 >= last:
+        if k + 1 >= last or (locked_at is None and k + 1 >= give_up):
             break
     count = k + 1
-    output = error[:count] + reference_error[:count] + noise.output[:count]
-    return {"error": error[:count], "output": output, "early": early_out[:count], "code": code_out[:count],
-            "gear": gear_out[:count], "lock": lock_out[:count], "lost": lost_out[:count],
+    error = np.array(error)
+    output = error + reference_error[:count] + noise.output[:count]
+    return {"error": error, "output": output, "early": np.array(early_out, dtype=bool),
+            "code": np.array(code_out, dtype=np.int16), "gear": np.array(gear_out, dtype=np.int8),
+            "lock": np.array(lock_out, dtype=bool), "lost": np.array(lost_out, dtype=bool),
             "lock_cycle": -1 if locked_at is None else locked_at}
 
 
@@ -351,7 +365,8 @@ def lock_figures(parameters, noisy=True, report=print):
     cycles = LOCK_LIMIT_CYCLES + LOCK_ERROR_CYCLES
     for index, start in enumerate(lock_starts(parameters)):
         noise = noise_sequences(parameters, cycles, parameters.seed + index) if noisy else None
-        run = simulate(parameters, start, cycles, noise, stop_after_lock=LOCK_ERROR_CYCLES)
+        run = simulate(parameters, start, cycles, noise, stop_after_lock=LOCK_ERROR_CYCLES,
+                       lock_within=LOCK_LIMIT_CYCLES)
         cycle = run["lock_cycle"]
         if cycle < 0 or cycle + LOCK_ERROR_CYCLES >= run["error"].size:
             report(f"start {start.phase_error * 1e9:+.1f} ns, {start.preset:.2f} LSB: no lock flag "
@@ -578,10 +593,11 @@ def rows(parameters, report=print):
         report(f"  {tone / 1e6:5.2f} MHz: {20 * math.log10(gain):+6.2f} dB")
     figures = {
         "lock_us": lock_time * 1e6,
-        "lock_error_ps": lock_error * 1e12,
+        "lock_error_ps": (lock_error * 1e12 if math.isfinite(lock_error) else
+                          Unmeasured(f"no start of the grid raised the lock flag within {LOCK_LIMIT_CYCLES} cycles")),
         "rj_ps": held["rms"] * 1e12,
         "dj_pp_ps": dj * 1e12,
-        "bandwidth_mhz": bandwidth(tones, gains) / 1e6,
+        "bandwidth_mhz": measured(lambda: bandwidth(tones, gains) / 1e6),
         "false_unlocks": held["false_unlocks"],
         "rj_reference_floor_ps": floored["rms"] * 1e12,
     }
@@ -591,20 +607,45 @@ def rows(parameters, report=print):
     report(f"  final coarse code {int(started_cold['coarse'][-1])} (preset {parameters.coarse}), search_fail "
            f"{int(started_cold['search_fail'])}, lock flag at cycle {cycle}")
     figures["cold_start_ok"] = int(cycle >= 0 and not started_cold["search_fail"])
-    if cycle >= 0:
-        figures["cold_start_us"] = cycle * REFERENCE_PERIOD * 1e6
+    figures["cold_start_us"] = (cycle * REFERENCE_PERIOD * 1e6 if cycle >= 0 else
+                                Unmeasured(f"no lock flag within {COLD_START_CYCLES} cycles from reset"))
+    for name in unmeasured(figures):
+        report(f"model: {name} not measured, {reason_of(figures[name])}")
     report(f"model: {time.process_time() - started:.1f} s of CPU time")
     return figures
 
 
+def measured(action):
+    """The figure that action returns, or Unmeasured with the reason it could not be taken."""
+    try:
+        return action()
+    except ValueError as error:
+        return Unmeasured(str(error))
+
+
+def unmeasured(figures):
+    """Names of the figures that could not be measured, a figure that is not a number among them."""
+    return [name for name, value in figures.items()
+            if isinstance(value, Unmeasured) or (isinstance(value, float) and math.isnan(value))]
+
+
+def reason_of(value):
+    return value.reason if isinstance(value, Unmeasured) else "not a number"
+
+
 def print_rows(figures):
+    """One line a figure. A figure that could not be measured is printed with its reason and no
+    value, so that its row fails rather than reads a number."""
+    missing = unmeasured(figures)
     for name, value in figures.items():
-        if isinstance(value, int):
+        if name in missing:
+            print(f"{name} not measured ({reason_of(value)})")
+        elif isinstance(value, int):
             print(f"{name} = {value}")
         elif math.isinf(value):
             # A start that never locks reads as the whole run, so the row fails on its length
             print(f"{name} = {LOCK_LIMIT_CYCLES * REFERENCE_PERIOD * 1e6:.6g}")
-        elif math.isfinite(value):
+        else:
             print(f"{name} = {value:.6g}")
 
 
@@ -617,8 +658,9 @@ def main(argv=None):
     except ParameterError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
-    print_rows(rows(parameters, report=lambda line: print(line, flush=True)))
-    return 0
+    figures = rows(parameters, report=lambda line: print(line, flush=True))
+    print_rows(figures)
+    return 1 if unmeasured(figures) else 0
 
 
 if __name__ == "__main__":

@@ -16,14 +16,17 @@ NOISE_DECK = ROOT / "benches" / "noise_dco.sp"
 LEAVES = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf", "qdiv"]
 
 STEPS_PER_PERIOD = 200
+BIAS_POINTS = 16
+
+# Size the kick run from what the sensitivity needs: one kick at each phase that .noise holds,
+# and for each kick the two periods that it falls in and the clean period on either side, which
+# the next kick shares. The .ic start leaves the swing within 0.5% of its final value after 12 cycles.
 SETTLE_CYCLES = 12
-KICKS = 20
-KICK_SPACING = 4
+KICKS = BIAS_POINTS
 KICK_SKIP = 1
-KICK_FIT = 3
+KICK_SPACING = KICK_SKIP + 2
 KICK_CHARGE = 5e-15
 KICK_STEPS = 3
-BIAS_POINTS = 16
 NOISE_SWEEP = "dec 2 10k 10g"
 WHITE_REFERENCE_HZ = 100e6
 
@@ -50,7 +53,9 @@ def kick_source(times, charge, step):
 
 
 def stop_time(period, kicks=KICKS):
-    return (SETTLE_CYCLES + kicks * KICK_SPACING + 1) * period
+    # The last kick needs the crossing one cycle past its spacing, which lies up to a whole cycle
+    # further on by where the first crossing falls; a quarter cycle more covers a run 0.4% slow.
+    return (SETTLE_CYCLES + kicks * KICK_SPACING + 1.25) * period
 
 
 def build_deck(head, cells, bench, title, lines):
@@ -70,24 +75,24 @@ def code_ties(band, coarse, fine):
 def impulse_sensitivity(time, swing, kicks, charge):
     """Phase of each kick in the cycle and the delay it leaves a coulomb (s/C).
 
-    The delay is the mean shift of KICK_FIT rising crossings, KICK_SKIP cycles after the kick,
-    from a line fitted to the KICK_FIT crossings before it, so a slow drift of the period
-    does not read as sensitivity.
+    The delay is the length of the 1 + KICK_SKIP periods from the last rising crossing before
+    the kick, less as many clean periods, each the mean of the period just before and the
+    period just after. A period that drifts linearly, as it does while the swing settles,
+    then does not read as sensitivity.
     """
     edges = crossings(time, swing, 0.0, "rise")
     if charge == 0:
         raise ValueError("kick charge must not be zero")
     phases, sensitivity = [], []
+    spanned = 1 + KICK_SKIP
     for start in kicks:
-        after = int(np.searchsorted(edges, start))
-        first, last = after - KICK_FIT, after + KICK_SKIP + KICK_FIT
-        if first < 0 or last > edges.size:
+        first = int(np.searchsorted(edges, start)) - 1
+        last = first + spanned
+        if first < 1 or last + 1 >= edges.size:
             raise ValueError(f"too few crossings around the kick at {start * 1e9:.3f} ns")
-        before = np.arange(first, after)
-        slope, intercept = np.polyfit(before, edges[before], 1)
-        later = np.arange(after + KICK_SKIP, last)
-        shift = float(np.mean(edges[later] - (intercept + slope * later)))
-        phases.append(((start - edges[after - 1]) / slope) % 1.0)
+        clean = 0.5 * ((edges[first] - edges[first - 1]) + (edges[last + 1] - edges[last]))
+        shift = float(edges[last] - edges[first] - spanned * clean)
+        phases.append(((start - edges[first]) / clean) % 1.0)
         sensitivity.append(shift / charge)
     order = np.argsort(phases)
     return np.asarray(phases)[order], np.asarray(sensitivity)[order]
@@ -270,12 +275,18 @@ def time_error_sequence(psd, cycles, period, rng):
     return np.fft.irfft(spectrum * shape, cycles)
 
 
-def measure(corner, band, coarse, fine, workdir, frequency=None):
-    """The sensitivity and the device noise at one code, each in its own run."""
+def measure(corner, band, coarse, fine, workdir, frequency=None, lap=None):
+    """The sensitivity and the device noise at one code, each in its own run.
+
+    lap, when given, is called with the name of each run as it ends.
+    """
     workdir = Path(workdir)
+    lap = lap or (lambda name: None)
     isf = measure_isf(corner, band, coarse, fine, workdir / "isf", frequency)
+    lap("kick run")
     frequency, spectra = measure_device_noise(corner, band, coarse, fine, isf["bias_voltages"],
                                               workdir / "noise")
+    lap("noise run")
     carrier = 1.0 / isf["period"]
     terms = oscillator_noise(isf, frequency, spectra, carrier)
     return {"isf": isf, "frequency": frequency, "spectra": spectra, "carrier": carrier, **terms}

@@ -185,11 +185,60 @@ def test_command_line_names_a_bad_input_in_one_line(capsys):
 
 
 def test_command_line_prints_every_row(capsys):
-    print("every row of the nominal case")
-    assert model.main([str(NOMINAL)]) == 0
+    print("every row of the nominal case, whose 3.1 ps history keeps the lock flag down")
+    assert model.main([str(NOMINAL)]) == 1
     out = capsys.readouterr().out
     for name in ("lock_us", "rj_ps", "dj_pp_ps", "bandwidth_mhz", "false_unlocks"):
         assert f"\n{name} = " in out
+    assert "\nlock_error_ps not measured (no start of the grid raised the lock flag within 2048 cycles)\n" in out
+
+
+@pytest.fixture(scope="module")
+def quiet_rows():
+    print("every row of the quiet 3.0 GHz case")
+    return model.rows(quiet(), report=lambda line: None)
+
+
+def test_quiet_case_names_its_unmeasurable_bandwidth(quiet_rows, capsys):
+    print("quiet case: the transfer never falls to -3 dB")
+    assert model.unmeasured(quiet_rows) == ["bandwidth_mhz"]
+    assert "stays above -3 dB up to 6 MHz" in quiet_rows["bandwidth_mhz"].reason
+    model.print_rows(quiet_rows)
+    out = capsys.readouterr().out
+    assert "\nbandwidth_mhz not measured (the jitter transfer stays above -3 dB up to 6 MHz)\n" in out
+    assert "bandwidth_mhz =" not in out
+    for name in ("lock_us", "lock_error_ps", "rj_ps", "dj_pp_ps", "false_unlocks", "cold_start_ok"):
+        assert f"\n{name} = " in "\n" + out
+
+
+def test_quiet_case_fails_the_command_line_and_the_bench(quiet_rows, capsys, monkeypatch, tmp_path):
+    print("quiet case: non-zero result from both commands")
+    from bluetank import corner
+    monkeypatch.setattr(model, "rows", lambda parameters, report=print: quiet_rows)
+    assert model.main([str(QUIET)]) == 1
+    assert "bandwidth_mhz not measured" in capsys.readouterr().out
+
+    monkeypatch.setattr(corner, "fit_oscillator", lambda *args: {"coarse": 64, "needed": 32.0})
+    monkeypatch.setattr(corner.bbpd, "detector_parameters",
+                        lambda *args: {"offset_s": 0.0, "history_s": 0.0, "window_s": 0.0})
+    monkeypatch.setattr(corner.noise, "measure",
+                        lambda *args, **keywords: {"carrier": 3e9, "white": 0.0, "flicker": 1e-30})
+    monkeypatch.setattr(corner, "parameters_of", lambda *args: quiet())
+    assert corner.main(["model", "--corner", "tt", "--ndiv", "24", "--workdir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "bandwidth_mhz not measured" in captured.out and "\nlock_us = " in captured.out
+    assert "cpu_s = " in captured.out
+    assert "not measured: bandwidth_mhz" in captured.err
+
+
+def test_grid_with_no_lock_leaves_the_lock_error_unmeasured(capsys):
+    print("lock error of a grid where no start locks")
+    figures = {"lock_us": math.inf, "lock_error_ps": model.Unmeasured("no start locked"), "rj_ps": math.nan}
+    assert model.unmeasured(figures) == ["lock_error_ps", "rj_ps"]
+    capsys.readouterr()
+    model.print_rows(figures)
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["lock_us = 16.384", "lock_error_ps not measured (no start locked)", "rj_ps not measured (not a number)"]
 
 
 def test_history_beyond_the_tracking_step_stops_the_lock_flag():

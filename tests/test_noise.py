@@ -16,17 +16,22 @@ def sensitivity(phase):
     return PEAK * np.sin(2 * math.pi * phase)
 
 
-def kicked_wave(charge=noise.KICK_CHARGE):
-    """A sine whose phase jumps at each kick by the known sensitivity times the charge."""
+def kicked_wave(charge=noise.KICK_CHARGE, drift=0.0):
+    """A sine whose phase jumps at each kick by the known sensitivity times the charge.
+
+    With drift the period grows by that fraction over every cycle, as it does while the swing settles.
+    """
     kicks = noise.kick_times(PERIOD, STEP)
     time = np.arange(0, noise.stop_time(PERIOD), STEP)
+    cycles = time / PERIOD - 0.5 * drift * (time / PERIOD) ** 2
     delay = np.zeros_like(time)
     shift = 0.0
     for start in kicks:
-        jump = sensitivity(((start - shift) / PERIOD) % 1.0) * charge
+        at = start / PERIOD - 0.5 * drift * (start / PERIOD) ** 2 - shift / PERIOD
+        jump = sensitivity(at % 1.0) * charge
         delay[time > start] += jump
         shift += jump
-    return time, np.sin(2 * math.pi * (time - delay) / PERIOD), kicks
+    return time, np.sin(2 * math.pi * (cycles - delay / PERIOD)), kicks
 
 
 def test_kicks_sit_on_the_step_grid_and_walk_the_cycle():
@@ -54,6 +59,16 @@ def test_known_sensitivity_is_recovered():
     phases, found = noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
     assert np.all(np.diff(phases) > 0)
     assert np.allclose(found, sensitivity(phases), atol=0.005 * PEAK)
+
+
+def test_drifting_period_does_not_read_as_sensitivity():
+    print("sensitivity of a sine whose period grows by 10 fs a cycle")
+    time, swing, kicks = kicked_wave(drift=4e-5)
+    phases, found = noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
+    assert np.allclose(found, sensitivity(phases), atol=0.005 * PEAK)
+    time, swing, kicks = kicked_wave(charge=0.0, drift=4e-5)
+    _, still = noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
+    assert np.max(np.abs(still)) < 0.001 * PEAK
 
 
 def test_doubled_charge_halves_the_sensitivity():
