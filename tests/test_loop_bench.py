@@ -1,17 +1,22 @@
 """Corner loop bench"""
 
+import math
 import subprocess
 import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bluetank import loop
-from bluetank.loop import LoopSetup
-import numpy as np
-
-from bluetank.loop import first_feedback_edge
-from bluetank.loop_bench import RESET_HIGH, behaviour, main, preset_codes, start_steps
+from bluetank import loop, loop_bench, spice
+from bluetank.loop import LoopSetup, first_feedback_edge
+from bluetank.loopmeasure import phase_errors
+from bluetank.measure import crossings
+from bluetank.loop_bench import (RESET_HIGH, aim_record, aimed_window, behaviour, fit_preset, held_control, main,
+                                 preset_codes, start_steps, warm_reference)
 from bluetank.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
 
 FITTED = {"coarse": 71, "frequency_hz": 3.9832e9, "fine_gain_hz": 572.5e3, "coarse_step_hz": 6.8e6,
           "needed": 29.34}
@@ -146,3 +151,287 @@ def test_deck_holds_the_reset_levels_through_the_operating_point():
     assert "reset_or" not in plain and "{vcc+0.05}" in plain
     with pytest.raises(ValueError):
         loop.deck(LoopSetup(reset_high=("bands",)), *paths)
+
+
+# Warm-start reference
+
+def pwl_pairs(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return np.array([float(value) for value in body]).reshape(-1, 2)
+
+
+def test_warm_reference_runs_short_cycles_up_to_the_sequencer():
+    setup = LoopSetup(stop=60e-9, reference_jitter=0.0)
+    line, points, rises, falls = warm_reference(setup, 1.2)
+    print(f"source rises {np.round(rises[:9] * 1e9, 3)} ns")
+    assert rises[:6] == pytest.approx(np.arange(6) * 2e-9 + 2e-9, abs=1e-15)
+    assert falls[:6] == pytest.approx(rises[:6] + 1e-9, abs=1e-15)
+    assert rises[6:9] == pytest.approx([14e-9, 22e-9, 30e-9], abs=1e-15)
+    assert falls[6:9] == pytest.approx([18e-9, 26e-9, 34e-9], abs=1e-15)
+    assert rises[-1] > setup.stop
+    assert line.startswith("vreference refsource 0 pwl(")
+
+
+def test_warm_reference_line_holds_every_point_in_order():
+    setup = LoopSetup(stop=60e-9, reference_jitter=0.45e-12, seed=3)
+    line, points, rises, falls = warm_reference(setup, 1.2)
+    pairs = pwl_pairs(line)
+    print(f"{len(pairs)} PWL points")
+    assert len(pairs) == len(points) == 1 + 4 * len(rises)
+    assert np.all(np.diff(pairs[:, 0]) > 0)
+    assert set(pairs[:, 1]) == {0.0, 1.2}
+    assert pairs[1::4, 0] == pytest.approx(rises, abs=1e-17)
+    assert pairs[3::4, 0] == pytest.approx(falls, abs=1e-17)
+    assert [cycle for _, _, cycle in points[1:5]] == [0] * 4 and points[0][2] == -1
+
+
+def test_warm_reference_jitters_only_the_whole_cycles():
+    quiet = warm_reference(LoopSetup(stop=200e-9, reference_jitter=0.0), 1.2)
+    noisy = warm_reference(LoopSetup(stop=200e-9, reference_jitter=1e-12, seed=1), 1.2)
+    again = warm_reference(LoopSetup(stop=200e-9, reference_jitter=1e-12, seed=1), 1.2)
+    other = warm_reference(LoopSetup(stop=200e-9, reference_jitter=1e-12, seed=2), 1.2)
+    drift = noisy[2] - quiet[2]
+    print(f"rms jitter of the whole cycles {np.std(drift[6:]) * 1e12:.2f} ps")
+    assert np.all(drift[:6] == 0)
+    assert 0.5e-12 < np.std(drift[6:]) < 2e-12
+    assert np.array_equal(noisy[2], again[2]) and not np.array_equal(noisy[2], other[2])
+
+
+def test_warm_reference_releases_at_the_same_edge_in_both_modes():
+    for ndiv in (32, 24):
+        rises = warm_reference(LoopSetup(ndiv=ndiv, stop=40e-9), 1.2)[2]
+        print(f"ndiv {ndiv}: edge 7 at {rises[7] * 1e9:.1f} ns")
+        assert rises[7] == pytest.approx(22e-9, abs=1e-15)
+
+
+# Aim and step records
+
+AIM_LOG = """Circuit: blue-tank loop at tt, ndiv 32
+aim: released 2.61234E-08 first 3.43210E-08 cycle 9 shift -1.23456E-10 feedback 8.00123E-09
+step: before 1.80000E-11 end 1.10000E-11 step 2.40000E-11
+"""
+
+
+def test_aim_record_reads_both_lines():
+    record = aim_record(AIM_LOG)
+    print(f"aim record {record}")
+    assert record["cycle"] == 9 and isinstance(record["cycle"], int)
+    assert record["released"] == pytest.approx(26.1234e-9)
+    assert record["first"] == pytest.approx(34.321e-9)
+    assert record["shift"] == pytest.approx(-123.456e-12)
+    assert record["feedback"] == pytest.approx(8.00123e-9)
+    assert (record["error_before"], record["error_end"], record["step"]) == pytest.approx((18e-12, 11e-12, 24e-12))
+
+
+@pytest.mark.parametrize("garble", ["no aim", "no step", "two aims", "two steps", "word", "half cycle",
+                                    "cycle zero", "empty"])
+def test_aim_record_fails_on_garbled_logs(garble):
+    print(f"garbled log: {garble}")
+    aim, step = AIM_LOG.splitlines()[1:]
+    text = {"no aim": step, "no step": aim, "two aims": "\n".join([aim, aim, step]),
+            "two steps": "\n".join([aim, step, step]), "word": AIM_LOG.replace("2.40000E-11", "$&stepsize"),
+            "half cycle": AIM_LOG.replace("cycle 9", "cycle 9.5"), "cycle zero": AIM_LOG.replace("cycle 9", "cycle 0"),
+            "empty": ""}[garble]
+    with pytest.raises(SimulationError):
+        aim_record(text)
+
+
+def test_aim_record_case_file_fails():
+    text = (CASES / "loop_bench_unmeasured.log").read_text()
+    with pytest.raises(SimulationError):
+        aim_record(text)
+
+
+# Aimed window
+
+def square(time, edges, start):
+    """A 1.2 V square wave with 20 ps linear edges that toggles at each of the given times."""
+    corners, levels, level = [time[0]], [start], start
+    for edge in sorted(edges):
+        corners += [edge - 10e-12, edge + 10e-12]
+        levels += [level, 1.2 - level]
+        level = 1.2 - level
+    corners.append(time[-1])
+    levels.append(level)
+    return np.interp(time, corners, levels)
+
+
+def window_waves(falls, rises, feedback, release, codes, driver=100e-12, stop=None):
+    """Detector-side waves: ref rises one driver delay after each falling source edge."""
+    stop = stop if stop is not None else falls[-1] + 6e-9
+    time = np.arange(0, stop, 2e-12)
+    reference = square(time, [edge + driver for pair in zip(rises, falls) for edge in pair], 1.2)
+    fb = square(time, [edge for rise in feedback for edge in (rise, rise + 2e-9)], 0.0)
+    code = np.zeros(time.size)
+    for edge, value in zip(falls + driver + 1e-9, codes):
+        code[time >= edge] = value * 1.2
+    return {"time": time, "v(ref)": reference, "v(fb)": fb,
+            "v(div_rst_n)": square(time, [release], 0.0), "fine_code": code}
+
+
+def aimed_case(shift=-0.3e-9):
+    _, _, rises, falls = warm_reference(LoopSetup(stop=150e-9), 1.2)
+    rises, falls = rises.copy(), falls.copy()
+    rises[9:] += shift
+    falls[9:] += shift
+    detector = falls + 100e-12
+    errors = np.array([20, 15, 11, 8, 6, -20, -14, -9, -5, -2]) * 1e-12
+    feedback = list(detector[7:9] + 40e-12) + list(detector[9:19] + errors)
+    codes = [36] * 9 + [36, 37, 38, 38, 39, 39, 38, 37, 37, 36] + [36] * 5
+    aim = {"cycle": 9, "shift": shift}
+    return window_waves(falls, rises, feedback, falls[7] + 150e-12, codes), aim, falls, errors
+
+
+def test_aimed_window_reads_the_ten_aimed_cycles():
+    waves, aim, falls, errors = aimed_case()
+    found = aimed_window(waves, aim, falls, 7, 1.2)
+    print(f"errors {np.round(found['errors'] * 1e12, 2)} ps, codes {found['fine_codes']}")
+    assert found["errors"] == pytest.approx(errors, abs=0.05e-12)
+    assert list(found["fine_codes"]) == [36, 37, 38, 38, 39, 39, 38, 37, 37, 36]
+    assert found["reference_edges"].size == 10
+    assert found["reference_edges"][0] == pytest.approx(falls[9] + 100e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("garble", ["aim at the release", "aim past the end", "late release", "no release",
+                                    "shift mismatch", "short run"])
+def test_aimed_window_fails_on_garbled_runs(garble):
+    print(f"garbled run: {garble}")
+    waves, aim, falls, _ = aimed_case()
+    if garble == "aim at the release":
+        aim = dict(aim, cycle=7)
+    elif garble == "aim past the end":
+        aim = dict(aim, cycle=len(falls) - 5)
+    elif garble == "late release":
+        waves["v(div_rst_n)"] = np.where(waves["time"] > falls[8] + 4.2e-9, 1.2, 0.0)
+    elif garble == "no release":
+        waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
+    elif garble == "shift mismatch":
+        aim = dict(aim, shift=+2.3e-9)
+    else:
+        keep = waves["time"] < falls[18] + 1e-9
+        waves = {name: value[keep] for name, value in waves.items()}
+    with pytest.raises(SimulationError):
+        aimed_window(waves, aim, falls, 7, 1.2)
+
+
+# Oscillator fit
+
+def stub_oscillator(monkeypatch, offset=0.0, coarse_gain=1.0, fine_gain=576e3):
+    """An oscillator whose 1/f^2 falls linearly with the coarse code, plus a linear fine gain.
+
+    Codes between the two coarse probes behave as if offset codes higher.
+    """
+    target = 4.0e9
+    base = 1 / target ** 2
+    slope = coarse_gain * 2.15e-22
+    calls = []
+
+    def frequency(coarse, fine):
+        shifted = coarse + (offset if coarse not in (64, 96) else 0.0)
+        return 1 / math.sqrt(base - slope * (shifted - 70.6)) + fine_gain * (fine - 32)
+
+    def measure(corner, band, codes, workdir):
+        calls.append(list(codes))
+        return {code: {"frequency": frequency(*code)} for code in codes}
+
+    monkeypatch.setattr(loop_bench, "measure", measure)
+    return frequency, calls
+
+
+def test_fit_preset_puts_the_target_in_the_middle_of_the_bank(monkeypatch):
+    frequency, calls = stub_oscillator(monkeypatch)
+    fitted = fit_preset("tt", 1, "/nowhere")
+    print(f"fit {fitted}, runs {calls}")
+    assert fitted["coarse"] == 71 and fitted["runs"] == 4
+    assert calls == [[(64, 32), (96, 32)], [(71, 16), (71, 48)]]
+    assert fitted["fine_gain_hz"] == pytest.approx(576e3, rel=1e-9)
+    assert fitted["frequency_hz"] == pytest.approx(frequency(71, 0), rel=1e-12)
+    assert fitted["needed"] == pytest.approx(32 + (4.0e9 - frequency(71, 32)) / 576e3, abs=1e-6)
+    assert fitted["coarse_step_hz"] == pytest.approx(frequency(72, 32) - frequency(71, 32), rel=1e-6)
+    assert 20 < fitted["needed"] < 30
+
+
+def test_fit_preset_moves_the_coarse_code_towards_the_target(monkeypatch):
+    frequency, calls = stub_oscillator(monkeypatch, offset=2.0)
+    fitted = fit_preset("tt", 1, "/nowhere")
+    print(f"fit {fitted}, runs {calls}")
+    assert fitted["coarse"] == 70 and fitted["runs"] == 6
+    assert calls[-1] == [(70, 16), (70, 48)]
+    assert fitted["needed"] == pytest.approx(32 + (4.0e9 - frequency(70, 32)) / 576e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("fault, settings", [("coarse bank lowers the frequency", {"coarse_gain": -1.0}),
+                                             ("fine bank lowers the frequency", {"fine_gain": -576e3}),
+                                             ("target out of reach", {"offset": 9.0})])
+def test_fit_preset_fails_on_a_wrong_oscillator(monkeypatch, fault, settings):
+    print(f"stub: {fault}")
+    stub_oscillator(monkeypatch, **settings)
+    with pytest.raises(SimulationError):
+        fit_preset("tt", 1, "/nowhere")
+
+
+# Held-flag control, run in ngspice on a made-up flag
+
+def held_run(tmp_path, flag):
+    setup = LoopSetup(stop=600e-9)
+    deck = "\n".join(["held flag", f"vlock lock 0 pwl({flag})", "rlock lock 0 1k", ".control"]
+                     + held_control(setup, 20e-12, 0.6)
+                     + ["let last = time[length(time) - 1]", "echo \"last = $&last\"", "quit", ".endc", ".end"])
+    return spice.run(deck + "\n", tmp_path / "held")["last"]
+
+
+@pytest.mark.parametrize("flag, end", [
+    ("0 0 100n 0 100.05n 1.2", 100e-9 + 16.5 * 8e-9),
+    ("0 0 100n 0 100.05n 1.2 150n 1.2 150.05n 0 200n 0 200.05n 1.2", 100e-9 + 33 * 8e-9),
+    ("0 0 700n 0", 600e-9),
+    ("0 0 550n 0 550.05n 1.2", 600e-9 - 40e-12),
+])
+def test_held_control_ends_once_the_flag_has_held(tmp_path, flag, end):
+    print(f"flag {flag}")
+    assert held_run(tmp_path, flag) == pytest.approx(end, abs=0.1e-9)
+
+
+# Aim control, run in ngspice on a free-running made-up divider
+
+def aimed_run(tmp_path, feedback_period, first_feedback):
+    """Reference, feedback and tank on ideal sources; returns the record and the edges at ref and fb."""
+    setup = LoopSetup(stop=142e-9)
+    line, points, rises, falls = warm_reference(setup, 1.2)
+    tank = 32 / feedback_period
+    deck = "\n".join([
+        "aim check",
+        line,
+        "bref ref 0 v=0.6-0.6*tanh(5*(v(refsource)-0.6))",
+        "vrelease div_rst_n 0 pwl(0 0 26.1n 0 26.15n 1.2)",
+        f"vfb fb 0 pulse(0 1.2 {first_feedback - 10e-12:.6e} 20p 20p 2n {feedback_period:.6e})",
+        ".subckt tank ground",
+        f"vp p ground sin(0.9 0.3 {tank:.6e})",
+        f"vn n ground sin(0.9 -0.3 {tank:.6e})",
+        ".ends",
+        "xpll 0 tank",
+        ".control"]
+        + loop_bench.aim_control(setup, points, rises, falls, 1.2, 5e-12, setup.stop)
+        + ["wrdata waves.txt v(ref) v(fb)", "quit", ".endc", ".end"])
+    spice.run(deck + "\n", tmp_path / "aim")
+    record = aim_record((tmp_path / "aim" / "run.log").read_text())
+    with open(tmp_path / "aim" / "waves.txt") as handle:
+        data = np.loadtxt(handle)
+    time = data[:, 0]
+    reference = crossings(time, data[:, 1], 0.6, "rise")
+    feedback = crossings(time, data[:, 3], 0.6, "rise")
+    return record, reference, feedback, falls
+
+
+@pytest.mark.parametrize("drift, natural, cycle", [(2e-12, 34.4e-9, 9), (-3e-12, 34.4e-9, 9),
+                                                   (2e-12, 30.5e-9, 9)])
+def test_aim_control_starts_late_and_steps_early(tmp_path, drift, natural, cycle):
+    record, reference, feedback, falls = aimed_run(tmp_path, 8e-9 + drift, natural)
+    first = record["cycle"]
+    errors = phase_errors(reference, feedback, 8e-9)[first:first + 10]
+    print(f"feedback period 8 ns {drift * 1e12:+.0f} ps: aimed cycle {first}, errors {np.round(errors * 1e12, 2)} ps")
+    assert first == cycle
+    assert record["feedback"] == pytest.approx(8e-9 + drift, abs=0.05e-12)
+    assert errors[0] == pytest.approx(20e-12, abs=0.3e-12)
+    assert np.diff(errors[:5]) == pytest.approx(np.full(4, drift), abs=0.3e-12)
+    assert errors[5] == pytest.approx(-20e-12, abs=0.3e-12)
+    assert record["step"] == pytest.approx(40e-12 + 5 * drift, abs=0.3e-12)
