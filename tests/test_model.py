@@ -293,3 +293,40 @@ def test_corner_bench_parameters_from_block_figures():
     assert parameters.detector_offset_s == 1e-12
     with pytest.raises(model.ParameterError, match="frequency_hz"):
         loop_parameters.parameters_of(32, {**oscillator, "frequency_hz": 3.9e9}, detector, {"white": 0, "flicker": 0})
+
+
+def test_cpu_split_keeps_ngspice_and_python_apart(monkeypatch, capsys):
+    print("CPU split of two parts from known totals")
+    from bluetank import corner
+    totals = iter([(10.0, 1.0), (40.0, 1.5), (42.0, 11.5), (42.0, 11.5)])
+    monkeypatch.setattr(corner, "cpu_seconds", lambda: next(totals))
+    split = corner.CpuSplit()
+    split.lap("kick run")
+    split.lap("model")
+    assert split.parts == [("kick run", 30.0, 0.5), ("model", 2.0, 10.0)]
+    capsys.readouterr()
+    split.report()
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["corner: cpu kick run: ngspice 30.0 s, Python 0.5 s", "corner: cpu model: ngspice 2.0 s, Python 10.0 s",
+                   "corner: cpu in all: ngspice 42.0 s, Python 11.5 s, 53.5 s"]
+
+
+def test_lock_search_stops_at_its_limit_and_keeps_a_late_lock():
+    print("lock grid start cut at 2048 cycles without a flag, and one that locks")
+    parameters = model.load(NOMINAL)
+    start = model.lock_starts(parameters)[0]
+    cycles = model.LOCK_LIMIT_CYCLES + model.LOCK_ERROR_CYCLES
+    noise = model.noise_sequences(parameters, cycles, parameters.seed)
+    stopped = model.simulate(parameters, start, cycles, noise, stop_after_lock=model.LOCK_ERROR_CYCLES,
+                             lock_within=model.LOCK_LIMIT_CYCLES)
+    assert stopped["lock_cycle"] == -1 and stopped["error"].size == model.LOCK_LIMIT_CYCLES
+    whole = model.simulate(parameters, start, cycles, noise)
+    assert np.array_equal(stopped["error"], whole["error"][:model.LOCK_LIMIT_CYCLES])
+
+    locking = dataclasses.replace(parameters, detector_history_s=0.0)
+    held = model.simulate(locking, start, cycles, noise, stop_after_lock=model.LOCK_ERROR_CYCLES,
+                          lock_within=model.LOCK_LIMIT_CYCLES)
+    free = model.simulate(locking, start, cycles, noise, stop_after_lock=model.LOCK_ERROR_CYCLES)
+    assert 0 < held["lock_cycle"] == free["lock_cycle"]
+    assert held["error"].size == held["lock_cycle"] + 1 + model.LOCK_ERROR_CYCLES
+    assert np.array_equal(held["error"], free["error"])

@@ -16,22 +16,26 @@ def sensitivity(phase):
     return PEAK * np.sin(2 * math.pi * phase)
 
 
-def kicked_wave(charge=noise.KICK_CHARGE, drift=0.0):
+def kicked_wave(charge=noise.KICK_CHARGE, drift=0.0, first=1.0, slow=0.0, stop=None):
     """A sine whose phase jumps at each kick by the known sensitivity times the charge.
 
     With drift the period grows by that fraction over every cycle, as it does while the swing settles.
+    The first rising crossing falls at first (in cycles), and slow lengthens every period by that fraction.
     """
     kicks = noise.kick_times(PERIOD, STEP)
-    time = np.arange(0, noise.stop_time(PERIOD), STEP)
-    cycles = time / PERIOD - 0.5 * drift * (time / PERIOD) ** 2
+    time = np.arange(0, stop or noise.stop_time(PERIOD), STEP)
+
+    def cycles(at):
+        elapsed = at / (PERIOD * (1 + slow))
+        return elapsed - 0.5 * drift * elapsed ** 2 + 1.0 - first
+
     delay = np.zeros_like(time)
     shift = 0.0
     for start in kicks:
-        at = start / PERIOD - 0.5 * drift * (start / PERIOD) ** 2 - shift / PERIOD
-        jump = sensitivity(at % 1.0) * charge
+        jump = sensitivity((cycles(start) - shift / PERIOD) % 1.0) * charge
         delay[time > start] += jump
         shift += jump
-    return time, np.sin(2 * math.pi * (cycles - delay / PERIOD)), kicks
+    return time, np.sin(2 * math.pi * (cycles(time) - delay / PERIOD)), kicks
 
 
 def test_kicks_sit_on_the_step_grid_and_walk_the_cycle():
@@ -69,6 +73,22 @@ def test_drifting_period_does_not_read_as_sensitivity():
     time, swing, kicks = kicked_wave(charge=0.0, drift=4e-5)
     _, still = noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
     assert np.max(np.abs(still)) < 0.001 * PEAK
+
+
+def test_late_first_crossing_in_a_slow_run_still_reaches_the_last_kick():
+    print("kick run whose first crossing falls at 0.96 of a cycle, 0.3% slow")
+    time, swing, kicks = kicked_wave(first=0.96, slow=0.003)
+    phases, found = noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
+    assert found.size == noise.KICKS
+    assert np.allclose(found, sensitivity(phases), atol=0.005 * PEAK)
+
+
+def test_kick_run_one_cycle_shorter_misses_the_last_kick():
+    print("kick run one cycle short of its stop time")
+    short = noise.stop_time(PERIOD) - PERIOD
+    time, swing, kicks = kicked_wave(first=0.96, stop=short)
+    with pytest.raises(ValueError, match="too few crossings around the kick at 14.4"):
+        noise.impulse_sensitivity(time, swing, kicks, noise.KICK_CHARGE)
 
 
 def test_doubled_charge_halves_the_sensitivity():
