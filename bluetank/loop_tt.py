@@ -14,7 +14,7 @@ from bluetank import bbpd, spice
 from bluetank.loop import (LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist, simulate,
                            first_feedback_edge)
 from bluetank.loop_parameters import REFERENCE_JITTER, SEED, model_parameters, model_run
-from bluetank.loopmeasure import agreement_pct, cycle_frequencies, step_pattern, step_response
+from bluetank.loopmeasure import agreement_pct, cycle_frequencies, settled_level, step_pattern, step_response
 from bluetank.measure import crossings, frequency
 
 ROOT = spice.ROOT
@@ -22,6 +22,12 @@ REGISTERS = ROOT / "rtl" / "regs.sv"
 FIT_CODES_SPAN = 8
 FIT_STOP = 12e-9
 FIT_SETTLE = 4e-9
+# The tail mirror gate (ntail) climbs some 5 mV while the oscillation builds up and then relaxes
+# with 26 ns, so the preset is read at the nearest code only after 48 ns
+TAIL_GATE = "xpll.xdco.xcore.ntail"
+SETTLED_STOP = 72e-9
+SETTLED_FROM = 48e-9
+TAIL_GATE_DRIFT = 1e-3
 # Start late rather than early: the loop's own mean error sits 1 to 2 ps early of the reference
 # (attempts 5 to 8), so a late start lies farther outside the judgement's 20 ps pull-in band
 START_ERROR = 25e-12
@@ -77,6 +83,40 @@ def oscillator_frequency(setup, workdir, coarse, fine):
     return frequency(time[settled], waves["v(p)"][settled] - waves["v(n)"][settled], 0.0)
 
 
+def settled_frequency(setup, workdir, coarse, fine):
+    """Oscillator frequency with the codes held, read once the tail mirror gate has settled.
+
+    Also returns the frequency over the early window that the other fit runs use, and the gate's
+    settling, so that the log shows what the later reading removes.
+    """
+    run = replace(setup, logic="held", coarse=coarse, fine_integer=fine, fine_fraction=0, stop=SETTLED_STOP)
+    waves, _ = simulate(run, workdir, extra_saved=["v(xpll.p)", "v(xpll.n)", f"v({TAIL_GATE})"])
+    time = waves["time"]
+    tank = waves["v(p)"] - waves["v(n)"]
+    gate = waves["v(" + TAIL_GATE.removeprefix("xpll.") + ")"]
+    early = (time > FIT_SETTLE) & (time < FIT_STOP)
+    late = time > SETTLED_FROM
+    middle = SETTLED_FROM + (SETTLED_STOP - SETTLED_FROM) / 2
+    drift = float(np.mean(gate[time > middle]) - np.mean(gate[late & (time <= middle)]))
+    log(f"fit: tail mirror gate moves {drift * 1e3:+.2f} mV across the reading from {SETTLED_FROM * 1e9:.0f} ns")
+    if abs(drift) > TAIL_GATE_DRIFT:
+        raise spice.SimulationError(f"the tail mirror gate still moves {drift * 1e3:+.2f} mV after "
+                                    f"{SETTLED_FROM * 1e9:.0f} ns")
+    reading = {"frequency": frequency(time[late], tank[late], 0.0),
+               "early": frequency(time[early], tank[early], 0.0), "tail_gate_tau": None}
+
+    # Report the gate's settling; a gate that no longer settles as one exponential only goes unreported
+    try:
+        settling = settled_level(time, gate, 2 * FIT_SETTLE)
+    except ValueError as error:
+        log(f"fit: tail mirror gate shows no single settling, {error}")
+    else:
+        log(f"fit: tail mirror gate settles by {settling['step'] * 1e3:+.2f} mV with {settling['tau'] * 1e9:.0f} ns "
+            f"to {settling['level']:.5f} V")
+        reading["tail_gate_tau"] = settling["tau"]
+    return reading
+
+
 def fit(setup, workdir):
     """Coarse and fine presets for the target frequency from five oscillator runs."""
     target = setup.ndiv * 125e6
@@ -102,14 +142,19 @@ def fit(setup, workdir):
         raise spice.SimulationError(f"fine preset {fine:.2f} lies too near the bank's end")
 
     # Correct the preset at the nearest whole code, where the bank departs from its chord by about a unit
+    # Correct the preset at the nearest whole code, where the bank departs from its chord by about a unit.
+    # The chord runs share the early window, so the departure is read there; the preset is read settled.
     nearest = int(round(fine))
-    measured = oscillator_frequency(setup, workdir / f"c{coarse}_f{nearest}", coarse, nearest)
-    departure = (measured - (low + fine_gain * nearest)) / fine_gain
+    reading = settled_frequency(setup, workdir / f"c{coarse}_f{nearest}", coarse, nearest)
+    measured = reading["frequency"]
+    departure = (reading["early"] - (low + fine_gain * nearest)) / fine_gain
+    shift = (measured - reading["early"]) / fine_gain
     fine = nearest + (target - measured) / fine_gain
-    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, corrected preset {fine:.3f}")
+    log(f"fit: fine {nearest} runs {departure:+.2f} units off the chord, {shift:+.3f} units faster once "
+        f"settled, corrected preset {fine:.3f}")
     return {"coarse": coarse, "fine": fine, "fine_gain_hz": fine_gain, "coarse_gain_hz": coarse_gain,
             "frequency_low": low, "frequency_high": high, "nearest": nearest, "frequency_nearest": measured,
-            "chord_units": departure}
+            "chord_units": departure, "settled_shift_units": shift, "tail_gate_tau_s": reading["tail_gate_tau"]}
 
 
 def presets(setup, fitted, offset=0.0):
@@ -237,6 +282,10 @@ def main(argv=None):
     print(f"fit_fine = {fitted['fine']:.4f}")
     print(f"fine_gain_khz = {fitted['fine_gain_hz'] / 1e3:.2f}")
     print(f"fit_chord_units = {fitted['chord_units']:.3f}")
+    print(f"fit_settled_shift_units = {fitted['settled_shift_units']:.4f}")
+    print(f"fit_cpu_s = {spice.child_cpu():.0f}")
+    if fitted["tail_gate_tau_s"] is not None:
+        print(f"tail_gate_tau_ns = {fitted['tail_gate_tau_s'] * 1e9:.1f}")
     if args.floor:
         for key, value in floor(setup, fitted, workdir / "floor").items():
             print(f"{key} = {value:.4f}")
@@ -248,6 +297,7 @@ def main(argv=None):
     per_step = cpu["cpu_s"] / cpu["points"]
     log(f"calibration: {cpu['points']:.0f} steps in {cpu['cpu_s']:.1f} s, {per_step * 1e3:.2f} ms a step")
     print(f"cpu_ms_per_step = {per_step * 1e3:.3f}")
+    print(f"calibration_cpu_s = {cpu['cpu_s']:.0f}")
     shift, start_error = reference_shift(waves, vdd, args.ndiv // 2, START_ERROR, START_TOLERANCE, signs=(1,))
     first, _ = first_feedback_edge(waves, vdd)
     print(f"start_error_ps = {start_error * 1e12:.1f}")
@@ -260,7 +310,9 @@ def main(argv=None):
         f"{lock_cycles}-cycle lock window")
 
     # The model's lock cycle for the same start and reference edges, printed beside the run's
+    before = spice.child_cpu()
     detector = bbpd.detector_parameters(args.corner, workdir / "bbpd")
+    print(f"detector_cpu_s = {spice.child_cpu() - before:.0f}")
     log(f"detector: offset {detector['offset_s'] * 1e12:+.3f} ps, history {detector['history_s'] * 1e12:.3f} ps")
     local = fitted["frequency_nearest"] - fitted["nearest"] * fitted["fine_gain_hz"]
     oscillator = {"coarse": fitted["coarse"], "frequency_hz": local,

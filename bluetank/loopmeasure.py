@@ -222,3 +222,41 @@ def step_pattern(time, largest):
     if np.any(steps > largest * 1.01):
         raise ValueError(f"a step of {steps.max() * 1e12:.2f} ps exceeds the largest allowed step")
     return {"mean_step": float(steps.mean()), "full_share": float(np.mean(steps >= largest * 0.99))}
+
+
+def settled_level(time, values, start, window=4e-9, taus=None):
+    """Final level and time constant of a node that settles as one exponential, from window means.
+
+    Means over windows of whole ripple periods remove the oscillator's ripple. The fit takes the time
+    constant that best fits the means from start on, and fails when that constant is longer than the
+    span, because the final level is then a guess.
+    """
+    time = _checked(time, "time")
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape or not np.all(np.isfinite(values)):
+        raise ValueError("node voltages do not match the time points or are not finite")
+    if not window > 0 or not start >= time[0]:
+        raise ValueError("window must be positive and start inside the run")
+    edges = np.arange(start, time[-1] - window / 2, window)
+    if edges.size < 6:
+        raise ValueError(f"the run holds {edges.size} windows after {start * 1e9:.1f} ns, fewer than 6")
+
+    # Average each window
+    means = np.array([np.mean(values[(time >= edge) & (time < edge + window)]) for edge in edges])
+    centres = edges + window / 2 - edges[0]
+    span = centres[-1]
+
+    # Fit a level plus one exponential over a grid of time constants
+    taus = np.geomspace(window / 4, 4 * span, 400) if taus is None else np.asarray(taus, dtype=float)
+    best = None
+    for tau in taus:
+        basis = np.vstack([np.exp(-centres / tau), np.ones_like(centres)]).T
+        coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        residual = float(np.sum((basis @ coefficients - means) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), coefficients)
+    residual, tau, coefficients = best
+    if tau > span:
+        raise ValueError(f"the node settles with {tau * 1e9:.0f} ns, too slowly for a {span * 1e9:.0f} ns fit")
+    return {"level": float(coefficients[1]), "tau": tau, "step": float(-coefficients[0]),
+            "rms": math.sqrt(residual / means.size)}

@@ -7,8 +7,8 @@ import pytest
 
 from bluetank.loop import LoopSetup, reference_source
 from bluetank.loopmeasure import (agreement_pct, count_check, cycle_frequencies, flag_cycle, lock_index,
-                                  lock_verdict, mean_power, phase_errors, phase_lock, sign_check, step_pattern,
-                                  step_response)
+                                  lock_verdict, mean_power, phase_errors, phase_lock, settled_level, sign_check,
+                                  step_pattern, step_response)
 
 PERIOD = 8e-9
 
@@ -317,3 +317,47 @@ def test_reference_offsets_follow_the_edges_that_reach_the_detector():
     assert np.allclose(falls - ideal, offsets, rtol=0, atol=2e-16)
     assert np.mean(offsets[40:70]) - np.mean(offsets[:40]) == pytest.approx(20e-12, abs=0.5e-12)
     assert np.mean(offsets[70:]) - np.mean(offsets[:40]) == pytest.approx(-30e-12, abs=0.5e-12)
+
+
+def settling_node(level=0.63136, step=-4.17e-3, tau=26e-9, stop=48e-9, ripple=20e-3):
+    # A node with the tail's ripple at twice 4 GHz on top of its settling
+    time = np.arange(0, stop, 5e-12)
+    return time, level + step * (1 - np.exp(-time / tau)) + ripple * np.sin(2 * np.pi * 8e9 * time)
+
+
+def test_settled_level_known_answer():
+    time, values = settling_node()
+    result = settled_level(time, values, 8e-9)
+    assert result["level"] == pytest.approx(0.63136 - 4.17e-3, abs=20e-6)
+    assert result["tau"] == pytest.approx(26e-9, rel=0.05)
+    print("half the time constant, and a rise in place of a fall")
+    time, values = settling_node(tau=13e-9, step=2e-3)
+    result = settled_level(time, values, 8e-9)
+    assert result["level"] == pytest.approx(0.63136 + 2e-3, abs=20e-6)
+    assert result["tau"] == pytest.approx(13e-9, rel=0.05)
+    assert result["step"] > 0
+
+
+def test_settled_level_refuses_a_node_that_has_not_settled():
+    time, values = settling_node(tau=400e-9)
+    with pytest.raises(ValueError, match="too slowly"):
+        settled_level(time, values, 8e-9)
+
+
+@pytest.mark.parametrize("stop", [20e-9, 30e-9])
+def test_settled_level_refuses_a_short_run(stop):
+    time, values = settling_node(stop=stop)
+    with pytest.raises(ValueError, match="fewer than 6"):
+        settled_level(time, values, 8e-9)
+
+
+def test_settled_level_garbled_input_fails():
+    time, values = settling_node()
+    broken = values.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        settled_level(time, broken, 8e-9)
+    with pytest.raises(ValueError):
+        settled_level(time, values[:-1], 8e-9)
+    with pytest.raises(ValueError):
+        settled_level(time[::-1], values, 8e-9)
