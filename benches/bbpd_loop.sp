@@ -1,13 +1,17 @@
-bbpd decisions with the loop's reference driver and the feedback divider's output stage
-* Five reference cycles: fb leads by 0.5 ns, lags by 0.5 ns, then lags by lag_late, leads by 0.5 ns,
-* then lags by lag_early, so that one test edge follows a late decision and the other an early one.
-* bluetank.bbpd sets lag_late and lag_early (fb minus ref, in seconds, at the sources).
+bbpd threshold search with the loop's reference driver and the feedback divider's output stage
+* Reference cycles repeat in fours: fb lags by 0.1 ns, fb tests the threshold after that late decision,
+* fb leads by 0.1 ns, and fb tests the threshold after that early decision. Each test then moves its own
+* lag (lagl or lage, in ps at the source) towards the threshold by a step that shrinks from one search to
+* the next. Eleven searches take 44 cycles, after one cycle that measures the drivers' skew.
+* bluetank.bbpd reads the lags at the pins from the waveform.
 
-.param tedge=100p tfb=50p
-.param lead=0.5n
-* fb source early by its driver's extra delay, so that fb leads by 25 ps or more at the pins in the first run at every corner
-.param fbpath=36p
-.param t1=8n t2=16n t3=24n t4=32n t5=40n
+.param tedge=100p tfb=0.05
+.param lead=0.1
+* fb source early by its driver's extra delay at tt
+.param fbpath=0.025
+.param period=8n tstart=6n pace=60p
+* first step in ps: each search then reaches 41 ps either side of zero lag at the pins
+.param first=20
 
 * supplies
 * the detector and the divider share vdd as in pll_analog, and the detector draws through an ammeter
@@ -17,12 +21,7 @@ vrefsupply refsupply 0 {vdd}
 vgpd gpd 0 0
 
 * reference source, inverted by the three-stage driver
-vrs rs 0 pwl(0 {vdd}
-+ {t1} {vdd} {t1+tedge} 0 {t1+4n} 0 {t1+4n+tedge} {vdd}
-+ {t2} {vdd} {t2+tedge} 0 {t2+4n} 0 {t2+4n+tedge} {vdd}
-+ {t3} {vdd} {t3+tedge} 0 {t3+4n} 0 {t3+4n+tedge} {vdd}
-+ {t4} {vdd} {t4+tedge} 0 {t4+4n} 0 {t4+4n+tedge} {vdd}
-+ {t5} {vdd} {t5+tedge} 0 {t5+4n} 0 {t5+4n+tedge} {vdd})
+vrs rs 0 pulse({vdd} 0 {period} {tedge} {tedge} {period/2-tedge} {period})
 
 * reference driver as in the loop bench
 xrefr rs refin 0 rppd w=0.5u l=1u
@@ -34,13 +33,63 @@ xrefp3 ref refbar refsupply refsupply sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36
 xrefn3 ref refbar 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrefwire ref 0 cparasitic c=20f
 
+* cycle roles
+* The sawtooth phase runs in ns from each ref edge, and each role holds from 2 ns before its ref edge
+* to 6 ns after it, where fb is low at every lag. All are functions of time, so that they add no
+* breakpoints. Cycle 0 calibrates, and the searches follow from cycle 1.
+.func clip(x) {min(max(x, 0), 1)}
+bcycle cycle 0 v={time < tstart ? -1 : floor((time-tstart)/period)}
+bphase phase 0 v={time < tstart ? -2 : (time-tstart)/1n - 8*v(cycle) - 2}
+bcalibrate calibrate 0 v={abs(v(cycle)) < 0.5 ? 1 : 0}
+brole role 0 v={v(cycle) - 1 - 4*floor((v(cycle)-1)/4)}
+bsetlate setlate 0 v={v(cycle) > 0.5 && abs(v(role)) < 0.5 ? 1 : 0}
+btestlate testlate 0 v={v(cycle) > 0.5 && abs(v(role)-1) < 0.5 ? 1 : 0}
+bsetearly setearly 0 v={v(cycle) > 0.5 && abs(v(role)-2) < 0.5 ? 1 : 0}
+btestearly testearly 0 v={v(cycle) > 0.5 && abs(v(role)-3) < 0.5 ? 1 : 0}
+
+* drivers' skew
+* In cycle 0 the source lag is zero, and the integral of ref less fb over both rising edges gives the
+* lag at the pins in ps on skew. Every later cycle has its source lag moved to cancel it, so that the
+* search reaches the same span either side of zero at every corner.
+bskew 0 skew i={1000*v(calibrate)*(clip((v(phase)+0.1)/0.02) - clip((v(phase)-1.5)/0.02))*(v(ref)-v(fb))/vdd}
+cskew skew 0 1n
+rskew skew 0 1e12
+
+* search steps
+* A window from 2.2 to 5.9 ns after each test edge, once early has settled and before the role ends,
+* adds the step to that test's lag, upwards when early is high. The window is a smooth bump, so that
+* coarse steps integrate its area to well under 1%, and the sign follows early through a tanh, so that a
+* slow decision inside the window leaves no step in the current for Newton to stall on. The step shrinks
+* by 0.51 from one search to the next, a little slower than halving, so that each search can make up a
+* small error in the steps before it.
+bwindow window 0 v={u(v(phase)-2.2)*u(5.9-v(phase))*pow(sin(3.14159265*(v(phase)-2.2)/3.7), 2)/1.85}
+bstep step 0 v={first*exp(-0.673345*floor((v(cycle)-1)/4))*v(window)*tanh((v(early)-vdd/2)/0.02)}
+blate 0 lagl i={v(testlate)*v(step)}
+bearly 0 lage i={v(testearly)*v(step)}
+* 1 nF turns the window's 1 A ns into 1 V, which stands for 1 ps
+clagl lagl 0 1n
+clage lage 0 1n
+rlagl lagl 0 1e12
+rlage lage 0 1e12
+
+* time step
+* Steps of 10 ps or more through the edges move the threshold by up to 0.7 ps. A sine and a cosine of
+* 50 ps period on two idle capacitors hold the step near 3 ps in every test cycle, from the fb source's
+* edge to the master's decision, and the threshold then lies within 0.05 ps of a run at a 2 ps step.
+bgate gate 0 v={(v(calibrate)+v(testlate)+v(testearly))*(clip((v(phase)+0.08)/0.02) - clip((v(phase)-0.36)/0.02))}
+btail tail 0 v={(v(calibrate)+v(testlate)+v(testearly))*(clip((v(phase)-0.36)/0.02) - clip((v(phase)-0.6)/0.02))}
+bsine sine 0 v={v(gate)*sin(6.2831853*v(phase)*1n/pace) + v(tail)*sin(3.1415927*v(phase)*1n/pace)}
+bcosine cosine 0 v={v(gate)*cos(6.2831853*v(phase)*1n/pace) + v(tail)*cos(3.1415927*v(phase)*1n/pace)}
+csine sine 0 1p
+ccosine cosine 0 1p
+* A breakpoint 150 ps before every ref edge starts the steps of each cycle from the same point.
+vmark mark 0 pulse(0 1 {tstart+2n-160p} 10p 10p {period-20p} {period})
+rmark mark 0 1k
+
 * feedback source, standing in for the divider's precharged node y7
-vfs fs 0 pwl(0 0
-+ {t1-lead-fbpath} 0 {t1-lead-fbpath+tfb} {vdd} {t1-lead-fbpath+4n} {vdd} {t1-lead-fbpath+4n+tfb} 0
-+ {t2+lead-fbpath} 0 {t2+lead-fbpath+tfb} {vdd} {t2+lead-fbpath+4n} {vdd} {t2+lead-fbpath+4n+tfb} 0
-+ {t3+lag_late-fbpath} 0 {t3+lag_late-fbpath+tfb} {vdd} {t3+lag_late-fbpath+4n} {vdd} {t3+lag_late-fbpath+4n+tfb} 0
-+ {t4-lead-fbpath} 0 {t4-lead-fbpath+tfb} {vdd} {t4-lead-fbpath+4n} {vdd} {t4-lead-fbpath+4n+tfb} 0
-+ {t5+lag_early-fbpath} 0 {t5+lag_early-fbpath+tfb} {vdd} {t5+lag_early-fbpath+4n} {vdd} {t5+lag_early-fbpath+4n+tfb} 0)
+* fb rises tfb after its delay in the cycle and falls 4 ns later.
+bdelay delay 0 v={-fbpath + lead*(v(setlate)-v(setearly)) + 1e-3*(v(testlate)*v(lagl) + v(testearly)*v(lage) - (1-v(calibrate))*v(skew))}
+bfs fs 0 v={vdd*(clip((v(phase)-v(delay))/tfb) - clip((v(phase)-v(delay)-4)/tfb))}
 xyp y7 fs vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xyn y7 fs 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcy7 y7 0 cparasitic c=2f
@@ -82,8 +131,9 @@ xwireearly early 0 cparasitic c=5f
 
 .control
 set num_threads=1
-option reltol=1e-4
-tran 1p 44.2n 0 5p
+* trtol 20 widens the steps outside the paced windows, where only the decisions count
+option reltol=1e-4 trtol=20
+tran 1p 364.2n 0 400p
 wrdata wave.txt v(ref) v(fb) v(early) i(vpd) i(vgpd)
 .endc
 .end

@@ -20,13 +20,21 @@ REFERENCE_PERIOD = 8e-9
 # Setup of sg13g2_dfrbp_1 in the kit's slow library with sharp edges, rounded up
 SETUP = 0.2e-9
 BUDGET = REFERENCE_PERIOD / 2 - SETUP
-SPAN = 50e-12
 FAR = 15e-12
-BISECTIONS = 10
 FIT_RANGE = (0.3e-12, 13e-12)
-NUDGE = 1e-16
-TEST_CYCLES = {"late": 2, "early": 4}
-SET_CYCLES = {0: -0.5e-9, 1: 0.5e-9, 3: -0.5e-9}
+
+# cycle roles of the deck, repeated once per search
+ROLES = ("set_late", "late", "set_early", "early")
+SEARCHES = 11
+FIRST_STEP = 20e-12
+RATIO = 0.51
+# Each test moves its lag by FIRST_STEP * RATIO**k, k the search, so the last two tests of a prior lie 46 fs
+# apart at the source. The pins add their own scatter about the source lag (0.03 ps at tt), and a decision
+# read at the capture budget is unresolved only inside window_s (below 1e-20 ps at tt). A bracket wider
+# than RESOLUTION means that the search did not close on the threshold.
+RESOLUTION = 0.1e-12
+# Decisions may contradict their order inside this band, the pins' scatter with the deck's paced steps.
+SCATTER = 0.05e-12
 
 
 def read_wave(path):
@@ -81,18 +89,26 @@ def cycles(time, ref, fb, early, level, settle=BUDGET):
     return records
 
 
-def threshold(lags, decisions):
-    """Bracket of the fb lag at which early turns from high (fb early) to low (fb late), in any order."""
+def threshold(lags, decisions, scatter=0.0):
+    """Bracket of the fb lag at which early turns from high (fb early) to low (fb late), in any order.
+
+    Decisions may contradict their order only between lags within scatter of each other, and the bracket
+    is then the band of the contradicting lags.
+    """
     lags = np.asarray(lags, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if lags.size != decisions.size or lags.size < 2:
         raise ValueError("need two or more lags, each with one decision")
     order = np.argsort(lags)
     lags, decisions = lags[order], decisions[order]
-    steps = np.nonzero(decisions[1:] != decisions[:-1])[0]
-    if steps.size != 1 or not decisions[0] or decisions[-1]:
+    if decisions.all() or not decisions.any():
+        raise ValueError(f"early stays {'high' if decisions[0] else 'low'} from {lags[0] * 1e12:+.3f} to "
+                         f"{lags[-1] * 1e12:+.3f} ps, so the threshold was never crossed")
+    latest_early = lags[decisions].max()
+    earliest_late = lags[~decisions].min()
+    if not decisions[0] or decisions[-1] or latest_early > earliest_late + scatter:
         raise ValueError(f"early is not high below and low above one lag: {decisions.astype(int).tolist()}")
-    return float(lags[steps[0]]), float(lags[steps[0] + 1])
+    return float(min(latest_early, earliest_late)), float(max(latest_early, earliest_late))
 
 
 def regeneration(distances, delays):
@@ -116,12 +132,19 @@ def window(base, tau, budget=BUDGET):
     return 2.0 * float(np.exp(-(budget - base) / tau))
 
 
-def summarize(points):
-    """Figures from the bench points: each holds per prior its pin lag, decision and delay."""
+def summarize(points, others=(), scatter=0.0, resolution=None):
+    """Figures from the test points, each holding a record per prior, and from other cycles' records."""
     thresholds = {}
     for prior in ("late", "early"):
-        low, high = threshold([p[prior]["lag"] for p in points], [p[prior]["after"] for p in points])
+        try:
+            low, high = threshold([p[prior]["lag"] for p in points], [p[prior]["after"] for p in points], scatter)
+        except ValueError as error:
+            raise ValueError(f"after a {prior} decision {error}") from None
+        if resolution is not None and high - low > resolution:
+            raise ValueError(f"after a {prior} decision the tests bracket the threshold only to "
+                             f"{low * 1e12:+.4f} .. {high * 1e12:+.4f} ps")
         thresholds[prior] = 0.5 * (low + high)
+    offset = 0.5 * (thresholds["late"] + thresholds["early"])
 
     # fit regeneration near each threshold
     distances, delays = [], []
@@ -135,14 +158,15 @@ def summarize(points):
     base, tau = regeneration(distances, delays)
 
     # take the nominal delay well away from the threshold
-    far = [p[prior] for p in points for prior in ("late", "early")
-           if abs(p[prior]["lag"] - thresholds[prior]) >= FAR and p[prior]["delay"] is not None]
+    tests = [(p[prior], thresholds[prior]) for p in points for prior in ("late", "early")]
+    records = tests + [(record, offset) for record in others]
+    far = [record for record, limit in records if abs(record["lag"] - limit) >= FAR and record["delay"] is not None]
     rise = [r["delay"] for r in far if r["after"]]
     fall = [r["delay"] for r in far if not r["after"]]
     if not rise or not fall:
         raise ValueError(f"no rise and fall of early {FAR * 1e12:.0f} ps or more from the threshold")
     return {
-        "offset_s": 0.5 * (thresholds["late"] + thresholds["early"]),
+        "offset_s": offset,
         "history_s": thresholds["early"] - thresholds["late"],
         "threshold_after_late_s": thresholds["late"],
         "threshold_after_early_s": thresholds["early"],
@@ -151,7 +175,7 @@ def summarize(points):
         "clock_to_early_s": max(rise + fall),
         "clock_to_early_rise_s": max(rise),
         "clock_to_early_fall_s": max(fall),
-        "slowest_s": max(d for p in points for r in (p["late"], p["early"]) for d in [r["delay"]] if d is not None),
+        "slowest_s": max(r["delay"] for r, _ in records if r["delay"] is not None),
     }
 
 
@@ -166,45 +190,57 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
         self.runs = 0
 
-    def deck(self, lag_late, lag_early):
+    def deck(self):
         lines = self.path.read_text().splitlines()
-        return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}",
-                          f".param lag_late={lag_late:.9e} lag_early={lag_early:.9e}", *lines[1:]]) + "\n"
+        return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]) + "\n"
 
-    def point(self, lag_late, lag_early):
-        """One run with the two test lags in seconds: the record of each test cycle, and the supply."""
+    def run(self):
+        """The one transient: the record of every cycle with its role, and the detector's mean supply power."""
         self.runs += 1
         folder = self.workdir / f"run{self.runs:02d}"
-        try:
-            spice.run(self.deck(lag_late, lag_early), folder, self.path.stem)
-        except spice.SimulationError as error:
-            # Retry once 0.1 fs off, because ngspice can stall on a breakpoint of the fb source at some lags.
-            if "Timestep too small" not in str(error):
-                raise
-            print(f"time step stalled at {lag_late * 1e12:.5f}/{lag_early * 1e12:.5f} ps, retrying 0.1 fs later",
-                  flush=True)
-            lag_late += NUDGE
-            lag_early += NUDGE
-            spice.run(self.deck(lag_late, lag_early), folder, self.path.stem)
+        spice.run(self.deck(), folder, self.path.stem)
         wave = read_wave(folder / "wave.txt")
-        level = 0.5 * self.vdd
-        records = cycles(wave["time"], wave["ref"], wave["fb"], wave["early"], level)
-        if len(records) != 5:
-            raise ValueError(f"{len(records)} ref edges in {folder}, expected 5")
-        if not (records[0]["after"] and not records[1]["after"] and records[3]["after"]):
-            raise ValueError(f"early misses a 0.5 ns lead or lag in {folder}")
-        for record in records:
-            if not record["held"]:
-                raise ValueError(f"early did not hold through the cycle at {record['ref'] * 1e9:.2f} ns in {folder}")
-        time = wave["time"]
-        span = (time >= records[3]["ref"]) & (time < records[4]["ref"])
-        supply = abs(np.trapezoid(wave["supply"][span], time[span])) / np.ptp(time[span])
-        point = {prior: records[index] for prior, index in TEST_CYCLES.items()}
-        point["source"] = (lag_late, lag_early)
-        point["drivers"] = float(np.mean([records[index]["lag"] - lag for index, lag in SET_CYCLES.items()]))
-        point["supply"] = float(supply)
-        point["vdd"] = self.vdd
-        return point
+        return check(wave, 0.5 * self.vdd, folder), supply_power(wave, self.vdd)
+
+
+def check(wave, level, source="the run"):
+    """Cycle records with their roles: the calibration cycle, then the searches' cycles in ROLES order.
+
+    The set cycles must decide as they are driven, and early must hold through every cycle.
+    """
+    records = cycles(wave["time"], wave["ref"], wave["fb"], wave["early"], level)
+    expected = 1 + len(ROLES) * SEARCHES
+    if len(records) != expected:
+        raise ValueError(f"{len(records)} ref edges in {source}, expected {expected}")
+    records[0]["role"] = "calibration"
+    for index, record in enumerate(records[1:]):
+        record["role"] = ROLES[index % len(ROLES)]
+    for record in records:
+        if not record["held"]:
+            raise ValueError(f"early did not hold through the cycle at {record['ref'] * 1e9:.2f} ns in {source}")
+        if record["role"] == "set_late" and record["lag"] <= 0 or record["role"] == "set_early" and record["lag"] >= 0:
+            raise ValueError(f"fb {'leads' if record['lag'] < 0 else 'lags'} at the pins in the {record['role'][4:]} "
+                             f"set cycle at {record['ref'] * 1e9:.2f} ns in {source}, so ref and fb are swapped")
+        if record["role"] == "set_late" and record["after"] or record["role"] == "set_early" and not record["after"]:
+            raise ValueError(f"early misses the 0.1 ns {record['role'][4:]} set at {record['ref'] * 1e9:.2f} ns "
+                             f"in {source}")
+    return records
+
+
+def supply_power(wave, vdd):
+    """Mean power from the supply ammeter over the whole cycles between the first and last ref edges."""
+    time = wave["time"]
+    edges = crossings(time, wave["ref"], 0.5 * vdd, "rise")
+    span = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(span) < 2:
+        raise ValueError("no whole reference cycle for the supply power")
+    return float(abs(np.trapezoid(wave["supply"][span], time[span])) / np.ptp(time[span]) * vdd)
+
+
+def searches(records):
+    """Test points in search order: each holds the test after a late and the test after an early decision."""
+    tests = {role: [r for r in records if r["role"] == role] for role in ("late", "early")}
+    return [{"late": late, "early": early} for late, early in zip(tests["late"], tests["early"])]
 
 
 def show(label, point):
@@ -216,41 +252,18 @@ def show(label, point):
     print(f"{label}: " + ", ".join(parts), flush=True)
 
 
-def measure(corner, workdir, bisections=BISECTIONS, deck=DECK):
-    """Bracket and bisect the threshold after a late and after an early decision, both in each run."""
+def measure(corner, workdir, deck=DECK):
+    """Search the threshold after a late and after an early decision, both in one transient."""
     bench = Bench(corner, workdir, deck)
-    points = []
-
-    # span the threshold, with the second source lag corrected for the drivers' own skew
-    point = bench.point(-SPAN, -SPAN)
-    show(f"span {-SPAN * 1e12:+.0f} ps", point)
-    low = -SPAN
-    if max(point["late"]["lag"], point["early"]["lag"]) > -0.5 * SPAN:
-        low = -SPAN - point["drivers"]
-        point = bench.point(low, low)
-        show(f"span {-SPAN * 1e12:+.0f} ps again, drivers' skew corrected", point)
-    points.append(point)
-    high = SPAN - point["drivers"]
-    point = bench.point(high, high)
-    show(f"span {SPAN * 1e12:+.0f} ps", point)
-    points.append(point)
-    for prior in ("late", "early"):
-        if not points[0][prior]["after"] or points[1][prior]["after"]:
-            raise ValueError(f"after a {prior} decision early does not follow the sign of fb - ref "
-                             f"{SPAN * 1e12:.0f} ps either side of the drivers' skew")
-
-    # bisect both priors at once on the source lags
-    brackets = {prior: [low, high] for prior in ("late", "early")}
-    for step in range(bisections):
-        middle = {prior: 0.5 * sum(brackets[prior]) for prior in brackets}
-        point = bench.point(middle["late"], middle["early"])
-        show(f"bisection {step + 1}/{bisections}", point)
-        points.append(point)
-        for prior, value in middle.items():
-            brackets[prior][0 if point[prior]["after"] else 1] = value
-
-    figures = summarize(points)
-    figures["power_w"] = float(np.mean([p["supply"] * p["vdd"] for p in points]))
+    print(f"searching the threshold in one run of {1 + len(ROLES) * SEARCHES} reference cycles", flush=True)
+    records, power = bench.run()
+    print(f"drivers' skew at zero source lag: {records[0]['lag'] * 1e12:+.3f} ps", flush=True)
+    points = searches(records)
+    for index, point in enumerate(points):
+        show(f"search {index + 1}/{SEARCHES}", point)
+    others = [record for record in records if record["role"] not in ("late", "early")]
+    figures = summarize(points, others, SCATTER, RESOLUTION)
+    figures["power_w"] = power
     figures["runs"] = bench.runs
     return figures
 
@@ -265,11 +278,12 @@ def detector_parameters(corner, workdir, deck=DECK):
     decision to flip. history_s is the threshold after an early decision less the threshold after a late
     one (positive for a relay with hysteresis). clock_to_early_s is the slower of early's rise and fall
     (clock_to_early_rise_s, clock_to_early_fall_s), from the ref edge, for lags 15 ps or more from the
-    threshold, and slowest_s the slowest delay of the whole run. window_s is the full lag range around the
-    threshold in which the clock-to-early delay exceeds the logic's capture budget (half a reference period
-    less 0.2 ns of setup), from delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from
-    the threshold, and tau_s is that fit's regeneration time constant. power_w is the detector's mean
-    supply power, runs the number of ngspice runs, and cpu_s the CPU seconds of this call's ngspice runs.
+    threshold (the 0.1 ns set cycles included), and slowest_s the slowest delay of the whole run.
+    window_s is the full lag range around the threshold in which the clock-to-early delay exceeds the
+    logic's capture budget (half a reference period less 0.2 ns of setup), from
+    delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from the threshold, and tau_s is
+    that fit's regeneration time constant. power_w is the detector's mean supply power over the run, runs
+    the number of ngspice runs (one), and cpu_s the CPU seconds of this call's ngspice run.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(corner, workdir, deck=deck)

@@ -1,13 +1,17 @@
 """Detector bench measurement tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bluetank import bbpd
-from bluetank.bbpd import COLUMNS, cycles, read_wave, regeneration, summarize, threshold, window
+from bluetank.bbpd import (COLUMNS, check, cycles, read_wave, regeneration, searches, summarize, supply_power,
+                           threshold, window)
 
 PERIOD = 8e-9
 LEVEL = 0.6
+CASES = Path(__file__).parent / "cases"
 
 
 def square(time, edges, width=4e-9, rise=50e-12):
@@ -43,19 +47,42 @@ def detector(lag, prior, offset, history, tau=20e-12, base=700e-12):
     return {"lag": lag, "after": bool(after), "delay": float(delay) if changed else None}
 
 
-def bisected(offset, history):
-    """Bench points as measure() would collect them from the model detector."""
-    points = []
-    brackets = {"late": [-bbpd.SPAN, bbpd.SPAN], "early": [-bbpd.SPAN, bbpd.SPAN]}
-    for lag in (-bbpd.SPAN, bbpd.SPAN):
-        points.append({prior: detector(lag, prior, offset, history) for prior in brackets})
-    for _ in range(bbpd.BISECTIONS):
-        middle = {prior: 0.5 * sum(brackets[prior]) for prior in brackets}
-        point = {prior: detector(middle[prior], prior, offset, history) for prior in brackets}
+def searched(offset, history, tau=20e-12, start=0.0):
+    """Test points and set-cycle records as the deck's search would give them around the model detector."""
+    lags = {"late": start, "early": start}
+    points, others = [], []
+    for search in range(bbpd.SEARCHES):
+        point = {}
+        for prior, set_lag in (("late", 500e-12), ("early", -500e-12)):
+            before = "late" if prior == "early" else "early"
+            others.append(dict(detector(set_lag, before, offset, history, tau), role=f"set_{prior}"))
+            record = detector(lags[prior], prior, offset, history, tau)
+            lags[prior] += bbpd.FIRST_STEP * bbpd.RATIO ** search * (1 if record["after"] else -1)
+            point[prior] = record
         points.append(point)
-        for prior in brackets:
-            brackets[prior][0 if point[prior]["after"] else 1] = middle[prior]
-    return points
+    return points, others
+
+
+def search_wave(offset, history, skew=-1.5e-12, start=0.0, step=5e-12):
+    """A whole bench wave around the model detector: the calibration cycle, then the searches."""
+    lags, decisions, delays = [skew], [True], [700e-12]
+    chains = {"late": start, "early": start}
+    for search in range(bbpd.SEARCHES):
+        for prior, set_lag in (("late", 500e-12), ("early", -500e-12)):
+            for lag in (set_lag, chains[prior]):
+                previous = "early" if decisions[-1] else "late"
+                record = detector(lag, previous, offset, history)
+                lags.append(lag)
+                decisions.append(record["after"])
+                delays.append(record["delay"] or 700e-12)
+            chains[prior] += bbpd.FIRST_STEP * bbpd.RATIO ** search * (1 if decisions[-1] else -1)
+    ref_edges = [PERIOD * (k + 1) for k in range(len(lags))]
+    time = np.arange(0, ref_edges[-1] + 4.2e-9, step)
+    fb_edges = [edge + lag for edge, lag in zip(ref_edges, lags)]
+    wave = {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
+            "early": early_wave(time, ref_edges, decisions, delays),
+            "supply": np.full_like(time, -0.5e-3), "ground": np.zeros_like(time)}
+    return wave
 
 
 def test_cycles_reads_lag_sign_and_delay():
@@ -131,40 +158,85 @@ def test_threshold_needs_one_step():
         threshold([0], [1])
 
 
-@pytest.mark.parametrize("offset, history", [(2.5e-12, 0.4e-12), (-1.5e-12, 3.0e-12), (4.2e-12, -0.7e-12)])
+def test_threshold_allows_contradictions_within_the_scatter():
+    print("checking that two decisions out of order 0.03 ps apart pass only with a scatter allowance")
+    lags = [-1.0, -0.2, -0.17, 0.5]
+    decisions = [1, 0, 1, 0]
+    with pytest.raises(ValueError):
+        threshold(lags, decisions)
+    assert threshold(lags, decisions, 0.05) == pytest.approx((-0.2, -0.17))
+    assert threshold(lags[::-1], decisions[::-1], 0.05) == pytest.approx((-0.2, -0.17))
+    with pytest.raises(ValueError):
+        threshold(lags, decisions, 0.02)
+
+
+def test_threshold_names_a_search_that_never_crosses():
+    print("checking that a search which stays on one side says so")
+    with pytest.raises(ValueError, match="never crossed"):
+        threshold([-40e-12, -20e-12, -1e-12], [1, 1, 1])
+    with pytest.raises(ValueError, match="never crossed"):
+        threshold([1e-12, 20e-12, 40e-12], [0, 0, 0])
+
+
+# The search's last step, and so its resolution at each prior
+RESOLUTION = bbpd.FIRST_STEP * bbpd.RATIO ** (bbpd.SEARCHES - 2)
+
+
+@pytest.mark.parametrize("offset, history", [(2.5e-12, 0.4e-12), (-1.5e-12, 3.0e-12), (4.2e-12, -0.7e-12),
+                                             (-0.8e-12, -0.3e-12)])
 def test_summary_returns_known_offset_and_history(offset, history):
     print(f"checking a model detector with {offset * 1e12:+.1f} ps offset and {history * 1e12:+.1f} ps history")
-    figures = summarize(bisected(offset, history))
-    resolution = 2 * bbpd.SPAN / 2 ** bbpd.BISECTIONS
-    assert figures["offset_s"] == pytest.approx(offset, abs=resolution)
-    assert figures["history_s"] == pytest.approx(history, abs=2 * resolution)
-    assert figures["threshold_after_early_s"] == pytest.approx(offset + history / 2, abs=resolution)
-    assert figures["threshold_after_late_s"] == pytest.approx(offset - history / 2, abs=resolution)
+    points, others = searched(offset, history)
+    figures = summarize(points, others, bbpd.SCATTER, bbpd.RESOLUTION)
+    assert figures["offset_s"] == pytest.approx(offset, abs=RESOLUTION)
+    assert figures["history_s"] == pytest.approx(history, abs=2 * RESOLUTION)
+    assert figures["threshold_after_early_s"] == pytest.approx(offset + history / 2, abs=RESOLUTION)
+    assert figures["threshold_after_late_s"] == pytest.approx(offset - history / 2, abs=RESOLUTION)
 
 
 def test_summary_reads_mirrored_detector_with_opposite_offset():
     print("checking that the mirrored detector reads the negated offset and the same history")
-    ahead = summarize(bisected(3e-12, 1e-12))
-    behind = summarize(bisected(-3e-12, 1e-12))
+    ahead = summarize(*searched(3e-12, 1e-12))
+    behind = summarize(*searched(-3e-12, 1e-12))
     assert ahead["offset_s"] == pytest.approx(-behind["offset_s"], abs=0.1e-12)
     assert ahead["offset_s"] > 2.9e-12
     assert ahead["history_s"] == pytest.approx(behind["history_s"], abs=0.1e-12)
 
 
-def with_far_delays(points, rise, fall):
-    changed = [{prior: dict(record) for prior, record in point.items()} for point in points]
-    for point in changed:
-        for record in point.values():
-            if record["delay"] is not None and abs(record["lag"]) >= bbpd.FAR:
-                record["delay"] = rise if record["after"] else fall
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_search_reaches_a_mismatched_threshold(offset):
+    print(f"checking that the search still finds a threshold at {offset * 1e12:+.0f} ps")
+    figures = summarize(*searched(offset, 0.2e-12), bbpd.SCATTER, bbpd.RESOLUTION)
+    assert figures["offset_s"] == pytest.approx(offset, abs=RESOLUTION)
+
+
+@pytest.mark.parametrize("offset", [60e-12, -60e-12])
+def test_search_that_never_crosses_fails(offset):
+    print(f"checking that a threshold at {offset * 1e12:+.0f} ps, beyond the search, is refused")
+    with pytest.raises(ValueError, match="never crossed"):
+        summarize(*searched(offset, 0.0), bbpd.SCATTER, bbpd.RESOLUTION)
+
+
+def test_summary_refuses_a_wide_bracket():
+    print("checking that a search cut short of its resolution is refused")
+    points, others = searched(1e-12, 0.0)
+    with pytest.raises(ValueError, match="bracket"):
+        summarize(points[:5], others, bbpd.SCATTER, bbpd.RESOLUTION)
+
+
+def with_far_delays(records, rise, fall):
+    changed = [dict(record) for record in records]
+    for record in changed:
+        if record["delay"] is not None and abs(record["lag"]) >= bbpd.FAR:
+            record["delay"] = rise if record["after"] else fall
     return changed
 
 
 def test_summary_takes_the_slower_delay_in_both_orders():
     print("checking that the slower of rise and fall is taken whichever it is")
-    points = bisected(0.0, 0.0)
-    slow_rise = summarize(with_far_delays(points, 800e-12, 650e-12))
-    slow_fall = summarize(with_far_delays(points, 650e-12, 800e-12))
+    points, others = searched(0.0, 0.0)
+    slow_rise = summarize(points, with_far_delays(others, 800e-12, 650e-12))
+    slow_fall = summarize(points, with_far_delays(others, 650e-12, 800e-12))
     assert slow_rise["clock_to_early_s"] == pytest.approx(800e-12, abs=1e-15)
     assert slow_fall["clock_to_early_s"] == pytest.approx(800e-12, abs=1e-15)
     assert slow_rise["clock_to_early_rise_s"] == pytest.approx(800e-12, abs=1e-15)
@@ -172,22 +244,79 @@ def test_summary_takes_the_slower_delay_in_both_orders():
     assert slow_fall["clock_to_early_fall_s"] == pytest.approx(800e-12, abs=1e-15)
 
 
+def test_summary_takes_the_slowest_delay_in_both_orders():
+    print("checking that the slowest delay is found among the tests and the set cycles")
+    points, others = searched(0.0, 0.0)
+    slow_set = [dict(record) for record in others]
+    slow_set[3]["delay"] = 3.1e-9
+    assert summarize(points, slow_set)["slowest_s"] == pytest.approx(3.1e-9)
+    slow_test = [{prior: dict(record) for prior, record in point.items()} for point in points]
+    slow_test[-1]["late"]["delay"] = 3.2e-9
+    assert summarize(slow_test, others)["slowest_s"] == pytest.approx(3.2e-9)
+
+
 def test_summary_fits_the_regeneration_constant():
     print("checking that a 20 ps and a 40 ps latch are told apart")
-    assert summarize(bisected(1e-12, 0.2e-12))["tau_s"] == pytest.approx(20e-12, rel=0.1)
-    slow = [{prior: detector(r["lag"], prior, 1e-12, 0.2e-12, tau=40e-12) for prior, r in point.items()}
-            for point in bisected(1e-12, 0.2e-12)]
-    assert summarize(slow)["tau_s"] == pytest.approx(40e-12, rel=0.1)
+    assert summarize(*searched(1e-12, 0.2e-12))["tau_s"] == pytest.approx(20e-12, rel=0.1)
+    assert summarize(*searched(1e-12, 0.2e-12, tau=40e-12))["tau_s"] == pytest.approx(40e-12, rel=0.1)
 
 
 def test_summary_refuses_a_sweep_without_a_step():
     print("checking that a detector stuck at early is refused")
-    points = bisected(0.0, 0.0)
+    points, others = searched(0.0, 0.0)
     for point in points:
         for record in point.values():
             record["after"] = True
     with pytest.raises(ValueError):
-        summarize(points)
+        summarize(points, others)
+
+
+@pytest.mark.parametrize("offset, history", [(0.6e-12, 0.25e-12), (-0.9e-12, -0.15e-12)])
+def test_whole_wave_gives_known_threshold(offset, history):
+    print(f"checking a whole search wave around {offset * 1e12:+.2f} ps with {history * 1e12:+.2f} ps history")
+    wave = search_wave(offset, history)
+    records = check(wave, LEVEL)
+    assert records[0]["role"] == "calibration"
+    assert records[0]["lag"] == pytest.approx(-1.5e-12, abs=1e-15)
+    points = searches(records)
+    assert len(points) == bbpd.SEARCHES
+    others = [r for r in records if r["role"] not in ("late", "early")]
+    figures = summarize(points, others, bbpd.SCATTER, bbpd.RESOLUTION)
+    assert figures["offset_s"] == pytest.approx(offset, abs=RESOLUTION)
+    assert figures["history_s"] == pytest.approx(history, abs=2 * RESOLUTION)
+
+
+def test_swapped_pins_in_a_whole_wave_are_refused():
+    print("checking that ref and fb swapped, or early inverted, fail the set cycles")
+    wave = search_wave(0.5e-12, 0.0)
+    swapped = dict(wave, ref=wave["fb"], fb=wave["ref"])
+    with pytest.raises(ValueError, match="swapped"):
+        check(swapped, LEVEL)
+    inverted = dict(wave, early=1.2 - wave["early"])
+    with pytest.raises(ValueError, match="misses"):
+        check(inverted, LEVEL)
+
+
+def test_whole_wave_needs_every_cycle():
+    print("checking that a wave cut short by a cycle is refused")
+    wave = search_wave(0.5e-12, 0.0)
+    keep = wave["time"] < wave["time"][-1] - PERIOD
+    with pytest.raises(ValueError):
+        check({name: values[keep] for name, values in wave.items()}, LEVEL)
+
+
+def test_supply_power_of_a_known_current():
+    print("checking the supply power of a steady 0.5 mA at 1.2 V")
+    wave = search_wave(0.5e-12, 0.0)
+    assert supply_power(wave, 1.2) == pytest.approx(0.6e-3, rel=1e-6)
+    wave["supply"] = 2 * wave["supply"]
+    assert supply_power(wave, 1.2) == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_garbled_wave_file_is_refused():
+    print("checking that the garbled wave case is refused")
+    with pytest.raises(ValueError):
+        read_wave(CASES / "bbpd_wave_garbled.txt")
 
 
 def test_regeneration_recovers_tau():
