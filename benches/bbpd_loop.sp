@@ -73,16 +73,18 @@ rlagl lagl 0 1e12
 rlage lage 0 1e12
 
 * time step
-* Steps of 10 ps or more through the edges move the threshold by up to 0.7 ps. A sine and a cosine of
-* 50 ps period on two idle capacitors hold the step near 3 ps in every test cycle, from the fb source's
-* edge to the master's decision, and the threshold then lies within 0.05 ps of a run at a 2 ps step.
+* Steps of 10 ps or more through the edges move the threshold by up to 0.7 ps at tt. A sine and a cosine
+* on two idle capacitors hold the step near 3.6 ps in the calibration and test cycles from the fb
+* source's edge to 360 ps after the ref edge, and near 7 ps on to 600 ps, where the master has decided
+* at ss (pacing that stopped at 360 ps moved the threshold by 3 ps there). The threshold then lies within
+* 0.07 ps of a run with 2 or 5 ps steps throughout.
 bgate gate 0 v={(v(calibrate)+v(testlate)+v(testearly))*(clip((v(phase)+0.08)/0.02) - clip((v(phase)-0.36)/0.02))}
 btail tail 0 v={(v(calibrate)+v(testlate)+v(testearly))*(clip((v(phase)-0.36)/0.02) - clip((v(phase)-0.6)/0.02))}
 bsine sine 0 v={v(gate)*sin(6.2831853*v(phase)*1n/pace) + v(tail)*sin(3.1415927*v(phase)*1n/pace)}
 bcosine cosine 0 v={v(gate)*cos(6.2831853*v(phase)*1n/pace) + v(tail)*cos(3.1415927*v(phase)*1n/pace)}
 csine sine 0 1p
 ccosine cosine 0 1p
-* A breakpoint 150 ps before every ref edge starts the steps of each cycle from the same point.
+* A breakpoint 160 ps before every ref edge starts the steps of each cycle from the same point.
 vmark mark 0 pulse(0 1 {tstart+2n-160p} 10p 10p {period-20p} {period})
 rmark mark 0 1k
 

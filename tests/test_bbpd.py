@@ -1,5 +1,6 @@
 """Detector bench measurement tests"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -378,3 +379,16 @@ def test_missing_deck_is_refused(tmp_path):
     print("checking that a missing bench deck is refused")
     with pytest.raises(FileNotFoundError):
         bbpd.Bench("tt", tmp_path, tmp_path / "none.sp")
+
+
+def test_deck_matches_the_search_constants():
+    print("checking that the deck's first step, ratio and run length match the script's search")
+    text = bbpd.DECK.read_text()
+    first = re.search(r"^\.param first=([0-9.]+)$", text, re.MULTILINE)
+    decay = re.search(r"exp\(-([0-9.]+)\*floor\(\(v\(cycle\)-1\)/4\)\)", text)
+    stop = re.search(r"^tran 1p ([0-9.]+)n ", text, re.MULTILINE)
+    assert first and decay and stop
+    assert float(first.group(1)) * 1e-12 == pytest.approx(bbpd.FIRST_STEP)
+    assert np.exp(-float(decay.group(1))) == pytest.approx(bbpd.RATIO, abs=1e-6)
+    cycles_run = 1 + len(bbpd.ROLES) * bbpd.SEARCHES
+    assert float(stop.group(1)) * 1e-9 == pytest.approx(PERIOD * cycles_run + 4.2e-9)
