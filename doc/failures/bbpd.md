@@ -18,7 +18,7 @@ With both buffers identical the decision fell at +22 ps at tt (the feedback edge
 
 ## Time step stall in the skew bench
 
-ngspice stopped with "Timestep too small" on the feedback source's breakpoint at a few round skews (7.5, 2.5 and 22.5 ps), whatever the integration method. The bench reruns such a point once with the skew moved by 0.1 fs.
+ngspice stopped with "Timestep too small" on the feedback source's breakpoint at a few round skews (7.5, 2.5 and 22.5 ps), whatever the integration method. The bisection bench reran such a point once with the skew moved by 0.1 fs. The one-transient search that replaced it has no breakpoint that follows the lag, and it has no rerun.
 
 ## History in the decision
 
@@ -31,6 +31,14 @@ In the whole-loop run the threshold sat near +4.2 ps where the detector bench ga
 Three changes remove it. The detector bench now drives ref through the loop's reference driver and fb through a copy of the divider's output stage, on one vdd with the detector. Each input goes through three inverters, and the first one (0.4/2 um) switches near 0.5 V, which cuts the dependence to 0.31 ps per ps. A 6.6 fF cmim on fb makes up the wire that ref carries, so both pins rise in the same time (38.3 and 38.7 ps at tt, 56.8 and 56.6 ps at ss, 25.5 and 26.9 ps at ff). The copy of the divider's output stage gives fb within 0.4 ps of the rise time that the real divider gives, clocked at 2 GHz, at every corner. The reference buffer's dummy gates were then narrowed from 2.5 to 2.35 um, which centres the threshold between ss and ff.
 
 Note that the offset still moves by about 0.3 ps for each ps of difference between the rise times at ref and fb, so a change to either driver or to either wire must be followed by a run of the detector bench.
+
+## Threshold search misread at ss
+
+The first one-transient search read the threshold at +3.90 ps at ss, where the bisection read +0.81 ps. The search paced ngspice's step only up to 360 ps after the ref edge, which covers the master's decision at tt but not at ss, and the coarse steps after it moved the decision. The pacing now runs on to 600 ps with a coarser step, and the search reads +0.84 ps at ss and −0.83 ps at tt. A run with 5 ps steps throughout gives +0.78 ps at ss.
+
+## Newton stall in the threshold search
+
+At ss a test 0.05 ps from the threshold set early 1.75 ns after the ref edge, inside the window that moves the test's lag, and ngspice stopped with "Timestep too small". The step's sign came from a unit step on early, so the current into the lag jumped within one time step. The sign now follows early through a tanh, and the window starts at 2.2 ns.
 
 ## Open: the crossing corners ss_cold and ff_hot_low
 
