@@ -211,7 +211,7 @@ def reference_shift(waves, vdd, edges_per_feedback, target, tolerance=None, sign
         raise spice.SimulationError("no reference shift keeps the release clear of the divider clock")
     if best[0] > (2 * abs(target) if tolerance is None else tolerance):
         raise spice.SimulationError(f"the nearest start error that a shift reaches is {best[2] * 1e12:.0f} ps")
-    return best[1], best[2]
+    return float(best[1]), float(best[2])
 
 
 def floor(setup, fitted, workdir):

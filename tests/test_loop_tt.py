@@ -51,6 +51,8 @@ def test_shift_lands_near_the_target(clock_phase):
     shift, error = reference_shift(data, 1.2, 16, 50e-12)
     assert 0 <= shift < CLOCK
     assert abs(abs(error) - 50e-12) < 5e-12
+    # The model takes the start error as a plain float; a numpy scalar breaks its list-based detector
+    assert type(shift) is float and type(error) is float
     assert predicted_error(shift, 58.04e-9, clock_phase, 7.7e-9, 2.0e-9) == pytest.approx(error, abs=3e-12)
 
 
