@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -190,17 +191,37 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
         self.runs = 0
 
-    def deck(self):
+    def deck(self, shorten=False):
         lines = self.path.read_text().splitlines()
+        if shorten:
+            lines = [shorter_step(line) for line in lines]
         return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]) + "\n"
 
     def run(self):
         """The one transient: the record of every cycle with its role, and the detector's mean supply power."""
         self.runs += 1
         folder = self.workdir / f"run{self.runs:02d}"
-        spice.run(self.deck(), folder, self.path.stem)
+        try:
+            spice.run(self.deck(), folder, self.path.stem)
+        except spice.SimulationError as error:
+            # Rerun once on a new step pattern, because ngspice has stalled once on a Newton step that
+            # either of two unrelated changes to the deck removed.
+            if "imestep too small" not in str(error):
+                raise
+            print("time step stalled, rerunning with the longest step 10% shorter", flush=True)
+            self.runs += 1
+            folder = self.workdir / f"run{self.runs:02d}"
+            spice.run(self.deck(shorten=True), folder, self.path.stem)
         wave = read_wave(folder / "wave.txt")
         return check(wave, 0.5 * self.vdd, folder), supply_power(wave, self.vdd)
+
+
+def shorter_step(line):
+    """The deck's tran line with its longest step cut by 10%, other lines as they are."""
+    match = re.fullmatch(r"tran (\S+) (\S+) 0 ([0-9.]+)p", line.strip())
+    if not match:
+        return line
+    return f"tran {match.group(1)} {match.group(2)} 0 {0.9 * float(match.group(3)):g}p"
 
 
 def check(wave, level, source="the run"):
@@ -283,7 +304,8 @@ def detector_parameters(corner, workdir, deck=DECK):
     logic's capture budget (half a reference period less 0.2 ns of setup), from
     delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from the threshold, and tau_s is
     that fit's regeneration time constant. power_w is the detector's mean supply power over the run, runs
-    the number of ngspice runs (one), and cpu_s the CPU seconds of this call's ngspice run.
+    the number of ngspice runs (two when the first one stalled), and cpu_s the CPU seconds of this call's
+    ngspice runs.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(corner, workdir, deck=deck)

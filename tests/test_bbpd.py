@@ -392,3 +392,35 @@ def test_deck_matches_the_search_constants():
     assert np.exp(-float(decay.group(1))) == pytest.approx(bbpd.RATIO, abs=1e-6)
     cycles_run = 1 + len(bbpd.ROLES) * bbpd.SEARCHES
     assert float(stop.group(1)) * 1e-9 == pytest.approx(PERIOD * cycles_run + 4.2e-9)
+
+
+def test_stalled_run_is_rerun_once_with_a_shorter_step(monkeypatch, tmp_path):
+    print("checking that a stalled transient is rerun once with a 360 ps longest step, and a second stall fails")
+    decks = []
+
+    def stall(deck, folder, name):
+        decks.append(deck)
+        raise bbpd.spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(bbpd.spice, "context", lambda workdir, corner, names: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(bbpd.spice, "run", stall)
+    bench = bbpd.Bench("tt", tmp_path)
+    with pytest.raises(bbpd.spice.SimulationError):
+        bench.run()
+    assert len(decks) == 2 and bench.runs == 2
+    assert "tran 1p 364.2n 0 400p" in decks[0] and "tran 1p 364.2n 0 360p" in decks[1]
+
+
+def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
+    print("checking that a failure other than a stall is not rerun")
+    calls = []
+
+    def fail(deck, folder, name):
+        calls.append(folder)
+        raise bbpd.spice.SimulationError("Error: unknown subckt")
+
+    monkeypatch.setattr(bbpd.spice, "context", lambda workdir, corner, names: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(bbpd.spice, "run", fail)
+    with pytest.raises(bbpd.spice.SimulationError):
+        bbpd.Bench("tt", tmp_path).run()
+    assert len(calls) == 1

@@ -2,7 +2,7 @@
 
 The detector bench finds the threshold after a late and after an early decision in one transient of 45 reference cycles. The loop's reference driver drives ref, and a copy of the divider's output stage drives fb, on one vdd with the detector and with its bias from the bias block. The first cycle runs at zero source lag and measures the drivers' skew at the pins, and every later cycle has its source lag moved to cancel it. Then eleven searches follow, each of four cycles: fb lags by 0.1 ns, fb tests the threshold after that late decision, fb leads by 0.1 ns, and fb tests the threshold after that early decision. After each test the deck moves that test's lag towards the threshold, by 20 ps after the first search and by 0.51 of the previous step after each later one. Each search therefore reaches 41 ps either side of zero lag at the pins, and the last two tests of a prior lie 46 fs apart.
 
-You run it with `python3 -m bluetank.bbpd --corner C`. The script reads the lag and the decision of every test at the pins and brackets each threshold between the latest early and the earliest late decision. It fails when a search never crosses its threshold, when a bracket is wider than 0.1 ps, when a set cycle decides against its lag or has the wrong sign of lag, and when early glitches within a cycle. The figures and their printed names are those of the bisection that the bench replaced.
+You run it with `python3 -m bluetank.bbpd --corner C`. The script reads the lag and the decision of every test at the pins and brackets each threshold between the latest early and the earliest late decision. It fails when a search never crosses its threshold, when a bracket is wider than 0.1 ps, when a set cycle decides against its lag or has the wrong sign of lag, and when early glitches within a cycle. A transient that stops with "Timestep too small" is rerun once with its longest step 10% shorter, and runs then reads 2. The figures and their printed names are those of the bisection that the bench replaced.
 
 ## Time step
 

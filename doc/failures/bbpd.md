@@ -18,7 +18,7 @@ With both buffers identical the decision fell at +22 ps at tt (the feedback edge
 
 ## Time step stall in the skew bench
 
-ngspice stopped with "Timestep too small" on the feedback source's breakpoint at a few round skews (7.5, 2.5 and 22.5 ps), whatever the integration method. The bisection bench reran such a point once with the skew moved by 0.1 fs. The one-transient search that replaced it has no breakpoint that follows the lag, and it has no rerun.
+ngspice stopped with "Timestep too small" on the feedback source's breakpoint at a few round skews (7.5, 2.5 and 22.5 ps), whatever the integration method. The bisection bench reran such a point once with the skew moved by 0.1 fs. The one-transient search that replaced it has no breakpoint that follows the lag.
 
 ## History in the decision
 
@@ -38,7 +38,7 @@ The first one-transient search read the threshold at +3.90 ps at ss, where the b
 
 ## Newton stall in the threshold search
 
-At ss a test 0.05 ps from the threshold set early 1.75 ns after the ref edge, inside the window that moves the test's lag, and ngspice stopped with "Timestep too small". The step's sign came from a unit step on early, so the current into the lag jumped within one time step. The sign now follows early through a tanh, and the window starts at 2.2 ns.
+At ss one version of the search stopped with "Timestep too small" 1.5 ns after the ref edge of its last test, with early steady low. Either of two changes removed the stall from that deck: a tanh in place of the unit step that gave the sign of the lag's step, or a window for that step starting at 2.2 ns instead of 1.5 ns. The stall therefore came from a fragile Newton step rather than from one element. The deck keeps both changes, and the script reruns a stalled transient once with its longest step 10% shorter and reports two runs.
 
 ## Open: the crossing corners ss_cold and ff_hot_low
 
