@@ -54,7 +54,7 @@ def searched(offset, history, tau=20e-12, start=0.0):
     points, others = [], []
     for search in range(bbpd.SEARCHES):
         point = {}
-        for prior, set_lag in (("late", 500e-12), ("early", -500e-12)):
+        for prior, set_lag in (("late", 100e-12), ("early", -100e-12)):
             before = "late" if prior == "early" else "early"
             others.append(dict(detector(set_lag, before, offset, history, tau), role=f"set_{prior}"))
             record = detector(lags[prior], prior, offset, history, tau)
@@ -69,7 +69,7 @@ def search_wave(offset, history, skew=-1.5e-12, start=0.0, step=5e-12):
     lags, decisions, delays = [skew], [True], [700e-12]
     chains = {"late": start, "early": start}
     for search in range(bbpd.SEARCHES):
-        for prior, set_lag in (("late", 500e-12), ("early", -500e-12)):
+        for prior, set_lag in (("late", 100e-12), ("early", -100e-12)):
             for lag in (set_lag, chains[prior]):
                 previous = "early" if decisions[-1] else "late"
                 record = detector(lag, previous, offset, history)
