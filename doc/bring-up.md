@@ -87,6 +87,26 @@ flicker term is the square of the sensitivity's cycle mean, which is near zero f
 100 steps the numerical error sets it (`python3 -m bluetank.noise` with the step count changed outside the
 repository).
 
+The kick run now holds 16 kicks 3 cycles apart, one for each bias point, and stops after 61.25 cycles
+instead of 93. Its noise terms were compared with a run of the former code (20 kicks 4 cycles apart,
+delay from a line through the crossings before each kick), both as the model bench at tt in 4G on the
+schematic, coarse 71, fine 35:
+
+| figure | former code | 16 kicks | tolerance |
+|---|---|---|---|
+| white term | 3.942e-19 s²/s | 3.738e-19 s²/s (−5.2%) | 10% |
+| flicker term | 2.3e-20 s² | 7.2e-15 s² | square roots within 1.26e-7 s of each other |
+| phase noise at 0.1, 1 and 10 MHz | −95.0, −115.0, −135.0 dBc/Hz | −93.8, −115.1, −135.2 dBc/Hz | 0.5 dB at 1 and 10 MHz |
+| rj_ps | 0.3679 | 0.3677 | 2% |
+| rj_reference_floor_ps | 0.3869 | 0.3870 | 2% |
+| kick run CPU | about 131 s | 78.7 s | |
+
+The flicker term is resolved only to the error of its cancelling mean. On the former run's own waveform
+the two ways of taking the delay give terms whose square roots differ by 1.26e-7 s (1.6e-14 s²), and
+nearly all of it comes from the first kick, which the former line read through the settling drift. The
+tolerance on the flicker term is that resolution. Both terms lie below it, and at tt in 4G the random
+jitter moves by 0.5% between 2.3e-20 and 1.6e-14 s² (10^6 tracking cycles on the same parameter file).
+
 ## Loop at the corners
 
 The corner loop bench (`python3 -m bluetank.loop_bench --corner C --ndiv N`, the sign-off bench loop)

@@ -49,7 +49,7 @@ which prints the rows in a few seconds. A missing file, a line that is not TOML,
 
 The oscillator's phase noise is an estimate from device noise and simulated sensitivities, because ngspice's devices are silent in transient and it has no periodic noise analysis. Two runs give it, both at the lock code of the corner and mode, with the oscillator loaded by its buffer, the quadrature divider and the feedback divider's clock input and biased from the bias block.
 
-The kick run (`benches/isf_dco.sp`) is one transient at 200 steps an oscillator cycle. After 12 cycles of settling, 20 charge kicks of 5 fC from n into p, each 5 cycles apart, walk through the cycle. The delay each kick leaves is the mean shift of three rising crossings, two cycles after the kick, from a line fitted to the three crossings before it. The delay divided by the charge is the sensitivity h(x) (s/C) at the kick's phase x. The same run gives the node voltages of the tank and the bases at 16 phases of a quiet cycle.
+The kick run (`benches/isf_dco.sp`) is one transient at 200 steps an oscillator cycle. After 12 cycles of settling, 16 charge kicks of 5 fC from n into p, one for each bias point of the noise run and each 3 cycles apart, walk through the cycle. The delay each kick leaves is the length of the two periods from the last rising crossing before the kick, less twice the clean period, which is the mean of the period just before and the period just after them. A period that drifts linearly while the swing settles then does not read as sensitivity, and the clean period after one kick is the one before the next. The delay divided by the charge is the sensitivity h(x) (s/C) at the kick's phase x. The run stops 1.25 cycles after the last kick's three cycles, because the crossing that the last kick needs can lie up to a cycle later, depending on where the first crossing falls. The same run gives the node voltages of the tank and the bases at 16 phases of a quiet cycle.
 
 The noise run (`benches/noise_dco.sp`) holds the tank and the bases at each of those 16 points through 1 H chokes, which are shorts for the operating point and open at every noise frequency, and runs `.noise` with the sparse solver from a test current source across the tank. The input-referred density is the noise current S(x, f) across the tank at that point of the cycle.
 
@@ -93,4 +93,6 @@ The model is compared with a transistor run on a phase step. `model.response(sta
 3. the kick run and the noise run at the chosen code and the fine code nearest the target,
 4. the parameter file `model_<corner>_<ndiv>.toml`, and the model on it.
 
-It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of its ngspice runs. The model itself takes about 15 s of CPU time, most of it in the 10^6 tracking cycles and the nine transfer runs.
+It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of the whole bench, its ngspice runs and its own Python together. Before the rows it logs the CPU seconds of each part, ngspice and Python apart (`corner: cpu kick run: ...`). The model itself takes about 9 s, most of it in the 10^6 tracking cycles and the nine transfer runs, and most of that in the logic's twin.
+
+A figure that the model cannot measure is printed as `name not measured (reason)` in place of its value, for example the bandwidth when the transfer stays above −3 dB at every tone, or the lock error when no start of the grid raises the lock flag. A figure that is not a number is printed the same way. Every other row still prints, and then the bench and `python3 -m bluetank.model` exit with 1, so that the missing row fails and is never read as a pass.

@@ -15,3 +15,7 @@ The kicks were placed from the band's target period, and at a code far from the 
 ## Flicker term from the sensitivity's magnitude
 
 Weighting the low-frequency noise with the magnitude of the sensitivity gave −27 dBc/Hz at 10 kHz, because the low-frequency current across the tank mostly flows in the coil and never reaches the tank's capacitance. The term now uses the signed sensitivity, which the symmetric tank makes small. It still leaves out the tail current's amplitude-to-phase path, and the model guide says so.
+
+## Kick delay from a line through settling crossings
+
+The kick delay was once taken from a line fitted through the three crossings before each kick. The first kick, in cycle 12, still saw the period lengthen by about 10 fs a cycle as the swing settled, so its sensitivity read 0.045 ps/fC where its neighbours on the curve lay near 0.037. The flicker term is the square of a cycle mean that nearly cancels, and at tt in 4G it came out at 2.3e-20 s² only through that one error. The same waveform with the delay taken against the clean periods on either side gives 1.6e-14 s². The delay now uses those clean periods, which a linear drift leaves exact, and a test holds a sine whose period grows by 10 fs a cycle.
