@@ -10,7 +10,7 @@ The threshold depends on ngspice's step through the edges. At tt the same search
 
 ## Agreement with the bisection
 
-Every figure comes from the schematic. The bisection is the twelve-run bench of commit 1660e71, run with `python3 -m bluetank.bbpd` at each corner before the change (run folders build/bbpd_a/old and build/bbpd_a/old_ss). The search at tt is the run of `signoff sim signoff/pll.toml bbpd --corner tt`, and the search at ss the run of `python3 -m bluetank.bbpd --corner ss` (run folder build/bbpd_a/ss5), both at commit 29a4832. CPU seconds were measured on 2.45 GHz cores that other simulations kept busy.
+Every figure comes from the schematic. The bisection is the twelve-run bench of commit 1660e71, run with `python3 -m bluetank.bbpd` at each corner before the change (run folders build/bbpd_a/old and build/bbpd_a/old_ss). The search at tt is the run of `signoff sim signoff/pll.toml bbpd --corner tt` at commit bc5df22, and the search at ss the run of `python3 -m bluetank.bbpd --corner ss` at commit 29a4832 (run folder build/bbpd_a/ss5), which differs from bc5df22 only in the rerun of a stalled transient. CPU seconds were measured on 2.45 GHz cores that other simulations kept busy.
 
 | Figure | Bisection tt | Search tt | Bisection ss | Search ss |
 |---|---|---|---|---|
@@ -23,8 +23,8 @@ Every figure comes from the schematic. The bisection is the twelve-run bench of 
 | clock_to_early_ps | 783.0 | 787.9 | 1197.8 | 1150.7 |
 | power_mw | 0.770 | 0.755 | 0.709 | 0.700 |
 | runs | 12 | 1 | 12 | 1 |
-| cpu_s | 112.8 | 15.0 | 105.4 | 16.5 |
+| cpu_s | 112.8 | 15.6 | 105.4 | 16.5 |
 
 Offset and history agree within 0.1 ps, tau within 30% and clock_to_early within 4%. The regeneration fit takes the few tests that fall between 0.3 and 13 ps from the threshold, which differ between the two benches, so tau and the window follow from different points. Both windows lie far below the loop's 0.28 ps step. clock_to_early is the slowest delay 15 ps or more from the threshold among the lags that each bench visits. The power is now the mean over 44 cycles, where the bisection took one cycle.
 
-With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds.
+With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the same sign-off run took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
