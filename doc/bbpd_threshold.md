@@ -6,7 +6,7 @@ You run it with `python3 -m bluetank.bbpd --corner C`. The script reads the lag 
 
 ## Time step
 
-The threshold depends on ngspice's step through the edges. At tt the same search gave −0.15 ps with steps up to 100 ps, −0.93 ps with 10 ps, −0.80 ps with 5 ps and −0.83 ps with 2 ps. The deck therefore paces the step with a sine and a cosine on two idle capacitors in the calibration and test cycles, near 3.6 ps from 80 ps before each ref edge to 360 ps after it and near 7 ps on to 600 ps. The later window matters at ss, where the decision forms later: with pacing only to 360 ps the threshold read +3.90 ps, to 450 ps +0.90 ps, to 500 ps +0.83 ps and to 600 ps +0.79 ps, against +0.78 ps with 5 ps steps throughout. Outside the paced windows the deck runs with trtol 20 and steps up to 400 ps.
+The threshold depends on ngspice's step through the edges. At tt an unpaced version of the search gave −0.15 ps with steps up to 100 ps, −0.93 ps with 10 ps, −0.82 ps with 5 ps and −0.83 ps with 2 ps. The deck therefore paces the step with a sine and a cosine on two idle capacitors in the calibration and test cycles, near 3.6 ps from 80 ps before each ref edge to 360 ps after it and near 7 ps on to 600 ps. The later window matters at ss, where the decision forms later. With pacing only to 360 ps the threshold read +3.90 ps, to 450 ps +0.90 ps, to 500 ps +0.83 ps and to 600 ps +0.79 ps, against +0.78 ps with 5 ps steps throughout. Outside the paced windows the deck runs with trtol 20 and steps up to 400 ps.
 
 ## Agreement with the bisection
 
@@ -27,4 +27,4 @@ Every figure comes from the schematic. The bisection is the twelve-run bench of 
 
 Offset and history agree within 0.1 ps, tau within 30% and clock_to_early within 4%. The regeneration fit takes the few tests that fall between 0.3 and 13 ps from the threshold, which differ between the two benches, so tau and the window follow from different points. Both windows lie far below the loop's 0.28 ps step. clock_to_early is the slowest delay 15 ps or more from the threshold among the lags that each bench visits. The power is now the mean over 44 cycles, where the bisection took one cycle.
 
-With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the same sign-off run took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
+With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the sign-off run at commit bc5df22 took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
