@@ -206,10 +206,7 @@ def test_warm_reference_releases_at_the_same_edge_in_both_modes():
 
 # Aim and step records
 
-AIM_LOG = """Circuit: blue-tank loop at tt, ndiv 32
-aim: released 2.61234E-08 first 3.43210E-08 cycle 9 shift -1.23456E-10 feedback 8.00123E-09
-step: before 1.80000E-11 end 1.10000E-11 step 2.40000E-11
-"""
+AIM_LOG = (CASES / "loop_bench_aim.log").read_text()
 
 
 def test_aim_record_reads_both_lines():
@@ -227,7 +224,8 @@ def test_aim_record_reads_both_lines():
                                     "cycle zero", "empty"])
 def test_aim_record_fails_on_garbled_logs(garble):
     print(f"garbled log: {garble}")
-    aim, step = AIM_LOG.splitlines()[1:]
+    aim = next(line for line in AIM_LOG.splitlines() if line.startswith("aim:"))
+    step = next(line for line in AIM_LOG.splitlines() if line.startswith("step:"))
     text = {"no aim": step, "no step": aim, "two aims": "\n".join([aim, aim, step]),
             "two steps": "\n".join([aim, step, step]), "word": AIM_LOG.replace("2.40000E-11", "$&stepsize"),
             "half cycle": AIM_LOG.replace("cycle 9", "cycle 9.5"), "cycle zero": AIM_LOG.replace("cycle 9", "cycle 0"),
