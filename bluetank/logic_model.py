@@ -5,19 +5,26 @@ UNIT = 1 << FRACTION_BITS
 FULL_SCALE = 64 * UNIT
 MIDDLE = 32 * UNIT
 SETTLING = 1
+NARROWING = 2
 TRACKING = 3
 HAND_ON_CHANGES = 2
 RUN_LIMIT = 12
+RESTART_RUN = 8
+BOOST_CYCLES = 64
+NARROWING_MINIMUM = 16
+BOOST_SHIFT = 2
 LOCK_CHANGES = 2
 BANK_END_CYCLES = 256
 RECENTRE_LOW = 8 * UNIT
 RECENTRE_HIGH = 56 * UNIT
 KP_SHIFT_RESET = 5
 KI_SHIFT_RESET = 11
+DWELL_CODE_RESET = 1
+LOCK_CODE_RESET = 0
 
 # Acquisition, settling and narrowing gains in integrator units (2^-12 LSB)
 GEAR_KP = (16 * UNIT, 2 * UNIT, UNIT // 4)
-GEAR_KI = (UNIT // 2, UNIT // 16, UNIT // 256)
+GEAR_KI = (UNIT // 2, UNIT // 16, UNIT // 64)
 WINDOW_LENGTHS = (16, 32, 64, 64)
 
 
@@ -42,15 +49,20 @@ class LoopFilter:
     decision that the logic sampled on the falling edge before it. Fields after each call:
     integrator (7.12 fixed point, units of 2^-12 LSB), accumulator (modulator state),
     code (thermometer level 0 to 64 that drives f0 to f63), gear (0 acquisition to 3 tracking).
-    A gear hands on at the end of its dwell when the window held at least two sign changes,
-    no run of more than 12 equal signs, and an integrator motion of at most half the next
-    gear's Kp (under half with a 16-cycle dwell). In acquisition gear the integrator holds
-    while the run of equal signs is longer than 12, so a phase slew does not wind it up. In 3G
-    (sel16 low) the tracking Kp is half the register's and the tracking Ki twice. Narrowing
-    hands on against half the register's Kp in both modes.
+
+    Acquisition and settling run windows of the dwell length, narrowing windows of half of it.
+    A run of more than RESTART_RUN equal signs restarts the window, so a window that ends has
+    seen the phase held near the reference. A gear hands on at the end of a window with at
+    least two sign changes. Leaving acquisition and settling, the integrator takes the mean of
+    the proportional path over the window, which is the code that held the phase. For the first
+    BOOST_CYCLES cycles of tracking both gains are four times the register's. In acquisition
+    gear the integrator holds while the run of equal signs is longer than 12, so a phase slew
+    does not wind it up. In 3G (sel16 low) the tracking Kp is half the register's and the
+    tracking Ki twice.
     """
 
-    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=32, sel16=True):
+    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=WINDOW_LENGTHS[DWELL_CODE_RESET],
+                 sel16=True):
         self.kp_shift = kp_shift
         self.ki_shift = ki_shift
         self.dwell = dwell
@@ -58,24 +70,26 @@ class LoopFilter:
         self.start(MIDDLE, 0)
         self.previous_early = False
 
-    def gains(self, gear=None):
-        """(Kp, Ki, hand-on limit) of a gear in integrator units."""
+    def gains(self, gear=None, boosted=None):
+        """(Kp, Ki) of a gear in integrator units; tracking is boosted while its boost count runs."""
         gear = self.gear if gear is None else gear
-        register_kp = UNIT >> self.kp_shift
-        tracking_kp = register_kp >> (0 if self.sel16 else 1)
-        tracking_ki = (UNIT if self.sel16 else UNIT << 1) >> self.ki_shift
-        if gear == TRACKING:
-            return tracking_kp, tracking_ki, 0
-        limits = (GEAR_KP[1] // 2, GEAR_KP[2] // 2, register_kp >> 1)
-        return GEAR_KP[gear], GEAR_KI[gear], limits[gear]
+        if gear != TRACKING:
+            return GEAR_KP[gear], GEAR_KI[gear]
+        boosted = self.boost > 0 if boosted is None else boosted
+        shift = BOOST_SHIFT if boosted else 0
+        kp = ((UNIT >> self.kp_shift) >> (0 if self.sel16 else 1)) << shift
+        ki = ((UNIT if self.sel16 else UNIT << 1) >> self.ki_shift) << shift
+        return kp, ki
 
-    def _clear_window(self, value):
-        self.window_start = value
+    def window(self, gear=None):
+        """Window length of a gear in cycles."""
+        gear = self.gear if gear is None else gear
+        return max(self.dwell >> 1, NARROWING_MINIMUM) if gear == NARROWING else self.dwell
+
+    def _clear_window(self):
         self.dwell_count = 0
         self.changes = 0
-        self.run = 0
-        self.longest = 0
-        self.have_previous = False
+        self.code_sum = 0
 
     def start(self, preset, gear):
         """Load a preset integrator value (limited to 64.0) and a starting gear."""
@@ -84,20 +98,26 @@ class LoopFilter:
         self.accumulator = 0
         self.code = preset >> FRACTION_BITS
         self.gear = gear
-        self._clear_window(preset)
+        self.run = 0
+        self.boost = 0
+        self.have_previous = False
+        self._clear_window()
 
     def recentre(self, step, up):
         """Move the integrator by a coarse step (down when the coarse code goes up) into settling gear."""
         self.integrator = saturated_step(self.integrator, step, up)
         self.code = self.integrator >> FRACTION_BITS
         self.gear = SETTLING
-        self._clear_window(self.integrator)
+        self.run = 0
+        self.boost = 0
+        self.have_previous = False
+        self._clear_window()
         return self.code
 
     def step(self, early):
         """One loop cycle; returns the new thermometer level."""
         early = bool(early)
-        kp, ki, limit = self.gains()
+        kp, ki = self.gains()
         same = self.have_previous and early == self.previous_early
         run = min(self.run + 1, 127) if same else 1
 
@@ -114,25 +134,29 @@ class LoopFilter:
         self.accumulator = total & (UNIT - 1)
         self.code = min((proportional >> FRACTION_BITS) + carry, 64)
 
-        # Count sign changes, the longest run and motion over the dwell window
+        # Count sign changes and sum the proportional path over the window
+        window = self.window()
         changes = self.changes + int(self.have_previous and not same)
-        longest = max(self.longest, run)
-        motion = abs(integrator - self.window_start)
-        hand_on = (self.gear != TRACKING and changes >= HAND_ON_CHANGES and longest <= RUN_LIMIT
-                   and (motion <= limit if self.dwell > 16 else motion < limit))
-        self.run = run
-        if self.dwell_count >= self.dwell - 1:
-            self.dwell_count = 0
-            self.changes = 0
-            self.longest = 0
-            self.window_start = integrator
-            if hand_on:
+        code_sum = self.code_sum + proportional
+        tracking = self.gear == TRACKING
+        if tracking and self.boost:
+            self.boost -= 1
+        if not tracking and run > RESTART_RUN:
+            self._clear_window()
+        elif self.dwell_count >= window - 1:
+            self._clear_window()
+            if not tracking and changes >= HAND_ON_CHANGES:
+                if self.gear < NARROWING:
+                    integrator = code_sum >> (window.bit_length() - 1)
                 self.gear += 1
+                if self.gear == TRACKING:
+                    self.boost = BOOST_CYCLES
         else:
             self.dwell_count += 1
             self.changes = changes
-            self.longest = longest
+            self.code_sum = code_sum
 
+        self.run = run
         self.integrator = integrator
         self.previous_early = early
         self.have_previous = True
@@ -149,7 +173,7 @@ class LockDetect:
     and stalled (a recentre that has not reached tracking gear in 1024 cycles) drops lock.
     """
 
-    def __init__(self, window=32):
+    def __init__(self, window=WINDOW_LENGTHS[LOCK_CODE_RESET]):
         self.window = window
         self.clear()
         self.previous_early = False
@@ -207,7 +231,8 @@ class Logic:
     after each step. Loss of lock is not modelled here (see Controller).
     """
 
-    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=32, lock_window=32, sel16=True):
+    def __init__(self, kp_shift=KP_SHIFT_RESET, ki_shift=KI_SHIFT_RESET, dwell=WINDOW_LENGTHS[DWELL_CODE_RESET],
+                 lock_window=WINDOW_LENGTHS[LOCK_CODE_RESET], sel16=True):
         self.filter = LoopFilter(kp_shift, ki_shift, dwell, sel16)
         self.detector = LockDetect(lock_window)
 
@@ -398,7 +423,7 @@ class Controller:
         self.coarse_override = 64
         self.fine_preset = MIDDLE
         self.kp_shift, self.ki_shift = KP_SHIFT_RESET, KI_SHIFT_RESET
-        self.dwell_code = self.lock_code = 1
+        self.dwell_code, self.lock_code = DWELL_CODE_RESET, LOCK_CODE_RESET
         self.sequence_state = OFF
         self.count = 0
         self.en_bias = self.en_dco = False

@@ -72,8 +72,8 @@ class Parameters:
     reference_floor_dbc: float = -math.inf
     kp_shift: int = 5
     ki_shift: int = 11
-    dwell: int = 32
-    lock_window: int = 32
+    dwell: int = logic_model.WINDOW_LENGTHS[logic_model.DWELL_CODE_RESET]
+    lock_window: int = logic_model.WINDOW_LENGTHS[logic_model.LOCK_CODE_RESET]
     seed: int = 1
 
     @property

@@ -49,10 +49,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dwell", type=int, default=32, choices=(16, 32, 64))
     parser.add_argument("--lock-window", type=int, default=16, choices=(16, 32, 64))
-    parser.add_argument("--start-ps", type=float, default=-3.0)
+    parser.add_argument("--start-ps", type=float, default=25.0)
     parser.add_argument("--seeds", type=int, default=16)
-    parser.add_argument("--cycles", type=int, default=200)
-    parser.add_argument("--gear", type=int, default=2, choices=(0, 1, 2),
+    parser.add_argument("--cycles", type=int, default=400)
+    parser.add_argument("--gear", type=int, default=1, choices=(0, 1, 2),
                         help="start gear: 0 acquisition, 1 settling, 2 narrowing")
     parser.add_argument("--early", action="store_true",
                         help="print the early decisions of each 16-cycle window for every offset, seed 1, and stop")

@@ -25,25 +25,29 @@ module loop_filter (
     localparam logic [18:0] FULL_SCALE = 19'd262144;
     localparam logic [18:0] UNIT = 19'd4096;
     localparam logic [1:0] SETTLING = 2'd1;
+    localparam logic [1:0] NARROWING = 2'd2;
     localparam logic [1:0] TRACKING = 2'd3;
 
-    // A limit cycle shows sign changes and no long run, also with detector hysteresis
+    // A window hands on with two sign changes; a run over 8 restarts it, a run over 12 holds acquisition
     localparam logic [6:0] HAND_ON_CHANGES = 7'd2;
+    localparam logic [6:0] RESTART_RUN = 7'd8;
     localparam logic [6:0] RUN_LIMIT = 7'd12;
+
+    // Tracking starts with four times its gains for 64 cycles
+    localparam logic [6:0] BOOST_CYCLES = 7'd64;
 
     // Mid-bank code out of reset, so a warm start changes the oscillator little
     localparam logic [18:0] MIDDLE = 19'd131072;
 
-    logic [18:0] kp, ki, register_kp, tracking_kp, tracking_ki, hand_on_limit;
-    logic [18:0] preset_limited, integrator_next, proportional;
-    logic [18:0] window_start, motion;
+    logic [18:0] kp, ki, tracking_kp, tracking_ki;
+    logic [18:0] preset_limited, integrator_next, proportional, window_mean, recentred;
+    logic [24:0] window_sum, window_sum_next;
     logic [12:0] modulator_sum;
     logic [11:0] accumulator;
     logic [7:0]  code_sum;
-    logic [6:0]  code;
-    logic [18:0] recentred;
-    logic [6:0]  dwell_count, changes, changes_next, run, run_next, longest, longest_next;
-    logic        previous_early, have_previous, dwell_end, hand_on, slewing;
+    logic [6:0]  code, window, dwell_count, changes, changes_next, run, run_next, boost;
+    logic [2:0]  window_shift;
+    logic        previous_early, have_previous, tracking, restart_window, window_end, hand_on, slewing;
 
     function automatic logic [18:0] saturated_step(input logic [18:0] value, input logic [18:0] step,
                                                    input logic down);
@@ -63,17 +67,17 @@ module loop_filter (
 
     // Select the gains of the gear
     // Halve the tracking Kp and double its Ki in 3G, where the loop runs faster on the same
-    // register setting. Narrowing keeps its hand-on limit at half the register's Kp in both modes.
-    assign register_kp = UNIT >> kp_shift;
-    assign tracking_kp = register_kp >> !sel16;
-    assign tracking_ki = sel16 ? UNIT >> ki_shift : (UNIT << 1) >> ki_shift;
+    // register setting, and raise both four times while the tracking boost runs.
+    assign tracking = gear == TRACKING;
+    assign tracking_kp = ((UNIT >> kp_shift) >> !sel16) << (boost != 7'd0 ? 2 : 0);
+    assign tracking_ki = ((sel16 ? UNIT : UNIT << 1) >> ki_shift) << (boost != 7'd0 ? 2 : 0);
 
     always_comb begin
         case (gear)
-            2'd0: begin kp = 19'd65536; ki = 19'd2048; hand_on_limit = 19'd4096; end
-            2'd1: begin kp = 19'd8192; ki = 19'd256; hand_on_limit = 19'd512; end
-            2'd2: begin kp = 19'd1024; ki = 19'd16; hand_on_limit = register_kp >> 1; end
-            default: begin kp = tracking_kp; ki = tracking_ki; hand_on_limit = 19'd0; end
+            2'd0: begin kp = 19'd65536; ki = 19'd2048; end
+            2'd1: begin kp = 19'd8192; ki = 19'd256; end
+            2'd2: begin kp = 19'd1024; ki = 19'd64; end
+            default: begin kp = tracking_kp; ki = tracking_ki; end
         endcase
     end
 
@@ -90,16 +94,20 @@ module loop_filter (
     assign code_sum = {1'b0, proportional[18:12]} + {7'd0, modulator_sum[12]};
     assign code = code_sum > 8'd64 ? 7'd64 : code_sum[6:0];
 
-    // Count sign changes, the longest run and integrator motion over the dwell window
+    // Narrowing runs half the dwell, and never under 16 cycles
+    assign window = gear != NARROWING ? dwell_length : (dwell_length > 7'd32 ? dwell_length >> 1 : 7'd16);
+
+    // Count sign changes and sum the proportional path over the window
     assign changes_next = changes + {6'd0, have_previous && early != previous_early};
     assign run_next = have_previous && early == previous_early ? (run == 7'd127 ? run : run + 7'd1) : 7'd1;
-    assign longest_next = run_next > longest ? run_next : longest;
-    assign motion = integrator_next >= window_start ? integrator_next - window_start
-                                                    : window_start - integrator_next;
-    assign dwell_end = dwell_count >= dwell_length - 7'd1;
-    // Keep the motion limit strict in a 16-cycle dwell, where the same motion is twice the frequency error
-    assign hand_on = gear != TRACKING && changes_next >= HAND_ON_CHANGES && longest_next <= RUN_LIMIT
-                     && (dwell_length > 7'd16 ? motion <= hand_on_limit : motion < hand_on_limit);
+    assign window_sum_next = window_sum + {6'd0, proportional};
+    assign restart_window = !tracking && run_next > RESTART_RUN;
+    assign window_end = dwell_count >= window - 7'd1;
+    assign hand_on = !tracking && changes_next >= HAND_ON_CHANGES;
+
+    // Mean of the proportional path over a whole window of 16, 32 or 64 cycles
+    assign window_shift = window == 7'd64 ? 3'd6 : (window == 7'd32 ? 3'd5 : 3'd4);
+    assign window_mean = 19'(window_sum_next >> window_shift);
 
     // Move the integrator by the coarse step on a recentre
     assign recentred = recentre_up ? saturated_step(integrator, recentre_step, 1'b1)
@@ -111,11 +119,11 @@ module loop_filter (
             accumulator <= 12'd0;
             fine <= thermometer(MIDDLE[18:12]);
             gear <= 2'd0;
-            window_start <= MIDDLE;
             dwell_count <= 7'd0;
             changes <= 7'd0;
+            window_sum <= 25'd0;
             run <= 7'd0;
-            longest <= 7'd0;
+            boost <= 7'd0;
             previous_early <= 1'b0;
             have_previous <= 1'b0;
         end else if (start) begin
@@ -123,21 +131,21 @@ module loop_filter (
             accumulator <= 12'd0;
             fine <= thermometer(preset_limited[18:12]);
             gear <= start_gear;
-            window_start <= preset_limited;
             dwell_count <= 7'd0;
             changes <= 7'd0;
+            window_sum <= 25'd0;
             run <= 7'd0;
-            longest <= 7'd0;
+            boost <= 7'd0;
             have_previous <= 1'b0;
         end else if (running && (recentre_up || recentre_down)) begin
             integrator <= recentred;
             fine <= thermometer(recentred[18:12]);
             gear <= SETTLING;
-            window_start <= recentred;
             dwell_count <= 7'd0;
             changes <= 7'd0;
+            window_sum <= 25'd0;
             run <= 7'd0;
-            longest <= 7'd0;
+            boost <= 7'd0;
             have_previous <= 1'b0;
         end else if (running) begin
             integrator <= integrator_next;
@@ -146,18 +154,25 @@ module loop_filter (
             previous_early <= early;
             have_previous <= 1'b1;
             run <= run_next;
+            if (tracking && boost != 7'd0)
+                boost <= boost - 7'd1;
 
-            if (dwell_end) begin
+            // Restart the window on a slew, and hand on at its end
+            if (restart_window || window_end) begin
                 dwell_count <= 7'd0;
                 changes <= 7'd0;
-                longest <= 7'd0;
-                window_start <= integrator_next;
-                if (hand_on)
-                    gear <= gear + 2'd1;
+                window_sum <= 25'd0;
             end else begin
                 dwell_count <= dwell_count + 7'd1;
                 changes <= changes_next;
-                longest <= longest_next;
+                window_sum <= window_sum_next;
+            end
+            if (!restart_window && window_end && hand_on) begin
+                gear <= gear + 2'd1;
+                if (gear != NARROWING)
+                    integrator <= window_mean;
+                else
+                    boost <= BOOST_CYCLES;
             end
         end
     end

@@ -73,7 +73,7 @@ module regs (
             kp_shift <= 4'd5;
             ki_shift <= 4'd11;
             dwell_code <= 2'd1;
-            lock_code <= 2'd1;
+            lock_code <= 2'd0;
         end else begin
             restart <= write && address == CONTROL && write_data[2];
             mode_change <= write && address == CONTROL && write_data[1] != mode;

@@ -110,15 +110,29 @@ def test_acquisition_integrator_holds_through_a_long_run():
     assert loop.integrator == 32 * UNIT - 20 * (UNIT // 16)
 
 
-@pytest.mark.parametrize("dwell, handed_on", [(32, True), (16, False)])
-def test_motion_limit_inclusive_only_beyond_16_cycles(dwell, handed_on):
-    signs = "++++----++++----++++----++++---+" if dwell == 32 else "++++----++++---+"
+@pytest.mark.parametrize("dwell", [16, 32])
+def test_hand_on_loads_the_window_mean(dwell):
+    # Alternate signs around 32.0 in acquisition: the proportional path reads 32 - 0.5 - 16 and
+    # 32 + 16 in turn, so the window's mean is 32 less a quarter of an LSB
     loop = LoopFilter(dwell=dwell)
     loop.start(32 * UNIT, 0)
-    for sign in signs:
+    for cycle in range(dwell - 1):
+        loop.step(cycle % 2 == 0)
+    assert loop.gear == 0 and loop.integrator == 32 * UNIT - UNIT // 2
+    loop.step(False)
+    assert loop.gear == 1
+    assert loop.integrator == 32 * UNIT - UNIT // 4
+
+
+def test_a_run_over_eight_restarts_the_window():
+    loop = LoopFilter(dwell=16)
+    loop.start(32 * UNIT, 1)
+    signs = "+-" * 2 + "+" * 9 + "-+" * 8
+    for sign in signs[:-1]:
         loop.step(sign == "+")
-    assert loop.integrator == 32 * UNIT - 2 * (UNIT // 2)
-    assert loop.gear == (1 if handed_on else 0)
+    assert loop.gear == 1, "the window restarted on the ninth equal sign"
+    loop.step(signs[-1] == "+")
+    assert loop.gear == 2, "the 16 cycles after the run hand on"
 
 
 def test_tracking_kp_halves_in_3g():
@@ -133,10 +147,26 @@ def test_tracking_ki_doubles_in_3g():
     assert LoopFilter(ki_shift=0, sel16=False).gains(3)[1] == 2 * UNIT
 
 
-def test_narrowing_limit_follows_the_register_kp():
-    for sel16 in (True, False):
-        assert LoopFilter(kp_shift=5, sel16=sel16).gains(2)[2] == (UNIT >> 5) // 2
-        assert LoopFilter(kp_shift=3, sel16=sel16).gains(2)[2] == (UNIT >> 3) // 2
+def test_narrowing_window_is_half_the_dwell_and_never_under_16():
+    for dwell, narrowing in ((16, 16), (32, 16), (64, 32)):
+        loop = LoopFilter(dwell=dwell)
+        assert loop.window(0) == loop.window(1) == dwell
+        assert loop.window(2) == narrowing
+
+
+def test_tracking_starts_with_four_times_its_gains_for_64_cycles():
+    loop = LoopFilter(kp_shift=5, ki_shift=11)
+    loop.start(32 * UNIT, 2)
+    for cycle in range(16):
+        loop.step(cycle % 2 == 0)
+    assert loop.gear == 3 and loop.integrator == 32 * UNIT
+    assert loop.gains() == (4 * (UNIT >> 5), 4 * (UNIT >> 11))
+    for cycle in range(63):
+        loop.step(cycle % 2 == 0)
+    assert loop.gains() == (4 * (UNIT >> 5), 4 * (UNIT >> 11))
+    loop.step(False)
+    assert loop.gains() == (UNIT >> 5, UNIT >> 11)
+
 
 
 def test_window_codes():

@@ -24,10 +24,19 @@ module tb_hand_on;
         h.feed("+++++++++++++-------------+-+-+-", sum);
         h.check(sum == 0 && h.gear === 2'd0, "a run of 13 in the window does not hand on");
 
-        $display("hand-on: runs of 12 equal signs, no net motion");
+        $display("hand-on: runs of 8 equal signs, no net motion");
         h.start_loop(2'd0, 32, 0);
-        h.feed("++++++++++++------------+-+-+-+-", sum);
-        h.check(sum == 0 && h.gear === 2'd1, "runs of 12 hand on");
+        h.feed("++++++++--------+-+-+-+-+-+-+-+-", sum);
+        h.check(sum == 0 && h.gear === 2'd1, "runs of 8 hand on");
+
+        $display("hand-on: a run of 9 equal signs restarts the window");
+        h.start_loop(2'd0, 32, 0);
+        h.feed("+-+-+++++++++-+-+-+-+-+-+-+-+-+-", sum);
+        h.check(h.gear === 2'd0, "no hand-on 32 cycles after the start");
+        h.feed("+-+-+-+-+-+-", sum);
+        h.check(h.gear === 2'd0, "no hand-on 31 cycles after the run");
+        h.feed("+", sum);
+        h.check(h.gear === 2'd1, "hand-on 32 cycles after the run");
 
         // The previous run ended on -, so the first + here must not count as a change
         $display("hand-on: one sign change in a 16-cycle dwell, no net motion");
@@ -42,16 +51,21 @@ module tb_hand_on;
         h.feed("++++----++++----++++----++++---+", sum);
         h.check(sum == 2 && h.gear === 2'd1, "a motion of 1 LSB hands on to settling");
 
-        $display("hand-on: 8 sign changes, motion of twice half the next Kp");
+        // The proportional path averages 32 - 0.5 x 70 / 32 - 16 x 4 / 32 = 28.90625 over this window
+        $display("hand-on: 8 sign changes, net sum of 4");
         h.start_loop(2'd0, 32, 0);
         h.feed("++++----++++----++++----++++--++", sum);
-        h.check(sum == 4 && h.gear === 2'd0, "a motion of 2 LSB does not hand on to settling");
+        h.read_integrator(integrator);
+        h.check(sum == 4 && h.gear === 2'd1, "a net sum of 4 hands on to settling");
+        h.check(integrator === 19'd118400, "the integrator takes the window's mean of the proportional path");
 
         $display("hand-on: motion of exactly half the next Kp in a 16-cycle dwell");
         h.write_register(3'd6, 16'b0100);
         h.start_loop(2'd0, 32, 0);
         h.feed("++++----++++---+", sum);
-        h.check(sum == 2 && h.gear === 2'd0, "a motion of 1 LSB in 16 cycles does not hand on");
+        h.read_integrator(integrator);
+        h.check(sum == 2 && h.gear === 2'd1, "a motion of 1 LSB in 16 cycles hands on");
+        h.check(integrator === 19'd118528, "the integrator takes the 16-cycle mean, 28.9375");
         h.write_register(3'd6, 16'b0101);
 
         $display("hand-on: the acquisition integrator holds through a run over 12");

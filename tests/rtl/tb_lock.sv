@@ -10,6 +10,9 @@ module tb_lock;
 
         h.reset();
 
+        // Run the 32-cycle cases with both windows at 32 cycles
+        h.write_register(3'd6, 16'b0101);
+
         $display("lock: alternating signs from a tracking start");
         h.start_loop(2'd3, 32, 0);
         h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+", sum);
@@ -39,7 +42,7 @@ module tb_lock;
 
         $display("lock: only in tracking gear");
         h.start_loop(2'd2, 32, 0);
-        h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-", sum);
+        h.feed("+-+-+-+-+-+-+-+-", sum);
         h.check(h.gear === 2'd3 && h.lock === 1'b0, "the narrowing window does not count toward lock");
         h.feed("+-+-+-+-+-+-+-+-+-+-+-+-+-+-+-+", sum);
         h.check(h.lock === 1'b0, "no lock before a whole tracking window");

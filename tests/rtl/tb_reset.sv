@@ -42,7 +42,7 @@ module tb_reset;
         h.read_register(3'd5, value);
         h.check(value === 16'h00b5, "gains reset to kp_shift 5 and ki_shift 11");
         h.read_register(3'd6, value);
-        h.check(value === 16'h0005, "windows reset to 32 cycles");
+        h.check(value === 16'h0001, "windows reset to a 32-cycle dwell and a 16-cycle lock window");
 
         $display("reset: running loop");
         h.start_loop(2'd0, 32, 100);
