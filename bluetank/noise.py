@@ -194,7 +194,10 @@ def measure_device_noise(corner, band, coarse, fine, voltages, workdir):
     for old in workdir.glob("point*.txt"):
         old.unlink()
     print(f"noise: {len(voltages)} bias points, sparse solver", flush=True)
-    lines = code_ties(band, coarse, fine) + noise_control(voltages)
+    # Go straight to gmin stepping. The direct solve of a held point failed at ss and took about 190
+    # iterations at ff, and skipping it cut the run at ff in 4G from 9.8 to 5.1 s (tt rose from 3.8
+    # to 4.7 s) with every spectrum the same to 5e-5.
+    lines = code_ties(band, coarse, fine) + [".options noopiter"] + noise_control(voltages)
     spice.run(build_deck(head, cells, NOISE_DECK, f"blue-tank oscillator noise at {corner}", lines),
               workdir, "noise")
     spectra = []
