@@ -52,29 +52,37 @@ holds 7 integer and 12 fractional bits and saturates at 0 and 64.0, the proporti
 the sum saturates again, and a first-order modulator on the 12 fractional bits adds its carry to the
 integer part, which the thermometer decoder drives onto f0 to f63.
 
-| gear | Kp (fine LSB) | Ki (fine LSB a cycle) |
-|---|---|---|
-| acquisition | 16 | 1/2 |
-| settling | 2 | 1/16 |
-| narrowing | 1/4 | 1/256 |
-| tracking, 4G | 2^−kp_shift (1/32) | 2^−ki_shift (1/2048) |
-| tracking, 3G | 2^−(kp_shift+1) (1/64) | 2^−(ki_shift−1) (1/1024) |
+| gear | Kp (fine LSB) | Ki (fine LSB a cycle) | window (cycles) |
+|---|---|---|---|
+| acquisition | 16 | 1/2 | the dwell |
+| settling | 2 | 1/16 | the dwell |
+| narrowing | 1/4 | 1/64 | half the dwell, at least 16 |
+| tracking, 4G | 2^−kp_shift (1/32) | 2^−ki_shift (1/2048) | |
+| tracking, 3G | 2^−(kp_shift+1) (1/64) | 2^−(ki_shift−1) (1/1024) | |
 
-A gear hands on at the end of its dwell when the window held at least two sign changes, no run of more
-than 12 equal signs, and an integrator motion of at most half the next gear's Kp (under half with a
-16-cycle dwell; narrowing compares with half the register's tracking Kp in both modes). In acquisition
-gear the integrator holds while a run of equal signs is longer than 12, so that a phase slew does not
-wind it up. The lock flag rises at the end of a tracking-gear lock window with at least two sign changes.
-Keep the dwell at 32 cycles or more. With a reference of 0.64 ps edge jitter a 16-cycle window cannot tell
-a frequency error of 0.1 fine unit from none, and the model then shows narrowing handing on early and
-tracking slewing for some 200 cycles before the flag (`python3 -m bluetank.window_scan`, design review R28).
+A gear hands on at the end of a window that held at least two sign changes. A run of more than 8 equal
+signs restarts the window, so a window that ends has seen the phase held near the reference and not a
+slew. On leaving acquisition and settling the integrator is loaded with the mean of the proportional path
+over the window (the window's sum shifted by 4, 5 or 6 bits), which is the code that held the phase there.
+The next gear then starts within its own capture range and needs one clean window, where an integrator
+that only converges with the time constant Kp/Ki needs two or three (design review R38). For the first 64
+cycles of tracking gear both tracking gains are four times the register's, which pulls in the phase and
+frequency left by the 16-cycle narrowing window. In acquisition gear the integrator holds while a run of
+equal signs is longer than 12, so that a phase slew does not wind it up. The lock flag rises at the end of
+a tracking-gear lock window (16 cycles from reset) with at least two sign changes.
+
+With the reset windows (32-cycle dwell, 16-cycle lock window) the model gives the lock flag 75 to 89 cycles
+after a start 25 ps off in settling gear at the median of 16 reference seeds, and 99 to 140 at the worst,
+for fine gains of 300 to 700 kHz a unit (`python3 -m pytest tests/test_window_scan.py`, and the model's
+scan of synthetic oscillators in doc/attempts/lock_time.md). A 64-cycle dwell adds about 45 cycles. A
+16-cycle dwell makes the mean too coarse: the worst start of the model's grid then took 3.4 us.
 Lock is lost, and the band search starts again, when the feedback edges less the reference edges counted
 since lock reach ±2, when the fine code sits at 0 or 64 for 256 cycles, or when a recentre has not
 returned to tracking gear in 1024 cycles. Loss of lock never follows from a run of equal signs.
 
 When the integrator passes 56.0 (or falls under 8.0) in tracking gear, the coarse code steps by one and
 the integrator moves by the measured coarse step on the same edge. The loop then runs settling and
-narrowing gear with loss of lock held off, and returns to tracking. A write that changes the mode drops
+narrowing gear with loss of lock held off, and returns to tracking with the boosted gains. A write that changes the mode drops
 lock, holds the feedback divider in reset while band and sel16 change, and runs the band search again.
 
 ### Start-up sequence
@@ -112,7 +120,7 @@ A warm start (warm set) also skips the bias and oscillator waits.
 | 3 | fine integer | preset integer part | integrator integer part |
 | 4 | fine fraction | preset fraction (12 bits) | integrator fraction |
 | 5 | gains | bits 3:0 kp_shift, bits 7:4 ki_shift (reset 5 and 11) | the same |
-| 6 | windows | bits 1:0 dwell, bits 3:2 lock window, each 0 for 16, 1 for 32, 2 or 3 for 64 cycles (reset 1 and 1) | the same |
+| 6 | windows | bits 1:0 dwell, bits 3:2 lock window, each 0 for 16, 1 for 32, 2 or 3 for 64 cycles (reset 1 and 0) | the same |
 | 7 | step | | measured coarse step, 1024-cycle count in divider states |
 
 Yosys (read_slang, synth) maps pll_ctrl to 4383 cells (tests/test_rtl.py). The stock OpenROAD flow is not

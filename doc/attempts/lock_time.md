@@ -71,3 +71,23 @@ The figures below come from `python3 -m bluetank.model` on copies of the sign-of
 | ff 3G | 3.064 | 2.808 | 1.509 | 1.736 | 1.642 | −0.60 |
 
 false_unlocks is 0 in the 10^6-cycle hold run and cold_start_ok is 1 at every file. The doubled Ki raises the 3G bandwidth by about 0.2 MHz and peaks the jitter transfer at +4.9 dB near 1 MHz at ff in 3G, which leaves 1.26 MHz of margin to the row. The worst starts now lock at cycle 351 (2.81 us) at ss in 4G and at ff in 3G, one 32-cycle window inside the limit.
+
+## A lock sequence that needs fewer cycles
+
+The whole-loop run and the corner loop bench need the lock flag within a few hundred reference cycles, so the sequence was redesigned for a lock flag within 100 cycles at the median and 200 at the worst from a start 25 ps off in settling gear at the fitted preset (16 reference-jitter seeds), and a lock time of at most 2 us over the grid. Attempts 5 to 7 were run on a scratch copy of the logic model, which was not kept, against five oscillators typed in around the ss 4G parameter file (fine gains of 442, 568 and 585 kHz in 4G and 300 and 450 kHz in 3G, detector offsets of −0.78, 0 and +0.78 ps). "Settling start" below gives the worst median and the worst single run over the five, with presets 0.1 unit low, exact and high, both start signs and 16 seeds; "grid" gives the worst lock_us over the five with each file's own seeds. All are model figures.
+
+The design of attempt 4 gave a settling start median of 191 cycles and a worst of 255, and a grid of 3.06 us.
+
+## Attempt 5: wider hand-on limits, a settling hold and a boosted tracking entry
+
+The hand-on limits were raised to 1/4 LSB out of settling and 1/8 LSB out of narrowing, the narrowing Ki to 1/128 LSB, the narrowing dwell halved to 16 cycles and the lock window to 16, the settling integrator held through runs of 5 to 12 equal signs, and the tracking Ki raised four times for the first 64 tracking cycles. The settling start gave a median of 95 and a worst of 175, and the grid 2.30 us. With 8 seeds a start of the grid took up to 399 cycles (3.19 us). Tracing the windows showed why. The settling limit of 1/8 LSB out of narrowing was wide enough to pass a window with any sign sum, so narrowing handed on after 16 cycles whatever its frequency error, and some tracking starts drifted 11 ps off and never locked within 400 cycles once the tracking boost was shortened to 32 cycles.
+
+## Attempt 6: smaller time constants, sliding windows and a Kp boost in a slew
+
+In each gear the integrator converges with the time constant Kp/Ki, 32 cycles in acquisition and settling, and a window's integrator motion is under the hand-on limit only after two to three of them, so each gear needed two or three windows whatever the limits. Lowering the time constant (acquisition Ki 1 LSB, settling Ki 1/8) raised the limit cycle's integrator wander above the next gear's capture and the windows failed more often (grid 3.3 to 4.6 us). Windows of 16 cycles tested over the last 32, windows restarted at the end of a slew, a Kp doubled through a slew, and a hand-on test on the window's mean integrator each moved the grid's median start by less than 10 cycles; the best gave 2.14 us with a settling start median of 107.
+
+## Attempt 7: the window's mean code as the next gear's integrator
+
+The mean of the proportional path over a window in which the phase stays near the reference is the code that holds the phase, within the phase change over the window divided by the window's length: about 1.5 LSB in acquisition and 0.2 LSB in settling with 32-cycle windows. Loading it into the integrator on leaving acquisition and settling starts the next gear inside its capture range, so each gear needs one window. The motion limits were dropped, since the mean replaces what they estimated, and a run of more than 8 equal signs restarts the window so that the mean never spans a slew. Loading the mean at the hand-on to tracking as well was worse (starts that never locked), because the narrowing window is too short for a mean finer than the tracking Kp. The tracking entry pulls in what narrowing leaves with both tracking gains four times the register's for 64 cycles; a Ki boost alone left the phase 3 to 5 ps off for 150 cycles at 442 kHz a unit.
+
+This is the design in pll_ctrl and the logic model. On the twin itself the five oscillators give a settling start median of 75 to 89 cycles and a worst of 99 to 140, a grid of 1.42 to 1.76 us, and a mean error after lock of at most 0.89 ps. Fine gains of 700 kHz in 4G and 560 kHz in 3G gave medians of 82 and worsts of 133 and 399 (one seed of 32 at 3G, presets 0.1 unit off) and grids of 1.37 and 1.44 us. The sign-off figures at every corner and mode are those of the model bench.
