@@ -10,6 +10,7 @@ TRACKING = 3
 HAND_ON_CHANGES = 2
 RUN_LIMIT = 12
 RESTART_RUN = 8
+SETTLING_RESTART_RUN = 5
 BOOST_CYCLES = 64
 NARROWING_MINIMUM = 16
 BOOST_SHIFT = 2
@@ -51,8 +52,8 @@ class LoopFilter:
     code (thermometer level 0 to 64 that drives f0 to f63), gear (0 acquisition to 3 tracking).
 
     Acquisition and settling run windows of the dwell length, narrowing windows of half of it.
-    A run of more than RESTART_RUN equal signs restarts the window, so a window that ends has
-    seen the phase held near the reference. A gear hands on at the end of a window with at
+    A run of more than RESTART_RUN equal signs (SETTLING_RESTART_RUN in settling) restarts the
+    window, so a window that ends has seen the phase held near the reference. A gear hands on at the end of a window with at
     least two sign changes. Leaving acquisition and settling, the integrator takes the mean of
     the proportional path over the window, which is the code that held the phase. For the first
     BOOST_CYCLES cycles of tracking both gains are four times the register's. In acquisition
@@ -141,7 +142,8 @@ class LoopFilter:
         tracking = self.gear == TRACKING
         if tracking and self.boost:
             self.boost -= 1
-        if not tracking and run > RESTART_RUN:
+        restart = SETTLING_RESTART_RUN if self.gear == SETTLING else RESTART_RUN
+        if not tracking and run > restart:
             self._clear_window()
         elif self.dwell_count >= window - 1:
             self._clear_window()

@@ -31,6 +31,10 @@ module loop_filter (
     // A window hands on with two sign changes; a run over 8 restarts it, a run over 12 holds acquisition
     localparam logic [6:0] HAND_ON_CHANGES = 7'd2;
     localparam logic [6:0] RESTART_RUN = 7'd8;
+
+    // Settling's 2 LSB steps can slew 25 ps within 8 cycles at the 3G gains, and a slew in the
+    // window biases its mean, so settling restarts after a run of 5
+    localparam logic [6:0] SETTLING_RESTART_RUN = 7'd5;
     localparam logic [6:0] RUN_LIMIT = 7'd12;
 
     // Tracking starts with four times its gains for 64 cycles
@@ -101,7 +105,7 @@ module loop_filter (
     assign changes_next = changes + {6'd0, have_previous && early != previous_early};
     assign run_next = have_previous && early == previous_early ? (run == 7'd127 ? run : run + 7'd1) : 7'd1;
     assign window_sum_next = window_sum + {6'd0, proportional};
-    assign restart_window = !tracking && run_next > RESTART_RUN;
+    assign restart_window = !tracking && run_next > (gear == SETTLING ? SETTLING_RESTART_RUN : RESTART_RUN);
     assign window_end = dwell_count >= window - 7'd1;
     assign hand_on = !tracking && changes_next >= HAND_ON_CHANGES;
 

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bluetank.logic_model import (FULL_SCALE, LOOP, UNIT, Controller, JohnsonPhase, Logic, LoopFilter,
@@ -69,6 +70,28 @@ def test_model_matches_rtl_over_recorded_signs():
     assert min(row[0] for row in rtl) == 0
 
 
+@pytest.mark.parametrize("windows", [0b0001, 0b0000, 0b1010])
+def test_model_matches_rtl_over_runs_of_every_length(windows):
+    # Runs of 1 to 14 equal signs from a settling start restart, hold and hand on in every gear
+    generator = np.random.default_rng(11)
+    signs, sign = [], 1
+    while len(signs) < 3000:
+        signs += [sign] * int(generator.integers(1, 15 if len(signs) < 1500 else 4))
+        sign ^= 1
+    signs = signs[:3000]
+    path = BUILD / f"runs_{windows}.txt"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(str(value) for value in signs) + "\n")
+    start = {"integer": 40, "fraction": 123, "gear": 1, "windows": windows}
+    print(f"running the RTL on 3000 signs with windows code {windows:04b}")
+    rtl = rtl_trace(path, BUILD / f"trace_runs_{windows}.txt", **start)
+    model = model_trace(signs, **start)
+    assert len(rtl) == len(model) == 3000
+    mismatches = [n for n, (left, right) in enumerate(zip(rtl, model)) if left != right]
+    assert not mismatches, f"first difference at cycle {mismatches[0]}: rtl {rtl[mismatches[0]]}, model {model[mismatches[0]]}"
+    assert {row[1] for row in rtl} >= {1, 2, 3}
+
+
 def test_comparison_sees_a_changed_sign():
     signs = [int(line) for line in SIGNS.read_text().split()][:400]
     changed = list(signs)
@@ -124,15 +147,23 @@ def test_hand_on_loads_the_window_mean(dwell):
     assert loop.integrator == 32 * UNIT - UNIT // 4
 
 
-def test_a_run_over_eight_restarts_the_window():
-    loop = LoopFilter(dwell=16)
-    loop.start(32 * UNIT, 1)
-    signs = "+-" * 2 + "+" * 9 + "-+" * 8
-    for sign in signs[:-1]:
+@pytest.mark.parametrize("gear, run", [(0, 8), (1, 5), (2, 8)])
+def test_a_long_run_restarts_the_window(gear, run):
+    loop = LoopFilter(dwell=32)
+    window = loop.window(gear)
+    signs = "+-" * 2 + "+" * run + "-+" * (window // 2 - 2) + "-"
+    loop.start(32 * UNIT, gear)
+    for sign in signs:
         loop.step(sign == "+")
-    assert loop.gear == 1, "the window restarted on the ninth equal sign"
-    loop.step(signs[-1] == "+")
-    assert loop.gear == 2, "the 16 cycles after the run hand on"
+    assert loop.gear == gear + 1, f"a run of {run} in a {window}-cycle window hands on"
+
+    longer = "+-" * 2 + "+" * (run + 1) + "-+" * (window // 2)
+    loop.start(32 * UNIT, gear)
+    for sign in longer[:-1]:
+        loop.step(sign == "+")
+    assert loop.gear == gear, f"the window restarted on sign {run + 1} of the run"
+    loop.step(longer[-1] == "+")
+    assert loop.gear == gear + 1, f"the {window} cycles after the run hand on"
 
 
 def test_tracking_kp_halves_in_3g():

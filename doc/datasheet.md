@@ -61,8 +61,9 @@ integer part, which the thermometer decoder drives onto f0 to f63.
 | tracking, 3G | 2^−(kp_shift+1) (1/64) | 2^−(ki_shift−1) (1/1024) | |
 
 A gear hands on at the end of a window that held at least two sign changes. A run of more than 8 equal
-signs restarts the window, so a window that ends has seen the phase held near the reference and not a
-slew. On leaving acquisition and settling the integrator is loaded with the mean of the proportional path
+signs (5 in settling gear) restarts the window, so a window that ends has seen the phase held near the
+reference and not a slew. Settling restarts sooner because its 2 LSB steps can slew 25 ps within 8 cycles
+at the higher 3G gains, and a slew inside the window would bias its mean. On leaving acquisition and settling the integrator is loaded with the mean of the proportional path
 over the window (the window's sum shifted by 4, 5 or 6 bits), which is the code that held the phase there.
 The next gear then starts within its own capture range and needs one clean window, where an integrator
 that only converges with the time constant Kp/Ki needs two or three (design review R38). For the first 64

@@ -90,4 +90,6 @@ In each gear the integrator converges with the time constant Kp/Ki, 32 cycles in
 
 The mean of the proportional path over a window in which the phase stays near the reference is the code that holds the phase, within the phase change over the window divided by the window's length: about 1.5 LSB in acquisition and 0.2 LSB in settling with 32-cycle windows. Loading it into the integrator on leaving acquisition and settling starts the next gear inside its capture range, so each gear needs one window. The motion limits were dropped, since the mean replaces what they estimated, and a run of more than 8 equal signs restarts the window so that the mean never spans a slew. Loading the mean at the hand-on to tracking as well was worse (starts that never locked), because the narrowing window is too short for a mean finer than the tracking Kp. The tracking entry pulls in what narrowing leaves with both tracking gains four times the register's for 64 cycles; a Ki boost alone left the phase 3 to 5 ps off for 150 cycles at 442 kHz a unit.
 
-This is the design in pll_ctrl and the logic model. On the twin itself the five oscillators give a settling start median of 75 to 89 cycles and a worst of 99 to 140, a grid of 1.42 to 1.76 us, and a mean error after lock of at most 0.89 ps. Fine gains of 700 kHz in 4G and 560 kHz in 3G gave medians of 82 and worsts of 133 and 399 (one seed of 32 at 3G, presets 0.1 unit off) and grids of 1.37 and 1.44 us. The sign-off figures at every corner and mode are those of the model bench.
+With a restart after 8 equal signs in every gear, the five oscillators gave a settling start median of 75 to 89 cycles and a worst of 99 to 140, a grid of 1.42 to 1.76 us, and a mean error after lock of at most 0.89 ps. A 3G oscillator of 560 kHz a unit then took 399 cycles on two seeds: its settling Kp slews the 25 ps start in 8 cycles, which did not restart the window, the window's mean carried 0.5 LSB of the slew into narrowing, and the phase ran 25 ps off. Settling now restarts after 5 equal signs, which bounds that bias at 5 Kp over 32 cycles, 0.31 LSB. Over the five oscillators and three more (700 kHz in 4G, 560 and 650 kHz in 3G) the settling start median is at most 88 cycles and the worst 133, and the grid's worst start over 8 seeds is 235 cycles.
+
+This is the design in pll_ctrl and the logic model. The sign-off figures at every corner and mode are those of the model bench.
