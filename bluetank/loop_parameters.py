@@ -9,7 +9,7 @@ from bluetank.loop import REFERENCE_PERIOD, reference_offsets
 # White edge jitter of the reference: the datasheet's -150 dBc/Hz floor over 62.5 MHz.
 # ngspice's devices are silent in transient, so without it the tracking gear walks slowly
 # and deterministically, and the sign-sum lock rule is judged on an artefact.
-REFERENCE_JITTER = 0.45e-12
+REFERENCE_JITTER = model.REFERENCE_JITTER
 SEED = 1
 
 TARGET_CODE = 32

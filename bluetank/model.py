@@ -34,6 +34,13 @@ TRANSFER_TONES = (0.25e6, 0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 6.0e6
 TRANSFER_AMPLITUDE = 0.05e-12
 REFERENCE_FLOOR_DBC = -150.0
 COLD_START_CYCLES = 12500
+SETTLING = logic_model.SETTLING
+SETTLING_START = 25e-12
+SETTLING_SEEDS = 16
+SETTLING_CYCLES = 400
+
+# White edge jitter of the loop deck's reference source, drawn on both its edges
+REFERENCE_JITTER = 0.45e-12
 FLOOR_CYCLES = 2 ** 18
 
 
@@ -382,6 +389,26 @@ def lock_figures(parameters, noisy=True, report=print):
     return worst(times), (worst(errors) if errors else math.nan)
 
 
+def settling_starts(parameters, seeds=SETTLING_SEEDS, report=print):
+    """Lock cycles from a start SETTLING_START late and early in settling gear with the preset on target.
+
+    Each seed draws the reference's two edge jitters a cycle, as the loop deck's source does, and
+    both signs of the start share it. A run with no lock flag reads as SETTLING_CYCLES.
+    """
+    cycles = []
+    for seed in range(1, seeds + 1):
+        generator = np.random.default_rng(seed)
+        reference = (generator.normal(0, REFERENCE_JITTER, SETTLING_CYCLES)
+                     + generator.normal(0, REFERENCE_JITTER, SETTLING_CYCLES))
+        for sign in (1, -1):
+            start = Start(SETTLING, parameters.needed_code, sign * SETTLING_START)
+            run = simulate(parameters, start, SETTLING_CYCLES, reference=reference - reference[0], stop_after_lock=0)
+            cycles.append(run["lock_cycle"] if run["lock_cycle"] >= 0 else SETTLING_CYCLES)
+    unlocked = cycles.count(SETTLING_CYCLES)
+    report(f"  lock cycles {sorted(cycles)}" + (f", {unlocked} with no flag within {SETTLING_CYCLES}" if unlocked else ""))
+    return cycles
+
+
 def tracking_start(parameters, phase_error=0.0):
     return Start(TRACKING, parameters.needed_code, phase_error)
 
@@ -580,6 +607,9 @@ def rows(parameters, report=print):
     report(f"model: ndiv {parameters.ndiv}, fine code {parameters.needed_code:.2f} on target, "
            f"{parameters.unit_slew_s * 1e12:.3f} ps a cycle a fine unit")
     lock_time, lock_error = lock_figures(parameters, report=report)
+    report(f"model: {SETTLING_START * 1e12:.0f} ps starts in settling gear at the preset on target, "
+           f"{SETTLING_SEEDS} reference seeds")
+    settled = np.sort(settling_starts(parameters, report=report))
     report("model: noiseless limit cycle in tracking gear")
     dj = limit_cycle(parameters)
     report(f"model: {HOLD_CYCLES} tracking cycles with every noise source")
@@ -600,6 +630,8 @@ def rows(parameters, report=print):
         "bandwidth_mhz": measured(lambda: bandwidth(tones, gains) / 1e6),
         "false_unlocks": held["false_unlocks"],
         "rj_reference_floor_ps": floored["rms"] * 1e12,
+        "settling_lock_median_cycles": float(np.median(settled)),
+        "settling_lock_worst_cycles": int(settled[-1]),
     }
     report("model: cold start from reset")
     started_cold = cold_start(parameters)

@@ -330,3 +330,19 @@ def test_lock_search_stops_at_its_limit_and_keeps_a_late_lock():
     assert 0 < held["lock_cycle"] == free["lock_cycle"]
     assert held["error"].size == held["lock_cycle"] + 1 + model.LOCK_ERROR_CYCLES
     assert np.array_equal(held["error"], free["error"])
+
+
+def test_settling_starts_lock_within_the_design_counts():
+    print("lock cycles from 25 ps settling starts, 16 seeds, both signs")
+    parameters = dataclasses.replace(model.load(NOMINAL), detector_history_s=0.0)
+    cycles = sorted(model.settling_starts(parameters, report=print))
+    assert len(cycles) == 2 * model.SETTLING_SEEDS
+    assert cycles[len(cycles) // 2] <= 100 and cycles[-1] <= 200
+
+
+def test_settling_start_without_a_flag_reads_the_whole_run():
+    print("settling starts with the detector's former 3.1 ps history, which keeps the flag down")
+    parameters = model.load(NOMINAL)
+    assert parameters.detector_history_s == pytest.approx(3.1e-12)
+    cycles = model.settling_starts(parameters, seeds=2, report=print)
+    assert cycles == [model.SETTLING_CYCLES] * 4
