@@ -95,17 +95,17 @@ The model is compared with a transistor run on a phase step. `model.response(sta
 
 It prints the rows, `rj_reference_floor_ps` (the random jitter with a reference floor of −150 dBc/Hz, for the datasheet) and `cpu_s`, the CPU seconds of the whole bench, its ngspice runs and its own Python together. Before the rows it logs the CPU seconds of each part, ngspice and Python apart (`corner: cpu kick run: ...`). The model itself takes about 9 s, most of it in the 10^6 tracking cycles and the nine transfer runs, and most of that in the logic's twin.
 
-The whole bench must stay within 3 CPU minutes a corner and mode on a 2.45 GHz core, because the planted detector fault reruns it at all six. These runs of the model bench on the schematic give its parts in CPU seconds. The tt and ss runs ran alone and the ff run beside one other model bench, on a machine shared with other work.
+The whole bench must stay within 3 CPU minutes a corner and mode on a 2.45 GHz core, because the planted detector fault reruns it at all six. These runs of the model bench on the schematic, one after another on a machine shared with other work, give its parts in CPU seconds:
 
 | part | tt, 4G | ss, 3G | ff, 4G |
 |---|---|---|---|
-| oscillator fit, 4 runs | 31.5 | 28.9 | 39.7 |
-| detector, one run | 15.2 | 14.8 | 16.4 |
-| kick run | 81.9 | 79.5 | 99.5 |
-| noise run | 3.7 | 12.8 | 10.6 |
-| Python in all, most of it the model | 9.9 | 9.9 | 11.6 |
-| whole bench (`cpu_s`) | 142.2 | 145.9 | 177.9 |
+| oscillator fit, 4 runs | 33.1 | 27.7 | 38.7 |
+| detector, one run | 14.9 | 14.7 | 15.4 |
+| kick run | 82.3 | 80.6 | 89.1 |
+| noise run | 5.0 | 9.5 | 5.2 |
+| Python in all, most of it the model | 10.4 | 10.1 | 10.1 |
+| whole bench (`cpu_s`) | 145.8 | 142.7 | 158.5 |
 
-Two kick runs at ff in 4G took 99.5 and 109.1 s under different loads, so the ff corner in 4G has the least margin.
+Three kick runs at ff in 4G took 89.1, 99.5 and 109.1 s under different loads on the machine, so the ff corner in 4G has the least margin.
 
 A figure that the model cannot measure is printed as `name not measured (reason)` in place of its value, for example the bandwidth when the transfer stays above −3 dB at every tone, or the lock error when no start of the grid raises the lock flag. A figure that is not a number is printed the same way. Every other row still prints, and then the bench and `python3 -m bluetank.model` exit with 1, so that the missing row fails and is never read as a pass.
