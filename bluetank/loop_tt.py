@@ -39,10 +39,11 @@ START_TOLERANCE = 2e-12
 HELD_CYCLES = 16
 START_GEAR = 1
 # Cycles after the release that the run allows for the lock flag. The model gives the flag at cycle
-# 127 to 255 from this start with the register's 32-cycle gear and lock windows, for presets within
-# 0.2 unit of the target (python3 -m bluetank.window_scan --dwell 32 --lock-window 32 --start-ps 25
-# --gear 1 --seeds 16 --cycles 400). A run that locks ends HELD_CYCLES after the flag rises.
-LOCK_LIMIT = 256
+# 73 to 114 from this start with the register's 32-cycle gear windows and 16-cycle lock window, for
+# presets within 0.2 unit of the target (python3 -m bluetank.window_scan --dwell 32 --lock-window 16
+# --start-ps 25 --gear 1 --seeds 16 --cycles 400). The margin covers the transistor loop's own lean. A run
+# that locks ends HELD_CYCLES after the flag rises.
+LOCK_LIMIT = 160
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 FLOOR_CYCLES = 5
