@@ -25,4 +25,4 @@ The same bench at the same commit met the row at ss in 3G and at ff in 4G:
 | ss, 3G | +14.1 | +5 | +16.6 | -19.3 | -4 | 1 | 1 |
 | ff, 4G | +52.1 | +4 | +53.3 | -19.6 | -5 | 1 | 1 |
 
-At ff in 4G the first aim came 32 ps late of its 20 ps. The preset moves the coarse code from 64 to 36 at the release, and the tank's period read over the six cycles before the first feedback edge evidently had not settled. The sized second step still brought the second half to 20 ps early. If the first aim must be closer, aim at the second feedback edge after the release, which costs one reference cycle of the run.
+At ff in 4G the first aim came 32 ps late of its 20 ps. The likely cause is that the preset moves the coarse code from 64 to 36 at the release, so the tank's period read over the six cycles before the first feedback edge had not yet settled; this was not checked. The sized second step still brought the second half to 20 ps early. If the first aim must be closer, aim at the second feedback edge after the release, which costs one reference cycle of the run.
