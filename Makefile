@@ -21,12 +21,14 @@ main: setup tools
 	$(PYTHON) -m bluetank.loop_tt --plot doc/plots/lock_tt.png
 
 unit: tools
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 # Sign-off, then the CPU time of every bench run whatever the verdict
 signoff: tools
 	@echo "cores: $$(nproc)"
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "sign-off: $$(( $$(date +%s) - start )) s of wall time"; \
 	  $(PYTHON) -m bluetank.cpu_report build/signoff/pll || status=1; \
 	  exit $$status
 
