@@ -43,6 +43,17 @@ def collect(folder):
     return rows
 
 
+def faults_wall(folder):
+    """Wall seconds of the planted faults, from the first to the last file time under the fault folder."""
+    folder = Path(folder) / "faults"
+    if not folder.is_dir():
+        raise ReportError(f"no fault folder {folder}")
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if not times:
+        raise ReportError(f"no files under {folder}")
+    return max(times) - min(times)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -50,6 +61,7 @@ def main(argv=None):
         return 2
     try:
         rows = collect(argv[0])
+        faults = faults_wall(argv[0])
     except ReportError as error:
         print(f"cpu_report: {error}", file=sys.stderr)
         return 1
@@ -68,6 +80,7 @@ def main(argv=None):
     total = sum(sums.values())
     print(f"{'total':<12} {'':<24} {total / 60:8.1f}")
     print(f"on 2 cores at least {total / 120:.0f} minutes of bench time")
+    print(f"planted faults: {faults / 60:.1f} minutes of wall time, from their folders' file times")
     # A run that stopped prints no CPU time, so the sums leave it out; sign-off judges the run itself
     missing = [f"{bench} {run}" for bench, run, seconds in rows if seconds is None]
     if missing:

@@ -2,13 +2,40 @@
 
 import pytest
 
-from bluetank.cpu_report import ReportError, bench_cpu, collect, main
+import os
+
+from bluetank.cpu_report import ReportError, bench_cpu, collect, faults_wall, main
 
 
 def write_log(folder, bench, run, text):
     path = folder / "spec" / bench / run / "command.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    write_fault(folder, "stuck", "run.log", 1000)
+
+
+def write_fault(folder, fault, name, seconds):
+    path = folder / "faults" / fault / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("")
+    os.utime(path, (seconds, seconds))
+
+
+def test_fault_wall_time_spans_every_fault_file(tmp_path):
+    write_fault(tmp_path, "late", "run.log", 1450)
+    write_fault(tmp_path, "early", "patch.log", 1000)
+    write_fault(tmp_path, "early", "run.log", 1200)
+    assert faults_wall(tmp_path) == pytest.approx(450)
+    write_fault(tmp_path, "first", "patch.log", 400)
+    assert faults_wall(tmp_path) == pytest.approx(1050)
+
+
+def test_missing_or_empty_fault_folder_fails(tmp_path):
+    with pytest.raises(ReportError, match="no fault folder"):
+        faults_wall(tmp_path)
+    (tmp_path / "faults" / "nokit").mkdir(parents=True)
+    with pytest.raises(ReportError, match="no files"):
+        faults_wall(tmp_path)
 
 
 def test_last_cpu_line_is_taken():
@@ -32,6 +59,7 @@ def test_sums_by_bench(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "dco          all runs                      6.0" in text
     assert "total" in text and "56.0" in text
+    assert "planted faults: 0.0 minutes of wall time" in text
 
 
 def test_run_without_cpu_figure_is_named_and_left_out(tmp_path, capsys):
