@@ -263,14 +263,16 @@ def aim_control(setup, points, rises, falls, vdd, step, stop):
     """Control lines that pause the run at its first feedback edge and at the end of the first half.
 
     At the first feedback edge after the release the reference is moved so that the next feedback
-    edge, one period of the tank's present frequency later, comes SIGN_OFFSET late. The nearest
+    edge, one period of the tank's present frequency later, comes SIGN_OFFSET off, on the side
+    opposite to its natural error. The cycles before the window then leaned the other way, so the
+    window's first half holds the proportional step that its start error asks for. The nearest
     reference edge moves, unless moving it earlier would cut its low phase below AIM_LOW; then the
     edge before it moves later. Every point of a moved cycle must still lie ahead of the pause,
     since a PWL point moved out of the past makes a false edge.
 
     At the fifth feedback edge of the window it moves again, by the error there, its change over
-    the last cycle and SIGN_OFFSET, so that the second half starts SIGN_OFFSET early whatever the
-    oscillator's offset from its preset.
+    the last cycle and SIGN_OFFSET, so that the second half starts SIGN_OFFSET off on the other
+    side whatever the oscillator's offset from its preset.
     """
     threshold = vdd / 2
     period = REFERENCE_PERIOD
@@ -321,10 +323,14 @@ def aim_control(setup, points, rises, falls, vdd, step, stop):
         "  end",
         "  let predicted = fbfirst + later * feedback",
         f"  let kaim = kref + floor((predicted - reflast) / {period:.6e} + 0.5)",
-        f"  let shift = predicted - {SIGN_OFFSET:.6e} - reffall[kaim] - driver",
+        "  let natural = predicted - reffall[kaim] - driver",
+        f"  let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (natural gt 0))",
+        "  let shift = natural - offset",
         f"  if refrise[kaim] + shift < reffall[kaim - 1] + {AIM_LOW:.6e}",
         "    let kaim = kaim - 1",
-        f"    let shift = predicted - {SIGN_OFFSET:.6e} - reffall[kaim] - driver",
+        "    let natural = predicted - reffall[kaim] - driver",
+        f"    let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (natural gt 0))",
+        "    let shift = natural - offset",
         "  end",
         "  let aimed = 1",
         f"  if refrise[kaim] + shift < now + {AIM_LEAD:.6e}",
@@ -352,7 +358,7 @@ def aim_control(setup, points, rises, falls, vdd, step, stop):
         f"meas tran refbefore when v(ref)={threshold:.4f} rise=1 from=$&reffromb",
         "let errorend = fbend - refend",
         "let errorbefore = fbbefore - refbefore",
-        f"let stepsize = 2 * errorend - errorbefore + {SIGN_OFFSET:.6e}",
+        "let stepsize = 2 * errorend - errorbefore + offset",
         f"let kstep = kaim + {SIGN_STEP_CYCLE}",
         f"if refrise[kstep] + shift + stepsize * (stepsize lt 0) < time[length(time) - 1] + {AIM_LEAD:.6e}",
         "  echo \"Error: the stepped reference edge has already begun\"",
@@ -421,7 +427,7 @@ def transistor_run(base, fitted, workdir, vdd, figures):
 
     # Run the loop deck on the warm-start reference, pausing to aim the start and size the step
     log(f"transistor run: {release - 1} warm-start cycles of {WARM_PERIOD * 1e9:.0f} ns, release at edge {release}, "
-        f"start aimed at {SIGN_OFFSET * 1e12:+.1f} ps, step sized at cycle {SIGN_STEP_CYCLE}")
+        f"start aimed {SIGN_OFFSET * 1e12:.1f} ps against its natural error, step sized at cycle {SIGN_STEP_CYCLE}")
     saved = loop.SAVED + START_LINES + ["v(xpll.p)", "v(xpll.n)"]
     control = lambda step: aim_control(setup, points, rises, falls, vdd, step, bound)
     waves, log_text, cpu = controlled_run(setup, workdir, saved, control, vdd, source)

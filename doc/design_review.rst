@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it by hand and reported only faults that they
 could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
-runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The table keeps each failing case, its severity, the fix,
+runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
+landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -22,9 +23,9 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        which gives 10 or 11 sign changes in 32 cycles, so a rule of 16 changes in 32 never hands on and the
        loop never locks.
      - critical
-     - Four gears. A gear hands on at the end of its dwell when the window held at least two sign changes, no
-       run of more than 12 equal signs and an integrator motion of at most half the next gear's Kp (under half
-       with a 16-cycle dwell).
+     - Four gears. A gear hands on at the end of a window that held at least two sign changes; a run of more
+       than 8 equal signs (5 in settling) restarts the window. The motion limit of the first design gave way
+       to the window's mean code (R38).
      - tests/rtl tb_hand_on; cocotb case gear_shift_patterns (periods 6, 8, 10 and 12 hand on within five
        windows); rows lock_time and cold_start (model) at every corner and mode.
    * - R2
@@ -258,3 +259,59 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - Open: the start must lie outside 20 ps (the model gives the flag at cycle 79 to 271 from 25 ps), and
        the fit must find the loop's own target, which lies about 0.15 unit below the held-code fit.
      - Attempt 7 outside CI (doc/attempts/loop_tt_lock.md); python3 -m bluetank.window_scan --start-ps -25.
+   * - R31
+     - The detector's offset is judged only without mismatch. Ten draws at tt gave 7.3 ps at 1 sigma, where
+       the mean phase error once locked must stay within ±5 ps with no trim.
+     - critical
+     - Open. The locked row lock_error_mismatch (offset at 3 sigma of 30 samples at tt) stands on
+       signoff/pending. The detector bench now finds its thresholds in one transient of about 16 CPU s, so
+       the 30 samples cost about 8 CPU minutes (doc/bbpd_threshold.md).
+     - Row lock_error_mismatch (bbpd bench with samples).
+   * - R32
+     - A recentre across a coarse carry throws the phase by hundreds of picoseconds while the lock flag stays
+       up, because a coarse switch turns on slowly through its rhigh and off at once.
+     - critical
+     - Open.
+     - A carry bench on transistors, and cocotb and model recentre cases with the measured transient.
+   * - R33
+     - The recentre converts the coarse step into fine units as if a unit moved the phase 1 ps a cycle, and
+       applies one measured step to every carry.
+     - major
+     - Open.
+     - cocotb recentre cases with the fitted gains and unequal carries.
+   * - R34
+     - The bias current follows the corners' pairing of process with temperature, and at ss and −40 °C or ff
+       and 125 °C with the low supplies the divider, the feedback divider or the detector fails.
+     - major
+     - Open. signoff/crossings.limits.toml is locked and stands on signoff/pending with its configuration.
+     - Configuration signoff/crossings.toml in CI.
+   * - R35
+     - The whole-transistor run and the corner loop bench had left CI for their CPU time.
+     - major
+     - Both are benches of signoff/pll.toml again. The gear schedule locks in fewer cycles (R38), the
+       whole-loop run solves with KLU, starts 25 ps late in settling gear and ends 16 cycles after the lock
+       flag, and the corner loop bench runs one transistor run paused at the first feedback edge in place of
+       a calibration and a main run, with one oscillator fit and a settling run that ends 16 cycles after
+       the flag.
+     - Benches loop_tt and loop in the CI check (CI_RUN); the CI log's CPU times.
+   * - R36
+     - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
+     - minor
+     - Open.
+     - Bias bench rows for the power-down currents.
+   * - R37
+     - The model ends in a traceback, with no rows printed, when its jitter transfer never falls to −3 dB.
+     - minor
+     - A figure that cannot be measured prints as such with its reason, the other rows print, and the model
+       and its bench exit non-zero.
+     - tests/test_model.py with tests/cases/model_quiet_3g.toml.
+   * - R38
+     - Lock time used 94% of its limit, and from a 25 ps start in settling gear the lock flag came only at
+       cycle 111 to 287.
+     - risk
+     - A window restarts on a run of equal signs, and a gear hands on with the window's mean code loaded
+       into the integrator, so each gear needs one window. Tracking starts with four times its gains for 64
+       cycles, and the lock window resets to 16 cycles (doc/attempts/lock_time.md). Two own rows hold the
+       lock cycles from the settling start, and one holds lock_time to 2 us.
+     - Rows lock_time, lock_time_margin, lock_from_settling_median and lock_from_settling_worst at every
+       corner and mode (CI_RUN); tests/test_window_scan.py; tests/rtl tb_hand_on.
