@@ -264,7 +264,7 @@ def aim_control(setup, points, rises, falls, vdd, step, stop):
 
     At the first feedback edge after the release the reference is moved so that the next feedback
     edge, one period of the tank's present frequency later, comes SIGN_OFFSET off, on the side
-    opposite to its natural error. The cycles before the window then leaned the other way, so the
+    opposite to its natural error as the detector sees it (within half a reference period). The cycles before the window then leaned the other way, so the
     window's first half holds the proportional step that its start error asks for. The nearest
     reference edge moves, unless moving it earlier would cut its low phase below AIM_LOW; then the
     edge before it moves later. Every point of a moved cycle must still lie ahead of the pause,
@@ -324,12 +324,14 @@ def aim_control(setup, points, rises, falls, vdd, step, stop):
         "  let predicted = fbfirst + later * feedback",
         f"  let kaim = kref + floor((predicted - reflast) / {period:.6e} + 0.5)",
         "  let natural = predicted - reffall[kaim] - driver",
-        f"  let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (natural gt 0))",
+        f"  let wrapped = natural - {period:.6e} * floor(natural / {period:.6e} + 0.5)",
+        f"  let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (wrapped gt 0))",
         "  let shift = natural - offset",
         f"  if refrise[kaim] + shift < reffall[kaim - 1] + {AIM_LOW:.6e}",
         "    let kaim = kaim - 1",
         "    let natural = predicted - reffall[kaim] - driver",
-        f"    let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (natural gt 0))",
+        f"    let wrapped = natural - {period:.6e} * floor(natural / {period:.6e} + 0.5)",
+        f"    let offset = {SIGN_OFFSET:.6e} * (1 - 2 * (wrapped gt 0))",
         "    let shift = natural - offset",
         "  end",
         "  let aimed = 1",

@@ -422,7 +422,7 @@ def aimed_run(tmp_path, feedback_period, first_feedback):
 
 @pytest.mark.parametrize("drift, natural, cycle", [(2e-12, 34.4e-9, 9), (-3e-12, 34.4e-9, 9),
                                                    (2e-12, 30.5e-9, 9), (2e-12, 33.9e-9, 9),
-                                                   (-3e-12, 33.9e-9, 9)])
+                                                   (-3e-12, 33.9e-9, 9), (2e-12, 38.5e-9, 10)])
 def test_aim_control_starts_against_the_natural_error_and_steps_back(tmp_path, drift, natural, cycle):
     record, reference, feedback, falls = aimed_run(tmp_path, 8e-9 + drift, natural)
     first = record["cycle"]
@@ -432,8 +432,10 @@ def test_aim_control_starts_against_the_natural_error_and_steps_back(tmp_path, d
           f"cycle before {every[first - 1] * 1e12:+.1f} ps")
     assert first == cycle
     assert record["feedback"] == pytest.approx(8e-9 + drift, abs=0.05e-12)
-    # The aimed edge's natural error is the shift plus the error it was moved to
-    side = -np.sign(record["shift"] + errors[0])
+    # The aimed edge's natural error is the shift plus the error it was moved to, as the detector
+    # sees it within half a period
+    natural = record["shift"] + errors[0]
+    side = -np.sign(natural - 8e-9 * np.round(natural / 8e-9))
     assert side != 0
     assert errors[0] == pytest.approx(side * 20e-12, abs=0.3e-12)
     assert np.diff(errors[:5]) == pytest.approx(np.full(4, drift), abs=0.3e-12)
