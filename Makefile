@@ -48,7 +48,7 @@ test: setup unit
 crossings: setup tools
 	$(PYTHON) -m bluetank.crossings
 
-# The corner loop bench at every corner and mode, outside CI; logs go to build/loop_corners.
+# The corner loop bench at every corner and mode, as sign-off runs it; logs go to build/loop_corners.
 # Every corner and mode runs, and the target fails at the end if any of them failed.
 loop-corners: setup tools
 	@mkdir -p build/loop_corners
