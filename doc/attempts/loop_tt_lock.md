@@ -1,7 +1,8 @@
 # Lock flag in the whole-transistor run
 
-The whole-transistor run at tt in 4G must show the logic's lock flag up and held for 32 cycles within
-its cycle count, which CI's time sets. These are the recorded attempts, all on the schematic.
+The whole-transistor run at tt in 4G must show the logic's lock flag up and held to the end of the run
+within its cycle count, from a start that lies more than 20 ps from the final mean error. Attempts 1 to 8
+held the flag for 32 cycles, and attempt 9 for 16. These are the recorded attempts, all on the schematic.
 
 | attempt | start | result | run |
 |---|---|---|---|
@@ -127,3 +128,35 @@ outside CI, schematic), from its own fit (preset 30.497) with 200 cycles allowed
 So the logic's lock flag rises and holds on transistors from the committed start too, at cycle 144, inside
 the model's 79 to 175 for a preset 0.1 to 0.2 unit fast. The run reads locked 0 only through the start of
 design review R30.
+
+## Attempt 9: settling start 25 ps late under the new gear schedule
+
+The start now lies outside the judgement's pull-in band. The run starts in the settling gear with the first
+feedback edge aimed 25 ps late and the integrator at the fit. The gear and lock windows are the register's
+reset values, read from the register file (32 and 16 cycles under the gear schedule of commit efd04ba).
+The run allows 160 cycles for the lock flag, ends 16 cycles after the flag rises and judges 16 held
+cycles. It solves with KLU. The fit reads the nearest fine code after the oscillator's tail mirror gate
+has settled (doc/failures/tail_mirror.md), which moved the preset by 0.011 unit, to 30.486.
+
+The run was `python3 -m bluetank.loop_tt --plot doc/plots/lock_tt.png` at commit 426bc21, run from an
+export of that commit so that no later edit of the logic could reach it (schematic, run folder
+build/loop_tt_c/final). Its start error was +25.1 ps, and the model gave the flag at cycle 84 for the
+same start and reference edges.
+
+| part | CPU seconds |
+|---|---|
+| fit, six held-code runs | 252 |
+| start calibration, 10 cycles (9.70 ms a step) | 161 |
+| detector threshold | 15 |
+| main run, 176 cycles to the count | 2979 |
+| whole bench | 3360 |
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 9 | settling gear, fb aimed 25 ps late, integrator at the fit (30.486), 32-cycle gear windows, 16-cycle lock window, 160 cycles allowed | start error +28.1 ps at the first edge; error within 10 ps of −0.2 ps from cycle 11 to the end (165 cycles), mean error −0.164 ps over the last 16 cycles; settling handed on to narrowing at cycle 95 after the release and narrowing to tracking at cycle 164, so the lock flag never rose before the count ended; judged not locked, so no power figure; model agreement 14.49% on the phase step (crossing after 13.53 cycles against the model's 12.08) | build/loop_tt_c/final, schematic, 3360 CPU seconds on a 2.45 GHz core |
+
+The start now passes the judgement's pull-in test, and the error came in within 11 cycles, but the gears
+handed on later than the model's (settling left at cycle 95 against 59 to 88 in the model scan, and the
+model gave the flag at cycle 84). The run used 56 CPU minutes against the 45 allowed, all of it needed to
+reach the count. The preset's distance from the loop's own target, which the tail mirror gate explains
+only by 0.011 unit, is the likeliest cause of the late hand-on and is still open.
