@@ -34,7 +34,8 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
 | largest thin-oxide gate-to-channel voltage | 1.515 V at worst (limit 1.65 V) | schematic, dco bench |
 | detector offset and decision history | +0.81 ps at worst and 0.07 ps at most | schematic, bbpd bench |
-| lock time from the worst start of the grid | 2.81 us at worst (limit 3 us) | model |
+| lock time from the worst start of the grid | 1.66 us at worst (limit 3 us, own row 2 us) | model, model bench at each corner and mode at commit bfd8380, outside CI |
+| lock flag from a 25 ps start in settling gear | 87.5 cycles at the median and 124 at the worst, over 16 reference seeds and both signs (own rows 100 and 200) | model, the same runs |
 | mean phase error once locked | +0.89 ps at worst (limit ±5 ps) | model |
 | random jitter at ss, 10 kHz to 62.5 MHz | 0.38 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
 | tracking bandwidth | 1.89 MHz at worst (limit 3 MHz) | model |
@@ -42,7 +43,8 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | phase within 10 ps of −1.6 ps for all 176 cycles from a narrowing start, and the logic's lock flag up from cycle 144 to the end; judged not locked, because the 3 ps start lies inside the judgement's pull-in band (design review R30) | schematic, loop_tt at commit 3dddb96 outside CI, 145 CPU minutes |
+| whole loop on transistors, tt, 4G | pulled in from +28.1 ps and held within 10 ps of −0.2 ps from cycle 11, but the lock flag did not rise within 160 cycles (tracking gear from cycle 164), so not locked; model agreement 14.49% | schematic, loop_tt at commit 426bc21 outside CI, 56 CPU minutes |
+| corner loop bench, every corner and mode | settled (lock cycle 93 to 121), count and sign met, model agreement 4.2 to 7.3% | schematic, doc/loop_corners.md, runs at commits 82bd456 and 4876e0c outside CI, 7.5 to 13.5 CPU minutes each |
 | CPU time of the CI check's bench runs | 171.4 minutes on 2.0 GHz cores (check on commit d947a01), and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
 
 ## Commands
@@ -53,9 +55,8 @@ plotted to doc/plots/lock_tt.png:
     make main
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
-RUNFOLDER --plot doc/plots/lock_tt.png` from the sign-off run of the first landed design (commit 418f82c),
-which locked by phase under the former lock rule. The current design has not locked on transistors yet, so
-the plot shows that earlier run. The other plots in doc/plots are drawn by bluetank.tuning_plot and
+build/loop_tt_c/final --plot doc/plots/lock_tt.png` from the loop_tt run of commit 426bc21, whose lock flag
+did not rise within its 160 cycles. The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
 Run the tests (this is what CI runs):
@@ -84,26 +85,24 @@ A command that is missing one of them stops with a message that names it.
 
 | command | what it runs |
 |---|---|
-| `make main` | the whole loop on transistors at tt in 4G (loop_tt), up to about 170 CPU minutes on a 2.0 GHz core; its rows stand on signoff/pending |
+| `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 56 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
 | `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
-| `make loop-corners` | the corner loop bench at every corner and mode, 30 to 52 CPU minutes each |
+| `make loop-corners` | the corner loop bench at every corner and mode, 7.5 to 13.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
-| `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G against preset offset and gear window, 16 reference seeds, in about a second |
+| `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G from a 25 ps settling start against preset offset and gear window, 16 reference seeds, in about a second |
 
 ## Status
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
-signoff/pending with its reason, and CI prints that list. The block corner benches, the loop model and the
-complete logic with its cocotb bench are built. Open are the whole loop on transistors (its lock flag rises at cycle 144 and holds, but its start lies
-inside the judgement's pull-in band), the corner loop bench, the quadrature error with mismatch,
-the logic's flow, the drawn divider and the crossing corners of the
-detector.
+signoff/pending with its reason, and CI prints that list. The whole-loop run (loop_tt) and the corner loop
+bench are benches of signoff/pll.toml again, on a lock sequence that hands on with each window's mean code.
+Open are the lock flag of the whole loop on transistors, and with it the power row, the detector's offset
+under mismatch, the quadrature error with mismatch, the logic's flow, the drawn divider and the crossing
+corners.
 
-The CI check on commit d947a01 (a clean clone beside a copy of the shared folder, empty HOME) ran on 8 cores
-of 2.0 GHz, with up to three simulations of the whole loop outside it sharing the machine, and ended SIGNOFF
-OPEN: the unit tests took 9.5 minutes, the sign-off's benches 31 (171.4 CPU minutes in all: model 65.8, spur
-37.4, qdiv 31.8, dco 21.2, bbpd 12.7, logic 2.5), the planted faults 31 (the model bench again at six
-corner-modes, two at a time), and the whole CI 72 minutes. The check on commit 90156ed gave 71 minutes and
-163.7 CPU minutes. On a 2-core machine of the same speed the estimate is 9.5 minutes of unit tests, at least
-86 of benches and 31 of faults, about 127 minutes in all: over the 120 minutes that CI allows, so CI does not
-yet fit two such cores. It has not been run on two cores.
+The whole CI has not been run on this design yet. The last whole CI check, on commit d947a01 (a clean clone
+beside a copy of the shared folder, empty HOME), ran on 8 cores of 2.0 GHz without the loop benches and ended
+SIGNOFF OPEN in 72 minutes. The runs named in the results table give the loop benches' CPU time on 2.45 GHz
+cores: loop_tt 56 minutes, the corner loop bench 7.5 to 13.5 minutes a corner and mode (about 66 in all), and
+the model bench 2.2 to 2.8 minutes a corner and mode. The log of `make test` prints the core count, each bench
+run's CPU time and their sum, and the wall time of the unit tests, the sign-off and the planted faults.
