@@ -293,7 +293,7 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        flag, and the corner loop bench runs one transistor run paused at the first feedback edge in place of
        a calibration and a main run, with one oscillator fit and a settling run that ends 16 cycles after
        the flag.
-     - Benches loop_tt and loop in the CI check (CI_RUN); the CI log's CPU times.
+     - Benches loop_tt and loop of signoff/pll.toml; runs outside CI at commits 426bc21 (loop_tt) and 82bd456 (loop); the whole CI has not run on them yet.
    * - R36
      - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
      - minor
@@ -314,4 +314,4 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        cycles, and the lock window resets to 16 cycles (doc/attempts/lock_time.md). Two own rows hold the
        lock cycles from the settling start, and one holds lock_time to 2 us.
      - Rows lock_time, lock_time_margin, lock_from_settling_median and lock_from_settling_worst at every
-       corner and mode (CI_RUN); tests/test_window_scan.py; tests/rtl tb_hand_on.
+       corner and mode (model bench runs at commit bfd8380, outside CI); tests/test_window_scan.py; tests/rtl tb_hand_on.
