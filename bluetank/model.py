@@ -389,6 +389,17 @@ def lock_figures(parameters, noisy=True, report=print):
     return worst(times), (worst(errors) if errors else math.nan)
 
 
+def reference_edges(seed, cycles):
+    """Reference edge times (s) against the first, two draws of REFERENCE_JITTER a cycle.
+
+    The loop deck's reference driver adds a jitter to its rising and to its falling edge, so each
+    cycle carries the sum of two draws.
+    """
+    generator = np.random.default_rng(seed)
+    reference = generator.normal(0, REFERENCE_JITTER, cycles) + generator.normal(0, REFERENCE_JITTER, cycles)
+    return reference - reference[0]
+
+
 def settling_starts(parameters, seeds=SETTLING_SEEDS, report=print):
     """Lock cycles from a start SETTLING_START late and early in settling gear with the preset on target.
 
@@ -397,12 +408,10 @@ def settling_starts(parameters, seeds=SETTLING_SEEDS, report=print):
     """
     cycles = []
     for seed in range(1, seeds + 1):
-        generator = np.random.default_rng(seed)
-        reference = (generator.normal(0, REFERENCE_JITTER, SETTLING_CYCLES)
-                     + generator.normal(0, REFERENCE_JITTER, SETTLING_CYCLES))
+        reference = reference_edges(seed, SETTLING_CYCLES)
         for sign in (1, -1):
             start = Start(SETTLING, parameters.needed_code, sign * SETTLING_START)
-            run = simulate(parameters, start, SETTLING_CYCLES, reference=reference - reference[0], stop_after_lock=0)
+            run = simulate(parameters, start, SETTLING_CYCLES, reference=reference, stop_after_lock=0)
             cycles.append(run["lock_cycle"] if run["lock_cycle"] >= 0 else SETTLING_CYCLES)
     unlocked = cycles.count(SETTLING_CYCLES)
     report(f"  lock cycles {sorted(cycles)}" + (f", {unlocked} with no flag within {SETTLING_CYCLES}" if unlocked else ""))

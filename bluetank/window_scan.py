@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from bluetank import model
-from bluetank.loop_parameters import REFERENCE_JITTER, model_parameters
+from bluetank.loop_parameters import model_parameters
 
 # Oscillator and detector of the whole-loop run at tt in 4G (loop_tt fit at coarse 72, fine 29 held,
 # and its detector bisection), typed in so that the scan runs in seconds
@@ -17,11 +17,8 @@ OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
 
 def start_run(parameters, offset, start_error, seed, cycles, gear=2):
     """The model from a gear (narrowing unless told) with the preset this far off its target, on one reference seed."""
-    # Two draws an edge, as the loop deck's reference driver adds its rising and falling edges
-    generator = np.random.default_rng(seed)
-    reference = generator.normal(0, REFERENCE_JITTER, cycles) + generator.normal(0, REFERENCE_JITTER, cycles)
     return model.simulate(parameters, model.Start(gear, parameters.needed_code + offset, start_error), cycles,
-                          reference=reference - reference[0])
+                          reference=model.reference_edges(seed, cycles))
 
 
 def scan(dwell, lock_window, start_error, seeds, cycles, gear=2):

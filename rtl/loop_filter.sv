@@ -28,7 +28,7 @@ module loop_filter (
     localparam logic [1:0] NARROWING = 2'd2;
     localparam logic [1:0] TRACKING = 2'd3;
 
-    // A window hands on with two sign changes; a run over 8 restarts it, a run over 12 holds acquisition
+    // A window hands on with two sign changes; a run over 8 (5 in settling) restarts it, a run over 12 holds acquisition
     localparam logic [6:0] HAND_ON_CHANGES = 7'd2;
     localparam logic [6:0] RESTART_RUN = 7'd8;
 
