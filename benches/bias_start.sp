@@ -30,31 +30,16 @@ xw3 ib_div 0 cparasitic c=50f
 xw4 ib_obuf 0 cparasitic c=50f
 xw5 ib_pd 0 cparasitic c=50f
 
+* Gear: trap leaves a step-to-step ringing of about 1% in the diode currents after the en edge,
+* which the 1% settling band would read as a slow restart
+.options method=gear
+
+* The bench script reads the table and finds the settling times, so the step is held to 20 ns
 .control
 set num_threads=1
-tran 10n 40u
-meas tran i_dco avg i(va1) from=28u to=29u
-meas tran i_buf avg i(va2) from=28u to=29u
-meas tran i_div avg i(va3) from=28u to=29u
-meas tran i_obuf avg i(va4) from=28u to=29u
-meas tran i_pd avg i(va5) from=28u to=29u
-meas tran node_dco avg v(ib_dco) from=28u to=29u
-meas tran node_buf avg v(ib_buf) from=28u to=29u
-meas tran node_pd avg v(ib_pd) from=28u to=29u
-meas tran supply avg i(vdd) from=28u to=29u
-meas tran supply_v avg v(vdd) from=28u to=29u
-meas tran off_max max i(va1) from=33u to=35u
-meas tran supply_off avg i(vdd) from=33u to=35u
-let target = 0.99 * i_dco
-meas tran t_start when i(va1)=target rise=1
-meas tran t_restart when i(va1)=target rise=1 from=35u
-let outputs = i_dco + i_buf + i_div + i_obuf + i_pd
-let power_mw = -supply * supply_v * 1e3
-let core_power_mw = (-supply - outputs) * supply_v * 1e3
-let off_ua = max(abs(off_max), 0) * 1e6
-let restart_ns = (t_restart - 35.01u) * 1e9
-let start_us = t_start * 1e6
-print i_dco i_buf i_div i_obuf i_pd node_dco node_buf node_pd
-print power_mw core_power_mw off_ua start_us restart_ns
+tran 10n 40u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata bias_start.txt v(vdd) v(en) i(va1) i(va2) i(va3) i(va4) i(va5) i(vdd)
 .endc
 .end
