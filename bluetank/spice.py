@@ -9,9 +9,16 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "pll.limits.toml"
+SIGNOFF_LIMITS = sorted((ROOT / "signoff").glob("*.limits.toml"))
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 KIT = "ihp-sg13g2"
+
+# Corner settings in the environment of a bench that signoff runs
+SETTINGS = {"SIGNOFF_PROCESS": "process", "SIGNOFF_VDD": "vdd", "SIGNOFF_TEMP": "temp",
+            "SIGNOFF_RES": "res", "SIGNOFF_CAP": "cap", "SIGNOFF_HBT": "hbt"}
+# Names signoff sets beside the corner's own parameters (ndiv is a mode, not a corner setting)
+NOT_PARAMETERS = {"SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                  "SIGNOFF_SEED", "SIGNOFF_NDIV"}
 
 LEAF_BLOCKS = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf",
                "qdiv", "tspc_div", "bbpd"]
@@ -46,19 +53,59 @@ def kit_root():
     return kit
 
 
-def corners(crossings=True):
-    """The locked corners, and the crossing corners that are run outside CI."""
-    table = {}
-    for path in [LIMITS] + ([CROSSINGS] if crossings else []):
+def corners(crossings=True, files=None):
+    """Corners of the sign-off limit files, and the passive crossings that only `make crossings` runs.
+
+    A name defined twice must carry the same settings everywhere, so that a bench run by hand
+    simulates what signoff would.
+    """
+    table, origin = {}, {}
+    paths = list(SIGNOFF_LIMITS if files is None else files)
+    if crossings:
+        paths.append(CROSSINGS)
+    for path in paths:
         with open(path, "rb") as handle:
-            table.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+            for spec in tomllib.load(handle).get("corner", []):
+                name = spec["name"]
+                if name in table and table[name] != spec:
+                    raise SimulationError(f"corner {name} differs between {origin[name].name} and {path.name}")
+                table[name], origin[name] = spec, path
     return table
 
 
-def corner(name):
+def signoff_corner(name, environ=None):
+    """The corner that signoff set for this bench, or None when it set another or none."""
+    environ = os.environ if environ is None else environ
+    if environ.get("SIGNOFF_CORNER") != name:
+        return None
+    missing = [key for key in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(key)]
+    if missing:
+        raise SimulationError(f"signoff set corner {name} without {', '.join(missing)}")
+    spec = {"name": name}
+    for key, field in SETTINGS.items():
+        if environ.get(key):
+            spec[field] = environ[key]
+    spec["params"] = {key[len("SIGNOFF_"):].lower(): value for key, value in sorted(environ.items())
+                      if key.startswith("SIGNOFF_") and key not in SETTINGS and key not in NOT_PARAMETERS}
+
+    # Check the numbers here, so that a garbled one never reaches a deck
+    for field, value in [("vdd", spec["vdd"]), ("temp", spec["temp"])] + list(spec["params"].items()):
+        try:
+            float(value)
+        except ValueError:
+            raise SimulationError(f"signoff set corner {name} with {field} = {value!r}, not a number") from None
+    return spec
+
+
+def corner(name, environ=None):
+    """Settings of a corner: those signoff gives the bench, else those of the configuration files."""
+    spec = signoff_corner(name, environ)
+    if spec is not None:
+        return spec
     table = corners()
     if name not in table:
-        raise SimulationError(f"unknown corner {name}; known: {', '.join(table)}")
+        raise SimulationError(f"unknown corner {name}: signoff did not set it for this bench, and no sign-off "
+                              f"limit file nor {CROSSINGS.name} defines it; known: {', '.join(table)}")
     return table[name]
 
 

@@ -20,15 +20,92 @@ def test_kit_root_without_the_kit_fails(monkeypatch, tmp_path):
         spice.kit_root()
 
 
-def test_unknown_corner_fails():
-    with pytest.raises(spice.SimulationError, match="unknown corner"):
+SIGNOFF_SS_COLD = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.14",
+                   "SIGNOFF_TEMP": "-40", "SIGNOFF_RES": "wcs", "SIGNOFF_CAP": "wcs", "SIGNOFF_HBT": "wcs",
+                   "SIGNOFF_VCC": "1.425", "SIGNOFF_NDIV": "32", "SIGNOFF_SEED": "",
+                   "SIGNOFF_DIR": "/nowhere", "SIGNOFF_HEADER": "/nowhere/header.spice"}
+
+
+def clear_signoff(monkeypatch):
+    for key in list(spice.os.environ):
+        if key.startswith("SIGNOFF_"):
+            monkeypatch.delenv(key)
+
+
+def test_unknown_corner_fails(monkeypatch):
+    clear_signoff(monkeypatch)
+    with pytest.raises(spice.SimulationError, match="unknown corner nokit"):
         spice.corner("nokit")
 
 
-def test_header_carries_the_corner():
+def test_header_carries_the_corner(monkeypatch):
+    clear_signoff(monkeypatch)
     text = spice.header("ss")
     assert "mos_ss" in text and "res_wcs" in text and "hbt_wcs" in text
     assert ".temp 125" in text and ".param vdd=1.14" in text and ".param vcc=1.425" in text
+
+
+def test_known_corner_from_the_limit_files(monkeypatch):
+    clear_signoff(monkeypatch)
+    spec = spice.corner("ff")
+    assert (spec["process"], spec["temp"], spec["vdd"], spec["res"]) == ("ff", -40, 1.26, "bcs")
+    assert spec["params"] == {"vcc": 1.575}
+
+
+def test_crossing_corner_from_the_limit_files(monkeypatch):
+    clear_signoff(monkeypatch)
+    cold, hot = spice.corner("ss_cold"), spice.corner("ff_hot")
+    assert (cold["process"], cold["temp"], cold["cap"]) == ("ss", -40, "wcs")
+    assert (hot["process"], hot["temp"], hot["cap"]) == ("ff", 125, "bcs")
+    assert cold["vdd"] == hot["vdd"] == 1.14
+
+
+def test_corner_that_signoff_sets_comes_from_its_environment():
+    spec = spice.corner("ss_cold", SIGNOFF_SS_COLD)
+    assert spec["process"] == "ss" and spec["temp"] == "-40" and spec["hbt"] == "wcs"
+    assert spec["params"] == {"vcc": "1.425"}
+
+
+def test_signoff_settings_win_over_the_files(monkeypatch):
+    # A sweep of the supply reaches the deck only through the environment
+    environ = dict(SIGNOFF_SS_COLD, SIGNOFF_CORNER="ss", SIGNOFF_TEMP="125", SIGNOFF_VDD="1.08")
+    for key, value in environ.items():
+        monkeypatch.setenv(key, value)
+    text = spice.header("ss")
+    assert ".param vdd=1.08" in text and ".temp 125" in text and ".param vcc=1.425" in text
+    assert ".param ndiv" not in text and ".param seed" not in text and ".param dir" not in text
+
+
+def test_corner_that_signoff_did_not_set_is_read_from_the_files():
+    spec = spice.corner("ff", SIGNOFF_SS_COLD)
+    assert spec["process"] == "ff" and spec["temp"] == -40
+
+
+def test_made_up_corner_fails_even_under_signoff(monkeypatch):
+    clear_signoff(monkeypatch)
+    with pytest.raises(spice.SimulationError, match="unknown corner nokit.*known: .*ss_cold"):
+        spice.corner("nokit", SIGNOFF_SS_COLD)
+
+
+def test_signoff_corner_without_its_process_fails():
+    environ = {key: value for key, value in SIGNOFF_SS_COLD.items() if key != "SIGNOFF_PROCESS"}
+    with pytest.raises(spice.SimulationError, match="without SIGNOFF_PROCESS"):
+        spice.corner("ss_cold", environ)
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_TEMP", "SIGNOFF_VCC"])
+def test_garbled_signoff_setting_fails(key):
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.corner("ss_cold", dict(SIGNOFF_SS_COLD, **{key: "cold"}))
+
+
+def test_corner_defined_twice_with_other_settings_fails(tmp_path):
+    first, second = tmp_path / "a.limits.toml", tmp_path / "b.limits.toml"
+    first.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.14\ntemp = 125\n')
+    second.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.14\ntemp = -40\n')
+    assert spice.corners(crossings=False, files=[first, first])["ss"]["temp"] == 125
+    with pytest.raises(spice.SimulationError, match="differs between a.limits.toml and b.limits.toml"):
+        spice.corners(crossings=False, files=[first, second])
 
 
 def test_missing_block_fails():
