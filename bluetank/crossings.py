@@ -15,7 +15,7 @@ TABLE = ROOT / "benches" / "crossings.toml"
 
 
 def plan(path=TABLE):
-    """Crossing corners and the shortest bench of each block, from the crossing table."""
+    """Passive crossings and the shortest bench of each block, from the crossing table."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     corners = [corner["name"] for corner in table.get("corner", [])]
@@ -49,10 +49,14 @@ def run_one(block, corner, folder):
     return result.returncode, figures, cpu, failure
 
 
+SECTION = "## Passive crossings"
+
+
 def document(records, corners):
-    lines = ["# Crossing corners", "",
-             "Each block's shortest bench was run once at the crossing corners below, outside CI, by "
-             "`make crossings` (bluetank.crossings). The figures are from the schematic.", "",
+    """The section of the crossing guide that this script writes."""
+    lines = [SECTION, "",
+             "This section is written by `make crossings` (bluetank.crossings), which ran each block's shortest "
+             "bench once at the corners below, outside CI. The figures are from the schematic.", "",
              "| corner | process | temperature | vdd | vcc | passives and HBT |", "|---|---|---|---|---|---|"]
     for name in corners:
         corner = spice.corner(name)
@@ -67,8 +71,20 @@ def document(records, corners):
     return "\n".join(lines) + "\n"
 
 
+def record(path, section):
+    """Replace the generated section of the guide and keep the written text above it."""
+    path = Path(path)
+    kept = path.read_text() if path.exists() else ""
+    if SECTION in kept:
+        kept = kept[:kept.index(SECTION)]
+    elif kept:
+        raise ValueError(f"{path} has no line {SECTION!r} to write under")
+    path.write_text(kept + section)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run every block's shortest bench at the crossing corners")
+    parser = argparse.ArgumentParser(description="Run every block's shortest bench at the passive crossings")
+    parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--record", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--only", help="one block name")
@@ -76,7 +92,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         raise ValueError(f"--jobs must be 1 or more, not {args.jobs}")
-    corners, blocks = plan()
+    corners, blocks = plan(args.table)
     if args.only:
         blocks = [block for block in blocks if block["name"] == args.only]
         if not blocks:
@@ -95,8 +111,15 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         records = list(pool.map(one, enumerate(runs, start=1)))
-    Path(args.record).write_text(document(records, corners))
+    record(args.record, document(records, corners))
     print(f"crossings: recorded in {args.record}")
+
+    # Fail the target after recording, so that every failed run is in the guide
+    failed = [f"{block['name']} at {corner}" for block, corner, code, *_ in records if code]
+    if failed:
+        print(f"crossings: {len(failed)} of {len(records)} runs failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    print(f"crossings: {len(records)} runs, every one ran")
     return 0
 
 

@@ -1,22 +1,27 @@
-"""Crossing-corner table"""
+"""Passive crossing table and its guide section"""
 
 import pytest
 
 from bluetank import spice
-from bluetank.crossings import plan
+from bluetank.crossings import SECTION, document, plan, record
 
 
-def test_crossing_corners_are_known_to_the_header():
+def test_passive_crossings_are_known_to_the_header():
     corners, blocks = plan()
-    assert len(corners) == 4 and blocks
+    assert corners == ["ss_fast_passives", "ff_slow_passives"] and blocks
     for name in corners:
         assert f".temp {spice.corner(name)['temp']}" in spice.header(name)
-    assert "mos_ss" in spice.header("ss_cold") and ".temp -40" in spice.header("ss_cold")
-    assert "mos_ff" in spice.header("ff_hot_low") and ".param vdd=1.14" in spice.header("ff_hot_low")
+    fast = spice.header("ss_fast_passives")
+    assert "mos_ss" in fast and "res_bcs" in fast and ".temp 125" in fast
+    slow = spice.header("ff_slow_passives")
+    assert "mos_ff" in slow and "cap_wcs" in slow and ".param vdd=1.26" in slow
 
 
-def test_locked_corners_stand_alone():
-    assert set(spice.corners(crossings=False)) == {"tt", "ss", "ff"}
+def test_passive_crossings_are_not_signoff_corners():
+    corners, _ = plan()
+    signed = spice.corners(crossings=False)
+    assert {"tt", "ss", "ff", "ss_cold", "ff_hot"} <= set(signed)
+    assert not set(corners) & set(signed)
 
 
 def test_table_without_corner_field_fails(tmp_path):
@@ -31,3 +36,46 @@ def test_empty_table_fails(tmp_path):
     table.write_text("")
     with pytest.raises(ValueError, match="lists no"):
         plan(table)
+
+
+def records():
+    block = {"name": "detector", "figures": ["offset_ps"]}
+    return [(block, "ss_fast_passives", 0, {"offset_ps": 6.3, "power_mw": 0.79}, 118.4, ""),
+            (block, "ff_slow_passives", 1, {}, 9.0, "early misses a lead")]
+
+
+def test_section_gives_each_run_and_failure():
+    text = document(records(), ["ss_fast_passives", "ff_slow_passives"])
+    assert text.startswith(SECTION)
+    assert "| detector | ss_fast_passives | ran | offset_ps = 6.3 | 118 |" in text
+    assert "| detector | ff_slow_passives | failed: early misses a lead |  | 9 |" in text
+    assert "power_mw" not in text
+
+
+def test_record_keeps_the_written_text(tmp_path):
+    guide = tmp_path / "crossings.md"
+    guide.write_text("# Crossing corners\n\nWritten part.\n\n" + SECTION + "\n\nold table\n")
+    record(guide, SECTION + "\n\nnew table\n")
+    assert guide.read_text() == "# Crossing corners\n\nWritten part.\n\n" + SECTION + "\n\nnew table\n"
+
+
+def test_record_without_its_heading_fails(tmp_path):
+    guide = tmp_path / "crossings.md"
+    guide.write_text("# Crossing corners\n\nNo generated section.\n")
+    with pytest.raises(ValueError, match="no line"):
+        record(guide, SECTION + "\n")
+    assert guide.read_text() == "# Crossing corners\n\nNo generated section.\n"
+
+
+def test_failed_run_is_recorded_and_fails_the_target(tmp_path):
+    from bluetank.crossings import main
+    table = tmp_path / "crossings.toml"
+    table.write_text('[[corner]]\nname = "ss_fast_passives"\n\n'
+                     '[[block]]\nname = "good"\ncommand = "echo offset_ps = 2.5 # {corner}"\n\n'
+                     '[[block]]\nname = "bad"\ncommand = "echo no operating point {corner} >&2; exit 3"\n')
+    guide = tmp_path / "crossings.md"
+    guide.write_text("# Crossing corners\n\n" + SECTION + "\n")
+    assert main(["--table", str(table), "--record", str(guide), "--workdir", str(tmp_path / "runs")]) == 1
+    text = guide.read_text()
+    assert "| good | ss_fast_passives | ran | offset_ps = 2.5 |" in text
+    assert "| bad | ss_fast_passives | failed: no operating point ss_fast_passives |" in text
