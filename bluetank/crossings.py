@@ -71,15 +71,20 @@ def document(records, corners):
     return "\n".join(lines) + "\n"
 
 
-def record(path, section):
-    """Replace the generated section of the guide and keep the written text above it."""
+def written_part(path):
+    """The text of the guide above its generated section."""
     path = Path(path)
     kept = path.read_text() if path.exists() else ""
     if SECTION in kept:
-        kept = kept[:kept.index(SECTION)]
-    elif kept:
+        return kept[:kept.index(SECTION)]
+    if kept:
         raise ValueError(f"{path} has no line {SECTION!r} to write under")
-    path.write_text(kept + section)
+    return kept
+
+
+def record(path, section):
+    """Replace the generated section of the guide and keep the written text above it."""
+    Path(path).write_text(written_part(path) + section)
 
 
 def main(argv=None):
@@ -98,6 +103,9 @@ def main(argv=None):
         if not blocks:
             raise ValueError(f"no block bench named {args.only}")
     runs = [(block, corner) for block in blocks for corner in corners]
+
+    # Check the guide before the runs, so that a missing heading does not waste them
+    written_part(args.record)
 
     # Run the benches, each in its own folder
     def one(indexed):

@@ -79,3 +79,16 @@ def test_failed_run_is_recorded_and_fails_the_target(tmp_path):
     text = guide.read_text()
     assert "| good | ss_fast_passives | ran | offset_ps = 2.5 |" in text
     assert "| bad | ss_fast_passives | failed: no operating point ss_fast_passives |" in text
+
+
+def test_guide_without_its_heading_stops_before_any_run(tmp_path):
+    from bluetank.crossings import main
+    table = tmp_path / "crossings.toml"
+    marker = tmp_path / "ran"
+    table.write_text(f'[[corner]]\nname = "ss_fast_passives"\n\n[[block]]\nname = "b"\n'
+                     f'command = "touch {marker} # {{corner}}"\n')
+    guide = tmp_path / "crossings.md"
+    guide.write_text("# Crossing corners\n")
+    with pytest.raises(ValueError, match="no line"):
+        main(["--table", str(table), "--record", str(guide), "--workdir", str(tmp_path / "runs")])
+    assert not marker.exists()
