@@ -38,12 +38,14 @@ MINIMUM_CLOCK_TO_FEEDBACK = 100e-12
 START_TOLERANCE = 2e-12
 HELD_CYCLES = 16
 START_GEAR = 1
-# Cycles after the release that the run allows for the lock flag. The model gives the flag at cycle
-# 73 to 114 from this start with the register's 32-cycle gear windows and 16-cycle lock window, for
-# presets within 0.2 unit of the target (python3 -m bluetank.window_scan --dwell 32 --lock-window 16
-# --start-ps 25 --gear 1 --seeds 16 --cycles 400). The margin covers the transistor loop's own lean. A run
-# that locks ends HELD_CYCLES after the flag rises.
-LOCK_LIMIT = 160
+# Cycles after the release that the run allows for the lock flag, sized by count so that the whole
+# bench stays within 45 CPU minutes on a 2.45 GHz core: about 430 s for the fit and the start
+# calibration and 17 s a reference cycle, with the cycles before the release and the held cycles on
+# top. The model gives the flag at cycle 73 to 114 from this start for presets within 0.2 unit of the
+# target (python3 -m bluetank.window_scan --dwell 32 --lock-window 16 --start-ps 25 --gear 1 --seeds 16
+# --cycles 400), so the slowest of those starts reaches the count without the flag. A run that locks
+# ends HELD_CYCLES after the flag rises.
+LOCK_LIMIT = 104
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 FLOOR_CYCLES = 5
