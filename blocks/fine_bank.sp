@@ -27,7 +27,7 @@ xwxp xp vss cparasitic c=6f
 xwxn xn vss cparasitic c=6f
 
 * unit 0
-* 1u by 0.2u, about 0.4 fF differential a unit. Keep rfmode=0 (quasi-static channel charge):
+* 1u by 0.2u, 337 to 591 kHz a unit over the bank in 4G. Keep rfmode=0 (quasi-static channel charge):
 * under rfmode=1 the kit's non-quasi-static charge states left units depleted for the rest of
 * a long run after their gates had returned to vdd.
 xmc0 xp g0 xp vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u rfmode=0

@@ -53,3 +53,20 @@ At tt in 4G with trtol 7 the transistor run started at +20.1 ps, but the oscilla
 
 ## Calibration at ss in 3G ended before the first feedback edge
 The corner loop bench at ss in 3G ran its settling run and model comparison, but its nine-cycle transistor calibration saw no feedback edge after the divider's release, and the bench stopped there. The calibration length was set from the 4G case, where the first edge comes 8.4 ns after the release. In 3G the mode write moves band and sel16 at cycle 7 and releases the divider a cycle later, so the first rising feedback edge came after the ninth cycle. Mended in commit d947a01: the calibration runs eleven cycles in 3G and nine in 4G, and the rerun at ss in 3G met count and sign (doc/loop_corners.md).
+
+## Fine units stayed depleted under the kit's non-quasi-static model
+In the whole-transistor run at tt in 4G of attempt 9 (lock flag in the whole-transistor run) the decisions ran early for 25 to 50 cycles at a time while the phase stayed 3 to 6 ps early. The cause was in the fine bank. Its MOS capacitors used rfmode=1, which switches on the kit's non-quasi-static channel charge (swnqs 5). At cycle 37 after the release the code stepped from 33 to 29, but the two units of that step on the p side (f30 and f32) kept the capacitance of a depleted channel although their gates were back at vdd. From then to the end of the run the oscillator ran about 1.6 units fast at code 29, and a step of f28 moved it by 125 kHz instead of 568 kHz. The loop's integrator followed the fast oscillator down by 2.4 units, and that walk was what read as a drift.
+
+These runs found it, all at tt in 4G on the schematic:
+
+| run | CPU seconds | result |
+|---|---|---|
+| attempt 9's waveforms, its early decisions replayed through the logic model | none | the gears matched on every cycle, and the frequency read from the feedback edges matched the fit within 0.12 unit for 32 cycles, then ran 1.4 to 2.4 units above the fit's frequency for the applied code to the end |
+| loop deck with the codes held at coarse 72, fine 31 for 96 ns, then 29 and 33 on alternate reference cycles for 200 ns | 602 | toggling ran 0.025 to 0.059 unit faster than the held mean code, and each half-cycle moved by 1.90 to 1.95 units from it, so toggling by itself does not bias the frequency |
+| attempt 9's main deck again to 460 ns, with fine lines f24 to f35 and the channel nodes saved | 968 | the same errors as attempt 9 to 0.01 ps, every fine line at the replayed code, and at cycle 37 the jump described above; the p side's channel node kept the swing ratio of code 33 (0.923 of the tank swing) where the n side fell to code 29's (0.919) |
+| held and toggling deck as above, units at rfmode=0 and 0.45u wide | 278 | 16.7 MHz faster, and a unit about 0.45 of the rfmode=1 unit |
+| held and toggling deck as above, units at rfmode=0 and 1u wide | 240 | 12.6 MHz slower than the rfmode=1 bank, a unit about 0.83 of the rfmode=1 unit, and toggling 0.046 unit faster than the held mean |
+
+The detector's threshold and the slow nodes outside the oscillator were not measured separately, because the oscillator's own frequency read from the tank already shows the offset.
+
+The units now use rfmode=0, which keeps the channel charge quasi-static, and are 1u wide instead of 0.45u, so the fine unit stays near its former size. At a few picoseconds the channel's transit time is short against the 250 ps oscillator period. rfmode=0 also leaves out the kit's gate and substrate resistances of the RF device, so the unit's loss in the model comes from its driver and channel alone. The oscillator bench `signoff sim signoff/pll.toml dco --corner tt` on the new bank (153 CPU seconds) met band_below (10.43%), band_above (10.88%), fine_span (3.85 steps) and oxide_stress (1.34 V), with a fine unit of 337 to 591 kHz in 4G. A held-code deck of the new bank also costs about 8% less CPU a nanosecond.
