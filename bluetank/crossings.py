@@ -42,11 +42,19 @@ def run_one(block, corner, folder):
     result = subprocess.CompletedProcess(command, code, (folder / "bench.out").read_text(),
                                          (folder / "bench.err").read_text())
     figures = spice.parse_figures(result.stdout)
-    failure = ""
-    if result.returncode:
-        lines = [line for line in result.stderr.splitlines() if line.strip()]
-        failure = lines[-1] if lines else f"exit code {result.returncode}"
-    return result.returncode, figures, cpu, failure
+    return result.returncode, figures, cpu, failure_of(result)
+
+
+def failure_of(result):
+    """The line that says why a bench failed: its last error line, else its last line that is no figure."""
+    if not result.returncode:
+        return ""
+    errors = [line.strip() for line in result.stderr.splitlines() if line.strip()]
+    if errors:
+        return errors[-1]
+    said = [line.strip() for line in result.stdout.splitlines()
+            if line.strip() and not spice.FIGURE.match(line)]
+    return said[-1] if said else f"exit code {result.returncode}"
 
 
 SECTION = "## Passive crossings"

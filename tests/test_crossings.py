@@ -92,3 +92,15 @@ def test_guide_without_its_heading_stops_before_any_run(tmp_path):
     with pytest.raises(ValueError, match="no line"):
         main(["--table", str(table), "--record", str(guide), "--workdir", str(tmp_path / "runs")])
     assert not marker.exists()
+
+
+@pytest.mark.parametrize("stdout, stderr, said", [
+    ("run 1\nno division: fewer than two\ndivides = 0\n", "", "no division: fewer than two"),
+    ("run 1\ndivides = 0\n", "bench failed: no operating point\n\n", "bench failed: no operating point"),
+    ("divides = 0\n", "", "exit code 1"),
+])
+def test_failure_names_the_bench_own_reason(stdout, stderr, said):
+    import subprocess
+    from bluetank.crossings import failure_of
+    assert failure_of(subprocess.CompletedProcess("bench", 1, stdout, stderr)) == said
+    assert failure_of(subprocess.CompletedProcess("bench", 0, stdout, stderr)) == ""
