@@ -14,9 +14,62 @@ The five 120u/2u output gates put about 10 pF on the mirror gate, and a 1u/0.5u 
 
 ## Output current at the crossing corners
 
-The self-biased core sets its current from the rppd resistor and the NMOS overdrive, which move together
-over the three signed-off corners (+7% at ss, −6% at ff). At the crossings they do not: each output gives
-61 uA at ss and −40 °C, and 150 uA at ff and 125 °C with the low supplies (doc/crossings.md, against about
-103 uA at tt). The detector loses its clock-pair cut-off at 61 uA and moves its threshold to −7.8 ps at
-150 uA, and the divider and feedback divider find no operating point at ss and −40 °C. Not mended yet: the
-bias needs a reference that holds its current over temperature at both process extremes.
+The self-biased core set its current from the rppd resistor and the NMOS overdrive, which move together
+over the three signed-off corners (+7% at ss, −6% at ff). At the crossings they do not: each output gave
+61 uA at ss and −40 °C, and 150 uA at ff and 125 °C with the low supplies, against about 103 uA at tt.
+The detector lost its clock-pair cut-off at 61 uA and moved its threshold to −7.8 ps at 150 uA, and the
+divider and feedback divider found no operating point at ss and −40 °C.
+
+The core was replaced by a bandgap-referenced source. An NMOS-input amplifier holds two npn13G2 branches
+(one unit against eight, R2 in series with the eight) at equal voltage, and an rppd R1 across each branch
+adds a current of vbe/R1. Each branch then carries (vbe + (R1/R2) VT ln 8)/R1, so the swing of every rppd
+load is set by a ratio of rppd resistors and a bandgap voltage, whatever rppd's sheet corner and its
++170 ppm/K drift. The R2 length was chosen in a temperature sweep from −40 to 125 °C: 16 um left the
+swing rising by 2.5% over the range, and 18 um (16.8 um after scaling both resistors for 100 uA at tt)
+holds it within 0.5% at tt, ss, ff and both crossings. The current now follows rppd's corner instead:
+89.9 uA at ss, 111.7 uA at ff, 92.3 uA at ss and −40 °C and 109.0 uA at ff and 125 °C (bias bench,
+schematic).
+
+## Thermal node of the bandgap transistors
+
+The first transient of the new core stopped at the restart after en at ff, −40 °C with wcs passives, with
+"the temperature limiting function received NaN" on one of the eight npn13G2 units. Each unit dissipates
+about 10 uW, so their self-heating (selft=0) was switched off, and the run completes at every corner.
+
+## Restart read as slow from a numerical ringing
+
+With trap integration the diode currents of the bias bench rang step to step by about 1% for microseconds
+after the en edge, while every node voltage stayed still. The 1% settling band read this as a restart of
+0.75 us at ff, −40 °C with wcs passives. The bench now integrates with Gear, and the restart is 0.13 us there.
+
+## Detector threshold follows the bias current
+
+With the bandgap bias the detector bench (`python3 -m bluetank.bbpd`, schematic) reads an offset of
+−0.19 ps at tt, +4.81 ps at ss and −2.26 ps at ff, against the ±1 ps of its row. The threshold moves with
+the detector's own current, not with its swing. At ss, with R1 and R2 both shortened in a diagnostic copy
+of the bias, it read +2.86 ps at 100 uA and +0.82 ps at 110 uA, about 0.2 ps for each uA. The dummy gates
+of the reference buffer had centred it on the old core's currents (about 110 uA at ss and 97 uA at ff).
+At the crossings the detector still fails: early does not hold through a cycle at ss and −40 °C (at 92 uA,
+and at 102 uA in the diagnostic copy), nor in the first cycle at ff and 125 °C (109 uA). At ff and 125 °C
+with 80 uA it reads +13.1 ps.
+Not mended yet: the detector needs its threshold centred on a current that holds over the corners.
+
+## Clock buffer base-collector voltage at ff
+
+The divider bench (`python3 -m bluetank.qdiv`, schematic, with every other block as committed) reads
+buf_vbc_max_v = 0.482 V in 3G and 0.483 V in 4G at ff with the bandgap bias, against the 0.4 V that the
+clock buffer's HBTs are held to. The old core gave 0.378 V in 3G at ff on the same tree. At −40 °C the
+coil's lower resistance raises the tank swing, and the old core's −6% at ff had offset it. Now ib_dco
+gives 112 uA there, the tank swings 0.93 V against 0.81 V, and the buffer's collector swing holds its tt
+value (0.81 Vpp against 0.70). At ff and 125 °C the figure fell from 0.486 V to 0.281 V (3G) and
+0.297 V (4G), and it is 0.300 V at tt and 0.098 V at ss (4G).
+Not mended yet: a current that holds the CML swings rises by the rppd corner's 11% at ff, so the buffer
+or the tank must keep its base-collector margin at the cold end themselves.
+
+## Divider runs at the crossings
+
+In 3G at ff and 125 °C the divider bench reports no division: its latch, kicked at 0.5 ns while the tank
+is still growing from the lower ib_dco, returns to its balance point. With the kick moved to 1.5 ns in a
+diagnostic copy of the bench deck the divider toggles at half the clock from about 1.5 ns on, which
+shows the operating point is there. At ss and −40 °C the divider bench still finds no operating point,
+as it did with the old core on the same tree: the oscillator's HBT thermal nodes go to NaN.
