@@ -1,7 +1,7 @@
 # blue-tank
 
 PYTHON ?= python3
-CONFIG := signoff/pll.toml
+CONFIGS := signoff/pll.toml signoff/crossings.toml
 
 .PHONY: all setup tools main test unit signoff pending cpu rtl-test crossings loop-corners floor clean
 
@@ -24,16 +24,18 @@ unit: tools
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
-# Sign-off, then the CPU time of every bench run whatever the verdict
+# Sign-off of the loop, then of the crossing corners, then the CPU time of every bench run whatever the verdicts
 signoff: tools
 	@echo "cores: $$(nproc)"
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-	  echo "sign-off: $$(( $$(date +%s) - start )) s of wall time"; \
-	  $(PYTHON) -m bluetank.cpu_report build/signoff/pll || status=1; \
-	  exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "sign-off of $$config: $$(( $$(date +%s) - start )) s of wall time"; \
+	done; \
+	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings --faults build/signoff/pll || status=1; \
+	exit $$status
 
 cpu:
-	$(PYTHON) -m bluetank.cpu_report build/signoff/pll
+	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings --faults build/signoff/pll
 
 pending:
 	@echo "signoff/pending:"

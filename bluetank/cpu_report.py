@@ -1,5 +1,6 @@
 """CPU time of the sign-off benches"""
 
+import argparse
 import os
 import re
 import sys
@@ -55,34 +56,38 @@ def faults_wall(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m bluetank.cpu_report build/signoff/NAME", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m bluetank.cpu_report",
+                                     description="CPU time of every bench run under sign-off output folders")
+    parser.add_argument("folders", nargs="+", help="build/signoff/NAME of each configuration")
+    parser.add_argument("--faults", required=True, help="the folder whose planted faults are timed")
     try:
-        rows = collect(argv[0])
-        faults = faults_wall(argv[0])
+        args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    try:
+        rows = [(Path(folder).name, *row) for folder in args.folders for row in collect(folder)]
+        faults = faults_wall(args.faults)
     except ReportError as error:
         print(f"cpu_report: {error}", file=sys.stderr)
         return 1
 
     # Print each run, then the sums
     print(f"cores on this machine: {os.cpu_count()}")
-    print(f"{'bench':<12} {'run':<24} {'CPU min':>8}")
+    print(f"{'configuration':<14} {'bench':<12} {'run':<24} {'CPU min':>8}")
     sums = {}
-    for bench, run, seconds in rows:
+    for configuration, bench, run, seconds in rows:
         shown = "not printed" if seconds is None else f"{seconds / 60:8.1f}"
-        print(f"{bench:<12} {run:<24} {shown:>8}")
+        print(f"{configuration:<14} {bench:<12} {run:<24} {shown:>8}")
         if seconds is not None:
-            sums[bench] = sums.get(bench, 0.0) + seconds
-    for bench, seconds in sums.items():
-        print(f"{bench:<12} {'all runs':<24} {seconds / 60:8.1f}")
+            sums[configuration, bench] = sums.get((configuration, bench), 0.0) + seconds
+    for (configuration, bench), seconds in sums.items():
+        print(f"{configuration:<14} {bench:<12} {'all runs':<24} {seconds / 60:8.1f}")
     total = sum(sums.values())
-    print(f"{'total':<12} {'':<24} {total / 60:8.1f}")
+    print(f"{'total':<14} {'':<12} {'':<24} {total / 60:8.1f}")
     print(f"on 2 cores at least {total / 120:.0f} minutes of bench time")
     print(f"planted faults: {faults / 60:.1f} minutes of wall time, from their folders' file times")
     # A run that stopped prints no CPU time, so the sums leave it out; sign-off judges the run itself
-    missing = [f"{bench} {run}" for bench, run, seconds in rows if seconds is None]
+    missing = [f"{configuration} {bench} {run}" for configuration, bench, run, seconds in rows if seconds is None]
     if missing:
         print(f"no cpu_s figure, so not in the sums: {', '.join(missing)}")
     return 0

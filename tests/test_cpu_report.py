@@ -55,9 +55,9 @@ def test_sums_by_bench(tmp_path, capsys):
     write_log(tmp_path, "dco", "tt/ndiv32", "cpu_s = 120\n")
     write_log(tmp_path, "dco", "ss/ndiv32", "cpu_s = 240\n")
     write_log(tmp_path, "loop_tt", "tt", "cpu_s = 3000\n")
-    assert main([str(tmp_path)]) == 0
+    assert main([str(tmp_path), "--faults", str(tmp_path)]) == 0
     text = capsys.readouterr().out
-    assert "dco          all runs                      6.0" in text
+    assert f"{tmp_path.name:<14} dco          all runs                      6.0" in text
     assert "total" in text and "56.0" in text
     assert "planted faults: 0.0 minutes of wall time" in text
 
@@ -65,17 +65,35 @@ def test_sums_by_bench(tmp_path, capsys):
 def test_run_without_cpu_figure_is_named_and_left_out(tmp_path, capsys):
     write_log(tmp_path, "dco", "tt", "cpu_s = 60\n")
     write_log(tmp_path, "qdiv", "tt", "duty_pct = 50\n")
-    assert main([str(tmp_path)]) == 0
+    assert main([str(tmp_path), "--faults", str(tmp_path)]) == 0
     text = capsys.readouterr().out
-    assert "not printed" in text and "not in the sums: qdiv tt" in text
+    assert "not printed" in text and f"not in the sums: {tmp_path.name} qdiv tt" in text
     assert "total" in text and "1.0" in text
 
 
 def test_garbled_folder_argument_fails(tmp_path):
     assert main([]) == 2
-    assert main([str(tmp_path / "nokit")]) == 1
+    assert main([str(tmp_path)]) == 2
+    assert main([str(tmp_path / "nokit"), "--faults", str(tmp_path)]) == 1
 
 
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ReportError, match="no bench logs"):
         collect(tmp_path)
+
+
+def test_second_configuration_adds_to_the_total(tmp_path, capsys):
+    pll, crossings = tmp_path / "pll", tmp_path / "crossings"
+    write_log(pll, "dco", "tt", "cpu_s = 120\n")
+    write_log(crossings, "dco", "ss_cold", "cpu_s = 60\n")
+    assert main([str(pll), str(crossings), "--faults", str(pll)]) == 0
+    text = capsys.readouterr().out
+    assert "pll            dco          all runs                      2.0" in text
+    assert "crossings      dco          all runs                      1.0" in text
+    assert "total" in text and "3.0" in text
+
+
+def test_configuration_without_bench_logs_fails(tmp_path):
+    write_log(tmp_path / "pll", "dco", "tt", "cpu_s = 120\n")
+    (tmp_path / "crossings").mkdir()
+    assert main([str(tmp_path / "pll"), str(tmp_path / "crossings"), "--faults", str(tmp_path / "pll")]) == 1
