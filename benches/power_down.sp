@@ -122,9 +122,10 @@ xloadst5 st5 0 cparasitic c=2f
 xloadst6 st6 0 cparasitic c=2f
 xloadst7 st7 0 cparasitic c=2f
 
-* Start every HBT's thermal node at no self-heating: the plain solve otherwise takes them to NaN
-* at ff and 125 C, after which gmin and source stepping both fail.
+* Start every HBT's thermal node at no self-heating and skip the plain Newton solve, which takes
+* the HBTs to NaN at ff and 125 C, after which gmin and source stepping both fail.
 .nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0
+.options noopiter
 
 * Average each supply over the second microsecond, after the first has let the
 * bypass capacitors and floating taps settle. ngspice counts a drawn current negative.

@@ -7,6 +7,16 @@ xnref ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 * 20x the reference: 2 mA tail
 xntail et ib vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
 
+* power-down sense on the bias line, in vcc
+* The block has no enable and no vdd, so en is taken from ib: with the bias off the line rests at
+* vss. 1u/0.5u copies a quarter of the 100 uA reference, far above the pull-up.
+xnpdsense pdb ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1 uA while enabled at tt, and leakage alone when disabled
+xppdpull pdb vss vcc vcc sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* minimum-size inverter: en drives only the two divider feet
+xppdinv en pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnpdinv en pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * input attenuators
 * 40 fF over 13 fF and about 20 fF of base: 0.55 of the tank swing, and the same 18 fF tank load as before
 xcinp p bp cap_cmim w=5.14u l=5.14u
@@ -20,7 +30,11 @@ xrbasen vb bn vss rhigh w=0.5u l=3u
 * base bias at 0.76 vcc, about 30 uA: low enough for the 3G swing at ff, while the tail keeps about 0.2 V at ss
 * legs of equal length scaled in width, so the ratio holds over the corners
 xrbt vcc vb vss rhigh w=1.6u l=13u
-xrbb vb vss vss rhigh w=0.5u l=13u
+xrbb vb vbf vss rhigh w=0.5u l=13u
+* divider foot, open when disabled
+* Under the long leg, so that its resistance moves vb by the short leg's share only. 2u at the
+* full vcc gate drive raises vb by 1.5 mV at tt.
+xvbsw vbf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcvb vb vss cap_cmim w=10u l=10u
 
 * limiting pair, each collector in phase with the tank side of the same name
@@ -40,7 +54,10 @@ xcoutn cn outn cap_cmim w=13u l=13u
 * The gates draw no current, so the lines sit at exactly the same voltage whatever the two
 * series resistors' mismatch. A divider on each line set a clock offset of several mV at ss.
 xrtop vcc vcm vss rhigh w=0.5u l=4u
-xrbot vcm vss vss rhigh w=0.5u l=6.08u
+xrbot vcm vcmf vss rhigh w=0.5u l=6.08u
+* divider foot, open when disabled
+* The legs are close in value here, so the foot is wider. 8u raises vcm by 1.1 mV at tt.
+xvcmsw vcmf en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xccm vcm vss cap_cmim w=10u l=10u
 xrcmp vcm outp vss rhigh w=0.5u l=6.08u
 xrcmn vcm outn vss rhigh w=0.5u l=6.08u
@@ -53,4 +70,8 @@ xwcp cp vss cparasitic c=2f
 xwcn cn vss cparasitic c=2f
 xwoutp outp vss cparasitic c=2f
 xwoutn outn vss cparasitic c=2f
+xwpdb pdb vss cparasitic c=2f
+xwen en vss cparasitic c=5f
+xwvbf vbf vss cparasitic c=2f
+xwvcmf vcmf vss cparasitic c=2f
 .ends dco_buf

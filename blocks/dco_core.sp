@@ -57,7 +57,12 @@ xcbv2 b2 vss cparasitic c=2f
 
 * base bias at 0.82 vcc, about 50 uA
 xrbt vcc vbb vss rppd w=1u l=15u
-xrbb vbb vss vss rppd w=1u l=75u
+xrbb vbb vbbf vss rppd w=1u l=75u
+* divider foot, open when disabled
+* The switch sits under the long leg, where its resistance moves vbb by the short leg's share
+* only. 4u at the full vcc gate drive raises vbb by 1.3 mV at tt.
+xvbbsw vbbf enls vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcvbbf vbbf vss cparasitic c=2f
 xcbbyp vbb vss cap_cmim w=20u l=20u
 
 * tail mirror, 40x the 100 uA reference
@@ -80,6 +85,14 @@ xenoff ntail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xeninvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcenb enb vss cparasitic c=2f
+
+* enable level shifter, vdd to vcc, sized as the band shifter: enls is at vcc while enabled
+xelsn1 enlsb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xelsn2 enls enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xelsp1 enlsb enls vcc vcc sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xelsp2 enls enlsb vcc vcc sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcels1 enlsb vss cparasitic c=2f
+xcels2 enls vss cparasitic c=2f
 * mirror gate filter against the tail ripple at twice the oscillation
 xcnt ntail vss cap_cmim w=20u l=20u
 .ends dco_core

@@ -6,6 +6,18 @@
 xnrefdiv ib_div ib_div vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnrefbuf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
+* power-down sense on the divider bias line
+* The bias block has no enable out to this block, so en is taken from ib_div: with the bias off the
+* line rests at vss. 1u/0.5u copies a quarter of the 100 uA reference, far above the pull-up.
+xnpdsense pdb ib_div vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.6 uA while enabled at tt, and leakage alone when disabled
+xppdpull pdb vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* minimum-size inverters: en drives gates only, enb the four heads and pull-downs
+xppdinv en pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnpdinv en pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xppdbuf enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnpdbuf enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * master latch, transparent while ckp is high
 * 11x the reference: 1.1 mA tail
 xnmtail mtail ib_div vss vss sg13_lv_nmos w=44u l=0.5u ng=11 ad=8.96p as=8.96p pd=52.5u ps=52.5u
@@ -59,7 +71,13 @@ xctip ip tip0 cap_cmim w=5.77u l=5.77u
 * about 50 kOhm: biases the inverter at its threshold
 xrtip tip1 tip0 vss rhigh w=0.5u l=15u
 xntip0 tip1 tip0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptip0 tip1 tip0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptip0 tip1 tip0 tiph vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* first-stage head, open when disabled so that the bias resistor carries no current
+* 12u, 4x the stage's PMOS: the tap's bias point falls by 3 mV at tt
+xphtip tiph enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* Input held at vss when disabled, so that div2 rests low: the feedback divider draws
+* 54 uA with its clock held high. Smallest width, since it only fights leakage.
+xndtip tip0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xntip1 tip2 tip1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xptip1 tip2 tip1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * drives the 30 fF divider clock input and 100 um of wire
@@ -69,7 +87,9 @@ xptip2 div2 tip2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.7
 xctin in tin0 cap_cmim w=5.77u l=5.77u
 xrtin tin1 tin0 vss rhigh w=0.5u l=15u
 xntin0 tin1 tin0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptin0 tin1 tin0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptin0 tin1 tin0 tinh vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xphtin tinh enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xndtin tin0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xntin1 tin2 tin1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xptin1 tin2 tin1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
@@ -77,7 +97,9 @@ xptin1 tin2 tin1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.6
 xctqp qp tqp0 cap_cmim w=5.77u l=5.77u
 xrtqp tqp1 tqp0 vss rhigh w=0.5u l=15u
 xntqp0 tqp1 tqp0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqp0 tqp1 tqp0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqp0 tqp1 tqp0 tqph vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xphtqp tqph enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xndtqp tqp0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xntqp1 tqp2 tqp1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xptqp1 tqp2 tqp1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xntqp2 tqp3 tqp2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -88,7 +110,9 @@ xptqpl tqp4 tqp3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14
 xctqn qn tqn0 cap_cmim w=5.77u l=5.77u
 xrtqn tqn1 tqn0 vss rhigh w=0.5u l=15u
 xntqn0 tqn1 tqn0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqn0 tqn1 tqn0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqn0 tqn1 tqn0 tqnh vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xphtqn tqnh enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xndtqn tqn0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xntqn1 tqn2 tqn1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xptqn1 tqn2 tqn1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
@@ -118,4 +142,11 @@ xwtqp3 tqp3 vss cparasitic c=10f
 xwtqn0 tqn0 vss cparasitic c=2f
 xwtqn1 tqn1 vss cparasitic c=2f
 xwtqn2 tqn2 vss cparasitic c=2f
+xwtiph tiph vss cparasitic c=2f
+xwtinh tinh vss cparasitic c=2f
+xwtqph tqph vss cparasitic c=2f
+xwtqnh tqnh vss cparasitic c=2f
+xwpdb pdb vss cparasitic c=2f
+xwen en vss cparasitic c=2f
+xwenb enb vss cparasitic c=5f
 .ends qdiv
