@@ -28,3 +28,5 @@ Every figure comes from the schematic. The bisection is the twelve-run bench of 
 Offset and history agree within 0.1 ps, tau within 30% and clock_to_early within 4%. The regeneration fit takes the few tests that fall between 0.3 and 13 ps from the threshold, which differ between the two benches, so tau and the window follow from different points. Both windows lie far below the loop's 0.28 ps step. clock_to_early is the slowest delay 15 ps or more from the threshold among the lags that each bench visits. The power is now the mean over 44 cycles, where the bisection took one cycle.
 
 With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the sign-off run at commit bc5df22 took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
+
+With the bandgap bias block of commit c947b5c the bench reads −0.19 ps at tt, +4.81 ps at ss and −2.26 ps at ff, and the planted fault reads −11.77 ps at tt in 16.0 CPU seconds. The 30 samples at tt took 615 CPU seconds together with the nominal run, and two of them failed in the bench (Detector failures). The other 28 spread from −11.2 to +11.1 ps, 5.41 ps at 1 sigma about a mean of +0.59 ps.

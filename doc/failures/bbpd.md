@@ -47,3 +47,19 @@ At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench
 A converter with NMOS inputs on the slave's outputs and cross-coupled PMOS loads (0.5/0.26 um and 0.5/0.13 um) needs no level shift and worked at ss_cold with the ideal current. It was not kept, because its own positive feedback made early glitch (a fall and a rise 200 ps apart) on a decision 1 ps from the threshold at tt, and it raised the power at ff to 0.95 mW. The fix still needs a bias current that holds at cold and a converter without a VGS of drop that settles once.
 
 At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. With an ideal 103 uA in place of the bias block the threshold reads +2.5 ps (history 0.11 ps), so most of the move comes from the bias current.
+
+## Offset at ss and ff under the bandgap bias
+
+With the bias block that takes its current from a bandgap over rppd, the unchanged detector reads −0.19 ps at tt, +4.81 ps at ss and −2.26 ps at ff (`python3 -m bluetank.bbpd` at each corner, schematic), where the previous bias gave +0.84 ps at ss. The cause was not isolated. A likely one is that the reference buffer's dummy gates centre the threshold by a delay that follows the process, while the master's setup time also follows the bias current, which the new block sets differently over the corners. This is not fixed yet. Moving the dummies can shift the whole spread of 7.1 ps but can't narrow it below the ±1 ps that the offset row allows.
+
+## Glitch in the first reference cycle
+
+In sample 28 of the 30 mismatch samples at tt, early rose 230 ps after the first ref edge and fell again 840 ps after it, so the bench refused the run and the mismatch row got no value. The same happened at the first edge with a resized front end at ff and at tt with 5 mV on one latch device (Detector offset at 3 sigma of mismatch, attempt 3). The first edge is the calibration cycle, which no earlier cycle precedes, so the latches start from the operating point's state, and a cross-coupled pair can start from its balanced state. This is not fixed yet. A cycle that flushes both latches before the calibration cycle would remove the start from the bench.
+
+## Glitch near the threshold
+
+With mismatch drawn in the master's clock pair alone (seed 3 at tt), early fell and rose again within a test cycle 38 cycles into the search, close to the threshold. Its cause was not traced.
+
+## Regeneration fit over rise and fall delays
+
+In sample 24 of the same run the regeneration fit returned a negative time constant, and the bench failed. The fit pools the delays of early's rises and falls near the threshold with one base, and in that sample the rises took 990 to 1380 ps while the falls took 860 to 990 ps, so the pooled points slope the wrong way. The fit needs a base for each direction. This is not fixed yet.

@@ -1,0 +1,71 @@
+# Detector offset at 3 sigma of mismatch
+
+The lock_error_mismatch row asks that the detector bench's offset (`python3 -m bluetank.bbpd`, the one-transient threshold search) stays within ±5 ps at 3 sigma about the mean of 30 mismatch samples at tt. Before the work below, the sign-off run of 30 samples gave 5.6 ps at 1 sigma and 19.1 ps at 3 sigma about a mean of +2.4 ps. Every figure here comes from the schematic, with the detector, the bias block and the bench's own drivers under the sample headers that signoff writes (mismatch libraries, seed equal to the sample number). The bias block was redrawn around a bandgap after that sign-off run (commit c947b5c), and the nominal offset at tt is now −0.19 ps. The group runs of the ranking kept the earlier bias block with its mismatch off, and every other run below has the bandgap bias block of that commit.
+
+## Ranking of the sources
+
+The mismatch was left on in one group of detector devices at a time, with mm_ok=0 on every other device of the detector, the bias block and the bench. A device with mm_ok=0 draws no number, so the devices that stay on receive other draws than in the full sample of the same seed. Each run is therefore a fair sample of its own group alone, but not a split of the full sample. The spread of six seeds per group gives the group's share of the variance. With every group off, the six seeds all read −0.85 ps, the nominal of the mismatch libraries.
+
+| Group | Devices | rms deviation over seeds 1 to 6 |
+|---|---|---|
+| master latch pairs | clock, data and latch pairs | 6.2 ps |
+| input inverters | three on each pin | 2.8 ps |
+| input buffer pairs | both buffers' pairs and the dummies | 0.60 ps |
+| master loads | two rppd | 0.51 ps |
+| tails | buffer, master, slave and isolation tails, bias diode | 0.40 ps |
+| bias block and bench drivers | everything outside the detector | 0.37 ps |
+| input buffer loads | four rppd | 0.23 ps |
+| isolation buffer, slave, level shift, converter, output | | 0.15 ps |
+| fb cmim | | 0.02 ps |
+
+Split further, the master's latch pair gave 3.6 ps, its clock pair 1.5 ps and its data pair 0.8 ps, and of the inverters the second stage gave 1.5 ps, the third 0.7 ps and the first 0.6 ps. One of the six clock-pair samples (seed 3) made early glitch in one cycle, and the bench refused the run.
+
+A known offset was then put in by hand on the nominal detector, 5 mV in series with one gate, to give each device's sensitivity. Multiplied by the kit's threshold mismatch (3.9 mV um for the NMOS, 2.2 mV um for the PMOS, over the square root of the gate area), it gives each device's 1 sigma.
+
+| Device | Size | Sensitivity | 1 sigma of threshold | Offset at 1 sigma |
+|---|---|---|---|---|
+| master latch pair (xmlp) | 4/0.13 um | +0.573 ps/mV | 5.4 mV | 3.1 ps |
+| master clock pair (xmct) | 2/0.13 um | +0.133 ps/mV | 7.7 mV | 1.0 ps |
+| second fb inverter, PMOS (xfbp) | 0.75/0.13 um | −0.129 ps/mV | 7.1 mV | 0.9 ps |
+| second ref inverter, PMOS (xrbp) | 0.75/0.13 um | +0.126 ps/mV | 7.1 mV | 0.9 ps |
+| third ref inverter, NMOS (xr2n) | 1/0.13 um | −0.070 ps/mV | 10.8 mV | 0.75 ps |
+| master data pair (xmdp) | 2/0.13 um | +0.088 ps/mV | 7.7 mV | 0.7 ps |
+| first ref inverter, NMOS (xr1n) | 2/0.13 um | −0.073 ps/mV | 7.7 mV | 0.56 ps |
+| third fb inverter, NMOS (xf2n) | 1/0.13 um | +0.044 ps/mV | 10.8 mV | 0.48 ps |
+| reference buffer pair (xri) | 2/0.13 um | −0.062 ps/mV | 7.7 mV | 0.47 ps |
+| first fb inverter, NMOS (xf1n) | 2/0.13 um | +0.057 ps/mV | 7.7 mV | 0.44 ps |
+| feedback buffer pair (xfi) | 2/0.13 um | +0.045 ps/mV | 7.7 mV | 0.34 ps |
+
+The other inverter devices moved the offset by less than 0.01 ps/mV, because only the edge that each stage passes on a rising input counts. The kit also spreads every gate length by 2 nm at 1 sigma, whatever the area. A length 2 nm longer on one device moved the offset by +0.93 ps on the master latch pair, +0.34 ps on the clock pair, +0.14 ps on the data pair, and by 0.06 ps or less on every inverter.
+
+The master latch pair therefore sets most of the spread. Its sensitivity of 0.57 ps/mV means that the master's output crosses zero at only 1.7 mV/ps at the moment the latch takes over, while the data pair sees fb's differential edge at about 11 mV/ps. At the threshold, fb has to undo the master's full swing just as the clock moves the tail current to the latch, so the data pair is left with little current at the decision.
+
+## Attempt 1: master pairs and middle inverters of four and two times the area
+
+The master's latch pair went from 4/0.13 to 8/0.26 um, its data and clock pairs from 2/0.13 to 4/0.26 um, the second inverters from 0.75/0.5 um (PMOS/NMOS, all 0.13 um long) to 1.5/1 um and the third ones from 1.5/1 to 3/2 um. The bench ran at tt under the same sample headers as the ranking (six seeds with only the master's pairs and loads drawing, six with only the inverters drawing). The spread of the master group fell from 6.6 to 3.4 ps (sample standard deviations), and that of the inverters from 2.8 to 2.1 ps. The nominal offset moved from −0.19 to −20.3 ps, because the larger data pair loads fb's buffer and the longer latch needs more setup, and the power rose from 0.730 to 0.744 mW. The sensitivity to a 5 mV offset on one latch device rose from 0.57 to 0.61 ps/mV, so the larger area paid off only by the square root of its factor. The master alone still gave more than the row allows, and the design was not kept.
+
+## Attempt 2: faster master and sharper clock and data edges
+
+To raise the master's output slope at the decision, the same 5 mV offsets were put on the latch, clock and data pairs of four variants at tt without mismatch.
+
+| Variant | Latch sensitivity | Clock pair | Data pair | Power |
+|---|---|---|---|---|
+| present design | 0.573 ps/mV | 0.133 ps/mV | 0.088 ps/mV | 0.730 mW |
+| master at 250 uA with 1.8 kohm loads, pairs of twice the width | 0.519 ps/mV | 0.175 ps/mV | 0.111 ps/mV | 0.875 mW |
+| the same and both input buffers at 300 uA with 1.85 kohm loads | 0.456 ps/mV | 0.104 ps/mV | 0.086 ps/mV | 1.182 mW |
+| both input buffers at 300 uA only | 0.528 ps/mV | 0.088 ps/mV | 0.086 ps/mV | 1.038 mW |
+| latch pair as wide as the data pair, all 4/0.26 um | 0.609 ps/mV | 0.212 ps/mV | 0.137 ps/mV | 0.740 mW |
+
+Twice the master's current and half its load cut the latch's sensitivity by 10%, and sharper buffers on top by 20%, at 1.6 times the power. The conversion from the latch's offset to time hardly follows the current, the load or the edge rates, so only the latch's area reduces its share. None of these variants was kept.
+
+## Attempt 3: the whole front end resized
+
+The latch pair went to 16/0.26 um, the data and clock pairs to 4/0.26 um, the master's tail to 250 uA with 1.8 kohm loads, and the slave's tail down to 62.5 uA with 7.2 kohm loads to pay for it. The inverters were enlarged and skewed towards the edge that each passes on a rising input (first 0.8/4 um, second 3/1 um, third 3/4 um, PMOS/NMOS). The reference buffer's dummy gates had to grow from 2.35 to 7.1 um to bring the nominal offset back, and it then read −0.19 ps at tt with 0.821 mW. At ss the same netlist read +6.44 ps, against +4.81 ps for the present design, so the spread over the corners grew. At ff early glitched at the first ref edge, as it did at tt with a 5 mV offset on one latch device, which is the start-up fault of the bench described in Detector failures. The design was not kept.
+
+## Present figures
+
+The detector netlist is unchanged. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` with the bandgap bias block of commit c947b5c gave no value for the row, because 2 of the 30 samples failed in the bench (Detector failures, sections "Glitch in the first reference cycle" and "Regeneration fit over rise and fall delays"). Over the other 28 samples the offset has a mean of +0.59 ps and a sigma of 5.41 ps, so 3 sigma about the mean spans −15.7 to +16.8 ps, and single samples range from −11.2 to +11.1 ps. The 31 runs (30 samples and the nominal) took 615 CPU seconds, of which the nominal took 38 and the 28 measured samples 533 by the bench's own count.
+
+## Where this leaves the row
+
+The latch pair alone needs about 15 um² of gate (30 times the present) to bring its share below 1 ps, and the extra setup time that such a latch needs must then come from a delay that tracks the corners, not from dummy gates. Note that the present design, under the bandgap bias block, already reads +4.81 ps at ss and −2.26 ps at ff against the ±1 ps of the detector's offset row (Detector failures, section "Offset at ss and ff under the bandgap bias").
