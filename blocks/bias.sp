@@ -20,15 +20,9 @@ xpb vb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.3
 * Self-heating is off: each device dissipates about 10 uW, and its thermal node went to NaN on
 * the restart after en at ff, -40 C with wcs passives, which stopped the transient.
 xq1 va va vss vss npn13G2 Nx=10 selft=0
-* 8 units of the same emitter as xq1, repeated
-xq2a ve ve vss vss npn13G2 Nx=10 selft=0
-xq2b ve ve vss vss npn13G2 Nx=10 selft=0
-xq2c ve ve vss vss npn13G2 Nx=10 selft=0
-xq2d ve ve vss vss npn13G2 Nx=10 selft=0
-xq2e ve ve vss vss npn13G2 Nx=10 selft=0
-xq2f ve ve vss vss npn13G2 Nx=10 selft=0
-xq2g ve ve vss vss npn13G2 Nx=10 selft=0
-xq2h ve ve vss vss npn13G2 Nx=10 selft=0
+* 8 units of the same emitter as xq1, as one instance: eight parallel copies left gmin stepping
+* with a singular matrix at their internal base and collector nodes
+xq2 ve ve vss vss npn13G2 Nx=10 selft=0 m=8
 * R1, about 33 kohm: 100 uA at each output at tt
 xr1a va vss vss rppd w=1u l=129u
 xr1b vb vss vss rppd w=1u l=129u

@@ -73,3 +73,13 @@ is still growing from the lower ib_dco, returns to its balance point. With the k
 diagnostic copy of the bench deck the divider toggles at half the clock from about 1.5 ns on, which
 shows the operating point is there. At ss and −40 °C the divider bench still finds no operating point,
 as it did with the old core on the same tree: the oscillator's HBT thermal nodes go to NaN.
+
+## Singular matrix at the bandgap's eight-unit branch
+
+The oscillator bench at tt in 3G (`python3 -m bluetank.dco`) stopped at coarse 0, fine 0 on a
+"singular matrix" at the internal base and collector nodes of two of the eight parallel npn13G2 copies
+that made the ΔVbe branch. Eight identical instances on the same three nodes give gmin stepping eight
+equal internal nodes to balance. The branch is now one instance with m=8, the same emitter area. The
+bias bench at tt reads the same currents to 0.01 uA, and the oscillator bench at tt in 3G ran through
+every code (`python3 -m bluetank.dco --corner tt --ndiv 24`, 62 CPU s, below 10.43%, above 10.88%,
+fine span 3.89 steps).
