@@ -112,8 +112,12 @@ def threshold(lags, decisions, scatter=0.0):
     return float(min(latest_early, earliest_late)), float(max(latest_early, earliest_late))
 
 
-def regeneration(distances, delays):
-    """Least-squares fit delay = base - tau * ln(distance): returns base and tau."""
+def regeneration(distances, delays, rising=None):
+    """Least-squares fit delay = base - tau * ln(distance): returns base and tau.
+
+    With rising given (True where early rose), each direction of early gets its own base and the two
+    share tau, and the slower base is returned.
+    """
     distances = np.asarray(distances, dtype=float)
     delays = np.asarray(delays, dtype=float)
     if distances.size != delays.size or distances.size < 2:
@@ -122,8 +126,21 @@ def regeneration(distances, delays):
         raise ValueError("distances from the threshold must be positive")
     if np.ptp(np.log(distances)) == 0:
         raise ValueError("the distances must differ")
-    slope, base = np.polyfit(np.log(distances), delays, 1)
-    return float(base), float(-slope)
+    if rising is None:
+        slope, base = np.polyfit(np.log(distances), delays, 1)
+        return float(base), float(-slope)
+    rising = np.asarray(rising, dtype=bool)
+    if rising.size != distances.size:
+        raise ValueError("need one direction for each delay")
+    if rising.all() or not rising.any():
+        return regeneration(distances, delays)
+
+    # fit one tau and a base for each direction
+    columns = np.column_stack([np.log(distances), rising, ~rising]).astype(float)
+    if np.linalg.matrix_rank(columns) < 3:
+        raise ValueError("the distances must differ within one direction of early")
+    (slope, rise_base, fall_base), *_ = np.linalg.lstsq(columns, delays, rcond=None)
+    return float(max(rise_base, fall_base)), float(-slope)
 
 
 def window(base, tau, budget=BUDGET):
@@ -148,7 +165,7 @@ def summarize(points, others=(), scatter=0.0, resolution=None):
     offset = 0.5 * (thresholds["late"] + thresholds["early"])
 
     # fit regeneration near each threshold
-    distances, delays = [], []
+    distances, delays, rising = [], [], []
     for point in points:
         for prior in ("late", "early"):
             record = point[prior]
@@ -156,7 +173,8 @@ def summarize(points, others=(), scatter=0.0, resolution=None):
             if record["delay"] is not None and FIT_RANGE[0] <= distance <= FIT_RANGE[1]:
                 distances.append(distance)
                 delays.append(record["delay"])
-    base, tau = regeneration(distances, delays)
+                rising.append(record["after"])
+    base, tau = regeneration(distances, delays, rising)
 
     # take the nominal delay well away from the threshold
     tests = [(p[prior], thresholds[prior]) for p in points for prior in ("late", "early")]
@@ -302,8 +320,8 @@ def detector_parameters(corner, workdir, deck=DECK):
     threshold (the 0.1 ns set cycles included), and slowest_s the slowest delay of the whole run.
     window_s is the full lag range around the threshold in which the clock-to-early delay exceeds the
     logic's capture budget (half a reference period less 0.2 ns of setup), from
-    delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from the threshold, and tau_s is
-    that fit's regeneration time constant. power_w is the detector's mean supply power over the run, runs
+    delay = base - tau ln|lag - threshold| fitted between 0.3 and 13 ps from the threshold, with a base for
+    each direction of early and the slower one taken, and tau_s is that fit's regeneration time constant. power_w is the detector's mean supply power over the run, runs
     the number of ngspice runs (two when the first one stalled), and cpu_s the CPU seconds of this call's
     ngspice runs.
     """

@@ -330,6 +330,32 @@ def test_regeneration_recovers_tau():
     assert regeneration(distances[::-1], delays[::-1])[1] == pytest.approx(tau)
 
 
+def test_regeneration_gives_each_direction_its_base():
+    print("checking rises and falls of early with bases 120 ps apart")
+    distances = np.array([8e-12, 4e-12, 2e-12, 1e-12, 6e-12, 3e-12, 1.5e-12, 0.5e-12])
+    rising = np.array([True] * 4 + [False] * 4)
+    bases = np.where(rising, 1000e-12, 880e-12)
+    delays = bases - 60e-12 * np.log(distances / 1e-12)
+    base, tau = regeneration(distances, delays, rising)
+    assert tau == pytest.approx(60e-12, rel=1e-6)
+    assert base - tau * np.log(1e-12) == pytest.approx(1000e-12, rel=1e-6)
+    assert abs(regeneration(distances, delays)[1] - 60e-12) > 10e-12
+
+    print("checking the slower base when the falls are the slower ones")
+    swapped = np.where(rising, 880e-12, 1000e-12) - 60e-12 * np.log(distances / 1e-12)
+    base, tau = regeneration(distances[::-1], swapped[::-1], ~rising[::-1])
+    assert tau == pytest.approx(60e-12, rel=1e-6)
+    assert base - tau * np.log(1e-12) == pytest.approx(1000e-12, rel=1e-6)
+
+
+def test_regeneration_by_direction_refuses_bad_input():
+    print("checking a missing direction and one distance in each direction")
+    with pytest.raises(ValueError):
+        regeneration([1e-12, 2e-12, 3e-12], [0.9e-9, 0.8e-9, 0.7e-9], [True, False])
+    with pytest.raises(ValueError):
+        regeneration([1e-12, 2e-12], [0.9e-9, 0.8e-9], [True, False])
+
+
 def test_regeneration_refuses_bad_input():
     print("checking a zero distance and a single point")
     with pytest.raises(ValueError):
