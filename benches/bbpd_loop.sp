@@ -21,7 +21,9 @@ vrefsupply refsupply 0 {vdd}
 vgpd gpd 0 0
 
 * reference source, inverted by the three-stage driver
-vrs rs 0 pulse({vdd} 0 {period} {tedge} {tedge} {period/2-tedge} {period})
+* Its first ref edge comes with fb low and only sets both latches from the operating point, which can
+* hold a latch balanced. The script drops that flush cycle.
+vrs rs 0 pulse({vdd} 0 0 {tedge} {tedge} {period/2-tedge} {period})
 
 * reference driver as in the loop bench
 xrefr rs refin 0 rppd w=0.5u l=1u

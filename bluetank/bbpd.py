@@ -26,6 +26,9 @@ FIT_RANGE = (0.3e-12, 13e-12)
 
 # cycle roles of the deck, repeated once per search
 ROLES = ("set_late", "late", "set_early", "early")
+# The first ref edge comes with fb low and only sets both latches from their operating point, which can
+# be a latch's balanced state, so its cycle is dropped.
+FLUSH = 1
 SEARCHES = 11
 FIRST_STEP = 20e-12
 RATIO = 0.51
@@ -231,7 +234,7 @@ class Bench:
             folder = self.workdir / f"run{self.runs:02d}"
             spice.run(self.deck(shorten=True), folder, self.path.stem)
         wave = read_wave(folder / "wave.txt")
-        return check(wave, 0.5 * self.vdd, folder), supply_power(wave, self.vdd)
+        return check(wave, 0.5 * self.vdd, folder), supply_power(wave, self.vdd, skip=FLUSH)
 
 
 def shorter_step(line):
@@ -245,12 +248,18 @@ def shorter_step(line):
 def check(wave, level, source="the run"):
     """Cycle records with their roles: the calibration cycle, then the searches' cycles in ROLES order.
 
-    The set cycles must decide as they are driven, and early must hold through every cycle.
+    The flush cycles come first and are dropped. The set cycles must decide as they are driven, and early
+    must hold through every other cycle.
     """
-    records = cycles(wave["time"], wave["ref"], wave["fb"], wave["early"], level)
+    time = wave["time"]
+    edges = crossings(time, wave["ref"], level, "rise")
+    if edges.size <= FLUSH:
+        raise ValueError(f"no ref edge after the flush cycle in {source}")
+    kept = time >= edges[FLUSH] - 0.25 * REFERENCE_PERIOD
+    records = cycles(time[kept], wave["ref"][kept], wave["fb"][kept], wave["early"][kept], level)
     expected = 1 + len(ROLES) * SEARCHES
     if len(records) != expected:
-        raise ValueError(f"{len(records)} ref edges in {source}, expected {expected}")
+        raise ValueError(f"{len(records)} ref edges after the flush in {source}, expected {expected}")
     records[0]["role"] = "calibration"
     for index, record in enumerate(records[1:]):
         record["role"] = ROLES[index % len(ROLES)]
@@ -266,10 +275,15 @@ def check(wave, level, source="the run"):
     return records
 
 
-def supply_power(wave, vdd):
-    """Mean power from the supply ammeter over the whole cycles between the first and last ref edges."""
+def supply_power(wave, vdd, skip=0):
+    """Mean power from the supply ammeter over the whole cycles between the first and last ref edges.
+
+    The first skip ref edges are left out.
+    """
     time = wave["time"]
-    edges = crossings(time, wave["ref"], 0.5 * vdd, "rise")
+    edges = crossings(time, wave["ref"], 0.5 * vdd, "rise")[skip:]
+    if edges.size < 2:
+        raise ValueError("no whole reference cycle for the supply power")
     span = (time >= edges[0]) & (time <= edges[-1])
     if np.count_nonzero(span) < 2:
         raise ValueError("no whole reference cycle for the supply power")

@@ -64,8 +64,8 @@ def searched(offset, history, tau=20e-12, start=0.0):
     return points, others
 
 
-def search_wave(offset, history, skew=-1.5e-12, start=0.0, step=5e-12):
-    """A whole bench wave around the model detector: the calibration cycle, then the searches."""
+def search_wave(offset, history, skew=-1.5e-12, start=0.0, step=5e-12, flush_glitch=False):
+    """A whole bench wave around the model detector: the flush, the calibration cycle, then the searches."""
     lags, decisions, delays = [skew], [True], [700e-12]
     chains = {"late": start, "early": start}
     for search in range(bbpd.SEARCHES):
@@ -80,8 +80,12 @@ def search_wave(offset, history, skew=-1.5e-12, start=0.0, step=5e-12):
     ref_edges = [PERIOD * (k + 1) for k in range(len(lags))]
     time = np.arange(0, ref_edges[-1] + 4.2e-9, step)
     fb_edges = [edge + lag for edge, lag in zip(ref_edges, lags)]
-    wave = {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
-            "early": early_wave(time, ref_edges, decisions, delays),
+    flush = 0.2e-9
+    early = early_wave(time, [flush] + ref_edges, [False] + decisions, [700e-12] + delays)
+    if flush_glitch:
+        early[(time > flush + 230e-12) & (time < flush + 840e-12)] = 1.2
+    wave = {"time": time, "ref": square(time, [flush] + ref_edges), "fb": square(time, fb_edges),
+            "early": early,
             "supply": np.full_like(time, -0.5e-3), "ground": np.zeros_like(time)}
     return wave
 
@@ -287,10 +291,22 @@ def test_whole_wave_gives_known_threshold(offset, history):
     assert figures["history_s"] == pytest.approx(history, abs=2 * RESOLUTION)
 
 
+def test_flush_cycle_is_dropped():
+    print("checking that a glitch in the flush cycle is dropped and a wave without the flush is refused")
+    wave = search_wave(0.6e-12, 0.0, flush_glitch=True)
+    records = check(wave, LEVEL)
+    assert records[0]["role"] == "calibration"
+    assert records[0]["ref"] == pytest.approx(PERIOD, abs=30e-12)
+    keep = wave["time"] >= 4e-9
+    with pytest.raises(ValueError, match="expected"):
+        check({name: values[keep] for name, values in wave.items()}, LEVEL)
+
+
 def test_swapped_pins_in_a_whole_wave_are_refused():
     print("checking that ref and fb swapped, or early inverted, fail the set cycles")
     wave = search_wave(0.5e-12, 0.0)
-    swapped = dict(wave, ref=wave["fb"], fb=wave["ref"])
+    flush = square(wave["time"], [0.2e-9])
+    swapped = dict(wave, ref=wave["fb"] + flush, fb=wave["ref"])
     with pytest.raises(ValueError, match="swapped"):
         check(swapped, LEVEL)
     inverted = dict(wave, early=1.2 - wave["early"])
@@ -309,9 +325,14 @@ def test_whole_wave_needs_every_cycle():
 def test_supply_power_of_a_known_current():
     print("checking the supply power of a steady 0.5 mA at 1.2 V")
     wave = search_wave(0.5e-12, 0.0)
-    assert supply_power(wave, 1.2) == pytest.approx(0.6e-3, rel=1e-6)
+    assert supply_power(wave, 1.2, skip=bbpd.FLUSH) == pytest.approx(0.6e-3, rel=1e-6)
     wave["supply"] = 2 * wave["supply"]
-    assert supply_power(wave, 1.2) == pytest.approx(1.2e-3, rel=1e-6)
+    assert supply_power(wave, 1.2, skip=bbpd.FLUSH) == pytest.approx(1.2e-3, rel=1e-6)
+
+    print("checking that the flush cycle's current is left out")
+    wave["supply"][wave["time"] < PERIOD] = -5e-3
+    assert supply_power(wave, 1.2, skip=bbpd.FLUSH) == pytest.approx(1.2e-3, rel=1e-6)
+    assert supply_power(wave, 1.2) > 1.3e-3
 
 
 def test_garbled_wave_file_is_refused():
