@@ -119,7 +119,7 @@ def regeneration(distances, delays, rising=None):
     """Least-squares fit delay = base - tau * ln(distance): returns base and tau.
 
     With rising given (True where early rose), each direction of early gets its own base and the two
-    share tau, and the slower base is returned.
+    share tau, and the slower base is returned. Where no direction holds two distances, both are pooled.
     """
     distances = np.asarray(distances, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -141,7 +141,8 @@ def regeneration(distances, delays, rising=None):
     # fit one tau and a base for each direction
     columns = np.column_stack([np.log(distances), rising, ~rising]).astype(float)
     if np.linalg.matrix_rank(columns) < 3:
-        raise ValueError("the distances must differ within one direction of early")
+        # One distance in each direction can't separate tau from the bases: pool them as one direction.
+        return regeneration(distances, delays)
     (slope, rise_base, fall_base), *_ = np.linalg.lstsq(columns, delays, rcond=None)
     return float(max(rise_base, fall_base)), float(-slope)
 

@@ -370,11 +370,17 @@ def test_regeneration_gives_each_direction_its_base():
 
 
 def test_regeneration_by_direction_refuses_bad_input():
-    print("checking a missing direction and one distance in each direction")
+    print("checking a missing direction")
     with pytest.raises(ValueError):
         regeneration([1e-12, 2e-12, 3e-12], [0.9e-9, 0.8e-9, 0.7e-9], [True, False])
-    with pytest.raises(ValueError):
-        regeneration([1e-12, 2e-12], [0.9e-9, 0.8e-9], [True, False])
+
+
+def test_regeneration_pools_one_distance_in_each_direction():
+    print("checking that a rise and a fall alone are fitted as one direction")
+    distances = np.array([4.5e-12, 5.2e-12])
+    delays = 800e-12 - 20e-12 * np.log(distances / 1e-12)
+    assert regeneration(distances, delays, [True, False]) == pytest.approx(regeneration(distances, delays))
+    assert regeneration(distances, delays, [False, True])[1] == pytest.approx(20e-12, rel=1e-6)
 
 
 def test_regeneration_refuses_bad_input():
