@@ -225,18 +225,45 @@ xwireqn qn 0 cparasitic c=200f
 * where it otherwise fails.
 .nodeset v(xdco.xcore.xq1.t)=0 v(xdco.xcore.xq2.t)=0 v(xbuf.xqp.t)=0 v(xbuf.xqn.t)=0
 
-* Kick the tank with 0.24 pC in the first 80 ps and the master latch with 8 fC at 0.5 ns, once the
-* clock runs, then leave the sources open. A symmetric netlist leaves the latch at its balance
-* point, and an .ic across p and n, or across the latch, stops the operating point from converging.
-* A latch kicked at 0 lost its state again in 3G at ss while the clock was still small.
+* Kick the tank with 0.24 pC in the first 80 ps, then leave the source open. A symmetric netlist
+* leaves the latch at its balance point, and an .ic across p and n, or across the latch, stops the
+* operating point from converging.
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
-ilatch xqdiv.mn xqdiv.mp pulse(0 200u 500p 20p 20p 40p 1)
+* Kick the master latch with 8 fC once the clock has built up. Its delay is set in the control
+* block below from the run's own clock, because the tank grows at a rate that differs by corner and
+* band, and a latch kicked while the clock is still small falls back to its balance point.
+ilatch xqdiv.mn xqdiv.mp pulse(0 200u 1 20p 20p 40p 1)
 
 .options method=trap
 .tran {tstep} {tstop} {tstart} {tstep}
 .save v(p) v(n) v(ip) v(in) v(qp) v(qn) v(div2) v(fb) v(ckp) v(ckn) v(xbuf.bp) v(xbuf.bn) v(xbuf.cp) v(xbuf.cn) v(xbuf.et) i(vvddq) i(vvccb) i(vvcc)
 .control
+* read the clock line's resting level, pausing once the tank kick is over
+stop when time > 100p
 run
+if length(time) > 0
+  let rest = v(ckp)[0]
+  delete all
+
+  * kick the latch when ckp first swings 0.15 V above its rest, or give up at kicklatest
+  let trigger = rest + 0.15
+  stop when v(ckp) > $&trigger
+  stop when time > $&kicklatest
+  resume
+  let kick = time[length(time) - 1]
+  delete all
+  if kick < kicklatest
+    alter @ilatch[pulse] = [ 0 200u $&kick 20p 20p 40p 1 ]
+    echo "latch_kick_s = $&kick"
+  else
+    echo "no latch kick: ckp stayed under its rest level plus 0.15 V until $&kicklatest s"
+  end
+
+  * run on for the latches to settle and the cycles to measure
+  let finish = kick + afterkick
+  stop when time > $&finish
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,12 +27,17 @@ LOCK_RUNS = 3
 # Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
 # source stepping both failed on some mismatch samples. Gmin stepping from the start converges on
 # them and costs a third of the plain solve. The other settings stay as fallbacks.
-OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11"]
+# The last one shunts every node to ground with 1 TOhm. The kit's MOS models add no gmin of their
+# own, so the feedback divider's dynamic nodes have no DC path at all at ss and -40 C, where every
+# other setting then ends in NaN. The shunt stays in the transient, where it draws 1 pA per volt.
+OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11", "rshunt=1e12"]
 # A tank within this many coarse steps of the target is close enough for duty and spacing
 LOCK_TOLERANCE = 1
 STEPS_PER_CYCLE = 50
-# The tank and the clock settle within 1 ns of the start kick, and the latches within 1.7 ns
-TANK_SETTLE = 1.75e-9
+# The latches settle within 1.25 ns of their kick, which the deck gives once the clock has built up
+LATCH_SETTLE = 1.25e-9
+# Latest latch kick, after which the run goes on without one and the bench finds no division
+KICK_LATEST = 3.0e-9
 MEASURE_CYCLES = 2
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
@@ -52,8 +58,11 @@ def time_step(ndiv):
     return 1 / (STEPS_PER_CYCLE * tank_frequency(ndiv))
 
 
-def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
-    """The plain deck with the corner, the blocks, the codes, the run length and any solver options put in."""
+def bench_deck(header, cells, ndiv, coarse, fine, stop, options="", after_kick=None):
+    """The plain deck with the corner, the blocks, the codes, the run length and any solver options put in.
+
+    The run ends after_kick past the latch kick, or at stop, whichever comes first.
+    """
     tank_frequency(ndiv)
     if not (isinstance(coarse, int) and 0 <= coarse < COARSE_CODES):
         raise ValueError(f"coarse code {coarse!r} is outside 0 to {COARSE_CODES - 1}")
@@ -61,9 +70,17 @@ def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
         raise ValueError(f"fine code {fine!r} is outside 0 to 64")
     if not stop > 0:
         raise ValueError(f"run length {stop!r} is not positive")
+    after_kick = stop if after_kick is None else after_kick
+    if not 0 < after_kick <= stop:
+        raise ValueError(f"run after the kick {after_kick!r} is not within the run length {stop!r}")
     lines = DECK.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise ValueError(f"{DECK} does not end with .end")
+    if lines.count(".control") != 1:
+        raise ValueError(f"{DECK} does not hold exactly one .control block")
+    control = lines.index(".control") + 1
+    lines[control:control] = [f"let kicklatest = {min(KICK_LATEST, stop):.6g}",
+                              f"let afterkick = {after_kick:.6g}"]
     overrides = (f".param ndiv={ndiv} coarse={coarse} fine={fine} "
                  f"tstep={time_step(ndiv):.6g} tstop={stop:.6g} tstart=0")
     return "\n".join([f"{lines[0]} (ndiv {ndiv}, coarse {coarse}, fine {fine})",
@@ -293,23 +310,54 @@ def figures(table, ndiv, start):
     }
 
 
-def simulate(header, cells, ndiv, coarse, stop, workdir):
-    """One run, with the next operating-point settings whenever the operating point fails."""
+PAUSE_FAULT = "doAnalyses: Too many iterations without convergence"
+PAUSE_MET = re.compile(r"condition met: stop\s+(when time >|after)")
+PAUSE_INTERRUPTED = re.compile(r"^(run|tran) simulation interrupted$")
+
+
+def first_pause_only(log):
+    """Whether the one failure line of a log is the report that the run's first timed pause brings.
+
+    ngspice reports the first stop of a run as an iteration limit and then resumes cleanly. The line
+    counts only directly after a met time condition and directly before the interruption, and only
+    when the run went on to later pauses.
+    """
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    problems = spice.log_problems(log)
+    if len(problems) != 1 or problems[0].strip() != PAUSE_FAULT:
+        return False
+    index = lines.index(PAUSE_FAULT)
+    return (0 < index < len(lines) - 1 and PAUSE_MET.search(lines[index - 1]) is not None
+            and PAUSE_INTERRUPTED.match(lines[index + 1]) is not None
+            and "doAnalyses: pause requested" in lines[index + 2:])
+
+
+def simulate(header, cells, ndiv, coarse, stop, after_kick, workdir):
+    """One run and its latch kick time, with the next operating-point settings whenever the operating point fails."""
     workdir = Path(workdir)
     table = workdir / "qdiv.txt"
     failures = []
+    log = workdir / "qdiv.log"
     for options in OPERATING_POINT_OPTIONS:
-        if table.exists():
-            table.unlink()
+        for stale in (table, log):
+            if stale.exists():
+                stale.unlink()
         try:
-            spice.run(bench_deck(header, cells, ndiv, coarse, MID_FINE, stop, options), workdir, "qdiv")
+            printed = spice.run(bench_deck(header, cells, ndiv, coarse, MID_FINE, stop, options, after_kick),
+                                workdir, "qdiv")
         except spice.SimulationError as error:
-            if "operating point" not in str(error):
-                raise
-            failures.append(options or "default")
-            print(f"  operating point failed with {options or 'default'} settings", flush=True)
-            continue
-        return read_table(table, SIGNALS)
+            if not (log.is_file() and first_pause_only(log.read_text())):
+                if "operating point" not in str(error):
+                    raise
+                failures.append(options or "default")
+                print(f"  operating point failed with {options or 'default'} settings", flush=True)
+                continue
+            printed = spice.parse_figures(log.read_text())
+        if "latch_kick_s" not in printed:
+            raise ValueError(f"the clock never rose 0.15 V above its rest level by {KICK_LATEST:.3g} s, "
+                             "so the latch was not kicked")
+        print(f"  latch kicked at {printed['latch_kick_s'] * 1e9:.3f} ns", flush=True)
+        return read_table(table, SIGNALS), printed["latch_kick_s"]
     raise spice.SimulationError(f"the operating point failed with every setting: {', '.join(failures)}")
 
 
@@ -319,7 +367,8 @@ def run(corner_name, ndiv, workdir):
     header, cells = spice.context(workdir, corner_name, BLOCKS)
     output_period = 2 / tank_frequency(ndiv)
     # Leave room for the first rising edge after settling plus the whole cycles
-    stop = TANK_SETTLE + (MEASURE_CYCLES + 1.1) * output_period
+    after_kick = LATCH_SETTLE + (MEASURE_CYCLES + 1.1) * output_period
+    stop = KICK_LATEST + after_kick
     coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
 
     # Stop once the target lies within the tolerance of a code that ran, or nearest a code that ran,
@@ -327,20 +376,22 @@ def run(corner_name, ndiv, workdir):
     runs = {}
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
-        table = simulate(header.resolve(), cells.resolve(), ndiv, coarse, stop, workdir / f"run{attempt}")
-        measured = tank_figures(table, TANK_SETTLE)["tank_freq_hz"]
-        runs[coarse] = (abs(measured - tank_frequency(ndiv)), table)
+        table, kick = simulate(header.resolve(), cells.resolve(), ndiv, coarse, stop, after_kick,
+                               workdir / f"run{attempt}")
+        measured = tank_figures(table, kick + LATCH_SETTLE)["tank_freq_hz"]
+        runs[coarse] = (abs(measured - tank_frequency(ndiv)), table, kick)
         nearest = lock_code(measured, ndiv, coarse)
         print(f"  tank at {measured / 1e9:.5f} GHz, nearest code {nearest}", flush=True)
         if abs(nearest - coarse) <= LOCK_TOLERANCE or nearest in runs:
             coarse = min(runs, key=lambda code: runs[code][0])
-            table = runs[coarse][1]
+            _, table, kick = runs[coarse]
             break
         coarse = nearest
     else:
         raise ValueError(f"the tank did not settle on a lock code in {LOCK_RUNS} runs")
 
-    result = figures(table, ndiv, TANK_SETTLE)
+    result = figures(table, ndiv, kick + LATCH_SETTLE)
+    result["latch_kick_ns"] = kick * 1e9
     result["lock_coarse"] = coarse
     result["lock_runs"] = attempt
     if "tank_freq_hz" in result:

@@ -1,9 +1,13 @@
 """Quadrature divider bench tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bluetank import qdiv
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 FREQ = 2.0e9
 PERIOD = 1 / FREQ
@@ -250,10 +254,56 @@ def test_bad_deck_inputs_raise(ndiv, coarse, fine, stop):
 def test_bench_deck_has_no_ideal_bias():
     print("checking that no current source biases a block")
     deck = qdiv.bench_deck("head.spice", "cells.spice", 32, 64, 32, 1e-9)
-    sources = [line for line in deck.splitlines() if line[:1].lower() == "i"]
-    # Only the start kicks, single pulses, are current sources
+    netlist = deck.split("\n.control\n")[0].splitlines()
+    sources = [line for line in netlist if line[:1].lower() == "i"]
+    # Only the start kicks, single pulses, are current sources, and the latch's waits for its delay
     assert sources == ["ikick n p pulse(0 4m 0 20p 20p 40p 1)",
-                       "ilatch xqdiv.mn xqdiv.mp pulse(0 200u 500p 20p 20p 40p 1)"]
+                       "ilatch xqdiv.mn xqdiv.mp pulse(0 200u 1 20p 20p 40p 1)"]
+    assert "  alter @ilatch[pulse] = [ 0 200u $&kick 20p 20p 40p 1 ]" in deck
+
+
+def test_deck_times_the_kick_and_the_run_after_it():
+    print("checking the latest kick and the run after it in the control block")
+    lines = qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 6e-9, after_kick=3.3e-9).splitlines()
+    control = lines.index(".control")
+    assert lines[control + 1:control + 3] == ["let kicklatest = 3e-09", "let afterkick = 3.3e-09"]
+    # A run shorter than the latest kick gives up on the kick at its own end
+    short = qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 2e-9).splitlines()
+    assert short[short.index(".control") + 1:short.index(".control") + 3] == \
+        ["let kicklatest = 2e-09", "let afterkick = 2e-09"]
+
+
+@pytest.mark.parametrize("after_kick", [0.0, -1e-9, 7e-9])
+def test_deck_refuses_a_run_after_the_kick_outside_the_run(after_kick):
+    print(f"checking a run of {after_kick} s after the kick in a 6 ns deck")
+    with pytest.raises(ValueError):
+        qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 6e-9, after_kick=after_kick)
+
+
+def pause_case(name):
+    return (CASES / f"qdiv_pause_{name}.log").read_text()
+
+
+def test_first_pause_of_a_finished_run_is_accepted():
+    print("checking the iteration-limit report of a run's first pause")
+    assert qdiv.first_pause_only(pause_case("ok"))
+
+
+@pytest.mark.parametrize("name", ["unmet", "timestep", "not_resumed"])
+def test_other_iteration_limits_fail(name):
+    print(f"checking the {name} log")
+    assert not qdiv.first_pause_only(pause_case(name))
+
+
+def test_two_iteration_limits_fail():
+    print("checking a log with the pause report twice")
+    text = pause_case("ok")
+    assert not qdiv.first_pause_only(text + text)
+
+
+def test_clean_log_is_no_pause_report():
+    print("checking a log without any failure line")
+    assert not qdiv.first_pause_only("Note: Simulation executed from .control section\n")
 
 
 @pytest.mark.parametrize("measured, ndiv, code", [(3.94124e9, 32, 73), (4.06e9, 32, 55),
