@@ -1,8 +1,8 @@
 # Detector threshold bench
 
-The detector bench finds the threshold after a late and after an early decision in one transient of 45 reference cycles. The loop's reference driver drives ref, and a copy of the divider's output stage drives fb, on one vdd with the detector and with its bias from the bias block. The first cycle runs at zero source lag and measures the drivers' skew at the pins, and every later cycle has its source lag moved to cancel it. Then eleven searches follow, each of four cycles: fb lags by 0.1 ns, fb tests the threshold after that late decision, fb leads by 0.1 ns, and fb tests the threshold after that early decision. After each test the deck moves that test's lag towards the threshold, by 20 ps after the first search and by 0.51 of the previous step after each later one. Each search therefore reaches 41 ps either side of zero lag at the pins, and the last two tests of a prior lie 46 fs apart.
+The detector bench finds the threshold after a late and after an early decision in one transient of 45 reference cycles after a flush edge. The loop's reference driver drives ref, and a copy of the divider's output stage drives fb, on one vdd with the detector and with its bias from the bias block. A first ref edge with fb held low comes before them and only sets both latches from the operating point, which can leave a latch balanced, and the script drops that flush cycle. The first cycle after it runs at zero source lag and measures the drivers' skew at the pins, and every later cycle has its source lag moved to cancel it. Then eleven searches follow, each of four cycles: fb lags by 0.1 ns, fb tests the threshold after that late decision, fb leads by 0.1 ns, and fb tests the threshold after that early decision. After each test the deck moves that test's lag towards the threshold, by 20 ps after the first search and by 0.51 of the previous step after each later one. Each search therefore reaches 41 ps either side of zero lag at the pins, and the last two tests of a prior lie 46 fs apart.
 
-You run it with `python3 -m bluetank.bbpd --corner C`. The script reads the lag and the decision of every test at the pins and brackets each threshold between the latest early and the earliest late decision. It fails when a search never crosses its threshold, when a bracket is wider than 0.1 ps, when a set cycle decides against its lag or has the wrong sign of lag, and when early glitches within a cycle. A transient that stops with "Timestep too small" is rerun once with its longest step 10% shorter, and runs then reads 2. The figures and their printed names are those of the bisection that the bench replaced.
+You run it with `python3 -m bluetank.bbpd --corner C`. The script reads the lag and the decision of every test at the pins and brackets each threshold between the latest early and the earliest late decision. The regeneration fit gives early's rises and falls a base each, with one time constant, and the window is taken from the slower base. It fails when a search never crosses its threshold, when a bracket is wider than 0.1 ps, when a set cycle decides against its lag or has the wrong sign of lag, and when early glitches within a cycle. A transient that stops with "Timestep too small" is rerun once with its longest step 10% shorter, and runs then reads 2. The figures and their printed names are those of the bisection that the bench replaced.
 
 ## Time step
 
@@ -29,4 +29,4 @@ Offset and history agree within 0.1 ps, tau within 30% and clock_to_early within
 
 With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the sign-off run at commit bc5df22 took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
 
-With the bandgap bias block of commit c947b5c the bench reads −0.19 ps at tt, +4.81 ps at ss and −2.26 ps at ff, and the planted fault reads −11.77 ps at tt in 16.0 CPU seconds. The 30 samples at tt took 615 CPU seconds together with the nominal run, and two of them failed in the bench (Detector failures). The other 28 spread from −11.2 to +11.1 ps, 5.41 ps at 1 sigma about a mean of +0.59 ps.
+With the bandgap bias block (commit 6913583) and the flush cycle, the bench reads −0.21 ps at tt, +4.82 ps at ss and −2.27 ps at ff, and the planted fault reads −11.77 ps at tt in 16.2 CPU seconds. The 30 samples at tt took 521 CPU seconds and spread from −14.65 to +8.27 ps, 5.86 ps at 1 sigma about a mean of −1.63 ps. In a sample whose fit holds only one rise and one fall, tau_ps is that of the pooled pair and means little (285 ps in sample 8).

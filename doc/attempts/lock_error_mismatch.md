@@ -60,12 +60,12 @@ Twice the master's current and half its load cut the latch's sensitivity by 10%,
 
 ## Attempt 3: the whole front end resized
 
-The latch pair went to 16/0.26 um, the data and clock pairs to 4/0.26 um, the master's tail to 250 uA with 1.8 kohm loads, and the slave's tail down to 62.5 uA with 7.2 kohm loads to pay for it. The inverters were enlarged and skewed towards the edge that each passes on a rising input (first 0.8/4 um, second 3/1 um, third 3/4 um, PMOS/NMOS). The reference buffer's dummy gates had to grow from 2.35 to 7.1 um to bring the nominal offset back, and it then read −0.19 ps at tt with 0.821 mW. At ss the same netlist read +6.44 ps, against +4.81 ps for the present design, so the spread over the corners grew. At ff early glitched at the first ref edge, as it did at tt with a 5 mV offset on one latch device, which is the start-up fault of the bench described in Detector failures. The design was not kept.
+The latch pair went to 16/0.26 um, the data and clock pairs to 4/0.26 um, the master's tail to 250 uA with 1.8 kohm loads, and the slave's tail down to 62.5 uA with 7.2 kohm loads to pay for it. The inverters were enlarged and skewed towards the edge that each passes on a rising input (first 0.8/4 um, second 3/1 um, third 3/4 um, PMOS/NMOS). The reference buffer's dummy gates had to grow from 2.35 to 7.1 um to bring the nominal offset back, and it then read −0.19 ps at tt with 0.821 mW. At ss the same netlist read +6.44 ps, against +4.81 ps for the present design on the same bench, so the spread over the corners grew. At ff early glitched at the first ref edge, as it did at tt with a 5 mV offset on one latch device, which is the start-up fault of the bench described in Detector failures. These runs came before the bench's flush cycle and were not repeated with it. The design was not kept.
 
 ## Present figures
 
-The detector netlist is unchanged. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` with the bandgap bias block of commit c947b5c gave no value for the row, because 2 of the 30 samples failed in the bench (Detector failures, sections "Glitch in the first reference cycle" and "Regeneration fit over rise and fall delays"). Over the other 28 samples the offset has a mean of +0.59 ps and a sigma of 5.41 ps, so 3 sigma about the mean spans −15.7 to +16.8 ps, and single samples range from −11.2 to +11.1 ps. The 31 runs (30 samples and the nominal) took 615 CPU seconds, of which the nominal took 38 and the 28 measured samples 533 by the bench's own count.
+The detector netlist is unchanged. Two faults of the bench kept the first 30-sample run from giving the row a value, and both are fixed (Detector failures, sections "Glitch in the first reference cycle" and "Regeneration fit over rise and fall delays"). With the bias block of commit 6913583 and the bench of commit 9f01e22, `signoff sim signoff/pll.toml bbpd --corner tt -j 2` measured every sample. The offset has a mean of −1.63 ps and a sigma of 5.86 ps over the 30 samples, so 3 sigma about the mean spans −19.20 to +15.93 ps, and single samples range from −14.65 to +8.27 ps. The row is missed by a factor of about 3.8. The samples took 521 CPU seconds by the bench's own count, and the whole run with the nominal 546 CPU seconds. The bias block's change between the two runs altered every draw, so the samples of the two runs differ one by one, while their spread (5.41 ps over 28 samples in the first) agrees.
 
 ## Where this leaves the row
 
-The latch pair alone needs about 15 um² of gate (30 times the present) to bring its share below 1 ps, and the extra setup time that such a latch needs must then come from a delay that tracks the corners, not from dummy gates. Note that the present design, under the bandgap bias block, already reads +4.81 ps at ss and −2.26 ps at ff against the ±1 ps of the detector's offset row (Detector failures, section "Offset at ss and ff under the bandgap bias").
+The latch pair alone needs about 15 um² of gate (30 times the present) to bring its share below 1 ps, and the extra setup time that such a latch needs must then come from a delay that tracks the corners, not from dummy gates. Note that the present design, under the bandgap bias block, already reads +4.82 ps at ss and −2.27 ps at ff against the ±1 ps of the detector's offset row (Detector failures, section "Offset at ss and ff under the bandgap bias").

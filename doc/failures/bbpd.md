@@ -50,11 +50,11 @@ At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold
 
 ## Offset at ss and ff under the bandgap bias
 
-With the bias block that takes its current from a bandgap over rppd, the unchanged detector reads −0.19 ps at tt, +4.81 ps at ss and −2.26 ps at ff (`python3 -m bluetank.bbpd` at each corner, schematic), where the previous bias gave +0.84 ps at ss. The cause was not isolated. A likely one is that the reference buffer's dummy gates centre the threshold by a delay that follows the process, while the master's setup time also follows the bias current, which the new block sets differently over the corners. This is not fixed yet. Moving the dummies can shift the whole spread of 7.1 ps but can't narrow it below the ±1 ps that the offset row allows.
+With the bias block that takes its current from a bandgap over rppd, the unchanged detector reads −0.21 ps at tt, +4.82 ps at ss and −2.27 ps at ff (the detector bench with its flush cycle at each corner, schematic), where the previous bias gave +0.84 ps at ss. The cause was not isolated. A likely one is that the reference buffer's dummy gates centre the threshold by a delay that follows the process, while the master's setup time also follows the bias current, which the new block sets differently over the corners. This is not fixed yet. Moving the dummies can shift the whole spread of 7.1 ps but can't narrow it below the ±1 ps that the offset row allows.
 
 ## Glitch in the first reference cycle
 
-In sample 28 of the 30 mismatch samples at tt, early rose 230 ps after the first ref edge and fell again 840 ps after it, so the bench refused the run and the mismatch row got no value. The same happened at the first edge with a resized front end at ff and at tt with 5 mV on one latch device (Detector offset at 3 sigma of mismatch, attempt 3). The first edge is the calibration cycle, which no earlier cycle precedes, so the latches start from the operating point's state, and a cross-coupled pair can start from its balanced state. This is not fixed yet. A cycle that flushes both latches before the calibration cycle would remove the start from the bench.
+In sample 28 of the 30 mismatch samples at tt (bandgap bias block), early rose 230 ps after the first ref edge and fell again 840 ps after it, so the bench refused the run and the mismatch row got no value. The same happened at the first edge with a resized front end at ff and at tt with 5 mV on one latch device (Detector offset at 3 sigma of mismatch, attempt 3). The first edge is the calibration cycle, which no earlier cycle precedes, so the latches start from the operating point's state, and a cross-coupled pair can start from its balanced state. The deck now gives one ref edge with fb low before the calibration cycle, and the script drops that flush cycle. Sample 28 then reads −11.63 ps.
 
 ## Glitch near the threshold
 
@@ -62,4 +62,4 @@ With mismatch drawn in the master's clock pair alone (seed 3 at tt), early fell 
 
 ## Regeneration fit over rise and fall delays
 
-In sample 24 of the same run the regeneration fit returned a negative time constant, and the bench failed. The fit pools the delays of early's rises and falls near the threshold with one base, and in that sample the rises took 990 to 1380 ps while the falls took 860 to 990 ps, so the pooled points slope the wrong way. The fit needs a base for each direction. This is not fixed yet.
+In sample 24 of the same run the regeneration fit returned a negative time constant, and the bench failed. The fit pools the delays of early's rises and falls near the threshold with one base, and in that sample the rises took 990 to 1380 ps while the falls took 860 to 990 ps, so the pooled points slope the wrong way. The fit now gives each direction its own base with one shared time constant, and the same wave then reads tau_ps 60.9 and an offset of −3.34 ps. Where neither direction holds two distances, the fit pools them as before.
