@@ -42,7 +42,7 @@ The master latch pair therefore sets most of the spread. Its sensitivity of 0.57
 
 ## Attempt 1: master pairs and middle inverters of four and two times the area
 
-The master's latch pair went from 4/0.13 to 8/0.26 um, its data and clock pairs from 2/0.13 to 4/0.26 um, the second inverters from 0.75/0.5 um (PMOS/NMOS, all 0.13 um long) to 1.5/1 um and the third ones from 1.5/1 to 3/2 um. The bench ran at tt under the same sample headers as the ranking (six seeds with only the master's pairs and loads drawing, six with only the inverters drawing). The spread of the master group fell from 6.6 to 3.4 ps (sample standard deviations), and that of the inverters from 2.8 to 2.1 ps. The nominal offset moved from −0.19 to −20.3 ps, because the larger data pair loads fb's buffer and the longer latch needs more setup, and the power rose from 0.730 to 0.744 mW. The sensitivity to a 5 mV offset on one latch device rose from 0.57 to 0.61 ps/mV, so the larger area paid off only by the square root of its factor. The master alone still gave more than the row allows, and the design was not kept.
+The master's latch pair went from 4/0.13 to 8/0.26 um, its data and clock pairs from 2/0.13 to 4/0.26 um, the second inverters from 0.75/0.5 um (PMOS/NMOS, all 0.13 um long) to 1.5/1 um and the third ones from 1.5/1 to 3/2 um. The bench ran at tt under the same sample headers as the ranking (six seeds with only the master's pairs and loads drawing, six with only the inverters drawing). The spread of the master group fell from 6.6 to 3.4 ps (sample standard deviations), and that of the inverters from 3.0 to 2.1 ps. The nominal offset moved from −0.19 to −20.3 ps, because the larger data pair loads fb's buffer and the longer latch needs more setup, and the power rose from 0.730 to 0.744 mW. The sensitivity to a 5 mV offset on one latch device rose from 0.57 to 0.61 ps/mV, so the larger area paid off only by the square root of its factor. The master alone still gave more than the row allows, and the design was not kept.
 
 ## Attempt 2: faster master and sharper clock and data edges
 
