@@ -21,7 +21,8 @@ xpb vb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.3
 * the restart after en at ff, -40 C with wcs passives, which stopped the transient.
 xq1 va va vss vss npn13G2 Nx=10 selft=0
 * 8 units of the same emitter as xq1, as one instance: eight parallel copies left gmin stepping
-* with a singular matrix at their internal base and collector nodes
+* with a singular matrix at their internal base and collector nodes. m reaches the kit's device
+* here: with m=1 the bias bench reads 47 uA in place of 100
 xq2 ve ve vss vss npn13G2 Nx=10 selft=0 m=8
 * R1, about 33 kohm: 100 uA at each output at tt
 xr1a va vss vss rppd w=1u l=129u

@@ -82,4 +82,5 @@ that made the ΔVbe branch. Eight identical instances on the same three nodes gi
 equal internal nodes to balance. The branch is now one instance with m=8, the same emitter area. The
 bias bench at tt reads the same currents to 0.01 uA, and the oscillator bench at tt in 3G ran through
 every code (`python3 -m bluetank.dco --corner tt --ndiv 24`, 62 CPU s, below 10.43%, above 10.88%,
-fine span 3.89 steps).
+fine span 3.89 steps). The multiplier reaches the kit's device inside its subcircuit: with m=1 the same bias bench
+reads 47 uA at ib_dco, the current that vbe/R1 alone gives.
