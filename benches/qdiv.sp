@@ -229,9 +229,10 @@ xwireqn qn 0 cparasitic c=200f
 * leaves the latch at its balance point, and an .ic across p and n, or across the latch, stops the
 * operating point from converging.
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
-* Kick the master latch with 8 fC once the clock has built up. Its delay is set in the control
-* block below from the run's own clock, because the tank grows at a rate that differs by corner and
-* band, and a latch kicked while the clock is still small falls back to its balance point.
+* Kick the master latch with 8 fC once the clock has built up, as the latch enters its hold phase.
+* The control block below sets its delay from the run's own clock, because the tank grows at a rate
+* that differs by corner and band. A latch kicked while the clock is still small, or while it tracks,
+* can fall back to its balance point.
 ilatch xqdiv.mn xqdiv.mp pulse(0 200u 1 20p 20p 40p 1)
 
 .options method=trap
@@ -245,9 +246,15 @@ if length(time) > 0
   let rest = v(ckp)[0]
   delete all
 
-  * kick the latch when ckp first swings 0.15 V above its rest, or give up at kicklatest
+  * wait for ckp to swing 0.15 V above its rest, or give up at kicklatest
   let trigger = rest + 0.15
   stop when v(ckp) > $&trigger
+  stop when time > $&kicklatest
+  resume
+  delete all
+
+  * kick the master latch as ckp next falls through its rest, where the latch starts to hold
+  stop when v(ckp) < $&rest
   stop when time > $&kicklatest
   resume
   let kick = time[length(time) - 1]
