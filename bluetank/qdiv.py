@@ -27,9 +27,9 @@ LOCK_RUNS = 3
 # Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
 # source stepping both failed on some mismatch samples. Gmin stepping from the start converges on
 # them and costs a third of the plain solve. The other settings stay as fallbacks.
-# The last one shunts every node to ground with 1 TOhm. The kit's MOS models add no gmin of their
-# own, so the feedback divider's dynamic nodes have no DC path at all at ss and -40 C, where every
-# other setting then ends in NaN. The shunt stays in the transient, where it draws 1 pA per volt.
+# The last one shunts every node to ground with 1 TOhm, which gmin stepping then converges with at
+# ss and -40 C, where every other setting ends in NaN on the feedback divider's dynamic nodes. The
+# shunt stays in the transient, where it draws 1 pA per volt.
 OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11", "rshunt=1e12"]
 # A tank within this many coarse steps of the target is close enough for duty and spacing
 LOCK_TOLERANCE = 1

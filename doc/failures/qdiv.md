@@ -37,3 +37,13 @@ In the first mismatch run at ss in 4G, eight samples gave quadrature errors from
 With mismatch, some samples at ss failed the operating point at every setting tried (default, itl1=1000, gmin=1e-11, no gmin stepping). Sample 27 in 4G is one: it converged at coarse code 103, needed a fallback at 105 and failed at every setting at 104. The log of every run, good or bad, shows that the first plain Newton solve from zero drives the temperature node of an HBT to NaN. On the failing samples the gmin and source stepping that follow do not recover, and the run stops at the core's HBT (xdco.xcore.xq1). Skipping the plain solve (.options noopiter) starts gmin stepping from a clean state, and sample 27 at code 104 then converges. The plain solve was also the costly part of the operating point, so gmin stepping alone is now the first setting, source stepping alone the second, and the old settings stay behind them as fallbacks.
 
 A start from a ramped core supply (vcc from 0 in 200 ps, with the kicks moved after the ramp) was tried first. Its operating point converged on sample 27, but the core's base bias sits behind an rppd divider and a 0.6 pF bypass capacitor (about 2 ns), so the tank died out after the kick and the divider never ran. That start would need a longer run or a change in the core's bias, and it was dropped.
+
+## Operating point at ss and -40 C
+At the ss_cold crossing (ss, -40 C, vdd 1.14 V, vcc 1.425 V, wcs passives and HBT) the divider bench found no operating point in either mode with any of its settings. Every solve ended with NaN on the bias block and the oscillator, and ngspice named the bandgap's first npn13G2. In copies of the 3G deck, nodesets on the bias and core nodes, an .ic on the feedback divider's clock and state nodes, and KLU all failed in the same way. With the feedback divider and the detector taken out, gmin stepping converged at once, so the solve is lost on the feedback divider's dynamic nodes, which have no DC path while its clock sits at the tap's self-biased level. The bench now ends its list of settings with a 1 TOhm shunt from every node to ground (rshunt), with which gmin stepping converges there. The shunt draws 1 pA per volt and stays in the transient. It is tried last, so every corner that solved before solves as before.
+
+## Latch kicked at a fixed time
+The master latch was kicked at 0.5 ns in every run. At ff and 125 C (ff_hot crossing) the bench now kicks it by the run's own clock. Kicked as ckp rose 0.15 V above its resting level (0.55 ns), the 4G divider fell back to its balance point. Kicked where ckp next falls through its resting level (0.63 ns), which is where the master latch starts to hold, it divides with a duty cycle of 50.01% (divider bench, schematic, 4G at ff_hot). The deck therefore waits for 0.15 V of clock swing and then kicks at the next falling crossing. The measurement starts 1.25 ns after the kick and the run ends 2 output cycles after that, so a corner where the clock grows slowly gets a longer run. ngspice reports the first pause of such a run as an iteration limit, and the bench accepts that single line only directly after the met condition and with later pauses in the log.
+
+## Divider that does not hold its state in 3G at ff and 125 C
+In 3G at ff_hot the divider does not keep dividing, wherever its latch is kicked. With the clock at 0.175 V a side, kicks at 0.71, 0.81, 0.86 and 1.5 ns gave an I swing of 0.40 to 0.48 V peak-to-peak that decayed to nothing within about 2.5 ns (divider bench, schematic, coarse code 44). In 4G on the same tree the swing holds at 0.54 V. A kick at 1.5 ns looked like division over the first 2 ns only. The latch loses more of its state over the longer 3G hold phase than the tracking phase restores.
+Not mended yet: the latch needs more hold gain at ff and 125 C, which is a change in the divider block.
