@@ -46,7 +46,8 @@ test: setup unit
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
 
-# Each block's shortest bench at the crossing corners, outside CI; results go to doc/crossings.md
+# Each block's shortest bench at the passive crossings, outside CI, recorded in doc/crossings.md.
+# The slow-cold and fast-hot crossings run in CI from signoff/crossings.toml.
 crossings: setup tools
 	$(PYTHON) -m bluetank.crossings
 

@@ -43,14 +43,42 @@ The bias itself holds its output currents at the crossings: 91 to 92 uA at ss_co
 | bench | ss_cold CPU s | ff_hot CPU s |
 |---|---|---|
 | bias | 18 | 11 |
-| qdiv (both modes) | 189 | 62 |
+| qdiv (both modes) | 189 | 63 |
 | dco (both modes) | 237 | 227 |
 | model (both modes) | 125 | 106 |
 
-The whole configuration took 975 CPU seconds, but most benches stopped early on their failure. A model bench that runs through takes about 2.5 CPU minutes a corner and mode, and a divider bench that settles at ss about 2 minutes, so the whole configuration is expected at about 25 CPU minutes once every bench runs through.
+The whole configuration took 977 CPU seconds, but the model benches and three of the divider runs stopped early on their failure. The model guide gives about 2.5 CPU minutes a corner and mode for a model bench that runs through, so the whole configuration should stay near 25 CPU minutes once every bench does. That is an estimate, not a run.
 
-With the former rppd-referenced bias, the same divider bench at ss_cold also found no operating point in either mode (254 CPU seconds, same command on commit 0b4c9f9).
+The detector failure belongs to the crossings. The detector bench at tt on the same commit (`python3 -m bluetank.bbpd --corner tt`, 44 CPU seconds) finds its threshold at −0.19 ps. With the former rppd-referenced bias, the divider bench at ss_cold also found no operating point in either mode (254 CPU seconds, the same `signoff sim` command).
+
+## Outside CI
+
+`make crossings` runs the shortest bench of every block at ss_fast_passives and ff_slow_passives, one after another, writes the section below and fails if any bench failed. The section below comes from `python3 -m bluetank.crossings` on commit aaa1bd5, which has the quasi-static fine bank, and took 510 CPU seconds. At ss_fast_passives the divider does not divide in either mode on a clock of 0.67 to 0.69 V peak-to-peak. The detector reads +8.6 ps at ss_fast_passives and −5.8 ps at ff_slow_passives, and the power-down currents are 508 and 1063 uA from vdd and 184 and 115 uA from vcc. The run before it, on commit 127e620, stopped the oscillator bench at ss_fast_passives on a singular-matrix warning at the bandgap's parallel HBTs, which did not recur here.
 
 ## Passive crossings
 
-This section is written by `make crossings` (bluetank.crossings).
+This section is written by `make crossings` (bluetank.crossings), which ran each block's shortest bench once at the corners below, outside CI. The figures are from the schematic.
+
+| corner | process | temperature | vdd | vcc | passives and HBT |
+|---|---|---|---|---|---|
+| ss_fast_passives | ss | 125 °C | 1.14 V | 1.425 V | bcs |
+| ff_slow_passives | ff | -40 °C | 1.26 V | 1.575 V | wcs |
+
+| block | corner | result | figures | CPU s |
+|---|---|---|---|---|
+| bias | ss_fast_passives | ran | i_dco_ua = 108.1, i_buf_ua = 106, i_div_ua = 108.1, i_obuf_ua = 106, i_pd_ua = 106.6, start_us = 19.29, restart_us = 0.6255, idd_off_ua = 508.2, icc_off_ua = 183.9 | 5 |
+| bias | ff_slow_passives | ran | i_dco_ua = 92.36, i_buf_ua = 91.37, i_div_ua = 92.36, i_obuf_ua = 91.37, i_pd_ua = 91.61, start_us = 17.8, restart_us = 0.1324, idd_off_ua = 1063, icc_off_ua = 114.9 | 11 |
+| oscillator 4G | ss_fast_passives | ran | below_target_pct = 6.969, above_target_pct = 15.8, fine_span_steps = 3.436, swing_min_v = 0.4049, oxide_stress_v = 1.275 | 78 |
+| oscillator 4G | ff_slow_passives | ran | below_target_pct = 14.73, above_target_pct = 7.089, fine_span_steps = 4.074, swing_min_v = 0.551, oxide_stress_v = 1.428 | 75 |
+| oscillator 3G | ss_fast_passives | ran | below_target_pct = 6.036, above_target_pct = 15.63, fine_span_steps = 3.967, swing_min_v = 0.4393, oxide_stress_v = 1.187 | 59 |
+| oscillator 3G | ff_slow_passives | ran | below_target_pct = 14.31, above_target_pct = 6.622, fine_span_steps = 3.911, swing_min_v = 0.5948, oxide_stress_v = 1.423 | 67 |
+| tank | ss_fast_passives | ran | l_ratio_error_pct = 0.1436, q_error_pct = 0.3023, q_on = 5.194 | 1 |
+| tank | ff_slow_passives | ran | l_ratio_error_pct = 0.1459, q_error_pct = 0.3162, q_on = 9.585 | 1 |
+| divider 4G | ss_fast_passives | failed: no division: the last 0 cycles swing past 0.175 V at the divided period, fewer than two | divides = 0, swing_i_vpp = 0.2631, clock_swing_vpp = 0.6744, clock_peak_v = 0.1692, clock_cm_v = 0.8529, buf_vce_max_v = 1.055, buf_vbc_max_v = 0.24, buf_vbc_min_v = -0.4967, idd_ma = 5.589, icc_ma = 2.074, lock_coarse = 48, lock_runs = 2, cpu_s = 20.42 | 21 |
+| divider 4G | ff_slow_passives | ran | divides = 1, freq_ghz = 1.998, swing_i_vpp = 0.7447, swing_q_vpp = 0.7433, duty_i_pct = 50, duty_q_pct = 50, duty_ib_pct = 50, duty_qb_pct = 50, duty_pct = 50, quad_rise_deg = -0.01184, quad_fall_deg = -0.02404, quad_error_deg = -0.02404, tank_freq_hz = 3.996e+09, tank_swing_v = 0.7921, clock_swing_vpp = 0.7889, clock_peak_v = 0.2001, clock_cm_v = 0.9446, buf_vce_max_v = 1.29, buf_vbc_max_v = 0.3617, buf_vbc_min_v = -0.6408, idd_ma = 6.106, icc_ma = 1.808, lock_coarse = 95, lock_runs = 3, tank_error_pct = -0.1036, cpu_s = 33.93 | 34 |
+| divider 3G | ss_fast_passives | failed: no division: the last 0 cycles swing past 0.175 V at the divided period, fewer than two | divides = 0, swing_i_vpp = 0.1402, clock_swing_vpp = 0.6859, clock_peak_v = 0.1721, clock_cm_v = 0.8528, buf_vce_max_v = 1.077, buf_vbc_max_v = 0.2638, buf_vbc_min_v = -0.4788, idd_ma = 5.468, icc_ma = 2.072, lock_coarse = 44, lock_runs = 2, cpu_s = 15.45 | 16 |
+| divider 3G | ff_slow_passives | ran | divides = 1, freq_ghz = 1.499, swing_i_vpp = 0.7759, swing_q_vpp = 0.7773, duty_i_pct = 50, duty_q_pct = 50.01, duty_ib_pct = 50, duty_qb_pct = 49.99, duty_pct = 50.01, quad_rise_deg = -0.04396, quad_fall_deg = -0.008557, quad_error_deg = -0.04396, tank_freq_hz = 2.997e+09, tank_swing_v = 0.8027, clock_swing_vpp = 0.7916, clock_peak_v = 0.1998, clock_cm_v = 0.9462, buf_vce_max_v = 1.308, buf_vbc_max_v = 0.3709, buf_vbc_min_v = -0.6333, idd_ma = 5.984, icc_ma = 1.798, lock_coarse = 96, lock_runs = 3, tank_error_pct = -0.09969, cpu_s = 30.72 | 31 |
+| feedback divider | ss_fast_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.24, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 407, div16_clk_to_fb_fall_ps = 425.8, div16_release_edges = 16, div16_release_to_fb_ns = 8.224, div16_first_clk_to_fb_ps = 407, div16_current_ma = 0.4518, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.78, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 409.3, div12_clk_to_fb_fall_ps = 471.9, div12_release_edges = 12, div12_release_to_fb_ns = 8.143, div12_first_clk_to_fb_ps = 409.3, div12_current_ma = 0.3468 | 39 |
+| feedback divider | ff_slow_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.12, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 219.4, div16_clk_to_fb_fall_ps = 228.6, div16_release_edges = 16, div16_release_to_fb_ns = 8, div16_first_clk_to_fb_ps = 219.4, div16_current_ma = 0.5565, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.41, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 219.2, div12_clk_to_fb_fall_ps = 252.1, div12_release_edges = 12, div12_release_to_fb_ns = 7.916, div12_first_clk_to_fb_ps = 219.2, div12_current_ma = 0.4193 | 37 |
+| detector | ss_fast_passives | ran | offset_ps = 8.619, history_ps = -0.07004, clock_to_early_ps = 1075, power_mw = 0.6974 | 17 |
+| detector | ff_slow_passives | ran | offset_ps = -5.806, history_ps = -0.00683, clock_to_early_ps = 635.4, power_mw = 0.7679 | 18 |
