@@ -400,12 +400,13 @@ def cpu_figures(log):
     return figures
 
 
-def pause_artefacts(log):
+def pause_artefacts(log, reached_stop=False):
     """Whether every analysis fault in the log is the one ngspice reports when a stop condition pauses it.
 
     When a stop on a bridged digital line fires, ngspice 45 reports the pause as an iteration limit and
     then resumes cleanly. Such a line counts only when a met condition comes just before it, the
-    interruption just after, and the run later met its closing time condition.
+    interruption just after, and the run later met its closing time condition or, when the trigger
+    rose less than the held cycles before the end, reached the transient's own stop time.
     """
     lines = [line.strip() for line in log.splitlines() if line.strip()]
     faults = [index for index, line in enumerate(lines)
@@ -420,17 +421,32 @@ def pause_artefacts(log):
     closing = [line for line in lines[faults[-1]:] if re.search(r"condition met: stop\s+when time >", line)]
     other = [line for line in lines if re.search(r"^Error|failed!|singular matrix|Timestep too small", line)
              and not spice.SOLVER_WARNING.match(line)]
-    return bool(closing) and not other
+    return (bool(closing) or reached_stop) and not other
 
 
-def run_paused(text, workdir, paused):
+def last_time(path):
+    """Last time point of a waveform file, or None when it has no data row."""
+    last = None
+    with open(path) as handle:
+        handle.readline()
+        for line in handle:
+            if line.strip():
+                last = line
+    return float(last.split()[0]) if last else None
+
+
+def run_paused(text, workdir, paused, stop=None, step=0.0):
     """Run the loop deck, accepting the pause report of a run that ends on a stop condition."""
     try:
         spice.run(text, workdir, "loop")
     except spice.SimulationError:
         log = Path(workdir) / "loop.log"
-        if not (paused and log.is_file() and pause_artefacts(log.read_text())
-                and (Path(workdir) / "waves.txt").is_file()):
+        waves = Path(workdir) / "waves.txt"
+        if not (paused and log.is_file() and waves.is_file()):
+            raise
+        end = last_time(waves)
+        reached = stop is not None and end is not None and end >= stop - step
+        if not pause_artefacts(log.read_text(), reached):
             raise
 
 
@@ -446,7 +462,8 @@ def simulate(setup, workdir, extra_saved=()):
     saved = SAVED if setup.logic == "cosim" else HELD_SAVED
     threshold = float(spice.corner(setup.corner)["vdd"]) / 2
     text = deck(setup, image, header, netlist, saved + list(extra_saved), threshold)
-    run_paused(text, workdir, setup.hold_after > 0)
+    step = setup.oscillator_period / 50 if setup.dividers == "transistor" else 20e-12
+    run_paused(text, workdir, setup.hold_after > 0, setup.stop, step)
     log = (workdir / "loop.log").read_text()
     return read_waves(workdir / "waves.txt"), cpu_figures(log)
 

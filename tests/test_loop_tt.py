@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bluetank.loop import HELD_SAVED, LoopSetup, analyse, deck, pause_artefacts
+from bluetank.loop import HELD_SAVED, LoopSetup, analyse, deck, last_time, pause_artefacts
 from bluetank.loop_tt import SAFE_WAIT, reference_shift, register_windows
 
 CASES = Path(__file__).parent / "cases"
@@ -155,6 +155,24 @@ def test_pause_report_is_told_from_a_real_fault():
     assert not pause_artefacts(PAUSED_LOG.split("11:")[0])
     assert not pause_artefacts(PAUSED_LOG + "Error: timestep too small\n")
     assert not pause_artefacts("doAnalyses: pause requested\n")
+
+
+def test_pause_near_the_count_ends_at_the_stop_time():
+    # the trigger rose fewer than the held cycles before the end, so no closing condition is met
+    unclosed = PAUSED_LOG.split("11:")[0]
+    print("pause with the transient ended at its stop time")
+    assert pause_artefacts(unclosed, reached_stop=True)
+    assert not pause_artefacts(unclosed, reached_stop=False)
+    assert not pause_artefacts(unclosed + "Error: timestep too small\n", reached_stop=True)
+    assert not pause_artefacts(unclosed.replace("10: condition met: stop  when v(lock) > 0.6\n", ""),
+                               reached_stop=True)
+
+
+def test_last_time_of_a_waveform_file():
+    cases = Path(__file__).parent / "cases"
+    print("last time point of a written run and of one with no rows")
+    assert last_time(cases / "loop_waves_ended.txt") == pytest.approx(1.0264e-6, rel=1e-9)
+    assert last_time(cases / "loop_waves_empty.txt") is None
 
 
 def lock_waves(flag_rise, flag_fall=None, cycles=80, start=50e-12, settle=30):
