@@ -39,13 +39,14 @@ START_TOLERANCE = 2e-12
 HELD_CYCLES = 16
 START_GEAR = 1
 # Cycles after the release that the run allows for the lock flag, sized by count so that the whole
-# bench stays within 45 CPU minutes on a 2.45 GHz core: about 430 s for the fit and the start
-# calibration and 17 s a reference cycle, with the cycles before the release and the held cycles on
-# top. The model gives the flag at cycle 73 to 114 from this start for presets within 0.2 unit of the
-# target (python3 -m bluetank.window_scan --dwell 32 --lock-window 16 --start-ps 25 --gear 1 --seeds 16
-# --cycles 400), so the slowest of those starts reaches the count without the flag. A run that locks
-# ends HELD_CYCLES after the flag rises.
-LOCK_LIMIT = 104
+# bench stays within 45 CPU minutes on a 2.45 GHz core: about 455 s for the fit, the start
+# calibration and the detector, and 13.3 s a reference cycle with the quasi-static fine bank (attempt
+# 10 of the lock flag record), with the cycles before the release and the held cycles on top. The model
+# gives the flag at cycle 73 to 114 from this start for presets within 0.2 unit of the target
+# (python3 -m bluetank.window_scan --dwell 32 --lock-window 16 --start-ps 25 --gear 1 --seeds 16
+# --cycles 400), and the transistor loop raised it at cycle 119. A run that locks ends HELD_CYCLES
+# after the flag rises.
+LOCK_LIMIT = 128
 CALIBRATION_CYCLES = 10
 LOCK_BAND = 10e-12
 FLOOR_CYCLES = 5

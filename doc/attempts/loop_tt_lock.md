@@ -160,3 +160,44 @@ handed on later than the model's (settling left at cycle 95 against 59 to 88 in 
 model gave the flag at cycle 84). The run used 56 CPU minutes against the 45 allowed, all of it needed to
 reach the count. The preset's distance from the loop's own target, which the tail mirror gate explains
 only by 0.011 unit, is the likeliest cause of the late hand-on and is still open.
+
+## Attempt 10: quasi-static fine bank
+
+Attempt 9's late hand-on came from the fine bank, not from the preset. Its MOS capacitors ran on the
+kit's non-quasi-static model (rfmode=1), and after a code step at cycle 37 two of its units kept a
+depleted channel with their gates at vdd, so the oscillator ran about 1.6 units fast for the rest of the
+run and the integrator walked down after it (Whole-loop failures, "Fine units stayed depleted under the
+kit's non-quasi-static model"). The units now use rfmode=0 and are 1u wide. The fit moved to coarse 74
+with a 492 kHz fine unit (chord) and a preset of 28.318. The run allowed 104 cycles for the flag.
+
+The run was `python3 -m bluetank.loop_tt --plot ... --workdir build/loop_tt_h1/final` from an export of
+commit f47a65c (schematic). Its start error was +25.2 ps, and the model gave the flag at cycle 76 for the
+same start and reference edges.
+
+| part | CPU seconds |
+|---|---|
+| fit, six held-code runs | 260 |
+| start calibration, 10 cycles (9.38 ms a step) | 155 |
+| detector threshold | 40 |
+| main run, 128 cycles to the count (13.3 s a cycle) | 1703 |
+| whole bench | 2158 |
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 10 | as attempt 9 (settling gear, fb aimed 25 ps late, integrator at the fit), quasi-static fine bank, 104 cycles allowed | start error +32.1 ps at the first edge; error within 10 ps of −0.69 ps from cycle 14 to the end (106 cycles); settling handed on to narrowing at cycle 70 after the release and narrowing to tracking at cycle 102; the lock flag rose at cycle 119, one cycle before the count ended, so it was up for 1 of the 16 held cycles; judged not locked, so no power figure | build/loop_tt_h1/final, schematic, 2158 CPU seconds on a 2.45 GHz core |
+
+Read through the logic model with the run's own decisions, the oscillator's frequency for the applied
+code stayed within −0.02 to +0.08 unit of the fit in every 16-cycle window from cycle 16 on (0.015 unit
+over the run), where attempt 9 ran 1.4 to 2.4 units fast. The integrator still settled 0.08 unit below
+the preset (28.24), and the early decisions ran 8 to 13 of 16 until tracking, so the hand-ons came 11 to
+40 cycles later than the model's.
+
+The bench printed no figures after the main run. The flag rose fewer than 16 cycles before the count, so
+the closing stop condition was never met, and the runner took ngspice's report of the pause on the lock
+flag as a fault and exited with an error. The runner now also accepts the pause when the transient reached
+its own stop time (commit 3e3ec70), and the figures above were read from the run's waveforms with
+`--replot` of the same export. No model agreement figure was computed for this run.
+
+The run cost 13.3 CPU seconds a cycle against attempt 9's 17, so the bench now allows 128 cycles for
+the flag (about 2480 CPU seconds in all for the 152 cycles). With that count this start would have
+raised the flag at cycle 119 and held it for 16 cycles; the bench at 128 cycles has not been run.
