@@ -51,6 +51,24 @@ The whole configuration took 977 CPU seconds, but the model benches and three of
 
 The detector failure belongs to the crossings. The detector bench at tt on the same commit (`python3 -m bluetank.bbpd --corner tt`, 44 CPU seconds) finds its threshold at −0.19 ps. With the former rppd-referenced bias, the divider bench at ss_cold also found no operating point in either mode (254 CPU seconds, the same `signoff sim` command).
 
+## Rerun of the failing benches
+
+The divider, bias and model benches were run again, in the same way, on commit 517cf87, after the divider bench's clock-timed latch kick and operating-point fallback and the detector bench's latch flush. The oscillator bench was not run again.
+
+| row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
+|---|---|---|---|---|---|
+| duty_cycle | 48 to 52 % | 49.996 % | 49.995 % | 50.006 % | no division |
+| lock_time | ≤ 3.0 us | detector failed | detector failed | 1.456 us | 1.616 us |
+| lock_error | ±5 ps | detector failed | detector failed | 1.04 ps | 0.99 ps |
+| limit_cycle | ≤ 4.0 ps pp | detector failed | detector failed | 1.15 ps | 1.03 ps |
+| bandwidth | ≤ 3.0 MHz | detector failed | detector failed | 1.75 MHz | 1.47 MHz |
+| lock_hold | 0 | detector failed | detector failed | 0 | 0 |
+| cold_start | 1 | detector failed | detector failed | 1 | 1 |
+| power_down_vdd_hot | ≤ 50 uA | | | 216 uA | |
+| power_down_vcc_hot | ≤ 50 uA | | | 15.8 uA | |
+
+The divider now finds its operating point and divides at ss_cold, and every model row is met at ff_hot. Three failures remain: the divider in 3G at ff_hot, the detector at ss_cold (its early output still does not hold through the cycle at 24.21 ns), and the vdd power-down current at ff_hot. The power-down run at ss_cold still stops with a time step too small. The runs took 474 (qdiv), 13 (bias) and 89 (model) CPU seconds at ss_cold, and 33, 5 and 243 at ff_hot.
+
 ## Outside CI
 
 `make crossings` runs the shortest bench of every block at ss_fast_passives and ff_slow_passives, one after another, writes the section below and fails if any bench failed. The section below comes from `python3 -m bluetank.crossings` on commit aaa1bd5, which has the quasi-static fine bank, and took 510 CPU seconds. At ss_fast_passives the divider does not divide in either mode on a clock of 0.67 to 0.69 V peak-to-peak. The detector reads +8.6 ps at ss_fast_passives and −5.8 ps at ff_slow_passives, and the power-down currents are 508 and 1063 uA from vdd and 184 and 115 uA from vcc. The run before it, on commit 127e620, stopped the oscillator bench at ss_fast_passives on a singular-matrix warning at the bandgap's parallel HBTs, which did not recur here.
