@@ -424,7 +424,12 @@ def main():
     if result["divides"] and result["buf_vbc_max_v"] >= VBC_LIMIT:
         print(f"warning: buffer base-collector at {result['buf_vbc_max_v']:.3f} V, "
               f"at or above {VBC_LIMIT} V", flush=True)
-    return 0 if result["divides"] else 1
+    if not result["divides"]:
+        print(f"qdiv bench: no division at {args.corner}, ndiv {ndiv}: the I output swings "
+              f"{result['swing_i_vpp']:.3g} Vpp after the latch kick at {result['latch_kick_ns']:.3g} ns",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
