@@ -246,8 +246,9 @@ if length(time) > 0
   let rest = v(ckp)[0]
   delete all
 
-  * wait for ckp to swing 0.15 V above its rest, or give up at kicklatest
-  let trigger = rest + 0.15
+  * wait for ckp to swing 0.1 V above its rest, or give up at kicklatest; at ss the clock
+  * settles only 0.14 V above it
+  let trigger = rest + 0.1
   stop when v(ckp) > $&trigger
   stop when time > $&kicklatest
   resume
@@ -263,7 +264,7 @@ if length(time) > 0
     alter @ilatch[pulse] = [ 0 200u $&kick 20p 20p 40p 1 ]
     echo "latch_kick_s = $&kick"
   else
-    echo "no latch kick: ckp stayed under its rest level plus 0.15 V until $&kicklatest s"
+    echo "no latch kick: ckp stayed under its rest level plus 0.1 V until $&kicklatest s"
   end
 
   * run on for the latches to settle and the cycles to measure

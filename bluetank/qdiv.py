@@ -354,7 +354,7 @@ def simulate(header, cells, ndiv, coarse, stop, after_kick, workdir):
                 continue
             printed = spice.parse_figures(log.read_text())
         if "latch_kick_s" not in printed:
-            raise ValueError(f"the clock never rose 0.15 V above its rest level by {KICK_LATEST:.3g} s, "
+            raise ValueError(f"the clock never rose 0.1 V above its rest level by {KICK_LATEST:.3g} s, "
                              "so the latch was not kicked")
         print(f"  latch kicked at {printed['latch_kick_s'] * 1e9:.3f} ns", flush=True)
         return read_table(table, SIGNALS), printed["latch_kick_s"]

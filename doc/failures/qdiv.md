@@ -47,3 +47,11 @@ The master latch was kicked at 0.5 ns in every run. At ff and 125 C (ff_hot cros
 ## Divider that does not hold its state in 3G at ff and 125 C
 In 3G at ff_hot the divider does not keep dividing, wherever its latch is kicked. With the clock at 0.175 V a side, kicks at 0.71, 0.81, 0.86 and 1.5 ns gave an I swing of 0.40 to 0.48 V peak-to-peak that decayed to nothing within about 2.5 ns (divider bench, schematic, coarse code 44). In 4G on the same tree the swing holds at 0.54 V. A kick at 1.5 ns looked like division over the first 2 ns only. The latch loses more of its state over the longer 3G hold phase than the tracking phase restores.
 Not mended yet: the latch needs more hold gain at ff and 125 C, which is a change in the divider block.
+
+## No latch kick at ss
+
+At ss the clock line settles only 0.142 V above its resting level, so a kick that waited for 0.15 V never
+came, and the bench read no division in both modes, nominal and in most mismatch samples. The deck now
+waits for 0.1 V. With it the divider bench divides at ss (kick at 0.38 ns in 4G and 0.48 ns in 3G, duty
+50.010% and 50.052%), at tt in 3G, at ff in 3G and at ff_hot in 4G (`python3 -m bluetank.qdiv`, nominal,
+schematic, about 20 CPU s each).
