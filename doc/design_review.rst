@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it by hand and rep
 could show. A second reading of the plan added R10 and R11, and the loop's bring-up on behavioural blocks
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
 runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
-landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38. The table keeps each failing case, its severity, the fix,
+landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38, and the work on the whole loop's lock flag and on the crossing corners found R39 to
+R42. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -263,9 +264,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - The detector's offset is judged only without mismatch. Ten draws at tt gave 7.3 ps at 1 sigma, where
        the mean phase error once locked must stay within ±5 ps with no trim.
      - critical
-     - Open. The locked row lock_error_mismatch (offset at 3 sigma of 30 samples at tt) stands on
-       signoff/pending. The detector bench now finds its thresholds in one transient of about 16 CPU s, so
-       the 30 samples cost about 8 CPU minutes (doc/bbpd_threshold.md).
+     - Open. The sources are ranked: the master latch pair gives most of the spread (0.57 ps per mV on one
+       device), the input inverters the rest. Three resizings (doc/attempts/lock_error_mismatch.md) either
+       moved the nominal offset out of its row or failed at ss and ff, so the netlist is unchanged and the
+       row stands on signoff/pending at −19.2 ps (3 sigma, 30 samples at tt, 521 CPU s, outside CI at
+       commit 9f01e22).
      - Row lock_error_mismatch (bbpd bench with samples).
    * - R32
      - A recentre across a coarse carry throws the phase by hundreds of picoseconds while the lock flag stays
@@ -283,8 +286,12 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - The bias current follows the corners' pairing of process with temperature, and at ss and −40 °C or ff
        and 125 °C with the low supplies the divider, the feedback divider or the detector fails.
      - major
-     - Open. signoff/crossings.limits.toml is locked and stands on signoff/pending with its configuration.
-     - Configuration signoff/crossings.toml in CI.
+     - The bias block takes its current from a bandgap over rppd (vbe over R1 and VT ln 8 over R2), so
+       every CML swing I·R of an rppd load holds over temperature: 100 uA at tt, 90 at ss, 112 at ff, 92
+       at ss_cold and 109 at ff_hot, with a start-up from power-up and from en at every corner. Open: at
+       ss_cold the detector does not hold its decision (R40), and at ff_hot in 3G the divider does not
+       divide (R42).
+     - Configuration signoff/crossings.toml in CI; bias bench rows of signoff/pll.toml.
    * - R35
      - The whole-transistor run and the corner loop bench had left CI for their CPU time.
      - major
@@ -297,7 +304,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
    * - R36
      - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
      - minor
-     - Open.
+     - Partly mended. The divider's tap inverters switch off with their inputs at vss, and the core's and
+       the clock buffer's vcc dividers open when disabled: vcc draws 0.16 uA at tt and 15.8 uA at ff_hot.
+       Open: vdd still draws 124 uA at tt and 216 uA at ff_hot through the coarse bank's vmid divider, the
+       fine bank's channel-node dividers and the core's switch rail, which have no enable yet
+       (doc/failures/power_down.md).
      - Bias bench rows for the power-down currents.
    * - R37
      - The model ends in a traceback, with no rows printed, when its jitter transfer never falls to −3 dB.
@@ -315,3 +326,32 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        lock cycles from the settling start, and one holds lock_time to 2 us.
      - Rows lock_time, lock_time_margin, lock_from_settling_median and lock_from_settling_worst at every
        corner and mode (model bench runs at commit bfd8380, outside CI); tests/test_window_scan.py; tests/rtl tb_hand_on.
+   * - R39
+     - The whole-transistor run's decisions leaned early for 25 to 50 cycles at a time while the phase sat 3
+       to 6 ps off. The fine bank's MOS capacitors used the kit's non-quasi-static channel model
+       (rfmode=1), under which two units stayed depleted after their gates returned to vdd, so the
+       oscillator ran 1.6 units fast at the code the loop applied.
+     - critical
+     - The units use the quasi-static model (rfmode=0) at 1 um wide, so a unit keeps about its former step.
+       The oscillator rows still hold at tt (below 10.43%, above 10.88%, fine span 3.85 steps, oxide 1.34
+       V).
+     - doc/failures/loop.md; attempt 10 in doc/attempts/loop_tt_lock.md (commit f47a65c, outside CI).
+   * - R40
+     - The detector's threshold moves about 0.2 ps per uA of its bias. With the bandgap bias it reads +4.8 ps
+       at ss and −2.3 ps at ff against ±1 ps, and at ss_cold its decision does not hold through the cycle.
+     - major
+     - Open. The detector's front end must be made insensitive to its current (matched reference and
+       feedback paths), together with R31.
+     - Row bbpd_offset at every corner; the model bench at ss_cold in signoff/crossings.toml.
+   * - R41
+     - With the bandgap bias the clock buffer's HBTs reach 0.48 V base to collector at ff, where the coil's
+       lower resistance at −40 °C raises the tank swing, against the 0.4 V the design keeps.
+     - major
+     - Open. The buffer or the tank must keep its margin at the cold end.
+     - Divider bench figure buf_vbc_max_v at every corner.
+   * - R42
+     - At ff_hot in 3G the divider's I swing peaks at 0.40 to 0.48 Vpp after any start kick and decays
+       within 2.5 ns, so the divider does not divide.
+     - major
+     - Open. The latch needs more hold gain at that corner.
+     - Row duty_cycle in signoff/crossings.toml.

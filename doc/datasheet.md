@@ -26,6 +26,39 @@ No block is drawn yet, so every transistor figure below is from the schematic. M
 | tt | tt | 1.2 V | 1.5 V | 27 °C | typical |
 | ss | ss | 1.14 V | 1.425 V | 125 °C | wcs |
 | ff | ff | 1.26 V | 1.575 V | −40 °C | bcs |
+| ss_cold (crossing) | ss | 1.14 V | 1.425 V | −40 °C | wcs |
+| ff_hot (crossing) | ff | 1.14 V | 1.425 V | 125 °C | bcs |
+
+The signed-off corners pair slow devices with heat and fast devices with cold. The two crossing corners
+pair them the other way and run in CI as a configuration of their own, signoff/crossings.toml, with the
+band, model and duty rows of the specification.
+
+### Bias
+
+The bias block forces a bandgap voltage across rppd: two npn13G2 branches (one unit against eight) are
+held equal by an NMOS-input amplifier, and each carries vbe/R1 plus VT ln 8/R2, with R1 and R2 both rppd.
+Every CML load is rppd as well, so the swing I·R of a load holds over temperature while the current follows
+rppd's sheet corner. Each of the five outputs (ib_dco, ib_buf, ib_div, ib_obuf, ib_pd) gives about 100 uA.
+
+| corner | ib_dco | ib_buf | start from power-up | restart from en |
+|---|---|---|---|---|
+| tt | 100.0 uA | 98.7 uA | 18.35 us | 0.23 us |
+| ss | 89.9 uA | 88.4 uA | 17.98 us | 0.43 us |
+| ff | 111.7 uA | 110.4 uA | 17.69 us | 0.13 us |
+| ss_cold | 92.3 uA | 90.8 uA | 17.99 us | 0.20 us |
+| ff_hot | 109.0 uA | 107.4 uA | 17.89 us | 0.45 us |
+
+These are schematic figures of the bias bench (`python3 -m bluetank.bias`, supply ramped over 20 us, en
+dropped and raised again) at commit c947b5c, outside CI; the ff_hot restart was read with trapezoidal
+integration before the bench moved to Gear.
+
+### Power-down
+
+With en_bias and en_dco low the divider's tap inverters switch off with their inputs at vss, and the
+core's and the clock buffer's vcc dividers open. vcc then draws 0.16 uA at tt and 15.8 uA at ff_hot. vdd
+still draws 123.8 uA at tt and 216.4 uA at ff_hot, against 10 and 50 uA: the coarse bank's vmid divider,
+the fine bank's channel-node dividers and the core's switch rail have no enable yet. These figures come
+from the power-down bench (`python3 -m bluetank.power_down`, schematic, commit a03e223, outside CI).
 
 ## Analog ports (pll_analog)
 
