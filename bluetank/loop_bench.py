@@ -476,7 +476,11 @@ def model_error(setup, figures, fitted, detector, windows):
     errors = figures["errors"][start:]
     parameters = model_parameters(setup.ndiv, fitted, detector, windows["dwell"][1], windows["lock"][1])
     modelled = model_run(parameters, setup, start, errors.size, float(errors[0]))["error"]
-    measured, predicted = step_response(errors), step_response(modelled)
+
+    # Read both responses about the detector's threshold, where the loop settles; at a corner where the
+    # threshold sits a few picoseconds off zero the error need not cross zero at all
+    threshold = detector["offset_s"]
+    measured, predicted = step_response(errors - threshold), step_response(modelled - threshold)
     log(f"model: crossing after {predicted['crossing_cycles']:.2f} cycles against {measured['crossing_cycles']:.2f}, "
         f"slew {predicted['slew'] * 1e12:+.3f} against {measured['slew'] * 1e12:+.3f} ps a cycle")
     return agreement_pct(measured, predicted)

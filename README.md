@@ -64,8 +64,8 @@ Run the tests (this is what CI runs):
     make test
 
 `make test` installs the Python packages in requirements.txt, runs the unit tests with pytest, prints
-signoff/pending, runs `signoff run signoff/pll.toml` whole, and then prints the core count, each bench
-run's CPU time and their sum.
+signoff/pending, runs `signoff run signoff/pll.toml` and then `signoff run signoff/crossings.toml` whole,
+and prints the core count, each bench run's CPU time and their sum.
 
 ## Tools
 
@@ -73,7 +73,7 @@ The project needs these tools on the machine:
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: it runs the benches at the corners of signoff/pll.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending |
+| `signoff` | the project's sign-off: it runs the benches at the corners of signoff/pll.limits.toml and signoff/crossings.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending |
 | ngspice 45, with XSPICE and d_cosim for Icarus | every circuit simulation, and the logic in the loop |
 | Icarus Verilog 13 | the logic's unit tests, and the logic inside ngspice |
 | the IHP SG13G2 kit under `$PDK_ROOT` | device models and corners |
@@ -86,7 +86,7 @@ A command that is missing one of them stops with a message that names it.
 | command | what it runs |
 |---|---|
 | `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 56 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
-| `make crossings` | each block's shortest bench at the crossing corners (slow and cold, fast and hot at low supply, passives against transistors), recorded in doc/crossings.md |
+| `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
 | `make loop-corners` | the corner loop bench at every corner and mode, 7.5 to 13.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 | `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G from a 25 ps settling start against preset offset and gear window, 16 reference seeds, in about a second |

@@ -70,3 +70,13 @@ These runs found it, all at tt in 4G on the schematic:
 The detector's threshold and the slow nodes outside the oscillator were not measured separately, because the oscillator's own frequency read from the tank already shows the offset.
 
 The units now use rfmode=0, which keeps the channel charge quasi-static, and are 1u wide instead of 0.45u, so the fine unit stays near its former size. At a few picoseconds the channel's transit time is short against the 250 ps oscillator period. rfmode=0 also leaves out the kit's gate and substrate resistances of the RF device, so the unit's loss in the model comes from its driver and channel alone. The oscillator bench `signoff sim signoff/pll.toml dco --corner tt` on the new bank (153 CPU seconds) met band_below (10.43%), band_above (10.88%), fine_span (3.85 steps) and oxide_stress (1.34 V), with a fine unit of 337 to 591 kHz in 4G. The same bench run as `python3 -m bluetank.dco --corner tt --ndiv 32` and `--ndiv 24` on commit f47a65c, which also carries the later bias block, gave the same figures (156 CPU seconds). A held-code deck of the new bank also costs about 8% less CPU a nanosecond.
+
+## Model comparison at ss read no zero crossing
+
+In the CI check on commit 7dd24bf the corner loop bench stopped at ss in both modes after its settling
+run with "the error never crosses zero". With the bandgap bias the detector's threshold sits at +4.8 ps
+at ss, so the settling run came in from +46.4 ps and settled at +5.9 ps without ever crossing zero, and
+the step response was read about zero. Both the run's and the model's responses are now read about the
+detector's threshold, where the loop settles. The rerun at ss (`python3 -m bluetank.corner loop --corner
+ss --ndiv N`, schematic) gave a crossing after 21.44 cycles against the model's 20.34 in 4G and 21.53
+against 20.64 in 3G.
