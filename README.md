@@ -43,7 +43,7 @@ made it. Unless a row says otherwise, the figures are from the sign-off run of t
 | quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | pulled in from +28.1 ps and held within 10 ps of −0.2 ps from cycle 11, but the lock flag did not rise within 160 cycles (tracking gear from cycle 164), so not locked; model agreement 14.49% | schematic, loop_tt at commit 426bc21 outside CI, 56 CPU minutes |
+| whole loop on transistors, tt, 4G | locked: pulled in from +28.0 ps, within 10 ps of −0.8 ps from cycle 12, lock flag from cycle 87 held to the end; mean error −0.751 ps, power 22.47 mW, model agreement 12.83%, 2689 CPU s | schematic, loop_tt in the CI check on commit 7dd24bf |
 | corner loop bench, every corner and mode | settled (lock cycle 93 to 121), count and sign met, model agreement 4.2 to 7.3% | schematic, doc/loop_corners.md, runs at commits 82bd456 and 4876e0c outside CI, 7.5 to 13.5 CPU minutes each |
 | CPU time of the CI check's bench runs | 171.4 minutes on 2.0 GHz cores (check on commit d947a01), and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
 
@@ -55,8 +55,9 @@ plotted to doc/plots/lock_tt.png:
     make main
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
-build/loop_tt_c/final --plot doc/plots/lock_tt.png` from the loop_tt run of commit 426bc21, whose lock flag
-did not rise within its 160 cycles. The other plots in doc/plots are drawn by bluetank.tuning_plot and
+build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
+commit 7dd24bf, which locked.
+The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
 Run the tests (this is what CI runs):
@@ -85,7 +86,7 @@ A command that is missing one of them stops with a message that names it.
 
 | command | what it runs |
 |---|---|
-| `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 56 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
+| `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 45 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
 | `make loop-corners` | the corner loop bench at every corner and mode, 7.5 to 13.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |

@@ -201,3 +201,15 @@ its own stop time (commit 3e3ec70), and the figures above were read from the run
 The run cost 13.3 CPU seconds a cycle against attempt 9's 17, so the bench now allows 128 cycles for
 the flag (about 2480 CPU seconds in all for the 152 cycles). With that count this start would have
 raised the flag at cycle 119 and held it for 16 cycles; the bench at 128 cycles has not been run.
+
+## Attempt 11: the quasi-static fine bank in the CI check
+
+The run of attempt 10 with 128 cycles allowed for the flag, on the bandgap bias and the power-down
+switches, ran as the loop_tt bench of the CI check on commit 7dd24bf (a clean clone, empty HOME, 8 cores
+shared with the other benches).
+
+| attempt | start | result | run |
+|---|---|---|---|
+| 11 | as attempt 10, 128 cycles allowed | start error +28.0 ps; within 10 ps of −0.8 ps from cycle 12 for 91 cycles; lock flag from cycle 87 held the 16 cycles to the end; locked 1, mean error −0.751 ps, power 22.467 mW, model agreement 12.83% (crossing after 13.25 cycles against the model's 15.04; the model gave the flag at cycle 107) | CI check on commit 7dd24bf, schematic, 2689 CPU seconds (fit 237, calibration 196, threshold 18) |
+
+The row lock_transistors_tt is met in this run, within the budget of 45 CPU minutes.
