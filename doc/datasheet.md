@@ -370,35 +370,38 @@ missed at tt in 4G, and the model agreed within 5.69% (tt 3G) to 7.8% (ff 4G). I
 
 ## Rows of the specification
 
-Each row's limit is the specification's. The figures are from the sign-off run of the CI check on commit cdc1d24 (source as the row says); "open"
-means the row stands on signoff/pending with its reason.
+Each row's limit is the specification's. The figures are from the sign-off run of the CI check on commit
+7dd24bf (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes, with the source
+that the row names; "open" means the row stands on signoff/pending with its reason.
 
 | row | limit | status | figure, worst over the corners and modes | source |
 |---|---|---|---|---|
-| band_below, band_above | 1% or more | met | 5.39% (ff 3G), 5.26% (ss 4G) | schematic, dco |
-| fine_span | 2 steps or more | met | 3.11 steps (ss 4G) | schematic, dco |
-| switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% (ff) | schematic, tank |
-| oxide_stress (own row) | 1.65 V or less | met | 1.507 V (ff 4G) | schematic, dco |
-| bbpd_offset, bbpd_history (own rows) | ±1 ps, ±0.5 ps | met | +0.81 ps (ss), −0.07 ps (ff) | schematic, bbpd |
-| lock_time | 3 us or less | met | 2.81 us | model |
-| lock_error | within ±5 ps | met | +0.88 ps (ss 3G) | model |
-| random_jitter | 1.5 ps rms or less at ss | met | 0.38 ps (3G); an estimate | model |
-| random_jitter_stretch | 1.2 ps (stretch) | met | 0.38 ps | model |
-| limit_cycle | 4 ps pp or less | met | 1.64 ps (ff 3G) | model |
-| bandwidth | 3 MHz or less | met | 2.00 MHz (tt 4G) | model |
+| band_below, band_above | 1% or more | met | 5.54% (ff 3G), 5.01% (ss 4G) | schematic, dco |
+| fine_span | 2 steps or more | met | 2.91 steps (ss 4G) | schematic, dco |
+| switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% | schematic, tank |
+| oxide_stress (own row) | 1.65 V or less | met | 1.547 V (ff 4G) | schematic, dco |
+| bbpd_offset (own row) | ±1 ps | open | +4.82 ps (ss), −2.26 ps (ff), −0.21 ps (tt) | schematic, bbpd |
+| lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | −19.20 ps | schematic, bbpd with samples |
+| bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 89.9 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | schematic, bias |
+| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | vdd open, vcc met | 123.8 uA, 0.16 uA | schematic, bias |
+| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.83 us (ss 4G) | model |
+| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90.5 (ss 4G), 123 (tt 3G) | model |
+| lock_error | within ±5 ps | met | +4.93 ps (ss 4G) | model |
+| random_jitter | 1.5 ps rms or less at ss | met | 0.42 ps (3G); an estimate | model |
+| limit_cycle | 4 ps pp or less | met | 1.27 ps (ss 4G) | model |
+| bandwidth | 3 MHz or less | met | 1.92 MHz (ff 4G) | model |
 | lock_hold | 0 losses | met | 0 | model |
-| cold_start | 1 | met | 1 | model |
-| cold_start_time | 50 us (stretch) | met | 41.1 us | model |
-| reference_spur | −40 dBc or lower | met | −60.4 dBc at worst (tt 3G), sign-off run of the CI check on commit 574b20d | schematic, behavioural tank, spur |
-| reference_spur_stretch | −45 dBc (stretch) | met | as above | schematic, spur |
-| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.009% | schematic, qdiv (the divider is not drawn yet) |
-| quadrature | ±1.5° at 3 σ | open | −5.0° at 3 σ (ss 4G) | schematic, qdiv with 30 samples |
+| cold_start | 1 | met | 1, in 41.2 us at worst | model |
+| reference_spur | −40 dBc or lower | met | −59.4 dBc | schematic, behavioural tank, spur |
+| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.052% | schematic, qdiv (the divider is not drawn yet) |
+| quadrature | ±1.5° at 3 σ at ss | open | 7 of 60 samples did not divide | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | as specified | open | locked 0: the lock flag rose at cycle 144 and held to the end, but the 3 ps start lies inside the judgement's pull-in band (design review R30), so no mean error and no power were printed, and the model comparison on a 0.5 ps start step reads 1830%; loop_tt at commit 3dddb96, outside CI (make main) | schematic, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | open | settled at every corner and mode; transistor checks met at ss and ff in both modes and tt 3G, sign missed at tt 4G; agreement 5.69 to 7.8%; outside CI (doc/loop_corners.md) | schematic and model, make loop-corners |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, as specified | met | locked from +28.0 ps, flag at cycle 87 held 16 cycles, −0.751 ps, 22.47 mW, 12.83% | schematic, loop_tt (2689 CPU s) |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | open | tt: settled, count met, sign met in 3G and missed in 4G, agreement 4.4% and 6.4%; ss: the bench stopped on its model comparison (mended since, doc/failures/loop.md); ff: the transistor run hit the bench's time-out | schematic and model, loop |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
-The CPU time of every bench run and their sum are printed at the end of the CI log.
+The crossing configuration's rows (band, model and duty at ss_cold and ff_hot) are in doc/crossings.md
+with their runs. The CPU time of every bench run and their sum are printed at the end of the CI log.
 
 ## Planted faults
 
