@@ -24,28 +24,30 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-90156ed, worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
+7dd24bf (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
 1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
 
 | figure | value | source and run |
 |---|---|---|
-| band coverage, both modes, every corner | at least 5.3% below and above each target (limit 1%) | schematic, dco bench |
-| fine span over the largest coarse carry | 3.13 steps or more (limit 2) | schematic, dco bench |
+| band coverage, both modes, every corner | at least 5.0% below and above each target (limit 1%) | schematic, dco bench |
+| fine span over the largest coarse carry | 2.91 steps or more (limit 2) | schematic, dco bench |
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
-| largest thin-oxide gate-to-channel voltage | 1.515 V at worst (limit 1.65 V) | schematic, dco bench |
-| detector offset and decision history | +0.81 ps at worst and 0.07 ps at most | schematic, bbpd bench |
-| lock time from the worst start of the grid | 1.66 us at worst (limit 3 us, own row 2 us) | model, model bench at each corner and mode at commit bfd8380, outside CI |
-| lock flag from a 25 ps start in settling gear | 87.5 cycles at the median and 124 at the worst, over 16 reference seeds and both signs (own rows 100 and 200) | model, the same runs |
-| mean phase error once locked | +0.89 ps at worst (limit ±5 ps) | model |
-| random jitter at ss, 10 kHz to 62.5 MHz | 0.38 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.89 MHz at worst (limit 3 MHz) | model |
-| duty cycle | 50.013% at worst (limit 48 to 52%) | schematic, qdiv bench |
-| quadrature error at ss, 30 mismatch samples | −5.1° at 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
-| reference spur | −60.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
+| largest thin-oxide gate-to-channel voltage | 1.547 V at worst (limit 1.65 V) | schematic, dco bench |
+| detector offset | +4.82 ps at ss, −2.26 ps at ff (own row ±1 ps), missed since the bandgap bias | schematic, bbpd bench |
+| detector offset under mismatch, 30 samples at tt | −19.20 ps at 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
+| bias currents | 89.9 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | schematic, bias bench |
+| power-down at tt | vdd 123.8 uA (own row 10 uA, missed), vcc 0.16 uA | schematic, bias bench |
+| lock time from the worst start of the grid | 1.83 us at worst (limit 3 us, own row 2 us) | model |
+| lock flag from a 25 ps start in settling gear | 90.5 cycles at the median and 123 at the worst (own rows 100 and 200) | model |
+| mean phase error once locked | +4.93 ps at worst, ss 4G (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.42 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| tracking bandwidth | 1.92 MHz at worst (limit 3 MHz) | model |
+| duty cycle | 50.052% at worst (limit 48 to 52%) | schematic, qdiv bench |
+| quadrature error at ss, 30 mismatch samples | 7 of 60 samples did not divide, missed | schematic, qdiv bench |
+| reference spur | −59.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | locked: pulled in from +28.0 ps, within 10 ps of −0.8 ps from cycle 12, lock flag from cycle 87 held to the end; mean error −0.751 ps, power 22.47 mW, model agreement 12.83%, 2689 CPU s | schematic, loop_tt in the CI check on commit 7dd24bf |
-| corner loop bench, every corner and mode | settled (lock cycle 93 to 121), count and sign met, model agreement 4.2 to 7.3% | schematic, doc/loop_corners.md, runs at commits 82bd456 and 4876e0c outside CI, 7.5 to 13.5 CPU minutes each |
-| CPU time of the CI check's bench runs | 171.4 minutes on 2.0 GHz cores (check on commit d947a01), and the planted faults' reruns | the CI check's log, bluetank.cpu_report |
+| whole loop on transistors, tt, 4G | locked: pulled in from +28.0 ps, within 10 ps of −0.8 ps from cycle 12, lock flag from cycle 87 held to the end; mean error −0.751 ps, power 22.47 mW, model agreement 12.83%, 2689 CPU s | schematic, loop_tt |
+| corner loop bench | tt: settled, count met, sign missed in 4G, agreement 4.4 and 6.4%; ss: stopped on the model comparison, mended since; ff: transistor run hit the time-out | schematic and model, loop bench |
 
 ## Commands
 
@@ -95,15 +97,13 @@ A command that is missing one of them stops with a message that names it.
 ## Status
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
-signoff/pending with its reason, and CI prints that list. The whole-loop run (loop_tt) and the corner loop
-bench are benches of signoff/pll.toml again, on a lock sequence that hands on with each window's mean code.
-Open are the lock flag of the whole loop on transistors, and with it the power row, the detector's offset
-under mismatch, the quadrature error with mismatch, the logic's flow, the drawn divider and the crossing
-corners.
+signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
+of the sign-off. Open are the corner loop bench at ss and ff and its sign check at tt in 4G, the detector's
+offset at ss and ff and under mismatch, the power-down current of vdd, the quadrature error with mismatch,
+the divider in 3G at ff_hot and the detector at ss_cold, the logic's flow and the drawn divider.
 
-The whole CI has not been run on this design yet. The last whole CI check, on commit d947a01 (a clean clone
-beside a copy of the shared folder, empty HOME), ran on 8 cores of 2.0 GHz without the loop benches and ended
-SIGNOFF OPEN in 72 minutes. The runs named in the results table give the loop benches' CPU time on 2.45 GHz
-cores: loop_tt 56 minutes, the corner loop bench 7.5 to 13.5 minutes a corner and mode (about 66 in all), and
-the model bench 2.2 to 2.8 minutes a corner and mode. The log of `make test` prints the core count, each bench
-run's CPU time and their sum, and the wall time of the unit tests, the sign-off and the planted faults.
+The CI check on commit 7dd24bf (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) ran the unit tests and signoff/pll.toml whole; its spec group took 4260 s of wall time, and its
+only failures not on the pending list of that commit were the corner loop bench's four rows, which stand on
+it now. The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
+time of the unit tests, the sign-off of each configuration and the planted faults.
