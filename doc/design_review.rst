@@ -300,7 +300,7 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        flag, and the corner loop bench runs one transistor run paused at the first feedback edge in place of
        a calibration and a main run, with one oscillator fit and a settling run that ends 16 cycles after
        the flag.
-     - Benches loop_tt and loop of signoff/pll.toml; runs outside CI at commits 426bc21 (loop_tt) and 82bd456 (loop); the whole CI has not run on them yet.
+     - Benches loop_tt and loop of signoff/pll.toml. In the CI check on commit 7dd24bf loop_tt locked in 2689 CPU s; the corner loop bench ran at tt and stopped at ss and ff (R40, signoff/pending).
    * - R36
      - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
      - minor
