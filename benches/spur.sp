@@ -17,7 +17,7 @@ xndco ib_dco ib_dco 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u p
 
 * behavioural tank with the fine bank and the tank wires
 xtank vcc 0 p n spur_tank ltank={ltank} ctank={ctank} rtank={rtank} ilim={ilim}
-xfine p n vdd 0
+xfine p n vdd 0 vdd
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47

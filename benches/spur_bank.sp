@@ -25,7 +25,7 @@ vpc pc 0 sin({vcc} {swing/2} {ftank})
 vnc nc 0 sin({vcc} {-swing/2} {ftank})
 
 * mid code 32 with the clock buffer and its clock wires, as the spur run loads the tank
-xbankmid pa na vdd 0
+xbankmid pa na vdd 0 vdd
 + fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi
 + fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
@@ -38,13 +38,13 @@ xwpa pa 0 cparasitic c=8f
 xwna na 0 cparasitic c=8f
 
 * codes 0 and 64 alone
-xbanklow pb nb vdd 0
+xbanklow pb nb vdd 0 vdd
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
 + fine_bank
-xbankhigh pc nc vdd 0
+xbankhigh pc nc vdd 0 vdd
 + fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi
 + fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi
 + fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi fhi

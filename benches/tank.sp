@@ -5,9 +5,10 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* on gate at the core's low level, with its divider and bypass
+* on gate at the core's low level, with its divider, its enabled foot and bypass
 xrgont vdd gon vss rhigh w={wlowtop} l={llowtop}
-xrgonb gon vss vss rhigh w={wlowbottom} l={llowbottom}
+xrgonb gon gonf vss rhigh w={wlowbottom} l={llowbottom}
+xngonf gonf vdd vss vss sg13_lv_nmos w={wlowfoot} l={llowfoot} ng={nglowfoot} ad={adlowfoot} as={aslowfoot} pd={pdlowfoot} ps={pslowfoot}
 xcgon gon vss cap_cmim w={wlowbypass} l={llowbypass}
 
 * Each case drives 1 A of AC between its two ports, so a port voltage difference reads as ohms.

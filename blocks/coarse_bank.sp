@@ -1,6 +1,6 @@
 * Coarse capacitor bank
 
-.subckt coarse_bank p n vdd vss c0 c1 c2 c3 c4 c5 c6
+.subckt coarse_bank p n vdd vss en c0 c1 c2 c3 c4 c5 c6
 
 * Each bit is a cmim pair around an NMOS switch. A high code bit turns the switch off
 * through the bit's inverter, so a higher code gives a higher frequency. The switch
@@ -112,7 +112,13 @@ xwg6 g6 vss cparasitic c=2f
 * 3:1 divider, 36 kohm in all: 33 uA. Legs of equal length scaled in width keep the ratio
 * over the corners. The 2 pF bypass takes the MSB's gate charge with a step under 0.1 V.
 xrmt vdd vmid vss rhigh w=0.5u l=10u
-xrmb vmid vss vss rhigh w=1.5u l=10u
+xrmb vmid vmidf vss rhigh w=1.5u l=10u
+* divider foot, open when disabled
+* vmid then rests at vdd, so every switch is on and no gate sees more than vdd. The foot is in the
+* short leg, where it moves vmid by 3/4 of vdd times its share of the divider: 16u raises vmid by
+* 0.8 mV at tt.
+xvmidsw vmidf en vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xwvmidf vmidf vss cparasitic c=2f
 xcmid vmid vss cap_cmim w=37u l=37u
 
 * fixed bottom: about 1.09 pF, centres the target near code 64 in both bands

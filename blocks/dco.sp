@@ -8,9 +8,10 @@
 
 xcore vcc vdd vss p n ib band en dco_core
 
-xcoarse p n vdd vss c0 c1 c2 c3 c4 c5 c6 coarse_bank
+* banks, their divider feet on the core's enable
+xcoarse p n vdd vss en c0 c1 c2 c3 c4 c5 c6 coarse_bank
 
-xfine p n vdd vss
+xfine p n vdd vss en
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47

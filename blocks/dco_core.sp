@@ -36,7 +36,13 @@ xswn swg lso swlow vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * over the corners. The band only changes with the divider held in reset, so the rail may take
 * tens of ns to recover from the gate's charge.
 xrslt vdd swlow vss rhigh w=0.5u l=10u
-xrslb swlow vss vss rhigh w=2.5u l=10u
+xrslb swlow swlowf vss rhigh w=2.5u l=10u
+* divider foot, open when disabled
+* swlow then rests at vdd, so in 4G the band switch's gate sees vcc less vdd rather than all of vcc.
+* The foot is in the short leg, where it moves swlow by 5/6 of vdd times its share of the divider:
+* 16u raises swlow by 1.0 mV at tt.
+xswlowsw swlowf en vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xcswlowf swlowf vss cparasitic c=2f
 xcsl swlow vss cap_cmim w=26u l=26u
 
 * cross-coupled pair

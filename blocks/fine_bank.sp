@@ -1,6 +1,6 @@
 * Fine capacitor bank
 
-.subckt fine_bank p n vdd vss
+.subckt fine_bank p n vdd vss en
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
@@ -20,9 +20,17 @@ xccn n xn cap_cmim w=24.0u l=24.0u
 * 6 kohm still settles the node within a few ns after a code step. Legs of equal length
 * scaled in width keep the ratio over the corners.
 xrtp vdd xp vss rhigh w=0.5u l=9u
-xrbp xp vss vss rhigh w=1.5u l=9u
+xrbp xp xpf vss rhigh w=1.5u l=9u
 xrtn vdd xn vss rhigh w=0.5u l=9u
-xrbn xn vss vss rhigh w=1.5u l=9u
+xrbn xn xnf vss rhigh w=1.5u l=9u
+* divider feet, open when disabled
+* The channel nodes then rest at vdd, so no unit sees more than vdd from gate to channel. Each foot
+* is in the short leg, at the quiet end, where it moves its node by 3/4 of vdd times its share of
+* the divider: 16u raises xp and xn by 0.9 mV at tt.
+xxpsw xpf en vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xxnsw xnf en vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xwxpf xpf vss cparasitic c=2f
+xwxnf xnf vss cparasitic c=2f
 xwxp xp vss cparasitic c=6f
 xwxn xn vss cparasitic c=6f
 

@@ -20,7 +20,8 @@ OFF_FREQUENCY = 3.0e9
 SWITCH_KEYS = ["w", "l", "ng", "ad", "as", "pd", "ps"]
 LOW_LEVEL = {
     "lowtop": r"^xrslt\s+vdd\s+swlow\s+vss\s+rhigh\s+(.*)$",
-    "lowbottom": r"^xrslb\s+swlow\s+vss\s+vss\s+rhigh\s+(.*)$",
+    "lowbottom": r"^xrslb\s+swlow\s+swlowf\s+vss\s+rhigh\s+(.*)$",
+    "lowfoot": r"^xswlowsw\s+swlowf\s+en\s+vss\s+vss\s+sg13_lv_nmos\s+(.*)$",
     "lowbypass": r"^xcsl\s+swlow\s+vss\s+cap_cmim\s+(.*)$",
 }
 
@@ -36,14 +37,14 @@ def core_sizes(text):
     missing = [key for key in ["lout", "lin"] if key not in coil_values]
     missing += [key for key in SWITCH_KEYS if key not in switch_values]
 
-    # take the gate's low level divider and bypass as drawn
+    # take the gate's low level divider, its foot and bypass as drawn
     for name, pattern in LOW_LEVEL.items():
         match = re.search(pattern, text, re.M)
         if not match:
             missing.append(name)
             continue
         for key, value in re.findall(r"(\w+)=(\S+)", match.group(1)):
-            if key in ("w", "l"):
+            if key in SWITCH_KEYS:
                 switch_values[f"{key}{name}"] = value
     if missing:
         raise ValueError(f"the core's coil, switch or gate bias lines lack {', '.join(missing)}")
@@ -53,7 +54,7 @@ def core_sizes(text):
 def parameter_line(coil, switch):
     values = {"lout": coil["lout"], "lin": coil["lin"]}
     values.update({f"{key}sw": switch[key] for key in SWITCH_KEYS})
-    values.update({key: value for key, value in switch.items() if key[1:].startswith("low")})
+    values.update({key: value for key, value in switch.items() if key.endswith(tuple(LOW_LEVEL))})
     return ".param " + " ".join(f"{key}={value}" for key, value in values.items())
 
 

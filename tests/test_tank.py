@@ -137,6 +137,7 @@ def test_core_sizes_read_the_core():
     line = tank.parameter_line(coil, switch)
     assert line.startswith(".param lout=") and "ngsw=" in line
     assert "wlowtop=" in line and "llowbottom=" in line and "wlowbypass=" in line
+    assert "wlowfoot=16u" in line and "nglowfoot=2" in line and "pslowfoot=" in line
 
 
 def test_core_sizes_reject_a_core_without_a_switch():
@@ -149,6 +150,8 @@ def test_core_sizes_reject_a_core_without_a_switch():
     core = (spice.ROOT / "blocks" / "dco_core.sp").read_text()
     with pytest.raises(ValueError, match="lowbypass"):
         tank.core_sizes("\n".join(line for line in core.splitlines() if not line.startswith("xcsl")))
+    with pytest.raises(ValueError, match="lowfoot"):
+        tank.core_sizes("\n".join(line for line in core.splitlines() if not line.startswith("xswlowsw")))
 
 
 def test_the_table_sweep_is_long_enough():
