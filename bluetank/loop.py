@@ -57,6 +57,10 @@ class LoopSetup:
         return 1.0 / (self.ndiv * 125e6)
 
 
+WRAPPERS = ("dco.sp", "pll_analog.sp")
+WRAPPER_FOLDER = "BLUETANK_WRAPPERS"
+
+
 def freeze_netlist(workdir, corner):
     """Write the corner's header and every block once, and point every later run of this process at them.
 
@@ -68,6 +72,11 @@ def freeze_netlist(workdir, corner):
     header, netlist = spice.context(Path(workdir) / "netlist", corner)
     os.environ["SIGNOFF_HEADER"] = str(header)
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
+
+    # Copy the wrappers too, which are not leaf cells
+    for name in WRAPPERS:
+        (netlist.parent / name).write_text((ROOT / "blocks" / name).read_text())
+    os.environ[WRAPPER_FOLDER] = str(netlist.parent)
 
 
 def compile_logic(setup, workdir):
@@ -264,6 +273,10 @@ def analog(setup):
             "* which a symmetric netlist leaves at its balance point",
             f".ic v(xpll.p)={{vcc+{setup.tank_start:g}}} v(xpll.n)={{vcc-{setup.tank_start:g}}}",
             ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
+            "* Start the HBTs' thermal nodes at no self-heating. At ff and -40 C the plain solve took",
+            "* them to NaN, gmin and source stepping then failed, and ngspice's transient operating",
+            "* point ran for most of an hour.",
+            ".nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0",
             "aearly [early] [early_d] threshold",
         ]
         return lines + _lane_loads()
@@ -324,8 +337,9 @@ def deck(setup, image, header, netlist, saved=SAVED, threshold=0.6):
     lines = [f"blue-tank loop at {setup.corner}, ndiv {setup.ndiv}",
              f".include {header}",
              f".include {netlist}"]
-    for extra in ("blocks/dco.sp", "blocks/pll_analog.sp"):
-        path = ROOT / extra
+    folder = Path(os.environ.get(WRAPPER_FOLDER, ROOT / "blocks"))
+    for name in WRAPPERS:
+        path = folder / name
         if setup.oscillator == "transistor" and path.is_file():
             lines.append(f".include {path}")
     if setup.oscillator != "transistor":

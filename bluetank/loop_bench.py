@@ -12,7 +12,7 @@ import numpy as np
 from bluetank import bbpd, dco, loop, spice
 from bluetank.loop import LoopSetup, REFERENCE_PERIOD, analyse, freeze_netlist
 from bluetank.loop_parameters import REFERENCE_JITTER, SEED, inverse_square, measure, model_parameters, model_run
-from bluetank.loop_tt import register_windows
+from bluetank.loop_tt import oscillator_frequency, register_windows
 from bluetank.loopmeasure import agreement_pct, count_check, phase_errors, sign_check, step_response
 from bluetank.measure import crossings
 
@@ -228,6 +228,27 @@ def fit_preset(corner, band, workdir):
                     "needed": needed, "runs": len(found)}
         coarse += 1 if needed > dco.FINE_UNITS / 2 else -1
     raise spice.SimulationError(f"no coarse code puts the target inside the fine bank after {FIT_MOVES} moves")
+
+
+def loop_deck_preset(base, fitted, workdir):
+    """Move the preset to where the oscillator of the loop deck itself meets the target.
+
+    The oscillator bench's deck runs some fine units off the loop deck at the same codes, so one
+    run of the loop deck with the codes held at the nearest fine code places the preset, and the
+    oscillator bench's chord keeps the fine gain.
+    """
+    target = dco.TARGET[dco.band_of_ndiv(base.ndiv)]
+    gain = fitted["fine_gain_hz"]
+    nearest = int(round(fitted["needed"]))
+    measured = oscillator_frequency(base, workdir, fitted["coarse"], nearest)
+    expected = fitted["frequency_hz"] + nearest * gain
+    needed = nearest + (target - measured) / gain
+    log(f"fit: loop deck at fine {nearest} runs {(measured - expected) / gain:+.2f} units from the oscillator "
+        f"bench, preset {needed:.3f}")
+    if not 2 <= needed <= dco.FINE_UNITS - 2:
+        raise spice.SimulationError(f"the loop deck puts the preset at fine {needed:.2f}, at the bank's end")
+    return dict(fitted, frequency_hz=measured - nearest * gain, needed=needed,
+                bench_offset_units=(measured - expected) / gain)
 
 
 def warm_reference(setup, vdd):
@@ -499,14 +520,17 @@ def bench(corner_name, ndiv, workdir, figures=None):
     log(f"windows: gear {windows['dwell'][1]} cycles, lock {windows['lock'][1]} cycles, from the register defaults")
 
     # Fit the oscillator at this corner and mode
-    fitted = fit_preset(corner_name, band, workdir / "dco")
+    setup = LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=windows["dwell"][0],
+                      lock_window=windows["lock"][0], reference_jitter=REFERENCE_JITTER, seed=SEED,
+                      reset_high=RESET_HIGH, tank_start=TANK_START)
+    fitted = loop_deck_preset(setup, fit_preset(corner_name, band, workdir / "dco"), workdir / "held")
     figures["fit_cpu_s"] = clock.lap()
-    log(f"fit: {fitted['runs']} runs, preset {fitted['needed']:.3f}, {figures['fit_cpu_s']:.0f} s")
-    base = preset_codes(LoopSetup(corner=corner_name, ndiv=ndiv, gear=1, dwell=windows["dwell"][0],
-                                  lock_window=windows["lock"][0], reference_jitter=REFERENCE_JITTER, seed=SEED,
-                                  reset_high=RESET_HIGH, tank_start=TANK_START), fitted)
+    log(f"fit: {fitted['runs']} runs and one of the loop deck, preset {fitted['needed']:.3f}, "
+        f"{figures['fit_cpu_s']:.0f} s")
+    base = preset_codes(setup, fitted)
     figures.update({"fit_coarse": fitted["coarse"], "fit_fine": fitted["needed"],
-                    "fine_gain_khz": fitted["fine_gain_hz"] / 1e3})
+                    "fine_gain_khz": fitted["fine_gain_hz"] / 1e3,
+                    "fit_bench_offset_units": fitted["bench_offset_units"]})
 
     # Settle on the behavioural oscillator and compare the model with it, then run the transistors
     setup, settled_figures, found = settling(base, fitted, workdir, vdd)

@@ -13,6 +13,7 @@ from bluetank.loop import LoopSetup, first_feedback_edge
 from bluetank.loopmeasure import phase_errors
 from bluetank.measure import crossings
 from bluetank.loop_bench import (RESET_HIGH, aim_record, aimed_window, behaviour, fit_preset, held_control, main,
+                                 loop_deck_preset,
                                  preset_codes, start_steps, warm_reference)
 from bluetank.spice import SimulationError
 
@@ -368,6 +369,40 @@ def test_fit_preset_fails_on_a_wrong_oscillator(monkeypatch, fault, settings):
         fit_preset("tt", 1, "/nowhere")
 
 
+def stub_loop_deck(monkeypatch, offset_units):
+    """A loop deck whose oscillator runs offset_units fine units above the oscillator bench's chord."""
+    runs = []
+
+    def oscillator_frequency(setup, workdir, coarse, fine):
+        runs.append((coarse, fine))
+        return 3.99e9 + (fine + offset_units) * 500e3
+
+    monkeypatch.setattr(loop_bench, "oscillator_frequency", oscillator_frequency)
+    return runs
+
+
+@pytest.mark.parametrize("offset_units", [-6.7, +3.0])
+def test_loop_deck_preset_moves_the_preset_against_the_deck_offset(monkeypatch, offset_units):
+    runs = stub_loop_deck(monkeypatch, offset_units)
+    fitted = {"coarse": 73, "frequency_hz": 3.99e9, "fine_gain_hz": 500e3, "coarse_step_hz": 6e6,
+              "needed": 20.4, "runs": 4}
+    moved = loop_deck_preset(LoopSetup(ndiv=32), fitted, "/nowhere")
+    print(f"deck offset {offset_units:+.1f} units: {moved}")
+    assert runs == [(73, 20)]
+    assert moved["needed"] == pytest.approx(20.0 - offset_units, abs=1e-9)
+    assert moved["bench_offset_units"] == pytest.approx(offset_units, abs=1e-9)
+    assert moved["frequency_hz"] == pytest.approx(3.99e9 + offset_units * 500e3, rel=1e-12)
+    assert moved["fine_gain_hz"] == 500e3 and moved["coarse"] == 73
+
+
+def test_loop_deck_preset_fails_at_the_end_of_the_bank(monkeypatch):
+    stub_loop_deck(monkeypatch, -45.0)
+    fitted = {"coarse": 73, "frequency_hz": 3.99e9, "fine_gain_hz": 500e3, "coarse_step_hz": 6e6,
+              "needed": 20.0, "runs": 4}
+    with pytest.raises(SimulationError):
+        loop_deck_preset(LoopSetup(ndiv=32), fitted, "/nowhere")
+
+
 # Held-flag control, run in ngspice on a made-up flag
 
 def held_run(tmp_path, flag):
@@ -441,3 +476,22 @@ def test_aim_control_starts_against_the_natural_error_and_steps_back(tmp_path, d
     assert np.diff(errors[:5]) == pytest.approx(np.full(4, drift), abs=0.3e-12)
     assert errors[5] == pytest.approx(-side * 20e-12, abs=0.3e-12)
     assert record["step"] == pytest.approx(side * 40e-12 + 5 * drift, abs=0.3e-12)
+
+
+# Frozen netlist
+
+def test_freeze_netlist_copies_the_wrappers_and_the_deck_reads_the_copies(tmp_path, monkeypatch):
+    # Set, then clear, so that the test's undo also clears what freeze_netlist sets
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", loop.WRAPPER_FOLDER):
+        monkeypatch.setenv(name, "")
+        monkeypatch.delenv(name)
+    loop.freeze_netlist(tmp_path, "tt")
+    folder = tmp_path / "netlist"
+    for name in loop.WRAPPERS:
+        assert (folder / name).read_text() == (spice.ROOT / "blocks" / name).read_text()
+    setup = LoopSetup(logic="held")
+    text = loop.deck(setup, None, folder / "header.spice", folder / "cells.spice", loop.HELD_SAVED)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    print(f"includes {includes}")
+    assert str(folder / "dco.sp") in includes and str(folder / "pll_analog.sp") in includes
+    assert not any(path.startswith(str(spice.ROOT / "blocks")) for path in includes)
