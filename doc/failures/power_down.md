@@ -20,7 +20,43 @@ The enabled operating point moves by 1.3 mV on the core's base bias, 1.5 mV on t
 The first version opened a foot under each tap's first NMOS and pulled the input to vdd, which left div2 high. The TSPC divider then drew 53.5 uA at tt with its clock held high and rst_n low, against 1.2 uA with the clock low. The taps now use a head and a pull-down, so div2 rests low.
 
 ## Dividers on vdd that stay on
-After the change, the remaining vdd current is almost all in four resistor dividers with no switch: the coarse bank's vmid divider (28.3 uA at tt, 45.0 uA at ff_hot), the fine bank's two channel-bias dividers (31.4 uA each at tt, 49.9 uA each at ff_hot) and the core's band-switch low-level divider (31.3 uA at tt, 49.6 uA at ff_hot). Together they are 122.4 uA of the 123.8 uA at tt and 194.4 uA of the 216.4 uA at ff_hot, so the power-down limits of 10 uA at tt and 50 uA at ff_hot on vdd are still missed. Each needs a switch in series driven by an enable. The banks have no enable pin yet.
+After the first fix, almost all of the remaining vdd current flowed in four resistor dividers with no switch: the coarse bank's vmid divider (28.3 uA at tt, 45.0 uA at ff_hot), the fine bank's two channel-node dividers (31.4 uA each at tt, 49.9 uA each at ff_hot) and the core's swlow divider (31.3 uA at tt, 49.6 uA at ff_hot). Together they were 122.4 uA of the 123.8 uA at tt and 194.4 uA of the 216.4 uA at ff_hot, against the specification's 10 uA at tt and 50 uA at ff_hot. The banks had no enable pin.
+
+Each of the four dividers now ends in an NMOS foot (16u/0.13u, two fingers) gated by en, the oscillator's own enable (en_dco at pll_analog). The coarse and fine banks gained an en pin, which the dco subcircuit wires to its own en, so the ports of dco are unchanged. With the feet open vmid, xp, xn and swlow rest at vdd. Every coarse switch is then on with no voltage across its gate, no fine unit sees more than vdd from gate to channel, and the band switch's gate sees vcc less vdd (0.30 V at ff) where it saw 1.39 V before.
+
+The foot sits under the short leg, so it moves its node by (vdd less the node) times its share of the divider, three to five times what it would move it in the long leg. A PMOS head in the long leg would need an inverted enable in each bank and would leave swlow, and with it the band switch's gate, at vss in power-down. 16u keeps every move near 1 mV at tt and under 2.1 mV at ff_hot.
+
+Power-down bench (`python3 -m bluetank.power_down --corner C`), schematic. Before is commit 896fd62 (run folders build/h_pd/pd_before_tt and pd_before_ff_hot), after is the netlist of commit 8e456fd (build/h_pd/pd_after_tt and pd_after_ff_hot). Each run took 5 to 10 CPU seconds.
+
+| corner | vdd before | vcc before | vdd after | vcc after | vdd limit |
+|---|---|---|---|---|---|
+| tt | 123.8 uA | 0.16 uA | 1.39 uA | 0.13 uA | 10 uA |
+| ff_hot | 216.4 uA | 15.8 uA | 22.7 uA | 15.6 uA | 50 uA |
+
+The bias bench at tt (`python3 -m bluetank.bias --corner tt`, build/h_pd/bias_before_tt and bias_after_tt) gives the same start (18.35 us) and restart (0.23 us) on both commits, and idd_off_ua falls from 123.8 to 1.39.
+
+The enabled operating point was compared node by node on pll_analog with both enables high and the power-down bench's other input levels (a `.op` of that deck made by the run-folder script build/h_pd/op_enabled.py, which is not a bench of the project, in build/h_pd/op_before_C and op_after_C). Only the four divider nodes moved by more than 0.5 mV:
+
+| node | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| vmid | +0.82 mV | +1.08 mV | +0.84 mV | +1.70 mV |
+| xp, xn | +0.92 mV | +1.20 mV | +0.93 mV | +1.88 mV |
+| swlow | +1.01 mV | +1.32 mV | +1.03 mV | +2.08 mV |
+
+At ss, ff and ff_hot the detector's latch and output nodes also came out in another state of the latch, whose inputs are static in this deck. The detector is not part of the change. At ff the operating point of the new netlist needed the plain Newton solve, because gmin and source stepping failed at the clock buffer's HBTs with `.options noopiter`.
+
+Oscillator bench at tt (`python3 -m bluetank.dco --corner tt --ndiv N`), schematic, commit 896fd62 against the netlist of commit 8e456fd (build/h_pd/dco_before_tt_N and dco_after_tt_N):
+
+| figure | ndiv 32 before | ndiv 32 after | ndiv 24 before | ndiv 24 after |
+|---|---|---|---|---|
+| below_target_pct | 10.994 | 10.994 | 10.426 | 10.426 |
+| above_target_pct | 11.248 | 11.247 | 10.883 | 10.883 |
+| fine_span_steps | 3.846 | 3.847 | 3.891 | 3.891 |
+| oxide_stress_v | 1.3426 | 1.3416 | 1.3046 | 1.3038 |
+| icc_ma | 6.082 | 6.082 | 4.082 | 4.082 |
+| cpu_s | 99.8 | 107.3 | 91.7 | 95.7 |
+
+The start from power-down was run at tt on pll_analog with the bias block running, en_dco rising at 10 ns through its pin resistor and div_rst_n released at 150 ns, 300 ns at 5 ps steps (a transient of the power-down deck made by the run-folder script build/h_pd/start_sequence.py, in build/h_pd/start_before_tt and start_after_tt, about 13 minutes each). On the new netlist vmid and swlow start at vdd and fall with a time constant of about 17 ns. The tank passes 0.1 V differential 21 ns after en_dco (17.5 ns before), its frequency is within 6 ppm of its final value 118 ns after en_dco (1 ppm before) and within 1 ppm by 150 ns. The band search's first count begins 24 reference cycles (192 ns) after en_dco. From 250 to 300 ns the clock, I, Q and feedback outputs all toggle (196, 99, 99 and 6 rising edges).
 
 ## Power-down operating point at ff and 125 C
 The first run of the power-down bench at ff_hot failed its operating point: the plain Newton solve took the HBT thermal nodes to NaN, after which gmin and source stepping both failed. The bench now starts those nodes at zero and skips the plain solve (.options noopiter).
