@@ -58,5 +58,8 @@ Oscillator bench at tt (`python3 -m bluetank.dco --corner tt --ndiv N`), schemat
 
 The start from power-down was run at tt on pll_analog with the bias block running, en_dco rising at 10 ns through its pin resistor and div_rst_n released at 150 ns, 300 ns at 5 ps steps (a transient of the power-down deck made by the run-folder script build/h_pd/start_sequence.py, in build/h_pd/start_before_tt and start_after_tt, about 13 minutes each). On the new netlist vmid and swlow start at vdd and fall with a time constant of about 17 ns. The tank passes 0.1 V differential 21 ns after en_dco (17.5 ns before), its frequency is within 6 ppm of its final value 118 ns after en_dco (1 ppm before) and within 1 ppm by 150 ns. The band search's first count begins 24 reference cycles (192 ns) after en_dco. From 250 to 300 ns the clock, I, Q and feedback outputs all toggle (196, 99, 99 and 6 rising edges).
 
+## Feedback divider conducting at ff and -40 C
+With the oscillator's dividers open, the power-down bench at ff (`python3 -m bluetank.power_down --corner ff`, netlist of commit 8e456fd, build/h_pd/pd_after_ff) still reads 93.2 uA from vdd, against 240.0 uA on commit 896fd62. An operating point of the same deck with a 0 V source in each vdd branch of pll_analog (a run-folder copy of the blocks, build/h_pd/probe_off_ff) puts 93.2 uA of it in tspc_div. With its clock stopped low and rst_n low, the divider's held outputs and stage nodes settle at 0.25 to 0.86 V, so the following stages conduct. At tt the divider draws 1.24 uA and at ff_hot 0.76 uA, so neither power-down row sees it. It is not fixed yet.
+
 ## Power-down operating point at ff and 125 C
 The first run of the power-down bench at ff_hot failed its operating point: the plain Newton solve took the HBT thermal nodes to NaN, after which gmin and source stepping both failed. The bench now starts those nodes at zero and skips the plain solve (.options noopiter).
