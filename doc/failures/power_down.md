@@ -33,7 +33,7 @@ Power-down bench (`python3 -m bluetank.power_down --corner C`), schematic. Befor
 | tt | 123.8 uA | 0.16 uA | 1.39 uA | 0.13 uA | 10 uA |
 | ff_hot | 216.4 uA | 15.8 uA | 22.7 uA | 15.6 uA | 50 uA |
 
-The bias bench at tt (`python3 -m bluetank.bias --corner tt`, build/h_pd/bias_before_tt and bias_after_tt) gives the same start (18.35 us) and restart (0.23 us) on both commits, and idd_off_ua falls from 123.8 to 1.39.
+The bias bench at tt (`python3 -m bluetank.bias --corner tt`, build/h_pd/bias_before_tt and bias_after_tt) gives the same start (18.35 us) and restart (0.23 us) on both commits, and idd_off_ua falls from 123.8 to 1.39. At ff_hot the bias bench (build/h_pd/bias_after_ff_hot) prints idd_off_ua 22.67 and icc_off_ua 15.61 on the new netlist.
 
 The enabled operating point was compared node by node on pll_analog with both enables high and the power-down bench's other input levels (a `.op` of that deck made by the run-folder script build/h_pd/op_enabled.py, which is not a bench of the project, in build/h_pd/op_before_C and op_after_C). Only the four divider nodes moved by more than 0.5 mV:
 
@@ -55,6 +55,8 @@ Oscillator bench at tt (`python3 -m bluetank.dco --corner tt --ndiv N`), schemat
 | oxide_stress_v | 1.3426 | 1.3416 | 1.3046 | 1.3038 |
 | icc_ma | 6.082 | 6.082 | 4.082 | 4.082 |
 | cpu_s | 99.8 | 107.3 | 91.7 | 95.7 |
+
+At ff in 4G, where oxide_stress binds, the same bench reads 1.5471 V before and 1.5461 V after, with 5.64% below and 16.87% above the target on both (build/h_pd/dco_before_ff_32 and dco_after_ff_32, 107 and 112 CPU seconds).
 
 The start from power-down was run at tt on pll_analog with the bias block running, en_dco rising at 10 ns through its pin resistor and div_rst_n released at 150 ns, 300 ns at 5 ps steps (a transient of the power-down deck made by the run-folder script build/h_pd/start_sequence.py, in build/h_pd/start_before_tt and start_after_tt, about 13 minutes each). On the new netlist vmid and swlow start at vdd and fall with a time constant of about 17 ns. The tank passes 0.1 V differential 21 ns after en_dco (17.5 ns before), its frequency is within 6 ppm of its final value 118 ns after en_dco (1 ppm before) and within 1 ppm by 150 ns. The band search's first count begins 24 reference cycles (192 ns) after en_dco. From 250 to 300 ns the clock, I, Q and feedback outputs all toggle (196, 99, 99 and 6 rising edges).
 
