@@ -273,10 +273,11 @@ def analog(setup):
             "* which a symmetric netlist leaves at its balance point",
             f".ic v(xpll.p)={{vcc+{setup.tank_start:g}}} v(xpll.n)={{vcc-{setup.tank_start:g}}}",
             ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
-            "* Start the HBTs' thermal nodes at no self-heating. At ff and -40 C the plain solve took",
-            "* them to NaN, gmin and source stepping then failed, and ngspice's transient operating",
-            "* point ran for most of an hour.",
+            "* Start the HBTs' thermal nodes at no self-heating and skip the plain Newton solve. At ff",
+            "* and -40 C that solve took them to NaN, gmin and source stepping then failed, and ngspice's",
+            "* transient operating point ran for most of an hour.",
             ".nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0",
+            ".options noopiter",
             "aearly [early] [early_d] threshold",
         ]
         return lines + _lane_loads()

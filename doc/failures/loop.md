@@ -80,3 +80,13 @@ the step response was read about zero. Both the run's and the model's responses 
 detector's threshold, where the loop settles. The rerun at ss (`python3 -m bluetank.corner loop --corner
 ss --ndiv N`, schematic) gave a crossing after 21.44 cycles against the model's 20.34 in 4G and 21.53
 against 20.64 in 3G.
+
+## Oscillator bench and loop deck ran several fine units apart
+
+After the fine bank moved to the quasi-static model, the corner loop bench missed its sign check at tt in 4G. Its transistor run started at −18.9 ps and the error grew by about 9.6 ps every reference cycle whatever the fine code did, so it ended the first half late. Read from the tank in that run, the oscillator ran 3.4 MHz (about 6.8 fine units) below the frequency that the oscillator bench's chord gives at the applied codes. A held-code run of the loop deck at coarse 73 and fine 36 gave the same offset (3.99686 GHz against 4.00023 GHz), and it read the same frequency from 4 ns and from 48 ns to within 0.07 unit, so the offset lies between the two decks and not in a slow settling. The two decks differ in their wire loads and in the loads of the divider outputs. The offset is about 1.6 fF of tank capacitance, which is too small to matter for the band rows but large against the sign check's margin. The cause was not isolated further.
+
+The bench now keeps the oscillator bench's chord for the coarse code and the fine gain, and places the preset from one 12 ns run of the loop deck with the codes held at the nearest fine code (`fit_bench_offset_units` prints the offset). At tt in 4G the loop deck ran −6.79 units from the chord, and the bench then met count and sign (start +21.1 ps, fine code +4 then −5 across the step) in 477 CPU s (`python3 -m bluetank.corner loop --corner tt --ndiv 32`, schematic, working tree of commit 36f9db8).
+
+## Operating point at ff ran for most of an hour
+
+In the CI check on commit 7dd24bf the corner loop bench at ff ran into its 60-minute time-out in both modes, where it had taken 450 to 809 CPU s before. The loop deck's plain Newton solve took the HBT thermal nodes to NaN ("The temperature limiting function received NaN"), gmin stepping and source stepping then failed, and ngspice fell back to its transient operating point, which ran for tens of minutes before the transient began. The loop deck now starts the thermal nodes of the core and the clock buffer at zero and skips the plain solve (`.options noopiter`), as the power-down bench does. With the codes held only the nodeset was not enough, because dynamic gmin stepping still failed there. With both, the operating point at ff converges by dynamic gmin stepping within seconds, in the transistor run and in the held-code run.
