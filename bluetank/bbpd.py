@@ -367,8 +367,7 @@ def main():
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"bbpd: {error}", file=sys.stderr)
         return 1
-    for name, key, scale in PRINTED:
-        print(f"{name} = {figures[key] * scale:.6g}")
+    spice.print_figures(figures, PRINTED)
     return 0
 
 

@@ -33,12 +33,7 @@ def read_table(path):
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise ValueError(f"empty waveform table {path}")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise ValueError(f"{path} does not start with a time column")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    header = spice.table_header(path, lines[0], COLUMNS)
     rows = [line.split() for line in lines[1:]]
     if len(rows) < 2 or any(len(row) != len(header) for row in rows):
         raise ValueError(f"{path} has too few or ragged rows")
@@ -189,8 +184,7 @@ def main(argv=None):
         print(f"bias: {error}", file=sys.stderr)
         return 1
     print(f"bias: slowest start {figures['start_output']}, slowest restart {figures['restart_output']}", flush=True)
-    for name, key, scale in PRINTED:
-        print(f"{name} = {figures[key] * scale:.6g}")
+    spice.print_figures(figures, PRINTED)
     print(f"cpu_s = {spice.child_cpu():.3g}")
     return 0
 

@@ -219,6 +219,23 @@ def parse_figures(text):
     return figures
 
 
+def table_header(path, line, names):
+    """Vector names of a wrdata table from its first line, which must open with time and hold every name."""
+    header = line.split()
+    if not header or header[0] != "time":
+        raise ValueError(f"{path} does not start with a time column")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return header
+
+
+def print_figures(figures, printed):
+    """Print each (name, key, scale) entry as name = figures[key] * scale."""
+    for name, key, scale in printed:
+        print(f"{name} = {figures[key] * scale:.6g}")
+
+
 def run_deck(path, corner_name, workdir, names=None, extra=""):
     """Run a plain bench deck with the corner header and the blocks put in after its title."""
     path = Path(path)

@@ -159,3 +159,29 @@ def test_singular_matrix_that_is_not_the_warning_fails():
     assert spice.log_problems("doAnalyses: singular matrix\n")
     warning = (CASES / "spice_klu_warning.log").read_text()
     assert spice.log_problems(warning + "\ntran simulation(s) aborted\n")
+
+
+def test_table_header_names_its_columns():
+    print("checking a wrdata header with the names asked for in both orders")
+    line = "time v(a) i(vb)"
+    assert spice.table_header("known.txt", line, ["v(a)", "i(vb)"]) == ["time", "v(a)", "i(vb)"]
+    assert spice.table_header("known.txt", line, ["i(vb)", "v(a)"]) == ["time", "v(a)", "i(vb)"]
+
+
+def test_table_header_without_time_or_a_name_fails():
+    print("checking that a header without time first, an empty one and one short of a name are refused")
+    with pytest.raises(ValueError, match="does not start with a time column"):
+        spice.table_header("swapped.txt", "v(a) time i(vb)", ["v(a)"])
+    with pytest.raises(ValueError, match="does not start with a time column"):
+        spice.table_header("empty.txt", "", ["v(a)"])
+    with pytest.raises(ValueError, match="short.txt lacks i\\(vc\\)"):
+        spice.table_header("short.txt", "time v(a) i(vb)", ["v(a)", "i(vc)"])
+
+
+def test_printed_figures_carry_their_scale(capsys):
+    print("checking that each figure is printed under its own name and scale")
+    spice.print_figures({"current_a": 98.5e-6, "delay_s": 2e-12},
+                        [("delay_ps", "delay_s", 1e12), ("current_ua", "current_a", 1e6)])
+    assert capsys.readouterr().out.splitlines()[-2:] == ["delay_ps = 2", "current_ua = 98.5"]
+    with pytest.raises(KeyError):
+        spice.print_figures({"current_a": 98.5e-6}, [("delay_ps", "delay_s", 1e12)])
