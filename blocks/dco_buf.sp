@@ -18,11 +18,13 @@ xppdinv en pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xnpdinv en pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input attenuators
-* 40 fF over 13 fF and about 20 fF of base: 0.55 of the tank swing, and the same 18 fF tank load as before
-xcinp p bp cap_cmim w=5.14u l=5.14u
-xcinn n bn cap_cmim w=5.14u l=5.14u
-xcgndp bp vss cap_cmim w=2.9u l=2.9u
-xcgndn bn vss cap_cmim w=2.9u l=2.9u
+* 27 fF over 22 fF and the base: 0.45 of the tank swing reaches the base, for about 15 fF of tank load
+* as before. 40 fF over 13 fF passed 0.63, and the 0.93 V tank at ff and -40 C took the pair to 0.48 V
+* base to collector.
+xcinp p bp cap_cmim w=4.2u l=4.2u
+xcinn n bn cap_cmim w=4.2u l=4.2u
+xcgndp bp vss cap_cmim w=3.8u l=3.8u
+xcgndn bn vss cap_cmim w=3.8u l=3.8u
 * 10 kOhm to the base bias: 200 MHz corner, about 40 mV of base current drop at ss
 xrbasep vb bp vss rhigh w=0.5u l=3u
 xrbasen vb bn vss rhigh w=0.5u l=3u
@@ -41,7 +43,7 @@ xcvb vb vss cap_cmim w=10u l=10u
 * Nx=1: 2 mA peak, under the knee of about 3 mA
 xqp cn bp et vss npn13G2 Nx=1
 xqn cp bn et vss npn13G2 Nx=1
-* about 220 Ohm: 0.44 V peak-to-peak a side, which keeps base-collector under 0.4 V in 3G at ff
+* about 220 Ohm: 0.44 V peak-to-peak a side, which keeps base-collector under 0.4 V at ff
 * and still clocks the divider in 4G at ss
 xrlp vcc cp vss rppd w=2u l=1.5u
 xrln vcc cn vss rppd w=2u l=1.5u

@@ -27,9 +27,10 @@ xnmckb mhold ckn mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=
 * track pair, fed inverted from the slave: 8u at 0.55 mA did not regenerate at 4 GHz
 xnmdp mn sn mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnmdn mp sp mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-* hold pair, 3/4 of the track pair
-xnmhp mn mp mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
-xnmhn mp mn mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+* hold pair as wide as the track pair
+* At 3/4 of it the latch lost its state over the long 3G hold phase at ff and 125 C.
+xnmhp mn mp mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnmhn mp mn mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 * about 500 Ohm: 0.45 V swing at 1.1 mA
 xrmp vdd mp vss rppd w=2u l=3.6u
 xrmn vdd mn vss rppd w=2u l=3.6u
@@ -42,8 +43,8 @@ xnsck strack ckn stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=
 xnsckb shold ckp stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnsdp sn mp strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnsdn sp mn strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-xnshp sn sp shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
-xnshn sp sn shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
+xnshp sn sp shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnshn sp sn shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xrsp vdd sp vss rppd w=2u l=3.6u
 xrsn vdd sn vss rppd w=2u l=3.6u
 

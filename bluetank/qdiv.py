@@ -27,10 +27,12 @@ LOCK_RUNS = 3
 # Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
 # source stepping both failed on some mismatch samples. Gmin stepping from the start converges on
 # them and costs a third of the plain solve. The other settings stay as fallbacks.
-# The last one shunts every node to ground with 1 TOhm, which gmin stepping then converges with at
+# The last two shunt every node to ground with 1 TOhm, which gmin stepping then converges with at
 # ss and -40 C, where every other setting ends in NaN on the feedback divider's dynamic nodes. The
-# shunt stays in the transient, where it draws 1 pA per volt.
-OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11", "rshunt=1e12"]
+# shunt stays in the transient, where it draws 1 pA per volt. In 4G at ss and -40 C the shunt alone
+# still fails after the plain solve's NaN, so the last setting skips that solve as the first does.
+OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-11", "rshunt=1e12",
+                           "noopiter rshunt=1e12"]
 # A tank within this many coarse steps of the target is close enough for duty and spacing
 LOCK_TOLERANCE = 1
 STEPS_PER_CYCLE = 50

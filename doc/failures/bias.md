@@ -63,8 +63,15 @@ coil's lower resistance raises the tank swing, and the old core's −6% at ff ha
 gives 112 uA there, the tank swings 0.93 V against 0.81 V, and the buffer's collector swing holds its tt
 value (0.81 Vpp against 0.70). At ff and 125 °C the figure fell from 0.486 V to 0.281 V (3G) and
 0.297 V (4G), and it is 0.300 V at tt and 0.098 V at ss (4G).
-Not mended yet: a current that holds the CML swings rises by the rppd corner's 11% at ff, so the buffer
-or the tank must keep its base-collector margin at the cold end themselves.
+The current that holds the CML swings rises by the rppd corner's 11% at ff, so the buffer must keep its
+margin at the cold end itself. Its input attenuators now pass 0.45 of the tank swing to the bases instead
+of 0.63 (27 fF over 22 fF in place of 40 fF over 13 fF, for about the same 15 fF of tank load), which cuts
+the base swing at ff from 0.60 to 0.45 V peak-to-peak a side. The base bias, the tail and the loads are
+unchanged, because a lower base bias would take the tail's last 0.15 V of headroom at ss and −40 °C, and
+smaller loads the clock swing at ss. The divider bench (schematic, on top of commit 896fd62) now reads 0.365 V (4G) and 0.367 V (3G) at ff,
+0.221 V and 0.270 V at ss and −40 °C, and 0.03 to 0.23 V elsewhere. At ss the clock falls from 0.154 to
+0.135 V peak a side in 4G, which still kicks and clocks the divider. A 160u tail with 5 kOhm base resistors
+on top of the smaller attenuator gave 0.140 V at ss but 0.391 V at ff, and was not kept.
 
 ## Divider runs at the crossings
 

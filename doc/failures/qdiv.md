@@ -23,6 +23,7 @@ With the bases at 0.8 vcc behind 20 kOhm, the bases sat at 1.01 V at ss: about 3
 
 ## Clock buffer pair in saturation
 With the bases at 6/7 vcc, 0.6 of the tank swing at the bases and 300 Ohm loads, the buffer pair's base-collector junction reached 0.52 V forward at tt and 0.56 V at ff in 4G (divider bench clocked by the oscillator), so the buffer's delay followed the tank swing. Lowering the loads alone to 220 Ohm and the attenuator to half the swing took the ss clock in 4G to 0.144 V a side, and the divider stopped there. The bases now sit at 0.76 vcc behind a 40 fF over 13 fF divider (0.55 of the swing, the same 18 fF tank load) and the loads are 220 Ohm. The 3G band at ff is the worst case, because its tank swings 0.83 V differential, and it gives 0.37 V forward. At ss in 4G the clock is 0.19 V a side and the divider divides.
+With the bandgap bias the tank swings more at ff and -40 C, and the attenuator now passes 0.45 of the swing (the bias failure notes, section Clock buffer base-collector voltage at ff).
 
 ## Divider bench that lost its latch state at start-up
 Kicking the oscillator through its bases with .ic started the tank from a few millivolts, and for about 2 ns the clock was too small to hold the latches. The divider fell to its balance point and restarted from solver residue, which gave a quadrature error of -17 degrees at ss in 3G. The tank is now kicked by a 0.24 pC current pulse in the first 80 ps, so the clock is full within 1 ns. A latch kicked at the same instant still lost its state in 3G at ss in 13 of 30 mismatch samples, where the divider then regrew from the balance point about 2.5 ns later and the bench found no steady division. The latch is therefore kicked with 8 fC at 0.5 ns, once the clock runs.
@@ -41,12 +42,15 @@ A start from a ramped core supply (vcc from 0 in 200 ps, with the kicks moved af
 ## Operating point at ss and -40 C
 At the ss_cold crossing (ss, -40 C, vdd 1.14 V, vcc 1.425 V, wcs passives and HBT) the divider bench found no operating point in either mode with any of its settings. Every solve ended with NaN on the bias block and the oscillator, and ngspice named the bandgap's first npn13G2. In copies of the 3G deck, nodesets on the bias and core nodes, an .ic on the feedback divider's clock and state nodes, and KLU all failed in the same way. With the feedback divider and the detector taken out, gmin stepping converged at once, so the solve is lost on the feedback divider's dynamic nodes, which have no DC path while its clock sits at the tap's self-biased level. The bench now ends its list of settings with a 1 TOhm shunt from every node to ground (rshunt), with which gmin stepping converges there. The shunt draws 1 pA per volt and stays in the transient. It is tried last, so every corner that solved before solves as before.
 
+## Operating point at ss and -40 C in 4G
+With the wider hold pairs the divider bench at ss_cold in 4G again found no operating point with any of its settings, at coarse code 64 as at 97. With the shunt alone, ngspice first tries a plain Newton solve, which takes an HBT's thermal node to NaN, and gmin stepping, source stepping and the transient's own start all fail after it. The same deck with gmin stepping from the start (noopiter) and the shunt converges, so the bench now ends its settings with that pair. It is tried last, so every run that solved before solves as before.
+
 ## Latch kicked at a fixed time
 The master latch was kicked at 0.5 ns in every run. At ff and 125 C (ff_hot crossing) the bench now kicks it by the run's own clock. Kicked as ckp rose 0.15 V above its resting level (0.55 ns), the 4G divider fell back to its balance point. Kicked where ckp next falls through its resting level (0.63 ns), which is where the master latch starts to hold, it divides with a duty cycle of 50.01% (divider bench, schematic, 4G at ff_hot). The deck therefore waits for 0.15 V of clock swing and then kicks at the next falling crossing. The measurement starts 1.25 ns after the kick and the run ends 2 output cycles after that, so a corner where the clock grows slowly gets a longer run. ngspice reports the first pause of such a run as an iteration limit, and the bench accepts that single line only directly after the met condition and with later pauses in the log.
 
 ## Divider that does not hold its state in 3G at ff and 125 C
 In 3G at ff_hot the divider does not keep dividing, wherever its latch is kicked. With the clock at 0.175 V a side, kicks at 0.71, 0.81, 0.86 and 1.5 ns gave an I swing of 0.40 to 0.48 V peak-to-peak that decayed to nothing within about 2.5 ns (divider bench, schematic, coarse code 44). In 4G on the same tree the swing holds at 0.54 V. A kick at 1.5 ns looked like division over the first 2 ns only. The latch loses more of its state over the longer 3G hold phase than the tracking phase restores.
-Not mended yet: the latch needs more hold gain at ff and 125 C, which is a change in the divider block.
+The hold pairs of both latches are now as wide as their track pairs (16u in 8 fingers of 2u, against 12u before), which raises the hold pair's transconductance at the same tail current. In 3G at ff_hot the divider then divides with an I swing of 0.62 V peak-to-peak and a duty cycle of 50.05%. The stronger hold does not slow the latch at its fastest corner: in 4G at ss the I swing rose from 0.48 to 0.55 V on the buffer of the time, and it is 0.52 V with the buffer's smaller attenuator below. At ss_fast_passives, where the bench had found no division in either mode, it now divides with 50.01% (4G) and 50.03% (3G). The figures of every corner are in the table at the end of this note.
 
 ## No latch kick at ss
 
@@ -55,3 +59,23 @@ came, and the bench read no division in both modes, nominal and in most mismatch
 waits for 0.1 V. With it the divider bench divides at ss (kick at 0.38 ns in 4G and 0.48 ns in 3G, duty
 50.010% and 50.052%), at tt in 3G, at ff in 3G and at ff_hot in 4G (`python3 -m bluetank.qdiv`, nominal,
 schematic, about 20 CPU s each).
+
+## Divider and clock buffer at every corner
+The table gives the divider bench (`python3 -m bluetank.qdiv --corner C --ndiv N`, schematic, no mismatch) with the 16u hold pairs and the 0.45 attenuator of the clock buffer, run on the other blocks of commit 896fd62. The duty cycle is the worst of I, Q, Ib and Qb, and the base-collector voltage is the highest of the buffer's pair, which must stay under 0.4 V.
+
+| corner | mode | duty cycle | I swing | clock, peak a side | buffer base-collector |
+|---|---|---|---|---|---|
+| tt | 4G | 50.004% | 0.70 Vpp | 0.176 V | 0.217 V |
+| tt | 3G | 50.005% | 0.72 Vpp | 0.177 V | 0.230 V |
+| ss | 4G | 50.007% | 0.52 Vpp | 0.135 V | 0.029 V |
+| ss | 3G | 50.014% | 0.56 Vpp | 0.145 V | 0.062 V |
+| ff | 4G | 50.002% | 0.77 Vpp | 0.194 V | 0.365 V |
+| ff | 3G | 49.994% | 0.78 Vpp | 0.193 V | 0.367 V |
+| ss_cold | 4G | 50.011% | 0.66 Vpp | 0.172 V | 0.221 V |
+| ss_cold | 3G | 50.017% | 0.69 Vpp | 0.178 V | 0.270 V |
+| ff_hot | 4G | 50.006% | 0.60 Vpp | 0.167 V | 0.221 V |
+| ff_hot | 3G | 50.051% | 0.62 Vpp | 0.164 V | 0.212 V |
+| ss_fast_passives | 4G | 50.007% | 0.48 Vpp | 0.157 V | 0.178 V |
+| ss_fast_passives | 3G | 50.029% | 0.50 Vpp | 0.160 V | 0.197 V |
+
+On the other blocks of commit a62fb53, whose oscillator banks open their dividers with en, the same runs at ff in 4G, ff_hot in 3G, ss in 4G and ss_cold in 4G repeat the figures above to within 0.001 V and 0.001%, and ff_slow_passives gives 50.004% (4G) and 50.009% (3G) with 0.260 V and 0.267 V base to collector. Before the change the bench read 0.484 V (4G) and 0.485 V (3G) base to collector at ff and 0.372 V at ss_cold in 3G, and found no division at ff_hot in 3G and at ss_fast_passives in both modes.
