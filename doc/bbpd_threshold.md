@@ -30,3 +30,5 @@ Offset and history agree within 0.1 ps, tau within 30% and clock_to_early within
 With the reference buffer drawn without its dummy gates (the planted fault, applied to a copy of the tree) the search at commit 29a4832 reads an offset of −12.28 ps at tt, with 0.00 ps of history, in 15.5 CPU seconds. The 30 mismatch samples of the sign-off run at commit bc5df22 took 15.2 to 18.3 CPU seconds each and 490 seconds together, and their offsets spread from −8.2 to +11.9 ps (5.6 ps at 1 sigma), all inside the search's reach.
 
 With the bandgap bias block (commit 6913583) and the flush cycle, the bench reads −0.21 ps at tt, +4.82 ps at ss and −2.27 ps at ff, and the planted fault reads −11.77 ps at tt in 16.2 CPU seconds. The 30 samples at tt took 521 CPU seconds and spread from −14.65 to +8.27 ps, 5.86 ps at 1 sigma about a mean of −1.63 ps. In a sample whose fit holds only one rise and one fall, tau_ps is that of the pooled pair and means little (285 ps in sample 8).
+
+The detector with matched ref and fb paths (Detector offset over the corners) reads +0.15 ps at tt in 28.9 CPU s on the working tree at commit 896fd62. Its planted fault draws the fb inverters without their copy of the clock buffer and reads +19.68 ps at tt in 21.2 CPU s. The model bench on a patched copy of the tree then reads a lock error of +19.87 ps at tt with ndiv 32 (176.8 CPU s), outside the ±5 ps of the lock_error row.

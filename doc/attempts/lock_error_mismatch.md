@@ -62,10 +62,40 @@ Twice the master's current and half its load cut the latch's sensitivity by 10%,
 
 The latch pair went to 16/0.26 um, the data and clock pairs to 4/0.26 um, the master's tail to 250 uA with 1.8 kohm loads, and the slave's tail down to 62.5 uA with 7.2 kohm loads to pay for it. The inverters were enlarged and skewed towards the edge that each passes on a rising input (first 0.8/4 um, second 3/1 um, third 3/4 um, PMOS/NMOS). The reference buffer's dummy gates had to grow from 2.35 to 7.1 um to bring the nominal offset back, and it then read −0.19 ps at tt with 0.821 mW. At ss the same netlist read +6.44 ps, against +4.81 ps for the present design on the same bench, so the spread over the corners grew. At ff early glitched at the first ref edge, as it did at tt with a 5 mV offset on one latch device, which is the start-up fault of the bench described in Detector failures. These runs came before the bench's flush cycle and were not repeated with it. The design was not kept.
 
+## Attempt 4: matched ref and fb data paths
+
+The master's data pair compares two copies of one CML buffer, one on ref and one on fb, and a third buffer two inverters further down the ref chain clocks the master (Detector offset over the corners, attempt 1). With every pair at its present size, this front end meets the offset row at tt, ss and ff. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` on that netlist (working tree at commit 896fd62) was stopped after 18 of the 30 samples, which spread from −38.5 to +22.4 ps, 17.2 ps at 1 sigma about a mean of −0.18 ps. The master holds only the remainder of a pulse as wide as the lag, which has decayed by the time the clock arrives. A data pair offset of Vos then moves the threshold by about Vos (gm/I) τ exp(D/τ), where τ is the master's time constant and D the clock's delay after the edges. That is several ps per mV, against 0.09 ps/mV in the present design, and the latch pair's share grows the same way. Not kept.
+
+## Attempt 5: matched data paths with the clock on the same inverter nodes
+
+The clock buffer was moved to the inverter outputs that drive the reference data buffer, so that D is close to zero (Detector offset over the corners, attempt 2). Ten seeds of the sample headers at tt (the mismatch libraries that signoff's samples use, seed equal to the sample number, run through the bench script's own functions one after another with the variant netlist from build/h_bbpd/) read −4.02, −4.77, −4.17, +10.20, −6.70, −7.98, −2.27, −2.08, +1.33 and −4.05 ps. That is 5.1 ps at 1 sigma about −2.45 ps, no better than the present design, with a nominal of −4.08 ps. Not kept.
+
+## Attempt 6: arbiter master
+
+The master was replaced by an arbiter whose branches and latch current are switched by each input's second inverter (Detector offset over the corners, attempt 4). Of ten seeds at tt, five never crossed the threshold within ±41 ps, and the other five read +4.34, +2.17, −15.21, −36.11 and +0.27 ps. The latch's 100 uA meets only 25 uA of branch current at the decision, so the latch pair's offset decides. Not kept.
+
+## Sensitivities with matched data paths
+
+The front end kept for the offset row (Detector offset over the corners, attempt 2, with the whole copy of the clock buffer) was ranked again with 5 mV in series with one gate, at tt without mismatch, about its nominal of +0.43 ps. The master's latch pair gave 0.60 ps/mV and its data pair 0.49 ps/mV. The second inverter's PMOS gave 0.15 ps/mV, the third inverter's NMOS −0.09 ps/mV and the first inverter's NMOS −0.06 ps/mV, while the clock pair, the data buffers' pairs and the clock buffer moved it by less than 0.02 ps/mV. The clock's timing no longer sets the threshold, so only the devices that compare the two paths count. The single data pair took both gates from the buffers' low outputs before the edges, which left 0.13 V on its tail node and 83 of the 125 uA in the master.
+
+## Attempt 7: two data pairs
+
+A second data pair takes the buffers' other outputs, so that one gate on each side is always high. The data pair's sensitivity fell to 0.25 ps/mV and the latch pair's stayed at 0.66 ps/mV (nominal +0.29 ps at tt). Moving the clock buffer one or two inverters later raised both (latch 0.75 and 1.30 ps/mV, data 0.37 and 0.74 ps/mV), so the clock stays on the data buffers' nodes. Ten seeds of the sample headers at tt read +0.49, +7.11, −7.20, +9.19, +1.20, −6.51, +1.53, +7.15, +3.07 and +5.80 ps, 5.4 ps at 1 sigma. The offsets at ss and ff were +0.77 and −0.13 ps.
+
+## Attempt 8: master at 250 uA with four times the pair area
+
+The master's tail went to 250 uA with 1.6 kohm loads, the data devices to 4/0.26 um and the latch devices to 8/0.26 um. The latch pair's sensitivity rose to 0.78 ps/mV and the data pair's stayed at 0.26 ps/mV, but their threshold spreads halved. Ten seeds read −3.32, +2.48, +5.86, +1.39, +2.59, −0.22, +4.24, −3.11, +7.11 and +2.31 ps, 3.3 ps at 1 sigma, with 1.241 mW at tt.
+
+## Attempt 9: latch devices of 16/0.26 um
+
+The latch devices of attempt 8 were doubled to 16/0.26 um, eight times the area of the original 4/0.13 um. Ten seeds read −1.83, +2.61, +5.83, +0.89, +1.05, +0.11, +3.21, −2.32, +5.75 and +3.11 ps, 2.7 ps at 1 sigma about +1.84 ps, with a nominal of +0.16 ps and 1.242 mW at tt. The second and third inverters at four times their area (0.26 um long) on top of this gave 2.7 ps at 1 sigma over the same seeds, no gain for the extra load, and were not kept. This design is the one in the tree.
+
 ## Present figures
 
-The detector netlist is unchanged. Two faults of the bench kept the first 30-sample run from giving the row a value, and both are fixed (Detector failures, sections "Glitch in the first reference cycle" and "Regeneration fit over rise and fall delays"). With the bias block of commit 6913583 and the bench of commit 9f01e22, `signoff sim signoff/pll.toml bbpd --corner tt -j 2` measured every sample. The offset has a mean of −1.63 ps and a sigma of 5.86 ps over the 30 samples, so 3 sigma about the mean spans −19.20 to +15.93 ps, and single samples range from −14.65 to +8.27 ps. The row is missed by a factor of about 3.8. The samples took 521 CPU seconds by the bench's own count, and the whole run with the nominal 546 CPU seconds. The bias block's change between the two runs altered every draw, so the samples of the two runs differ one by one, while their spread (5.41 ps over 28 samples in the first) agrees.
+The detector of attempt 9, with the rppd level shift, is in the tree. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` on the working tree at commit 896fd62 measured all 30 samples. The offset has a mean of +1.19 ps and a sigma of 4.62 ps, so 3 sigma about the mean spans −12.66 to +15.03 ps, and single samples range from −7.43 to +11.37 ps. The row is missed by a factor of 3.0, where the previous design missed it by 3.8. The samples took 709 CPU seconds by the bench's own count (18.8 to 49.9 s each, some run twice after a stalled step), and the nominal 25.4 s. The ten-seed estimate of attempt 9 (2.7 ps) was low, and the spread of the 30 samples is the figure to use.
+
+Before the resizing, the previous front end with only the rppd level shift gave 5.61 ps at 1 sigma about −1.17 ps over 29 samples of the same command. Its sample 13 glitched near the threshold and gave no value (Detector failures, section "Glitch near the threshold").
 
 ## Where this leaves the row
 
-The latch pair alone needs about 15 um² of gate (30 times the present) to bring its share below 1 ps, and the extra setup time that such a latch needs must then come from a delay that tracks the corners, not from dummy gates. Note that the present design, under the bandgap bias block, already reads +4.82 ps at ss and −2.27 ps at ff against the ±1 ps of the detector's offset row (Detector failures, section "Offset at ss and ff under the bandgap bias").
+With matched paths the clock pair, the buffers and the clock's timing drop out, and the master's latch pair (0.78 ps/mV at 8/0.26 um in attempt 8) and data pairs (0.26 ps/mV at 4/0.26 um) set most of what is left, with the inverters next. The latch's offset is compared with the charge that a picosecond of lag puts on the master's nodes, so its share falls with the latch's area and with the master's current over its node capacitance. In attempt 8 twice the current did not lower the latch's sensitivity, because the larger latch added as much capacitance. Reaching 1.6 ps at 1 sigma needs about a third of the present spread, for example a preamplifier between the data buffers and the master that carries the lag as a larger pulse, or a latch pair of about 15 um² whose capacitance is driven by a larger master current. Either raises the detector's power above its present 1.24 mW at tt.

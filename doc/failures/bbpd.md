@@ -40,7 +40,7 @@ The first one-transient search read the threshold at +3.90 ps at ss, where the b
 
 At ss one version of the search stopped with "Timestep too small" 1.5 ns after the ref edge of its last test, with early steady low. Either of two changes removed the stall from that deck: a tanh in place of the unit step that gave the sign of the lag's step, or a window for that step starting at 2.2 ns instead of 1.5 ns. The stall therefore came from a fragile Newton step rather than from one element. The deck keeps both changes, and the script reruns a stalled transient once with its longest step 10% shorter and reports two runs.
 
-## Open: the crossing corners ss_cold and ff_hot_low
+## The crossing corners ss_cold and ff_hot_low
 
 At ss_cold (ss, 1.14 V, -40 C) early misses the 0.5 ns lead and lag of the bench's set cycles, in the first-landed detector and in this one. Two causes add up. The bias block gives 61 uA on ib_pd there (103 uA at tt), so the clock lines swing 0.33 V and the clock pairs no longer cut off. With an ideal 103 uA in its place, used only to find the cause, the latches hold, but the level-shift followers drop the slave's levels to 0.17 and 0.5 V, which starves the CML-to-CMOS pair (its tail node sits at 2 mV) and early settles more than 3 ns after the edge.
 
@@ -48,9 +48,19 @@ A converter with NMOS inputs on the slave's outputs and cross-coupled PMOS loads
 
 At ff_hot_low (ff, 1.14 V, 125 C) the bias block gives 151 uA, and the threshold moves to -7.7 ps with 0.25 ps of history. With an ideal 103 uA in place of the bias block the threshold reads +2.5 ps (history 0.11 ps), so most of the move comes from the bias current.
 
+With the bandgap bias block the clock lines swing 0.48 V at ss_cold and the latches hold, but early still settled 6.7 ns after the ref edge, so it did not hold through the cycle. The level-shift followers dropped the slave's 1.13 V high level to 0.49 V, which left the converter pair below threshold with 3 mV on its tail. The followers are now a 27 kohm rppd from each slave output with a 12.5 uA sink, a drop of about 0.3 V that follows I*R and not VGS. The converter's tail keeps 83 mV at ss_cold, and the detector bench reads +1.08 ps at ss_cold and −0.46 ps at ff_hot.
+
 ## Offset at ss and ff under the bandgap bias
 
-With the bias block that takes its current from a bandgap over rppd, the unchanged detector reads −0.21 ps at tt, +4.82 ps at ss and −2.27 ps at ff (the detector bench with its flush cycle at each corner, schematic), where the previous bias gave +0.84 ps at ss. The cause was not isolated. A likely one is that the reference buffer's dummy gates centre the threshold by a delay that follows the process, while the master's setup time also follows the bias current, which the new block sets differently over the corners. This is not fixed yet. Moving the dummies can shift the whole spread of 7.1 ps but can't narrow it below the ±1 ps that the offset row allows.
+With the bias block that takes its current from a bandgap over rppd, the unchanged detector reads −0.21 ps at tt, +4.82 ps at ss and −2.27 ps at ff (the detector bench with its flush cycle at each corner, schematic), where the previous bias gave +0.84 ps at ss. The cause was not isolated. A likely one is that the reference buffer's dummy gates centre the threshold by a delay that follows the process, while the master's setup time also follows the bias current, which the new block sets differently over the corners. Moving the dummies can shift the whole spread of 7.1 ps but can't narrow it below the ±1 ps that the offset row allows. The dummies are gone. The master now compares two copies of one CML buffer, one on each pin, and a third buffer on the reference inverters clocks it, with a whole copy of that buffer on the fb inverters. The two paths are alike by construction, so the threshold has no setup time to centre and reads +0.15 ps at tt, +0.50 ps at ss and −0.23 ps at ff (Detector offset over the corners).
+
+## Matched paths that decide on a residue
+
+With the clock buffer two inverters down the ref chain, the master saw the lag only as a pulse that had decayed by the time the clock arrived, and the mismatch spread grew to 17 ps at 1 sigma. A data pair that took both gates from the buffers' low outputs also starved its tail (0.13 V on the node). The clock buffer now shares the data buffers' input nodes, and a second data pair on the buffers' other outputs keeps one gate high on each side.
+
+## Dummy gates in place of the clock buffer's copy
+
+Two 2 um dummy gates on fbb and fbd, standing in for the clock buffer's pair on refb and refd, left the threshold at −4.1 ps at every corner. The clock buffer's pair carries Miller charge that follows its output swing, which a gate with its drain grounded does not. A whole copy of the buffer with 6 fF on its outputs brings the threshold to +0.4 ps.
 
 ## Glitch in the first reference cycle
 
@@ -58,7 +68,7 @@ In sample 28 of the 30 mismatch samples at tt (bandgap bias block), early rose 2
 
 ## Glitch near the threshold
 
-With mismatch drawn in the master's clock pair alone (seed 3 at tt), early fell and rose again within a test cycle 38 cycles into the search, close to the threshold. Its cause was not traced.
+With mismatch drawn in the master's clock pair alone (seed 3 at tt), early fell and rose again within a test cycle 38 cycles into the search, close to the threshold. The same happened in sample 13 of a 30-sample run of the previous front end with the rppd level shift. There the master stayed within 20 mV of balance for 700 ps after the ref edge. The isolation buffer, the slave and the converter passed that small early value on with their own offsets, early rose, and it fell again when the master resolved late. A test that lands within a few fs of the threshold can do this in any master-slave detector whose slave is transparent while the master resolves.
 
 ## Regeneration fit over rise and fall delays
 
