@@ -109,12 +109,7 @@ def read_table(path, names):
     if not path.is_file():
         raise ValueError(f"missing waveform table {path}")
     lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise ValueError(f"{path} does not start with a time column")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    header = spice.table_header(path, lines[0], names)
     rows = [line.split() for line in lines[1:] if line.strip()]
     if not rows or any(len(row) != len(header) for row in rows):
         raise ValueError(f"{path} has empty or ragged rows")
