@@ -360,9 +360,7 @@ def main():
     parser.add_argument("--workdir")
     args = parser.parse_args()
     try:
-        spice.corner(args.corner)
-        workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bbpd" / args.corner)
-        print(f"bbpd bench at {args.corner} in {workdir}", flush=True)
+        workdir = spice.bench_folder("bbpd", args.corner, args.workdir)
         figures = detector_parameters(args.corner, workdir)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"bbpd: {error}", file=sys.stderr)

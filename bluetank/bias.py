@@ -176,9 +176,7 @@ def main(argv=None):
     parser.add_argument("--workdir")
     args = parser.parse_args(argv)
     try:
-        spice.corner(args.corner)
-        workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bias" / args.corner)
-        print(f"bias bench at {args.corner} in {workdir}", flush=True)
+        workdir = spice.bench_folder("bias", args.corner, args.workdir)
         figures = measure(args.corner, workdir)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"bias: {error}", file=sys.stderr)

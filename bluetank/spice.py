@@ -230,6 +230,14 @@ def table_header(path, line, names):
     return header
 
 
+def bench_folder(bench, corner_name, workdir=None):
+    """Run folder of a corner bench, after checking the corner: the one given, else signoff's, else build/."""
+    corner(corner_name)
+    folder = Path(workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / bench / corner_name)
+    print(f"{bench} bench at {corner_name} in {folder}", flush=True)
+    return folder
+
+
 def print_figures(figures, printed):
     """Print each (name, key, scale) entry as name = figures[key] * scale."""
     for name, key, scale in printed:

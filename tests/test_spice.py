@@ -185,3 +185,19 @@ def test_printed_figures_carry_their_scale(capsys):
     assert capsys.readouterr().out.splitlines()[-2:] == ["delay_ps = 2", "current_ua = 98.5"]
     with pytest.raises(KeyError):
         spice.print_figures({"current_a": 98.5e-6}, [("delay_ps", "delay_s", 1e12)])
+
+
+def test_bench_folder_prefers_the_given_one_then_signoffs(monkeypatch, tmp_path, capsys):
+    print("checking the run folder of a corner bench: given, then SIGNOFF_DIR, then build/")
+    clear_signoff(monkeypatch)
+    assert spice.bench_folder("bias", "ss", tmp_path / "given") == tmp_path / "given"
+    assert spice.bench_folder("bias", "ss") == spice.ROOT / "build" / "bias" / "ss"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert spice.bench_folder("bbpd", "ff") == tmp_path / "signoff"
+    assert capsys.readouterr().out.splitlines()[-1] == f"bbpd bench at ff in {tmp_path / 'signoff'}"
+
+
+def test_bench_folder_refuses_an_unknown_corner(monkeypatch, tmp_path):
+    clear_signoff(monkeypatch)
+    with pytest.raises(spice.SimulationError, match="unknown corner nokit"):
+        spice.bench_folder("bias", "nokit", tmp_path)
