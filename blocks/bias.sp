@@ -20,16 +20,31 @@ xpb vb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.3
 * Self-heating is off: each device dissipates about 10 uW, and its thermal node went to NaN on
 * the restart after en at ff, -40 C with wcs passives, which stopped the transient.
 xq1 va va vss vss npn13G2 Nx=10 selft=0
-* 8 units of the same emitter as xq1, as one instance: eight parallel copies left gmin stepping
-* with a singular matrix at their internal base and collector nodes. m reaches the kit's device
-* here: with m=1 the bias bench reads 47 uA in place of 100
-xq2 ve ve vss vss npn13G2 Nx=10 selft=0 m=8
+* 8 units of the same emitter as xq1, each on its own 0.2 kohm emitter resistor. Tied straight
+* to ve and vss, the eight identical copies left gmin stepping with a singular matrix at their
+* internal collector nodes. The resistors add 25 ohm to R2 in effect, which R2 gives back.
+xq2a ve ve ea vss npn13G2 Nx=10 selft=0
+xrea ea vss vss rppd w=1u l=0.5u
+xq2b ve ve eb vss npn13G2 Nx=10 selft=0
+xreb eb vss vss rppd w=1u l=0.5u
+xq2c ve ve ec vss npn13G2 Nx=10 selft=0
+xrec ec vss vss rppd w=1u l=0.5u
+xq2d ve ve ed vss npn13G2 Nx=10 selft=0
+xred ed vss vss rppd w=1u l=0.5u
+xq2e ve ve ee vss npn13G2 Nx=10 selft=0
+xree ee vss vss rppd w=1u l=0.5u
+xq2f ve ve ef vss npn13G2 Nx=10 selft=0
+xref ef vss vss rppd w=1u l=0.5u
+xq2g ve ve eg vss npn13G2 Nx=10 selft=0
+xreg eg vss vss rppd w=1u l=0.5u
+xq2h ve ve eh vss npn13G2 Nx=10 selft=0
+xreh eh vss vss rppd w=1u l=0.5u
 * R1, about 33 kohm: 100 uA at each output at tt
 xr1a va vss vss rppd w=1u l=129u
 xr1b vb vss vss rppd w=1u l=129u
-* R2, about 4.4 kohm: with R1 it sets the swing flat from -40 to 125 C (within 0.5% in the
-* design sweep at every corner); a shorter R2 tilts it upward with temperature
-xr2 vb ve vss rppd w=1u l=16.8u
+* R2, about 4.4 kohm with the emitter resistors: with R1 it sets the swing flat from -40 to 125 C
+* (within 0.5% in the design sweep at every corner); a shorter R2 tilts it upward with temperature
+xr2 vb ve vss rppd w=1u l=16.7u
 
 * amplifier
 * tail reference: one finger of the core mirror, 17 uA
