@@ -39,17 +39,17 @@ The 1 sigma of each pair is taken from the kit's mismatch model (3.9 mV um for t
 All pairs went to twice their width (clock and track pairs 32u, hold pairs 24u, buffer pairs 48u, all 0.13u long), the latch tails from 1.1 to 1.4 mA, and the latch loads to 4u by 4.6u (about 320 Ohm, 0.45 V swing). Without mismatch at ss the divider divides in both modes with spacing errors of -0.02 degrees (4G) and 0.08 degrees (3G). The divider draws 6.79 mA at ss against 5.75 mA before, close to its 7 mA budget, and the larger clock pairs lower the clock from dco_buf from 0.184 to 0.159 V peak a side at ss in 4G. On six samples in each mode the rms error fell from 2.00 to 1.92 degrees in 4G and from 1.60 to 1.37 degrees in 3G, far less than the factor of 1.4 that doubled areas should give. The errors of each sample barely move between the designs (sample 8 in 4G gives -2.80 and -2.69 degrees), so a source outside the sized pairs and loads still sets most of the error. The change was not kept, because it costs clock swing and current for a gain that six samples can't separate from noise.
 
 ## Attempt 4: hold pairs as wide as the track pairs
-The hold pairs of both latches went from 12u to 16u, as wide as the track pairs, and the clock buffer's attenuator from 0.63 to 0.45 of the tank swing (which lowers the clock at ss from 0.154 to 0.135 V peak a side in 4G). Both changes were made for other failures, the divider that did not hold its state at ff_hot in 3G and the buffer's base-collector voltage at ff, and the change is kept for them. The samples below ran `python3 -m bluetank.qdiv --corner ss` (schematic, on the other blocks of commit 896fd62, 10 to 65 CPU s a sample) with a header of the kit's mismatch sections for the MOS devices, resistors, capacitors and HBT and a seed equal to the sample number, which need not draw as the sign-off headers do. The earlier design was run on the same headers.
+The hold pairs of both latches went from 12u to 16u, as wide as the track pairs, and the clock buffer's attenuator from 0.63 to 0.45 of the tank swing (which lowers the clock at ss from 0.154 to 0.135 V peak a side in 4G). Both changes were made for other failures, the divider that did not hold its state at ff_hot in 3G and the buffer's base-collector voltage at ff, and the change is kept for them. The samples below ran `python3 -m bluetank.qdiv --corner ss` (schematic, on the other blocks of commit 896fd62, 10 to 275 CPU s a sample) with a header of the kit's mismatch sections for the MOS devices, resistors, capacitors and HBT and a seed equal to the sample number, which need not draw as the sign-off headers do. The earlier design was run on the same headers.
 
 | mode | design | samples | divided | mean | 1 sigma | 3 sigma about the mean | worst sample |
 |---|---|---|---|---|---|---|---|
 | 4G | attempt 4 | 1 to 30 | 30 | -0.54 deg | 2.11 deg | 6.9 deg | 4.27 deg |
 | 4G | before | 1 to 10 | 10 | 0.63 deg | 2.60 deg | 8.4 deg | 4.74 deg |
 | 4G | attempt 4 | 1 to 10 | 10 | 0.59 deg | 2.22 deg | 7.3 deg | 4.27 deg |
-| 3G | attempt 4 | 1 to 15 | 15 | 0.32 deg | 1.78 deg | 5.7 deg | 3.48 deg |
+| 3G | attempt 4 | 1 to 30 | 30 | -0.45 deg | 1.81 deg | 5.9 deg | 3.48 deg |
 | 3G | before | 1 to 10 | 7 | 0.54 deg | 1.73 deg | 5.7 deg | 2.33 deg |
 
-On the earlier design samples 3, 7 and 10 did not divide in 3G, and their I swing settled at 0.46, 0.19 and 0.12 V peak-to-peak. Attempt 4 divides in every sample of both modes, with 0.41 to 0.66 V of I swing, so the missing division at ss is mended. Sample by sample the spacing errors barely move (sample 3 in 4G gives 4.74 and 4.27 degrees), and on the seven 3G samples that divide in both designs the 1 sigma falls from 1.73 to 1.37 degrees. The row is still missed by a factor of about 4.6 in 4G.
+On the earlier design samples 3, 7 and 10 did not divide in 3G, and their I swing settled at 0.46, 0.19 and 0.12 V peak-to-peak. Attempt 4 divides in every sample of both modes, with 0.41 to 0.67 V of I swing, so the missing division at ss is mended. Sample by sample the spacing errors barely move (sample 3 in 4G gives 4.74 and 4.27 degrees), and on the seven 3G samples that divide in both designs the 1 sigma falls from 1.73 to 1.37 degrees. The row is still missed by a factor of about 4.6 in 4G.
 
 ## Open
 The present design is that of attempt 4. The source that sets most of the error has not been found. Candidates not yet probed are the tail mirrors, dco_buf's pair, loads and coupling capacitors, and the mismatch of the 200 fF output wire capacitors, which changes the edges of ip against in. The next step is to put a known offset or a 1% capacitance step into each of those, as in the table above.
