@@ -83,11 +83,52 @@ as it did with the old core on the same tree: the oscillator's HBT thermal nodes
 
 ## Singular matrix at the bandgap's eight-unit branch
 
-The oscillator bench at tt in 3G (`python3 -m bluetank.dco`) stopped at coarse 0, fine 0 on a
-"singular matrix" at the internal base and collector nodes of two of the eight parallel npn13G2 copies
-that made the ΔVbe branch. Eight identical instances on the same three nodes give gmin stepping eight
-equal internal nodes to balance. The branch is now one instance with m=8, the same emitter area. The
-bias bench at tt reads the same currents to 0.01 uA, and the oscillator bench at tt in 3G ran through
-every code (`python3 -m bluetank.dco --corner tt --ndiv 24`, 62 CPU s, below 10.43%, above 10.88%,
-fine span 3.89 steps). The multiplier reaches the kit's device inside its subcircuit: with m=1 the same bias bench
-reads 47 uA at ib_dco, the current that vbe/R1 alone gives.
+The oscillator bench at tt in 3G (`python3 -m bluetank.dco --corner tt --ndiv 24`, commit 636a78d) stopped
+at coarse 4, fine 0 on "Warning: singular matrix: check nodes q.xbias.xq2g.qnpn13g2#collCI and
+q.xbias.xq2f.qnpn13g2#collCI", printed during gmin stepping. The ΔVbe branch was then eight identical
+npn13G2 copies on the same three nodes. Gmin stepping completes, but the log filter fails a run on the
+two-node form of the warning. On commit 98ce3aa the same copies print the one-node form in all 13 code
+decks of the 3G bench, which the filter passes, so the bench runs through there by luck.
+
+An interim fix made the branch one instance with m=8. The multiplier does reach the kit's device inside
+its subcircuit (with m=1 the bias bench reads 47 uA at ib_dco), but the team's netlists repeat an
+instance instead of using m. The branch is now eight copies, each on its own rppd emitter resistor
+(w=1u l=0.5u, about 0.2 kohm). The resistors act as Re/8, about 25 ohm, in series with R2, which reads
+−0.2% on every output, so R2 was shortened from 16.8 um to 16.7 um. The resistors are rppd like R1 and
+R2, so the temperature trim holds.
+
+Three forms were tried. Each was screened on a diagnostic copy of the oscillator bench's 13 code decks in
+each band, with the transient cut to three steps, so that only the operating point is solved. The plain
+copies print the warning in every deck at tt, and m=8 prints none.
+
+| Form | Operating points | Bias bench at tt (schematic) |
+|------|------------------|------------------------------|
+| Own base node, an rppd from ve to each base | clean at tt, ss, ff and ss_cold, but the one-node warning in 5 of 13 decks of each band at ff_hot | 100.01 uA, the same as m=8 |
+| Nx=1 against Nx=8, one instance each | clean at tt | 106.5 uA, restart 0.72 us |
+| Own emitter resistor, R2 16.7 um | clean at tt, ss, ff, ss_cold, ff_hot, ss_fast_passives and ff_slow_passives in both bands | 100.02 uA |
+
+The kit's npn13G2 layout cell allows at most ten emitters, so an 8:1 pair at Nx=10 cannot be one instance
+against another. The Nx=1 unit runs at ten times the current density, and its higher vbe moves the current
+and the temperature trim. The emitter-resistor form was kept.
+
+The bias bench (`python3 -m bluetank.bias --corner C`, schematic, commit cf5d276) reads:
+
+| Corner | ib_dco | ib_buf | ib_pd | Start-up | Restart |
+|--------|--------|--------|-------|----------|---------|
+| tt | 100.02 uA | 98.70 uA | 99.02 uA | 18.35 us | 0.23 us |
+| ss | 89.93 uA | 88.45 uA | 88.84 uA | 17.98 us | 0.43 us |
+| ff | 111.72 uA | 110.44 uA | 110.75 uA | 17.69 us | 0.13 us |
+| ss_cold | 92.27 uA | 90.82 uA | 91.19 uA | 18.07 us | 0.19 us |
+| ff_hot | 109.00 uA | 107.37 uA | 107.79 uA | 17.88 us | 0.43 us |
+
+ib_div and ib_obuf equal ib_dco and ib_buf. Against m=8 the outputs moved by less than 0.03 uA (100.01 uA
+at tt on commit 98ce3aa and the figures in "Output current at the crossing corners"). At ss_cold the bench
+stops in its power-down run, with m=8 on commit 98ce3aa as well: every node goes to NaN at the initial
+point. The ss_cold row above was read from the start-up deck's table with the bench's own figures_of. A
+diagnostic copy of that power-down deck with `.options noopiter rshunt=1e12` solves (0.51 uA from vdd),
+and one with gmin=1e-11 does not. The power-down deck is not changed here.
+
+On commit cf5d276 the oscillator bench at tt (schematic) runs through every code with no singular-matrix
+line in any log. In 3G it reads 10.43% below and 10.88% above the target with a fine span of 3.89 steps
+(92 CPU s), and in 4G 10.99%, 11.23% and 3.84 steps (122 CPU s). The power-down bench at tt
+(`python3 -m bluetank.power_down`) reads 1.40 uA from vdd and 0.13 uA from vcc.

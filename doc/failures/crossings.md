@@ -20,4 +20,4 @@ With both enables low the whole analog part draws 1233 uA from vdd and 195 uA fr
 
 ## Singular matrix at the bandgap's parallel HBTs
 
-At ss_fast_passives the oscillator bench stops on "Warning: singular matrix: check nodes q.xbias.xq2e.qnpn13g2#baseBI and q.xbias.xq2b.qnpn13g2#baseBI", printed during gmin stepping that then completes. The eight diode-connected units of xq2 sit in parallel with no resistance between them, which likely leaves the solver unable to tell their inner base nodes apart. The log filter passes only the one-node form of this warning, so the run counts as failed. The warning did not recur on the quasi-static fine bank (commit aaa1bd5), where the same bench runs through at that corner.
+At ss_fast_passives the oscillator bench stops on "Warning: singular matrix: check nodes q.xbias.xq2e.qnpn13g2#baseBI and q.xbias.xq2b.qnpn13g2#baseBI", printed during gmin stepping that then completes. The eight diode-connected units of xq2 sit in parallel with no resistance between them, which likely leaves the solver unable to tell their inner base nodes apart. The log filter passes only the one-node form of this warning, so the run counts as failed. The warning did not recur on the quasi-static fine bank (commit aaa1bd5), where the same bench runs through at that corner. Each unit now sits on its own rppd emitter resistor, and the oscillator bench's operating points at ss_fast_passives and ff_slow_passives print no such warning (Bias failures, "Singular matrix at the bandgap's eight-unit branch").
