@@ -90,6 +90,10 @@ The master's tail went to 250 uA with 1.6 kohm loads, the data devices to 4/0.26
 
 The latch devices of attempt 8 were doubled to 16/0.26 um, eight times the area of the original 4/0.13 um. Ten seeds read −1.83, +2.61, +5.83, +0.89, +1.05, +0.11, +3.21, −2.32, +5.75 and +3.11 ps, 2.7 ps at 1 sigma about +1.84 ps, with a nominal of +0.16 ps and 1.242 mW at tt. The second and third inverters at four times their area (0.26 um long) on top of this gave 2.7 ps at 1 sigma over the same seeds, no gain for the extra load, and were not kept. This design is the one in the tree.
 
+## Attempt 10: second and third inverters of four times the area
+
+On the design in the tree, the second inverters went to 1.5/1 um and the third ones to 3/2 um (PMOS/NMOS), both 0.26 um long. Seeds 1 to 30 of the sample headers at tt, run through the bench script's functions with the variant netlist (they reproduce signoff's samples 1 and 2 of the design in the tree to 0.01 ps), gave 3.98 ps at 1 sigma about +0.94 ps over 28 samples. Seeds 14 and 29 glitched near the threshold, so the row would get no value. The gain of 0.6 ps at 1 sigma does not make up for the glitches, and the design was not kept.
+
 ## Present figures
 
 The detector of attempt 9, with the rppd level shift, is in the tree. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` on the working tree at commit 896fd62 measured all 30 samples. The offset has a mean of +1.19 ps and a sigma of 4.62 ps, so 3 sigma about the mean spans −12.66 to +15.03 ps, and single samples range from −7.43 to +11.37 ps. The row is missed by a factor of 3.0, where the previous design missed it by 3.8. The samples took 709 CPU seconds by the bench's own count (18.8 to 49.9 s each, some run twice after a stalled step), and the nominal 25.4 s. The ten-seed estimate of attempt 9 (2.7 ps) was low, and the spread of the 30 samples is the figure to use.
