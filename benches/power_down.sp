@@ -126,6 +126,9 @@ xloadst7 st7 0 cparasitic c=2f
 * the HBTs to NaN at ff and 125 C, after which gmin and source stepping both fail.
 .nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0
 .options noopiter
+* Shunt every node to ground with 1 TOhm. At ss and -40 C every node went to NaN at the first time
+* point without it. The shunts draw about 1 pA per volt each, far below the currents read here.
+.options rshunt=1e12
 
 * Average each supply over the second microsecond, after the first has let the
 * bypass capacitors and floating taps settle. ngspice counts a drawn current negative.

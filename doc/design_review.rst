@@ -182,7 +182,8 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        output stage, on one vdd, biased from the bias block; three-inverter inputs with a 0.4/2 um first stage
        and 6.6 fF on fb. Offset −0.78, +0.81 and −0.49 ps at tt, ss and ff.
      - Own row bbpd_offset (bbpd bench, every corner); row lock_error (model); the planted fault
-       reference_buffer_without_dummies moves the offset to −12 ps and fails lock_error.
+       feedback_chain_without_dummy_buffer moves the offset to +19.7 ps and fails lock_error (the detector
+       of commit c5a83b9, whose ref and fb paths are matched copies).
    * - R23
      - Trapezoidal integration lowers the oscillator's simulated frequency by 0.13% at 50 steps a cycle, and
        the loop deck's step varies with its events, so loop_tt's preset landed about 3 fine units fast.

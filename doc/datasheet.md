@@ -409,6 +409,6 @@ with their runs. The CPU time of every bench run and their sum are printed at th
 |---|---|---|
 | integrator_without_top_saturation | the logic's integrator loses its top saturation | tests/rtl tb_saturation |
 | correction_without_inversion | the feedback divider's illegal-state correction loses an inversion | tests/test_tspc_div.py illegal-state cases |
-| reference_buffer_without_dummies | the detector's reference buffer is drawn without its dummy gates, so the offset moves to about −12 ps | row lock_error of the model bench |
+| feedback_chain_without_dummy_buffer | the detector's feedback chain is drawn without its copy of the clock buffer, so the reference inverters carry a load that the feedback ones do not and the offset moves to about +19.7 ps | row lock_error of the model bench |
 
 The layout fault waits for the drawn divider.
