@@ -265,11 +265,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - The detector's offset is judged only without mismatch. Ten draws at tt gave 7.3 ps at 1 sigma, where
        the mean phase error once locked must stay within ±5 ps with no trim.
      - critical
-     - Open. The sources are ranked: the master latch pair gives most of the spread (0.57 ps per mV on one
-       device), the input inverters the rest. Three resizings (doc/attempts/lock_error_mismatch.md) either
-       moved the nominal offset out of its row or failed at ss and ff, so the netlist is unchanged and the
-       row stands on signoff/pending at −19.2 ps (3 sigma, 30 samples at tt, 521 CPU s, outside CI at
-       commit 9f01e22).
+     - Open. The detector now compares matched copies of one CML buffer on ref and fb with a resized
+       master (commit c5a83b9), which brought 1 sigma from 5.86 to 4.62 ps, but 3 sigma still reads
+       +15.03 ps over the 30 samples at tt (signoff sim of the bbpd bench, outside CI). The master's latch
+       pair (about 0.7 ps per mV) and its data pairs set the spread; every attempt is in
+       doc/attempts/lock_error_mismatch.md, and the row stands on signoff/pending.
      - Row lock_error_mismatch (bbpd bench with samples).
    * - R32
      - A recentre across a coarse carry throws the phase by hundreds of picoseconds while the lock flag stays
@@ -289,9 +289,10 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - major
      - The bias block takes its current from a bandgap over rppd (vbe over R1 and VT ln 8 over R2), so
        every CML swing I·R of an rppd load holds over temperature: 100 uA at tt, 90 at ss, 112 at ff, 92
-       at ss_cold and 109 at ff_hot, with a start-up from power-up and from en at every corner. Open: at
-       ss_cold the detector does not hold its decision (R40), and at ff_hot in 3G the divider does not
-       divide (R42).
+       at ss_cold and 109 at ff_hot, with a start-up from power-up and from en at every corner. The
+       eight-unit branch is eight npn13G2 copies, each on its own rppd emitter resistor (commit cf5d276).
+       With the detector of R40 and the divider of R42 every row of the crossing configuration is met in
+       single runs at ss_cold and ff_hot.
      - Configuration signoff/crossings.toml in CI; bias bench rows of signoff/pll.toml.
    * - R35
      - The whole-transistor run and the corner loop bench had left CI for their CPU time.
@@ -299,17 +300,20 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - Both are benches of signoff/pll.toml again. The gear schedule locks in fewer cycles (R38), the
        whole-loop run solves with KLU, starts 25 ps late in settling gear and ends 16 cycles after the lock
        flag, and the corner loop bench runs one transistor run paused at the first feedback edge in place of
-       a calibration and a main run, with one oscillator fit and a settling run that ends 16 cycles after
-       the flag.
-     - Benches loop_tt and loop of signoff/pll.toml. In the CI check on commit 7dd24bf loop_tt locked in 2689 CPU s; the corner loop bench ran at tt and stopped at ss and ff (R40, signoff/pending).
+       a calibration and a main run, with one oscillator fit placed on the loop deck's own oscillator by a
+       held-code run, and a settling run that ends 16 cycles after the flag. The loop deck starts the HBT
+       thermal nodes at no self-heating and skips the plain Newton solve, which at ff had sent the
+       operating point into ngspice's transient fallback for most of an hour (doc/failures/loop.md).
+     - Benches loop_tt and loop of signoff/pll.toml. The corner loop bench met every row at every corner
+       and mode in single runs of 408 to 503 CPU s (doc/loop_corners.md).
    * - R36
      - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
      - minor
-     - Partly mended. The divider's tap inverters switch off with their inputs at vss, and the core's and
-       the clock buffer's vcc dividers open when disabled: vcc draws 0.16 uA at tt and 15.8 uA at ff_hot.
-       Open: vdd still draws 124 uA at tt and 216 uA at ff_hot through the coarse bank's vmid divider, the
-       fine bank's channel-node dividers and the core's switch rail, which have no enable yet
-       (doc/failures/power_down.md).
+     - The divider's tap inverters switch off with their inputs at vss, the core's and the clock buffer's
+       vcc dividers open, and the banks' and the switch rail's vdd dividers end in an NMOS foot that opens
+       with en. vdd draws 3.9 uA at tt and 24.3 uA at ff_hot, vcc 0.13 and 15.6 uA (power-down bench,
+       commit 8ccf63c, outside CI). The feedback divider still draws 93 uA at ff and −40 °C with its
+       clock stopped, which no row covers (doc/failures/power_down.md).
      - Bias bench rows for the power-down currents.
    * - R37
      - The model ends in a traceback, with no rows printed, when its jitter transfer never falls to −3 dB.
@@ -341,18 +345,24 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - The detector's threshold moves about 0.2 ps per uA of its bias. With the bandgap bias it reads +4.8 ps
        at ss and −2.3 ps at ff against ±1 ps, and at ss_cold its decision does not hold through the cycle.
      - major
-     - Open. The detector's front end must be made insensitive to its current (matched reference and
-       feedback paths), together with R31.
+     - The master compares matched copies of one CML buffer on ref and fb, clocked by a third copy, and
+       the level shift is an rppd drop in place of a follower. The offset reads +0.15, +0.50, −0.23, +1.08
+       and −0.46 ps at tt, ss, ff, ss_cold and ff_hot (detector bench, commit c5a83b9's netlist, outside
+       CI), and the decision holds at ss_cold.
      - Row bbpd_offset at every corner; the model bench at ss_cold in signoff/crossings.toml.
    * - R41
      - With the bandgap bias the clock buffer's HBTs reach 0.48 V base to collector at ff, where the coil's
        lower resistance at −40 °C raises the tank swing, against the 0.4 V the design keeps.
      - major
-     - Open. The buffer or the tank must keep its margin at the cold end.
+     - The buffer's input attenuator passes 0.45 of the tank swing in place of 0.63, so the HBTs reach
+       0.37 V base to collector at ff (divider bench, commit c52f4b4, outside CI).
      - Divider bench figure buf_vbc_max_v at every corner.
    * - R42
      - At ff_hot in 3G the divider's I swing peaks at 0.40 to 0.48 Vpp after any start kick and decays
        within 2.5 ns, so the divider does not divide.
      - major
-     - Open. The latch needs more hold gain at that corner.
+     - Both latches' hold pairs are as wide as their track pairs. The divider divides at every corner and
+       crossing in both modes, and every mismatch sample at ss divides (commit c52f4b4, outside CI). The
+       same change keeps the latches' state through the tank's dip when the band switches at ss in 3G,
+       where the corner loop bench's divider had stopped for tens of nanoseconds.
      - Row duty_cycle in signoff/crossings.toml.
