@@ -1,6 +1,6 @@
 # Corner loop bench
 
-The corner loop bench judges the loop at one corner and mode in three parts. An oscillator fit of four runs of the oscillator bench picks the coarse code and the fine gain, and one run of the loop deck with the codes held at the nearest fine code places the preset. The oscillator bench's deck runs up to 7 fine units from the loop deck at the same codes (doc/failures/loop.md), which would leave the transistor run drifting by several picoseconds a cycle. The detector and the logic then run on transistors and the oscillator and dividers on behavioural models fitted at the corner, from a start about 40 ps late in settling gear, until the lock flag has held for 16 cycles (settling). The model runs from the same start on the same reference edges and is compared on the phase step (model agreement). Last, the whole loop runs on transistors for ten reference cycles from the fitted codes, and the bench checks that the oscillator made ndiv cycles in every reference cycle (transistor count) and that the fine code moved against the error in both halves of the window (transistor sign). Both gear windows are read from the register defaults in rtl/regs.sv (32-cycle dwell, 16-cycle lock window).
+The corner loop bench judges the loop at one corner and mode in three parts. An oscillator fit of four runs of the oscillator bench picks the coarse code and the fine gain, and one run of the loop deck with the codes held at the nearest fine code places the preset. The loop deck damps its trapezoidal integration (xmu 0.45), which lowers the simulated frequency by about 0.08%, so the oscillator bench's chord lies up to 7 fine units from the loop deck at the same codes (doc/failures/loop.md) and would leave the transistor run drifting by several picoseconds a cycle. The detector and the logic then run on transistors and the oscillator and dividers on behavioural models fitted at the corner, from a start about 40 ps late in settling gear, until the lock flag has held for 16 cycles (settling). The model runs from the same start on the same reference edges and is compared on the phase step (model agreement). Last, the whole loop runs on transistors for ten reference cycles from the fitted codes, and the bench checks that the oscillator made ndiv cycles in every reference cycle (transistor count) and that the fine code moved against the error in both halves of the window (transistor sign). Both gear windows are read from the register defaults in rtl/regs.sv (32-cycle dwell, 16-cycle lock window).
 
 You run one corner and mode with `python3 -m bluetank.corner loop --corner tt --ndiv 24`, or every one with `make loop-corners`, which fails at the end if any corner and mode failed. The bench prints every figure it found and the CPU time of each part (fit_cpu_s, settling_cpu_s, detector_cpu_s, transistor_cpu_s) and their sum (bench_cpu_s) even when a later part fails, ends with cpu_s, and exits non-zero on a failure. The bench is in the sign-off at tt, ss and ff in both modes.
 

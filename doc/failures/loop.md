@@ -83,7 +83,7 @@ against 20.64 in 3G.
 
 ## Oscillator bench and loop deck ran several fine units apart
 
-After the fine bank moved to the quasi-static model, the corner loop bench missed its sign check at tt in 4G. Its transistor run started at −18.9 ps and the error grew by about 9.6 ps every reference cycle whatever the fine code did, so it ended the first half late. Read from the tank in that run, the oscillator ran 3.4 MHz (about 6.8 fine units) below the frequency that the oscillator bench's chord gives at the applied codes. A held-code run of the loop deck at coarse 73 and fine 36 gave the same offset (3.99686 GHz against 4.00023 GHz), and it read the same frequency from 4 ns and from 48 ns to within 0.07 unit, so the offset lies between the two decks and not in a slow settling. The two decks differ in their wire loads and in the loads of the divider outputs. The offset is about 1.6 fF of tank capacitance, which is too small to matter for the band rows but large against the sign check's margin. The cause was not isolated further.
+After the fine bank moved to the quasi-static model, the corner loop bench missed its sign check at tt in 4G. Its transistor run started at −18.9 ps and the error grew by about 9.6 ps every reference cycle whatever the fine code did, so it ended the first half late. Read from the tank in that run, the oscillator ran 3.4 MHz (about 6.8 fine units) below the frequency that the oscillator bench's chord gives at the applied codes. A held-code run of the loop deck at coarse 73 and fine 36 gave the same offset (3.99686 GHz against 4.00023 GHz), and it read the same frequency from 4 ns and from 48 ns to within 0.07 unit, so the offset lies between the two decks and not in a slow settling. The cause is the loop deck's integration setting. The same held-code deck with `.options method=trap` alone, in place of `method=trap xmu=0.45`, read 4.00009 GHz, within 0.3 unit of the oscillator bench, and it read the same with trtol 7 and with trtol 1. The damping that xmu adds to the trapezoidal rule lowers the simulated frequency by 0.082% at 50 steps a cycle, so the loop deck's oscillator runs slow of the oscillator bench's by about that much at every corner. The loop deck keeps xmu, which its long runs need (design review R24), and every loop bench places its preset in that deck, so the offset moves the preset and not the loop's behaviour. Fine codes read from a loop run therefore sit up to about 7 units above those that the oscillator bench gives for the same frequency.
 
 The bench now keeps the oscillator bench's chord for the coarse code and the fine gain, and places the preset from one 12 ns run of the loop deck with the codes held at the nearest fine code (`fit_bench_offset_units` prints the offset). At tt in 4G the loop deck ran −6.79 units from the chord, and the bench then met count and sign (start +21.1 ps, fine code +4 then −5 across the step) in 477 CPU s (`python3 -m bluetank.corner loop --corner tt --ndiv 32`, schematic, working tree of commit 36f9db8).
 
