@@ -233,9 +233,9 @@ def fit_preset(corner, band, workdir):
 def loop_deck_preset(base, fitted, workdir):
     """Move the preset to where the oscillator of the loop deck itself meets the target.
 
-    The oscillator bench's deck runs some fine units off the loop deck at the same codes, so one
-    run of the loop deck with the codes held at the nearest fine code places the preset, and the
-    oscillator bench's chord keeps the fine gain.
+    The loop deck's xmu damping lowers the simulated frequency by about 0.08%, some fine units at
+    the same codes, so one run of the loop deck with the codes held at the nearest fine code places
+    the preset, and the oscillator bench's chord keeps the fine gain.
     """
     target = dco.TARGET[dco.band_of_ndiv(base.ndiv)]
     gain = fitted["fine_gain_hz"]
