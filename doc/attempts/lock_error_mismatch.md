@@ -94,12 +94,42 @@ The latch devices of attempt 8 were doubled to 16/0.26 um, eight times the area 
 
 On the design in the tree, the second inverters went to 1.5/1 um and the third ones to 3/2 um (PMOS/NMOS), both 0.26 um long. Seeds 1 to 30 of the sample headers at tt, run through the bench script's functions with the variant netlist (they reproduce signoff's samples 1 and 2 of the design in the tree to 0.01 ps), gave 3.98 ps at 1 sigma about +0.94 ps over 28 samples. Seeds 14 and 29 glitched near the threshold, so the row would get no value. The gain of 0.6 ps at 1 sigma does not make up for the glitches, and the design was not kept.
 
+## Attempt 11: preamplifier ahead of the master
+
+A differential stage took the four data buffer outputs on one 150 uA tail, with the same 3.6 kohm rppd loads as the buffers (four 4/0.26 um devices: fbp and rn on one side, rp and fbn on the other). The master kept one 4/0.26 um data pair on the preamplifier's outputs. To keep the clock in step with the data, the clock buffer drove a copy of the stage (one pair and two idle devices for the drain load, same tail and loads), and that copy clocked the master and the slave. The bench read +0.18 ps at tt with 1.600 mW, 0.36 mW above the present design.
+
+Attempts 11 to 13 ran the bench script's own functions on variant netlists in build/h_bbpd2/, with the bias block and bench of the working tree at commit bfdf40a, at tt and from the schematic. Samples use the sample headers that signoff writes, seed equal to the sample number.
+
+The sensitivities, from 5 mV in series with one gate at tt without mismatch, show little gain.
+
+| Variant | Latch pair | Master data pair | Preamplifier device | Power |
+|---|---|---|---|---|
+| present design | 0.80 ps/mV | 0.23 ps/mV | | 1.242 mW |
+| preamplifier, 4/0.26 um devices | 0.53 ps/mV | 0.37 ps/mV | 0.25 ps/mV | 1.600 mW |
+| the same, 12 fF more on the clock copy's outputs | 0.51 ps/mV | | | 1.601 mW |
+| preamplifier at 300 uA with 1.8 kohm, master data pair 2/0.13 um | 0.63 ps/mV | 0.42 ps/mV | | 1.936 mW |
+| preamplifier devices 8/0.52 um | 0.64 ps/mV | | 0.37 ps/mV | 1.606 mW |
+
+The preamplifier's output moves by its tail current over its node capacitance for each picosecond of lag (about 7.5 mV/ps with 150 uA into 20 fF), which is less than the 11 mV/ps of the buffer edges that the master's data pairs see in the present design. The master resolves before much of the preamplifier's pulse has arrived, so the stage divides the latch's offset by about 1.5 and adds the master data pair's offset at 0.37 ps/mV. The large preamplifier devices load the data buffers, which slows the edges that the preamplifier compares, and the gain in matching is lost to the higher sensitivity. Seeds 1 to 4, 14, 15, 21, 22, 25 and 28 of the sample headers at tt read 3.74 ps at 1 sigma about −1.33 ps, where the present design gives 2.90 ps on the same seeds. The added devices change the draws of the devices after them, so these samples are not the same draws as the present design's. Not kept.
+
+## Attempt 12: latch pair of 16 um² at 375 uA
+
+The latch devices went to 32/0.5 um (16 um² each), the master's tail to 375 uA and its loads to 1.07 kohm (rppd 3/12 um) for the same 0.4 V swing. The bench read +0.13 ps at tt with 1.375 mW, but the regeneration time constant rose from 74 to 127 ps and clock_to_early to 1072 ps. The latch's sensitivity rose from 0.80 to 1.34 ps/mV, because the gates add more capacitance than the current drives, so its share fell only from 1.5 to 1.3 ps at 1 sigma. Six seeds (14, 15, 21, 22, 25, 28) read 4.33 ps at 1 sigma, against 3.57 ps for the present design on the same draws. With the inverters of attempt 13 on top they read 3.56 ps. Not kept.
+
+## Attempt 13: wider inverters and a front end of four times the area
+
+The second inverters went to 3/2 um and the third ones to 6/4 um (PMOS/NMOS), all 0.13 um long, so that their speed holds while their threshold spread halves. The bench read +0.55 ps at tt with 1.255 mW. Twelve seeds gave 2.35 ps at 1 sigma, against 3.21 ps for the present design on the same draws, but two of the 14 seeds run failed. Seed 2 glitched near the threshold (Detector failures, section "Glitch near the threshold"), and in seed 6 the regeneration fit returned a negative time constant. At half that width (1.5/1 and 3/2 um) the bench read +0.36 ps at tt, and seed 2 read −0.44 ps without a glitch, but the fit of seed 6 again returned a negative time constant. With every pair, inverter and load of the front end at four times its area as well (latch pair and tails as they are), the nominal read +0.14 ps with 1.319 mW, seeds 25, 8 and 5 read −5.65, +2.42 and +3.51 ps (present design −7.24, +5.54 and +3.94 ps), and seed 2 glitched again.
+
+Seed 25 was then rerun with one group at a time at four times its area: the first inverters, the buffers' and clock buffer's pairs, the master's clock pair with the isolation pair, the rppd loads, the tails with the bias diode, the master's data pairs, and the bench's own drivers. It read between −6.70 and −8.68 ps every time (−7.24 ps in the present design), so no single group sets that sample. The spread is the sum of many devices of about 1 ps each, and only a front end that is larger throughout can halve it. The glitches near the threshold must be removed before such a front end can give the row a value. Not kept.
+
 ## Present figures
 
-The detector of attempt 9, with the rppd level shift, is in the tree. `signoff sim signoff/pll.toml bbpd --corner tt -j 2` on the working tree at commit 896fd62 measured all 30 samples. The offset has a mean of +1.19 ps and a sigma of 4.62 ps, so 3 sigma about the mean spans −12.66 to +15.03 ps, and single samples range from −7.43 to +11.37 ps. The row is missed by a factor of 3.0, where the previous design missed it by 3.8. The samples took 709 CPU seconds by the bench's own count (18.8 to 49.9 s each, some run twice after a stalled step), and the nominal 25.4 s. The ten-seed estimate of attempt 9 (2.7 ps) was low, and the spread of the 30 samples is the figure to use.
+The detector of attempt 9, with the rppd level shift, is in the tree. With the bias block of commit cf5d276 (eight HBT copies on their own emitter resistors), `signoff sim signoff/pll.toml bbpd --corner tt -j 2 --out build/h_bbpd2/mc_present` on the working tree at commit bfdf40a measured all 30 samples. The offset has a mean of +0.42 ps and a sigma of 3.98 ps, so 3 sigma about the mean spans −11.53 to +12.37 ps, and single samples range from −7.24 to +9.30 ps. The samples took 783 CPU seconds by the bench's own count. The seeds of attempts 11 to 13 were run through the bench script's functions with the same sample headers, and they reproduce these samples exactly on the present netlist.
+
+The same command on commit 896fd62, with the earlier bias block, gave a mean of +1.19 ps and a sigma of 4.62 ps (−12.66 to +15.03 ps at 3 sigma, 709 CPU seconds). The new bias block's devices draw mismatch numbers too, which changes the draws of every other device, so each sample of the detector changed with it.
 
 Before the resizing, the previous front end with only the rppd level shift gave 5.61 ps at 1 sigma about −1.17 ps over 29 samples of the same command. Its sample 13 glitched near the threshold and gave no value (Detector failures, section "Glitch near the threshold").
 
 ## Where this leaves the row
 
-With matched paths the clock pair, the buffers and the clock's timing drop out, and the master's latch pair (0.78 ps/mV at 8/0.26 um in attempt 8) and data pairs (0.26 ps/mV at 4/0.26 um) set most of what is left, with the inverters next. The latch's offset is compared with the charge that a picosecond of lag puts on the master's nodes, so its share falls with the latch's area and with the master's current over its node capacitance. In attempt 8 twice the current did not lower the latch's sensitivity, because the larger latch added as much capacitance. Reaching 1.6 ps at 1 sigma needs about a third of the present spread, for example a preamplifier between the data buffers and the master that carries the lag as a larger pulse, or a latch pair of about 15 um² whose capacitance is driven by a larger master current. Either raises the detector's power above its present 1.24 mW at tt.
+With matched paths the master's latch pair (0.80 ps/mV at 16/0.26 um) and data pairs (0.23 ps/mV at 4/0.26 um) set the largest shares, with the inverters next, but many other devices add about 1 ps each. A larger device lowers its threshold spread by the square root of its area, while its capacitance slows the node that converts the offset into time, so a larger latch (attempt 12) or preamplifier (attempt 11) gains little at the same current. A preamplifier only helps if its tail current over its output capacitance well exceeds the 11 mV/ps of the buffer edges. The wider inverters of attempt 13 gave the largest cut (3.21 to 2.35 ps over 12 seeds), but they and a larger front end both glitched near the threshold in some samples. Reaching 1.67 ps at 1 sigma needs a front end that is larger throughout with a slave that does not pass the master's unresolved state on.
