@@ -266,10 +266,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        the mean phase error once locked must stay within ±5 ps with no trim.
      - critical
      - Open. The detector now compares matched copies of one CML buffer on ref and fb with a resized
-       master (commit c5a83b9), which brought 1 sigma from 5.86 to 4.62 ps, but 3 sigma still reads
-       +15.03 ps over the 30 samples at tt (signoff sim of the bbpd bench, outside CI). The master's latch
-       pair (about 0.7 ps per mV) and its data pairs set the spread; every attempt is in
-       doc/attempts/lock_error_mismatch.md, and the row stands on signoff/pending.
+       master (commit c5a83b9), which brought 1 sigma from 5.86 to 3.98 ps, but 3 sigma still reads
+       +12.37 ps over the 30 samples at tt (signoff sim of the bbpd bench on commit bfdf40a, outside CI).
+       The spread is the sum of many devices of about 1 ps each; a preamplifier, a larger latch and wider
+       inverters did not close it (doc/attempts/lock_error_mismatch.md), and the row stands on
+       signoff/pending.
      - Row lock_error_mismatch (bbpd bench with samples).
    * - R32
      - A recentre across a coarse carry throws the phase by hundreds of picoseconds while the lock flag stays
