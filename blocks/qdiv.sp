@@ -19,8 +19,9 @@ xppdbuf enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xnpdbuf enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * master latch, transparent while ckp is high
-* 11x the reference: 1.1 mA tail
-xnmtail mtail ib_div vss vss sg13_lv_nmos w=44u l=0.5u ng=11 ad=8.96p as=8.96p pd=52.5u ps=52.5u
+* 14x the reference: 1.4 mA tail
+* Raised from 1.1 mA to keep the latch edges under the longer buffer pairs' load.
+xnmtail mtail ib_div vss vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
 * clock pair: wide, so the tail keeps 0.2 V at the clock crossing
 xnmck mtrack ckp mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnmckb mhold ckn mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
@@ -31,13 +32,13 @@ xnmdn mp sp mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u 
 * At 3/4 of it the latch lost its state over the long 3G hold phase at ff and 125 C.
 xnmhp mn mp mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnmhn mp mn mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-* about 500 Ohm: 0.45 V swing at 1.1 mA
+* about 500 Ohm
 xrmp vdd mp vss rppd w=2u l=3.6u
 xrmn vdd mn vss rppd w=2u l=3.6u
 
 * slave latch, transparent while ckn is high
-* 11x the reference: 1.1 mA tail
-xnstail stail ib_div vss vss sg13_lv_nmos w=44u l=0.5u ng=11 ad=8.96p as=8.96p pd=52.5u ps=52.5u
+* 14x the reference: 1.4 mA tail
+xnstail stail ib_div vss vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
 * same as the master
 xnsck strack ckn stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnsckb shold ckp stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
@@ -51,9 +52,11 @@ xrsn vdd sn vss rppd w=2u l=3.6u
 * I buffer from the master
 * 20x the reference: 2 mA tail
 xnitail itail ib_buf vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
-* 24u: switches almost fully on the 0.45 V latch swing
-xnip in mp itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
-xnin ip mn itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+* 24u: switches almost fully on the latch swing
+* 0.26u long for matching: the kit spreads every gate length by 2 nm whatever the width, which
+* at 0.13u was a third of the pair's offset. 32u at this length slowed the latches.
+xnip in mp itail vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xnin ip mn itail vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
 * about 200 Ohm: 0.4 V swing into the lane input and 200 fF of wire
 xrip vdd ip vss rppd w=3u l=2.04u
 xrin vdd in vss rppd w=3u l=2.04u
@@ -61,8 +64,8 @@ xrin vdd in vss rppd w=3u l=2.04u
 * Q buffer from the slave
 * same as the I buffer
 xnqtail qtail ib_buf vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
-xnqp qn sp qtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
-xnqn qp sn qtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xnqp qn sp qtail vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
+xnqn qp sn qtail vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u
 xrqp vdd qp vss rppd w=3u l=2.04u
 xrqn vdd qn vss rppd w=3u l=2.04u
 

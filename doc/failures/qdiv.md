@@ -79,3 +79,6 @@ The table gives the divider bench (`python3 -m bluetank.qdiv --corner C --ndiv N
 | ss_fast_passives | 3G | 50.029% | 0.50 Vpp | 0.160 V | 0.197 V |
 
 On the other blocks of commit a62fb53, whose oscillator banks open their dividers with en, the same runs at ff in 4G, ff_hot in 3G, ss in 4G and ss_cold in 4G repeat the figures above to within 0.001 V and 0.001%, and ff_slow_passives gives 50.004% (4G) and 50.009% (3G) with 0.260 V and 0.267 V base to collector. Before the change the bench read 0.484 V (4G) and 0.485 V (3G) base to collector at ff and 0.372 V at ss_cold in 3G, and found no division at ff_hot in 3G and at ss_fast_passives in both modes.
+
+## Quadrature spacing spread under mismatch
+At ss with 30 mismatch samples the spacing error of I and Q reached 6.9 degrees at 3 sigma in 4G and 6.1 in 3G against 1.5. Drawing one group of devices at a time shows no dominant source: the output buffer pairs, the latch track and hold pairs, the load resistors, the latch clock pairs and dco_buf each give 0.5 to 0.9 degrees at 1 sigma, and the kit's gate length spread of 2 nm on every instance makes up a third to a half of each MOS pair's share whatever its width. The buffer pairs are now 0.26u long and the latch tails 1.4 mA, which takes the figure to 5.7 and 5.0 degrees. The row stays open, because sizing cannot give the factor of 13 in variance that it needs (Quadrature spacing at 3 sigma of mismatch, attempt 5 and the section Where this leaves the row).
