@@ -3,9 +3,17 @@
 .subckt coarse_bank p n vdd vss en c0 c1 c2 c3 c4 c5 c6
 
 * Each bit is a cmim pair around an NMOS switch. A high code bit turns the switch off
-* through the bit's inverter, so a higher code gives a higher frequency. The switch
-* nodes are pulled to the code bit through rhigh: to vss when on, and to vdd when off
-* to reverse-bias the junctions. Switch width doubles with the bit (ng doubles).
+* through the bit's gate driver, so a higher code gives a higher frequency. The switch nodes
+* are biased through rhigh from s_k, a buffered copy of the code bit: to vss when on, and to vdd
+* when off to reverse-bias the junctions. Switch width doubles with the bit (ng doubles).
+
+* Each switch node also has a pull-down NMOS to s_k, in parallel with its rhigh, so it carries no
+* static current in power-down or in normal operation. Its gate h_k rises with the switch's gate and
+* falls slowly. When a bit turns on, s_k falls and the pull-downs discharge the nodes within 1 ns,
+* where rhigh alone took up to 10 ns and left the switch off meanwhile. When a bit turns off, s_k
+* rises while h_k is still high, and the pull-downs lift the nodes to about 1 V as followers, which
+* turns the switch off at once. On the way h_k is bootstrapped above vdd through the pull-downs' own
+* gate capacitance, so their gate-to-channel voltage stays near vdd.
 
 * An off switch's gate sits at vmid, about vdd/4, and not at vss. Its nodes sit at vdd and
 * follow about 0.9 of the tank swing, so with the gate at vss the gate-to-drain voltage
@@ -13,104 +21,185 @@
 * off (VGS near -0.9 V) and the oxide about 0.3 V further from its limit. A vmid of vdd/2
 * left the pull-downs at threshold, and the MSB took over 20 ns to turn off at ff.
 
-* The cmim sides were set for binary weights with a uniform 110 kohm bias, and the lower bias
-* resistors of the upper bits moved their weights. At tt in 4G the largest carry step (into
-* bit 2, near the top of the band) is 9.6 MHz against a mean of 6.8 MHz, and the fine bank
-* spans 4.7 of the largest steps.
+* With the pull-downs and these bias resistors the bits lie within 1% of binary weights at tt in 4G
+* (the MSB at 0.992). The carry steps still run from about 4.4 to 9.4 MHz over the band, because a
+* fixed capacitance step moves the frequency in proportion to f^3. A uniform 110 kohm would not
+* even them out, and it would stretch the tail after a bit turns off, which the resistors set, to
+* about 100 ns on the MSB.
 
 * bit 0, 5.4 fF differential
 xca0 p xa0 cap_cmim w=3.18u l=3.18u
 xcb0 n xb0 cap_cmim w=3.18u l=3.18u
 * 3.6 um a unit: the MSB at 230 um has Q near 90 at 4 GHz
 xsw0 xa0 g0 xb0 vss sg13_lv_nmos w=3.60u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
-* about 118 kohm on bits 0 and 1, falling to 80, 40, 30, 20 and 10 kohm on bits 2 to 6, so that
-* each node charges through cmim and switch within about 9 ns. A switched-off node follows most of
-* the tank swing, so lower values cost Q: these add about 2% of loss with every bit off. A uniform
-* 110 kohm left a 3 MHz tail of 80 ns after a step of bit 3.
-xra0 xa0 c0 vss rhigh w=0.5u l=40u
-xrb0 xb0 c0 vss rhigh w=0.5u l=40u
-* static driver pulling down to vmid, 1 um so that the MSB's gate falls within a few ns
+* 0.3 um a unit: the MSB's 19.2 um discharges its 0.8 pF nodes within 1 ns, and its drain
+* junction adds about 8% to the switch's on each off node. Two fingers put the drain on the
+* shared inner diffusion.
+xda0 xa0 h0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+xdb0 xb0 h0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+* about 118 kohm on bits 0 and 1, falling to 80, 40, 30, 20 and 10 kohm on bits 2 to 6. The
+* pull-downs set the switching time, and these the tail while an off node covers its last
+* 0.1 to 0.15 V. A switched-off node follows most of the tank swing, so lower values cost Q:
+* these add about 2% of loss with every bit off.
+xra0 xa0 s0 vss rhigh w=0.5u l=40u
+xrb0 xb0 s0 vss rhigh w=0.5u l=40u
+* gate driver, pulling down to vmid. Both devices double with the bits from bit 3, 16 um on
+* the MSB, so that a gate rises within 0.3 ns and falls before the rising nodes can bootstrap it.
 xip0 g0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin0 g0 c0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pull-down gate driver: a PMOS a quarter as wide as one pull-down (0.3 um at least) lifts h_k
+* at once, and the minimum NMOS lets it fall over about 1 ns, after the nodes have followed s_k up
+xhp0 h0 c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhn0 h0 c0 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* code buffer: the output stage, twice as wide as one pull-down, sinks both nodes' charge
+* at turn-on, and the first stage drives it at about a quarter of its width
+xan0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xap0 cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsn0 s0 cb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsp0 s0 cb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xwa0 xa0 vss cparasitic c=2f
 xwb0 xb0 vss cparasitic c=2f
 xwg0 g0 vss cparasitic c=2f
+xwh0 h0 vss cparasitic c=1f
+xws0 s0 vss cparasitic c=2f
 
 * bit 1
 xca1 p xa1 cap_cmim w=4.30u l=4.30u
 xcb1 n xb1 cap_cmim w=4.30u l=4.30u
 xsw1 xa1 g1 xb1 vss sg13_lv_nmos w=7.20u l=0.13u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
-xra1 xa1 c1 vss rhigh w=0.5u l=40u
-xrb1 xb1 c1 vss rhigh w=0.5u l=40u
+xda1 xa1 h1 s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u
+xdb1 xb1 h1 s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u
+xra1 xa1 s1 vss rhigh w=0.5u l=40u
+xrb1 xb1 s1 vss rhigh w=0.5u l=40u
 xip1 g1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin1 g1 c1 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp1 h1 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhn1 h1 c1 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xap1 cb1 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsn1 s1 cb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xsp1 s1 cb1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xwa1 xa1 vss cparasitic c=2f
 xwb1 xb1 vss cparasitic c=2f
 xwg1 g1 vss cparasitic c=2f
+xwh1 h1 vss cparasitic c=1f
+xws1 s1 vss cparasitic c=2f
 
 * bit 2
 xca2 p xa2 cap_cmim w=5.91u l=5.91u
 xcb2 n xb2 cap_cmim w=5.91u l=5.91u
 xsw2 xa2 g2 xb2 vss sg13_lv_nmos w=14.40u l=0.13u ng=4 ad=2.736p as=3.816p pd=15.92u ps=23.72u
-xra2 xa2 c2 vss rhigh w=0.5u l=27u
-xrb2 xb2 c2 vss rhigh w=0.5u l=27u
+xda2 xa2 h2 s2 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u
+xdb2 xb2 h2 s2 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u
+xra2 xa2 s2 vss rhigh w=0.5u l=27u
+xrb2 xb2 s2 vss rhigh w=0.5u l=27u
 xip2 g2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin2 g2 c2 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp2 h2 c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhn2 h2 c2 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xap2 cb2 c2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xsn2 s2 cb2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xsp2 s2 cb2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xwa2 xa2 vss cparasitic c=2f
 xwb2 xb2 vss cparasitic c=2f
 xwg2 g2 vss cparasitic c=2f
+xwh2 h2 vss cparasitic c=1f
+xws2 s2 vss cparasitic c=2f
 
 * bit 3
 xca3 p xa3 cap_cmim w=8.23u l=8.23u
 xcb3 n xb3 cap_cmim w=8.23u l=8.23u
 xsw3 xa3 g3 xb3 vss sg13_lv_nmos w=28.80u l=0.13u ng=8 ad=5.472p as=6.552p pd=31.84u ps=39.64u
-xra3 xa3 c3 vss rhigh w=0.5u l=13u
-xrb3 xb3 c3 vss rhigh w=0.5u l=13u
-xip3 g3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin3 g3 c3 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xda3 xa3 h3 s3 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u
+xdb3 xb3 h3 s3 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u
+xra3 xa3 s3 vss rhigh w=0.5u l=13u
+xrb3 xb3 s3 vss rhigh w=0.5u l=13u
+xip3 g3 c3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xin3 g3 c3 vmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhp3 h3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xhn3 h3 c3 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan3 cb3 c3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xap3 cb3 c3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xsn3 s3 cb3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xsp3 s3 cb3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
 xwa3 xa3 vss cparasitic c=2f
 xwb3 xb3 vss cparasitic c=2f
 xwg3 g3 vss cparasitic c=2f
+xwh3 h3 vss cparasitic c=1f
+xws3 s3 vss cparasitic c=2f
 
 * bit 4
 xca4 p xa4 cap_cmim w=11.54u l=11.54u
 xcb4 n xb4 cap_cmim w=11.54u l=11.54u
 xsw4 xa4 g4 xb4 vss sg13_lv_nmos w=57.60u l=0.13u ng=16 ad=10.94p as=12.02p pd=63.68u ps=71.48u
-xra4 xa4 c4 vss rhigh w=0.5u l=10u
-xrb4 xb4 c4 vss rhigh w=0.5u l=10u
-xip4 g4 c4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin4 g4 c4 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xda4 xa4 h4 s4 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xdb4 xb4 h4 s4 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xra4 xa4 s4 vss rhigh w=0.5u l=10u
+xrb4 xb4 s4 vss rhigh w=0.5u l=10u
+xip4 g4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xin4 g4 c4 vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xhp4 h4 c4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xhn4 h4 c4 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan4 cb4 c4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xap4 cb4 c4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xsn4 s4 cb4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xsp4 s4 cb4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
 xwa4 xa4 vss cparasitic c=2f
 xwb4 xb4 vss cparasitic c=2f
 xwg4 g4 vss cparasitic c=2f
+xwh4 h4 vss cparasitic c=1f
+xws4 s4 vss cparasitic c=2f
 
 * bit 5
 xca5 p xa5 cap_cmim w=16.26u l=16.26u
 xcb5 n xb5 cap_cmim w=16.26u l=16.26u
 xsw5 xa5 g5 xb5 vss sg13_lv_nmos w=115.20u l=0.13u ng=32 ad=21.89p as=22.97p pd=127.4u ps=135.2u
-xra5 xa5 c5 vss rhigh w=0.5u l=6.5u
-xrb5 xb5 c5 vss rhigh w=0.5u l=6.5u
-xip5 g5 c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin5 g5 c5 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xda5 xa5 h5 s5 vss sg13_lv_nmos w=9.6u l=0.13u ng=2 ad=1.824p as=3.264p pd=10.36u ps=20.56u
+xdb5 xb5 h5 s5 vss sg13_lv_nmos w=9.6u l=0.13u ng=2 ad=1.824p as=3.264p pd=10.36u ps=20.56u
+xra5 xa5 s5 vss rhigh w=0.5u l=6.5u
+xrb5 xb5 s5 vss rhigh w=0.5u l=6.5u
+xip5 g5 c5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xin5 g5 c5 vmid vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xhp5 h5 c5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xhn5 h5 c5 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan5 cb5 c5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xap5 cb5 c5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xsn5 s5 cb5 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=8 ad=3.648p as=4.368p pd=22.24u ps=27.64u
+xsp5 s5 cb5 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 ad=3.648p as=4.368p pd=22.24u ps=27.64u
 xwa5 xa5 vss cparasitic c=2f
 xwb5 xb5 vss cparasitic c=2f
 xwg5 g5 vss cparasitic c=2f
+xwh5 h5 vss cparasitic c=1f
+xws5 s5 vss cparasitic c=2f
 
 * bit 6
 xca6 p xa6 cap_cmim w=22.96u l=22.96u
 xcb6 n xb6 cap_cmim w=22.96u l=22.96u
 xsw6 xa6 g6 xb6 vss sg13_lv_nmos w=230.40u l=0.13u ng=64 ad=43.78p as=44.86p pd=254.7u ps=262.5u
-xra6 xa6 c6 vss rhigh w=0.5u l=3.2u
-xrb6 xb6 c6 vss rhigh w=0.5u l=3.2u
-xip6 g6 c6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin6 g6 c6 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xda6 xa6 h6 s6 vss sg13_lv_nmos w=19.2u l=0.13u ng=2 ad=3.648p as=6.528p pd=19.96u ps=39.76u
+xdb6 xb6 h6 s6 vss sg13_lv_nmos w=19.2u l=0.13u ng=2 ad=3.648p as=6.528p pd=19.96u ps=39.76u
+xra6 xa6 s6 vss rhigh w=0.5u l=3.2u
+xrb6 xb6 s6 vss rhigh w=0.5u l=3.2u
+xip6 g6 c6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xin6 g6 c6 vmid vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xhp6 h6 c6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+xhn6 h6 c6 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xan6 cb6 c6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xap6 cb6 c6 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 ad=3.648p as=4.368p pd=22.24u ps=27.64u
+xsn6 s6 cb6 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
+xsp6 s6 cb6 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
 xwa6 xa6 vss cparasitic c=2f
 xwb6 xb6 vss cparasitic c=2f
 xwg6 g6 vss cparasitic c=2f
+xwh6 h6 vss cparasitic c=1f
+xws6 s6 vss cparasitic c=2f
 
 * gate low level
 * 3:1 divider, 36 kohm in all: 33 uA. Legs of equal length scaled in width keep the ratio
-* over the corners. The 2 pF bypass takes the MSB's gate charge with a step under 0.1 V.
+* over the corners. The gate charge of the bits that turn off at a carry lands on the 2 pF bypass at
+* once, and lifts vmid from 0.27 to 0.51 V at the MSB carry at tt, from which it recovers over about
+* 13 ns. The off switches stay off meanwhile, because their nodes sit near vdd.
 xrmt vdd vmid vss rhigh w=0.5u l=10u
 xrmb vmid vmidf vss rhigh w=1.5u l=10u
 * divider foot, open when disabled
