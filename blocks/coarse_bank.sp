@@ -51,10 +51,10 @@ xin0 g0 c0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * at once, and the minimum NMOS lets it fall over about 1 ns, after the nodes have followed s_k up
 xhp0 h0 c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xhn0 h0 c0 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* code buffer: the output stage, twice as wide as one pull-down, sinks both nodes' charge
-* at turn-on, and the first stage drives it at about a quarter of its width
+* code buffer: the first stage drives the output stage at about a quarter of its width
 xan0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xap0 cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* output stage, twice as wide as one pull-down, so that it sinks both nodes' charge at turn-on
 xsn0 s0 cb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xsp0 s0 cb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xwa0 xa0 vss cparasitic c=2f
@@ -187,8 +187,11 @@ xhp6 h6 c6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u
 xhn6 h6 c6 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan6 cb6 c6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
 xap6 cb6 c6 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 ad=3.648p as=4.368p pd=22.24u ps=27.64u
+* The output PMOS is twice the other bits' ratio, because it supplies the follower current of
+* the largest nodes at turn-off. In schematic step runs at tt in 4G, fine 32, the MSB carry from
+* 63 to 64 moved the edges by 15 ps with 38.4 um and by 8 ps with 76.8 um.
 xsn6 s6 cb6 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
-xsp6 s6 cb6 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
+xsp6 s6 cb6 vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=32 ad=14.59p as=15.31p pd=88.96u ps=94.36u
 xwa6 xa6 vss cparasitic c=2f
 xwb6 xb6 vss cparasitic c=2f
 xwg6 g6 vss cparasitic c=2f
