@@ -269,7 +269,36 @@ OFF, BIAS, OSCILLATOR, SEARCH, LOOP, ALIGN, FAILED = range(7)
 BIAS_LAST = 124
 OSCILLATOR_LAST = 15
 SETTLE = 8
-SUCCESSIVE, NEIGHBOURS, STEP, FINISHED = range(4)
+SUCCESSIVE, NEIGHBOURS, GAIN, DIVIDE, FINISHED = range(5)
+COARSE_TOP = 127
+COARSE_BITS = 7
+
+# Count windows of the search in reference cycles
+SUCCESSIVE_WINDOW = 256
+NEIGHBOUR_WINDOW = 1024
+GAIN_WINDOW = 512
+
+# The gain count is taken at fine code 0 against the neighbour count at mid-range, so it spans 32 units
+GAIN_SPAN = 32
+DIVIDEND_SHIFT = 17
+QUOTIENT_BITS = 25
+STEP_LIMIT = (1 << 19) - 1
+COUNT_LIMIT = 255
+
+
+def trailing_ones(code):
+    """The carry that code to code + 1 crosses: the count of ones below its lowest zero."""
+    ones = 0
+    code &= COARSE_TOP
+    while code & 1:
+        code >>= 1
+        ones += 1
+    return ones
+
+
+def fine_step(count, gain):
+    """A coarse step count in units of 2^-12 LSB, as the search's restoring divider gives it."""
+    return min((min(count, COUNT_LIMIT) << DIVIDEND_SHIFT) // max(gain, 1), STEP_LIMIT)
 
 
 def johnson_position(state, sel16):
@@ -327,7 +356,16 @@ class JohnsonPhase:
 
 
 class BandSearch:
-    """Successive approximation of the coarse code, a check of its neighbours and the step count."""
+    """Successive approximation of the coarse code, then the steps of three carries and the fine gain.
+
+    The successive approximation counts its last bit over NEIGHBOUR_WINDOW cycles, so that with
+    one more count of the same length it has both d and d + 1, of which it keeps the nearer. It
+    then counts the code on the other side of the kept code, which gives the steps of the carries
+    up and down from it, and over GAIN_WINDOW cycles the code two away on the side whose second
+    carry is not carry 0 (above an even code, below an odd one). A count of the kept code at fine
+    code 0 over GAIN_WINDOW cycles against its count at mid-range gives the fine gain over 32
+    units, and a restoring divider converts the three steps into units of 2^-12 LSB, 25 cycles each.
+    """
 
     def __init__(self):
         self.phase = FINISHED
@@ -335,46 +373,72 @@ class BandSearch:
         self.count = 0
         self.sum = 0
         self.first_count = 0
+        self.first_above = False
+        self.best_count = 0
+        self.up_count = 0
+        self.down_count = 0
         self.decided = 0
         self.best = 64
         self.best_magnitude = 0
         self.coarse = 64
+        self.fine_low = False
         self.done = False
         self.fail = False
         self.step_count = 0
+        self.gain = 0
+        self.up = 0
+        self.down = 0
+        self.second = 0
+        self.up_fine = 0
+        self.down_fine = 0
+        self.second_fine = 0
 
     def trial(self):
         if self.phase == SUCCESSIVE:
             return self.decided | (1 << self.index)
         if self.phase == NEIGHBOURS:
-            return (max(self.decided - 1, 0), self.decided, min(self.decided + 1, 127))[min(self.index, 2)]
-        if self.index == 0:
-            return self.best
-        return 126 if self.best == 127 else self.best + 1
+            if self.index == 0:
+                return self.decided if self.first_above else min(self.decided + 1, COARSE_TOP)
+            if self.index == 1:
+                return max(self.best - 1, 0) if self.best == self.decided else min(self.best + 1, COARSE_TOP)
+            return max(self.best - 2, 0) if self.best & 1 else min(self.best + 2, COARSE_TOP)
+        return self.best
+
+    def window_last(self):
+        if self.phase == SUCCESSIVE:
+            window = NEIGHBOUR_WINDOW if self.index == 0 else SUCCESSIVE_WINDOW
+        elif self.phase == NEIGHBOURS:
+            window = GAIN_WINDOW if self.index == 2 else NEIGHBOUR_WINDOW
+        else:
+            window = GAIN_WINDOW
+        return SETTLE + window - 1
 
     def clock(self, begin, active, change, load, override, step_up, step_down):
         if begin:
             self.phase, self.index, self.count, self.sum, self.decided = SUCCESSIVE, 6, 0, 0, 0
-            self.coarse, self.done, self.fail = 64, False, False
+            self.coarse, self.done, self.fail, self.fine_low = 64, False, False, False
             return
         if load:
             self.coarse, self.done, self.fail = override, False, False
             return
         if not (active and self.phase != FINISHED):
             self.done = False
-            if step_up and self.coarse != 127:
+            if step_up and self.coarse != COARSE_TOP:
                 self.coarse += 1
             elif step_down and self.coarse != 0:
                 self.coarse -= 1
             return
+        if self.phase == DIVIDE:
+            self._divide()
+            return
 
         trial = self.trial()
-        last = SETTLE + (1023 if self.phase == STEP else 255)
-        window_end = self.count == last
+        window_end = self.count == self.window_last()
         total = self.sum + change
         magnitude = abs(total)
         settling = self.count < SETTLE
         self.coarse = trial
+        self.fine_low = self.phase == GAIN and not window_end
         self.count = 0 if window_end else self.count + 1
         self.sum = 0 if settling or window_end else total
         if not window_end:
@@ -383,25 +447,111 @@ class BandSearch:
             if total <= 0:
                 self.decided = trial
             if self.index == 0:
+                self.first_count, self.first_above = total, total > 0
                 self.phase, self.index = NEIGHBOURS, 0
             else:
                 self.index -= 1
         elif self.phase == NEIGHBOURS:
-            if self.index == 0 or magnitude < self.best_magnitude:
-                self.best, self.best_magnitude = trial, magnitude
-            if self.index == 2:
-                self.phase, self.index = STEP, 0
+            if self.index == 0:
+                # Keep the nearer of d and d + 1; the other is the first count of its carry
+                lower, upper = (total, self.first_count) if self.first_above else (self.first_count, total)
+                if abs(upper) < abs(lower):
+                    self.best, self.best_count, self.down_count = min(self.decided + 1, COARSE_TOP), upper, lower
+                    self.best_magnitude = abs(upper)
+                else:
+                    self.best, self.best_count, self.up_count = self.decided, lower, upper
+                    self.best_magnitude = abs(lower)
+                self.index = 1
+            elif self.index == 1:
+                if self.best == self.decided:
+                    self.down_count = total
+                else:
+                    self.up_count = total
+                self.index = 2
             else:
-                self.index += 1
-        elif self.index == 0:
-            self.first_count, self.best_magnitude, self.index = total, magnitude, 1
+                if self.best & 1:
+                    self.second = abs(self.down_count - 2 * total)
+                else:
+                    self.second = abs(2 * total - self.up_count)
+                self.up = abs(self.up_count - self.best_count)
+                self.down = abs(self.best_count - self.down_count)
+                self.phase, self.index = GAIN, 0
         else:
-            step = abs(total - self.first_count)
+            # A code at a bank end has one carry, which stands in for the other
+            up = self.down if self.best == COARSE_TOP else self.up
+            down = self.up if self.best == 0 else self.down
+            self.up, self.down = up, down
+            self.gain = self.best_count - 2 * total
+            self.step_count = min(self.up, COUNT_LIMIT)
+            self.phase, self.index = DIVIDE, 0
+
+    def _divide(self):
+        self.coarse = self.best
+        if self.count < QUOTIENT_BITS - 1:
+            self.count += 1
+            return
+        self.count = 0
+        if self.index == 0:
+            self.up_fine = fine_step(self.up, self.gain)
+            self.index = 1
+        elif self.index == 1:
+            self.down_fine = fine_step(self.down, self.gain)
+            self.index = 2
+        else:
+            self.second_fine = fine_step(self.second, self.gain)
             self.phase = FINISHED
-            self.coarse = self.best
-            self.step_count = min(step, 255)
             self.done = True
-            self.fail = self.best_magnitude > 2 * step
+            self.fail = self.best_magnitude > 2 * self.up or self.gain < 1
+
+
+class CarrySteps:
+    """The recentre step of each of the seven carries, in units of 2^-12 LSB.
+
+    A carry is named by the count of ones below the lowest zero of the lower code, and in a
+    binary bank its step is the same wherever it falls. The search loads the steps of the three
+    carries that it counted, one of which is always carry 0 (the weight of bit 0), and carry 0's
+    step for the other four. A recentre that returns to tracking gear then replaces the step of
+    the carry it crossed with the integrator's move.
+    """
+
+    def __init__(self):
+        self.steps = [0] * COARSE_BITS
+        self.pending = False
+        self.carry = 0
+        self.up = False
+        self.before = 0
+
+    @staticmethod
+    def carry_of(coarse, up):
+        return trailing_ones(coarse if up else coarse - 1)
+
+    @staticmethod
+    def second_carry(best):
+        """The carry two codes from best that the search counts: above an even code, below an odd one."""
+        return trailing_ones(best - 2 if best & 1 else best + 1)
+
+    def step(self, coarse, up):
+        carry = self.carry_of(coarse, up)
+        return self.steps[carry] if carry < COARSE_BITS else 0
+
+    def clock(self, load, best, fine_steps, running, stalled, up, down, tracking, coarse, integrator):
+        if load:
+            up_fine, down_fine, second_fine = fine_steps
+            self.steps = [down_fine if best & 1 else up_fine] * COARSE_BITS
+            for carry, step in ((self.second_carry(best), second_fine), (trailing_ones(best), up_fine),
+                                (trailing_ones(best - 1), down_fine)):
+                if carry < COARSE_BITS:
+                    self.steps[carry] = step
+            self.pending = False
+        elif not running or stalled:
+            self.pending = False
+        elif up or down:
+            self.pending, self.carry, self.up, self.before = True, self.carry_of(coarse, up), up, integrator
+        elif self.pending and tracking:
+            moved = self.before - integrator if self.up else integrator - self.before
+            if moved > 0 and self.carry < COARSE_BITS:
+                self.steps[self.carry] = moved
+            self.pending = False
 
 
 class Controller:
@@ -436,6 +586,7 @@ class Controller:
         self.filter = LoopFilter(self.kp_shift, self.ki_shift, window_length(self.dwell_code))
         self.detector = LockDetect(window_length(self.lock_code))
         self.search = BandSearch()
+        self.carries = CarrySteps()
         self.phase = JohnsonPhase()
 
     # Outputs
@@ -445,7 +596,7 @@ class Controller:
 
     @property
     def code(self):
-        return self.filter.code
+        return 0 if self.search.fine_low else self.filter.code
 
     @property
     def gear(self):
@@ -458,6 +609,11 @@ class Controller:
     @property
     def integrator(self):
         return self.filter.integrator
+
+    @property
+    def gain(self):
+        """The fine gain count over 32 units as the step register reads it."""
+        return min(max(self.search.gain, 0), COUNT_LIMIT)
 
     @property
     def search_fail(self):
@@ -480,12 +636,12 @@ class Controller:
         if address == 6:
             return self.lock_code << 2 | self.dwell_code
         if address == 7:
-            return self.search.step_count
+            return self.gain << 8 | self.search.step_count
         raise ValueError(f"register address {address!r} is not 0 to 7")
 
-    def recentre_step(self):
-        """The measured coarse step in integrator units, taking a fine unit as 1 ps a cycle."""
-        return (self.search.step_count * (2000 if self.sel16 else 2667)) & ((1 << 19) - 1)
+    def recentre_step(self, up):
+        """The step of the carry that a recentre up or down from the present coarse code crosses."""
+        return self.carries.step(self.coarse, up)
 
     def _next_state(self, lost):
         state = self.sequence_state
@@ -530,7 +686,10 @@ class Controller:
         start = next_state == LOOP and (self.sequence_state != LOOP or lost)
         change_band = self.sequence_state == OSCILLATOR or (next_state == OSCILLATOR and not self.div_rst_n)
         preset = MIDDLE if begin_search or not self.manual else self.fine_preset
-        step = self.recentre_step()
+        step = self.recentre_step(up)
+        searched = self.search.done
+        coarse = self.coarse
+        integrator = self.integrator
 
         # Filter and lock detector
         self.filter.sel16 = self.sel16
@@ -545,9 +704,12 @@ class Controller:
         else:
             self.detector.clear()
 
-        # Band search and divider phase
+        # Band search, carry steps and divider phase
         self.search.clock(begin_search, self.sequence_state == SEARCH, change, start and self.manual,
                           self.coarse_override, up, down)
+        fine_steps = (self.search.up_fine, self.search.down_fine, self.search.second_fine)
+        self.carries.clock(searched, self.search.best, fine_steps, running, stalled, up, down, tracking, coarse,
+                           integrator)
         self.phase.clock(state, self.sel16)
 
         # Recentre flag and its time-out

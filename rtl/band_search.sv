@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Coarse band search by frequency count
+// Coarse band search and carry calibration by frequency count
 
 module band_search (
     input  logic              clk,
@@ -12,50 +12,104 @@ module band_search (
     input  logic              step_up,
     input  logic              step_down,
     output logic [6:0]        coarse,
+    output logic              fine_low,
     output logic              done,
     output logic              fail,
-    output logic [7:0]        step_count
+    output logic [7:0]        step_count,
+    output logic [7:0]        gain_count,
+    output logic [6:0]        best,
+    output logic [18:0]       up_fine,
+    output logic [18:0]       down_fine,
+    output logic [18:0]       second_fine
 );
 
-    localparam logic [1:0] SUCCESSIVE = 2'd0;
-    localparam logic [1:0] NEIGHBOURS = 2'd1;
-    localparam logic [1:0] STEP = 2'd2;
-    localparam logic [1:0] FINISHED = 2'd3;
+    localparam logic [2:0] SUCCESSIVE = 3'd0;
+    localparam logic [2:0] NEIGHBOURS = 3'd1;
+    localparam logic [2:0] GAIN = 3'd2;
+    localparam logic [2:0] DIVIDE = 3'd3;
+    localparam logic [2:0] FINISHED = 3'd4;
 
     // Settle the banks for 8 cycles before each count
     localparam logic [10:0] SETTLE = 11'd8;
+    localparam logic [10:0] SHORT_LAST = SETTLE + 11'd255;
+    localparam logic [10:0] LONG_LAST = SETTLE + 11'd1023;
+    localparam logic [10:0] HALF_LAST = SETTLE + 11'd511;
+    localparam logic [10:0] DIVIDE_LAST = 11'd24;
+    localparam logic [18:0] STEP_LIMIT = 19'h7ffff;
 
-    logic [1:0]         phase;
+    logic [2:0]         phase;
     logic [2:0]         index;
     logic [10:0]        count, last;
-    logic signed [15:0] sum, total, first_count, difference;
-    logic [15:0]        magnitude, best_magnitude, step_magnitude;
-    logic [6:0]         decided, best, trial;
-    logic               window_end;
+    logic signed [15:0] sum, total, doubled, first_count, best_count, up_count, down_count, lower, upper, gain;
+    logic signed [15:0] up_difference, down_difference, second_difference;
+    logic [15:0]        best_magnitude, lower_magnitude, upper_magnitude, up, down, second, up_value, down_value;
+    logic [6:0]         decided, trial, above, below;
+    logic               window_end, first_above, gain_low, best_odd;
+    logic [24:0]        quotient, quotient_next;
+    logic [16:0]        remainder, remainder_next, shifted;
+    logic [15:0]        divisor;
+    logic [18:0]        quotient_limited;
 
-    assign last = SETTLE + (phase == STEP ? 11'd1023 : 11'd255);
+    function automatic logic [7:0] limited_count(input logic [15:0] value);
+        return value > 16'd255 ? 8'd255 : value[7:0];
+    endfunction
+
+    function automatic logic [15:0] magnitude_of(input logic signed [15:0] value);
+        return value < 0 ? 16'(-value) : 16'(value);
+    endfunction
+
+    // The last bit of the approximation and the neighbours count 1024 cycles, the second carry 512
+    always_comb begin
+        case (phase)
+            SUCCESSIVE: last = index == 3'd0 ? LONG_LAST : SHORT_LAST;
+            NEIGHBOURS: last = index == 3'd2 ? HALF_LAST : LONG_LAST;
+            default: last = HALF_LAST;
+        endcase
+    end
+
     assign window_end = count == last;
     assign total = sum + 16'(change);
-    assign magnitude = total < 0 ? 16'(-total) : 16'(total);
-    assign difference = total - first_count;
-    assign step_magnitude = difference < 0 ? 16'(-difference) : 16'(difference);
+    assign doubled = {total[14:0], 1'b0};
+    assign above = decided == 7'd127 ? 7'd127 : decided + 7'd1;
+    assign best_odd = best[0];
+
+    // Order the counts of d and d + 1
+    assign lower = first_above ? total : first_count;
+    assign upper = first_above ? first_count : total;
+    assign lower_magnitude = magnitude_of(lower);
+    assign upper_magnitude = magnitude_of(upper);
+
+    assign up_difference = up_count - best_count;
+    assign down_difference = best_count - down_count;
+    assign second_difference = best_odd ? down_count - doubled : doubled - up_count;
+    assign gain = best_count - doubled;
+
+    // A code at a bank end has one carry, which stands in for the other
+    assign up_value = best == 7'd127 ? down : up;
+    assign down_value = best == 7'd0 ? up : down;
+
+    // One restoring division step of a step count over the gain count
+    assign shifted = {remainder[15:0], quotient[24]};
+    assign remainder_next = shifted >= {1'b0, divisor} ? shifted - {1'b0, divisor} : shifted;
+    assign quotient_next = {quotient[23:0], shifted >= {1'b0, divisor}};
+    assign quotient_limited = |quotient_next[24:19] ? STEP_LIMIT : quotient_next[18:0];
 
     // Choose the code counted next
     always_comb begin
+        below = 7'd0;
         case (phase)
             SUCCESSIVE: trial = decided | (7'd1 << index);
             NEIGHBOURS:
-                if (index == 3'd0)
-                    trial = decided == 7'd0 ? 7'd0 : decided - 7'd1;
-                else if (index == 3'd1)
-                    trial = decided;
-                else
-                    trial = decided == 7'd127 ? 7'd127 : decided + 7'd1;
-            default:
-                if (index == 3'd0)
-                    trial = best;
-                else
-                    trial = best == 7'd127 ? 7'd126 : best + 7'd1;
+                if (index == 3'd0) begin
+                    trial = first_above ? decided : above;
+                end else if (index == 3'd1) begin
+                    below = best == 7'd0 ? 7'd0 : best - 7'd1;
+                    trial = best == decided ? below : (best == 7'd127 ? 7'd127 : best + 7'd1);
+                end else begin
+                    below = best < 7'd2 ? 7'd0 : best - 7'd2;
+                    trial = best_odd ? below : (best > 7'd125 ? 7'd127 : best + 7'd2);
+                end
+            default: trial = best;
         endcase
     end
 
@@ -66,13 +120,29 @@ module band_search (
             count <= 11'd0;
             sum <= 16'sd0;
             first_count <= 16'sd0;
+            first_above <= 1'b0;
+            best_count <= 16'sd0;
+            up_count <= 16'sd0;
+            down_count <= 16'sd0;
             decided <= 7'd0;
             best <= 7'd64;
             best_magnitude <= 16'd0;
+            up <= 16'd0;
+            down <= 16'd0;
+            second <= 16'd0;
             coarse <= 7'd64;
+            fine_low <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
             step_count <= 8'd0;
+            gain_count <= 8'd0;
+            gain_low <= 1'b0;
+            divisor <= 16'd1;
+            quotient <= 25'd0;
+            remainder <= 17'd0;
+            up_fine <= 19'd0;
+            down_fine <= 19'd0;
+            second_fine <= 19'd0;
         end else if (begin_search) begin
             phase <= SUCCESSIVE;
             index <= 3'd6;
@@ -80,14 +150,39 @@ module band_search (
             sum <= 16'sd0;
             decided <= 7'd0;
             coarse <= 7'd64;
+            fine_low <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
         end else if (load) begin
             coarse <= override;
             done <= 1'b0;
             fail <= 1'b0;
+        end else if (active && phase == DIVIDE) begin
+            coarse <= best;
+            quotient <= quotient_next;
+            remainder <= remainder_next;
+            count <= count == DIVIDE_LAST ? 11'd0 : count + 11'd1;
+
+            // Divide the up, down and second steps in turn, 25 cycles each
+            if (count == DIVIDE_LAST) begin
+                remainder <= 17'd0;
+                index <= index + 3'd1;
+                if (index == 3'd0) begin
+                    up_fine <= quotient_limited;
+                    quotient <= {limited_count(down), 17'd0};
+                end else if (index == 3'd1) begin
+                    down_fine <= quotient_limited;
+                    quotient <= {limited_count(second), 17'd0};
+                end else begin
+                    second_fine <= quotient_limited;
+                    phase <= FINISHED;
+                    done <= 1'b1;
+                    fail <= {best_magnitude, 1'b0} > {up, 2'b00} || gain_low;
+                end
+            end
         end else if (active && phase != FINISHED) begin
             coarse <= trial;
+            fine_low <= phase == GAIN && !window_end;
             count <= window_end ? 11'd0 : count + 11'd1;
 
             // Sum the state changes after the settling cycles
@@ -103,40 +198,56 @@ module band_search (
                         if (total <= 0)
                             decided <= trial;
                         if (index == 3'd0) begin
+                            first_count <= total;
+                            first_above <= total > 0;
                             phase <= NEIGHBOURS;
-                            index <= 3'd0;
                         end else begin
                             index <= index - 3'd1;
                         end
                     end
 
-                    // Keep the nearest of the codes either side
                     NEIGHBOURS: begin
-                        if (index == 3'd0 || magnitude < best_magnitude) begin
-                            best <= trial;
-                            best_magnitude <= magnitude;
-                        end
-                        if (index == 3'd2) begin
-                            phase <= STEP;
-                            index <= 3'd0;
+                        index <= index + 3'd1;
+                        if (index == 3'd0) begin
+                            // Keep the nearer of d and d + 1
+                            if (upper_magnitude < lower_magnitude) begin
+                                best <= above;
+                                best_count <= upper;
+                                best_magnitude <= upper_magnitude;
+                                down_count <= lower;
+                            end else begin
+                                best <= decided;
+                                best_count <= lower;
+                                best_magnitude <= lower_magnitude;
+                                up_count <= upper;
+                            end
+                        end else if (index == 3'd1) begin
+                            if (best == decided)
+                                down_count <= total;
+                            else
+                                up_count <= total;
                         end else begin
-                            index <= index + 3'd1;
+                            // Scale the 512-cycle count of the second carry to 1024 cycles
+                            second <= magnitude_of(second_difference);
+                            up <= magnitude_of(up_difference);
+                            down <= magnitude_of(down_difference);
+                            phase <= GAIN;
+                            index <= 3'd0;
                         end
                     end
 
-                    // Measure the step, and fail beyond two steps of residual
+                    // Take the fine gain over 32 units and start the division of the up step
                     default: begin
-                        if (index == 3'd0) begin
-                            first_count <= total;
-                            best_magnitude <= magnitude;
-                            index <= 3'd1;
-                        end else begin
-                            phase <= FINISHED;
-                            coarse <= best;
-                            step_count <= step_magnitude > 16'd255 ? 8'd255 : step_magnitude[7:0];
-                            done <= 1'b1;
-                            fail <= {best_magnitude, 1'b0} > {step_magnitude, 2'b00};
-                        end
+                        phase <= DIVIDE;
+                        index <= 3'd0;
+                        up <= up_value;
+                        down <= down_value;
+                        step_count <= limited_count(up_value);
+                        gain_count <= gain < 0 ? 8'd0 : limited_count(gain);
+                        gain_low <= gain < 16'sd1;
+                        divisor <= gain < 16'sd1 ? 16'd1 : gain;
+                        quotient <= {limited_count(up_value), 17'd0};
+                        remainder <= 17'd0;
                     end
                 endcase
             end

@@ -27,7 +27,11 @@ module pll_ctrl (
     logic [3:0]  kp_shift, ki_shift;
     logic [6:0]  dwell_length, lock_length;
     logic [2:0]  sequence_state;
-    logic [7:0]  step_count;
+    logic [7:0]  step_count, gain_count;
+    logic [6:0]  best;
+    logic [18:0] up_fine, down_fine, second_fine;
+    logic [63:0] filter_fine;
+    logic        fine_low;
     logic        begin_search, search_done, search_fail, start, running, lost;
     logic        recentre_up, recentre_down, recentring, stalled;
     logic [9:0]  recentre_count;
@@ -48,7 +52,7 @@ module pll_ctrl (
         .write(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
         .enable, .mode, .restart, .mode_change, .manual, .warm, .start_gear, .coarse_override, .fine_preset,
         .kp_shift, .ki_shift, .dwell_length, .lock_length,
-        .lock, .search_fail, .gear, .sequence_state, .coarse, .integrator, .step_count
+        .lock, .search_fail, .gear, .sequence_state, .coarse, .integrator, .step_count, .gain_count
     );
 
     sequencer startup (
@@ -66,11 +70,17 @@ module pll_ctrl (
         .clk, .rst_n, .begin_search, .active(sequence_state == SEARCH), .change,
         .load(start && manual), .override(coarse_override),
         .step_up(recentre_up), .step_down(recentre_down),
-        .coarse, .done(search_done), .fail(search_fail), .step_count
+        .coarse, .fine_low, .done(search_done), .fail(search_fail), .step_count, .gain_count,
+        .best, .up_fine, .down_fine, .second_fine
     );
 
-    // Convert the 1024-cycle step count into fine units of 2^-12, taking 1 ps a cycle for a fine unit
-    assign recentre_step = sel16 ? 19'(step_count * 11'd2000) : 19'(step_count * 12'd2667);
+    carry_steps carries (
+        .clk, .rst_n, .load(search_done), .best, .up_fine, .down_fine, .second_fine, .running, .stalled,
+        .recentre_up, .recentre_down, .tracking(gear == 2'd3), .coarse, .integrator, .recentre_step
+    );
+
+    // Hold the fine bank at code 0 for the search's gain count
+    assign fine = fine_low ? 64'd0 : filter_fine;
 
     // Recentre in tracking when the integrator passes 8 or 56
     assign recentre_up = running && !manual && gear == 2'd3 && integrator > RECENTRE_HIGH && coarse != 7'd127;
@@ -101,7 +111,7 @@ module pll_ctrl (
         .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled), .sel16,
         .preset(begin_search ? MIDDLE : preset), .start_gear, .kp_shift, .ki_shift, .dwell_length,
         .recentre_up, .recentre_down, .recentre_step,
-        .integrator, .gear, .fine
+        .integrator, .gear, .fine(filter_fine)
     );
 
     lock_detect detector (

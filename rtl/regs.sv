@@ -29,7 +29,8 @@ module regs (
     input  logic [2:0]  sequence_state,
     input  logic [6:0]  coarse,
     input  logic [18:0] integrator,
-    input  logic [7:0]  step_count
+    input  logic [7:0]  step_count,
+    input  logic [7:0]  gain_count
 );
 
     localparam logic [2:0] CONTROL = 3'd0;
@@ -116,7 +117,7 @@ module regs (
             FINE_FRACTION: read_data = {4'd0, fraction};
             GAINS: read_data = {8'd0, ki_shift, kp_shift};
             WINDOWS: read_data = {12'd0, lock_code, dwell_code};
-            STEP: read_data = {8'd0, step_count};
+            STEP: read_data = {gain_count, step_count};
             default: read_data = 16'd0;
         endcase
     end

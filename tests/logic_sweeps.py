@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
-from bluetank.logic_model import ALIGN, FAILED, Controller  # noqa: E402
-from plant import Plant  # noqa: E402
+from bluetank.logic_model import ALIGN, FAILED, GAIN_SPAN, GAIN_WINDOW, NEIGHBOUR_WINDOW, UNIT, Controller  # noqa: E402
+from plant import REFERENCE_PS, TT_4G_HZ, TT_4G_WEIGHTS_MHZ, Plant, carries, weights_ps  # noqa: E402
 
 PLANT_INPUTS = ("band", "sel16", "div_rst_n", "en_dco", "coarse", "code")
 
@@ -92,8 +92,63 @@ def hold(cycles=1000000, ramp=7e-5):
     return good
 
 
+def expected_step_error(fine_ps, step_units, halved=False, states=16):
+    """Worst and rms error (units) of a counted carry step from the count quantisation alone.
+
+    Every window count is within one state of the truth, uniformly, so a count has an rms of
+    0.41 states. A 512-cycle count is doubled against a 1024-cycle one, in the gain and in the
+    second carry.
+    """
+    per_unit = states * NEIGHBOUR_WINDOW * fine_ps / REFERENCE_PS
+    span = GAIN_SPAN * per_unit
+    doubling = NEIGHBOUR_WINDOW // GAIN_WINDOW
+    count_worst, count_variance = (1 + doubling, 1 + doubling ** 2) if halved else (2, 2)
+    worst = count_worst / per_unit + step_units * (1 + doubling) / span
+    rms = ((count_variance / 6) ** 0.5 / per_unit) + step_units * ((1 + doubling ** 2) / 6) ** 0.5 / span
+    return worst, rms
+
+
+def calibration():
+    """Carry steps that the search counts, over the tt 4G bit weights at both fitted fine gains."""
+    steps_mhz = carries(TT_4G_WEIGHTS_MHZ)
+    good = True
+    for fine_ps in (0.88, 1.17):
+        unit_mhz = fine_ps / REFERENCE_PS * TT_4G_HZ / 1e6
+        largest = max(steps_mhz) / unit_mhz
+        errors = {"next": [], "second": []}
+        for number in range(48):
+            target = 4.3 + 2.55 * number
+            loop = ClosedLoop(Plant(target_coarse=target, seed=60 + number, fine_ps=fine_ps,
+                                    weights=weights_ps(TT_4G_WEIGHTS_MHZ), release_ps=170.0 * number))
+            loop.step((0, 1))
+            loop.run(8000, lambda logic: logic.sequence_state in (ALIGN, FAILED))
+            logic = loop.logic
+            code = logic.coarse
+            if logic.search_fail or abs(code - target) > 0.65:
+                print(f"{fine_ps} ps a unit: target {target:.2f} ended on code {code}, search_fail {logic.search_fail}")
+                good = False
+                continue
+            counted = [("next", logic.carries.step(code, True), steps_mhz[code]),
+                       ("next", logic.carries.step(code, False), steps_mhz[code - 1])]
+            if code & 1:
+                counted.append(("second", logic.carries.step(code - 1, False), steps_mhz[code - 2]))
+            else:
+                counted.append(("second", logic.carries.step(code + 1, True), steps_mhz[code + 1]))
+            for kind, step, true_mhz in counted:
+                errors[kind].append(abs(step / UNIT - true_mhz / unit_mhz))
+        for kind, values in errors.items():
+            worst_bound, rms_bound = expected_step_error(fine_ps, largest, halved=kind == "second")
+            rms = (sum(value ** 2 for value in values) / len(values)) ** 0.5
+            print(f"{fine_ps} ps a unit ({unit_mhz * 1e3:.0f} kHz), {kind} carries: {len(values)} counted, step "
+                  f"error worst {max(values):.2f} units, rms {rms:.2f}; the counts allow {worst_bound:.2f} worst "
+                  f"and {rms_bound:.2f} rms on the largest carry ({largest:.1f} units)", flush=True)
+            good &= max(values) <= worst_bound
+    return good
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=["grid", "hold"])
+    parser.add_argument("run", choices=["grid", "hold", "calibration"])
     arguments = parser.parse_args()
-    sys.exit(0 if (grid() if arguments.run == "grid" else hold()) else 1)
+    runs = {"grid": grid, "hold": hold, "calibration": calibration}
+    sys.exit(0 if runs[arguments.run]() else 1)

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bluetank.logic_model import (FULL_SCALE, LOOP, UNIT, Controller, JohnsonPhase, Logic, LoopFilter,
-                                  johnson_position, johnson_state, saturated_step, window_length)
-from logic_sweeps import search
+from bluetank.logic_model import (FULL_SCALE, LOOP, STEP_LIMIT, UNIT, CarrySteps, Controller, JohnsonPhase, Logic,
+                                  LoopFilter, fine_step, johnson_position, johnson_state, saturated_step,
+                                  trailing_ones, window_length)
+from logic_sweeps import ALIGN, FAILED, ClosedLoop, search
+from plant import TT_4G_WEIGHTS_MHZ, Plant, PlantError, carries, weights_ps
 from sampled_loop import SampledLoop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -326,6 +328,127 @@ def test_band_search_keeps_the_nearest_code(mode):
 @pytest.mark.parametrize("target, expected_fail", [(-3.0, True), (130.5, True), (0.4, False), (127.3, False)])
 def test_band_search_fails_only_outside_the_bank(target, expected_fail):
     logic = search(target, 0, 0.0, seed=3)
-    print(f"target {target}: code {logic.coarse}, search_fail {logic.search_fail}, step {logic.read(7)}")
+    step, gain = logic.read(7) & 0xFF, logic.read(7) >> 8
+    print(f"target {target}: code {logic.coarse}, search_fail {logic.search_fail}, step {step}, gain {gain}")
     assert logic.search_fail == expected_fail
-    assert logic.read(7) in (25, 26, 27)
+    assert step in (25, 26, 27)
+    assert abs(gain - 65.5) <= 3
+
+
+# Carry steps and the fine gain
+
+def test_trailing_ones_names_the_carry():
+    assert [trailing_ones(code) for code in (0, 1, 2, 3, 59, 60, 61, 63, 64, 126, 127)] == \
+        [0, 1, 0, 2, 2, 0, 1, 6, 0, 0, 7]
+    assert trailing_ones(-1) == 7
+
+
+def test_fine_step_divides_by_the_gain():
+    # 26 counts a step over 66 counts for 32 units is 12.606 units
+    assert fine_step(26, 66) == 26 * (1 << 17) // 66
+    assert abs(fine_step(26, 66) / UNIT - 12.606) < 0.001
+    assert fine_step(26, 132) == fine_step(26, 66) // 2
+    assert fine_step(52, 66) in (2 * fine_step(26, 66), 2 * fine_step(26, 66) + 1)
+    assert fine_step(300, 66) == fine_step(255, 66)
+    assert fine_step(26, 0) == STEP_LIMIT and fine_step(26, -5) == STEP_LIMIT
+
+
+@pytest.mark.parametrize("best, up_carry, down_carry, second_carry", [(60, 0, 2, 1), (61, 1, 0, 2)])
+@pytest.mark.parametrize("up_fine, down_fine", [(11 * UNIT, 16 * UNIT), (16 * UNIT, 11 * UNIT)])
+def test_carry_steps_load_from_the_search(best, up_carry, down_carry, second_carry, up_fine, down_fine):
+    carries_now = CarrySteps()
+    second_fine = 8 * UNIT + 5
+    carries_now.clock(True, best, (up_fine, down_fine, second_fine), False, False, False, False, False, best, 0)
+    lowest = up_fine if up_carry == 0 else down_fine
+    expected = [lowest] * 7
+    expected[up_carry], expected[down_carry], expected[second_carry] = up_fine, down_fine, second_fine
+    assert CarrySteps.second_carry(best) == second_carry
+    assert carries_now.steps == expected
+    assert carries_now.step(best, True) == up_fine
+    assert carries_now.step(best, False) == down_fine
+
+
+def test_carry_steps_at_the_bank_ends():
+    carries_now = CarrySteps()
+    carries_now.clock(True, 127, (0, 13 * UNIT, 13 * UNIT), False, False, False, False, False, 127, 0)
+    assert carries_now.steps == [13 * UNIT] * 7 and carries_now.step(127, True) == 0
+    carries_now.clock(True, 0, (12 * UNIT, 0, 12 * UNIT), False, False, False, False, False, 0, 0)
+    assert carries_now.steps == [12 * UNIT] * 7 and carries_now.step(0, False) == 0
+    # next to the ends the second count has no carry of its own
+    assert CarrySteps.second_carry(1) == 7 and CarrySteps.second_carry(126) == 7
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_carry_steps_learn_the_move_of_a_recentre(up):
+    carries_now = CarrySteps()
+    carries_now.clock(True, 60, (11 * UNIT, 16 * UNIT, 10 * UNIT), False, False, False, False, False, 60, 0)
+    start, end = (56 * UNIT + 5, 45 * UNIT) if up else (8 * UNIT - 7, 19 * UNIT)
+    coarse = 61 if up else 62
+    carries_now.clock(False, 0, (0, 0, 0), True, False, up, not up, True, coarse, start)
+    carry = 1
+    carries_now.clock(False, 0, (0, 0, 0), True, False, False, False, False, coarse + (1 if up else -1), 30 * UNIT)
+    assert carries_now.steps[carry] == 10 * UNIT
+    carries_now.clock(False, 0, (0, 0, 0), True, False, False, False, True, coarse + (1 if up else -1), end)
+    assert carries_now.steps[carry] == abs(start - end)
+    assert carries_now.steps[0] == 11 * UNIT and carries_now.steps[2] == 16 * UNIT
+
+
+def test_carry_steps_keep_a_move_of_the_wrong_sign_or_a_stall():
+    carries_now = CarrySteps()
+    carries_now.clock(True, 60, (11 * UNIT, 16 * UNIT, 10 * UNIT), False, False, False, False, False, 60, 0)
+    carries_now.clock(False, 0, (0, 0, 0), True, False, True, False, True, 60, 56 * UNIT)
+    carries_now.clock(False, 0, (0, 0, 0), True, False, False, False, True, 61, 57 * UNIT)
+    assert carries_now.steps[0] == 11 * UNIT and not carries_now.pending
+    carries_now.clock(False, 0, (0, 0, 0), True, False, True, False, True, 60, 56 * UNIT)
+    carries_now.clock(False, 0, (0, 0, 0), True, True, False, False, False, 61, 40 * UNIT)
+    carries_now.clock(False, 0, (0, 0, 0), True, False, False, False, True, 61, 40 * UNIT)
+    assert carries_now.steps[0] == 11 * UNIT
+
+
+def searched(target, fine_ps, seed=5):
+    loop = ClosedLoop(Plant(target_coarse=target, seed=seed, fine_ps=fine_ps, weights=weights_ps(TT_4G_WEIGHTS_MHZ)))
+    loop.step((0, 1))
+    loop.run(8000, lambda logic: logic.sequence_state in (ALIGN, FAILED))
+    return loop.logic
+
+
+@pytest.mark.parametrize("fine_ps", [0.88, 1.17])
+@pytest.mark.parametrize("target, up_mhz, down_mhz", [(60.2, 6.6, 9.6), (61.2, 6.4, 6.6), (62.7, 4.7, 6.6)])
+def test_search_measures_both_carries_with_the_fitted_gain(fine_ps, target, up_mhz, down_mhz):
+    steps = carries(TT_4G_WEIGHTS_MHZ)
+    code = round(target)
+    assert abs(steps[code] - up_mhz) < 0.05 and abs(steps[code - 1] - down_mhz) < 0.05
+    logic = searched(target, fine_ps)
+    unit_mhz = fine_ps / 2.0
+    up, down = logic.recentre_step(True) / UNIT, logic.recentre_step(False) / UNIT
+    gain = logic.read(7) >> 8
+    print(f"{fine_ps} ps a unit, target {target}: code {logic.coarse}, up {up:.2f} units against "
+          f"{up_mhz / unit_mhz:.2f}, down {down:.2f} against {down_mhz / unit_mhz:.2f}, gain count {gain}")
+    assert logic.coarse == code and not logic.search_fail
+    assert abs(gain - 32 * fine_ps * 16384 / 8000) <= 3
+    assert abs(up - up_mhz / unit_mhz) < 1.2
+    assert abs(down - down_mhz / unit_mhz) < 1.2
+
+
+def test_plant_refuses_garbled_weights():
+    with pytest.raises(PlantError):
+        Plant(weights=(1.0, 2.0, 4.0))
+    with pytest.raises(PlantError):
+        Plant(settle_ps=-1.0)
+    with pytest.raises(PlantError):
+        Plant(target_coarse=127.5, weights=weights_ps(TT_4G_WEIGHTS_MHZ))
+
+
+def test_plant_carries_and_transient():
+    steps = carries(TT_4G_WEIGHTS_MHZ)
+    assert abs(min(steps) - 4.7) < 0.05 and steps.index(min(steps)) == 63
+    assert abs(max(steps) - 9.6) < 0.05 and steps.index(max(steps)) % 8 == 3
+    assert abs(sum(steps) / len(steps) - 6.84) < 0.01
+    plant = Plant(target_coarse=60.0, weights=weights_ps(TT_4G_WEIGHTS_MHZ), fine_ps=1.17, settle_ps=3000.0)
+    assert plant.coarse_transient(60) == 0.0
+    share, remaining = plant.settled_part()
+    first = plant.coarse_transient(61)
+    # code 61 adds bit 0, 13.2 ps a cycle, and the cycle sees 3/8 (1 - e^-8/3) of it still missing
+    assert abs(first + 13.2 * 3 / 8 * (1 - np.exp(-8 / 3))) < 1e-9
+    assert abs(plant.coarse_transient(61) - first * remaining) < 1e-9
+    assert Plant(settle_ps=0.0).settled_part() == (0.0, 0.0)

@@ -7,11 +7,15 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from bluetank.logic_model import FAILED, LOOP, OFF, SEARCH, TRACKING, UNIT, Controller, johnson_position
-from plant import Plant
+from plant import TT_4G_WEIGHTS_MHZ, Plant, carries, weights_ps
 
 OUTPUTS = ("en_bias", "en_dco", "band", "sel16", "div_rst_n", "coarse", "code", "lock", "gear")
 CONTROL_ON = 0b00001
 MANUAL_WARM = 0b11101
+RAMP_UNITS = 6e-4
+EXCURSION_LIMIT_PS = 20.0
+SLOW_FINE_PS = 0.88
+FAST_FINE_PS = 1.17
 
 
 class Bench:
@@ -226,10 +230,12 @@ async def search_window_on_feedback_edge(dut):
     await bench.begin()
     await bench.write(0, CONTROL_ON)
     cycles = await bench.run(6000, until=lambda model: model.sequence_state not in (OFF, 1, 2, SEARCH))
-    step = bench.model.read(7)
-    log(dut, f"search ended after {cycles} cycles at code {bench.model.coarse}, step count {step}")
+    step, gain = bench.model.read(7) & 0xFF, bench.model.read(7) >> 8
+    log(dut, f"search ended after {cycles} cycles at code {bench.model.coarse}, step count {step}, "
+             f"gain count {gain}")
     assert bench.model.coarse == 71 and not bench.model.search_fail
     assert abs(step - 12.8 * 16 * 1024 / 8000) <= 1
+    assert abs(gain - 32 * 16 * 1024 / 8000) <= 3
 
 
 @cocotb.test()
@@ -284,6 +290,54 @@ async def relock_after_leaving_bank(dut):
     assert bench.model.lock and abs(bench.model.coarse - 56) <= 1
 
 
+async def ramp_recentres(bench, label):
+    """Ramp the target up, then down, until two recentres each way; return the moves and excursions.
+
+    The excursion of a recentre is the largest phase error from its edge to the next recentre or
+    the end of the ramp. The ramp is RAMP_UNITS fine units a cycle at the plant's own fine gain.
+    """
+    dut, plant = bench.dut, bench.plant
+    previous = bench.model.coarse
+    moves, excursions = [], []
+    for direction in (1, -1):
+        for _ in range(150000):
+            plant.needed += direction * RAMP_UNITS * plant.fine_ps
+            await bench.cycle()
+            assert bench.model.lock, f"{label}: lock dropped during the ramp at cycle {bench.cycles}"
+            lead = abs(plant.lead())
+            if excursions:
+                excursions[-1] = max(excursions[-1], lead)
+            if bench.model.coarse != previous:
+                moves.append(bench.model.coarse - previous)
+                excursions.append(lead)
+                log(dut, f"{label}: recentre to code {bench.model.coarse} at cycle {bench.cycles}")
+                previous = bench.model.coarse
+            if moves.count(direction) >= 2:
+                break
+    steps = ", ".join(f"{step / UNIT:.2f}" for step in bench.model.carries.steps)
+    log(dut, f"{label}: coarse moves {moves}, largest phase error after each "
+             f"{', '.join(f'{value:.1f}' for value in excursions)} ps, carry steps now {steps} LSB")
+    return moves, excursions
+
+
+async def locked_for_ramp(bench, first=True):
+    """Cold start with 16-cycle windows and the tracking integrator at ki_shift 8."""
+    if first:
+        await bench.begin()
+    else:
+        await bench.reset()
+    await bench.write(5, 0x85)
+    await bench.write(6, 0b0000)
+    await cold_start(bench)
+    assert bench.model.lock
+
+
+def fitted_plant(target, fine_ps):
+    """Plant with the tt 4G bit weights and a fitted fine gain."""
+    return Plant(target_coarse=target, hysteresis=0.5, seed=11, fine_ps=fine_ps,
+                 weights=weights_ps(TT_4G_WEIGHTS_MHZ))
+
+
 @cocotb.test()
 async def recentre_under_ramp(dut):
     """A temperature-like ramp of the target drives two recentres each way, and lock holds.
@@ -294,26 +348,55 @@ async def recentre_under_ramp(dut):
     must pass to return to tracking.
     """
     bench = Bench(dut, Plant(target_coarse=60.0, hysteresis=0.5, seed=11))
-    await bench.begin()
-    await bench.write(5, 0x85)
-    await bench.write(6, 0b0000)
-    await cold_start(bench)
-    assert bench.model.lock
-    start = previous = bench.model.coarse
-    moves, excursion = [], 0.0
-    for direction in (1, -1):
-        for _ in range(100000):
-            bench.plant.needed += direction * 6e-4
-            await bench.cycle()
-            assert bench.model.lock, f"lock dropped during the ramp at cycle {bench.cycles}"
-            excursion = max(excursion, abs(bench.plant.lead()))
-            if bench.model.coarse != previous:
-                moves.append(bench.model.coarse - previous)
-                previous = bench.model.coarse
-            if moves.count(direction) >= 2:
-                break
-    log(dut, f"coarse moves {moves} from code {start}, largest phase error {excursion:.1f} ps")
+    await locked_for_ramp(bench)
+    moves, excursions = await ramp_recentres(bench, "1 ps a unit, equal carries")
     assert moves.count(1) >= 2 and moves.count(-1) >= 2
+    assert max(excursions) < EXCURSION_LIMIT_PS
+
+
+@cocotb.test()
+async def recentre_at_slow_fine_gain(dut):
+    """The ramp at 0.88 ps a unit (442 kHz at ss in 4G) over unequal carries, from code 60.
+
+    The ramp crosses carries 0 and 1 up and back. The search counts carries 0 and 2 next to
+    code 60 over 1024 cycles and carry 1 (61 to 62) over 512.
+    """
+    bench = Bench(dut, fitted_plant(60.0, SLOW_FINE_PS))
+    await locked_for_ramp(bench)
+    moves, excursions = await ramp_recentres(bench, f"{SLOW_FINE_PS} ps a unit, tt carries from 60")
+    assert moves.count(1) >= 2 and moves.count(-1) >= 2
+    assert max(excursions) < EXCURSION_LIMIT_PS
+
+
+@cocotb.test()
+async def recentre_at_fast_fine_gain(dut):
+    """The ramp at 1.17 ps a unit (585 kHz at tt in 4G) over unequal carries, from code 60."""
+    bench = Bench(dut, fitted_plant(60.0, FAST_FINE_PS))
+    await locked_for_ramp(bench)
+    moves, excursions = await ramp_recentres(bench, f"{FAST_FINE_PS} ps a unit, tt carries from 60")
+    assert moves.count(1) >= 2 and moves.count(-1) >= 2
+    assert max(excursions) < EXCURSION_LIMIT_PS
+
+
+@cocotb.test()
+async def recentre_across_the_msb_carry(dut):
+    """From code 62 the second recentre up crosses carry 6 (63 to 64), the smallest, at both fitted gains.
+
+    Carry 6 is 4.7 MHz against carry 0's 6.6 MHz. Taken as carry 0, it would land about 3 units
+    off at 1.17 ps a unit and 4 at 0.88, so the search counts it as the second carry above 62.
+    """
+    steps = carries(TT_4G_WEIGHTS_MHZ)
+    log(dut, f"tt 4G carries from the weights: {min(steps):.2f} to {max(steps):.2f} MHz, "
+             f"mean {sum(steps) / len(steps):.2f} MHz")
+    worst = []
+    bench = Bench(dut, fitted_plant(62.3, FAST_FINE_PS))
+    for number, fine_ps in enumerate((FAST_FINE_PS, SLOW_FINE_PS)):
+        bench.plant = fitted_plant(62.3, fine_ps)
+        await locked_for_ramp(bench, first=number == 0)
+        moves, excursions = await ramp_recentres(bench, f"{fine_ps} ps a unit, tt carries from 62")
+        assert moves.count(1) >= 2 and moves.count(-1) >= 2
+        worst.append(max(excursions))
+    assert max(worst) < EXCURSION_LIMIT_PS
 
 
 @cocotb.test()

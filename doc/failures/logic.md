@@ -57,3 +57,21 @@ At ff in 3G the model gave a tracking bandwidth of 5.44 MHz with the register's 
 ## Late lock in 3G after the tracking Kp was halved
 
 With the halved 3G tracking Kp the model locked in 3.06 us at tt and at ff in 3G. The narrowing limit had been halved with the tracking Kp, so narrowing needed a sign sum within ±2 and took up to four windows. After the hand-on, the 3G tracking Kp of 1/64 LSB moved the phase by only 0.016 ps a cycle, and the Ki of 2^-11 LSB took more than 100 cycles to remove the error that narrowing left. The lock window waited that long for two sign changes. Narrowing now hands on against half the register's Kp in both modes, and the 3G tracking Ki is twice the register's. Every 3G file then locks within 2.81 us.
+
+## Recentre step taken at 1 ps a unit, one step for every carry
+
+The recentre converted the one measured coarse step into fine units as if a fine unit moved the phase exactly 1 ps a reference cycle, and used that step for every carry. The fitted fine gains are 0.88 ps (ss in 4G) to 1.17 ps (tt), and the carries at tt in 4G run from 4.7 to 9.6 MHz, so the fine code landed 2 to 8 units off after a recentre. The cocotb plant had 1 ps a unit and equal carries, so no case saw it.
+
+In a binary bank the step of a carry depends only on the count of ones below the lowest zero of the lower code, so the logic now keeps one step for each of the seven carries. The search counts the last bit of its approximation over 1024 cycles and the neighbours of the kept code over 1024 cycles, which gives the carries up and down from it. It counts the code two away over 512 cycles on the side whose second carry is not carry 0, and the kept code at fine code 0 over 512 cycles, which against its mid-range count gives the fine gain over 32 units. A restoring divider converts the three steps into units of 2^-12 LSB. Carry 0 is always among the three and stands in for the other four. A recentre that returns to tracking gear keeps the integrator's move as the step of the carry that it crossed.
+
+A first version counted only the two carries next to the kept code. From code 62 its second recentre up crossed carry 6 (4.7 MHz) with carry 0's 6.6 MHz, and the largest phase error after that recentre was 23.1 ps at 1.17 ps a unit and 47.4 ps at 0.88 (cocotb case recentre_across_the_msb_carry), against 20 ps. The count of the second carry fixed it.
+
+On the twin with the plant's tt 4G bit weights (`python3 tests/logic_sweeps.py calibration`, 48 targets at each gain) the carries next to the kept code were at most 1.29 units off at 0.88 ps a unit (rms 0.44) and 0.66 units at 1.17 ps (rms 0.30), and the second carries 1.16 and 0.70 units (rms 0.50 and 0.37). The search takes 5795 cycles instead of 4704 (8.7 us more), and the cold start of the twin on tests/cases/model_ss_32.toml rose from 39.8 to 48.5 us.
+
+## Model hang at coarse code 0
+
+The twin's first carry lookup took the carry below the present coarse code on every edge, and at code 0 it counted the ones of code −1, which a Python shift never clears. The lookup now masks the code to seven bits, as the RTL's subtraction wraps, so code 0 names carry 7, which has no step.
+
+## Search that ended above the bank
+
+With the neighbour check reduced to d and d + 1, a target above code 127 gave two counts of code 127, and when the second came out smaller by noise the search kept code 128 in the twin (the RTL would have wrapped to 0). The code above d is now limited to 127 in both.
