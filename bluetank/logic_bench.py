@@ -137,7 +137,7 @@ def main():
     print(f"logic: tb_reset passed {passed} checks and failed {failed}", flush=True)
     unknown = unknown_outputs(text)
 
-    print("logic: running the cocotb cases around the plant, about a minute", flush=True)
+    print("logic: running the cocotb cases around the plant, about four CPU minutes", flush=True)
     cases = run_cocotb(workdir)
     for note in case_notes(workdir):
         print(f"logic:   {note}")
