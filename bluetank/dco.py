@@ -16,8 +16,8 @@ RUN_TIME = 10e-9
 MEASURE_TIME = 4e-9
 # In 10 ns runs at tt and ss the swing was within 3 percent and the frequency within 0.01 percent of
 # its final value by 2.5 ns. The bench reads the 1.7 ns after that, so each half of the window holds two
-# whole periods down to 2.4 GHz for the swing check. The model's fit, which sets the preset fine code,
-# reads 2 ns from 3 ns.
+# whole periods down to 2.4 GHz for the swing check. The model bench's fit uses the same runs, and
+# the loop bench's fit reads 2 ns from 3 ns.
 BENCH_RUN_TIME = 4.2e-9
 BENCH_MEASURE_TIME = 1.7e-9
 SHORT_RUN_TIME = 5e-9
@@ -32,10 +32,12 @@ MIN_SWING = 0.2
 # Amplitude of the two halves of the window may differ by this fraction at most.
 MAX_SWING_DRIFT = 0.05
 
+BIT_CODES = [(2 ** bit, 0) for bit in range(COARSE_BITS)]
+
 # Band ends and fine span at both ends, each coarse bit alone and the MSB carry, all at fine 0,
 # and the mid code as a check of the tuning curves between
 BENCH_CODES = ([(0, 0), (0, FINE_UNITS), (2 ** COARSE_BITS - 1, 0), (2 ** COARSE_BITS - 1, FINE_UNITS)]
-               + [(2 ** bit, 0) for bit in range(COARSE_BITS)] + [(2 ** (COARSE_BITS - 1) - 1, 0)]
+               + BIT_CODES + [(2 ** (COARSE_BITS - 1) - 1, 0)]
                + [(2 ** (COARSE_BITS - 1), FINE_UNITS // 2)])
 
 
@@ -193,6 +195,30 @@ def measure(corner, band, codes, workdir, run_time=RUN_TIME, measure_time=MEASUR
     return results
 
 
+def bit_weights(results, anchor=(0, 0)):
+    """Fall of u = 1/f^2 from code 0 as each coarse bit alone is set, and u at code 0, all at fine 0.
+
+    Code 0 is the reference when it was run. Otherwise its u is solved from the anchor, a run at
+    fine 0 with two or more bits set, so that the weights, taken to add, give the anchor exactly.
+    """
+    missing = sorted({*BIT_CODES, anchor} - set(results))
+    if missing:
+        raise ValueError(f"results lack codes {missing}")
+    u = {code: 1.0 / results[code]["frequency"] ** 2 for code in {*BIT_CODES, anchor}}
+    if (0, 0) in results:
+        zero = 1.0 / results[(0, 0)]["frequency"] ** 2
+    else:
+        coarse, fine = anchor
+        bits = [bit for bit in range(COARSE_BITS) if coarse >> bit & 1]
+        if fine != 0 or len(bits) < 2:
+            raise ValueError(f"anchor {anchor} must sit at fine 0 with two or more coarse bits set")
+        zero = (u[anchor] - sum(u[(2 ** bit, 0)] for bit in bits)) / (1 - len(bits))
+    weights = [zero - u[(2 ** bit, 0)] for bit in range(COARSE_BITS)]
+    if not all(np.isfinite(weights)):
+        raise ValueError(f"bit weights {weights} are not finite")
+    return weights, zero
+
+
 def carry_steps(weights):
     """Step at every coarse carry k to k+1 from the bits' weights, assumed to add."""
     weights = np.asarray(weights, dtype=float)
@@ -222,7 +248,7 @@ def band_summary(results, band):
     u = {code: 1.0 / value ** 2 for code, value in freq.items()}
 
     # weigh the bits and take every carry
-    weights = [u[(0, 0)] - u[(2 ** bit, 0)] for bit in range(COARSE_BITS)]
+    weights, _ = bit_weights(results)
     steps = carry_steps(weights)
     msb = 2 ** (COARSE_BITS - 1)
     steps[msb - 1] = max(steps[msb - 1], u[(msb - 1, 0)] - u[(msb, 0)])
@@ -266,7 +292,7 @@ def tuning_curves(results, fines=(0, FINE_UNITS // 2, FINE_UNITS)):
     missing = sorted(set(BENCH_CODES) - set(u))
     if missing:
         raise ValueError(f"results lack codes {missing}")
-    weights = [u[(0, 0)] - u[(2 ** bit, 0)] for bit in range(COARSE_BITS)]
+    weights, _ = bit_weights(results)
     coarse = np.arange(2 ** COARSE_BITS)
     base = u[(0, 0)] - np.concatenate([[0.0], np.cumsum(carry_steps(weights))])
     span_bottom = u[(0, 0)] - u[(0, FINE_UNITS)]

@@ -43,6 +43,23 @@ SETTLING_CYCLES = 400
 REFERENCE_JITTER = 0.45e-12
 FLOOR_CYCLES = 2 ** 18
 
+COARSE_BITS = 7
+BINARY_WEIGHTS = tuple(float(2 ** bit) for bit in range(COARSE_BITS))
+# Placeholder, not measured: a coarse switch node settles over a few ns (design review, R32) and
+# the carry bench on transistors gives the real figure.
+CARRY_TIME_CONSTANT = 3e-9
+
+# Recentre case: tracking after the cold start's lock, then a ramp of the oscillator's frequency
+# that turns back after two recentres up and ends after two down. The ramp needs the integrator
+# to move RAMP_FRACTION of the tracking gear's Ki a cycle, which the loop follows with signs of
+# three to one.
+RECENTRE_SETTLE = 2048
+RECENTRE_BEFORE = 256
+RECENTRE_AFTER = 2048
+RECENTRE_EACH_WAY = 2
+RAMP_FRACTION = 0.5
+RECENTRE_CYCLES = 600000
+
 
 class ParameterError(ValueError):
     pass
@@ -61,7 +78,10 @@ class Parameters:
 
     The oscillator runs at frequency_hz + fine_gain_hz * code, where code is the thermometer
     level 0 to 64 at the preset coarse code. Its free-running time error has the two-sided
-    spectrum oscillator_white / (2 w^2) + oscillator_flicker / (w^2 f).
+    spectrum oscillator_white / (2 w^2) + oscillator_flicker / (w^2 f). Away from the preset,
+    1/f^2 falls by coarse_weights[bit] mean coarse steps for each coarse bit set, the mean step
+    being coarse_step_hz at the preset, and a coarse step's frequency error dies out over
+    carry_time_constant_s.
     """
 
     ndiv: int
@@ -77,6 +97,8 @@ class Parameters:
     oscillator_flicker: float
     divider_noise_s: float
     reference_floor_dbc: float = -math.inf
+    coarse_weights: tuple = BINARY_WEIGHTS
+    carry_time_constant_s: float = CARRY_TIME_CONSTANT
     kp_shift: int = 5
     ki_shift: int = 11
     dwell: int = logic_model.WINDOW_LENGTHS[logic_model.DWELL_CODE_RESET]
@@ -100,7 +122,8 @@ class Parameters:
 
 INTEGERS = {"ndiv", "coarse", "kp_shift", "ki_shift", "dwell", "lock_window", "seed"}
 NON_NEGATIVE = {"detector_window_s", "detector_noise_s", "oscillator_white", "oscillator_flicker",
-                "divider_noise_s"}
+                "divider_noise_s", "carry_time_constant_s"}
+LISTS = {"coarse_weights": COARSE_BITS}
 
 
 def check(parameters):
@@ -125,6 +148,9 @@ def check(parameters):
         raise ParameterError(f"dwell: must be one of {sorted(set(logic_model.WINDOW_LENGTHS))}")
     if p.lock_window not in logic_model.WINDOW_LENGTHS:
         raise ParameterError(f"lock_window: must be one of {sorted(set(logic_model.WINDOW_LENGTHS))}")
+    if len(p.coarse_weights) != COARSE_BITS or not all(math.isfinite(weight) and weight > 0
+                                                       for weight in p.coarse_weights):
+        raise ParameterError(f"coarse_weights: need {COARSE_BITS} positive weights, not {list(p.coarse_weights)}")
     margin = 0.5 * p.coarse_step_hz / p.fine_gain_hz
     if not margin <= p.needed_code <= FINE_UNITS - margin:
         raise ParameterError(f"frequency_hz: the target needs fine code {p.needed_code:.1f}, which leaves no "
@@ -152,6 +178,12 @@ def load(path):
                 raise ParameterError(f"{path}: missing parameter {name}")
             continue
         value = table[name]
+        if name in LISTS:
+            if not isinstance(value, list) or len(value) != LISTS[name] or any(
+                    isinstance(item, bool) or not isinstance(item, (int, float)) for item in value):
+                raise ParameterError(f"{path}: parameter {name} must be a list of {LISTS[name]} numbers")
+            values[name] = tuple(float(item) for item in value)
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParameterError(f"{path}: parameter {name} is not a number")
         if name in INTEGERS:
@@ -175,7 +207,10 @@ def dump(parameters, path, comments=None):
         value = getattr(parameters, field.name)
         if field.name == "reference_floor_dbc" and not math.isfinite(value):
             continue
-        text = str(value) if field.name in INTEGERS else repr(float(value))
+        if field.name in LISTS:
+            text = "[" + ", ".join(repr(float(item)) for item in value) + "]"
+        else:
+            text = str(value) if field.name in INTEGERS else repr(float(value))
         note = f"  # {comments[field.name]}" if field.name in comments else ""
         lines.append(f"{field.name} = {text}{note}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -538,76 +573,257 @@ def agreement_pct(model_error, transistor_error):
     return 100 * max(abs(model_cycle - run_cycle) / run_cycle, abs(model_slew - run_slew) / run_slew)
 
 
+def coarse_sums(weights):
+    """Fall of 1/f^2 from code 0, in mean coarse steps, at every coarse code: the bits add."""
+    codes = np.arange(2 ** COARSE_BITS)
+    bits = (codes[:, None] >> np.arange(COARSE_BITS)) & 1
+    return bits @ np.asarray(weights, dtype=float)
+
+
 def bank_frequency(parameters, coarse, code):
-    """Oscillator at any coarse and fine code: 1/f^2 falls by equal steps for each coarse and
-    fine unit (an ideal binary bank), anchored at the preset code."""
+    """Oscillator at any coarse and fine code, anchored at the preset code: 1/f^2 falls by the
+    weights of the coarse bits set and by equal steps for each fine unit."""
     anchor = 1.0 / parameters.frequency_hz ** 2
     coarse_unit = 1.0 / (parameters.frequency_hz + parameters.coarse_step_hz) ** 2 - anchor
     fine_unit = 1.0 / (parameters.frequency_hz + parameters.fine_gain_hz) ** 2 - anchor
-    return 1.0 / math.sqrt(anchor + (coarse - parameters.coarse) * coarse_unit + code * fine_unit)
+    sums = coarse_sums(parameters.coarse_weights)
+    return 1.0 / math.sqrt(anchor + (sums[coarse] - sums[parameters.coarse]) * coarse_unit + code * fine_unit)
+
+
+def carry_phase(step_hz, time_constant, frequency, cycles):
+    """Time error (s) at each reference edge after a coarse step at edge 0 of step_hz, whose
+    frequency error dies out over time_constant, against an instant step. A step up leaves the
+    feedback edges late (positive)."""
+    oscillator = Oscillator([[frequency - step_hz], [frequency]], time_constant)
+    oscillator.cycles(0, 0)
+    extra = [oscillator.cycles(1, 0) - frequency * REFERENCE_PERIOD for _ in range(cycles)]
+    return -np.cumsum(extra) / frequency
+
+
+class Oscillator:
+    """A frequency table [coarse][fine] with the carry transient and a relative drift.
+
+    cycles() gives the oscillator cycles over one reference cycle after the edge that set the
+    codes. A coarse code that changed on that edge leaves the frequency error of the old code
+    at the new fine code, which dies out over the time constant.
+    """
+
+    def __init__(self, table, time_constant):
+        self.table = table
+        self.coarse = None
+        self.error_hz = 0.0
+        self.decay = math.exp(-REFERENCE_PERIOD / time_constant) if time_constant > 0 else 0.0
+        self.spread = time_constant * (1 - self.decay) if time_constant > 0 else 0.0
+
+    @classmethod
+    def of(cls, parameters):
+        """The model's bank at every coarse and fine code, as bank_frequency() gives it."""
+        p = parameters
+        anchor = 1.0 / p.frequency_hz ** 2
+        coarse_unit = 1.0 / (p.frequency_hz + p.coarse_step_hz) ** 2 - anchor
+        fine_unit = 1.0 / (p.frequency_hz + p.fine_gain_hz) ** 2 - anchor
+        sums = coarse_sums(p.coarse_weights)
+        u = (anchor + (sums[:, None] - sums[p.coarse]) * coarse_unit
+             + np.arange(FINE_UNITS + 1)[None, :] * fine_unit)
+        if not np.all(u > 0):
+            raise ValueError("the bank's 1/f^2 falls to zero within the codes")
+        return cls((1.0 / np.sqrt(u)).tolist(), p.carry_time_constant_s)
+
+    def at(self, coarse, code):
+        return self.table[coarse][code]
+
+    def cycles(self, coarse, code, drift=0.0):
+        frequency = self.at(coarse, code)
+        if self.coarse is not None and coarse != self.coarse:
+            self.error_hz += self.at(self.coarse, code) - frequency
+        self.coarse = coarse
+        extra = self.error_hz * self.spread
+        self.error_hz *= self.decay
+        return (frequency * REFERENCE_PERIOD + extra) * (1 + drift)
+
+
+class Plant:
+    """Oscillator, feedback divider and detector around the twin's whole controller.
+
+    edge(k, drift) is reference edge k. The feedback divider counts oscillator cycles in pairs
+    from the edge that releases its reset, and its Johnson state at each reference edge goes to
+    the controller. The phase error is the feedback edge nearest the reference edge, which the
+    detector decides on as in simulate(). The oscillator runs over each cycle at the codes that
+    the controller set on the edge before it, so a decision moves the error two edges later.
+    """
+
+    def __init__(self, parameters, noise):
+        self.parameters = parameters
+        self.noise = noise
+        self.controller = logic_model.Controller()
+        self.oscillator = Oscillator.of(parameters)
+        self.sel16 = parameters.ndiv == 32
+        self.stages = 16 if self.sel16 else 12
+        self.mode = 0 if self.sel16 else 1
+        self.phase = 0.0
+        self.released = 0.0
+        self.early = self.previous = False
+
+    def edge(self, k, drift=0.0):
+        """One reference edge; returns the phase error (s) at it."""
+        p, noise, controller = self.parameters, self.noise, self.controller
+
+        # divider state at the edge, held at zero in reset
+        if controller.div_rst_n:
+            counted = self.phase - self.released
+            state = logic_model.johnson_state(int(math.floor(counted / 2)) % self.stages, self.sel16)
+            positions = 2 * self.stages
+            error = -(counted - positions * round(counted / positions)) / p.oscillator_hz + noise.oscillator[k]
+        else:
+            state = (0,) * 8
+            self.released = self.phase
+            error = 0.0
+
+        # edge: the controller takes the decision of the falling edge before it
+        controller.step(self.early, state, (0, 1 | self.mode << 1) if k == 0 else None)
+
+        # detector decision for the next edge
+        seen = error + noise.divider[k] + noise.detector[k]
+        threshold = p.detector_offset_s + 0.5 * p.detector_history_s * (1 if self.previous else -1)
+        if abs(seen - threshold) < 0.5 * p.detector_window_s:
+            self.early = noise.coin[k] < 0.5
+        else:
+            self.early = seen < threshold
+        self.previous = self.early
+
+        # oscillator over the cycle at the codes of this edge
+        if controller.en_dco:
+            self.phase += self.oscillator.cycles(controller.coarse, controller.code, drift)
+        return error
 
 
 def cold_start(parameters, cycles=COLD_START_CYCLES, noisy=True):
     """From reset, the whole controller of the twin: bias, oscillator, band search and loop.
 
-    The oscillator phase (in oscillator cycles) moves f(coarse, code) T a reference cycle. The
-    feedback divider counts oscillator cycles in pairs from the edge that releases its reset, and
-    its Johnson state at each reference edge goes to the controller. The phase error is the
-    feedback edge nearest the reference edge, which the detector decides on as in simulate().
     Returns the lock cycle (-1 if none), search_fail and the per-cycle error and coarse code.
     """
-    p = parameters
-    controller = logic_model.Controller()
-    noise = noise_sequences(p, cycles, p.seed + 300) if noisy else Noise.quiet(cycles)
-    sel16 = p.ndiv == 32
-    stages = 16 if sel16 else 12
-    period_positions = 2 * stages
-    half_history = 0.5 * p.detector_history_s
-    half_window = 0.5 * p.detector_window_s
-    mode = 0 if sel16 else 1
-
-    phase = 0.0
-    released = 0.0
-    early = previous = False
+    noise = noise_sequences(parameters, cycles, parameters.seed + 300) if noisy else Noise.quiet(cycles)
+    plant = Plant(parameters, noise)
+    controller = plant.controller
     error = np.zeros(cycles)
     coarse = np.zeros(cycles, dtype=np.int16)
     lock_cycle = -1
     for k in range(cycles):
-        # divider state at the edge, held at zero in reset
-        if controller.div_rst_n:
-            counted = phase - released
-            state = logic_model.johnson_state(int(math.floor(counted / 2)) % stages, sel16)
-            wrapped = counted - period_positions * round(counted / period_positions)
-            error[k] = -wrapped / p.oscillator_hz + noise.oscillator[k]
-        else:
-            state = (0,) * 8
-            released = phase
-            error[k] = 0.0
         coarse[k] = controller.coarse
-
-        # edge: the controller takes the decision of the falling edge before it
-        write = (0, 1 | mode << 1) if k == 0 else None
-        running = controller.en_dco
-        code = controller.code
-        controller.step(early, state, write)
-        if controller.lock and lock_cycle < 0:
+        error[k] = plant.edge(k)
+        if controller.lock:
             lock_cycle = k
             break
-
-        # detector decision for the next edge
-        seen = error[k] + noise.divider[k] + noise.detector[k]
-        threshold = p.detector_offset_s + (half_history if previous else -half_history)
-        if abs(seen - threshold) < half_window:
-            early = noise.coin[k] < 0.5
-        else:
-            early = seen < threshold
-        previous = early
-
-        # oscillator over the cycle
-        if running:
-            phase += bank_frequency(p, coarse[k], code) * REFERENCE_PERIOD
     return {"lock_cycle": lock_cycle, "search_fail": controller.search_fail, "error": error[:k + 1],
             "coarse": coarse[:k + 1], "state": controller.sequence_state}
+
+
+def ramp_units(parameters, fraction=RAMP_FRACTION):
+    """Fine units a cycle of a ramp that needs fraction of the tracking gear's Ki."""
+    loop_filter = logic_model.LoopFilter(parameters.kp_shift, parameters.ki_shift, sel16=parameters.ndiv == 32)
+    return fraction * loop_filter.gains(TRACKING, boosted=False)[1] / UNIT
+
+
+def recentre_case(parameters, cycles=RECENTRE_CYCLES, noisy=True, units=None):
+    """Cold start, lock, then a ramp of the oscillator that drives recentres up, then down.
+
+    From RECENTRE_SETTLE cycles after the lock flag the ramp lowers the oscillator's frequency
+    by units fine units a cycle (ramp_units() unless given), which drives the fine code up. It
+    turns back once RECENTRE_EACH_WAY recentres up have each had RECENTRE_AFTER cycles, and the
+    run ends as many cycles after the last recentre down, after cycles edges, or with no lock
+    flag within COLD_START_CYCLES. A recentre is a coarse code that moves while the sequencer
+    runs the loop. Returns the per-cycle error, coarse code and lock flag, the lock cycle, the
+    recentres as (cycle, +1 or -1) and the drift at each cycle.
+    """
+    noise = noise_sequences(parameters, cycles, parameters.seed + 400) if noisy else Noise.quiet(cycles)
+    plant = Plant(parameters, noise)
+    controller = plant.controller
+    units = ramp_units(parameters) if units is None else units
+    rate = units * parameters.fine_gain_hz / parameters.oscillator_hz
+    error, coarse, lock, drifts, recentres = [], [], [], [], []
+    lock_cycle = end = -1
+    direction = drift = 0.0
+    ramp_start = turn = stop = cycles
+    before = controller.coarse
+    ups = downs = 0
+    edge, running = plant.edge, logic_model.LOOP
+    for k in range(cycles):
+        looping = controller.sequence_state == running
+        error.append(edge(k, drift))
+        now = controller.coarse
+        if now != before and looping and controller.sequence_state == running:
+            recentres.append((k, 1 if now > before else -1))
+            if now > before:
+                ups += 1
+                if ups == RECENTRE_EACH_WAY:
+                    turn = k + RECENTRE_AFTER
+            else:
+                downs += 1
+                if downs == RECENTRE_EACH_WAY:
+                    stop = k + RECENTRE_AFTER
+        before = now
+        coarse.append(now)
+        lock.append(controller.lock)
+        drifts.append(drift)
+        if lock_cycle < 0:
+            if controller.lock:
+                lock_cycle = k
+                ramp_start = k + RECENTRE_SETTLE
+            elif k + 1 >= COLD_START_CYCLES:
+                break
+            continue
+
+        # ramp down, back up after the recentres up, and stop after the recentres down
+        if k == ramp_start:
+            direction = -1.0
+        if k == turn and direction < 0:
+            direction = 1.0
+        if k + 1 >= stop:
+            end = k
+            break
+        drift += direction * rate
+    return {"error": np.array(error), "coarse": np.array(coarse, dtype=np.int16), "lock": np.array(lock, dtype=bool),
+            "lock_cycle": lock_cycle, "recentres": recentres, "drift": np.array(drifts), "ended": end >= 0}
+
+
+def recentre_excursion(error, recentres, before=RECENTRE_BEFORE, after=RECENTRE_AFTER):
+    """Largest distance (s) of the error from its mean over the cycles before a recentre, within
+    the cycles after it, over every recentre; with the signed excursion of each."""
+    error = np.asarray(error, dtype=float)
+    if not len(recentres):
+        raise ValueError("no recentre to measure")
+    excursions = []
+    for cycle, _ in recentres:
+        if cycle < before or cycle + after > error.size:
+            raise ValueError(f"the recentre at cycle {cycle} lacks {before} cycles before it or {after} after it")
+        if not np.all(np.isfinite(error[cycle - before:cycle + after])):
+            raise ValueError(f"the error around the recentre at cycle {cycle} is not finite")
+        level = float(np.mean(error[cycle - before:cycle]))
+        excursions.append(worst(error[cycle:cycle + after] - level))
+    return abs(worst(excursions)), excursions
+
+
+def recentre_figures(parameters, report=print, **keywords):
+    """Excursion (ps) and lock held (0 or 1) of the recentre case, or Unmeasured with the reason."""
+    run = recentre_case(parameters, **keywords)
+    recentres = run["recentres"]
+    ups = sum(1 for _, sign in recentres if sign > 0)
+    downs = len(recentres) - ups
+    cycle = run["lock_cycle"]
+    report(f"  lock flag at cycle {cycle}, recentres " + ", ".join(
+        f"{'up' if sign > 0 else 'down'} at {k} to coarse {int(run['coarse'][k])}" for k, sign in recentres)
+        + f", drift down to {run['drift'].min() * 1e6:+.1f} ppm, {run['error'].size} cycles")
+    if cycle < 0:
+        reason = f"no lock flag within {run['error'].size} cycles from reset"
+        return {"recentre_excursion_ps": Unmeasured(reason), "recentre_lock_held": Unmeasured(reason)}
+    held = int(bool(np.all(run["lock"][cycle:])))
+    if ups < RECENTRE_EACH_WAY or downs < RECENTRE_EACH_WAY or not run["ended"]:
+        reason = (f"the ramp drove {ups} recentres up and {downs} down within {run['error'].size} cycles, "
+                  f"not {RECENTRE_EACH_WAY} each way")
+        return {"recentre_excursion_ps": Unmeasured(reason), "recentre_lock_held": held}
+    excursion, each = recentre_excursion(run["error"], recentres)
+    report("  excursions " + ", ".join(f"{value * 1e12:+.1f}" for value in each) + f" ps, lock held {held}")
+    return {"recentre_excursion_ps": excursion * 1e12, "recentre_lock_held": held}
 
 
 def rows(parameters, report=print):
@@ -650,6 +866,9 @@ def rows(parameters, report=print):
     figures["cold_start_ok"] = int(cycle >= 0 and not started_cold["search_fail"])
     figures["cold_start_us"] = (cycle * REFERENCE_PERIOD * 1e6 if cycle >= 0 else
                                 Unmeasured(f"no lock flag within {COLD_START_CYCLES} cycles from reset"))
+    report(f"model: recentre case, a ramp of {ramp_units(parameters) * UNIT:g}/{UNIT} fine unit a cycle after the "
+           "cold start's lock")
+    figures.update(recentre_figures(parameters, report=report))
     for name in unmeasured(figures):
         report(f"model: {name} not measured, {reason_of(figures[name])}")
     report(f"model: {time.process_time() - started:.1f} s of CPU time")

@@ -259,6 +259,35 @@ def bank_results(weights, fine_fraction, msb_extra=0.0, band=1):
     return {code: freq(*code) for code in dco.BENCH_CODES}
 
 
+def test_bit_weights_from_code_zero_and_from_an_anchor():
+    print("checking the bit weights of an uneven bank, with code 0 run and solved from code 73")
+    weights = [1.0, 2.1, 3.9, 8.2, 15.7, 32.3, 62.0]
+    results = bank_results(weights, 5.0)
+    results[(73, 0)] = {"frequency": 1 / np.sqrt(1 / results[(0, 0)]["frequency"] ** 2
+                                                 - (weights[0] + weights[3] + weights[6]) * (1 / 3.6e9 ** 2 - 1 / 4.4e9 ** 2) / 127)}
+    lsb = (1 / 3.6e9 ** 2 - 1 / 4.4e9 ** 2) / 127
+    measured, zero = dco.bit_weights(results)
+    assert np.array(measured) / lsb == pytest.approx(weights, rel=1e-9)
+    assert zero == pytest.approx(1 / 3.6e9 ** 2, rel=1e-12)
+    del results[(0, 0)]
+    solved, solved_zero = dco.bit_weights(results, (73, 0))
+    assert np.array(solved) / lsb == pytest.approx(weights, rel=1e-6)
+    assert solved_zero == pytest.approx(zero, rel=1e-12)
+
+
+def test_bit_weights_reject_a_missing_bit_and_an_anchor_of_one_bit():
+    print("checking a missing bit run and an anchor with one bit set")
+    results = bank_results([2.0 ** bit for bit in range(7)], 5.0)
+    del results[(0, 0)]
+    with pytest.raises(ValueError, match="two or more coarse bits"):
+        dco.bit_weights(results, (64, 0))
+    with pytest.raises(ValueError, match="two or more coarse bits"):
+        dco.bit_weights(results, (64, 32))
+    del results[(4, 0)]
+    with pytest.raises(ValueError, match="lack"):
+        dco.bit_weights(results, (127, 0))
+
+
 def test_band_summary_of_a_binary_bank():
     print("checking range, steps and span of an exact binary bank")
     result = dco.band_summary(bank_results([2.0 ** bit for bit in range(7)], 5.0), 1)

@@ -346,3 +346,216 @@ def test_settling_start_without_a_flag_reads_the_whole_run():
     assert parameters.detector_history_s == pytest.approx(3.1e-12)
     cycles = model.settling_starts(parameters, seeds=2, report=print)
     assert cycles == [model.SETTLING_CYCLES] * 4
+
+
+def old_bank(parameters, coarse, code):
+    anchor = 1.0 / parameters.frequency_hz ** 2
+    coarse_unit = 1.0 / (parameters.frequency_hz + parameters.coarse_step_hz) ** 2 - anchor
+    fine_unit = 1.0 / (parameters.frequency_hz + parameters.fine_gain_hz) ** 2 - anchor
+    return 1.0 / math.sqrt(anchor + (coarse - parameters.coarse) * coarse_unit + code * fine_unit)
+
+
+def test_binary_weights_give_the_equal_step_bank():
+    print("bank of binary weights against equal steps in 1/f^2")
+    parameters = quiet()
+    assert parameters.coarse_weights == model.BINARY_WEIGHTS
+    for coarse, code in [(0, 0), (63, 64), (64, 0), (65, 32), (127, 64)]:
+        assert model.bank_frequency(parameters, coarse, code) == pytest.approx(old_bank(parameters, coarse, code),
+                                                                               rel=1e-12)
+    step = model.bank_frequency(parameters, parameters.coarse + 1, 0) - parameters.frequency_hz
+    assert step == pytest.approx(parameters.coarse_step_hz, rel=1e-9)
+
+
+def carry_bank(preset, extra):
+    """The quiet case with its MSB extra mean steps heavier than binary, preset at a coarse code."""
+    weights = list(model.BINARY_WEIGHTS)
+    weights[6] += extra
+    return dataclasses.replace(quiet(), coarse=preset, coarse_weights=tuple(weights))
+
+
+@pytest.mark.parametrize("preset", [63, 64])
+def test_carry_of_known_size_gives_that_step_both_ways(preset):
+    print(f"MSB carry of 2.5 mean steps, preset at {preset}")
+    parameters = carry_bank(preset, 1.5)
+    anchor = 1.0 / parameters.frequency_hz ** 2
+    unit = 1.0 / (parameters.frequency_hz + parameters.coarse_step_hz) ** 2 - anchor
+    low, high = model.bank_frequency(parameters, 63, 0), model.bank_frequency(parameters, 64, 0)
+    assert 1 / high ** 2 - 1 / low ** 2 == pytest.approx(2.5 * unit, rel=1e-6)
+    assert high - low == pytest.approx(2.5 * parameters.coarse_step_hz, rel=0.01)
+    assert model.bank_frequency(parameters, preset, 0) == parameters.frequency_hz
+    # the carries on either side stay one mean step
+    assert 1 / model.bank_frequency(parameters, 65, 0) ** 2 - 1 / high ** 2 == pytest.approx(unit, rel=1e-6)
+    assert 1 / low ** 2 - 1 / model.bank_frequency(parameters, 62, 0) ** 2 == pytest.approx(unit, rel=1e-6)
+
+
+def test_carry_transient_of_known_step_and_time_constant():
+    print("phase left by a 6.4 MHz step whose error dies out over 4 ns at 4 GHz")
+    up = model.carry_phase(6.4e6, 4e-9, 4e9, 200)
+    assert up[0] == pytest.approx(6.4e6 * 4e-9 * (1 - math.exp(-2)) / 4e9, rel=1e-9)
+    assert up[-1] == pytest.approx(6.4e-12, rel=1e-6)
+    assert np.all(np.diff(up) >= 0)
+    assert model.carry_phase(-6.4e6, 4e-9, 4e9, 200)[-1] == pytest.approx(-6.4e-12, rel=1e-6)
+    assert model.carry_phase(6.4e6, 8e-9, 4e9, 400)[-1] == pytest.approx(12.8e-12, rel=1e-6)
+    assert np.all(model.carry_phase(6.4e6, 0.0, 4e9, 10) == 0)
+
+
+def test_oscillator_carries_the_transient_across_a_recentre():
+    print("oscillator cycles after coarse 64 to 65 at fine 32, 3 ns against an instant step")
+    parameters = dataclasses.replace(quiet(), carry_time_constant_s=3e-9)
+    oscillator = model.Oscillator.of(parameters)
+    before, after = oscillator.at(64, 32), oscillator.at(65, 32)
+    oscillator.cycles(64, 32)
+    total = sum(oscillator.cycles(65, 32) for _ in range(100))
+    assert total - 100 * after * model.REFERENCE_PERIOD == pytest.approx(-(after - before) * 3e-9, rel=1e-6)
+    instant = model.Oscillator.of(dataclasses.replace(parameters, carry_time_constant_s=0.0))
+    instant.cycles(64, 32)
+    assert instant.cycles(65, 32) == pytest.approx(after * model.REFERENCE_PERIOD, rel=1e-15)
+    assert oscillator.cycles(65, 32, drift=-1e-3) == pytest.approx(after * model.REFERENCE_PERIOD * 0.999, rel=1e-9)
+
+
+def bumps(first, second, offset=0.0):
+    error = np.full(8000, offset)
+    error[1010] = first
+    error[4020] = second
+    return error
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, -45e-12), (-45e-12, 30e-12), (45e-12, -30e-12)])
+def test_recentre_excursion_picks_the_worst_in_both_orders(first, second):
+    print(f"excursions of {first * 1e12:+.0f} and {second * 1e12:+.0f} ps")
+    recentres = [(1000, 1), (4000, -1)]
+    excursion, each = model.recentre_excursion(bumps(first, second), recentres)
+    assert excursion == pytest.approx(45e-12)
+    assert each == pytest.approx([first, second])
+    assert model.recentre_excursion(bumps(first, second), recentres[::-1])[0] == pytest.approx(45e-12)
+
+
+def test_recentre_excursion_is_taken_from_the_mean_before():
+    print("a 10 ps step at a recentre on a 2 ps offset")
+    error = np.full(6000, 2e-12)
+    error[3000:] = 12e-12
+    assert model.recentre_excursion(error, [(3000, 1)])[0] == pytest.approx(10e-12)
+
+
+def test_recentre_excursion_rejects_missing_and_garbled_traces():
+    print("no recentre, a recentre too near the end and a trace that is not finite")
+    with pytest.raises(ValueError, match="no recentre"):
+        model.recentre_excursion(np.zeros(6000), [])
+    with pytest.raises(ValueError, match="lacks"):
+        model.recentre_excursion(np.zeros(6000), [(5000, 1)])
+    error = bumps(30e-12, 0.0)
+    error[1500] = math.nan
+    with pytest.raises(ValueError, match="not finite"):
+        model.recentre_excursion(error, [(1000, 1)])
+
+
+def test_recentre_case_of_the_quiet_case_holds_lock(quiet_rows):
+    print("quiet case: two recentres each way with lock held")
+    assert quiet_rows["recentre_lock_held"] == 1
+    assert 0 < quiet_rows["recentre_excursion_ps"] < 20
+
+
+def test_recentre_case_too_short_for_the_recentres_is_unmeasured():
+    print("recentre case cut at 20000 cycles, before the ramp reaches a recentre")
+    figures = model.recentre_figures(quiet(), report=print, cycles=20000)
+    assert figures["recentre_lock_held"] == 1
+    assert "drove 0 recentres up and 0 down within 20000 cycles" in figures["recentre_excursion_ps"].reason
+
+
+def test_recentre_case_without_lock_is_unmeasured(capsys):
+    print("recentre case of the nominal case, whose history keeps the lock flag down")
+    figures = model.recentre_figures(model.load(NOMINAL), report=print)
+    assert model.unmeasured(figures) == ["recentre_excursion_ps", "recentre_lock_held"]
+    capsys.readouterr()
+    model.print_rows(figures)
+    out = capsys.readouterr().out
+    assert "recentre_excursion_ps not measured (no lock flag within 12500 cycles from reset)" in out
+
+
+def test_recentre_ramp_follows_the_tracking_gain():
+    print("ramp of half the tracking Ki in both modes")
+    assert model.ramp_units(model.load(NOMINAL)) == pytest.approx(2 ** -12)
+    assert model.ramp_units(quiet()) == pytest.approx(2 ** -11)
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("coarse_weights = [1, 2, 4, 8, 16, 32]", "coarse_weights must be a list of 7 numbers"),
+    ("coarse_weights = [1, 2, 4, 8, 16, 32, \"64\"]", "coarse_weights must be a list of 7 numbers"),
+    ("coarse_weights = 64", "coarse_weights must be a list of 7 numbers"),
+    ("coarse_weights = [1, 2, 4, 8, 0, 32, 64]", "coarse_weights: need 7 positive weights"),
+    ("carry_time_constant_s = -3e-9", "carry_time_constant_s"),
+])
+def test_bad_bank_parameters_fail(tmp_path, text, fault):
+    print(f"bank parameter {text}")
+    path = tmp_path / "case.toml"
+    path.write_text(QUIET.read_text() + text + "\n")
+    with pytest.raises(model.ParameterError, match=fault):
+        model.load(path)
+
+
+def test_garbled_weights_case_fails():
+    with pytest.raises(model.ParameterError, match="coarse_weights must be a list of 7 numbers"):
+        model.load(CASES / "model_weights_garbled.toml")
+
+
+def test_weights_case_reads_back(tmp_path):
+    print("parameter file with measured weights and a carry time constant")
+    parameters = model.load(CASES / "model_weights_4g.toml")
+    assert parameters.coarse_weights[2] == pytest.approx(4.3)
+    assert parameters.carry_time_constant_s == pytest.approx(3e-9)
+    model.dump(parameters, tmp_path / "back.toml")
+    assert model.load(tmp_path / "back.toml") == parameters
+
+
+def fake_bank(weights, fine_steps=5.0):
+    """dco.measure of an ideal tank whose 1/f^2 falls by each bit's weight, fine units equal."""
+    u_bottom = 1 / 3.6e9 ** 2
+    lsb = (u_bottom - 1 / 4.4e9 ** 2) / 127
+    calls = []
+
+    def measure(corner, band, codes, workdir, run_time=None, measure_time=None):
+        calls.append(list(codes))
+        result = {}
+        for coarse, fine in codes:
+            u = u_bottom - lsb * (sum(weights[bit] for bit in range(7) if coarse >> bit & 1) + fine_steps * fine / 64)
+            result[(coarse, fine)] = {"frequency": 1 / math.sqrt(u)}
+        return result
+
+    return measure, calls
+
+
+def test_fit_takes_the_bit_weights_of_the_bank(monkeypatch):
+    print("fit of a bank with uneven weights")
+    weights = [1.0, 2.1, 3.9, 8.2, 15.7, 32.3, 62.0]
+    measure, calls = fake_bank(weights)
+    monkeypatch.setattr(loop_parameters.dco, "measure", measure)
+    fitted = loop_parameters.fit_oscillator("tt", 1, "unused")
+    assert calls[0] == loop_parameters.dco.BIT_CODES
+    assert fitted["runs"] == 9 and (0, 0) not in sum(calls, [])
+    mean = sum(weights) / 127
+    assert fitted["coarse_weights"] == pytest.approx([weight / mean for weight in weights], rel=1e-6)
+    assert 20 <= fitted["needed"] <= 44
+    parameters = loop_parameters.parameters_of(32, fitted, {"offset_s": 0, "history_s": 0, "window_s": 0},
+                                               {"white": 0, "flicker": 0})
+    for coarse in (0, fitted["coarse"] - 1, fitted["coarse"] + 1, 127):
+        expected = measure("tt", 1, [(coarse, 0)], "unused")[(coarse, 0)]["frequency"]
+        assert model.bank_frequency(parameters, coarse, 0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_fit_runs_code_zero_for_an_anchor_of_one_bit(monkeypatch):
+    print("fit whose preset lands on code 64, a single bit")
+    measure, calls = fake_bank([2.0 ** bit for bit in range(7)], fine_steps=5.0)
+    monkeypatch.setattr(loop_parameters.dco, "TARGET", {1: measure("tt", 1, [(64, 32)], "")[(64, 32)]["frequency"]})
+    monkeypatch.setattr(loop_parameters.dco, "measure", measure)
+    calls.clear()
+    fitted = loop_parameters.fit_oscillator("tt", 1, "unused")
+    assert fitted["coarse"] == 64 and (0, 0) in calls[1]
+    assert fitted["coarse_weights"] == pytest.approx(model.BINARY_WEIGHTS, rel=1e-6)
+
+
+def test_fit_rejects_a_bit_that_lowers_the_frequency(monkeypatch):
+    print("fit of a bank whose bit 3 lowers the frequency")
+    measure, _ = fake_bank([1.0, 2.0, 4.0, -8.0, 16.0, 32.0, 64.0])
+    monkeypatch.setattr(loop_parameters.dco, "measure", measure)
+    with pytest.raises(loop_parameters.spice.SimulationError, match="raise the frequency"):
+        loop_parameters.fit_oscillator("tt", 1, "unused")

@@ -19,3 +19,11 @@ Weighting the low-frequency noise with the magnitude of the sensitivity gave −
 ## Kick delay from a line through settling crossings
 
 The kick delay was once taken from a line fitted through the three crossings before each kick. The first kick, in cycle 12, still saw the period lengthen by about 10 fs a cycle as the swing settled, so its sensitivity read 0.045 ps/fC where its neighbours on the curve lay near 0.037. The flicker term is the square of a cycle mean that nearly cancels, and at tt in 4G it came out at 2.3e-20 s² only through that one error. The same waveform with the delay taken against the clean periods on either side gives 1.6e-14 s². The delay now uses those clean periods, which a linear drift leaves exact, and a test holds a sine whose period grows by 10 fs a cycle.
+
+## Cold start one cycle late
+
+The cold start ran each reference cycle at the codes that the controller held before the edge, so a detector decision moved the phase three edges later, where the logic and the warm-start loop move it two. It showed when the recentre case was built on the same code and its loop followed a different step response from simulate(). The oscillator now runs each cycle at the codes set on the edge that starts it, and the recentre case and the cold start share that plant.
+
+## Equal coarse steps
+
+The model once stepped 1/f² by one mean coarse step for every coarse code, so every carry looked alike and a recentre always met the step that the band search had counted. The design review found carries at tt in 4G from 4.7 to 9.6 MHz against a 6.8 MHz mean, while a recentre converts a single counted step (design review, R33). The model now takes the seven bit weights from the fit's own oscillator runs, and the bank's tests hold a carry of known size in both directions.
