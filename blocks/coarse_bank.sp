@@ -183,14 +183,18 @@ xra6 xa6 s6 vss rhigh w=0.5u l=3.2u
 xrb6 xb6 s6 vss rhigh w=0.5u l=3.2u
 xip6 g6 c6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xin6 g6 c6 vmid vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xhp6 h6 c6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
+* The MSB's pull-up is half a pull-down wide, so that its larger gate load rises as fast.
+xhp6 h6 c6 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
 xhn6 h6 c6 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The MSB's first-stage PMOS is only 1.5 times its NMOS, to keep the load on c6 down, and the
+* output stage is three pull-downs wide (NMOS) and four (PMOS), because the PMOS supplies the
+* follower current of the largest nodes at turn-off. The MSB's edges arrive later than the other
+* bits' behind the same line resistance, and these sizes make up for part of that: in schematic
+* step runs at tt in 4G, fine 32, the MSB carry from 63 to 64 moved the edges by 15 ps with the
+* other bits' ratios and by 8 ps with these.
 xan6 cb6 c6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
-xap6 cb6 c6 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 ad=3.648p as=4.368p pd=22.24u ps=27.64u
-* The output PMOS is twice the other bits' ratio, because it supplies the follower current of
-* the largest nodes at turn-off. In schematic step runs at tt in 4G, fine 32, the MSB carry from
-* 63 to 64 moved the edges by 15 ps with 38.4 um and by 8 ps with 76.8 um.
-xsn6 s6 cb6 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
+xap6 cb6 c6 vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=6 ad=2.736p as=3.456p pd=16.68u ps=22.08u
+xsn6 s6 cb6 vss vss sg13_lv_nmos w=57.6u l=0.13u ng=24 ad=10.94p as=11.66p pd=66.72u ps=72.12u
 xsp6 s6 cb6 vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=32 ad=14.59p as=15.31p pd=88.96u ps=94.36u
 xwa6 xa6 vss cparasitic c=2f
 xwb6 xb6 vss cparasitic c=2f
