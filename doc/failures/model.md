@@ -22,7 +22,7 @@ The kick delay was once taken from a line fitted through the three crossings bef
 
 ## Cold start one cycle late
 
-The cold start ran each reference cycle at the codes that the controller held before the edge, so a detector decision moved the phase three edges later, where the logic and the warm-start loop move it two. It showed when the recentre case was built on the same code and its loop followed a different step response from simulate(). The oscillator now runs each cycle at the codes set on the edge that starts it, and the recentre case and the cold start share that plant.
+The cold start ran each reference cycle at the codes that the controller held before the edge, so a detector decision moved the phase three edges later, where the logic and the warm-start loop move it two. It was found by reading the cold start against simulate() while the recentre case was built on the same code. The oscillator now runs each cycle at the codes set on the edge that starts it, and the recentre case and the cold start share that plant.
 
 ## Equal coarse steps
 
