@@ -364,7 +364,8 @@ class BandSearch:
     up and down from it, and over GAIN_WINDOW cycles the code two away on the side whose second
     carry is not carry 0 (above an even code, below an odd one). A count of the kept code at fine
     code 0 over GAIN_WINDOW cycles against its count at mid-range gives the fine gain over 32
-    units, and a restoring divider converts the three steps into units of 2^-12 LSB, 25 cycles each.
+    units. The search ends there, and a restoring divider then converts the three steps into
+    units of 2^-12 LSB, 25 cycles each, while the loop starts; calibrated marks its last edge.
     """
 
     def __init__(self):
@@ -383,6 +384,7 @@ class BandSearch:
         self.coarse = 64
         self.fine_low = False
         self.done = False
+        self.calibrated = False
         self.fail = False
         self.step_count = 0
         self.gain = 0
@@ -416,20 +418,20 @@ class BandSearch:
     def clock(self, begin, active, change, load, override, step_up, step_down):
         if begin:
             self.phase, self.index, self.count, self.sum, self.decided = SUCCESSIVE, 6, 0, 0, 0
-            self.coarse, self.done, self.fail, self.fine_low = 64, False, False, False
+            self.coarse, self.done, self.fail, self.fine_low, self.calibrated = 64, False, False, False, False
             return
         if load:
-            self.coarse, self.done, self.fail = override, False, False
+            self.coarse, self.done, self.fail, self.calibrated = override, False, False, False
             return
-        if not (active and self.phase != FINISHED):
+        if self.phase == DIVIDE or not (active and self.phase != FINISHED):
             self.done = False
+            self.calibrated = False
+            if self.phase == DIVIDE:
+                self._divide()
             if step_up and self.coarse != COARSE_TOP:
                 self.coarse += 1
             elif step_down and self.coarse != 0:
                 self.coarse -= 1
-            return
-        if self.phase == DIVIDE:
-            self._divide()
             return
 
         trial = self.trial()
@@ -484,9 +486,10 @@ class BandSearch:
             self.gain = self.best_count - 2 * total
             self.step_count = min(self.up, COUNT_LIMIT)
             self.phase, self.index = DIVIDE, 0
+            self.done = True
+            self.fail = self.best_magnitude > 2 * self.up or self.gain < 1
 
     def _divide(self):
-        self.coarse = self.best
         if self.count < QUOTIENT_BITS - 1:
             self.count += 1
             return
@@ -500,8 +503,7 @@ class BandSearch:
         else:
             self.second_fine = fine_step(self.second, self.gain)
             self.phase = FINISHED
-            self.done = True
-            self.fail = self.best_magnitude > 2 * self.up or self.gain < 1
+            self.calibrated = True
 
 
 class CarrySteps:
@@ -687,7 +689,7 @@ class Controller:
         change_band = self.sequence_state == OSCILLATOR or (next_state == OSCILLATOR and not self.div_rst_n)
         preset = MIDDLE if begin_search or not self.manual else self.fine_preset
         step = self.recentre_step(up)
-        searched = self.search.done
+        calibrated = self.search.calibrated
         coarse = self.coarse
         integrator = self.integrator
 
@@ -708,7 +710,7 @@ class Controller:
         self.search.clock(begin_search, self.sequence_state == SEARCH, change, start and self.manual,
                           self.coarse_override, up, down)
         fine_steps = (self.search.up_fine, self.search.down_fine, self.search.second_fine)
-        self.carries.clock(searched, self.search.best, fine_steps, running, stalled, up, down, tracking, coarse,
+        self.carries.clock(calibrated, self.search.best, fine_steps, running, stalled, up, down, tracking, coarse,
                            integrator)
         self.phase.clock(state, self.sel16)
 

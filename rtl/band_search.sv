@@ -14,6 +14,7 @@ module band_search (
     output logic [6:0]        coarse,
     output logic              fine_low,
     output logic              done,
+    output logic              calibrated,
     output logic              fail,
     output logic [7:0]        step_count,
     output logic [7:0]        gain_count,
@@ -44,7 +45,7 @@ module band_search (
     logic signed [15:0] up_difference, down_difference, second_difference;
     logic [15:0]        best_magnitude, lower_magnitude, upper_magnitude, up, down, second, up_value, down_value;
     logic [6:0]         decided, trial, above, below;
-    logic               window_end, first_above, gain_low, best_odd;
+    logic               window_end, first_above, best_odd;
     logic [24:0]        quotient, quotient_next;
     logic [16:0]        remainder, remainder_next, shifted;
     logic [15:0]        divisor;
@@ -133,10 +134,10 @@ module band_search (
             coarse <= 7'd64;
             fine_low <= 1'b0;
             done <= 1'b0;
+            calibrated <= 1'b0;
             fail <= 1'b0;
             step_count <= 8'd0;
             gain_count <= 8'd0;
-            gain_low <= 1'b0;
             divisor <= 16'd1;
             quotient <= 25'd0;
             remainder <= 17'd0;
@@ -152,13 +153,20 @@ module band_search (
             coarse <= 7'd64;
             fine_low <= 1'b0;
             done <= 1'b0;
+            calibrated <= 1'b0;
             fail <= 1'b0;
         end else if (load) begin
             coarse <= override;
             done <= 1'b0;
+            calibrated <= 1'b0;
             fail <= 1'b0;
-        end else if (active && phase == DIVIDE) begin
-            coarse <= best;
+        end else if (phase == DIVIDE) begin
+            // Divide while the loop starts, because no recentre can come before the steps are loaded
+            done <= 1'b0;
+            if (step_up && coarse != 7'd127)
+                coarse <= coarse + 7'd1;
+            else if (step_down && coarse != 7'd0)
+                coarse <= coarse - 7'd1;
             quotient <= quotient_next;
             remainder <= remainder_next;
             count <= count == DIVIDE_LAST ? 11'd0 : count + 11'd1;
@@ -176,8 +184,7 @@ module band_search (
                 end else begin
                     second_fine <= quotient_limited;
                     phase <= FINISHED;
-                    done <= 1'b1;
-                    fail <= {best_magnitude, 1'b0} > {up, 2'b00} || gain_low;
+                    calibrated <= 1'b1;
                 end
             end
         end else if (active && phase != FINISHED) begin
@@ -236,15 +243,16 @@ module band_search (
                         end
                     end
 
-                    // Take the fine gain over 32 units and start the division of the up step
+                    // Take the fine gain over 32 units, end the search and start the division of the up step
                     default: begin
                         phase <= DIVIDE;
                         index <= 3'd0;
+                        done <= 1'b1;
+                        fail <= {best_magnitude, 1'b0} > {up_value, 2'b00} || gain < 16'sd1;
                         up <= up_value;
                         down <= down_value;
                         step_count <= limited_count(up_value);
                         gain_count <= gain < 0 ? 8'd0 : limited_count(gain);
-                        gain_low <= gain < 16'sd1;
                         divisor <= gain < 16'sd1 ? 16'd1 : gain;
                         quotient <= {limited_count(up_value), 17'd0};
                         remainder <= 17'd0;
@@ -253,6 +261,7 @@ module band_search (
             end
         end else begin
             done <= 1'b0;
+            calibrated <= 1'b0;
             if (step_up && coarse != 7'd127)
                 coarse <= coarse + 7'd1;
             else if (step_down && coarse != 7'd0)

@@ -31,7 +31,7 @@ module pll_ctrl (
     logic [6:0]  best;
     logic [18:0] up_fine, down_fine, second_fine;
     logic [63:0] filter_fine;
-    logic        fine_low;
+    logic        fine_low, calibrated;
     logic        begin_search, search_done, search_fail, start, running, lost;
     logic        recentre_up, recentre_down, recentring, stalled;
     logic [9:0]  recentre_count;
@@ -70,12 +70,12 @@ module pll_ctrl (
         .clk, .rst_n, .begin_search, .active(sequence_state == SEARCH), .change,
         .load(start && manual), .override(coarse_override),
         .step_up(recentre_up), .step_down(recentre_down),
-        .coarse, .fine_low, .done(search_done), .fail(search_fail), .step_count, .gain_count,
+        .coarse, .fine_low, .done(search_done), .calibrated, .fail(search_fail), .step_count, .gain_count,
         .best, .up_fine, .down_fine, .second_fine
     );
 
     carry_steps carries (
-        .clk, .rst_n, .load(search_done), .best, .up_fine, .down_fine, .second_fine, .running, .stalled,
+        .clk, .rst_n, .load(calibrated), .best, .up_fine, .down_fine, .second_fine, .running, .stalled,
         .recentre_up, .recentre_down, .tracking(gear == 2'd3), .coarse, .integrator, .recentre_step
     );
 

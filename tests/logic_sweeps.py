@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
-from bluetank.logic_model import ALIGN, FAILED, GAIN_SPAN, GAIN_WINDOW, NEIGHBOUR_WINDOW, UNIT, Controller  # noqa: E402
+from bluetank.logic_model import ALIGN, FAILED, FINISHED, GAIN_SPAN, GAIN_WINDOW, NEIGHBOUR_WINDOW, UNIT, Controller  # noqa: E402
 from plant import REFERENCE_PS, TT_4G_HZ, TT_4G_WEIGHTS_MHZ, Plant, carries, weights_ps  # noqa: E402
 
 PLANT_INPUTS = ("band", "sel16", "div_rst_n", "en_dco", "coarse", "code")
@@ -122,6 +122,8 @@ def calibration():
                                     weights=weights_ps(TT_4G_WEIGHTS_MHZ), release_ps=170.0 * number))
             loop.step((0, 1))
             loop.run(8000, lambda logic: logic.sequence_state in (ALIGN, FAILED))
+            loop.run(100, lambda logic: logic.search.phase == FINISHED)
+            loop.step()
             logic = loop.logic
             code = logic.coarse
             if logic.search_fail or abs(code - target) > 0.65:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bluetank.logic_model import (FULL_SCALE, LOOP, STEP_LIMIT, UNIT, CarrySteps, Controller, JohnsonPhase, Logic,
+from bluetank.logic_model import (FINISHED, FULL_SCALE, LOOP, STEP_LIMIT, UNIT, CarrySteps, Controller, JohnsonPhase, Logic,
                                   LoopFilter, fine_step, johnson_position, johnson_state, saturated_step,
                                   trailing_ones, window_length)
 from logic_sweeps import ALIGN, FAILED, ClosedLoop, search
@@ -409,6 +409,10 @@ def searched(target, fine_ps, seed=5):
     loop = ClosedLoop(Plant(target_coarse=target, seed=seed, fine_ps=fine_ps, weights=weights_ps(TT_4G_WEIGHTS_MHZ)))
     loop.step((0, 1))
     loop.run(8000, lambda logic: logic.sequence_state in (ALIGN, FAILED))
+    # The three divisions take 75 edges from the end of the search, the first of which enters ALIGN,
+    # and the carry steps load on the edge after the last
+    assert loop.run(100, lambda logic: logic.search.phase == FINISHED) == 74
+    loop.step()
     return loop.logic
 
 

@@ -66,7 +66,7 @@ In a binary bank the step of a carry depends only on the count of ones below the
 
 A first version counted only the two carries next to the kept code. From code 62 its second recentre up crossed carry 6 (4.7 MHz) with carry 0's 6.6 MHz, and the largest phase error after that recentre was 23.1 ps at 1.17 ps a unit and 47.4 ps at 0.88 (cocotb case recentre_across_the_msb_carry), against 20 ps. The count of the second carry fixed it.
 
-On the twin with the plant's tt 4G bit weights (`python3 tests/logic_sweeps.py calibration`, 48 targets at each gain) the carries next to the kept code were at most 1.29 units off at 0.88 ps a unit (rms 0.44) and 0.66 units at 1.17 ps (rms 0.30), and the second carries 1.16 and 0.70 units (rms 0.50 and 0.37). The search takes 5795 cycles instead of 4704 (8.7 us more), and the cold start of the twin on tests/cases/model_ss_32.toml rose from 39.8 to 48.5 us.
+On the twin with the plant's tt 4G bit weights (`python3 tests/logic_sweeps.py calibration`, 48 targets at each gain) the carries next to the kept code were at most 1.29 units off at 0.88 ps a unit (rms 0.44) and 0.66 units at 1.17 ps (rms 0.30), and the second carries 1.16 and 0.70 units (rms 0.50 and 0.37). The search takes 5720 cycles instead of 4704 (8.1 us more), and the divisions run for 75 cycles after it while the loop starts, which is too soon for any recentre. The cold start of the twin on tests/cases/model_ss_32.toml rose from 39.8 to 47.8 us.
 
 ## Model hang at coarse code 0
 
