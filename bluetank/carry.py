@@ -43,32 +43,16 @@ def carries(lock, span=SPAN):
     return sorted(lows)
 
 
-def carry_units(fit, low):
-    """Whole fine units that a recentre trades for the carry from low to low + 1, from the fit's bit weights.
+def fine_move(coarse_step_hz, fine_gain_hz):
+    """Whole fine units that a recentre trades for one mean coarse step."""
+    if not (coarse_step_hz > 0 and fine_gain_hz > 0):
+        raise ValueError(f"coarse step {coarse_step_hz!r} Hz and fine gain {fine_gain_hz!r} Hz must be positive")
+    return _room(int(round(coarse_step_hz / fine_gain_hz)))
 
-    The weights are falls of 1/f^2 in mean coarse steps, and a fine unit is a fixed fall of 1/f^2
-    too, so the ratio holds along the band.
-    """
-    weights = np.asarray(fit.get("coarse_weights", ()), dtype=float)
-    if weights.shape != (dco.COARSE_BITS,) or not np.all(np.isfinite(weights)):
-        raise ValueError(f"the fit gives no {dco.COARSE_BITS} finite bit weights")
-    frequency, step, gain = fit["frequency_hz"], fit["coarse_step_hz"], fit["fine_gain_hz"]
-    if not (frequency > 0 and step > 0 and gain > 0):
-        raise ValueError(f"fit frequency {frequency!r}, coarse step {step!r} and fine gain {gain!r} must be positive")
-    if not 0 <= low < 2 ** dco.COARSE_BITS - 1:
-        raise ValueError(f"no carry from code {low!r}")
-    sums = model.coarse_sums(weights)
-    carry = sums[low + 1] - sums[low]
-    if not carry > 0:
-        raise ValueError(f"the carry from {low} to {low + 1} does not raise the frequency")
 
-    # convert both steps to falls of 1/f^2 at the fitted code
-    anchor = 1.0 / frequency ** 2
-    mean_fall = anchor - 1.0 / (frequency + step) ** 2
-    unit_fall = anchor - 1.0 / (frequency + gain) ** 2
-    units = int(round(carry * mean_fall / unit_fall))
+def _room(units):
     if not 1 <= units <= dco.FINE_UNITS // 2:
-        raise ValueError(f"the carry from {low} is worth {units} fine units, which leaves no room in the fine bank")
+        raise ValueError(f"a carry worth {units} fine units leaves no room in the fine bank")
     return units
 
 
@@ -255,45 +239,51 @@ def log_step(name, result, tank_hz):
           f"at the outputs, tail {result['tail'] * 1e12:.2f} ps", flush=True)
 
 
+def _run_step(corner, band, codes, hold, head, cells, workdir, low):
+    (coarse_1, fine_1), (coarse_2, fine_2) = codes
+    folder = workdir / f"band{band}_c{coarse_1}f{fine_1}_c{coarse_2}f{fine_2}"
+    wave = folder / "carry.txt"
+    if wave.exists():
+        wave.unlink()
+    print(f"{corner} band {band}: coarse {coarse_1} fine {fine_1} to coarse {coarse_2} fine {fine_2}", flush=True)
+    start = spice.child_cpu()
+    spice.run(deck(head, cells, band, codes, hold), folder, "carry")
+    print(f"  {spice.child_cpu() - start:.1f} CPU s", flush=True)
+    try:
+        found = judge_run(dco.read_wave(wave), band, codes, hold)
+    except ValueError as error:
+        raise spice.SimulationError(f"carry {low}: {error}") from None
+    for name, result in found.items():
+        log_step(name, result, dco.TARGET[band])
+    return found
+
+
 def bench(corner, ndiv, workdir, hold=HOLD_PERIODS):
     band = dco.band_of_ndiv(ndiv)
     spice.corner(corner)
     workdir = Path(workdir)
 
-    # lock code, carries and their fine moves from the loop's oscillator fit
+    # lock code and the mean step's fine move from the loop's oscillator fit
     fit = loop_parameters.fit_oscillator(corner, band, workdir / "fit")
+    units = fine_move(fit["coarse_step_hz"], fit["fine_gain_hz"])
     lows = carries(fit["coarse"])
-    moves = {low: carry_units(fit, low) for low in lows}
     print(f"lock code {fit['coarse']}, {fit['coarse_step_hz'] / 1e6:.3f} MHz a mean coarse step, "
-          f"{fit['fine_gain_hz'] / 1e3:.1f} kHz a fine unit; fine units a recentre: "
-          + ", ".join(f"{units} across {low} to {low + 1}" for low, units in moves.items()), flush=True)
+          f"{fit['fine_gain_hz'] / 1e3:.1f} kHz a fine unit: {units} units a recentre; "
+          f"carries from {', '.join(str(low) for low in lows)}", flush=True)
     fit_cpu = spice.child_cpu()
 
     # Run each step from its own operating point. A recentre follows the last one by many
     # reference cycles, while the bank's gate low level takes about 13 ns to recover from an MSB
     # carry: at tt in 4G a step back 6.5 ns after one read +25 ps, and -9 ps from rest.
+    # Both steps move the fine code by the mean step. The bits' weights, taken to add, put the MSB
+    # carry at 33 units at ss in 4G, beyond the fine bank's room, and there 8 units in place of 20
+    # moved the MSB hits by under 0.5 ps.
     head, cells = spice.context(workdir, corner, LEAVES)
     results = {}
     for low in lows:
-        path = segment(low, moves[low])
+        path = segment(low, units)
         for codes in (path[:2], path[1:]):
-            (coarse_1, fine_1), (coarse_2, fine_2) = codes
-            folder = workdir / f"band{band}_c{coarse_1}f{fine_1}_c{coarse_2}f{fine_2}"
-            wave = folder / "carry.txt"
-            if wave.exists():
-                wave.unlink()
-            print(f"{corner} band {band}: coarse {coarse_1} fine {fine_1} to coarse {coarse_2} fine {fine_2}",
-                  flush=True)
-            start = spice.child_cpu()
-            spice.run(deck(head, cells, band, codes, hold), folder, "carry")
-            print(f"  {spice.child_cpu() - start:.1f} CPU s", flush=True)
-            try:
-                found = judge_run(dco.read_wave(wave), band, codes, hold)
-            except ValueError as error:
-                raise spice.SimulationError(f"carry {low}: {error}") from None
-            for name, result in found.items():
-                log_step(name, result, dco.TARGET[band])
-            results.update(found)
+            results.update(_run_step(corner, band, codes, hold, head, cells, workdir, low))
 
     name, hit = worst_step(results)
     print(f"worst of {len(results)} steps with a hold of {hold} output periods: {name}", flush=True)
@@ -302,7 +292,7 @@ def bench(corner, ndiv, workdir, hold=HOLD_PERIODS):
         "settle_max_ns": max(result["settle"] for result in results.values()) * 1e9,
         "tail_max_ps": max(result["tail"] for result in results.values()) * 1e12,
         "lock_coarse": fit["coarse"],
-        "msb_units": moves[MSB_CARRY],
+        "recentre_units": units,
         "fit_cpu_s": fit_cpu,
     }
     unsettled = [key for key, result in results.items() if result["tail"] > MAX_TAIL_PS * 1e-12]

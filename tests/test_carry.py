@@ -34,26 +34,14 @@ def test_carries_near_the_lock_code():
         carry.carries(128)
 
 
-def test_carry_units_follow_the_bit_weights():
-    print("fine units of a recentre from the bit weights")
-    binary = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)
-    fit = {"frequency_hz": 4.0e9, "coarse_step_hz": 6.8e6, "fine_gain_hz": 500e3, "coarse_weights": binary}
-    assert carry.carry_units(fit, 73) == 14
-    assert carry.carry_units(fit, 63) == 14
-    light_msb = dict(fit, coarse_weights=binary[:6] + (63.5,))
-    assert carry.carry_units(light_msb, 63) == 7
-    assert carry.carry_units(light_msb, 73) == 14
-    heavy_msb = dict(fit, coarse_weights=binary[:6] + (65.0,))
-    assert carry.carry_units(heavy_msb, 63) == 27
-    for bad in (dict(fit, coarse_weights=binary[:6]), dict(fit, coarse_weights=binary[:6] + (float("nan"),)),
-                dict(fit, coarse_weights=binary[:6] + (62.0,)), dict(fit, fine_gain_hz=0.0),
-                dict(fit, coarse_step_hz=40e6)):
-        with pytest.raises(ValueError):
-            carry.carry_units(bad, 63)
+def test_fine_move_rounds_the_step():
+    print("fine units of a mean coarse step")
+    assert carry.fine_move(6.8e6, 500e3) == 14
+    assert carry.fine_move(6.7e6, 500e3) == 13
     with pytest.raises(ValueError):
-        carry.carry_units({"frequency_hz": 4.0e9, "coarse_step_hz": 6.8e6, "fine_gain_hz": 500e3}, 63)
+        carry.fine_move(6.8e6, 0.0)
     with pytest.raises(ValueError):
-        carry.carry_units(fit, 127)
+        carry.fine_move(40e6, 500e3)
 
 
 def test_segment_moves_fine_against_coarse():
