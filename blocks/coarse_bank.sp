@@ -48,9 +48,12 @@ xrb0 xb0 s0 vss rhigh w=0.5u l=40u
 xip0 g0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin0 g0 c0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pull-down gate driver: a PMOS a quarter as wide as one pull-down (0.3 um at least) lifts h_k
-* at once, and the minimum NMOS lets it fall over about 1 ns, after the nodes have followed s_k up
+* at once, and a 0.15 um NMOS lets it fall over about 1 ns, after the nodes have followed s_k up.
+* The NMOS is 1.6 um long on bit 0 and shorter on each bit up to 0.13 um on bits 5 and 6, because
+* the smaller bits' h_k carry less gate load. At minimum length on every bit, the nodes of
+* bits 0 to 2 were still under 0.32 V 1 ns after turning off, against about 0.6 V now.
 xhp0 h0 c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xhn0 h0 c0 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xhn0 h0 c0 vmid vss sg13_lv_nmos w=0.15u l=1.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * code buffer: the first stage drives the output stage at about a quarter of its width
 xan0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xap0 cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -74,7 +77,7 @@ xrb1 xb1 s1 vss rhigh w=0.5u l=40u
 xip1 g1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin1 g1 c1 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhp1 h1 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xhn1 h1 c1 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xhn1 h1 c1 vmid vss sg13_lv_nmos w=0.15u l=1.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xap1 cb1 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xsn1 s1 cb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -96,7 +99,7 @@ xrb2 xb2 s2 vss rhigh w=0.5u l=27u
 xip2 g2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin2 g2 c2 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhp2 h2 c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xhn2 h2 c2 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xhn2 h2 c2 vmid vss sg13_lv_nmos w=0.15u l=0.76u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xap2 cb2 c2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xsn2 s2 cb2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
@@ -118,7 +121,7 @@ xrb3 xb3 s3 vss rhigh w=0.5u l=13u
 xip3 g3 c3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xin3 g3 c3 vmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xhp3 h3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xhn3 h3 c3 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xhn3 h3 c3 vmid vss sg13_lv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan3 cb3 c3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xap3 cb3 c3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xsn3 s3 cb3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
@@ -140,7 +143,7 @@ xrb4 xb4 s4 vss rhigh w=0.5u l=10u
 xip4 g4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xin4 g4 c4 vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xhp4 h4 c4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xhn4 h4 c4 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xhn4 h4 c4 vmid vss sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan4 cb4 c4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xap4 cb4 c4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
 xsn4 s4 cb4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
