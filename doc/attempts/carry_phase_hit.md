@@ -1,6 +1,6 @@
 # Carry phase hit attempts
 
-The row holds the recentre's phase hit at the outputs to 20 ps at every corner and in both modes. The carry bench (`python3 -m bluetank.carry --corner ss --ndiv 32`) takes the lock code from the loop's oscillator fit and steps the oscillator across each carry within two codes of it and across the MSB carry (63 to 64), each way. Every step starts from its own operating point, and the fine code moves on the same edge by the whole number of units nearest the fit's mean coarse step. The hit is the largest shift of an I output edge from an instant frequency step at the code edge. Every figure below is from the schematic.
+The row holds the recentre's phase hit at the outputs to 20 ps at every corner and in both modes. The carry bench (`python3 -m bluetank.carry --corner ss --ndiv 32`) takes the lock code from the loop's oscillator fit and steps the oscillator across each carry within two codes of it and across the MSB carry (63 to 64), each way. Every step starts from its own operating point, and the fine code moves on the same edge by the whole number of units nearest the fit's mean coarse step. The hit is the largest shift of an I output edge from an instant frequency step at the code edge. Every figure below is from the schematic, and CPU seconds were measured on 2.45 GHz cores shared with two to six other simulations.
 
 ## Cause
 
@@ -8,7 +8,7 @@ A recentre moves several coarse bits at once. Any bit that switches slower than 
 
 ## Attempt 1: coarse bank on rhigh bias alone
 
-Coarse bank of commit 8e456fd, bench of commit 41d9c49, tt in 4G, lock code 73, 14 fine units a recentre, with a hold of 24 output periods so that the slow transient ends inside the run.
+Coarse bank of commit 8e456fd, bench of commit 41d9c49, tt in 4G, lock code 73, 14 fine units a recentre, with a hold of 24 output periods (`--hold 24`) so that the slow transient ends inside the run.
 
 | step | hit | settled |
 |---|---|---|
@@ -23,7 +23,7 @@ The step from 64 to 63 ran up to 11.5% fast and still failed the tail check (7.7
 
 ## Attempt 2: pull-downs on the switch nodes
 
-Coarse bank of commit ef33c8c, which discharges a switch node within about 1 ns through a pull-down gated by a fast-rising, slow-falling driver. Bench of commit 41d9c49 with the sign-off hold of 8 output periods, one corner and mode at a time. CPU seconds were measured on 2.45 GHz cores shared with five to six other simulations.
+Coarse bank of commit ef33c8c, which discharges a switch node within about 1 ns through a pull-down gated by a fast-rising, slow-falling driver. Bench of commit 41d9c49 with the sign-off hold of 8 output periods and the fit of that commit (four oscillator runs).
 
 | corner, mode | lock code | units | worst step | hit | MSB up, down | near-lock worst | CPU s (fit) |
 |---|---|---|---|---|---|---|---|
@@ -34,8 +34,34 @@ Coarse bank of commit ef33c8c, which discharges a switch node within about 1 ns 
 | ff 4G | 38 | 13 | 63 to 64 | 12.2 ps | +12.2, −2.3 ps | 0.8 ps | 166 (44) |
 | ff 3G | 40 | 13 | 63 to 64 | 11.2 ps | +11.2, +5.7 ps | 1.3 ps | 164 (35) |
 
-The six runs took 900 CPU seconds in all, 213 of them in the oscillator fit. A step takes 16 to 21 CPU seconds.
+The row is met at tt and ff and missed at ss in both modes, on the step from 64 to 63. There the frequency runs up to 5.2% high for about 0.8 ns, the edges fall 24 ps early by 1 ns, and about 10 ps of it comes back over the next 1 to 2 ns. The frequency runs high, so the six bits that turn off at that step still act sooner than the MSB turns on. The fine move does not explain it: the MSB steps at ss in 4G rerun with 8 units in place of 20 read −8.5 and −24.6 ps.
 
-The row is met at tt and ff and missed at ss in both modes, on the step from 64 to 63. There the frequency runs up to 5.2% high for about 0.8 ns, the edges fall 24 ps early by 1 ns, and about 10 ps of it comes back over the next 1 to 2 ns. The frequency runs high, so the six bits that turn off at that step still act sooner than the MSB turns on.
+## Attempt 3: MSB code buffer and pull-down driver resized
 
-The tail check read at most 0.9 ps at every corner and mode, but it misses a slow creep that follows the fast part. With a hold of 24 output periods (`--hold 24`, same commits) the worst step reads 12.96 ps at tt in 4G against 10.94 ps with the sign-off hold, and 23.88 ps at ss in 4G against 24.31 ps. At tt the step from 64 to 63 creeps from −3.8 ps at 4 ns to −0.2 ps at 12 ns. The 8-period hold can therefore read a hit about 2 ps low. tt in 3G (14.9 ps) was not rerun with the long hold. The two runs took 189 and 190 CPU seconds.
+Coarse bank of commit 6d5d8d5, which doubles the MSB code buffer's pull-up (721d768) and resizes the MSB's pull-down gate driver and code buffer. Bench of commit 78b670e with the sign-off hold and the fit of that commit (each bit alone and two runs at the lock code, nine or ten oscillator runs).
+
+| corner, mode | lock code | units | worst step | hit | MSB up, down | near-lock worst | CPU s (fit) |
+|---|---|---|---|---|---|---|---|
+| tt 4G | 74 | 16 | 64 to 63 | 9.9 ps | +3.5, −9.9 ps | 1.3 ps | 179 (74) |
+| tt 3G | 73 | 15 | 63 to 64 | 9.0 ps | +9.0, −6.9 ps | 1.4 ps | 166 (61) |
+| ss 4G | 106 | 20 | 64 to 63 | 23.2 ps | −13.2, −23.2 ps | 2.9 ps | 198 (98) |
+| ss 3G | 102 | 18 | 64 to 63 | 25.6 ps | −13.4, −25.6 ps | 3.4 ps | 174 (63) |
+| ff 4G | 38 | 13 | 63 to 64 | 8.8 ps | +8.8, +2.2 ps | 0.8 ps | 235 (90) |
+| ff 3G | 40 | 13 | 63 to 64 | 6.1 ps | +6.1, +5.0 ps | 1.3 ps | 219 (72) |
+
+The worst step at tt and ff came down by 1 to 6 ps, and ss still misses on the step from 64 to 63 in both modes, with the same shape as in attempt 2: up to 5.1% fast, 23 ps early at 1.06 ns, and back to −14 ps by 2.2 ns in 4G. The six runs took 1171 CPU seconds, 458 of them in the fit.
+
+## Attempt 4: every pull-down gate driver falls over about 1 ns
+
+Coarse bank of commit d4a8406, bench of commit 78b670e, run at ss only, where attempt 3 missed.
+
+| corner, mode | lock code | units | worst step | hit | MSB up, down | near-lock worst | CPU s (fit) |
+|---|---|---|---|---|---|---|---|
+| ss 4G | 106 | 20 | 64 to 63 | 23.5 ps | −13.3, −23.5 ps | 2.9 ps | 217 (95) |
+| ss 3G | 102 | 18 | 64 to 63 | 25.9 ps | −13.6, −25.9 ps | 3.4 ps | 193 (72) |
+
+The node voltages of the step from 64 to 63 at ss in 4G show the order of events. The nodes of bits 0 to 5 start to rise within 0.2 ns of the code edge, when their gates have fallen and the switches are off. The MSB's node falls to half its swing only at about 0.45 ns and reaches vss at 0.8 ns, because its code line and buffer are the slowest. For about 0.5 ns the tank sees neither the small bits nor the MSB, and runs up to 5.1% fast. The hit would shrink if the MSB turned on no later than the small bits turn off at that carry (make before break), either in the bank's drivers or by the logic stepping the MSB first.
+
+## What the bench leaves out
+
+The tail check read at most 0.9 ps in every run above, but it misses a slow creep after the fast part of an MSB step. With a hold of 24 periods on the bank of attempt 2 the worst step read 12.96 ps at tt in 4G against 10.94 ps with the sign-off hold, and 23.88 ps at ss in 4G against 24.31 ps (189 and 190 CPU seconds). At the MSB steps of attempt 3 at tt in 4G the frequencies read either side of the two steps differ by up to 1 MHz at the outputs (about five fine units) from what the codes give, while at the carries near the lock code they agree within 0.1 MHz. The frequency after an MSB step is therefore still moving when the window after it is read, and the sign-off hold can read such a hit about 2 ps low. Part of the creep may come from the start, because the fine bank's coupling nodes are still settling from the operating point (12 mV over 8 ns at ss). The two were not separated.
