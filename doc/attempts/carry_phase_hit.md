@@ -60,7 +60,7 @@ Coarse bank of commit d4a8406, bench of commit 78b670e, run at ss only, where at
 | ss 4G | 106 | 20 | 64 to 63 | 23.5 ps | −13.3, −23.5 ps | 2.9 ps | 217 (95) |
 | ss 3G | 102 | 18 | 64 to 63 | 25.9 ps | −13.6, −25.9 ps | 3.4 ps | 193 (72) |
 
-The node voltages of the step from 64 to 63 at ss in 4G show the order of events. The nodes of bits 0 to 5 start to rise within 0.2 ns of the code edge, when their gates have fallen and the switches are off. The MSB's node falls to half its swing only at about 0.45 ns and reaches vss at 0.8 ns, because its code line and buffer are the slowest. For about 0.5 ns the tank sees neither the small bits nor the MSB, and runs up to 5.1% fast. The hit would shrink if the MSB turned on no later than the small bits turn off at that carry (make before break), either in the bank's drivers or by the logic stepping the MSB first.
+The node voltages of the step from 64 to 63 at ss in 4G show the order of events. The nodes of bits 0 to 5 start to rise within 0.2 ns of the code edge, when their gates have fallen and the switches are off. The MSB's node falls to half its swing only at about 0.45 ns and reaches vss at 0.8 ns. Its code line is also the slower one (0.50 V averaged over the first 0.25 ns, where bit 0's line is at 0.96 V), and its nodes carry the most charge. For about 0.5 ns the tank sees neither the small bits nor the MSB, and runs up to 5.1% fast. The hit would shrink if the MSB turned on no later than the small bits turn off at that carry (make before break), either in the bank's drivers or by the logic stepping the MSB first.
 
 ## What the bench leaves out
 
