@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bluetank import dco, loop_parameters, model, spice
+from bluetank import dco, loop_parameters, spice
 from bluetank.measure import crossings
 
 DECK = spice.ROOT / "benches" / "carry.sp"
