@@ -50,3 +50,55 @@ Under signoff the mode arrives as "24.0", and the bench stopped on it. It now ac
 
 ## Band switch close to the oxide limit in 4G
 The band switch's channel sits at vcc, and with its gate pulled to vss in 4G it saw 1.595 V gate to channel at ff, 55 mV under the kit's 1.65 V. The driver now pulls the gate to swlow, about vdd/6, from a divider with a cmim bypass. The switch's Ron rises, and the 4G tank Q at 1.4 mm falls from 7.32 to 7.04 at tt and from 5.41 to 5.19 at ss (tank bench).
+
+## Coarse switches turned on up to 10 ns late
+Each coarse switch node was biased only through its rhigh (10 to 118 kohm). A switch that turned on had its gate at vdd at once but stayed off until its nodes had discharged through that resistor, up to about 10 ns on the MSB. The bits that turned off at the same carry were slow as well, because their 1 um gate drivers pulled the gates down into vmid against the charge of every gate that fell with them. In a schematic step run at tt in 4G, fine 32 (the dco bench deck with the code lines driven by 50 ps pwl edges behind the bench's rppd ties, commit 543381c, 32 CPU s), the step from code 64 to 63 ran 441 MHz above its final frequency 4 ns after the edge and moved the edges by −666 ps against an instant step.
+
+Every switch node now has a pull-down NMOS to s_k, a buffered copy of its code bit, in parallel with its rhigh, so the pull-downs carry no static current in normal operation or in power-down. They have a gate of their own, h_k, which rises at once and falls over about 1 ns. At turn-on they discharge the nodes, and at turn-off they lift the nodes as followers while h_k is still high, so the switch turns off before its gate has fallen. The gate drivers double with the bits from bit 3 (16 um on the MSB).
+
+These forms failed on the way, all in the same step runs at tt in 4G:
+- Pull-downs on the switch's own gate, with the 1 um drivers. The rising nodes bootstrapped the gates of the bits that turned off to 1.68 V and held those switches on, so 64 to 63 moved the edges by +60 ps and 63 to 64 by +93 ps.
+- A separate pull-down gate, with the switch drivers' NMOS at half the PMOS. This gave +12.9 and +18.6 ps. With the NMOS as wide as the PMOS it gave +0.7 and +14.6 ps (commit ef33c8c).
+- The same, with the MSB's edges late. Its drivers load c6 most, so its edges arrive later than the other bits' behind the same line resistance. A wider MSB code buffer and pull-down gate pull-up (commits 721d768 and 6d5d8d5) took 63 to 64 to +7.7 ps.
+- Minimum-length NMOS in every pull-down gate driver. The small bits' h_k fell within about 0.1 ns, before the follower had done its work, and the nodes of bits 0 to 2 were still under 0.32 V 1 ns after turning off.
+
+Those NMOS are now longer on the small bits (commit d4a8406). In the step runs on that commit, 64 to 63 moves the edges by −2.7 ps and 63 to 64 by +7.6 ps at tt in 4G, 63 to 64 by +14.2 ps at ff in 3G, and 64 to 63 by −11.9 ps at ss in 4G (30 to 34 CPU s each).
+
+### Figures of the bank at commit d4a8406
+Node settling comes from the step runs at tt in 4G, fine 32, on the node averaged over one tank period. A node that turns on is within 5% of vdd 0.46 to 0.55 ns after the driver edge. A node that turns off is lifted by the pull-downs within 1 ns to 1.07 to 1.09 V on the MSB and 1.02 to 1.08 V on bits 4 and 5, and then covers the rest through rhigh, within 5% of vdd after 7 to 11 ns. Bits 0 to 3 reach only 0.59 to 0.89 V within 1 ns, because their h_k carry too little of the pull-downs' gate capacitance to be bootstrapped above vdd, and they are within 5% after 8 to 14 ns. The frequency is within 3.5 MHz of its final value 2 ns after the edge, 2 MHz at 4 ns and about 1 MHz at 8 ns.
+
+The oscillator bench rows, run one corner and mode at a time on this commit:
+
+| Corner, mode | band_below (%) | band_above (%) | fine_span (steps) | oxide_stress (V) | CPU (s) |
+|---|---|---|---|---|---|
+| tt, 4G | 11.03 | 10.92 | 3.63 | 1.340 | 113 |
+| tt, 3G | 10.47 | 10.54 | 4.06 | 1.312 | 85 |
+| ss, 4G | 16.21 | 4.89 | 2.90 | 1.269 | 111 |
+| ss, 3G | 15.00 | 5.35 | 3.49 | 1.151 | 97 |
+| ff, 4G | 5.62 | 16.60 | 3.86 | 1.530 | 123 |
+| ff, 3G | 5.60 | 15.60 | 4.28 | 1.554 | 96 |
+
+The bench's oxide figure covers the switches' gates and not the pull-downs'. An off pull-down's gate sits at vmid with the switch's gate, so it sees the same voltage. In the step run at ff in 3G its largest gate-to-channel voltage was 1.411 V against the switch's 1.408 V. During turn-off the bootstrapped h6 reaches 1.79 V, and the drain junction of its pull-up PMOS is then forward-biased by about 0.5 V for a few hundred picoseconds.
+
+The carry bench (commit 78b670e of the bench) reads the following phase hits, each the worst over the carries near the fit's lock code and the MSB carry, both ways. The MSB carry is the worst everywhere.
+
+| Corner | 4G (ps) | 3G (ps) |
+|---|---|---|
+| tt | 10.6 | 9.0 |
+| ss | 23.5 | 25.9 |
+| ff | 8.7 | 6.0 |
+
+At ss the bits turning off at the MSB carry from 64 to 63 still run ahead of the MSB turning on. Behind the bench's rppd tie the MSB's c6 crosses mid-supply 45 ps after c0, and its pull-down gate rises more slowly at 125 C. Equal loads on every code line, with the MSB's stages tapered inside the bank, would remove the first cause. That has not been built.
+
+Bit weights and carry steps at tt in 4G (oscillator bench, fine 0):
+
+| Bank | Bit weights against binary, bits 0 to 6 | Carry steps (MHz) | MSB carry (MHz) | Fine unit at code 0 and 127 (kHz) |
+|---|---|---|---|---|
+| rhigh only, commit 543381c | 1.000, 1.001, 1.007, 1.004, 0.995, 0.990, 0.984 | 2.2 to 9.5, mean 6.8 | 2.2 | 337, 590 |
+| pull-downs, commit d4a8406 | 1.000, 1.002, 1.010, 1.007, 0.999, 0.996, 0.992 | 3.5 to 9.4, mean 6.7 | 3.5 | 320, 552 |
+
+The weights were already within 1.6% of binary with the graded resistors. The carry steps spread from about 4.4 to 9.4 MHz because a fixed capacitance step moves the frequency in proportion to f³, and not because of the weights. A bank with 118 kohm on every bit (schematic, tt in 4G) gave weights within 1% of binary, carries from 4.8 to 9.3 MHz and 0.8% more swing at code 127. Its MSB nodes were still 0.08 V short of vdd 16 ns after turning off, and 63 to 64 moved the edges by +16.5 ps with the tail still running. The graded resistors are therefore kept.
+
+The stronger gate drivers lower the fine unit. At code 74 at tt in 4G it fell from 504 to 454 kHz with the new drivers alone on the old bank, and to 442 kHz with the pull-downs as well. The cause has not been isolated. The drivers' PMOS and NMOS each account for about half, and 16 ns runs give the same figures as the bench's 4.2 ns runs.
+
+With both enables low, the power-down bench reads 3.94 uA from vdd at tt and 27.49 uA at ff_hot on this commit. The same tree with the old bank read 3.93 and 26.34 uA, so the bank adds about 0.01 uA at tt and 1.2 uA at ff_hot, all of it leakage of the code buffers.
