@@ -11,9 +11,10 @@
 * static current in power-down or in normal operation. Its gate h_k rises with the switch's gate and
 * falls slowly. When a bit turns on, s_k falls and the pull-downs discharge the nodes within 1 ns,
 * where rhigh alone took up to 10 ns and left the switch off meanwhile. When a bit turns off, s_k
-* rises while h_k is still high, and the pull-downs lift the nodes to about 1 V as followers, which
-* turns the switch off at once. On the way h_k is bootstrapped above vdd through the pull-downs' own
-* gate capacitance, so their gate-to-channel voltage stays near vdd.
+* rises while h_k is still high, and the pull-downs lift the nodes as followers within 1 ns, to about
+* 0.6 V on bit 0 and 1.1 V on the MSB, which turns the switch off before its gate has fallen. On
+* the upper bits h_k is bootstrapped above vdd on the way, through the pull-downs' own gate
+* capacitance, so their gate-to-channel voltage stays near vdd.
 
 * An off switch's gate sits at vmid, about vdd/4, and not at vss. Its nodes sit at vdd and
 * follow about 0.9 of the tank swing, so with the gate at vss the gate-to-drain voltage
@@ -23,9 +24,9 @@
 
 * With the pull-downs and these bias resistors the bits lie within 1% of binary weights at tt in 4G
 * (the MSB at 0.992). The carry steps still run from about 4.4 to 9.4 MHz over the band, because a
-* fixed capacitance step moves the frequency in proportion to f^3. A uniform 110 kohm would not
-* even them out, and it would stretch the tail after a bit turns off, which the resistors set, to
-* about 100 ns on the MSB.
+* fixed capacitance step moves the frequency in proportion to f^3. A uniform 118 kohm does not even
+* them out (4.8 to 9.3 MHz), and it left the MSB's nodes 0.08 V short of vdd 16 ns after turning off,
+* with the frequency still moving.
 
 * bit 0, 5.4 fF differential
 xca0 p xa0 cap_cmim w=3.18u l=3.18u
@@ -39,7 +40,7 @@ xda0 xa0 h0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u
 xdb0 xb0 h0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 * about 118 kohm on bits 0 and 1, falling to 80, 40, 30, 20 and 10 kohm on bits 2 to 6. The
 * pull-downs set the switching time, and these the tail while an off node covers its last
-* 0.1 to 0.15 V. A switched-off node follows most of the tank swing, so lower values cost Q:
+* 0.1 to 0.6 V. A switched-off node follows most of the tank swing, so lower values cost Q:
 * these add about 2% of loss with every bit off.
 xra0 xa0 s0 vss rhigh w=0.5u l=40u
 xrb0 xb0 s0 vss rhigh w=0.5u l=40u
