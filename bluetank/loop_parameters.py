@@ -34,7 +34,7 @@ COMMENTS = {
     "oscillator_flicker": "kick sensitivity and .noise, s^2",
     "divider_noise_s": "estimate, not simulated",
     "coarse_weights": "each bit alone at fine 0 (dco bench runs), in mean coarse steps of 1/f^2",
-    "carry_time_constant_s": "placeholder of a few ns, not measured on transistors",
+    "carry_time_constant_s": "lag of a coarse step, twice what the carry bench's worst near-lock carry gives",
 }
 
 

@@ -45,8 +45,10 @@ FLOOR_CYCLES = 2 ** 18
 
 COARSE_BITS = 7
 BINARY_WEIGHTS = tuple(float(2 ** bit) for bit in range(COARSE_BITS))
-# Placeholder, not measured: a coarse switch node settles over a few ns (design review, R32) and
-# the carry bench on transistors gives the real figure.
+# Bound the carry transient from the carry bench: its worst carry near a lock code moved the outputs
+# 3.4 ps (ss in 3G, coarse bank of commit 6d5d8d5), which a lag of about 1.5 ns gives on that carry.
+# The figure is typed in, not measured at the model bench's corner; the MSB carry's own hit is judged
+# by the carry bench's row.
 CARRY_TIME_CONSTANT = 3e-9
 
 # Recentre case: tracking after the cold start's lock, then a ramp of the oscillator's frequency

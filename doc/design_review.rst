@@ -276,14 +276,25 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - A recentre across a coarse carry throws the phase by hundreds of picoseconds while the lock flag stays
        up, because a coarse switch turns on slowly through its rhigh and off at once.
      - critical
-     - Open.
-     - A carry bench on transistors, and cocotb and model recentre cases with the measured transient.
+     - Every switch node has a pull-down to a buffered copy of its code bit, gated by a driver that rises at
+       once and falls over about 1 ns, and the switch gate drivers double with the bits, so a switch turns
+       on within about 0.5 ns (doc/failures/dco.md). The step from 64 to 63 at tt in 4G moved the outputs
+       by −657.8 ps on the old bank and by −9.9 ps on the new one (carry bench, commit 78b670e). The row is
+       met at tt and ff and missed at ss, where bits 0 to 5 still turn off before the MSB turns on
+       (doc/attempts/carry_phase_hit.md), so it stands on signoff/pending.
+     - Row carry_phase_hit of the carry bench at every corner and mode; the model's recentre rows and the
+       cocotb recentre cases with a 3 ns carry lag.
    * - R33
      - The recentre converts the coarse step into fine units as if a unit moved the phase 1 ps a cycle, and
        applies one measured step to every carry.
      - major
-     - Open.
-     - cocotb recentre cases with the fitted gains and unequal carries.
+     - The band search counts the fine gain (fine 0 against 32) and three carries around the kept code, a
+       divider converts each into fine units, each carry keeps its own step, and a recentre that returns to
+       tracking stores the move it needed (commits 574b0be and 091815d). The search grows from 4704 to 5720
+       cycles. With fine gains of 0.88 and 1.17 ps a unit and unequal carries, the largest phase error
+       after a recentre is 8.6 ps in cocotb, and the model's recentre case reads 5.9 to 7.2 ps.
+     - cocotb cases recentre_at_slow_fine_gain, recentre_at_fast_fine_gain and recentre_across_the_msb_carry;
+       rows recentre_excursion and recentre_lock_held of the model bench; tests/test_logic_model.py.
    * - R34
      - The bias current follows the corners' pairing of process with temperature, and at ss and −40 °C or ff
        and 125 °C with the low supplies the divider, the feedback divider or the detector fails.

@@ -115,8 +115,16 @@ since lock reach ±2, when the fine code sits at 0 or 64 for 256 cycles, or when
 returned to tracking gear in 1024 cycles. Loss of lock never follows from a run of equal signs.
 
 When the integrator passes 56.0 (or falls under 8.0) in tracking gear, the coarse code steps by one and
-the integrator moves by the measured coarse step on the same edge. The loop then runs settling and
-narrowing gear with loss of lock held off, and returns to tracking with the boosted gains. A write that changes the mode drops
+the integrator moves on the same edge by the step of the carry that is crossed, in fine units. The loop
+then runs settling and narrowing gear with loss of lock held off, and returns to tracking with the boosted
+gains. A carry is named by the number of ones below the lowest zero of the lower code (0 to 6), because in
+a binary bank its step depends only on that. The band search measures the fine gain and three carries by
+count (below), and a restoring divider converts each count into fine units of 2^−12 in the 75 cycles after
+the search, while the loop starts. Carry 0 stands in for the carries that were not counted. A recentre
+that returns to tracking gear stores the integrator's move as the step of the carry it crossed, so a carry
+is measured again each time the loop crosses it. Two recentres each way from the chosen code cross only
+counted carries. The coarse switches turn on and off within about 0.5 ns, so a recentre moves the outputs
+by no more than the carry bench's figure (Oscillator and tank). A write that changes the mode drops
 lock, holds the feedback divider in reset while band and sel16 change, and runs the band search again.
 
 ### Start-up sequence
@@ -128,18 +136,21 @@ Writing enable with manual and warm clear starts this sequence (cycles of the 12
 |---|---|---|
 | 1 bias | en_bias is set | 125 (1 us) |
 | 2 oscillator | en_dco is set, band and sel16 take the mode, div_rst_n is held low | 16 |
-| 3 search | the band search sets the coarse code with the fine code at 32 | 4848 (38.8 us) |
+| 3 search | the band search sets the coarse code and measures the carries and the fine gain | 5720 (45.8 us) |
 | 5 align | div_rst_n is held low for two cycles and released on a reference edge | 2 |
 | 4 loop | the filter starts at fine 32.0 in acquisition gear, hands on to tracking, and lock rises | about 300 |
 | 6 failed | search_fail is set, the divider is held in reset and the loop does not start | |
 
 The band search is a successive approximation of the coarse code from bit 6 down. Each step waits 8
-cycles for the banks to settle, then counts over 256 reference cycles the signed change of the
-synchronised Johnson state of the feedback divider, which equals 16 (or 12) times the feedback edges plus
-the change of the state, less the nominal count. A bit is kept when the count is not above zero. The codes
-either side of the result are counted again and the nearest is kept. Two 1024-cycle counts at that code
-and the next give the coarse step (register 7). If the 1024-cycle count at the kept code exceeds two
-steps, the target lies outside the bank and search_fail is set.
+cycles for the banks to settle, then counts the signed change of the synchronised Johnson state of the
+feedback divider, which equals 16 (or 12) times the feedback edges plus the change of the state, less the
+nominal count. Bits 6 to 1 count over 256 reference cycles and bit 0 over 1024. A bit is kept when the
+count is not above zero. One more 1024-cycle count gives both neighbours of the result, the nearer is
+kept, and a 1024-cycle count on its other side gives the carries up and down from the kept code. A
+512-cycle count two codes away gives the second carry on the side where it is not carry 0, and a
+512-cycle count at fine code 0 against the 1024-cycle count at fine 32 gives the fine gain. Register 7
+reads the step count and the gain count. If the 1024-cycle count at the kept code exceeds two steps, the
+target lies outside the bank and search_fail is set.
 
 A manual start (manual set) skips the search and starts the loop from the coarse, fine and gear presets.
 A warm start (warm set) also skips the bias and oscillator waits.
@@ -155,9 +166,9 @@ A warm start (warm set) also skips the bias and oscillator waits.
 | 4 | fine fraction | preset fraction (12 bits) | integrator fraction |
 | 5 | gains | bits 3:0 kp_shift, bits 7:4 ki_shift (reset 5 and 11) | the same |
 | 6 | windows | bits 1:0 dwell, bits 3:2 lock window, each 0 for 16, 1 for 32, 2 or 3 for 64 cycles (reset 1 and 0) | the same |
-| 7 | step | | measured coarse step, 1024-cycle count in divider states |
+| 7 | step | | bits 7:0 the carry up from the kept code (down at code 127), bits 15:8 the change over 32 fine units, both as 1024-cycle counts in divider states |
 
-Yosys (read_slang, synth) maps pll_ctrl to 4383 cells (tests/test_rtl.py). The stock OpenROAD flow is not
+Yosys (read_slang, synth) maps pll_ctrl to 7566 cells (tests/test_rtl.py at commit 574b0be); the step table and the divider of the recentre take most of the rise from 4525. The stock OpenROAD flow is not
 run on it yet.
 
 ## Oscillator and tank

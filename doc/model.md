@@ -28,7 +28,7 @@ The model reads a TOML file of `name = value` figures in SI units. The model ben
 | fine_gain_hz | one fine unit at the preset coarse code | oscillator runs |
 | coarse_step_hz | the mean coarse step over the bank in 1/f², taken at the preset code | oscillator runs |
 | coarse_weights | fall of 1/f² as each coarse bit alone is set, in mean coarse steps, bit 0 first (default binary, 1 to 64) | oscillator runs |
-| carry_time_constant_s | time constant over which a coarse step's frequency error dies out (default 3 ns) | placeholder, not measured |
+| carry_time_constant_s | time constant over which a coarse step's frequency error dies out (default 3 ns) | typed in from the carry bench, twice the lag that its worst near-lock carry gives |
 | detector_offset_s | lag (feedback minus reference) at which the decision flips | detector bench |
 | detector_history_s | threshold after an early decision less the threshold after a late one | detector bench |
 | detector_window_s | full lag range in which the decision misses the logic's capture edge | detector bench |
@@ -87,7 +87,7 @@ The cold start drives `logic_model.Controller` with a control write (enable and 
 
 Across coarse codes the oscillator follows the bank's measured bit weights. Each bit set lowers 1/f² by its weight, the bits add, and the table is anchored at the preset code, where the fit measured the frequency at fine 0. The weights are in mean coarse steps, so they sum to 127, and coarse_step_hz is that mean step in hertz at the preset code. A binary bank (weights 1, 2, 4 to 64) gives equal steps in 1/f², which is what the model took before the weights were measured. A fine unit lowers 1/f² by the same amount at every coarse code.
 
-When the coarse code moves on an edge, the oscillator keeps the frequency error of the old coarse code at the new fine code, and the error dies out over carry_time_constant_s. A step up of Δf thus leaves the outputs Δf·τ/f late against an instant step (6.4 ps for 6.4 MHz over 4 ns at 4 GHz). The time constant is a placeholder of 3 ns, not a measurement, and it applies to the band search's steps as well as to recentres. The carry bench on transistors gives the real transient, and its figure replaces the placeholder. To see what another time constant does, you can set carry_time_constant_s in a copy of a parameter file, where 0 gives an instant step.
+When the coarse code moves on an edge, the oscillator keeps the frequency error of the old coarse code at the new fine code, and the error dies out over carry_time_constant_s. A step up of Δf thus leaves the outputs Δf·τ/f late against an instant step (6.4 ps for 6.4 MHz over 4 ns at 4 GHz). The time constant of 3 ns is typed in from the carry bench on transistors, and it applies to the band search's steps as well as to recentres. The carry bench's worst carry near a lock code moved the outputs by 3.4 ps (ss in 3G, coarse bank of commit 6d5d8d5), which a lag of about 1.5 ns gives on that carry, so 3 ns bounds it by a factor of two. It is not measured at the model bench's corner. The MSB carry runs fast for about 0.5 ns before it settles, which no lag describes, and the carry bench's own row judges it. To see what another time constant does, you can set carry_time_constant_s in a copy of a parameter file, where 0 gives an instant step.
 
 ## Recentre case
 
@@ -95,7 +95,7 @@ The recentre case starts the twin's controller from reset as the cold start does
 
 The ramp moves the oscillator by about 0.43% at tt in 4G, far faster than any temperature changes, so the case shows what a recentre itself does to the phase rather than how the loop follows a slow drift.
 
-The model bench runs below (blocks of commit ef33c8c on the schematic, fit and model of commit 9eff3ec) wrote the parameter files and printed the figures with the logic twin of commit efd04ba, whose recentre converts the step counted by the band search at 1 ps a fine unit. `python3 -m bluetank.model` then ran the same files with the twin of commit 574b0be, which counts the step of each carry and the fine gain. Each excursion is given with the 3 ns placeholder and, in parentheses, with an instant step (carry_time_constant_s = 0). The lock flag held through every run.
+The model bench runs below (blocks of commit ef33c8c on the schematic, fit and model of commit 9eff3ec) wrote the parameter files and printed the figures with the logic twin of commit efd04ba, whose recentre converts the step counted by the band search at 1 ps a fine unit. `python3 -m bluetank.model` then ran the same files with the twin of commit 574b0be, which counts the step of each carry and the fine gain. Each excursion is given with the 3 ns time constant and, in parentheses, with an instant step (carry_time_constant_s = 0). The lock flag held through every run.
 
 | corner, mode | fine gain (kHz) | coarse codes | twin of efd04ba (ps) | twin of 574b0be (ps) |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ The model bench runs below (blocks of commit ef33c8c on the schematic, fit and m
 | ff, 4G | 459.5 | 38 to 40 and back | 7.2 (6.3) | 5.9 (5.1) |
 | ss, 3G | 306.6 | 102 to 104 and back | 20.9 (21.0) | 7.2 (4.0) |
 
-One run's excursion depends on where in the limit cycle each recentre falls. With the twin of commit efd04ba, a parameter file of tt in 4G from an earlier fit, whose runs at the preset code were 5 ns long and gave 441.8 kHz, read 23.1 ps with the placeholder and 14.4 ps with an instant step. The other corners and modes were not run.
+One run's excursion depends on where in the limit cycle each recentre falls. With the twin of commit efd04ba, a parameter file of tt in 4G from an earlier fit, whose runs at the preset code were 5 ns long and gave 441.8 kHz, read 23.1 ps with the 3 ns time constant and 14.4 ps with an instant step. The other corners and modes were not run.
 
 ## Agreement with the transistors
 
