@@ -55,6 +55,8 @@ save v(p) v(n) i(vvcc) v(ckp) v(ckn) v(xdco.xcore.tail) v(xdco.xcore.b1) v(xdco.
 + v(xdco.xcoarse.xa2) v(xdco.xcoarse.xb2) v(xdco.xcoarse.g2) v(xdco.xcoarse.xa3) v(xdco.xcoarse.xb3)
 + v(xdco.xcoarse.g3) v(xdco.xcoarse.xa4) v(xdco.xcoarse.xb4) v(xdco.xcoarse.g4) v(xdco.xcoarse.xa5)
 + v(xdco.xcoarse.xb5) v(xdco.xcoarse.g5) v(xdco.xcoarse.xa6) v(xdco.xcoarse.xb6) v(xdco.xcoarse.g6)
++ v(xdco.xcoarse.h0) v(xdco.xcoarse.h1) v(xdco.xcoarse.h2) v(xdco.xcoarse.h3) v(xdco.xcoarse.h4) v(xdco.xcoarse.h5) v(xdco.xcoarse.h6)
++ v(xdco.xcoarse.s0) v(xdco.xcoarse.s1) v(xdco.xcoarse.s2) v(xdco.xcoarse.s3) v(xdco.xcoarse.s4) v(xdco.xcoarse.s5) v(xdco.xcoarse.s6)
 run
 set wr_singlescale
 set wr_vecnames
@@ -66,5 +68,7 @@ wrdata dco.txt v(p) v(n) i(vvcc) v(ckp) v(ckn) v(xdco.xcore.tail) v(xdco.xcore.b
 + v(xdco.xcoarse.xa2) v(xdco.xcoarse.xb2) v(xdco.xcoarse.g2) v(xdco.xcoarse.xa3) v(xdco.xcoarse.xb3)
 + v(xdco.xcoarse.g3) v(xdco.xcoarse.xa4) v(xdco.xcoarse.xb4) v(xdco.xcoarse.g4) v(xdco.xcoarse.xa5)
 + v(xdco.xcoarse.xb5) v(xdco.xcoarse.g5) v(xdco.xcoarse.xa6) v(xdco.xcoarse.xb6) v(xdco.xcoarse.g6)
++ v(xdco.xcoarse.h0) v(xdco.xcoarse.h1) v(xdco.xcoarse.h2) v(xdco.xcoarse.h3) v(xdco.xcoarse.h4) v(xdco.xcoarse.h5) v(xdco.xcoarse.h6)
++ v(xdco.xcoarse.s0) v(xdco.xcoarse.s1) v(xdco.xcoarse.s2) v(xdco.xcoarse.s3) v(xdco.xcoarse.s4) v(xdco.xcoarse.s5) v(xdco.xcoarse.s6)
 .endc
 .end

@@ -137,13 +137,19 @@ def stress(wave):
     side_a, side_b = _node(wave, "xcore.ca"), _node(wave, "xcore.cb")
     result = {"switch_vgc": _peak(gate - side_a, gate - side_b), "switch_vds": _peak(side_a - side_b)}
 
-    coarse_vgc, coarse_vds = [], []
+    coarse_vgc, coarse_vds, pull_down_vgc = [], [], []
     for bit in range(COARSE_BITS):
         drain, source = _node(wave, f"xcoarse.xa{bit}"), _node(wave, f"xcoarse.xb{bit}")
         gate = _node(wave, f"xcoarse.g{bit}")
         coarse_vgc.append(_peak(gate - drain, gate - source))
         coarse_vds.append(_peak(drain - source))
-    result["coarse_vgc"], result["coarse_vds"] = max(coarse_vgc), max(coarse_vds)
+
+        # Take both node pull-downs, which share h and s
+        hold, sink = _node(wave, f"xcoarse.h{bit}"), _node(wave, f"xcoarse.s{bit}")
+        pull_down_vgc.append(_peak(hold - drain, hold - source, hold - sink))
+    result["coarse_vgc"] = max(max(coarse_vgc), max(pull_down_vgc))
+    result["pull_down_vgc"] = max(pull_down_vgc)
+    result["coarse_vds"] = max(coarse_vds)
 
     # Even units sit on xp and odd ones on xn, and units in one state share a waveform.
     channel = {0: _node(wave, "xfine.xp"), 1: _node(wave, "xfine.xn")}

@@ -105,6 +105,8 @@ def synthetic_wave(freq=4.0e9, amplitude=0.2, cycles=16, points=4000, growth=0.0
         wave[f"v(xdco.xcoarse.xa{bit})"] = 0.6 + 0.9 * swing
         wave[f"v(xdco.xcoarse.xb{bit})"] = 0.6 - 0.9 * swing
         wave[f"v(xdco.xcoarse.g{bit})"] = np.zeros(points)
+        wave[f"v(xdco.xcoarse.h{bit})"] = np.zeros(points)
+        wave[f"v(xdco.xcoarse.s{bit})"] = np.full(points, 0.6)
     return wave
 
 
@@ -138,6 +140,31 @@ def test_stress_takes_the_worse_device_in_both_orders():
     high_fine = dco.figures(wave)
     assert high_fine["fine_vgc"] == pytest.approx(1.2 - 0.3 + 1.0 + 0.18, rel=1e-3)
     assert high_fine["oxide_stress"] == pytest.approx(high_fine["fine_vgc"])
+
+
+def test_stress_takes_a_pull_down_above_the_switches():
+    print("checking that a pull-down gate above the switches sets the bank's figure, and the reverse")
+    wave = synthetic_wave()
+    wave["v(xdco.xcoarse.h6)"] = np.full(len(wave["time"]), 2.0)
+    high_pull_down = dco.figures(wave)
+    assert high_pull_down["pull_down_vgc"] == pytest.approx(2.0 - 0.6 + 0.18, rel=1e-3)
+    assert high_pull_down["coarse_vgc"] == pytest.approx(1.58, rel=1e-3)
+    assert high_pull_down["oxide_stress"] == pytest.approx(1.58, rel=1e-3)
+
+    wave = synthetic_wave()
+    wave["v(xdco.xcoarse.h2)"] = np.full(len(wave["time"]), 0.3)
+    wave["v(xdco.xcoarse.g2)"] = np.full(len(wave["time"]), 1.9)
+    high_switch = dco.figures(wave)
+    assert high_switch["pull_down_vgc"] == pytest.approx(0.78, rel=1e-3)
+    assert high_switch["coarse_vgc"] == pytest.approx(1.9 - 0.6 + 0.18, rel=1e-3)
+
+
+def test_stress_takes_the_pull_down_gate_to_its_source():
+    print("checking a pull-down whose source sits below its drain")
+    wave = synthetic_wave()
+    wave["v(xdco.xcoarse.h1)"] = np.full(len(wave["time"]), 1.2)
+    wave["v(xdco.xcoarse.s1)"] = np.full(len(wave["time"]), -0.5)
+    assert dco.figures(wave)["pull_down_vgc"] == pytest.approx(1.7, rel=1e-3)
 
 
 def test_figures_take_the_higher_collector_in_both_orders():
@@ -178,6 +205,15 @@ def test_stress_needs_every_probe():
     wave = synthetic_wave()
     del wave["v(xdco.xcoarse.g4)"]
     with pytest.raises(spice.SimulationError):
+        dco.figures(wave)
+
+
+@pytest.mark.parametrize("probe", ["v(xdco.xcoarse.h5)", "v(xdco.xcoarse.s0)"])
+def test_stress_needs_every_pull_down_probe(probe):
+    print(f"checking a waveform without {probe}")
+    wave = synthetic_wave()
+    del wave[probe]
+    with pytest.raises(spice.SimulationError, match="lacks"):
         dco.figures(wave)
 
 
