@@ -12,9 +12,9 @@
 * falls slowly. When a bit turns on, s_k falls and the pull-downs discharge the nodes within 1 ns,
 * where rhigh alone took up to 10 ns and left the switch off meanwhile. When a bit turns off, s_k
 * rises while h_k is still high, and the pull-downs lift the nodes as followers within 1 ns, to about
-* 0.6 V on bit 0 and 1.1 V on the MSB, which turns the switch off before its gate has fallen. On
-* the upper bits h_k is bootstrapped above vdd on the way, through the pull-downs' own gate
-* capacitance, so their gate-to-channel voltage stays near vdd.
+* 0.6 V on bit 0 and 1.1 V on the MSB, which turns the upper bits' switches off while their gates
+* are still falling. On the upper bits h_k is bootstrapped above vdd on the way, through the
+* pull-downs' own gate capacitance, so their gate-to-channel voltage stays near vdd.
 
 * An off switch's gate sits at vmid, about vdd/4, and not at vss. Its nodes sit at vdd and
 * follow about 0.9 of the tank swing, so with the gate at vss the gate-to-drain voltage
@@ -44,10 +44,13 @@ xdb0 xb0 h0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u
 * these add about 2% of loss with every bit off.
 xra0 xa0 s0 vss rhigh w=0.5u l=40u
 xrb0 xb0 s0 vss rhigh w=0.5u l=40u
-* gate driver, pulling down to vmid. Both devices double with the bits from bit 3, 16 um on
-* the MSB, so that a gate rises within 0.3 ns and falls before the rising nodes can bootstrap it.
+* gate driver, pulling down to vmid. The PMOS doubles with the bits from bit 3 (16 um on the MSB),
+* so that a gate rises within 0.3 ns. The NMOS is kept weak so that a switch turning off lets go
+* only after the ones turning on at the same carry have discharged their nodes: 0.3 um on bit 0,
+* half the PMOS on bits 1 to 5 and 3/4 of it on the MSB. With both devices equal, bits 0 to 5 opened
+* about 0.3 ns before the MSB closed at ss, and the carry from 64 to 63 ran 5.1% fast.
 xip0 g0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin0 g0 c0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xin0 g0 c0 vmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * pull-down gate driver: a PMOS a quarter as wide as one pull-down (0.3 um at least) lifts h_k
 * at once, and a 0.15 um NMOS lets it fall over about 1 ns, after the nodes have followed s_k up.
 * The NMOS is 1.6 um long on bit 0 and shorter on each bit up to 0.13 um on bits 5 and 6, because
@@ -76,7 +79,7 @@ xdb1 xb1 h1 s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u
 xra1 xa1 s1 vss rhigh w=0.5u l=40u
 xrb1 xb1 s1 vss rhigh w=0.5u l=40u
 xip1 g1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin1 g1 c1 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xin1 g1 c1 vmid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xhp1 h1 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xhn1 h1 c1 vmid vss sg13_lv_nmos w=0.15u l=1.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -98,7 +101,7 @@ xdb2 xb2 h2 s2 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u
 xra2 xa2 s2 vss rhigh w=0.5u l=27u
 xrb2 xb2 s2 vss rhigh w=0.5u l=27u
 xip2 g2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xin2 g2 c2 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xin2 g2 c2 vmid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xhp2 h2 c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xhn2 h2 c2 vmid vss sg13_lv_nmos w=0.15u l=0.76u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -120,7 +123,7 @@ xdb3 xb3 h3 s3 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u
 xra3 xa3 s3 vss rhigh w=0.5u l=13u
 xrb3 xb3 s3 vss rhigh w=0.5u l=13u
 xip3 g3 c3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xin3 g3 c3 vmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xin3 g3 c3 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhp3 h3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xhn3 h3 c3 vmid vss sg13_lv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan3 cb3 c3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -142,7 +145,7 @@ xdb4 xb4 h4 s4 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u
 xra4 xa4 s4 vss rhigh w=0.5u l=10u
 xrb4 xb4 s4 vss rhigh w=0.5u l=10u
 xip4 g4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xin4 g4 c4 vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xin4 g4 c4 vmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xhp4 h4 c4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xhn4 h4 c4 vmid vss sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan4 cb4 c4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
@@ -164,7 +167,7 @@ xdb5 xb5 h5 s5 vss sg13_lv_nmos w=9.6u l=0.13u ng=2 ad=1.824p as=3.264p pd=10.36
 xra5 xa5 s5 vss rhigh w=0.5u l=6.5u
 xrb5 xb5 s5 vss rhigh w=0.5u l=6.5u
 xip5 g5 c5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xin5 g5 c5 vmid vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xin5 g5 c5 vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xhp5 h5 c5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xhn5 h5 c5 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xan5 cb5 c5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.96u
@@ -186,7 +189,8 @@ xdb6 xb6 h6 s6 vss sg13_lv_nmos w=19.2u l=0.13u ng=2 ad=3.648p as=6.528p pd=19.9
 xra6 xa6 s6 vss rhigh w=0.5u l=3.2u
 xrb6 xb6 s6 vss rhigh w=0.5u l=3.2u
 xip6 g6 c6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xin6 g6 c6 vmid vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* The MSB's NMOS is 3/4 of the PMOS, because it turns off against bits 0 to 5 turning on.
+xin6 g6 c6 vmid vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 * The MSB's pull-up is half a pull-down wide, so that its larger gate load rises as fast.
 xhp6 h6 c6 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
 xhn6 h6 c6 vmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
