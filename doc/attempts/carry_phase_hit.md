@@ -62,6 +62,37 @@ Coarse bank of commit d4a8406, bench of commit 78b670e, run at ss only, where at
 
 The node voltages of the step from 64 to 63 at ss in 4G show the order of events. The nodes of bits 0 to 5 start to rise within 0.2 ns of the code edge, when their gates have fallen and the switches are off. The MSB's node falls to half its swing only at about 0.45 ns and reaches vss at 0.8 ns. Its code line is also the slower one (0.50 V averaged over the first 0.25 ns, where bit 0's line is at 0.96 V), and its nodes carry the most charge. For about 0.5 ns the tank sees neither the small bits nor the MSB, and runs up to 5.1% fast. The hit would shrink if the MSB turned on no later than the small bits turn off at that carry (make before break), either in the bank's drivers or by the logic stepping the MSB first.
 
+## Attempt 5: a switch turning off waits for the ones turning on
+
+Coarse bank of commit 9c84068. The gate drivers' NMOS, which pulls a gate down to vmid when its bit turns off, is 0.3 um on bit 0 and half the PMOS on bits 1 to 5 (0.5 to 4 um), where it was as wide as the PMOS. On the MSB it is 12 um against the PMOS's 16 um. A gate that turns on rises as fast as before, and a switch that turns off lets go only after the bits turning on at the same carry have discharged their nodes.
+
+The sizes came from the two MSB steps alone, run through the carry bench's deck with the units of attempt 4 (15 CPU s a step). Each cell gives 63 to 64, then 64 to 63.
+
+| Bank | ss 4G (ps) | ss 3G (ps) | ff 3G (ps) |
+|---|---|---|---|
+| commit d4a8406 | −13.3, −23.5 | −13.6, −25.9 (attempt 4) | not run |
+| NMOS halved on bits 1 to 5, with the code buffers' first-stage NMOS halved as well | −12.3, −9.0 | −12.0, −11.0 | +6.8, +10.0 |
+| NMOS halved on bits 1 to 5, buffers as before | −12.7, −9.7 | not run | +6.6, +9.0 |
+| the same with 8 um on the MSB | −5.0, not run | not run | +13.4, not run |
+| the same with 12 um on the MSB (kept) | −10.9, −8.7 | not run | +9.0, not run |
+
+Halving the buffers' first stage changed little, so that change was left out. A weaker MSB NMOS trades the step from 63 to 64 at ss against the same step at ff, and 12 um puts the two near the same size.
+
+The carry bench on the kept bank, commit 9c84068, with the sign-off hold and the fit of each run:
+
+| corner, mode | lock code | units | worst step | hit | MSB up, down | near-lock worst | CPU s (fit) |
+|---|---|---|---|---|---|---|---|
+| tt 4G | 74 | 16 | 63 to 64 | 6.3 ps | +6.3, +4.2 ps | 1.0 ps | 153 (60) |
+| tt 3G | 73 | 15 | 63 to 64 | 10.0 ps | +10.0, +3.6 ps | 0.6 ps | 154 (51) |
+| ss 4G | 106 | 20 | 63 to 64 | 10.9 ps | −10.9, −8.7 ps | 2.2 ps | 160 (72) |
+| ss 3G | 102 | 18 | 64 to 63 | 11.9 ps | −8.4, −11.9 ps | 1.6 ps | 140 (50) |
+| ff 4G | 38 | 13 | 63 to 64 | 11.6 ps | +11.6, +7.9 ps | 0.8 ps | 219 (83) |
+| ff 3G | 40 | 13 | 64 to 63 | 9.9 ps | +9.0, +9.9 ps | 1.1 ps | 175 (58) |
+
+The row is met at every corner and in both modes, and the ss misses of attempt 4 (23.5 and 25.9 ps) are down to 10.9 and 11.9 ps. Against the bank figures of commit d4a8406 in the oscillator failure notes, the hit rose at tt in 3G (9.0 to 10.0 ps) and at ff (8.7 to 11.6 ps in 4G, 6.0 to 9.9 ps in 3G), where the bits now let go slightly after the ones turning on have closed, so the tank runs slow for a moment instead of fast. The six runs took 1001 CPU seconds, 374 of them in the fit. In the step from 64 to 63 at ss in 4G the gates of bits 2 to 5 cross 0.72 V 0.84 to 1.08 ns after the code edge, against 0.29 to 0.43 ns before. The nodes of bits 3 to 5 are lifted through half their swing at 0.40 to 0.44 ns, close to the 0.45 ns at which the MSB's node has fallen to half, and the peak frequency error falls from +5.1% to +2.2%.
+
+On the same commit the oscillator bench reads band_above 4.85% and a fine span of 2.90 steps at ss in 4G (4.89% and 2.90 on d4a8406), and an oxide figure of 1.552 V at ff in 3G (1.554 V). That figure now includes the node pull-downs. The power-down bench reads 3.94 uA from vdd at tt and 27.49 uA at ff_hot, the same as on d4a8406.
+
 ## What the bench leaves out
 
 The tail check read at most 0.9 ps in every run above, but it misses a slow creep after the fast part of an MSB step. With a hold of 24 periods on the bank of attempt 2 the worst step read 12.96 ps at tt in 4G against 10.94 ps with the sign-off hold, and 23.88 ps at ss in 4G against 24.31 ps (189 and 190 CPU seconds). At the MSB steps of attempt 3 at tt in 4G the frequencies read either side of the two steps differ by up to 1 MHz at the outputs (about five fine units) from what the codes give, while at the carries near the lock code they agree within 0.1 MHz. The frequency after an MSB step is therefore still moving when the window after it is read, and the sign-off hold can read such a hit about 2 ps low. Part of the creep may come from the start, because the fine bank's coupling nodes are still settling from the operating point (12 mV over 8 ns at ss). The two were not separated.

@@ -54,7 +54,7 @@ The band switch's channel sits at vcc, and with its gate pulled to vss in 4G it 
 ## Coarse switches turned on up to 10 ns late
 Each coarse switch node was biased only through its rhigh (10 to 118 kohm). A switch that turned on had its gate at vdd at once but stayed off until its nodes had discharged through that resistor, up to about 10 ns on the MSB. The bits that turned off at the same carry were slow as well, because their 1 um gate drivers pulled the gates down into vmid against the charge of every gate that fell with them. In a schematic step run at tt in 4G, fine 32 (the dco bench deck with the code lines driven by 50 ps pwl edges behind the bench's rppd ties, commit 543381c, 32 CPU s), the step from code 64 to 63 ran 441 MHz above its final frequency 4 ns after the edge and moved the edges by −666 ps against an instant step.
 
-Every switch node now has a pull-down NMOS to s_k, a buffered copy of its code bit, in parallel with its rhigh, so the pull-downs carry no static current in normal operation or in power-down. They have a gate of their own, h_k, which rises at once and falls over about 1 ns. At turn-on they discharge the nodes, and at turn-off they lift the nodes as followers while h_k is still high, so the switch turns off before its gate has fallen. The gate drivers double with the bits from bit 3 (16 um on the MSB).
+Every switch node now has a pull-down NMOS to s_k, a buffered copy of its code bit, in parallel with its rhigh, so the pull-downs carry no static current in normal operation or in power-down. They have a gate of their own, h_k, which rises at once and falls over about 1 ns. At turn-on they discharge the nodes, and at turn-off they lift the nodes as followers while h_k is still high, so the switch turns off before its gate has fallen. The gate drivers double with the bits from bit 3 (16 um on the MSB). Their NMOS was later made weaker (see the next note).
 
 These forms failed on the way, all in the same step runs at tt in 4G:
 - Pull-downs on the switch's own gate, with the 1 um drivers. The rising nodes bootstrapped the gates of the bits that turned off to 1.68 V and held those switches on, so 64 to 63 moved the edges by +60 ps and 63 to 64 by +93 ps.
@@ -102,3 +102,8 @@ The weights were already within 1.6% of binary with the graded resistors. The ca
 The stronger gate drivers lower the fine unit. At code 74 at tt in 4G it fell from 504 to 454 kHz with the new drivers alone on the old bank, and to 442 kHz with the pull-downs as well. The cause has not been isolated. The drivers' PMOS and NMOS each account for about half, and 16 ns runs give the same figures as the bench's 4.2 ns runs.
 
 With both enables low, the power-down bench reads 3.94 uA from vdd at tt and 27.49 uA at ff_hot on this commit. The same tree with the old bank read 3.93 and 26.34 uA, so the bank adds about 0.01 uA at tt and 1.2 uA at ff_hot, all of it leakage of the code buffers.
+
+## Bits turning off ran ahead of the MSB turning on at ss
+On commit d4a8406 the carry from 64 to 63 at ss moved the output edges by 23.5 ps in 4G and 25.9 ps in 3G, over the 20 ps row. Bits 0 to 5 opened within about 0.4 ns of the code edge, when their gates fell, while the MSB's nodes reached half swing only at 0.45 ns and vss at 0.8 ns, so the tank ran up to 5.1% fast. A switch that turns off must let go no sooner than one that turns on at the same carry, and the logic cannot do this for the bank by stepping the bits on different reference edges, because the code in between would be 64 steps off.
+
+The gate drivers' NMOS, which only acts when a bit turns off, is now 0.3 um on bit 0, half the PMOS on bits 1 to 5 and 12 um against 16 um on the MSB (commit 9c84068). The gates of bits 2 to 5 now fall through mid-swing 0.84 to 1.08 ns after the edge, and the same carry reads 8.7 ps in 4G and 11.9 ps in 3G at ss. The turning-off gates are not bootstrapped further by their rising nodes (1.17 to 1.21 V at most, as before), and the oxide figure at ff in 3G, which now includes the node pull-downs, reads 1.552 V. The runs are listed in Carry phase hit attempts, attempt 5.
