@@ -279,9 +279,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - Every switch node has a pull-down to a buffered copy of its code bit, gated by a driver that rises at
        once and falls over about 1 ns, and the switch gate drivers double with the bits, so a switch turns
        on within about 0.5 ns (doc/failures/dco.md). The step from 64 to 63 at tt in 4G moved the outputs
-       by −657.8 ps on the old bank and by −9.9 ps on the new one (carry bench, commit 78b670e). The row is
-       met at tt and ff and missed at ss, where bits 0 to 5 still turn off before the MSB turns on
-       (doc/attempts/carry_phase_hit.md), so it stands on signoff/pending.
+       by −657.8 ps on the old bank (carry bench, commit 78b670e). At ss the bits turning off then still
+       ran ahead of the MSB turning on, so each switch gate now falls through a driver NMOS about half its
+       PMOS and a switch is released only after the bits turning on have closed (commit 9c84068). The worst
+       recentre step then moves the outputs by 6.3 to 11.9 ps over the corners and modes in single runs
+       (doc/attempts/carry_phase_hit.md, attempt 5).
      - Row carry_phase_hit of the carry bench at every corner and mode; the model's recentre rows and the
        cocotb recentre cases with a 3 ns carry lag.
    * - R33
