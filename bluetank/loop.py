@@ -59,6 +59,8 @@ class LoopSetup:
 
 WRAPPERS = ("dco.sp", "pll_analog.sp")
 WRAPPER_FOLDER = "BLUETANK_WRAPPERS"
+SKIP_PLAIN_SOLVE = ".options noopiter"
+PLAIN_SOLVE = "* plain Newton solve first, because gmin and source stepping alone found no operating point"
 
 
 def freeze_netlist(workdir, corner):
@@ -275,9 +277,10 @@ def analog(setup):
             ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
             "* Start the HBTs' thermal nodes at no self-heating and skip the plain Newton solve. At ff",
             "* and -40 C that solve took them to NaN, gmin and source stepping then failed, and ngspice's",
-            "* transient operating point ran for most of an hour.",
+            "* transient operating point ran for most of an hour. simulate() runs the deck again with the",
+            "* plain solve where the stepping alone finds no operating point.",
             ".nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0",
-            ".options noopiter",
+            SKIP_PLAIN_SOLVE,
             "aearly [early] [early_d] threshold",
         ]
         return lines + _lane_loads()
@@ -451,7 +454,25 @@ def last_time(path):
 
 
 def run_paused(text, workdir, paused, stop=None, step=0.0):
-    """Run the loop deck, accepting the pause report of a run that ends on a stop condition."""
+    """Run the loop deck, accepting the pause report of a run that ends on a stop condition.
+
+    A transistor deck whose gmin and source stepping find no operating point runs again with the
+    plain Newton solve first, which found it at tt in 3G where the stepping alone did not.
+    """
+    try:
+        _run_paused_once(text, workdir, paused, stop, step)
+    except spice.SimulationError:
+        log = Path(workdir) / "loop.log"
+        if SKIP_PLAIN_SOLVE not in text.splitlines() or not (log.is_file() and operating_point_failed(log.read_text())):
+            raise
+        print(f"loop: no operating point in {workdir} without the plain Newton solve, running again with it",
+              flush=True)
+        log.replace(log.with_name("loop_stepping_only.log"))
+        (Path(workdir) / "waves.txt").unlink(missing_ok=True)
+        _run_paused_once(with_plain_solve(text), workdir, paused, stop, step)
+
+
+def _run_paused_once(text, workdir, paused, stop, step):
     try:
         spice.run(text, workdir, "loop")
     except spice.SimulationError:
@@ -466,6 +487,19 @@ def run_paused(text, workdir, paused, stop=None, step=0.0):
 
 
 HELD_SAVED = ["v(ref)", "v(fb)", "v(early)", "v(div_rst_n)", "i(vdd)", "i(vcc)"]
+
+
+def operating_point_failed(log):
+    """Whether ngspice found no operating point, as opposed to failing later in the transient."""
+    return "operating point could not be simulated" in log
+
+
+def with_plain_solve(text):
+    """The transistor deck with the plain Newton solve put back ahead of gmin and source stepping."""
+    lines = text.splitlines()
+    if lines.count(SKIP_PLAIN_SOLVE) != 1:
+        raise ValueError(f"the deck has no single {SKIP_PLAIN_SOLVE!r} line to drop")
+    return "\n".join(PLAIN_SOLVE if line == SKIP_PLAIN_SOLVE else line for line in lines) + "\n"
 
 
 def simulate(setup, workdir, extra_saved=()):

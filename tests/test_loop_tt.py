@@ -250,3 +250,71 @@ def test_deck_solver_and_settled_nodes():
     assert ".options klu" in text
     assert ".ic v(xpll.xdco.xcore.vbb)=1.051200" in text and ".ic v(xpll.ib_dco)=0.612500" in text
     assert text.index(".options klu") < text.index(".control")
+
+
+OPERATING_POINT_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+"""
+
+
+def test_operating_point_failure_is_told_from_a_later_one():
+    from bluetank.loop import operating_point_failed
+    assert operating_point_failed(OPERATING_POINT_LOG)
+    assert not operating_point_failed("Note: Dynamic gmin stepping completed\nError: timestep too small\n")
+    assert not operating_point_failed("")
+
+
+def test_plain_solve_replaces_the_one_skip_line():
+    from bluetank.loop import PLAIN_SOLVE, SKIP_PLAIN_SOLVE, with_plain_solve
+    text = f"title\n{SKIP_PLAIN_SOLVE}\n.end\n"
+    assert with_plain_solve(text) == f"title\n{PLAIN_SOLVE}\n.end\n"
+    with pytest.raises(ValueError):
+        with_plain_solve("title\n.end\n")
+    with pytest.raises(ValueError):
+        with_plain_solve(f"title\n{SKIP_PLAIN_SOLVE}\n{SKIP_PLAIN_SOLVE}\n.end\n")
+
+
+def _fake_runs(monkeypatch, logs):
+    """spice.run that writes each log in turn and fails on any with an error line."""
+    from bluetank import loop, spice
+    decks = []
+
+    def run(deck, workdir, name="run"):
+        decks.append(deck)
+        log = logs[len(decks) - 1]
+        (Path(workdir) / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise spice.SimulationError("failed")
+        return {}
+    monkeypatch.setattr(loop.spice, "run", run)
+    return decks
+
+
+def test_paused_run_retries_a_failed_operating_point_with_the_plain_solve(tmp_path, monkeypatch):
+    from bluetank.loop import PLAIN_SOLVE, SKIP_PLAIN_SOLVE, run_paused
+    decks = _fake_runs(monkeypatch, [OPERATING_POINT_LOG, "Note: Dynamic gmin stepping completed\n"])
+    run_paused(f"title\n{SKIP_PLAIN_SOLVE}\n.end\n", tmp_path, paused=False)
+    assert len(decks) == 2 and PLAIN_SOLVE in decks[1] and SKIP_PLAIN_SOLVE not in decks[1]
+    assert (tmp_path / "loop_stepping_only.log").read_text() == OPERATING_POINT_LOG
+
+
+def test_paused_run_does_not_retry_other_failures(tmp_path, monkeypatch):
+    from bluetank import spice
+    from bluetank.loop import SKIP_PLAIN_SOLVE, run_paused
+    decks = _fake_runs(monkeypatch, ["Error: timestep too small\n", ""])
+    with pytest.raises(spice.SimulationError):
+        run_paused(f"title\n{SKIP_PLAIN_SOLVE}\n.end\n", tmp_path, paused=False)
+    assert len(decks) == 1
+
+    # A deck that already runs the plain solve, or fails it again, is not run a third time
+    decks = _fake_runs(monkeypatch, [OPERATING_POINT_LOG, OPERATING_POINT_LOG, ""])
+    with pytest.raises(spice.SimulationError):
+        run_paused(f"title\n{SKIP_PLAIN_SOLVE}\n.end\n", tmp_path, paused=False)
+    assert len(decks) == 2
+    decks = _fake_runs(monkeypatch, [OPERATING_POINT_LOG, ""])
+    with pytest.raises(spice.SimulationError):
+        run_paused("title\n.end\n", tmp_path, paused=False)
+    assert len(decks) == 1
