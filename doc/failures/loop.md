@@ -90,3 +90,13 @@ The bench now keeps the oscillator bench's chord for the coarse code and the fin
 ## Operating point at ff ran for most of an hour
 
 In the CI check on commit 7dd24bf the corner loop bench at ff ran into its 60-minute time-out in both modes, where it had taken 450 to 809 CPU s before. The loop deck's plain Newton solve took the HBT thermal nodes to NaN ("The temperature limiting function received NaN"), gmin stepping and source stepping then failed, and ngspice fell back to its transient operating point, which ran for tens of minutes before the transient began. The loop deck now starts the thermal nodes of the core and the clock buffer at zero and skips the plain solve (`.options noopiter`), as the power-down bench does. With the codes held only the nodeset was not enough, because dynamic gmin stepping still failed there. With both, the operating point at ff converges by dynamic gmin stepping within seconds, in the transistor run and in the held-code run.
+
+## Operating point at tt in 3G on the pulled-down coarse bank
+
+In the CI check on commit a50f8c3 the corner loop bench stopped at tt in 3G in its held-code run: gmin
+stepping, source stepping and the transient operating point all failed, at the bias block's npn13G2, so
+no row of that corner and mode was measured. The same deck run with the plain Newton solve first (no
+`.options noopiter`) found the operating point by dynamic gmin stepping in 5.4 CPU s. The coarse bank's
+pull-downs and code buffers had added about 40 nodes since the runs that chose the option. The loop deck
+keeps skipping the plain solve, which the ff runs need, and a run whose operating point fails without it
+runs once more with it (bluetank/loop.py, run_paused), keeping the first log as loop_stepping_only.log.
