@@ -24,30 +24,33 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-7dd24bf (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C,
-1.26 V, 1.575 V). doc/datasheet.md has every table, and its last section the sign-off rows with their status.
+a50f8c3 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
+tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
+doc/datasheet.md has every table, and its Rows section the sign-off rows with their status.
 
 | figure | value | source and run |
 |---|---|---|
-| band coverage, both modes, every corner | at least 5.0% below and above each target (limit 1%) | schematic, dco bench |
-| fine span over the largest coarse carry | 2.91 steps or more (limit 2) | schematic, dco bench |
+| band coverage, both modes, every corner | at least 4.8% below and above each target (limit 1%) | schematic, dco bench |
+| fine span over the largest coarse carry | 2.90 steps or more (limit 2) | schematic, dco bench |
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
-| largest thin-oxide gate-to-channel voltage | 1.547 V at worst (limit 1.65 V) | schematic, dco bench |
-| detector offset | +4.82 ps at ss, −2.26 ps at ff (own row ±1 ps), missed since the bandgap bias | schematic, bbpd bench |
-| detector offset under mismatch, 30 samples at tt | −19.20 ps at 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
-| bias currents | 89.9 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | schematic, bias bench |
-| power-down at tt | vdd 123.8 uA (own row 10 uA, missed), vcc 0.16 uA | schematic, bias bench |
-| lock time from the worst start of the grid | 1.83 us at worst (limit 3 us, own row 2 us) | model |
-| lock flag from a 25 ps start in settling gear | 90.5 cycles at the median and 123 at the worst (own rows 100 and 200) | model |
-| mean phase error once locked | +4.93 ps at worst, ss 4G (limit ±5 ps) | model |
-| random jitter at ss, 10 kHz to 62.5 MHz | 0.42 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.92 MHz at worst (limit 3 MHz) | model |
-| duty cycle | 50.052% at worst (limit 48 to 52%) | schematic, qdiv bench |
-| quadrature error at ss, 30 mismatch samples | 7 of 60 samples did not divide, missed | schematic, qdiv bench |
-| reference spur | −59.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
-| logic bench | 13 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | locked: pulled in from +28.0 ps, within 10 ps of −0.8 ps from cycle 12, lock flag from cycle 87 held to the end; mean error −0.751 ps, power 22.47 mW, model agreement 12.83%, 2689 CPU s | schematic, loop_tt |
-| corner loop bench | tt: settled, count met, sign missed in 4G, agreement 4.4 and 6.4%; ss: stopped on the model comparison, mended since; ff: transistor run hit the time-out | schematic and model, loop bench |
+| largest thin-oxide gate-to-channel voltage | 1.552 V at worst (own row 1.65 V) | schematic, dco bench |
+| recentre phase hit at the outputs, every carry near the lock code and the MSB carry | 11.9 ps at worst (own row 20 ps) | schematic, carry bench |
+| detector offset | +0.474 ps at ss, −0.233 ps at ff (own row ±1 ps) | schematic, bbpd bench |
+| detector offset under mismatch, 30 samples at tt | +12.37 ps at mean and 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
+| bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | schematic, bias bench |
+| power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | schematic, bias bench |
+| lock time from the worst start of the grid | 1.78 us at worst (limit 3 us, own row 2 us) | model |
+| lock flag from a 25 ps start in settling gear | 90 cycles at the median and 133 at the worst (own rows 100 and 200) | model |
+| mean phase error once locked | +0.76 ps at worst, ss 4G (limit ±5 ps) | model |
+| random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
+| tracking bandwidth | 1.78 MHz at worst (limit 3 MHz) | model |
+| phase excursion over two recentres each way, lock held | 8.5 ps at worst (own row 20 ps) | model |
+| duty cycle | 49.994 to 50.008% (limit 48 to 52%) | schematic, qdiv bench |
+| quadrature error at ss, 30 mismatch samples | +6.36° at mean and 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
+| reference spur | −61.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
+| logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
+| whole loop on transistors, tt, 4G | locked: pulled in from +30.4 ps, within 10 ps of +0.1 ps from cycle 14, lock flag from cycle 97 held to the end; mean error +0.069 ps, power 23.46 mW, model agreement 14.89%, 2566 CPU s | schematic, loop_tt |
+| corner loop bench | settled, count and sign met at every corner and mode, model agreement 5.3 to 7.1% (tt 3G from a single run on commit e1ee512 outside CI, 6.6%) | schematic and model, loop bench |
 
 ## Commands
 
@@ -58,7 +61,7 @@ plotted to doc/plots/lock_tt.png:
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
 build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
-commit 7dd24bf, which locked.
+commit a50f8c3, which locked.
 The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
@@ -90,7 +93,7 @@ A command that is missing one of them stops with a message that names it.
 |---|---|
 | `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 45 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
-| `make loop-corners` | the corner loop bench at every corner and mode, 7.5 to 13.5 CPU minutes each; the same runs are a bench of the sign-off |
+| `make loop-corners` | the corner loop bench at every corner and mode, 6.5 to 9.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 | `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G from a 25 ps settling start against preset offset and gear window, 16 reference seeds, in about a second |
 
@@ -98,12 +101,16 @@ A command that is missing one of them stops with a message that names it.
 
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
-of the sign-off. Open are the corner loop bench at ss and ff and its sign check at tt in 4G, the detector's
-offset at ss and ff and under mismatch, the power-down current of vdd, the quadrature error with mismatch,
-the divider in 3G at ff_hot and the detector at ss_cold, the logic's flow and the drawn divider.
+of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
+outputs by no more than 11.9 ps. Open are the detector's offset and the quadrature error under mismatch,
+the logic's flow and the drawn divider.
 
-The CI check on commit 7dd24bf (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
-2.45 GHz) ran the unit tests and signoff/pll.toml whole; its spec group took 4260 s of wall time, and its
-only failures not on the pending list of that commit were the corner loop bench's four rows, which stand on
-it now. The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
+The CI check on commit a50f8c3 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) took 4855 s. Its unit tests took 322 s, signoff/pll.toml 3864 s and ended SIGNOFF FAIL only
+because the corner loop bench stopped at tt in 3G on a failed operating point (mended in commit e1ee512,
+single run outside CI), the planted faults 613 s with 3 of 3 caught, and signoff/crossings.toml 663 s with
+SIGNOFF PASS. The benches took 232.4 CPU minutes. Over the CPU aims are the model bench (202 to 243 CPU s a
+corner and mode against 180, since its fit weighs every coarse bit), the carry bench (1125 CPU s in all
+against 600) and the crossing configuration (32.7 CPU minutes against 30).
+The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

@@ -19,55 +19,32 @@ Every bench script takes its corner from the environment that signoff gives it (
 
 ## Results at ss_cold and ff_hot
 
-Every figure below is from the schematic, from `signoff sim -j 1 signoff/crossings.toml BENCH --corner C` run one bench at a time on commit 0fb349a, whose blocks are those of the bandgap-referenced bias. The machine's 2.45 GHz cores were shared with other work.
+Every figure below is from the schematic, from the crossing configuration of the CI check on commit
+a50f8c3, which ended SIGNOFF PASS in 663 s of wall time.
 
 | row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
 |---|---|---|---|---|---|
-| band_below | ≥ 1.0 % | 14.84 % | 14.07 % | 6.30 % | 5.89 % |
-| band_above | ≥ 1.0 % | 7.03 % | 6.93 % | 16.92 % | 16.28 % |
-| fine_span | ≥ 2.0 steps | 4.17 | 3.77 | 4.78 | 5.25 |
-| duty_cycle | 48 to 52 % | no operating point | no operating point | 50.11 % | no division |
-| model rows (lock_time to cold_start) | as specified | detector failed | detector failed | detector failed | detector failed |
-| power_down_vdd_hot | ≤ 50 uA | | | 1233 uA | |
-| power_down_vcc_hot | ≤ 50 uA | | | 195 uA | |
+| band_below | ≥ 1.0 % | 15.03 % | 14.27 % | 6.43 % | 6.14 % |
+| band_above | ≥ 1.0 % | 6.16 % | 6.16 % | 16.12 % | 15.33 % |
+| fine_span | ≥ 2.0 steps | 3.21 | 3.35 | 4.19 | 4.61 |
+| duty_cycle | 48 to 52 % | 50.010 % | 50.016 % | 50.005 % | 50.058 % |
+| lock_time | ≤ 3.0 us | 1.888 us | 1.744 us | 1.472 us | 1.592 us |
+| lock_error | ±5 ps | +1.17 ps | +1.08 ps | −0.65 ps | −0.55 ps |
+| limit_cycle | ≤ 4.0 ps pp | 0.95 ps | 0.86 ps | 1.04 ps | 0.95 ps |
+| bandwidth | ≤ 3.0 MHz | 1.32 MHz | 1.50 MHz | 1.62 MHz | 1.43 MHz |
+| lock_hold | 0 | 0 | 0 | 0 | 0 |
+| cold_start | 1 | 1 | 1 | 1 | 1 |
+| power_down_vdd_hot | ≤ 50 uA | | | 27.49 uA | |
+| power_down_vcc_hot | ≤ 50 uA | | | 15.61 uA | |
 
-The band rows are met at both crossings. The other rows fail as follows:
+The divider divides in both modes at both crossings, the detector holds its decision at ss_cold, and the
+model's recentre case holds lock at both (4.7 to 8.5 ps of excursion). The clock buffer's HBTs reach at
+most 0.27 V base to collector at ss_cold and 0.20 V at ff_hot. The bias bench gives 109.0 uA on ib_dco at
+ff_hot. The configuration took 32.7 CPU minutes in all: dco 7.5, model 15.3, qdiv 9.8 and bias 0.1.
 
-- At ss_cold the divider bench finds no operating point with any solver setting, in either mode. ngspice stops at the bias block's bandgap HBT (xbias.xq1) after its temperature limiting function received NaN.
-- At ff_hot in 3G the oscillator settles at the lock code (3.004 GHz at coarse 41) with 0.70 V peak-to-peak of clock, but the divider's outputs swing only 3.7 mV and it does not divide. In 4G it divides, with duty cycles of 50.07 to 50.11 % and a quadrature error of 0.65 degrees.
-- The model bench fits the oscillator at both crossings and then stops in the detector's threshold search, because the detector's early output did not hold through the reference cycle (at 24.21 ns at ss_cold and at 8.16 ns at ff_hot).
-- The bias bench's power-down run draws 1233 uA from vdd and 195 uA from vcc at ff_hot, and ngspice reports a NaN in its temperature limiting function during that run. At ss_cold the same run stops at xbias.xq1 with a time step too small, so the bench gives no figure there.
-
-The bias itself holds its output currents at the crossings: 91 to 92 uA at ss_cold and 107 to 109 uA at ff_hot on the five outputs, against the 61 uA and 150 uA of the former rppd-referenced bias.
-
-| bench | ss_cold CPU s | ff_hot CPU s |
-|---|---|---|
-| bias | 18 | 11 |
-| qdiv (both modes) | 189 | 63 |
-| dco (both modes) | 237 | 227 |
-| model (both modes) | 125 | 106 |
-
-The whole configuration took 977 CPU seconds, but the model benches and three of the divider runs stopped early on their failure. The model guide gives about 2.5 CPU minutes a corner and mode for a model bench that runs through, so the whole configuration should stay near 25 CPU minutes once every bench does. That is an estimate, not a run.
-
-The detector failure belongs to the crossings. The detector bench at tt on the same commit (`python3 -m bluetank.bbpd --corner tt`, 44 CPU seconds) finds its threshold at −0.19 ps. With the former rppd-referenced bias, the divider bench at ss_cold also found no operating point in either mode (254 CPU seconds, the same `signoff sim` command).
-
-## Rerun of the failing benches
-
-The divider, bias and model benches were run again, in the same way, on commit 517cf87, after the divider bench's clock-timed latch kick and operating-point fallback and the detector bench's latch flush. The oscillator bench was not run again.
-
-| row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
-|---|---|---|---|---|---|
-| duty_cycle | 48 to 52 % | 49.996 % | 49.995 % | 50.006 % | no division |
-| lock_time | ≤ 3.0 us | detector failed | detector failed | 1.456 us | 1.616 us |
-| lock_error | ±5 ps | detector failed | detector failed | 1.04 ps | 0.99 ps |
-| limit_cycle | ≤ 4.0 ps pp | detector failed | detector failed | 1.15 ps | 1.03 ps |
-| bandwidth | ≤ 3.0 MHz | detector failed | detector failed | 1.75 MHz | 1.47 MHz |
-| lock_hold | 0 | detector failed | detector failed | 0 | 0 |
-| cold_start | 1 | detector failed | detector failed | 1 | 1 |
-| power_down_vdd_hot | ≤ 50 uA | | | 216 uA | |
-| power_down_vcc_hot | ≤ 50 uA | | | 15.8 uA | |
-
-The divider now finds its operating point and divides at ss_cold, and every model row is met at ff_hot. Three failures remain: the divider in 3G at ff_hot, the detector at ss_cold (its early output still does not hold through the cycle at 24.21 ns), and the vdd power-down current at ff_hot. The power-down run at ss_cold still stops with a time step too small. The runs took 474 (qdiv), 13 (bias) and 89 (model) CPU seconds at ss_cold, and 33, 5 and 243 at ff_hot.
+Earlier runs at the crossings found the divider without an operating point at ss_cold, the divider not
+dividing in 3G at ff_hot, the detector's decision not holding at ss_cold and 216 uA of vdd power-down
+current at ff_hot. Their fixes are R40, R42 and R36 of the design review.
 
 ## Outside CI
 

@@ -10,7 +10,7 @@ or 12 to the feedback clock, and a CML bang-bang detector samples the feedback c
 edge. The control logic, pll_ctrl, runs on the reference clock and steers the fine bank with a
 gear-shifting proportional-integral filter and a first-order delta-sigma modulator.
 
-No block is drawn yet, so every transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in the last section.
+No block is drawn yet, so every transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in Rows of the specification.
 
 ## Frequency plan
 
@@ -46,19 +46,31 @@ rppd's sheet corner. Each of the five outputs (ib_dco, ib_buf, ib_div, ib_obuf, 
 | ss | 89.9 uA | 88.4 uA | 17.98 us | 0.43 us |
 | ff | 111.7 uA | 110.4 uA | 17.69 us | 0.13 us |
 | ss_cold | 92.3 uA | 90.8 uA | 17.99 us | 0.20 us |
-| ff_hot | 109.0 uA | 107.4 uA | 17.89 us | 0.45 us |
+| ff_hot | 109.0 uA | 107.4 uA | 17.88 us | 0.43 us |
 
 These are schematic figures of the bias bench (`python3 -m bluetank.bias`, supply ramped over 20 us, en
-dropped and raised again) at commit c947b5c, outside CI; the ff_hot restart was read with trapezoidal
-integration before the bench moved to Gear.
+dropped and raised again), from the sign-off run of the CI check on commit a50f8c3 at tt, ss and ff and
+from the crossing configuration of the same check at ff_hot. The ss_cold row is the bias bench at commit
+c947b5c, outside CI, because the crossing configuration runs the bias bench at ff_hot alone.
 
 ### Power-down
 
-With en_bias and en_dco low the divider's tap inverters switch off with their inputs at vss, and the
-core's and the clock buffer's vcc dividers open. vcc then draws 0.16 uA at tt and 15.8 uA at ff_hot. vdd
-still draws 123.8 uA at tt and 216.4 uA at ff_hot, against 10 and 50 uA: the coarse bank's vmid divider,
-the fine bank's channel-node dividers and the core's switch rail have no enable yet. These figures come
-from the power-down bench (`python3 -m bluetank.power_down`, schematic, commit a03e223, outside CI).
+With en_bias and en_dco low the divider's tap inverters switch off with their inputs at vss, the core's
+and the clock buffer's vcc dividers open, and the coarse and fine banks' and the switch rail's vdd
+dividers end in an NMOS foot that opens with en. The bias bench reads the supply currents of the whole
+analog part with both enables low and the logic's reset levels on its inputs.
+
+| corner | vdd (uA) | vcc (uA) |
+|---|---|---|
+| tt | 3.94 | 0.13 |
+| ss | 3.31 | 2.07 |
+| ff | 154.1 | 0.02 |
+| ff_hot | 27.49 | 15.61 |
+
+The own rows hold vdd and vcc to 10 uA at tt, and the crossing configuration holds them to 50 uA at
+ff_hot. At ff and −40 °C about 93 uA of the vdd figure flows in the feedback divider: with its clock
+stopped low and rst_n low, its held nodes settle at 0.25 to 0.86 V, so the following stages conduct. No
+row covers it, and it is not mended (doc/failures/power_down.md).
 
 ## Analog ports (pll_analog)
 
@@ -182,36 +194,67 @@ across the inner segment. The coarse off gates and the fine channel nodes sit at
 device sees more than 1.65 V at ff.
 
 All figures in this section are from the schematic, from the dco bench (python3 -m bluetank.dco --corner C
---ndiv N: 13 transients of 10 ns at 50 steps a cycle, tank loaded by dco_buf and qdiv, every block biased
-from the bias block) and the tank bench (python3 -m bluetank.tank --corner C), run one corner at a time on
-the final blocks.
+--ndiv N: 13 transients at 50 steps a cycle, tank loaded by dco_buf and qdiv, every block biased from the
+bias block), the tank bench (python3 -m bluetank.tank --corner C) and the carry bench, in the sign-off run
+of the CI check on commit a50f8c3.
 
 | corner | mode | lowest (GHz) | below target | highest (GHz) | above target | largest coarse step (MHz) | fine span (largest steps) |
 |---|---|---|---|---|---|---|---|
-| tt | 4G | 3.567 | 10.8% | 4.472 | 11.8% | 9.63 | 4.65 |
-| ss | 4G | 3.352 | 16.2% | 4.210 | 5.3% | 9.18 | 3.11 |
-| ff | 4G | 3.782 | 5.4% | 4.714 | 17.9% | 9.83 | 4.80 |
-| tt | 3G | 2.692 | 10.3% | 3.341 | 11.4% | 6.69 | 4.60 |
-| ss | 3G | 2.558 | 14.7% | 3.187 | 6.2% | 6.62 | 3.91 |
-| ff | 3G | 2.838 | 5.4% | 3.506 | 16.9% | 6.83 | 5.29 |
+| tt | 4G | 3.559 | 11.0% | 4.437 | 10.9% | 9.45 | 3.66 |
+| ss | 4G | 3.352 | 16.2% | 4.194 | 4.8% | 9.26 | 2.90 |
+| ff | 4G | 3.775 | 5.6% | 4.663 | 16.6% | 9.61 | 3.85 |
+| tt | 3G | 2.686 | 10.5% | 3.316 | 10.5% | 6.56 | 4.05 |
+| ss | 3G | 2.550 | 15.0% | 3.160 | 5.3% | 6.41 | 3.48 |
+| ff | 3G | 2.832 | 5.6% | 3.468 | 15.6% | 6.62 | 4.26 |
 
 The fine span is taken in 1/f², which is linear in the tank capacitance, as the smaller of the spans at
-codes 0 and 127 over the largest of all 127 carry steps, which come from the seven measured bit weights
-(the largest carry is into bit 2 at every corner). A frequency counts only when the tank swings at least
-0.2 V differential and its swing moves by under 5% across the window.
+codes 0 and 127 over the largest of all 127 carry steps, which come from the seven measured bit weights.
+A frequency counts only when the tank swings at least 0.2 V differential and its swing moves by under 5%
+across the window. The fine unit runs from 320 kHz at code 0 to 556 kHz at code 127 at tt in 4G.
 
 | corner | mode | tank swing (V, differential peak) | core current (mA) | largest gate-to-channel (V) | npn Vce peak (V) | npn Vbc peak (V) |
 |---|---|---|---|---|---|---|
-| tt | 4G | 0.49 to 0.84 | 6.26 | 1.344 | 1.260 | 0.513 |
-| ss | 4G | 0.29 to 0.54 | 5.95 | 1.274 | 1.271 | 0.147 |
-| ff | 4G | 0.71 to 1.17 | 6.16 | 1.507 | 1.359 | 0.803 |
-| tt | 3G | 0.54 to 0.87 | 4.20 | 1.322 | 1.217 | 0.551 |
-| ss | 3G | 0.36 to 0.62 | 4.23 | 1.163 | 1.192 | 0.265 |
-| ff | 3G | 0.74 to 1.13 | 4.24 | 1.486 | 1.290 | 0.798 |
+| tt | 4G | 0.47 to 0.78 | 6.07 | 1.340 | 1.243 | 0.458 |
+| ss | 4G | 0.23 to 0.44 | 5.06 | 1.269 | 1.206 | 0.084 |
+| ff | 4G | 0.82 to 1.28 | 7.17 | 1.532 | 1.446 | 0.845 |
+| tt | 3G | 0.52 to 0.83 | 4.11 | 1.312 | 1.208 | 0.516 |
+| ss | 3G | 0.29 to 0.49 | 3.49 | 1.152 | 1.143 | 0.166 |
+| ff | 3G | 0.86 to 1.27 | 4.79 | 1.552 | 1.394 | 0.859 |
 
-Note that at ff the collector-base junctions are forward-biased by up to 0.8 V at the peaks and Vce
-reaches 1.36 V against a BVCEO of 1.4 V with an open base. The bases sit behind 1.6 kohm, so the open-base
-figure is a bound, but no amplitude control limits it yet.
+The gate-to-channel figure covers the band switch, the coarse switches and their node pull-downs, and
+the fine units. Note that at ff the collector-base junctions are forward-biased by up to 0.86 V at the
+peaks and Vce reaches 1.45 V against a BVCEO of 1.4 V with an open base. The bases sit behind 1.6 kohm,
+so the open-base figure is a bound, but no amplitude control limits it yet.
+
+### Coarse bank and recentre steps
+
+Each coarse bit is a cap_cmim pair around an NMOS switch, whose gate a driver pulls to vdd (on) or to
+vmid, about vdd/4 (off). Every switch node has a pull-down to a buffered copy of its code bit, gated by a
+driver that rises at once and falls over about 1 ns, so a switch that turns on discharges its nodes
+within about 0.5 ns instead of waiting on its rhigh bias resistor. The gate driver's NMOS, which acts only
+when a bit turns off, is half its PMOS on bits 1 to 5 and three quarters on the MSB, so a switch lets go
+only after the bits that turn on at the
+same carry have closed. A recentre therefore steps the coarse code on one reference edge without the
+tank running fast or slow between the bits.
+
+The carry bench (python3 -m bluetank.carry --corner C --ndiv N) runs the oscillator with its buffer and
+the quadrature divider, loaded as in the loop, and steps the coarse code across each carry within two
+codes of the fit's lock code and across the MSB carry (63 to 64), each way, from its own operating point.
+The fine code moves on the same edge by the recentre's whole number of units. The phase hit is the
+largest shift of an I output edge from an instant frequency step at the code edge.
+
+| corner | mode | lock code | fine units a recentre | worst phase hit (ps) | slowest settling (ns) |
+|---|---|---|---|---|---|
+| tt | 4G | 74 | 16 | 6.3 | 1.3 |
+| ss | 4G | 106 | 20 | 10.9 | 2.2 |
+| ff | 4G | 38 | 13 | 11.6 | 1.0 |
+| tt | 3G | 73 | 15 | 10.0 | 1.7 |
+| ss | 3G | 102 | 18 | 11.9 | 3.1 |
+| ff | 3G | 40 | 13 | 9.9 | 1.7 |
+
+The worst step is the MSB carry at every corner and mode. The own row carry_phase_hit holds it to 20 ps.
+Before the pull-downs the step from 64 to 63 at tt in 4G moved the outputs by −657.8 ps
+(doc/attempts/carry_phase_hit.md).
 
 The tank bench compares relation (2) of "A review of multimode switching techniques for microwave LC
 oscillators" (section on inductor switching) with AC of the whole tank at 4.0 GHz (switch on) and 3.0 GHz
@@ -230,22 +273,33 @@ bands at tt (schematic, drawn by bluetank.tuning_plot from the dco bench's runs 
 
 ## Detector
 
-The detector is a CML master-slave flip-flop behind three-inverter input stages, with an untimed 50 uA
-isolation buffer between master and slave that removes the decision's dependence on the previous
-decision. The figures are from the schematic, from the detector bench (python3 -m bluetank.bbpd --corner C),
-which drives ref through the loop's reference driver and fb through a copy of the feedback divider's
-output stage, on one vdd, biased from the bias block. The offset is the lag of fb behind ref at which the
-decision flips (positive when fb must lag), and the history is the threshold after an early decision less
-the threshold after a late one.
+The detector is a CML master-slave flip-flop behind three-inverter input stages. The master compares the
+outputs of two copies of one CML data buffer, one on ref and one on fb, on equal loads, so the threshold
+needs no centring delay, and it is clocked by a third copy driven from the same inverter outputs. fb's
+inverters also drive a copy of the clock buffer, so both pins carry the same load. The master's 250 uA
+tail and 16/0.26 um latch pair set most of the matching. An untimed 50 uA isolation buffer between
+master and slave removes the decision's dependence on the previous decision, and an rppd level shift
+feeds the CML-to-CMOS converter at every corner. The figures are from the schematic, from the detector
+bench (python3 -m bluetank.bbpd --corner C), which drives ref through the loop's reference driver and fb
+through a copy of the feedback divider's output stage, on one vdd, biased from the bias block, and finds
+the threshold in one transient. The offset is the lag of fb behind ref at which the decision flips
+(positive when fb must lag), and the history is the threshold after an early decision less the threshold
+after a late one. The table is the detector bench of the sign-off run of the CI check on commit a50f8c3.
 
 | corner | offset (ps) | history (ps) | regeneration tau (ps) | ref to early (ps) | power (mW) |
 |---|---|---|---|---|---|
-| tt | −0.78 | −0.00 | 57 | 783 | 0.77 |
-| ss | +0.81 | +0.04 | 61 | 1198 | 0.71 |
-| ff | −0.49 | −0.07 | 53 | 583 | 0.82 |
+| tt | +0.146 | −0.030 | 74 | 936 | 1.24 |
+| ss | +0.474 | +0.097 | 100 | 1271 | 1.02 |
+| ff | −0.233 | −0.053 | 52 | 735 | 1.52 |
 
-Thresholds are resolved to 0.1 ps. The metastable window, the lag range in which early misses the logic's
-capture 3.8 ns after the edge, is below 1e−17 ps at every corner.
+The metastable window, the lag range in which early misses the logic's capture 3.8 ns after the edge, is
+below 1e−9 ps at every corner. The detector draws about 1.0 mA at tt, more than the plan's 0.7 mA budget.
+
+With the kit's mismatch sections on every device (30 samples at tt, one seed a sample, the sign-off run of
+the same CI check) the offset is +0.42 ps at the mean and 3.98 ps at 1 σ, so mean and 3 σ reach +12.37
+and −11.53 ps, where the specification allows ±5 ps with no trim. The row is missed. The spread is the sum
+of many devices of about 1 ps each, led by the master's latch pair, and thirteen sizing attempts are
+recorded in doc/attempts/lock_error_mismatch.md.
 
 ## Quadrature divider and reference spur
 
@@ -254,41 +308,43 @@ oscillator at the coarse code nearest the band's target, which it finds in its o
 biased from the bias block. Each output drives a lane's CML input and 200 fF of wire, and div2 drives the
 feedback divider with the detector on fb. Duty cycle is the phase among I, Q, Ib and Qb farthest from
 50%, and the quadrature error is the signed spacing of Q after I beyond 90°, at the worst single rising
-or falling edge. The figures are from the schematic, through `signoff sim` of the qdiv bench.
+or falling edge. The figures are from the schematic, from the sign-off run of the CI check on commit
+a50f8c3.
 
 | corner | mode | tank swing (V, differential peak) | clock (V peak a side) | worst duty | quadrature, no mismatch | buffer base-collector (V) |
 |---|---|---|---|---|---|---|
-| tt | 4G | 0.664 | 0.194 | 50.003% | −0.02° | 0.333 |
-| tt | 3G | 0.676 | 0.193 | 50.003% | −0.02° | 0.336 |
-| ss | 4G | 0.495 | 0.187 | 50.004% | +0.02° | 0.173 |
-| ss | 3G | 0.526 | 0.198 | 50.009% | −0.03° | 0.226 |
-| ff | 4G | 0.841 | 0.180 | 49.998% | −0.03° | 0.392 |
-| ff | 3G | 0.819 | 0.177 | 49.997% | −0.03° | 0.378 |
+| tt | 4G | 0.605 | 0.173 | 50.005% | −0.03° | 0.192 |
+| ss | 4G | 0.389 | 0.134 | 50.005% | +0.03° | 0.018 |
+| ff | 4G | 0.918 | 0.190 | 50.003% | −0.01° | 0.330 |
+| tt | 3G | 0.653 | 0.176 | 50.006% | −0.02° | 0.221 |
+| ss | 3G | 0.432 | 0.145 | 50.008% | +0.06° | 0.061 |
+| ff | 3G | 0.939 | 0.189 | 49.994% | −0.05° | 0.343 |
 
-With 30 mismatch samples at ss (the sign-off run of the CI check on commit cdc1d24) the quadrature error is −0.54° ± 1.50° (1 σ) in 4G and
-−0.51° ± 1.15° in 3G over the 29 samples of each mode that ran, so mean ± 3 σ reaches −5.0° and −3.9°,
-where the specification allows 1.5°. Every sample now finds its operating point, because the bench starts
-with gmin stepping (design review R25); three sizing attempts are recorded in doc/attempts/quadrature.md. The duty cycle of
-every sample lies within 49.9 and 51.2%. The row is missed on
-the schematic, and the latch and buffer devices are still to be sized for matching (doc/failures/qdiv.md).
+The divider with its output buffers draws 6.58 mA from vdd at tt in 4G, 5.29 mA at ss and 7.74 mA at ff,
+and the clock buffer 1.89 mA from vcc at tt. The clock buffer's HBTs stay under 0.4 V base to collector at
+every corner and crossing.
+
+With 30 mismatch samples at ss (the sign-off run of the same CI check) every sample divides, and mean and
+3 σ of the quadrature error reach +6.36° and −5.65° in 4G and +5.33° and −4.75° in 3G, where the
+specification allows 1.5°. The row is missed on the schematic. The output buffer pairs, latch pairs,
+loads, clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing
+attempts are recorded in doc/attempts/quadrature.md.
 
 The spur bench (python3 -m bluetank.spur) fits the fine gain on the transistor oscillator at the corner,
 sizes a behavioural LC tank to that gain, and runs the transistor fine bank with one unit stepping on every
 reference edge, with dco_buf, qdiv, tspc_div and the detector on it. The spur is 20·log10(β/2) from the
-125 MHz component β of the tank's edge phase, less 6.02 dB at the outputs.
+125 MHz component β of the tank's edge phase, less 6.02 dB at the outputs. The 62.5 MHz line comes from
+the code alternating on every edge in the bench, and it is printed for information only. These are
+schematic figures on a behavioural tank, from the spur bench of the same CI check.
 
 | corner | mode | spur at the outputs | 62.5 MHz line at the outputs |
 |---|---|---|---|
-| tt | 4G | −73.5 dBc | −53.3 dBc |
-| tt | 3G | −66.3 dBc | |
-| ss | 4G | −82.8 dBc | −63.3 dBc |
-| ss | 3G | −85.4 dBc | −63.7 dBc |
-| ff | 4G | −67.8 dBc | −55.9 dBc |
-| ff | 3G | −77.0 dBc (`signoff sim` of the spur bench with xmu 0.45, design review R24) | |
-
-These are schematic figures on a behavioural tank, from the spur bench of the sign-off run of the CI check on commit cdc1d24, but for the 62.5 MHz
-lines, which are from `signoff sim` of the same bench (the tt 3G line was not read again). The 62.5 MHz
-line comes from the code alternating on every edge in the bench, and it is printed for information only.
+| tt | 4G | −74.7 dBc | −58.8 dBc |
+| ss | 4G | −89.5 dBc | −59.8 dBc |
+| ff | 4G | −75.9 dBc | −56.2 dBc |
+| tt | 3G | −89.7 dBc | −65.2 dBc |
+| ss | 3G | −75.6 dBc | −65.5 dBc |
+| ff | 3G | −61.4 dBc | −56.7 dBc |
 
 ## Loop model
 
@@ -301,118 +357,120 @@ the dividers' (0.05 ps rms an edge) are estimates that were not simulated. The l
 separately as deterministic jitter. Bandwidth is the −3 dB frequency of the jitter transfer, measured in the
 model by one small reference phase tone a run in tracking gear.
 
-The table gives the model bench of the sign-off run of the CI check on commit cdc1d24, at each corner and mode (model figures).
+The model's oscillator takes the coarse bank's seven bit weights and the fine gain from the fit's own
+runs, and a coarse step reaches the frequency through a lag of 3 ns, which bounds the carry bench's
+worst carry near a lock code by a factor of two. The recentre case locks from reset, then ramps the
+oscillator's frequency like a temperature drift until two recentres each way have passed, and gives the
+largest phase excursion around them. The table gives the model bench of the sign-off run of the CI check
+on commit a50f8c3, at each corner and mode (model figures).
 
-| corner | mode | lock time (us) | lock error (ps) | random jitter (ps rms) | limit cycle (ps pp) | bandwidth (MHz) | cold start (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 4G | 2.55 | −0.87 | 0.36 | 1.20 | 2.00 | 41.1 |
-| ss | 4G | 2.81 | +0.84 | 0.34 | 0.93 | 1.71 | 40.8 |
-| ff | 4G | 2.30 | −0.64 | 0.36 | 1.22 | 1.63 | 40.6 |
-| tt | 3G | 2.55 | −0.82 | 0.37 | 1.05 | 1.50 | 40.3 |
-| ss | 3G | 2.81 | +0.88 | 0.38 | 1.04 | 1.50 | 41.1 |
-| ff | 3G | 2.81 | −0.60 | 0.45 | 1.64 | 1.74 | 40.8 |
+| corner | mode | lock time (us) | lock error (ps) | random jitter (ps rms) | limit cycle (ps pp) | bandwidth (MHz) | cold start (us) | recentre excursion (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4G | 1.66 | +0.34 | 0.29 | 0.92 | 1.78 | 47.8 | 5.8 |
+| ss | 4G | 1.78 | +0.76 | 0.36 | 0.84 | 1.66 | 48.0 | 6.6 |
+| ff | 4G | 1.62 | −0.28 | 0.28 | 1.00 | 1.58 | 47.9 | 5.5 |
+| tt | 3G | 1.76 | +0.16 | 0.31 | 0.93 | 1.50 | 47.7 | 8.5 |
+| ss | 3G | 1.78 | +0.47 | 0.40 | 0.88 | 1.44 | 47.8 | 6.0 |
+| ff | 3G | 1.58 | −0.28 | 0.29 | 0.94 | 1.49 | 47.8 | 7.8 |
 
-At every corner and mode no loss of lock occurs in 10^6 tracking cycles, and the cold start from reset
-finds the band and locks. The random jitter is an estimate; the row is stated at ss, where it is 0.34 ps
-rms in 4G and 0.38 ps in 3G. The oscillator gives about 0.22 ps of it (free-running −109.9 dBc/Hz at 1 MHz
-from 4 GHz at ss, from the model bench's kick run), and a −150 dBc/Hz reference floor raises the figures
-to 0.37 to 0.44 ps. doc/plots/phase_noise_ss.png shows the phase noise by source with
+At every corner and mode no loss of lock occurs in 10^6 tracking cycles, the cold start from reset
+finds the band and locks, and the lock flag holds through every recentre. The random jitter is an estimate. The row is stated at ss, where it is 0.36 ps
+rms in 4G and 0.40 ps in 3G. The free-running oscillator gives −108.7 dBc/Hz at 1 MHz from 4 GHz at ss
+(model bench's kick run), and a −150 dBc/Hz reference floor raises the figures to 0.30 to 0.48 ps over
+the corners and modes. doc/plots/phase_noise_ss.png shows the phase noise by source with
 the integrated jitter at ss in 4G, and doc/plots/model_lock_ss_32.png the slowest lock transient, both
 drawn by bluetank.model_plots from the parameter file in tests/cases/model_ss_32.toml.
 
 ## Whole loop on transistors
 
-The bench loop_tt (python3 -m bluetank.loop_tt, the main job: make main) runs every analog block as transistors through
-blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim, at tt in 4G. Each of I and Q drives a
-lane's CML input pair and 200 fF of wire, and the reference comes from a seeded PWL source through a kit
-resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes in five steps:
+The bench loop_tt (python3 -m bluetank.loop_tt, the main job: make main) runs every analog block as
+transistors through blocks/pll_analog.sp, with pll_ctrl in Icarus through d_cosim, at tt in 4G. Each of I
+and Q drives a lane's CML input pair and 200 fF of wire, and the reference comes from a seeded PWL source
+through a kit resistor and three kit inverters, with 0.45 ps rms of white edge jitter. It goes in five
+steps.
 
 1. Fit. Runs of the loop deck itself, with pll_ctrl replaced by fixed code sources, give the coarse code
-   nearest 4.0 GHz, the fine gain and the frequency at the nearest whole fine code, so that the fit shares
-   the run's step control and loads (design review R23).
-2. Calibration. The first ten reference cycles give the CPU time a step and the start phase, and a shift of
-   the reference places the first feedback edge 3 ps ahead of its reference edge. The divider's release may
-   come 150 to 450 ps ahead of the clock edge that it counts.
-3. Start. The logic starts in narrowing gear with 16-cycle windows, its integrator at the fitted preset.
-   In the model (its parameter file from the model bench at tt in 4G of the CI check on commit cdc1d24,
-   three reference seeds) this start gives the lock flag within 31 to 63 cycles for a preset within 0.1
-   fine unit of the target, where a 50 ps start in acquisition gear needs 111 cycles or more (design
-   review R26).
-4. Run. The model, with the fit and the detector bench's offset and history, gives the lock cycle for the
-   same start, printed beside the run's. The run ends 32 cycles after the lock flag rises, or 200 cycles
-   plus 32 after the release, whichever comes first. The deck runs trapezoidal integration with
-   xmu 0.45 at trtol 7 (design review R24).
-5. Judgement. The loop locked when the phase error pulled in and stayed within 10 ps of its final mean for
-   the last 32 cycles or more, with one feedback edge in every reference cycle, and the logic's own lock
-   flag rose and stayed up for at least the last 32 cycles.
+   nearest 4.0 GHz, the fine gain and the frequency at the nearest whole fine code. The fit then corrects
+   the preset for the fine code's offset from the chord and for the tail mirror's slow settling, which it
+   reads over a longer held run, so that the preset lies on the loop's own target and not on the first
+   20 ns of a held run.
+2. Calibration. The first ten reference cycles give the CPU time a step and the start phase, and a shift
+   of the reference places the first feedback edge 25 ps late.
+3. Start. The logic starts in settling gear with its integrator at the fitted preset, 32-cycle gear
+   windows and a 16-cycle lock window. The detector bench's offset and history go into the model, which
+   gives the lock cycle for the same start, printed beside the run's.
+4. Run. The run ends 16 cycles after the lock flag rises, or at 128 plus 16 cycles after the release,
+   whichever comes first. The deck solves with KLU and runs trapezoidal integration with xmu 0.45 at
+   trtol 7 (design review R24, R35).
+5. Judgement. The loop locked when the phase came in from a start more than 20 ps from its final mean,
+   stayed within 10 ps of that mean with one feedback edge in every reference cycle, and the logic's own
+   lock flag rose and stayed up to the end of the run.
 
 ngspice's devices are silent in transient, so the reference jitter is the only noise in the run and no
-figure of it is a random-jitter figure. In the sign-off run of the CI check on commit 574b20d (loop_tt at tt
-in 4G, schematic), the fit chose coarse code 72 and preset 30.50, the first feedback edge came 0.5 ps late
-where the calibration aimed 2.9 ps early, and the error stayed within 10 ps of −1.0 ps for all 111 cycles
-after the release. The narrowing gear handed on to tracking only at cycle 95, where the model gave the lock
-flag at cycle 47, so the flag was not up when the run ended by count at cycle 111, and the run did not lock.
-The sign pattern in narrowing leaned early by a few decisions a window, enough to exceed the hand-on's
-integrator motion limit, which the model's quiet oscillator does not show. The run took 48.0 CPU minutes.
-Two later attempts, with 32-cycle gear windows and then also with the operating point at the logic's
-reset levels, did not raise the flag either (doc/attempts/loop_tt_lock.md). The early lean is what the model
-shows with the preset 0.1 to 0.2 unit fast (`python3 -m bluetank.window_scan --dwell 32 --early`), for which
-it hands on at cycle 64 to 160, past the run's count. With the preset 0.15 unit below its fit (attempt 7,
-outside CI) the decisions balanced and the lock flag rose at cycle 80 and held to the end, but the run
-still reads not locked, because the judgement of step 5 needs a start more than 20 ps from the final mean
-and the narrowing start aims 3 ps early (design review R30). The committed run with 200 cycles allowed
-(commit 3dddb96, outside CI) raised the lock flag at cycle 144 and held it to the end, with the error
-within 10 ps of −1.6 ps for all 176 cycles, and reads not locked for the same reason.
+figure of it is a random-jitter figure.
 
-On 2.0 GHz cores a step of the loop deck takes about 25 ms, and the whole run with 111 cycles allowed took
-about 100 CPU minutes in one process (84 of them for the main run's 119 cycles, on the check of commit
-b4683c7), so loop_tt runs outside CI and its rows stand on signoff/pending (design review R29). Outside CI
-it allows 200 cycles, up to about 170 CPU minutes on such a core.
-The oscillator's numerical floor in the loop deck with the codes held is 0.007 fine unit rms when quiet and
-0.107 when the code toggles, at the default trtol of 1 (doc/bring-up.md).
+In the sign-off run of the CI check on commit a50f8c3 (loop_tt at tt in 4G, schematic) the fit chose
+coarse code 75, a fine unit of 443.2 kHz and preset 24.67. The phase error started at +30.4 ps, came
+within 10 ps of its final mean (+0.1 ps) at cycle 14 and stayed there for the remaining 99 cycles, and the
+logic's lock flag rose at cycle 97, where the model gave cycle 83, and held the 16 cycles to the end. The
+run locked with a mean error of +0.069 ps and drew 23.46 mW from both supplies. On the phase step the
+model crossed zero after 15.35 cycles against the run's 18.02 and slewed at −1.94 against −1.69 ps a
+cycle, an agreement of 14.89%. The first feedback period after the release runs about 4 ps long, in this run
+and in the runs on commits 543381c and 970d7d3 outside CI. The coarse code steps there from its reset
+value 64 to the fitted code, which the model, starting at the fitted code, does not hold. The two were
+not separated. The run took 2566 CPU s (fit 296, calibration 212, main run
+2039 at about 12.8 ms a step on the shared cores), within the bench's 45 CPU-minute aim.
+doc/plots/lock_tt.png shows this run (drawn by `python3 -m bluetank.loop_tt --replot` from its run
+folder).
 
 The corner loop bench (python3 -m bluetank.corner loop, make loop-corners) runs the settling run with the
 transistor detector around a behavioural oscillator and dividers fitted at the corner, then ten
-reference cycles on transistors alone, started from an operating point that sees the logic's reset levels.
-Its results, failures included, are in doc/loop_corners.md. With the present bench it settled at every
-corner and mode, the transistor checks passed at ss and ff in both modes and at tt in 3G (ss in 3G after its
-calibration was lengthened to eleven cycles in 3G, commit d947a01; ff at commit 01118ca), the sign check
-missed at tt in 4G, and the model agreed within 5.69% (tt 3G) to 7.8% (ff 4G). It takes 30 to 52 CPU minutes a corner and mode, so it runs outside CI.
+reference cycles on transistors alone in one paused run, started from an operating point that sees the
+logic's reset levels. doc/loop_corners.md describes it and gives its figures at every corner and mode.
 
 ## Rows of the specification
 
-Each row's limit is the specification's. The figures are from the sign-off run of the CI check on commit
-7dd24bf (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes, with the source
-that the row names; "open" means the row stands on signoff/pending with its reason.
+Each row's limit is the specification's or, for an own row, the project's. The figures are from the
+sign-off run of the CI check on commit a50f8c3 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
+over the corners and modes, with the source that the row names, except where a row names another run;
+"open" means the row stands on signoff/pending with its reason.
 
 | row | limit | status | figure, worst over the corners and modes | source |
 |---|---|---|---|---|
-| band_below, band_above | 1% or more | met | 5.54% (ff 3G), 5.01% (ss 4G) | schematic, dco |
-| fine_span | 2 steps or more | met | 2.91 steps (ss 4G) | schematic, dco |
+| band_below, band_above | 1% or more | met | 5.60% (ff 3G), 4.85% (ss 4G) | schematic, dco |
+| fine_span | 2 steps or more | met | 2.90 steps (ss 4G) | schematic, dco |
 | switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% | schematic, tank |
-| oxide_stress (own row) | 1.65 V or less | met | 1.547 V (ff 4G) | schematic, dco |
-| bbpd_offset (own row) | ±1 ps | open | +4.82 ps (ss), −2.26 ps (ff), −0.21 ps (tt) | schematic, bbpd |
-| lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | −19.20 ps | schematic, bbpd with samples |
-| bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 89.9 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | schematic, bias |
-| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | vdd open, vcc met | 123.8 uA, 0.16 uA | schematic, bias |
-| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.83 us (ss 4G) | model |
-| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90.5 (ss 4G), 123 (tt 3G) | model |
-| lock_error | within ±5 ps | met | +4.93 ps (ss 4G) | model |
-| random_jitter | 1.5 ps rms or less at ss | met | 0.42 ps (3G); an estimate | model |
-| limit_cycle | 4 ps pp or less | met | 1.27 ps (ss 4G) | model |
-| bandwidth | 3 MHz or less | met | 1.92 MHz (ff 4G) | model |
+| oxide_stress (own row) | 1.65 V or less | met | 1.552 V (ff 3G) | schematic, dco |
+| carry_phase_hit (own row) | 20 ps or less | met | 11.9 ps (ss 3G) | schematic, carry |
+| bbpd_offset (own row) | ±1 ps | met | +0.474 ps (ss), −0.233 ps (ff) | schematic, bbpd |
+| bbpd_history (own row) | ±0.5 ps | met | +0.097 ps (ss) | schematic, bbpd |
+| lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | +12.37 and −11.53 ps at mean and 3 σ (mean +0.42 ps, 1 σ 3.98 ps) | schematic, bbpd with samples |
+| bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | schematic, bias |
+| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | schematic, bias |
+| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.78 us (ss) | model |
+| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90 (ss), 133 (tt 3G) | model |
+| lock_error | within ±5 ps | met | +0.76 ps (ss 4G) | model |
+| random_jitter | 1.5 ps rms or less at ss | met | 0.40 ps (3G); an estimate | model |
+| limit_cycle | 4 ps pp or less | met | 1.00 ps (ff 4G) | model |
+| bandwidth | 3 MHz or less | met | 1.78 MHz (tt 4G) | model |
 | lock_hold | 0 losses | met | 0 | model |
-| cold_start | 1 | met | 1, in 41.2 us at worst | model |
-| reference_spur | −40 dBc or lower | met | −59.4 dBc | schematic, behavioural tank, spur |
-| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.052% | schematic, qdiv (the divider is not drawn yet) |
-| quadrature | ±1.5° at 3 σ at ss | open | 7 of 60 samples did not divide | schematic, qdiv with 30 samples |
-| logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 13, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, as specified | met | locked from +28.0 ps, flag at cycle 87 held 16 cycles, −0.751 ps, 22.47 mW, 12.83% | schematic, loop_tt (2689 CPU s) |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | open | tt: settled, count met, sign met in 3G and missed in 4G, agreement 4.4% and 6.4%; ss: the bench stopped on its model comparison (mended since, doc/failures/loop.md); ff: the transistor run hit the bench's time-out | schematic and model, loop |
+| cold_start | 1 | met | 1, in 48.0 us at worst | model |
+| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.5 ps (tt 3G), held at every corner and mode | model |
+| reference_spur | −40 dBc or lower | met | −61.4 dBc (ff 3G) | schematic, behavioural tank, spur |
+| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.008% | schematic, qdiv (the divider is not drawn yet) |
+| quadrature | ±1.5° at 3 σ at ss | open | +6.36° and −5.65° in 4G, +5.33° and −4.75° in 3G at mean and 3 σ | schematic, qdiv with 30 samples |
+| logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +30.4 ps, flag at cycle 97 held 16 cycles, +0.069 ps, 23.46 mW, 14.89% (2566 CPU s) | schematic, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | met, tt 3G outside CI | settled at every corner and mode, count and sign met, agreement within 5.26% (ff 4G) to 7.12% (ss 4G) | schematic and model, loop |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
-The crossing configuration's rows (band, model and duty at ss_cold and ff_hot) are in doc/crossings.md
-with their runs. The CPU time of every bench run and their sum are printed at the end of the CI log.
+The corner loop bench at tt in 3G stopped in that check on a failed operating point. It was mended in
+commit e1ee512, and the single run `python3 -m bluetank.corner loop --corner tt --ndiv 24` on that commit
+settled at cycle 135 and met count and sign with 6.61% agreement (396 CPU s, outside CI).
+
+The crossing configuration's rows (band, model, duty and power-down at ss_cold and ff_hot) are in
+doc/crossings.md with their runs. The CPU time of every bench run and their sum are printed at the end of
+the CI log.
 
 ## Planted faults
 

@@ -12,29 +12,37 @@ The run stops at the divider's release and again at the first feedback edge afte
 
 ## Results
 
-Every figure is schematic, from runs of `python3 -m bluetank.corner loop --corner C --ndiv N`, one process a corner and mode with up to seven simulations sharing the machine's eight 2.45 GHz cores. The bench's code is that of commit 98ce3aa (tt in both modes and ss in 4G with commit 36f9db8, which lacks only `.options noopiter`). The blocks are those of commit 896fd62, except ss in 3G, which ran on the divider and clock buffer with the wider hold pairs and the smaller clock attenuator that came after it. The sign-off figures of the CI run are in the datasheet.
+Every figure is schematic. All but tt in 3G come from the corner loop bench of the sign-off run of the CI
+check on commit a50f8c3, where up to eight simulations shared the machine's eight 2.45 GHz cores. In that
+check the bench stopped at tt in 3G on a held-code run whose operating point failed without the plain
+Newton solve (doc/failures/loop.md), so the tt 3G row is the single run `python3 -m bluetank.corner loop
+--corner tt --ndiv 24` on commit e1ee512, which runs such a deck again with the plain solve, outside CI.
 
-| Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Fine code, first / second half | Count | Sign | CPU s |
+| Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Second-half step | Count | Sign | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4G | −6.79 units | 102 | −4.26 ps | 5.29% | +21.1 ps | +4 / −5 | 1 | 1 | 477 |
-| tt | 3G | −3.96 units | 103 | −4.66 ps | 5.43% | −19.4 ps | −4 / +4 | 1 | 1 | 408 |
-| ss | 4G | −6.73 units | 113 | +6.24 ps | 3.93% | −22.2 ps | −5 / +3 | 1 | 1 | 467 |
-| ss | 3G | −7.27 units | 118 | +6.30 ps | 7.77% | −21.0 ps | −4 / +4 | 1 | 1 | 503 |
-| ff | 4G | −3.65 units | 129 | −7.94 ps | 5.31% | +77.7 ps | +4 / −4 | 1 | 1 | 491 |
-| ff | 3G | +0.15 units | 107 | −8.50 ps | 4.58% | +74.0 ps | +3 / −5 | 1 | 1 | 420 |
+| tt | 4G | −6.45 units | 95 | −3.47 ps | 6.84% | −18.9 ps | +20.6 ps | 1 | 1 | 479 |
+| tt | 3G | −3.19 units | 135 | −3.57 ps | 6.61% | −19.0 ps | +20.5 ps | 1 | 1 | 396 |
+| ss | 4G | −9.56 units | 98 | +0.50 ps | 7.12% | −19.1 ps | +20.4 ps | 1 | 1 | 469 |
+| ss | 3G | −7.28 units | 112 | +1.38 ps | 6.05% | +18.0 ps | −19.3 ps | 1 | 1 | 406 |
+| ff | 4G | −2.48 units | 93 | −6.02 ps | 5.26% | +21.5 ps | −18.4 ps | 1 | 1 | 561 |
+| ff | 3G | +0.69 units | 118 | −6.16 ps | 5.93% | −19.6 ps | +20.7 ps | 1 | 1 | 475 |
 
-At ss in 3G on the blocks of commit 896fd62 the divider stopped dividing 1.4 ns after the mode write moved the band at cycle 6: the tank's swing dipped to 0.13 V while it settled on the new band, the clock swing with it, and the latches fell to their balance point, where a netlist without noise can sit for tens of nanoseconds. The divider then gave no feedback edge in the 115 ns after its release. The hold pairs as wide as the track pairs keep the latches' state through that dip.
-
-At ff the start came 54 to 58 ps further from the reference than aimed. At the first feedback edge the coarse code has just moved from its reset value 64 to the fitted code, and the tank's period measured over the six cycles before the pause is likely not yet the settled one; this was not checked. The sign row holds there because the start and its step keep their sides.
+The settling run's mean error is that of the behavioural oscillator around the transistor detector; the
+model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider kept dividing
+through the tank's dip when the mode write moved the band, because the latches' hold pairs are as wide
+as their track pairs. At ff the transistor start now lies within 2 ps of its aim.
 
 ## CPU time
 
+The columns are the runs of the Results table, CPU seconds on the shared cores.
+
 | Part | tt 4G | tt 3G | ss 4G | ss 3G | ff 4G | ff 3G |
 |---|---|---|---|---|---|---|
-| Oscillator fit and held run | 73 | 57 | 79 | 72 | 78 | 65 |
-| Settling run | 73 | 79 | 79 | 104 | 79 | 66 |
-| Detector | 26 | 18 | 22 | 22 | 19 | 18 |
-| Transistor run | 305 | 253 | 286 | 306 | 315 | 270 |
-| Whole bench | 477 | 408 | 467 | 503 | 491 | 420 |
+| Oscillator fit and held run | 73 | 74 | 71 | 56 | 84 | 68 |
+| Settling run | 63 | 82 | 66 | 71 | 62 | 76 |
+| Detector | 19 | 19 | 19 | 19 | 24 | 22 |
+| Transistor run | 324 | 219 | 312 | 259 | 390 | 309 |
+| Whole bench | 478 | 394 | 468 | 405 | 561 | 474 |
 
-The former bench took 30 to 52 CPU minutes a corner and mode: a fit of five runs, a settling run that held the flag for 32 cycles, a twelve-run detector bisection, and a transistor calibration and main run that each repeated 58 ns of warm start. The transistor run is now about 60% of the bench; a step of the loop deck costs about 13 ms on these shared cores.
+The tt 3G fit includes the held-code run's failed first operating point, about 22 CPU s.
+The former bench took 30 to 52 CPU minutes a corner and mode: a fit of five runs, a settling run that held the flag for 32 cycles, a twelve-run detector bisection, and a transistor calibration and main run that each repeated 58 ns of warm start. The transistor run is now about 60% of the bench.
