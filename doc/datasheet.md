@@ -233,8 +233,7 @@ vmid, about vdd/4 (off). Every switch node has a pull-down to a buffered copy of
 driver that rises at once and falls over about 1 ns, so a switch that turns on discharges its nodes
 within about 0.5 ns instead of waiting on its rhigh bias resistor. The gate driver's NMOS, which acts only
 when a bit turns off, is half its PMOS on bits 1 to 5 and three quarters on the MSB, so a switch lets go
-only after the bits that turn on at the
-same carry have closed. A recentre therefore steps the coarse code on one reference edge without the
+only after the bits that turn on at the same carry have closed. A recentre therefore steps the coarse code on one reference edge without the
 tank running fast or slow between the bits.
 
 The carry bench (python3 -m bluetank.carry --corner C --ndiv N) runs the oscillator with its buffer and
