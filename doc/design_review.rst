@@ -318,11 +318,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        held-code run, and a settling run that ends 16 cycles after the flag. The loop deck starts the HBT
        thermal nodes at no self-heating and skips the plain Newton solve, which at ff had sent the
        operating point into ngspice's transient fallback for most of an hour (doc/failures/loop.md).
-     - Benches loop_tt and loop of signoff/pll.toml. In the CI check on commit a50f8c3 loop_tt locked
-       (flag at cycle 97, mean error +0.069 ps, 23.46 mW, agreement 14.89%, 2566 CPU s), and the corner
-       loop bench met every row at five corners and modes in 405 to 561 CPU s. At tt in 3G its held-code
-       run found no operating point without the plain Newton solve, which the deck now retries (commit
-       e1ee512, single run outside CI: settled, count and sign met, 6.61%; doc/loop_corners.md).
+     - Benches loop_tt and loop of signoff/pll.toml. In the CI check on commit 5ead45f loop_tt locked
+       (flag at cycle 97, mean error +0.069 ps, 23.46 mW, agreement 14.89%, 2784 CPU s), and the corner
+       loop bench met every row at every corner and mode in 449 to 566 CPU s (doc/loop_corners.md). The
+       check before it, on commit a50f8c3, stopped the corner loop bench at tt in 3G on an operating point
+       that only the plain Newton solve finds, which the deck now retries (doc/failures/loop.md).
    * - R36
      - With both enables low the analog part draws 0.61 mA from vdd and 0.14 mA from vcc at tt.
      - minor

@@ -24,7 +24,7 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 No block is drawn yet, so every transistor figure is from the schematic, and model figures come from the
 loop model with parameters from schematic block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-a50f8c3 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
+5ead45f (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
 doc/datasheet.md has every table, and its Rows section the sign-off rows with their status.
 
@@ -49,8 +49,8 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | quadrature error at ss, 30 mismatch samples | +6.36° at mean and 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −61.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | locked: pulled in from +30.4 ps, within 10 ps of +0.1 ps from cycle 14, lock flag from cycle 97 held to the end; mean error +0.069 ps, power 23.46 mW, model agreement 14.89%, 2566 CPU s | schematic, loop_tt |
-| corner loop bench | settled, count and sign met at every corner and mode, model agreement 5.3 to 7.1% (tt 3G from a single run on commit e1ee512 outside CI, 6.6%) | schematic and model, loop bench |
+| whole loop on transistors, tt, 4G | locked: pulled in from +30.4 ps, within 10 ps of +0.1 ps from cycle 14, lock flag from cycle 97 held to the end; mean error +0.069 ps, power 23.46 mW, model agreement 14.89%, 2784 CPU s | schematic, loop_tt |
+| corner loop bench | settled, count and sign met at every corner and mode, model agreement 5.3 to 7.1% | schematic and model, loop bench |
 
 ## Commands
 
@@ -61,7 +61,7 @@ plotted to doc/plots/lock_tt.png:
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
 build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
-commit a50f8c3, which locked.
+commit 5ead45f, which locked.
 The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
@@ -105,12 +105,13 @@ of the sign-off, the corner loop bench meets its rows at every corner and mode, 
 outputs by no more than 11.9 ps. Open are the detector's offset and the quadrature error under mismatch,
 the logic's flow and the drawn divider.
 
-The CI check on commit a50f8c3 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
-2.45 GHz) took 4855 s. Its unit tests took 322 s, signoff/pll.toml 3864 s and ended SIGNOFF FAIL only
-because the corner loop bench stopped at tt in 3G on a failed operating point (mended in commit e1ee512,
-single run outside CI), the planted faults 613 s with 3 of 3 caught, and signoff/crossings.toml 663 s with
-SIGNOFF PASS. The benches took 232.4 CPU minutes. Over the CPU aims are the model bench (202 to 243 CPU s a
-corner and mode against 180, since its fit weighs every coarse bit), the carry bench (1125 CPU s in all
-against 600) and the crossing configuration (32.7 CPU minutes against 30).
+The CI check on commit 5ead45f (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) passed in 5069 s: unit tests 298 s, signoff/pll.toml 4413 s with SIGNOFF OPEN (every failure on
+signoff/pending) and the planted faults 3 of 3 caught in 657 s within it, and signoff/crossings.toml 355 s
+with SIGNOFF PASS. The benches took 242.8 CPU minutes. Over their CPU aims are the model bench (188 to 252
+CPU s a corner and mode against 180, since its fit weighs every coarse bit), the carry bench (18.4 CPU
+minutes in all against 10), loop_tt (2784 CPU s against 2700) and the planted faults (10.9 minutes of
+wall time against 10). The check before it, on commit a50f8c3, gave the same figures but stopped the
+corner loop bench at tt in 3G on a failed operating point.
 The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

@@ -20,7 +20,8 @@ Every bench script takes its corner from the environment that signoff gives it (
 ## Results at ss_cold and ff_hot
 
 Every figure below is from the schematic, from the crossing configuration of the CI check on commit
-a50f8c3, which ended SIGNOFF PASS in 663 s of wall time.
+5ead45f, which ended SIGNOFF PASS in 355 s of wall time (the check on commit a50f8c3 gave the same
+figures).
 
 | row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
 |---|---|---|---|---|---|
@@ -40,7 +41,7 @@ a50f8c3, which ended SIGNOFF PASS in 663 s of wall time.
 The divider divides in both modes at both crossings, the detector holds its decision at ss_cold, and the
 model's recentre case holds lock at both (4.7 to 8.5 ps of excursion). The clock buffer's HBTs reach at
 most 0.27 V base to collector at ss_cold and 0.20 V at ff_hot. The bias bench gives 109.0 uA on ib_dco at
-ff_hot. The configuration took 32.7 CPU minutes in all: dco 7.5, model 15.3, qdiv 9.8 and bias 0.1.
+ff_hot. The configuration took 29.3 CPU minutes in all: dco 7.2, model 13.9, qdiv 8.1 and bias 0.1.
 
 Earlier runs at the crossings found the divider without an operating point at ss_cold, the divider not
 dividing in 3G at ff_hot, the detector's decision not holding at ss_cold and 216 uA of vdd power-down

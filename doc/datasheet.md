@@ -49,7 +49,7 @@ rppd's sheet corner. Each of the five outputs (ib_dco, ib_buf, ib_div, ib_obuf, 
 | ff_hot | 109.0 uA | 107.4 uA | 17.88 us | 0.43 us |
 
 These are schematic figures of the bias bench (`python3 -m bluetank.bias`, supply ramped over 20 us, en
-dropped and raised again), from the sign-off run of the CI check on commit a50f8c3 at tt, ss and ff and
+dropped and raised again), from the sign-off run of the CI check on commit 5ead45f at tt, ss and ff and
 from the crossing configuration of the same check at ff_hot. The ss_cold row is the bias bench at commit
 c947b5c, outside CI, because the crossing configuration runs the bias bench at ff_hot alone.
 
@@ -196,7 +196,7 @@ device sees more than 1.65 V at ff.
 All figures in this section are from the schematic, from the dco bench (python3 -m bluetank.dco --corner C
 --ndiv N: 13 transients at 50 steps a cycle, tank loaded by dco_buf and qdiv, every block biased from the
 bias block), the tank bench (python3 -m bluetank.tank --corner C) and the carry bench, in the sign-off run
-of the CI check on commit a50f8c3.
+of the CI check on commit 5ead45f.
 
 | corner | mode | lowest (GHz) | below target | highest (GHz) | above target | largest coarse step (MHz) | fine span (largest steps) |
 |---|---|---|---|---|---|---|---|
@@ -283,7 +283,7 @@ bench (python3 -m bluetank.bbpd --corner C), which drives ref through the loop's
 through a copy of the feedback divider's output stage, on one vdd, biased from the bias block, and finds
 the threshold in one transient. The offset is the lag of fb behind ref at which the decision flips
 (positive when fb must lag), and the history is the threshold after an early decision less the threshold
-after a late one. The table is the detector bench of the sign-off run of the CI check on commit a50f8c3.
+after a late one. The table is the detector bench of the sign-off run of the CI check on commit 5ead45f.
 
 | corner | offset (ps) | history (ps) | regeneration tau (ps) | ref to early (ps) | power (mW) |
 |---|---|---|---|---|---|
@@ -308,7 +308,7 @@ biased from the bias block. Each output drives a lane's CML input and 200 fF of 
 feedback divider with the detector on fb. Duty cycle is the phase among I, Q, Ib and Qb farthest from
 50%, and the quadrature error is the signed spacing of Q after I beyond 90°, at the worst single rising
 or falling edge. The figures are from the schematic, from the sign-off run of the CI check on commit
-a50f8c3.
+5ead45f.
 
 | corner | mode | tank swing (V, differential peak) | clock (V peak a side) | worst duty | quadrature, no mismatch | buffer base-collector (V) |
 |---|---|---|---|---|---|---|
@@ -361,7 +361,7 @@ runs, and a coarse step reaches the frequency through a lag of 3 ns, which bound
 worst carry near a lock code by a factor of two. The recentre case locks from reset, then ramps the
 oscillator's frequency like a temperature drift until two recentres each way have passed, and gives the
 largest phase excursion around them. The table gives the model bench of the sign-off run of the CI check
-on commit a50f8c3, at each corner and mode (model figures).
+on commit 5ead45f, at each corner and mode (model figures).
 
 | corner | mode | lock time (us) | lock error (ps) | random jitter (ps rms) | limit cycle (ps pp) | bandwidth (MHz) | cold start (us) | recentre excursion (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -408,7 +408,7 @@ steps.
 ngspice's devices are silent in transient, so the reference jitter is the only noise in the run and no
 figure of it is a random-jitter figure.
 
-In the sign-off run of the CI check on commit a50f8c3 (loop_tt at tt in 4G, schematic) the fit chose
+In the sign-off run of the CI check on commit 5ead45f (loop_tt at tt in 4G, schematic) the fit chose
 coarse code 75, a fine unit of 443.2 kHz and preset 24.67. The phase error started at +30.4 ps, came
 within 10 ps of its final mean (+0.1 ps) at cycle 14 and stayed there for the remaining 99 cycles, and the
 logic's lock flag rose at cycle 97, where the model gave cycle 83, and held the 16 cycles to the end. The
@@ -417,8 +417,9 @@ model crossed zero after 15.35 cycles against the run's 18.02 and slewed at −1
 cycle, an agreement of 14.89%. The first feedback period after the release runs about 4 ps long, in this run
 and in the runs on commits 543381c and 970d7d3 outside CI. The coarse code steps there from its reset
 value 64 to the fitted code, which the model, starting at the fitted code, does not hold. The two were
-not separated. The run took 2566 CPU s (fit 296, calibration 212, main run
-2039 at about 12.8 ms a step on the shared cores), within the bench's 45 CPU-minute aim.
+not separated. The run took 2784 CPU s (fit 311, calibration 209, main run
+2246 at about 12.6 ms a step on the shared cores), which is 46 CPU minutes and just over the bench's
+45 CPU-minute aim.
 doc/plots/lock_tt.png shows this run (drawn by `python3 -m bluetank.loop_tt --replot` from its run
 folder).
 
@@ -430,7 +431,7 @@ logic's reset levels. doc/loop_corners.md describes it and gives its figures at 
 ## Rows of the specification
 
 Each row's limit is the specification's or, for an own row, the project's. The figures are from the
-sign-off run of the CI check on commit a50f8c3 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
+sign-off run of the CI check on commit 5ead45f (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
 over the corners and modes, with the source that the row names, except where a row names another run;
 "open" means the row stands on signoff/pending with its reason.
 
@@ -459,13 +460,12 @@ over the corners and modes, with the source that the row names, except where a r
 | duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.008% | schematic, qdiv (the divider is not drawn yet) |
 | quadrature | ±1.5° at 3 σ at ss | open | +6.36° and −5.65° in 4G, +5.33° and −4.75° in 3G at mean and 3 σ | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +30.4 ps, flag at cycle 97 held 16 cycles, +0.069 ps, 23.46 mW, 14.89% (2566 CPU s) | schematic, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | met, tt 3G outside CI | settled at every corner and mode, count and sign met, agreement within 5.26% (ff 4G) to 7.12% (ss 4G) | schematic and model, loop |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +30.4 ps, flag at cycle 97 held 16 cycles, +0.069 ps, 23.46 mW, 14.89% (2784 CPU s) | schematic, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 5.26% (ff 4G) to 7.12% (ss 4G) | schematic and model, loop |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
-The corner loop bench at tt in 3G stopped in that check on a failed operating point. It was mended in
-commit e1ee512, and the single run `python3 -m bluetank.corner loop --corner tt --ndiv 24` on that commit
-settled at cycle 135 and met count and sign with 6.61% agreement (396 CPU s, outside CI).
+An earlier CI check of this design, on commit a50f8c3, gave the same figures except that its corner loop
+bench stopped at tt in 3G on a failed operating point, which commit e1ee512 mended (doc/failures/loop.md).
 
 The crossing configuration's rows (band, model, duty and power-down at ss_cold and ff_hot) are in
 doc/crossings.md with their runs. The CPU time of every bench run and their sum are printed at the end of

@@ -12,20 +12,19 @@ The run stops at the divider's release and again at the first feedback edge afte
 
 ## Results
 
-Every figure is schematic. All but tt in 3G come from the corner loop bench of the sign-off run of the CI
-check on commit a50f8c3, where up to eight simulations shared the machine's eight 2.45 GHz cores. In that
-check the bench stopped at tt in 3G on a held-code run whose operating point failed without the plain
-Newton solve (doc/failures/loop.md), so the tt 3G row is the single run `python3 -m bluetank.corner loop
---corner tt --ndiv 24` on commit e1ee512, which runs such a deck again with the plain solve, outside CI.
+Every figure is schematic, from the corner loop bench of the sign-off run of the CI check on commit
+5ead45f, where up to eight simulations shared the machine's eight 2.45 GHz cores. In the check before it,
+on commit a50f8c3, the bench stopped at tt in 3G on a held-code run whose operating point failed without
+the plain Newton solve (doc/failures/loop.md); such a deck now runs again with the plain solve.
 
 | Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Second-half step | Count | Sign | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4G | −6.45 units | 95 | −3.47 ps | 6.84% | −18.9 ps | +20.6 ps | 1 | 1 | 479 |
-| tt | 3G | −3.19 units | 135 | −3.57 ps | 6.61% | −19.0 ps | +20.5 ps | 1 | 1 | 396 |
-| ss | 4G | −9.56 units | 98 | +0.50 ps | 7.12% | −19.1 ps | +20.4 ps | 1 | 1 | 469 |
-| ss | 3G | −7.28 units | 112 | +1.38 ps | 6.05% | +18.0 ps | −19.3 ps | 1 | 1 | 406 |
-| ff | 4G | −2.48 units | 93 | −6.02 ps | 5.26% | +21.5 ps | −18.4 ps | 1 | 1 | 561 |
-| ff | 3G | +0.69 units | 118 | −6.16 ps | 5.93% | −19.6 ps | +20.7 ps | 1 | 1 | 475 |
+| tt | 4G | −6.45 units | 95 | −3.47 ps | 6.84% | −18.9 ps | +20.6 ps | 1 | 1 | 509 |
+| tt | 3G | −3.19 units | 135 | −3.57 ps | 6.61% | −19.0 ps | +20.5 ps | 1 | 1 | 456 |
+| ss | 4G | −9.56 units | 98 | +0.50 ps | 7.12% | −19.1 ps | +20.4 ps | 1 | 1 | 481 |
+| ss | 3G | −7.28 units | 112 | +1.38 ps | 6.05% | +18.0 ps | −19.3 ps | 1 | 1 | 449 |
+| ff | 4G | −2.48 units | 93 | −6.02 ps | 5.26% | +21.5 ps | −18.4 ps | 1 | 1 | 566 |
+| ff | 3G | +0.69 units | 118 | −6.16 ps | 5.93% | −19.6 ps | +20.7 ps | 1 | 1 | 490 |
 
 The settling run's mean error is that of the behavioural oscillator around the transistor detector; the
 model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider kept dividing
@@ -38,11 +37,11 @@ The columns are the runs of the Results table, CPU seconds on the shared cores.
 
 | Part | tt 4G | tt 3G | ss 4G | ss 3G | ff 4G | ff 3G |
 |---|---|---|---|---|---|---|
-| Oscillator fit and held run | 73 | 74 | 71 | 56 | 84 | 68 |
-| Settling run | 63 | 82 | 66 | 71 | 62 | 76 |
-| Detector | 19 | 19 | 19 | 19 | 24 | 22 |
-| Transistor run | 324 | 219 | 312 | 259 | 390 | 309 |
-| Whole bench | 478 | 394 | 468 | 405 | 561 | 474 |
+| Oscillator fit and held run | 72 | 86 | 68 | 61 | 94 | 67 |
+| Settling run | 77 | 100 | 70 | 86 | 79 | 91 |
+| Detector | 25 | 24 | 22 | 22 | 24 | 23 |
+| Transistor run | 335 | 245 | 320 | 279 | 368 | 307 |
+| Whole bench | 509 | 456 | 481 | 449 | 566 | 490 |
 
 The tt 3G fit includes the held-code run's failed first operating point, about 22 CPU s.
 The former bench took 30 to 52 CPU minutes a corner and mode: a fit of five runs, a settling run that held the flag for 32 cycles, a twelve-run detector bisection, and a transistor calibration and main run that each repeated 58 ns of warm start. The transistor run is now about 60% of the bench.
