@@ -110,14 +110,9 @@ def drive_lines(band, codes, times):
 def deck(head, cells, band, codes, hold=HOLD_PERIODS):
     """The bench deck with the corner, the blocks, the run length and the code drive put in."""
     times, stop = schedule(band, codes, hold)
-    step = 1.0 / dco.TARGET[band] / dco.STEPS_PER_PERIOD
-    lines = DECK.read_text().splitlines()
-    body = "\n".join(lines[1:])
     steps = " ".join(f"{coarse}/{fine}" for coarse, fine in codes)
-    return (f"{lines[0]} (band {band}, codes {steps})\n"
-            f".include {head}\n.include {cells}\n.include {spice.ROOT / 'blocks' / 'dco.sp'}\n"
-            f".param tstep={step:.4e} tstop={stop:.4e} tstart=0\n"
-            f"{drive_lines(band, codes, times)}\n{body}\n")
+    return dco.assemble(DECK, f"band {band}, codes {steps}", head, cells, band, stop, 0.0,
+                        drive_lines(band, codes, times))
 
 
 def output_edges(wave, names=OUTPUT):

@@ -82,13 +82,19 @@ def deck(head, cells, band, coarse, fine, run_time=RUN_TIME, measure_time=MEASUR
     check_codes(band, coarse, fine)
     if not 0 < measure_time < run_time:
         raise ValueError(f"window {measure_time:g} s does not fit in a {run_time:g} s run")
+    return assemble(DECK, f"band {band} coarse {coarse} fine {fine}", head, cells, band, run_time,
+                    run_time - measure_time, code_lines(band, coarse, fine))
+
+
+def assemble(path, title, head, cells, band, stop, start, pins):
+    """A deck of the oscillator benches: its title, the corner and blocks, the run and the pin lines put in."""
     step = 1.0 / TARGET[band] / STEPS_PER_PERIOD
-    lines = DECK.read_text().splitlines()
+    lines = path.read_text().splitlines()
     body = "\n".join(lines[1:])
-    return (f"{lines[0]} (band {band} coarse {coarse} fine {fine})\n"
+    return (f"{lines[0]} ({title})\n"
             f".include {head}\n.include {cells}\n.include {spice.ROOT / 'blocks' / 'dco.sp'}\n"
-            f".param tstep={step:.4e} tstop={run_time:.4e} tstart={run_time - measure_time:.4e}\n"
-            f"{code_lines(band, coarse, fine)}\n{body}\n")
+            f".param tstep={step:.4e} tstop={stop:.4e} tstart={start:.4e}\n"
+            f"{pins}\n{body}\n")
 
 
 def read_wave(path):
