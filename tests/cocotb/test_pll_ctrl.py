@@ -332,6 +332,14 @@ async def locked_for_ramp(bench, first=True):
     assert bench.model.lock
 
 
+async def ramp_case(bench, label, first=True):
+    """Lock, ramp through two recentres each way, and return the largest excursion after them."""
+    await locked_for_ramp(bench, first=first)
+    moves, excursions = await ramp_recentres(bench, label)
+    assert moves.count(1) >= 2 and moves.count(-1) >= 2
+    return max(excursions)
+
+
 def fitted_plant(target, fine_ps):
     """Plant with the tt 4G bit weights and a fitted fine gain."""
     return Plant(target_coarse=target, hysteresis=0.5, seed=11, fine_ps=fine_ps,
@@ -348,10 +356,7 @@ async def recentre_under_ramp(dut):
     must pass to return to tracking.
     """
     bench = Bench(dut, Plant(target_coarse=60.0, hysteresis=0.5, seed=11))
-    await locked_for_ramp(bench)
-    moves, excursions = await ramp_recentres(bench, "1 ps a unit, equal carries")
-    assert moves.count(1) >= 2 and moves.count(-1) >= 2
-    assert max(excursions) < EXCURSION_LIMIT_PS
+    assert await ramp_case(bench, "1 ps a unit, equal carries") < EXCURSION_LIMIT_PS
 
 
 @cocotb.test()
@@ -362,20 +367,14 @@ async def recentre_at_slow_fine_gain(dut):
     code 60 over 1024 cycles and carry 1 (61 to 62) over 512.
     """
     bench = Bench(dut, fitted_plant(60.0, SLOW_FINE_PS))
-    await locked_for_ramp(bench)
-    moves, excursions = await ramp_recentres(bench, f"{SLOW_FINE_PS} ps a unit, tt carries from 60")
-    assert moves.count(1) >= 2 and moves.count(-1) >= 2
-    assert max(excursions) < EXCURSION_LIMIT_PS
+    assert await ramp_case(bench, f"{SLOW_FINE_PS} ps a unit, tt carries from 60") < EXCURSION_LIMIT_PS
 
 
 @cocotb.test()
 async def recentre_at_fast_fine_gain(dut):
     """The ramp at 1.17 ps a unit (585 kHz at tt in 4G) over unequal carries, from code 60."""
     bench = Bench(dut, fitted_plant(60.0, FAST_FINE_PS))
-    await locked_for_ramp(bench)
-    moves, excursions = await ramp_recentres(bench, f"{FAST_FINE_PS} ps a unit, tt carries from 60")
-    assert moves.count(1) >= 2 and moves.count(-1) >= 2
-    assert max(excursions) < EXCURSION_LIMIT_PS
+    assert await ramp_case(bench, f"{FAST_FINE_PS} ps a unit, tt carries from 60") < EXCURSION_LIMIT_PS
 
 
 @cocotb.test()
@@ -392,10 +391,7 @@ async def recentre_across_the_msb_carry(dut):
     bench = Bench(dut, fitted_plant(62.3, FAST_FINE_PS))
     for number, fine_ps in enumerate((FAST_FINE_PS, SLOW_FINE_PS)):
         bench.plant = fitted_plant(62.3, fine_ps)
-        await locked_for_ramp(bench, first=number == 0)
-        moves, excursions = await ramp_recentres(bench, f"{fine_ps} ps a unit, tt carries from 62")
-        assert moves.count(1) >= 2 and moves.count(-1) >= 2
-        worst.append(max(excursions))
+        worst.append(await ramp_case(bench, f"{fine_ps} ps a unit, tt carries from 62", first=number == 0))
     assert max(worst) < EXCURSION_LIMIT_PS
 
 
