@@ -277,7 +277,7 @@ def analog(setup):
             ".ic v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}",
             "* Start the HBTs' thermal nodes at no self-heating and skip the plain Newton solve. At ff",
             "* and -40 C that solve took them to NaN, gmin and source stepping then failed, and ngspice's",
-            "* transient operating point ran for most of an hour. simulate() runs the deck again with the",
+            "* transient operating point ran for most of an hour. run_paused() runs the deck again with the",
             "* plain solve where the stepping alone finds no operating point.",
             ".nodeset v(xpll.xdco.xcore.xq1.t)=0 v(xpll.xdco.xcore.xq2.t)=0 v(xpll.xbuf.xqp.t)=0 v(xpll.xbuf.xqn.t)=0",
             SKIP_PLAIN_SOLVE,
