@@ -1,9 +1,10 @@
 # blue-tank
 
 PYTHON ?= python3
-CONFIGS := signoff/pll.toml signoff/crossings.toml
+CONFIGS := signoff/pll.toml signoff/crossings.toml signoff/qdiv.toml
+LAYOUT := build/layout/qdiv.gds
 
-.PHONY: all setup tools main test unit signoff pending cpu rtl-test crossings loop-corners floor clean
+.PHONY: all setup tools layout layout-plot main test unit signoff pending cpu rtl-test crossings loop-corners floor clean
 
 all: main
 
@@ -16,26 +17,37 @@ tools:
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
+# Draw the quadrature divider for its own configuration, and give the loop and crossing
+# configurations its schematic with the estimated wire loads
+layout: setup
+	$(PYTHON) layout/qdiv.py --out $(LAYOUT)
+	awk '/^\.ends qdiv/ { while ((getline line < "models/qdiv_wire_loads.sp") > 0) print line } { print }' \
+	  blocks/qdiv.sp > build/layout/qdiv_wired.sp
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py $(LAYOUT) doc/plots/qdiv_layout.png
+
 # Lock the whole loop on transistors at tt and plot the lock transient
-main: setup tools
+main: setup tools layout
 	$(PYTHON) -m bluetank.loop_tt --plot doc/plots/lock_tt.png
 
 unit: tools
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
-# Sign-off of the loop, then of the crossing corners, then the CPU time of every bench run whatever the verdicts
-signoff: tools
+# Sign-off of the loop, the crossing corners and the drawn divider, then the CPU time of every
+# bench run whatever the verdicts
+signoff: tools layout
 	@echo "cores: $$(nproc)"
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "sign-off of $$config: $$(( $$(date +%s) - start )) s of wall time"; \
 	done; \
-	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings --faults build/signoff/pll || status=1; \
+	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings build/signoff/qdiv --faults build/signoff/pll || status=1; \
 	exit $$status
 
 cpu:
-	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings --faults build/signoff/pll
+	$(PYTHON) -m bluetank.cpu_report build/signoff/pll build/signoff/crossings build/signoff/qdiv --faults build/signoff/pll
 
 pending:
 	@echo "signoff/pending:"

@@ -7,17 +7,19 @@ import sys
 from pathlib import Path
 
 CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+# A plain deck bench has no script to print cpu_s, so ngspice's own closing line stands in
+ANALYSIS_LINE = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class ReportError(ValueError):
     pass
 
 
-def bench_cpu(text, name):
-    """CPU seconds that one bench run printed as its last cpu_s line."""
-    values = CPU_LINE.findall(text)
+def bench_cpu(text, name, line=CPU_LINE):
+    """CPU seconds that one bench run printed as its last cpu_s line (or ngspice's analysis time)."""
+    values = line.findall(text)
     if not values:
-        raise ReportError(f"{name}: no cpu_s line")
+        raise ReportError(f"{name}: no {'cpu_s' if line is CPU_LINE else 'analysis time'} line")
     try:
         seconds = float(values[-1])
     except ValueError:
@@ -31,14 +33,16 @@ def collect(folder):
     """One row a bench run under a sign-off output folder: (bench, run, seconds or None)."""
     folder = Path(folder)
     logs = sorted((folder / "spec").glob("*/**/command.log"))
+    logs += sorted(log for log in (folder / "spec").glob("*/**/run.log") if not (log.parent / "command.log").exists())
     if not logs:
         raise ReportError(f"no bench logs under {folder / 'spec'}")
     rows = []
     for log in logs:
         relative = log.parent.relative_to(folder / "spec")
         bench, run = relative.parts[0], "/".join(relative.parts[1:]) or "-"
+        line = CPU_LINE if log.name == "command.log" else ANALYSIS_LINE
         try:
-            rows.append((bench, run, bench_cpu(log.read_text(errors="replace"), f"{bench} {run}")))
+            rows.append((bench, run, bench_cpu(log.read_text(errors="replace"), f"{bench} {run}", line)))
         except ReportError:
             rows.append((bench, run, None))
     return rows

@@ -4,7 +4,7 @@ import pytest
 
 import os
 
-from bluetank.cpu_report import ReportError, bench_cpu, collect, faults_wall, main
+from bluetank.cpu_report import ANALYSIS_LINE, ReportError, bench_cpu, collect, faults_wall, main
 
 
 def write_log(folder, bench, run, text):
@@ -97,3 +97,25 @@ def test_configuration_without_bench_logs_fails(tmp_path):
     write_log(tmp_path / "pll", "dco", "tt", "cpu_s = 120\n")
     (tmp_path / "crossings").mkdir()
     assert main([str(tmp_path / "pll"), str(tmp_path / "crossings"), "--faults", str(tmp_path / "pll")]) == 1
+
+
+def test_deck_bench_counts_its_analysis_time(tmp_path, capsys):
+    write_log(tmp_path, "dco", "tt/ndiv32", "cpu_s = 120\n")
+    deck = tmp_path / "spec" / "qdiv_drawn" / "tt_ndiv_32" / "run.log"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("quad_error_deg = 0.1\nTotal analysis time (seconds) = 60\nTotal elapsed time (seconds) = 61\n")
+    assert main([str(tmp_path), "--faults", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert f"{tmp_path.name:<14} qdiv_drawn   all runs                      1.0" in text
+    assert "3.0" in text
+
+
+def test_deck_bench_without_analysis_time_is_named(tmp_path, capsys):
+    write_log(tmp_path, "dco", "tt/ndiv32", "cpu_s = 120\n")
+    deck = tmp_path / "spec" / "qdiv_drawn" / "ss_ndiv_24" / "run.log"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("Error: no such vector\n")
+    assert main([str(tmp_path), "--faults", str(tmp_path)]) == 0
+    assert "no cpu_s figure, so not in the sums: " in capsys.readouterr().out
+    with pytest.raises(ReportError):
+        bench_cpu(deck.read_text(), "qdiv_drawn ss_ndiv_24", line=ANALYSIS_LINE)
