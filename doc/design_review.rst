@@ -7,7 +7,7 @@ could show. A second reading of the plan added R10 and R11, and the loop's bring
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
 runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
 landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38, and the work on the whole loop's lock flag and on the crossing corners found R39 to
-R42. The table keeps each failing case, its severity, the fix,
+R42. The first drawn divider found L1 and L2. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -383,3 +383,24 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        same change keeps the latches' state through the tank's dip when the band switches at ss in 3G,
        where the corner loop bench's divider had stopped for tens of nanoseconds.
      - Row duty_cycle in signoff/crossings.toml.
+   * - L1
+     - The first drawn divider put about 55 fF of wire on each latch node and up to 8 fF more on the
+       master's than on the slave's. Extracted, it gave −3.2° of quadrature error with no mismatch at tt
+       and stopped dividing at ss in 4G.
+     - major
+     - The pairs that the latch nodes drive sit next to the clock pairs, with the tails outside. Matched nets
+       take one track length mirrored about the axis, and the bias lines keep a free track from the latch
+       nodes. Each latch node now carries about 40 fF, and the drawn bench gives −0.04 to −0.32° at every
+       corner and mode (signoff run of signoff/qdiv.toml, extracted).
+     - Row drawn_quadrature in signoff/qdiv.toml (extracted).
+   * - L2
+     - In the loop configuration the extracted divider, clocked by the oscillator through dco_buf at 0.128 V a
+       side at ss in 4G, divides but its I output swings only 0.31 Vpp against 0.50 Vpp on the schematic, so
+       the divider bench finds no division and duty_cycle has no figure there. The drawn bench's trapezoid
+       clock of 0.1285 V a side still gives full division, so it hides this case.
+     - major
+     - Open. The loop and crossing configurations simulate the schematic with estimated wire loads, and the
+       item qdiv_extracted_config stands on signoff/pending. A latch tail of 1.8 mA into 390 Ohm gave
+       0.33 Vpp.
+     - Divider bench at ss in 4G on the extracted divider (CI check of commit 05e769f, stopped after the
+       divider and crossing results).

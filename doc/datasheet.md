@@ -10,7 +10,7 @@ or 12 to the feedback clock, and a CML bang-bang detector samples the feedback c
 edge. The control logic, pll_ctrl, runs on the reference clock and steers the fine bank with a
 gear-shifting proportional-integral filter and a first-order delta-sigma modulator.
 
-No block is drawn yet, so every transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in Rows of the specification.
+The quadrature divider with its output buffers is drawn and judged on its extracted netlist in its own configuration (section Layout). The loop and crossing configurations still simulate its schematic with estimated wire loads, so every other transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in Rows of the specification.
 
 ## Frequency plan
 
@@ -329,6 +329,50 @@ specification allows 1.5°. The row is missed on the schematic. The output buffe
 loads, clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing
 attempts are recorded in doc/attempts/quadrature.md.
 
+### Layout
+
+The divider with its output buffers is the one drawn block (doc/plots/qdiv_layout.png, drawn by
+`make layout-plot` with layout/plot.py). layout/qdiv.py places the kit's own PCells and wires them with
+gdstk, and `make layout` builds build/layout/qdiv.gds from source, as CI does before the sign-off. The
+master latch, the I buffer and the div2 tap lie left of a vertical axis, and the slave latch, the Q buffer
+and the dummy tap are their mirror image on the right. The clock pairs sit at the axis, so ckp and ckn reach
+both latches over equal lengths. The pairs that the latch nodes drive (track, hold and output pairs) come
+next and the tails go outside, so that the latch nodes stay short. The rows from the bottom are the tap
+PMOS in one NWell, the tap NMOS with the power-down logic at the axis, the tap couplers with their rhigh
+bias resistors, the latches and buffers with the reference diodes at the axis, and the rppd loads. Each
+row has a gate channel below it and a source-drain channel above it on Metal3, and Metal4 risers join a
+net's channels. Matched nets (the four latch nodes, the two clocks, the four outputs, the two bias lines)
+take one track length each, mirrored about the axis. Ports are labelled on Metal3. Pairs are placed side by
+side without interdigitation or dummy gates.
+
+| figure | value | source |
+|---|---|---|
+| cell | 181.4 um by 126.5 um, 22,942 um² (signoff's lvs figure) | layout, CI run on commit 83600bf |
+| wiring capacitance | 587 fF in all (signoff's pex figure) | extracted, signoff run of commit ba98b80 |
+| latch nodes mp, mn, sp, sn | about 40 fF of wire each, master and slave within 2 fF | extracted, `signoff extract` on commit 6b8ff69 |
+| drc, lvs | zero errors in the kit's KLayout deck, netgen match after Magic's extraction | signoff/qdiv.toml in the CI run on commit 83600bf |
+
+The drawn bench (benches/qdiv_drawn.sp, row drawn_quadrature of signoff/qdiv.toml) clocks the divider
+alone through dco_buf's rppd load resistance at the swing, common mode and edge that dco_buf gives at that
+corner, feeds each bias line through an rppd sized to the bias block's current there, and loads each output
+with a lane's CML input and 200 fF of wire. It measures over four output cycles after twelve clock cycles.
+blocks/qdiv.sp holds no wire loads, because the layout has them. The loop and crossing configurations simulate a copy with the estimated loads of models/qdiv_wire_loads.sp (2 fF a local net), which make layout writes, because on the extracted divider the divider bench at ss in 4G, clocked by the oscillator at 0.128 V a side, gave only 0.31 Vpp at I against 0.50 Vpp on the schematic (signoff/pending). Both columns are from that bench, the
+extracted figures from `signoff run signoff/qdiv.toml` on commit ba98b80, which the CI run on commit
+83600bf repeated to the digit, and the schematic ones from `signoff sim signoff/qdiv.toml qdiv_drawn
+--schematic` on commit ba98b80.
+
+| corner | mode | quadrature, schematic | quadrature, extracted | duty, extracted | clock to I, schematic | clock to I, extracted | divider current, schematic | divider current, extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4G | +0.001° | −0.043° | 50.16% | 90.9 ps | 121.9 ps | 6.54 mA | 6.58 mA |
+| tt | 3G | +0.000° | −0.170° | 50.12% | 91.4 ps | 123.2 ps | 6.47 mA | 6.57 mA |
+| ss | 4G | +0.005° | −0.320° | 49.94% | 103.2 ps | 144.0 ps | 5.30 mA | 5.12 mA |
+| ss | 3G | −0.006° | −0.117° | 50.11% | 102.7 ps | 141.8 ps | 5.26 mA | 5.28 mA |
+| ff | 4G | +0.000° | −0.205° | 50.18% | 81.0 ps | 107.7 ps | 7.68 mA | 7.84 mA |
+| ff | 3G | −0.002° | −0.146° | 50.11% | 81.5 ps | 108.5 ps | 7.59 mA | 7.75 mA |
+
+The layout fault master_clock_pair_on_swapped_clocks draws the master's clock pair on the swapped clocks,
+and lvs catches it.
+
 The spur bench (python3 -m bluetank.spur) fits the fine gain on the transistor oscillator at the corner,
 sizes a behavioural LC tank to that gain, and runs the transistor fine bank with one unit stepping on every
 reference edge, with dco_buf, qdiv, tspc_div and the detector on it. The spur is 20·log10(β/2) from the
@@ -457,7 +501,8 @@ over the corners and modes, with the source that the row names, except where a r
 | cold_start | 1 | met | 1, in 48.0 us at worst | model |
 | recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.5 ps (tt 3G), held at every corner and mode | model |
 | reference_spur | −40 dBc or lower | met | −61.4 dBc (ff 3G) | schematic, behavioural tank, spur |
-| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.008% | schematic, qdiv (the divider is not drawn yet) |
+| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.008% (CI check on commit 5ead45f); 49.94 to 50.18% extracted in the drawn bench | schematic, qdiv (the extracted divider is not in the loop configuration yet) |
+| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.320° (ss 4G) | extracted, qdiv_drawn |
 | quadrature | ±1.5° at 3 σ at ss | open | +6.36° and −5.65° in 4G, +5.33° and −4.75° in 3G at mean and 3 σ | schematic, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
 | lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +30.4 ps, flag at cycle 97 held 16 cycles, +0.069 ps, 23.46 mW, 14.89% (2784 CPU s) | schematic, loop_tt |
@@ -478,5 +523,4 @@ the CI log.
 | integrator_without_top_saturation | the logic's integrator loses its top saturation | tests/rtl tb_saturation |
 | correction_without_inversion | the feedback divider's illegal-state correction loses an inversion | tests/test_tspc_div.py illegal-state cases |
 | feedback_chain_without_dummy_buffer | the detector's feedback chain is drawn without its copy of the clock buffer, so the reference inverters carry a load that the feedback ones do not and the offset moves to about +19.7 ps | row lock_error of the model bench |
-
-The layout fault waits for the drawn divider.
+| master_clock_pair_on_swapped_clocks | the layout script draws the master latch's clock pair on ckn and ckp in place of ckp and ckn | lvs of signoff/qdiv.toml |

@@ -82,3 +82,12 @@ On the other blocks of commit a62fb53, whose oscillator banks open their divider
 
 ## Quadrature spacing spread under mismatch
 At ss with 30 mismatch samples the spacing error of I and Q reached 6.9 degrees at 3 sigma in 4G and 6.1 in 3G against 1.5. Drawing one group of devices at a time shows no dominant source: the output buffer pairs, the latch track and hold pairs, the load resistors, the latch clock pairs and dco_buf each give 0.5 to 0.9 degrees at 1 sigma, and the kit's gate length spread of 2 nm on every instance makes up a third to a half of each MOS pair's share whatever its width. The buffer pairs are now 0.26u long and the latch tails 1.4 mA, which takes the figure to 5.7 and 5.0 degrees. The row stays open, because sizing cannot give the factor of 13 in variance that it needs (Quadrature spacing at 3 sigma of mismatch, attempt 5 and the section Where this leaves the row).
+
+## Drawn divider that stopped at ss in 4G
+The first floorplan put the latch tails between the clock pairs and the pairs that the latch nodes drive, and drew every track of a net that crossed the axis out to the cell's far edge on both sides. Extracted, each latch node carried about 55 fF of wire (81 fF on mp after the tracks were matched the first way), the master and slave nodes differed by up to 8 fF, and mn coupled 15 fF into ib_buf on the neighbouring track. In the loop configuration's divider bench at tt the quadrature error without mismatch was −3.16° in 4G and −3.20° in 3G, and in the drawn bench at ss in 4G the divider no longer divided (1.83 GHz in the first window, 3.26 GHz garbage after 40 clock cycles). The pairs that the latch nodes drive now sit next to the clock pairs, the tails go to the outside, matched nets take one track length mirrored about the axis, and each bias line keeps a free track between itself and the latch nodes. The latch nodes carry about 40 fF each, master and slave within 2 fF, and the drawn bench gives −0.04 to −0.32° at every corner and mode.
+
+## Drawn bench that needed the bias block drawn
+A drawn block's row is judged with drawn blocks alone, and signoff refused the drawn row while the bench instantiated the bias block, which is not drawn. The drawn bench now feeds ib_div and ib_obuf each through an rppd from its own vdd source, with a length by corner that gives the bias block's current there (100.1, 89.5 and 111.4 uA measured at tt, ss and ff against 100.0, 89.9 and 111.7 uA). Because the feed is rppd, the current follows the sheet corner as the bias block's does.
+
+## Extracted divider short of its swing at ss in 4G
+With the extracted divider in the loop configuration, the divider bench at ss in 4G, clocked by the oscillator through dco_buf at 0.128 V a side, divided at 2 GHz but its I output swung only 0.31 Vpp differential, against 0.50 Vpp on the schematic with its 2 fF estimated wire loads. That is under the bench's 0.35 Vpp threshold, so the bench reported no division and duty_cycle had no figure there (CI check of commit 05e769f, stopped once those results were in). At tt, ff and ss in 3G the extracted divider divided with −0.36 to −0.65° of quadrature error and no mismatch. The drawn bench did not show the case, because its trapezoid clock at 0.1285 V a side keeps the clock pairs switched for longer than the oscillator's near-sinusoidal clock. A latch tail of 1.8 mA into 390 Ohm in place of 1.4 mA into 500 Ohm, which keeps the latch swing, raised the I swing only to 0.33 Vpp, so the latch current is not the limit. Until the cause is found (the buffer pairs' gate load on the latch nodes, and the clock pairs' switching at 0.128 V, are the next candidates), the loop and crossing configurations simulate the schematic with the estimated wire loads.
