@@ -17,12 +17,9 @@ tools:
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
-# Draw the quadrature divider for its own configuration, and give the loop and crossing
-# configurations its schematic with the estimated wire loads
+# Draw the quadrature divider, which every configuration simulates as extracted
 layout: setup
 	$(PYTHON) layout/qdiv.py --out $(LAYOUT)
-	awk '/^\.ends qdiv/ { while ((getline line < "models/qdiv_wire_loads.sp") > 0) print line } { print }' \
-	  blocks/qdiv.sp > build/layout/qdiv_wired.sp
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py $(LAYOUT) doc/plots/qdiv_layout.png

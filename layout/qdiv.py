@@ -49,9 +49,16 @@ MIRROR.update({image: net for net, image in list(MIRROR.items())})
 # Nets whose tracks are drawn to one length in each channel, so that each sees the same wire
 MATCHED = [["mp", "mn", "sp", "sn"], ["ckp", "ckn"], ["ip", "in", "qp", "qn"], ["ib_div", "ib_buf"]]
 
-# Track order in the latches' gate channel: each latch net has a like neighbour on each side
-# and the bias lines keep a free track away from them.
-TRACK_ORDER = {("core", 0): ["ib_buf", None, "mn", "mp", "ckp", "ckn", "sp", "sn", None, "ib_div"]}
+# The two wires of each differential signal. They never take neighbouring tracks or riser lanes:
+# side by side over the latch nodes' 120 um they coupled 19 fF, which counts twice in the swing and
+# took the extracted divider below its division level at ss in 4G.
+PARTNER = dict(mp="mn", sp="sn", ip="in", qp="qn", ckp="ckn")
+PARTNER.update({b: a for a, b in list(PARTNER.items())})
+
+# Track order in the latches' gate channel: a free track between every two signals, the clocks
+# in the middle so that they reach both latches alike, and the bias lines on the outside.
+TRACK_ORDER = {("core", 0): ["ib_buf", None, None, "mn", None, "mp", None, "ckp", None, "ckn", None, "sp", None,
+                             "sn", None, None, "ib_div"]}
 
 PORTS = ["vdd", "vss", "ib_div", "ib_buf", "ckp", "ckn", "ip", "in", "qp", "qn", "div2"]
 
@@ -406,7 +413,7 @@ def build(workdir):
         high = max(spec["geometry"].bbox[3] for items in specs.values() for spec in items)
         gate_nets = {s[0] for items in specs.values() for spec in items if spec["kind"] != "slot"
                      for s in spec["geometry"].stubs if s[3] < 0}
-        below = 2 * CHANNEL_MARGIN + TRACK_PITCH * max(len(gate_nets), len(TRACK_ORDER.get((name, 0), [])), 1)
+        below = 2 * CHANNEL_MARGIN + TRACK_PITCH * max(capacity(gate_nets) + TRACK_ORDER.get((name, 0), []).count(None), 1)
         gate_channel = (y, y + below)
         origin = y + below + ROW_GAP - low
         row_placed = []
@@ -427,7 +434,7 @@ def build(workdir):
             edge += width(spec_left) + DEVICE_GAP
         top_of_row = origin + high
         sd_nets = {s[0] for p in row_placed for s in p.geometry.stubs if s[3] > 0}
-        above = 2 * CHANNEL_MARGIN + TRACK_PITCH * max(len(sd_nets), 1)
+        above = 2 * CHANNEL_MARGIN + TRACK_PITCH * max(capacity(sd_nets), 1)
         sd_channel = (top_of_row + ROW_GAP, top_of_row + ROW_GAP + above)
         rows.append(dict(name=name, placed=row_placed, channels=(gate_channel, sd_channel),
                          origin=origin, low=origin + low, high=top_of_row, edge=edge))
@@ -481,6 +488,9 @@ def build(workdir):
                         break
                 else:
                     slots.append([net])
+            slots = apart(slots)
+            if len(slots) > round((channel[1] - channel[0] - 2 * CHANNEL_MARGIN) / TRACK_PITCH):
+                raise RuntimeError(f"{len(slots)} tracks do not fit channel {index} of row {row['name']}")
             # order tracks so that a stub from the row meets the nearest track first for wide nets
             for number, slot in enumerate(slots):
                 track_y = channel[0] + CHANNEL_MARGIN + TRACK_PITCH * (number + 0.5)
@@ -514,9 +524,9 @@ def build(workdir):
             wanted = [-x for x in image]
         riser_lanes[net] = []
         for target in wanted:
-            x = free_lane(target, side, low, high, lanes, obstacles, net_tracks)
+            x = free_lane(target, side, low, high, lanes, obstacles, PARTNER.get(net))
             riser_lanes[net].append(x)
-            lanes.append((x, low, high))
+            lanes.append((x, low, high, net))
             add_box(top, METAL4, (x - WIRE / 2, low, x + WIRE / 2, high))
             wires.append((METAL4, net, (x - WIRE / 2, low, x + WIRE / 2, high)))
             for track in net_tracks:
@@ -598,16 +608,32 @@ def side_of(span):
     return None
 
 
-def free_lane(target, side, low, high, lanes, obstacles, net_tracks):
-    """The lane nearest target, on the net's own side, that no other riser or via stack holds"""
+def capacity(nets):
+    """Tracks that a channel needs at most: one a net and a free one for each differential pair"""
+    return len(nets) + sum(1 for net in nets if PARTNER.get(net) in nets) // 2
+
+
+def apart(slots):
+    """Slots with a free one put between any two that hold the two wires of a differential signal"""
+    spaced = []
+    for slot in slots:
+        if spaced and any(PARTNER.get(net) in spaced[-1] for net in slot if net):
+            spaced.append([None])
+        spaced.append(slot)
+    return spaced
+
+
+def free_lane(target, side, low, high, lanes, obstacles, partner=None):
+    """The lane nearest target, on the net's own side, that no other riser or via stack holds,
+    with a free lane between it and its differential partner's riser"""
     start = round(target / RISER_PITCH)
     for step in range(400):
         for sign in (1, -1):
             x = (start + sign * step) * RISER_PITCH
             if side == "left" and x > -0.7 or side == "right" and x < 0.7:
                 continue
-            taken = any(abs(x - lane) < RISER_PITCH - 0.01 and not (high < lane_low or low > lane_high)
-                        for lane, lane_low, lane_high in lanes)
+            taken = any(abs(x - lane) < (2 if owner == partner else 1) * RISER_PITCH - 0.01
+                        and not (high < lane_low or low > lane_high) for lane, lane_low, lane_high, owner in lanes)
             blocked = any(x0 - 0.3 < x < x1 + 0.3 and not (high < y0 or low > y1) for x0, y0, x1, y1 in obstacles)
             if not taken and not blocked:
                 return x

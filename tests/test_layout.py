@@ -44,14 +44,36 @@ def test_mirror_map_pairs_each_net_both_ways():
     assert script.MIRROR["mp"] == "sp" and script.MIRROR["in"] == "qn" and script.MIRROR["div2"] == "tqp3"
 
 
-def test_estimated_wire_loads_name_only_divider_nets():
-    print("checking that the estimated wire loads sit on nets of the divider's subcircuit")
-    root = SCRIPT.parent.parent
-    netlist = (root / "blocks" / "qdiv.sp").read_text().splitlines()
-    nets = {word for line in netlist if line[:1].lower() == "x" for word in line.split()[1:5]}
-    loads = [line.split() for line in (root / "models" / "qdiv_wire_loads.sp").read_text().splitlines()
-             if line and not line.startswith("*")]
-    assert len(loads) == 32
-    for name, net, ground, model, value in loads:
-        assert model == "cparasitic" and ground == "vss" and value.startswith("c=")
-        assert net in nets, f"{name} loads {net}, which the divider does not have"
+def test_partners_pair_each_net_both_ways():
+    script = layout()
+    for net, partner in script.PARTNER.items():
+        assert script.PARTNER[partner] == net and partner != net
+    assert script.PARTNER["mp"] == "mn" and script.PARTNER["qn"] == "qp"
+
+
+def test_differential_partners_get_a_free_track_between():
+    print("checking that the two wires of a differential signal never take neighbouring tracks")
+    script = layout()
+    spaced = script.apart([["mp"], ["mn"], ["ckp", "in"], ["ip"], ["sn"], ["ib_div"], ["sp"]])
+    assert spaced == [["mp"], [None], ["mn"], ["ckp", "in"], [None], ["ip"], ["sn"], ["ib_div"], ["sp"]]
+    assert script.apart([["mn"], ["ib_buf"], ["mp"]]) == [["mn"], ["ib_buf"], ["mp"]]
+    # each pair present may need one free track, which the channel's height leaves room for
+    assert script.capacity({"mp", "mn", "ckp", "ib_div"}) == 5
+    assert script.capacity({"mp", "mn", "sp", "sn", "ip"}) == 7
+    assert script.capacity(set()) == 0
+
+
+def test_partner_riser_keeps_a_free_lane_between():
+    print("checking that a riser leaves one free lane beside its differential partner's riser")
+    script = layout()
+    pitch = script.RISER_PITCH
+    lanes = [(-10 * pitch, 0.0, 10.0, "mp")]
+    # mn's riser, whose partner mp holds the lane at -10 pitches
+    beside = script.free_lane(-11 * pitch, "left", 0.0, 10.0, lanes, [], "mp")
+    assert abs(abs(beside + 10 * pitch) - 2 * pitch) < 1e-9
+    # ip's riser, whose partner holds no lane
+    other = script.free_lane(-11 * pitch, "left", 0.0, 10.0, lanes, [], "in")
+    assert abs(other + 11 * pitch) < 1e-9
+    # a partner riser that ends below this one's span does not hold the lanes beside it
+    clear = script.free_lane(-11 * pitch, "left", 20.0, 30.0, lanes, [], "mp")
+    assert abs(clear + 11 * pitch) < 1e-9
