@@ -70,54 +70,57 @@ xrqp vdd qp vss rppd w=3u l=2.04u
 xrqn vdd qn vss rppd w=3u l=2.04u
 
 * div2 tap on I
-* 50 fF coupling into a self-biased inverter
-xctip ip tip0 cap_cmim w=5.77u l=5.77u
+* 100 fF coupling into a self-biased inverter, with the tap side on the top plate. Extracted at ss
+* in 4G, 50 fF into 1.5u/3u stages gave div2 only 0.55 V and the feedback divider stopped: the
+* stages had a gain near 1 into their 12 to 16 fF of wire. Now 0.16 V of ip's 0.20 V reaches tip0.
+xctip tip0 ip cap_cmim w=8.16u l=8.16u
 * about 50 kOhm: biases the inverter at its threshold
 xrtip tip1 tip0 vss rhigh w=0.5u l=15u
-xntip0 tip1 tip0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptip0 tip1 tip0 tiph vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 3u/6u stages: enough gain at 2 GHz into the wire, for 0.3 mA more at ss over the four taps
+xntip0 tip1 tip0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptip0 tip1 tip0 tiph vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * first-stage head, open when disabled so that the bias resistor carries no current
-* 12u, 4x the stage's PMOS: the tap's bias point falls by 3 mV at tt
-xphtip tiph enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* 24u, 4x the stage's PMOS, so that the tap's bias point falls by only a few mV
+xphtip tiph enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 * Input held at vss when disabled, so that div2 rests low: the feedback divider draws
 * 54 uA with its clock held high. Smallest width, since it only fights leakage.
 xndtip tip0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xntip1 tip2 tip1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptip1 tip2 tip1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntip1 tip2 tip1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptip1 tip2 tip1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * drives the 30 fF divider clock input and 100 um of wire
 xntip2 div2 tip2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xptip2 div2 tip2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
 * same input stages on in, so that ip and in see equal loads
-xctin in tin0 cap_cmim w=5.77u l=5.77u
+xctin tin0 in cap_cmim w=8.16u l=8.16u
 xrtin tin1 tin0 vss rhigh w=0.5u l=15u
-xntin0 tin1 tin0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptin0 tin1 tin0 tinh vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xphtin tinh enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xntin0 tin1 tin0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptin0 tin1 tin0 tinh vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xphtin tinh enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 xndtin tin0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xntin1 tin2 tin1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptin1 tin2 tin1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntin1 tin2 tin1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptin1 tin2 tin1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * dummy tap on Q, equal to the div2 tap
-xctqp qp tqp0 cap_cmim w=5.77u l=5.77u
+xctqp tqp0 qp cap_cmim w=8.16u l=8.16u
 xrtqp tqp1 tqp0 vss rhigh w=0.5u l=15u
-xntqp0 tqp1 tqp0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqp0 tqp1 tqp0 tqph vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xphtqp tqph enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xntqp0 tqp1 tqp0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqp0 tqp1 tqp0 tqph vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xphtqp tqph enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 xndtqp tqp0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xntqp1 tqp2 tqp1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqp1 tqp2 tqp1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntqp1 tqp2 tqp1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqp1 tqp2 tqp1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xntqp2 tqp3 tqp2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xptqp2 tqp3 tqp2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
 * dummy load equal to the divider clock input
 xntqpl tqp4 tqp3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xptqpl tqp4 tqp3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
-xctqn qn tqn0 cap_cmim w=5.77u l=5.77u
+xctqn tqn0 qn cap_cmim w=8.16u l=8.16u
 xrtqn tqn1 tqn0 vss rhigh w=0.5u l=15u
-xntqn0 tqn1 tqn0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqn0 tqn1 tqn0 tqnh vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xphtqn tqnh enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xntqn0 tqn1 tqn0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqn0 tqn1 tqn0 tqnh vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xphtqn tqnh enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 xndtqn tqn0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xntqn1 tqn2 tqn1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xptqn1 tqn2 tqn1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xntqn1 tqn2 tqn1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xptqn1 tqn2 tqn1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 .ends qdiv

@@ -141,7 +141,7 @@ def coupler_row(side):
     taps = [("tip", "ip"), ("tin", "in")] if side == "left" else [("tqp", "qp"), ("tqn", "qn")]
     row = []
     for name, source in taps:
-        row.append(cmim(f"xc{name}", "5.77u", f"{name}0", source))
+        row.append(cmim(f"xc{name}", "8.16u", source, f"{name}0"))
         row.append(resistor(f"xr{name}", "rhigh", "0.5u", "15u", f"{name}0", f"{name}1"))
     return row
 
@@ -153,9 +153,9 @@ def tap_nmos_row(side):
     last = "div2" if side == "left" else "tqp3"
 
     def chain(name):
-        return [nmos(f"xn{name}0", "1.5u", "0.13u", 1, f"{name}1", f"{name}0", "vss"),
+        return [nmos(f"xn{name}0", "3u", "0.13u", 1, f"{name}1", f"{name}0", "vss"),
                 nmos(f"xnd{name}", "0.5u", "0.13u", 1, f"{name}0", "enb", "vss"),
-                nmos(f"xn{name}1", "1.5u", "0.13u", 1, f"{name}2", f"{name}1", "vss")]
+                nmos(f"xn{name}1", "3u", "0.13u", 1, f"{name}2", f"{name}1", "vss")]
 
     load = nmos("xntqpl", "6u", "0.13u", 3, "tqp4", "tqp3", "vss")
     return [tap("ptap1", "vss"), *chain(first), nmos(f"xn{first}2", "3u", "0.13u", 1, last, f"{first}2", "vss"),
@@ -168,9 +168,9 @@ def tap_pmos_row(side):
     last = "div2" if side == "left" else "tqp3"
 
     def chain(name):
-        return [pmos(f"xp{name}0", "3u", "0.13u", 1, f"{name}1", f"{name}0", f"{name}h"),
-                pmos(f"xph{name}", "12u", "0.13u", 2, f"{name}h", "enb", "vdd"),
-                pmos(f"xp{name}1", "3u", "0.13u", 1, f"{name}2", f"{name}1", "vdd")]
+        return [pmos(f"xp{name}0", "6u", "0.13u", 1, f"{name}1", f"{name}0", f"{name}h"),
+                pmos(f"xph{name}", "24u", "0.13u", 4, f"{name}h", "enb", "vdd"),
+                pmos(f"xp{name}1", "6u", "0.13u", 1, f"{name}2", f"{name}1", "vdd")]
 
     load = pmos("xptqpl", "12u", "0.13u", 6, "tqp4", "tqp3", "vdd")
     return [tap("ntap1", "vdd"), *chain(first), pmos(f"xp{first}2", "6u", "0.13u", 2, last, f"{first}2", "vdd"),
