@@ -17,9 +17,12 @@ tools:
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
-# Draw the quadrature divider, which every configuration simulates as extracted
+# Draw the quadrature divider, extract it with Magic, and merge each device's fingers into one
+# instance for the loop and crossing configurations, which simulate that netlist
 layout: setup
 	$(PYTHON) layout/qdiv.py --out $(LAYOUT)
+	signoff extract signoff/qdiv.toml qdiv
+	$(PYTHON) layout/merge_fingers.py build/extracted/qdiv.spice build/layout/qdiv_merged.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py $(LAYOUT) doc/plots/qdiv_layout.png

@@ -22,7 +22,8 @@ MID_FINE = 32
 COARSE_CODES = 128
 # Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
 FIRST_CODE = {("tt", 32): 71, ("ss", 32): 104, ("ff", 32): 36,
-              ("tt", 24): 71, ("ss", 24): 99, ("ff", 24): 37}
+              ("tt", 24): 71, ("ss", 24): 99, ("ff", 24): 37,
+              ("ss_cold", 32): 98, ("ff_hot", 32): 44, ("ss_cold", 24): 99, ("ff_hot", 24): 45}
 LOCK_RUNS = 3
 # Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
 # source stepping both failed on some mismatch samples. Gmin stepping from the start converges on

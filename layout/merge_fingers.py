@@ -1,0 +1,123 @@
+"""Magic's extraction of the divider with the parallel fingers of each MOS device merged into one instance
+
+Magic writes every finger of a multi-finger device as a device of its own, which nearly triples the MOS
+count of the divider and the loop's CPU time with it. Fingers that share gate, bulk, model and length
+and join the same two nodes are one device: they become one instance with the summed width, ng equal to
+the number of fingers, and the junction areas and perimeters summed on the node that each sits on. Every
+capacitor, resistor and MIM passes through unchanged, so the wire capacitance is all Magic's.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+
+def value(text):
+    """A SPICE number with an optional f, p, n, u or m suffix"""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse_mos(line):
+    """Name, nodes (d, g, s, b), model and parameters of one MOS instance line"""
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS_MODELS:
+        raise ValueError(f"not a MOS instance: {line!r}")
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise ValueError(f"parameter without a value in {line!r}")
+        key, text = word.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l", "ad", "as", "pd", "ps"):
+        if key not in params:
+            raise ValueError(f"{words[0]} has no {key}")
+    return words[0], words[1:5], words[5], params
+
+
+def merge(lines):
+    """The netlist's lines with each group of parallel fingers written as one instance"""
+    out, groups, order = [], {}, []
+    inside = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = True
+        if inside and words and words[0].lower() == ".ends":
+            for key in order:
+                out.append(write(*groups[key]))
+            order.clear()
+            groups.clear()
+            inside = False
+        if inside and len(words) > 5 and words[0][:1] in "xX" and words[5] in MOS_MODELS:
+            name, (drain, gate, source, bulk), model, params = parse_mos(line)
+            extra = {k: v for k, v in params.items() if k not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m")}
+            if params.get("m", "1") != "1":
+                raise ValueError(f"line {number}: {name} has a multiplier, which this merge does not take")
+            low, high = sorted((drain, source))
+            key = (model, gate, bulk, low, high, params["l"], tuple(sorted(extra.items())))
+            fingers = int(params.get("ng", "1"))
+            areas = {drain: [value(params["ad"]), value(params["pd"])], source: [value(params["as"]), value(params["ps"])]}
+            if drain == source:
+                raise ValueError(f"line {number}: {name} has its drain on its source")
+            if key not in groups:
+                groups[key] = [name, model, gate, bulk, low, high, params["l"], extra, 0.0, 0,
+                               {low: [0.0, 0.0], high: [0.0, 0.0]}]
+                order.append(key)
+            group = groups[key]
+            group[8] += value(params["w"])
+            group[9] += fingers
+            for node, (area, perimeter) in areas.items():
+                group[10][node][0] += area
+                group[10][node][1] += perimeter
+            continue
+        out.append(line)
+    if inside:
+        raise ValueError("the netlist ends inside a subcircuit")
+    return out
+
+
+def write(name, model, gate, bulk, low, high, length, extra, width, fingers, areas):
+    """One merged instance, with low as its drain and high as its source"""
+    params = [f"w={width * 1e6:.6g}u", f"l={length}", f"ng={fingers}",
+              f"ad={areas[low][0] * 1e12:.6g}p", f"pd={areas[low][1] * 1e6:.6g}u",
+              f"as={areas[high][0] * 1e12:.6g}p", f"ps={areas[high][1] * 1e6:.6g}u",
+              *(f"{key}={text}" for key, text in extra.items())]
+    return " ".join([name, low, gate, high, bulk, model, *params])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", help="Magic's extraction, as signoff extract writes it")
+    parser.add_argument("out")
+    args = parser.parse_args()
+    source = Path(args.source)
+    try:
+        if not source.is_file():
+            raise ValueError(f"missing extraction {source}")
+        lines = source.read_text().splitlines()
+        merged = merge(lines)
+    except ValueError as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    before = sum(1 for line in lines if len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
+    after = sum(1 for line in merged if len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
+    if before == 0:
+        print(f"merge_fingers: {source} holds no MOS device", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("* written by layout/merge_fingers.py from " + str(source) + "\n"
+                              + "\n".join(merged) + "\n")
+    print(f"merge_fingers: {before} fingers into {after} devices, in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
