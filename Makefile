@@ -60,12 +60,12 @@ test: setup unit
 
 # Each block's shortest bench at the passive crossings, outside CI, recorded in doc/crossings.md.
 # The slow-cold and fast-hot crossings run in CI from signoff/crossings.toml.
-crossings: setup tools
+crossings: setup tools layout
 	$(PYTHON) -m bluetank.crossings
 
 # The corner loop bench at every corner and mode, as sign-off runs it; logs go to build/loop_corners.
 # Every corner and mode runs, and the target fails at the end if any of them failed.
-loop-corners: setup tools
+loop-corners: setup tools layout
 	@mkdir -p build/loop_corners
 	@failed=""; for corner in tt ss ff; do for ndiv in 32 24; do \
 	  echo "loop bench at $$corner, ndiv $$ndiv"; \
@@ -77,7 +77,7 @@ loop-corners: setup tools
 	if [ -n "$$failed" ]; then echo "loop bench failed at$$failed"; exit 1; fi
 
 # Numerical frequency floor of the loop deck with the codes held
-floor: tools
+floor: tools layout
 	$(PYTHON) -m bluetank.loop_tt --floor
 
 rtl-test: tools

@@ -22,6 +22,9 @@ NOT_PARAMETERS = {"SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NE
 
 LEAF_BLOCKS = ["bias", "dco_core", "coarse_bank", "fine_bank", "dco_buf",
                "qdiv", "tspc_div", "bbpd"]
+# The drawn block, simulated as extracted from its layout with its fingers merged (make layout), as
+# the sign-off configurations simulate it
+DRAWN = {"qdiv": ROOT / "build" / "layout" / "qdiv_merged.spice"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -136,12 +139,13 @@ def header(name):
 
 
 def block_netlist(names=None):
-    """Subcircuits of the leaf blocks, read from blocks/; the core brings the coil's model."""
+    """Subcircuits of the leaf blocks, read from blocks/ or for the drawn block from its extraction;
+    the core brings the coil's model."""
     parts = []
     for name in LEAF_BLOCKS if names is None else names:
-        path = ROOT / "blocks" / f"{name}.sp"
+        path = DRAWN.get(name, ROOT / "blocks" / f"{name}.sp")
         if not path.is_file():
-            raise SimulationError(f"missing block {path}")
+            raise SimulationError(f"missing block {path}" + (", which make layout writes" if name in DRAWN else ""))
         parts.append(path.read_text())
         if name == "dco_core":
             parts.append((ROOT / "models" / "coil.sp").read_text())

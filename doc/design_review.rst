@@ -7,7 +7,7 @@ could show. A second reading of the plan added R10 and R11, and the loop's bring
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
 runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
 landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38, and the work on the whole loop's lock flag and on the crossing corners found R39 to
-R42. The first drawn divider found L1 and L2. The table keeps each failing case, its severity, the fix,
+R42. The first drawn divider found L1 to L3. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -390,8 +390,10 @@ and the test or run that covers it. A case whose fix is not complete stands on s
      - major
      - The pairs that the latch nodes drive sit next to the clock pairs, with the tails outside. Matched nets
        take one track length mirrored about the axis, and the bias lines keep a free track from the latch
-       nodes. Each latch node now carries about 40 fF, and the drawn bench gives −0.04 to −0.32° at every
-       corner and mode (signoff run of signoff/qdiv.toml, extracted).
+       nodes. Each latch node then carried about 40 fF, and the drawn bench gave −0.04 to −0.32° at every
+       corner and mode (signoff run of signoff/qdiv.toml, extracted, on a commit that was not kept). With
+       the fix of L2 the drawn bench gives −0.36 to −0.65° (signoff run of signoff/qdiv.toml on commit
+       d63755d).
      - Row drawn_quadrature in signoff/qdiv.toml (extracted).
    * - L2
      - In the loop configuration the extracted divider, clocked by the oscillator through dco_buf at 0.128 V a
@@ -399,8 +401,18 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        the divider bench finds no division and duty_cycle has no figure there. The drawn bench's trapezoid
        clock of 0.1285 V a side still gives full division, so it hides this case.
      - major
-     - Open. The loop and crossing configurations simulate the schematic with estimated wire loads, and the
-       item qdiv_extracted_config stands on signoff/pending. A latch tail of 1.8 mA into 390 Ohm gave
-       0.33 Vpp.
-     - Divider bench at ss in 4G on the extracted divider (CI check of commit 05e769f, stopped after the
-       divider and crossing results).
+     - The two wires of each latch node ran on neighbouring tracks and riser lanes over about 120 um and
+       coupled 18.8 fF, which counts twice in the differential swing. The layout script now keeps a free
+       track and a free riser lane between the two wires of every differential signal. The coupling fell
+       to 7.2 fF and each latch node to 27 to 32 fF, and the divider bench at ss in 4G gives 0.41 Vpp at I
+       (`signoff sim signoff/pll.toml qdiv --samples 0` on commit d63755d, extracted). Every configuration
+       now simulates the extracted divider.
+     - Row duty_cycle in signoff/pll.toml and signoff/crossings.toml, on the extracted divider.
+   * - L3
+     - On the extracted divider the div2 tap's 1.5u/3u stages had a gain near 1 at 2 GHz into their wire,
+       div2 swung only to 0.55 V at ss in 4G, and the corner loop bench found no feedback edge there.
+     - major
+     - A 100 fF coupler with the tap node on the top plate and 3u/6u stages in all four taps. div2 swings
+       rail to rail and the corner loop bench at ss in 4G meets its rows on the merged extraction
+       (`signoff sim signoff/pll.toml loop` at ss in 4G on commit 534bbdd).
+     - Rows transistor_count and transistor_sign of the corner loop bench, on the extracted divider.

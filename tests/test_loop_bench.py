@@ -485,6 +485,10 @@ def test_freeze_netlist_copies_the_wrappers_and_the_deck_reads_the_copies(tmp_pa
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", loop.WRAPPER_FOLDER):
         monkeypatch.setenv(name, "")
         monkeypatch.delenv(name)
+    # the drawn divider's extraction, which make layout writes and unit tests run without
+    extraction = tmp_path / "qdiv_merged.spice"
+    extraction.write_text("* qdiv, extracted\n.subckt qdiv vdd vss\n.ends qdiv\n")
+    monkeypatch.setitem(spice.DRAWN, "qdiv", extraction)
     loop.freeze_netlist(tmp_path, "tt")
     folder = tmp_path / "netlist"
     for name in loop.WRAPPERS:

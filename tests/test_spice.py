@@ -113,6 +113,16 @@ def test_missing_block_fails():
         spice.block_netlist(["nokit_block"])
 
 
+def test_drawn_block_is_read_from_its_extraction(monkeypatch, tmp_path):
+    extraction = tmp_path / "qdiv_merged.spice"
+    monkeypatch.setitem(spice.DRAWN, "qdiv", extraction)
+    with pytest.raises(spice.SimulationError, match="make layout"):
+        spice.block_netlist(["qdiv"])
+    extraction.write_text("* qdiv, extracted\n.subckt qdiv a b\n.ends qdiv\n")
+    assert spice.block_netlist(["qdiv"]).startswith("* qdiv, extracted")
+    assert "bias" in spice.block_netlist(["bias"])
+
+
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice"):

@@ -21,11 +21,9 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 
 ## Results
 
-The quadrature divider with its output buffers is drawn (layout/qdiv.py) and judged on its extracted netlist
-in its own configuration, signoff/qdiv.toml. The loop and crossing configurations still simulate its
-schematic with estimated wire loads, because the extracted divider's outputs fall short of their swing at
-ss in 4G (signoff/pending). Every other transistor figure is therefore from the schematic, and model figures
-come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that
+The quadrature divider with its output buffers is drawn (layout/qdiv.py), and every configuration simulates
+it as Magic extracts it from that layout. The other blocks are schematics, and model figures come from the
+loop model with parameters from block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
 5ead45f (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
@@ -49,8 +47,8 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | tracking bandwidth | 1.78 MHz at worst (limit 3 MHz) | model |
 | phase excursion over two recentres each way, lock held | 8.5 ps at worst (own row 20 ps) | model |
 | duty cycle | 49.994 to 50.008% (limit 48 to 52%) | schematic, qdiv bench |
-| drawn divider, quadrature with no mismatch | −0.320° at worst, ss 4G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, signoff/qdiv.toml in the CI run on commit 83600bf |
-| drawn divider, cell and wiring | 181.4 um by 126.5 um, 587 fF of wire | layout and extracted, signoff/qdiv.toml in the CI run on commit 83600bf |
+| drawn divider, quadrature with no mismatch | −0.575° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, `signoff run signoff/qdiv.toml` on commit 534bbdd |
+| drawn divider, cell and wiring | 181.4 um by 140.9 um, 594 fF of wire | layout and extracted, the same run |
 | quadrature error at ss, 30 mismatch samples | +6.36° at mean and 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
 | reference spur | −61.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
@@ -99,7 +97,7 @@ A command that is missing one of them stops with a message that names it.
 | command | what it runs |
 |---|---|
 | `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 45 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
-| `make layout` | the divider's layout, build/layout/qdiv.gds, from layout/qdiv.py, and its schematic with the estimated wire loads of models/qdiv_wire_loads.sp (CI runs it before the sign-off) |
+| `make layout` | the divider's layout, build/layout/qdiv.gds, from layout/qdiv.py, which every configuration extracts and simulates (CI runs it before the sign-off) |
 | `make layout-plot` | redraws doc/plots/qdiv_layout.png from that layout |
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
 | `make loop-corners` | the corner loop bench at every corner and mode, 6.5 to 9.5 CPU minutes each; the same runs are a bench of the sign-off |
@@ -112,8 +110,8 @@ Every row, cell and fault of the specification that is not met or not built yet 
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
 of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
 outputs by no more than 11.9 ps. Open are the detector's offset and the quadrature error under mismatch,
-the logic's flow, and the extracted divider in the loop configuration, whose outputs fall short of their
-swing at ss in 4G. The drawn divider passes drc and lvs and meets its own row in signoff/qdiv.toml.
+and the logic's flow. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
+every configuration simulates it as extracted.
 
 The CI check on commit 5ead45f (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
 2.45 GHz) passed in 5069 s: unit tests 298 s, signoff/pll.toml 4413 s with SIGNOFF OPEN (every failure on

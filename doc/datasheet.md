@@ -10,7 +10,7 @@ or 12 to the feedback clock, and a CML bang-bang detector samples the feedback c
 edge. The control logic, pll_ctrl, runs on the reference clock and steers the fine bank with a
 gear-shifting proportional-integral filter and a first-order delta-sigma modulator.
 
-The quadrature divider with its output buffers is drawn and judged on its extracted netlist in its own configuration (section Layout). The loop and crossing configurations still simulate its schematic with estimated wire loads, so every other transistor figure below is from the schematic. Model figures come from the loop model with parameters from schematic block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in Rows of the specification.
+The quadrature divider with its output buffers is drawn (section Layout), and every configuration simulates it as Magic extracts it from that layout, with its wire capacitance. The other blocks are schematics with estimated wire loads. A transistor figure is marked extracted where the divider is in its run, schematic where it is not. Model figures come from the loop model with parameters from block runs at the same corner. Each figure names the run that made it. The sign-off rows with their status are in Rows of the specification.
 
 ## Frequency plan
 
@@ -342,33 +342,68 @@ PMOS in one NWell, the tap NMOS with the power-down logic at the axis, the tap c
 bias resistors, the latches and buffers with the reference diodes at the axis, and the rppd loads. Each
 row has a gate channel below it and a source-drain channel above it on Metal3, and Metal4 risers join a
 net's channels. Matched nets (the four latch nodes, the two clocks, the four outputs, the two bias lines)
-take one track length each, mirrored about the axis. Ports are labelled on Metal3. Pairs are placed side by
-side without interdigitation or dummy gates.
+take one track length each, mirrored about the axis. The two wires of every differential signal keep a
+free track and a free riser lane between them, and the bias lines two free tracks from the latch nodes.
+Ports are labelled on Metal3. Pairs are placed side by side without interdigitation or dummy gates.
 
 | figure | value | source |
 |---|---|---|
-| cell | 181.4 um by 126.5 um, 22,942 um² (signoff's lvs figure) | layout, CI run on commit 83600bf |
-| wiring capacitance | 587 fF in all (signoff's pex figure) | extracted, signoff run of commit ba98b80 |
-| latch nodes mp, mn, sp, sn | about 40 fF of wire each, master and slave within 2 fF | extracted, `signoff extract` on commit 6b8ff69 |
-| drc, lvs | zero errors in the kit's KLayout deck, netgen match after Magic's extraction | signoff/qdiv.toml in the CI run on commit 83600bf |
+| cell | 181.4 um by 140.9 um, 25,555 um² (signoff's lvs figure) | layout, `signoff run signoff/qdiv.toml` on commit 534bbdd |
+| wiring capacitance | 594 fF in all (signoff's pex figure) | extracted, the same run |
+| latch nodes mp, mn, sp, sn | 30.4, 31.9, 29.1 and 27.1 fF of wire, 7.2 fF of it between mp and mn | extracted, `signoff extract signoff/qdiv.toml qdiv` on commit 534bbdd |
+| drc, lvs | zero errors in the kit's KLayout deck, netgen match after Magic's extraction | the same sign-off run |
+
+Every configuration simulates the drawn divider, not its schematic. `make layout` draws it, extracts it
+with `signoff extract` (Magic, capacitance only) and writes build/layout/qdiv_merged.spice with
+layout/merge_fingers.py, which joins the fingers that Magic writes as separate devices into one instance
+each, with ng and the summed junction areas, and passes every capacitor and resistor unchanged. The
+divider's cell in signoff/pll.toml and signoff/crossings.toml names that netlist as its extraction, so
+each bench's cells file there reads "qdiv, extracted by the project", and signoff matches it against the
+schematic before each run. Benches run outside signoff read the same file (bluetank/spice.py). The merge
+changes more than the CPU time. On the drawn bench the merged netlist gives 87 to 113 ps from clock to I
+against 100 to 132 ps for Magic's netlist, and the divider bench at ss in 4G gives 0.48 Vpp at I against
+0.40 Vpp (25.8 against 50.6 CPU s for that run, on a shared machine). The likely reason, not isolated by
+a run, is that the kit's MOS model divides its outer fringe capacitance by ng (cfrw in
+sg13g2_moslv_parm.lib), so fingers written as single devices each carry the whole of it. The merged form
+is the one that the kit's model describes for its multi-finger PCells. signoff/qdiv.toml judges its own
+row on Magic's netlist as written, the more pessimistic of the two.
 
 The drawn bench (benches/qdiv_drawn.sp, row drawn_quadrature of signoff/qdiv.toml) clocks the divider
 alone through dco_buf's rppd load resistance at the swing, common mode and edge that dco_buf gives at that
 corner, feeds each bias line through an rppd sized to the bias block's current there, and loads each output
 with a lane's CML input and 200 fF of wire. It measures over four output cycles after twelve clock cycles.
-blocks/qdiv.sp holds no wire loads, because the layout has them. The loop and crossing configurations simulate a copy with the estimated loads of models/qdiv_wire_loads.sp (2 fF a local net), which make layout writes, because on the extracted divider the divider bench at ss in 4G, clocked by the oscillator at 0.128 V a side, gave only 0.31 Vpp at I against 0.50 Vpp on the schematic (signoff/pending). Both columns are from that bench, the
-extracted figures from `signoff run signoff/qdiv.toml` on commit ba98b80, which the CI run on commit
-83600bf repeated to the digit, and the schematic ones from `signoff sim signoff/qdiv.toml qdiv_drawn
---schematic` on commit ba98b80.
+The columns are from commit 534bbdd: schematic from `signoff sim signoff/qdiv.toml qdiv_drawn --schematic`,
+Magic's extraction from `signoff run signoff/qdiv.toml`, and the merged extraction from the same bench on
+a copy of signoff/qdiv.toml that names build/layout/qdiv_merged.spice as the extraction.
 
-| corner | mode | quadrature, schematic | quadrature, extracted | duty, extracted | clock to I, schematic | clock to I, extracted | divider current, schematic | divider current, extracted |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4G | +0.001° | −0.043° | 50.16% | 90.9 ps | 121.9 ps | 6.54 mA | 6.58 mA |
-| tt | 3G | +0.000° | −0.170° | 50.12% | 91.4 ps | 123.2 ps | 6.47 mA | 6.57 mA |
-| ss | 4G | +0.005° | −0.320° | 49.94% | 103.2 ps | 144.0 ps | 5.30 mA | 5.12 mA |
-| ss | 3G | −0.006° | −0.117° | 50.11% | 102.7 ps | 141.8 ps | 5.26 mA | 5.28 mA |
-| ff | 4G | +0.000° | −0.205° | 50.18% | 81.0 ps | 107.7 ps | 7.68 mA | 7.84 mA |
-| ff | 3G | −0.002° | −0.146° | 50.11% | 81.5 ps | 108.5 ps | 7.59 mA | 7.75 mA |
+| corner | mode | quadrature, schematic | quadrature, Magic | quadrature, merged | duty, Magic | clock to I, schematic | clock to I, Magic | clock to I, merged | current, schematic | current, Magic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | +0.003° | −0.454° | −0.804° | 50.01% | 91.5 ps | 113.4 ps | 98.2 ps | 6.76 mA | 6.90 mA |
+| tt | 3G | −0.005° | −0.569° | −0.720° | 49.95% | 92.3 ps | 114.5 ps | 99.1 ps | 6.64 mA | 6.81 mA |
+| ss | 4G | +0.007° | −0.318° | −0.475° | 49.94% | 103.7 ps | 131.6 ps | 112.5 ps | 5.48 mA | 5.48 mA |
+| ss | 3G | +0.001° | −0.384° | −0.624° | 49.97% | 103.2 ps | 131.6 ps | 113.0 ps | 5.42 mA | 5.52 mA |
+| ff | 4G | −0.006° | −0.495° | −0.723° | 49.99% | 81.8 ps | 100.4 ps | 86.7 ps | 7.97 mA | 8.21 mA |
+| ff | 3G | −0.007° | −0.575° | −0.694° | 49.95% | 82.3 ps | 101.5 ps | 87.9 ps | 7.82 mA | 8.02 mA |
+
+In the loop configuration, clocked by the oscillator through dco_buf, the divider bench gives on the
+merged extraction (`signoff sim signoff/pll.toml qdiv --samples 0` and `signoff sim signoff/crossings.toml
+qdiv --samples 0` on commit 534bbdd):
+
+| corner | mode | I swing | duty, worst of four | quadrature, no mismatch | divider current |
+|---|---|---|---|---|---|
+| tt | 4G | 0.68 Vpp | 49.91% | −0.90° | 6.91 mA |
+| tt | 3G | 0.72 Vpp | 50.09% | −0.67° | 6.79 mA |
+| ss | 4G | 0.48 Vpp | 50.04% | −0.48° | 5.53 mA |
+| ss | 3G | 0.55 Vpp | 50.10% | −0.75° | 5.52 mA |
+| ff | 4G | 0.76 Vpp | 50.08% | −0.67° | 8.22 mA |
+| ff | 3G | 0.78 Vpp | 49.91% | −0.68° | 8.01 mA |
+| ss_cold | 4G | 0.64 Vpp | 50.09% | −0.71° | 5.37 mA |
+| ss_cold | 3G | 0.69 Vpp | 50.13% | −0.87° | 5.49 mA |
+| ff_hot | 4G | 0.58 Vpp | 50.04% | −0.52° | 7.59 mA |
+| ff_hot | 3G | 0.61 Vpp | 50.07% | −0.56° | 7.39 mA |
+
+At ss in 4G the I swing stands 37% above the bench's 0.35 Vpp division level; the schematic with 2 fF a
+net gave 0.50 Vpp there before the tap was resized.
 
 The layout fault master_clock_pair_on_swapped_clocks draws the master's clock pair on the swapped clocks,
 and lvs catches it.

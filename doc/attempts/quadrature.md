@@ -135,4 +135,4 @@ The tank frequency and swing at tt and ff are those of the earlier design to fiv
 Meeting 1.5 degrees at 3 sigma needs about 0.45 degrees at 1 sigma, a quarter of what is measured, so the variance must fall by a factor of about 13 in each of the five groups of the ranking. By Pelgrom that is 13 times the area for the threshold part alone, and the gate length spread of the 0.13 um pairs, the rppd width and length spread and the HBT area spread in dco_buf do not fall with area at all. The clock pairs can't be made longer at 4 GHz at ss (attempt 5a), and larger pairs and loads slow the latches, as attempts 2 and 3 showed. Sizing alone can't close the row within the divider's 7 mA and its present clock. The present design is that of attempt 5, which gives 5.7 degrees at 3 sigma in 4G and 5.0 in 3G on the headers above.
 
 ## The drawn divider with mismatch
-The CI check of commit 05e769f ran the divider bench at ss on the extracted divider in the loop configuration before it was stopped. In 3G all 30 mismatch samples divided, with a mean of −0.11° and 1.70° at 1 σ, so mean and 3 σ reach +5.00° and −5.22° against +5.33° and −4.75° on the schematic. In 4G 28 of the 30 samples gave no division, because the extracted divider's outputs fall short of their swing there (doc/failures/qdiv.md). The extracted netlist writes every finger as its own device, so each finger draws its own mismatch, which the spread above includes.
+A CI check of an earlier layout, on a commit that was not kept, ran the divider bench at ss on the extracted divider in the loop configuration before it was stopped. In 3G all 30 mismatch samples divided, with a mean of −0.11° and 1.70° at 1 σ, so mean and 3 σ reach +5.00° and −5.22° against +5.33° and −4.75° on the schematic. In 4G 28 of the 30 samples gave no division, because the extracted divider's outputs fall short of their swing there (doc/failures/qdiv.md). The extracted netlist writes every finger as its own device, so each finger draws its own mismatch, which the spread above includes.

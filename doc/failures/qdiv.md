@@ -90,4 +90,7 @@ The first floorplan put the latch tails between the clock pairs and the pairs th
 A drawn block's row is judged with drawn blocks alone, and signoff refused the drawn row while the bench instantiated the bias block, which is not drawn. The drawn bench now feeds ib_div and ib_obuf each through an rppd from its own vdd source, with a length by corner that gives the bias block's current there (100.1, 89.5 and 111.4 uA measured at tt, ss and ff against 100.0, 89.9 and 111.7 uA). Because the feed is rppd, the current follows the sheet corner as the bias block's does.
 
 ## Extracted divider short of its swing at ss in 4G
-With the extracted divider in the loop configuration, the divider bench at ss in 4G, clocked by the oscillator through dco_buf at 0.128 V a side, divided at 2 GHz but its I output swung only 0.31 Vpp differential, against 0.50 Vpp on the schematic with its 2 fF estimated wire loads. That is under the bench's 0.35 Vpp threshold, so the bench reported no division and duty_cycle had no figure there (CI check of commit 05e769f, stopped once those results were in). At tt, ff and ss in 3G the extracted divider divided with −0.36 to −0.65° of quadrature error and no mismatch. The drawn bench did not show the case, because its trapezoid clock at 0.1285 V a side keeps the clock pairs switched for longer than the oscillator's near-sinusoidal clock. A latch tail of 1.8 mA into 390 Ohm in place of 1.4 mA into 500 Ohm, which keeps the latch swing, raised the I swing only to 0.33 Vpp, so the latch current is not the limit. Until the cause is found (the buffer pairs' gate load on the latch nodes, and the clock pairs' switching at 0.128 V, are the next candidates), the loop and crossing configurations simulate the schematic with the estimated wire loads.
+With the extracted divider in the loop configuration, the divider bench at ss in 4G, clocked by the oscillator through dco_buf at 0.128 V a side, divided at 2 GHz but its I output swung only 0.31 Vpp differential, against 0.50 Vpp on the schematic with its 2 fF estimated wire loads. That is under the bench's 0.35 Vpp threshold, so the bench reported no division and duty_cycle had no figure there (CI check of an earlier layout, on a commit that was not kept, stopped once those results were in). At tt, ff and ss in 3G the extracted divider divided with −0.36 to −0.65° of quadrature error and no mismatch. The drawn bench did not show the case, because its trapezoid clock at 0.1285 V a side keeps the clock pairs switched for longer than the oscillator's near-sinusoidal clock. A latch tail of 1.8 mA into 390 Ohm in place of 1.4 mA into 500 Ohm, which keeps the latch swing, raised the I swing only to 0.33 Vpp, so the latch current is not the limit. Cause: the extracted netlist showed 18.8 fF between mp and mn, almost half of each node's 42 fF. The track order had put each latch node beside its own complement in the gate channel (70 um), in the source-drain channel (28 um) and on neighbouring Metal4 risers (26 um), and a capacitance between the two sides of a differential node counts twice in its swing. Fix: the layout script keeps a free track and a free riser lane between the two wires of every differential signal (mp and mn, sp and sn, ip and in, qp and qn, ckp and ckn), and the bias lines keep two free tracks from the latch nodes. Extracted, mp to mn fell to 7.2 fF and each latch node to 27 to 32 fF. The divider bench in the loop configuration now divides at ss in 4G with 0.41 Vpp at I (0.54 Vpp in 3G), and the loop and crossing configurations simulate the extracted divider (`signoff sim signoff/pll.toml qdiv --samples 0` on commit d63755d). The cell grew from 126.5 to 138.5 um in height. The drawn bench's quadrature error moved from −0.04 to −0.32° to −0.36 to −0.65°, with the nodes of each latch now up to 2.2 fF apart (mn 31.9 fF against mp 30.4 fF, sp 29.3 fF against sn 27.1 fF); most of that difference is in their coupling to the hold pairs' common source (5.3 fF from mn to mhold against 2.8 fF from mp), which was not traced further.
+
+## Feedback divider stopped on the extracted divider's tap at ss in 4G
+With the latch nodes mended, the corner loop bench at ss in 4G on the extracted divider (Magic's netlist) still found no feedback edge after the release: v(fb) stayed high for the whole 142 ns run. The divider bench showed why: div2 swung only from 0.005 to 0.55 V, where the schematic gives rail to rail. A probe of the tap chain (the divider bench's deck with tip0, tip1 and tip2 saved) gave 0.17 V at tip0, 0.20 V at tip1 and 0.25 V at tip2 peak to peak: the 1.5u/3u self-biased stages had a gain near 1 at 2 GHz into the 12 to 16 fF of wire that each of their nodes carries in the layout, against 2 fF in the estimate. Fix: the coupler went from 50 to 100 fF with the tap node on the MIM's top plate, and the first two stages of all four taps from 1.5u/3u to 3u/6u with 24u heads. div2 now swings from −0.007 to 1.03 V and v(fb) from rail to rail at ss in 4G, for about 0.35 mA more divider current at ss (5.48 against 5.12 mA). The corner loop bench at ss in 4G on Magic's netlist then ran, but its feedback period was 8.5 ns against the reference's 8 ns and count and sign were missed; on the merged netlist that the configurations now simulate (section Layout of the datasheet) the same bench met all four of its rows (`signoff sim signoff/pll.toml loop --corner ss --at ndiv=32` on commit 534bbdd: settled at cycle 98, count and sign met, model agreement 7.23%, 568 CPU s). The 8.5 ns period on Magic's netlist was not traced further.
