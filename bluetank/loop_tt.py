@@ -369,7 +369,7 @@ def main(argv=None):
     print(f"cpu_s = {spice.child_cpu():.0f}")
     if args.plot:
         from bluetank.plots import lock_transient
-        lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
+        lock_transient(figures, args.plot, f"whole loop on transistors, extracted divider, {args.corner}, ndiv {args.ndiv}")
         log(f"plot in {args.plot}")
     return 0
 
@@ -386,7 +386,7 @@ def replot(folder, args):
     phase, verdict = figures["phase"], figures["verdict"]
     log(f"replotted {folder}: locked {verdict['locked']}, settled from cycle {phase['settled_cycle']}, "
         f"lock flag from cycle {verdict['flag_cycle']}")
-    lock_transient(figures, args.plot, f"schematic, whole loop on transistors, {args.corner}, ndiv {args.ndiv}")
+    lock_transient(figures, args.plot, f"whole loop on transistors, extracted divider, {args.corner}, ndiv {args.ndiv}")
     return 0
 
 

@@ -25,7 +25,7 @@ The quadrature divider with its output buffers is drawn (layout/qdiv.py), and ev
 it as Magic extracts it from that layout. The other blocks are schematics, and model figures come from the
 loop model with parameters from block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-5ead45f (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
+87861ac (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
 doc/datasheet.md has every table, and its Rows section the sign-off rows with their status.
 
@@ -35,25 +35,25 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | fine span over the largest coarse carry | 2.90 steps or more (limit 2) | schematic, dco bench |
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
 | largest thin-oxide gate-to-channel voltage | 1.552 V at worst (own row 1.65 V) | schematic, dco bench |
-| recentre phase hit at the outputs, every carry near the lock code and the MSB carry | 11.9 ps at worst (own row 20 ps) | schematic, carry bench |
+| recentre phase hit at the outputs, every carry near the lock code and the MSB carry | 11.6 ps at worst (own row 20 ps) | extracted divider, carry bench |
 | detector offset | +0.474 ps at ss, −0.233 ps at ff (own row ±1 ps) | schematic, bbpd bench |
 | detector offset under mismatch, 30 samples at tt | +12.37 ps at mean and 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
 | bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | schematic, bias bench |
 | power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | schematic, bias bench |
-| lock time from the worst start of the grid | 1.78 us at worst (limit 3 us, own row 2 us) | model |
-| lock flag from a 25 ps start in settling gear | 90 cycles at the median and 133 at the worst (own rows 100 and 200) | model |
-| mean phase error once locked | +0.76 ps at worst, ss 4G (limit ±5 ps) | model |
+| lock time from the worst start of the grid | 1.86 us at worst (limit 3 us, own row 2 us) | model |
+| lock flag from a 25 ps start in settling gear | 88 cycles at the median and 140 at the worst (own rows 100 and 200) | model |
+| mean phase error once locked | +0.67 ps at worst, ss 4G (limit ±5 ps) | model |
 | random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.78 MHz at worst (limit 3 MHz) | model |
-| phase excursion over two recentres each way, lock held | 8.5 ps at worst (own row 20 ps) | model |
-| duty cycle | 49.994 to 50.008% (limit 48 to 52%) | schematic, qdiv bench |
+| tracking bandwidth | 1.71 MHz at worst (limit 3 MHz) | model |
+| phase excursion over two recentres each way, lock held | 8.2 ps at worst (own row 20 ps) | model |
+| duty cycle | 49.912 to 50.097% (limit 48 to 52%) | extracted divider, qdiv bench |
 | drawn divider, quadrature with no mismatch | −0.575° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, `signoff run signoff/qdiv.toml` on commit 534bbdd |
 | drawn divider, cell and wiring | 181.4 um by 140.9 um, 594 fF of wire | layout and extracted, the same run |
-| quadrature error at ss, 30 mismatch samples | +6.36° at mean and 3 σ in 4G (limit 1.5°), missed | schematic, qdiv bench |
-| reference spur | −61.4 dBc or lower at every corner and mode (limit −40 dBc) | schematic on a behavioural tank, spur bench |
+| quadrature error at ss, 30 mismatch samples | −5.24° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
+| reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| whole loop on transistors, tt, 4G | locked: pulled in from +30.4 ps, within 10 ps of +0.1 ps from cycle 14, lock flag from cycle 97 held to the end; mean error +0.069 ps, power 23.46 mW, model agreement 14.89%, 2784 CPU s | schematic, loop_tt |
-| corner loop bench | settled, count and sign met at every corner and mode, model agreement 5.3 to 7.1% | schematic and model, loop bench |
+| whole loop on transistors, tt, 4G | locked: pulled in from +26.5 ps, within 10 ps of −0.1 ps from cycle 13, lock flag from cycle 114 held to the end; mean error −0.113 ps, power 23.86 mW, model agreement 14.95%, 3265 CPU s | extracted divider, loop_tt |
+| corner loop bench | settled, count and sign met at every corner and mode, model agreement 4.3 to 7.2% | extracted divider and model, loop bench |
 
 ## Commands
 
@@ -64,7 +64,7 @@ plotted to doc/plots/lock_tt.png:
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
 build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
-commit 5ead45f, which locked.
+commit 87861ac, which locked.
 The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
@@ -96,7 +96,7 @@ A command that is missing one of them stops with a message that names it.
 
 | command | what it runs |
 |---|---|
-| `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 45 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
+| `make main` | the whole loop on transistors at tt in 4G (loop_tt) with its plot, about 55 CPU minutes on a 2.45 GHz core; the same run is a bench of the sign-off |
 | `make layout` | the divider's layout, build/layout/qdiv.gds, from layout/qdiv.py, which every configuration extracts and simulates (CI runs it before the sign-off) |
 | `make layout-plot` | redraws doc/plots/qdiv_layout.png from that layout |
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
@@ -109,17 +109,17 @@ A command that is missing one of them stops with a message that names it.
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
 of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
-outputs by no more than 11.9 ps. Open are the detector's offset and the quadrature error under mismatch,
+outputs by no more than 11.6 ps. Open are the detector's offset and the quadrature error under mismatch,
 and the logic's flow. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
 every configuration simulates it as extracted.
 
-The CI check on commit 5ead45f (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
-2.45 GHz) passed in 5069 s: unit tests 298 s, signoff/pll.toml 4413 s with SIGNOFF OPEN (every failure on
-signoff/pending) and the planted faults 3 of 3 caught in 657 s within it, and signoff/crossings.toml 355 s
-with SIGNOFF PASS. The benches took 242.8 CPU minutes. Over their CPU aims are the model bench (188 to 252
-CPU s a corner and mode against 180, since its fit weighs every coarse bit), the carry bench (18.4 CPU
-minutes in all against 10), loop_tt (2784 CPU s against 2700) and the planted faults (10.9 minutes of
-wall time against 10). The check before it, on commit a50f8c3, gave the same figures but stopped the
-corner loop bench at tt in 3G on a failed operating point.
+The CI check on commit 87861ac (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) passed in 5272 s: unit tests 334 s, signoff/pll.toml 4672 s with SIGNOFF OPEN (every failure on
+signoff/pending) and the planted faults 3 of 3 caught in 656 s within it, signoff/crossings.toml 240 s with
+SIGNOFF PASS, and signoff/qdiv.toml 15 s with SIGNOFF PASS. The benches took 263.8 CPU minutes. Over their
+CPU aims are the model bench (4.0 to 5.0 CPU minutes a corner and mode against 3, since its fit weighs
+every coarse bit), the carry bench (21.5 CPU minutes in all against 10), loop_tt (3265 CPU s against 2700,
+up from 2784 s on the schematic divider of the check on commit 5ead45f) and the planted faults (10.9
+minutes of wall time against 10).
 The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

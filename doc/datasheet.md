@@ -307,8 +307,9 @@ oscillator at the coarse code nearest the band's target, which it finds in its o
 biased from the bias block. Each output drives a lane's CML input and 200 fF of wire, and div2 drives the
 feedback divider with the detector on fb. Duty cycle is the phase among I, Q, Ib and Qb farthest from
 50%, and the quadrature error is the signed spacing of Q after I beyond 90°, at the worst single rising
-or falling edge. The figures are from the schematic, from the sign-off run of the CI check on commit
-5ead45f.
+or falling edge. The figures in the table below are from the schematic, from the sign-off run of the CI
+check on commit 5ead45f, before the divider was drawn; section Layout gives the same bench on the
+extracted divider.
 
 | corner | mode | tank swing (V, differential peak) | clock (V peak a side) | worst duty | quadrature, no mismatch | buffer base-collector (V) |
 |---|---|---|---|---|---|---|
@@ -323,9 +324,11 @@ The divider with its output buffers draws 6.58 mA from vdd at tt in 4G, 5.29 mA 
 and the clock buffer 1.89 mA from vcc at tt. The clock buffer's HBTs stay under 0.4 V base to collector at
 every corner and crossing.
 
-With 30 mismatch samples at ss (the sign-off run of the same CI check) every sample divides, and mean and
-3 σ of the quadrature error reach +6.36° and −5.65° in 4G and +5.33° and −4.75° in 3G, where the
-specification allows 1.5°. The row is missed on the schematic. The output buffer pairs, latch pairs,
+With 30 mismatch samples at ss every sample divided, and mean and 3 σ of the quadrature error reached
++6.36° and −5.65° in 4G and +5.33° and −4.75° in 3G on the schematic (same CI check). On the drawn
+divider's merged extraction, in the sign-off run of the CI check on commit 87861ac, every sample divides
+and they reach +4.32° and −5.24° in 4G and +3.19° and −4.52° in 3G, where the specification allows 1.5°.
+The row is missed. The output buffer pairs, latch pairs,
 loads, clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing
 attempts are recorded in doc/attempts/quadrature.md.
 
@@ -404,6 +407,29 @@ qdiv --samples 0` on commit 534bbdd):
 
 At ss in 4G the I swing stands 37% above the bench's 0.35 Vpp division level; the schematic with 2 fF a
 net gave 0.50 Vpp there before the tap was resized.
+
+Schematic against extracted in the loop configuration. The schematic column is the sign-off run of the CI
+check on commit 5ead45f, before the divider was drawn (its schematic with 2 fF a net and the smaller tap);
+the extracted column is the sign-off run of the CI check on commit 87861ac, on the merged extraction. Every
+other block is the same schematic in both.
+
+| figure | schematic | extracted |
+|---|---|---|
+| divider current, divider bench, tt 4G / ss 4G / ff 4G | 6.58 / 5.29 / 7.74 mA | 6.91 / 5.53 / 8.22 mA |
+| clock to I, drawn bench, tt 4G / ss 4G / ff 4G | 91.5 / 103.7 / 81.8 ps (schematic of commit 534bbdd) | 98.2 / 112.5 / 86.7 ps |
+| quadrature, no mismatch, divider bench, worst over corners and modes | −0.05° | −0.90° (tt 4G) |
+| quadrature at ss, 30 samples, mean and 3 σ, 4G | +6.36° / −5.65° | +4.32° / −5.24° |
+| quadrature at ss, 30 samples, mean and 3 σ, 3G | +5.33° / −4.75° | +3.19° / −4.52° |
+| duty, worst of four, over corners and modes | 49.994 to 50.008% | 49.912 to 50.097% |
+| loop_tt lock flag, cycle | 97 | 114 |
+| loop_tt mean error once locked | +0.069 ps | −0.113 ps |
+| loop_tt power | 23.46 mW | 23.86 mW |
+| corner loop bench, settling lock cycle, tt / ss / ff in 4G | 95 / 98 / 93 | 118 / 98 / 118 |
+| corner loop bench, settling lock cycle, tt / ss / ff in 3G | 135 / 112 / 118 | 126 / 106 / 117 |
+| corner loop bench, model agreement, worst | 7.12% (ss 4G) | 7.23% (ss 4G) |
+
+The corner loop bench's settling run uses the transistor detector around a behavioural oscillator and
+dividers fitted at the corner, so its lock cycle follows the fit more than the divider (doc/loop_corners.md).
 
 The layout fault master_clock_pair_on_swapped_clocks draws the master's clock pair on the swapped clocks,
 and lvs catches it.
@@ -499,6 +525,12 @@ value 64 to the fitted code, which the model, starting at the fitted code, does 
 not separated. The run took 2784 CPU s (fit 311, calibration 209, main run
 2246 at about 12.6 ms a step on the shared cores), which is 46 CPU minutes and just over the bench's
 45 CPU-minute aim.
+In the sign-off run of the CI check on commit 87861ac, with the divider extracted, the fit chose coarse 75
+and preset 24.71, the error started at +26.5 ps, came within 10 ps of its final mean (−0.1 ps) at cycle 13
+and stayed there for 117 cycles, and the lock flag rose at cycle 114, where the model gave cycle 83, and
+held the 16 cycles to the end. The run locked with a mean error of −0.113 ps, drew 23.86 mW, and agreed
+with the model to 14.95% (crossing after 16.29 cycles against the model's 13.91). It took 3265 CPU s
+(main run 2638 s), over the bench's 45 CPU-minute aim.
 doc/plots/lock_tt.png shows this run (drawn by `python3 -m bluetank.loop_tt --replot` from its run
 folder).
 
@@ -510,8 +542,9 @@ logic's reset levels. doc/loop_corners.md describes it and gives its figures at 
 ## Rows of the specification
 
 Each row's limit is the specification's or, for an own row, the project's. The figures are from the
-sign-off run of the CI check on commit 5ead45f (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
+sign-off run of the CI check on commit 87861ac (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
 over the corners and modes, with the source that the row names, except where a row names another run;
+"extracted divider" marks a bench whose run holds the drawn divider's merged extraction;
 "open" means the row stands on signoff/pending with its reason.
 
 | row | limit | status | figure, worst over the corners and modes | source |
@@ -520,28 +553,28 @@ over the corners and modes, with the source that the row names, except where a r
 | fine_span | 2 steps or more | met | 2.90 steps (ss 4G) | schematic, dco |
 | switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% | schematic, tank |
 | oxide_stress (own row) | 1.65 V or less | met | 1.552 V (ff 3G) | schematic, dco |
-| carry_phase_hit (own row) | 20 ps or less | met | 11.9 ps (ss 3G) | schematic, carry |
+| carry_phase_hit (own row) | 20 ps or less | met | 11.6 ps (ff 4G) | extracted divider, carry |
 | bbpd_offset (own row) | ±1 ps | met | +0.474 ps (ss), −0.233 ps (ff) | schematic, bbpd |
 | bbpd_history (own row) | ±0.5 ps | met | +0.097 ps (ss) | schematic, bbpd |
 | lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | +12.37 and −11.53 ps at mean and 3 σ (mean +0.42 ps, 1 σ 3.98 ps) | schematic, bbpd with samples |
 | bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | schematic, bias |
 | power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | schematic, bias |
-| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.78 us (ss) | model |
-| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90 (ss), 133 (tt 3G) | model |
-| lock_error | within ±5 ps | met | +0.76 ps (ss 4G) | model |
+| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.86 us (tt 4G) | model |
+| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 88, 140 (ff 3G) | model |
+| lock_error | within ±5 ps | met | +0.67 ps (ss 4G) | model |
 | random_jitter | 1.5 ps rms or less at ss | met | 0.40 ps (3G); an estimate | model |
-| limit_cycle | 4 ps pp or less | met | 1.00 ps (ff 4G) | model |
-| bandwidth | 3 MHz or less | met | 1.78 MHz (tt 4G) | model |
+| limit_cycle | 4 ps pp or less | met | 0.97 ps (ff 3G) | model |
+| bandwidth | 3 MHz or less | met | 1.71 MHz (tt 4G) | model |
 | lock_hold | 0 losses | met | 0 | model |
-| cold_start | 1 | met | 1, in 48.0 us at worst | model |
-| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.5 ps (tt 3G), held at every corner and mode | model |
-| reference_spur | −40 dBc or lower | met | −61.4 dBc (ff 3G) | schematic, behavioural tank, spur |
-| duty_cycle | 48 to 52% | met on the schematic | 49.994 to 50.008% (CI check on commit 5ead45f); 49.94 to 50.18% extracted in the drawn bench | schematic, qdiv (the extracted divider is not in the loop configuration yet) |
-| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.320° (ss 4G) | extracted, qdiv_drawn |
-| quadrature | ±1.5° at 3 σ at ss | open | +6.36° and −5.65° in 4G, +5.33° and −4.75° in 3G at mean and 3 σ | schematic, qdiv with 30 samples |
+| cold_start | 1 | met | 1, in 47.9 us at worst | model |
+| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.2 ps (ff 3G), held at every corner and mode | model |
+| reference_spur | −40 dBc or lower | met | −60.6 dBc (ff 3G) | extracted divider, behavioural tank, spur |
+| duty_cycle | 48 to 52% | met | 49.912 to 50.097% (CI check on commit 87861ac) | extracted divider, qdiv |
+| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.575° (ff 3G) | extracted, qdiv_drawn |
+| quadrature | ±1.5° at 3 σ at ss | open | +4.32° and −5.24° in 4G, +3.19° and −4.52° in 3G at mean and 3 σ | extracted divider, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +30.4 ps, flag at cycle 97 held 16 cycles, +0.069 ps, 23.46 mW, 14.89% (2784 CPU s) | schematic, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 5.26% (ff 4G) to 7.12% (ss 4G) | schematic and model, loop |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +26.5 ps, flag at cycle 114 held 16 cycles, −0.113 ps, 23.86 mW, 14.95% (3265 CPU s) | extracted divider, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.31% (ff 4G) to 7.23% (ss 4G) | extracted divider and model, loop |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
 An earlier CI check of this design, on commit a50f8c3, gave the same figures except that its corner loop

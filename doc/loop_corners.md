@@ -26,6 +26,19 @@ the plain Newton solve (doc/failures/loop.md); such a deck now runs again with t
 | ff | 4G | −2.48 units | 93 | −6.02 ps | 5.26% | +21.5 ps | −18.4 ps | 1 | 1 | 566 |
 | ff | 3G | +0.69 units | 118 | −6.16 ps | 5.93% | −19.6 ps | +20.7 ps | 1 | 1 | 490 |
 
+Since the divider is drawn, the bench simulates its merged extraction (datasheet, section Layout). The
+corner loop bench of the sign-off run of the CI check on commit 87861ac, the other blocks schematic and the
+divider extracted, with up to eight simulations on the same eight cores:
+
+| Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Second-half step | Count | Sign | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | −6.45 units | 118 | −3.53 ps | 4.65% | −18.5 ps | +20.6 ps | 1 | 1 | 557 |
+| tt | 3G | −3.46 units | 126 | −3.60 ps | 5.88% | −19.0 ps | +21.2 ps | 1 | 1 | 465 |
+| ss | 4G | −9.56 units | 98 | +1.67 ps | 7.23% | −19.3 ps | +20.4 ps | 1 | 1 | 560 |
+| ss | 3G | −7.29 units | 106 | +0.99 ps | 6.04% | −26.9 ps | +20.2 ps | 1 | 1 | 515 |
+| ff | 4G | −2.91 units | 118 | −6.32 ps | 4.31% | +20.7 ps | −18.6 ps | 1 | 1 | 651 |
+| ff | 3G | +0.37 units | 117 | −6.04 ps | 5.03% | −19.7 ps | +19.9 ps | 1 | 1 | 533 |
+
 The settling run's mean error is that of the behavioural oscillator around the transistor detector; the
 model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider kept dividing
 through the tank's dip when the mode write moved the band, because the latches' hold pairs are as wide

@@ -136,3 +136,6 @@ Meeting 1.5 degrees at 3 sigma needs about 0.45 degrees at 1 sigma, a quarter of
 
 ## The drawn divider with mismatch
 A CI check of an earlier layout, on a commit that was not kept, ran the divider bench at ss on the extracted divider in the loop configuration before it was stopped. In 3G all 30 mismatch samples divided, with a mean of −0.11° and 1.70° at 1 σ, so mean and 3 σ reach +5.00° and −5.22° against +5.33° and −4.75° on the schematic. In 4G 28 of the 30 samples gave no division, because the extracted divider's outputs fall short of their swing there (doc/failures/qdiv.md). The extracted netlist writes every finger as its own device, so each finger draws its own mismatch, which the spread above includes.
+
+## The merged extraction in the loop configuration
+Since commit 534bbdd the loop configuration simulates the drawn divider's merged extraction (datasheet, section Layout). The sign-off run of the CI check on commit 87861ac ran the divider bench at ss with 30 mismatch samples on it: every sample divided in both modes, with a mean of −0.46° and 1.59° at 1 σ in 4G (+4.32° and −5.24° at mean and 3 σ) and −0.66° and 1.28° in 3G (+3.19° and −4.52°). The merged netlist draws mismatch per device, as the schematic does. The row stays about 3.5 times over, for the reasons above.
