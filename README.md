@@ -22,8 +22,9 @@ because the kit has no inductor model, and the logic is in rtl/. The datasheet i
 ## Results
 
 The quadrature divider with its output buffers is drawn (layout/qdiv.py), and every configuration simulates
-it as Magic extracts it from that layout. The other blocks are schematics, and model figures come from the
-loop model with parameters from block runs at the same corner. Each figure names the run that
+it as Magic extracts it from that layout, with each device's fingers merged into one instance. The other
+blocks are schematics; a row says "extracted divider" where the divider is in its bench. Model figures come
+from the loop model with parameters from block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
 87861ac (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
@@ -31,15 +32,15 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 
 | figure | value | source and run |
 |---|---|---|
-| band coverage, both modes, every corner | at least 4.8% below and above each target (limit 1%) | schematic, dco bench |
-| fine span over the largest coarse carry | 2.90 steps or more (limit 2) | schematic, dco bench |
+| band coverage, both modes, every corner | at least 4.8% below and above each target (limit 1%) | extracted divider, dco bench |
+| fine span over the largest coarse carry | 2.90 steps or more (limit 2) | extracted divider, dco bench |
 | inductance ratio and Q against the series-impedance relation | 0.15% and 0.32% at worst (limits 5% and 20%) | schematic, tank bench |
-| largest thin-oxide gate-to-channel voltage | 1.552 V at worst (own row 1.65 V) | schematic, dco bench |
+| largest thin-oxide gate-to-channel voltage | 1.552 V at worst (own row 1.65 V) | extracted divider, dco bench |
 | recentre phase hit at the outputs, every carry near the lock code and the MSB carry | 11.6 ps at worst (own row 20 ps) | extracted divider, carry bench |
 | detector offset | +0.474 ps at ss, −0.233 ps at ff (own row ±1 ps) | schematic, bbpd bench |
 | detector offset under mismatch, 30 samples at tt | +12.37 ps at mean and 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
-| bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | schematic, bias bench |
-| power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | schematic, bias bench |
+| bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | extracted divider, bias bench |
+| power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | extracted divider, bias bench |
 | lock time from the worst start of the grid | 1.86 us at worst (limit 3 us, own row 2 us) | model |
 | lock flag from a 25 ps start in settling gear | 88 cycles at the median and 140 at the worst (own rows 100 and 200) | model |
 | mean phase error once locked | +0.67 ps at worst, ss 4G (limit ±5 ps) | model |

@@ -549,16 +549,16 @@ over the corners and modes, with the source that the row names, except where a r
 
 | row | limit | status | figure, worst over the corners and modes | source |
 |---|---|---|---|---|
-| band_below, band_above | 1% or more | met | 5.60% (ff 3G), 4.85% (ss 4G) | schematic, dco |
-| fine_span | 2 steps or more | met | 2.90 steps (ss 4G) | schematic, dco |
+| band_below, band_above | 1% or more | met | 5.60% (ff 3G), 4.85% (ss 4G) | extracted divider, dco |
+| fine_span | 2 steps or more | met | 2.90 steps (ss 4G) | extracted divider, dco |
 | switch_inductance, switch_q | 5%, 20% or less | met | 0.146%, 0.316% | schematic, tank |
-| oxide_stress (own row) | 1.65 V or less | met | 1.552 V (ff 3G) | schematic, dco |
+| oxide_stress (own row) | 1.65 V or less | met | 1.552 V (ff 3G) | extracted divider, dco |
 | carry_phase_hit (own row) | 20 ps or less | met | 11.6 ps (ff 4G) | extracted divider, carry |
 | bbpd_offset (own row) | ±1 ps | met | +0.474 ps (ss), −0.233 ps (ff) | schematic, bbpd |
 | bbpd_history (own row) | ±0.5 ps | met | +0.097 ps (ss) | schematic, bbpd |
 | lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | +12.37 and −11.53 ps at mean and 3 σ (mean +0.42 ps, 1 σ 3.98 ps) | schematic, bbpd with samples |
-| bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | schematic, bias |
-| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | schematic, bias |
+| bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | extracted divider, bias |
+| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | extracted divider, bias |
 | lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.86 us (tt 4G) | model |
 | lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 88, 140 (ff 3G) | model |
 | lock_error | within ±5 ps | met | +0.67 ps (ss 4G) | model |
@@ -577,8 +577,9 @@ over the corners and modes, with the source that the row names, except where a r
 | settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.31% (ff 4G) to 7.23% (ss 4G) | extracted divider and model, loop |
 | route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
 
-An earlier CI check of this design, on commit a50f8c3, gave the same figures except that its corner loop
-bench stopped at tt in 3G on a failed operating point, which commit e1ee512 mended (doc/failures/loop.md).
+The CI check on commit 5ead45f, before the divider was drawn, ran the same rows on the divider's schematic;
+section Layout compares the two. A check before it, on commit a50f8c3, stopped the corner loop bench at tt
+in 3G on a failed operating point, which commit e1ee512 mended (doc/failures/loop.md).
 
 The crossing configuration's rows (band, model, duty and power-down at ss_cold and ff_hot) are in
 doc/crossings.md with their runs. The CPU time of every bench run and their sum are printed at the end of
