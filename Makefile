@@ -19,7 +19,7 @@ tools:
 
 # Draw the quadrature divider, extract it with Magic, and merge each device's fingers into one
 # instance for the loop and crossing configurations, which simulate that netlist
-layout: setup
+layout: setup tools
 	$(PYTHON) layout/qdiv.py --out $(LAYOUT)
 	signoff extract signoff/qdiv.toml qdiv
 	$(PYTHON) layout/merge_fingers.py build/extracted/qdiv.spice build/layout/qdiv_merged.spice

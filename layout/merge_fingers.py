@@ -52,7 +52,7 @@ def merge(lines):
             inside = True
         if inside and words and words[0].lower() == ".ends":
             for key in order:
-                out.append(write(*groups[key]))
+                out.append(write(**groups[key]))
             order.clear()
             groups.clear()
             inside = False
@@ -68,15 +68,16 @@ def merge(lines):
             if drain == source:
                 raise ValueError(f"line {number}: {name} has its drain on its source")
             if key not in groups:
-                groups[key] = [name, model, gate, bulk, low, high, params["l"], extra, 0.0, 0,
-                               {low: [0.0, 0.0], high: [0.0, 0.0]}]
+                groups[key] = dict(name=name, model=model, gate=gate, bulk=bulk, low=low, high=high,
+                                   length=params["l"], extra=extra, width=0.0, fingers=0,
+                                   areas={low: [0.0, 0.0], high: [0.0, 0.0]})
                 order.append(key)
             group = groups[key]
-            group[8] += value(params["w"])
-            group[9] += fingers
+            group["width"] += value(params["w"])
+            group["fingers"] += fingers
             for node, (area, perimeter) in areas.items():
-                group[10][node][0] += area
-                group[10][node][1] += perimeter
+                group["areas"][node][0] += area
+                group["areas"][node][1] += perimeter
             continue
         out.append(line)
     if inside:

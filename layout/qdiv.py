@@ -148,34 +148,37 @@ def coupler_row(side):
 
 # Tap inverters: each chain's first stage, its power-down pull-down and its second stage, then the div2
 # driver on I and its copy on Q with the copy's load, which the I side leaves as an empty slot
-def tap_nmos_row(side):
+def tap_row(side, kind, rail, chain, driver, load):
+    """One tap row: the two chains of the side between well taps, the div2 driver on I, and on Q
+    its copy with the copy's load, which the I side leaves as an empty slot"""
     first, second = ("tip", "tin") if side == "left" else ("tqp", "tqn")
     last = "div2" if side == "left" else "tqp3"
+    return [tap(kind, rail), *chain(first), driver(first, last), load if side == "right" else slot_like(load),
+            tap(kind, rail), *chain(second), tap(kind, rail)]
 
+
+def tap_nmos_row(side):
     def chain(name):
         return [nmos(f"xn{name}0", "3u", "0.13u", 1, f"{name}1", f"{name}0", "vss"),
                 nmos(f"xnd{name}", "0.5u", "0.13u", 1, f"{name}0", "enb", "vss"),
                 nmos(f"xn{name}1", "3u", "0.13u", 1, f"{name}2", f"{name}1", "vss")]
 
-    load = nmos("xntqpl", "6u", "0.13u", 3, "tqp4", "tqp3", "vss")
-    return [tap("ptap1", "vss"), *chain(first), nmos(f"xn{first}2", "3u", "0.13u", 1, last, f"{first}2", "vss"),
-            load if side == "right" else slot_like(load),
-            tap("ptap1", "vss"), *chain(second), tap("ptap1", "vss")]
+    def driver(name, out):
+        return nmos(f"xn{name}2", "3u", "0.13u", 1, out, f"{name}2", "vss")
+
+    return tap_row(side, "ptap1", "vss", chain, driver, nmos("xntqpl", "6u", "0.13u", 3, "tqp4", "tqp3", "vss"))
 
 
 def tap_pmos_row(side):
-    first, second = ("tip", "tin") if side == "left" else ("tqp", "tqn")
-    last = "div2" if side == "left" else "tqp3"
-
     def chain(name):
         return [pmos(f"xp{name}0", "6u", "0.13u", 1, f"{name}1", f"{name}0", f"{name}h"),
                 pmos(f"xph{name}", "24u", "0.13u", 4, f"{name}h", "enb", "vdd"),
                 pmos(f"xp{name}1", "6u", "0.13u", 1, f"{name}2", f"{name}1", "vdd")]
 
-    load = pmos("xptqpl", "12u", "0.13u", 6, "tqp4", "tqp3", "vdd")
-    return [tap("ntap1", "vdd"), *chain(first), pmos(f"xp{first}2", "6u", "0.13u", 2, last, f"{first}2", "vdd"),
-            load if side == "right" else slot_like(load),
-            tap("ntap1", "vdd"), *chain(second), tap("ntap1", "vdd")]
+    def driver(name, out):
+        return pmos(f"xp{name}2", "6u", "0.13u", 2, out, f"{name}2", "vdd")
+
+    return tap_row(side, "ntap1", "vdd", chain, driver, pmos("xptqpl", "12u", "0.13u", 6, "tqp4", "tqp3", "vdd"))
 
 
 # Reference diodes at the axis, between the two latch tails that copy them
