@@ -19,6 +19,9 @@ xppdbuf enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xnpdbuf enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * master latch, transparent while ckp is high
+* The layout draws each pair of this block as one device interdigitated ABBA, with an off dummy finger
+* (gate, drain and source on the pair's common source) at each end. The dummies carry no current and
+* are not listed here.
 * 14x the reference: 1.4 mA tail
 * Raised from 1.1 mA to keep the latch edges under the longer buffer pairs' load.
 xnmtail mtail ib_div vss vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u

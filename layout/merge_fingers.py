@@ -51,6 +51,7 @@ def merge(lines):
         if words and words[0].lower() == ".subckt":
             inside = True
         if inside and words and words[0].lower() == ".ends":
+            fold_dummies(groups, order)
             for key in order:
                 out.append(write(**groups[key]))
             order.clear()
@@ -64,20 +65,23 @@ def merge(lines):
             low, high = sorted((drain, source))
             key = (model, gate, bulk, low, high, params["l"], tuple(sorted(extra.items())))
             fingers = int(params.get("ng", "1"))
-            areas = {drain: [value(params["ad"]), value(params["pd"])], source: [value(params["as"]), value(params["ps"])]}
-            if drain == source:
-                raise ValueError(f"line {number}: {name} has its drain on its source")
+            # areas by the end of the merged device that each terminal joins; a tied-off dummy, with its
+            # drain on its source, keeps its drain's area on one end and its source's on the other
+            drain_end = "low" if drain == low else "high"
+            source_end = "high" if drain_end == "low" else "low"
+            areas = {drain_end: [value(params["ad"]), value(params["pd"])],
+                     source_end: [value(params["as"]), value(params["ps"])]}
             if key not in groups:
                 groups[key] = dict(name=name, model=model, gate=gate, bulk=bulk, low=low, high=high,
                                    length=params["l"], extra=extra, width=0.0, fingers=0,
-                                   areas={low: [0.0, 0.0], high: [0.0, 0.0]})
+                                   areas=dict(low=[0.0, 0.0], high=[0.0, 0.0]))
                 order.append(key)
             group = groups[key]
             group["width"] += value(params["w"])
             group["fingers"] += fingers
-            for node, (area, perimeter) in areas.items():
-                group["areas"][node][0] += area
-                group["areas"][node][1] += perimeter
+            for end, (area, perimeter) in areas.items():
+                group["areas"][end][0] += area
+                group["areas"][end][1] += perimeter
             continue
         out.append(line)
     if inside:
@@ -85,11 +89,37 @@ def merge(lines):
     return out
 
 
+def fold_dummies(groups, order):
+    """Fold each tied-off dummy, with gate, drain and source on one node, into a device on that node.
+
+    Such a device carries no current and no charge between its own terminals; what it adds to its
+    node is its junctions, whose area and perimeter go onto the end of a device of the same model and
+    bulk that sits on the node. Its gate-to-bulk overlap, well under a femtofarad for the two 2 um
+    fingers at the ends of a pair, is left out. Written as a device of its own, it changed the path of
+    the operating point at ss, which then came out with the bias and oscillator in another state."""
+    for key in [key for key in order if groups[key]["low"] == groups[key]["high"] == groups[key]["gate"]]:
+        dummy = groups[key]
+        node = dummy["low"]
+        hosts = [other for other in order if other != key and groups[other]["low"] != groups[other]["high"]
+                 and node in (groups[other]["low"], groups[other]["high"])
+                 and groups[other]["model"] == dummy["model"] and groups[other]["bulk"] == dummy["bulk"]]
+        if not hosts:
+            raise ValueError(f"{dummy['name']} is a tied-off dummy on {node}, and no device of its model "
+                             "and bulk sits on that node to take its junctions")
+        host = groups[hosts[0]]
+        end = "low" if host["low"] == node else "high"
+        for part in ("low", "high"):
+            host["areas"][end][0] += dummy["areas"][part][0]
+            host["areas"][end][1] += dummy["areas"][part][1]
+        order.remove(key)
+        del groups[key]
+
+
 def write(name, model, gate, bulk, low, high, length, extra, width, fingers, areas):
     """One merged instance, with low as its drain and high as its source"""
     params = [f"w={width * 1e6:.6g}u", f"l={length}", f"ng={fingers}",
-              f"ad={areas[low][0] * 1e12:.6g}p", f"pd={areas[low][1] * 1e6:.6g}u",
-              f"as={areas[high][0] * 1e12:.6g}p", f"ps={areas[high][1] * 1e6:.6g}u",
+              f"ad={areas['low'][0] * 1e12:.6g}p", f"pd={areas['low'][1] * 1e6:.6g}u",
+              f"as={areas['high'][0] * 1e12:.6g}p", f"ps={areas['high'][1] * 1e6:.6g}u",
               *(f"{key}={text}" for key, text in extra.items())]
     return " ".join([name, low, gate, high, bulk, model, *params])
 

@@ -72,6 +72,15 @@ def pmos(name, w, l, ng, d, g, s):
     return dict(name=name, kind="pmos", params=dict(w=w, l=l, ng=str(ng)), nets=(d, g, s))
 
 
+def nmos_pair(name_a, name_b, l, fingers, a, b, source):
+    """Two NMOS of 2 um fingers on one common source, drawn as one kit device: a dummy finger at each
+    end, then two-finger units in the order ABBA, so that both devices share one centroid. a and b
+    are each (drain, gate)."""
+    return dict(name=f"{name_a}/{name_b}", kind="pair",
+                params=dict(w=f"{2 * (2 * fingers + 2)}u", l=l, ng=str(2 * fingers + 2)),
+                nets=(a[0], b[0], a[1], b[1], source))
+
+
 def resistor(name, kind, w, l, bottom, top):
     return dict(name=name, kind=kind, params=dict(w=w, l=l), nets=(bottom, top))
 
@@ -91,7 +100,8 @@ def slot_like(device):
 # Latches and output buffers: the master and I buffer left of the axis, the slave and Q buffer
 # mirrored on the right. Clock pairs sit at the axis, so ckp and ckn reach both latches alike, and
 # the pairs that the latch nodes drive come next, so that those nodes stay short. The tails go
-# outside, where only their common-mode nodes run long.
+# outside, where only their common-mode nodes run long. Each differential pair is one interdigitated
+# device (see pair below), so its two halves share one centroid and their edge fingers a dummy.
 def core_row(side):
     if side == "left":
         latch, out, clock, other = "m", "i", "ckp", "ckn"
@@ -105,15 +115,11 @@ def core_row(side):
         pair = [("xnqp", "qn", "sp"), ("xnqn", "qp", "sn")]
     tail, tracking, holding = f"{latch}tail", f"{latch}track", f"{latch}hold"
     return [
-        nmos(f"xn{latch}ck", "16u", "0.13u", 8, tracking, clock, tail),
-        nmos(f"xn{latch}ckb", "16u", "0.13u", 8, holding, other, tail),
-        nmos(f"xn{latch}dp", "16u", "0.13u", 8, track[0][0], track[0][1], tracking),
-        nmos(f"xn{latch}dn", "16u", "0.13u", 8, track[1][0], track[1][1], tracking),
+        nmos_pair(f"xn{latch}ck", f"xn{latch}ckb", "0.13u", 8, (tracking, clock), (holding, other), tail),
+        nmos_pair(f"xn{latch}dp", f"xn{latch}dn", "0.13u", 8, track[0], track[1], tracking),
         tap("ptap1", "vss"),
-        nmos(f"xn{latch}hp", "16u", "0.13u", 8, hold[0][0], hold[0][1], holding),
-        nmos(f"xn{latch}hn", "16u", "0.13u", 8, hold[1][0], hold[1][1], holding),
-        nmos(pair[0][0], "24u", "0.26u", 12, pair[0][1], pair[0][2], f"{out}tail"),
-        nmos(pair[1][0], "24u", "0.26u", 12, pair[1][1], pair[1][2], f"{out}tail"),
+        nmos_pair(f"xn{latch}hp", f"xn{latch}hn", "0.13u", 8, hold[0], hold[1], holding),
+        nmos_pair(pair[0][0], pair[1][0], "0.26u", 12, pair[0][1:], pair[1][1:], f"{out}tail"),
         tap("ptap1", "vss"),
         nmos(f"xn{latch}tail", "56u", "0.5u", 14, tail, "ib_div", "vss"),
         tap("ptap1", "vss"),
@@ -273,14 +279,15 @@ class Geometry:
         kind = spec["kind"]
         getattr(self, kind if kind in ("nmos", "pmos") else kind if kind != "ntap1" else "ptap1")(spec, shapes)
 
-    def rect(self, layer, x0, y0, x1, y1):
-        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        """A shape in the device's frame; net names the wiring that the short check compares"""
+        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
 
     def via(self, layer, x, y, size=VIA):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def pad(self, layer, x, y, size=PAD):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def pad(self, layer, x, y, size=PAD, net=None):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def nmos(self, spec, shapes):
         height = max(box[3] for box in shapes[(1, 0)])
@@ -314,12 +321,87 @@ class Geometry:
         for x in drains:
             self.rect(METAL1, x - PAD / 2, middle - 0.16, x + PAD / 2, middle + 0.16)
             self.via(VIA1, x, middle)
-        self.rect(METAL2, drains[0] - PAD / 2, middle - PAD / 2, drains[-1] + PAD / 2, middle + PAD / 2)
+        self.rect(METAL2, drains[0] - PAD / 2, middle - PAD / 2, drains[-1] + PAD / 2, middle + PAD / 2, drain_net)
         drain_x = drains[len(drains) // 2]
         self.stubs.append((drain_net, drain_x, middle, 1))
         self.bbox = (min(shapes_x0(shapes), gates[0] - 0.2), -0.6, shapes_x1(shapes), top + 0.35)
 
     pmos = nmos
+
+    def pair(self, spec, shapes):
+        """Interdigitated pair (see nmos_pair). Gates: each finger has its own poly contact; A's join on
+        a Metal2 bar just below the device, B's drop on Metal1 to a Metal3 bar below that, so neither
+        crosses the other's stub on its own layer. Drains: A's bar low in the device, B's high and only
+        over B's strips, with A's stub taken up from its outermost strip, outside B's bar."""
+        height = max(box[3] for box in shapes[(1, 0)])
+        strips = sorted({tuple(round(v, 3) for v in box) for box in shapes[METAL1]})
+        gates = sorted((box[0] + box[2]) / 2 for box in {tuple(round(v, 3) for v in b) for b in shapes[GATPOLY]})
+        poly_bottom = min(box[1] for box in shapes[GATPOLY])
+        drain_a, drain_b, gate_a, gate_b, source = spec["nets"]
+        units = (len(gates) - 2) // 2
+        owner = ["ABBA"[unit % 4] for unit in range(units)]
+        if units % 4 or len(strips) != 2 * units + 3:
+            raise RuntimeError(f"{spec['name']}: {len(gates)} fingers do not make whole ABBA groups")
+        finger_owner = ["dummy"] + [owner[unit] for unit in range(units) for _ in range(2)] + ["dummy"]
+        centre = [(box[0] + box[2]) / 2 for box in strips]
+
+        # a poly contact on every finger
+        for x in gates:
+            self.rect(GATPOLY, x - 0.15, -0.55, x + 0.15, poly_bottom + 0.01)
+            self.rect(CONT, x - 0.08, -0.48, x + 0.08, -0.32)
+            self.rect(METAL1, x - 0.15, -0.6, x + 0.15, -0.26)  # 0.10 um2, above Metal1's least area
+        # dummies: gate tied to the outer strip, which is on the common source, so they stay off
+        for finger, strip in ((0, strips[0]), (len(gates) - 1, strips[-1])):
+            x = gates[finger]
+            self.rect(METAL1, min(strip[0], x - 0.15), -0.6, max(strip[2], x + 0.15), -0.26)
+            self.rect(METAL1, strip[0], -0.6, strip[2], strip[1] + 0.01)
+        a_gates = [x for x, who in zip(gates, finger_owner) if who == "A"]
+        b_gates = [x for x, who in zip(gates, finger_owner) if who == "B"]
+        for x in a_gates:
+            self.via(VIA1, x, -0.405)
+        self.rect(METAL2, a_gates[0] - PAD / 2, -0.405 - PAD / 2, a_gates[-1] + PAD / 2, -0.405 + PAD / 2, gate_a)
+        low = -1.05
+        for x in b_gates:
+            self.rect(METAL1, x - 0.15, low - 0.16, x + 0.15, -0.26)
+            self.via(VIA1, x, low)
+            # drawn down from the via to Metal2's least area, clear of A's bar above
+            self.rect(METAL2, x - PAD / 2, low - 0.36, x + PAD / 2, low + 0.16, gate_b)
+            self.via(VIA2, x, low)
+        # as long as A's bar, so that the two gates carry equal wire
+        self.rect(METAL3, a_gates[0] - 0.2, low - WIRE / 2, a_gates[-1] + 0.2, low + WIRE / 2, gate_b)
+        self.stubs.append((gate_a, a_gates[len(a_gates) // 2], -0.405, -1))
+        self.stubs.append((gate_b, b_gates[len(b_gates) // 2], low, -1))
+
+        # sources: the outer strips and every strip between two units, joined above on Metal1
+        sources = [0] + [1 + 2 * unit for unit in range(units)] + [2 * units + 1, 2 * units + 2]
+        top = height + 0.26
+        for index in sources:
+            box = strips[index]
+            self.rect(METAL1, box[0], box[3] - 0.01, box[2], top)
+        self.rect(METAL1, centre[0] - 0.145, top, centre[-1] + 0.145, top + 0.32)
+        self.via(VIA1, centre[0], top + 0.16)
+        self.stubs.append((source, centre[0], top + 0.16, 1))
+
+        # drains: each unit's middle strip, on its device's bar
+        levels = dict(A=height * 0.3, B=height * 0.7)
+        xs = dict(A=[], B=[])
+        for unit in range(units):
+            x, y = centre[2 + 2 * unit], levels[owner[unit]]
+            self.rect(METAL1, x - PAD / 2, y - 0.16, x + PAD / 2, y + 0.16)
+            self.via(VIA1, x, y)
+            xs[owner[unit]].append(x)
+        # both bars over every unit, so that the two drains carry equal wire; A's stub hops over B's
+        # bar on Metal3 from its outermost strip
+        for who, net in (("A", drain_a), ("B", drain_b)):
+            y = levels[who]
+            self.rect(METAL2, xs["A"][0] - PAD / 2, y - PAD / 2, xs["A"][-1] + PAD / 2, y + PAD / 2, net)
+        hop = top + 0.16
+        self.via(VIA2, xs["A"][0], levels["A"])
+        self.rect(METAL3, xs["A"][0] - WIRE / 2, levels["A"] - WIRE / 2, xs["A"][0] + WIRE / 2, hop + WIRE / 2, drain_a)
+        self.via(VIA2, xs["A"][0], hop)
+        self.stubs.append((drain_a, xs["A"][0], hop, 1))
+        self.stubs.append((drain_b, xs["B"][len(xs["B"]) // 2], levels["B"], 1))
+        self.bbox = (min(shapes_x0(shapes), gates[0] - 0.2), low - 0.5, shapes_x1(shapes), top + 0.35)
 
     def rppd(self, spec, shapes):
         terminals = sorted(shapes[METAL1], key=lambda box: box[1])
@@ -450,13 +532,13 @@ def build(workdir):
         reference = gdstk.Reference(item.cell, (item.x, item.y), rotation=3.141592653589793 if item.mirror else 0,
                                     x_reflection=item.mirror)
         top.add(reference)
-        for layer, x0, y0, x1, y1 in item.geometry.shapes:
+        for layer, x0, y0, x1, y1, _ in item.geometry.shapes:
             add_box(top, layer, item.box(x0, y0, x1, y1))
         for box in getattr(item.geometry, "obstacles", []):
             obstacles.append(item.box(*box))
 
-    wires = [(METAL2, item.spec["nets"][0], item.box(*box[1:])) for item in placed
-             for box in item.geometry.shapes if box[0] == METAL2]
+    wires = [(box[0], box[5], item.box(*box[1:5])) for item in placed
+             for box in item.geometry.shapes if box[5] is not None]
 
     # each net's side of the axis, over every stub of the cell, or None for a net that crosses it
     reach = {}
@@ -594,7 +676,7 @@ def check_shorts(wires):
 
 
 def made_device(devices, spec):
-    name, shapes = devices.cell(spec["kind"], spec["params"])
+    name, shapes = devices.cell("nmos" if spec["kind"] == "pair" else spec["kind"], spec["params"])
     return name, Geometry(spec, shapes)
 
 

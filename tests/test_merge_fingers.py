@@ -49,6 +49,30 @@ def test_unequal_areas_stay_on_their_own_node():
     assert p["ad"] == "2p" and p["as"] == "6p"
 
 
+def test_tied_off_dummies_fold_their_junctions_into_a_device_on_their_node():
+    print("folding two dummy fingers, gate, drain and source on t, into the device whose source is t")
+    lines = [".subckt c d g t vss",
+             "X0 t t t vss sg13_lv_nmos ad=1p pd=1u as=3p ps=3u w=2u l=0.13u",
+             "X1 d g t vss sg13_lv_nmos ad=0.5p pd=0.5u as=0.25p ps=0.25u w=2u l=0.13u",
+             "X2 t t t vss sg13_lv_nmos ad=2p pd=2u as=5p ps=5u w=2u l=0.13u",
+             ".ends c"]
+    found = devices(merge_fingers.merge(lines))
+    assert sorted(found) == ["X1"]
+    p = params(found["X1"])
+    # d holds X1's drain alone; t its source and all 11p and 11u of the two dummies
+    assert found["X1"][1:4] == ["d", "g", "t"] and p["ng"] == "1"
+    assert p["ad"] == "0.5p" and p["pd"] == "0.5u" and p["as"] == "11.25p" and p["ps"] == "11.25u"
+
+
+def test_tied_off_dummy_with_no_device_on_its_node_fails():
+    lines = [".subckt c d g t vss",
+             "X0 t t t vss sg13_lv_nmos ad=1p pd=1u as=3p ps=3u w=2u l=0.13u",
+             "X1 d g vss vss sg13_lv_nmos ad=0.5p pd=0.5u as=0.25p ps=0.25u w=2u l=0.13u",
+             ".ends c"]
+    with pytest.raises(ValueError, match="tied-off dummy on t"):
+        merge_fingers.merge(lines)
+
+
 def test_capacitors_and_resistors_pass_unchanged():
     lines = CASE.read_text().splitlines()
     merged = merge_fingers.merge(lines)
