@@ -416,3 +416,18 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        rail to rail and the corner loop bench at ss in 4G meets its rows on the merged extraction
        (`signoff sim signoff/pll.toml loop` at ss in 4G on commit 534bbdd).
      - Rows transistor_count and transistor_sign of the corner loop bench, on the extracted divider.
+   * - L4
+     - The divider's pairs were drawn side by side as separate devices with no dummy gates, so a gradient
+       across a pair or an edge finger's different surroundings would show up as offset in the latches and
+       buffers, which the mismatch samples do not model.
+     - minor
+     - Every pair is one kit device wired as two, in two-finger units ordered ABBA, with an off dummy
+       finger at each end. The latch nodes gained 6 to 8 fF of wire and the drawn bench's clock to I
+       6 to 10 ps. drawn_quadrature reads −0.38 to −0.68° (Magic's netlist) and the divider bench in the
+       loop configuration divides at every corner and crossing in both modes with 0.45 Vpp at I at ss in
+       4G, and the corner loop bench meets its rows at ss in 4G and ff in 3G (`signoff run
+       signoff/qdiv.toml` and `signoff sim` on commit 9893edd). The finger merge folds the dummies'
+       junctions into a device on the same node, because as devices of their own they moved the
+       divider bench's operating point at ss (doc/failures/qdiv.md).
+     - drc and lvs of signoff/qdiv.toml, row drawn_quadrature, and every row of signoff/pll.toml on the
+       extracted divider.

@@ -48,8 +48,8 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | tracking bandwidth | 1.71 MHz at worst (limit 3 MHz) | model |
 | phase excursion over two recentres each way, lock held | 8.2 ps at worst (own row 20 ps) | model |
 | duty cycle | 49.912 to 50.097% (limit 48 to 52%) | extracted divider, qdiv bench |
-| drawn divider, quadrature with no mismatch | −0.575° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, `signoff run signoff/qdiv.toml` on commit 534bbdd |
-| drawn divider, cell and wiring | 181.4 um by 140.9 um, 594 fF of wire | layout and extracted, the same run |
+| drawn divider, quadrature with no mismatch | −0.680° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, `signoff run signoff/qdiv.toml` on commit 9893edd |
+| drawn divider, cell and wiring | 181.3 um by 141.8 um, 617 fF of wire, every pair interdigitated ABBA with end dummies | layout and extracted, the same run |
 | quadrature error at ss, 30 mismatch samples | −5.24° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
 | reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |

@@ -347,25 +347,39 @@ row has a gate channel below it and a source-drain channel above it on Metal3, a
 net's channels. Matched nets (the four latch nodes, the two clocks, the four outputs, the two bias lines)
 take one track length each, mirrored about the axis. The two wires of every differential signal keep a
 free track and a free riser lane between them, and the bias lines two free tracks from the latch nodes.
-Ports are labelled on Metal3. Pairs are placed side by side without interdigitation or dummy gates.
+Ports are labelled on Metal3.
+
+Every differential pair (the clock, track and hold pairs of both latches and the two buffer pairs) is one
+kit device whose fingers the script wires as the pair's two devices, in two-finger units ordered ABBA, so
+that both devices share one centroid along the row. An off dummy finger at each end, with gate, drain and
+source on the pair's common source, gives the edge fingers the same neighbours as the inner ones. One
+device's gates join on Metal2 just below the fingers and the other's drop on Metal1 to a Metal3 bar below
+that, and both drain bars run over the whole device, so that the two devices carry equal wire.
+Interdigitation costs capacitance. The latch nodes carry 34.5 to 39.7 fF of wire against 27.1 to 31.9 fF
+with the pairs side by side, and mp couples 13.8 fF to mn against 7.2 fF, because each pair's two gates
+and two drains now run beside each other over its length. The kit's models hold no gradient across a die,
+so no simulated row shows what the common centroid gains.
 
 | figure | value | source |
 |---|---|---|
-| cell | 181.4 um by 140.9 um, 25,555 um² (signoff's lvs figure) | layout, `signoff run signoff/qdiv.toml` on commit 534bbdd |
-| wiring capacitance | 594 fF in all (signoff's pex figure) | extracted, the same run |
-| latch nodes mp, mn, sp, sn | 30.4, 31.9, 29.1 and 27.1 fF of wire, 7.2 fF of it between mp and mn | extracted, `signoff extract signoff/qdiv.toml qdiv` on commit 534bbdd |
+| cell | 181.3 um by 141.8 um, 25,710 um² (signoff's lvs figure) | layout, `signoff run signoff/qdiv.toml` on commit 9893edd |
+| wiring capacitance | 617 fF in all (signoff's pex figure) | extracted, the same run |
+| latch nodes mp, mn, sp, sn | 37.6, 39.7, 35.8 and 34.5 fF of wire, 13.8 fF of it between mp and mn | extracted, `make layout` on commit 9893edd |
 | drc, lvs | zero errors in the kit's KLayout deck, netgen match after Magic's extraction | the same sign-off run |
 
 Every configuration simulates the drawn divider, not its schematic. `make layout` draws it, extracts it
 with `signoff extract` (Magic, capacitance only) and writes build/layout/qdiv_merged.spice with
 layout/merge_fingers.py, which joins the fingers that Magic writes as separate devices into one instance
-each, with ng and the summed junction areas, and passes every capacitor and resistor unchanged. The
+each, with ng and the summed junction areas, and passes every capacitor and resistor unchanged. It
+writes no instance for a tied-off dummy and puts the dummy's junctions on a device of the same node, as
+netgen drops such a dummy before it compares (doc/failures/qdiv.md). The
 divider's cell in signoff/pll.toml and signoff/crossings.toml names that netlist as its extraction, so
 each bench's cells file there reads "qdiv, extracted by the project", and signoff matches it against the
 schematic before each run. Benches run outside signoff read the same file (bluetank/spice.py). The merge
-changes more than the CPU time. On the drawn bench the merged netlist gives 87 to 113 ps from clock to I
-against 100 to 132 ps for Magic's netlist, and the divider bench at ss in 4G gives 0.48 Vpp at I against
-0.40 Vpp (25.8 against 50.6 CPU s for that run, on a shared machine). The likely reason, not isolated by
+changes more than the CPU time. On the drawn bench the merged netlist gives 93 to 121 ps from clock to I
+against 106 to 141 ps for Magic's netlist (commit 9893edd), and with the pairs side by side (commit
+534bbdd) the divider bench at ss in 4G gave 0.48 Vpp at I against 0.40 Vpp (25.8 against 50.6 CPU s for
+that run, on a shared machine). The likely reason, not isolated by
 a run, is that the kit's MOS model divides its outer fringe capacitance by ng (cfrw in
 sg13g2_moslv_parm.lib), so fingers written as single devices each carry the whole of it. The merged form
 is the one that the kit's model describes for its multi-finger PCells. signoff/qdiv.toml judges its own
@@ -375,38 +389,43 @@ The drawn bench (benches/qdiv_drawn.sp, row drawn_quadrature of signoff/qdiv.tom
 alone through dco_buf's rppd load resistance at the swing, common mode and edge that dco_buf gives at that
 corner, feeds each bias line through an rppd sized to the bias block's current there, and loads each output
 with a lane's CML input and 200 fF of wire. It measures over four output cycles after twelve clock cycles.
-The columns are from commit 534bbdd: schematic from `signoff sim signoff/qdiv.toml qdiv_drawn --schematic`,
-Magic's extraction from `signoff run signoff/qdiv.toml`, and the merged extraction from the same bench on
-a copy of signoff/qdiv.toml that names build/layout/qdiv_merged.spice as the extraction.
+The schematic column is from commit 534bbdd (`signoff sim signoff/qdiv.toml qdiv_drawn --schematic`), and the
+schematic has not changed since. The other columns are from commit 9893edd: Magic's extraction from
+`signoff run signoff/qdiv.toml`, and the merged extraction from the same bench on a copy of
+signoff/qdiv.toml that names build/layout/qdiv_merged.spice as the extraction.
 
 | corner | mode | quadrature, schematic | quadrature, Magic | quadrature, merged | duty, Magic | clock to I, schematic | clock to I, Magic | clock to I, merged | current, schematic | current, Magic |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4G | +0.003° | −0.454° | −0.804° | 50.01% | 91.5 ps | 113.4 ps | 98.2 ps | 6.76 mA | 6.90 mA |
-| tt | 3G | −0.005° | −0.569° | −0.720° | 49.95% | 92.3 ps | 114.5 ps | 99.1 ps | 6.64 mA | 6.81 mA |
-| ss | 4G | +0.007° | −0.318° | −0.475° | 49.94% | 103.7 ps | 131.6 ps | 112.5 ps | 5.48 mA | 5.48 mA |
-| ss | 3G | +0.001° | −0.384° | −0.624° | 49.97% | 103.2 ps | 131.6 ps | 113.0 ps | 5.42 mA | 5.52 mA |
-| ff | 4G | −0.006° | −0.495° | −0.723° | 49.99% | 81.8 ps | 100.4 ps | 86.7 ps | 7.97 mA | 8.21 mA |
-| ff | 3G | −0.007° | −0.575° | −0.694° | 49.95% | 82.3 ps | 101.5 ps | 87.9 ps | 7.82 mA | 8.02 mA |
+| tt | 4G | +0.003° | −0.469° | −0.899° | 50.05% | 91.5 ps | 120.1 ps | 104.7 ps | 6.76 mA | 6.89 mA |
+| tt | 3G | −0.005° | −0.660° | −0.869° | 49.98% | 92.3 ps | 121.1 ps | 105.6 ps | 6.64 mA | 6.80 mA |
+| ss | 4G | +0.007° | −0.384° | −0.507° | 49.94% | 103.7 ps | 141.2 ps | 120.8 ps | 5.48 mA | 5.42 mA |
+| ss | 3G | +0.001° | −0.450° | −0.746° | 49.99% | 103.2 ps | 139.7 ps | 121.1 ps | 5.42 mA | 5.51 mA |
+| ff | 4G | −0.006° | −0.544° | −0.832° | 50.03% | 81.8 ps | 106.2 ps | 92.5 ps | 7.97 mA | 8.20 mA |
+| ff | 3G | −0.007° | −0.680° | −0.832° | 49.97% | 82.3 ps | 107.5 ps | 93.7 ps | 7.82 mA | 8.02 mA |
+
+With the pairs side by side (commit 534bbdd) Magic's column read −0.32 to −0.58° and 100 to 132 ps, and
+the merged column −0.48 to −0.80° and 87 to 113 ps. The interdigitated pairs' extra 6 to 8 fF on each
+latch node add 6 to 10 ps from clock to I.
 
 In the loop configuration, clocked by the oscillator through dco_buf, the divider bench gives on the
 merged extraction (`signoff sim signoff/pll.toml qdiv --samples 0` and `signoff sim signoff/crossings.toml
-qdiv --samples 0` on commit 534bbdd):
+qdiv --samples 0` on commit 9893edd):
 
 | corner | mode | I swing | duty, worst of four | quadrature, no mismatch | divider current |
 |---|---|---|---|---|---|
-| tt | 4G | 0.68 Vpp | 49.91% | −0.90° | 6.91 mA |
-| tt | 3G | 0.72 Vpp | 50.09% | −0.67° | 6.79 mA |
-| ss | 4G | 0.48 Vpp | 50.04% | −0.48° | 5.53 mA |
-| ss | 3G | 0.55 Vpp | 50.10% | −0.75° | 5.52 mA |
-| ff | 4G | 0.76 Vpp | 50.08% | −0.67° | 8.22 mA |
-| ff | 3G | 0.78 Vpp | 49.91% | −0.68° | 8.01 mA |
-| ss_cold | 4G | 0.64 Vpp | 50.09% | −0.71° | 5.37 mA |
-| ss_cold | 3G | 0.69 Vpp | 50.13% | −0.87° | 5.49 mA |
-| ff_hot | 4G | 0.58 Vpp | 50.04% | −0.52° | 7.59 mA |
-| ff_hot | 3G | 0.61 Vpp | 50.07% | −0.56° | 7.39 mA |
+| tt | 4G | 0.67 Vpp | 49.91% | −0.99° | 6.90 mA |
+| tt | 3G | 0.71 Vpp | 50.06% | −0.80° | 6.78 mA |
+| ss | 4G | 0.45 Vpp | 50.08% | −0.49° | 5.51 mA |
+| ss | 3G | 0.54 Vpp | 50.08% | −0.88° | 5.51 mA |
+| ff | 4G | 0.75 Vpp | 50.04% | −0.78° | 8.21 mA |
+| ff | 3G | 0.77 Vpp | 49.94% | −0.82° | 8.01 mA |
+| ss_cold | 4G | 0.63 Vpp | 50.07% | −0.69° | 5.34 mA |
+| ss_cold | 3G | 0.68 Vpp | 50.08% | −0.98° | 5.47 mA |
+| ff_hot | 4G | 0.57 Vpp | 50.03% | −0.60° | 7.58 mA |
+| ff_hot | 3G | 0.61 Vpp | 50.05% | −0.71° | 7.40 mA |
 
-At ss in 4G the I swing stands 37% above the bench's 0.35 Vpp division level; the schematic with 2 fF a
-net gave 0.50 Vpp there before the tap was resized.
+At ss in 4G the I swing stands 29% above the bench's 0.35 Vpp division level (37% with the pairs side by
+side); the schematic with 2 fF a net gave 0.50 Vpp there before the tap was resized.
 
 Schematic against extracted in the loop configuration. The schematic column is the sign-off run of the CI
 check on commit 5ead45f, before the divider was drawn (its schematic with 2 fF a net and the smaller tap);

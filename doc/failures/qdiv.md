@@ -94,3 +94,6 @@ With the extracted divider in the loop configuration, the divider bench at ss in
 
 ## Feedback divider stopped on the extracted divider's tap at ss in 4G
 With the latch nodes mended, the corner loop bench at ss in 4G on the extracted divider (Magic's netlist) still found no feedback edge after the release: v(fb) stayed high for the whole 142 ns run. The divider bench showed why: div2 swung only from 0.005 to 0.55 V, where the schematic gives rail to rail. A probe of the tap chain (the divider bench's deck with tip0, tip1 and tip2 saved) gave 0.17 V at tip0, 0.20 V at tip1 and 0.25 V at tip2 peak to peak: the 1.5u/3u self-biased stages had a gain near 1 at 2 GHz into the 12 to 16 fF of wire that each of their nodes carries in the layout, against 2 fF in the estimate. Fix: the coupler went from 50 to 100 fF with the tap node on the MIM's top plate, and the first two stages of all four taps from 1.5u/3u to 3u/6u with 24u heads. div2 now swings from −0.007 to 1.03 V and v(fb) from rail to rail at ss in 4G, for about 0.35 mA more divider current at ss (5.48 against 5.12 mA). The corner loop bench at ss in 4G on Magic's netlist then ran, but its feedback period was 8.5 ns against the reference's 8 ns and count and sign were missed; on the merged netlist that the configurations now simulate (section Layout of the datasheet) the same bench met all four of its rows (`signoff sim signoff/pll.toml loop --corner ss --at ndiv=32` on commit 534bbdd: settled at cycle 98, count and sign met, model agreement 7.23%, 568 CPU s). The 8.5 ns period on Magic's netlist was not traced further.
+
+## Tied-off dummies that moved the operating point at ss
+With the pairs drawn interdigitated, each with an off dummy finger at both ends, the finger merge first wrote the dummies as devices of their own, with gate, drain and source on the pair's common source. Magic gives them most of that shared diffusion (18.1 um² on each output buffer's tail). The divider bench in the loop configuration at ss in 4G then failed on its second run: the oscillator's clock never rose 0.1 V above its rest level within 3 ns, so the latch was never kicked. The same deck with the eight dummy instances deleted, and nothing else changed, kicked the latch at 0.63 ns. The two decks started from different operating points (vdd 2.08 against 2.35 mA, vcc 3.87 against 4.69 mA), so the dummies changed the path of the operating point search, and it settled in another state. Which block holds that state was not traced. Fix for the divider: the merge folds each dummy's drain and source junctions into a device of the same model and bulk on the same node and writes no dummy instance, as netgen does before it compares. Only the dummies' gate-to-bulk overlap, well under a femtofarad, is left out. The bench then divides at ss in 4G with 0.46 Vpp at I (`signoff sim signoff/pll.toml qdiv --corner ss --at ndiv=32` on commit 9893edd).
