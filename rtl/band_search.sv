@@ -7,11 +7,13 @@ module band_search (
     input  logic              begin_search,
     input  logic              active,
     input  logic signed [4:0] change,
+    input  logic signed [4:0] change_next,
     input  logic              load,
     input  logic [6:0]        override,
     input  logic              step_up,
     input  logic              step_down,
     output logic [6:0]        coarse,
+    output logic [6:0]        coarse_next,
     output logic              fine_low,
     output logic              done,
     output logic              calibrated,
@@ -41,9 +43,13 @@ module band_search (
     logic [2:0]         phase;
     logic [2:0]         index;
     logic [10:0]        count, last;
-    logic signed [15:0] sum, total, doubled, first_count, best_count, up_count, down_count, lower, upper, gain;
-    logic signed [15:0] up_difference, down_difference, second_difference;
+    logic signed [15:0] sum, total, negated, first_count, best_count, up_count, down_count, lower, upper, gain;
+    logic signed [15:0] up_difference, down_difference, second_difference, second_negated;
     logic [15:0]        best_magnitude, lower_magnitude, upper_magnitude, up, down, second, up_value, down_value;
+    logic [15:0]        first_magnitude, total_magnitude, twice_sum, twice_change_up, twice_change_down;
+    logic signed [6:0]  twice_above, twice_below;
+    logic signed [5:0]  change_below;
+    logic               upper_nearer;
     logic [6:0]         decided, trial, above, below;
     logic               window_end, first_above, best_odd;
     logic [24:0]        quotient, quotient_next;
@@ -59,6 +65,11 @@ module band_search (
         return value < 0 ? 16'(-value) : 16'(value);
     endfunction
 
+    // x + y + z modulo 2^16 with one carry chain, from their carry-save form
+    function automatic logic [15:0] sum_of_three(input logic [15:0] x, input logic [15:0] y, input logic [15:0] z);
+        return (x ^ y ^ z) + {(x[14:0] & y[14:0]) | (x[14:0] & z[14:0]) | (y[14:0] & z[14:0]), 1'b0};
+    endfunction
+
     // The last bit of the approximation and the neighbours count 1024 cycles, the second carry 512
     always_comb begin
         case (phase)
@@ -69,21 +80,37 @@ module band_search (
     end
 
     assign window_end = count == last;
+    // The count with this cycle's change, and its negation beside it, so that its magnitude takes
+    // one carry chain
     assign total = sum + 16'(change);
-    assign doubled = {total[14:0], 1'b0};
+    assign negated = ~sum + 16'(change_below);
+    assign total_magnitude = total[15] ? negated : total;
     assign above = decided == 7'd127 ? 7'd127 : decided + 7'd1;
     assign best_odd = best[0];
 
     // Order the counts of d and d + 1
     assign lower = first_above ? total : first_count;
     assign upper = first_above ? first_count : total;
-    assign lower_magnitude = magnitude_of(lower);
-    assign upper_magnitude = magnitude_of(upper);
+    assign lower_magnitude = first_above ? total_magnitude : first_magnitude;
+    assign upper_magnitude = first_above ? first_magnitude : total_magnitude;
+
+    // The upper count is the nearer, compared for either sign of the count beside the first count's
+    // registered magnitude
+    assign upper_nearer = first_above ? (total[15] ? first_magnitude < negated : first_magnitude < total)
+                                      : (total[15] ? negated < first_magnitude : total < first_magnitude);
 
     assign up_difference = up_count - best_count;
     assign down_difference = best_count - down_count;
-    assign second_difference = best_odd ? down_count - doubled : doubled - up_count;
-    assign gain = best_count - doubled;
+    // Twice the count is twice the sum and twice the change: the differences with it take one carry
+    // chain each, and the magnitude of the second carry's difference its negation beside it
+    assign twice_sum = {sum[14:0], 1'b0};
+    assign twice_change_up = 16'(twice_above);
+    assign twice_change_down = 16'(twice_below);
+    assign second_difference = best_odd ? sum_of_three(down_count, ~twice_sum, twice_change_down)
+                                        : sum_of_three(twice_sum, ~up_count, twice_change_up);
+    assign second_negated = best_odd ? sum_of_three(twice_sum, ~down_count, twice_change_up)
+                                     : sum_of_three(up_count, ~twice_sum, twice_change_down);
+    assign gain = sum_of_three(best_count, ~twice_sum, twice_change_down);
 
     // A code at a bank end has one carry, which stands in for the other
     assign up_value = best == 7'd127 ? down : up;
@@ -121,6 +148,7 @@ module band_search (
             count <= 11'd0;
             sum <= 16'sd0;
             first_count <= 16'sd0;
+            first_magnitude <= 16'd0;
             first_above <= 1'b0;
             best_count <= 16'sd0;
             up_count <= 16'sd0;
@@ -131,7 +159,6 @@ module band_search (
             up <= 16'd0;
             down <= 16'd0;
             second <= 16'd0;
-            coarse <= 7'd64;
             fine_low <= 1'b0;
             done <= 1'b0;
             calibrated <= 1'b0;
@@ -150,23 +177,17 @@ module band_search (
             count <= 11'd0;
             sum <= 16'sd0;
             decided <= 7'd0;
-            coarse <= 7'd64;
             fine_low <= 1'b0;
             done <= 1'b0;
             calibrated <= 1'b0;
             fail <= 1'b0;
         end else if (load) begin
-            coarse <= override;
             done <= 1'b0;
             calibrated <= 1'b0;
             fail <= 1'b0;
         end else if (phase == DIVIDE) begin
             // Divide while the loop starts, because no recentre can come before the steps are loaded
             done <= 1'b0;
-            if (step_up && coarse != 7'd127)
-                coarse <= coarse + 7'd1;
-            else if (step_down && coarse != 7'd0)
-                coarse <= coarse - 7'd1;
             quotient <= quotient_next;
             remainder <= remainder_next;
             count <= count == DIVIDE_LAST ? 11'd0 : count + 11'd1;
@@ -188,7 +209,6 @@ module band_search (
                 end
             end
         end else if (active && phase != FINISHED) begin
-            coarse <= trial;
             fine_low <= phase == GAIN && !window_end;
             count <= window_end ? 11'd0 : count + 11'd1;
 
@@ -206,6 +226,7 @@ module band_search (
                             decided <= trial;
                         if (index == 3'd0) begin
                             first_count <= total;
+                            first_magnitude <= total_magnitude;
                             first_above <= total > 0;
                             phase <= NEIGHBOURS;
                         end else begin
@@ -217,7 +238,7 @@ module band_search (
                         index <= index + 3'd1;
                         if (index == 3'd0) begin
                             // Keep the nearer of d and d + 1
-                            if (upper_magnitude < lower_magnitude) begin
+                            if (upper_nearer) begin
                                 best <= above;
                                 best_count <= upper;
                                 best_magnitude <= upper_magnitude;
@@ -235,7 +256,7 @@ module band_search (
                                 up_count <= total;
                         end else begin
                             // Scale the 512-cycle count of the second carry to 1024 cycles
-                            second <= magnitude_of(second_difference);
+                            second <= second_difference[15] ? second_negated : second_difference;
                             up <= magnitude_of(up_difference);
                             down <= magnitude_of(down_difference);
                             phase <= GAIN;
@@ -262,10 +283,43 @@ module band_search (
         end else begin
             done <= 1'b0;
             calibrated <= 1'b0;
-            if (step_up && coarse != 7'd127)
-                coarse <= coarse + 7'd1;
-            else if (step_down && coarse != 7'd0)
-                coarse <= coarse - 7'd1;
+        end
+    end
+
+    // The coarse code: the search's trial, the override on a manual start, and a recentre's step
+    // while the loop runs; the carry steps take its next value
+    always_comb begin
+        if (begin_search)
+            coarse_next = 7'd64;
+        else if (load)
+            coarse_next = override;
+        else if (active && phase != FINISHED && phase != DIVIDE)
+            coarse_next = trial;
+        else if (step_up && coarse != 7'd127)
+            coarse_next = coarse + 7'd1;
+        else if (step_down && coarse != 7'd0)
+            coarse_next = coarse - 7'd1;
+        else
+            coarse_next = coarse;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            coarse <= 7'd64;
+        else
+            coarse <= coarse_next;
+    end
+
+    // 1 - change, 1 + 2 change and 1 - 2 change, registered from the next change
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            change_below <= 6'sd1;
+            twice_above <= 7'sd1;
+            twice_below <= 7'sd1;
+        end else begin
+            change_below <= 6'sd1 - 6'(change_next);
+            twice_above <= 7'sd1 + 7'(2 * change_next);
+            twice_below <= 7'sd1 - 7'(2 * change_next);
         end
     end
 

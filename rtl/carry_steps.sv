@@ -15,13 +15,16 @@ module carry_steps (
     input  logic        recentre_down,
     input  logic        tracking,
     input  logic [6:0]  coarse,
+    input  logic [6:0]  coarse_next,
     input  logic [18:0] integrator,
-    output logic [18:0] recentre_step
+    output logic [18:0] up_step,
+    output logic [18:0] down_step
 );
 
     logic [18:0] steps [7];
     logic [18:0] lowest, origin, moved;
     logic [2:0]  up_carry, down_carry, best_up, best_down, best_second, carry;
+    logic [6:0]  up_select, down_select;
     logic        pending, up;
 
     // Name a carry by the ones below the lowest zero of its lower code; 7 is the top of the bank
@@ -32,6 +35,13 @@ module carry_steps (
         return 3'd7;
     endfunction
 
+    // The carry crossed by a recentre, one-hot, with none at the top of the bank
+    function automatic logic [6:0] carry_select(input logic [6:0] code);
+        logic [2:0] crossed;
+        crossed = trailing_ones(code);
+        return crossed == 3'd7 ? 7'd0 : 7'd1 << crossed;
+    endfunction
+
     assign up_carry = trailing_ones(coarse);
     assign down_carry = trailing_ones(coarse - 7'd1);
     assign best_up = trailing_ones(best);
@@ -40,11 +50,25 @@ module carry_steps (
     assign lowest = best[0] ? down_fine : up_fine;
     assign moved = up ? origin - integrator : integrator - origin;
 
+    // The step of the carry that a recentre up or down crosses, selected by the carries of the
+    // coarse code, which are registered from its next value
     always_comb begin
-        if (recentre_up)
-            recentre_step = up_carry == 3'd7 ? 19'd0 : steps[up_carry];
-        else
-            recentre_step = down_carry == 3'd7 ? 19'd0 : steps[down_carry];
+        up_step = 19'd0;
+        down_step = 19'd0;
+        for (int k = 0; k < 7; k++) begin
+            up_step = up_step | ({19{up_select[k]}} & steps[k]);
+            down_step = down_step | ({19{down_select[k]}} & steps[k]);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_select <= carry_select(7'd64);
+            down_select <= carry_select(7'd63);
+        end else begin
+            up_select <= carry_select(coarse_next);
+            down_select <= carry_select(coarse_next - 7'd1);
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

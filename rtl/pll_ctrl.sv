@@ -20,15 +20,15 @@ module pll_ctrl (
     localparam logic [18:0] RECENTRE_LOW = 19'd32768;
     localparam logic [18:0] RECENTRE_HIGH = 19'd229376;
 
-    logic        enable, mode, restart, mode_change, manual, warm;
+    logic        enable, mode, restart, mode_change, manual, warm, sel16_next, gains_written;
     logic [1:0]  start_gear;
     logic [6:0]  coarse_override;
-    logic [18:0] fine_preset, preset, integrator, recentre_step;
-    logic [3:0]  kp_shift, ki_shift;
+    logic [18:0] fine_preset, preset, integrator, up_step, down_step;
+    logic [3:0]  kp_shift, ki_shift, written_kp_shift, written_ki_shift;
     logic [6:0]  dwell_length, lock_length;
     logic [2:0]  sequence_state;
     logic [7:0]  step_count, gain_count;
-    logic [6:0]  best;
+    logic [6:0]  best, coarse_next;
     logic [18:0] up_fine, down_fine, second_fine;
     logic [63:0] filter_fine;
     logic        fine_low, calibrated;
@@ -36,7 +36,7 @@ module pll_ctrl (
     logic        recentre_up, recentre_down, recentring, stalled;
     logic [9:0]  recentre_count;
     logic        early_sampled;
-    logic signed [4:0] change;
+    logic signed [4:0] change, change_next;
     logic signed [1:0] slip;
 
     // Sample the detector on the falling edge, so its clock-to-output never races the rising edge
@@ -51,7 +51,7 @@ module pll_ctrl (
         .clk, .rst_n,
         .write(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
         .enable, .mode, .restart, .mode_change, .manual, .warm, .start_gear, .coarse_override, .fine_preset,
-        .kp_shift, .ki_shift, .dwell_length, .lock_length,
+        .kp_shift, .ki_shift, .gains_written, .written_kp_shift, .written_ki_shift, .dwell_length, .lock_length,
         .lock, .search_fail, .gear, .sequence_state, .coarse, .integrator, .step_count, .gain_count
     );
 
@@ -59,24 +59,24 @@ module pll_ctrl (
         .clk, .rst_n, .enable, .mode, .restart, .mode_change, .manual, .warm,
         .search_done, .search_fail, .lost,
         .state(sequence_state), .begin_search, .start, .running,
-        .en_bias, .en_dco, .band, .sel16, .div_rst_n
+        .en_bias, .en_dco, .band, .sel16, .sel16_next, .div_rst_n
     );
 
     johnson_phase divider_phase (
-        .clk, .rst_n, .sel16, .state, .change, .slip
+        .clk, .rst_n, .sel16, .sel16_next, .state, .change, .change_next, .slip
     );
 
     band_search search (
-        .clk, .rst_n, .begin_search, .active(sequence_state == SEARCH), .change,
+        .clk, .rst_n, .begin_search, .active(sequence_state == SEARCH), .change, .change_next,
         .load(start && manual), .override(coarse_override),
         .step_up(recentre_up), .step_down(recentre_down),
-        .coarse, .fine_low, .done(search_done), .calibrated, .fail(search_fail), .step_count, .gain_count,
+        .coarse, .coarse_next, .fine_low, .done(search_done), .calibrated, .fail(search_fail), .step_count, .gain_count,
         .best, .up_fine, .down_fine, .second_fine
     );
 
     carry_steps carries (
         .clk, .rst_n, .load(calibrated), .best, .up_fine, .down_fine, .second_fine, .running, .stalled,
-        .recentre_up, .recentre_down, .tracking(gear == 2'd3), .coarse, .integrator, .recentre_step
+        .recentre_up, .recentre_down, .tracking(gear == 2'd3), .coarse, .coarse_next, .integrator, .up_step, .down_step
     );
 
     // Hold the fine bank at code 0 for the search's gain count
@@ -108,9 +108,10 @@ module pll_ctrl (
     assign preset = manual ? fine_preset : MIDDLE;
 
     loop_filter filter (
-        .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled), .sel16,
-        .preset(begin_search ? MIDDLE : preset), .start_gear, .kp_shift, .ki_shift, .dwell_length,
-        .recentre_up, .recentre_down, .recentre_step,
+        .clk, .rst_n, .start(start || begin_search), .running, .early(early_sampled), .sel16_next,
+        .preset(begin_search ? MIDDLE : preset), .start_gear, .kp_shift, .ki_shift, .gains_written,
+        .written_kp_shift, .written_ki_shift, .dwell_length,
+        .recentre_up, .recentre_down, .up_step, .down_step,
         .integrator, .gear, .fine(filter_fine)
     );
 

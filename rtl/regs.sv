@@ -20,6 +20,9 @@ module regs (
     output logic [18:0] fine_preset,
     output logic [3:0]  kp_shift,
     output logic [3:0]  ki_shift,
+    output logic        gains_written,
+    output logic [3:0]  written_kp_shift,
+    output logic [3:0]  written_ki_shift,
     output logic [6:0]  dwell_length,
     output logic [6:0]  lock_length,
 
@@ -56,6 +59,11 @@ module regs (
         endcase
     endfunction
 
+    // A write of the gain shifts at this edge, for the gains that the loop filter registers
+    assign gains_written = write && address == GAINS;
+    assign written_kp_shift = write_data[3:0];
+    assign written_ki_shift = write_data[7:4];
+
     assign dwell_length = window_length(dwell_code);
     assign lock_length = window_length(lock_code);
 
@@ -91,8 +99,8 @@ module regs (
                     FINE_INTEGER: fine_preset[18:12] <= write_data[6:0];
                     FINE_FRACTION: fine_preset[11:0] <= write_data[11:0];
                     GAINS: begin
-                        kp_shift <= write_data[3:0];
-                        ki_shift <= write_data[7:4];
+                        kp_shift <= written_kp_shift;
+                        ki_shift <= written_ki_shift;
                     end
                     WINDOWS: begin
                         dwell_code <= write_data[1:0];

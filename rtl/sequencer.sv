@@ -21,6 +21,7 @@ module sequencer (
     output logic       en_dco,
     output logic       band,
     output logic       sel16,
+    output logic       sel16_next,
     output logic       div_rst_n
 );
 
@@ -76,6 +77,7 @@ module sequencer (
 
     // Change band and sel16 only while the divider is already held in reset
     assign change_band = state == OSCILLATOR || (next_state == OSCILLATOR && !div_rst_n);
+    assign sel16_next = change_band ? !mode : sel16;
 
     // Step the state and its outputs
     always_ff @(posedge clk or negedge rst_n) begin
@@ -95,10 +97,9 @@ module sequencer (
             en_dco <= next_state != OFF && next_state != BIAS;
             div_rst_n <= next_state == LOOP || next_state == SEARCH;
 
-            if (change_band) begin
+            sel16 <= sel16_next;
+            if (change_band)
                 band <= !mode;
-                sel16 <= !mode;
-            end
         end
     end
 

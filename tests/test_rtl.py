@@ -15,7 +15,7 @@ BENCH_FOLDER = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "logic"
 
 BENCHES = ["tb_hand_on", "tb_tracking_step", "tb_saturation", "tb_reset",
-           "tb_modulator", "tb_lock", "tb_sequencer"]
+           "tb_modulator", "tb_lock", "tb_sequencer", "tb_gain_write"]
 
 CELLS = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"

@@ -75,3 +75,11 @@ The twin's first carry lookup took the carry below the present coarse code on ev
 ## Search that ended above the bank
 
 With the neighbour check reduced to d and d + 1, a target above code 127 gave two counts of code 127, and when the second came out smaller by noise the search kept code 128 in the twin (the RTL would have wrapped to 0). The code above d is now limited to 127 in both.
+
+## Logic that missed 125 MHz at the slow corner
+
+A trial of the stock OpenROAD flow on pll_ctrl (review row R52) routed clean but left −4.62 ns of setup slack at the slow corner with the 5% derate. The detector decision is sampled on the falling edge, so every path from it into the loop filter and the lock detector had half a period, and it ran through the two saturating adds, the modulator, the code saturation and the 64-bit thermometer, about 8.5 ns of logic. The filter's full-cycle paths (the boost count through the gains into the integrator, the window sum and mean) needed 10.7 ns after placement, and the band search's counts, magnitudes and differences about 9 ns, because each add waited for the one before it.
+
+The filter and the lock detector now compute the next state of every register that the decision feeds for both decisions from registered state, and the decision selects between the two in a kept select module just before the flip-flops; registering the decision once more would have added a cycle of loop delay. The gains are registered from the next gear, boost, divider length and shifts, with the tracking gains of a register write joining last. Two saturating steps the same way are one step by their sum, so the proportional path takes one add, split at the binary point so that the code's thermometer and the saturation select between outcomes precomputed for each carry; the recentre's step and thermometer are split the same way, with the carry crossed selected from the next coarse code. The window sum takes its three operands in carry-save form. The divider position, change and slip are decoded a cycle ahead from the synchroniser's first stage, and the band search keeps the first count's magnitude and computes each difference and its negation beside the count instead of after it.
+
+The behaviour is unchanged cycle for cycle. The benches, the cocotb cases and the twin's trace comparison pass unchanged. Two checks were run once outside CI, and their scripts are not in the tree: a comparison of all outputs against the previous RTL over 3.06 million random cycles with 10 seeds (searches, tracking, recentres, register writes while running) found no difference, and each rewritten sum, saturation and thermometer was proven equal to the old one over all inputs with Yosys's SAT solver. In a Yosys and OpenSTA estimate before placement (the flow's synthesis and constraints, slow Liberty, 5% derate) the worst setup slack of the register paths went from −4.31 ns to +1.77 ns (+2.41 ns on the half-period paths from the decision), and the cell count from 10,017 to 14,291, most of the growth in the filter's second branch.
