@@ -425,8 +425,10 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        finger at each end. The latch nodes gained 6 to 8 fF of wire and the drawn bench's clock to I
        6 to 10 ps. drawn_quadrature reads −0.38 to −0.68° (Magic's netlist) and the divider bench in the
        loop configuration divides at every corner and crossing in both modes with 0.45 Vpp at I at ss in
-       4G, and the corner loop bench meets its rows at ss in 4G and ff in 3G (`signoff run
-       signoff/qdiv.toml` and `signoff sim` on commit 9893edd). The finger merge folds the dummies'
+       4G (`signoff run signoff/qdiv.toml` and `signoff sim` on commit 9893edd). The whole loop on
+       transistors locks at tt with the lock flag at cycle 82, a mean error of +0.87 ps, 23.84 mW and
+       16.37% model agreement (`signoff sim signoff/pll.toml loop_tt` on a clean tree of commit fab42ec,
+       2542 CPU s). The finger merge folds the dummies'
        junctions into a device on the same node, because as devices of their own they moved the
        divider bench's operating point at ss (doc/failures/qdiv.md).
      - drc and lvs of signoff/qdiv.toml, row drawn_quadrature, and every row of signoff/pll.toml on the
