@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/pll.toml signoff/crossings.toml signoff/qdiv.toml
 LAYOUT := build/layout/qdiv.gds
 
-.PHONY: all setup tools layout layout-plot main test unit signoff pending cpu rtl-test crossings loop-corners floor clean
+.PHONY: all setup tools layout layout-plot main test unit signoff pending cpu rtl-test crossings loop-corners floor flow clean
 
 all: main
 
@@ -82,6 +82,11 @@ floor: tools layout
 
 rtl-test: tools
 	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+# The control logic through the stock OpenROAD flow on NUM_CORES threads (4 unless set), with its
+# figures at each corner, in build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

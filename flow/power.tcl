@@ -1,0 +1,25 @@
+# Power of the routed layout at the typical corner
+
+set results $::env(FLOW_RESULTS)
+
+read_liberty $::env(FLOW_LIBERTY)
+read_db $results/6_final.odb
+set ::clock_tree_built 1
+read_sdc $::env(PLL_CTRL_SDC)
+read_spef $results/6_final.spef
+
+# Annotate the locked loop's switching activity
+puts "== activity"
+read_vcd -scope power_bench/h/dut $::env(FLOW_VCD)
+report_activity_annotation
+
+puts "== power"
+report_power -digits 4
+
+# Count the cells that are not fill, and measure the core
+puts "== design"
+report_cell_usage
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set microns [$block getDbUnitsPerMicron]
+puts [format "Core area %.1f um^2" [expr {double([$core dx]) * [$core dy] / $microns / $microns}]]
