@@ -7,7 +7,8 @@ could show. A second reading of the plan added R10 and R11, and the loop's bring
 found R12. The review of the first landed loop, which read the netlists, benches and logs and made short
 runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
 landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38, and the work on the whole loop's lock flag and on the crossing corners found R39 to
-R42. The first drawn divider found L1 to L3. The table keeps each failing case, its severity, the fix,
+R42. The review of the loop-in-CI landings found R43 to R52, of which R52 is in this table so far. The
+first drawn divider found L1 to L3, and the interdigitation of its pairs L4. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -383,6 +384,19 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        same change keeps the latches' state through the tank's dip when the band switches at ss in 3G,
        where the corner loop bench's divider had stopped for tens of nanoseconds.
      - Row duty_cycle in signoff/crossings.toml.
+   * - R52
+     - The logic misses 125 MHz at the slow corner. A trial of the stock OpenROAD flow left −4.62 ns of setup
+       slack there: the decision, captured on the falling edge, fed the filter's two saturating adds,
+       modulator and thermometer in half a period, and the filter's own full-cycle paths needed 10.7 ns.
+     - critical
+     - The filter, lock detector and gains compute every register's next state for both decisions from
+       registered state, and the captured decision selects one just before the flip-flops. The two
+       saturating steps are one, the wide sums are split, and the behaviour is the same cycle for cycle.
+       The routed layout reads −0.608 ns at the slow corner and +0.227 ns at the fast corner, every
+       register path meets with +0.355 ns at worst, and the one miss is div_rst_n, 1.03 ns of it clock-tree
+       delay (`make flow` on the RTL of commit fdb2438, flow scripts of commit 6d76f82). That miss stands on
+       signoff/pending (doc/attempts/setup_slack.md).
+     - Rows route_violations, setup_slack, hold_slack and logic_power of the flow bench.
    * - L1
      - The first drawn divider put about 55 fF of wire on each latch node and up to 8 fF more on the
        master's than on the slave's. Extracted, it gave −3.2° of quadrature error with no mismatch at tt

@@ -53,6 +53,8 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | quadrature error at ss, 30 mismatch samples | −5.24° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
 | reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
+| logic through the stock OpenROAD flow | routed with 0 violations; hold +0.373 ns (slow) and +0.127 ns (fast); setup +0.227 ns at fast and −0.608 ns at slow, missed at div_rst_n alone (every register path +0.355 ns or more); 13,964 cells | routed layout, `make flow` on the RTL of commit fdb2438 |
+| logic power at 125 MHz, locked | 13.19 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.05 mW against the 35 mW goal, missed | routed layout, the same run |
 | whole loop on transistors, tt, 4G | locked: pulled in from +26.5 ps, within 10 ps of −0.1 ps from cycle 13, lock flag from cycle 114 held to the end; mean error −0.113 ps, power 23.86 mW, model agreement 14.95%, 3265 CPU s | extracted divider, loop_tt |
 | corner loop bench | settled, count and sign met at every corner and mode, model agreement 4.3 to 7.2% | extracted divider and model, loop bench |
 
@@ -90,6 +92,7 @@ The project needs these tools on the machine:
 | the IHP SG13G2 kit under `$PDK_ROOT` | device models and corners |
 | Python 3.11 with numpy, pytest, matplotlib, cocotb, gdstk and the klayout module | benches, measurements, plots, the logic's cocotb bench and the divider's layout |
 | KLayout, Magic and netgen | the kit's DRC deck, extraction and LVS of the drawn divider, which `signoff` runs |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys (read_slang) and OpenROAD | the logic's flow to a routed layout (flow/run.sh), a bench of the sign-off |
 
 A command that is missing one of them stops with a message that names it.
 
@@ -103,6 +106,7 @@ A command that is missing one of them stops with a message that names it.
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
 | `make loop-corners` | the corner loop bench at every corner and mode, 6.5 to 9.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
+| `make flow` | the logic through the stock OpenROAD flow on 4 threads (NUM_CORES sets them), about 26 minutes of wall time and 82 CPU minutes; the same run is a bench of the sign-off |
 | `python3 -m bluetank.window_scan` | the model's lock cycle at tt in 4G from a 25 ps settling start against preset offset and gear window, 16 reference seeds, in about a second |
 
 ## Status
@@ -111,7 +115,8 @@ Every row, cell and fault of the specification that is not met or not built yet 
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
 of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
 outputs by no more than 11.6 ps. Open are the detector's offset and the quadrature error under mismatch,
-and the logic's flow. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
+the logic's reset release to the divider at the slow corner, and the logic's power with the total power
+goal that it takes. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
 every configuration simulates it as extracted.
 
 The CI check on commit 87861ac (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of

@@ -180,8 +180,47 @@ A warm start (warm set) also skips the bias and oscillator waits.
 | 6 | windows | bits 1:0 dwell, bits 3:2 lock window, each 0 for 16, 1 for 32, 2 or 3 for 64 cycles (reset 1 and 0) | the same |
 | 7 | step | | bits 7:0 the carry up from the kept code (down at code 127), bits 15:8 the change over 32 fine units, both as 1024-cycle counts in divider states |
 
-Yosys (read_slang, synth) maps pll_ctrl to 7566 cells (tests/test_rtl.py at commit 574b0be); the step table and the divider of the recentre take most of the rise from 4525. The stock OpenROAD flow is not
-run on it yet.
+### Implementation
+
+pll_ctrl goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with flow/config.mk and
+flow/pll_ctrl.sdc), which the sign-off runs as its bench flow. The flow repairs the slow and fast Liberty
+corners together, and the script then times the routed layout with one corner's Liberty loaded at a time,
+with a derate of 5% early and late and 0.1 ns of setup uncertainty. Power comes from a gate-level Icarus
+simulation of the routed netlist that locks the loop and records 1024 locked cycles of seeded random
+decisions, read into OpenSTA at the typical corner.
+
+The logic runs on the reference clock. The detector's decision leaves it 0.74 to 1.27 ns after the rising
+reference edge (ff to ss), so it is captured on the falling edge, half a period from either edge. The
+filter, the lock detector and the gains compute every register's next state for both decisions from
+registered state during the cycle, and the captured decision only selects between the two just before
+the flip-flops. That keeps the loop delay of the model and the twin and leaves the decision 1.3 ns of
+logic in its half period. The divider's Johnson state is taken by a two-stage synchroniser whose second
+stage holds the decoded position, which leaves a metastable first stage over 5 ns to resolve at the slow
+corner. The code lines and the analog controls must reach the banks within half a period, and the
+divider's reset release must reach the divider within 1 ns of the reference edge, so that acquisition
+starts within ±1 ns.
+
+| figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
+|---|---|---|
+| setup slack, worst | −0.608 ns (div_rst_n) | +0.227 ns (div_rst_n) |
+| setup slack, register to register | +0.355 ns | at least +0.227 ns |
+| hold slack | +0.373 ns | +0.127 ns |
+| code outputs' arrival spread (coarse and fine) | 1559 ps | 636 ps |
+
+| figure | value |
+|---|---|
+| cells, without fill | 13,964 |
+| core | 414,554 um², 681 um by 681 um die, 40% utilisation |
+| route violations | 0 |
+| power at the typical corner, 125 MHz, locked | 13.19 mW (clock tree 47%, register internal 45%) |
+| flow run time | 26.1 min of wall time, 82 CPU minutes on 4 threads |
+
+The figures are from `make flow` on the RTL of commit fdb2438 with the flow scripts of commit 6d76f82.
+Every register path meets 125 MHz at both corners. The one miss is div_rst_n at the slow corner: it
+leaves the logic 1.508 ns after the reference edge against 0.9 ns, and 1.03 ns of that is the clock tree's
+insertion delay (doc/attempts/setup_slack.md). The fine code lines arrive last, up to 3.39 ns after the
+edge at the slow corner. The power misses the specification's 3 mW stretch figure by more than four times,
+because its 843 registers are clocked on every edge and no clock is gated.
 
 ## Oscillator and tank
 
