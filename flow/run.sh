@@ -70,5 +70,5 @@ times > "$work/times.txt"
 awk -v wall=$(( $(date +%s) - started )) 'END {
     cpu = 0
     for (i = 1; i <= 2; i++) { split($i, part, "m"); cpu += part[1] * 60 + part[2] }
-    printf "wall_min = %.1f\ncpu_min = %.1f\n", wall / 60, cpu / 60
+    printf "wall_min = %.1f\ncpu_min = %.1f\ncpu_s = %.0f\n", wall / 60, cpu / 60, cpu
 }' "$work/times.txt"
