@@ -394,8 +394,8 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        saturating steps are one, the wide sums are split, and the behaviour is the same cycle for cycle.
        The routed layout reads −0.608 ns at the slow corner and +0.227 ns at the fast corner, every
        register path meets with +0.355 ns at worst, and the one miss is div_rst_n, 1.03 ns of it clock-tree
-       delay (`make flow` on the RTL of commit fdb2438, flow scripts of commit 6d76f82). That miss stands on
-       signoff/pending (doc/attempts/setup_slack.md).
+       delay (flow bench of the CI check on commit 8c78762). That miss stands on signoff/pending
+       (doc/attempts/setup_slack.md).
      - Rows route_violations, setup_slack, hold_slack and logic_power of the flow bench.
    * - L1
      - The first drawn divider put about 55 fF of wire on each latch node and up to 8 fF more on the
@@ -439,10 +439,10 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        finger at each end. The latch nodes gained 6 to 8 fF of wire and the drawn bench's clock to I
        6 to 10 ps. drawn_quadrature reads −0.38 to −0.68° (Magic's netlist) and the divider bench in the
        loop configuration divides at every corner and crossing in both modes with 0.45 Vpp at I at ss in
-       4G (`signoff run signoff/qdiv.toml` and `signoff sim` on commit 9893edd). The whole loop on
-       transistors locks at tt with the lock flag at cycle 82, a mean error of +0.87 ps, 23.84 mW and
-       16.37% model agreement (`signoff sim signoff/pll.toml loop_tt` on a clean tree of commit fab42ec,
-       2542 CPU s). The finger merge folds the dummies'
+       4G. The whole loop on transistors locks at tt with the lock flag at cycle 82, a mean error of
+       +0.87 ps, 23.84 mW and 16.37% model agreement, and the corner loop bench meets its rows at every
+       corner and mode (sign-off runs of the CI check on commit 8c78762). Quadrature under mismatch at ss
+       reads −5.98° at mean and 3 σ in 4G against −5.24° side by side. The finger merge folds the dummies'
        junctions into a device on the same node, because as devices of their own they moved the
        divider bench's operating point at ss (doc/failures/qdiv.md).
      - drc and lvs of signoff/qdiv.toml, row drawn_quadrature, and every row of signoff/pll.toml on the

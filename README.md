@@ -26,7 +26,7 @@ it as Magic extracts it from that layout, with each device's fingers merged into
 blocks are schematics; a row says "extracted divider" where the divider is in its bench. Model figures come
 from the loop model with parameters from block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-87861ac (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
+8c78762 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
 doc/datasheet.md has every table, and its Rows section the sign-off rows with their status.
 
@@ -41,21 +41,21 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | detector offset under mismatch, 30 samples at tt | +12.37 ps at mean and 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
 | bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | extracted divider, bias bench |
 | power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | extracted divider, bias bench |
-| lock time from the worst start of the grid | 1.86 us at worst (limit 3 us, own row 2 us) | model |
-| lock flag from a 25 ps start in settling gear | 88 cycles at the median and 140 at the worst (own rows 100 and 200) | model |
-| mean phase error once locked | +0.67 ps at worst, ss 4G (limit ±5 ps) | model |
+| lock time from the worst start of the grid | 1.90 us at worst (limit 3 us, own row 2 us) | model |
+| lock flag from a 25 ps start in settling gear | 90 cycles at the median and 133 at the worst (own rows 100 and 200) | model |
+| mean phase error once locked | +0.66 ps at worst, ss 4G (limit ±5 ps) | model |
 | random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.71 MHz at worst (limit 3 MHz) | model |
-| phase excursion over two recentres each way, lock held | 8.2 ps at worst (own row 20 ps) | model |
-| duty cycle | 49.912 to 50.097% (limit 48 to 52%) | extracted divider, qdiv bench |
-| drawn divider, quadrature with no mismatch | −0.680° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, `signoff run signoff/qdiv.toml` on commit 9893edd |
+| tracking bandwidth | 1.77 MHz at worst (limit 3 MHz) | model |
+| phase excursion over two recentres each way, lock held | 7.9 ps at worst (own row 20 ps) | model |
+| duty cycle | 49.913 to 50.083% (limit 48 to 52%), with the crossings | extracted divider, qdiv bench |
+| drawn divider, quadrature with no mismatch | −0.680° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, signoff/qdiv.toml |
 | drawn divider, cell and wiring | 181.3 um by 141.8 um, 617 fF of wire, every pair interdigitated ABBA with end dummies | layout and extracted, the same run |
-| quadrature error at ss, 30 mismatch samples | −5.24° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
+| quadrature error at ss, 30 mismatch samples | −5.98° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
 | reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| logic through the stock OpenROAD flow | routed with 0 violations; hold +0.373 ns (slow) and +0.127 ns (fast); setup +0.227 ns at fast and −0.608 ns at slow, missed at div_rst_n alone (every register path +0.355 ns or more); 13,964 cells | routed layout, `make flow` on the RTL of commit fdb2438 |
-| logic power at 125 MHz, locked | 13.19 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.05 mW against the 35 mW goal, missed | routed layout, the same run |
-| whole loop on transistors, tt, 4G | locked: pulled in from +26.5 ps, within 10 ps of −0.1 ps from cycle 13, lock flag from cycle 114 held to the end; mean error −0.113 ps, power 23.86 mW, model agreement 14.95%, 3265 CPU s | extracted divider, loop_tt |
+| logic through the stock OpenROAD flow | routed with 0 violations; hold +0.373 ns (slow) and +0.127 ns (fast); setup +0.227 ns at fast and −0.608 ns at slow, missed at div_rst_n alone (every register path +0.355 ns or more); 13,964 cells | routed layout, flow bench |
+| logic power at 125 MHz, locked | 13.19 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.03 mW against the 35 mW goal, missed | routed layout, flow bench |
+| whole loop on transistors, tt, 4G | locked: pulled in from +27.0 ps, within 10 ps of +0.9 ps from cycle 13, lock flag from cycle 82 held to the end; mean error +0.87 ps, power 23.84 mW, model agreement 16.37%, 2547 CPU s | extracted divider, loop_tt |
 | corner loop bench | settled, count and sign met at every corner and mode, model agreement 4.3 to 7.2% | extracted divider and model, loop bench |
 
 ## Commands
@@ -67,7 +67,7 @@ plotted to doc/plots/lock_tt.png:
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
 build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
-commit 87861ac, which locked.
+commit 8c78762, which locked.
 The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
@@ -119,13 +119,13 @@ the logic's reset release to the divider at the slow corner, and the logic's pow
 goal that it takes. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
 every configuration simulates it as extracted.
 
-The CI check on commit 87861ac (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
-2.45 GHz) passed in 5272 s: unit tests 334 s, signoff/pll.toml 4672 s with SIGNOFF OPEN (every failure on
-signoff/pending) and the planted faults 3 of 3 caught in 656 s within it, signoff/crossings.toml 240 s with
-SIGNOFF PASS, and signoff/qdiv.toml 15 s with SIGNOFF PASS. The benches took 263.8 CPU minutes. Over their
-CPU aims are the model bench (4.0 to 5.0 CPU minutes a corner and mode against 3, since its fit weighs
-every coarse bit), the carry bench (21.5 CPU minutes in all against 10), loop_tt (3265 CPU s against 2700,
-up from 2784 s on the schematic divider of the check on commit 5ead45f) and the planted faults (10.9
-minutes of wall time against 10).
+The CI check on commit 8c78762 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) passed in 4444 s: unit tests 349 s (719 passed), signoff/pll.toml 3851 s with SIGNOFF OPEN (every
+failure on signoff/pending) and the planted faults 3 of 3 caught in 620 s within it, signoff/crossings.toml
+224 s with SIGNOFF PASS, and signoff/qdiv.toml 15 s with SIGNOFF PASS. The benches took 303.3 CPU minutes,
+79.0 of them in the logic's flow on 4 threads, which ran beside the whole-transistor lock. Over their CPU
+aims are the model bench (3.4 to 4.2 CPU minutes a corner and mode against 3, since its fit weighs every
+coarse bit), the carry bench (18.6 CPU minutes in all against 10) and the planted faults (10.3 minutes of
+wall time against 10). loop_tt took 2547 CPU s, within its 2700.
 The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

@@ -215,7 +215,7 @@ starts within ±1 ns.
 | power at the typical corner, 125 MHz, locked | 13.19 mW (clock tree 47%, register internal 45%) |
 | flow run time | 26.1 min of wall time, 82 CPU minutes on 4 threads |
 
-The figures are from `make flow` on the RTL of commit fdb2438 with the flow scripts of commit 6d76f82.
+The figures are from the flow bench of the CI check on commit 8c78762, and `make flow` gives the same.
 Every register path meets 125 MHz at both corners. The one miss is div_rst_n at the slow corner: it
 leaves the logic 1.508 ns after the reference edge against 0.9 ns, and 1.03 ns of that is the clock tree's
 insertion delay (doc/attempts/setup_slack.md). The fine code lines arrive last, up to 3.39 ns after the
@@ -365,9 +365,10 @@ every corner and crossing.
 
 With 30 mismatch samples at ss every sample divided, and mean and 3 σ of the quadrature error reached
 +6.36° and −5.65° in 4G and +5.33° and −4.75° in 3G on the schematic (same CI check). On the drawn
-divider's merged extraction, in the sign-off run of the CI check on commit 87861ac, every sample divides
-and they reach +4.32° and −5.24° in 4G and +3.19° and −4.52° in 3G, where the specification allows 1.5°.
-The row is missed. The output buffer pairs, latch pairs,
+divider's merged extraction with its pairs interdigitated, in the sign-off run of the CI check on commit
+8c78762, every sample divides and they reach +3.93° and −5.98° in 4G and +2.76° and −4.97° in 3G (mean
+−1.02° and −1.11°), where the specification allows 1.5°. With the pairs side by side (CI check on commit
+87861ac) they reached +4.32° and −5.24° and +3.19° and −4.52°. The row is missed. The output buffer pairs, latch pairs,
 loads, clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing
 attempts are recorded in doc/attempts/quadrature.md.
 
@@ -467,24 +468,26 @@ At ss in 4G the I swing stands 29% above the bench's 0.35 Vpp division level (37
 side); the schematic with 2 fF a net gave 0.50 Vpp there before the tap was resized.
 
 Schematic against extracted in the loop configuration. The schematic column is the sign-off run of the CI
-check on commit 5ead45f, before the divider was drawn (its schematic with 2 fF a net and the smaller tap);
-the extracted column is the sign-off run of the CI check on commit 87861ac, on the merged extraction. Every
-other block is the same schematic in both.
+check on commit 5ead45f, before the divider was drawn (its schematic with 2 fF a net and the smaller tap).
+The side-by-side column is the sign-off run of the CI check on commit 87861ac, on the merged extraction of
+the layout with its pairs side by side, and the interdigitated column the CI check on commit 8c78762, on
+today's layout. Every other block is the same schematic in all three, and the logic behaves the same cycle
+for cycle.
 
-| figure | schematic | extracted |
-|---|---|---|
-| divider current, divider bench, tt 4G / ss 4G / ff 4G | 6.58 / 5.29 / 7.74 mA | 6.91 / 5.53 / 8.22 mA |
-| clock to I, drawn bench, tt 4G / ss 4G / ff 4G | 91.5 / 103.7 / 81.8 ps (schematic of commit 534bbdd) | 98.2 / 112.5 / 86.7 ps |
-| quadrature, no mismatch, divider bench, worst over corners and modes | −0.05° | −0.90° (tt 4G) |
-| quadrature at ss, 30 samples, mean and 3 σ, 4G | +6.36° / −5.65° | +4.32° / −5.24° |
-| quadrature at ss, 30 samples, mean and 3 σ, 3G | +5.33° / −4.75° | +3.19° / −4.52° |
-| duty, worst of four, over corners and modes | 49.994 to 50.008% | 49.912 to 50.097% |
-| loop_tt lock flag, cycle | 97 | 114 |
-| loop_tt mean error once locked | +0.069 ps | −0.113 ps |
-| loop_tt power | 23.46 mW | 23.86 mW |
-| corner loop bench, settling lock cycle, tt / ss / ff in 4G | 95 / 98 / 93 | 118 / 98 / 118 |
-| corner loop bench, settling lock cycle, tt / ss / ff in 3G | 135 / 112 / 118 | 126 / 106 / 117 |
-| corner loop bench, model agreement, worst | 7.12% (ss 4G) | 7.23% (ss 4G) |
+| figure | schematic | extracted, side by side | extracted, interdigitated |
+|---|---|---|---|
+| divider current, divider bench, tt 4G / ss 4G / ff 4G | 6.58 / 5.29 / 7.74 mA | 6.91 / 5.53 / 8.22 mA | 6.90 / 5.51 / 8.21 mA |
+| clock to I, drawn bench, tt 4G / ss 4G / ff 4G | 91.5 / 103.7 / 81.8 ps (schematic of commit 534bbdd) | 98.2 / 112.5 / 86.7 ps | 104.7 / 120.8 / 92.5 ps (commit 9893edd) |
+| quadrature, no mismatch, divider bench, worst over corners and modes | −0.05° | −0.90° (tt 4G) | −0.99° (tt 4G) |
+| quadrature at ss, 30 samples, mean and 3 σ, 4G | +6.36° / −5.65° | +4.32° / −5.24° | +3.93° / −5.98° |
+| quadrature at ss, 30 samples, mean and 3 σ, 3G | +5.33° / −4.75° | +3.19° / −4.52° | +2.76° / −4.97° |
+| duty, worst of four, over corners and modes | 49.994 to 50.008% | 49.912 to 50.097% | 49.913 to 50.083% |
+| loop_tt lock flag, cycle | 97 | 114 | 82 |
+| loop_tt mean error once locked | +0.069 ps | −0.113 ps | +0.870 ps |
+| loop_tt power | 23.46 mW | 23.86 mW | 23.84 mW |
+| corner loop bench, settling lock cycle, tt / ss / ff in 4G | 95 / 98 / 93 | 118 / 98 / 118 | 113 / 122 / 118 |
+| corner loop bench, settling lock cycle, tt / ss / ff in 3G | 135 / 112 / 118 | 126 / 106 / 117 | 122 / 98 / 95 |
+| corner loop bench, model agreement, worst | 7.12% (ss 4G) | 7.23% (ss 4G) | 7.18% (ss 4G) |
 
 The corner loop bench's settling run uses the transistor detector around a behavioural oscillator and
 dividers fitted at the corner, so its lock cycle follows the fit more than the divider (doc/loop_corners.md).
@@ -583,12 +586,15 @@ value 64 to the fitted code, which the model, starting at the fitted code, does 
 not separated. The run took 2784 CPU s (fit 311, calibration 209, main run
 2246 at about 12.6 ms a step on the shared cores), which is 46 CPU minutes and just over the bench's
 45 CPU-minute aim.
-In the sign-off run of the CI check on commit 87861ac, with the divider extracted, the fit chose coarse 75
-and preset 24.71, the error started at +26.5 ps, came within 10 ps of its final mean (−0.1 ps) at cycle 13
-and stayed there for 117 cycles, and the lock flag rose at cycle 114, where the model gave cycle 83, and
-held the 16 cycles to the end. The run locked with a mean error of −0.113 ps, drew 23.86 mW, and agreed
-with the model to 14.95% (crossing after 16.29 cycles against the model's 13.91). It took 3265 CPU s
-(main run 2638 s), over the bench's 45 CPU-minute aim.
+In the sign-off run of the CI check on commit 87861ac, with the divider extracted and its pairs side by
+side, the error started at +26.5 ps, the lock flag rose at cycle 114, and the run locked with a mean error
+of −0.113 ps, 23.86 mW and 14.95% agreement in 3265 CPU s. In the sign-off run of the CI check on commit
+8c78762, with the pairs interdigitated, the fit chose coarse 75 and preset 24.68, the error started at
++27.0 ps, came within 10 ps of its final mean (+0.9 ps) at cycle 13 and stayed there for 85 cycles, and the
+lock flag rose at cycle 82, where the model gave cycle 77, and held the 16 cycles to the end. The run
+locked with a mean error of +0.870 ps, drew 23.84 mW, and agreed with the model to 16.37% (crossing after
+16.48 cycles against the model's 13.94). It took 2547 CPU s (main run 2069 s), within the bench's
+45 CPU-minute aim.
 doc/plots/lock_tt.png shows this run (drawn by `python3 -m bluetank.loop_tt --replot` from its run
 folder).
 
@@ -600,7 +606,7 @@ logic's reset levels. doc/loop_corners.md describes it and gives its figures at 
 ## Rows of the specification
 
 Each row's limit is the specification's or, for an own row, the project's. The figures are from the
-sign-off run of the CI check on commit 87861ac (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
+sign-off run of the CI check on commit 8c78762 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
 over the corners and modes, with the source that the row names, except where a row names another run;
 "extracted divider" marks a bench whose run holds the drawn divider's merged extraction;
 "open" means the row stands on signoff/pending with its reason.
@@ -617,23 +623,26 @@ over the corners and modes, with the source that the row names, except where a r
 | lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | +12.37 and −11.53 ps at mean and 3 σ (mean +0.42 ps, 1 σ 3.98 ps) | schematic, bbpd with samples |
 | bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | extracted divider, bias |
 | power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | extracted divider, bias |
-| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.86 us (tt 4G) | model |
-| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 88, 140 (ff 3G) | model |
-| lock_error | within ±5 ps | met | +0.67 ps (ss 4G) | model |
+| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.90 us (ss 3G) | model |
+| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90 (ss 3G), 133 (ss 4G) | model |
+| lock_error | within ±5 ps | met | +0.66 ps (ss 4G) | model |
 | random_jitter | 1.5 ps rms or less at ss | met | 0.40 ps (3G); an estimate | model |
-| limit_cycle | 4 ps pp or less | met | 0.97 ps (ff 3G) | model |
-| bandwidth | 3 MHz or less | met | 1.71 MHz (tt 4G) | model |
+| limit_cycle | 4 ps pp or less | met | 0.99 ps (ff 4G) | model |
+| bandwidth | 3 MHz or less | met | 1.77 MHz (tt 4G) | model |
 | lock_hold | 0 losses | met | 0 | model |
 | cold_start | 1 | met | 1, in 47.9 us at worst | model |
-| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.2 ps (ff 3G), held at every corner and mode | model |
+| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 7.9 ps (ff 3G), held at every corner and mode | model |
 | reference_spur | −40 dBc or lower | met | −60.6 dBc (ff 3G) | extracted divider, behavioural tank, spur |
-| duty_cycle | 48 to 52% | met | 49.912 to 50.097% (CI check on commit 87861ac) | extracted divider, qdiv |
-| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.575° (ff 3G) | extracted, qdiv_drawn |
-| quadrature | ±1.5° at 3 σ at ss | open | +4.32° and −5.24° in 4G, +3.19° and −4.52° in 3G at mean and 3 σ | extracted divider, qdiv with 30 samples |
+| duty_cycle | 48 to 52% | met | 49.913 to 50.083%, crossings included | extracted divider, qdiv |
+| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.680° (ff 3G) | extracted, qdiv_drawn |
+| quadrature | ±1.5° at 3 σ at ss | open | +3.93° and −5.98° in 4G, +2.76° and −4.97° in 3G at mean and 3 σ | extracted divider, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +26.5 ps, flag at cycle 114 held 16 cycles, −0.113 ps, 23.86 mW, 14.95% (3265 CPU s) | extracted divider, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.31% (ff 4G) to 7.23% (ss 4G) | extracted divider and model, loop |
-| route_violations, setup_slack, hold_slack, logic_power | as specified | open | not measured | the logic's flow script is not built yet |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +27.0 ps, flag at cycle 82 held 16 cycles, +0.87 ps, 23.84 mW, 16.37% (2547 CPU s) | extracted divider, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.25% (ff 4G) to 7.18% (ss 4G) | extracted divider and model, loop |
+| route_violations, hold_slack | 0, 0 ns or more | met | 0, +0.127 ns (fast) | routed layout, flow |
+| setup_slack | 0 ns or more | open | −0.608 ns (slow, div_rst_n alone), +0.227 ns (fast) | routed layout, flow |
+| logic_power (stretch) | 3 mW or less | open | 13.19 mW | routed layout, flow |
+| total_power_mw (goal) | 35 mW or less | open | 37.03 mW (23.84 mW analog, 13.19 mW logic) | loop_tt and flow |
 
 The CI check on commit 5ead45f, before the divider was drawn, ran the same rows on the divider's schematic;
 section Layout compares the two. A check before it, on commit a50f8c3, stopped the corner loop bench at tt

@@ -39,6 +39,18 @@ divider extracted, with up to eight simulations on the same eight cores:
 | ff | 4G | −2.91 units | 118 | −6.32 ps | 4.31% | +20.7 ps | −18.6 ps | 1 | 1 | 651 |
 | ff | 3G | +0.37 units | 117 | −6.04 ps | 5.03% | −19.7 ps | +19.9 ps | 1 | 1 | 533 |
 
+With the divider's pairs interdigitated, the corner loop bench of the sign-off run of the CI check on commit
+8c78762, under the same conditions, with the flow of the logic running beside it on four threads:
+
+| Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Second-half step | Count | Sign | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | −6.45 units | 113 | −3.44 ps | 4.61% | −18.8 ps | +20.6 ps | 1 | 1 | 465 |
+| tt | 3G | −3.46 units | 122 | −3.89 ps | 5.88% | −19.0 ps | +21.3 ps | 1 | 1 | 405 |
+| ss | 4G | −9.56 units | 122 | +1.81 ps | 7.18% | −19.1 ps | +20.4 ps | 1 | 1 | 471 |
+| ss | 3G | −7.29 units | 98 | +1.54 ps | 6.08% | −19.8 ps | +19.8 ps | 1 | 1 | 389 |
+| ff | 4G | −2.91 units | 118 | −6.12 ps | 4.25% | +20.7 ps | −18.6 ps | 1 | 1 | 543 |
+| ff | 3G | +0.34 units | 95 | −6.27 ps | 5.30% | −19.6 ps | +19.8 ps | 1 | 1 | 436 |
+
 The settling run's mean error is that of the behavioural oscillator around the transistor detector; the
 model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider kept dividing
 through the tank's dip when the mode write moved the band, because the latches' hold pairs are as wide

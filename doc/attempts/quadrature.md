@@ -139,3 +139,6 @@ A CI check of an earlier layout, on a commit that was not kept, ran the divider 
 
 ## The merged extraction in the loop configuration
 Since commit 534bbdd the loop configuration simulates the drawn divider's merged extraction (datasheet, section Layout). The sign-off run of the CI check on commit 87861ac ran the divider bench at ss with 30 mismatch samples on it: every sample divided in both modes, with a mean of −0.46° and 1.59° at 1 σ in 4G (+4.32° and −5.24° at mean and 3 σ) and −0.66° and 1.28° in 3G (+3.19° and −4.52°). The merged netlist draws mismatch per device, as the schematic does. The row stays about 3.5 times over, for the reasons above.
+
+## The interdigitated pairs
+With every pair of the divider drawn interdigitated ABBA with end dummies (commit 9893edd), the sign-off run of the CI check on commit 8c78762 ran the same bench: every sample divided in both modes, with a mean of −1.02° and 1.65° at 1 σ in 4G and −1.11° and 1.29° in 3G, so mean and 3 σ reach +3.93° and −5.98° in 4G and +2.76° and −4.97° in 3G. The kit's models hold no gradient, so the samples draw the same random terms as before, and the common centroid cannot show here. The mean moved by about −0.6° with the systematic error of the extra wire on the latch nodes (datasheet, section Layout). This was a layout change for matching against gradients, not an attempt on this row.

@@ -16,7 +16,8 @@ The RTL of commit fdb2438 computes every register's next state for both decision
 lets the captured decision select one just before the flip-flops, registers the gains from the next gear,
 boost and shifts, folds the two saturating steps into one, and splits the wide sums (doc/failures/logic.md).
 Its behaviour is the same cycle for cycle. On it the flow reads −0.608 ns at the slow corner and +0.227 ns
-at the fast corner (`make flow`, flow scripts of commit 6d76f82). Every register path meets, with +0.355 ns
+at the fast corner (`make flow`, flow scripts of commit 6d76f82, and the flow bench of the CI check on commit
+8c78762 gives the same). Every register path meets, with +0.355 ns
 at the slow corner at worst. The one failing endpoint is the output div_rst_n, which must reach the divider
 within 1 ns of the reference edge and leaves the logic 1.508 ns after it: 1.034 ns of clock-tree insertion
 delay, then the register and the output buffer.
