@@ -19,29 +19,31 @@ Every bench script takes its corner from the environment that signoff gives it (
 
 ## Results at ss_cold and ff_hot
 
-Every figure below is from the schematic, from the crossing configuration of the CI check on commit
-5ead45f, which ended SIGNOFF PASS in 355 s of wall time (the check on commit a50f8c3 gave the same
-figures).
+Every figure below is from the crossing configuration of the CI check on commit 8c78762, which ended
+SIGNOFF PASS in 224 s of wall time. The divider is its merged extraction with the pairs interdigitated, and
+every other block is a schematic.
 
 | row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
 |---|---|---|---|---|---|
 | band_below | ≥ 1.0 % | 15.03 % | 14.27 % | 6.43 % | 6.14 % |
 | band_above | ≥ 1.0 % | 6.16 % | 6.16 % | 16.12 % | 15.33 % |
 | fine_span | ≥ 2.0 steps | 3.21 | 3.35 | 4.19 | 4.61 |
-| duty_cycle | 48 to 52 % | 50.010 % | 50.016 % | 50.005 % | 50.058 % |
-| lock_time | ≤ 3.0 us | 1.888 us | 1.744 us | 1.472 us | 1.592 us |
-| lock_error | ±5 ps | +1.17 ps | +1.08 ps | −0.65 ps | −0.55 ps |
-| limit_cycle | ≤ 4.0 ps pp | 0.95 ps | 0.86 ps | 1.04 ps | 0.95 ps |
-| bandwidth | ≤ 3.0 MHz | 1.32 MHz | 1.50 MHz | 1.62 MHz | 1.43 MHz |
+| duty_cycle | 48 to 52 % | 50.072 % | 50.081 % | 50.031 % | 50.046 % |
+| lock_time | ≤ 3.0 us | 1.784 us | 1.872 us | 1.568 us | 1.704 us |
+| lock_error | ±5 ps | +1.22 ps | +1.14 ps | −0.57 ps | −0.52 ps |
+| limit_cycle | ≤ 4.0 ps pp | 0.92 ps | 0.85 ps | 0.94 ps | 0.93 ps |
+| bandwidth | ≤ 3.0 MHz | 1.38 MHz | 1.50 MHz | 1.66 MHz | 1.44 MHz |
 | lock_hold | 0 | 0 | 0 | 0 | 0 |
 | cold_start | 1 | 1 | 1 | 1 | 1 |
-| power_down_vdd_hot | ≤ 50 uA | | | 27.49 uA | |
+| power_down_vdd_hot | ≤ 50 uA | | | 27.98 uA | |
 | power_down_vcc_hot | ≤ 50 uA | | | 15.61 uA | |
 
 The divider divides in both modes at both crossings, the detector holds its decision at ss_cold, and the
-model's recentre case holds lock at both (4.7 to 8.5 ps of excursion). The clock buffer's HBTs reach at
-most 0.27 V base to collector at ss_cold and 0.20 V at ff_hot. The bias bench gives 109.0 uA on ib_dco at
-ff_hot. The configuration took 29.3 CPU minutes in all: dco 7.2, model 13.9, qdiv 8.1 and bias 0.1.
+model's recentre case holds lock at both (4.8 to 10.4 ps of excursion). The clock buffer's HBTs reach at
+most 0.27 V base to collector. The bias bench gives 109 uA on ib_dco at ff_hot. The configuration took
+24.1 CPU minutes in all: dco 7.2, model 13.7, qdiv 3.1 and bias 0.1. The CI check on commit 5ead45f, on the
+divider's schematic, gave the same band, fine span and power-down figures to the last digit shown but
+27.49 uA of vdd power-down current, duty cycles of 50.005 to 50.058 % and lock times of 1.472 to 1.888 us.
 
 Earlier runs at the crossings found the divider without an operating point at ss_cold, the divider not
 dividing in 3G at ff_hot, the detector's decision not holding at ss_cold and 216 uA of vdd power-down
