@@ -42,8 +42,8 @@ The divider divides in both modes at both crossings, the detector holds its deci
 model's recentre case holds lock at both (4.8 to 10.4 ps of excursion). The clock buffer's HBTs reach at
 most 0.27 V base to collector. The bias bench gives 109 uA on ib_dco at ff_hot. The configuration took
 24.1 CPU minutes in all: dco 7.2, model 13.7, qdiv 3.1 and bias 0.1. The CI check on commit 5ead45f, on the
-divider's schematic, gave the same band, fine span and power-down figures to the last digit shown but
-27.49 uA of vdd power-down current, duty cycles of 50.005 to 50.058 % and lock times of 1.472 to 1.888 us.
+divider's schematic, gave the same band and fine span figures, 27.49 uA of vdd power-down current, duty
+cycles of 50.005 to 50.058 % and lock times of 1.472 to 1.888 us.
 
 Earlier runs at the crossings found the divider without an operating point at ss_cold, the divider not
 dividing in 3G at ff_hot, the detector's decision not holding at ss_cold and 216 uA of vdd power-down
