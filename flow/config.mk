@@ -12,6 +12,7 @@ export SDC_FILE = $(FLOW_DIR)/pll_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan and placement
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.65
 
