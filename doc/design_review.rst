@@ -393,9 +393,11 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        registered state, and the captured decision selects one just before the flip-flops. The two
        saturating steps are one, the wide sums are split, and the behaviour is the same cycle for cycle.
        The routed layout reads −0.608 ns at the slow corner and +0.227 ns at the fast corner, every
-       register path meets with +0.355 ns at worst, and the one miss is div_rst_n, 1.03 ns of it clock-tree
-       delay (flow bench of the CI check on commit 8c78762). That miss stands on signoff/pending
-       (doc/attempts/setup_slack.md).
+       register path meets with +0.355 ns at worst, and the one miss was div_rst_n, 1.03 ns of it clock-tree
+       delay (flow bench of the CI check on commit 8c78762). Its register is now clocked straight from the
+       clock pin, off the balanced tree, and the routed layout reads +0.192 ns at the slow corner and
+       +0.384 ns at the fast corner (flow bench of the CI check on commit 481d2e7,
+       doc/attempts/setup_slack.md).
      - Rows route_violations, setup_slack, hold_slack and logic_power of the flow bench.
    * - L1
      - The first drawn divider put about 55 fF of wire on each latch node and up to 8 fF more on the

@@ -53,8 +53,8 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | quadrature error at ss, 30 mismatch samples | −5.98° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
 | reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| logic through the stock OpenROAD flow | routed with 0 violations; hold +0.373 ns (slow) and +0.127 ns (fast); setup +0.227 ns at fast and −0.608 ns at slow, missed at div_rst_n alone (every register path +0.355 ns or more); 13,964 cells | routed layout, flow bench |
-| logic power at 125 MHz, locked | 13.19 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.03 mW against the 35 mW goal, missed | routed layout, flow bench |
+| logic through the stock OpenROAD flow | routed with 0 violations; setup +0.192 ns (slow) and +0.384 ns (fast); hold +0.375 ns (slow) and +0.130 ns (fast); 13,937 cells | routed layout, flow bench of the CI check on commit 481d2e7 |
+| logic power at 125 MHz, locked | 13.20 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.04 mW against the 35 mW goal, missed | routed layout, the same run |
 | whole loop on transistors, tt, 4G | locked: pulled in from +27.0 ps, within 10 ps of +0.9 ps from cycle 13, lock flag from cycle 82 held to the end; mean error +0.87 ps, power 23.84 mW, model agreement 16.37%, 2547 CPU s | extracted divider, loop_tt |
 | corner loop bench | settled, count and sign met at every corner and mode, model agreement 4.3 to 7.2% | extracted divider and model, loop bench |
 
@@ -115,8 +115,8 @@ Every row, cell and fault of the specification that is not met or not built yet 
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
 of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
 outputs by no more than 11.6 ps. Open are the detector's offset and the quadrature error under mismatch,
-the logic's reset release to the divider at the slow corner, and the logic's power with the total power
-goal that it takes. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
+and the logic's power with the total power goal that it takes. The logic meets 125 MHz at both corners
+on its routed layout. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
 every configuration simulates it as extracted.
 
 The CI check on commit 8c78762 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of

@@ -198,29 +198,30 @@ logic in its half period. The divider's Johnson state is taken by a two-stage sy
 stage holds the decoded position, which leaves a metastable first stage over 5 ns to resolve at the slow
 corner. The code lines and the analog controls must reach the banks within half a period, and the
 divider's reset release must reach the divider within 1 ns of the reference edge, so that acquisition
-starts within ±1 ns.
+starts within ±1 ns. The tree's insertion delay alone is about 1 ns at the slow corner, so the register
+that drives div_rst_n is clocked straight from the clock pin, off the balanced tree, and placed beside
+that pin and the div_rst_n pin (flow/io.tcl and flow/post_cts.tcl).
 
 | figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
 |---|---|---|
-| setup slack, worst | −0.608 ns (div_rst_n) | +0.227 ns (div_rst_n) |
-| setup slack, register to register | +0.355 ns | at least +0.227 ns |
-| hold slack | +0.373 ns | +0.127 ns |
-| code outputs' arrival spread (coarse and fine) | 1559 ps | 636 ps |
+| setup slack, worst | +0.192 ns (div_rst_n) | +0.384 ns |
+| hold slack | +0.375 ns | +0.130 ns |
+| div_rst_n after the reference edge | 0.708 ns | |
+| code outputs' arrival spread (coarse and fine) | 1778 ps | 729 ps |
 
 | figure | value |
 |---|---|
-| cells, without fill | 13,964 |
+| cells, without fill | 13,937 |
 | core | 414,554 um², 681 um by 681 um die, 40% utilisation |
 | route violations | 0 |
-| power at the typical corner, 125 MHz, locked | 13.19 mW (clock tree 47%, register internal 45%) |
-| flow run time | 26.1 min of wall time, 82 CPU minutes on 4 threads |
+| power at the typical corner, 125 MHz, locked | 13.20 mW (clock tree 47%, register internal 45%) |
+| flow run time | 24.6 min of wall time, 72.5 CPU minutes on 4 threads |
 
-The figures are from the flow bench of the CI check on commit 8c78762, and `make flow` gives the same.
-Every register path meets 125 MHz at both corners. The one miss is div_rst_n at the slow corner: it
-leaves the logic 1.508 ns after the reference edge against 0.9 ns, and 1.03 ns of that is the clock tree's
-insertion delay (doc/attempts/setup_slack.md). The fine code lines arrive last, up to 3.39 ns after the
-edge at the slow corner. The power misses the specification's 3 mW stretch figure by more than four times,
-because its 843 registers are clocked on every edge and no clock is gated.
+The figures are from the flow bench of the CI check on commit 481d2e7. Before the release register left
+the tree, the same flow read −0.608 ns at div_rst_n at the slow corner (CI check on commit 8c78762,
+doc/attempts/setup_slack.md). The fine code lines arrive last, up to 3.4 ns after the edge at the slow
+corner. The power misses the specification's 3 mW stretch figure by more than four times, because the
+843 registers are clocked on every edge and no clock is gated.
 
 ## Oscillator and tank
 
@@ -639,10 +640,10 @@ over the corners and modes, with the source that the row names, except where a r
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
 | lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +27.0 ps, flag at cycle 82 held 16 cycles, +0.87 ps, 23.84 mW, 16.37% (2547 CPU s) | extracted divider, loop_tt |
 | settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.25% (ff 4G) to 7.18% (ss 4G) | extracted divider and model, loop |
-| route_violations, hold_slack | 0, 0 ns or more | met | 0, +0.127 ns (fast) | routed layout, flow |
-| setup_slack | 0 ns or more | open | −0.608 ns (slow, div_rst_n alone), +0.227 ns (fast) | routed layout, flow |
-| logic_power (stretch) | 3 mW or less | open | 13.19 mW | routed layout, flow |
-| total_power_mw (goal) | 35 mW or less | open | 37.03 mW (23.84 mW analog, 13.19 mW logic) | loop_tt and flow |
+| route_violations, hold_slack | 0, 0 ns or more | met | 0, +0.130 ns (fast) (CI check on commit 481d2e7) | routed layout, flow |
+| setup_slack | 0 ns or more | met | +0.192 ns (slow), +0.384 ns (fast) (CI check on commit 481d2e7) | routed layout, flow |
+| logic_power (stretch) | 3 mW or less | open | 13.20 mW (CI check on commit 481d2e7) | routed layout, flow |
+| total_power_mw (goal) | 35 mW or less | open | 37.04 mW (23.84 mW analog, 13.20 mW logic, CI check on commit 481d2e7) | loop_tt and flow |
 
 The CI check on commit 5ead45f, before the divider was drawn, ran the same rows on the divider's schematic;
 section Layout compares the two. A check before it, on commit a50f8c3, stopped the corner loop bench at tt

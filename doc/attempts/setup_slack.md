@@ -22,7 +22,18 @@ at the slow corner at worst. The one failing endpoint is the output div_rst_n, w
 within 1 ns of the reference edge and leaves the logic 1.508 ns after it: 1.034 ns of clock-tree insertion
 delay, then the register and the output buffer.
 
-The remaining miss is the clock tree's latency, which a faster datapath cannot remove. Two ways are open and
-neither is tried yet: launch div_rst_n from a register clocked straight from the clock port, outside the
-balanced tree, or retime the release in the feedback divider itself on the reference edge, so that the
-logic's timing no longer sets the start phase.
+The remaining miss is the clock tree's latency, which a faster datapath cannot remove.
+
+## Attempt 2: the release register off the balanced tree
+
+flow/io.tcl keeps the div_rst_n pin beside the clock pin, and flow/post_cts.tcl, once the tree is built,
+moves the one register that drives div_rst_n onto the clock pin's own net and places it beside the two
+pins before the flow repairs timing and legalises. Its clock then arrives after 0.08 ns in place of
+1.03 ns, and div_rst_n leaves the logic 0.708 ns after the reference edge at the slow corner. The path
+into that register starts at registers on the tree, about 1 ns later than its own clock, which costs the
+short sequencer path that much setup and adds as much hold margin.
+
+The flow bench of the CI check on commit 481d2e7 reads +0.192 ns at the slow corner and +0.384 ns at the
+fast corner, with 0 route violations and +0.130 ns of hold. The row is met. That CI check failed on one
+item only: signoff/pending still listed this row, under which nothing failed any longer. The next commit
+removes the row.
