@@ -127,5 +127,11 @@ failure on signoff/pending) and the planted faults 3 of 3 caught in 620 s within
 aims are the model bench (3.4 to 4.2 CPU minutes a corner and mode against 3, since its fit weighs every
 coarse bit), the carry bench (18.6 CPU minutes in all against 10) and the planted faults (10.3 minutes of
 wall time against 10). loop_tt took 2547 CPU s, within its 2700.
+The CI check on commit 481d2e7, which took div_rst_n's register off the balanced tree, ran whole in
+4322 s under the same conditions (unit tests 340 s, 719 passed; signoff/pll.toml 3756 s with the planted
+faults 3 of 3 caught in 599 s; signoff/crossings.toml 204 s and signoff/qdiv.toml 12 s, both SIGNOFF PASS;
+296.1 CPU minutes of benches, 72.5 of them in the flow). It ended SIGNOFF FAIL on one item alone: the
+pending row setup_slack, under which nothing failed any more. The next commit removes that row, and the
+whole check was not run again after it.
 The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

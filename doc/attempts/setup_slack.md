@@ -36,4 +36,4 @@ short sequencer path that much setup and adds as much hold margin.
 The flow bench of the CI check on commit 481d2e7 reads +0.192 ns at the slow corner and +0.384 ns at the
 fast corner, with 0 route violations and +0.130 ns of hold. The row is met. That CI check failed on one
 item only: signoff/pending still listed this row, under which nothing failed any longer. The next commit
-removes the row.
+removes the row; the whole check was not run again after it.
