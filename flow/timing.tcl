@@ -1,12 +1,6 @@
 # Timing of the routed layout at one corner
 
-set results $::env(FLOW_RESULTS)
-
-read_liberty $::env(FLOW_LIBERTY)
-read_db $results/6_final.odb
-set ::clock_tree_built 1
-read_sdc $::env(PLL_CTRL_SDC)
-read_spef $results/6_final.spef
+source [file join [file dirname [info script]] final_layout.tcl]
 
 # Check the constraints
 puts "== constraints"
