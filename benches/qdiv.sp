@@ -1,6 +1,6 @@
 qdiv bench: the oscillator clocks dco_buf and qdiv, all biased from the bias block
 * The sign-off header, the block netlist and blocks/dco.sp are included ahead of this body.
-* ndiv 32 runs the 4 GHz band, 24 the 3 GHz band. coarse and fine hold the lock code.
+* ndiv 32 runs the 4 GHz band, 24 the 3 GHz band. coarse and fine hold the oscillator's code.
 .param ndiv=32 coarse=64 fine=32 tstep=5p tstop=8n tstart=0
 .param band={ndiv==32 ? 1 : 0}
 
@@ -225,53 +225,16 @@ xwireqn qn 0 cparasitic c=200f
 * where it otherwise fails.
 .nodeset v(xdco.xcore.xq1.t)=0 v(xdco.xcore.xq2.t)=0 v(xbuf.xqp.t)=0 v(xbuf.xqn.t)=0
 
-* Kick the tank with 0.24 pC in the first 80 ps, then leave the source open. A symmetric netlist
-* leaves the latch at its balance point, and an .ic across p and n, or across the latch, stops the
-* operating point from converging.
+* Kick the tank with 0.24 pC in the first 80 ps, then leave the source open. The latches get no kick:
+* the divider must leave its balanced point by itself, as it must after a restart with the oscillator
+* already at its lock code. An .ic across p and n stops the operating point from converging.
 ikick n p pulse(0 4m 0 20p 20p 40p 1)
-* Kick the master latch with 8 fC once the clock has built up, as the latch enters its hold phase.
-* The control block below sets its delay from the run's own clock, because the tank grows at a rate
-* that differs by corner and band. A latch kicked while the clock is still small, or while it tracks,
-* can fall back to its balance point.
-ilatch xqdiv.mn xqdiv.mp pulse(0 200u 1 20p 20p 40p 1)
 
 .options method=trap
 .tran {tstep} {tstop} {tstart} {tstep}
 .save v(p) v(n) v(ip) v(in) v(qp) v(qn) v(div2) v(fb) v(ckp) v(ckn) v(xbuf.bp) v(xbuf.bn) v(xbuf.cp) v(xbuf.cn) v(xbuf.et) i(vvddq) i(vvccb) i(vvcc)
 .control
-* read the clock line's resting level, pausing once the tank kick is over
-stop when time > 100p
 run
-if length(time) > 0
-  let rest = v(ckp)[0]
-  delete all
-
-  * wait for ckp to swing 0.1 V above its rest, or give up at kicklatest; at ss the clock
-  * settles only 0.14 V above it
-  let trigger = rest + 0.1
-  stop when v(ckp) > $&trigger
-  stop when time > $&kicklatest
-  resume
-  delete all
-
-  * kick the master latch as ckp next falls through its rest, where the latch starts to hold
-  stop when v(ckp) < $&rest
-  stop when time > $&kicklatest
-  resume
-  let kick = time[length(time) - 1]
-  delete all
-  if kick < kicklatest
-    alter @ilatch[pulse] = [ 0 200u $&kick 20p 20p 40p 1 ]
-    echo "latch_kick_s = $&kick"
-  else
-    echo "no latch kick: ckp stayed under its rest level plus 0.1 V until $&kicklatest s"
-  end
-
-  * run on for the latches to settle and the cycles to measure
-  let finish = kick + afterkick
-  stop when time > $&finish
-  resume
-end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

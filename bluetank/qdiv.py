@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -37,10 +36,9 @@ OPERATING_POINT_OPTIONS = ["noopiter", "gminsteps=0", "", "itl1=1000", "gmin=1e-
 # A tank within this many coarse steps of the target is close enough for duty and spacing
 LOCK_TOLERANCE = 1
 STEPS_PER_CYCLE = 50
-# The latches settle within 1.25 ns of their kick, which the deck gives once the clock has built up
-LATCH_SETTLE = 1.25e-9
-# Latest latch kick, after which the run goes on without one and the bench finds no division
-KICK_LATEST = 3.0e-9
+# Every run starts from the latches' balanced point, and division is judged from 10 ns on: a divider
+# that needs a large disturbance to leave balance, or falls back to it, reads as not dividing.
+JUDGED_FROM = 10e-9
 MEASURE_CYCLES = 2
 # A quarter of the 0.7 V differential output swing counts as dividing
 START_LEVEL = 0.175
@@ -61,11 +59,13 @@ def time_step(ndiv):
     return 1 / (STEPS_PER_CYCLE * tank_frequency(ndiv))
 
 
-def bench_deck(header, cells, ndiv, coarse, fine, stop, options="", after_kick=None):
-    """The plain deck with the corner, the blocks, the codes, the run length and any solver options put in.
+def run_length(ndiv):
+    """Judged start plus room for the first rising edge and the whole output cycles after it."""
+    return JUDGED_FROM + (MEASURE_CYCLES + 1.1) * 2 / tank_frequency(ndiv)
 
-    The run ends after_kick past the latch kick, or at stop, whichever comes first.
-    """
+
+def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
+    """The plain deck with the corner, the blocks, the codes, the run length and any solver options put in."""
     tank_frequency(ndiv)
     if not (isinstance(coarse, int) and 0 <= coarse < COARSE_CODES):
         raise ValueError(f"coarse code {coarse!r} is outside 0 to {COARSE_CODES - 1}")
@@ -73,17 +73,9 @@ def bench_deck(header, cells, ndiv, coarse, fine, stop, options="", after_kick=N
         raise ValueError(f"fine code {fine!r} is outside 0 to 64")
     if not stop > 0:
         raise ValueError(f"run length {stop!r} is not positive")
-    after_kick = stop if after_kick is None else after_kick
-    if not 0 < after_kick <= stop:
-        raise ValueError(f"run after the kick {after_kick!r} is not within the run length {stop!r}")
     lines = DECK.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise ValueError(f"{DECK} does not end with .end")
-    if lines.count(".control") != 1:
-        raise ValueError(f"{DECK} does not hold exactly one .control block")
-    control = lines.index(".control") + 1
-    lines[control:control] = [f"let kicklatest = {min(KICK_LATEST, stop):.6g}",
-                              f"let afterkick = {after_kick:.6g}"]
     overrides = (f".param ndiv={ndiv} coarse={coarse} fine={fine} "
                  f"tstep={time_step(ndiv):.6g} tstop={stop:.6g} tstart=0")
     return "\n".join([f"{lines[0]} (ndiv {ndiv}, coarse {coarse}, fine {fine})",
@@ -264,19 +256,26 @@ def buffer_figures(table, start, stop):
 
 
 def figures(table, ndiv, start):
-    """Duty cycles, quadrature and buffer figures over the whole output cycles after start."""
+    """Duty cycles, quadrature and buffer figures over the whole output cycles after start.
+
+    The divider counts as dividing only where every output cycle from start on swings past the
+    division level at the divided period.
+    """
     time = table["time"]
     i_diff = table["v(ip)"] - table["v(in)"]
     q_diff = table["v(qp)"] - table["v(qn)"]
     output = tank_frequency(ndiv) / 2
 
-    # Report the buffer alone when I does not divide
+    # Report the buffer alone when I does not divide from start on
     try:
-        division_start(time, i_diff, 1 / output, START_LEVEL)
+        began = division_start(time, i_diff, 1 / output, START_LEVEL)
+        if began > start:
+            raise ValueError(f"the last unbroken run of divided cycles begins at {began * 1e9:.3g} ns, "
+                             f"after {start * 1e9:.3g} ns")
     except ValueError as error:
         print(f"no division: {error}", flush=True)
         return {"divides": 0, "swing_i_vpp": np.ptp(i_diff[time >= start]),
-                **buffer_figures(table, start, time[-1])}
+                **tank_figures(table, start), **buffer_figures(table, start, time[-1])}
 
     # Keep whole cycles of I
     rises, _ = whole_cycles(time, i_diff, 0.0, start)
@@ -295,6 +294,7 @@ def figures(table, ndiv, start):
     rising, falling = edge_spacings(time, i_diff, q_diff, start)
     return {
         "divides": 1,
+        "division_start_ns": began * 1e9,
         "freq_ghz": frequency_after(time, i_diff, 0.0, start) / 1e9,
         "swing_i_vpp": np.ptp(i_diff[window]),
         "swing_q_vpp": np.ptp(q_diff[window]),
@@ -308,65 +308,39 @@ def figures(table, ndiv, start):
     }
 
 
-PAUSE_FAULT = "doAnalyses: Too many iterations without convergence"
-PAUSE_MET = re.compile(r"condition met: stop\s+(when time >|after)")
-PAUSE_INTERRUPTED = re.compile(r"^(run|tran) simulation interrupted$")
-
-
-def first_pause_only(log):
-    """Whether the one failure line of a log is the report that the run's first timed pause brings.
-
-    ngspice reports the first stop of a run as an iteration limit and then resumes cleanly. The line
-    counts only directly after a met time condition and directly before the interruption, and only
-    when the run went on to later pauses.
-    """
-    lines = [line.strip() for line in log.splitlines() if line.strip()]
-    problems = spice.log_problems(log)
-    if len(problems) != 1 or problems[0].strip() != PAUSE_FAULT:
-        return False
-    index = lines.index(PAUSE_FAULT)
-    return (0 < index < len(lines) - 1 and PAUSE_MET.search(lines[index - 1]) is not None
-            and PAUSE_INTERRUPTED.match(lines[index + 1]) is not None
-            and "doAnalyses: pause requested" in lines[index + 2:])
-
-
-def simulate(header, cells, ndiv, coarse, stop, after_kick, workdir):
-    """One run and its latch kick time, with the next operating-point settings whenever the operating point fails."""
+def simulate(header, cells, ndiv, coarse, workdir):
+    """One run from balance, with the next operating-point settings whenever the operating point fails."""
     workdir = Path(workdir)
     table = workdir / "qdiv.txt"
     failures = []
-    log = workdir / "qdiv.log"
     for options in OPERATING_POINT_OPTIONS:
-        for stale in (table, log):
-            if stale.exists():
-                stale.unlink()
+        if table.exists():
+            table.unlink()
         try:
-            printed = spice.run(bench_deck(header, cells, ndiv, coarse, MID_FINE, stop, options, after_kick),
-                                workdir, "qdiv")
+            spice.run(bench_deck(header, cells, ndiv, coarse, MID_FINE, run_length(ndiv), options), workdir, "qdiv")
         except spice.SimulationError as error:
-            if not (log.is_file() and first_pause_only(log.read_text())):
-                if "operating point" not in str(error):
-                    raise
-                failures.append(options or "default")
-                print(f"  operating point failed with {options or 'default'} settings", flush=True)
-                continue
-            printed = spice.parse_figures(log.read_text())
-        if "latch_kick_s" not in printed:
-            raise ValueError(f"the clock never rose 0.1 V above its rest level by {KICK_LATEST:.3g} s, "
-                             "so the latch was not kicked")
-        print(f"  latch kicked at {printed['latch_kick_s'] * 1e9:.3f} ns", flush=True)
-        return read_table(table, SIGNALS), printed["latch_kick_s"]
+            if "operating point" not in str(error):
+                raise
+            failures.append(options or "default")
+            print(f"  operating point failed with {options or 'default'} settings", flush=True)
+            continue
+        return read_table(table, SIGNALS)
     raise spice.SimulationError(f"the operating point failed with every setting: {', '.join(failures)}")
 
 
-def run(corner_name, ndiv, workdir):
-    """Run the divider on the tank, moving the coarse code until the tank sits at its lock code."""
+def start_figures(lock, middle):
+    """The start from balance at the lock code and at the middle code: 1 where both divide, else 0."""
+    return {"mid_divides": middle["divides"], "mid_swing_i_vpp": middle["swing_i_vpp"],
+            "mid_tank_ghz": middle["tank_freq_hz"] / 1e9,
+            "start_divides": min(lock["divides"], middle["divides"])}
+
+
+def run(corner_name, ndiv, workdir, middle=True):
+    """Run the divider on the tank from balance, moving the coarse code until the tank sits at its lock
+    code, and with middle, once more at the middle code, where the oscillator starts after reset."""
     workdir = Path(workdir)
     header, cells = spice.context(workdir, corner_name, BLOCKS)
-    output_period = 2 / tank_frequency(ndiv)
-    # Leave room for the first rising edge after settling plus the whole cycles
-    after_kick = LATCH_SETTLE + (MEASURE_CYCLES + 1.1) * output_period
-    stop = KICK_LATEST + after_kick
+    header, cells = header.resolve(), cells.resolve()
     coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
 
     # Stop once the target lies within the tolerance of a code that ran, or nearest a code that ran,
@@ -374,26 +348,30 @@ def run(corner_name, ndiv, workdir):
     runs = {}
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
-        table, kick = simulate(header.resolve(), cells.resolve(), ndiv, coarse, stop, after_kick,
-                               workdir / f"run{attempt}")
-        measured = tank_figures(table, kick + LATCH_SETTLE)["tank_freq_hz"]
-        runs[coarse] = (abs(measured - tank_frequency(ndiv)), table, kick)
+        table = simulate(header, cells, ndiv, coarse, workdir / f"run{attempt}")
+        measured = tank_figures(table, JUDGED_FROM)["tank_freq_hz"]
+        runs[coarse] = (abs(measured - tank_frequency(ndiv)), table)
         nearest = lock_code(measured, ndiv, coarse)
         print(f"  tank at {measured / 1e9:.5f} GHz, nearest code {nearest}", flush=True)
         if abs(nearest - coarse) <= LOCK_TOLERANCE or nearest in runs:
             coarse = min(runs, key=lambda code: runs[code][0])
-            _, table, kick = runs[coarse]
+            table = runs[coarse][1]
             break
         coarse = nearest
     else:
         raise ValueError(f"the tank did not settle on a lock code in {LOCK_RUNS} runs")
 
-    result = figures(table, ndiv, kick + LATCH_SETTLE)
-    result["latch_kick_ns"] = kick * 1e9
+    result = figures(table, ndiv, JUDGED_FROM)
     result["lock_coarse"] = coarse
     result["lock_runs"] = attempt
-    if "tank_freq_hz" in result:
-        result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
+    result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
+
+    # Start once more at the middle code
+    if middle:
+        print(f"middle code {MID_COARSE}", flush=True)
+        table = runs[MID_COARSE][1] if MID_COARSE in runs else \
+            simulate(header, cells, ndiv, MID_COARSE, workdir / "middle")
+        result.update(start_figures(result, figures(table, ndiv, JUDGED_FROM)))
     return result
 
 
@@ -409,10 +387,11 @@ def main():
         print(f"qdiv bench: bad input: {error}", file=sys.stderr)
         return 2
     workdir = Path(args.workdir or spice.ROOT / "build" / "qdiv" / f"{args.corner}.{ndiv}")
-    seed = os.environ.get("SIGNOFF_SEED", "none")
-    print(f"running the qdiv bench at {args.corner}, ndiv {ndiv}, seed {seed}, in {workdir}", flush=True)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    print(f"running the qdiv bench at {args.corner}, ndiv {ndiv}, seed {seed or 'none'}, in {workdir}", flush=True)
     try:
-        result = run(args.corner, ndiv, workdir)
+        # A mismatch sample measures the spacing at the lock code; the nominal run also starts at the middle code
+        result = run(args.corner, ndiv, workdir, middle=not seed)
     except (spice.SimulationError, ValueError) as error:
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1
@@ -422,9 +401,12 @@ def main():
     if result["divides"] and result["buf_vbc_max_v"] >= VBC_LIMIT:
         print(f"warning: buffer base-collector at {result['buf_vbc_max_v']:.3f} V, "
               f"at or above {VBC_LIMIT} V", flush=True)
+    if result.get("mid_divides") == 0:
+        print(f"qdiv bench: no division from balance at the middle code {MID_COARSE}: I swings "
+              f"{result['mid_swing_i_vpp']:.3g} Vpp from {JUDGED_FROM * 1e9:.3g} ns on", flush=True)
     if not result["divides"]:
-        print(f"qdiv bench: no division at {args.corner}, ndiv {ndiv}: the I output swings "
-              f"{result['swing_i_vpp']:.3g} Vpp after the latch kick at {result['latch_kick_ns']:.3g} ns",
+        print(f"qdiv bench: no division from balance at {args.corner}, ndiv {ndiv}: the I output swings "
+              f"{result['swing_i_vpp']:.3g} Vpp at the lock code from {JUDGED_FROM * 1e9:.3g} ns on",
               file=sys.stderr)
         return 1
     return 0

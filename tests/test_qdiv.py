@@ -235,6 +235,7 @@ def test_deck_steps_codes_and_length():
     override = deck.splitlines()[-2]
     # Fifty steps of the 3 GHz cycle, not of the 4 GHz one
     assert override == ".param ndiv=24 coarse=101 fine=32 tstep=6.66667e-12 tstop=4.5e-09 tstart=0"
+    assert "\nrun\n" in deck and "wrdata qdiv.txt" in deck
     assert qdiv.bench_deck("head.spice", "cells.spice", 32, 101, 32, 4.5e-9).splitlines()[-2] == \
         ".param ndiv=32 coarse=101 fine=32 tstep=5e-12 tstop=4.5e-09 tstart=0"
     assert "xbias vdd 0 vdd ib_dco ib_buf ib_div ib_obuf ib_pd bias" in deck
@@ -252,58 +253,22 @@ def test_bad_deck_inputs_raise(ndiv, coarse, fine, stop):
 
 
 def test_bench_deck_has_no_ideal_bias():
-    print("checking that no current source biases a block")
+    print("checking that no current source biases a block and none kicks the latches")
     deck = qdiv.bench_deck("head.spice", "cells.spice", 32, 64, 32, 1e-9)
     netlist = deck.split("\n.control\n")[0].splitlines()
     sources = [line for line in netlist if line[:1].lower() == "i"]
-    # Only the start kicks, single pulses, are current sources, and the latch's waits for its delay
-    assert sources == ["ikick n p pulse(0 4m 0 20p 20p 40p 1)",
-                       "ilatch xqdiv.mn xqdiv.mp pulse(0 200u 1 20p 20p 40p 1)"]
-    assert "  alter @ilatch[pulse] = [ 0 200u $&kick 20p 20p 40p 1 ]" in deck
+    # Only the tank's start kick, a single pulse, is a current source
+    assert sources == ["ikick n p pulse(0 4m 0 20p 20p 40p 1)"]
+    assert "xqdiv.m" not in deck and "xqdiv.s" not in deck
 
 
-def test_deck_times_the_kick_and_the_run_after_it():
-    print("checking the latest kick and the run after it in the control block")
-    lines = qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 6e-9, after_kick=3.3e-9).splitlines()
-    control = lines.index(".control")
-    assert lines[control + 1:control + 3] == ["let kicklatest = 3e-09", "let afterkick = 3.3e-09"]
-    # A run shorter than the latest kick gives up on the kick at its own end
-    short = qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 2e-9).splitlines()
-    assert short[short.index(".control") + 1:short.index(".control") + 3] == \
-        ["let kicklatest = 2e-09", "let afterkick = 2e-09"]
-
-
-@pytest.mark.parametrize("after_kick", [0.0, -1e-9, 7e-9])
-def test_deck_refuses_a_run_after_the_kick_outside_the_run(after_kick):
-    print(f"checking a run of {after_kick} s after the kick in a 6 ns deck")
+def test_run_length_covers_the_judged_cycles():
+    print("checking the run length of each mode")
+    # 10 ns, then 3.1 output periods: 0.5 ns at 2 GHz, 0.667 ns at 1.5 GHz
+    assert qdiv.run_length(32) == pytest.approx(11.55e-9)
+    assert qdiv.run_length(24) == pytest.approx(12.0667e-9, rel=1e-4)
     with pytest.raises(ValueError):
-        qdiv.bench_deck("head.spice", "cells.spice", 24, 64, 32, 6e-9, after_kick=after_kick)
-
-
-def pause_case(name):
-    return (CASES / f"qdiv_pause_{name}.log").read_text()
-
-
-def test_first_pause_of_a_finished_run_is_accepted():
-    print("checking the iteration-limit report of a run's first pause")
-    assert qdiv.first_pause_only(pause_case("ok"))
-
-
-@pytest.mark.parametrize("name", ["unmet", "timestep", "not_resumed"])
-def test_other_iteration_limits_fail(name):
-    print(f"checking the {name} log")
-    assert not qdiv.first_pause_only(pause_case(name))
-
-
-def test_two_iteration_limits_fail():
-    print("checking a log with the pause report twice")
-    text = pause_case("ok")
-    assert not qdiv.first_pause_only(text + text)
-
-
-def test_clean_log_is_no_pause_report():
-    print("checking a log without any failure line")
-    assert not qdiv.first_pause_only("Note: Simulation executed from .control section\n")
+        qdiv.run_length(16)
 
 
 @pytest.mark.parametrize("measured, ndiv, code", [(3.94124e9, 32, 73), (4.06e9, 32, 55),
@@ -437,3 +402,36 @@ def test_figures_with_division():
     assert result["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert result["tank_freq_hz"] == pytest.approx(4.0e9, rel=1e-4)
     assert result["tank_swing_v"] == pytest.approx(0.4, abs=1e-3)
+
+
+def late_table(time, start):
+    """Bench signals of a divider that sits at balance until start and divides after it."""
+    table = bench_table(time)
+    divided = np.where(time < start, 1e-4, 0.35) * np.sin(2 * np.pi * FREQ * time)
+    table["v(ip)"] = 0.9 + divided / 2
+    table["v(in)"] = 0.9 - divided / 2
+    return table
+
+
+@pytest.mark.parametrize("start, divides", [(3e-9, 1), (4.5e-9, 0), (9e-9, 0)])
+def test_figures_judge_division_from_start(start, divides):
+    print(f"checking a divider that leaves balance at {start * 1e9:.1f} ns, judged from 4 ns")
+    time = np.linspace(0, 12.5e-9, 6001)
+    result = qdiv.figures(late_table(time, start), 32, 4e-9)
+    assert result["divides"] == divides
+    if divides:
+        # The wave rises through zero at the start itself, which opens the first whole divided cycle
+        assert result["division_start_ns"] == pytest.approx(3.0, abs=0.01)
+    else:
+        assert "duty_pct" not in result
+        assert result["tank_freq_hz"] == pytest.approx(4.0e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("lock, middle, start", [(1, 1, 1), (1, 0, 0), (0, 1, 0), (0, 0, 0)])
+def test_start_needs_both_codes(lock, middle, start):
+    print(f"checking a start with division {lock} at the lock code and {middle} at the middle code")
+    result = qdiv.start_figures({"divides": lock},
+                                {"divides": middle, "swing_i_vpp": 0.6 * middle + 0.003, "tank_freq_hz": 3.09e9})
+    assert result["start_divides"] == start
+    assert result["mid_divides"] == middle
+    assert result["mid_tank_ghz"] == pytest.approx(3.09)
