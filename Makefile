@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/pll.toml signoff/crossings.toml signoff/qdiv.toml
 LAYOUT := build/layout/qdiv.gds
 
-.PHONY: all setup tools layout layout-plot main test unit signoff pending cpu rtl-test crossings loop-corners floor flow clean
+.PHONY: all setup tools layout layout-plot main test unit signoff pending cpu rtl-test crossings divider-start loop-corners floor flow clean
 
 all: main
 
@@ -62,6 +62,11 @@ test: setup unit
 # The slow-cold and fast-hot crossings run in CI from signoff/crossings.toml.
 crossings: setup tools layout
 	$(PYTHON) -m bluetank.crossings
+
+# The divider's start from balance just beyond the target +-1% of each band, at every corner and
+# crossing, outside CI, recorded in doc/divider_start.md
+divider-start: setup tools layout
+	$(PYTHON) -m bluetank.divider_start --jobs $$(nproc)
 
 # The corner loop bench at every corner and mode, as sign-off runs it; logs go to build/loop_corners.
 # Every corner and mode runs, and the target fails at the end if any of them failed.

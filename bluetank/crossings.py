@@ -79,20 +79,20 @@ def document(records, corners):
     return "\n".join(lines) + "\n"
 
 
-def written_part(path):
-    """The text of the guide above its generated section."""
+def written_part(path, heading=SECTION):
+    """The text of the guide above its generated section, which opens with heading."""
     path = Path(path)
     kept = path.read_text() if path.exists() else ""
-    if SECTION in kept:
-        return kept[:kept.index(SECTION)]
+    if heading in kept:
+        return kept[:kept.index(heading)]
     if kept:
-        raise ValueError(f"{path} has no line {SECTION!r} to write under")
+        raise ValueError(f"{path} has no line {heading!r} to write under")
     return kept
 
 
-def record(path, section):
+def record(path, section, heading=SECTION):
     """Replace the generated section of the guide and keep the written text above it."""
-    Path(path).write_text(written_part(path) + section)
+    Path(path).write_text(written_part(path, heading) + section)
 
 
 def main(argv=None):

@@ -20,8 +20,8 @@ MID_COARSE = 64
 MID_FINE = 32
 COARSE_CODES = 128
 # Lock codes that earlier runs of this bench found, as first guesses only: each run measures its own
-FIRST_CODE = {("tt", 32): 71, ("ss", 32): 104, ("ff", 32): 36,
-              ("tt", 24): 71, ("ss", 24): 99, ("ff", 24): 37,
+FIRST_CODE = {("tt", 32): 74, ("ss", 32): 105, ("ff", 32): 38,
+              ("tt", 24): 74, ("ss", 24): 103, ("ff", 24): 40,
               ("ss_cold", 32): 98, ("ff_hot", 32): 44, ("ss_cold", 24): 99, ("ff_hot", 24): 45}
 LOCK_RUNS = 3
 # Skip the plain Newton solve from zero: it takes the HBT thermal nodes to NaN, after which gmin and
@@ -60,8 +60,9 @@ def time_step(ndiv):
 
 
 def run_length(ndiv):
-    """Judged start plus room for the first rising edge and the whole output cycles after it."""
-    return JUDGED_FROM + (MEASURE_CYCLES + 1.1) * 2 / tank_frequency(ndiv)
+    """Judged start plus room for the first rising edge and the whole output cycles after it, with the
+    tank up to 10% below its target, as at the middle code."""
+    return JUDGED_FROM + (MEASURE_CYCLES + 1.5) * 2 / tank_frequency(ndiv)
 
 
 def bench_deck(header, cells, ndiv, coarse, fine, stop, options=""):
@@ -308,12 +309,13 @@ def figures(table, ndiv, start):
     }
 
 
-def simulate(header, cells, ndiv, coarse, workdir):
-    """One run from balance, with the next operating-point settings whenever the operating point fails."""
+def simulate(header, cells, ndiv, coarse, workdir, first=None):
+    """One run from balance and the solver settings that gave its operating point, trying first the
+    settings given, then the list in order, the next whenever the operating point fails."""
     workdir = Path(workdir)
     table = workdir / "qdiv.txt"
     failures = []
-    for options in OPERATING_POINT_OPTIONS:
+    for options in dict.fromkeys([first, *OPERATING_POINT_OPTIONS] if first is not None else OPERATING_POINT_OPTIONS):
         if table.exists():
             table.unlink()
         try:
@@ -324,7 +326,7 @@ def simulate(header, cells, ndiv, coarse, workdir):
             failures.append(options or "default")
             print(f"  operating point failed with {options or 'default'} settings", flush=True)
             continue
-        return read_table(table, SIGNALS)
+        return read_table(table, SIGNALS), options
     raise spice.SimulationError(f"the operating point failed with every setting: {', '.join(failures)}")
 
 
@@ -345,10 +347,12 @@ def run(corner_name, ndiv, workdir, middle=True):
 
     # Stop once the target lies within the tolerance of a code that ran, or nearest a code that ran,
     # and keep the closer one of two codes that point at each other
-    runs = {}
+    # Start each run from the solver settings that the last one needed, which spares the failed
+    # operating points at ss and -40 C
+    runs, settings = {}, None
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
-        table = simulate(header, cells, ndiv, coarse, workdir / f"run{attempt}")
+        table, settings = simulate(header, cells, ndiv, coarse, workdir / f"run{attempt}", settings)
         measured = tank_figures(table, JUDGED_FROM)["tank_freq_hz"]
         runs[coarse] = (abs(measured - tank_frequency(ndiv)), table)
         nearest = lock_code(measured, ndiv, coarse)
@@ -370,19 +374,34 @@ def run(corner_name, ndiv, workdir, middle=True):
     if middle:
         print(f"middle code {MID_COARSE}", flush=True)
         table = runs[MID_COARSE][1] if MID_COARSE in runs else \
-            simulate(header, cells, ndiv, MID_COARSE, workdir / "middle")
+            simulate(header, cells, ndiv, MID_COARSE, workdir / "middle", settings)[0]
         result.update(start_figures(result, figures(table, ndiv, JUDGED_FROM)))
+    return result
+
+
+def run_at(corner_name, ndiv, coarse, workdir):
+    """Run the divider on the tank from balance at one coarse code."""
+    workdir = Path(workdir)
+    header, cells = spice.context(workdir, corner_name, BLOCKS)
+    print(f"run at coarse {coarse}", flush=True)
+    table, _ = simulate(header.resolve(), cells.resolve(), ndiv, coarse, workdir / "run1")
+    result = figures(table, ndiv, JUDGED_FROM)
+    result["lock_coarse"] = coarse
+    result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
     return result
 
 
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider bench")
     spice.bench_arguments(parser)
+    parser.add_argument("--coarse", type=int, help="one coarse code in place of the lock code and the middle code")
     args = parser.parse_args()
     try:
         ndiv = parse_ndiv(args.ndiv)
         tank_frequency(ndiv)
         spice.corner(args.corner)
+        if args.coarse is not None and not 0 <= args.coarse < COARSE_CODES:
+            raise ValueError(f"coarse code {args.coarse} is outside 0 to {COARSE_CODES - 1}")
     except (ValueError, spice.SimulationError) as error:
         print(f"qdiv bench: bad input: {error}", file=sys.stderr)
         return 2
@@ -391,7 +410,10 @@ def main():
     print(f"running the qdiv bench at {args.corner}, ndiv {ndiv}, seed {seed or 'none'}, in {workdir}", flush=True)
     try:
         # A mismatch sample measures the spacing at the lock code; the nominal run also starts at the middle code
-        result = run(args.corner, ndiv, workdir, middle=not seed)
+        if args.coarse is not None:
+            result = run_at(args.corner, ndiv, args.coarse, workdir)
+        else:
+            result = run(args.corner, ndiv, workdir, middle=not seed)
     except (spice.SimulationError, ValueError) as error:
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1
@@ -406,7 +428,7 @@ def main():
               f"{result['mid_swing_i_vpp']:.3g} Vpp from {JUDGED_FROM * 1e9:.3g} ns on", flush=True)
     if not result["divides"]:
         print(f"qdiv bench: no division from balance at {args.corner}, ndiv {ndiv}: the I output swings "
-              f"{result['swing_i_vpp']:.3g} Vpp at the lock code from {JUDGED_FROM * 1e9:.3g} ns on",
+              f"{result['swing_i_vpp']:.3g} Vpp at coarse {result['lock_coarse']} from {JUDGED_FROM * 1e9:.3g} ns on",
               file=sys.stderr)
         return 1
     return 0

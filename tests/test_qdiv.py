@@ -264,9 +264,9 @@ def test_bench_deck_has_no_ideal_bias():
 
 def test_run_length_covers_the_judged_cycles():
     print("checking the run length of each mode")
-    # 10 ns, then 3.1 output periods: 0.5 ns at 2 GHz, 0.667 ns at 1.5 GHz
-    assert qdiv.run_length(32) == pytest.approx(11.55e-9)
-    assert qdiv.run_length(24) == pytest.approx(12.0667e-9, rel=1e-4)
+    # 10 ns, then 3.5 output periods: 0.5 ns at 2 GHz, 0.667 ns at 1.5 GHz
+    assert qdiv.run_length(32) == pytest.approx(11.75e-9)
+    assert qdiv.run_length(24) == pytest.approx(12.3333e-9, rel=1e-4)
     with pytest.raises(ValueError):
         qdiv.run_length(16)
 
