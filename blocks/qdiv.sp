@@ -31,10 +31,13 @@ xnmckb mhold ckn mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=
 * track pair, fed inverted from the slave: 8u at 0.55 mA did not regenerate at 4 GHz
 xnmdp mn sn mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnmdn mp sp mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-* hold pair as wide as the track pair
-* At 3/4 of it the latch lost its state over the long 3G hold phase at ff and 125 C.
-xnmhp mn mp mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-xnmhn mp mn mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+* hold pair 1.25x the track pair, in fingers of 2.5u, so that the balanced latch regenerates by itself
+* At ff and 125 C the tail and clock pair have under 0.2 V each and the tail gives 1.2 mA, and a 16u
+* pair's gm only matched the load and the pairs' output conductance: the divider stayed balanced in 3G.
+* 24u slowed the latch below 4 GHz at ss on Magic's netlist, and in 2u fingers it lengthened the latch
+* wires as well.
+xnmhp mn mp mhold vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
+xnmhn mp mn mhold vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
 * about 500 Ohm
 xrmp vdd mp vss rppd w=2u l=3.6u
 xrmn vdd mn vss rppd w=2u l=3.6u
@@ -47,8 +50,8 @@ xnsck strack ckn stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=
 xnsckb shold ckp stail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnsdp sn mp strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnsdn sp mn strack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-xnshp sn sp shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
-xnshn sp sn shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
+xnshp sn sp shold vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
+xnshn sp sn shold vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
 xrsp vdd sp vss rppd w=2u l=3.6u
 xrsn vdd sn vss rppd w=2u l=3.6u
 

@@ -72,12 +72,12 @@ def pmos(name, w, l, ng, d, g, s):
     return dict(name=name, kind="pmos", params=dict(w=w, l=l, ng=str(ng)), nets=(d, g, s))
 
 
-def nmos_pair(name_a, name_b, l, fingers, a, b, source):
-    """Two NMOS of 2 um fingers on one common source, drawn as one kit device: a dummy finger at each
-    end, then two-finger units in the order ABBA, so that both devices share one centroid. a and b
-    are each (drain, gate)."""
+def nmos_pair(name_a, name_b, l, fingers, a, b, source, finger=2):
+    """Two NMOS of fingers finger um wide on one common source, drawn as one kit device: a dummy finger
+    at each end, then two-finger units in the order ABBA, so that both devices share one centroid. a
+    and b are each (drain, gate)."""
     return dict(name=f"{name_a}/{name_b}", kind="pair",
-                params=dict(w=f"{2 * (2 * fingers + 2)}u", l=l, ng=str(2 * fingers + 2)),
+                params=dict(w=f"{finger * (2 * fingers + 2):g}u", l=l, ng=str(2 * fingers + 2)),
                 nets=(a[0], b[0], a[1], b[1], source))
 
 
@@ -118,7 +118,7 @@ def core_row(side):
         nmos_pair(f"xn{latch}ck", f"xn{latch}ckb", "0.13u", 8, (tracking, clock), (holding, other), tail),
         nmos_pair(f"xn{latch}dp", f"xn{latch}dn", "0.13u", 8, track[0], track[1], tracking),
         tap("ptap1", "vss"),
-        nmos_pair(f"xn{latch}hp", f"xn{latch}hn", "0.13u", 8, hold[0], hold[1], holding),
+        nmos_pair(f"xn{latch}hp", f"xn{latch}hn", "0.13u", 8, hold[0], hold[1], holding, finger=2.5),
         nmos_pair(pair[0][0], pair[1][0], "0.26u", 12, pair[0][1:], pair[1][1:], f"{out}tail"),
         tap("ptap1", "vss"),
         nmos(f"xn{latch}tail", "56u", "0.5u", 14, tail, "ib_div", "vss"),
