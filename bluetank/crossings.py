@@ -64,7 +64,8 @@ def document(records, corners):
     """The section of the crossing guide that this script writes."""
     lines = [SECTION, "",
              "This section is written by `make crossings` (bluetank.crossings), which ran each block's shortest "
-             "bench once at the corners below, outside CI. The figures are from the schematic.", "",
+             "bench once at the corners below, outside CI. The divider is its merged extraction, and every other "
+             "block a schematic.", "",
              "| corner | process | temperature | vdd | vcc | passives and HBT |", "|---|---|---|---|---|---|"]
     for name in corners:
         corner = spice.corner(name)
