@@ -32,8 +32,8 @@ xnmckb mhold ckn mtail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=
 xnmdp mn sn mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 xnmdn mp sp mtrack vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u
 * hold pair 1.25x the track pair, in fingers of 2.5u, so that the balanced latch regenerates by itself
-* At ff and 125 C the tail and clock pair have under 0.2 V each and the tail gives 1.2 mA, and a 16u
-* pair's gm only matched the load and the pairs' output conductance: the divider stayed balanced in 3G.
+* At ff and 125 C the clock pair runs in triode over a tail at 0.2 V, which gives 1.2 mA, and a 16u pair's
+* gm only matched the load and the pairs' output conductance: the divider stayed balanced in 3G.
 * 24u slowed the latch below 4 GHz at ss on Magic's netlist, and in 2u fingers it lengthened the latch
 * wires as well.
 xnmhp mn mp mhold vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u

@@ -8,7 +8,7 @@ found R12. The review of the first landed loop, which read the netlists, benches
 runs at one corner at a time, found R13 to R23, and later runs found R24 to R30. The review of the corner
 landings, which ran the CI whole on a clean clone and made short runs at one corner, found R31 to R38, and the work on the whole loop's lock flag and on the crossing corners found R39 to
 R42. The review of the loop-in-CI landings found R43 to R52, of which R52 is in this table so far. The
-first drawn divider found L1 to L3, and the interdigitation of its pairs L4. The table keeps each failing case, its severity, the fix,
+first drawn divider found L1 to L3, the interdigitation of its pairs L4, and its start from balance L5. The table keeps each failing case, its severity, the fix,
 and the test or run that covers it. A case whose fix is not complete stands on signoff/pending.
 
 .. list-table::
@@ -449,3 +449,8 @@ and the test or run that covers it. A case whose fix is not complete stands on s
        divider bench's operating point at ss (doc/failures/qdiv.md).
      - drc and lvs of signoff/qdiv.toml, row drawn_quadrature, and every row of signoff/pll.toml on the
        extracted divider.
+   * - L5
+     - At ff_hot in 3G the divider stayed balanced at its lock code without a latch kick.
+     - critical
+     - Hold pairs 20u; the divider bench starts from balance.
+     - Row divider_start at every corner and crossing; make divider-start.

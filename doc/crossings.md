@@ -11,7 +11,7 @@ The three signed-off corners pair slow devices with 125 °C and fast devices wit
 
 ## Crossings in CI
 
-signoff/crossings.toml includes the locked crossing specification and runs four benches at ss_cold and ff_hot: the oscillator (dco) for the band rows, the loop model (model) for the model rows, the divider on the oscillator (qdiv) for the duty cycle, and the bias bench (bias) for the power-down current at ff_hot, which must stay at or below 50 uA on each supply. CI runs it whole with `signoff run signoff/crossings.toml` after signoff/pll.toml. While you design, run one bench at one corner on one core:
+signoff/crossings.toml includes the locked crossing specification and runs four benches at ss_cold and ff_hot: the oscillator (dco) for the band rows, the loop model (model) for the model rows, the divider on the oscillator (qdiv) for the duty cycle and its start from balance, and the bias bench (bias) for the power-down current at ff_hot, which must stay at or below 50 uA on each supply. CI runs it whole with `signoff run signoff/crossings.toml` after signoff/pll.toml. While you design, run one bench at one corner on one core:
 
     signoff sim -j 1 signoff/crossings.toml qdiv --corner ss_cold
 
@@ -51,11 +51,11 @@ current at ff_hot. Their fixes are R40, R42 and R36 of the design review.
 
 ## Outside CI
 
-`make crossings` runs the shortest bench of every block at ss_fast_passives and ff_slow_passives, one after another, writes the section below and fails if any bench failed. The section below comes from `python3 -m bluetank.crossings` on commit aaa1bd5, which has the quasi-static fine bank, and took 510 CPU seconds. At ss_fast_passives the divider does not divide in either mode on a clock of 0.67 to 0.69 V peak-to-peak. The detector reads +8.6 ps at ss_fast_passives and −5.8 ps at ff_slow_passives, and the power-down currents are 508 and 1063 uA from vdd and 184 and 115 uA from vcc. The run before it, on commit 127e620, stopped the oscillator bench at ss_fast_passives on a singular-matrix warning at the bandgap's parallel HBTs, which did not recur here.
+`make crossings` runs the shortest bench of every block at ss_fast_passives and ff_slow_passives, one after another, writes the section below and fails if any bench failed. The section below comes from `python3 -m bluetank.crossings --jobs 8` on commit c4a5e31 and took 1229 CPU seconds. The divider starts from balance and divides at both passive crossings in both modes, with 0.47 to 0.75 Vpp at I and duty cycles of 49.94 to 50.09%. With the narrower hold pairs of earlier commits it did not divide at ss_fast_passives in either mode, even with its latch kicked. The detector reads −0.03 ps at ss_fast_passives and +0.01 ps at ff_slow_passives, and the power-down currents are 3.3 and 154 uA from vdd and 2.1 and 0.02 uA from vcc.
 
 ## Passive crossings
 
-This section is written by `make crossings` (bluetank.crossings), which ran each block's shortest bench once at the corners below, outside CI. The figures are from the schematic.
+This section is written by `make crossings` (bluetank.crossings), which ran each block's shortest bench once at the corners below, outside CI. The divider is its merged extraction, and every other block a schematic.
 
 | corner | process | temperature | vdd | vcc | passives and HBT |
 |---|---|---|---|---|---|
@@ -64,19 +64,19 @@ This section is written by `make crossings` (bluetank.crossings), which ran each
 
 | block | corner | result | figures | CPU s |
 |---|---|---|---|---|
-| bias | ss_fast_passives | ran | i_dco_ua = 108.1, i_buf_ua = 106, i_div_ua = 108.1, i_obuf_ua = 106, i_pd_ua = 106.6, start_us = 19.29, restart_us = 0.6255, idd_off_ua = 508.2, icc_off_ua = 183.9 | 5 |
-| bias | ff_slow_passives | ran | i_dco_ua = 92.36, i_buf_ua = 91.37, i_div_ua = 92.36, i_obuf_ua = 91.37, i_pd_ua = 91.61, start_us = 17.8, restart_us = 0.1324, idd_off_ua = 1063, icc_off_ua = 114.9 | 11 |
-| oscillator 4G | ss_fast_passives | ran | below_target_pct = 6.969, above_target_pct = 15.8, fine_span_steps = 3.436, swing_min_v = 0.4049, oxide_stress_v = 1.275 | 78 |
-| oscillator 4G | ff_slow_passives | ran | below_target_pct = 14.73, above_target_pct = 7.089, fine_span_steps = 4.074, swing_min_v = 0.551, oxide_stress_v = 1.428 | 75 |
-| oscillator 3G | ss_fast_passives | ran | below_target_pct = 6.036, above_target_pct = 15.63, fine_span_steps = 3.967, swing_min_v = 0.4393, oxide_stress_v = 1.187 | 59 |
-| oscillator 3G | ff_slow_passives | ran | below_target_pct = 14.31, above_target_pct = 6.622, fine_span_steps = 3.911, swing_min_v = 0.5948, oxide_stress_v = 1.423 | 67 |
-| tank | ss_fast_passives | ran | l_ratio_error_pct = 0.1436, q_error_pct = 0.3023, q_on = 5.194 | 1 |
-| tank | ff_slow_passives | ran | l_ratio_error_pct = 0.1459, q_error_pct = 0.3162, q_on = 9.585 | 1 |
-| divider 4G | ss_fast_passives | failed: no division: the last 0 cycles swing past 0.175 V at the divided period, fewer than two | divides = 0, swing_i_vpp = 0.2631, clock_swing_vpp = 0.6744, clock_peak_v = 0.1692, clock_cm_v = 0.8529, buf_vce_max_v = 1.055, buf_vbc_max_v = 0.24, buf_vbc_min_v = -0.4967, idd_ma = 5.589, icc_ma = 2.074, lock_coarse = 48, lock_runs = 2, cpu_s = 20.42 | 21 |
-| divider 4G | ff_slow_passives | ran | divides = 1, freq_ghz = 1.998, swing_i_vpp = 0.7447, swing_q_vpp = 0.7433, duty_i_pct = 50, duty_q_pct = 50, duty_ib_pct = 50, duty_qb_pct = 50, duty_pct = 50, quad_rise_deg = -0.01184, quad_fall_deg = -0.02404, quad_error_deg = -0.02404, tank_freq_hz = 3.996e+09, tank_swing_v = 0.7921, clock_swing_vpp = 0.7889, clock_peak_v = 0.2001, clock_cm_v = 0.9446, buf_vce_max_v = 1.29, buf_vbc_max_v = 0.3617, buf_vbc_min_v = -0.6408, idd_ma = 6.106, icc_ma = 1.808, lock_coarse = 95, lock_runs = 3, tank_error_pct = -0.1036, cpu_s = 33.93 | 34 |
-| divider 3G | ss_fast_passives | failed: no division: the last 0 cycles swing past 0.175 V at the divided period, fewer than two | divides = 0, swing_i_vpp = 0.1402, clock_swing_vpp = 0.6859, clock_peak_v = 0.1721, clock_cm_v = 0.8528, buf_vce_max_v = 1.077, buf_vbc_max_v = 0.2638, buf_vbc_min_v = -0.4788, idd_ma = 5.468, icc_ma = 2.072, lock_coarse = 44, lock_runs = 2, cpu_s = 15.45 | 16 |
-| divider 3G | ff_slow_passives | ran | divides = 1, freq_ghz = 1.499, swing_i_vpp = 0.7759, swing_q_vpp = 0.7773, duty_i_pct = 50, duty_q_pct = 50.01, duty_ib_pct = 50, duty_qb_pct = 49.99, duty_pct = 50.01, quad_rise_deg = -0.04396, quad_fall_deg = -0.008557, quad_error_deg = -0.04396, tank_freq_hz = 2.997e+09, tank_swing_v = 0.8027, clock_swing_vpp = 0.7916, clock_peak_v = 0.1998, clock_cm_v = 0.9462, buf_vce_max_v = 1.308, buf_vbc_max_v = 0.3709, buf_vbc_min_v = -0.6333, idd_ma = 5.984, icc_ma = 1.798, lock_coarse = 96, lock_runs = 3, tank_error_pct = -0.09969, cpu_s = 30.72 | 31 |
-| feedback divider | ss_fast_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.24, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 407, div16_clk_to_fb_fall_ps = 425.8, div16_release_edges = 16, div16_release_to_fb_ns = 8.224, div16_first_clk_to_fb_ps = 407, div16_current_ma = 0.4518, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.78, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 409.3, div12_clk_to_fb_fall_ps = 471.9, div12_release_edges = 12, div12_release_to_fb_ns = 8.143, div12_first_clk_to_fb_ps = 409.3, div12_current_ma = 0.3468 | 39 |
-| feedback divider | ff_slow_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.12, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 219.4, div16_clk_to_fb_fall_ps = 228.6, div16_release_edges = 16, div16_release_to_fb_ns = 8, div16_first_clk_to_fb_ps = 219.4, div16_current_ma = 0.5565, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.41, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 219.2, div12_clk_to_fb_fall_ps = 252.1, div12_release_edges = 12, div12_release_to_fb_ns = 7.916, div12_first_clk_to_fb_ps = 219.2, div12_current_ma = 0.4193 | 37 |
-| detector | ss_fast_passives | ran | offset_ps = 8.619, history_ps = -0.07004, clock_to_early_ps = 1075, power_mw = 0.6974 | 17 |
-| detector | ff_slow_passives | ran | offset_ps = -5.806, history_ps = -0.00683, clock_to_early_ps = 635.4, power_mw = 0.7679 | 18 |
+| bias | ss_fast_passives | ran | i_dco_ua = 108.1, i_buf_ua = 106, i_div_ua = 108.1, i_obuf_ua = 106, i_pd_ua = 106.6, start_us = 19.29, restart_us = 0.6255, idd_off_ua = 3.336, icc_off_ua = 2.085 | 12 |
+| bias | ff_slow_passives | ran | i_dco_ua = 92.37, i_buf_ua = 91.38, i_div_ua = 92.37, i_obuf_ua = 91.38, i_pd_ua = 91.62, start_us = 17.8, restart_us = 0.1324, idd_off_ua = 154.1, icc_off_ua = 0.0241 | 10 |
+| oscillator 4G | ss_fast_passives | ran | below_target_pct = 6.839, above_target_pct = 15.55, fine_span_steps = 3.547, swing_min_v = 0.3995, oxide_stress_v = 1.272 | 148 |
+| oscillator 4G | ff_slow_passives | ran | below_target_pct = 14.76, above_target_pct = 6.657, fine_span_steps = 3.848, swing_min_v = 0.5475, oxide_stress_v = 1.415 | 170 |
+| oscillator 3G | ss_fast_passives | ran | below_target_pct = 6.11, above_target_pct = 15.19, fine_span_steps = 4.09, swing_min_v = 0.4414, oxide_stress_v = 1.195 | 131 |
+| oscillator 3G | ff_slow_passives | ran | below_target_pct = 14.34, above_target_pct = 6.294, fine_span_steps = 3.954, swing_min_v = 0.5972, oxide_stress_v = 1.43 | 136 |
+| tank | ss_fast_passives | ran | l_ratio_error_pct = 0.1436, q_error_pct = 0.3024, q_on = 5.19 | 1 |
+| tank | ff_slow_passives | ran | l_ratio_error_pct = 0.1459, q_error_pct = 0.3162, q_on = 9.583 | 1 |
+| divider 4G | ss_fast_passives | ran | divides = 1, division_start_ns = 1.578, freq_ghz = 2.001, swing_i_vpp = 0.4735, swing_q_vpp = 0.4782, duty_i_pct = 49.97, duty_q_pct = 50.09, duty_ib_pct = 50.03, duty_qb_pct = 49.91, duty_pct = 50.09, quad_rise_deg = -0.5651, quad_fall_deg = -0.1252, quad_error_deg = -0.5651, tank_freq_hz = 4.002e+09, tank_swing_v = 0.4681, clock_swing_vpp = 0.6246, clock_peak_v = 0.1566, clock_cm_v = 0.858, buf_vce_max_v = 1.065, buf_vbc_max_v = 0.1641, buf_vbc_min_v = -0.424, idd_ma = 6.266, icc_ma = 2.05, lock_coarse = 47, lock_runs = 2, tank_error_pct = 0.05181, mid_divides = 1, mid_swing_i_vpp = 0.4693, mid_tank_ghz = 4.109, start_divides = 1, cpu_s = 106.2 | 107 |
+| divider 4G | ff_slow_passives | ran | divides = 1, division_start_ns = 1.12, freq_ghz = 1.996, swing_i_vpp = 0.7015, swing_q_vpp = 0.7045, duty_i_pct = 50.03, duty_q_pct = 50.06, duty_ib_pct = 49.97, duty_qb_pct = 49.94, duty_pct = 49.94, quad_rise_deg = -0.6883, quad_fall_deg = -0.5843, quad_error_deg = -0.6883, tank_freq_hz = 3.993e+09, tank_swing_v = 0.771, clock_swing_vpp = 0.7258, clock_peak_v = 0.1853, clock_cm_v = 0.9493, buf_vce_max_v = 1.296, buf_vbc_max_v = 0.2175, buf_vbc_min_v = -0.5748, idd_ma = 7.039, icc_ma = 1.753, lock_coarse = 96, lock_runs = 3, tank_error_pct = -0.1822, mid_divides = 1, mid_swing_i_vpp = 0.7117, mid_tank_ghz = 3.771, start_divides = 1, cpu_s = 167.2 | 168 |
+| divider 3G | ss_fast_passives | ran | divides = 1, division_start_ns = 1.712, freq_ghz = 1.499, swing_i_vpp = 0.5262, swing_q_vpp = 0.5289, duty_i_pct = 49.94, duty_q_pct = 50.03, duty_ib_pct = 50.06, duty_qb_pct = 49.97, duty_pct = 49.94, quad_rise_deg = -0.703, quad_fall_deg = -0.3839, quad_error_deg = -0.703, tank_freq_hz = 2.999e+09, tank_swing_v = 0.5046, clock_swing_vpp = 0.6474, clock_peak_v = 0.1622, clock_cm_v = 0.8579, buf_vce_max_v = 1.063, buf_vbc_max_v = 0.1889, buf_vbc_min_v = -0.4306, idd_ma = 6.233, icc_ma = 2.055, lock_coarse = 44, lock_runs = 3, tank_error_pct = -0.04278, mid_divides = 1, mid_swing_i_vpp = 0.5273, mid_tank_ghz = 3.088, start_divides = 1, cpu_s = 111.7 | 112 |
+| divider 3G | ff_slow_passives | ran | divides = 1, division_start_ns = 1.093, freq_ghz = 1.503, swing_i_vpp = 0.7475, swing_q_vpp = 0.7482, duty_i_pct = 49.96, duty_q_pct = 50.04, duty_ib_pct = 50.04, duty_qb_pct = 49.96, duty_pct = 49.96, quad_rise_deg = -0.8154, quad_fall_deg = -0.5171, quad_error_deg = -0.8154, tank_freq_hz = 3.007e+09, tank_swing_v = 0.8384, clock_swing_vpp = 0.7593, clock_peak_v = 0.1916, clock_cm_v = 0.9489, buf_vce_max_v = 1.304, buf_vbc_max_v = 0.2674, buf_vbc_min_v = -0.5788, idd_ma = 6.87, icc_ma = 1.765, lock_coarse = 99, lock_runs = 2, tank_error_pct = 0.217, mid_divides = 1, mid_swing_i_vpp = 0.7552, mid_tank_ghz = 2.831, start_divides = 1, cpu_s = 87.85 | 89 |
+| feedback divider | ss_fast_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.24, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 407, div16_clk_to_fb_fall_ps = 425.8, div16_release_edges = 16, div16_release_to_fb_ns = 8.224, div16_first_clk_to_fb_ps = 407, div16_current_ma = 0.4518, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.78, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 409.3, div12_clk_to_fb_fall_ps = 471.9, div12_release_edges = 12, div12_release_to_fb_ns = 8.143, div12_first_clk_to_fb_ps = 409.3, div12_current_ma = 0.3468 | 49 |
+| feedback divider | ff_slow_passives | ran | div16_fb_period_ns = 8, div16_fb_duty_pct = 50.12, div16_edges_min = 16, div16_edges_max = 16, div16_clk_to_fb_rise_ps = 219.4, div16_clk_to_fb_fall_ps = 228.6, div16_release_edges = 16, div16_release_to_fb_ns = 8, div16_first_clk_to_fb_ps = 219.4, div16_current_ma = 0.5565, div12_fb_period_ns = 8, div12_fb_duty_pct = 50.41, div12_edges_min = 12, div12_edges_max = 12, div12_clk_to_fb_rise_ps = 219.2, div12_clk_to_fb_fall_ps = 252.1, div12_release_edges = 12, div12_release_to_fb_ns = 7.916, div12_first_clk_to_fb_ps = 219.2, div12_current_ma = 0.4193 | 48 |
+| detector | ss_fast_passives | ran | offset_ps = -0.02658, history_ps = -0.01713, clock_to_early_ps = 1132, power_mw = 1.193 | 23 |
+| detector | ff_slow_passives | ran | offset_ps = 0.007798, history_ps = -0.02648, clock_to_early_ps = 852.1, power_mw = 1.282 | 24 |

@@ -97,3 +97,34 @@ With the latch nodes mended, the corner loop bench at ss in 4G on the extracted 
 
 ## Tied-off dummies that moved the operating point at ss
 With the pairs drawn interdigitated, each with an off dummy finger at both ends, the finger merge first wrote the dummies as devices of their own, with gate, drain and source on the pair's common source. Magic gives them most of that shared diffusion (18.1 um² on each output buffer's tail). The divider bench in the loop configuration at ss in 4G then failed on its second run: the oscillator's clock never rose 0.1 V above its rest level within 3 ns, so the latch was never kicked. The same deck with the eight dummy instances deleted, and nothing else changed, kicked the latch at 0.63 ns. The two decks started from different operating points (vdd 2.08 against 2.35 mA, vcc 3.87 against 4.69 mA), so the dummies changed the path of the operating point search, and it settled in another state. Which block holds that state was not traced. Fix for the divider: the merge folds each dummy's drain and source junctions into a device of the same model and bulk on the same node and writes no dummy instance, as netgen does before it compares. Only the dummies' gate-to-bulk overlap, well under a femtofarad, is left out. The bench then divides at ss in 4G with 0.46 Vpp at I (`signoff sim signoff/pll.toml qdiv --corner ss --at ndiv=32` on commit 9893edd).
+
+## Divider that stayed balanced in 3G at ff and 125 C
+
+The divider bench kicked the master latch with 12 fC once the clock had built up, so it only ever saw
+the divider after it had been forced into division. Started from balance, with no kick, the merged
+extraction at ff_hot in 3G did not divide at the lock code (coarse 45, 3.004 GHz): I stayed at 2.9 mVpp
+from 10 ns on, while coarse 64 (3.089 GHz) divided (`signoff sim signoff/crossings.toml qdiv --corner
+ff_hot` on commit a603a8b). A restart after power-down, which brings the oscillator up at the kept lock
+code, would have left the loop without a clock.
+
+Cause: the latch stack has no headroom at ff_hot. At balance the latch nodes sit at 0.868 V, the pairs'
+sources at 0.347 V and the tail at 0.203 V, so the clock pairs run in triode with 0.144 V across them and
+the tail gives 1.19 mA against its 1.5 mA mirror current. Each 16u hold device then had 2.71 mS of
+transconductance against 2.63 mS of loss on its node (the load and both pairs' output conductance), a
+loop gain of 1.03 at balance, and below about 3.05 GHz the clock's modulation did not make up the rest.
+ss was as marginal (1.02). The section Divider that does not hold its state in 3G at ff and 125 C above
+met the same margin, and its wider hold pair mended it only for a kicked latch.
+
+Fix: the hold pairs are 20u in eight 2.5u fingers, which raises the loop gain at balance to 1.13 at
+ff_hot, 1.10 at ss, 1.34 at tt and 1.51 at ff at the same current. The divider bench now starts every run
+from balance and judges division from 10 ns on, at the lock code and at coarse 64 (row divider_start),
+and `make divider-start` starts it beyond the target ±1% of each band (doc/divider_start.md). Division
+sets in 0.6 to 2.4 ns after the start at every corner, crossing and mode, and at ss_fast_passives the
+divider now divides in both modes, where before it did not even when kicked.
+
+24u in twelve 2u fingers (loop gain 1.19 at ff_hot) was tried first. It lengthened the core row from
+181.3 to 189.5 um and the latch wires with it, and the drawn bench at ss in 4G, on Magic's netlist, then
+slipped cycles and read +4.62° (`signoff run signoff/qdiv.toml`). As eight 3u fingers it divided there
+with 0.30 Vpp at I against 0.36 Vpp for 16u and slipped at 4.2 GHz, and 28u did not divide at 4 GHz. At the
+same operating point Magic's netlist shows about 15% more capacitance on a latch node than the merged one,
+which was not traced further.
