@@ -77,7 +77,7 @@ row covers it, and it is not mended (doc/failures/power_down.md).
 | port | direction | function |
 |---|---|---|
 | vcc, vdd, vss | supply | 1.5 V HBT supply, 1.2 V CMOS supply, ground |
-| ref | input | 125 MHz reference, rail-to-rail CMOS |
+| ref | input | 125 MHz reference, rail-to-rail CMOS, with a rise time equal to fb's (as from the loop bench's reference driver: three inverters, the last 4/2 um, into 20 fF of wire). The detector's threshold, and the lock error with it, moves by about 0.3 ps for each ps by which the two rise times differ |
 | en_bias, en_dco | input | bias and oscillator enables |
 | band | input | high for 4G: band switch on |
 | sel16 | input | high for ÷16, low for ÷12 |
@@ -330,6 +330,8 @@ after a late one. The table is the detector bench of the sign-off run of the CI 
 | tt | +0.146 | −0.030 | 74 | 936 | 1.24 |
 | ss | +0.474 | +0.097 | 100 | 1271 | 1.02 |
 | ff | −0.233 | −0.053 | 52 | 735 | 1.52 |
+
+These offsets hold with ref and fb rising equally fast.
 
 The metastable window, the lag range in which early misses the logic's capture 3.8 ns after the edge, is
 below 1e−9 ps at every corner. The detector draws about 1.0 mA at tt, more than the plan's 0.7 mA budget.
