@@ -27,9 +27,8 @@ qdiv_drawn bench: the quadrature divider alone, clocked as by dco_buf
 .param srcpeak={1.013*clkpeak}
 .param srcedge={sqrt(clkrise*clkrise-rcrise*rcrise)/0.6}
 
-* measurement window after the divider has settled
-.param nskip=12
-.param tskip={nskip*tclk}
+* measurement window from 10 ns, by when the divider must have left its balanced point by itself
+.param tskip=10n
 .param tstop={tskip+5.5*tout}
 
 * supplies, the divider's and the bias lines' own so that their currents can be read
@@ -50,7 +49,6 @@ xwireibdiv ib_div 0 cparasitic c=20f
 xwireibobuf ib_obuf 0 cparasitic c=20f
 
 * clock through the collector load of dco_buf
-* The first half cycle holds ckp low, which puts the master latch in its hold phase for the kick.
 vclkp srcp 0 pulse({clkcm-srcpeak} {clkcm+srcpeak} {tclk/2} {srcedge} {srcedge} {tclk/2-srcedge} {tclk})
 vclkn srcn 0 pulse({clkcm+srcpeak} {clkcm-srcpeak} {tclk/2} {srcedge} {srcedge} {tclk/2-srcedge} {tclk})
 xrckp srcp ckp 0 rppd w=2u l=1.5u
@@ -60,10 +58,6 @@ xwireckn ckn 0 cparasitic c=10f
 
 * divider under test
 xqdiv vddq 0 ib_div ib_obuf ckp ckn ip in qp qn div2 qdiv
-
-* Kick the master latch with 8 fC in its first hold phase. The symmetric netlist otherwise starts
-* to divide only from numerical noise, which at ss took longer than the skipped cycles.
-ilatch xqdiv.mn xqdiv.mp pulse(0 200u 10p 20p 20p 40p 1)
 
 * feedback divider clock input on div2
 xwirediv2 div2 0 cparasitic c=10f
