@@ -26,7 +26,7 @@ it as Magic extracts it from that layout, with each device's fingers merged into
 blocks are schematics; a row says "extracted divider" where the divider is in its bench. Model figures come
 from the loop model with parameters from block runs at the same corner. Each figure names the run that
 made it. Unless a row says otherwise, the figures are from the sign-off run of the CI check on commit
-8c78762 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
+3abb056 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst over the corners and modes. The corners are
 tt (27 °C, vdd 1.2 V, vcc 1.5 V), ss (125 °C, 1.14 V, 1.425 V) and ff (−40 °C, 1.26 V, 1.575 V).
 doc/datasheet.md has every table, and its Rows section the sign-off rows with their status.
 
@@ -40,22 +40,24 @@ doc/datasheet.md has every table, and its Rows section the sign-off rows with th
 | detector offset | +0.474 ps at ss, −0.233 ps at ff (own row ±1 ps) | schematic, bbpd bench |
 | detector offset under mismatch, 30 samples at tt | +12.37 ps at mean and 3 σ (limit ±5 ps), missed | schematic, bbpd bench |
 | bias currents | 88.5 uA (ss) to 111.7 uA (ff), start-up 18.35 us at worst | extracted divider, bias bench |
-| power-down at tt | vdd 3.94 uA, vcc 0.13 uA (own rows 10 uA) | extracted divider, bias bench |
-| lock time from the worst start of the grid | 1.90 us at worst (limit 3 us, own row 2 us) | model |
-| lock flag from a 25 ps start in settling gear | 90 cycles at the median and 133 at the worst (own rows 100 and 200) | model |
-| mean phase error once locked | +0.66 ps at worst, ss 4G (limit ±5 ps) | model |
+| power-down at tt | vdd 3.93 uA, vcc 0.13 uA (own rows 10 uA) | extracted divider, bias bench |
+| lock time from the worst start of the grid | 1.72 us at worst (limit 3 us, own row 2 us) | model |
+| lock flag from a 25 ps start in settling gear | 88 cycles at the median and 140 at the worst (own rows 100 and 200) | model |
+| mean phase error once locked | +0.98 ps at worst, ss 4G (limit ±5 ps) | model |
 | random jitter at ss, 10 kHz to 62.5 MHz | 0.40 ps rms at worst (limit 1.5 ps), an estimate from device noise and simulated sensitivities | model |
-| tracking bandwidth | 1.77 MHz at worst (limit 3 MHz) | model |
-| phase excursion over two recentres each way, lock held | 7.9 ps at worst (own row 20 ps) | model |
-| duty cycle | 49.913 to 50.083% (limit 48 to 52%), with the crossings | extracted divider, qdiv bench |
-| drawn divider, quadrature with no mismatch | −0.680° at worst, ff 3G (limit ±1.5°), drc and lvs clean | extracted, qdiv_drawn bench, signoff/qdiv.toml |
-| drawn divider, cell and wiring | 181.3 um by 141.8 um, 617 fF of wire, every pair interdigitated ABBA with end dummies | layout and extracted, the same run |
-| quadrature error at ss, 30 mismatch samples | −5.98° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
-| reference spur | −60.6 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
+| tracking bandwidth | 1.74 MHz at worst (limit 3 MHz) | model |
+| phase excursion over two recentres each way, lock held | 8.5 ps at worst (own row 20 ps) | model |
+| duty cycle | 49.911 to 50.056% (limit 48 to 52%), with the crossings, from balance | extracted divider, qdiv bench |
+| divider start from balance, no latch kick | divides from 10 ns on at the lock code and at coarse 64 at every corner and crossing in both modes, within 2.4 ns of the start (own row) | extracted divider, qdiv bench |
+| divider start beyond the target ±1% | divides from balance at tt, ss, ff, ss_cold and ff_hot in both modes | extracted divider, `make divider-start` on commit 853bac2 |
+| drawn divider, quadrature with no mismatch | −0.646° at worst, ff 3G (limit ±1.5°), from balance, drc and lvs clean | extracted, qdiv_drawn bench, signoff/qdiv.toml |
+| drawn divider, cell and wiring | 181.3 um by 141.8 um, 618.7 fF of wire, every pair interdigitated ABBA with end dummies | layout and extracted, the same run |
+| quadrature error at ss, 30 mismatch samples | −5.87° at mean and 3 σ in 4G (limit 1.5°), missed | extracted divider, qdiv bench |
+| reference spur | −64.2 dBc or lower at every corner and mode (limit −40 dBc) | extracted divider on a behavioural tank, spur bench |
 | logic bench | 16 cocotb cases, 0 failures, 0 unknown outputs after reset | RTL, logic bench |
-| logic through the stock OpenROAD flow | routed with 0 violations; setup +0.192 ns (slow) and +0.384 ns (fast); hold +0.375 ns (slow) and +0.130 ns (fast); 13,937 cells | routed layout, flow bench of the CI check on commit 481d2e7 |
-| logic power at 125 MHz, locked | 13.20 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.04 mW against the 35 mW goal, missed | routed layout, the same run |
-| whole loop on transistors, tt, 4G | locked: pulled in from +27.0 ps, within 10 ps of +0.9 ps from cycle 13, lock flag from cycle 82 held to the end; mean error +0.87 ps, power 23.84 mW, model agreement 16.37%, 2547 CPU s | extracted divider, loop_tt |
+| logic through the stock OpenROAD flow | routed with 0 violations; setup +0.192 ns (slow) and +0.384 ns (fast); hold +0.375 ns (slow) and +0.130 ns (fast); 13,937 cells | routed layout, flow bench |
+| logic power at 125 MHz, locked | 13.20 mW at the typical corner (stretch figure 3 mW, missed); total with the analog part 37.05 mW against the 35 mW goal, missed | routed layout, flow bench, and loop_tt |
+| whole loop on transistors, tt, 4G | locked: pulled in from +25.3 ps, within 10 ps of its final mean from cycle 13, lock flag from cycle 82 held to the end; mean error +0.53 ps, power 23.85 mW, model agreement 16.30%, 4526 CPU s on a slow host | extracted divider, loop_tt |
 | corner loop bench | settled, count and sign met at every corner and mode, model agreement 4.3 to 7.2% | extracted divider and model, loop bench |
 
 ## Commands
@@ -67,7 +69,7 @@ plotted to doc/plots/lock_tt.png:
 
 The committed doc/plots/lock_tt.png is generated: it was drawn by `python3 -m bluetank.loop_tt --replot
 build/signoff/pll/spec/loop_tt/tt_ndiv_32 --plot doc/plots/lock_tt.png` from the loop_tt run of the CI check on
-commit 8c78762, which locked.
+commit 3abb056, which locked.
 The other plots in doc/plots are drawn by bluetank.tuning_plot and
 bluetank.model_plots from the runs that their titles name.
 
@@ -104,6 +106,7 @@ A command that is missing one of them stops with a message that names it.
 | `make layout` | the divider's layout, build/layout/qdiv.gds, from layout/qdiv.py, which every configuration extracts and simulates (CI runs it before the sign-off) |
 | `make layout-plot` | redraws doc/plots/qdiv_layout.png from that layout |
 | `make crossings` | each block's shortest bench at the two passive crossings (ss with fast passives, ff with slow passives), recorded in doc/crossings.md; the slow-cold and fast-hot crossings are sign-off's, in signoff/crossings.toml |
+| `make divider-start` | the divider bench from balance eight coarse steps either side of the lock code, beyond the target ±1% of each band, at tt, ss, ff, ss_cold and ff_hot in both modes, recorded in doc/divider_start.md, 21 CPU minutes on commit 853bac2 |
 | `make loop-corners` | the corner loop bench at every corner and mode, 6.5 to 9.5 CPU minutes each; the same runs are a bench of the sign-off |
 | `make floor` | the numerical frequency floor of the loop deck with the codes held |
 | `make flow` | the logic through the stock OpenROAD flow on 4 threads (NUM_CORES sets them), about 26 minutes of wall time and 82 CPU minutes; the same run is a bench of the sign-off |
@@ -114,24 +117,22 @@ A command that is missing one of them stops with a message that names it.
 Every row, cell and fault of the specification that is not met or not built yet stands on
 signoff/pending with its reason, and CI prints that list. The whole loop on transistors locks as a met row
 of the sign-off, the corner loop bench meets its rows at every corner and mode, and a recentre moves the
-outputs by no more than 11.6 ps. Open are the detector's offset and the quadrature error under mismatch,
+outputs by no more than 11.6 ps. The divider starts by itself from balance at every corner and crossing.
+Open are the detector's offset and the quadrature error under mismatch,
 and the logic's power with the total power goal that it takes. The logic meets 125 MHz at both corners
 on its routed layout. The drawn divider passes drc and lvs, meets its own row in signoff/qdiv.toml, and
 every configuration simulates it as extracted.
 
-The CI check on commit 8c78762 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
-2.45 GHz) passed in 4444 s: unit tests 349 s (719 passed), signoff/pll.toml 3851 s with SIGNOFF OPEN (every
-failure on signoff/pending) and the planted faults 3 of 3 caught in 620 s within it, signoff/crossings.toml
-224 s with SIGNOFF PASS, and signoff/qdiv.toml 15 s with SIGNOFF PASS. The benches took 303.3 CPU minutes,
-79.0 of them in the logic's flow on 4 threads, which ran beside the whole-transistor lock. Over their CPU
-aims are the model bench (3.4 to 4.2 CPU minutes a corner and mode against 3, since its fit weighs every
-coarse bit), the carry bench (18.6 CPU minutes in all against 10) and the planted faults (10.3 minutes of
-wall time against 10). loop_tt took 2547 CPU s, within its 2700.
-The CI check on commit 481d2e7, which took div_rst_n's register off the balanced tree, ran whole in
-4322 s under the same conditions (unit tests 340 s, 719 passed; signoff/pll.toml 3756 s with the planted
-faults 3 of 3 caught in 599 s; signoff/crossings.toml 204 s and signoff/qdiv.toml 12 s, both SIGNOFF PASS;
-296.1 CPU minutes of benches, 72.5 of them in the flow). It ended SIGNOFF FAIL on one item alone: the
-pending row setup_slack, under which nothing failed any more. The next commit removes that row, and the
-whole check was not run again after it.
+The CI check on commit 3abb056 (a clean clone beside a copy of the shared folder, empty HOME, 8 cores of
+2.45 GHz) passed, exit 0, but took 7690 s, over the 120-minute limit, on a host that ran about twice as slow
+as on earlier checks: a divider bench run that took 29.6 CPU s earlier on the same day took 67.8 and 74.1 CPU
+s after it, and ngspice took 23.5 ms a step on the whole-loop deck against 11 to 17 ms on earlier checks.
+Unit tests took 377 s (731 passed), signoff/pll.toml 6661 s with SIGNOFF OPEN (every failure on
+signoff/pending) and the planted faults 3 of 3 caught in 1054 s within it, signoff/crossings.toml 598 s
+with SIGNOFF PASS, and signoff/qdiv.toml 41 s with SIGNOFF PASS. The benches took 517.2 CPU minutes, 116.3
+of them in the logic's flow on 4 threads, 75.4 in loop_tt and 61.9 in the divider bench of signoff/pll.toml,
+whose runs now start from balance and last 10 ns plus the measured cycles. The logic's flow, which holds no
+analog block, took 116.3 CPU minutes against 79.0 on the check on commit 8c78762. That check, before the divider started from balance, passed in
+4444 s with 303.3 CPU minutes of benches.
 The log of `make test` prints the core count, each bench run's CPU time and their sum, and the wall
 time of the unit tests, the sign-off of each configuration and the planted faults.

@@ -19,35 +19,36 @@ Every bench script takes its corner from the environment that signoff gives it (
 
 ## Results at ss_cold and ff_hot
 
-Every figure below is from the crossing configuration of the CI check on commit 8c78762, which ended
-SIGNOFF PASS in 224 s of wall time. The divider is its merged extraction with the pairs interdigitated, and
-every other block is a schematic.
+Every figure below is from the crossing configuration of the CI check on commit 3abb056, which ended
+SIGNOFF PASS in 598 s of wall time on a host that ran about twice as slow as on earlier checks. The divider
+is its merged extraction with the 20u hold pairs, started from balance, and every other block is a
+schematic.
 
 | row | limit | ss_cold 4G | ss_cold 3G | ff_hot 4G | ff_hot 3G |
 |---|---|---|---|---|---|
 | band_below | ≥ 1.0 % | 15.03 % | 14.27 % | 6.43 % | 6.14 % |
 | band_above | ≥ 1.0 % | 6.16 % | 6.16 % | 16.12 % | 15.33 % |
 | fine_span | ≥ 2.0 steps | 3.21 | 3.35 | 4.19 | 4.61 |
-| duty_cycle | 48 to 52 % | 50.072 % | 50.081 % | 50.031 % | 50.046 % |
-| lock_time | ≤ 3.0 us | 1.784 us | 1.872 us | 1.568 us | 1.704 us |
-| lock_error | ±5 ps | +1.22 ps | +1.14 ps | −0.57 ps | −0.52 ps |
-| limit_cycle | ≤ 4.0 ps pp | 0.92 ps | 0.85 ps | 0.94 ps | 0.93 ps |
-| bandwidth | ≤ 3.0 MHz | 1.38 MHz | 1.50 MHz | 1.66 MHz | 1.44 MHz |
+| duty_cycle | 48 to 52 % | 49.916 % | 50.056 % | 49.970 % | 50.041 % |
+| divider_start (own row) | 1 | 1 | 1 | 1 | 1 |
+| lock_time | ≤ 3.0 us | 1.872 us | 1.872 us | 1.472 us | 1.832 us |
+| lock_error | ±5 ps | +1.18 ps | +1.09 ps | −0.57 ps | −0.51 ps |
+| limit_cycle | ≤ 4.0 ps pp | 0.95 ps | 0.87 ps | 0.95 ps | 0.95 ps |
+| bandwidth | ≤ 3.0 MHz | 1.39 MHz | 1.50 MHz | 1.61 MHz | 1.43 MHz |
 | lock_hold | 0 | 0 | 0 | 0 | 0 |
 | cold_start | 1 | 1 | 1 | 1 | 1 |
-| power_down_vdd_hot | ≤ 50 uA | | | 27.98 uA | |
+| power_down_vdd_hot | ≤ 50 uA | | | 28.01 uA | |
 | power_down_vcc_hot | ≤ 50 uA | | | 15.61 uA | |
 
-The divider divides in both modes at both crossings, the detector holds its decision at ss_cold, and the
-model's recentre case holds lock at both (4.8 to 10.4 ps of excursion). The clock buffer's HBTs reach at
-most 0.27 V base to collector. The bias bench gives 109 uA on ib_dco at ff_hot. The configuration took
-24.1 CPU minutes in all: dco 7.2, model 13.7, qdiv 3.1 and bias 0.1. The CI check on commit 5ead45f, on the
-divider's schematic, gave the same band and fine span figures, 27.49 uA of vdd power-down current, duty
-cycles of 50.005 to 50.058 % and lock times of 1.472 to 1.888 us.
+The divider starts from balance and divides at the lock code and at coarse 64 in both modes at both
+crossings, within 0.72 to 2.40 ns of the start, the detector holds its decision at ss_cold, and the model's
+recentre case holds lock at both (6.0 to 7.7 ps of excursion). The clock buffer's HBTs reach at most 0.28 V
+base to collector. The bias bench gives 109 uA on ib_dco at ff_hot. The configuration took 55.8 CPU
+minutes in all: dco 13.1, model 25.9, qdiv 16.7 and bias 0.2.
 
 Earlier runs at the crossings found the divider without an operating point at ss_cold, the divider not
-dividing in 3G at ff_hot, the detector's decision not holding at ss_cold and 216 uA of vdd power-down
-current at ff_hot. Their fixes are R40, R42 and R36 of the design review.
+dividing in 3G at ff_hot, first with its latch kicked and then from balance, the detector's decision not holding at ss_cold and 216 uA of vdd power-down
+current at ff_hot. Their fixes are R40, R42, L5 and R36 of the design review.
 
 ## Outside CI
 

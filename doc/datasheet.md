@@ -344,36 +344,44 @@ recorded in doc/attempts/lock_error_mismatch.md.
 
 ## Quadrature divider and reference spur
 
-The divider bench (python3 -m bluetank.qdiv --corner C --ndiv N) clocks dco_buf from the transistor
-oscillator at the coarse code nearest the band's target, which it finds in its own runs, with every block
-biased from the bias block. Each output drives a lane's CML input and 200 fF of wire, and div2 drives the
-feedback divider with the detector on fb. Duty cycle is the phase among I, Q, Ib and Qb farthest from
-50%, and the quadrature error is the signed spacing of Q after I beyond 90°, at the worst single rising
-or falling edge. The figures in the table below are from the schematic, from the sign-off run of the CI
-check on commit 5ead45f, before the divider was drawn; section Layout gives the same bench on the
-extracted divider.
+The divider has no reset and no start-up circuit. Its latches leave their balanced point by themselves
+once the clock runs, which they must do after every restart, because the logic keeps its coarse code
+through power-down. The divider bench (python3 -m bluetank.qdiv --corner C --ndiv N) clocks dco_buf from
+the transistor oscillator at the coarse code nearest the band's target, which it finds in its own runs,
+with every block biased from the bias block. Each output drives a lane's CML input and 200 fF of wire,
+and div2 drives the feedback divider with the detector on fb. The latches get no kick, and the divider
+counts as dividing only if every output cycle from 10 ns after the start swings past 0.35 Vpp at the
+divided period. The nominal run starts the divider a second time at coarse code 64, where the oscillator
+comes up after reset, and the row divider_start needs division at both codes. Duty cycle is the phase
+among I, Q, Ib and Qb farthest from 50%, and the quadrature error is the signed spacing of Q after I
+beyond 90°, at the worst single rising or falling edge. The table is the divider bench on the divider's
+merged extraction in the sign-off runs of the CI check on commit 3abb056. Division from is the start of
+the first of the unbroken divided cycles.
 
-| corner | mode | tank swing (V, differential peak) | clock (V peak a side) | worst duty | quadrature, no mismatch | buffer base-collector (V) |
-|---|---|---|---|---|---|---|
-| tt | 4G | 0.605 | 0.173 | 50.005% | −0.03° | 0.192 |
-| ss | 4G | 0.389 | 0.134 | 50.005% | +0.03° | 0.018 |
-| ff | 4G | 0.918 | 0.190 | 50.003% | −0.01° | 0.330 |
-| tt | 3G | 0.653 | 0.176 | 50.006% | −0.02° | 0.221 |
-| ss | 3G | 0.432 | 0.145 | 50.008% | +0.06° | 0.061 |
-| ff | 3G | 0.939 | 0.189 | 49.994% | −0.05° | 0.343 |
+| corner | mode | tank swing (V, differential peak) | clock (V peak a side) | I swing | division from | worst duty | quadrature, no mismatch | divider current | buffer base-collector (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | 0.602 | 0.174 | 0.67 Vpp | 1.11 ns | 49.952% | −0.81° | 6.87 mA | 0.188 |
+| tt | 3G | 0.659 | 0.179 | 0.71 Vpp | 1.05 ns | 49.952% | −0.80° | 6.76 mA | 0.223 |
+| ss | 4G | 0.382 | 0.133 | 0.46 Vpp | 1.61 ns | 49.911% | −0.42° | 5.54 mA | 0.011 |
+| ss | 3G | 0.433 | 0.147 | 0.55 Vpp | 1.72 ns | 50.037% | −0.69° | 5.51 mA | 0.060 |
+| ff | 4G | 0.906 | 0.192 | 0.75 Vpp | 0.55 ns | 49.950% | −0.77° | 8.17 mA | 0.327 |
+| ff | 3G | 0.957 | 0.193 | 0.77 Vpp | 1.07 ns | 49.955% | −0.75° | 8.01 mA | 0.350 |
+| ss_cold | 4G | 0.639 | 0.167 | 0.63 Vpp | 1.13 ns | 49.916% | −0.66° | 5.37 mA | 0.183 |
+| ss_cold | 3G | 0.821 | 0.180 | 0.68 Vpp | 0.72 ns | 50.056% | −0.80° | 5.56 mA | 0.276 |
+| ff_hot | 4G | 0.532 | 0.167 | 0.58 Vpp | 1.85 ns | 49.970% | −0.58° | 7.56 mA | 0.200 |
+| ff_hot | 3G | 0.511 | 0.166 | 0.62 Vpp | 2.40 ns | 50.041% | −0.67° | 7.41 mA | 0.202 |
 
-The divider with its output buffers draws 6.58 mA from vdd at tt in 4G, 5.29 mA at ss and 7.74 mA at ff,
-and the clock buffer 1.89 mA from vcc at tt. The clock buffer's HBTs stay under 0.4 V base to collector at
-every corner and crossing.
+At coarse code 64 the divider divides at every corner and mode with 0.47 to 0.77 Vpp at I, and
+`make divider-start` finds it dividing from balance eight coarse steps either side of the lock code, beyond
+the target ±1% of each band, at the five corners in both modes (doc/divider_start.md). At ss in 4G the I
+swing stands 32% above the 0.35 Vpp division level. The clock buffer draws 1.88 mA from vcc at tt, and its
+HBTs stay under 0.4 V base to collector at every corner and crossing.
 
-With 30 mismatch samples at ss every sample divided, and mean and 3 σ of the quadrature error reached
-+6.36° and −5.65° in 4G and +5.33° and −4.75° in 3G on the schematic (same CI check). On the drawn
-divider's merged extraction with its pairs interdigitated, in the sign-off run of the CI check on commit
-8c78762, every sample divides and they reach +3.93° and −5.98° in 4G and +2.76° and −4.97° in 3G (mean
-−1.02° and −1.11°), where the specification allows 1.5°. With the pairs side by side (CI check on commit
-87861ac) they reached +4.32° and −5.24° and +3.19° and −4.52°. The row is missed. The output buffer pairs, latch pairs,
-loads, clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing
-attempts are recorded in doc/attempts/quadrature.md.
+With 30 mismatch samples at ss every sample divides from balance, and mean and 3 σ of the quadrature error
+reach +4.30° and −5.87° in 4G and +2.39° and −4.52° in 3G (mean −0.79° and −1.07°), where the
+specification allows 1.5° (same CI check). The row is missed. The output buffer pairs, latch pairs, loads,
+clock pairs and clock buffer each give 0.5 to 0.9° at 1 σ with no dominant group, and five sizing attempts
+are recorded in doc/attempts/quadrature.md.
 
 ### Layout
 
@@ -394,20 +402,21 @@ Ports are labelled on Metal3.
 
 Every differential pair (the clock, track and hold pairs of both latches and the two buffer pairs) is one
 kit device whose fingers the script wires as the pair's two devices, in two-finger units ordered ABBA, so
-that both devices share one centroid along the row. An off dummy finger at each end, with gate, drain and
+that both devices share one centroid along the row. The hold pairs have 2.5 um fingers and every other
+pair 2 um fingers. An off dummy finger at each end, with gate, drain and
 source on the pair's common source, gives the edge fingers the same neighbours as the inner ones. One
 device's gates join on Metal2 just below the fingers and the other's drop on Metal1 to a Metal3 bar below
 that, and both drain bars run over the whole device, so that the two devices carry equal wire.
-Interdigitation costs capacitance. The latch nodes carry 34.5 to 39.7 fF of wire against 27.1 to 31.9 fF
-with the pairs side by side, and mp couples 13.8 fF to mn against 7.2 fF, because each pair's two gates
-and two drains now run beside each other over its length. The kit's models hold no gradient across a die,
+Interdigitation costs capacitance. The latch nodes carry 34.7 to 40.0 fF of wire against 27.1 to 31.9 fF
+with the pairs side by side, and mp couples 13.6 fF to mn against 7.2 fF, because each pair's two gates
+and two drains run beside each other over its length. The kit's models hold no gradient across a die,
 so no simulated row shows what the common centroid gains.
 
 | figure | value | source |
 |---|---|---|
-| cell | 181.3 um by 141.8 um, 25,710 um² (signoff's lvs figure) | layout, `signoff run signoff/qdiv.toml` on commit 9893edd |
-| wiring capacitance | 617 fF in all (signoff's pex figure) | extracted, the same run |
-| latch nodes mp, mn, sp, sn | 37.6, 39.7, 35.8 and 34.5 fF of wire, 13.8 fF of it between mp and mn | extracted, `make layout` on commit 9893edd |
+| cell | 181.3 um by 141.8 um, 25,710 um² (signoff's lvs figure) | layout, signoff/qdiv.toml in the CI check on commit 3abb056 |
+| wiring capacitance | 618.7 fF in all (signoff's pex figure) | extracted, the same run |
+| latch nodes mp, mn, sp, sn | 37.9, 40.0, 36.1 and 34.7 fF of wire, 13.6 fF of it between mp and mn | extracted, `make layout` on commit 3abb056 |
 | drc, lvs | zero errors in the kit's KLayout deck, netgen match after Magic's extraction | the same sign-off run |
 
 Every configuration simulates the drawn divider, not its schematic. `make layout` draws it, extracts it
@@ -419,81 +428,30 @@ netgen drops such a dummy before it compares (doc/failures/qdiv.md). The
 divider's cell in signoff/pll.toml and signoff/crossings.toml names that netlist as its extraction, so
 each bench's cells file there reads "qdiv, extracted by the project", and signoff matches it against the
 schematic before each run. Benches run outside signoff read the same file (bluetank/spice.py). The merge
-changes more than the CPU time. On the drawn bench the merged netlist gives 93 to 121 ps from clock to I
-against 106 to 141 ps for Magic's netlist (commit 9893edd), and with the pairs side by side (commit
-534bbdd) the divider bench at ss in 4G gave 0.48 Vpp at I against 0.40 Vpp (25.8 against 50.6 CPU s for
-that run, on a shared machine). The likely reason, not isolated by
-a run, is that the kit's MOS model divides its outer fringe capacitance by ng (cfrw in
-sg13g2_moslv_parm.lib), so fingers written as single devices each carry the whole of it. The merged form
-is the one that the kit's model describes for its multi-finger PCells. signoff/qdiv.toml judges its own
-row on Magic's netlist as written, the more pessimistic of the two.
+changes more than the CPU time. On the drawn bench the merged netlist gives 96 to 128 ps from clock to I
+against 111 to 154 ps for Magic's netlist, and at the same operating point Magic's netlist shows about 15%
+more capacitance on a latch node. The likely reason, not isolated by a run, is that the kit's MOS model
+divides its outer fringe capacitance by ng (cfrw in sg13g2_moslv_parm.lib), so fingers written as single
+devices each carry the whole of it. The merged form is the one that the kit's model describes for its
+multi-finger PCells. signoff/qdiv.toml judges its own row on Magic's netlist as written, the more
+pessimistic of the two.
 
 The drawn bench (benches/qdiv_drawn.sp, row drawn_quadrature of signoff/qdiv.toml) clocks the divider
 alone through dco_buf's rppd load resistance at the swing, common mode and edge that dco_buf gives at that
 corner, feeds each bias line through an rppd sized to the bias block's current there, and loads each output
-with a lane's CML input and 200 fF of wire. It measures over four output cycles after twelve clock cycles.
-The schematic column is from commit 534bbdd (`signoff sim signoff/qdiv.toml qdiv_drawn --schematic`), and the
-schematic has not changed since. The other columns are from commit 9893edd: Magic's extraction from
-`signoff run signoff/qdiv.toml`, and the merged extraction from the same bench on a copy of
-signoff/qdiv.toml that names build/layout/qdiv_merged.spice as the extraction.
+with a lane's CML input and 200 fF of wire. It gives the latches no kick and measures over four output
+cycles from 10 ns on. Magic's column is signoff/qdiv.toml in the CI check on commit 3abb056, the schematic
+column `signoff sim signoff/qdiv.toml qdiv_drawn --schematic` on the same commit, and the merged column the
+same bench on a copy of signoff/qdiv.toml that names build/layout/qdiv_merged.spice as the extraction.
 
 | corner | mode | quadrature, schematic | quadrature, Magic | quadrature, merged | duty, Magic | clock to I, schematic | clock to I, Magic | clock to I, merged | current, schematic | current, Magic |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4G | +0.003° | −0.469° | −0.899° | 50.05% | 91.5 ps | 120.1 ps | 104.7 ps | 6.76 mA | 6.89 mA |
-| tt | 3G | −0.005° | −0.660° | −0.869° | 49.98% | 92.3 ps | 121.1 ps | 105.6 ps | 6.64 mA | 6.80 mA |
-| ss | 4G | +0.007° | −0.384° | −0.507° | 49.94% | 103.7 ps | 141.2 ps | 120.8 ps | 5.48 mA | 5.42 mA |
-| ss | 3G | +0.001° | −0.450° | −0.746° | 49.99% | 103.2 ps | 139.7 ps | 121.1 ps | 5.42 mA | 5.51 mA |
-| ff | 4G | −0.006° | −0.544° | −0.832° | 50.03% | 81.8 ps | 106.2 ps | 92.5 ps | 7.97 mA | 8.20 mA |
-| ff | 3G | −0.007° | −0.680° | −0.832° | 49.97% | 82.3 ps | 107.5 ps | 93.7 ps | 7.82 mA | 8.02 mA |
-
-With the pairs side by side (commit 534bbdd) Magic's column read −0.32 to −0.58° and 100 to 132 ps, and
-the merged column −0.48 to −0.80° and 87 to 113 ps. The interdigitated pairs' extra 6 to 8 fF on each
-latch node add 6 to 10 ps from clock to I.
-
-In the loop configuration, clocked by the oscillator through dco_buf, the divider bench gives on the
-merged extraction (`signoff sim signoff/pll.toml qdiv --samples 0` and `signoff sim signoff/crossings.toml
-qdiv --samples 0` on commit 9893edd):
-
-| corner | mode | I swing | duty, worst of four | quadrature, no mismatch | divider current |
-|---|---|---|---|---|---|
-| tt | 4G | 0.67 Vpp | 49.91% | −0.99° | 6.90 mA |
-| tt | 3G | 0.71 Vpp | 50.06% | −0.80° | 6.78 mA |
-| ss | 4G | 0.45 Vpp | 50.08% | −0.49° | 5.51 mA |
-| ss | 3G | 0.54 Vpp | 50.08% | −0.88° | 5.51 mA |
-| ff | 4G | 0.75 Vpp | 50.04% | −0.78° | 8.21 mA |
-| ff | 3G | 0.77 Vpp | 49.94% | −0.82° | 8.01 mA |
-| ss_cold | 4G | 0.63 Vpp | 50.07% | −0.69° | 5.34 mA |
-| ss_cold | 3G | 0.68 Vpp | 50.08% | −0.98° | 5.47 mA |
-| ff_hot | 4G | 0.57 Vpp | 50.03% | −0.60° | 7.58 mA |
-| ff_hot | 3G | 0.61 Vpp | 50.05% | −0.71° | 7.40 mA |
-
-At ss in 4G the I swing stands 29% above the bench's 0.35 Vpp division level (37% with the pairs side by
-side); the schematic with 2 fF a net gave 0.50 Vpp there before the tap was resized.
-
-Schematic against extracted in the loop configuration. The schematic column is the sign-off run of the CI
-check on commit 5ead45f, before the divider was drawn (its schematic with 2 fF a net and the smaller tap).
-The side-by-side column is the sign-off run of the CI check on commit 87861ac, on the merged extraction of
-the layout with its pairs side by side, and the interdigitated column the CI check on commit 8c78762, on
-today's layout. Every other block is the same schematic in all three, and the logic behaves the same cycle
-for cycle.
-
-| figure | schematic | extracted, side by side | extracted, interdigitated |
-|---|---|---|---|
-| divider current, divider bench, tt 4G / ss 4G / ff 4G | 6.58 / 5.29 / 7.74 mA | 6.91 / 5.53 / 8.22 mA | 6.90 / 5.51 / 8.21 mA |
-| clock to I, drawn bench, tt 4G / ss 4G / ff 4G | 91.5 / 103.7 / 81.8 ps (schematic of commit 534bbdd) | 98.2 / 112.5 / 86.7 ps | 104.7 / 120.8 / 92.5 ps (commit 9893edd) |
-| quadrature, no mismatch, divider bench, worst over corners and modes | −0.05° | −0.90° (tt 4G) | −0.99° (tt 4G) |
-| quadrature at ss, 30 samples, mean and 3 σ, 4G | +6.36° / −5.65° | +4.32° / −5.24° | +3.93° / −5.98° |
-| quadrature at ss, 30 samples, mean and 3 σ, 3G | +5.33° / −4.75° | +3.19° / −4.52° | +2.76° / −4.97° |
-| duty, worst of four, over corners and modes | 49.994 to 50.008% | 49.912 to 50.097% | 49.913 to 50.083% |
-| loop_tt lock flag, cycle | 97 | 114 | 82 |
-| loop_tt mean error once locked | +0.069 ps | −0.113 ps | +0.870 ps |
-| loop_tt power | 23.46 mW | 23.86 mW | 23.84 mW |
-| corner loop bench, settling lock cycle, tt / ss / ff in 4G | 95 / 98 / 93 | 118 / 98 / 118 | 113 / 122 / 118 |
-| corner loop bench, settling lock cycle, tt / ss / ff in 3G | 135 / 112 / 118 | 126 / 106 / 117 | 122 / 98 / 95 |
-| corner loop bench, model agreement, worst | 7.12% (ss 4G) | 7.23% (ss 4G) | 7.18% (ss 4G) |
-
-The corner loop bench's settling run uses the transistor detector around a behavioural oscillator and
-dividers fitted at the corner, so its lock cycle follows the fit more than the divider (doc/loop_corners.md).
+| tt | 4G | +0.002° | −0.454° | −0.846° | 50.08% | 96.9 ps | 126.6 ps | 109.3 ps | 6.77 mA | 6.89 mA |
+| tt | 3G | +0.001° | −0.626° | −0.832° | 50.00% | 97.7 ps | 127.4 ps | 110.3 ps | 6.65 mA | 6.81 mA |
+| ss | 4G | +0.007° | −0.338° | −0.471° | 49.94% | 112.0 ps | 154.3 ps | 128.5 ps | 5.49 mA | 5.45 mA |
+| ss | 3G | +0.001° | −0.433° | −0.746° | 50.00% | 111.8 ps | 149.1 ps | 128.4 ps | 5.44 mA | 5.52 mA |
+| ff | 4G | +0.001° | −0.486° | −0.796° | 50.06% | 86.6 ps | 111.4 ps | 96.4 ps | 7.97 mA | 8.20 mA |
+| ff | 3G | −0.002° | −0.646° | −0.789° | 49.99% | 87.1 ps | 112.9 ps | 97.6 ps | 7.83 mA | 8.03 mA |
 
 The layout fault master_clock_pair_on_swapped_clocks draws the master's clock pair on the swapped clocks,
 and lvs catches it.
@@ -592,12 +550,14 @@ not separated. The run took 2784 CPU s (fit 311, calibration 209, main run
 In the sign-off run of the CI check on commit 87861ac, with the divider extracted and its pairs side by
 side, the error started at +26.5 ps, the lock flag rose at cycle 114, and the run locked with a mean error
 of −0.113 ps, 23.86 mW and 14.95% agreement in 3265 CPU s. In the sign-off run of the CI check on commit
-8c78762, with the pairs interdigitated, the fit chose coarse 75 and preset 24.68, the error started at
-+27.0 ps, came within 10 ps of its final mean (+0.9 ps) at cycle 13 and stayed there for 85 cycles, and the
-lock flag rose at cycle 82, where the model gave cycle 77, and held the 16 cycles to the end. The run
-locked with a mean error of +0.870 ps, drew 23.84 mW, and agreed with the model to 16.37% (crossing after
-16.48 cycles against the model's 13.94). It took 2547 CPU s (main run 2069 s), within the bench's
-45 CPU-minute aim.
+3abb056, with the pairs interdigitated and the 20u hold pairs, the fit chose coarse 75 and preset 24.68, the
+error started at +25.3 ps, came within 10 ps of its final mean at cycle 13 and stayed there for 85 cycles,
+and the lock flag rose at cycle 82, where the model gave cycle 77, and held the 16 cycles to the end. The
+run locked with a mean error of +0.530 ps, drew 23.85 mW, and agreed with the model to 16.30% (crossing
+after 16.51 cycles against the model's 13.97). It took 4526 CPU s (fit 554, calibration 389, main run 3654
+at 23.5 ms a step), over the bench's 45 CPU-minute aim, because the host ran slow during this check: one
+divider bench run took 67.8 CPU s after it against 29.6 CPU s earlier on the same day. The check on commit
+8c78762, before the 20u hold pairs, took 2547 CPU s for a run that also flagged lock at cycle 82.
 doc/plots/lock_tt.png shows this run (drawn by `python3 -m bluetank.loop_tt --replot` from its run
 folder).
 
@@ -609,7 +569,7 @@ logic's reset levels. doc/loop_corners.md describes it and gives its figures at 
 ## Rows of the specification
 
 Each row's limit is the specification's or, for an own row, the project's. The figures are from the
-sign-off run of the CI check on commit 8c78762 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
+sign-off run of the CI check on commit 3abb056 (a clean clone, empty HOME, 8 cores of 2.45 GHz), worst
 over the corners and modes, with the source that the row names, except where a row names another run;
 "extracted divider" marks a bench whose run holds the drawn divider's merged extraction;
 "open" means the row stands on signoff/pending with its reason.
@@ -625,33 +585,34 @@ over the corners and modes, with the source that the row names, except where a r
 | bbpd_history (own row) | ±0.5 ps | met | +0.097 ps (ss) | schematic, bbpd |
 | lock_error_mismatch | ±5 ps at 3 σ of 30 samples at tt | open | +12.37 and −11.53 ps at mean and 3 σ (mean +0.42 ps, 1 σ 3.98 ps) | schematic, bbpd with samples |
 | bias currents, start-up, restart (own rows) | 85 to 115 uA, 21 us, 1 us | met | 88.5 uA (ss) to 111.7 uA (ff), 18.35 us, 0.43 us | extracted divider, bias |
-| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.94 uA, 0.13 uA | extracted divider, bias |
-| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.90 us (ss 3G) | model |
-| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 90 (ss 3G), 133 (ss 4G) | model |
-| lock_error | within ±5 ps | met | +0.66 ps (ss 4G) | model |
+| power_down_vdd, power_down_vcc (own rows, tt) | 10 uA or less | met | 3.93 uA, 0.13 uA | extracted divider, bias |
+| lock_time, lock_time_margin (own) | 3 us, 2 us or less | met | 1.72 us (ss 4G) | model |
+| lock_from_settling_median, _worst (own rows) | 100, 200 cycles or less | met | 88 (ff 3G), 140 (ff 3G) | model |
+| lock_error | within ±5 ps | met | +0.98 ps (ss 4G) | model |
 | random_jitter | 1.5 ps rms or less at ss | met | 0.40 ps (3G); an estimate | model |
-| limit_cycle | 4 ps pp or less | met | 0.99 ps (ff 4G) | model |
-| bandwidth | 3 MHz or less | met | 1.77 MHz (tt 4G) | model |
+| limit_cycle | 4 ps pp or less | met | 0.98 ps (ff 4G) | model |
+| bandwidth | 3 MHz or less | met | 1.74 MHz (tt 4G) | model |
 | lock_hold | 0 losses | met | 0 | model |
 | cold_start | 1 | met | 1, in 47.9 us at worst | model |
-| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 7.9 ps (ff 3G), held at every corner and mode | model |
-| reference_spur | −40 dBc or lower | met | −60.6 dBc (ff 3G) | extracted divider, behavioural tank, spur |
-| duty_cycle | 48 to 52% | met | 49.913 to 50.083%, crossings included | extracted divider, qdiv |
-| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.680° (ff 3G) | extracted, qdiv_drawn |
-| quadrature | ±1.5° at 3 σ at ss | open | +3.93° and −5.98° in 4G, +2.76° and −4.97° in 3G at mean and 3 σ | extracted divider, qdiv with 30 samples |
+| recentre_excursion, recentre_lock_held (own rows) | 20 ps or less, held | met | 8.5 ps (tt 3G), held at every corner and mode | model |
+| reference_spur | −40 dBc or lower | met | −64.2 dBc (ff 3G) | extracted divider, behavioural tank, spur |
+| duty_cycle | 48 to 52% | met | 49.911 to 50.056%, crossings included, from balance | extracted divider, qdiv |
+| divider_start (own row) | divides from balance at the lock code and coarse 64 | met | divides at every corner and crossing in both modes, within 2.4 ns of the start | extracted divider, qdiv |
+| drawn_quadrature (signoff/qdiv.toml) | ±1.5°, no mismatch | met | −0.646° (ff 3G) | extracted, qdiv_drawn |
+| quadrature | ±1.5° at 3 σ at ss | open | +4.30° and −5.87° in 4G, +2.39° and −4.52° in 3G at mean and 3 σ | extracted divider, qdiv with 30 samples |
 | logic_failures, logic_cases, reset_unknowns | 0, 10 or more, 0 | met | 0, 16, 0 | RTL, logic |
-| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +27.0 ps, flag at cycle 82 held 16 cycles, +0.87 ps, 23.84 mW, 16.37% (2547 CPU s) | extracted divider, loop_tt |
-| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.25% (ff 4G) to 7.18% (ss 4G) | extracted divider and model, loop |
-| route_violations, hold_slack | 0, 0 ns or more | met | 0, +0.130 ns (fast) (CI check on commit 481d2e7) | routed layout, flow |
-| setup_slack | 0 ns or more | met | +0.192 ns (slow), +0.384 ns (fast) (CI check on commit 481d2e7) | routed layout, flow |
-| logic_power (stretch) | 3 mW or less | open | 13.20 mW (CI check on commit 481d2e7) | routed layout, flow |
-| total_power_mw (goal) | 35 mW or less | open | 37.04 mW (23.84 mW analog, 13.20 mW logic, CI check on commit 481d2e7) | loop_tt and flow |
+| lock_transistors_tt, lock_transistors_tt_error, power, model_agreement_tt | locked, ±5 ps, 35 mW, 20% | met | locked from +25.3 ps, flag at cycle 82 held 16 cycles, +0.53 ps, 23.85 mW, 16.30% (4526 CPU s) | extracted divider, loop_tt |
+| settling, transistor_count, transistor_sign, model_agreement | as specified | met | settled at every corner and mode, count and sign met, agreement within 4.30% (ff 4G) to 7.19% (ss 4G) | extracted divider and model, loop |
+| route_violations, hold_slack | 0, 0 ns or more | met | 0, +0.130 ns (fast) | routed layout, flow |
+| setup_slack | 0 ns or more | met | +0.192 ns (slow), +0.384 ns (fast) | routed layout, flow |
+| logic_power (stretch) | 3 mW or less | open | 13.20 mW | routed layout, flow |
+| total_power_mw (goal) | 35 mW or less | open | 37.05 mW (23.85 mW analog, 13.20 mW logic) | loop_tt and flow |
 
 The CI check on commit 5ead45f, before the divider was drawn, ran the same rows on the divider's schematic;
 section Layout compares the two. A check before it, on commit a50f8c3, stopped the corner loop bench at tt
 in 3G on a failed operating point, which commit e1ee512 mended (doc/failures/loop.md).
 
-The crossing configuration's rows (band, model, duty and power-down at ss_cold and ff_hot) are in
+The crossing configuration's rows (band, model, duty, divider start and power-down at ss_cold and ff_hot) are in
 doc/crossings.md with their runs. The CPU time of every bench run and their sum are printed at the end of
 the CI log.
 

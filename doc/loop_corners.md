@@ -51,10 +51,23 @@ With the divider's pairs interdigitated, the corner loop bench of the sign-off r
 | ff | 4G | −2.91 units | 118 | −6.12 ps | 4.25% | +20.7 ps | −18.6 ps | 1 | 1 | 543 |
 | ff | 3G | +0.34 units | 95 | −6.27 ps | 5.30% | −19.6 ps | +19.8 ps | 1 | 1 | 436 |
 
+With the 20u hold pairs, the corner loop bench of the sign-off run of the CI check on commit 3abb056, under
+the same conditions on a host that ran about twice as slow (one divider bench run took 67.8 CPU s after the
+check against 29.6 CPU s earlier on the same day):
+
+| Corner | Mode | Deck offset | Settling lock cycle | Settling mean error | Model agreement | Transistor start | Second-half step | Count | Sign | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4G | −6.45 units | 113 | −3.58 ps | 4.65% | −18.8 ps | +20.6 ps | 1 | 1 | 838 |
+| tt | 3G | −3.46 units | 106 | −3.75 ps | 5.84% | −19.1 ps | +21.3 ps | 1 | 1 | 718 |
+| ss | 4G | −9.56 units | 122 | +1.81 ps | 7.19% | −19.0 ps | +20.4 ps | 1 | 1 | 827 |
+| ss | 3G | −7.29 units | 106 | +1.04 ps | 6.10% | −19.8 ps | +19.7 ps | 1 | 1 | 688 |
+| ff | 4G | −2.91 units | 113 | −6.23 ps | 4.30% | +20.7 ps | −18.6 ps | 1 | 1 | 974 |
+| ff | 3G | +0.40 units | 131 | −6.37 ps | 5.14% | −19.5 ps | +19.8 ps | 1 | 1 | 824 |
+
 The settling run's mean error is that of the behavioural oscillator around the transistor detector; the
-model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider kept dividing
-through the tank's dip when the mode write moved the band, because the latches' hold pairs are as wide
-as their track pairs. At ff the transistor start now lies within 2 ps of its aim.
+model's lock error (Loop model in the datasheet) is the row. At ss in 3G the divider keeps dividing
+through the tank's dip when the mode write moves the band, because the latches' hold pairs are wider
+than their track pairs. At ff the transistor start lies within 2 ps of its aim.
 
 ## CPU time
 

@@ -142,3 +142,6 @@ Since commit 534bbdd the loop configuration simulates the drawn divider's merged
 
 ## The interdigitated pairs
 With every pair of the divider drawn interdigitated ABBA with end dummies (commit 9893edd), the sign-off run of the CI check on commit 8c78762 ran the same bench: every sample divided in both modes, with a mean of −1.02° and 1.65° at 1 σ in 4G and −1.11° and 1.29° in 3G, so mean and 3 σ reach +3.93° and −5.98° in 4G and +2.76° and −4.97° in 3G. The kit's models hold no gradient, so the samples draw the same random terms as before, and the common centroid cannot show here. The mean moved by about −0.6° with the systematic error of the extra wire on the latch nodes (datasheet, section Layout). This was a layout change for matching against gradients, not an attempt on this row.
+
+## The wider hold pairs, started from balance
+With the hold pairs at 20u in 2.5u fingers, so that the latches regenerate by themselves at ff and 125 C (doc/failures/qdiv.md), and with every run started from balance and measured from 10 ns on, the sign-off run of the CI check on commit 3abb056 ran the same bench: every sample divided in both modes, with a mean of −0.79° and 1.69° at 1 σ in 4G and −1.07° and 1.15° in 3G, so mean and 3 σ reach +4.30° and −5.87° in 4G and +2.39° and −4.52° in 3G. The hold pairs' own threshold spread falls with their area, but they were one of five groups of about equal weight. This was a change for the divider's start, not an attempt on this row.

@@ -127,4 +127,6 @@ divider now divides in both modes, where before it did not even when kicked.
 slipped cycles and read +4.62° (`signoff run signoff/qdiv.toml`). As eight 3u fingers it divided there
 with 0.30 Vpp at I against 0.36 Vpp for 16u and slipped at 4.2 GHz, and 28u did not divide at 4 GHz. At the
 same operating point Magic's netlist shows about 15% more capacitance on a latch node than the merged one,
-which was not traced further.
+which was not traced further. The 20u pairs cost about 13 ps from clock to I on Magic's netlist at ss in
+4G (154.3 ps in signoff/qdiv.toml of the CI check on commit 3abb056, against 141.2 ps for the 16u pairs on
+commit 9893edd, then with a kicked latch).
