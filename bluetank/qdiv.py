@@ -315,7 +315,8 @@ def simulate(header, cells, ndiv, coarse, workdir, first=None):
     workdir = Path(workdir)
     table = workdir / "qdiv.txt"
     failures = []
-    for options in dict.fromkeys([first, *OPERATING_POINT_OPTIONS] if first is not None else OPERATING_POINT_OPTIONS):
+    order = OPERATING_POINT_OPTIONS if first is None else [first, *OPERATING_POINT_OPTIONS]
+    for options in dict.fromkeys(order):
         if table.exists():
             table.unlink()
         try:
@@ -328,6 +329,14 @@ def simulate(header, cells, ndiv, coarse, workdir, first=None):
             continue
         return read_table(table, SIGNALS), options
     raise spice.SimulationError(f"the operating point failed with every setting: {', '.join(failures)}")
+
+
+def judged(table, ndiv, coarse):
+    """Figures of one run from JUDGED_FROM on, with its coarse code and the tank's offset from its target."""
+    result = figures(table, ndiv, JUDGED_FROM)
+    result["lock_coarse"] = coarse
+    result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
+    return result
 
 
 def start_figures(lock, middle):
@@ -346,9 +355,8 @@ def run(corner_name, ndiv, workdir, middle=True):
     coarse = FIRST_CODE.get((corner_name, ndiv), MID_COARSE)
 
     # Stop once the target lies within the tolerance of a code that ran, or nearest a code that ran,
-    # and keep the closer one of two codes that point at each other
-    # Start each run from the solver settings that the last one needed, which spares the failed
-    # operating points at ss and -40 C
+    # and keep the closer one of two codes that point at each other. Each run starts from the solver
+    # settings that the last one needed, which spares the failed operating points at ss and -40 C.
     runs, settings = {}, None
     for attempt in range(1, LOCK_RUNS + 1):
         print(f"run {attempt}: coarse {coarse}", flush=True)
@@ -365,10 +373,8 @@ def run(corner_name, ndiv, workdir, middle=True):
     else:
         raise ValueError(f"the tank did not settle on a lock code in {LOCK_RUNS} runs")
 
-    result = figures(table, ndiv, JUDGED_FROM)
-    result["lock_coarse"] = coarse
+    result = judged(table, ndiv, coarse)
     result["lock_runs"] = attempt
-    result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
 
     # Start once more at the middle code
     if middle:
@@ -385,10 +391,7 @@ def run_at(corner_name, ndiv, coarse, workdir):
     header, cells = spice.context(workdir, corner_name, BLOCKS)
     print(f"run at coarse {coarse}", flush=True)
     table, _ = simulate(header.resolve(), cells.resolve(), ndiv, coarse, workdir / "run1")
-    result = figures(table, ndiv, JUDGED_FROM)
-    result["lock_coarse"] = coarse
-    result["tank_error_pct"] = 100 * (result["tank_freq_hz"] / tank_frequency(ndiv) - 1)
-    return result
+    return judged(table, ndiv, coarse)
 
 
 def main():
